@@ -1,0 +1,21 @@
+CORNER ?= tt
+BAND ?= 64
+CONFIG = signoff/pll.toml
+
+.PHONY: loop kvco test signoff behavioural
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+kvco:
+	signoff sim $(CONFIG) vco --corner $(CORNER) --at band=$(BAND)
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+behavioural:
+	bench/run-deck.sh bench/loop_behavioural.sp build/runs/loop_behavioural
+	cd build/runs/loop_behavioural && python3 $(CURDIR)/model/lock.py settle edges.txt 4.0690104e-9

@@ -1,0 +1,19 @@
+#!/usr/bin/env tclsh
+# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sim.tcl]
+source [file join $here vco.tcl]
+source [file join $here loop.tcl]
+
+set bench [lindex $argv 0]
+set start [clock milliseconds]
+switch -- $bench {
+    vco { vco::main }
+    loop { loop::main }
+    default {
+        puts stderr "usage: tclsh bench/pll.tcl vco|loop"
+        exit 2
+    }
+}
+puts "cpu: ngspice [format %.1f $sim::cpu] s, wall [expr {([clock milliseconds] - $start) / 1000}] s"

@@ -1,0 +1,95 @@
+# shared procedures of the command benches
+
+namespace eval sim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
+    variable cpu 0.0
+}
+
+proc sim::corner {} {
+    foreach name {CORNER PROCESS VDD TEMP HEADER NETLIST} {
+        if {![info exists ::env(SIGNOFF_$name)]} {
+            error "SIGNOFF_$name is not set: run this bench through signoff, or source bench/dev-env.sh"
+        }
+    }
+    dict create name $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS) \
+        vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP) \
+        seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+}
+
+# nominal temperature of a named corner, for trims fitted at the corner's own temperature
+proc sim::corner_temp {corner} {
+    dict get {tt 27 ss_hot 125 ff_cold -40} $corner
+}
+
+# write DECK.sp in the run folder around the header and the cells, run it, and return its name = value lines
+proc sim::run {name body {temp ""}} {
+    variable dir
+    variable root
+    variable cpu
+    set header [open $::env(SIGNOFF_HEADER)]
+    set text [read $header]
+    close $header
+    if {$temp ne ""} {
+        regsub -line {^\.temp .*$} $text ".temp $temp" text
+    }
+    set path [file join $dir $name.sp]
+    set deck [open $path w]
+    puts $deck "* $name"
+    puts $deck $text
+    puts $deck ".include $::env(SIGNOFF_NETLIST)"
+    puts $deck $body
+    puts $deck ".end"
+    close $deck
+
+    set log [file join $dir $name.log]
+    set start [clock milliseconds]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec /usr/bin/time -f "cpu_seconds %U %S" -o $name.time ngspice -b $path >& $log}]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name: see $log"
+    }
+    set stream [open $log]
+    set output [read $stream]
+    close $stream
+    foreach pattern {{(?m)^Error[: ].*$} {(?m)^.*singular matrix.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}} {
+        if {[regexp $pattern $output line]} {
+            error "ngspice reported on $name: $line (see $log)"
+        }
+    }
+    set times [open [file join $dir $name.time]]
+    if {[regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} [read $times] -> user system]} {
+        set cpu [expr {$cpu + $user + $system}]
+    }
+    close $times
+    set values [dict create]
+    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)} $output] {
+        dict set values $key $value
+    }
+    return $values
+}
+
+# a figure that must exist in a run's values
+proc sim::value {values key {run ""}} {
+    if {![dict exists $values $key]} {
+        error "the run $run printed no $key"
+    }
+    dict get $values $key
+}
+
+proc sim::figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+# numeric work in NumPy: model/NAME.py with arguments, returns its name = value lines
+proc sim::python {script args} {
+    variable root
+    set output [exec python3 [file join $root model $script] {*}$args 2>@1]
+    set values [dict create]
+    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
+        dict set values $key $value
+    }
+    return $values
+}

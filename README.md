@@ -1,0 +1,50 @@
+# pepper-tank
+
+pepper-tank is a 7.3728 GHz integer-N clock synthesiser IP in IHP SG13G2 (1.2 V ±5 %, -40 to 125 °C) that clocks the high-speed DAC of an RF waveform generator. It multiplies a 245.76 MHz reference by 30 (7.3728 GHz) or 31 (7.61856 GHz) with a charge-pump loop of 2 to 4 MHz bandwidth.
+
+Its LC oscillator is tuned coarsely by a 7-bit cap_cmim bank and finely by a linearised differential varactor. The varactor has four switched-capacitor segments, each a bank LSB unit in series with an NMOS switch whose gate or source sits on a DAC voltage, so the segments turn on at staggered thresholds and flatten KVCO,diff. The segments work as n/p pairs (n1 with p1, n2 with p2) placed at common turn-on points, so a common-mode move of the control lines turns an n segment on as it turns its p segment off and KVCO,CM cancels.
+
+## Block diagram
+
+```
+ refin ──► refbuf ──ref──► pfd ──up,dn──► pump ──vp,vn──► filter
+             │ clk, rstb     ▲ fb            │                 │
+             ▼               │               │   window ◄──────┤ hi,lo ──► logic
+           logic ◄── fb ─── counter ◄── prescaler ◄──┐         ▼
+             │                                       │   tank_array + vco_core + coil ──► outbuf ──► converter clock
+             └── band[6:0], trim codes ──► dac6 x4 ──┘          ▲ bias (always on)
+```
+
+| Block | File | Function |
+|---|---|---|
+| refbuf | circuits/refbuf.spice | AC-coupled reference buffer, clk = ref/2, release flop on the rising edge of ref |
+| pfd | circuits/pfd.spice | tri-state PFD with TSPC flops and a delayed reset, cleared by rstb |
+| pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset and high-impedance off state |
+| filter | circuits/filter.spice | 23 kΩ, 15 pF and 0.95 pF on each control line |
+| window | circuits/window.spice | clocked comparators against the tracking window |
+| vco_core | circuits/vco_core.spice | AC-coupled NMOS/PMOS cross-coupled current-reuse core |
+| tank_array | circuits/tank_array.spice | 7-bit bank and the four varactor segments |
+| dac6 | circuits/dac6.spice | 6-bit R-2R trim DAC, four instances |
+| bias | circuits/bias.spice | beta-multiplier bias and vcm, always on |
+| prescaler | circuits/prescaler.spice | CML 2/3 cell with CML-to-CMOS output |
+| counter | circuits/counter.spice | TSPC 2/3 cells, N = 16 + 8p3 + 4p2 + 2p1 + p0 |
+| outbuf | circuits/outbuf.spice | CML output buffer with pre-driver into the converter's clock input |
+
+circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the converter's clock-input load (100 Ω differential in rppd, 150 fF a side) are in bench/.
+
+## Results
+
+RESULTS
+
+## Use
+
+```
+make loop CORNER=tt         # closed loop on transistors at one corner
+make test                   # unit tests of the measurements and fits
+```
+
+`make kvco CORNER=ff_cold BAND=64` runs the VCO bench at one corner, `make behavioural` the behavioural loop, and `make signoff` the whole sign-off.
+
+The project needs `signoff`, the sign-off tool installed on the design machines, which runs the benches over corners and mismatch samples and judges each figure against the specification's limits (signoff/pll.limits.toml, a locked copy). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not met or not built yet, which CI prints.
+
+The tools used are ngspice 45, Tcl 8.6, Python 3.11 with NumPy, SciPy, pytest and matplotlib (requirements.txt), and the IHP SG13G2 PDK under PDK_ROOT.
