@@ -5,10 +5,10 @@ CONFIG = signoff/pll.toml
 .PHONY: loop kvco test signoff behavioural
 
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
 kvco:
-	signoff sim $(CONFIG) vco --corner $(CORNER) --at band=$(BAND)
+	signoff sim $(CONFIG) vco --corner $(CORNER) --samples 0 --at band=$(BAND)
 
 test:
 	python3 -m pytest -q tests

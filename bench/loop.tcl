@@ -55,7 +55,7 @@ proc loop::supplies {vdd} {
         ".include $root/bench/converter.spice" \
         "vsupply vdd 0 $vdd" \
         "vground vss 0 0" \
-        ".option method=trap reltol=1e-4"] "\n"
+        ".option method=trap reltol=1e-4 rshunt=1e9"] "\n"
 }
 
 proc loop::output_load {} {
@@ -79,9 +79,9 @@ proc loop::release_request {vdd} {
     return "vrun runsource 0 pwl(0 0 $release 0 [expr {$release + 50e-12}] $vdd)\nrrun runsource run 1k"
 }
 
-proc loop::tank_kick {vdd} {
-    set vcm [expr {$vdd / 2.0}]
-    return "v(tankp)=[expr {$vcm + 0.1}] v(tankn)=[expr {$vcm - 0.1}]"
+# 5 fC across the tank after a clean operating point, so no coupling capacitor starts off its bias
+proc loop::tank_kick {} {
+    return "ikick tankp tankn pulse(0 60u 0 10p 10p 80p 1)"
 }
 
 proc loop::wrdata {file vectors} {
@@ -102,16 +102,16 @@ proc loop::lock_point {vdd trim band} {
     append body "\nxbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias"
     append body "\nxosc tankp tankn outp outn vp vn vss fb vdd vdd vdd vss [loop::codes $trim $band] ib_vco ib_cml ib_out vdd vss pll_osc"
     append body "\ncfb fb vss 10f"
-    append body "\nbvd vd 0 v = {-0.6 + 0.4 * max(0, time - 5n) / 30n}"
+    append body "\nbvd vd 0 v = {-0.6 + 0.4 * max(0, time - 10n) / 30n}"
     append body "\nbvp vpforce 0 v = {$vcm + v(vd) / 2}"
     append body "\nbvn vnforce 0 v = {$vcm - v(vd) / 2}"
     append body "\nrvp vpforce vp 10"
     append body "\nrvn vnforce vn 10"
-    append body "\n.ic [loop::tank_kick $vdd]"
-    append body "\n.tran $step 35n 0 $step"
+    append body "\n[loop::tank_kick]"
+    append body "\n.tran $step 40n 0 $step"
     append body "\n[loop::wrdata lockpoint_$band.txt {v(tankp)-v(tankn) v(vd)}]"
     sim::run lockpoint_$band $body
-    sim::python lock.py lockpoint [file join $sim::dir lockpoint_$band.txt] [loop::target] 6e-9
+    sim::python lock.py lockpoint [file join $sim::dir lockpoint_$band.txt] [loop::target] 10e-9
 }
 
 # transistor reference path, pfd, pump, filter and window around the fitted oscillator and divider
@@ -157,7 +157,8 @@ proc loop::whole {name vdd trim band vd shift stop vectors} {
     append body "\nclogic_lo lo vss 5f"
     append body "\n[loop::reference [expr {0.5e-9 + $shift}]]"
     append body "\n[loop::release_request $vdd]"
-    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn [loop::tank_kick $vdd]"
+    append body "\n[loop::tank_kick]"
+    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn"
     append body "\n.tran $step $stop 0 $step"
     set tail [expr {max(0.0, $stop - 5 * [loop::period])}]
     append body "\n.meas tran supply_current avg i(vsupply) from=$tail to=$stop"
@@ -177,9 +178,9 @@ proc loop::main {} {
     set target [loop::target]
 
     set trim [vco::fit_trim]
-    set band [vco::band_for $target $trim]
+    set band [vco::band_guess $target $trim]
     puts "trim from vco::fit_trim at [sim::corner_temp [dict get $corner name]] C: $trim"
-    puts "band from vco::band_for: $band"
+    puts "first band from vco::band_guess: $band"
 
     # lock point at the loop's own step, the band moved while the target is off the ramp
     for {set try 0} {$try < $tries} {incr try} {
@@ -188,7 +189,12 @@ proc loop::main {} {
         if {$side == 0} {
             break
         }
-        set band [expr {$band - int($side)}]
+        # about 12 MHz a code, frequency falling with the code
+        set moved [expr {int(round(($target - [sim::value $point osc_mid_hz lockpoint_$band]) / 12e6))}]
+        if {$moved == 0} {
+            set moved [expr {int($side)}]
+        }
+        set band [expr {$band - $moved}]
         puts "target off the ramp, band moved to $band"
     }
     if {$side != 0} {
@@ -214,17 +220,12 @@ proc loop::main {} {
     sim::figure start_error_ps [sim::value $settled start_error_ps settle]
     sim::figure run_ns $run_ns %.0f
 
-    # count: the whole transistor deck for ten reference cycles, started in lock with a late feedback edge
-    set short [expr {$release + 1.5 * $period}]
-    loop::whole count_start $vdd $trim $band $vd 0 $short {v(xpll.ref) v(fb)}
-    set first [sim::value [sim::python lock.py start [file join $sim::dir count_start.txt] $period] start_error_ps count_start]
-    set tank_period [expr {1.0 / $target}]
-    # the feedback edge follows the tank's phase, so a later reference removes error in whole tank cycles only
-    set shift [expr {fmod($first * 1e-12 - $start_error + 10 * $tank_period, $tank_period)}]
+    # count: the whole transistor deck for ten reference cycles, started in lock; the start
+    # error is the divider's own release latency, which the prescaler's free phase sets
     set stop [expr {$release + 11.5 * $period}]
-    set values [loop::whole count $vdd $trim $band $vd $shift $stop {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)}]
+    set values [loop::whole count $vdd $trim $band $vd 0 $stop {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)}]
     set counted [sim::python lock.py count [file join $sim::dir count.txt] $period $target $release]
-    puts "count, power and start frequency from the run count: whole transistor deck, ten reference cycles from release, reference moved [format %.1f [expr {$shift * 1e12}]] ps"
+    puts "count, power and start frequency from the run count: whole transistor deck, ten reference cycles from release"
     foreach name {count_min count_max correction_sign transistor_start_error_ps transistor_mean_error_ps vd_change_mv start_frequency_error_mhz} {
         sim::figure $name [sim::value $counted $name count]
     }

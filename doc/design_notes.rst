@@ -9,3 +9,172 @@ Loop, behavioural
 bench/loop_behavioural.sp closes the loop on ideal elements (phase-integrating oscillator at 80 MHz/V, divider by 30, tri-state PFD with an 80 ps reset, ideal differential pump of 100 µA) around the filter values of the plan. Started 30.5 ps late from the lock point, its phase error falls to 1.45 ps over the last ten reference cycles of an 800 ns run, with a start frequency error of 0.004 MHz (make behavioural, model/lock.py). It took 8 s.
 
 The first behavioural run could not be measured: wrdata prints nine significant digits, so near 477 ns two samples 2 fs apart were written with the same time and the crossing search refused the time axis. The benches now set numdgt to 15 and wr_singlescale before every wrdata.
+
+Oscillator and tank
+-------------------
+
+Figures are from bench/vco_core.sp (schematic, ideal coil, 25 fF stand-ins for each tank load) at about 200 steps a cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 / 64 / 127 (GHz)
+     - Amplitude a side (V)
+     - Output DC (V)
+     - Start-up margin, code 127
+   * - tt
+     - 8.379 / 7.464 / 6.801
+     - 0.52 to 0.59
+     - 0.56 to 0.57
+     - 1.82
+   * - ss_hot
+     - 8.251 / 7.276 / 6.585
+     - 0.41 to 0.53
+     - 0.50 to 0.52
+     - 1.40
+   * - ff_cold
+     - 8.523 / 7.677 / 7.046
+     - 0.60 to 0.64
+     - 0.63
+     - 2.18
+   * - ss, 1.14 V, -40 °C
+     - 8.217 / 7.250 / 6.565
+     - 0.45 to 0.53
+     - 0.47 to 0.50
+     - 1.74
+
+The start-up margin is the core's negative conductance over the tank loss, small-signal at the DC point. The fixed capacitance is 248 fF a side at tt (244 to 257 fF over the corners), under the 300 fF budget, with the outp and outn wiring not included. A typical 12 ns transient of this deck took 113 to 162 s of CPU.
+
+Enable switch in the bias path
+   A series NMOS switch in the ibn path had too little gate drive at ss, 1.14 V, -40 °C, because its source sat at the 0.62 V diode. The 20 µA could not enter and the core never started. ibn now feeds the diode directly, and standby pulls ibn to vss through an NMOS.
+
+Bank bias resistors
+   rppd bias resistors on the bank nodes were ruled out by hand calculation. Their area capacitance makes each one a lossy line of about 13 kΩ at 7.5 GHz, which would collapse the bank Q with 127 units. The bank nodes are biased by MOS devices instead. A 0.5 to 1 µm PMOS pull-up still gave a Q of 8 to 17, and L = 2 µm gives 30 to 36.
+
+Bit switch too narrow
+   At W = 1 µm the Q with every bit on was 15.6. W = 2 µm gives 25 to 28, and the unit capacitor was raised to 4.4 fF to keep a 2.4 fF step.
+
+Constant wire loads break the binary ratio
+   A constant 1 fF load on every bit net put an estimated 35 MHz step at the MSB carry. The wire loads on the bit nets now scale with bit weight.
+
+Core current follows the swing
+   The AC-coupled pairs run in class AB, so cutting the mirror from 1:50 to 1:45 lowered the oscillating current by only 4 %. Core power at tt is 2.54 mW at band 64, 6 % over its 2.4 mW budget, and is kept for the 1.40 start-up margin at ss_hot.
+
+KVCO below plan (open)
+   KVCO,diff is about 44 MHz/V at tt (35 MHz over the control range at band 64), not the planned 80 MHz/V. The 0.55 V swing at the tank puts about 0.35 V on the segment switch nodes, which spreads each segment's turn-on over about 1.4 V of Vd. The segments stay one bank LSB each, as the specification sets. The loop filter and pump current must be re-derived for the measured gain once the model exists.
+
+p segments at ss, 1.14 V, -40 °C (open)
+   Body effect with vp near 0.4 V raises the switch threshold to about 0.73 V, and dn is at most 1.12 V, so the p segments centre only below Vd of about -0.36 V there. The n segments reach up to about -0.16 V. This is a small-signal estimate and has not been run as a transient.
+
+Divider
+-------
+
+Figures are from bench/divider.sp (schematic), with the tank signal driven through 280 Ω a side at 0.3 V amplitude and fb loaded by 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequencies (GHz)
+     - N measured for N = 30 / 31
+     - Prescaler / counter (mW)
+   * - tt
+     - 7.37, 7.62
+     - 30.00 / 31.00
+     - 4.71 / 0.28
+   * - ss_hot
+     - 6.8, 7.9
+     - 30.00 / 31.00
+     - 4.00 to 4.09 / 0.22 to 0.26
+   * - ff_cold
+     - 6.8, 8.7
+     - 30.00 / 31.00
+     - 5.07 to 5.31 / 0.28 to 0.37
+   * - ss, 1.14 V, -40 °C
+     - 7.9
+     - 30.00 / 31.00
+     - 3.95 to 3.97 / 0.25 to 0.26
+
+The prescaler holds two CML 2/3 cells and the counter two TSPC cells, so ck runs at about a quarter of the tank frequency. The second CML cell has its program input held high, so the counter's p1 input is unused and N = 16 + 8·p3 + 4·p2 + 2 + p0, which covers N = 30 and 31. The prescaler takes 4.71 mW at tt against its 3.0 mW budget, and more with a larger tank swing (5.46 mW at 0.6 V), because its latches have no tail. Its large-signal load on the tank is about 37.5 fF a side at 0.3 V. A bench run of 32 ns took 44 to 101 s of CPU.
+
+First CML cell at ss_hot
+   The tail device sat at 0.1 V drain-source and the master swung only 0.26 V, leaving a four-device stack with no headroom. The latches now have no tail, their clock gates biased at the gate voltage of the ibias diode, and p0 is out of the stack.
+
+TSPC first counter cell too slow
+   Driven by a full-swing 3.95 GHz clock at ss_hot it divided by 16 instead of 15, because it missed its swallow. That cell moved into the prescaler as a second CML cell, driven from the first cell's master through a 400 µA CML buffer, half a cycle earlier than its output, so the swallow lands at 7.9 GHz.
+
+CML-to-CMOS converter
+   An AC-coupled self-biased converter missed edges or, with a lower feedback resistor, drifted over the long swallow period and added an edge (N = 35 at ss_hot). It is now a DC-coupled tail-free pair with PMOS mirrors.
+
+Counter reset
+   With the second CML cell running through reset, its clock fought the TSPC preset and the first fb period after release was 21 to 29 cycles at some corners. ck to the counter's first cell is now gated by rstb. The release latency still spreads over about ±2 tank cycles with the prescaler's free phase (26.4 to 29.5 cycles at tt), because the prescaler itself is not reset.
+
+Operating point at ff_cold and ss_hot
+   With p0 low ngspice stopped at the initial point with "timestep too small", and more gmin or source steps did not help. The benches set rshunt to 1 GΩ (1 nA/V), which moved no figure by more than 0.1 %.
+
+Reference path, PFD, pump and window
+------------------------------------
+
+Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - up/dn pulse at zero offset (ps)
+     - 113.9
+     - 160.1
+     - 83.0
+   * - static phase offset at Vd -0.4 / -0.22 / -0.58 V (ps)
+     - 0.86 / 0.96 / 1.60
+     - 0.03 / 2.0 / 17.2
+     - 0.43 / 0.51 / -0.13
+   * - PFD width gain
+     - 1.30
+     - 1.33
+     - 1.24
+   * - window hi / lo trip, rising ramp (V)
+     - -0.222 / -0.581
+     - -0.209 / -0.553
+     - -0.237 / -0.624
+   * - refbuf ref delay (ps)
+     - 200
+     - 273
+     - 151
+
+refbuf, pfd, pump and window take about 0.63 mW together at tt. The reset pulse at ss_hot is over the plan's 150 ps and the static phase offset at ss_hot at the lower window edge is over 5 ps. refbuf at ss, -40 °C did not reach an operating point in a transient ("timestep too small"), and its cause has not been found.
+
+Pump switches miswired
+   Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
+
+PFD pulse of 340 ps
+   The reset path had two delay inverters and heavy output loads with gate delays near 40 ps. The reset now pulls the second TSPC stage high directly through a NAND with strong NMOS. A series-PMOS reset gate tried on the way cut the late pulse short and gave a width gain near 1.9.
+
+Complementary outputs lost
+   Pass gates in the upb and dnb paths truncated 100 ps pulses, so upb never went low. upb and dnb now come from two plain inverters.
+
+Dummy branch buffers saturated
+   Source and sink currents differed with channel-length modulation across Vd, leaving 55 to 74 mV of offset in the unity-gain dummy buffers and corrupting the common-mode sense. Each side now servos its own sink (vp) or source (vn) to the dummy node, with 1 pF on the dummy node, and the CMFB pair has a matched diode load.
+
+Dead zone from gated switch drivers
+   En-gated drivers filtered the 110 ps pulses (the PMOS gate reached only 0.76 V), giving a charge gain 3 to 5 times too high near zero offset. The switches are now driven straight from the PFD.
+
+Bias and output
+---------------
+
+The beta-multiplier bias gives 19.6 µA an output at tt, 23.8 µA at ss_hot and 18.1 µA at ff_cold (bench/bias.sp), 12.3 µA at ss, -40 °C and 33.1 µA at ff, 125 °C, 1.14 V, and it started on every 1 µs supply ramp that was run. The spread follows the constant-gm reference with rppd.
+
+The output buffer (bench/outbuf.sp) gives 532 mVppd at tt into 100 Ω and 150 fF a side with 0.3 V a side from the tank, and 13.8 mW. It gives 451 to 460 mVppd at ss_hot and 379 to 384 mVppd at ff, 1.14 V, 125 °C, short of 500 mVppd, and 14.4 mW at tt with 0.6 V in, over its 14 mW budget.
+
+Pre-driver too weak at 7.4 GHz
+   A CML main stage with a 9 mA tail behind a 200 Ω pre-driver gave 445 to 468 mVppd at tt, because the pre-driver current could not slew the main gates. Larger load resistors, PMOS bleeders and other widths each gained only 5 to 10 %.
+
+Main tail out of saturation
+   At ss_hot the main tail fell to about 0.1 V and left saturation. The main gates are now AC-coupled and biased from a replica, and the main pair has no tail, which raised tt to 532 mVppd.
+
+Swing at ss_hot (open)
+   At 125 °C the lower mobility needs more gate drive than the pre-driver delivers at 1.14 V, and more current in either stage did not help there. At ff, 1.14 V, 125 °C the bias current is 65 % high, so the output common mode falls to 0.51 V and both stages compress. A tail current set by a voltage over a matched rppd inside the buffer has not been tried.

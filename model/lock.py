@@ -30,6 +30,7 @@ def lock_point(path, target, start):
     control, freq = measure.frequency_curve(time[settled], tank[settled], vd[settled], cycles=20)
     order = np.argsort(control)
     control, freq = control[order], freq[order]
+    print(f"osc_mid_hz = {np.interp(np.median(control), control, freq):.6g}")
     if not freq.min() <= target <= freq.max():
         print(f"lock point outside the ramp: {freq.min() / 1e9:.5f} to {freq.max() / 1e9:.5f} GHz")
         print(f"lock_side = {1 if target > freq.max() else -1}")
@@ -97,7 +98,7 @@ def count(path, period, target, release):
 
 
 def main(argv):
-    commands = {"lockpoint": (lock_point, 3), "start": (start, 1), "settle": (settle, 1), "count": (count, 3)}
+    commands = {"lockpoint": (lock_point, 2), "start": (start, 1), "settle": (settle, 1), "count": (count, 3)}
     if len(argv) < 3 or argv[1] not in commands or len(argv) != 3 + commands[argv[1]][1]:
         raise SystemExit(__doc__)
     function, _ = commands[argv[1]]

@@ -1,0 +1,91 @@
+* differential current-steering charge pump with common-mode feedback
+.subckt pump up upb dn dnb vp vn vcm ibias en preset vdd vss
+
+* enable
+xen1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xen2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* bias input and gated nmos bias line
+xnb0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ; 20u diode
+xnb1 ibias en nbg vss sg13_lv_nmos w=1u l=0.13u ; passes the diode voltage, no dc current
+xnb2 nbg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the mirrors off in standby
+
+* pmos reference, 20u
+xpr0 pref nbg vss vss sg13_lv_nmos w=4u l=1u
+xpr1 pref pref vdd vdd sg13_lv_pmos w=20u l=1u ; unit of the source mirror
+xpr2 pref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* nmos reference, 20u
+xnr0 gn pref vdd vdd sg13_lv_pmos w=20u l=1u
+xnr1 gn gn vss vss sg13_lv_nmos w=8u l=1u ; unit of the sink mirror
+xnr2 gn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Each side has one fixed 100u device and one servoed to it. The servo holds the
+* dummy node at the output voltage with no other dc path there, so source and
+* sink match at the output voltage and the static phase offset does not follow
+* the channel-length modulation across the control range.
+xsp sp pref vdd vdd sg13_lv_pmos w=20u l=1u m=5 ; fixed source, low overdrive for headroom
+xkp np gnp vss vss sg13_lv_nmos w=8u l=1u m=5 ; servoed sink, headroom at vp = 0.2 v
+xsn sn gpn vdd vdd sg13_lv_pmos w=20u l=1u m=5 ; servoed source, headroom at vn = 1.0 v
+xkn nn gn vss vss sg13_lv_nmos w=8u l=1u m=5 ; fixed sink
+
+* vp side servo, pmos input for 0.2 to 0.6 v, drives the sink gate
+xbpt bpt pref vdd vdd sg13_lv_pmos w=20u l=1u ; 20u tail
+xbp1 bpa dp bpt vdd sg13_lv_pmos w=16u l=1u
+xbp2 gnp vp bpt vdd sg13_lv_pmos w=16u l=1u
+xbp3 bpa bpa vss vss sg13_lv_nmos w=4u l=2u
+xbp4 gnp bpa vss vss sg13_lv_nmos w=4u l=2u
+xbpc gnp vss cap_cmim w=36u l=36u m=1 ; 2p sets the dominant pole of the servo
+xbpo gnp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbpd dp vss cap_cmim w=26u l=26u m=1 ; 1p holds the dummy through one-sided pulses
+
+* vn side servo, nmos input for 0.6 to 1.0 v, drives the source gate
+xbnt bnt nbg vss vss sg13_lv_nmos w=4u l=1u ; 20u tail
+xbn1 bna dnd bnt vss sg13_lv_nmos w=8u l=1u
+xbn2 gpn vn bnt vss sg13_lv_nmos w=8u l=1u
+xbn3 bna bna vdd vdd sg13_lv_pmos w=8u l=2u
+xbn4 gpn bna vdd vdd sg13_lv_pmos w=8u l=2u
+xbnc gpn vdd cap_cmim w=36u l=36u m=1
+xbno gpn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbnd dnd vss cap_cmim w=26u l=26u m=1
+
+* cmfb, nmos pair on the dummy common mode against vcm, small matched injection on vp and vn
+xcs1 dp cms vss rppd w=0.5u l=780u b=0 m=1 ; 400k, averages the dummy nodes
+xcs2 dnd cms vss rppd w=0.5u l=780u b=0 m=1
+xct ct nbg vss vss sg13_lv_nmos w=1u l=1u ; 5u tail
+xca ca cms ct vss sg13_lv_nmos w=10u l=0.5u ; near weak inversion for gain
+xcb cb vcm ct vss sg13_lv_nmos w=10u l=0.5u
+xcm0 ca ca vdd vdd sg13_lv_pmos w=2u l=2u
+xcm2 cb cb vdd vdd sg13_lv_pmos w=2u l=2u ; matches the drain voltage of xca
+xcm1 gi ca vdd vdd sg13_lv_pmos w=2u l=2u
+xci0 gi gi vss vss sg13_lv_nmos w=1u l=4u
+xcip vp gi vss vss sg13_lv_nmos w=0.5u l=4u ; 0 to 2.5u
+xcin vn gi vss vss sg13_lv_nmos w=0.5u l=4u
+xcfp vp pref vdd vdd sg13_lv_pmos w=4u l=2.5u ; fixed 2.5u, the switching charge per cycle draws the common mode down
+xcfn vn pref vdd vdd sg13_lv_pmos w=4u l=2.5u
+
+* steering, switches driven straight from the pfd
+* In standby the pfd is held in reset, so up and dn stay low and every output switch is open.
+xwp1 vp upb sp vdd sg13_lv_pmos w=4u l=0.13u ; vp side, up sources
+xwp2 dp up sp vdd sg13_lv_pmos w=4u l=0.13u
+xwp3 vp dn np vss sg13_lv_nmos w=3u l=0.13u ; vp side, dn sinks
+xwp4 dp dnb np vss sg13_lv_nmos w=3u l=0.13u
+xwn1 vn dnb sn vdd sg13_lv_pmos w=4u l=0.13u ; vn side, dn sources
+xwn2 dnd dn sn vdd sg13_lv_pmos w=4u l=0.13u
+xwn3 vn up nn vss sg13_lv_nmos w=3u l=0.13u ; vn side, up sinks
+xwn4 dnd upb nn vss sg13_lv_nmos w=3u l=0.13u
+
+* preset divider, thirds of vdd, drawn only while preset is high
+xpe1 presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpe2 presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpd0 pd_t presetb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpd1 pd_t pd_n vss rppd w=1u l=77.6u b=0 m=1 ; 20k
+xpd2 pd_n pd_p vss rppd w=1u l=77.6u b=0 m=1
+xpd3 pd_p pd_b vss rppd w=1u l=77.6u b=0 m=1
+xpd4 pd_b preset vss vss sg13_lv_nmos w=2u l=0.13u
+xpp1 pd_p preset vp vss sg13_lv_nmos w=2u l=0.13u
+xpp2 pd_p presetb vp vdd sg13_lv_pmos w=2u l=0.13u
+xpn1 pd_n preset vn vss sg13_lv_nmos w=2u l=0.13u
+xpn2 pd_n presetb vn vdd sg13_lv_pmos w=2u l=0.13u
+
+.ends pump

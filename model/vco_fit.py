@@ -1,0 +1,495 @@
+"""Varactor trim fit and band figures for the VCO bench, printed as name = value lines."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import (MeasureError, band_overlap, coverage, crossings, frequency,  # noqa: E402
+                     frequency_curve, kvco, kvco_deviation_pct, read_table, read_waves)
+
+CODES = 64
+CENTRAL = (-0.64, -0.16)
+CENTRE = -0.4
+COIL_HENRY = 1.2e-9
+
+
+class FitError(ValueError):
+    """Raised when the trim cannot be fitted or lands outside the DAC."""
+
+
+def dac_code(value, name="code"):
+    """A DAC code as an int, refusing anything but a whole number in 0..63."""
+    try:
+        code = float(value)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} {value!r} is not a number") from None
+    if not np.isfinite(code) or code != round(code):
+        raise FitError(f"{name} {value!r} is not a whole number")
+    if not 0 <= code <= CODES - 1:
+        raise FitError(f"{name} {int(code)} is outside 0..{CODES - 1}")
+    return int(code)
+
+
+# pair model
+
+def step(vd, centre, width):
+    """Share of a pair's frequency step reached at vd (logistic)."""
+    return 1.0 / (1.0 + np.exp(-(np.asarray(vd, dtype=float) - centre) / width))
+
+
+def step_slope(vd, centre, width):
+    share = step(vd, centre, width)
+    return share * (1.0 - share) / width
+
+
+def fit_step(vd, freq):
+    """One logistic step on a gently curved background, from one segment's sweep.
+
+    Returns offset (Hz), slope (Hz/V), curvature (Hz/V^2), amplitude (Hz),
+    centre (V), width (V) and the rms misfit as a share of the frequency span.
+    """
+    vd = np.asarray(vd, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vd.size != freq.size:
+        raise FitError(f"{vd.size} control points but {freq.size} frequencies")
+    if vd.size < 10:
+        raise FitError(f"need at least 10 points on a ramp, got {vd.size}")
+    if not (np.all(np.isfinite(vd)) and np.all(np.isfinite(freq))):
+        raise FitError("ramp holds NaN or infinity")
+    span = freq.max() - freq.min()
+    if not span > 0:
+        raise FitError("frequency does not move over the ramp")
+    low, high = vd.min(), vd.max()
+    x = vd - CENTRE
+
+    def residual(params):
+        offset, slope, curvature, amplitude, centre, width = params
+        model = offset + slope * x + curvature * x ** 2 + amplitude * step(vd, centre, width)
+        return (model * span + freq.min() - freq) / span
+
+    # the background can hide the step, so start from several centres
+    best = None
+    bounds = ([-np.inf, -np.inf, -np.inf, 0.0, low, 0.02], [np.inf, np.inf, np.inf, np.inf, high, 0.5])
+    for centre in np.linspace(low + 0.1, high - 0.1, 6):
+        for width in (0.08, 0.2):
+            result = least_squares(residual, [0.0, 0.0, 0.0, 0.5, centre, width],
+                                   bounds=bounds, x_scale="jac")
+            if best is None or result.cost < best.cost:
+                best = result
+    offset, slope, curvature, amplitude, centre, width = best.x
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    if rms > 0.02:
+        raise FitError(f"one step misses the ramp by {100 * rms:.1f} % of its span")
+    if not low + 0.05 < centre < high - 0.05:
+        raise FitError(f"the step at {centre:.3f} V is not inside the ramp {low:.2f} to {high:.2f} V")
+    return {"offset": offset * span + freq.min(), "slope": slope * span,
+            "curvature": curvature * span, "amplitude": amplitude * span,
+            "centre": centre, "width": width, "rms": rms}
+
+
+# turn-on points against code
+
+def guess_threshold(kind, process, temp):
+    """Rough switch threshold with body effect, only for aiming the fit ramps."""
+    base = {"n": 0.6, "p": 0.7}[kind]
+    shift = {"ss": 0.04, "ff": -0.04}.get(process, 0.0)
+    return base + shift - 1.0e-3 * (temp - 27.0)
+
+
+def ideal_code(kind, vd, vdd, vtn):
+    """Real-valued DAC code that puts a segment's turn-on at vd, from the square-law picture."""
+    vcm = vdd / 2
+    if kind == "n":
+        level = vcm - vtn - vd / 2
+    elif kind == "p":
+        level = vcm + vtn + vd / 2
+    else:
+        raise FitError(f"segment kind {kind!r} is neither n nor p")
+    return level / vdd * CODES
+
+
+def segment_line(first, second):
+    """One segment's turn-on against its code, from fits at two codes.
+
+    Each argument is (code, fit). Returns the straight line through the two
+    turn-on points and the mean amplitude and width of the step.
+    """
+    (code_a, fit_a), (code_b, fit_b) = first, second
+    code_a, code_b = dac_code(code_a), dac_code(code_b)
+    if code_a == code_b:
+        raise FitError(f"a segment was measured at code {code_a} only")
+    per_code = (fit_b["centre"] - fit_a["centre"]) / (code_b - code_a)
+    if abs(per_code) < 0.003:
+        raise FitError(f"the turn-on moved {per_code * 1e3:.2f} mV a code only")
+    return {"code": code_a, "centre": fit_a["centre"], "per_code": per_code,
+            "amplitude": (fit_a["amplitude"] + fit_b["amplitude"]) / 2,
+            "width": (fit_a["width"] + fit_b["width"]) / 2}
+
+
+def code_for(line, target, name="segment"):
+    real = line["code"] + (target - line["centre"]) / line["per_code"]
+    return dac_code(round(real), f"{name} code for a turn-on at {target:.3f} V")
+
+
+def centre_at(line, code):
+    return line["centre"] + line["per_code"] * (code - line["code"])
+
+
+# trim
+
+def predicted_gain(vd, lines, centres, background):
+    slope, curvature = background
+    gain = slope + 2 * curvature * (np.asarray(vd, dtype=float) - CENTRE)
+    for name, line in lines.items():
+        gain = gain + line["amplitude"] * step_slope(vd, centres[name], line["width"])
+    return gain
+
+
+def flatness_pct(vd, gain):
+    mean = gain.mean()
+    return 100.0 * np.max(np.abs(gain - mean)) / abs(mean)
+
+
+def fit_trim(lines, background, window=CENTRAL, reach=(-0.8, 0.0), resolution=0.005):
+    """Pair turn-on points, and their codes, that make KVCO,diff flattest over the window.
+
+    lines maps n1, p1, n2, p2 to segment_line results and background is the
+    (slope, curvature) of what the segments leave; the n and p segment
+    of a pair share one turn-on point, searched inside reach where the DACs
+    can place it. Returns the codes, the two turn-on points and the
+    predicted deviation in percent. Raises FitError when no placement is
+    inside 0..63.
+    """
+    missing = {"n1", "p1", "n2", "p2"} - set(lines)
+    if missing:
+        raise FitError(f"segments {sorted(missing)} were not measured")
+    vd = np.linspace(window[0], window[1], 97)
+    points = np.arange(reach[0], reach[1] + resolution / 2, resolution)
+
+    # placements whose codes the DACs can reach
+    reachable = np.ones_like(points, dtype=bool), np.ones_like(points, dtype=bool)
+    for name in lines:
+        line = lines[name]
+        real = line["code"] + (points - line["centre"]) / line["per_code"]
+        inside = (np.round(real) >= 0) & (np.round(real) <= CODES - 1)
+        reachable[int(name[1]) - 1][:] &= inside
+    first, second = np.meshgrid(points, points, indexing="ij")
+    keep = (first <= second) & reachable[0][:, None] & reachable[1][None, :]
+    if not keep.any():
+        raise FitError(f"every turn-on point from {reach[0]} to {reach[1]} V needs a code outside 0..63")
+    first, second = first[keep], second[keep]
+    gain = np.tile(predicted_gain(vd, {}, {}, background), (first.size, 1))
+    for name, position in (("n1", first), ("p1", first), ("n2", second), ("p2", second)):
+        line = lines[name]
+        gain += line["amplitude"] * step_slope(vd[None, :], position[:, None], line["width"])
+    mean = gain.mean(axis=1)
+    deviation = 100.0 * np.max(np.abs(gain - mean[:, None]), axis=1) / np.abs(mean)
+    best = int(np.argmin(deviation))
+    targets = {1: first[best], 2: second[best]}
+
+    codes = {name: code_for(lines[name], targets[int(name[1])], name) for name in lines}
+    centres = {name: centre_at(lines[name], code) for name, code in codes.items()}
+    predicted = flatness_pct(vd, predicted_gain(vd, lines, centres, background))
+    return codes, targets, predicted
+
+
+# band edges
+
+def read_schedule(path):
+    table = read_table(path, 4)
+    schedule = []
+    for code, vd, start, stop in table:
+        if code != round(code) or not 0 <= code <= 127:
+            raise MeasureError(f"{path}: bank code {code} is not in 0..127")
+        if stop <= start:
+            raise MeasureError(f"{path}: window {start} to {stop} is empty")
+        schedule.append((int(code), vd, start, stop))
+    return schedule
+
+
+def half_cycle_frequency(time, signal, start, stop):
+    """Mean frequency from rising and falling crossings of a differential signal in a window.
+
+    Counting half cycles lets a window of two periods give three or more of
+    them, where whole cycles might give only one.
+    """
+    edges = np.sort(np.concatenate((crossings(time, signal), crossings(time, signal, rising=False))))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 4:
+        raise MeasureError(f"need three half cycles from {start} to {stop} s, found {max(edges.size - 1, 0)}")
+    return (edges.size - 1) / (2 * (edges[-1] - edges[0]))
+
+
+def slot_frequencies(time, signal, schedule):
+    return [(code, vd, half_cycle_frequency(time, signal, start, stop))
+            for code, vd, start, stop in schedule]
+
+
+def band_table(measured, vd_low=-0.8, vd_high=0.0):
+    """(code, f_low, f_high) rows in code order from (code, vd, f) slots."""
+    edges = {}
+    for code, vd, freq in measured:
+        if np.isclose(vd, vd_low):
+            edges.setdefault(code, {})["low"] = freq
+        elif np.isclose(vd, vd_high):
+            edges.setdefault(code, {})["high"] = freq
+        else:
+            raise MeasureError(f"slot of code {code} at Vd = {vd} is neither band edge")
+    rows = []
+    for code in sorted(edges):
+        if set(edges[code]) != {"low", "high"}:
+            raise MeasureError(f"code {code} lacks a band edge")
+        rows.append((code, edges[code]["low"], edges[code]["high"]))
+    return rows
+
+
+def band_figures(rows, target=7.3728e9, inside=(7.32e9, 7.68e9), steps=(7.2e9, 7.8e9)):
+    """Coverage about target, least overlap inside and largest step across the given ranges."""
+    cover_low, cover_high = coverage(rows, target)
+
+    def block(keep):
+        chosen = [row for row in rows if keep(row)]
+        if len(chosen) < 2:
+            raise MeasureError("fewer than two bands in the range")
+        codes = [row[0] for row in chosen]
+        if codes != list(range(codes[0], codes[0] + len(codes))):
+            raise MeasureError(f"bands in the range are not adjacent codes: {codes}")
+        return chosen
+
+    overlap, _ = band_overlap(block(lambda row: row[2] >= inside[0] and row[1] <= inside[1]))
+    _, step_max = band_overlap(block(lambda row: steps[0] <= (row[1] + row[2]) / 2 <= steps[1]))
+    return {"cover_low_ghz": cover_low / 1e9, "cover_high_ghz": cover_high / 1e9,
+            "overlap_pct": overlap, "step_max_mhz": step_max / 1e6}
+
+
+# ramps
+
+def ramp_curve(path, start, cycles=10):
+    time, (signal, control) = read_waves(path, 2)
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"{path}: no samples after {start} s")
+    return frequency_curve(time[keep], signal[keep], control[keep], cycles)
+
+
+def envelope_start(time, signal, settle_fraction=0.9):
+    """Time at which the peak of each cycle first reaches a share of its final value."""
+    edges = crossings(time, signal)
+    if edges.size < 6:
+        raise MeasureError(f"the oscillator made {max(edges.size - 1, 0)} cycles")
+    peaks = np.array([np.max(np.abs(signal[(time >= a) & (time < b)]))
+                      for a, b in zip(edges[:-1], edges[1:])])
+    final = np.median(peaks[-4:])
+    reached = np.flatnonzero(peaks >= settle_fraction * final)
+    return edges[reached[0] + 1], final
+
+
+# commands
+
+def parse_codes(text):
+    codes = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if name not in ("n1", "p1", "n2", "p2"):
+            raise FitError(f"unknown segment {name!r} in {text!r}")
+        codes[name] = dac_code(value, name)
+    return codes
+
+
+def command_coarse(args):
+    time, (signal, _) = read_waves(args.data, 2)
+    schedule = read_schedule(args.schedule)
+    for code, _, start, stop in schedule:
+        freq = frequency(time, signal, start, stop)
+        # trapezoidal integration runs slow by (w h)^2 / 12
+        freq *= 1.0 + (2 * np.pi * freq * args.step) ** 2 / 12
+        print(f"f_{code} = {freq:.9e}")
+    first_stop = schedule[0][3]
+    window = time <= first_stop
+    startup, peak = envelope_start(time[window], signal[window])
+    print(f"startup_s = {startup:.4e}")
+    print(f"amplitude_v = {peak / 2:.4f}")
+
+
+def command_capacitance(args):
+    codes = np.array([float(item.split(":")[0]) for item in args.points.split(",")])
+    freqs = np.array([float(item.split(":")[1]) for item in args.points.split(",")])
+    side = 2.0 / ((2 * np.pi * freqs) ** 2 * COIL_HENRY)
+    unit, base = np.polyfit(codes, side, 1)
+    print(f"base_ff = {base * 1e15:.1f}")
+    print(f"unit_ff = {unit * 1e15:.3f}")
+
+
+def parse_ramp(text):
+    """PATH@n1=C,p1=C: one fit transient and the codes of its active pair."""
+    path, separator, codes = text.partition("@")
+    if not separator:
+        raise FitError(f"ramp {text!r} is not PATH@CODES")
+    codes = parse_codes(codes)
+    pairs = {name[1] for name in codes}
+    if len(codes) != 2 or len(pairs) != 1 or {name[0] for name in codes} != {"n", "p"}:
+        raise FitError(f"ramp {path} must name the n and p segment of one pair")
+    return path, codes
+
+
+def window(text):
+    try:
+        start, stop = (float(value) for value in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not START,STOP") from None
+    return start, stop
+
+
+def segment_curve(time, signal, control, span, cycles):
+    keep = (time >= span[0]) & (time <= span[1])
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples from {span[0]} to {span[1]} s")
+    return frequency_curve(time[keep], signal[keep], control[keep], cycles)
+
+
+def command_trim(args):
+    measured = {name: [] for name in ("n1", "p1", "n2", "p2")}
+    slopes = []
+    curvatures = []
+    for item in args.ramp:
+        path, codes = parse_ramp(item)
+        time, (signal, vd_n, vd_p) = read_waves(path, 3)
+        for name, code in codes.items():
+            control, span = (vd_n, args.n_window) if name[0] == "n" else (vd_p, args.p_window)
+            fit = fit_step(*segment_curve(time, signal, control, span, args.cycles))
+            measured[name].append((code, fit))
+            slopes.append(fit["slope"])
+            curvatures.append(fit["curvature"])
+            print(f"centre_{name}_{code} = {fit['centre']:.4f}")
+    lines = {}
+    for name, fits in measured.items():
+        if len(fits) != 2:
+            raise FitError(f"segment {name} needs two codes, got {len(fits)}")
+        lines[name] = segment_line(*fits)
+        print(f"{name}_volts_per_code = {lines[name]['per_code']:.5f}")
+        print(f"{name}_width = {lines[name]['width']:.4f}")
+        print(f"{name}_step_hz = {lines[name]['amplitude']:.4e}")
+
+    # each sweep moved one line, so a Vd ramp sees the background of both
+    background = (2 * float(np.mean(slopes)), 2 * float(np.mean(curvatures)))
+    codes, targets, predicted = fit_trim(lines, background)
+    for name in ("n1", "p1", "n2", "p2"):
+        print(f"{name} = {codes[name]}")
+    print(f"turn_on_1 = {targets[1]:.4f}")
+    print(f"turn_on_2 = {targets[2]:.4f}")
+    print(f"predicted_dev_pct = {predicted:.2f}")
+
+    # every segment at the centre, for the peak-gain comparison
+    for name in ("n1", "p1", "n2", "p2"):
+        print(f"common_{name} = {code_for(lines[name], CENTRE, name)}")
+
+
+def command_code(args):
+    real = ideal_code(args.kind, args.target, args.vdd,
+                      guess_threshold(args.kind, args.process, args.temp))
+    # aims at the rails are clamped: they only place a fit ramp
+    print(f"code = {int(np.clip(round(real), 0, CODES - 1))}")
+
+
+def command_edges(args):
+    time, (signal, _) = read_waves(args.data, 2)
+    rows = band_table(slot_frequencies(time, signal, read_schedule(args.schedule)))
+    for code, low, high in rows:
+        print(f"low_{code} = {low:.9e}")
+        print(f"high_{code} = {high:.9e}")
+
+
+def command_figures(args):
+    rows = []
+    for code, low, high in read_table(args.table, 3):
+        if code != round(code):
+            raise MeasureError(f"{args.table}: bank code {code} is not a whole number")
+        rows.append((int(code), low, high))
+    for name, value in band_figures(rows).items():
+        print(f"{name} = {value:.6g}")
+
+
+def command_kvco(args):
+    vd, freq = ramp_curve(args.data, args.start, args.cycles)
+    gain = kvco(vd, freq)
+    low, high = CENTRAL
+    inside = (vd >= low) & (vd <= high)
+    print(f"kvco_mean = {gain[inside].mean():.6e}")
+    print(f"kvco_dev_pct = {kvco_deviation_pct(vd, gain, low, high):.4f}")
+    print(f"kvco_peak = {gain.max():.6e}")
+    print(f"f_centre = {np.interp(CENTRE, vd, freq):.9e}")
+
+
+def command_cm(args):
+    vcm, freq = ramp_curve(args.data, args.start, args.cycles)
+    kvco(vcm, freq)  # input checks
+    slope = np.polyfit(vcm, freq, 1)[0]
+    print(f"kvco_cm = {slope:.6e}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    coarse = commands.add_parser("coarse", help="frequency of each slot at a coarse step")
+    coarse.add_argument("data")
+    coarse.add_argument("schedule")
+    coarse.add_argument("--step", type=float, required=True, help="largest time step (s)")
+    coarse.set_defaults(run=command_coarse)
+
+    capacitance = commands.add_parser("capacitance", help="tank capacitance per side")
+    capacitance.add_argument("points", help="code:frequency,...")
+    capacitance.set_defaults(run=command_capacitance)
+
+    trim = commands.add_parser("trim", help="fit the trim from four ramps")
+    trim.add_argument("--ramp", action="append", required=True, help="PATH@n1=C,p1=C")
+    trim.add_argument("--n-window", type=window, required=True, help="START,STOP of the vn sweep (s)")
+    trim.add_argument("--p-window", type=window, required=True, help="START,STOP of the vp sweep (s)")
+    trim.add_argument("--cycles", type=int, default=10)
+    trim.set_defaults(run=command_trim)
+
+    code = commands.add_parser("code", help="DAC code for a turn-on point")
+    code.add_argument("--kind", choices=("n", "p"), required=True)
+    code.add_argument("--target", type=float, required=True)
+    code.add_argument("--vdd", type=float, required=True)
+    code.add_argument("--process", default="tt")
+    code.add_argument("--temp", type=float, default=27.0)
+    code.set_defaults(run=command_code)
+
+    edges = commands.add_parser("edges", help="band edges from the stepped transient")
+    edges.add_argument("data")
+    edges.add_argument("schedule")
+    edges.set_defaults(run=command_edges)
+
+    figures = commands.add_parser("figures", help="coverage, overlap and step from a band table")
+    figures.add_argument("table", help="code f_low f_high, one band a line")
+    figures.set_defaults(run=command_figures)
+
+    gain = commands.add_parser("kvco", help="KVCO,diff from a Vd ramp")
+    gain.add_argument("data")
+    gain.add_argument("--start", type=float, required=True)
+    gain.add_argument("--cycles", type=int, default=10)
+    gain.set_defaults(run=command_kvco)
+
+    common = commands.add_parser("cm", help="KVCO,CM from a common-mode ramp")
+    common.add_argument("data")
+    common.add_argument("--start", type=float, required=True)
+    common.add_argument("--cycles", type=int, default=10)
+    common.set_defaults(run=command_cm)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (MeasureError, FitError) as failure:
+        print(f"vco_fit: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
