@@ -130,9 +130,9 @@ Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schemat
      - 160.1
      - 83.0
    * - static phase offset at Vd -0.4 / -0.22 / -0.58 V (ps)
-     - 0.86 / 0.96 / 1.60
-     - 0.03 / 2.0 / 17.2
-     - 0.43 / 0.51 / -0.13
+     - 0.76 / 1.45 / -0.54
+     - -3.09 / -2.42 / -3.75
+     - 0.29 / 0.32 / -0.24
    * - PFD width gain
      - 1.30
      - 1.33
@@ -146,7 +146,7 @@ Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schemat
      - 273
      - 151
 
-refbuf, pfd, pump and window take about 0.63 mW together at tt. The reset pulse at ss_hot is over the plan's 150 ps and the static phase offset at ss_hot at the lower window edge is over 5 ps. refbuf at ss, -40 °C did not reach an operating point in a transient ("timestep too small"), and its cause has not been found.
+refbuf, pfd, pump and window take about 0.65 mW together at tt. The reset pulse at ss_hot is over the plan's 150 ps. refbuf at ss, -40 °C did not reach an operating point in a transient ("timestep too small"), and its cause has not been found.
 
 Pump switches miswired
    Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
@@ -163,6 +163,18 @@ Dummy branch buffers saturated
 Dead zone from gated switch drivers
    En-gated drivers filtered the 110 ps pulses (the PMOS gate reached only 0.76 V), giving a charge gain 3 to 5 times too high near zero offset. The switches are now driven straight from the PFD.
 
+Offset at ss_hot at the lower window edge
+   The static phase offset was 17.2 ps at ss_hot at Vd = -0.58 V. An operating point showed the vn-side servo's input pair in triode (gate 0.93 V, drain 0.52 V at 1.14 V), which left the dummy 72 mV above vn. Widening the vn source first made it worse, because the amplifier's output range was the limit. The servo now has a 2u/2u input pair and 32u/1u loads, the dummy tracks vn within 3 mV at every corner, and the offset over the tracking window is at most 3.75 ps at ss_hot and 1.45 ps at tt.
+
+CMFB too weak, then disturbing Vd
+   The CMFB injected ±1.25 µA about a fixed 2.5 µA and left 17.8 mV of a 30 mV error after 300 ns at tt. Scaling it by four made Vd drift 20 mV in 300 ns, because the injectors sit on vp and vn up to 0.8 V apart and an l = 4 µm sink changes its current by 5 % over that range. The CMFB is now push-pull with a 10 µA tail, every injector cascoded by a short device, and about 81 µS of injection gain a line at tt. It leaves 2.9 mV after 300 ns at tt. At ss_hot the common-mode loop rings at about 10 MHz and settles within 6 mV from 150 ns on.
+
+Cascode leakage in standby
+   8u/0.5u cascodes on vp and vn leaked 13 to 17 nA at ss_hot, since in this kit's model an 8 µm device of 0.5 µm or longer leaks about 30 nA at 125 °C, while a 2u/0.13u device leaks 0.23 nA. The cascodes are now 4u/0.13u with a higher NMOS cascode bias. At ff, 1.14 V, 125 °C the pump still leaks 18 to 34 nA on the lines in standby, as the first pump did.
+
+Reset pulse over the corners (open)
+   The reset pulse is 160 ps at ss_hot and 83 ps at ff_cold, a spread of 1.93 where the 80 to 150 ps window allows 1.875. An RC in the reset path added a delay that spread like a gate delay, or slowed the next stage. The reset loop needs a faster gate part (about 85 to 90 ps at tt) with about 20 ps of RC delay, which has not been built.
+
 Bias and output
 ---------------
 
@@ -178,3 +190,53 @@ Main tail out of saturation
 
 Swing at ss_hot (open)
    At 125 °C the lower mobility needs more gate drive than the pre-driver delivers at 1.14 V, and more current in either stage did not help there. At ff, 1.14 V, 125 °C the bias current is 65 % high, so the output common mode falls to 0.51 V and both stages compress. A tail current set by a voltage over a matched rppd inside the buffer has not been tried.
+
+Closed loop at tt
+-----------------
+
+make loop CORNER=tt (signoff sim, schematic) on the committed circuits gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Content
+     - Result
+     - CPU
+   * - fit_* (vco::fit_trim)
+     - oscillator, tank and DACs, four transients at 27 °C
+     - trim dp1 20, dp2 6, dn1 41, dn2 59
+     - about 6 min with the coarse pass
+   * - lockpoint_64, lockpoint_57
+     - oscillator, tank, DACs, bias, prescaler, counter held, output buffer and its load, vp and vn forced in a 30 ns ramp at 2.71 ps
+     - band 64 missed 7.3728 GHz, band 57 holds it at Vd = -0.2512 V with 40.3 MHz/V
+     - about 4 min each
+   * - settle
+     - refbuf, pfd, pump, filter, window and bias on transistors, with the oscillator and divider fitted to lockpoint_57, 800 ns from release with 30.1 ps of start error
+     - 9.14 ps largest error over the last ten reference cycles
+     - 657 s
+   * - count
+     - the whole transistor deck, ten reference cycles from release
+     - 30 tank cycles in every reference cycle; feedback 184 ps early and Vd falling 197 mV, so the correction has the right sign; 24.2 mW; 1.63 MHz start frequency error
+     - about 16 min
+   * - whole bench
+     -
+     -
+     - 2122 s of ngspice CPU, 2158 s wall
+
+One tt run of the vco bench (signoff sim, all its figures) took 778 s of ngspice CPU, and its runs at -40 and 125 °C 805 and 797 s.
+
+Whole transistor deck too slow for 800 ns
+   The first lock-point runs of the whole deck cost about 16 s of CPU a nanosecond at the loop's 2.71 ps step (8 ns took 131 s, 3.1 Newton iterations a point, 82 % of it in device evaluation with about 670 PSP transistors). An 800 ns run would take 3.5 h a corner, over the 30 minutes a corner that the specification allows, so the loop bench uses the specification's two-run form: a settling run with the oscillator and divider fitted at the corner, and ten reference cycles of the whole transistor deck started in lock. KLU cut the time of the whole deck by 12 % only, and a looser reltol by 3 %.
+
+Trim DACs cost most of the oscillator deck
+   Each DAC first had a two-inverter buffer for every bit, 96 transistors in all, which took about 64 % of the oscillator deck's time although they never switch. The code lines from the logic now drive the 2R legs directly, so the DACs hold resistors and a capacitor only, and a tt vco run fell from about 30 to 13 CPU minutes.
+
+Oscillator kick by initial condition
+   The first lock-point runs started the tank from 0.1 V of initial condition a side. The operating point then held the coupling capacitors off their bias, and their slow recovery bent the frequency against Vd into a U over the first 20 ns. A 5 fC current kick after a clean operating point replaced it.
+
+Static phase offset in lock (open)
+   In the settle run at tt the phase error settles to about -8.5 ps, not to the pump bench's 1 ps, which leaves lock_tt met by 0.9 ps only. The likely cause is an imbalance in the CMFB's fixed 2.5 µA injection (0.27 µA of difference gives 8.5 ps), which has not been confirmed by a run.
+
+Lock point at the edge of the window (open)
+   The band is moved from the vco bench's guess by the measured frequency at 12 MHz a code, so the loop locks in the first band that holds the target, here at Vd = -0.25 V, near the top of the tracking window rather than at its centre.

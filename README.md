@@ -34,7 +34,23 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-RESULTS
+Schematic figures at tt (1.20 V, 27 °C) from the runs named. Nothing has been extracted or drawn yet. Figures at the other corners, and the rows that are not met, stand in signoff/pending and in the sign-off report that CI prints.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Output range around 7.3728 GHz | 7.130 to 7.849 GHz | 7.32 to 7.68 GHz | vco bench, transistors |
+| Least band overlap | 54.6 % | at least 25 % | vco bench, transistors |
+| Largest band step, 7.2 to 7.8 GHz | 14.3 MHz | at most 20 MHz | vco bench, transistors |
+| KVCO,diff mean over the central 60 % | 32.9 MHz/V | | vco bench, transistors |
+| KVCO,diff deviation after trim, 27 / -40 / 125 °C | 13.4 / 15.1 / 6.6 % | at most 30 % | vco bench, transistors, trim held from 27 °C |
+| KVCO,CM against KVCO,diff | 34 % | at most 20 % (stretch) | vco bench, transistors |
+| Peak KVCO,diff against one common turn-on | 0.66 | at most 0.5 (stretch) | vco bench, transistors |
+| Largest phase error, last ten reference cycles | 9.1 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Tank cycles per reference cycle | 30 in each of ten | 30 | loop bench, run count: whole transistor deck |
+| Power, locked, with the converter load | 24.2 mW | at most 36 mW | loop bench, run count: whole transistor deck |
+| CPU of one loop bench run | 35 min | | make loop CORNER=tt |
+
+The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 16 s of CPU a nanosecond, so an 800 ns run would take 3.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: an 800 ns settling run with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck started in lock, which show the count and the sign of the correction. The phase-domain model, the logic, the pump bench and the layout are not built yet, so the bandwidth, phase margin, jitter, spur, drift and relock rows are open.
 
 ## Use
 
