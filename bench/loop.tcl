@@ -31,18 +31,10 @@ proc loop::step {} {
     expr {1.0 / (50.0 * [loop::target])}
 }
 
-proc loop::bits {code width} {
-    set nets {}
-    for {set bit 0} {$bit < $width} {incr bit} {
-        lappend nets [expr {($code >> $bit) & 1 ? "vdd" : "vss"}]
-    }
-    return $nets
-}
-
 proc loop::codes {trim band} {
-    set codes [loop::bits $band 7]
+    set codes [vco::bits $band 7]
     foreach dac {dp1 dp2 dn1 dn2} {
-        lappend codes {*}[loop::bits [dict get $trim $dac] 6]
+        lappend codes {*}[vco::bits [dict get $trim $dac] 6]
     }
     join $codes
 }

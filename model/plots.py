@@ -16,31 +16,29 @@ import lock  # noqa: E402
 import measure  # noqa: E402
 
 
-def settle(path, out, title):
-    table = measure.read_table(path, 2)
+def curve(x, y, xlabel, ylabel, title, out, band=None):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(table[:, 0] * 1e9, table[:, 1] * 1e12, marker=".", linewidth=1)
-    axes.axhspan(-10, 10, color="0.9")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("phase error at the PFD (ps)")
+    axes.plot(x, y, marker=".", linewidth=1)
+    if band:
+        axes.axhspan(*band, color="0.9")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out)
+
+
+def settle(path, out, title):
+    table = measure.read_table(path, 2)
+    curve(table[:, 0] * 1e9, table[:, 1] * 1e12, "time (ns)", "phase error at the PFD (ps)", title, out, (-10, 10))
 
 
 def tuning(path, out, title):
     time, (tank, vd) = lock.waves(path, 2)
     settled = time >= 10e-9
     control, freq = measure.frequency_curve(time[settled], tank[settled], vd[settled], cycles=20)
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(control, freq / 1e9, marker=".", linewidth=1)
-    axes.set_xlabel("Vd = vp - vn (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
+    curve(control, freq / 1e9, "Vd = vp - vn (V)", "frequency (GHz)", title, out)
 
 
 if __name__ == "__main__":
