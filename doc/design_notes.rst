@@ -130,9 +130,9 @@ Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schemat
      - 160.1
      - 83.0
    * - static phase offset at Vd -0.4 / -0.22 / -0.58 V (ps)
-     - 0.76 / 1.45 / -0.54
-     - -3.09 / -2.42 / -3.75
-     - 0.29 / 0.32 / -0.24
+     - 0.86 / 0.96 / 1.60
+     - 0.03 / 2.0 / 17.2
+     - 0.43 / 0.51 / -0.13
    * - PFD width gain
      - 1.30
      - 1.33
@@ -146,7 +146,7 @@ Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schemat
      - 273
      - 151
 
-refbuf, pfd, pump and window take about 0.65 mW together at tt. The reset pulse at ss_hot is over the plan's 150 ps. refbuf at ss, -40 °C did not reach an operating point in a transient ("timestep too small"), and its cause has not been found.
+refbuf, pfd, pump and window take about 0.63 mW together at tt. The reset pulse at ss_hot is over the plan's 150 ps, and the static phase offset at ss_hot at the lower window edge is over 5 ps. refbuf at ss, -40 °C did not reach an operating point in a transient ("timestep too small"), and its cause has not been found.
 
 Pump switches miswired
    Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
@@ -163,14 +163,8 @@ Dummy branch buffers saturated
 Dead zone from gated switch drivers
    En-gated drivers filtered the 110 ps pulses (the PMOS gate reached only 0.76 V), giving a charge gain 3 to 5 times too high near zero offset. The switches are now driven straight from the PFD.
 
-Offset at ss_hot at the lower window edge
-   The static phase offset was 17.2 ps at ss_hot at Vd = -0.58 V. An operating point showed the vn-side servo's input pair in triode (gate 0.93 V, drain 0.52 V at 1.14 V), which left the dummy 72 mV above vn. Widening the vn source first made it worse, because the amplifier's output range was the limit. The servo now has a 2u/2u input pair and 32u/1u loads, the dummy tracks vn within 3 mV at every corner, and the offset over the tracking window is at most 3.75 ps at ss_hot and 1.45 ps at tt.
-
-CMFB too weak, then disturbing Vd
-   The CMFB injected ±1.25 µA about a fixed 2.5 µA and left 17.8 mV of a 30 mV error after 300 ns at tt. Scaling it by four made Vd drift 20 mV in 300 ns, because the injectors sit on vp and vn up to 0.8 V apart and an l = 4 µm sink changes its current by 5 % over that range. The CMFB is now push-pull with a 10 µA tail, every injector cascoded by a short device, and about 81 µS of injection gain a line at tt. It leaves 2.9 mV after 300 ns at tt. At ss_hot the common-mode loop rings at about 10 MHz and settles within 6 mV from 150 ns on.
-
-Cascode leakage in standby
-   8u/0.5u cascodes on vp and vn leaked 13 to 17 nA at ss_hot, since in this kit's model an 8 µm device of 0.5 µm or longer leaks about 30 nA at 125 °C, while a 2u/0.13u device leaks 0.23 nA. The cascodes are now 4u/0.13u with a higher NMOS cascode bias. At ff, 1.14 V, 125 °C the pump still leaks 18 to 34 nA on the lines in standby, as the first pump did.
+Pump with a push-pull CMFB, tried and not kept
+   The CMFB of this pump injects ±1.25 µA about a fixed 2.5 µA and leaves 17.8 mV of a 30 mV common-mode error after 300 ns at tt. A second pump had a cascoded push-pull CMFB with about 81 µS of injection gain a line, which left 2.9 mV, and a vn-side servo with a 2u/2u input pair, which cut the static offset at ss_hot, Vd = -0.58 V, from 17.2 to 3.75 ps in bench/pfd_pump.sp (the vn servo's input pair had been in triode, leaving the dummy 72 mV above vn). In the loop's settle run at tt, however, its static phase offset in lock was -14 ps against -8.5 ps with this pump, so lock_tt would have been missed, and it was not kept. The difference between the pump bench's offset and the loop's has not been explained.
 
 Reset pulse over the corners (open)
    The reset pulse is 160 ps at ss_hot and 83 ps at ff_cold, a spread of 1.93 where the 80 to 150 ps window allows 1.875. An RC in the reset path added a delay that spread like a gate delay, or slowed the next stage. The reset loop needs a faster gate part (about 85 to 90 ps at tt) with about 20 ps of RC delay, which has not been built.
