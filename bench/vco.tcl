@@ -485,7 +485,8 @@ proc vco::kvco_ramp {name trim band} {
     variable hold_time
     set data [ramp $name $trim $band -0.8 0.0 [run_temp]]
     if {[catch {python kvco $data --start [expr {$hold_time + 0.5e-9}] --cycles 5} values]} {
-        puts "KVCO of the run $name not measured: [lindex [split [string trim $values] \n] end]"
+        set lines [lsearch -all -inline -not [split [string trim $values] \n] "child process exited abnormally"]
+        puts "KVCO of the run $name not measured: [lindex $lines end]"
         return ""
     }
     return $values

@@ -34,7 +34,7 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-Schematic figures at tt (1.20 V, 27 °C) from the runs named. Nothing has been extracted or drawn yet. Figures at the other corners, and the rows that are not met, stand in signoff/pending and in the sign-off report that CI prints.
+Schematic figures at tt (1.20 V, 27 °C) from `signoff run signoff/pll.toml` on this revision, with the bench run that made each. Nothing has been extracted or drawn yet. Figures at the other corners, and the rows that are not met, stand in signoff/pending and in the sign-off report that CI prints.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
@@ -45,7 +45,8 @@ Schematic figures at tt (1.20 V, 27 °C) from the runs named. Nothing has been e
 | KVCO,diff deviation after trim, 27 / -40 / 125 °C | 13.4 / 15.1 / 6.6 % | at most 30 % | vco bench, transistors, trim held from 27 °C |
 | KVCO,CM against KVCO,diff | 34 % | at most 20 % (stretch) | vco bench, transistors |
 | Peak KVCO,diff against one common turn-on | 0.66 | at most 0.5 (stretch) | vco bench, transistors |
-| Largest phase error, last ten reference cycles | 9.1 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Least band overlap over five mismatch samples | 51.7 % | at least 25 % | vco bench, transistors |
+| Largest phase error, last ten reference cycles | 9.26 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
 | Tank cycles per reference cycle | 30 in each of ten | 30 | loop bench, run count: whole transistor deck |
 | Power, locked, with the converter load | 24.2 mW | at most 36 mW | loop bench, run count: whole transistor deck |
 | CPU of one loop bench run | 35 min | | make loop CORNER=tt |
