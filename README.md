@@ -49,7 +49,9 @@ Schematic figures at tt (1.20 V, 27 °C) from `signoff run signoff/pll.toml` on 
 | Largest phase error, last ten reference cycles | 9.26 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
 | Tank cycles per reference cycle | 30 in each of ten | 30 | loop bench, run count: whole transistor deck |
 | Power, locked, with the converter load | 24.2 mW | at most 36 mW | loop bench, run count: whole transistor deck |
-| CPU of one loop bench run | 35 min | | make loop CORNER=tt |
+| Start frequency error at the preset | 1.59 MHz | | loop bench, run count: whole transistor deck |
+| CPU of one loop bench run | 34 min (2044 s) | | loop bench at tt |
+| Whole CI wall time | 50 min (2989 s) on 8 cores | aim 45 min | .ci/run on a clean clone |
 
 The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 16 s of CPU a nanosecond, so an 800 ns run would take 3.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: an 800 ns settling run with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck started in lock, which show the count and the sign of the correction. The phase-domain model, the logic, the pump bench and the layout are not built yet, so the bandwidth, phase margin, jitter, spur, drift and relock rows are open.
 
