@@ -135,9 +135,8 @@ proc loop::settle {name vdd vd oscillator offset stop} {
     sim::python lock.py [expr {$name eq "settle" ? "settle" : "start"}] [file join $sim::dir $name.txt] [loop::period]
 }
 
-# whole transistor deck from the lock point, reference delayed by shift
-proc loop::whole {name vdd trim band vd shift stop vectors} {
-    variable release
+# whole transistor deck from the lock point
+proc loop::whole {name vdd trim band vd stop} {
     set step [loop::step]
     lassign [loop::lines $vdd $vd] vp vn
     set body [loop::supplies $vdd]
@@ -147,14 +146,13 @@ proc loop::whole {name vdd trim band vd shift stop vectors} {
     append body "\nclogic_fb fb vss 5f"
     append body "\nclogic_hi hi vss 5f"
     append body "\nclogic_lo lo vss 5f"
-    append body "\n[loop::reference [expr {0.5e-9 + $shift}]]"
+    append body "\n[loop::reference 5e-10]"
     append body "\n[loop::release_request $vdd]"
     append body "\n[loop::tank_kick]"
     append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn"
     append body "\n.tran $step $stop 0 $step"
-    set tail [expr {max(0.0, $stop - 5 * [loop::period])}]
-    append body "\n.meas tran supply_current avg i(vsupply) from=$tail to=$stop"
-    append body "\n[loop::wrdata $name.txt $vectors]"
+    append body "\n.meas tran supply_current avg i(vsupply) from=[expr {$stop - 5 * [loop::period]}] to=$stop"
+    append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)}]"
     sim::run $name $body
 }
 
@@ -215,7 +213,7 @@ proc loop::main {} {
     # count: the whole transistor deck for ten reference cycles, started in lock; the start
     # error is the divider's own release latency, which the prescaler's free phase sets
     set stop [expr {$release + 11.5 * $period}]
-    set values [loop::whole count $vdd $trim $band $vd 0 $stop {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)}]
+    set values [loop::whole count $vdd $trim $band $vd $stop]
     set counted [sim::python lock.py count [file join $sim::dir count.txt] $period $target $release]
     puts "count, power and start frequency from the run count: whole transistor deck, ten reference cycles from release"
     foreach name {count_min count_max correction_sign transistor_start_error_ps transistor_mean_error_ps vd_change_mv start_frequency_error_mhz} {

@@ -25,7 +25,6 @@ proc sim::corner_temp {corner} {
 # write DECK.sp in the run folder around the header and the cells, run it, and return its name = value lines
 proc sim::run {name body {temp ""}} {
     variable dir
-    variable root
     variable cpu
     set header [open $::env(SIGNOFF_HEADER)]
     set text [read $header]
@@ -43,7 +42,6 @@ proc sim::run {name body {temp ""}} {
     close $deck
 
     set log [file join $dir $name.log]
-    set start [clock milliseconds]
     set here [pwd]
     cd $dir
     set failed [catch {exec /usr/bin/time -f "cpu_seconds %U %S" -o $name.time ngspice -b $path >& $log}]
@@ -64,8 +62,14 @@ proc sim::run {name body {temp ""}} {
         set cpu [expr {$cpu + $user + $system}]
     }
     close $times
+    # a measure line goes on with its window after the value
+    sim::values $output {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)}
+}
+
+# {name value} of every line of text that pattern takes apart
+proc sim::values {text pattern} {
     set values [dict create]
-    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)} $output] {
+    foreach {-> key value} [regexp -all -inline -line $pattern $text] {
         dict set values $key $value
     }
     return $values
@@ -87,9 +91,5 @@ proc sim::figure {name value {format %.4g}} {
 proc sim::python {script args} {
     variable root
     set output [exec python3 [file join $root model $script] {*}$args 2>@1]
-    set values [dict create]
-    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
-        dict set values $key $value
-    }
-    return $values
+    sim::values $output {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$}
 }
