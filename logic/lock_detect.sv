@@ -1,0 +1,74 @@
+module lock_detect #(
+    parameter int WIDTH = 14,
+    parameter int EXPECTED = 16,
+    parameter int WINDOWS = 4
+) (
+    input  logic             clk,
+    input  logic             rstb,
+    input  logic             enable,
+    input  logic             window_done,
+    input  logic [WIDTH-1:0] window_count,
+    input  logic             long_pulse,
+    input  logic             hi,
+    input  logic             lo,
+    output logic             locked,
+    output logic             lost
+);
+
+    logic [2:0] good;
+    logic       window_pulse;
+    logic       window_outside;
+    logic       count_wrong;
+    logic       primed;
+
+    assign count_wrong = window_count != WIDTH'(EXPECTED);
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            good           <= '0;
+            window_pulse   <= 1'b0;
+            window_outside <= 1'b0;
+            locked         <= 1'b0;
+            lost           <= 1'b0;
+            primed         <= 1'b0;
+        end else if (!enable) begin
+            good           <= '0;
+            window_pulse   <= 1'b0;
+            window_outside <= 1'b0;
+            locked         <= 1'b0;
+            lost           <= 1'b0;
+            primed         <= 1'b0;
+        end else if (!primed) begin
+            // the first window opens before the counter's first edge has crossed the synchroniser
+            window_pulse   <= 1'b0;
+            window_outside <= 1'b0;
+            primed         <= window_done;
+        end else begin
+            if (window_done) begin
+                window_pulse   <= long_pulse;
+                window_outside <= hi | lo;
+            end else begin
+                window_pulse   <= window_pulse | long_pulse;
+                window_outside <= window_outside | hi | lo;
+            end
+
+            // a control line outside the window stops acquisition, but a held lock survives it
+            if (long_pulse || (window_done && (count_wrong || window_pulse))) begin
+                good   <= '0;
+                locked <= 1'b0;
+                lost   <= 1'b1;
+            end else if (window_done) begin
+                if (window_outside || hi || lo) begin
+                    good <= '0;
+                end else if (good == 3'(WINDOWS - 1)) begin
+                    good   <= good + 1'b1;
+                    locked <= 1'b1;
+                    lost   <= 1'b0;
+                end else if (good < 3'(WINDOWS - 1)) begin
+                    good <= good + 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule

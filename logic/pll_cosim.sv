@@ -1,0 +1,140 @@
+module pll_cosim #(
+    parameter int RELEASE_CLOCK = 16
+) (
+    input  logic [11:0] pins,
+    input  logic [30:0] codes,
+    output logic [15:0] lines,
+    output logic [30:0] code_lines
+);
+
+    localparam int WRITES = 7;
+
+    logic       rstb;
+    logic       clk;
+    logic       fb;
+    logic       hi;
+    logic       lo;
+    logic       up_long;
+    logic       dn_long;
+    logic [2:0] pump;
+    logic       n31;
+    logic       track;
+
+    logic       host_write;
+    logic [3:0] host_address;
+    logic [7:0] host_write_data;
+    logic [7:0] host_read_data;
+    logic [3:0] write_index;
+    logic       handed_over;
+
+    logic [6:0] band;
+    logic [5:0] dac_p1, dac_p2, dac_n1, dac_n2;
+    logic [2:0] icp;
+    logic       logic_n31, tank_en, div_en, pump_en, out_en, ref_en, preset, run;
+    logic       locked, lost, cal_fail, hunt, busy;
+
+    assign {rstb, clk, fb, hi, lo, up_long, dn_long, pump, n31, track} = pins;
+
+    // seven writes, one cycle to leave idle and one of bias wait come before the oscillator wait
+    pll_logic #(
+        .BIAS_WAIT(1),
+        .OSC_WAIT (RELEASE_CLOCK - WRITES - 2)
+    ) u_logic (
+        .clk            (clk),
+        .rstb           (rstb),
+        .fb             (fb),
+        .hi             (hi),
+        .lo             (lo),
+        .up_long        (up_long),
+        .dn_long        (dn_long),
+        .host_write     (host_write),
+        .host_address   (host_address),
+        .host_write_data(host_write_data),
+        .host_read_data (host_read_data),
+        .band           (band),
+        .dac_p1         (dac_p1),
+        .dac_p2         (dac_p2),
+        .dac_n1         (dac_n1),
+        .dac_n2         (dac_n2),
+        .icp            (icp),
+        .n31            (logic_n31),
+        .tank_en        (tank_en),
+        .div_en         (div_en),
+        .pump_en        (pump_en),
+        .out_en         (out_en),
+        .ref_en         (ref_en),
+        .preset         (preset),
+        .run            (run),
+        .locked         (locked),
+        .lost           (lost),
+        .cal_fail       (cal_fail),
+        .hunt           (hunt),
+        .busy           (busy)
+    );
+
+    // host: the preset codes, then start without a search
+    always_comb begin
+        host_write      = write_index < WRITES;
+        host_address    = write_index;
+        host_write_data = 8'd0;
+        case (write_index)
+            4'd0: begin
+                host_address    = 4'd2;
+                host_write_data = {1'b0, codes[30:24]};
+            end
+            4'd1: begin
+                host_address    = 4'd3;
+                host_write_data = {2'b00, codes[23:18]};
+            end
+            4'd2: begin
+                host_address    = 4'd4;
+                host_write_data = {2'b00, codes[17:12]};
+            end
+            4'd3: begin
+                host_address    = 4'd5;
+                host_write_data = {2'b00, codes[11:6]};
+            end
+            4'd4: begin
+                host_address    = 4'd6;
+                host_write_data = {2'b00, codes[5:0]};
+            end
+            4'd5: begin
+                host_address    = 4'd1;
+                host_write_data = {5'b00000, pump};
+            end
+            4'd6: begin
+                host_address    = 4'd0;
+                host_write_data = {3'b000, 1'b0, n31, track, 1'b0, 1'b1};
+            end
+            default: ;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb)
+            write_index <= '0;
+        else if (write_index < WRITES)
+            write_index <= write_index + 1'b1;
+    end
+
+    // Until the sequencer has started the oscillator, the lines show the state that it is about to
+    // reach, so that a deck starting in the middle of the sequence sees its codes from time zero.
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb)
+            handed_over <= 1'b0;
+        else if (tank_en)
+            handed_over <= 1'b1;
+    end
+
+    always_comb begin
+        if (handed_over) begin
+            code_lines = {band, dac_p1, dac_p2, dac_n1, dac_n2};
+            lines      = {tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, logic_n31,
+                          locked, lost, cal_fail, hunt, busy};
+        end else begin
+            code_lines = codes;
+            lines      = {1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, pump, n31, 5'b00001};
+        end
+    end
+
+endmodule

@@ -1,0 +1,150 @@
+module sequencer #(
+    parameter int BIAS_WAIT = 256,
+    parameter int OSC_WAIT = 32
+) (
+    input  logic clk,
+    input  logic rstb,
+    input  logic start,
+    input  logic standby,
+    input  logic search,
+    input  logic search_finished,
+    input  logic search_fail,
+    output logic tank_en,
+    output logic div_en,
+    output logic out_en,
+    output logic ref_en,
+    output logic pump_en,
+    output logic preset,
+    output logic run,
+    output logic busy,
+    output logic searching,
+    output logic search_go,
+    output logic active,
+    output logic clear_flags
+);
+
+    typedef enum logic [3:0] {
+        IDLE,
+        BIAS,
+        START,
+        SEARCH,
+        PAUSE,
+        RELEASE,
+        ACTIVE,
+        STANDBY,
+        HALT
+    } state_t;
+
+    state_t      state;
+    state_t      next;
+    logic [8:0]  timer;
+    logic [8:0]  next_timer;
+    logic        calibrated;
+    logic        running;
+
+    assign running = next == START || next == SEARCH || next == PAUSE || next == RELEASE || next == ACTIVE;
+
+    always_comb begin
+        next       = state;
+        next_timer = (timer != 0) ? timer - 1'b1 : '0;
+
+        case (state)
+            IDLE:
+                if (start) begin
+                    next       = BIAS;
+                    next_timer = 9'(BIAS_WAIT - 1);
+                end
+            BIAS:
+                if (timer == 0 && standby) begin
+                    next = STANDBY;
+                end else if (timer == 0) begin
+                    next       = START;
+                    next_timer = 9'(OSC_WAIT - 1);
+                end
+            START:
+                if (standby) begin
+                    next = STANDBY;
+                end else if (timer == 0 && search && !calibrated) begin
+                    next = SEARCH;
+                end else if (timer == 0) begin
+                    next = RELEASE;
+                end
+            SEARCH:
+                if (standby) begin
+                    next = STANDBY;
+                end else if (search_finished && search_fail) begin
+                    next = HALT;
+                end else if (search_finished) begin
+                    next       = PAUSE;
+                    next_timer = 9'd1;
+                end
+            // run stays low for two cycles so that refbuf's flop sees a fresh release
+            PAUSE:
+                if (standby)
+                    next = STANDBY;
+                else if (timer == 0)
+                    next = RELEASE;
+            RELEASE:
+                if (standby)
+                    next = STANDBY;
+                else
+                    next = ACTIVE;
+            ACTIVE:
+                if (standby)
+                    next = STANDBY;
+            STANDBY:
+                if (!standby) begin
+                    next       = START;
+                    next_timer = 9'(OSC_WAIT - 1);
+                end
+            default: ;
+        endcase
+
+        if (!start)
+            next = IDLE;
+    end
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            state       <= IDLE;
+            timer       <= '0;
+            calibrated  <= 1'b0;
+            tank_en     <= 1'b0;
+            div_en      <= 1'b0;
+            out_en      <= 1'b0;
+            ref_en      <= 1'b0;
+            pump_en     <= 1'b0;
+            preset      <= 1'b1;
+            run         <= 1'b0;
+            busy        <= 1'b0;
+            searching   <= 1'b0;
+            search_go   <= 1'b0;
+            active      <= 1'b0;
+            clear_flags <= 1'b0;
+        end else begin
+            state       <= next;
+            timer       <= next_timer;
+            search_go   <= state != SEARCH && next == SEARCH;
+            clear_flags <= state == IDLE && next == BIAS;
+
+            if (next == IDLE)
+                calibrated <= 1'b0;
+            else if (state == SEARCH && search_finished && !search_fail)
+                calibrated <= 1'b1;
+            else if (state == START && next == RELEASE)
+                calibrated <= 1'b1;
+
+            tank_en   <= running;
+            div_en    <= running;
+            out_en    <= running;
+            ref_en    <= running;
+            run       <= next == SEARCH || next == RELEASE || next == ACTIVE;
+            preset    <= next != ACTIVE;
+            pump_en   <= next == ACTIVE;
+            busy      <= running && next != ACTIVE || next == BIAS;
+            searching <= next == SEARCH;
+            active    <= next == ACTIVE;
+        end
+    end
+
+endmodule
