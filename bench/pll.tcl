@@ -1,18 +1,27 @@
 #!/usr/bin/env tclsh
-# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop
+# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop|logic|logic_cosim
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 source [file join $here vco.tcl]
 source [file join $here loop.tcl]
+source [file join $here logic.tcl]
 
 set bench [lindex $argv 0]
 set start [clock milliseconds]
 switch -- $bench {
     vco { vco::main }
     loop { loop::main }
+    logic {
+        logic::main
+        exit 0
+    }
+    logic_cosim {
+        logic::cosim_demo
+        exit 0
+    }
     default {
-        puts stderr "usage: tclsh bench/pll.tcl vco|loop"
+        puts stderr "usage: tclsh bench/pll.tcl vco|loop|logic|logic_cosim"
         exit 2
     }
 }
