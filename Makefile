@@ -2,13 +2,19 @@ CORNER ?= tt
 BAND ?= 64
 CONFIG = signoff/pll.toml
 
-.PHONY: loop kvco test signoff behavioural
+.PHONY: loop kvco logic logic-cosim test signoff behavioural
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
 kvco:
 	signoff sim $(CONFIG) vco --corner $(CORNER) --samples 0 --at band=$(BAND)
+
+logic:
+	tclsh bench/pll.tcl logic
+
+logic-cosim:
+	tclsh bench/pll.tcl logic_cosim
 
 test:
 	python3 -m pytest -q tests
