@@ -137,6 +137,7 @@ struct Case {
     double start_error = 30e-12;
     double carry_code = -1;
     double carry_hz = 0.0;
+    double offset_hz = 0.0;
     double drift_start = 0.0;
     double drift_rate = 0.0;
     double leak = 0.0;
@@ -250,7 +251,7 @@ public:
     double target() const { return test.n * reference_hz; }
 
     double frequency(int code, double vd) const {
-        double f = test.table->frequency(code) * test.scale;
+        double f = test.table->frequency(code) * test.scale + test.offset_hz;
         if (test.carry_code >= 0 && code <= test.carry_code)
             f += test.carry_hz;
         if (now > test.drift_start)
@@ -632,6 +633,31 @@ void unreachable(const std::string &name, const BandTable &table, double scale, 
     report(test.name, failures == before ? format("cal_fail on band %.0f", bench.logic->band) : "FAILED");
 }
 
+// the target in the middle of a 40 MHz gap, so the nearest band misses it by more than a step and two counts
+void gap(const BandTable &table) {
+    int before = failures;
+    Case test;
+    test.name = "gap_at_target";
+    test.table = &table;
+    test.carry_hz = 40e6;
+    int code;
+    {
+        Bench probe(test, failures);
+        code = probe.best_band();
+        test.carry_code = code;
+        test.offset_hz = probe.target() - (probe.frequency(code, vd_centre) + probe.frequency(code + 1, vd_centre)) / 2;
+    }
+    Bench bench(test, failures);
+    bench.reset(20e-9);
+    bench.program(bench.base_ctrl());
+    bench.run_until([&] { return bench.logic->cal_fail || bench.logic->locked; }, 400e-6, "end of the search");
+    bench.expect(bench.logic->cal_fail, "cal_fail not asserted");
+    bench.expect(bench.first_lock < 0, "locked asserted");
+    int band = bench.logic->band;
+    bench.expect(band == code || band == code + 1, "search ended on band " + std::to_string(band) + ", not beside the gap");
+    report(test.name, failures == before ? format("cal_fail on band %.0f, %.1f MHz from the target", band, std::fabs(bench.frequency(band, vd_centre) - bench.target()) / 1e6) : "FAILED");
+}
+
 // lock, then a drift of the tank across several bands
 void drift(const std::string &name, const BandTable &table, double rate, int direction) {
     int before = failures;
@@ -857,6 +883,7 @@ int main(int argc, char **argv) {
     registers(tt);
     unreachable("target_above_top", tt, 0.85, 0);
     unreachable("target_below_bottom", tt, 1.10, 127);
+    gap(tt);
     carry(tt);
     drift("drift_down", tt, -0.6e12, -1);
     drift("drift_up", tt, 0.6e12, 1);
