@@ -112,7 +112,7 @@ proc logic::port_order {library kind} {
     set text [read $stream]
     close $stream
     set names {
-        pins {rstb clk fb hi lo up_long dn_long host_icp2 host_icp1 host_icp0 host_n31 host_track}
+        pins {logic_rstb clk fb hi lo up_long dn_long host_icp2 host_icp1 host_icp0 host_n31 host_track}
         codes {host_band6 host_band5 host_band4 host_band3 host_band2 host_band1 host_band0
                host_dp1_5 host_dp1_4 host_dp1_3 host_dp1_2 host_dp1_1 host_dp1_0
                host_dp2_5 host_dp2_4 host_dp2_3 host_dp2_2 host_dp2_1 host_dp2_0
@@ -238,7 +238,7 @@ proc logic::cosim_demo {} {
     puts $stream "cfb fb vss 10f"
     puts $stream "* reset pulse at power-up, every other input low"
     puts $stream "vrstb rstbsource 0 pwl(0 $vdd 0.2n $vdd 0.25n 0 1n 0 1.05n $vdd)"
-    puts $stream "rrstb rstbsource rstb 1k"
+    puts $stream "rrstb rstbsource logic_rstb 1k"
     foreach net {hi lo up_long dn_long} {
         puts $stream "r$net $net vss 1k"
     }

@@ -141,7 +141,7 @@ module sequencer #(
             run       <= next == SEARCH || next == RELEASE || next == ACTIVE;
             preset    <= next != ACTIVE;
             pump_en   <= next == ACTIVE;
-            busy      <= running && next != ACTIVE || next == BIAS;
+            busy      <= (running && next != ACTIVE) || next == BIAS;
             searching <= next == SEARCH;
             active    <= next == ACTIVE;
         end

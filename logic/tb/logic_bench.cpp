@@ -722,8 +722,6 @@ void standby(const BandTable &table) {
     Case test;
     test.name = "standby_wake";
     test.table = &table;
-    test.drift_start = 1e9;
-    test.drift_rate = 0;
     Bench bench(test, failures);
     bench.reset(20e-9);
     bench.program(bench.base_ctrl());
@@ -736,12 +734,10 @@ void standby(const BandTable &table) {
     bench.run_for(3 * clock_period);
     bench.standby_band = band;
     bench.standby_watch = true;
-    bench.run_for(30e-6);
-    test.drift_start = bench.now - 1e-6;
-    test.drift_rate = -5e6 / 1e-6;
-    bench.run_for(1e-6);
-    test.drift_rate = 0;
-    test.drift_start = 1e9;
+    bench.run_for(15e-6);
+    // the tank falls 5 MHz while it sleeps, about 10 C of warming
+    test.offset_hz = -5e6;
+    bench.run_for(15e-6);
     bench.standby_watch = false;
     int dacs_after = bench.logic->dac_p1 | bench.logic->dac_p2 << 6 | bench.logic->dac_n1 << 12 | bench.logic->dac_n2 << 18;
     bench.expect(dacs == dacs_after && bench.logic->band == band, "codes lost in standby");
@@ -764,7 +760,7 @@ void standby(const BandTable &table) {
     bench.expect(order_ok, "preset opened before run");
     bench.expect(pump_ok, "pump_en and preset out of step");
     bench.expect(bench.logic->band == band, "band moved at wake");
-    report(test.name, failures == before ? format("preset closed through standby, relocked %.2f us after wake", relock * 1e6) : "FAILED");
+    report(test.name, failures == before ? format("preset closed through standby, relocked %.2f us after wake, vd %.3f V", relock * 1e6, bench.vd()) : "FAILED");
 }
 
 // a loop that cannot hold its frequency, or that holds it with long pump pulses, must never read locked
