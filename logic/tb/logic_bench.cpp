@@ -716,6 +716,33 @@ void carry(const BandTable &table) {
     report(test.name, failures == before ? format("hunt after %.0f steps, none in the next 200 us", changes) : "FAILED");
 }
 
+// lock on band 1 and drift down: the tracker steps to band 0, then a request past the end sets cal_fail
+void tracker_end(const BandTable &table) {
+    int before = failures;
+    Case test;
+    test.name = "tracker_end";
+    test.table = &table;
+    test.search = false;
+    test.band = 1;
+    test.drift_start = 1e9;
+    test.drift_rate = -0.6e12;
+    {
+        Bench probe(test, failures);
+        test.offset_hz = probe.target() - probe.frequency(1, vd_centre);
+    }
+    Bench bench(test, failures);
+    bench.reset(20e-9);
+    bench.program(bench.base_ctrl());
+    bench.run_until([&] { return bench.logic->locked; }, 60e-6, "lock");
+    test.drift_start = bench.now;
+    bench.watch_band = true;
+    bench.run_until([&] { return bench.logic->cal_fail; }, 100e-6, "cal_fail at the end of the bank");
+    bench.run_for(20e-6);
+    bench.expect(bench.logic->band == 0, "band " + std::to_string(bench.logic->band) + " after the end of the bank");
+    bench.expect(bench.tracker_steps_down == 1 && bench.tracker_steps_up == 0, "tracker steps other than one from band 1 to 0");
+    report(test.name, failures == before ? "one step to band 0, then cal_fail" : "FAILED");
+}
+
 // standby with a tank that moves while it sleeps, then wake and relock without a search
 void standby(const BandTable &table) {
     int before = failures;
@@ -883,6 +910,7 @@ int main(int argc, char **argv) {
     carry(tt);
     drift("drift_down", tt, -0.6e12, -1);
     drift("drift_up", tt, 0.6e12, 1);
+    tracker_end(tt);
     standby(tt);
     never_locked("slip_off_band", tt, 2, 0.0, true);
     never_locked("long_pulse_leak", tt, 0, 0.16, false);
