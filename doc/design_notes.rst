@@ -245,3 +245,158 @@ Trim fit at ss_hot
 
 KVCO,diff changes sign at ff_cold
    At ff_cold the n-segment sweeps show a falling background of -13 to -16 MHz/V at high vn, so after the trim KVCO,diff is about -23 MHz/V at Vd = -0.76 V and crosses zero near -0.6 V. The vco bench then refuses a deviation, and the loop bench's lock point at band 74 found the frequency not monotonic in Vd. The cause in the tank has not been found.
+
+Logic
+-----
+
+The logic is pll_logic (logic/pll_logic.sv and one file for each module below it) in the clk domain at 122.88 MHz. A Gray counter clocked by fb is read through a two-flop synchroniser, and every count window is a whole number of clk cycles. Every flop is reset asynchronously by rstb, which is also released asynchronously. No register changes after reset until the host writes ctrl, so the release cannot upset a state, but the host must not write in the clk cycle in which rstb rises.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk, rstb
+     - in
+     - logic clock (ref/2 from refbuf), active-low reset
+   * - fb
+     - in
+     - feedback from the counter, clocks the Gray counter
+   * - hi, lo
+     - in
+     - window comparator outputs, clocked on clk
+   * - up_long, dn_long
+     - in
+     - flags from the loop, high while UP or DN has been on for more than about 500 ps
+   * - host_write, host_address[3:0], host_write_data[7:0]
+     - in
+     - register write, taken on the rising edge of clk
+   * - host_read_data[7:0]
+     - out
+     - register at host_address, registered, valid one cycle after the address
+   * - band[6:0], dac_p1, dac_p2, dac_n1, dac_n2 [5:0], icp[2:0], n31
+     - out
+     - codes from the registers (band0 to band6, dp1_0 to dp1_5 and so on in circuits/pll.spice)
+   * - tank_en, div_en, out_en, ref_en, pump_en, preset, run
+     - out
+     - enables, preset switch and release request from the sequencer
+   * - locked, lost, cal_fail, hunt, busy
+     - out
+     - status
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Meaning
+   * - 0
+     - ctrl
+     - 4:0
+     - 0
+     - bit 0 start, 1 standby, 2 track, 3 n31, 4 search (run the band search at start)
+   * - 1
+     - pump
+     - 2:0
+     - 3
+     - pump-current code on icp
+   * - 2
+     - band
+     - 6:0
+     - 64
+     - bank code, written by the host, the search and the tracker (the host wins)
+   * - 3 to 6
+     - dac_p1, dac_p2, dac_n1, dac_n2
+     - 5:0
+     - 32
+     - varactor trim
+   * - 7
+     - status
+     - 4:0
+     - 0
+     - read only: bit 0 locked, 1 lost, 2 cal_fail, 3 hunt, 4 busy
+
+Sequence
+   Setting start leaves idle and clears lost, cal_fail and hunt. After 256 cycles for the bias (2.1 µs) the oscillator, divider, output buffer and reference path are enabled with the preset closed, and 32 cycles (260 ns) are given to the oscillator. With search set, run is asserted so that the counter runs, while the pump stays off and the preset closed. The search then sets the bits of band MSB first. Each trial band settles for 16 cycles and fb is counted over 2048 cycles, which is 4096 reference cycles and a target count of 4096 for either N. A count at or above the target keeps the bit, since the frequency falls with the code. The result c and the band c + 1 are counted once more and the nearer of the two is kept, which places the lock point within about half a step of the centre of the control range. The search takes nine windows (about 151 µs). run then falls for two cycles, and rises again to request the release, which refbuf's flop makes on the next rising edge of ref. On the next clk edge the preset opens and pump_en rises. Without search the oscillator wait leads straight to the release. Clearing start returns to idle from any state.
+
+cal_fail
+   The search sets cal_fail when its final count lies more than STEP_COUNTS + 2 = 9 counts from the target (STEP_COUNTS = 7 is about 12.6 MHz at 7.37 GHz over 4096 reference cycles), or when it ends on code 0 or 127 with the target beyond. The sequence then halts with every enable low and the preset closed.
+
+Lock and loss of lock
+   Count windows of 8 cycles (16 reference cycles) run back to back from the release, sharing their end samples. The first one is discarded because it opens before the counter's first edge has crossed the synchroniser. locked is asserted after four windows in a row with exactly 16 counts, no long pulse and hi and lo low at every sample. A wrong count or a long pulse at any time clears locked and asserts lost, and lost clears when locked is asserted again. hi or lo alone does not clear a held lock, so a tracker step keeps it. Each of up_long and dn_long sets a flop on its own rising edge, because the flag can be shorter than a clk period. The flop is read through a two-flop synchroniser and cleared once seen, and both are held clear outside the locked phase.
+
+Drift tracker
+   With track set, the tracker starts 512 cycles after the release. When hi holds for eight samples it lowers the code by one (higher frequency), when lo holds it raises it, and then it waits 512 cycles. A request past code 0 or 127 sets cal_fail and changes nothing. Two opposite steps within 7865 cycles (64.0 µs) set hunt, and the tracker makes no more steps until the next start.
+
+Standby and wake
+   Setting standby turns off the tank, divider, output buffer, reference path and pump and lowers run, while the preset stays closed and every register keeps its value. Clearing it starts the oscillator and, after the oscillator wait, requests the release without a new search, and the preset opens only on the clk edge after run rises.
+
+Logic bench
+   logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code, the plan's filter on each side (23 kΩ, 15 pF, 0.95 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), hi and lo compare Vd with -0.70 and -0.12 V on clk, and up_long or dn_long rises when the PFD has held UP or DN for 500 ps. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 11.7 to 13.2 MHz near the N = 30 and 31 targets.
+
+   At every clk edge the bench checks that the pump is never on with the preset closed, that the preset never opens before the release, that the preset is closed and the pump off while busy, that locked is never asserted within 28 cycles of a long pulse or of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of either. Every case starts with a reset, during which every output must hold its reset value. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled.
+
+.. list-table:: Logic bench, tclsh bench/pll.tcl logic (RTL with the loop model)
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - calibration at tt, ss_hot and ff_cold, N = 30 and 31
+     - bands 72, 52, 56, 39, 92 and 69, each the nearest or (ss_hot, N = 30) within one count of it, locked 154.1 µs after start
+   * - registers
+     - every register read back, status not writable
+   * - target above the top band, below the bottom band
+     - cal_fail on band 0 and on band 127, never locked
+   * - target in the middle of a 40 MHz gap
+     - cal_fail on band 72, 25.8 MHz from the target
+   * - carry step of 30 MHz added below the lock band, tank drifting down
+     - hunt after two steps, no step in the next 200 µs
+   * - drift of 0.6 MHz/µs down and up for 120 µs
+     - six steps down and five up, one code each, no hunt, locked held
+   * - drift past the end of the bank from band 1
+     - one step to band 0, then cal_fail
+   * - standby for 30 µs with a 5 MHz move of the tank, then wake
+     - preset closed through standby, codes kept, relocked 0.63 µs after wake
+   * - band two codes off the target with the tracker off (slipping)
+     - never locked, lost asserted
+   * - pump leakage of 16 % of the pump current (about 650 ps of static UP)
+     - never locked, lost asserted, counts exact
+   * - release at a random counter phase, three seeds
+     - lost at first, locked 0.87 to 1.65 µs after release
+   * - reset in the bias wait, oscillator start, search, release, acquisition, lock, standby and halt
+     - reset values in each, then a clean calibration and lock
+
+The bench gave failures = 0. Under signoff sim (signoff/pll.toml, bench logic) the whole run took 26 s of wall time, of which the Verilator build took 20 to 23 s of CPU, the bench 1.1 to 1.6 s and the reset test 1.0 to 1.5 s.
+
+Reset test
+   logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait and a 4-cycle oscillator wait. It asserts rstb with every other input unknown (clk toggling between unknowns too), then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
+
+d_cosim wrapper
+   logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[11:0] (logic_rstb, clk, fb, hi, lo, up_long, dn_long, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes the preset codes and ctrl (start and track, no search) through the host port, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening and pump_en rising one edge later. Until the sequencer has started the oscillator, the wrapper drives its outputs with the state the sequencer is about to reach (codes from the preset lines, tank, divider, output and reference enabled, preset closed), so the codes hold from the start of a deck. logic::cosim_build FOLDER RELEASE_CLOCK builds the library with ngspice vlnggen, and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns), and preset and pump_en switching together at 99.9 ns.
+
+Logic fault
+   tests/faults/tracker_wrong_way.patch makes the tracker step the band the wrong way. On a patched copy of the branch tclsh bench/pll.tcl logic gave failures = 14 (carry_hunt, drift_down, drift_up and tracker_end) and reset_unknowns = 0.
+
+First lock window short
+   In the first runs every clean acquisition asserted lost. The first window after the release counted 13 edges, because it opened before the counter's first edge had crossed the synchroniser. That window is now discarded.
+
+Long pulses carried from the search
+   The PFD runs free with the pump off during the search, so its long pulses were still in the pulse catchers when the loop was released, and lost was asserted at once. The catchers are now held clear outside the locked phase.
+
+Reset never applied in Verilator
+   With a synchronised copy of rstb as the reset of the clk domain, the first reset in Verilator left band, the DAC codes, icp and preset at zero. Verilator starts every signal at zero, so the copy never saw a falling edge. Every flop is now reset by rstb itself.
+
+Icarus and SystemVerilog
+   Icarus 13 rejected inside expressions and conditional expressions between enum values, so the sequencer decodes its states with plain comparisons and if statements.
+
+vlnggen library name
+   ngspice vlnggen names its library after the first .v source and makes ".so" when there is none, so logic::cosim_build renames it to pll_cosim.so.
+
+d_cosim output timing (open)
+   d_cosim posts every output change 1 ns after the event by default and sets every output to zero at initialisation, so in the first demo the codes appeared 1 ns after time zero. The delay is now 100 ps. The operating point of a deck still sees every logic output at zero, so a loop deck that needs the DAC and bank nodes at their codes at time zero must set them with .ic.
+
+One output vector does not fit (open)
+   The wrapper needs 43 inputs and 47 outputs. vlnggen's shim reads and writes each port bit with a 32-bit integer shift, so a port wider than 32 bits would map its upper bits onto the lower ones. The wrapper therefore has two vectors each way, and logic::cosim_lines takes their order from the inputs.h and outputs.h that vlnggen writes, rather than assuming one.
