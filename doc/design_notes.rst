@@ -335,7 +335,7 @@ Standby and wake
    Setting standby turns off the tank, divider, output buffer, reference path and pump and lowers run, while the preset stays closed and every register keeps its value. Clearing it starts the oscillator and, after the oscillator wait, requests the release without a new search, and the preset opens only on the clk edge after run rises.
 
 Logic bench
-   logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code, the plan's filter on each side (23 kΩ, 15 pF, 0.95 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), hi and lo compare Vd with -0.70 and -0.12 V on clk, and up_long or dn_long rises when the PFD has held UP or DN for 500 ps. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 11.7 to 13.2 MHz near the N = 30 and 31 targets.
+   logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code, the plan's filter on each side (23 kΩ, 15 pF, 0.95 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), hi and lo compare Vd with -0.70 and -0.12 V on clk, and up_long or dn_long rises when the PFD has held UP or DN for 500 ps. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 10.1 to 14.5 MHz at the bands that hold the N = 30 and 31 targets.
 
    At every clk edge the bench checks that the pump is never on with the preset closed, that the preset never opens before the release, that the preset is closed and the pump off while busy, that locked is never asserted within 28 cycles of a long pulse or of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of either. Every case starts with a reset, during which every output must hold its reset value. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled.
 
@@ -345,7 +345,7 @@ Logic bench
    * - Case
      - Result
    * - calibration at tt, ss_hot and ff_cold, N = 30 and 31
-     - bands 72, 52, 56, 39, 92 and 69, each the nearest or (ss_hot, N = 30) within one count of it, locked 154.1 µs after start
+     - bands 72, 52, 56, 39, 92 and 69, each the nearest or (ss_hot, N = 30) within one count of it, locked 154.1 µs after reset
    * - registers
      - every register read back, status not writable
    * - target above the top band, below the bottom band
@@ -372,7 +372,7 @@ Logic bench
 The bench gave failures = 0. Under signoff sim (signoff/pll.toml, bench logic) the whole run took 26 s of wall time, of which the Verilator build took 20 to 23 s of CPU, the bench 1.1 to 1.6 s and the reset test 1.0 to 1.5 s.
 
 Reset test
-   logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait and a 4-cycle oscillator wait. It asserts rstb with every other input unknown (clk toggling between unknowns too), then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
+   logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait and a 4-cycle oscillator wait. It asserts rstb with every other input unknown and toggles clk four times, then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
 
 d_cosim wrapper
    logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[11:0] (logic_rstb, clk, fb, hi, lo, up_long, dn_long, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes the preset codes and ctrl (start and track, no search) through the host port, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening and pump_en rising one edge later. Until the sequencer has started the oscillator, the wrapper drives its outputs with the state the sequencer is about to reach (codes from the preset lines, tank, divider, output and reference enabled, preset closed), so the codes hold from the start of a deck. logic::cosim_build FOLDER RELEASE_CLOCK builds the library with ngspice vlnggen, and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns), and preset and pump_en switching together at 99.9 ns.
