@@ -278,7 +278,6 @@ public:
     int tracker_steps_down = 0;
     int tracker_steps_up = 0;
     int band_changes_after = 0;
-    double last_band_change = -1.0;
     double first_lock = -1.0;
     double last_long = -1.0;
     double last_slip = -1.0;
@@ -303,7 +302,7 @@ private:
             double dt = std::min(substep, until - now);
             double current = 0.0;
             if (logic->pump_en && released)
-                current = sim_pump() * pfd_state + test.leak * sim_pump();
+                current = pump_current() * (pfd_state + test.leak);
             if (logic->preset)
                 current += (vd_centre / 2 - side_c2) / preset_r;
             double through_r = (side_c2 - side_c1) / filter_r;
@@ -315,7 +314,7 @@ private:
         }
     }
 
-    double sim_pump() const { return 160e-6 * std::pow(1.12, static_cast<int>(logic->icp)); }
+    double pump_current() const { return 160e-6 * std::pow(1.12, static_cast<int>(logic->icp)); }
 
     bool oscillating() const { return logic->tank_en && logic->div_en && oscillator_on >= 0 && now - oscillator_on >= oscillator_start; }
 
@@ -325,7 +324,6 @@ private:
         if (pfd_state != 0)
             clear_long();
         pfd_state = state;
-        pfd_since = now;
         if (state != 0)
             next_long_check = now + long_pulse;
         else
@@ -459,7 +457,6 @@ private:
         }
 
         if (logic->band != band_before) {
-            last_band_change = now;
             if (watch_band) {
                 if (std::getenv("LOGIC_BENCH_TRACE"))
                     std::printf("trace %s %.4f us: band %d to %d, vd %.3f, hunt %d\n", test.name.c_str(), now * 1e6,
@@ -542,7 +539,6 @@ private:
     bool clock_high = false;
     bool released = false;
     double oscillator_on = -1;
-    double pfd_since = 0;
     double side_c1 = vd_centre / 2;
     double side_c2 = vd_centre / 2;
     long long fb_edges = 0, reference_edges = 0, slip_base = 0;
