@@ -249,6 +249,9 @@ proc logic::cosim_demo {} {
     puts $stream ".tran 10p [expr {$first_edge + ($release_clock + 4) * $period}]"
     puts $stream ".control"
     puts $stream "run"
+    puts $stream "set wr_singlescale"
+    puts $stream "set numdgt=15"
+    puts $stream "wrdata held.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(tank_en) v(div_en) v(out_en) v(ref_en) v(icp0) v(icp1) v(icp2)"
     foreach at [list 0.5e-9 [expr {$first_edge + ($release_clock + 3) * $period}]] name {band_start band_end} {
         puts $stream "let $name = 0"
         for {set bit 0} {$bit < 7} {incr bit} {
@@ -275,5 +278,39 @@ proc logic::cosim_demo {} {
             puts "$name = $value"
         }
     }
+    puts "held_changes = [held_changes [file join $folder held.txt] $vdd 0.3e-9]"
     puts "deck: $deck"
+}
+
+# crossings of vdd/2 after a time on lines that must hold from the start (codes and enables)
+proc logic::held_changes {path vdd after} {
+    set stream [open $path]
+    set changes 0
+    set previous {}
+    while {[gets $stream line] >= 0} {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] == 0} {
+            continue
+        }
+        if {[lindex $values 0] < $after} {
+            continue
+        }
+        set levels {}
+        foreach value [lrange $values 1 end] {
+            lappend levels [expr {$value > $vdd / 2}]
+        }
+        if {$previous ne {}} {
+            foreach old $previous new $levels {
+                if {$old != $new} {
+                    incr changes
+                }
+            }
+        }
+        set previous $levels
+    }
+    close $stream
+    if {$previous eq {}} {
+        error "no samples after $after s in $path"
+    }
+    return $changes
 }
