@@ -105,22 +105,22 @@ A second reading of the plan and the specification, with no simulation, gave fou
      - Severity
      - Fix or state
      - Test or run
-   * - R1
+   * - S1
      - A trim fitted at each temperature end hides a fixed trim's drift: heated from -40 to 125 °C with the codes held, Vtn falls about 0.115 V, every turn-on point moves about +0.23 V in Vd, and KVCO over the outer part of the central range falls well below the new mean.
      - binding
      - Fixed. The vco bench fits the trim once, at the corner's own temperature, and holds those codes in its runs at -40 and 125 °C. DAC references that track a replica Vtn are not built.
      - Row kvco_flat at both temperature ends of every corner.
-   * - R2
+   * - S2
      - C1 leaks in a 2 s standby, both control lines droop together, the window still accepts Vd, the preset stays open, and a CMFB acting through 150 ps reset pulses needs more than 1.4 µs to restore the common mode, so relock passes 2 µs.
      - binding
      - Not built yet. The logic must keep the preset closed through standby and open it when the counter and PFD are released, and the relock model must start from the preset voltages with the worst Vd after a 20 °C change.
      - Row relock and the logic bench's standby case, both on signoff/pending.
-   * - R3
+   * - S3
      - With tracking off, a 1 MHz frequency error slips one cycle every 30 µs, so one count window in 460 is wrong and locked is asserted about 99 % of the time; a random counter phase at cold start gives exact counts with 1 ns of error.
      - binding
      - Not built yet. Any UP or DN pulse longer than about 500 ps must assert lost, locked needs four windows with no such pulse and with hi and lo low, and the drift model must use the same rule.
      - Row drift_lock and the logic bench's lock cases, both on signoff/pending.
-   * - R4
+   * - S4
      - With both gate pairs AC-coupled and biased apart, nothing sets the DC level of the oscillator outputs, so a 10 % n/p current difference moves it about 0.25 V and can push a pair into triode.
      - binding
      - Fixed. Each PMOS gate is biased through an rppd from its own drain, so the PMOS pair sets the output level, and ibn alone sets the current; the ibp port is gone.
