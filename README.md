@@ -29,6 +29,7 @@ Its LC oscillator is tuned coarsely by a 7-bit cap_cmim bank and finely by a lin
 | prescaler | circuits/prescaler.spice | CML 2/3 cell with CML-to-CMOS output |
 | counter | circuits/counter.spice | TSPC 2/3 cells, N = 16 + 8p3 + 4p2 + 2p1 + p0 |
 | outbuf | circuits/outbuf.spice | CML output buffer with pre-driver into the converter's clock input |
+| logic | logic/pll_logic.sv | sequencer, band search, registers, lock detection, drift tracker, standby and wake, in the 122.88 MHz clk domain |
 
 circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the converter's clock-input load (100 Ω differential in rppd, 150 fF a side) are in bench/.
 
@@ -53,17 +54,20 @@ Schematic figures at tt (1.20 V, 27 °C) from `signoff run signoff/pll.toml` on 
 | CPU of one loop bench run | 34 min (2044 s) | | loop bench at tt |
 | Whole CI wall time | 50 min (2989 s) on 8 cores | aim 45 min | .ci/run on a clean clone |
 
-The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 16 s of CPU a nanosecond, so an 800 ns run would take 3.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: an 800 ns settling run with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck started in lock, which show the count and the sign of the correction. The phase-domain model, the logic, the pump bench and the layout are not built yet, so the bandwidth, phase margin, jitter, spur, drift and relock rows are open.
+The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 16 s of CPU a nanosecond, so an 800 ns run would take 3.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: an 800 ns settling run with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck started in lock, which show the count and the sign of the correction.
+
+The logic bench (bench logic, RTL with the loop as a model) gives logic.failures = 0 over its cases (calibration at the three corners' band tables, a target above the top band, below the bottom one and in a gap, an oversized carry step, drift in both directions, the tracker at the end of the bank, standby and wake, a slipping loop, random release phases and reset in every phase), and its reset test in Icarus gives logic.reset_unknowns = 0. The phase-domain model, the pump bench and the layout are not in this tree yet, so the bandwidth, phase margin, jitter, spur, drift and relock rows are open.
 
 ## Use
 
 ```
 make loop CORNER=tt         # closed loop on transistors at one corner
+make logic                  # logic bench with the loop model, and the reset test in Icarus
 make test                   # unit tests of the measurements and fits
 ```
 
-`make kvco CORNER=ff_cold BAND=64` runs the VCO bench at one corner, `make behavioural` the behavioural loop, and `make signoff` the whole sign-off.
+`make kvco CORNER=ff_cold BAND=64` runs the VCO bench at one corner, `make logic-cosim` runs the logic through d_cosim in a small ngspice deck, `make behavioural` the behavioural loop, and `make signoff` the whole sign-off.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, which runs the benches over corners and mismatch samples and judges each figure against the specification's limits (signoff/pll.limits.toml, a locked copy). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not met or not built yet, which CI prints.
+The project needs `signoff`, the sign-off tool installed on the design machines, which runs the benches over corners and mismatch samples and judges each figure against the specification's limits (signoff/pll.limits.toml and signoff/tank_array.limits.toml, locked copies). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not met or not built yet, which CI prints. CI (.ci/run) runs make test and then `signoff run` on each configuration in signoff/, and prints every bench run's CPU.
 
-The tools used are ngspice 45, Tcl 8.6, Python 3.11 with NumPy, SciPy, pytest and matplotlib (requirements.txt), and the IHP SG13G2 PDK under PDK_ROOT.
+The tools used are ngspice 45, Tcl 8.6, Python 3.11 with NumPy, SciPy, pytest and matplotlib (requirements.txt), Verilator 5 and Icarus Verilog for the logic, and the IHP SG13G2 PDK under PDK_ROOT.
