@@ -2,20 +2,29 @@
 .subckt counter ck p1 p2 p3 modout fb rstb vdd vss
 
 * reset polarity
-* rstb low presets a2 m2 a3 m3 to 0 1 0 1 with the clock of cell 2 gated low. Cell 1 sits
-* in the prescaler with its p held high and runs on through reset, so p1 is not used here
-* and the first fb edge follows release by 26 to 30 tank cycles at tt, set by where
-* release falls in the ck period.
+* rstb low presets a2 m2 a3 m3 to 0 1 0 1, and the prescaler holds ck low at the same time.
 xrstp rst rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xrstn rst rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* release latch
+* run = rstb latched while ck is low and cleared at once by rstb low, so a release while ck
+* is high waits for the next low phase and ckg never gets a runt pulse.
+xckbp ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xckbn ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlp1 runb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlp2 runb ckb ly vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlp3 ly run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xln1 runb rstb lx vss sg13_lv_nmos w=1u l=0.13u ng=1
+xln2 lx ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xln3 lx run vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlip run runb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlin run runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * clock gate
-* The prescaler runs on through reset, so cell 2 gets its clock through a gate that rests
-* low while rstb is low, and the preset is not fought by the clock.
 xgp1 gq ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xgp2 gq rstb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xgp2 gq run vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xgn1 gq ck gx vss sg13_lv_nmos w=2u l=0.13u ng=1
-xgn2 gx rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgn2 gx run vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgip ckg gq vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1              ; eight clock gates of cell 2
 xgin ckg gq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
@@ -96,6 +105,11 @@ xf2p fb fbn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1                ; 10 ff of wir
 xf2n fb fbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * wire loads
+cwckb ckb vss 1f
+cwrunb runb vss 1f
+cwrun run vss 1f
+cwlx lx vss 1f
+cwly ly vss 1f
 cwgq gq vss 1f
 cwgx gx vss 1f
 cwckg ckg vss 1f

@@ -37,7 +37,7 @@ xdacn1 dn1_0 dn1_1 dn1_2 dn1_3 dn1_4 dn1_5 dn1 vdd vss dac6
 xdacn2 dn2_0 dn2_1 dn2_2 dn2_3 dn2_4 dn2_5 dn2 vdd vss dac6
 
 * n = 30 + n31
-xprescaler tankp tankn n31 modin modout ck div_en ib_cml vdd vss prescaler
+xprescaler tankp tankn n31 modin modout ck div_en rstb ib_cml vdd vss prescaler
 xcounter ck vdd vdd vdd modin fb rstb vdd vss counter
 
 xoutbuf tankp tankn outp outn out_en ib_out vdd vss outbuf

@@ -1,5 +1,5 @@
 * prescaler: cells 0 and 1 of the divider in cml, clock output to the counter in cmos
-.subckt prescaler inp inn p0 modin modout ck en ibias vdd vss
+.subckt prescaler inp inn p0 modin modout ck en rstb ibias vdd vss
 
 * control inverters
 xenbp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -8,6 +8,8 @@ xpbp pb p0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xpbn pb p0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmibp modinb modin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmibn modinb modin vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrstp rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        ; six reset gates and two steering switches
+xrstn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * clock bias
 * The latches have no tail. The clock gates sit at the vgs of the ibias diode, so the
@@ -68,9 +70,15 @@ xm02c2 m02h ckn vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 * cell 1 clock: buffer on the master of cell 0, then ac coupled
 * The buffer takes the master, half a tank cycle ahead of a0, so the mod pulse of cell 1
 * covers a whole high phase of a0 at 7.9 ghz ss_hot as well as at ff_cold.
+* In reset the tail is steered to a pair with both gates at vdd, so b1 rests at zero difference
+* and its own common mode. The coupling caps then start from the mean of the running clock.
 xbf1 b1n da0p b1t vss sg13_lv_nmos w=6u l=0.13u ng=2      ; gates on the master
 xbf2 b1p da0n b1t vss sg13_lv_nmos w=6u l=0.13u ng=2
-xbft b1t ibias vss vss sg13_lv_nmos w=20u l=0.13u ng=2      ; about 400 ua
+xbfs b1t rstb b1s vss sg13_lv_nmos w=10u l=0.13u ng=2      ; 20 mv drop at 400 ua
+xbfd b1d rst b1s vss sg13_lv_nmos w=4u l=0.13u ng=1
+xbd1 b1n vdd b1d vss sg13_lv_nmos w=2u l=0.13u ng=1         ; equal halves of the tail in reset
+xbd2 b1p vdd b1d vss sg13_lv_nmos w=2u l=0.13u ng=1
+xbft b1s ibias vss vss sg13_lv_nmos w=20u l=0.13u ng=2      ; about 400 ua
 xbfrp vdd b1p vss rppd w=1u l=6u b=0 m=1             ; 1.6k, about 0.5 v swing
 xbfrn vdd b1n vss rppd w=1u l=6u b=0 m=1
 xc1p b1n ck1p cap_cmim w=10u l=10u m=1                       ; 150 ff, about four times the clock gates
@@ -123,6 +131,17 @@ xm12c2 m12h ck1n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmop vdd m0p modout vss sg13_lv_nmos w=1u l=0.13u ng=1      ; follower keeps the external load off m0p
 xmon modout ibias vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
+* reset state
+* rstb low holds a0 m0 = 0 0 and cell 1 at a1 m1 = 1 1 with its masters at 0 1, which is what
+* they compute from that state, so ck rests low and nothing moves in cell 1 at release. The
+* masters of cell 0 keep tracking the tank and need no reset.
+xra0 a0p rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; beats the master during the fight in track
+xrm0 m0p rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; m0 agrees with its master, so no fight
+xra1 a1n rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; fights its master through the half-open clock
+xrm1 m1n rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrd1 da1p rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrdm1 dm1n rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
 * cml to cmos from cell 1
 * Cell 1 swings about 0.7 v, so the pair is dc coupled and works as two switches.
 * An ac-coupled input drifts during the long phase of a swallow cycle and adds an edge.
@@ -168,6 +187,9 @@ cwm01x m01x vss 1f
 cwb1p b1p vss 1f
 cwb1n b1n vss 1f
 cwb1t b1t vss 1f
+cwb1s b1s vss 1f
+cwb1d b1d vss 1f
+cwrst rst vss 1f
 cwck1p ck1p vss 1f
 cwck1n ck1n vss 1f
 cwda1p da1p vss 1f
