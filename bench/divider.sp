@@ -77,13 +77,11 @@ let lat = vector(6)
 let k = 0
 while k < 6
   let t_r = -1
-  let t_f = -1
   let t_e = -1
   let kk = k + 1
   meas tran t_r when v(rstb)=half rise=$&kk
-  meas tran t_f when v(fb)=half fall=1 td=t_r
   meas tran t_e when v(fb)=half rise=1 td=t_r
-  if (t_r lt 0) or (t_f lt t_r) or (t_e lt t_f) or (t_e - t_r gt 39*t_tank)
+  if (t_r lt 0) or (t_e lt t_r) or (t_e - t_r gt 39*t_tank)
     let failures = failures + 1
   end
   let lat[k] = (t_e - t_r)/t_tank
@@ -146,6 +144,15 @@ let den = vc*vc + vsn*vsn
 let y_re = (ic*vc + isn*vsn)/den
 let y_im = (ic*vsn - isn*vc)/den
 
+* the same while held in reset, before the first release
+let t_h0 = 4*t_tank
+let t_h1 = 20*t_tank
+meas tran vch integ v_c from=t_h0 to=t_h1
+meas tran vsh integ v_s from=t_h0 to=t_h1
+meas tran ich integ i_c from=t_h0 to=t_h1
+meas tran ish integ i_s from=t_h0 to=t_h1
+let y_hold = (ich*vsh - ish*vch)/(vch*vch + vsh*vsh)
+
 if failures = 0
   let f_tank_ghz = 1e-9/t_tank
   echo "f_tank_ghz = $&f_tank_ghz"
@@ -179,6 +186,8 @@ if failures = 0
   echo "p_counter_mw = $&p_counter_mw"
   echo "tank_load_ff = $&load_ff"
   echo "tank_load_kohm = $&load_kohm"
+  let load_hold_ff = 1e15*y_hold/omega
+  echo "tank_load_reset_ff = $&load_hold_ff"
 end
 echo "measure_failures = $&failures"
 .endc

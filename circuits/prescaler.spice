@@ -132,16 +132,16 @@ xmop vdd m0p modout vss sg13_lv_nmos w=1u l=0.13u ng=1      ; follower keeps the
 xmon modout ibias vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * reset state
-* rstb low holds a0 m0 = 0 0 and cell 1 at a1 m1 = 1 1 with its masters at 0 1, which is what
-* they compute from that state, so ck rests low and nothing moves in cell 1 at release. The
-* masters of cell 0 keep tracking the tank and need no reset.
+* rstb low holds a0 m0 = 0 0 and cell 1 at a1 m1 = 1 0 with its masters at 0 0, which is what
+* they compute from that state with modin low, so ck rests low and nothing moves in cell 1 at
+* release. The masters of cell 0 keep tracking the tank and need no reset.
 xra0 a0p rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; fights the master while the slave tracks
 xra0u a0n rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; keeps a0n high through that fight
-xrm0 m0p rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; m0 agrees with its master, so no fight
+xrm0 m0p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      ; no fight, weak so m0 rests near its cml low
 xra1 a1n rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; fights its master through the half-open clock
-xrm1 m1n rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrd1 da1p rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrdm1 dm1n rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrm1 m1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrd1 da1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrdm1 dm1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * cml to cmos from cell 1
 * Cell 1 swings wide at half rate, so the pair is dc coupled and works as two switches.
