@@ -8,8 +8,15 @@ xpbp pb p0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xpbn pb p0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmibp modinb modin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmibn modinb modin vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrstp rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        ; six reset gates and two steering switches
-xrstn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* release buffer
+* rstb is buffered here so the external line sees one small gate and every reset device
+* lets go within a few tens of ps.
+xrsap rsa rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrsan rsa rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrlsp rls rsa vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1        ; tail switch and the next stage
+xrlsn rls rsa vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrstp rst rls vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1        ; five reset gates and the dummy steering switch
+xrstn rst rls vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * clock bias
 * The latches have no tail. The clock gates sit at the vgs of the ibias diode, so the
@@ -31,6 +38,7 @@ xa01t da0n a0n a01x vss sg13_lv_nmos w=4u l=0.13u ng=2
 xa01f da0p a0p a01s vss sg13_lv_nmos w=4u l=0.13u ng=2
 xa01m da0p m0p a01s vss sg13_lv_nmos w=4u l=0.13u ng=2
 xa01x a01x m0n a01s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xa01r da0p rst a01s vss sg13_lv_nmos w=8u l=0.13u ng=2      ; d = 0 in reset, wins against the series pair
 xa01h1 da0p da0n a01h vss sg13_lv_nmos w=3u l=0.13u ng=2
 xa01h2 da0n da0p a01h vss sg13_lv_nmos w=3u l=0.13u ng=2
 xa01c1 a01s ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2      ; 6u and 4u pairs, scaled with the 2k loads
@@ -74,7 +82,7 @@ xm02c2 m02h ckn vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 * and its own common mode. The coupling caps then start from the mean of the running clock.
 xbf1 b1n da0p b1t vss sg13_lv_nmos w=6u l=0.13u ng=2      ; gates on the master
 xbf2 b1p da0n b1t vss sg13_lv_nmos w=6u l=0.13u ng=2
-xbfs b1t rstb b1s vss sg13_lv_nmos w=10u l=0.13u ng=2      ; 20 mv drop at 400 ua
+xbfs b1t rls b1s vss sg13_lv_nmos w=10u l=0.13u ng=2      ; under 20 mv drop at 320 ua
 xbfd b1d rst b1s vss sg13_lv_nmos w=4u l=0.13u ng=1
 xbd1 b1n vdd b1d vss sg13_lv_nmos w=2u l=0.13u ng=1         ; equal halves of the tail in reset
 xbd2 b1p vdd b1d vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -132,15 +140,14 @@ xmop vdd m0p modout vss sg13_lv_nmos w=1u l=0.13u ng=1      ; follower keeps the
 xmon modout ibias vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * reset state
-* rstb low holds a0 m0 = 0 0 and cell 1 at a1 m1 = 1 0 with its masters at 0 0, which is what
-* they compute from that state with modin low, so ck rests low and nothing moves in cell 1 at
-* release. The masters of cell 0 keep tracking the tank and need no reset.
-xra0 a0p rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; fights the master while the slave tracks
-xra0u a0n rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; keeps a0n high through that fight
-xrm0 m0p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      ; no fight, weak so m0 rests near its cml low
-xra1 a1n rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; fights its master through the half-open clock
+* Cell 0 is held through its master of a, whose d is forced low while rst is high, so a0 m0
+* settle at 0 0 on the running tank and let go only on a clock phase. Cell 1 and its buffer
+* see no clock edge in reset, so its latches are held at a1 m1 = 1 0 with the masters equal to
+* the slaves. The slaves that become transparent at release then copy what they hold, and ck
+* rests low.
+xra1 a1n rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      ; agrees with its master, so no fight
 xrm1 m1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xrd1 da1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrd1 da1n rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; fights its data pair through the half-open clock
 xrdm1 dm1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * cml to cmos from cell 1
@@ -190,6 +197,8 @@ cwb1n b1n vss 1f
 cwb1t b1t vss 1f
 cwb1s b1s vss 1f
 cwb1d b1d vss 1f
+cwrsa rsa vss 1f
+cwrls rls vss 1f
 cwrst rst vss 1f
 cwck1p ck1p vss 1f
 cwck1n ck1n vss 1f

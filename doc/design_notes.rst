@@ -174,7 +174,53 @@ Bias and output
 
 The beta-multiplier bias gives 19.6 µA an output at tt, 23.8 µA at ss_hot and 18.1 µA at ff_cold (bench/bias.sp), 12.3 µA at ss, -40 °C and 33.1 µA at ff, 125 °C, 1.14 V, and it started on every 1 µs supply ramp that was run. The spread follows the constant-gm reference with rppd.
 
-The output buffer (bench/outbuf.sp) gives 532 mVppd at tt into 100 Ω and 150 fF a side with 0.3 V a side from the tank, and 13.8 mW. It gives 451 to 460 mVppd at ss_hot and 379 to 384 mVppd at ff, 1.14 V, 125 °C, short of 500 mVppd, and 14.4 mW at tt with 0.6 V in, over its 14 mW budget.
+The output buffer is driven from the tank through 280 Ω and 16 fF of wire a side, at both ends of the corner's amplitude from the oscillator table, and loaded with 100 Ω differential and 150 fF a side (bench/converter.spice). Its main stage has no tail. Its current is set by a replica whose feed is the gate-source voltage of a long NMOS across an rppd matched to the load resistors, so the swing follows neither the constant-gm bias nor the resistor corner. Figures are from bench/outbuf.sp (schematic). The least swing is the lower amplitude at 7.62 GHz, and the power is at the higher amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tank amplitude a side (V)
+     - Least swing (mVppd)
+     - Power (mW)
+     - Large-signal load on the tank a side (fF)
+   * - tt
+     - 0.52 to 0.59
+     - 654
+     - 13.62
+     - 22.1 to 22.5
+   * - ss_hot
+     - 0.41 to 0.53
+     - 523
+     - 11.56
+     - 23.0 to 23.5
+   * - ff_cold
+     - 0.60 to 0.64
+     - 680
+     - 15.25
+     - 21.6 to 21.8
+   * - ss, 1.14 V, -40 °C
+     - 0.45 to 0.53
+     - 535
+     - 11.53
+     - 20.5 to 21.0
+   * - ff, 1.14 V, 125 °C
+     - 0.45 to 0.60, assumed
+     - 513
+     - 13.11
+     - 23.6 to 24.2
+   * - ss, bcs passives, 1.14 V, 125 °C
+     - 0.41 to 0.53, assumed
+     - 469
+     - 13.27
+     - 22.0 to 22.4
+   * - ff, wcs passives, 1.26 V, -40 °C
+     - 0.60 to 0.64, assumed
+     - 661
+     - 12.12
+     - 22.0 to 22.2
+
+The crossings with other passives than typical are taken at the supply and temperature of ss_hot and ff_cold. Their tank amplitudes, and that of ff, 1.14 V, 125 °C, have not been measured on the oscillator, so the ranges marked assumed are estimates. The large-signal load is the fundamental of the input current against the fundamental of the input voltage over the measured cycles. It is the same as before the change of the replica (22.1 to 22.5 fF at tt), because the input stage did not change, and the small-signal load at 7.37 GHz is 24.1 fF at tt.
 
 Pre-driver too weak at 7.4 GHz
    A CML main stage with a 9 mA tail behind a 200 Ω pre-driver gave 445 to 468 mVppd at tt, because the pre-driver current could not slew the main gates. Larger load resistors, PMOS bleeders and other widths each gained only 5 to 10 %.
@@ -182,8 +228,14 @@ Pre-driver too weak at 7.4 GHz
 Main tail out of saturation
    At ss_hot the main tail fell to about 0.1 V and left saturation. The main gates are now AC-coupled and biased from a replica, and the main pair has no tail, which raised tt to 532 mVppd.
 
-Swing at ss_hot (open)
-   At 125 °C the lower mobility needs more gate drive than the pre-driver delivers at 1.14 V, and more current in either stage did not help there. At ff, 1.14 V, 125 °C the bias current is 65 % high, so the output common mode falls to 0.51 V and both stages compress. A tail current set by a voltage over a matched rppd inside the buffer has not been tried.
+Bench driven at 0.3 V
+   The bench drove the buffer with 0.3 V a side, where it gave 451 mVppd at ss_hot and 379 mVppd at ff, 1.14 V, 125 °C. At the corner's own tank amplitude the same circuit gave 545 mVppd at ss_hot and 514 mVppd at ff, 1.14 V, 125 °C, but 14.35 mW at tt, over the 14 mW budget, and 496 mVppd at ss, 1.14 V, -40 °C. The bench now drives both ends of the corner's amplitude.
+
+Replica current from the constant-gm bias
+   The replica was fed from the bias block, whose current spans 12.3 to 33.1 µA over the corners, so the main current was low where the devices are slow (ss, -40 °C) and high where the output common mode sags (ff, 1.14 V, 125 °C). A replica fed from vdd through an rppd, (vdd - vgs)/R, was tried first and gave 462 mVppd at ss, -40 °C, because vgs rises in the cold, so it was not kept. A vgs/R feed rises in the cold and falls in the heat, and with it every corner above meets 500 mVppd at 13.62 mW at tt.
+
+Swing with ss devices and bcs passives (open)
+   At ss, 1.14 V, 125 °C with bcs passives the swing is 469 mVppd at 0.41 V in (486 mVppd with the earlier replica). 13 % more pre-driver current or 10 % more main current each gave 475 mVppd and cost about 0.5 mW at tt, and an 18 % larger pre-driver load gave 471 mVppd. The cause has not been found.
 
 Closed loop at tt
 -----------------
