@@ -15,8 +15,8 @@ vsup vdd 0 {vdd}
 vsrc src 0 pulse(-0.4 0.4 0 100p 100p {period/2-100p} {period})
 rsrc src refin 50
 cpad refin 0 0.3f
-ven en 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
-vrun run 0 pwl(0 0 70.3n 0 70.4n {vdd})
+ven en 0 pwl(0 {vdd} 85n {vdd} 85.1n 0)
+vrun run 0 pwl(0 0 75.3n 0 75.4n {vdd})
 
 xrefbuf refin ref clk en run rstb vdd 0 refbuf
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
@@ -32,11 +32,11 @@ cwrstb rstb 0 2f
 
 .control
 * 2 ps steps, since the settling is read to 0.1 ps on the ref edges
-tran 1p 100n 0 2p
+tran 1p 105n 0 2p
 let vh = v(vdd)[0]/2
 let failures = 0
 
-* ref period against the source, cycle by cycle, up to standby
+* ref period against the source, cycle by cycle, until run rises
 let edges = vector(19)
 let k = 0
 while k < 19
@@ -69,15 +69,17 @@ meas tran ref_delay trig v(refin) val=0 rise=1 td=60n targ v(ref) val=$&vh rise=
 meas tran ref_high trig v(ref) val=$&vh rise=1 td=60n targ v(ref) val=$&vh fall=1 td=60.5n
 meas tran ref_period trig v(ref) val=$&vh rise=1 td=60n targ v(ref) val=$&vh rise=2 td=60n
 meas tran clk_period trig v(clk) val=$&vh rise=1 td=60n targ v(clk) val=$&vh rise=2 td=60n
-meas tran clk_high trig v(clk) val=$&vh rise=1 td=60n targ v(clk) val=$&vh fall=1 td=60n
+meas tran clk_rise_t when v(clk)=$&vh rise=1 td=60n
+meas tran clk_fall_t when v(clk)=$&vh fall=1 from=$&clk_rise_t
+let clk_high = clk_fall_t - clk_rise_t
 meas tran ref_fall_t when v(ref)=$&vh fall=1 td=64n
 meas tran clk_edge_t when v(clk)=$&vh cross=1 from=$&ref_fall_t
 meas tran run_t when v(run)=$&vh rise=1
 meas tran ref_rise_t when v(ref)=$&vh rise=1 from=$&run_t
 meas tran rstb_t when v(rstb)=$&vh rise=1 from=$&run_t
 meas tran supply_avg avg i(vsup) from=60n to=68.138n
-meas tran ref_standby max v(ref) from=81n to=100n
-meas tran clk_standby_period trig v(clk) val=$&vh rise=1 td=82n targ v(clk) val=$&vh rise=2 td=82n
+meas tran ref_standby max v(ref) from=86n to=105n
+meas tran clk_standby_period trig v(clk) val=$&vh rise=1 td=87n targ v(clk) val=$&vh rise=2 td=87n
 let ref_duty = ref_high/ref_period
 let clk_duty = clk_high/clk_period
 let clk_lag_ps = (clk_edge_t - ref_fall_t)*1e12
