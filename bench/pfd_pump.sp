@@ -14,6 +14,7 @@ pfd, pump and filter with a known ref to fb offset
 .param enable=1
 .param presetting=0
 .param rforce=1e12
+.param code=3
 .option method=trap
 
 * cmos-like clock drivers
@@ -33,10 +34,13 @@ vrstb rstb 0 {vdd}
 ven en 0 {enable*vdd}
 vpre preset 0 {presetting*vdd}
 vcm vcm 0 {vdd/2}
+vicp0 icp0 0 {vdd*(code-2*floor(code/2))}
+vicp1 icp1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vicp2 icp2 0 {vdd*floor(code/4)}
 ibias vdd ibias 20u
 
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb pvp pvn vcm ibias en preset vdd 0 pump
+xpump up upb dn dnb pvp pvn vcm ibias icp0 icp1 icp2 en preset vdd 0 pump
 vmp pvp vp 0
 vmn pvn vn 0
 xfilter vp vn 0 filter
@@ -61,6 +65,19 @@ cwvn vn 0 4f
 + v(vn)={vdd/2-vdset/2+cmset} v(xfilter.c1n)={vdd/2-vdset/2+cmset}
 
 .control
+* pump current of every code, fixed source and fixed sink at the centre of the range
+alterparam rforce = 1
+foreach value 0 1 2 3 4 5 6 7
+  alterparam code = $value
+  reset
+  op
+  let source_ua = @n.xpump.xsp.nsg13_lv_pmos[ids]*1e6
+  let sink_ua = @n.xpump.xkn.nsg13_lv_nmos[ids]*1e6
+  echo "icp_source_code$value = $&source_ua"
+  echo "icp_sink_code$value = $&sink_ua"
+end
+alterparam code = 3
+
 * standby leakage into the control lines at the centre, then the preset levels
 alterparam enable = 0
 alterparam rforce = 1
