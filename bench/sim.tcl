@@ -24,7 +24,7 @@ proc sim::corner_temp {corner} {
 
 # common mode of the control lines, as the bias divider sets it
 proc sim::vcm {vdd} {
-    expr {0.5 * $vdd}
+    expr {0.47 * $vdd}
 }
 
 # tracking-window trip points in Vd, lo then hi
