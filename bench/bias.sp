@@ -3,10 +3,10 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
-.param vsupply=1.2
+.param vdd=1.2
 .include ../circuits/bias.spice
 
-vdd vdd 0 pwl(0 0 1u {vsupply})
+vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias
 

@@ -128,8 +128,8 @@ xwp3 vp dn np vss sg13_lv_nmos w=12u l=0.13u ; vp side, dn sinks
 xwp4 dp dnb np vss sg13_lv_nmos w=12u l=0.13u
 xwn1 vn dnb sn vdd sg13_lv_pmos w=20u l=0.13u ; vn side, dn sources
 xwn2 dnd dn sn vdd sg13_lv_pmos w=20u l=0.13u
-xwn3 vn up nn vss sg13_lv_nmos w=8u l=0.13u ; vn side, up sinks
-xwn4 dnd upb nn vss sg13_lv_nmos w=8u l=0.13u
+xwn3 vn up nn vss sg13_lv_nmos w=10u l=0.13u ; vn side, up sinks
+xwn4 dnd upb nn vss sg13_lv_nmos w=10u l=0.13u
 
 * preset divider, thirds of vdd, drawn only while preset is high
 xpe1 presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u
