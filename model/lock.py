@@ -75,7 +75,11 @@ def paired(ref, fb, period):
 
 
 def drift(ref, at, period, span=3):
-    """Largest change between successive reference periods within span periods of at."""
+    """Largest change of the reference period from one period to the next within span periods of at.
+
+    Periods two apart are compared, because the clk divider in refbuf makes alternate periods
+    differ by a fraction of a picosecond on every corner.
+    """
     near = ref[(ref >= at - span * period) & (ref <= at + span * period)]
     if near.size < 4:
         raise measure.MeasureError(
@@ -83,7 +87,7 @@ def drift(ref, at, period, span=3):
     periods = np.diff(near)
     if np.any(np.abs(periods - period) > 0.1 * period):
         raise measure.MeasureError(f"a reference period near {at} is more than 10 % off {period}")
-    return float(np.max(np.abs(np.diff(periods))))
+    return float(np.max(np.abs(periods[2:] - periods[:-2])) / 2)
 
 
 def reference(path, period, at):

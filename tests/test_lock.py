@@ -143,17 +143,22 @@ def test_steady_reference_has_no_drift(tmp_path, capsys):
     assert values["ref_drift_ps"] < 0.01
 
 
+def test_alternate_periods_are_not_drift(tmp_path, capsys):
+    periods = PERIOD + 0.36e-12 * (-1.0) ** np.arange(10)
+    values = run(capsys, "settle", edges(tmp_path, np.zeros(11), periods), PERIOD, RELEASE)
+    assert values["ref_drift_ps"] < 0.01
+
+
 @pytest.mark.parametrize("sign", [1, -1])
-def test_reference_drift_is_the_largest_period_change(tmp_path, capsys, sign):
-    # periods that grow or shrink by 0.5 ps a cycle, then by 1 ps once near release
-    changes = sign * np.array([0.5, 0.5, 1.0, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5]) * 1e-12
-    periods = PERIOD + np.cumsum(changes)
+def test_reference_drift_is_the_period_change_a_cycle(tmp_path, capsys, sign):
+    # 0.4 ps a cycle under the alternation of the clk divider
+    periods = PERIOD + sign * 0.4e-12 * np.arange(10) + 0.36e-12 * (-1.0) ** np.arange(10)
     path = edges(tmp_path, np.zeros(11), periods)
     values = run(capsys, "settle", path, PERIOD, RELEASE)
-    assert values["ref_drift_ps"] == pytest.approx(1.0, abs=0.1)
-    two = np.loadtxt(path)[:, :2]
-    np.savetxt(tmp_path / "ref.txt", two, fmt="%.15e")
-    assert run(capsys, "reference", tmp_path / "ref.txt", PERIOD, RELEASE)["ref_drift_ps"] == pytest.approx(1.0, abs=0.1)
+    assert values["ref_drift_ps"] == pytest.approx(0.4, abs=0.05)
+    np.savetxt(tmp_path / "ref.txt", np.loadtxt(path)[:, :2], fmt="%.15e")
+    values = run(capsys, "reference", tmp_path / "ref.txt", PERIOD, RELEASE)
+    assert values["ref_drift_ps"] == pytest.approx(0.4, abs=0.05)
 
 
 def test_reference_drift_needs_edges_near_release(tmp_path, capsys):
