@@ -25,8 +25,8 @@ namespace eval loop {
     variable ramp_hold 10e-9
     variable ramp_time 30e-9
     variable fine_span 0.3
-    variable fine_hold 8e-9
-    variable fine_time 8e-9
+    variable fine_hold 10e-9
+    variable fine_time 6e-9
     variable band_hz 12e6
     variable lock_centre -0.25
     variable lock_reach 0.25
@@ -116,6 +116,13 @@ proc loop::tank_kick {} {
 
 proc loop::wrdata {file vectors} {
     return ".control\nrun\nset wr_singlescale\nset numdgt=15\nwrdata $file $vectors\n.endc"
+}
+
+# the run retiming flop in refbuf has no defined state in the operating point, and one
+# solution starts the loop released with up asserted, so it is started in reset
+proc loop::held {vdd top} {
+    set flop ${top}xloop.xrefbuf
+    return "v(${top}rstb)=0 v($flop.rf_q)=0 v($flop.rf_sa)=$vdd"
 }
 
 proc loop::lines {vdd vd} {
@@ -221,7 +228,8 @@ proc loop::settle {name vdd vd oscillator offset stop coupling code} {
     set curvature [dict get $oscillator osc_curvature_hz_per_v2]
     set body [loop::supplies $vdd]
     append body "\nxbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias"
-    append body "\nxloop refin ref clk fb rstb run vss vdd vdd vp vn hi lo ib_pump ib_win vcm vdd vss pll_loop"
+    append body "\nxloop refin ref clk fb rstb run vss vdd vdd icp0 icp1 icp2 vp vn hi lo ib_pump ib_win vcm vdd vss pll_loop"
+    append body "\n[loop::pump_code_lines $vdd $code]"
     append body "\n[loop::reference 0.5n]"
     append body "\n[loop::release_request $vdd]"
 
@@ -237,7 +245,7 @@ proc loop::settle {name vdd vd oscillator offset stop coupling code} {
 
     append body "\nctank_lines_p vp vss 40f"
     append body "\nctank_lines_n vn vss 40f"
-    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xloop.xfilter.c1p)=$vp v(xloop.xfilter.c1n)=$vn v(phase)=[expr {$target * $offset}] v(xloop.xrefbuf.ina)=$coupling"
+    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xloop.xfilter.c1p)=$vp v(xloop.xfilter.c1n)=$vn v(phase)=[expr {$target * $offset}] v(xloop.xrefbuf.ina)=$coupling [loop::held $vdd {}]"
     append body "\n.tran $settle_step $stop 0 $settle_step"
     append body "\n[loop::wrdata $name.txt {v(ref) v(fb)}]"
     loop::run $name $body $stop
@@ -251,7 +259,8 @@ proc loop::whole {name vdd trim band vd stop coupling code} {
     lassign [loop::lines $vdd $vd] vp vn
     set body [loop::supplies $vdd $whole_options]
     append body "\n[loop::output_load]"
-    append body "\nxpll refin outp outn tankp tankn vp vn run vss vdd vdd vdd vdd vdd vss [loop::codes $trim $band] clk fb hi lo vdd vss pll"
+    append body "\nxpll refin outp outn tankp tankn vp vn run vss vdd vdd vdd vdd vdd vss icp0 icp1 icp2 [loop::codes $trim $band] clk fb hi lo vdd vss pll"
+    append body "\n[loop::pump_code_lines $vdd $code]"
     append body "\nclogic_clk clk vss 10f"
     append body "\nclogic_fb fb vss 5f"
     append body "\nclogic_hi hi vss 5f"
@@ -259,7 +268,7 @@ proc loop::whole {name vdd trim band vd stop coupling code} {
     append body "\n[loop::reference 0.5n]"
     append body "\n[loop::release_request $vdd]"
     append body "\n[loop::tank_kick]"
-    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn v(xpll.xloop.xrefbuf.ina)=$coupling"
+    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn v(xpll.xloop.xrefbuf.ina)=$coupling [loop::held $vdd xpll.]"
     append body "\n.tran $step $stop 0 $step"
     append body "\n.meas tran supply_current avg i(vsupply) from=[expr {$stop - 5 * [loop::period]}] to=$stop"
     append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)}]"

@@ -78,8 +78,10 @@ def drift(ref, at, period, span=3):
     """Largest change of the reference period from one period to the next within span periods of at.
 
     Periods two apart are compared, because the clk divider in refbuf makes alternate periods
-    differ by a fraction of a picosecond on every corner.
+    differ by a fraction of a picosecond on every corner. The run's first edge is left out,
+    since it follows the operating point and not a whole cycle.
     """
+    ref = ref[1:]
     near = ref[(ref >= at - span * period) & (ref <= at + span * period)]
     if near.size < 4:
         raise measure.MeasureError(

@@ -168,12 +168,15 @@ def test_reference_drift_needs_edges_near_release(tmp_path, capsys):
 
 # count and correction
 
-def counted(tmp_path, counts, vd_slope, offset, release=6e-9, start_error_hz=2e6):
+COUNT_RELEASE = 10e-9
+
+
+def counted(tmp_path, counts, vd_slope, offset, release=COUNT_RELEASE, start_error_hz=2e6):
     counts = np.asarray(counts)
     step = 1e-12
     time = np.arange(0, release + 12.5 * PERIOD, step)
     fb_edges = release + offset + PERIOD * np.arange(1, counts.size + 2)
-    ref_edges = release + PERIOD * np.arange(-1, counts.size + 2)
+    ref_edges = release + PERIOD * np.arange(-2, counts.size + 2)
 
     # tank phase in cycles: off target before release, start_error_hz off until the
     # first feedback edge, then counts[k] cycles between feedback edges k and k + 1
@@ -191,7 +194,7 @@ def counted(tmp_path, counts, vd_slope, offset, release=6e-9, start_error_hz=2e6
 
 
 def test_count_of_ten_cycles_in_lock(tmp_path, capsys):
-    values = run(capsys, "count", counted(tmp_path, [30] * 10, 1e6, 60e-12), PERIOD, TARGET, 6e-9)
+    values = run(capsys, "count", counted(tmp_path, [30] * 10, 1e6, 60e-12), PERIOD, TARGET, COUNT_RELEASE)
     assert values["count_min"] == 30 and values["count_max"] == 30
     assert values["count_cycles"] == 10
     assert values["transistor_start_error_ps"] == pytest.approx(60, abs=2.5)
@@ -203,7 +206,7 @@ def test_count_of_ten_cycles_in_lock(tmp_path, capsys):
 def test_count_sees_one_short_cycle_in_either_place(tmp_path, capsys, where):
     counts = [30] * 10
     counts[where] = 29
-    values = run(capsys, "count", counted(tmp_path, counts, 1e6, 60e-12), PERIOD, TARGET, 6e-9)
+    values = run(capsys, "count", counted(tmp_path, counts, 1e6, 60e-12), PERIOD, TARGET, COUNT_RELEASE)
     assert values["count_min"] == 29
     assert values["count_max"] == 30
 
@@ -212,20 +215,20 @@ def test_count_sees_one_short_cycle_in_either_place(tmp_path, capsys, where):
 def test_count_sees_one_long_cycle_in_either_place(tmp_path, capsys, where):
     counts = [30] * 10
     counts[where] = 31
-    values = run(capsys, "count", counted(tmp_path, counts, 1e6, 60e-12), PERIOD, TARGET, 6e-9)
+    values = run(capsys, "count", counted(tmp_path, counts, 1e6, 60e-12), PERIOD, TARGET, COUNT_RELEASE)
     assert values["count_min"] == 30
     assert values["count_max"] == 31
 
 
 def test_count_sees_a_wrong_ratio(tmp_path, capsys):
-    values = run(capsys, "count", counted(tmp_path, [31] * 10, 1e6, 60e-12), PERIOD, TARGET, 6e-9)
+    values = run(capsys, "count", counted(tmp_path, [31] * 10, 1e6, 60e-12), PERIOD, TARGET, COUNT_RELEASE)
     assert values["count_min"] == 31 and values["count_max"] == 31
 
 
 @pytest.mark.parametrize("offset, vd_slope, sign", [
     (60e-12, 1e6, 1), (-60e-12, -1e6, 1), (60e-12, -1e6, -1), (-60e-12, 1e6, -1)])
 def test_correction_sign(tmp_path, capsys, offset, vd_slope, sign):
-    values = run(capsys, "count", counted(tmp_path, [30] * 10, vd_slope, offset), PERIOD, TARGET, 6e-9)
+    values = run(capsys, "count", counted(tmp_path, [30] * 10, vd_slope, offset), PERIOD, TARGET, COUNT_RELEASE)
     assert values["correction_sign"] == sign
     assert values["transistor_mean_error_ps"] == pytest.approx(offset * 1e12, abs=2.5)
 
@@ -233,7 +236,7 @@ def test_correction_sign(tmp_path, capsys, offset, vd_slope, sign):
 def test_count_needs_eleven_feedback_edges(tmp_path, capsys):
     path = counted(tmp_path, [30] * 10, 1e6, 60e-12)
     table = np.loadtxt(path)
-    table = table[table[:, 0] < 6e-9 + 10.5 * PERIOD]
+    table = table[table[:, 0] < COUNT_RELEASE + 10.5 * PERIOD]
     np.savetxt(path, table, fmt="%.15e")
     with pytest.raises(MeasureError, match="need 11"):
-        run(capsys, "count", path, PERIOD, TARGET, 6e-9)
+        run(capsys, "count", path, PERIOD, TARGET, COUNT_RELEASE)
