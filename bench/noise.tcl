@@ -1,0 +1,257 @@
+# oscillator and pump noise for the model: impulse sensitivity from charge kicks, .noise at bias points
+
+namespace eval noise {
+    variable vd -0.4
+    variable settle 4e-9
+    variable kicks 40
+    variable cycles 8
+    variable charges {2e-15 4e-15}
+    variable kick_width 2e-12
+    variable steps 100
+    variable phases 16
+
+    # 1e6 H feeds a bias point at dc and is an open circuit from 1 kHz up
+    variable feed 1e6
+    variable noise_sweep "dec 10 1k 30g"
+
+    # pump nodes that its loops set while idle: dummy lines fed, servo outputs held
+    variable pump_holds {dp feed dnd feed gnp source gpn source}
+}
+
+proc noise::python {args} {
+    sim::python noise.py {*}$args
+}
+
+# node names as the transient saves them, and the nets that force them in the noise deck
+proc noise::nodes {} {
+    return {outp outp outn outn xcore.gn1 gn1 xcore.gn2 gn2 xcore.gp1 gp1 xcore.gp2 gp2 ib_vco ib_vco}
+}
+
+# core, tank and dacs without the coil, whose dc short would tie outp to outn
+proc noise::core_instances {trim band} {
+    set text "xcore outp outn vdd ib_vco vdd vss vco_core\n"
+    append text "xtank outp outn [vco::bits $band 7] vp vn dp1 dp2 dn1 dn2 vdd vss tank_array\n"
+    foreach name {dp1 dp2 dn1 dn2} {
+        vco::check_code $name [dict get $trim $name]
+        append text "xdac_$name [vco::bits [dict get $trim $name] 6] $name vdd vss dac6\n"
+        append text "cw_$name $name vss 20f\n"
+    }
+    return $text
+}
+
+# kicks spaced by whole cycles plus the golden-ratio fraction, so each size covers the cycle
+proc noise::kick_source {period} {
+    variable settle
+    variable kicks
+    variable cycles
+    variable charges
+    variable kick_width
+    set spacing [expr {($cycles + 0.6180339887) * $period}]
+    set points {0 0}
+    set rows {}
+    for {set index 0} {$index < $kicks} {incr index} {
+        set charge [lindex $charges [expr {$index % [llength $charges]}]]
+        set start [expr {$settle + $index * $spacing}]
+        set peak [expr {2.0 * $charge / $kick_width}]
+        lappend points [format "%.6e 0 %.6e %.6e %.6e 0" $start [expr {$start + $kick_width / 2}] $peak [expr {$start + $kick_width}]]
+        lappend rows [list [expr {$start + $kick_width / 2}] $charge]
+    }
+    set stop [expr {$settle + $kicks * $spacing}]
+    # current into outp alone, the single-ended isf that a device noise current at outp sees
+    list "ikick_isf vss outp pwl([join $points { }])\n" $rows $stop
+}
+
+proc noise::isf {name trim band period} {
+    variable vd
+    variable steps
+    set vcm [sim::vcm [vco::vdd]]
+    lassign [kick_source $period] source rows stop
+
+    set body [vco::fixture]
+    append body [vco::control [list 0 $vd $vcm]]
+    append body [vco::tank_instances $trim $band]
+    append body $source
+    set step [expr {$period / $steps}]
+    set data [file join $sim::dir $name.txt]
+    set saved {}
+    foreach {node net} [nodes] {
+        lappend saved "v($node)"
+    }
+    append body ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]\n"
+    append body ".control\nsave [join $saved { }]\nrun\nset wr_singlescale\nset numdgt=15\n"
+    append body "wrdata $data [join $saved { }]\n.endc\n"
+    file delete $data
+    sim::run $name $body
+
+    set schedule [vco::schedule_file $name $rows]
+    variable phases
+    set json [file join $sim::dir $name.json]
+    set values [python isf $data $schedule --phases $phases --out $json]
+    list $json $values
+}
+
+# .noise of the short-circuit current into outp with every node held at one phase of the cycle
+proc noise::tank_noise {name trim band json} {
+    variable feed
+    variable noise_sweep
+    variable vd
+    set vdd [vco::vdd]
+    set vcm [sim::vcm $vdd]
+    set table [file join $sim::dir $name.bias]
+    python bias $json --out $table
+    set stream [open $table]
+    set rows [split [string trim [read $stream]] \n]
+    close $stream
+    set names [lindex $rows 0]
+
+    set body "vsupply vdd 0 $vdd\nvground vss 0 0\n"
+    append body "xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias\n"
+    foreach load {cml pump win out} {
+        append body "xload_$load ib_$load ib_$load vss vss sg13_lv_nmos w=4u l=2u\n"
+    }
+    append body "cw_vcm vcm vss 20f\n"
+    append body "vcontrol_p vp 0 [expr {$vcm + $vd / 2.0}]\nvcontrol_n vn 0 [expr {$vcm - $vd / 2.0}]\n"
+    append body [core_instances $trim $band]
+
+    # outp and outn held by sources, the others fed through an inductor
+    set first [lindex $rows 1]
+    foreach {node net} [nodes] value [lrange $first 1 end] {
+        if {$node in {outp outn}} {
+            append body "vforce_$net $node 0 dc $value ac 1\n"
+        } else {
+            append body "vforce_$net force_$net 0 $value\nlfeed_$net force_$net $node $feed\n"
+        }
+    }
+    append body "hsense sense 0 vforce_outp 1\n"
+    append body ".option sparse\n"
+
+    append body ".control\n"
+    set index 0
+    foreach row [lrange $rows 1 end] {
+        foreach {node net} [nodes] value [lrange $row 1 end] {
+            append body "alter vforce_$net dc = $value\n"
+        }
+        # each noise command makes a spectrum plot and then a plot of the totals
+        append body "noise v(sense) vforce_outp $noise_sweep\n"
+        append body "setplot noise[expr {2 * [incr index] - 1}]\n"
+        append body "wrdata [file join $sim::dir ${name}_$index.txt] onoise_spectrum\n"
+    }
+    append body ".endc\n"
+    sim::run $name $body
+    return [file join $sim::dir $name]
+}
+
+proc noise::oscillator {trim band} {
+    set period [expr {1.0 / $vco::target}]
+    lassign [isf isf $trim $band $period] json values
+    puts [format "isf from the run isf (schematic): %s kicks, fit residual %.2f fs" \
+        [sim::value $values kicks isf] [sim::value $values fit_residual_fs isf]]
+    set spectra [tank_noise tank_noise $trim $band $json]
+    set out [file join $sim::dir OSC.json]
+    set figures [python oscillator $json --spectra $spectra --temp [vco::run_temp] --out $out]
+    foreach key {isf_rms isf_dc isf_linearity_pct frequency_ghz tank_noise_corner_hz phase_noise_corner_hz phase_noise_1mhz_dbc} {
+        sim::figure $key [sim::value [dict merge $values $figures] $key oscillator]
+    }
+    return $out
+}
+
+# ports of a subcircuit as the netlist defines them, continuation lines included
+proc noise::ports {cell} {
+    set stream [open $::env(SIGNOFF_NETLIST)]
+    set text [read $stream]
+    close $stream
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "the netlist defines no subcircuit $cell"
+    }
+    lsearch -all -inline -not -regexp [split [string trim $ports]] {^$|=}
+}
+
+# an instance of cell with every port taken from nets, by name
+proc noise::instance {name cell nets} {
+    set line $name
+    foreach port [ports $cell] {
+        if {![dict exists $nets $port]} {
+            error "no net for port $port of $cell"
+        }
+        lappend line [dict get $nets $port]
+    }
+    return "$line $cell\n"
+}
+
+proc noise::pump_deck {vd nets levels holds} {
+    variable feed
+    set vdd [vco::vdd]
+    set vcm [sim::vcm $vdd]
+    set body "vsupply vdd 0 $vdd\nvground vss 0 0\n"
+    append body "xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias\n"
+    foreach load {vco cml win out} {
+        append body "xload_$load ib_$load ib_$load vss vss sg13_lv_nmos w=4u l=2u\n"
+    }
+    append body "cw_vcm vcm vss 20f\n"
+    foreach {net level} $levels {
+        append body "vdrive_$net $net 0 $level\n"
+    }
+    append body [instance xpump pump $nets]
+    variable pump_holds
+    dict for {node value} $holds {
+        if {[dict get $pump_holds $node] eq "feed"} {
+            append body "vhold_$node hold_$node 0 $value\nlhold_$node hold_$node xpump.$node $feed\n"
+        } else {
+            append body "vhold_$node xpump.$node 0 $value\n"
+        }
+    }
+    append body "vforce_p vp 0 dc [expr {$vcm + $vd / 2.0}] ac 1\n"
+    append body "vforce_n vn 0 dc [expr {$vcm - $vd / 2.0}]\n"
+    append body "hsense_p sense_p 0 vforce_p 1\nhsense_n sense sense_p vforce_n -1\n"
+    append body ".option sparse\n"
+}
+
+# .noise of the difference of the two lines' short-circuit currents, idle and with up and dn both on
+proc noise::pump {vd icp_code {pulse 150e-12}} {
+    variable noise_sweep
+    variable pump_holds
+    set vdd [vco::vdd]
+    if {![string is integer -strict $icp_code] || $icp_code < 0 || $icp_code > 7} {
+        error "pump current code $icp_code is outside 0..7"
+    }
+    set nets [dict create up up upb upb dn dn dnb dnb vp vp vn vn vcm vcm ibias ib_pump \
+        en vdd preset vss vdd vdd vss vss]
+    foreach bit {0 1 2} {
+        dict set nets icp$bit [expr {($icp_code >> $bit) & 1 ? "vdd" : "vss"}]
+    }
+    if {"icp0" ni [ports pump]} {
+        puts "the pump in this netlist has no current code ports, so code $icp_code is not applied"
+    }
+
+    set off [file join $sim::dir pump_noise_off.txt]
+    set body [pump_deck $vd $nets [list up 0 upb $vdd dn 0 dnb $vdd] {}]
+    append body ".control\nop\n"
+    foreach node [dict keys $pump_holds] {
+        append body "let hold_$node = v(xpump.$node)\nprint hold_$node\n"
+    }
+    append body "noise v(sense) vforce_p $noise_sweep\nsetplot noise1\nwrdata $off onoise_spectrum\n.endc\n"
+    set idle [sim::run pump_noise_off $body]
+
+    # A static on state leaves the dummy nodes and the servo outputs without their loop. The
+    # dummy nodes are fed at their idle values, and the servo outputs held there and quiet,
+    # so the servo's own noise is left out and its tracking of sink to source not credited.
+    set holds [dict create]
+    foreach node [dict keys $pump_holds] {
+        dict set holds $node [sim::value $idle hold_$node pump_noise_off]
+    }
+    set on [file join $sim::dir pump_noise_on.txt]
+    set body [pump_deck $vd $nets [list up $vdd upb 0 dn $vdd dnb 0] $holds]
+    append body ".control\nnoise v(sense) vforce_p $noise_sweep\nsetplot noise1\nwrdata $on onoise_spectrum\n.endc\n"
+    sim::run pump_noise_on $body
+
+    set out [file join $sim::dir PUMP.json]
+    set period [expr {1.0 / 245.76e6}]
+    set figures [python pump $on $off --pulse $pulse --period $period --icp-code $icp_code \
+        --vd $vd --temp [vco::run_temp] --out $out]
+    puts "pump noise from the runs pump_noise_off and pump_noise_on (schematic), gated by a [format %.0f [expr {$pulse * 1e12}]] ps pulse a reference period"
+    foreach key {on_fraction pump_on_white_pa_per_rthz pump_on_1mhz_pa_per_rthz pump_off_1mhz_pa_per_rthz pump_gated_1mhz_pa_per_rthz} {
+        sim::figure $key [sim::value $figures $key pump]
+    }
+    return $out
+}

@@ -1,0 +1,519 @@
+"""Oscillator and pump noise, and the integrated jitter estimate.
+
+    python3 model/noise.py isf WAVES SCHEDULE --phases K --out ISF.json
+    python3 model/noise.py bias ISF.json --out TABLE
+    python3 model/noise.py oscillator ISF.json --spectra PREFIX --temp C --out OSC.json
+    python3 model/noise.py pump ON OFF --pulse S --period S --icp-code C --vd V --temp C --out PUMP.json
+    python3 model/noise.py jitter --kvco HZ_PER_V --icp A --n N --netlist FILE --oscillator OSC.json --pump PUMP.json
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so every
+phase noise and jitter figure here is an estimate from simulated sensitivities and .noise.
+"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from measure import MeasureError
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_HZ = 245.76e6
+REFERENCE_FLOOR_DBC = -150.0
+BAND = (1e4, 30e6)
+
+# coil of bench/coil.spice
+COIL_HENRY = 1.2e-9
+COIL_SERIES_OHM = 5.65
+
+NODES = ["outp", "outn", "gn1", "gn2", "gp1", "gp2", "ib_vco"]
+HARMONICS = 4
+
+
+# input checks
+
+def _positive(name, value):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} must be a positive number, got {value}")
+    return value
+
+
+def read_json(path, kind, keys):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or data.get("kind") != kind:
+        raise MeasureError(f"{path}: not a {kind} noise file")
+    missing = [key for key in keys if key not in data]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return data
+
+
+def spectrum(frequency, density, name):
+    """Checked (frequency, one-sided density) arrays, frequency strictly increasing."""
+    frequency = measure._vector(f"{name} frequency", frequency)
+    density = measure._vector(f"{name} density", density)
+    if frequency.size != density.size:
+        raise MeasureError(f"{name}: {frequency.size} frequencies but {density.size} densities")
+    if frequency.size < 2:
+        raise MeasureError(f"{name}: need at least two points")
+    measure._increasing(f"{name} frequency", frequency)
+    if frequency[0] <= 0 or np.any(density < 0):
+        raise MeasureError(f"{name}: frequencies must be positive and densities not negative")
+    return frequency, density
+
+
+def loglog(frequency, density, at, name):
+    """Density at the frequencies at, by straight lines on log-log axes, never extrapolated."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.min() < frequency[0] * (1 - 1e-9) or at.max() > frequency[-1] * (1 + 1e-9):
+        raise MeasureError(
+            f"{name} covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, not {at.min():.4g} to {at.max():.4g} Hz")
+    floor = np.maximum(density, 1e-300)
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(floor)))
+
+
+# impulse sensitivity
+
+def fourier_fit(phase, values, harmonics=HARMONICS):
+    """Coefficients [dc, a1, b1, a2, b2, ...] of a least-squares Fourier series in phase."""
+    phase = measure._vector("phase", phase)
+    values = measure._vector("values", values)
+    if phase.size != values.size:
+        raise MeasureError("phase and values differ in length")
+    if phase.size < 2 * harmonics + 3:
+        raise MeasureError(f"{phase.size} samples are too few for {harmonics} harmonics")
+    coefficients, *_ = np.linalg.lstsq(_fourier_matrix(phase, harmonics), values, rcond=None)
+    return coefficients
+
+
+def _fourier_matrix(phase, harmonics):
+    columns = [np.ones_like(phase)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    return np.column_stack(columns)
+
+
+def fourier_eval(coefficients, phase):
+    phase = np.asarray(phase, dtype=float)
+    return _fourier_matrix(np.atleast_1d(phase), (len(coefficients) - 1) // 2) @ coefficients
+
+
+def fourier_rms_dc(coefficients):
+    dc = coefficients[0]
+    return float(math.sqrt(dc ** 2 + 0.5 * np.sum(np.asarray(coefficients[1:]) ** 2))), float(dc)
+
+
+def isf_fits(phases, sensitivity, charges):
+    """Isf fitted to every kick, fitted to each kick size, and the worst gap between them.
+
+    The gap is the rms difference of one size's fit from the overall fit, as a share of
+    the overall fit's rms, largest over the sizes.
+    """
+    charges = np.asarray(charges, dtype=float)
+    sizes = np.unique(charges)
+    if sizes.size < 2:
+        raise MeasureError("linearity needs kicks of two sizes")
+    overall = fourier_fit(phases, sensitivity)
+    fits = {float(size): fourier_fit(phases[charges == size], sensitivity[charges == size]) for size in sizes}
+    grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+    reference = fourier_eval(overall, grid)
+    scale = math.sqrt(np.mean(reference ** 2))
+    gaps = [math.sqrt(np.mean((fourier_eval(fit, grid) - reference) ** 2)) for fit in fits.values()]
+    return overall, fits, 100 * max(gaps) / scale
+
+
+def kick_shifts(time, diff, kick_times, skip=2, order=2):
+    """Phase each kick leaves, and the phase within the cycle where it landed.
+
+    Around each kick the rising crossings of the differential output, from the end of the
+    previous kick's recovery to the next kick, are fitted as a polynomial in the cycle
+    count (the slow drift of the bias) plus a step. The skip crossings after a kick are left
+    out while the amplitude recovers. Returns phases (rad from the rising crossing), shifts
+    (rad, advance positive), the median period and the rms fit residual in seconds.
+    """
+    edges = measure.crossings(time, diff, 0.0, rising=True)
+    kick_times = measure._vector("kick times", kick_times)
+    measure._increasing("kick times", kick_times)
+    if edges.size < 4 or kick_times[0] <= edges[1] or kick_times[-1] >= edges[-1]:
+        raise MeasureError("the kicks do not lie between settled crossings of the output")
+    last = np.searchsorted(edges, kick_times) - 1
+    least = order + 2
+    if np.any(np.diff(last) < skip + least):
+        raise MeasureError(f"kicks closer than {skip + least} cycles")
+    if edges.size - 1 - last[-1] < skip + least or last[0] + 1 < least:
+        raise MeasureError("too few crossings before the first kick or after the last")
+
+    shifts = np.empty(kick_times.size)
+    residuals = []
+    for column, before in enumerate(last):
+        first = last[column - 1] + 1 + skip if column else max(0, before - 7)
+        final = last[column + 1] if column + 1 < last.size else min(edges.size - 1, before + skip + 8)
+        index = np.concatenate([np.arange(first, before + 1), np.arange(before + 1 + skip, final + 1)])
+        cycles = (index - before).astype(float)
+        matrix = np.column_stack([cycles ** power for power in range(order + 1)] + [(index > before).astype(float)])
+        solution, *_ = np.linalg.lstsq(matrix, edges[index], rcond=None)
+        residuals.append(edges[index] - matrix @ solution)
+        local = edges[before] - edges[before - 1]
+        shifts[column] = -2 * np.pi * solution[-1] / local
+
+    residual = np.concatenate(residuals)
+    period = edges[last] - edges[last - 1]
+    phases = 2 * np.pi * (kick_times - edges[last]) / period
+    return phases, shifts, float(np.median(period)), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def bias_cycle(time, columns, before, count):
+    """Node values at count phases of the last whole cycle that ends before the time before."""
+    diff = columns[0] - columns[1]
+    edges = measure.crossings(time, diff, 0.0, rising=True)
+    edges = edges[edges < before]
+    if edges.size < 2:
+        raise MeasureError("no whole cycle before the first kick")
+    start, stop = edges[-2], edges[-1]
+    phases = 2 * np.pi * np.arange(count) / count
+    at = start + (stop - start) * phases / (2 * np.pi)
+    return phases, np.column_stack([np.interp(at, time, column) for column in columns])
+
+
+def isf_command(args):
+    table = measure.read_table(args.waves, 1 + len(NODES))
+    time = table[:, 0]
+    columns = [table[:, index + 1] for index in range(len(NODES))]
+    schedule = measure.read_table(args.schedule, 2)
+    kick_times, charges = schedule[:, 0], schedule[:, 1]
+    if np.any(charges <= 0):
+        raise MeasureError(f"{args.schedule}: a kick charge is not positive")
+
+    phases, shifts, period, residual = kick_shifts(time, columns[0] - columns[1], kick_times)
+    sensitivity = shifts / charges
+    overall, fits, linearity = isf_fits(phases, sensitivity, charges)
+
+    # the normalised isf takes qmax from one side's swing on its share of the tank capacitance
+    frequency = 1.0 / period
+    settled = (time > kick_times[0] - 3 * period) & (time < kick_times[0])
+    amplitude = 0.5 * float(np.ptp(columns[0][settled]))
+    capacitance = 2.0 / ((2 * np.pi * frequency) ** 2 * COIL_HENRY)
+    qmax = capacitance * amplitude
+    rms, dc = fourier_rms_dc(overall)
+
+    bias_phases, bias = bias_cycle(time, columns, kick_times[0] - 0.05 * period, args.phases)
+    result = {
+        "kind": "isf",
+        "frequency_hz": frequency,
+        "coefficients": overall.tolist(),
+        "coefficients_by_charge": {f"{size:.3g}": fit.tolist() for size, fit in fits.items()},
+        "kick_phase_rad": phases.tolist(),
+        "kick_sensitivity_rad_per_c": sensitivity.tolist(),
+        "kick_charge_c": charges.tolist(),
+        "amplitude_v": amplitude,
+        "qmax_c": qmax,
+        "nodes": NODES,
+        "bias_phase_rad": bias_phases.tolist(),
+        "bias_v": bias.tolist(),
+    }
+    Path(args.out).write_text(json.dumps(result, indent=1))
+    print(f"kicks = {len(kick_times)}")
+    print(f"fit_residual_fs = {residual * 1e15:.4g}")
+    print(f"frequency_ghz = {frequency / 1e9:.6g}")
+    print(f"isf_rms_rad_per_fc = {rms * 1e-15:.4g}")
+    print(f"isf_dc_rad_per_fc = {dc * 1e-15:.4g}")
+    print(f"isf_rms = {rms * qmax:.4g}")
+    print(f"isf_dc = {dc * qmax:.4g}")
+    print(f"isf_linearity_pct = {linearity:.3g}")
+
+
+def bias_command(args):
+    data = read_json(args.isf, "isf", ["bias_phase_rad", "bias_v", "nodes"])
+    lines = [" ".join(["phase"] + data["nodes"])]
+    for phase, row in zip(data["bias_phase_rad"], data["bias_v"]):
+        lines.append(" ".join([f"{phase:.6f}"] + [f"{value:.6f}" for value in row]))
+    Path(args.out).write_text("\n".join(lines) + "\n")
+
+
+# oscillator phase noise
+
+def oscillator_phase_noise(coefficients, phases, frequency, densities, carrier, offsets, coil_density=0.0):
+    """Free-running L(f) in dBc/Hz of both tank sides from one side's isf and noise.
+
+    densities[k] is the one-sided short-circuit noise current density (A^2/Hz) into the
+    tank node at bias phase phases[k], sampled at frequency. Near each offset the noise is
+    taken as the same device noise modulated over the cycle, so the dc term of the
+    effective isf carries the low-frequency density and the harmonics carry the density
+    at the carrier. coil_density is a stationary white density at the node.
+    """
+    sensitivity = fourier_eval(coefficients, phases)
+    densities = np.asarray(densities, dtype=float)
+    if densities.shape != (len(phases), len(frequency)):
+        raise MeasureError(f"expected {len(phases)} spectra of {len(frequency)} points")
+    at_offsets = np.array([loglog(frequency, row, offsets, f"tank noise at phase {k}") for k, row in enumerate(densities)])
+    at_carrier = np.array([loglog(frequency, row, carrier, f"tank noise at phase {k}")[0] for k, row in enumerate(densities)])
+
+    low = np.mean(sensitivity[:, None] * np.sqrt(at_offsets), axis=0) ** 2
+    high = np.mean(sensitivity ** 2 * at_carrier) - np.mean(sensitivity * np.sqrt(at_carrier)) ** 2
+    rms, dc = fourier_rms_dc(coefficients)
+    coil = (rms ** 2 - dc ** 2) * coil_density
+    offsets = np.asarray(offsets, dtype=float)
+    side = (low + high + coil) / (8 * np.pi ** 2 * offsets ** 2)
+    return 10 * np.log10(2 * side), 10 * np.log10(2 * (high + coil) / (8 * np.pi ** 2 * offsets ** 2))
+
+
+def coil_density(frequency, temp_c):
+    """White noise current density at one tank node from the coil's loss, as a shunt of half its parallel resistance."""
+    parallel = (2 * np.pi * frequency * COIL_HENRY) ** 2 / COIL_SERIES_OHM
+    return 4 * BOLTZMANN * (temp_c + 273.15) / (parallel / 2)
+
+
+def corner_frequency(offsets, dbc):
+    """Offset below which L(f)·f² is more than twice its value at the highest offset."""
+    scaled = np.asarray(dbc) + 20 * np.log10(offsets)
+    excess = scaled - scaled[-1] - 10 * math.log10(2)
+    above = np.flatnonzero(excess > 0)
+    if above.size == 0:
+        return float(offsets[0])
+    last = above[-1]
+    if last == len(offsets) - 1:
+        raise MeasureError("L(f)·f² has not flattened at the highest offset")
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return float(np.exp(np.log(offsets[last]) + fraction * (np.log(offsets[last + 1]) - np.log(offsets[last]))))
+
+
+def read_spectrum(path, name):
+    table = measure.read_table(path, 2)
+    return spectrum(table[:, 0], table[:, 1] ** 2, name)
+
+
+def oscillator_command(args):
+    isf = read_json(args.isf, "isf", ["coefficients", "bias_phase_rad", "frequency_hz"])
+    phases = np.asarray(isf["bias_phase_rad"], dtype=float)
+    carrier = float(isf["frequency_hz"])
+    frequency = None
+    densities = []
+    for index in range(1, len(phases) + 1):
+        f, density = read_spectrum(f"{args.spectra}_{index}.txt", f"tank noise {index}")
+        if frequency is not None and not np.allclose(f, frequency):
+            raise MeasureError(f"{args.spectra}_{index}.txt: frequencies differ from the first spectrum")
+        frequency = f
+        densities.append(density)
+    densities = np.array(densities)
+
+    offsets = np.logspace(3, 8, 51)
+    coil = coil_density(carrier, args.temp)
+    total, white = oscillator_phase_noise(isf["coefficients"], phases, frequency, densities, carrier, offsets, coil)
+    mean = np.mean(densities, axis=0)
+    at_carrier = loglog(frequency, mean, carrier, "mean tank noise")[0]
+    excess = np.flatnonzero(mean > 2 * at_carrier)
+    tank_corner = float(frequency[excess[-1]]) if excess.size else float(frequency[0])
+
+    result = {
+        "kind": "oscillator",
+        "source": "schematic",
+        "estimate": True,
+        "frequency_hz": carrier,
+        "offset_hz": offsets.tolist(),
+        "phase_noise_dbc": total.tolist(),
+        "phase_noise_white_dbc": white.tolist(),
+        "tank_noise_a2_per_hz": at_carrier,
+        "coil_noise_a2_per_hz": coil,
+        "tank_noise_corner_hz": tank_corner,
+    }
+    Path(args.out).write_text(json.dumps(result, indent=1))
+    print(f"tank_noise_pa_per_rthz = {math.sqrt(at_carrier) * 1e12:.4g}")
+    print(f"coil_noise_pa_per_rthz = {math.sqrt(coil) * 1e12:.4g}")
+    print(f"tank_noise_corner_hz = {tank_corner:.4g}")
+    print(f"phase_noise_corner_hz = {corner_frequency(offsets, total):.4g}")
+    print(f"phase_noise_1mhz_dbc = {np.interp(6.0, np.log10(offsets), total):.2f}")
+
+
+# pump
+
+def gated_pump(frequency, on, off, fraction, white_from=50e6):
+    """Pump output noise averaged over the reference cycle.
+
+    The switched part (on minus off) flows for the fraction of the cycle: its white part
+    is scaled by the fraction and its low-frequency excess, slow against the reference,
+    by the fraction squared. The off part flows all the time.
+    """
+    if not 0 < fraction < 1:
+        raise MeasureError(f"on-time fraction {fraction} is outside 0 to 1")
+    switched = np.maximum(on - off, 0.0)
+    band = (frequency >= white_from) & (frequency <= REFERENCE_HZ / 2)
+    if not np.any(band):
+        raise MeasureError(f"the pump spectrum has no point between {white_from:.3g} Hz and half the reference")
+    white = float(np.median(switched[band]))
+    excess = np.maximum(switched - white, 0.0)
+    return off + fraction * np.minimum(switched, white) + fraction ** 2 * excess, white
+
+
+def pump_command(args):
+    f_on, on = read_spectrum(args.on, "pump on")
+    f_off, off = read_spectrum(args.off, "pump off")
+    if f_on.size != f_off.size or not np.allclose(f_on, f_off):
+        raise MeasureError("the on and off pump spectra have different frequencies")
+    pulse = _positive("pulse", args.pulse)
+    period = _positive("period", args.period)
+    fraction = pulse / period
+    gated, white = gated_pump(f_on, on, off, fraction)
+    result = {
+        "kind": "pump",
+        "source": "schematic",
+        "estimate": True,
+        "frequency_hz": f_on.tolist(),
+        "on_a2_per_hz": on.tolist(),
+        "off_a2_per_hz": off.tolist(),
+        "gated_a2_per_hz": gated.tolist(),
+        "on_fraction": fraction,
+        "icp_code": args.icp_code,
+        "vd_v": args.vd,
+        "temp_c": args.temp,
+    }
+    Path(args.out).write_text(json.dumps(result, indent=1))
+    at = lambda values, f: loglog(f_on, values, f, "pump")[0]  # noqa: E731
+    print(f"on_fraction = {fraction:.4g}")
+    print(f"pump_on_white_pa_per_rthz = {math.sqrt(white) * 1e12:.4g}")
+    print(f"pump_on_1mhz_pa_per_rthz = {math.sqrt(at(on, 1e6)) * 1e12:.4g}")
+    print(f"pump_off_1mhz_pa_per_rthz = {math.sqrt(at(off, 1e6)) * 1e12:.4g}")
+    print(f"pump_gated_1mhz_pa_per_rthz = {math.sqrt(at(gated, 1e6)) * 1e12:.4g}")
+
+
+# closed loop
+
+def filter_values(filt):
+    """R, C1 and C2 of one side of the filter from what read_filter returns."""
+    values = []
+    for name in ("r", "c1", "c2"):
+        if isinstance(filt, dict):
+            found = [value for key, value in filt.items() if key.lower() == name]
+        else:
+            found = [getattr(filt, key) for key in dir(filt) if key.lower() == name]
+        if len(found) != 1:
+            raise MeasureError(f"the filter has no single value {name}")
+        values.append(_positive(name, found[0]))
+    return values
+
+
+def filter_impedance(frequency, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return 1.0 / (s * c2 + 1.0 / (r + 1.0 / (s * c1)))
+
+
+def budget(frequency, gain, n, kvco, filt, oscillator, pump, temp_c):
+    """One-sided output phase spectra (rad^2/Hz) by source, on the grid frequency.
+
+    gain is the complex open-loop gain on the grid. Pump and filter currents are the
+    difference of the two lines' currents, which Vd sees through one side's impedance.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    r, c1, c2 = filter_values(filt)
+    impedance = filter_impedance(frequency, r, c1, c2)
+    closed = gain / (1 + gain)
+    error = 1 / (1 + gain)
+    to_phase = (kvco * np.abs(impedance) / frequency) ** 2 * np.abs(error) ** 2
+
+    offsets = np.asarray(oscillator["offset_hz"], dtype=float)
+    oscillator_dbc = np.interp(np.log(frequency), np.log(offsets), np.asarray(oscillator["phase_noise_dbc"], dtype=float))
+    if frequency.min() < offsets.min() or frequency.max() > offsets.max():
+        raise MeasureError("the oscillator phase noise does not cover the integration band")
+    pump_f, pump_density = spectrum(pump["frequency_hz"], pump["gated_a2_per_hz"], "gated pump")
+    resistor = 2 * 4 * BOLTZMANN * (temp_c + 273.15) * r / np.abs(r + 1 / (2j * np.pi * frequency * c1)) ** 2
+    return {
+        "reference": 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) * n ** 2 * np.abs(closed) ** 2,
+        "pump": loglog(pump_f, pump_density, frequency, "gated pump") * to_phase,
+        "filter": resistor * to_phase,
+        "oscillator": 2 * 10 ** (oscillator_dbc / 10) * np.abs(error) ** 2,
+    }
+
+
+def rms_jitter(frequency, phase_density, carrier):
+    """Rms jitter in seconds from a one-sided phase spectrum (rad^2/Hz) over its grid."""
+    frequency, phase_density = spectrum(frequency, phase_density, "phase noise")
+    return math.sqrt(np.trapezoid(phase_density, frequency)) / (2 * np.pi * carrier)
+
+
+def grid():
+    return np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 801)
+
+
+def jitter_command(args):
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import loop_model
+
+    oscillator = read_json(args.oscillator, "oscillator", ["offset_hz", "phase_noise_dbc"])
+    pump = read_json(args.pump, "pump", ["frequency_hz", "gated_a2_per_hz", "temp_c"])
+    kvco = _positive("kvco", args.kvco)
+    icp = _positive("icp", args.icp)
+    n = int(args.n)
+    filt = loop_model.read_filter(args.netlist)
+    frequency = grid()
+    gain = np.array([loop_model.open_loop(f, kvco, icp, n, filt) for f in frequency], dtype=complex)
+    sources = budget(frequency, gain, n, kvco, filt, oscillator, pump, float(pump["temp_c"]))
+    carrier = n * REFERENCE_HZ
+    parts = {name: rms_jitter(frequency, density, carrier) for name, density in sources.items()}
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    print("jitter from 10 kHz to 30 MHz: estimates from the isf, .noise and a -150 dBc/Hz reference floor, not from a noisy transient")
+    print(f"jitter_fs = {total * 1e15:.4g}")
+    for name, value in parts.items():
+        print(f"jitter_{name}_fs = {value * 1e15:.4g}")
+    density = loglog(np.asarray(pump["frequency_hz"], dtype=float), np.asarray(pump["gated_a2_per_hz"], dtype=float), 1e6, "gated pump")[0]
+    print(f"pump_input_1mhz_dbc = {10 * math.log10(density * (np.pi / icp) ** 2 / 2):.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    isf = commands.add_parser("isf")
+    isf.add_argument("waves")
+    isf.add_argument("schedule")
+    isf.add_argument("--phases", type=int, default=16)
+    isf.add_argument("--out", required=True)
+
+    bias = commands.add_parser("bias")
+    bias.add_argument("isf")
+    bias.add_argument("--out", required=True)
+
+    oscillator = commands.add_parser("oscillator")
+    oscillator.add_argument("isf")
+    oscillator.add_argument("--spectra", required=True)
+    oscillator.add_argument("--temp", type=float, required=True)
+    oscillator.add_argument("--out", required=True)
+
+    pump = commands.add_parser("pump")
+    pump.add_argument("on")
+    pump.add_argument("off")
+    pump.add_argument("--pulse", type=float, required=True)
+    pump.add_argument("--period", type=float, required=True)
+    pump.add_argument("--icp-code", type=int, required=True)
+    pump.add_argument("--vd", type=float, required=True)
+    pump.add_argument("--temp", type=float, required=True)
+    pump.add_argument("--out", required=True)
+
+    jitter = commands.add_parser("jitter")
+    jitter.add_argument("--kvco", type=float, required=True)
+    jitter.add_argument("--icp", type=float, required=True)
+    jitter.add_argument("--n", type=int, required=True)
+    jitter.add_argument("--netlist", required=True)
+    jitter.add_argument("--oscillator", required=True)
+    jitter.add_argument("--pump", required=True)
+
+    args = parser.parse_args(argv)
+    handlers = {"isf": isf_command, "bias": bias_command, "oscillator": oscillator_command,
+                "pump": pump_command, "jitter": jitter_command}
+    try:
+        handlers[args.command](args)
+    except MeasureError as error:
+        raise SystemExit(f"noise {args.command}: {error}")
+
+
+if __name__ == "__main__":
+    main()
