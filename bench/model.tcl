@@ -151,9 +151,9 @@ proc model::pump_run {name code vd} {
     append body ".ic v(vp)=$vp v(vn)=$vn v(xfilter.c1p)=$vp v(xfilter.c1n)=$vn\n"
     append body ".option method=trap\n"
 
-    set from [expr {8 * $period}]
-    set to [expr {13 * $period}]
-    set mark [expr {11.5 * $period}]
+    set from [expr {6 * $period}]
+    set to [expr {11 * $period}]
+    set mark [expr {9.5 * $period}]
     append body ".control\n"
     append body "alterparam enable = 0\nalterparam rforce = 1\nreset\nop\n"
     append body "let leak_vp_a = i(vforce_p)\nlet leak_vn_a = i(vforce_n)\nprint leak_vp_a leak_vn_a\n"
@@ -162,7 +162,7 @@ proc model::pump_run {name code vd} {
     append body "alterparam enable = 1\nalterparam presetting = 0\n"
     set index 0
     foreach offset $offsets {
-        append body "alterparam offset = $offset\nreset\ntran 10p [expr {14 * $period}]\n"
+        append body "alterparam offset = $offset\nreset\ntran 10p [expr {11.5 * $period}]\n"
         append body "let half = $vdd / 2\n"
         foreach vector {qp qn width} {
             append body "let $vector = -1\n"
@@ -265,36 +265,39 @@ proc model::main {} {
         puts "N = 30, band $band(30) at $other C with the trim held: run $name (schematic)"
     }
 
-    # pump at the code of each n
+    # the pump's charge gain at the nominal code sets the code of each n, then is measured at it
     set coded [has_port pump icp0]
+    set nominal [expr {$coded ? 3 : ""}]
+    set measured [dict create]
+    dict set measured $nominal [pump_run pump_$nominal $nominal [dict get $values(30) vd_lock]]
+    set ratio [expr {[dict get $measured $nominal icp] / ($coded ? [sim::pump_current 3] : 100e-6)}]
+    puts [format "charge gain %.1f uA at code %s, %.2f times its nominal current (run pump_%s, schematic)" \
+        [expr {[dict get $measured $nominal icp] * 1e6}] $nominal $ratio $nominal]
     foreach n {30 31} {
-        set chosen [python code --kvco-low [dict get $values($n) kvco_low] --kvco-high [dict get $values($n) kvco_high]]
-        set code($n) [expr {$coded ? int([sim::value $chosen icp_code code]) : ""}]
         if {$coded} {
+            set chosen [python code --kvco-low [dict get $values($n) kvco_low] \
+                --kvco-high [dict get $values($n) kvco_high] --charge-ratio $ratio]
+            set code($n) [expr {int([sim::value $chosen icp_code code])}]
             puts [format "N = %d: pump code %d (%.0f uA nominal)" $n $code($n) [sim::value $chosen icp_ua code]]
         } else {
+            set code($n) ""
             puts "N = $n: the pump has no current code, so it runs at its own current"
         }
-    }
-    set vd [dict get $values(30) vd_lock]
-    foreach n {30 31} {
-        set name pump_$n
-        if {$n == 31 && $code(31) eq $code(30)} {
-            set pump(31) $pump(30)
-            continue
+        if {![dict exists $measured $code($n)]} {
+            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock]]
         }
-        set pump($n) [pump_run $name $code($n) $vd]
-        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn, reset pulse %.0f ps (run %s, schematic)" $n \
+        set pump($n) [dict get $measured $code($n)]
+        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn, reset pulse %.0f ps (run pump_%s, schematic)" $n \
             [expr {[dict get $pump($n) gain_p] * 1e6}] [expr {[dict get $pump($n) gain_n] * 1e6}] \
-            [expr {[dict get $pump($n) reset] * 1e12}] $name]
+            [expr {[dict get $pump($n) reset] * 1e12}] $code($n)]
         dict set params icp_$n [dict get $pump($n) icp]
     }
-    dict set params icp_31 [dict get $pump(31) icp]
+    set vd [dict get $values(30) vd_lock]
     dict set params reset_s [dict get $pump(30) reset]
     dict set params leak_vp_a [dict get $pump(30) leak_vp]
     dict set params leak_vn_a [dict get $pump(30) leak_vn]
     dict set params preset_vd [dict get $pump(30) preset_vd]
-    puts [format "standby leakage %.3g A on vp, %.3g A on vn, preset Vd %+.3f V (run pump_30, schematic)" \
+    puts [format "standby leakage %.3g A on vp, %.3g A on vn, preset Vd %+.3f V (run pump_$code(30), schematic)" \
         [dict get $pump(30) leak_vp] [dict get $pump(30) leak_vn] [dict get $pump(30) preset_vd]]
 
     set delay [release_run release [expr {30 * $fref}]]
@@ -303,6 +306,16 @@ proc model::main {} {
     dict set params release_error_s $error
     puts [format "counter release delay %.0f ps, %+.0f ps from the nearest reference edge (run release, schematic)" \
         [expr {$delay * 1e12}] [expr {$error * 1e12}]]
+
+    # jitter is estimated where its row applies
+    set jitter ""
+    if {[dict get $corner name] eq "tt"} {
+        set oscillator [noise::oscillator $trim $band(30)]
+        set pump_noise [noise::pump $vd [expr {$code(30) eq "" ? 0 : $code(30)}] [dict get $pump(30) reset]]
+        set jitter [list --oscillator $oscillator --pump $pump_noise]
+    } else {
+        puts "jitter is estimated at tt alone, where its row applies"
+    }
 
     set path [file join $sim::dir model.params]
     set stream [open $path w]
@@ -315,4 +328,14 @@ proc model::main {} {
         --netlist $::env(SIGNOFF_NETLIST) --header $::env(SIGNOFF_HEADER) 2>@1]
     puts "model figures from the model on the block runs above:"
     puts $output
+
+    if {$jitter ne ""} {
+        set lock [python ramp [dict get $params ramp_30_[string map {- m} [expr {int($temp)}]]] \
+            --start [ramp_start] --step [ramp_step] --target [expr {30 * $fref}]]
+        set gain [sim::value $lock kvco_at_lock ramp_n30_b$band(30)]
+        puts [format "jitter of N = 30 at KVCO,diff %.2f MHz/V and %.1f uA of charge gain (model estimate on the runs isf, tank_noise, pump_noise_off and pump_noise_on)" \
+            [expr {$gain / 1e6}] [expr {[dict get $params icp_30] * 1e6}]]
+        puts [exec python3 [file join $sim::root model noise.py] jitter --kvco $gain --icp [dict get $params icp_30] \
+            --n 30 --netlist $::env(SIGNOFF_NETLIST) {*}$jitter 2>@1]
+    }
 }

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 source [file join $here vco.tcl]
 source [file join $here loop.tcl]
+source [file join $here noise.tcl]
 source [file join $here model.tcl]
 
 set bench [lindex $argv 0]

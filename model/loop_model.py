@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -273,14 +274,20 @@ def bandwidth(kvco_hz_per_v, icp_a, n, filt, fref=REFERENCE_HZ):
     return float(freq[k] * (freq[k + 1] / freq[k]) ** fraction)
 
 
-def pump_code(kvco_low, kvco_high):
-    """Pump code whose current times the geometric-mean gain is nearest GAIN_PRODUCT."""
+def pump_code(kvco_low, kvco_high, charge_ratio=1.0):
+    """Pump code whose charge gain times the geometric-mean KVCO,diff is nearest GAIN_PRODUCT.
+
+    charge_ratio is the pump bench's charge per unit of phase error over the nominal current of
+    the code it was measured at, which the PFD's pulse-width gain lifts above 1.
+    """
     for value in (kvco_low, kvco_high):
         if not value > 0:
             raise ModelError(f"KVCO,diff {value} Hz/V is not positive")
+    if not 0.5 < charge_ratio < 2.5:
+        raise ModelError(f"charge gain ratio {charge_ratio} is outside 0.5 to 2.5")
     mean = math.sqrt(kvco_low * kvco_high) / 1e6
     currents = CODE_CURRENT_A * CODE_RATIO ** np.arange(CODES) * 1e6
-    code = int(np.argmin(np.abs(np.log(currents * mean / GAIN_PRODUCT))))
+    code = int(np.argmin(np.abs(np.log(charge_ratio * currents * mean / GAIN_PRODUCT))))
     return code, float(currents[code] * 1e-6)
 
 
@@ -685,7 +692,7 @@ def _corner(args):
 
 
 def command_code(args):
-    code, current = pump_code(args.kvco_low, args.kvco_high)
+    code, current = pump_code(args.kvco_low, args.kvco_high, args.charge_ratio)
     print(f"icp_code = {code}")
     print(f"icp_ua = {current * 1e6:.2f}")
 
@@ -724,7 +731,9 @@ def command_ramp(args):
         print(f"{name} = {value:.6e}")
     print(f"f_centre = {np.interp(-0.4, grid, freq):.9e}")
     if freq[0] <= args.target <= freq[-1]:
-        print(f"vd_lock = {np.interp(args.target, freq, grid):.5f}")
+        vd = np.interp(args.target, freq, grid)
+        print(f"vd_lock = {vd:.5f}")
+        print(f"kvco_at_lock = {np.interp(vd, grid, np.gradient(freq, grid)):.6e}")
     print(f"lock_side = {0 if freq[0] <= args.target <= freq[-1] else 1 if args.target > freq[-1] else -1}")
 
 
@@ -745,8 +754,10 @@ def command_bench(args):
         icp = _param(params, f"icp_{n}")
         curve, _ = osc._curve(temp)
         gains = window_gains(osc.grid, curve)
-        cases = [("Vd " + f"{TRIPS[0]:+.2f}", gains["kvco_lo_edge"]), ("Vd " + f"{TRIPS[1]:+.2f}", gains["kvco_hi_edge"]),
-                 ("lowest in the window", gains["kvco_low"]), ("highest in the window", gains["kvco_high"])]
+        cases = [(f"Vd {TRIPS[0]:+.2f}", gains["kvco_lo_edge"]), (f"Vd {TRIPS[1]:+.2f}", gains["kvco_hi_edge"])]
+        for label, kvco in (("lowest in the window", gains["kvco_low"]), ("highest in the window", gains["kvco_high"])):
+            if all(abs(kvco - edge) > 1e-3 * edge for _, edge in cases):
+                cases.append((label, kvco))
         for label, kvco in cases:
             width = bandwidth(kvco, icp, n, filt)
             margin = phase_margin(kvco, icp, n, filt)
@@ -782,6 +793,7 @@ def command_bench(args):
         worst = relock.HORIZON_S
         print(f"no relock within {worst * 1e6:g} us: relock_ns is the horizon (model)")
     print(f"relock_ns = {worst * 1e9:.0f}")
+    print(f"model CPU {time.process_time():.1f} s")
 
 
 def main(argv=None):
@@ -791,6 +803,7 @@ def main(argv=None):
     code = commands.add_parser("code", help="pump code from the trip window's KVCO,diff")
     code.add_argument("--kvco-low", type=float, required=True)
     code.add_argument("--kvco-high", type=float, required=True)
+    code.add_argument("--charge-ratio", type=float, default=1.0)
     code.set_defaults(run=command_code)
 
     length = commands.add_parser("runlength", help="settle run length from release")

@@ -318,3 +318,11 @@ def test_runlength_command_needs_a_header(tmp_path, monkeypatch):
         model.main(["runlength", "--kvco", "33e6", "--icp", "230e-6", "--n", "30",
                     "--netlist", str(ROOT / "circuits" / "filter.spice")])
     assert "header" in str(stop.value)
+
+
+def test_code_counts_the_charge_gain_ratio():
+    # 7600 / (1.42 * 34.64) = 154.5 uA nominal, nearest 160 uA
+    assert model.pump_code(30e6, 40e6, 1.42)[0] == 0
+    assert model.pump_code(30e6, 40e6, 0.7)[0] > model.pump_code(30e6, 40e6)[0]
+    with pytest.raises(model.ModelError):
+        model.pump_code(30e6, 40e6, 0.0)
