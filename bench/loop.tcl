@@ -1,9 +1,5 @@
-# closed loop from the lock point of the n = 30 band
-#
-# The whole transistor deck costs too much for a settling run of a microsecond, so two runs serve
-# in its place: settle, with the reference path, pfd, pump, filter and window on transistors
-# around an oscillator and divider fitted at this corner, and count, ten reference cycles of the
-# whole transistor deck started in lock.
+# closed loop at n = 30 in the two-run form: a settle run around a fitted oscillator and divider,
+# and a count run of the whole transistor deck started in lock
 
 namespace eval loop {
     variable fref 245.76e6
@@ -15,8 +11,6 @@ namespace eval loop {
     variable count_periods 12.5
     variable precharge_periods 50
     variable drift_limit 0.1e-12
-    variable pump_code 3
-    variable fallback_run_ns 1080
 
     # control ramps of the lock points: the count run's over the control range, the settle
     # run's narrow, around the point the trapezoidal slow-down predicts
@@ -28,9 +22,13 @@ namespace eval loop {
     variable fine_hold 10e-9
     variable fine_time 6e-9
     variable band_hz 12e6
+
+    # the count run's lock point is kept near -0.25 V, so that the settle run's, about 0.25 V
+    # lower at 200 steps a cycle, falls inside the trip window
     variable lock_centre -0.25
     variable lock_reach 0.25
 
+    # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck
     variable options "method=trap reltol=1e-4 rshunt=1e9"
     variable whole_options "method=trap reltol=1e-3 rshunt=1e9"
 }
@@ -275,14 +273,6 @@ proc loop::whole {name vdd trim band vd stop coupling code} {
     loop::run $name $body $stop
 }
 
-# model/loop_model.py, or nothing where it is not there yet
-proc loop::model {args} {
-    if {![file exists [file join $sim::root model loop_model.py]]} {
-        return ""
-    }
-    sim::python loop_model.py {*}$args
-}
-
 # the band whose count-run lock point sits near lock_centre, from the vco bench's guess
 proc loop::find_band {vdd trim band} {
     variable tries
@@ -327,8 +317,6 @@ proc loop::main {} {
     variable start_error
     variable release
     variable ndiv
-    variable pump_code
-    variable fallback_run_ns
     variable count_periods
     variable ramp_hold
     variable fine_span
@@ -362,14 +350,8 @@ proc loop::main {} {
     set kvco_low [sim::value $window kvco_low_hz_per_v lockpoint_$band]
     set kvco_high [sim::value $window kvco_high_hz_per_v lockpoint_$band]
     puts [format "KVCO,diff over the trip window from lockpoint_%d: %.2f to %.2f MHz/V" $band [expr {$kvco_low / 1e6}] [expr {$kvco_high / 1e6}]]
-    set chosen [loop::model code --kvco-low $kvco_low --kvco-high $kvco_high]
-    if {$chosen eq ""} {
-        set code $pump_code
-        puts "pump code $code, the nominal: model/loop_model.py is not in this tree"
-    } else {
-        set code [expr {int([sim::value $chosen icp_code loop_model])}]
-        puts "pump code $code from model/loop_model.py code"
-    }
+    set chosen [sim::python loop_model.py code --kvco-low $kvco_low --kvco-high $kvco_high]
+    set code [expr {int([sim::value $chosen icp_code loop_model])}]
     set icp [sim::pump_current $code]
     sim::figure pump_code $code %d
 
@@ -400,15 +382,10 @@ proc loop::main {} {
     set coupling [loop::precharge $vdd]
 
     # run length from the model at this corner's gain
-    set sized [loop::model runlength --kvco $gain --icp $icp --n $ndiv --netlist $netlist]
-    if {$sized eq ""} {
-        set run_ns $fallback_run_ns
-        puts "run length $run_ns ns, the plan's longest: model/loop_model.py is not in this tree"
-    } else {
-        set run_ns [sim::value $sized run_ns loop_model]
-        puts [format "run length from model/loop_model.py runlength: %.0f ns, for a residual of %.3f ps" $run_ns [sim::value $sized residual_ps loop_model]]
-        sim::figure residual_ps [sim::value $sized residual_ps loop_model] %.3f
-    }
+    set sized [sim::python loop_model.py runlength --kvco $gain --icp $icp --n $ndiv --netlist $netlist]
+    set run_ns [sim::value $sized run_ns loop_model]
+    puts "run length from model/loop_model.py runlength at the settle run's gain and code $code"
+    sim::figure residual_ps [sim::value $sized residual_ps loop_model] %.3f
 
     # settle: the fitted oscillator's phase at release set for the start error, from a short run
     set offset [expr {-$start_error}]
@@ -442,11 +419,8 @@ proc loop::main {} {
     sim::figure power_mw [expr {-[sim::value $values supply_current count] * $vdd * 1e3}]
 
     # phase-step response against the model
-    set compared [loop::model compare [file join $sim::dir settle.txt] --period $period \
+    set compared [sim::python loop_model.py compare [file join $sim::dir settle.txt] --period $period \
         --kvco $gain --icp $icp --n $ndiv --netlist $netlist]
-    if {$compared eq ""} {
-        puts "model_error_pct not measured: model/loop_model.py is not in this tree"
-    } else {
-        sim::figure model_error_pct [sim::value $compared model_error_pct loop_model]
-    }
+    puts "model_error_pct from model/loop_model.py compare on the run settle (model against schematic)"
+    sim::figure model_error_pct [sim::value $compared model_error_pct loop_model]
 }
