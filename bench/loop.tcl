@@ -20,7 +20,12 @@ namespace eval loop {
     variable ramp_time 30e-9
     variable fine_span 0.3
     variable fine_hold 10e-9
-    variable fine_time 6e-9
+    variable fine_time 12e-9
+
+    # the prescaler pulls the tank in a pattern of one divider period, so a frequency is read
+    # over whole periods on the wide ramp and over half periods on the fine one
+    variable ramp_cycles 30
+    variable fine_cycles 15
     variable band_hz 12e6
 
     # the count run's lock point is kept near -0.25 V, so that the settle run's, about 0.25 V
@@ -160,9 +165,9 @@ proc loop::ramp {name vdd trim band steps from to hold ramp} {
     file join $sim::dir $name.txt
 }
 
-proc loop::lock_point {name vdd trim band steps from to hold ramp} {
+proc loop::lock_point {name vdd trim band steps from to hold ramp cycles} {
     set data [loop::ramp $name $vdd $trim $band $steps $from $to $hold $ramp]
-    sim::python lock.py lockpoint $data [loop::target] $hold
+    sim::python lock.py lockpoint $data [loop::target] $hold $cycles
 }
 
 # refbuf alone from a cold start: the settled level of its coupling node, sampled where the
@@ -281,12 +286,13 @@ proc loop::find_band {vdd trim band} {
     variable ramp_hold
     variable ramp_time
     variable band_hz
+    variable ramp_cycles
     variable lock_centre
     variable lock_reach
     set target [loop::target]
     for {set try 0} {$try < $tries} {incr try} {
         set name lockpoint_$band
-        set point [loop::lock_point $name $vdd $trim $band 50 $ramp_from $ramp_to $ramp_hold $ramp_time]
+        set point [loop::lock_point $name $vdd $trim $band 50 $ramp_from $ramp_to $ramp_hold $ramp_time $ramp_cycles]
         set side [sim::value $point lock_side $name]
         if {$side == 0} {
             set vd [sim::value $point vd_lock $name]
@@ -322,6 +328,8 @@ proc loop::main {} {
     variable fine_span
     variable fine_hold
     variable fine_time
+    variable fine_cycles
+    variable ramp_cycles
     set corner [sim::corner]
     set vdd [dict get $corner vdd]
     set period [loop::period]
@@ -346,7 +354,7 @@ proc loop::main {} {
 
     # pump code from the gain over the tracking window
     lassign [sim::trips] low high
-    set window [sim::python lock.py gain $data $ramp_hold $low $high]
+    set window [sim::python lock.py gain $data $ramp_hold $ramp_cycles $low $high]
     set kvco_low [sim::value $window kvco_low_hz_per_v lockpoint_$band]
     set kvco_high [sim::value $window kvco_high_hz_per_v lockpoint_$band]
     puts [format "KVCO,diff over the trip window from lockpoint_%d: %.2f to %.2f MHz/V" $band [expr {$kvco_low / 1e6}] [expr {$kvco_high / 1e6}]]
@@ -361,7 +369,7 @@ proc loop::main {} {
     for {set try 0} {$try < $tries} {incr try} {
         set name lockpoint200_$band
         set fine [loop::lock_point $name $vdd $trim $band 200 \
-            [expr {$centre - $fine_span / 2}] [expr {$centre + $fine_span / 2}] $fine_hold $fine_time]
+            [expr {$centre - $fine_span / 2}] [expr {$centre + $fine_span / 2}] $fine_hold $fine_time $fine_cycles]
         set side [sim::value $fine lock_side $name]
         if {$side == 0} {
             break

@@ -1,7 +1,7 @@
 """Loop-bench figures from ngspice wrdata files written with wr_singlescale.
 
-    python3 model/lock.py lockpoint FILE TARGET_HZ START_S          time, tank difference, vd
-    python3 model/lock.py gain FILE START_S LOW_V HIGH_V            time, tank difference, vd
+    python3 model/lock.py lockpoint FILE TARGET_HZ START_S CYCLES   time, tank difference, vd
+    python3 model/lock.py gain FILE START_S CYCLES LOW_V HIGH_V     time, tank difference, vd
     python3 model/lock.py reference FILE PERIOD_S AT_S              time, ref
     python3 model/lock.py start FILE PERIOD_S RELEASE_S             time, ref, fb
     python3 model/lock.py settle FILE PERIOD_S RELEASE_S            time, ref, fb
@@ -26,16 +26,16 @@ def edges(time, signal):
     return measure.crossings(time, signal, level)
 
 
-def curve(path, start):
+def curve(path, start, cycles):
     time, (tank, vd) = waves(path, 2)
     settled = time >= start
-    control, freq = measure.frequency_curve(time[settled], tank[settled], vd[settled], cycles=10)
+    control, freq = measure.frequency_curve(time[settled], tank[settled], vd[settled], cycles=cycles)
     order = np.argsort(control)
     return control[order], freq[order]
 
 
-def lock_point(path, target, start):
-    control, freq = curve(path, start)
+def lock_point(path, target, start, cycles):
+    control, freq = curve(path, start, cycles)
     print(f"osc_mid_hz = {np.interp(np.median(control), control, freq):.6g}")
     if not freq.min() <= target <= freq.max():
         print(f"lock point outside the ramp: {freq.min() / 1e9:.5f} to {freq.max() / 1e9:.5f} GHz")
@@ -52,8 +52,8 @@ def lock_point(path, target, start):
     print(f"osc_curvature_hz_per_v2 = {fit[0]:.6g}")
 
 
-def gain(path, start, low, high):
-    control, freq = curve(path, start)
+def gain(path, start, cycles, low, high):
+    control, freq = curve(path, start, cycles)
     if control[0] > low or control[-1] < high:
         raise measure.MeasureError(
             f"{path}: the ramp covers {control[0]:.3f} to {control[-1]:.3f} V, not {low} to {high} V")
@@ -151,7 +151,7 @@ def count(path, period, target, release, cycles=10):
 
 
 def main(argv):
-    commands = {"lockpoint": (lock_point, 2), "gain": (gain, 3), "reference": (reference, 2), "start": (start, 2),
+    commands = {"lockpoint": (lock_point, 3), "gain": (gain, 4), "reference": (reference, 2), "start": (start, 2),
                 "settle": (settle, 2), "count": (count, 3)}
     if len(argv) < 3 or argv[1] not in commands or len(argv) != 3 + commands[argv[1]][1]:
         raise SystemExit(__doc__)

@@ -47,41 +47,41 @@ def chirp(tmp_path, gain, centre=-0.3, curvature=0.0):
 
 
 def test_lock_point_finds_the_control_voltage(tmp_path, capsys):
-    values = run(capsys, "lockpoint", chirp(tmp_path, 40e6), TARGET, 10e-9)
+    values = run(capsys, "lockpoint", chirp(tmp_path, 40e6), TARGET, 10e-9, 10)
     assert values["lock_side"] == 0
     assert values["vd_lock"] == pytest.approx(-0.3, abs=2e-3)
     assert values["osc_gain_hz_per_v"] == pytest.approx(40e6, rel=0.05)
 
 
 def test_lock_point_off_the_ramp_gives_the_side(tmp_path, capsys):
-    above = run(capsys, "lockpoint", chirp(tmp_path, 40e6, centre=0.1), TARGET, 10e-9)
-    below = run(capsys, "lockpoint", chirp(tmp_path, 40e6, centre=-0.9), TARGET, 10e-9)
+    above = run(capsys, "lockpoint", chirp(tmp_path, 40e6, centre=0.1), TARGET, 10e-9, 10)
+    below = run(capsys, "lockpoint", chirp(tmp_path, 40e6, centre=-0.9), TARGET, 10e-9, 10)
     assert above["lock_side"] == 1 and below["lock_side"] == -1
     assert "vd_lock" not in above and "vd_lock" not in below
 
 
 def test_lock_point_refuses_a_falling_curve(tmp_path, capsys):
     with pytest.raises(MeasureError, match="not monotonic"):
-        run(capsys, "lockpoint", chirp(tmp_path, -40e6), TARGET, 10e-9)
+        run(capsys, "lockpoint", chirp(tmp_path, -40e6), TARGET, 10e-9, 10)
 
 
 # gain over the tracking window
 
 def test_gain_gives_the_lowest_and_highest_slope_in_the_window(tmp_path, capsys):
     # slope 40 MHz/V at -0.3 V falling to 20 MHz/V at -0.5 V
-    values = run(capsys, "gain", chirp(tmp_path, 40e6, curvature=50e6), 10e-9, -0.5, -0.3)
+    values = run(capsys, "gain", chirp(tmp_path, 40e6, curvature=50e6), 10e-9, 10, -0.5, -0.3)
     assert values["kvco_low_hz_per_v"] == pytest.approx(20e6, rel=0.1)
     assert values["kvco_high_hz_per_v"] == pytest.approx(40e6, rel=0.05)
 
 
 def test_gain_needs_the_whole_window(tmp_path, capsys):
     with pytest.raises(MeasureError, match="not -0.7 to -0.12 V"):
-        run(capsys, "gain", chirp(tmp_path, 40e6), 10e-9, -0.7, -0.12)
+        run(capsys, "gain", chirp(tmp_path, 40e6), 10e-9, 10, -0.7, -0.12)
 
 
 def test_gain_refuses_a_falling_curve(tmp_path, capsys):
     with pytest.raises(MeasureError, match="not positive"):
-        run(capsys, "gain", chirp(tmp_path, -40e6), 10e-9, -0.5, -0.3)
+        run(capsys, "gain", chirp(tmp_path, -40e6), 10e-9, 10, -0.5, -0.3)
 
 
 # phase error
