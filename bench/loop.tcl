@@ -117,8 +117,15 @@ proc loop::tank_kick {} {
     return "ikick tankp tankn pulse(0 60u 0 10p 10p 80p 1)"
 }
 
-proc loop::wrdata {file vectors} {
-    return ".control\nrun\nset wr_singlescale\nset numdgt=15\nwrdata $file $vectors\n.endc"
+# measures go in the control block, because a .meas line makes ngspice -b run the whole
+# transient a second time after the block
+proc loop::wrdata {file vectors {measures ""}} {
+    set lines [list ".control" "run"]
+    if {$measures ne ""} {
+        lappend lines $measures
+    }
+    lappend lines "set wr_singlescale" "set numdgt=15" "wrdata $file $vectors" ".endc"
+    join $lines "\n"
 }
 
 # the run retiming flop in refbuf has no defined state in the operating point, and one
@@ -185,8 +192,7 @@ proc loop::precharge {vdd} {
     append body "\ncrstb rstb vss 5f"
     append body "\n[loop::reference 0.5n]"
     append body "\n.tran 10p $stop 0 10p"
-    append body "\n.meas tran coupling_v find v(xrefbuf.ina) at=$at"
-    append body "\n[loop::wrdata precharge.txt v(ref)]"
+    append body "\n[loop::wrdata precharge.txt v(ref) "meas tran coupling_v find v(xrefbuf.ina) at=$at"]"
     set values [loop::run precharge $body $stop]
     set drift [sim::value [sim::python lock.py reference [file join $sim::dir precharge.txt] $period $at] ref_drift_ps precharge]
     puts [format "reference period drift after %d periods of the run precharge: %.4f ps" $precharge_periods $drift]
@@ -273,8 +279,8 @@ proc loop::whole {name vdd trim band vd stop coupling code} {
     append body "\n[loop::tank_kick]"
     append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn v(xpll.xloop.xrefbuf.ina)=$coupling [loop::held $vdd xpll.]"
     append body "\n.tran $step $stop 0 $step"
-    append body "\n.meas tran supply_current avg i(vsupply) from=[expr {$stop - 5 * [loop::period]}] to=$stop"
-    append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)}]"
+    set supply "meas tran supply_current avg i(vsupply) from=[expr {$stop - 5 * [loop::period]}] to=$stop"
+    append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)} $supply]"
     loop::run $name $body $stop
 }
 
