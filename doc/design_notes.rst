@@ -245,3 +245,166 @@ Trim fit at ss_hot
 
 KVCO,diff changes sign at ff_cold
    At ff_cold the n-segment sweeps show a falling background of -13 to -16 MHz/V at high vn, so after the trim KVCO,diff is about -23 MHz/V at Vd = -0.76 V and crosses zero near -0.6 V. The vco bench then refuses a deviation, and the loop bench's lock point at band 74 found the frequency not monotonic in Vd. The cause in the tank has not been found.
+
+Loop bench
+----------
+
+bench/loop.tcl runs the specification's two-run form at the corner of the run. Every run is a deck in the bench's own folder, and the bench prints the CPU of each run and its cost a simulated nanosecond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Step
+     - Gives
+   * - lockpoint_B
+     - pll_osc with the divider running, the output buffer and its load, vp and vn forced from -0.78 to 0 V over 30 ns after 10 ns
+     - 50 a tank cycle
+     - the count run's lock point, KVCO,diff over the trip window, the band
+   * - lockpoint200_B
+     - the same deck, a 0.3 V ramp over 12 ns after 10 ns, centred where the trapezoidal slow-down puts the lock point
+     - 200 a tank cycle
+     - the settle run's lock point, gain and curvature
+   * - precharge
+     - refbuf alone for 50 reference periods
+     - 10 ps
+     - the settled level of the coupling node, and the reference period drift
+   * - settle_startN
+     - the settle deck for 3.5 reference periods
+     - 10 ps
+     - the start error, to set the fitted oscillator's phase
+   * - settle
+     - pll_loop and bias on transistors, the fitted oscillator and divider, fb through a copy of the counter's output stage
+     - 10 ps
+     - lock_error_ps, start_error_ps, the phase-step comparison
+   * - count
+     - the whole transistor deck for 12.5 reference periods from the release request
+     - 50 a tank cycle
+     - count_min, count_max, correction_sign, power_mw
+
+The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 steps a cycle and 82 ppm at 200. At 36 MHz/V the two lock points therefore lie about 0.25 V apart, and each run starts from the one read at its own step. The prescaler pulls the tank in a pattern that repeats every divider period, so the ramps are read in groups of 30 tank cycles on the wide ramp and 15 on the fine one. The band is moved from the vco bench's guess until the count run's lock point lies within 0.25 V of -0.25 V, so that the settle run's falls inside the trip window.
+
+The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp, and the run length from ``model/loop_model.py runlength``. ``model/loop_model.py compare`` takes the settle run's own edges, gain and pump current. The code lines are driven through 1 kΩ, like the run request.
+
+refbuf's coupling node (0.6 pF with 50 kΩ) starts every loop run at the level that the run precharge reaches, read half a nanosecond before a rising reference edge, which is where the loop runs start. Every run measures the reference period drift within three periods of the release request, and the bench stops if it exceeds 0.1 ps. The drift compares periods two apart and leaves out the run's first edge, which follows the operating point.
+
+Figures per run
+~~~~~~~~~~~~~~~
+
+Each figure below is from the schematic. The first tt run used 10-cycle groups on the ramps, code 3 and a 1,080 ns settle run, since model/loop_model.py was not yet in the tree, and was stopped in the second pass of its count run, so it has no power or comparison. The final tt run is signoff sim of the bench loop at tt on the committed bench. The ff_cold run had the 30-cycle groups but still its .meas lines, and was stopped in the second pass of its count run, and its count figures and model_error_pct were computed from its own files with the commands the bench uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, first run
+     - tt, final run
+     - ff_cold
+   * - band guess, band of lock
+     - 64, 57
+     - 64, 57
+     - 80, 74
+   * - count-run lock point (V, MHz/V)
+     - -0.2676, 36.0
+     - -0.2627, 36.5
+     - -0.3205, 28.6
+   * - settle-run lock point (V, MHz/V)
+     - -0.5133, 36.9
+     - -0.5068, 33.8
+     - -0.6359, 16.9
+   * - KVCO,diff over the trip window (MHz/V)
+     - 26.0 to 44.8
+     - 33.4 to 37.3
+     - 18.3 to 30.5
+   * - pump code
+     - 3
+     - 3
+     - 6
+   * - run_ns (residual_ps)
+     - 1080
+     - 956 (0.684)
+     - 1042 (0.130)
+   * - reference drift at release, settle and count (ps)
+     - 0.078, 0.066
+     - 0.078, 0.066
+     - 0.031, 0.069
+   * - lock_error_ps
+     - 10.06
+     - 10.04
+     - 7.76
+   * - start_error_ps
+     - 29.96
+     - 29.96
+     - 29.98
+   * - count_min, count_max, correction_sign
+     - 30, 30, 1
+     - 30, 30, 1
+     - 30, 30, 1
+   * - count run: mean error (ps), Vd change (mV), start frequency error (MHz)
+     - 175.9, 388.8, 0.81
+     - 175.3, 387.6, 1.00
+     - 104.1, 333.2, 5.69
+   * - power_mw
+     -
+     - 24.51
+     -
+   * - model_error_pct
+     -
+     - 16.09
+     - 25.93
+
+The final tt run took 2,453 s of ngspice CPU and 2,749 s of wall time on a shared machine: 153 s for the trim fit, 216 and 198 s for lockpoint_64 and lockpoint_57 (5.4 and 5.0 s a simulated ns), 401 s for lockpoint200_57 (18.2 s a ns), 36 s for the precharge, 68 s for three settle starts, 878 s for the 956 ns settle run (0.91 s a ns) and 501 s for the count run (8.8 s a ns). The settle and lock-point rates were 0.82 and 4.4 s a ns in the first run, when the machine was less loaded.
+
+CPU of the whole deck
+~~~~~~~~~~~~~~~~~~~~~
+
+Solver settings were compared on the first 14 ns of the count run at tt (band 57, trim dp1 20, dp2 6, dn1 41, dn2 59), run by hand with bench/dev-env.sh. The figures compared were the tank frequency before and after release, the first reference and feedback edges, Vd at the end and the mean supply current. Each of these decks still held a .meas line, so each ran its transient twice (see below), and the times are those of two passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - Change of the compared figures
+   * - reltol 1e-4 (the first setting)
+     - 296
+     - reference
+   * - reltol 1e-4, .save of the written vectors only
+     - 292
+     - none
+   * - reltol 1e-4, KLU
+     - none
+     - the operating point failed (singular matrix at a prescaler resistor node)
+   * - reltol 1e-3
+     - 264
+     - 0.002 MHz, 0.01 ps, 1 µA of 19.2 mA
+   * - reltol 1e-3, no gmin stepping (gminsteps=0, noopiter), with the new pump and divider
+     - 229 (230 without)
+     - none comparable, since the two found different operating points
+   * - reltol 1e-3, abstol 1e-10, vntol 1e-4, no gmin stepping
+     - 225 (229 without)
+     - 0.008 MHz, 0.01 ps, 0.2 µA
+
+reltol 1e-3 is kept for the whole deck. The other settings saved 2 % or less and were not kept. The operating point alone took 50 s at reltol 1e-4, where dynamic and true gmin stepping both failed before source stepping converged. Gear integration was not tried, because the lock point is read with the trapezoidal rule.
+
+Retiming flop set in the operating point
+   A count run at reltol 1e-3 found an operating point with refbuf's run retiming flop set, so rstb was high and up asserted from the start, and Vd rose from -0.25 to +0.16 V within the first nanosecond. The flop has no defined state in the operating point. The loop runs now give its nodes and rstb initial conditions in the reset state.
+
+Reference period alternates
+   The first drift measure compared successive periods and read 0.72 ps after 70 periods of the precharge run. The periods alternate by ±0.36 ps because the clk divider in refbuf loads the reference chain on every other edge. Periods two apart are now compared.
+
+Every transient run twice
+   Every deck with a .meas line ran its transient twice under ngspice -b, first for the control block and then again for the batch output. The count run of the first tt run below took 570 s for its first pass and was stopped in its second. The measures now sit in the control block, after run. One pass of the whole deck costs 8.8 s a simulated nanosecond at reltol 1e-3 in the final tt count run, against the 16 s given before for the whole deck.
+
+Prescaler pull on the lock-point ramp
+   On groups of 10 tank cycles, KVCO,diff over the trip window at tt read 26.0 to 44.8 MHz/V, and the ff_cold ramp was refused as not monotonic. The points alias the prescaler's pull, which repeats every divider period of 30 cycles. Read from the same tt ramp in groups of 30 cycles the range is 33.4 to 37.3 MHz/V, and the ff_cold ramp is monotonic.
+
+Oscillator drift at ff_cold (open)
+   During the 10 ns hold before the ramp, the ff_cold tank at band 74 fell from 7375 to 7364 MHz between 2 and 9 ns, and it is still falling when the ramp starts. Both lock points at ff_cold therefore carry part of this drift. A longer hold costs about 18 CPU seconds a nanosecond at 200 steps a cycle, and a shorter gate-bias time constant in vco_core would remove the cause.
+
+Static phase offset at tt (open)
+   The final tt settle run settles to a static offset of -9.9 ps (feedback early), with ±0.18 ps of alternation from the reference periods, so lock_error_ps is 10.04 ps and lock_tt is missed by 0.04 ps. The earlier -8.5 ps came from a run at Vd = -0.25 V with the previous pump and an unsettled reference. A 600 ns settle run by hand at the same lock point, with fb driven from the fitted divider through 1 kΩ and no counter output stage, gave a mean of -9.9 ps over cycles 136 to 146, against -10.5 ps with the stage in the final run. The feedback edge rate therefore accounts for about 0.5 ps, and the rest lies in the PFD and pump, which this bench does not separate.
+
+Model agreement at ff_cold (open)
+   At ff_cold model_error_pct is 25.9 %, over the specification's 20 %, with the settle run's oscillator at 16.9 MHz/V and code 6. That gain was read on the fine ramp while the tank was still drifting, so the comparison may change once the oscillator settles before the ramp.
