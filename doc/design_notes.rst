@@ -245,3 +245,110 @@ Trim fit at ss_hot
 
 KVCO,diff changes sign at ff_cold
    At ff_cold the n-segment sweeps show a falling background of -13 to -16 MHz/V at high vn, so after the trim KVCO,diff is about -23 MHz/V at Vd = -0.76 V and crosses zero near -0.6 V. The vco bench then refuses a deviation, and the loop bench's lock point at band 74 found the frequency not monotonic in Vd. The cause in the tank has not been found.
+
+Phase-domain model
+------------------
+
+model/loop_model.py holds the loop in the s domain and cycle by cycle. Each control line has R in series with C1 and C2 across, and the pump drives Icp into one line as it draws Icp from the other, so the differential control Vd = vp - vn sees 2·Icp·Z(s) with Z(s) = (1 + sRC1) / (s(C1 + C2)(1 + sRC1C2/(C1 + C2))). The open-loop gain is G(s) = 2·Icp·KVCO·Z(s)·exp(-sT/2) / (N·s), where KVCO is KVCO,diff in Hz/V, T the reference period and Icp the pump's charge per unit of phase error measured at the chosen code. The half period of delay stands for the pump acting once a reference period. The bandwidth is the highest frequency at which |G/(1 + G)| is still 1/√2, and the phase margin is 180° plus the phase of G where |G| = 1.
+
+R, C1 and C2 are read from the filter subcircuit of the run's netlist with the kit's rppd and cap_cmim equations and the sheet figures of the corner's passives at its temperature, taken from the run's header. They agree with an ngspice .op and .ac of the same devices within 0.05 % at typ, 27 °C, wcs, 125 °C and bcs, -40 °C.
+
+The time-domain parts step a tri-state PFD on the ref and fb edges, so its characteristic wraps at ±2π, and drive the exact RC network with the pump current between edges. The oscillator phase is integrated on 16 steps a reference period. The logic's rules act on top of it:
+
+- The window is sampled on each rising edge of clk (122.88 MHz) against the trip points -0.70 and -0.12 V.
+- The tracker steps the band by one when hi or lo holds for eight samples, and then waits 512 clk cycles.
+- A count window is 16 reference cycles, closed half a period from the fb edges.
+- Lost is asserted on a wrong count or on an UP or DN pulse over 500 ps, reset pulse included.
+- Locked needs four clean windows in a row with hi and lo low, and hunt is two opposite steps within 64 µs.
+
+The drift ramp runs from -40 to 125 °C at 10 °C/s. Frequency against Vd at the N = 30 lock band is read at -40, 27 and 125 °C with the trim held and joined by a quadratic in temperature, and the band step is the coarse pass's slope at 7.3728 GHz. Vd follows the lock point analytically until it reaches a trip point, and each step is then run cycle by cycle from 1 µs before the trip to 5 µs after the step (longer if the phase error is not back under 20 ps). One segment is run on for 20 µs in the bench (500 µs in make drift) as a cross-check against the analytic lock point.
+
+Relock starts at the wake request from the preset voltages measured with the pump off and the preset closed. The loop is taken to have been locked at either trip point before standby, and the oscillator curve is taken 20 °C warmer or colder, which gives four cases of which the worst is printed. The release lands one reference period after the request with the counter's measured release error on its first fb edge, and the standby leakage difference of vp and vn is added as a constant current. Relock ends when the phase error stays under 20 ps with locked asserted.
+
+The run length for the loop bench is the time after which a 37 ps step (30 ps of start error against 7 ps of offset) stays under 1 ps at 0.8 times the loop gain, plus ten reference cycles. The comparison with the settle run takes the static offset from the mean of its last ten cycles and compares the rest with the model's response to the same step.
+
+The model bench (tclsh bench/pll.tcl model) measures its blocks at the run's corner and then runs the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Content
+     - CPU at tt (s)
+   * - coarse_27, fit_1a to fit_2b
+     - vco::fit_trim: oscillator, tank and DACs, trim fitted at the corner's temperature
+     - 130
+   * - ramp_n30_b64, ramp_n30_b60, ramp_n31_b40
+     - Vd from -0.8 to 0 V at the lock bands of N = 30 and 31 (the first band from the coarse pass, moved once)
+     - 63
+   * - ramp_n30_b60_m40, ramp_n30_b60_125
+     - the N = 30 band at the other two temperatures with the trim held
+     - 47
+   * - pump_3, pump_1, pump_0
+     - bias, PFD, pump and filter from edge drivers at -20, 0 and 20 ps, standby leakage and preset levels by .op, at code 3 and at the chosen codes
+     - 177
+   * - release
+     - bias, prescaler and counter from a 0.5 V tank-like source through 280 Ω, first fb edge after rstb
+     - 32
+   * - isf, tank_noise, pump_noise_off, pump_noise_on
+     - the oscillator and pump noise of bench/noise.tcl at tt, for the jitter estimate
+     - 99
+   * - whole bench
+     - 550.6 s of ngspice CPU, 7 s of model CPU, 591 s wall
+     -
+
+Results at tt, from make model (signoff sim, schematic blocks, model figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - N = 30
+     - N = 31
+   * - lock band, lock point
+     - 60, Vd -0.431 V
+     - 40, Vd -0.392 V
+   * - KVCO,diff at -0.70 / -0.12 V, highest in the window (MHz/V)
+     - 27.17 / 30.92, 35.05
+     - 31.05 / 33.47, 38.63
+   * - pump code, charge gain per line (µA)
+     - 1, 266.5 and 269.1
+     - 0, 243.6 and 243.0
+   * - bandwidth (MHz)
+     - 2.619 / 2.982 / 3.389
+     - 2.631 / 2.837 / 3.281
+   * - phase margin (°)
+     - 61.2 / 61.2 / 60.8
+     - 61.2 / 61.2 / 60.9
+   * - run length, residual
+     - 891 ns, 0.725 ps
+     -
+   * - drift: band steps, lock losses
+     - 1, 0 (peak error 97 ps, longest pulse 211 ps)
+     -
+   * - relock, worst of four cases
+     - 907 ns
+     -
+   * - jitter, 10 kHz to 30 MHz (estimate)
+     - 194 fs
+     -
+
+The reset pulse was 114 ps, the standby leakage -118 pA on vp and -161 pA on vn, the preset Vd -0.395 V and the counter's release 4258 ps, 189 ps after the next reference edge. The frequency drift at a fixed band and Vd = -0.4 V is at most 9.3 ppm/°C. The ff_cold and ss_hot figures are in the sign-off report.
+
+Differential pump counted once
+   The cycle-by-cycle loop first put Icp, not 2·Icp, into the differential network, so its step response decayed at half the rate of the s-domain loop. The known-answer test of a critically damped second-order loop caught it, and the pump now drives 2·Icp into the differential network.
+
+Prescaler starved in the release run
+   The first release run loaded every unused bias output with a receiving diode, ib_cml included, so the prescaler got no current and ck never toggled. Only the outputs that a run leaves unused are loaded now.
+
+Too few points on a ramp
+   At 10 cycles a point, a 20 ns ramp gives 14 points, too few for the fifth-order fit of frequency against Vd. The model reads 4 cycles a point, about 36 points.
+
+Pump code from the nominal current
+   The second tt run chose the codes from the nominal pump current and gave 3.52 to 4.55 MHz, over the 4 MHz limit at the top of the window. The pump bench's charge per unit of phase error is 1.44 times the nominal current at code 3, because the PFD's pulse-width gain is above 1. The model bench now measures the charge gain at code 3 first and chooses each code from that ratio (code 1 for N = 30 and 0 for N = 31 at tt), which gave 2.62 to 3.39 MHz. The code command takes the ratio as --charge-ratio, and without it assumes 1, as the loop bench calls it now.
+
+Tracker during acquisition
+   The first tt run, with a prescaler that ran free through the release, had a release error of -341 ps and gave a relock of 5.1 µs. The proportional path holds Vd several hundred millivolts from C1 while the phase error is that large, so lo held for eight samples, the tracker stepped the band the wrong way and waited 512 clk cycles before stepping back. With the prescaler held in reset by rstb the release error is +189 ps and relock is 907 ns. The logic steps the band whenever hi or lo holds, locked or not, so a large release error can still set off a step during acquisition.
+
+Temperature points read early (open)
+   The ramps at -40 and 125 °C start reading 2.5 ns after the kick, as the vco bench's ramps do, while the oscillator's AC-coupled bias can take about 20 ns to settle at ff_cold. The drift and relock figures rest on those ramps.
