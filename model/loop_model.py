@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import time
@@ -12,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import vco_fit  # noqa: E402
 
 REFERENCE_HZ = 245.76e6
 CLOCK_HZ = REFERENCE_HZ / 2
@@ -325,7 +327,7 @@ class Oscillator:
         self.band = band
         self._cache = {}
 
-    def _curve(self, temp):
+    def curve(self, temp):
         key = round(float(temp), 4)
         if key not in self._cache:
             weights = np.ones(self.temps.size)
@@ -345,7 +347,7 @@ class Oscillator:
 
     def frequency(self, vd, temp, band=None):
         band = self.band if band is None else band
-        curve, (low_slope, high_slope) = self._curve(temp)
+        curve, (low_slope, high_slope) = self.curve(temp)
         if vd < self.low:
             base = curve[0] + (vd - self.low) * low_slope
         elif vd > self.high:
@@ -400,7 +402,7 @@ class CycleLoop:
         self.state, self.pulse_start = 0, None
         self.ref_edges, self.fb_edges, self.pulses = [], [], []
         self.samples, self.steps = [], []
-        self.run_length, self.hold = 0, 0.0
+        self.streak, self.hold = 0, 0.0
         self.last_ref = time - self.period
         self.substep = SUBSTEPS // 2
 
@@ -453,15 +455,15 @@ class CycleLoop:
         if self.hold > self.t:
             return
         side = 1 if hi else -1 if lo else 0
-        if side and self.run_length * side > 0:
-            self.run_length += side
+        if side and self.streak * side > 0:
+            self.streak += side
         else:
-            self.run_length = side
-        if abs(self.run_length) >= TRACK_SAMPLES:
+            self.streak = side
+        if abs(self.streak) >= TRACK_SAMPLES:
             # hi means too little frequency: one code down raises it
             self.osc.band -= side
             self.steps.append((self.t, -side))
-            self.run_length = 0
+            self.streak = 0
             self.hold = self.t + TRACK_WAIT / CLOCK_HZ
 
     def _to(self, end):
@@ -682,10 +684,7 @@ def _oscillator(params, n):
 # command line
 
 def _corner(args):
-    header = args.header
-    if header is None:
-        import os
-        header = os.environ.get("SIGNOFF_HEADER")
+    header = args.header or os.environ.get("SIGNOFF_HEADER")
     if not header:
         raise ModelError("no corner header: give --header or set SIGNOFF_HEADER")
     return read_corner(header)
@@ -752,7 +751,7 @@ def command_bench(args):
         osc = _oscillator(params, n)
         oscillators[n] = osc
         icp = _param(params, f"icp_{n}")
-        curve, _ = osc._curve(temp)
+        curve, _ = osc.curve(temp)
         gains = window_gains(osc.grid, curve)
         cases = [(f"Vd {TRIPS[0]:+.2f}", gains["kvco_lo_edge"]), (f"Vd {TRIPS[1]:+.2f}", gains["kvco_hi_edge"])]
         for label, kvco in (("lowest in the window", gains["kvco_low"]), ("highest in the window", gains["kvco_high"])):
