@@ -619,8 +619,7 @@ def compare(ref_edges, fb_edges, period, kvco_hz_per_v, icp_a, n, filt, fref=REF
 
 def ramp_curve(path, start, step, degree=5, cycles=4):
     """Smooth frequency against Vd from a vco::ramp file, corrected for the trapezoidal slow-down."""
-    from vco_fit import ramp_curve as measured_curve
-    vd, freq = measured_curve(path, start, cycles)
+    vd, freq = vco_fit.ramp_curve(path, start, cycles)
     freq = freq * (1.0 + (2 * np.pi * freq * step) ** 2 / 12)
     if vd.size < 4 * degree:
         raise ModelError(f"{path}: {vd.size} points on the ramp, need {4 * degree}")
