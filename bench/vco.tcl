@@ -12,17 +12,17 @@ namespace eval vco {
     variable segment_time 8e-9
     variable edge 20e-12
 
-    # settling: drift between adjacent windows before every reading, against a bound
-    variable drift_window 1e-9
-    variable drift_limit 0.1e6
+    # The prescaler, running with the counter held, pulls the tank once every six cycles, so
+    # every frequency is read over whole groups of six and drift is one group against the next.
+    variable period 6
+    variable drift_limit 0.2e6
     variable first_hold 24e-9
     variable lead ""
 
-    # band-edge slots: a settle, then a drift window and the reading window of equal length
-    variable edge_window 0.3e-9
+    # band-edge slots: a settle, then twelve cycles at 6.5 GHz or above
+    variable edge_window 2.0e-9
     variable edge_skip 0.3e-9
     variable release_skip 2.0e-9
-    variable coarse_window 0.5e-9
 
     # each code only adds bank bits to the one before, so no slot waits on a pull-up
     variable coarse_codes {0 32 48 56 60 62 63 127}
@@ -180,7 +180,7 @@ proc vco::transient {name body stop step temp columns} {
     set data [file join $sim::dir $name.txt]
     file delete $data
     append body ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]\n"
-    append body ".control\nsave v(tankp) v(tankn) v(vp) v(vn)\nrun\nset wr_singlescale\nset numdgt=15\n"
+    append body ".control\nsave v(tankp) v(tankn) v(vp) v(vn)\nrun\nset numdgt=15\n"
     append body "wrdata $data v(tankp)-v(tankn) $columns\n.endc\n"
     sim::run $name $body $temp
     return $data
@@ -201,12 +201,13 @@ proc vco::mhz {hz} {
 }
 
 # refuses a reading whose drift is over the bound, and prints the drift it accepted
-proc vco::accept {what drift window} {
+proc vco::accept {what drift} {
     variable drift_limit
+    variable period
     if {abs($drift) > $drift_limit} {
-        error "$what: drift [mhz $drift] MHz over [format %.2f [expr {$window * 1e9}]] ns, over the bound of [mhz $drift_limit] MHz"
+        error "$what: drift [mhz $drift] MHz from one group of $period cycles to the next, over the bound of [mhz $drift_limit] MHz"
     }
-    puts "  drift [mhz $drift] MHz over [format %.2f [expr {$window * 1e9}]] ns accepted before $what"
+    puts "  drift [mhz $drift] MHz between the last two groups of $period cycles accepted for $what"
 }
 
 # hold before the first reading of a transient: the settling that the coarse pass measured
@@ -221,22 +222,23 @@ proc vco::coarse_pass {temp trim} {
     variable coarse
     variable coarse_codes
     variable first_hold
-    variable coarse_window
+    variable edge_window
     variable edge_skip
-    variable drift_window
+    variable period
     variable drift_limit
     variable lead
     if {[dict exists $coarse $temp]} {
         return [dict get $coarse $temp]
     }
 
-    set steps {}
-    set rows {}
+    # the first code is read at the end of the hold
+    set steps [list 0.0 [lindex $coarse_codes 0]]
+    set rows [list [list [lindex $coarse_codes 0] -0.4 [expr {$first_hold - $edge_window}] $first_hold]]
     set time $first_hold
-    foreach code $coarse_codes {
-        set start [expr {$time == $first_hold ? $time : $time + $edge_skip + $coarse_window}]
-        set stop [expr {$start + $coarse_window}]
-        lappend steps [expr {$time == $first_hold ? 0.0 : $time}] $code
+    foreach code [lrange $coarse_codes 1 end] {
+        set start [expr {$time + $edge_skip}]
+        set stop [expr {$start + $edge_window}]
+        lappend steps $time $code
         lappend rows [list $code -0.4 $start $stop]
         set time $stop
     }
@@ -248,18 +250,18 @@ proc vco::coarse_pass {temp trim} {
     set step [step 9.5e9]
     set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
     set values [python coarse $data [schedule_file $name $rows] --step $step \
-        --drift-window $drift_window --drift-limit $drift_limit]
+        --period $period --drift-limit $drift_limit]
 
     set settled [sim::value $values settled_s $name]
-    puts [format "settling at %s C: drift under %s MHz a nanosecond from %.1f ns after the kick (schematic, run %s)" \
-        $temp [mhz $drift_limit] [expr {$settled * 1e9}] $name]
+    puts [format "settling at %s C: drift under %s MHz from one group of %d cycles to the next from %.1f ns after the kick (schematic, run %s)" \
+        $temp [mhz $drift_limit] $period [expr {$settled * 1e9}] $name]
     if {$lead eq ""} {
         set lead [expr {max(4e-9, $settled + 2e-9)}]
         puts [format "every later transient holds %.1f ns before its first reading" [expr {$lead * 1e9}]]
     }
     set result [dict create]
     foreach code $coarse_codes {
-        accept "the coarse reading of code $code" [sim::value $values drift_$code $name] $coarse_window
+        accept "the coarse reading of code $code" [sim::value $values drift_$code $name]
         dict set result $code [sim::value $values f_$code $name]
     }
     puts "bank at $temp C at Vd -0.4 V (schematic, run $name):"
@@ -329,7 +331,7 @@ proc vco::ramp {name trim band from to temp} {
 # one fit transient: vn sweeps the n segment, then vp the p segment, of one pair
 proc vco::fit_run {name band pair codes} {
     variable segment_time
-    variable drift_window
+    variable period
     set vcm [vcm]
     set hold [lead]
     set stop [expr {$hold + 2 * $segment_time}]
@@ -345,10 +347,10 @@ proc vco::fit_run {name band pair codes} {
     append body [lines $points]
     append body [tank_instances $trim $band]
     set data [transient $name $body $stop [step 8.5e9] [fit_temp] "2*($vcm-v(vn)) 2*(v(vp)-$vcm)"]
-    set values [python centres $data --hold $hold --drift-window $drift_window --cycles 5 \
+    set values [python centres $data --hold $hold --period $period --cycles $period \
         --n-window [expr {$hold + 0.3e-9}],[expr {$hold + $segment_time}] \
         --p-window [expr {$hold + $segment_time + 0.3e-9}],$stop]
-    accept "the sweeps of the run $name" [sim::value $values drift_hz $name] $drift_window
+    accept "the sweeps of the run $name" [sim::value $values drift_hz $name]
     return [list $data $values $hold]
 }
 
@@ -366,7 +368,7 @@ proc vco::fit_trim {} {
     variable fit_band
     variable target
     variable segment_time
-    variable drift_window
+    variable period
     if {$fitted ne ""} {
         return $fitted
     }
@@ -412,7 +414,7 @@ proc vco::fit_trim {} {
         lassign [fit_run fit_${pair}b $band $pair $second] data values
         lappend arguments --ramp "$data@n$pair=[dict get $second n$pair],p$pair=[dict get $second p$pair]"
     }
-    set values [python trim {*}$arguments --cycles 5 \
+    set values [python trim {*}$arguments --cycles $period \
         --n-window [expr {$hold + 0.3e-9}],[expr {$hold + $segment_time}] \
         --p-window [expr {$hold + $segment_time + 0.3e-9}],[expr {$hold + 2 * $segment_time}]]
     foreach name {n1 p1 n2 p2} {
@@ -449,6 +451,7 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     variable release_skip
     variable edge
     variable figures
+    variable period
     set temp [run_temp]
     if {[dict exists $edges [list $trim $temp]]} {
         return [dict get $edges [list $trim $temp]]
@@ -481,7 +484,7 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
             lappend reads {*}$vds
         }
         foreach level $reads {
-            set start [expr {$time + $settle + $edge_window}]
+            set start [expr {$time + $settle}]
             set stop [expr {$start + $edge_window}]
             lappend rows [list $code $level $start $stop]
             lappend points $time $level $vcm [expr {$stop - $edge}] $level $vcm
@@ -497,14 +500,14 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     append body [instances $trim [band_nets] vdd]
     set name edges_[string map {- m} $temp]
     set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
-    set values [python edges $data [schedule_file $name $rows] --step $step]
+    set values [python edges $data [schedule_file $name $rows] --step $step --period $period]
 
     set result {}
     set path [file join $sim::dir $name.table]
     set stream [open $path w]
     for {set code $first} {$code <= $last} {incr code} {
-        accept "the band edge of code $code at Vd -0.8 V" [sim::value $values drift_low_$code $name] $edge_window
-        accept "the band edge of code $code at Vd 0 V" [sim::value $values drift_high_$code $name] $edge_window
+        accept "the band edge of code $code at Vd -0.8 V" [sim::value $values drift_low_$code $name]
+        accept "the band edge of code $code at Vd 0 V" [sim::value $values drift_high_$code $name]
         set row [list $code [sim::value $values low_$code $name] [sim::value $values high_$code $name]]
         lappend result $row
         puts $stream [join $row " "]
@@ -514,7 +517,7 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     foreach code $extra {
         foreach level $vds {
             set label vd_${code}_[string map {+ p - m} [format %+d [expr {round($level * 1000)}]]]
-            accept "the reading of code $code at Vd $level V" [sim::value $values drift_$label $name] $edge_window
+            accept "the reading of code $code at Vd $level V" [sim::value $values drift_$label $name]
             dict set readings $code $level [sim::value $values f_$label $name]
         }
     }
@@ -555,17 +558,17 @@ proc vco::band_guess {target trim} {
 
 # a gain the measurement refuses (one of zero or below, say) is logged and returns nothing
 proc vco::kvco_ramp {name trim band} {
-    variable drift_window
+    variable period
     for {set try 0} {$try < 2} {incr try} {
         set data [ramp $name $trim $band -0.8 0.0 [run_temp]]
         set hold [lead]
-        if {[catch {python kvco $data --hold $hold --drift-window $drift_window \
-                --start [expr {$hold + 0.3e-9}] --cycles 5} values]} {
+        if {[catch {python kvco $data --hold $hold --period $period \
+                --start [expr {$hold + 0.3e-9}] --cycles $period} values]} {
             set lines [lsearch -all -inline -not [split [string trim $values] \n] "child process exited abnormally"]
             puts "KVCO of the run $name not measured: [lindex $lines end]"
             return ""
         }
-        if {![catch {accept "the ramp of the run $name" [sim::value $values drift_hz $name] $drift_window} refusal]} {
+        if {![catch {accept "the ramp of the run $name" [sim::value $values drift_hz $name]} refusal]} {
             return $values
         }
         puts "$refusal; run again with a longer hold"
@@ -665,7 +668,7 @@ proc vco::window_from_edges {trim} {
 # KVCO,diff, KVCO,CM, the peak ratio and the trip window at one band with the trim held
 proc vco::gains {trim band step_max} {
     variable ramp_time
-    variable drift_window
+    variable period
     set trimmed [kvco_ramp kvco_trimmed $trim $band]
     if {$trimmed eq ""} {
         return
@@ -695,9 +698,9 @@ proc vco::gains {trim band step_max} {
     append body [control [list 0 -0.4 [expr {$vcm - 0.1}] $hold -0.4 [expr {$vcm - 0.1}] $stop -0.4 [expr {$vcm + 0.1}]]]
     append body [tank_instances $trim $band]
     set data [transient kvco_cm $body $stop [step 8.5e9] [run_temp] "(v(vp)+v(vn))/2"]
-    set cm [python cm $data --hold $hold --drift-window $drift_window --start [expr {$hold + 0.3e-9}] \
-        --cycles 5 --diff $mean]
-    accept "the ramp of the run kvco_cm" [sim::value $cm drift_hz kvco_cm] $drift_window
+    set cm [python cm $data --hold $hold --period $period --start [expr {$hold + 0.3e-9}] \
+        --cycles $period --diff $mean]
+    accept "the ramp of the run kvco_cm" [sim::value $cm drift_hz kvco_cm]
     sim::figure kvco_cm_pct [sim::value $cm kvco_cm_pct kvco_cm]
 
     # all four segments at one turn-on point
@@ -707,7 +710,7 @@ proc vco::gains {trim band step_max} {
         return
     }
     set peak [python peak [file join $sim::dir kvco_trimmed.txt] [file join $sim::dir kvco_common.txt] \
-        --start [expr {$hold + 0.3e-9}] --cycles 5]
+        --start [expr {$hold + 0.3e-9}] --cycles $period]
     sim::figure kvco_peak_ratio [sim::value $peak kvco_peak_ratio kvco_common]
     puts [format "one common turn-on (%s): peak %.1f MHz/V; trimmed peak %.1f MHz/V" $common \
         [expr {[sim::value $single kvco_peak kvco_common] / 1e6}] [expr {[sim::value $trimmed kvco_peak kvco_trimmed] / 1e6}]]

@@ -194,6 +194,29 @@ def drift(time, signal, start, stop, level=0.0):
     return frequency(time, signal, middle, stop, level) - frequency(time, signal, start, middle, level)
 
 
+def settled_frequency(time, signal, start, stop, cycles, level=0.0):
+    """Frequency of the last 2 x cycles whole cycles before stop, and its drift.
+
+    The drift is the frequency of the last group of cycles less that of the group before
+    it. A load that disturbs the tank once every few cycles drops out when cycles is a
+    multiple of its period.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, got {cycles}")
+    cycles = int(cycles)
+    if stop <= start:
+        raise MeasureError(f"window stop {stop} is not after start {start}")
+    edges = crossings(time, signal, level, rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2 * cycles + 1:
+        raise MeasureError(
+            f"need {2 * cycles} whole cycles from {start} to {stop} s, found {max(edges.size - 1, 0)}")
+    edges = edges[-(2 * cycles + 1):]
+    first = cycles / (edges[cycles] - edges[0])
+    second = cycles / (edges[-1] - edges[cycles])
+    return float(2 * cycles / (edges[-1] - edges[0])), float(second - first)
+
+
 # bands
 
 def _bands(bands):

@@ -10,8 +10,8 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, band_overlap, common_mode_share_pct, coverage,  # noqa: E402
-                     crossings, drift, frequency, frequency_curve, kvco, kvco_deviation_pct,
-                     peak_ratio, read_table, read_waves, window_gain_ratio)
+                     crossings, frequency, frequency_curve, kvco, kvco_deviation_pct,
+                     peak_ratio, read_table, read_waves, settled_frequency, window_gain_ratio)
 
 CODES = 64
 CENTRAL = (-0.64, -0.16)
@@ -236,12 +236,6 @@ def read_schedule(path):
     return schedule
 
 
-def slot_drift(time, signal, start, stop):
-    """Drift into a reading window: its frequency less that of the equal window before it."""
-    length = stop - start
-    return drift(time, signal, start - length, stop)
-
-
 def half_cycle_frequency(time, signal, start, stop):
     """Mean frequency from rising and falling crossings of a differential signal in a window.
 
@@ -336,29 +330,33 @@ def trapezoidal(freq, step):
     return np.tan(np.pi * freq * step) / (np.pi * step)
 
 
-def settle_time(time, signal, stop, window, limit):
-    """First window boundary after which the drift between adjacent windows stays under limit."""
-    bounds = np.arange(window, stop - window / 2, window)
-    if bounds.size < 3:
-        raise MeasureError(f"a hold of {stop} s gives fewer than three windows of {window} s")
-    drifts = np.array([frequency(time, signal, a, a + window) - frequency(time, signal, a - window, a)
-                       for a in bounds[1:-1]])
+def settle_time(time, signal, stop, cycles, limit, every=0.5e-9):
+    """First time after which the drift between adjacent groups of cycles stays under limit."""
+    ends = np.arange(every, stop + every / 2, every)
+    drifts = []
+    for end in ends:
+        try:
+            drifts.append(settled_frequency(time, signal, 0.0, end, cycles)[1])
+        except MeasureError:
+            drifts.append(np.inf)
+    drifts = np.array(drifts)
     late = np.flatnonzero(np.abs(drifts) > limit)
     first = 0 if late.size == 0 else late[-1] + 1
     if first >= drifts.size:
-        raise MeasureError(f"the drift was still {drifts[-1] / 1e6:.3f} MHz a window at {bounds[-2]:.3g} s")
-    return bounds[first], drifts[first:]
+        raise MeasureError(f"the drift was still {drifts[-1] / 1e6:.3f} MHz at {ends[-1]:.3g} s")
+    return ends[first], drifts[first:]
 
 
 def command_coarse(args):
     time, (signal, _) = read_waves(args.data, 2)
     schedule = read_schedule(args.schedule)
-    settled, drifts = settle_time(time, signal, schedule[0][2], args.drift_window, args.drift_limit)
+    settled, drifts = settle_time(time, signal, schedule[0][2], args.period, args.drift_limit)
     print(f"settled_s = {settled:.4e}")
     print(f"settled_drift_hz = {np.max(np.abs(drifts)):.4e}")
     for code, _, start, stop in schedule:
-        print(f"drift_{code} = {slot_drift(time, signal, start, stop):.4e}")
-        print(f"f_{code} = {trapezoidal(frequency(time, signal, start, stop), args.step):.9e}")
+        freq, change = settled_frequency(time, signal, start, stop, args.period)
+        print(f"drift_{code} = {change:.4e}")
+        print(f"f_{code} = {trapezoidal(freq, args.step):.9e}")
     first_stop = schedule[0][3]
     window = time <= first_stop
     startup, peak = envelope_start(time[window], signal[window])
@@ -445,7 +443,7 @@ def command_trim(args):
 def command_centres(args):
     """Turn-on of the n and p segment in one fit transient, or the end of the sweep it fell off."""
     time, (signal, vd_n, vd_p) = read_waves(args.data, 3)
-    print(f"drift_hz = {drift(time, signal, args.hold - 2 * args.drift_window, args.hold):.4e}")
+    print(f"drift_hz = {settled_frequency(time, signal, 0.0, args.hold, args.period)[1]:.4e}")
     for kind, control, span in (("n", vd_n, args.n_window), ("p", vd_p, args.p_window)):
         try:
             fit = fit_step(*segment_curve(time, signal, control, span, args.cycles))
@@ -470,8 +468,9 @@ def command_edges(args):
     for code, vd, start, stop in schedule:
         name = "low" if np.isclose(vd, -0.8) else "high" if np.isclose(vd, 0.0) else None
         label = f"{name}_{code}" if name else f"vd_{code}_{round(vd * 1000):+d}".replace("+", "p").replace("-", "m")
-        print(f"drift_{label} = {slot_drift(time, signal, start, stop):.4e}")
-        freq = trapezoidal(frequency(time, signal, start, stop), args.step)
+        freq, change = settled_frequency(time, signal, start, stop, args.period)
+        print(f"drift_{label} = {change:.4e}")
+        freq = trapezoidal(freq, args.step)
         if name:
             edges.append((code, vd, freq))
         else:
@@ -494,9 +493,9 @@ def command_figures(args):
         print(f"window_step_ratio = {window_step_ratio(args.span, figures['step_max_mhz'] * 1e6):.4f}")
 
 
-def hold_drift(path, hold, window):
+def hold_drift(path, hold, cycles):
     time, (signal, _) = read_waves(path, 2)
-    return drift(time, signal, hold - 2 * window, hold)
+    return settled_frequency(time, signal, 0.0, hold, cycles)[1]
 
 
 def window_step_ratio(span, step_max):
@@ -508,7 +507,7 @@ def window_step_ratio(span, step_max):
 
 
 def command_kvco(args):
-    print(f"drift_hz = {hold_drift(args.data, args.hold, args.drift_window):.4e}")
+    print(f"drift_hz = {hold_drift(args.data, args.hold, args.period):.4e}")
     vd, freq = ramp_curve(args.data, args.start, args.cycles)
     gain = kvco(vd, freq)
     low, high = CENTRAL
@@ -529,7 +528,7 @@ def command_kvco(args):
 
 
 def command_cm(args):
-    print(f"drift_hz = {hold_drift(args.data, args.hold, args.drift_window):.4e}")
+    print(f"drift_hz = {hold_drift(args.data, args.hold, args.period):.4e}")
     vcm, freq = ramp_curve(args.data, args.start, args.cycles)
     kvco(vcm, freq)  # input checks
     slope = np.polyfit(vcm, freq, 1)[0]
@@ -554,8 +553,8 @@ def main(argv=None):
     coarse.add_argument("data")
     coarse.add_argument("schedule")
     coarse.add_argument("--step", type=float, required=True, help="largest time step (s)")
-    coarse.add_argument("--drift-window", type=float, default=1e-9)
-    coarse.add_argument("--drift-limit", type=float, default=0.1e6, help="Hz between adjacent windows")
+    coarse.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
+    coarse.add_argument("--drift-limit", type=float, default=0.2e6, help="Hz between adjacent groups")
     coarse.set_defaults(run=command_coarse)
 
     capacitance = commands.add_parser("capacitance", help="tank capacitance per side")
@@ -574,7 +573,7 @@ def main(argv=None):
     centres.add_argument("--n-window", type=window, required=True, help="START,STOP of the vn sweep (s)")
     centres.add_argument("--p-window", type=window, required=True, help="START,STOP of the vp sweep (s)")
     centres.add_argument("--hold", type=float, required=True, help="end of the hold before the sweeps (s)")
-    centres.add_argument("--drift-window", type=float, default=1e-9)
+    centres.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
     centres.add_argument("--cycles", type=int, default=10)
     centres.set_defaults(run=command_centres)
 
@@ -590,6 +589,7 @@ def main(argv=None):
     edges.add_argument("data")
     edges.add_argument("schedule")
     edges.add_argument("--step", type=float, required=True, help="largest time step (s)")
+    edges.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
     edges.set_defaults(run=command_edges)
 
     figures = commands.add_parser("figures", help="coverage, overlap and step from a band table")
@@ -602,7 +602,7 @@ def main(argv=None):
     gain.add_argument("--start", type=float, required=True)
     gain.add_argument("--cycles", type=int, default=10)
     gain.add_argument("--hold", type=float, required=True, help="end of the hold before the ramp (s)")
-    gain.add_argument("--drift-window", type=float, default=1e-9)
+    gain.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
     gain.set_defaults(run=command_kvco)
 
     common = commands.add_parser("cm", help="KVCO,CM from a common-mode ramp")
@@ -610,7 +610,7 @@ def main(argv=None):
     common.add_argument("--start", type=float, required=True)
     common.add_argument("--cycles", type=int, default=10)
     common.add_argument("--hold", type=float, required=True, help="end of the hold before the ramp (s)")
-    common.add_argument("--drift-window", type=float, default=1e-9)
+    common.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
     common.add_argument("--diff", type=float, help="mean KVCO,diff for the share (Hz/V)")
     common.set_defaults(run=command_cm)
 

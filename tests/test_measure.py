@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from measure import (MeasureError, band_overlap, common_mode_share_pct, coverage, crossings,
                      drift, frequency, frequency_curve, kvco, kvco_deviation_pct, lock_error,
-                     peak_ratio, phase_errors, read_table, read_waves, window_gain_ratio)
+                     peak_ratio, phase_errors, read_table, read_waves, settled_frequency,
+                     window_gain_ratio)
 
 F0 = 7.3728e9
 
@@ -183,6 +184,30 @@ def test_drift_of_a_known_chirp(gain):
     assert drift(time, signal, 0.0, time[-1]) == pytest.approx(gain * 0.4, rel=0.01)
     with pytest.raises(MeasureError, match="not after"):
         drift(time, signal, time[-1], 0.0)
+
+
+def test_settled_frequency_cancels_a_load_every_six_cycles():
+    # one cycle in six 4 MHz slow, as the running prescaler makes it, on a steady 7.4 GHz
+    periods = np.tile([1 / 7.404e9] * 5 + [1 / 7.38e9], 40)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.linspace(0, edges[-1], 200 * edges.size)
+    signal = np.sin(2 * np.pi * np.interp(time, edges, np.arange(edges.size)))
+    mean = 6 / (5 / 7.404e9 + 1 / 7.38e9)
+    freq, change = settled_frequency(time, signal, 0.0, edges[-1] * 0.999, 6)
+    assert freq == pytest.approx(mean, rel=1e-6)
+    assert abs(change) < 1e3
+    _, aliased = settled_frequency(time, signal, 0.0, edges[-1] * 0.999, 5)
+    assert abs(aliased) > 0.5e6
+
+
+@pytest.mark.parametrize("gain", [80e6, -80e6])
+def test_settled_frequency_drift_of_a_chirp(gain):
+    # 0.8 V over the chirp, so six cycles later the frequency has moved gain * 0.8 V * 6 / 1500
+    time, signal, control = chirp(gain)
+    _, change = settled_frequency(time, signal, 0.0, time[-1], 6)
+    assert change == pytest.approx(gain * 0.8 * 6 / 1500, rel=0.05)
+    with pytest.raises(MeasureError, match="whole cycles"):
+        settled_frequency(time, signal, 0.0, 1e-9, 6)
 
 
 def test_deviation_needs_three_points_inside():

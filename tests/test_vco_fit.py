@@ -233,18 +233,19 @@ def settling_wave(tau, total=24e-9, drop=12e6):
 
 @pytest.mark.parametrize("tau", [2e-9, 4e-9])
 def test_settle_time_of_a_known_exponential(tau):
-    # window drift 12 MHz (1 - e^(-1/tau)) e^(-t/tau) falls under 0.1 MHz at a known time
+    # groups of six cycles 0.805 ns apart see 12 MHz (1 - e^(-0.805 / tau)) e^(-t / tau), under
+    # 0.1 MHz at a known time, and the later group ends 0.805 ns after it
     time, signal = settling_wave(tau)
-    settled, drifts = vco_fit.settle_time(time, signal, 24e-9, 1e-9, 0.1e6)
-    expected = tau * np.log(12e6 * (np.exp(1e-9 / tau) - 1) / 0.1e6)
-    assert expected - 1.6e-9 <= settled <= expected + 0.6e-9
+    settled, drifts = vco_fit.settle_time(time, signal, 24e-9, 6, 0.1e6)
+    expected = tau * np.log(12e6 * (np.exp(0.805e-9 / tau) - 1) / 0.1e6) + 0.805e-9
+    assert expected - 0.6e-9 <= settled <= expected + 0.6e-9
     assert np.all(np.abs(drifts) <= 0.1e6)
 
 
 def test_settle_time_refuses_a_hold_that_never_settles():
     time, signal = settling_wave(20e-9)
     with pytest.raises(MeasureError, match="still"):
-        vco_fit.settle_time(time, signal, 24e-9, 1e-9, 0.1e6)
+        vco_fit.settle_time(time, signal, 24e-9, 6, 0.1e6)
 
 
 def test_half_cycles_read_a_short_window():
@@ -271,15 +272,17 @@ def test_kvco_command_reads_a_known_slope(tmp_path, capsys):
     phase = 2 * np.pi * (7.3e9 * time + 80e6 * (-0.8 * time + rate * time ** 2 / 2))
     path = tmp_path / "ramp.txt"
     write_waves(path, time, 0.5 * np.sin(phase), vd)
-    assert vco_fit.main(["kvco", str(path), "--start", "0", "--cycles", "5", "--hold", "2e-9"]) == 0
+    assert vco_fit.main(["kvco", str(path), "--start", "0", "--cycles", "5", "--hold", "2e-9",
+                         "--period", "6"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["kvco_mean"]) == pytest.approx(80e6, rel=0.01)
     assert float(printed["kvco_dev_pct"]) < 2
     assert float(printed["window_kvco_ratio"]) == pytest.approx(1.0, abs=0.02)
     assert float(printed["window_span_hz"]) == pytest.approx(80e6 * 0.58, rel=0.01)
 
-    # the ramp rises 40 mV a nanosecond, so 80 MHz/V drifts 3.2 MHz from one nanosecond to the next
-    assert float(printed["drift_hz"]) == pytest.approx(3.2e6, rel=0.06)
+    # the ramp rises 40 mV a nanosecond, so 80 MHz/V drifts 3.2 MHz a nanosecond, and six cycles
+    # near 7.242 GHz are 0.829 ns apart
+    assert float(printed["drift_hz"]) == pytest.approx(3.2e15 * 6 / 7.242e9, rel=0.03)
 
 
 def write_chirp(path, gain, start=7.3e9, first=-0.8, last=0.0, length=20e-9):
