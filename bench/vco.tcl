@@ -22,7 +22,6 @@ namespace eval vco {
     # band-edge slots: a settle, then twelve cycles at 6.5 GHz or above
     variable edge_window 2.0e-9
     variable edge_skip 0.3e-9
-    variable release_skip 2.0e-9
 
     # each code only adds bank bits to the one before, so no slot waits on a pull-up
     variable coarse_codes {0 32 48 56 60 62 63 127}
@@ -231,38 +230,51 @@ proc vco::coarse_pass {temp trim} {
         return [dict get $coarse $temp]
     }
 
-    # the first code is read at the end of the hold
-    set steps [list 0.0 [lindex $coarse_codes 0]]
-    set rows [list [list [lindex $coarse_codes 0] -0.4 [expr {$first_hold - $edge_window}] $first_hold]]
-    set time $first_hold
-    foreach code [lrange $coarse_codes 1 end] {
-        set start [expr {$time + $edge_skip}]
-        set stop [expr {$start + $edge_window}]
-        lappend steps $time $code
-        lappend rows [list $code -0.4 $start $stop]
-        set time $stop
-    }
-    set body [fixture]
-    append body [control [list 0 -0.4 [vcm]]]
-    append body [band_sources $steps]
-    append body [instances $trim [band_nets] vdd]
     set name coarse_[string map {- m} $temp]
     set step [step 9.5e9]
-    set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
-    set values [python coarse $data [schedule_file $name $rows] --step $step \
-        --period $period --drift-limit $drift_limit]
+    foreach scale {1 2} {
+        # the first code is read at the end of the hold
+        set steps [list 0.0 [lindex $coarse_codes 0]]
+        set rows [list [list [lindex $coarse_codes 0] -0.4 [expr {$first_hold - $edge_window}] $first_hold]]
+        set time $first_hold
+        set previous [lindex $coarse_codes 0]
+        foreach code [lrange $coarse_codes 1 end] {
+            set start [expr {$time + [settle_after $previous $code $scale]}]
+            set stop [expr {$start + $edge_window}]
+            lappend steps $time $code
+            lappend rows [list $code -0.4 $start $stop]
+            set time $stop
+            set previous $code
+        }
+        set body [fixture]
+        append body [control [list 0 -0.4 [vcm]]]
+        append body [band_sources $steps]
+        append body [instances $trim [band_nets] vdd]
+        set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
+        set values [python coarse $data [schedule_file $name $rows] --step $step \
+            --period $period --drift-limit $drift_limit]
 
-    set settled [sim::value $values settled_s $name]
-    puts [format "settling at %s C: drift under %s MHz from one group of %d cycles to the next from %.1f ns after the kick (schematic, run %s)" \
-        $temp [mhz $drift_limit] $period [expr {$settled * 1e9}] $name]
-    if {$lead eq ""} {
-        set lead [expr {max(4e-9, $settled + 2e-9)}]
-        puts [format "every later transient holds %.1f ns before its first reading" [expr {$lead * 1e9}]]
+        set settled [sim::value $values settled_s $name]
+        puts [format "settling at %s C: drift under %s MHz from one group of %d cycles to the next from %.1f ns after the kick (schematic, run %s)" \
+            $temp [mhz $drift_limit] $period [expr {$settled * 1e9}] $name]
+        if {$lead eq ""} {
+            set lead [expr {max(4e-9, $settled + 2e-9)}]
+            puts [format "every later transient holds %.1f ns before its first reading" [expr {$lead * 1e9}]]
+        }
+        set result [dict create]
+        set refused [catch {
+            foreach code $coarse_codes {
+                accept "the coarse reading of code $code" [sim::value $values drift_$code $name]
+                dict set result $code [sim::value $values f_$code $name]
+            }
+        } refusal]
+        if {!$refused} {
+            break
+        }
+        puts "$refusal; the coarse pass runs again with every wait after a step doubled"
     }
-    set result [dict create]
-    foreach code $coarse_codes {
-        accept "the coarse reading of code $code" [sim::value $values drift_$code $name]
-        dict set result $code [sim::value $values f_$code $name]
+    if {$refused} {
+        error $refusal
     }
     puts "bank at $temp C at Vd -0.4 V (schematic, run $name):"
     foreach code $coarse_codes {
@@ -433,6 +445,15 @@ proc vco::fit_trim {} {
     return $fitted
 }
 
+# wait after a bank step: bits switched off charge through weak pull-ups, and a large change
+# of capacitance moves the amplitude and with it the core's self-bias
+proc vco::settle_after {previous code scale} {
+    variable edge_skip
+    set released [expr {$previous & ~$code}]
+    set moved [expr {abs($code - $previous)}]
+    expr {$scale * min(12e-9, $edge_skip + 6e-9 * ($released + $moved) / 64.0)}
+}
+
 proc vco::ones {code} {
     set count 0
     for {set bit 0} {$bit < 7} {incr bit} {
@@ -448,7 +469,6 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     variable edges
     variable edge_window
     variable edge_skip
-    variable release_skip
     variable edge
     variable figures
     variable period
@@ -464,50 +484,57 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     set step [step $fastest]
     set vcm [vcm]
 
-    set steps {}
-    set rows {}
-    set points {}
-    set time 0.0
-    set vd -0.8
-    set previous ""
-    for {set code $first} {$code <= $last} {incr code} {
-        lappend steps $time $code
-        if {$previous eq ""} {
-            set settle [lead]
-        } elseif {($previous & ~$code) != 0} {
-            set settle $release_skip
-        } else {
-            set settle $edge_skip
-        }
-        set reads [list $vd [expr {$vd == -0.8 ? 0.0 : -0.8}]]
-        if {[lsearch -integer $extra $code] >= 0} {
-            lappend reads {*}$vds
-        }
-        foreach level $reads {
-            set start [expr {$time + $settle}]
-            set stop [expr {$start + $edge_window}]
-            lappend rows [list $code $level $start $stop]
-            lappend points $time $level $vcm [expr {$stop - $edge}] $level $vcm
-            set time $stop
-            set settle $edge_skip
-        }
-        set vd [lindex $reads 1]
-        set previous $code
-    }
-    set body [fixture]
-    append body [control $points]
-    append body [band_sources $steps]
-    append body [instances $trim [band_nets] vdd]
     set name edges_[string map {- m} $temp]
-    set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
-    set values [python edges $data [schedule_file $name $rows] --step $step --period $period]
+    foreach scale {1 2} {
+        set steps {}
+        set rows {}
+        set points {}
+        set time 0.0
+        set vd -0.8
+        set previous ""
+        for {set code $first} {$code <= $last} {incr code} {
+            lappend steps $time $code
+            set settle [expr {$previous eq "" ? [lead] : [settle_after $previous $code $scale]}]
+            set reads [list $vd [expr {$vd == -0.8 ? 0.0 : -0.8}]]
+            if {[lsearch -integer $extra $code] >= 0} {
+                lappend reads {*}$vds
+            }
+            foreach level $reads {
+                set start [expr {$time + $settle}]
+                set stop [expr {$start + $edge_window}]
+                lappend rows [list $code $level $start $stop]
+                lappend points $time $level $vcm [expr {$stop - $edge}] $level $vcm
+                set time $stop
+                set settle [expr {$scale * $edge_skip}]
+            }
+            set vd [lindex $reads 1]
+            set previous $code
+        }
+        set body [fixture]
+        append body [control $points]
+        append body [band_sources $steps]
+        append body [instances $trim [band_nets] vdd]
+        set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
+        set values [python edges $data [schedule_file $name $rows] --step $step --period $period]
+        set refused [catch {
+            for {set code $first} {$code <= $last} {incr code} {
+                accept "the band edge of code $code at Vd -0.8 V" [sim::value $values drift_low_$code $name]
+                accept "the band edge of code $code at Vd 0 V" [sim::value $values drift_high_$code $name]
+            }
+        } refusal]
+        if {!$refused} {
+            break
+        }
+        puts "$refusal; the band edges run again with every wait after a step doubled"
+    }
+    if {$refused} {
+        error $refusal
+    }
 
     set result {}
     set path [file join $sim::dir $name.table]
     set stream [open $path w]
     for {set code $first} {$code <= $last} {incr code} {
-        accept "the band edge of code $code at Vd -0.8 V" [sim::value $values drift_low_$code $name]
-        accept "the band edge of code $code at Vd 0 V" [sim::value $values drift_high_$code $name]
         set row [list $code [sim::value $values low_$code $name] [sim::value $values high_$code $name]]
         lappend result $row
         puts $stream [join $row " "]
