@@ -9,7 +9,7 @@ namespace eval vco {
     # band edges and ramps at 50 steps a cycle, read through the trapezoidal correction
     variable steps 50
     variable ramp_time 16e-9
-    variable segment_time 8e-9
+    variable segment_time 14e-9
     variable edge 20e-12
 
     # The prescaler, running with the counter held, pulls the tank once every six cycles, so
