@@ -1,7 +1,6 @@
 # oscillator and pump noise for the model: impulse sensitivity from charge kicks, .noise at bias points
 
 namespace eval noise {
-    variable vd -0.4
     variable settle 4e-9
     variable kicks 40
     variable cycles 8
@@ -61,8 +60,7 @@ proc noise::kick_source {period} {
     list "ikick_isf vss outp pwl([join $points { }])\n" $rows $stop
 }
 
-proc noise::isf {name trim band period} {
-    variable vd
+proc noise::isf {name trim band vd period} {
     variable steps
     set vcm [sim::vcm [vco::vdd]]
     lassign [kick_source $period] source rows stop
@@ -91,10 +89,9 @@ proc noise::isf {name trim band period} {
 }
 
 # .noise of the short-circuit current into outp with every node held at one phase of the cycle
-proc noise::tank_noise {name trim band json} {
+proc noise::tank_noise {name trim band vd json} {
     variable feed
     variable noise_sweep
-    variable vd
     set vdd [vco::vdd]
     set vcm [sim::vcm $vdd]
     set table [file join $sim::dir $name.bias]
@@ -102,7 +99,6 @@ proc noise::tank_noise {name trim band json} {
     set stream [open $table]
     set rows [split [string trim [read $stream]] \n]
     close $stream
-    set names [lindex $rows 0]
 
     set body "vsupply vdd 0 $vdd\nvground vss 0 0\n"
     append body "xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias\n"
@@ -122,34 +118,41 @@ proc noise::tank_noise {name trim band json} {
             append body "vforce_$net force_$net 0 $value\nlfeed_$net force_$net $node $feed\n"
         }
     }
-    append body "hsense sense 0 vforce_outp 1\n"
+    append body "hsense_p sense_p 0 vforce_outp 1\nhsense_n sense_n 0 vforce_outn 1\n"
+    append body "hsense_s sense_s sense_n vforce_outp 1\n"
     append body ".option sparse\n"
 
+    # each side's current and their sum, whose excess over the two gives the correlation
     append body ".control\n"
     set index 0
+    set plot 0
     foreach row [lrange $rows 1 end] {
+        incr index
         foreach {node net} [nodes] value [lrange $row 1 end] {
             append body "alter vforce_$net dc = $value\n"
         }
-        # each noise command makes a spectrum plot and then a plot of the totals
-        append body "noise v(sense) vforce_outp $noise_sweep\n"
-        append body "setplot noise[expr {2 * [incr index] - 1}]\n"
-        append body "wrdata [file join $sim::dir ${name}_$index.txt] onoise_spectrum\n"
+        foreach sense {p n s} {
+            # each noise command makes a spectrum plot and then a plot of the totals
+            append body "noise v(sense_$sense) vforce_outp $noise_sweep\n"
+            append body "setplot noise[incr plot]\n"
+            incr plot
+            append body "wrdata [file join $sim::dir ${name}_${sense}_$index.txt] onoise_spectrum\n"
+        }
     }
     append body ".endc\n"
     sim::run $name $body
     return [file join $sim::dir $name]
 }
 
-proc noise::oscillator {trim band} {
+proc noise::oscillator {trim band {vd -0.4}} {
     set period [expr {1.0 / $vco::target}]
-    lassign [isf isf $trim $band $period] json values
+    lassign [isf isf $trim $band $vd $period] json values
     puts [format "isf from the run isf (schematic): %s kicks, fit residual %.2f fs" \
         [sim::value $values kicks isf] [sim::value $values fit_residual_fs isf]]
-    set spectra [tank_noise tank_noise $trim $band $json]
+    set spectra [tank_noise tank_noise $trim $band $vd $json]
     set out [file join $sim::dir OSC.json]
     set figures [python oscillator $json --spectra $spectra --temp [vco::run_temp] --out $out]
-    foreach key {isf_rms isf_dc isf_linearity_pct frequency_ghz tank_noise_corner_hz phase_noise_corner_hz phase_noise_1mhz_dbc} {
+    foreach key {isf_rms isf_dc isf_linearity_pct frequency_ghz tank_noise_pa_per_rthz tank_baseband_pa_per_rthz tank_flicker_corner_hz phase_noise_corner_hz phase_noise_1mhz_dbc} {
         sim::figure $key [sim::value [dict merge $values $figures] $key oscillator]
     }
     return $out
@@ -254,4 +257,42 @@ proc noise::pump {vd icp_code {pulse 150e-12}} {
         sim::figure $key [sim::value $figures $key pump]
     }
     return $out
+}
+
+# both noise runs at the lock point of the n = 30 band, and the jitter estimate
+proc noise::main {} {
+    set corner [sim::corner]
+    set vdd [dict get $corner vdd]
+    puts "noise bench at [dict get $corner name], [dict get $corner temp] C, vdd $vdd V, schematic"
+    set trim [vco::fit_trim]
+    set band [vco::band_guess $vco::target $trim]
+    for {set try 0} {$try < 3} {incr try} {
+        set point [loop::lock_point $vdd $trim $band]
+        set side [sim::value $point lock_side lockpoint_$band]
+        if {$side == 0} {
+            break
+        }
+        # about 12 MHz a code, frequency falling with the code
+        set moved [expr {int(round(($vco::target - [sim::value $point osc_mid_hz lockpoint_$band]) / 12e6))}]
+        set band [expr {$band - ($moved == 0 ? int($side) : $moved)}]
+    }
+    if {$side != 0} {
+        error "no band within three tries holds the target at the loop's step"
+    }
+    set vd [sim::value $point vd_lock lockpoint_$band]
+    set kvco [sim::value $point osc_gain_hz_per_v lockpoint_$band]
+    puts [format "lock point from lockpoint_%d (schematic): band %d, vd %.4f V, gain %.2f MHz/V" $band $band $vd [expr {$kvco / 1e6}]]
+
+    set start $sim::cpu
+    set oscillator [oscillator $trim $band $vd]
+    set code [sim::value [sim::python loop_model.py code --kvco-low $kvco --kvco-high $kvco] icp_code loop_model]
+    set pump [pump $vd $code]
+    puts [format "cpu of the noise runs: %.0f s" [expr {$sim::cpu - $start}]]
+
+    set values [python jitter --kvco $kvco --icp [sim::pump_current $code] --n 30 \
+        --netlist $::env(SIGNOFF_NETLIST) --oscillator $oscillator --pump $pump]
+    puts "jitter estimate from the oscillator and pump noise runs above and the model's loop gain"
+    foreach key {jitter_fs jitter_reference_fs jitter_pump_fs jitter_filter_fs jitter_oscillator_fs pump_input_1mhz_dbc} {
+        sim::figure $key [sim::value $values $key jitter]
+    }
 }

@@ -1,18 +1,20 @@
 #!/usr/bin/env tclsh
-# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop
+# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop|noise
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 source [file join $here vco.tcl]
 source [file join $here loop.tcl]
+source [file join $here noise.tcl]
 
 set bench [lindex $argv 0]
 set start [clock milliseconds]
 switch -- $bench {
     vco { vco::main }
     loop { loop::main }
+    noise { noise::main }
     default {
-        puts stderr "usage: tclsh bench/pll.tcl vco|loop"
+        puts stderr "usage: tclsh bench/pll.tcl vco|loop|noise"
         exit 2
     }
 }

@@ -243,49 +243,66 @@ def bias_command(args):
 
 # oscillator phase noise
 
-def oscillator_phase_noise(coefficients, phases, frequency, densities, carrier, offsets, coil_density=0.0):
-    """Free-running L(f) in dBc/Hz of both tank sides from one side's isf and noise.
+def oscillator_phase_noise(coefficients, phases, frequency, densities, carrier, offsets, coil=0.0):
+    """Free-running L(f) in dBc/Hz, and its part from noise near the carrier and its harmonics.
 
-    densities[k] is the one-sided short-circuit noise current density (A^2/Hz) into the
-    tank node at bias phase phases[k], sampled at frequency. Near each offset the noise is
-    taken as the same device noise modulated over the cycle, so the dc term of the
-    effective isf carries the low-frequency density and the harmonics carry the density
-    at the carrier. coil_density is a stationary white density at the node.
+    densities holds three arrays of shape (phases, frequency): the one-sided short-circuit
+    noise current density (A^2/Hz) into outp, into outn, and of their sum, with the tank held
+    at each bias phase. coefficients is the isf of a kick into outp, and outn's is taken as
+    the same half a cycle later. Each side's noise is treated as one device noise modulated
+    over the cycle: the dc term of its effective isf carries the density at the offset, and
+    the harmonics carry the density at the carrier. The two sides' low-frequency noise is
+    correlated as their sum shows. coil is a white differential density across the tank.
     """
-    sensitivity = fourier_eval(coefficients, phases)
-    densities = np.asarray(densities, dtype=float)
-    if densities.shape != (len(phases), len(frequency)):
-        raise MeasureError(f"expected {len(phases)} spectra of {len(frequency)} points")
-    at_offsets = np.array([loglog(frequency, row, offsets, f"tank noise at phase {k}") for k, row in enumerate(densities)])
-    at_carrier = np.array([loglog(frequency, row, carrier, f"tank noise at phase {k}")[0] for k, row in enumerate(densities)])
-
-    low = np.mean(sensitivity[:, None] * np.sqrt(at_offsets), axis=0) ** 2
-    high = np.mean(sensitivity ** 2 * at_carrier) - np.mean(sensitivity * np.sqrt(at_carrier)) ** 2
-    rms, dc = fourier_rms_dc(coefficients)
-    coil = (rms ** 2 - dc ** 2) * coil_density
+    phases = np.asarray(phases, dtype=float)
+    sides = [np.asarray(density, dtype=float) for density in densities]
+    if len(sides) != 3 or any(side.shape != (phases.size, len(frequency)) for side in sides):
+        raise MeasureError(f"expected three sets of {phases.size} spectra of {len(frequency)} points")
     offsets = np.asarray(offsets, dtype=float)
-    side = (low + high + coil) / (8 * np.pi ** 2 * offsets ** 2)
-    return 10 * np.log10(2 * side), 10 * np.log10(2 * (high + coil) / (8 * np.pi ** 2 * offsets ** 2))
+
+    def sample(side, at):
+        return np.array([loglog(frequency, row, at, f"tank noise at phase {k}") for k, row in enumerate(side)])
+
+    low = [sample(side, offsets) for side in sides]
+    high = [sample(side, [carrier])[:, 0] for side in sides[:2]]
+    weights = [fourier_eval(coefficients, phases), fourier_eval(coefficients, phases + np.pi)]
+
+    mean_low = [np.mean(weight[:, None] * np.sqrt(density), axis=0) for weight, density in zip(weights, low)]
+    cross = np.sqrt(low[0] * low[1])
+    correlation = np.where(cross > 0, (low[2] - low[0] - low[1]) / (2 * np.maximum(cross, 1e-300)), 0.0)
+    correlation = np.clip(np.mean(correlation, axis=0), -1.0, 1.0)
+    dc = mean_low[0] ** 2 + mean_low[1] ** 2 + 2 * correlation * mean_low[0] * mean_low[1]
+    harmonics = sum(np.mean(weight ** 2 * density) - np.mean(weight * np.sqrt(density)) ** 2
+                    for weight, density in zip(weights, high))
+    grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+    across = np.mean((fourier_eval(coefficients, grid) - fourier_eval(coefficients, grid + np.pi)) ** 2) * coil
+    scale = 8 * np.pi ** 2 * offsets ** 2
+    return 10 * np.log10((dc + harmonics + across) / scale), 10 * np.log10((harmonics + across) / scale)
 
 
 def coil_density(frequency, temp_c):
-    """White noise current density at one tank node from the coil's loss, as a shunt of half its parallel resistance."""
+    """White noise current density across the tank from the coil's loss, as its parallel resistance."""
     parallel = (2 * np.pi * frequency * COIL_HENRY) ** 2 / COIL_SERIES_OHM
-    return 4 * BOLTZMANN * (temp_c + 273.15) / (parallel / 2)
+    return 4 * BOLTZMANN * (temp_c + 273.15) / parallel
 
 
-def corner_frequency(offsets, dbc):
-    """Offset below which L(f)·f² is more than twice its value at the highest offset."""
-    scaled = np.asarray(dbc) + 20 * np.log10(offsets)
-    excess = scaled - scaled[-1] - 10 * math.log10(2)
-    above = np.flatnonzero(excess > 0)
-    if above.size == 0:
-        return float(offsets[0])
-    last = above[-1]
-    if last == len(offsets) - 1:
-        raise MeasureError("L(f)·f² has not flattened at the highest offset")
-    fraction = excess[last] / (excess[last] - excess[last + 1])
-    return float(np.exp(np.log(offsets[last]) + fraction * (np.log(offsets[last + 1]) - np.log(offsets[last]))))
+def corner_frequency(frequency, density, low, high, power=1):
+    """Corner fc of density = B (1 + fc / f^power) fitted between low and high, relative error weighted.
+
+    power 1 gives the flicker corner of a current density, and for L(f) scaled by f^2 the
+    corner between the 1/f^3 and 1/f^2 regions.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 3 or np.any(density[band] <= 0):
+        raise MeasureError(f"too few positive points between {low:.3g} and {high:.3g} Hz for a corner")
+    f, value = frequency[band], density[band]
+    matrix = np.column_stack([1 / (f ** power * value), 1 / value])
+    (slope, floor), *_ = np.linalg.lstsq(matrix, np.ones(f.size), rcond=None)
+    if floor <= 0 or slope <= 0:
+        raise MeasureError(f"no corner between {low:.3g} and {high:.3g} Hz: fitted floor {floor:.3g}, slope {slope:.3g}")
+    return float((slope / floor) ** (1 / power))
 
 
 def read_spectrum(path, name):
@@ -298,22 +315,25 @@ def oscillator_command(args):
     phases = np.asarray(isf["bias_phase_rad"], dtype=float)
     carrier = float(isf["frequency_hz"])
     frequency = None
-    densities = []
-    for index in range(1, len(phases) + 1):
-        f, density = read_spectrum(f"{args.spectra}_{index}.txt", f"tank noise {index}")
-        if frequency is not None and not np.allclose(f, frequency):
-            raise MeasureError(f"{args.spectra}_{index}.txt: frequencies differ from the first spectrum")
-        frequency = f
-        densities.append(density)
-    densities = np.array(densities)
+    densities = {"p": [], "n": [], "s": []}
+    for sense, rows in densities.items():
+        for index in range(1, len(phases) + 1):
+            path = f"{args.spectra}_{sense}_{index}.txt"
+            f, density = read_spectrum(path, path)
+            if frequency is not None and not np.allclose(f, frequency):
+                raise MeasureError(f"{path}: frequencies differ from the first spectrum")
+            frequency = f
+            rows.append(density)
+    densities = [np.array(rows) for rows in densities.values()]
 
     offsets = np.logspace(3, 8, 51)
     coil = coil_density(carrier, args.temp)
     total, white = oscillator_phase_noise(isf["coefficients"], phases, frequency, densities, carrier, offsets, coil)
-    mean = np.mean(densities, axis=0)
+    mean = np.mean(densities[0], axis=0)
     at_carrier = loglog(frequency, mean, carrier, "mean tank noise")[0]
-    excess = np.flatnonzero(mean > 2 * at_carrier)
-    tank_corner = float(frequency[excess[-1]]) if excess.size else float(frequency[0])
+    baseband = loglog(frequency, mean, 3e6, "mean tank noise")[0]
+    tank_corner = corner_frequency(frequency, mean, 1e3, 1e6)
+    phase_corner = corner_frequency(offsets, 10 ** (total / 10) * offsets ** 2, 1e4, 3e6)
 
     result = {
         "kind": "oscillator",
@@ -324,14 +344,17 @@ def oscillator_command(args):
         "phase_noise_dbc": total.tolist(),
         "phase_noise_white_dbc": white.tolist(),
         "tank_noise_a2_per_hz": at_carrier,
+        "tank_baseband_a2_per_hz": baseband,
         "coil_noise_a2_per_hz": coil,
-        "tank_noise_corner_hz": tank_corner,
+        "tank_flicker_corner_hz": tank_corner,
+        "phase_noise_corner_hz": phase_corner,
     }
     Path(args.out).write_text(json.dumps(result, indent=1))
     print(f"tank_noise_pa_per_rthz = {math.sqrt(at_carrier) * 1e12:.4g}")
+    print(f"tank_baseband_pa_per_rthz = {math.sqrt(baseband) * 1e12:.4g}")
     print(f"coil_noise_pa_per_rthz = {math.sqrt(coil) * 1e12:.4g}")
-    print(f"tank_noise_corner_hz = {tank_corner:.4g}")
-    print(f"phase_noise_corner_hz = {corner_frequency(offsets, total):.4g}")
+    print(f"tank_flicker_corner_hz = {tank_corner:.4g}")
+    print(f"phase_noise_corner_hz = {phase_corner:.4g}")
     print(f"phase_noise_1mhz_dbc = {np.interp(6.0, np.log10(offsets), total):.2f}")
 
 

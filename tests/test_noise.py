@@ -96,18 +96,32 @@ def test_linearity_needs_two_sizes():
 
 # free-running phase noise
 
+def sides(density, correlation=0.0):
+    """Equal noise on both sides and the sum that a given correlation gives."""
+    return [density, density, 2 * (1 + correlation) * density]
+
+
 def test_white_noise_gives_the_one_over_f_squared_line():
     frequency = np.logspace(2, 11, 91)
     phases = np.linspace(0, 2 * np.pi, 16, endpoint=False)
     density = np.full((16, frequency.size), 1e-22)
     coefficients = np.array([0, 1e12, 0, 0, 0])
     offsets = np.array([1e5, 1e6, 1e7])
-    total, white = noise.oscillator_phase_noise(coefficients, phases, frequency, density, F0, offsets)
-    # both sides: 2 * rms^2 * S / (8 pi^2 f^2), rms^2 = 0.5e24
+    total, white = noise.oscillator_phase_noise(coefficients, phases, frequency, sides(density), F0, offsets)
+    # two sides, each rms^2 * S / (8 pi^2 f^2) with rms^2 = 0.5e24
     expected = 10 * np.log10(2 * 0.5e24 * 1e-22 / (8 * np.pi ** 2 * offsets ** 2))
     assert total == pytest.approx(expected, abs=0.05)
     assert np.diff(total) == pytest.approx([-20, -20], abs=0.05)
     assert white == pytest.approx(total, abs=0.05)
+
+
+def test_coil_noise_across_the_tank():
+    frequency = np.logspace(2, 11, 91)
+    phases = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    silent = np.zeros((16, frequency.size))
+    total, _ = noise.oscillator_phase_noise(np.array([0, 1e12, 0]), phases, frequency, sides(silent), F0, [1e6], 1e-22)
+    # across the tank the sensitivity is h(phi) - h(phi + pi) = 2e12 cos(phi)
+    assert total[0] == pytest.approx(10 * np.log10(2e24 * 1e-22 / (8 * np.pi ** 2 * 1e12)), abs=0.05)
 
 
 def test_flicker_rides_on_the_isf_dc():
@@ -115,16 +129,36 @@ def test_flicker_rides_on_the_isf_dc():
     phases = np.linspace(0, 2 * np.pi, 16, endpoint=False)
     density = np.tile(1e-22 * (1 + 1e7 / frequency), (16, 1))
     offsets = np.array([1e3, 1e4])
-    with_dc = noise.oscillator_phase_noise(np.array([0.5e12, 1e12, 0]), phases, frequency, density, F0, offsets)[0]
-    without = noise.oscillator_phase_noise(np.array([0.0, 1e12, 0]), phases, frequency, density, F0, offsets)[0]
+    with_dc = noise.oscillator_phase_noise(np.array([0.5e12, 1e12, 0]), phases, frequency, sides(density), F0, offsets)[0]
+    without = noise.oscillator_phase_noise(np.array([0.0, 1e12, 0]), phases, frequency, sides(density), F0, offsets)[0]
     assert np.diff(with_dc)[0] == pytest.approx(-30, abs=0.3)
     assert np.diff(without)[0] == pytest.approx(-20, abs=0.05)
 
 
+def test_correlated_sides_add_in_amplitude():
+    frequency = np.logspace(2, 11, 91)
+    phases = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    density = np.tile(1e-22 * 1e9 / frequency, (16, 1))
+    coefficients = np.array([0.5e12, 1e12, 0])
+    apart = noise.oscillator_phase_noise(coefficients, phases, frequency, sides(density, 0.0), F0, [1e3])[0]
+    together = noise.oscillator_phase_noise(coefficients, phases, frequency, sides(density, 1.0), F0, [1e3])[0]
+    opposed = noise.oscillator_phase_noise(coefficients, phases, frequency, sides(density, -1.0), F0, [1e3])[0]
+    assert together[0] - apart[0] == pytest.approx(10 * np.log10(2), abs=0.05)
+    assert opposed[0] < apart[0] - 20
+
+
 def test_corner_frequency():
-    offsets = np.logspace(3, 8, 51)
-    dbc = 10 * np.log10(1e3 / offsets ** 2 * (1 + 1e5 / offsets))
-    assert noise.corner_frequency(offsets, dbc) == pytest.approx(1e5 / 1.002, rel=0.02)
+    frequency = np.logspace(3, 7, 41)
+    assert noise.corner_frequency(frequency, 1e-22 * (1 + 2e5 / frequency), 1e3, 1e6) == pytest.approx(2e5, rel=1e-6)
+    offsets = np.logspace(4, 7, 31)
+    scaled = 1e3 * (1 + 1e5 / offsets)
+    assert noise.corner_frequency(offsets, scaled, 1e4, 3e6) == pytest.approx(1e5, rel=1e-6)
+
+
+def test_no_corner_in_rising_noise_fails():
+    frequency = np.logspace(3, 7, 41)
+    with pytest.raises(MeasureError, match="no corner"):
+        noise.corner_frequency(frequency, 1e-22 * (1 + frequency / 1e6), 1e3, 1e6)
 
 
 # pump and filter
