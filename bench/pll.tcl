@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
-# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop|noise
+# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop|model|noise
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 source [file join $here vco.tcl]
 source [file join $here loop.tcl]
+source [file join $here model.tcl]
 source [file join $here noise.tcl]
 
 set bench [lindex $argv 0]
@@ -12,9 +13,10 @@ set start [clock milliseconds]
 switch -- $bench {
     vco { vco::main }
     loop { loop::main }
+    model { model::main }
     noise { noise::main }
     default {
-        puts stderr "usage: tclsh bench/pll.tcl vco|loop|noise"
+        puts stderr "usage: tclsh bench/pll.tcl vco|loop|model|noise"
         exit 2
     }
 }
