@@ -295,4 +295,10 @@ proc noise::main {} {
     foreach key {jitter_fs jitter_reference_fs jitter_pump_fs jitter_filter_fs jitter_oscillator_fs pump_input_1mhz_dbc} {
         sim::figure $key [sim::value $values $key jitter]
     }
+
+    set name [dict get $corner name]
+    set figure [file join $sim::dir phase_noise_$name.png]
+    exec python3 [file join $sim::root model plots.py] phase_noise $oscillator $pump $kvco [sim::pump_current $code] 30 \
+        $::env(SIGNOFF_NETLIST) $figure "Phase noise by source at $name, an estimate from the schematic (noise bench: isf, tank_noise, pump_noise)"
+    puts "phase noise by source in $figure"
 }

@@ -6,6 +6,7 @@
 """
 
 import sys
+import textwrap
 
 import matplotlib
 
@@ -64,7 +65,7 @@ def phase_noise(oscillator_path, pump_path, kvco, icp, n, netlist, out, title):
     axes.set_ylim(-170, -60)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title(textwrap.fill(title, 70), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
