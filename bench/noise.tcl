@@ -210,7 +210,7 @@ proc noise::pump_deck {vd nets levels holds} {
     append body ".option sparse\n"
 }
 
-# .noise of the difference of the two lines' short-circuit currents, idle and with up and dn both on
+# .noise of the difference of the two lines' short-circuit currents, idle and in a pulse
 proc noise::pump {vd icp_code {pulse 150e-12}} {
     variable noise_sweep
     variable pump_holds
@@ -227,22 +227,35 @@ proc noise::pump {vd icp_code {pulse 150e-12}} {
         puts "the pump in this netlist has no current code ports, so code $icp_code is not applied"
     }
 
+    # idle, with every loop closed: the lines and the dummy nodes
     set off [file join $sim::dir pump_noise_off.txt]
-    set body [pump_deck $vd $nets [list up 0 upb $vdd dn 0 dnb $vdd] {}]
+    set dummy [file join $sim::dir pump_noise_dummy.txt]
+    set idle_levels [list up 0 upb $vdd dn 0 dnb $vdd]
+    set body [pump_deck $vd $nets $idle_levels {}]
     append body ".control\nop\n"
     foreach node [dict keys $pump_holds] {
         append body "let hold_$node = v(xpump.$node)\nprint hold_$node\n"
     }
-    append body "noise v(sense) vforce_p $noise_sweep\nsetplot noise1\nwrdata $off onoise_spectrum\n.endc\n"
+    append body "noise v(sense) vforce_p $noise_sweep\nsetplot noise1\nwrdata $off onoise_spectrum\n"
+    append body "noise v(xpump.dp, xpump.dnd) vforce_p $noise_sweep\nsetplot noise3\nwrdata $dummy onoise_spectrum\n.endc\n"
     set idle [sim::run pump_noise_off $body]
-
-    # A static on state leaves the dummy nodes and the servo outputs without their loop. The
-    # dummy nodes are fed at their idle values, and the servo outputs held there and quiet,
-    # so the servo's own noise is left out and its tracking of sink to source not credited.
     set holds [dict create]
     foreach node [dict keys $pump_holds] {
         dict set holds $node [sim::value $idle hold_$node pump_noise_off]
     }
+
+    # Between pulses each servo makes its sink (or source) follow the other device, so the
+    # current a pulse delivers is the one the dummy node takes while idle. That is the dummy
+    # voltage noise times the node's admittance with the servo output held.
+    set admittance [file join $sim::dir pump_admittance.txt]
+    set body [pump_deck $vd $nets $idle_levels [dict filter $holds key gnp gpn]]
+    append body "itest_p vss xpump.dp dc 0 ac 1\nitest_n xpump.dnd vss dc 0 ac 1\n"
+    append body ".control\nac $noise_sweep\nlet admittance = mag(2 / (v(xpump.dp) - v(xpump.dnd)))\n"
+    append body "wrdata $admittance admittance\n.endc\n"
+    sim::run pump_admittance $body
+
+    # a static on state with the dummy nodes fed and the servo outputs held quiet, which
+    # credits no tracking, for comparison
     set on [file join $sim::dir pump_noise_on.txt]
     set body [pump_deck $vd $nets [list up $vdd upb 0 dn $vdd dnb 0] $holds]
     append body ".control\nnoise v(sense) vforce_p $noise_sweep\nsetplot noise1\nwrdata $on onoise_spectrum\n.endc\n"
@@ -250,10 +263,10 @@ proc noise::pump {vd icp_code {pulse 150e-12}} {
 
     set out [file join $sim::dir PUMP.json]
     set period [expr {1.0 / 245.76e6}]
-    set figures [python pump $on $off --pulse $pulse --period $period --icp-code $icp_code \
+    set figures [python pump $off $dummy $admittance --held $on --pulse $pulse --period $period --icp-code $icp_code \
         --vd $vd --temp [vco::run_temp] --out $out]
-    puts "pump noise from the runs pump_noise_off and pump_noise_on (schematic), gated by a [format %.0f [expr {$pulse * 1e12}]] ps pulse a reference period"
-    foreach key {on_fraction pump_on_white_pa_per_rthz pump_on_1mhz_pa_per_rthz pump_off_1mhz_pa_per_rthz pump_gated_1mhz_pa_per_rthz} {
+    puts "pump noise from the runs pump_noise_off, pump_admittance and pump_noise_on (schematic), gated by a [format %.0f [expr {$pulse * 1e12}]] ps pulse a reference period"
+    foreach key {on_fraction pump_on_white_pa_per_rthz pump_on_1mhz_pa_per_rthz pump_on_held_1mhz_pa_per_rthz pump_off_1mhz_pa_per_rthz pump_gated_1mhz_pa_per_rthz} {
         sim::figure $key [sim::value $figures $key pump]
     }
     return $out

@@ -3,7 +3,7 @@
     python3 model/noise.py isf WAVES SCHEDULE --phases K --out ISF.json
     python3 model/noise.py bias ISF.json --out TABLE
     python3 model/noise.py oscillator ISF.json --spectra PREFIX --temp C --out OSC.json
-    python3 model/noise.py pump ON OFF --pulse S --period S --icp-code C --vd V --temp C --out PUMP.json
+    python3 model/noise.py pump IDLE DUMMY ADMITTANCE --held ON --pulse S --period S --icp-code C --vd V --temp C --out PUMP.json
     python3 model/noise.py jitter --kvco HZ_PER_V --icp A --n N --netlist FILE --oscillator OSC.json --pump PUMP.json
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every
@@ -378,21 +378,36 @@ def gated_pump(frequency, on, off, fraction, white_from=50e6):
     return off + fraction * np.minimum(switched, white) + fraction ** 2 * excess, white
 
 
+def pulse_noise(frequency, dummy, admittance):
+    """Noise current of a pulse (A^2/Hz) from the dummy voltage noise (V^2/Hz) and |Y| (S)."""
+    return np.asarray(admittance, dtype=float) ** 2 * np.asarray(dummy, dtype=float)
+
+
 def pump_command(args):
-    f_on, on = read_spectrum(args.on, "pump on")
-    f_off, off = read_spectrum(args.off, "pump off")
-    if f_on.size != f_off.size or not np.allclose(f_on, f_off):
-        raise MeasureError("the on and off pump spectra have different frequencies")
+    f_off, off = read_spectrum(args.off, "pump idle")
+    f_dummy, dummy = read_spectrum(args.dummy, "pump dummy")
+    table = measure.read_table(args.admittance, 2)
+    f_y, admittance = spectrum(table[:, 0], table[:, 1], "pump admittance")
+    f_held, held = read_spectrum(args.held, "pump held on")
+    for f, name in ((f_dummy, "dummy"), (f_held, "held on")):
+        if f.size != f_off.size or not np.allclose(f, f_off):
+            raise MeasureError(f"the pump {name} frequencies differ from the idle spectrum's")
+
+    # the ac sweep steps differently from .noise, so the admittance is interpolated where it reaches
+    keep = (f_off >= f_y[0]) & (f_off <= f_y[-1])
+    f_off, off, dummy, held = f_off[keep], off[keep], dummy[keep], held[keep]
+    on = pulse_noise(f_off, dummy, loglog(f_y, admittance, f_off, "pump admittance"))
     pulse = _positive("pulse", args.pulse)
     period = _positive("period", args.period)
     fraction = pulse / period
-    gated, white = gated_pump(f_on, on, off, fraction)
+    gated, white = gated_pump(f_off, on, off, fraction)
     result = {
         "kind": "pump",
         "source": "schematic",
         "estimate": True,
-        "frequency_hz": f_on.tolist(),
+        "frequency_hz": f_off.tolist(),
         "on_a2_per_hz": on.tolist(),
+        "on_held_a2_per_hz": held.tolist(),
         "off_a2_per_hz": off.tolist(),
         "gated_a2_per_hz": gated.tolist(),
         "on_fraction": fraction,
@@ -401,12 +416,16 @@ def pump_command(args):
         "temp_c": args.temp,
     }
     Path(args.out).write_text(json.dumps(result, indent=1))
-    at = lambda values, f: loglog(f_on, values, f, "pump")[0]  # noqa: E731
+
+    def at(values):
+        return math.sqrt(loglog(f_off, values, 1e6, "pump")[0]) * 1e12
+
     print(f"on_fraction = {fraction:.4g}")
     print(f"pump_on_white_pa_per_rthz = {math.sqrt(white) * 1e12:.4g}")
-    print(f"pump_on_1mhz_pa_per_rthz = {math.sqrt(at(on, 1e6)) * 1e12:.4g}")
-    print(f"pump_off_1mhz_pa_per_rthz = {math.sqrt(at(off, 1e6)) * 1e12:.4g}")
-    print(f"pump_gated_1mhz_pa_per_rthz = {math.sqrt(at(gated, 1e6)) * 1e12:.4g}")
+    print(f"pump_on_1mhz_pa_per_rthz = {at(on):.4g}")
+    print(f"pump_on_held_1mhz_pa_per_rthz = {at(held):.4g}")
+    print(f"pump_off_1mhz_pa_per_rthz = {at(off):.4g}")
+    print(f"pump_gated_1mhz_pa_per_rthz = {at(gated):.4g}")
 
 
 # closed loop
@@ -512,8 +531,10 @@ def main(argv=None):
     oscillator.add_argument("--out", required=True)
 
     pump = commands.add_parser("pump")
-    pump.add_argument("on")
     pump.add_argument("off")
+    pump.add_argument("dummy")
+    pump.add_argument("admittance")
+    pump.add_argument("--held", required=True)
     pump.add_argument("--pulse", type=float, required=True)
     pump.add_argument("--period", type=float, required=True)
     pump.add_argument("--icp-code", type=int, required=True)

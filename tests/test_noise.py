@@ -278,3 +278,7 @@ def test_jitter_command_fails_on_a_garbled_oscillator_file(tmp_path, loop_model)
     garbled = write(tmp_path / "osc.json", '{"kind": "oscillator", "offset_hz": [1e3, 1e8]}')
     with pytest.raises(SystemExit, match="phase_noise_dbc"):
         noise.main(jitter_args(tmp_path, garbled, pump_file(tmp_path / "pump.json")))
+
+
+def test_pulse_noise_is_dummy_voltage_through_the_admittance():
+    assert noise.pulse_noise([1e6], [1e-14], [2e-5])[0] == pytest.approx(4e-24)
