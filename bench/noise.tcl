@@ -139,6 +139,11 @@ proc noise::tank_noise {name trim band vd json} {
             append body "wrdata [file join $sim::dir ${name}_${sense}_$index.txt] onoise_spectrum\n"
         }
     }
+    foreach dac {dp1 dp2 dn1 dn2} {
+        append body "noise v($dac) vforce_outp $noise_sweep\nsetplot noise[incr plot]\n"
+        incr plot
+        append body "wrdata [file join $sim::dir ${name}_$dac.txt] onoise_spectrum\n"
+    }
     append body ".endc\n"
     sim::run $name $body
     return [file join $sim::dir $name]
@@ -152,7 +157,7 @@ proc noise::oscillator {trim band {vd -0.4}} {
     set spectra [tank_noise tank_noise $trim $band $vd $json]
     set out [file join $sim::dir OSC.json]
     set figures [python oscillator $json --spectra $spectra --temp [vco::run_temp] --out $out]
-    foreach key {isf_rms isf_dc isf_linearity_pct frequency_ghz tank_noise_pa_per_rthz tank_baseband_pa_per_rthz tank_flicker_corner_hz phase_noise_corner_hz phase_noise_1mhz_dbc} {
+    foreach key {isf_rms isf_dc isf_linearity_pct frequency_ghz tank_noise_pa_per_rthz tank_baseband_pa_per_rthz tank_flicker_corner_hz phase_noise_corner_hz phase_noise_1mhz_dbc dac_noise_1mhz_nv_per_rthz} {
         sim::figure $key [sim::value [dict merge $values $figures] $key oscillator]
     }
     return $out
@@ -305,7 +310,7 @@ proc noise::main {} {
     set values [python jitter --kvco $kvco --icp [sim::pump_current $code] --n 30 \
         --netlist $::env(SIGNOFF_NETLIST) --oscillator $oscillator --pump $pump]
     puts "jitter estimate from the oscillator and pump noise runs above and the model's loop gain"
-    foreach key {jitter_fs jitter_reference_fs jitter_pump_fs jitter_filter_fs jitter_oscillator_fs pump_input_1mhz_dbc} {
+    foreach key {jitter_fs jitter_reference_fs jitter_pump_fs jitter_filter_fs jitter_oscillator_fs jitter_dac_fs pump_input_1mhz_dbc} {
         sim::figure $key [sim::value $values $key jitter]
     }
 

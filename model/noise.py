@@ -326,6 +326,14 @@ def oscillator_command(args):
             rows.append(density)
     densities = [np.array(rows) for rows in densities.values()]
 
+    dac = []
+    for name in ("dp1", "dp2", "dn1", "dn2"):
+        f, density = read_spectrum(f"{args.spectra}_{name}.txt", f"{name} noise")
+        if not np.allclose(f, frequency):
+            raise MeasureError(f"{args.spectra}_{name}.txt: frequencies differ from the tank spectra")
+        dac.append(density)
+    dac = np.max(dac, axis=0)
+
     offsets = np.logspace(3, 8, 51)
     coil = coil_density(carrier, args.temp)
     total, white = oscillator_phase_noise(isf["coefficients"], phases, frequency, densities, carrier, offsets, coil)
@@ -348,6 +356,8 @@ def oscillator_command(args):
         "coil_noise_a2_per_hz": coil,
         "tank_flicker_corner_hz": tank_corner,
         "phase_noise_corner_hz": phase_corner,
+        "dac_frequency_hz": frequency.tolist(),
+        "dac_v2_per_hz": dac.tolist(),
     }
     Path(args.out).write_text(json.dumps(result, indent=1))
     print(f"tank_noise_pa_per_rthz = {math.sqrt(at_carrier) * 1e12:.4g}")
@@ -356,6 +366,7 @@ def oscillator_command(args):
     print(f"tank_flicker_corner_hz = {tank_corner:.4g}")
     print(f"phase_noise_corner_hz = {phase_corner:.4g}")
     print(f"phase_noise_1mhz_dbc = {np.interp(6.0, np.log10(offsets), total):.2f}")
+    print(f"dac_noise_1mhz_nv_per_rthz = {math.sqrt(loglog(frequency, dac, 1e6, 'dac noise')[0]) * 1e9:.4g}")
 
 
 # pump
@@ -467,12 +478,20 @@ def budget(frequency, gain, n, kvco, filt, oscillator, pump, temp_c):
     if frequency.min() < offsets.min() or frequency.max() > offsets.max():
         raise MeasureError("the oscillator phase noise does not cover the integration band")
     pump_f, pump_density = spectrum(pump["frequency_hz"], pump["gated_a2_per_hz"], "gated pump")
+    # a trim dac moves its segment's turn-on as the line does, 2 Hz/V of Vd for each Hz/V of
+    # that segment's share; the whole KVCO,diff in one segment bounds the four dacs together
+    if "dac_v2_per_hz" in oscillator:
+        dac_f, dac_density = spectrum(oscillator["dac_frequency_hz"], oscillator["dac_v2_per_hz"], "dac noise")
+        dac = (2 * kvco / frequency) ** 2 * loglog(dac_f, dac_density, frequency, "dac noise") * np.abs(error) ** 2
+    else:
+        dac = np.zeros_like(frequency)
     resistor = 2 * 4 * BOLTZMANN * (temp_c + 273.15) * r / np.abs(r + 1 / (2j * np.pi * frequency * c1)) ** 2
     return {
         "reference": 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) * n ** 2 * np.abs(closed) ** 2,
         "pump": loglog(pump_f, pump_density, frequency, "gated pump") * to_phase,
         "filter": resistor * to_phase,
         "oscillator": 2 * 10 ** (oscillator_dbc / 10) * np.abs(error) ** 2,
+        "dac": dac,
     }
 
 

@@ -207,6 +207,16 @@ def test_filter_resistor_noise_out_of_band():
     assert sources["filter"] == pytest.approx(expected, rel=0.01)
 
 
+def test_dac_noise_moves_the_frequency_at_twice_kvco():
+    frequency = np.array([1e6, 1e7])
+    oscillator = {"offset_hz": [1e3, 1e8], "phase_noise_dbc": [-200.0, -200.0],
+                  "dac_frequency_hz": [1e3, 1e9], "dac_v2_per_hz": [1e-15, 1e-15]}
+    pump = {"frequency_hz": [1e3, 1e9], "gated_a2_per_hz": [1e-30, 1e-30]}
+    filt = {"r": 23e3, "c1": 15e-12, "c2": 0.95e-12}
+    sources = noise.budget(frequency, np.full(2, 1e-9, dtype=complex), 30, 35e6, filt, oscillator, pump, 27.0)
+    assert sources["dac"] == pytest.approx((2 * 35e6 / frequency) ** 2 * 1e-15, rel=1e-6)
+
+
 def test_filter_values_need_each_component_once():
     with pytest.raises(MeasureError, match="c2"):
         noise.filter_values({"R": 23e3, "C1": 15e-12})
