@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop|model
+# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop|model|noise
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
@@ -7,6 +7,7 @@ source [file join $here vco.tcl]
 source [file join $here loop.tcl]
 source [file join $here noise.tcl]
 source [file join $here model.tcl]
+source [file join $here noise.tcl]
 
 set bench [lindex $argv 0]
 set start [clock milliseconds]
@@ -14,8 +15,9 @@ switch -- $bench {
     vco { vco::main }
     loop { loop::main }
     model { model::main }
+    noise { noise::main }
     default {
-        puts stderr "usage: tclsh bench/pll.tcl vco|loop|model"
+        puts stderr "usage: tclsh bench/pll.tcl vco|loop|model|noise"
         exit 2
     }
 }
