@@ -55,16 +55,17 @@ proc model::bias {used} {
 # ramp of Vd at one band; returns the data file and the gains over the trip window
 proc model::ramp {name trim band temp target} {
     set data [vco::ramp $name $trim $band -0.8 0.0 $temp]
-    set values [python ramp $data --start [ramp_start] --step [ramp_step] --target $target]
+    set values [python ramp $data --start [ramp_start] --step [ramp_step] --cycles $vco::period --target $target]
     list $data $values
 }
 
+# a ramp holds its start for the settling that the coarse pass measured
 proc model::ramp_start {} {
-    expr {$vco::hold_time + 0.5e-9}
+    expr {[vco::lead] + 0.3e-9}
 }
 
 proc model::ramp_step {} {
-    expr {1.0 / (8.5e9 * $vco::ramp_steps)}
+    vco::step 8.5e9
 }
 
 # frequency step of one bank code near freq, from the coarse pass
@@ -246,7 +247,8 @@ proc model::main {} {
     set step [band_step $table [expr {30 * $fref}]]
     puts [format "band step near 7.3728 GHz %.2f MHz a code (coarse pass, schematic)" [expr {$step / 1e6}]]
 
-    set params [dict create temp $temp ramp_start [ramp_start] ramp_step [ramp_step] band_step_hz $step]
+    set params [dict create temp $temp ramp_start [ramp_start] ramp_step [ramp_step] ramp_cycles $vco::period \
+        band_step_hz $step]
     foreach n {30 31} {
         lassign [lock_band $n $trim $temp $step] band($n) data values($n)
         dict set params ramp_${n}_[string map {- m} [expr {int($temp)}]] $data
@@ -310,7 +312,7 @@ proc model::main {} {
     # jitter is estimated where its row applies
     set jitter ""
     if {[dict get $corner name] eq "tt"} {
-        set oscillator [noise::oscillator $trim $band(30)]
+        set oscillator [noise::oscillator $trim $band(30) $vd]
         set pump_noise [noise::pump $vd [expr {$code(30) eq "" ? 0 : $code(30)}] [dict get $pump(30) reset]]
         set jitter [list --oscillator $oscillator --pump $pump_noise]
     } else {
@@ -331,7 +333,7 @@ proc model::main {} {
 
     if {$jitter ne ""} {
         set lock [python ramp [dict get $params ramp_30_[string map {- m} [expr {int($temp)}]]] \
-            --start [ramp_start] --step [ramp_step] --target [expr {30 * $fref}]]
+            --start [ramp_start] --step [ramp_step] --cycles $vco::period --target [expr {30 * $fref}]]
         set gain [sim::value $lock kvco_at_lock ramp_n30_b$band(30)]
         puts [format "jitter of N = 30 at KVCO,diff %.2f MHz/V and %.1f uA of charge gain (model estimate on the runs isf, tank_noise, pump_noise_off and pump_noise_on)" \
             [expr {$gain / 1e6}] [expr {[dict get $params icp_30] * 1e6}]]

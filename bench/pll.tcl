@@ -7,7 +7,6 @@ source [file join $here vco.tcl]
 source [file join $here loop.tcl]
 source [file join $here noise.tcl]
 source [file join $here model.tcl]
-source [file join $here noise.tcl]
 
 set bench [lindex $argv 0]
 set start [clock milliseconds]

@@ -617,12 +617,12 @@ def compare(ref_edges, fb_edges, period, kvco_hz_per_v, icp_a, n, filt, fref=REF
 
 # oscillator ramps
 
-def ramp_curve(path, start, step, degree=5, cycles=4):
+def ramp_curve(path, start, step, cycles=6, degree=4):
     """Smooth frequency against Vd from a vco::ramp file, corrected for the trapezoidal slow-down."""
     vd, freq = vco_fit.ramp_curve(path, start, cycles)
     freq = freq * (1.0 + (2 * np.pi * freq * step) ** 2 / 12)
-    if vd.size < 4 * degree:
-        raise ModelError(f"{path}: {vd.size} points on the ramp, need {4 * degree}")
+    if vd.size < 3 * (degree + 1):
+        raise ModelError(f"{path}: {vd.size} points on the ramp, need {3 * (degree + 1)}")
     centre, scale = vd.mean(), np.ptp(vd) / 2
     fit = np.polyfit((vd - centre) / scale, freq, degree)
     misfit = np.std(freq - np.polyval(fit, (vd - centre) / scale))
@@ -670,11 +670,12 @@ def _param(params, name, kind=float):
 
 def _oscillator(params, n):
     start, step = _param(params, "ramp_start"), _param(params, "ramp_step")
+    cycles = _param(params, "ramp_cycles", int)
     curves = {}
     for name, value in params.items():
         match = re.fullmatch(rf"ramp_{n}_(m?[0-9]+)", name)
         if match:
-            curves[float(match[1].replace("m", "-"))] = ramp_curve(value, start, step)
+            curves[float(match[1].replace("m", "-"))] = ramp_curve(value, start, step, cycles)
     if not curves:
         raise ModelError(f"no ramp for N = {n} in the parameter file")
     return Oscillator(curves, _param(params, "band_step_hz"))
@@ -724,7 +725,7 @@ def command_filter(args):
 
 
 def command_ramp(args):
-    grid, freq = ramp_curve(args.data, args.start, args.step)
+    grid, freq = ramp_curve(args.data, args.start, args.step, args.cycles)
     for name, value in window_gains(grid, freq).items():
         print(f"{name} = {value:.6e}")
     print(f"f_centre = {np.interp(-0.4, grid, freq):.9e}")
@@ -828,6 +829,7 @@ def main(argv=None):
     ramp.add_argument("data")
     ramp.add_argument("--start", type=float, required=True)
     ramp.add_argument("--step", type=float, required=True)
+    ramp.add_argument("--cycles", type=int, default=6)
     ramp.add_argument("--target", type=float, required=True)
     ramp.set_defaults(run=command_ramp)
 
