@@ -335,6 +335,8 @@ Results at tt, from make model (signoff sim, schematic blocks, model figures):
 
 The reset pulse was 114 ps, the standby leakage -118 pA on vp and -161 pA on vn, the preset Vd -0.395 V and the counter's release 4258 ps, 189 ps after the next reference edge. The frequency drift at a fixed band and Vd = -0.4 V is at most 9.3 ppm/°C. The ff_cold and ss_hot figures are in the sign-off report.
 
+The circuit fault tests/faults/filter_c2_slip.patch draws both ripple capacitors C2 with the size of a C1 device (7.5 pF instead of 0.95 pF). make model on a patched copy at tt gave a phase margin of 27.0 to 28.7° and a bandwidth of 1.66 to 2.02 MHz, so phase_margin and loop_bandwidth were both missed there.
+
 Differential pump counted once
    The cycle-by-cycle loop first put Icp, not 2·Icp, into the differential network, so its step response decayed at half the rate of the s-domain loop. The known-answer test of a critically damped second-order loop caught it, and the pump now drives 2·Icp into the differential network.
 
