@@ -267,7 +267,7 @@ Relock starts at the wake request from the preset voltages measured with the pum
 
 The run length for the loop bench is the time after which a 37 ps step (30 ps of start error against 7 ps of offset) stays under 1 ps at 0.8 times the loop gain, plus ten reference cycles. The comparison with the settle run takes the static offset from the mean of its last ten cycles and compares the rest with the model's response to the same step.
 
-The model bench (tclsh bench/pll.tcl model) measures its blocks at the run's corner and then runs the model:
+The model bench (tclsh bench/pll.tcl model) measures its blocks at the run's corner and then runs the model. The CPU in the table is that of the tt run before the vco bench moved to the pll_osc fixture:
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +297,7 @@ The model bench (tclsh bench/pll.tcl model) measures its blocks at the run's cor
      - 550.6 s of ngspice CPU, 7 s of model CPU, 591 s wall
      -
 
-Results at tt, from make model (signoff sim, schematic blocks, model figures):
+Results at tt, from make model (signoff sim, schematic blocks, model figures), with the vco bench as it was before it moved to the pll_osc fixture:
 
 .. list-table::
    :header-rows: 1
@@ -352,5 +352,11 @@ Pump code from the nominal current
 Tracker during acquisition
    The first tt run, with a prescaler that ran free through the release, had a release error of -341 ps and gave a relock of 5.1 µs. The proportional path holds Vd several hundred millivolts from C1 while the phase error is that large, so lo held for eight samples, the tracker stepped the band the wrong way and waited 512 clk cycles before stepping back. With the prescaler held in reset by rstb the release error is +189 ps and relock is 907 ns. The logic steps the band whenever hi or lo holds, locked or not, so a large release error can still set off a step during acquisition.
 
+Bench time-out with the pll_osc fixture (open)
+   Once the vco bench measured the oscillator on pll_osc, the coarse pass and trim fit of a tt model run took 1048 s of ngspice CPU and its ramps 117 to 154 s each, against 130 and 21 to 30 s before. The run was stopped by signoff's 30-minute limit before the model ran, and the bench's limit is now 60 minutes. The bench is over its budget of about 10 CPU-minutes, and most of it is the trim fit.
+
+Unequal charge gain at the lower window (open)
+   In that run the N = 30 lock point fell to Vd = -0.636 V, and the pump at code 0 gave 223.6 µA a ps of phase error on vp against 302.1 µA on vn. The model takes the mean of the two lines. The cause in the pump has not been looked into.
+
 Temperature points read early (open)
-   The ramps at -40 and 125 °C start reading 2.5 ns after the kick, as the vco bench's ramps do, while the oscillator's AC-coupled bias can take about 20 ns to settle at ff_cold. The drift and relock figures rest on those ramps.
+   The ramps at -40 and 125 °C of the first runs started reading 2.5 ns after the kick, while the oscillator's AC-coupled bias can take about 20 ns to settle at ff_cold, and the drift and relock figures above rest on them. The ramps now hold for the settling that the vco bench's coarse pass measures at the run's temperature (8.5 ns at tt) and read in groups of six cycles. The settling at the other two temperatures is not measured.
