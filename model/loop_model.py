@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import time
@@ -12,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import vco_fit  # noqa: E402
 
 REFERENCE_HZ = 245.76e6
 CLOCK_HZ = REFERENCE_HZ / 2
@@ -325,7 +327,7 @@ class Oscillator:
         self.band = band
         self._cache = {}
 
-    def _curve(self, temp):
+    def curve(self, temp):
         key = round(float(temp), 4)
         if key not in self._cache:
             weights = np.ones(self.temps.size)
@@ -345,7 +347,7 @@ class Oscillator:
 
     def frequency(self, vd, temp, band=None):
         band = self.band if band is None else band
-        curve, (low_slope, high_slope) = self._curve(temp)
+        curve, (low_slope, high_slope) = self.curve(temp)
         if vd < self.low:
             base = curve[0] + (vd - self.low) * low_slope
         elif vd > self.high:
@@ -400,7 +402,7 @@ class CycleLoop:
         self.state, self.pulse_start = 0, None
         self.ref_edges, self.fb_edges, self.pulses = [], [], []
         self.samples, self.steps = [], []
-        self.run_length, self.hold = 0, 0.0
+        self.streak, self.hold = 0, 0.0
         self.last_ref = time - self.period
         self.substep = SUBSTEPS // 2
 
@@ -453,15 +455,15 @@ class CycleLoop:
         if self.hold > self.t:
             return
         side = 1 if hi else -1 if lo else 0
-        if side and self.run_length * side > 0:
-            self.run_length += side
+        if side and self.streak * side > 0:
+            self.streak += side
         else:
-            self.run_length = side
-        if abs(self.run_length) >= TRACK_SAMPLES:
+            self.streak = side
+        if abs(self.streak) >= TRACK_SAMPLES:
             # hi means too little frequency: one code down raises it
             self.osc.band -= side
             self.steps.append((self.t, -side))
-            self.run_length = 0
+            self.streak = 0
             self.hold = self.t + TRACK_WAIT / CLOCK_HZ
 
     def _to(self, end):
@@ -615,13 +617,12 @@ def compare(ref_edges, fb_edges, period, kvco_hz_per_v, icp_a, n, filt, fref=REF
 
 # oscillator ramps
 
-def ramp_curve(path, start, step, degree=5, cycles=4):
+def ramp_curve(path, start, step, cycles=6, degree=4):
     """Smooth frequency against Vd from a vco::ramp file, corrected for the trapezoidal slow-down."""
-    from vco_fit import ramp_curve as measured_curve
-    vd, freq = measured_curve(path, start, cycles)
+    vd, freq = vco_fit.ramp_curve(path, start, cycles)
     freq = freq * (1.0 + (2 * np.pi * freq * step) ** 2 / 12)
-    if vd.size < 4 * degree:
-        raise ModelError(f"{path}: {vd.size} points on the ramp, need {4 * degree}")
+    if vd.size < 3 * (degree + 1):
+        raise ModelError(f"{path}: {vd.size} points on the ramp, need {3 * (degree + 1)}")
     centre, scale = vd.mean(), np.ptp(vd) / 2
     fit = np.polyfit((vd - centre) / scale, freq, degree)
     misfit = np.std(freq - np.polyval(fit, (vd - centre) / scale))
@@ -669,11 +670,12 @@ def _param(params, name, kind=float):
 
 def _oscillator(params, n):
     start, step = _param(params, "ramp_start"), _param(params, "ramp_step")
+    cycles = _param(params, "ramp_cycles", int)
     curves = {}
     for name, value in params.items():
         match = re.fullmatch(rf"ramp_{n}_(m?[0-9]+)", name)
         if match:
-            curves[float(match[1].replace("m", "-"))] = ramp_curve(value, start, step)
+            curves[float(match[1].replace("m", "-"))] = ramp_curve(value, start, step, cycles)
     if not curves:
         raise ModelError(f"no ramp for N = {n} in the parameter file")
     return Oscillator(curves, _param(params, "band_step_hz"))
@@ -682,10 +684,7 @@ def _oscillator(params, n):
 # command line
 
 def _corner(args):
-    header = args.header
-    if header is None:
-        import os
-        header = os.environ.get("SIGNOFF_HEADER")
+    header = args.header or os.environ.get("SIGNOFF_HEADER")
     if not header:
         raise ModelError("no corner header: give --header or set SIGNOFF_HEADER")
     return read_corner(header)
@@ -726,7 +725,7 @@ def command_filter(args):
 
 
 def command_ramp(args):
-    grid, freq = ramp_curve(args.data, args.start, args.step)
+    grid, freq = ramp_curve(args.data, args.start, args.step, args.cycles)
     for name, value in window_gains(grid, freq).items():
         print(f"{name} = {value:.6e}")
     print(f"f_centre = {np.interp(-0.4, grid, freq):.9e}")
@@ -752,7 +751,7 @@ def command_bench(args):
         osc = _oscillator(params, n)
         oscillators[n] = osc
         icp = _param(params, f"icp_{n}")
-        curve, _ = osc._curve(temp)
+        curve, _ = osc.curve(temp)
         gains = window_gains(osc.grid, curve)
         cases = [(f"Vd {TRIPS[0]:+.2f}", gains["kvco_lo_edge"]), (f"Vd {TRIPS[1]:+.2f}", gains["kvco_hi_edge"])]
         for label, kvco in (("lowest in the window", gains["kvco_low"]), ("highest in the window", gains["kvco_high"])):
@@ -830,6 +829,7 @@ def main(argv=None):
     ramp.add_argument("data")
     ramp.add_argument("--start", type=float, required=True)
     ramp.add_argument("--step", type=float, required=True)
+    ramp.add_argument("--cycles", type=int, default=6)
     ramp.add_argument("--target", type=float, required=True)
     ramp.set_defaults(run=command_ramp)
 
