@@ -1,4 +1,4 @@
-# oscillator and pump noise for the model: impulse sensitivity from charge kicks, .noise at bias points
+# oscillator and pump noise for the jitter estimate
 
 namespace eval noise {
     variable settle 4e-9
@@ -62,6 +62,7 @@ proc noise::kick_source {period} {
 
 proc noise::isf {name trim band vd period} {
     variable steps
+    variable phases
     set vcm [sim::vcm [vco::vdd]]
     lassign [kick_source $period] source rows stop
 
@@ -82,13 +83,12 @@ proc noise::isf {name trim band vd period} {
     sim::run $name $body
 
     set schedule [vco::schedule_file $name $rows]
-    variable phases
     set json [file join $sim::dir $name.json]
     set values [python isf $data $schedule --phases $phases --out $json]
     list $json $values
 }
 
-# .noise of the short-circuit current into outp with every node held at one phase of the cycle
+# .noise of the tank's short-circuit currents at each bias phase, and of the trim dacs
 proc noise::tank_noise {name trim band vd json} {
     variable feed
     variable noise_sweep

@@ -115,7 +115,7 @@ def fourier_rms_dc(coefficients):
 
 
 def isf_fits(phases, sensitivity, charges):
-    """Isf fitted to every kick, fitted to each kick size, and the worst gap between them.
+    """ISF fitted to every kick and to each kick size, and the worst gap between them.
 
     The gap is the rms difference of one size's fit from the overall fit, as a share of
     the overall fit's rms, largest over the sizes.
