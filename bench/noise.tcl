@@ -2,12 +2,12 @@
 
 namespace eval noise {
     variable settle 4e-9
-    variable kicks 40
+    variable kicks 24
     variable cycles 8
     variable charges {2e-15 4e-15}
     variable kick_width 2e-12
     variable steps 100
-    variable phases 16
+    variable phases 12
 
     # 1e6 H feeds a bias point at dc and is an open circuit from 1 kHz up
     variable feed 1e6
@@ -23,48 +23,46 @@ proc noise::python {args} {
 
 # node names as the transient saves them, and the nets that force them in the noise deck
 proc noise::nodes {} {
-    return {outp outp outn outn xcore.gn1 gn1 xcore.gn2 gn2 xcore.gp1 gp1 xcore.gp2 gp2 ib_vco ib_vco}
+    return {tankp tankp tankn tankn xosc.xcore.gn1 gn1 xosc.xcore.gn2 gn2 xosc.xcore.gp1 gp1 xosc.xcore.gp2 gp2 ib_vco ib_vco}
 }
 
-# core, tank and dacs without the coil, whose dc short would tie outp to outn
+# the vco fixture without the coil, whose dc short would tie tankp to tankn
 proc noise::core_instances {trim band} {
-    set text "xcore outp outn vdd ib_vco vdd vss vco_core\n"
-    append text "xtank outp outn [vco::bits $band 7] vp vn dp1 dp2 dn1 dn2 vdd vss tank_array\n"
-    foreach name {dp1 dp2 dn1 dn2} {
-        vco::check_code $name [dict get $trim $name]
-        append text "xdac_$name [vco::bits [dict get $trim $name] 6] $name vdd vss dac6\n"
-        append text "cw_$name $name vss 20f\n"
+    set text [vco::tank_instances $trim $band]
+    if {![regsub -line {^xcoil .*$} $text "" text]} {
+        error "the vco fixture has no coil instance to leave out"
     }
     return $text
 }
 
-# kicks spaced by whole cycles plus the golden-ratio fraction, so each size covers the cycle
-proc noise::kick_source {period} {
-    variable settle
+# Kick j lands cycles * j + frac(0.618 j) cycles after the settling, so the kicks of each size
+# spread over the cycle whatever the oscillator's exact period.
+proc noise::kick_source {period settle} {
     variable kicks
     variable cycles
     variable charges
     variable kick_width
-    set spacing [expr {($cycles + 0.6180339887) * $period}]
     set points {0 0}
     set rows {}
     for {set index 0} {$index < $kicks} {incr index} {
         set charge [lindex $charges [expr {$index % [llength $charges]}]]
-        set start [expr {$settle + $index * $spacing}]
+        set fraction [expr {fmod(0.6180339887 * $index, 1.0)}]
+        set start [expr {$settle + ($cycles * $index + $fraction) * $period}]
         set peak [expr {2.0 * $charge / $kick_width}]
         lappend points [format "%.6e 0 %.6e %.6e %.6e 0" $start [expr {$start + $kick_width / 2}] $peak [expr {$start + $kick_width}]]
         lappend rows [list [expr {$start + $kick_width / 2}] $charge]
     }
-    set stop [expr {$settle + $kicks * $spacing}]
-    # current into outp alone, the single-ended isf that a device noise current at outp sees
-    list "ikick_isf vss outp pwl([join $points { }])\n" $rows $stop
+    set stop [expr {$settle + ($cycles * $kicks + 1) * $period}]
+    # current into tankp alone, the single-ended isf that a device noise current there sees
+    list "ikick_isf vss tankp pwl([join $points { }])\n" $rows $stop
 }
 
 proc noise::isf {name trim band vd period} {
     variable steps
     variable phases
+    variable settle
     set vcm [sim::vcm [vco::vdd]]
-    lassign [kick_source $period] source rows stop
+    lassign [kick_source $period $settle] source rows stop
 
     set body [vco::fixture]
     append body [vco::control [list 0 $vd $vcm]]
@@ -100,26 +98,21 @@ proc noise::tank_noise {name trim band vd json} {
     set rows [split [string trim [read $stream]] \n]
     close $stream
 
-    set body "vsupply vdd 0 $vdd\nvground vss 0 0\n"
-    append body "xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias\n"
-    foreach load {cml pump win out} {
-        append body "xload_$load ib_$load ib_$load vss vss sg13_lv_nmos w=4u l=2u\n"
-    }
-    append body "cw_vcm vcm vss 20f\n"
+    set body [vco::fixture]
     append body "vcontrol_p vp 0 [expr {$vcm + $vd / 2.0}]\nvcontrol_n vn 0 [expr {$vcm - $vd / 2.0}]\n"
     append body [core_instances $trim $band]
 
-    # outp and outn held by sources, the others fed through an inductor
+    # tankp and tankn held by sources, the others fed through an inductor
     set first [lindex $rows 1]
     foreach {node net} [nodes] value [lrange $first 1 end] {
-        if {$node in {outp outn}} {
+        if {$node in {tankp tankn}} {
             append body "vforce_$net $node 0 dc $value ac 1\n"
         } else {
             append body "vforce_$net force_$net 0 $value\nlfeed_$net force_$net $node $feed\n"
         }
     }
-    append body "hsense_p sense_p 0 vforce_outp 1\nhsense_n sense_n 0 vforce_outn 1\n"
-    append body "hsense_s sense_s sense_n vforce_outp 1\n"
+    append body "hsense_p sense_p 0 vforce_tankp 1\nhsense_n sense_n 0 vforce_tankn 1\n"
+    append body "hsense_s sense_s sense_n vforce_tankp 1\n"
     append body ".option sparse\n"
 
     # each side's current and their sum, whose excess over the two gives the correlation
@@ -133,14 +126,14 @@ proc noise::tank_noise {name trim band vd json} {
         }
         foreach sense {p n s} {
             # each noise command makes a spectrum plot and then a plot of the totals
-            append body "noise v(sense_$sense) vforce_outp $noise_sweep\n"
+            append body "noise v(sense_$sense) vforce_tankp $noise_sweep\n"
             append body "setplot noise[incr plot]\n"
             incr plot
             append body "wrdata [file join $sim::dir ${name}_${sense}_$index.txt] onoise_spectrum\n"
         }
     }
     foreach dac {dp1 dp2 dn1 dn2} {
-        append body "noise v($dac) vforce_outp $noise_sweep\nsetplot noise[incr plot]\n"
+        append body "noise v(xosc.$dac) vforce_tankp $noise_sweep\nsetplot noise[incr plot]\n"
         incr plot
         append body "wrdata [file join $sim::dir ${name}_$dac.txt] onoise_spectrum\n"
     }

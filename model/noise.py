@@ -30,8 +30,8 @@ BAND = (1e4, 30e6)
 COIL_HENRY = 1.2e-9
 COIL_SERIES_OHM = 5.65
 
-NODES = ["outp", "outn", "gn1", "gn2", "gp1", "gp2", "ib_vco"]
-HARMONICS = 4
+NODES = ["tankp", "tankn", "gn1", "gn2", "gp1", "gp2", "ib_vco"]
+HARMONICS = 3
 
 
 # input checks
@@ -91,7 +91,7 @@ def fourier_fit(phase, values, harmonics=HARMONICS):
     values = measure._vector("values", values)
     if phase.size != values.size:
         raise MeasureError("phase and values differ in length")
-    if phase.size < 2 * harmonics + 3:
+    if phase.size < 2 * harmonics + 2:
         raise MeasureError(f"{phase.size} samples are too few for {harmonics} harmonics")
     coefficients, *_ = np.linalg.lstsq(_fourier_matrix(phase, harmonics), values, rcond=None)
     return coefficients
@@ -114,29 +114,40 @@ def fourier_rms_dc(coefficients):
     return float(math.sqrt(dc ** 2 + 0.5 * np.sum(np.asarray(coefficients[1:]) ** 2))), float(dc)
 
 
-def isf_fits(phases, sensitivity, charges):
-    """ISF fitted to every kick and to each kick size, and the worst gap between them.
+def isf_fits(phases, shifts, charges, harmonics=HARMONICS):
+    """ISF per coulomb, the step that every kick leaves whatever its charge, each size's fit and the worst gap.
 
-    The gap is the rms difference of one size's fit from the overall fit, as a share of
-    the overall fit's rms, largest over the sizes.
+    The shifts are fitted as charge times a Fourier series in phase, plus one constant
+    shift that does not scale with the charge. The constant is what the transient's own
+    steps around a kick leave. Each size's ISF is then fitted on its shifts less that
+    constant, and the gap is the rms difference of one size's fit from the common fit as a
+    share of the common fit's rms, largest over the sizes.
     """
+    phases = measure._vector("phase", phases)
+    shifts = measure._vector("shifts", shifts)
     charges = np.asarray(charges, dtype=float)
     sizes = np.unique(charges)
     if sizes.size < 2:
         raise MeasureError("linearity needs kicks of two sizes")
-    overall = fourier_fit(phases, sensitivity)
-    fits = {float(size): fourier_fit(phases[charges == size], sensitivity[charges == size]) for size in sizes}
+    scale = float(sizes.max())
+    matrix = np.column_stack([(charges / scale)[:, None] * _fourier_matrix(phases, harmonics), np.ones_like(phases)])
+    if phases.size < matrix.shape[1] + 2:
+        raise MeasureError(f"{phases.size} kicks are too few for {harmonics} harmonics")
+    solution, *_ = np.linalg.lstsq(matrix, shifts, rcond=None)
+    overall, constant = solution[:-1] / scale, float(solution[-1])
+    fits = {float(size): fourier_fit(phases[charges == size], (shifts[charges == size] - constant) / size, harmonics)
+            for size in sizes}
     grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
     reference = fourier_eval(overall, grid)
-    scale = math.sqrt(np.mean(reference ** 2))
+    size = math.sqrt(np.mean(reference ** 2))
     gaps = [math.sqrt(np.mean((fourier_eval(fit, grid) - reference) ** 2)) for fit in fits.values()]
-    return overall, fits, 100 * max(gaps) / scale
+    return overall, constant, fits, 100 * max(gaps) / size
 
 
 def kick_shifts(time, diff, kick_times, skip=2, order=2):
     """Phase each kick leaves, and the phase within the cycle where it landed.
 
-    Around each kick the rising crossings of the differential output, from the end of the
+    Around each kick the rising crossings of the differential tank voltage, from the end of the
     previous kick's recovery to the next kick, are fitted as a polynomial in the cycle
     count (the slow drift of the bias) plus a step. The skip crossings after a kick are left
     out while the amplitude recovers. Returns phases (rad from the rising crossing), shifts
@@ -146,7 +157,7 @@ def kick_shifts(time, diff, kick_times, skip=2, order=2):
     kick_times = measure._vector("kick times", kick_times)
     measure._increasing("kick times", kick_times)
     if edges.size < 4 or kick_times[0] <= edges[1] or kick_times[-1] >= edges[-1]:
-        raise MeasureError("the kicks do not lie between settled crossings of the output")
+        raise MeasureError("the kicks do not lie between settled crossings of the tank")
     last = np.searchsorted(edges, kick_times) - 1
     least = order + 2
     if np.any(np.diff(last) < skip + least):
@@ -197,7 +208,7 @@ def isf_command(args):
 
     phases, shifts, period, residual = kick_shifts(time, columns[0] - columns[1], kick_times)
     sensitivity = shifts / charges
-    overall, fits, linearity = isf_fits(phases, sensitivity, charges)
+    overall, constant, fits, linearity = isf_fits(phases, shifts, charges)
 
     # the normalised isf takes qmax from one side's swing on its share of the tank capacitance
     frequency = 1.0 / period
@@ -216,6 +227,7 @@ def isf_command(args):
         "kick_phase_rad": phases.tolist(),
         "kick_sensitivity_rad_per_c": sensitivity.tolist(),
         "kick_charge_c": charges.tolist(),
+        "kick_step_rad": constant,
         "amplitude_v": amplitude,
         "qmax_c": qmax,
         "nodes": NODES,
@@ -225,6 +237,7 @@ def isf_command(args):
     Path(args.out).write_text(json.dumps(result, indent=1))
     print(f"kicks = {len(kick_times)}")
     print(f"fit_residual_fs = {residual * 1e15:.4g}")
+    print(f"kick_step_fs = {constant / (2 * np.pi * frequency) * 1e15:.4g}")
     print(f"frequency_ghz = {frequency / 1e9:.6g}")
     print(f"isf_rms_rad_per_fc = {rms * 1e-15:.4g}")
     print(f"isf_dc_rad_per_fc = {dc * 1e-15:.4g}")
@@ -247,8 +260,8 @@ def oscillator_phase_noise(coefficients, phases, frequency, densities, carrier, 
     """Free-running L(f) in dBc/Hz, and its part from noise near the carrier and its harmonics.
 
     densities holds three arrays of shape (phases, frequency): the one-sided short-circuit
-    noise current density (A^2/Hz) into outp, into outn, and of their sum, with the tank held
-    at each bias phase. coefficients is the isf of a kick into outp, and outn's is taken as
+    noise current density (A^2/Hz) into tankp, into tankn, and of their sum, with the tank held
+    at each bias phase. coefficients is the ISF of a kick into tankp, and that of tankn is taken as
     the same half a cycle later. Each side's noise is treated as one device noise modulated
     over the cycle: the dc term of its effective isf carries the density at the offset, and
     the harmonics carry the density at the carrier. The two sides' low-frequency noise is

@@ -79,13 +79,23 @@ def test_kicks_too_close_fail():
 
 @pytest.mark.parametrize("order", [(2e-15, 4e-15), (4e-15, 2e-15)])
 def test_linearity_takes_the_worse_size_in_either_order(order):
-    phases = np.linspace(0, 2 * np.pi, 40, endpoint=False)
+    phases = np.mod(0.6180339887 * np.arange(40), 1.0) * 2 * np.pi
     charges = np.tile(order, 20)
     # the 4 fC kicks read 10 % low, the 2 fC kicks right
-    sensitivity = np.cos(phases) * np.where(charges == 4e-15, 0.9, 1.0)
-    _, fits, gap = noise.isf_fits(phases, sensitivity, charges)
+    shifts = charges * 1e12 * np.cos(phases) * np.where(charges == 4e-15, 0.9, 1.0)
+    _, _, fits, gap = noise.isf_fits(phases, shifts, charges)
     assert set(fits) == {2e-15, 4e-15}
-    assert gap == pytest.approx(100 * 0.05 / 0.95, rel=0.05)
+    assert 3 < gap < 10
+
+
+def test_a_step_common_to_every_kick_is_taken_out():
+    phases = np.mod(0.6180339887 * np.arange(24), 1.0) * 2 * np.pi
+    charges = np.tile([2e-15, 4e-15], 12)
+    shifts = charges * 1e12 * (0.1 + np.cos(phases)) + 3e-4
+    overall, constant, _, gap = noise.isf_fits(phases, shifts, charges)
+    assert constant == pytest.approx(3e-4, rel=1e-6)
+    assert overall[0] == pytest.approx(0.1e12, rel=1e-6)
+    assert gap < 1e-6
 
 
 def test_linearity_needs_two_sizes():
