@@ -35,8 +35,20 @@ proc noise::core_instances {trim band} {
     return $text
 }
 
-# Kick j lands cycles * j + frac(0.618 j) cycles after the settling, so the kicks of each size
-# spread over the cycle whatever the oscillator's exact period.
+# Kick j lands cycles * j cycles plus a van der Corput fraction after the settling, so the
+# kicks of each size spread over the cycle. A golden-ratio step was tried and folded into
+# eighths when the period was 0.1 % off the target.
+proc noise::corput {index} {
+    set value 0.0
+    set weight 0.5
+    while {$index > 0} {
+        set value [expr {$value + ($index & 1) * $weight}]
+        set index [expr {$index >> 1}]
+        set weight [expr {$weight / 2.0}]
+    }
+    return $value
+}
+
 proc noise::kick_source {period settle} {
     variable kicks
     variable cycles
@@ -46,7 +58,7 @@ proc noise::kick_source {period settle} {
     set rows {}
     for {set index 0} {$index < $kicks} {incr index} {
         set charge [lindex $charges [expr {$index % [llength $charges]}]]
-        set fraction [expr {fmod(0.6180339887 * $index, 1.0)}]
+        set fraction [expr {[corput [expr {$index / 2}]] + ($index % 2) / (2.0 * $kicks)}]
         set start [expr {$settle + ($cycles * $index + $fraction) * $period}]
         set peak [expr {2.0 * $charge / $kick_width}]
         lappend points [format "%.6e 0 %.6e %.6e %.6e 0" $start [expr {$start + $kick_width / 2}] $peak [expr {$start + $kick_width}]]
@@ -310,6 +322,6 @@ proc noise::main {} {
     set name [dict get $corner name]
     set figure [file join $sim::dir phase_noise_$name.png]
     exec python3 [file join $sim::root model plots.py] phase_noise $oscillator $pump $kvco [sim::pump_current $code] 30 \
-        $::env(SIGNOFF_NETLIST) $figure "Phase noise by source at $name, an estimate from the schematic (noise bench: isf, tank_noise, pump_noise)"
+        $::env(SIGNOFF_NETLIST) $figure "Phase noise by source at $name, an estimate from the schematic (noise bench runs isf, tank_noise, pump_noise_off, pump_admittance)"
     puts "phase noise by source in $figure"
 }

@@ -352,3 +352,117 @@ Tracker during acquisition
 
 Temperature points read early (open)
    The ramps at -40 and 125 °C start reading 2.5 ns after the kick, as the vco bench's ramps do, while the oscillator's AC-coupled bias can take about 20 ns to settle at ff_cold. The drift and relock figures rest on those ramps.
+
+Noise and jitter
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate built from simulated sensitivities and .noise (bench/noise.tcl, model/noise.py). Every figure in this section comes from the schematic.
+
+The impulse sensitivity function (ISF) is read from one transient of the vco fixture (pll_osc with the coil and the converter load, divider held in reset) at the lock band, trim and Vd, at 100 steps a cycle. After 4 ns, 24 charge kicks go into tankp, alternately 2 and 4 fC, about 8 cycles apart. Each pair of kicks lands at the next fraction of the cycle in a van der Corput sequence, so the kicks of each size spread over the cycle and the two sizes sample nearly the same phases. The phase that each kick leaves is fitted on the rising crossings of tankp - tankn, as a quadratic drift in the cycle count plus a step, from the end of the previous kick's recovery to the next kick. The two crossings after a kick are left out. The shifts are then fitted as the charge times a Fourier series to the third harmonic, plus one shift common to every kick. Each size's ISF is fitted on its shifts less that common shift, and the larger rms gap between a size's fit and the common fit is the linearity figure. The normalised Γ uses qmax = C·A, with C the coil's resonant capacitance of one side and A that side's amplitude.
+
+The tank's noise sources come from .noise (Sparse 1.3, never KLU) of the same fixture without the coil, at 12 phases of the last cycle before the first kick. tankp and tankn are held by sources at their values at that phase. The gates of the core and ibn are fed their values through 1 MH inductors, which set the bias at DC and leave those nodes free at every analysed frequency. The short-circuit noise currents of tankp, of tankn and of their sum give each side's density and the correlation of the two sides. Each side's noise is taken as one device noise modulated over the cycle. The dc term of its effective ISF carries the density at the offset (flicker and the bias chain's noise), and the harmonics carry the density at the carrier. The ISF of tankn is that of tankp half a cycle later. The coil's loss adds 4kT over its parallel resistance across the tank.
+
+The pump's noise is the difference of the two lines' short-circuit currents with vp and vn held at the lock point. Idle (up and dn low), the lines take only the CMFB injectors' noise. During a pulse they take the current that the dummy nodes take while idle, because each servo makes its sink (or source) follow the fixed device between pulses. That current is the dummy nodes' voltage noise with every loop closed, times the admittance of a dummy node with the servo output held. The pulse's white part is scaled by the pulse width over the reference period (d), and its low-frequency excess by d². The model bench passes the reset pulse of its pump run, and the noise case of bench/pll.tcl uses 150 ps, the top of the plan's window.
+
+model/noise.py jitter integrates each source at the output from 10 kHz to 30 MHz with the model's open-loop gain G:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Transfer to the output phase
+   * - reference, -150 dBc/Hz
+     - N²·|G/(1 + G)|²
+   * - oscillator, free-running L(f)
+     - |1/(1 + G)|²
+   * - pump, difference of the lines' currents
+     - (KVCO·|Z|/f)²·|1/(1 + G)|², Z the filter impedance of one side
+   * - filter resistors, 4kT/R each side through R + 1/(sC1)
+     - as the pump
+   * - trim DACs, largest of the four output densities
+     - (2·KVCO/f)²·|1/(1 + G)|²
+
+The DAC term is a bound, because it puts the whole KVCO,diff on one segment whose turn-on moves with its DAC voltage. The total is the root sum of squares.
+
+The figures below come from the tt noise case's trim (dp1 19, dp2 7, dn1 43, dn2 60, vco::fit_trim) and lock point (band 62, Vd = -0.396 V, 40.96 MHz/V, run lockpoint_62). The noise runs were then made from that point by the same procedures (run folder tt_osc5), with pump code 1 (179 µA nominal) and the 150 ps pulse. doc/figures/phase_noise_tt.png is drawn from them by model/plots.py phase_noise, which the noise case calls.
+
+.. list-table:: Noise at tt, 1.20 V, 27 °C (estimates from the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - ISF rms and dc, one side, normalised to qmax
+     - 0.366, 0.0008
+     - isf
+   * - ISF gap between 2 fC and 4 fC kicks
+     - 2.8 %
+     - isf
+   * - crossing fit residual, step common to every kick
+     - 0.18 fs, 0.30 fs
+     - isf
+   * - noise current of one side at the carrier
+     - 21.2 pA/√Hz
+     - tank_noise
+   * - noise current of one side at 3 MHz
+     - 324 pA/√Hz
+     - tank_noise
+   * - flicker corner of the tank noise current
+     - 1.22 MHz
+     - tank_noise
+   * - free-running L(1 MHz)
+     - -104.5 dBc/Hz
+     - isf, tank_noise
+   * - corner between the 1/f³ and 1/f² regions of L(f)
+     - 0.71 MHz
+     - isf, tank_noise
+   * - trim DAC noise at 1 MHz, largest of four
+     - 27.1 nV/√Hz
+     - tank_noise
+   * - pump pulse noise at 1 MHz, and its white level
+     - 1.8 pA/√Hz, 40 pA/√Hz
+     - pump_noise_off, pump_admittance
+   * - pump noise at 1 MHz with the servos held, for comparison
+     - 145 pA/√Hz
+     - pump_noise_on
+   * - pump idle noise at 1 MHz
+     - 1.2 pA/√Hz
+     - pump_noise_off
+   * - pump noise at the loop input at 1 MHz (Icp = 179 µA)
+     - -156.3 dBc/Hz
+     - pump_noise_off, pump_admittance
+
+.. list-table:: Jitter at tt from 10 kHz to 30 MHz (estimate)
+   :header-rows: 1
+
+   * - Source
+     - Jitter (fs)
+   * - oscillator
+     - 184
+   * - reference
+     - 55
+   * - trim DACs (bound)
+     - 44
+   * - pump
+     - 29
+   * - filter resistors
+     - 23
+   * - total, root sum of squares
+     - 200
+
+The noise runs took 334 s of ngspice CPU at tt: 281 s for isf, 49 s for tank_noise and 3 s for the three pump decks. That is over the model bench's budget of about 4 minutes a corner, and nearly all of it is the ISF transient of pll_osc at 100 steps a cycle.
+
+Bias chain sets the oscillator's close-in noise (open)
+   The tank's noise current is 21 pA/√Hz at the carrier, but 324 pA/√Hz at 3 MHz and several nA/√Hz at 1 kHz. A per-device .noise at 1 MHz, at one bias point of an earlier deck that held the core, tank and DACs alone, put most of it in the core's NMOS mirror reference (xref, 0.7/0.13 µm, mirrored 1:45 into the pair), the bias block's xmp2 and the PMOS gate resistors (xrgp1, xrgp2). The gate resistors and coupling capacitors filter this noise only above about 40 MHz, so it reaches the pair's gates and is upconverted through the dc term of the effective ISF. It gives the 1/f³ region and most of the free-running L(1 MHz). A longer reference device and an RC filter between ibn and the gate resistors would lower it. Neither has been tried.
+
+Kick fit over the whole run
+   A single fit of all crossings, a degree-8 polynomial drift plus one step a kick, left 129 fs of residual, and the 2 fC and 4 fC kicks disagreed by 136 %. The bias still moved the period by about 1 fs a cycle over the 50 ns run, which no polynomial of that degree follows. The fit is now local to each kick.
+
+Kicks folded into eighths
+   The kicks first landed 8.618 cycles of the target period apart. The lock band ran 0.1 % fast, so the step became 0.626 cycle, close to 5/8, and the kicks of each size fell on four phases only. The per-size fits then disagreed by 84 %. The van der Corput fractions do not depend on the period in this way.
+
+Steps forced by the kicks
+   At 50 steps a cycle the simulator's short steps at each kick's breakpoints lagged less than the trapezoidal rule does elsewhere, and every kick left about 6.6 fs of phase step of its own whatever its charge. The ISF's dc and the per-size gap (8 %) were dominated by it. The ISF run now uses 100 steps a cycle, where the common step is 0.3 fs, and the fit takes it out as a constant.
+
+Pump held in its on state
+   A static on state (up and dn high) leaves the dummy nodes and the servo outputs without their loops. The servo amplifiers then drove their outputs to a rail, and the CMFB's 400 kΩ resistors passed their vmax. Holding the servo outputs at their idle values gave 145 pA/√Hz at 1 MHz, and feeding them through inductors instead gave 538 pA/√Hz (the pump before its current code), because the servo's noise then integrates on its 2 pF. Neither credits the servo's tracking between pulses, which the dummy-node reading does, and at 1 MHz the pulse noise falls to 1.8 pA/√Hz. Above about 20 MHz the servo peaks, and the pulse noise there is up to 1.3 times the held figure.
