@@ -453,7 +453,7 @@ The figures below come from the tt noise case's trim (dp1 19, dp2 7, dn1 43, dn2
 The noise runs took 334 s of ngspice CPU at tt: 281 s for isf, 49 s for tank_noise and 3 s for the three pump decks. That is over the model bench's budget of about 4 minutes a corner, and nearly all of it is the ISF transient of pll_osc at 100 steps a cycle.
 
 Bias chain sets the oscillator's close-in noise (open)
-   The tank's noise current is 21 pA/√Hz at the carrier, but 324 pA/√Hz at 3 MHz and several nA/√Hz at 1 kHz. A per-device .noise at 1 MHz, at one bias point of an earlier deck that held the core, tank and DACs alone, put most of it in the core's NMOS mirror reference (xref, 0.7/0.13 µm, mirrored 1:45 into the pair), the bias block's xmp2 and the PMOS gate resistors (xrgp1, xrgp2). The gate resistors and coupling capacitors filter this noise only above about 40 MHz, so it reaches the pair's gates and is upconverted through the dc term of the effective ISF. It gives the 1/f³ region and most of the free-running L(1 MHz). A longer reference device and an RC filter between ibn and the gate resistors would lower it. Neither has been tried.
+   The tank's noise current is 21 pA/√Hz at the carrier, but 324 pA/√Hz at 3 MHz and 9.7 nA/√Hz at 1 kHz. A per-device .noise at 1 MHz, at one bias point of an earlier deck that held the core, tank and DACs alone, put most of it in the core's NMOS mirror reference (xref, 0.7/0.13 µm, mirrored 1:45 into the pair), the bias block's xmp2 and the PMOS gate resistors (xrgp1, xrgp2). The gate resistors and coupling capacitors filter this noise only above about 40 MHz, so it reaches the pair's gates and is upconverted through the dc term of the effective ISF. It gives the 1/f³ region and most of the free-running L(1 MHz). A longer reference device and an RC filter between ibn and the gate resistors would lower it. Neither has been tried.
 
 Kick fit over the whole run
    A single fit of all crossings, a degree-8 polynomial drift plus one step a kick, left 129 fs of residual, and the 2 fC and 4 fC kicks disagreed by 136 %. The bias still moved the period by about 1 fs a cycle over the 50 ns run, which no polynomial of that degree follows. The fit is now local to each kick.
@@ -465,4 +465,4 @@ Steps forced by the kicks
    At 50 steps a cycle the simulator's short steps at each kick's breakpoints lagged less than the trapezoidal rule does elsewhere, and every kick left about 6.6 fs of phase step of its own whatever its charge. The ISF's dc and the per-size gap (8 %) were dominated by it. The ISF run now uses 100 steps a cycle, where the common step is 0.3 fs, and the fit takes it out as a constant.
 
 Pump held in its on state
-   A static on state (up and dn high) leaves the dummy nodes and the servo outputs without their loops. The servo amplifiers then drove their outputs to a rail, and the CMFB's 400 kΩ resistors passed their vmax. Holding the servo outputs at their idle values gave 145 pA/√Hz at 1 MHz, and feeding them through inductors instead gave 538 pA/√Hz (the pump before its current code), because the servo's noise then integrates on its 2 pF. Neither credits the servo's tracking between pulses, which the dummy-node reading does, and at 1 MHz the pulse noise falls to 1.8 pA/√Hz. Above about 20 MHz the servo peaks, and the pulse noise there is up to 1.3 times the held figure.
+   A static on state (up and dn high) leaves the dummy nodes and the servo outputs without their loops. The servo amplifiers then drove their outputs to a rail, and the CMFB's 400 kΩ resistors passed their vmax. Holding the servo outputs at their idle values gave 145 pA/√Hz at 1 MHz, and feeding them through inductors instead gave 538 pA/√Hz (the pump before its current code), because the servo's noise then integrates on its 2 pF. Neither credits the servo's tracking between pulses, which the dummy-node reading does, and at 1 MHz the pulse noise falls to 1.8 pA/√Hz. Between about 25 and 80 MHz the servo loops peak (142 pA/√Hz at 40 MHz against 38 pA/√Hz held), which points to lightly damped servos. That has not been looked at further.
