@@ -372,15 +372,15 @@ model/noise.py jitter integrates each source at the output from 10 kHz to 30 MHz
    * - Source
      - Transfer to the output phase
    * - reference, -150 dBc/Hz
-     - N²·|G/(1 + G)|²
+     - N²·\|G/(1 + G)\|²
    * - oscillator, free-running L(f)
-     - |1/(1 + G)|²
+     - \|1/(1 + G)\|²
    * - pump, difference of the lines' currents
-     - (KVCO·|Z|/f)²·|1/(1 + G)|², Z the filter impedance of one side
+     - (KVCO·\|Z\|/f)²·\|1/(1 + G)\|², Z the filter impedance of one side
    * - filter resistors, 4kT/R each side through R + 1/(sC1)
      - as the pump
    * - trim DACs, largest of the four output densities
-     - (2·KVCO/f)²·|1/(1 + G)|²
+     - (2·KVCO/f)²·\|1/(1 + G)\|²
 
 The DAC term is a bound, because it puts the whole KVCO,diff on one segment whose turn-on moves with its DAC voltage. The total is the root sum of squares.
 
