@@ -452,6 +452,9 @@ The figures below come from the tt noise case's trim (dp1 19, dp2 7, dn1 43, dn2
 
 The noise runs took 334 s of ngspice CPU at tt: 281 s for isf, 49 s for tank_noise and 3 s for the three pump decks. That is over the model bench's budget of about 4 minutes a corner, and nearly all of it is the ISF transient of pll_osc at 100 steps a cycle.
 
+ISF settling at ff_cold (open)
+   At ff_cold the noise case stopped at the lock point, which was refused at band 74 as in the loop bench. A partial run (run folder ff_osc5) took the trim of an earlier fit at -40 °C (dp1 23, dp2 11, dn1 37, dn2 54), band 74 at Vd = -0.4 V (7.443 GHz) and an assumed KVCO,diff of 30 and 40 MHz/V. It gave an ISF rms of 0.347, L(1 MHz) = -103.4 dBc/Hz and 241 and 211 fs. Its kick fit is weaker (1.5 fs of residual, 9.8 % between sizes), because 4 ns after start-up the AC-coupled bias is still settling at ff_cold. The ISF run would need the vco bench's measured settling time there.
+
 Bias chain sets the oscillator's close-in noise (open)
    The tank's noise current is 21 pA/√Hz at the carrier, but 324 pA/√Hz at 3 MHz and 9.7 nA/√Hz at 1 kHz. A per-device .noise at 1 MHz, at one bias point of an earlier deck that held the core, tank and DACs alone, put most of it in the core's NMOS mirror reference (xref, 0.7/0.13 µm, mirrored 1:45 into the pair), the bias block's xmp2 and the PMOS gate resistors (xrgp1, xrgp2). The gate resistors and coupling capacitors filter this noise only above about 40 MHz, so it reaches the pair's gates and is upconverted through the dc term of the effective ISF. It gives the 1/f³ region and most of the free-running L(1 MHz). A longer reference device and an RC filter between ibn and the gate resistors would lower it. Neither has been tried.
 
