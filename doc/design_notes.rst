@@ -76,6 +76,9 @@ Prescaler pull every six cycles
 Trim fit at ss_hot
    The fit stopped at ss_hot because a segment turned on at -0.95 V, at the end of the part of its sweep that the fit accepts. The fit now runs each pair first at codes aimed at -0.4 V, moves a segment that turned on beyond its sweep by about 0.35 V and runs it again, and places the second code set 0.4 V from the turn-on it measured, toward the centre. A target outside a segment's reach with codes 0 to 63 is refused with that reach in the message.
 
+Bank bits released mid-transient (open)
+   The band edges are read in one transient with the bank code rising, and a step that switches bits off lets their nodes charge through the weak pull-ups. At ss_hot the reading of code 16 at Vd = -0.8 V, taken 2.3 to 4.3 ns after the step from code 15, drifted 4.6 MHz from one group of six cycles to the next, so the bench refused it (run edges_125 of a signoff sim at ss_hot, schematic). The wait after a step is scaled with the capacitance switched and doubled once on a refusal. The doubled pass was stopped unfinished because the run would have passed its time limit, so no band edge has been measured on pll_osc yet. Chains of codes that only add bits avoid the release but need a settled start each, about 19 transients of 17 ns more at each corner.
+
 Divider
 -------
 
