@@ -389,9 +389,11 @@ proc vco::fit_trim {} {
     set fit_band $band
     puts "trim fitted at $temp C on bank code $band"
 
+    # both pairs are one schematic, so without mismatch the second pair's runs would repeat the first's
+    set pairs [expr {[dict get [sim::corner] seed] eq "" ? {1} : {1 2}}]
     set hold [lead]
     set arguments {}
-    foreach pair {1 2} {
+    foreach pair $pairs {
         set first [dict create n$pair [ideal_code n -0.4] p$pair [ideal_code p -0.4]]
         for {set try 0} {$try < 3} {incr try} {
             lassign [fit_run fit_${pair}a $band $pair $first] data values
@@ -425,6 +427,12 @@ proc vco::fit_trim {} {
         lappend arguments --ramp "$data@n$pair=[dict get $first n$pair],p$pair=[dict get $first p$pair]"
         lassign [fit_run fit_${pair}b $band $pair $second] data values
         lappend arguments --ramp "$data@n$pair=[dict get $second n$pair],p$pair=[dict get $second p$pair]"
+    }
+    if {$pairs eq {1}} {
+        foreach {option ramp} $arguments {
+            lappend arguments $option [string map {@n1= @n2= ,p1= ,p2=} $ramp]
+        }
+        puts "pair 2 takes the runs of pair 1"
     }
     set values [python trim {*}$arguments --cycles $period \
         --n-window [expr {$hold + 0.3e-9}],[expr {$hold + $segment_time}] \
