@@ -67,6 +67,52 @@ KVCO below plan (open)
 p segments at ss, 1.14 V, -40 °C (open)
    Body effect with vp near 0.4 V raises the switch threshold to about 0.73 V, and dn is at most 1.12 V, so the p segments centre only below Vd of about -0.36 V there. The n segments reach up to about -0.16 V. This is a small-signal estimate and has not been run as a transient.
 
+The vco bench's fixture is now pll_osc itself with the coil, the converter load and its 16 fF of wire a side, the bias, and the counter held in reset with the divider enabled. Every transient holds the settling time that the coarse pass measured at its corner before its first reading, and every reading is refused if its drift over the group of six cycles before it exceeds 0.2 MHz. Frequencies are read at about 50 steps a cycle and corrected by the trapezoidal rule's own error, f = tan(πf'h)/(πh) for a reading f' at step h, which is 1,316 ppm at 50 steps.
+
+The figures below come from signoff sim of the vco bench with the band set to the fitted band (--at band), so the band edges were not run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ss_hot
+   * - settling time after the kick (ns)
+     - 15.0
+     - 16.0
+   * - trim dp1 / dp2 / dn1 / dn2
+     - 21 / 9 / 39 / 57
+     - 18 / 2 / 45 / 63
+   * - pair turn-on points (V)
+     - -0.800, -0.190
+     - -0.800, -0.155
+   * - band
+     - 77
+     - 47
+   * - KVCO,diff mean (MHz/V)
+     - 32.64
+     - 41.54
+   * - KVCO,diff deviation (%)
+     - 6.32
+     - 5.08
+   * - KVCO,diff highest over lowest across the trip window
+     - 1.167
+     - 1.106
+   * - trip window span (MHz)
+     - 18.64
+     - 23.92
+   * - KVCO,CM share (%)
+     - 12.7
+     - 17.47
+   * - peak ratio
+     - 0.678
+     - 0.654
+   * - ngspice CPU of the run (s)
+     - 1552
+     - 1603
+
+KVCO,diff stayed above zero over the whole trip window at both corners, so the sign change seen at ff_cold in the first whole sign-off run does not appear once the oscillator has settled. Of the CPU, the coarse pass took 280 to 292 s, the four fit transients 831 to 854 s and the three KVCO ramps 437 to 452 s. The second pair is now fitted from the first pair's runs where there is no mismatch, since at both corners the two pairs gave the same lines to four digits, which removes two fit transients (about 420 s).
+
 Gate bias settled too slowly
    Held at Vd = -0.8 V after the start-up kick, pll_osc with the coil and converter load fell 14.5 MHz between 3 and 37 ns at ff_cold (hand deck of the vco bench's fixture, band 64, schematic, 50 steps a cycle), while the benches read band edges and ramps from 2 ns on. The AC-coupled gate bias of both pairs set the settling (PMOS 50 kΩ with 220 fF, NMOS 20 kΩ with 150 fF). The gate resistors are now 12.5 kΩ and 10 kΩ. At 15 ns the old core still had 2.1 MHz to fall and the new one 0.4 MHz, and the vco bench's coarse pass at ff_cold finds the drift under 0.2 MHz from one group of six cycles to the next from 15 ns after the kick. At ss, 1.14 V, -40 °C on code 127 (bench/vco_core.sp with a 7 ns transient, schematic) the start-up margin moved from 1.82 to 1.81, the amplitude from 0.466 to 0.461 V a side and the fixed capacitance from 249 to 242 fF a side. The shorter rppd also carries less parasitic capacitance, which raised band 64 at ff_cold by about 36 MHz.
 
