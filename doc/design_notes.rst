@@ -111,7 +111,7 @@ The figures below come from signoff sim of the vco bench with the band set to th
      - 1552
      - 1603
 
-KVCO,diff stayed above zero over the whole trip window at both corners, so the sign change seen at ff_cold in the first whole sign-off run does not appear once the oscillator has settled. Of the CPU, the coarse pass took 280 to 292 s, the four fit transients 831 to 854 s and the three KVCO ramps 437 to 452 s. The second pair is now fitted from the first pair's runs where there is no mismatch, since at both corners the two pairs gave the same lines to four digits, which removes two fit transients (about 420 s).
+KVCO,diff stayed above zero over the whole trip window at both corners, so the sign change seen at ff_cold in the first whole sign-off run does not appear once the oscillator has settled. The window-to-step ratio needs the largest band step on pll_osc, which has not been measured. Against the 17.5 MHz step of the earlier fixture at ff_cold, the ff_cold span would give about 1.07, under the 1.25 that the plan asks (open). Of the CPU, the coarse pass took 280 to 292 s, the four fit transients 831 to 854 s and the three KVCO ramps 437 to 452 s. The second pair is now fitted from the first pair's runs where there is no mismatch, since at both corners the two pairs gave the same lines to four digits, which removes two fit transients (about 420 s).
 
 Gate bias settled too slowly
    Held at Vd = -0.8 V after the start-up kick, pll_osc with the coil and converter load fell 14.5 MHz between 3 and 37 ns at ff_cold (hand deck of the vco bench's fixture, band 64, schematic, 50 steps a cycle), while the benches read band edges and ramps from 2 ns on. The AC-coupled gate bias of both pairs set the settling (PMOS 50 kΩ with 220 fF, NMOS 20 kΩ with 150 fF). The gate resistors are now 12.5 kΩ and 10 kΩ. At 15 ns the old core still had 2.1 MHz to fall and the new one 0.4 MHz, and the vco bench's coarse pass at ff_cold finds the drift under 0.2 MHz from one group of six cycles to the next from 15 ns after the kick. At ss, 1.14 V, -40 °C on code 127 (bench/vco_core.sp with a 7 ns transient, schematic) the start-up margin moved from 1.82 to 1.81, the amplitude from 0.466 to 0.461 V a side and the fixed capacitance from 249 to 242 fF a side. The shorter rppd also carries less parasitic capacitance, which raised band 64 at ff_cold by about 36 MHz.
