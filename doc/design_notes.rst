@@ -13,7 +13,7 @@ The first behavioural run could not be measured: wrdata prints nine significant 
 Oscillator and tank
 -------------------
 
-Figures are from bench/vco_core.sp (schematic, ideal coil, 25 fF stand-ins for each tank load) at about 200 steps a cycle.
+Figures are from bench/vco_core.sp (schematic, ideal coil, 25 fF stand-ins for each tank load) at about 200 steps a cycle, measured before the gate-bias change below.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +67,7 @@ KVCO below plan (open)
 p segments at ss, 1.14 V, -40 °C (open)
    Body effect with vp near 0.4 V raises the switch threshold to about 0.73 V, and dn is at most 1.12 V, so the p segments centre only below Vd of about -0.36 V there. The n segments reach up to about -0.16 V. This is a small-signal estimate and has not been run as a transient.
 
-The vco bench's fixture is now pll_osc itself with the coil, the converter load and its 16 fF of wire a side, the bias, and the counter held in reset with the divider enabled. Every transient holds the settling time that the coarse pass measured at its corner before its first reading, and every reading is refused if its drift over the group of six cycles before it exceeds 0.2 MHz. Frequencies are read at about 50 steps a cycle and corrected by the trapezoidal rule's own error, f = tan(πf'h)/(πh) for a reading f' at step h, which is 1,316 ppm at 50 steps.
+The vco bench's fixture is now pll_osc itself with the coil, the converter load and its 16 fF of wire a side, the bias, and the counter held in reset with the divider enabled. Every transient holds the settling time that the coarse pass measured at its corner before its first reading, and every reading is refused if its drift over the group of six cycles before it exceeds 0.2 MHz. Frequencies are read at about 50 steps a cycle and corrected by the trapezoidal rule's own error, f = tan(πf'h)/(πh) for a reading f' at step h, which is 1,316 ppm at 50 steps. At tt on band 64 at Vd = -0.4 V the corrected reading was 7.333732 GHz at 50 steps a cycle and 7.333551 GHz at 200 (7.324765 and 7.332990 GHz uncorrected), 25 ppm apart (hand runs of the fixture through bench/dev-env.sh, schematic, 71 and 303 s of CPU for 20 ns).
 
 The figures below come from signoff sim of the vco bench with the band set to the fitted band (--at band), so the band edges were not run (schematic).
 
@@ -123,7 +123,7 @@ Trim fit at ss_hot
    The fit stopped at ss_hot because a segment turned on at -0.95 V, at the end of the part of its sweep that the fit accepts. The fit now runs each pair first at codes aimed at -0.4 V, moves a segment that turned on beyond its sweep by about 0.35 V and runs it again, and places the second code set 0.4 V from the turn-on it measured, toward the centre. A target outside a segment's reach with codes 0 to 63 is refused with that reach in the message.
 
 Bank bits released mid-transient (open)
-   The band edges are read in one transient with the bank code rising, and a step that switches bits off lets their nodes charge through the weak pull-ups. At ss_hot the reading of code 16 at Vd = -0.8 V, taken 2.3 to 4.3 ns after the step from code 15, drifted 4.6 MHz from one group of six cycles to the next, so the bench refused it (run edges_125 of a signoff sim at ss_hot, schematic). The wait after a step is scaled with the capacitance switched and doubled once on a refusal. The doubled pass was stopped unfinished because the run would have passed its time limit, so no band edge has been measured on pll_osc yet. Chains of codes that only add bits avoid the release but need a settled start each, about 19 transients of 17 ns more at each corner.
+   The band edges are read in one transient with the bank code rising, and a step that switches bits off lets their nodes charge through the weak pull-ups. At ss_hot the reading of code 16 at Vd = -0.8 V, taken 2.3 to 4.3 ns after the step from code 15, drifted 4.6 MHz from one group of six cycles to the next, so the bench refused it (run edges_125 of a signoff sim at ss_hot, schematic). The wait after a step is scaled with the capacitance switched and doubled once on a refusal. The doubled pass was stopped unfinished because the run would have passed its time limit, so no band edge has been measured on pll_osc yet. A hand run of the same fixture at ss_hot, stepping from code 15 to 16 at Vd = -0.8 V, read 6 MHz high just after the step and then fell for about 10 ns before the drift stayed under 0.2 MHz a group (schematic, 155 s of CPU). A wait of 10 ns after each of the 27 or so releases in a corner's code range would add about 270 ns to the transient, and chains of codes that only add bits would need about 19 settled starts of 17 ns, so either doubles the band-edge run.
 
 Divider
 -------
