@@ -111,19 +111,19 @@ The figures below come from signoff sim of the vco bench with the band set to th
      - 1552
      - 1603
 
-KVCO,diff stayed above zero over the whole trip window at both corners, so the sign change seen at ff_cold in the first whole sign-off run does not appear once the oscillator has settled. The window-to-step ratio needs the largest band step on pll_osc, which has not been measured. Against the 17.5 MHz step of the earlier fixture at ff_cold, the ff_cold span would give about 1.07, under the 1.25 that the plan asks (open). Of the CPU, the coarse pass took 280 to 292 s, the four fit transients 831 to 854 s and the three KVCO ramps 437 to 452 s. The second pair is now fitted from the first pair's runs where there is no mismatch, since at both corners the two pairs gave the same lines to four digits, which removes two fit transients (about 420 s).
+KVCO,diff stayed above zero over the whole trip window at both corners, so the sign change seen at ff_cold in the first whole sign-off run does not appear once the oscillator has settled. The window-to-step ratio needs the largest band step on pll_osc, which has not been measured. Against the 17.5 MHz step of the earlier fixture at ff_cold, the ff_cold span would give about 1.07, under the 1.25 that the tracking window needs (open). Of the CPU, the coarse pass took 280 to 292 s, the four fit transients 831 to 854 s and the three KVCO ramps 437 to 452 s. The second pair is now fitted from the first pair's runs where there is no mismatch, since at both corners the two pairs gave the same lines to four digits, which removes two fit transients (about 450 s). A KVCO run at a corner then costs about 1,100 s and a corner run with band edges will cost more, against a budget of about 360 s (open).
 
 Gate bias settled too slowly
-   Held at Vd = -0.8 V after the start-up kick, pll_osc with the coil and converter load fell 14.5 MHz between 3 and 37 ns at ff_cold (hand deck of the vco bench's fixture, band 64, schematic, 50 steps a cycle), while the benches read band edges and ramps from 2 ns on. The AC-coupled gate bias of both pairs set the settling (PMOS 50 kΩ with 220 fF, NMOS 20 kΩ with 150 fF). The gate resistors are now 12.5 kΩ and 10 kΩ. At 15 ns the old core still had 2.1 MHz to fall and the new one 0.4 MHz, and the vco bench's coarse pass at ff_cold finds the drift under 0.2 MHz from one group of six cycles to the next from 15 ns after the kick. At ss, 1.14 V, -40 °C on code 127 (bench/vco_core.sp with a 7 ns transient, schematic) the start-up margin moved from 1.82 to 1.81, the amplitude from 0.466 to 0.461 V a side and the fixed capacitance from 249 to 242 fF a side. The shorter rppd also carries less parasitic capacitance, which raised band 64 at ff_cold by about 36 MHz.
+   Held at Vd = -0.8 V after the start-up kick, pll_osc with the coil and converter load fell 14.5 MHz between 3 and 37 ns at ff_cold (hand deck of the vco bench's fixture, band 64, schematic, 50 steps a cycle), while the benches read band edges and ramps from 2 ns on. The AC-coupled gate bias of both pairs set the settling (PMOS 50 kΩ with 220 fF, NMOS 20 kΩ with 150 fF). The gate resistors are now 12.5 kΩ and 10 kΩ. From 15 ns on the old core fell another 2.1 MHz by 37 ns and the new one 0.4 MHz by 23 ns, and the vco bench's coarse pass at ff_cold finds the drift under 0.2 MHz from one group of six cycles to the next from 15 ns after the kick. At ss, 1.14 V, -40 °C on code 127 (bench/vco_core.sp with a 7 ns transient, schematic) the start-up margin moved from 1.82 to 1.81, the amplitude from 0.466 to 0.461 V a side and the fixed capacitance from 249 to 242 fF a side. The shorter rppd also carries less parasitic capacitance, which raised band 64 at ff_cold by about 36 MHz.
 
 Prescaler pull every six cycles
    With the counter held in reset, the running prescaler pulls the tank once every six cycles, so single cycles differ by 1.8 MHz rms at ff_cold and a reading over three or four cycles moved by up to 1.5 MHz. Every frequency of the vco bench is now read over whole groups of six cycles, and each KVCO point is one group.
 
 Trim fit at ss_hot
-   The fit stopped at ss_hot because a segment turned on at -0.95 V, at the end of the part of its sweep that the fit accepts. The fit now runs each pair first at codes aimed at -0.4 V, moves a segment that turned on beyond its sweep by about 0.35 V and runs it again, and places the second code set 0.4 V from the turn-on it measured, toward the centre. A target outside a segment's reach with codes 0 to 63 is refused with that reach in the message.
+   The fit stopped at ss_hot because a segment turned on at -0.95 V, at the end of the part of its sweep that the fit accepts. The fit now runs each pair first at codes aimed at -0.4 V, moves a segment that turned on beyond its sweep by about 0.35 V and runs it again, and places the second code set 0.4 V from the turn-on it measured, toward the centre. A target outside a segment's reach with codes 0 to 63 is refused with that reach in the message. At ss_hot the fit placed the pairs at -0.800 and -0.155 V with a predicted deviation of 3.4 %.
 
 Bank bits released mid-transient (open)
-   The band edges are read in one transient with the bank code rising, and a step that switches bits off lets their nodes charge through the weak pull-ups. At ss_hot the reading of code 16 at Vd = -0.8 V, taken 2.3 to 4.3 ns after the step from code 15, drifted 4.6 MHz from one group of six cycles to the next, so the bench refused it (run edges_125 of a signoff sim at ss_hot, schematic). The wait after a step is scaled with the capacitance switched and doubled once on a refusal. The doubled pass was stopped unfinished because the run would have passed its time limit, so no band edge has been measured on pll_osc yet. A hand run of the same fixture at ss_hot, stepping from code 15 to 16 at Vd = -0.8 V, read 6 MHz high just after the step and then fell for about 10 ns before the drift stayed under 0.2 MHz a group (schematic, 155 s of CPU). A wait of 10 ns after each of the 27 or so releases in a corner's code range would add about 270 ns to the transient, and chains of codes that only add bits would need about 19 settled starts of 17 ns, so either doubles the band-edge run.
+   The band edges are read in one transient with the bank code rising, and a step that switches bits off lets their nodes charge through the weak pull-ups. At ss_hot the reading of code 16 at Vd = -0.8 V, taken 2.3 to 4.3 ns after the step from code 15, drifted 4.6 MHz from one group of six cycles to the next, so the bench refused it (run edges_125 of a signoff sim at ss_hot, schematic). The wait after a step is scaled with the capacitance switched and doubled once on a refusal. The doubled pass was stopped unfinished because the run would have passed its time limit, so no band edge has been measured on pll_osc yet. A hand run of the same fixture at ss_hot, stepping from code 15 to 16 at Vd = -0.8 V, read 6.7 MHz above code 15 just after the step and then fell 21 MHz over about 10 ns, to 14.6 MHz below code 15, before the drift stayed under 0.2 MHz a group (schematic, 155 s of CPU). A wait of 10 ns after each of the 27 or so releases in a corner's code range would add about 270 ns to the transient, and chains of codes that only add bits would need about 19 settled starts of 17 ns, so either doubles the band-edge run.
 
 Divider
 -------
