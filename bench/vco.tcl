@@ -462,14 +462,6 @@ proc vco::settle_after {previous code scale} {
     expr {$scale * min(12e-9, $edge_skip + 6e-9 * ($released + $moved) / 64.0)}
 }
 
-proc vco::ones {code} {
-    set count 0
-    for {set bit 0} {$bit < 7} {incr bit} {
-        incr count [expr {($code >> $bit) & 1}]
-    }
-    return $count
-}
-
 # band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz, in one
 # transient with the codes rising. A step that switches bank bits off waits longer, because
 # their nodes charge through weak pull-ups. Extra readings at Vd are taken on the codes in extra.
