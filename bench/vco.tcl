@@ -640,8 +640,12 @@ proc vco::main {} {
             set trim [nominal_trim]
             puts "trim $trim from the square-law picture, not fitted in a mismatch sample"
             set guess [band_guess $target $trim]
-            edges $trim [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]
-            window_from_edges $trim
+            if {[catch {
+                edges $trim [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]
+                window_from_edges $trim
+            } refusal]} {
+                puts "band edges not measured: $refusal"
+            }
         }
         end {
             set trim [fit_trim]
@@ -649,11 +653,15 @@ proc vco::main {} {
             gains $trim $fit_band ""
         }
         corner {
+            # gains first, so that a refused band edge leaves the KVCO rows measured
             set trim [fit_trim]
-            edges $trim {}
-            set band [band_for $target $trim]
-            puts "band for N 30 is code $band"
-            gains $trim $band [dict get $figures step_max_mhz]
+            puts "band for N 30 from the coarse pass is code $fit_band"
+            set span [gains $trim $fit_band ""]
+            if {[catch {edges $trim {}} refusal]} {
+                puts "band edges not measured: $refusal"
+            } elseif {$span ne ""} {
+                sim::figure window_step_ratio [expr {$span / ([dict get $figures step_max_mhz] * 1e6)}]
+            }
         }
     }
     cpu $start
@@ -692,13 +700,14 @@ proc vco::window_from_edges {trim} {
     sim::figure window_step_ratio [sim::value $ratio window_step_ratio [dict get $figures run]]
 }
 
-# KVCO,diff, KVCO,CM, the peak ratio and the trip window at one band with the trim held
+# KVCO,diff, KVCO,CM, the peak ratio and the trip window at one band with the trim held;
+# returns the window's span in Hz, or nothing where KVCO was not measured
 proc vco::gains {trim band step_max} {
     variable ramp_time
     variable period
     set trimmed [kvco_ramp kvco_trimmed $trim $band]
     if {$trimmed eq ""} {
-        return
+        return ""
     }
     set mean [sim::value $trimmed kvco_mean kvco_trimmed]
     puts "KVCO figures at band $band from the run kvco_trimmed (schematic)"
@@ -734,11 +743,12 @@ proc vco::gains {trim band step_max} {
     variable common
     set single [kvco_ramp kvco_common $common $band]
     if {$single eq ""} {
-        return
+        return $span
     }
     set peak [python peak [file join $sim::dir kvco_trimmed.txt] [file join $sim::dir kvco_common.txt] \
         --start [expr {$hold + 0.3e-9}] --cycles $period]
     sim::figure kvco_peak_ratio [sim::value $peak kvco_peak_ratio kvco_common]
     puts [format "one common turn-on (%s): peak %.1f MHz/V; trimmed peak %.1f MHz/V" $common \
         [expr {[sim::value $single kvco_peak kvco_common] / 1e6}] [expr {[sim::value $trimmed kvco_peak kvco_trimmed] / 1e6}]]
+    return $span
 }
