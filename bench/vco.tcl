@@ -389,9 +389,11 @@ proc vco::fit_trim {} {
     set fit_band $band
     puts "trim fitted at $temp C on bank code $band"
 
+    # both pairs are one schematic, so without mismatch the second pair's runs would repeat the first's
+    set pairs [expr {[dict get [sim::corner] seed] eq "" ? {1} : {1 2}}]
     set hold [lead]
     set arguments {}
-    foreach pair {1 2} {
+    foreach pair $pairs {
         set first [dict create n$pair [ideal_code n -0.4] p$pair [ideal_code p -0.4]]
         for {set try 0} {$try < 3} {incr try} {
             lassign [fit_run fit_${pair}a $band $pair $first] data values
@@ -426,6 +428,12 @@ proc vco::fit_trim {} {
         lassign [fit_run fit_${pair}b $band $pair $second] data values
         lappend arguments --ramp "$data@n$pair=[dict get $second n$pair],p$pair=[dict get $second p$pair]"
     }
+    if {$pairs eq {1}} {
+        foreach {option ramp} $arguments {
+            lappend arguments $option [string map {@n1= @n2= ,p1= ,p2=} $ramp]
+        }
+        puts "pair 2 takes the runs of pair 1"
+    }
     set values [python trim {*}$arguments --cycles $period \
         --n-window [expr {$hold + 0.3e-9}],[expr {$hold + $segment_time}] \
         --p-window [expr {$hold + $segment_time + 0.3e-9}],[expr {$hold + 2 * $segment_time}]]
@@ -452,14 +460,6 @@ proc vco::settle_after {previous code scale} {
     set released [expr {$previous & ~$code}]
     set moved [expr {abs($code - $previous)}]
     expr {$scale * min(12e-9, $edge_skip + 6e-9 * ($released + $moved) / 64.0)}
-}
-
-proc vco::ones {code} {
-    set count 0
-    for {set bit 0} {$bit < 7} {incr bit} {
-        incr count [expr {($code >> $bit) & 1}]
-    }
-    return $count
 }
 
 # band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz, in one
@@ -640,8 +640,12 @@ proc vco::main {} {
             set trim [nominal_trim]
             puts "trim $trim from the square-law picture, not fitted in a mismatch sample"
             set guess [band_guess $target $trim]
-            edges $trim [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]
-            window_from_edges $trim
+            if {[catch {
+                edges $trim [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]
+                window_from_edges $trim
+            } refusal]} {
+                puts "band edges not measured: $refusal"
+            }
         }
         end {
             set trim [fit_trim]
@@ -649,11 +653,15 @@ proc vco::main {} {
             gains $trim $fit_band ""
         }
         corner {
+            # gains first, so that a refused band edge leaves the KVCO rows measured
             set trim [fit_trim]
-            edges $trim {}
-            set band [band_for $target $trim]
-            puts "band for N 30 is code $band"
-            gains $trim $band [dict get $figures step_max_mhz]
+            puts "band for N 30 from the coarse pass is code $fit_band"
+            set span [gains $trim $fit_band ""]
+            if {[catch {edges $trim {}} refusal]} {
+                puts "band edges not measured: $refusal"
+            } elseif {$span ne ""} {
+                sim::figure window_step_ratio [expr {$span / ([dict get $figures step_max_mhz] * 1e6)}]
+            }
         }
     }
     cpu $start
@@ -692,13 +700,14 @@ proc vco::window_from_edges {trim} {
     sim::figure window_step_ratio [sim::value $ratio window_step_ratio [dict get $figures run]]
 }
 
-# KVCO,diff, KVCO,CM, the peak ratio and the trip window at one band with the trim held
+# KVCO,diff, KVCO,CM, the peak ratio and the trip window at one band with the trim held;
+# returns the window's span in Hz, or nothing where KVCO was not measured
 proc vco::gains {trim band step_max} {
     variable ramp_time
     variable period
     set trimmed [kvco_ramp kvco_trimmed $trim $band]
     if {$trimmed eq ""} {
-        return
+        return ""
     }
     set mean [sim::value $trimmed kvco_mean kvco_trimmed]
     puts "KVCO figures at band $band from the run kvco_trimmed (schematic)"
@@ -734,11 +743,12 @@ proc vco::gains {trim band step_max} {
     variable common
     set single [kvco_ramp kvco_common $common $band]
     if {$single eq ""} {
-        return
+        return $span
     }
     set peak [python peak [file join $sim::dir kvco_trimmed.txt] [file join $sim::dir kvco_common.txt] \
         --start [expr {$hold + 0.3e-9}] --cycles $period]
     sim::figure kvco_peak_ratio [sim::value $peak kvco_peak_ratio kvco_common]
     puts [format "one common turn-on (%s): peak %.1f MHz/V; trimmed peak %.1f MHz/V" $common \
         [expr {[sim::value $single kvco_peak kvco_common] / 1e6}] [expr {[sim::value $trimmed kvco_peak kvco_trimmed] / 1e6}]]
+    return $span
 }
