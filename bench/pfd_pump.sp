@@ -119,7 +119,6 @@ print icp_r_v vcm_v
 set icpval = "$&icp"
 set vddval = "$&vsupply"
 
-
 * standby leakage into the control lines, pfd held in reset and pump disabled
 alterparam enable = 0
 reset

@@ -63,8 +63,8 @@ xnr2 gn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * sink match at the output voltage and the static phase offset does not follow
 * the channel-length modulation across the control range.
 xsp sp pref vdd vdd sg13_lv_pmos w=40u l=1u m=8 ; fixed source, low overdrive for headroom
-xkp np gnp vss vss sg13_lv_nmos w=24u l=0.5u m=8 ; servoed sink, headroom at vp = 0.2 v
-xsn sn gpn vdd vdd sg13_lv_pmos w=40u l=0.5u m=8 ; servoed source, headroom at vn = 1.0 v
+xkp np gnp vss vss sg13_lv_nmos w=24u l=0.5u m=8 ; servoed sink, headroom at vp = 0.19 v
+xsn sn gpn vdd vdd sg13_lv_pmos w=40u l=0.5u m=8 ; servoed source, headroom at vn = 0.89 v
 xkn nn gn vss vss sg13_lv_nmos w=16u l=1u m=8 ; fixed sink
 
 * vp side servo, drives the sink gate
@@ -131,13 +131,13 @@ xwn2 dnd dn sn vdd sg13_lv_pmos w=20u l=0.13u
 xwn3 vn up nn vss sg13_lv_nmos w=10u l=0.13u ; vn side, up sinks
 xwn4 dnd upb nn vss sg13_lv_nmos w=10u l=0.13u
 
-* preset divider, thirds of vdd, drawn only while preset is high
+* preset divider, vd = -0.41 v about vcm at 1.2 v, drawn only while preset is high
 xpe1 presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpe2 presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpd0 pd_t presetb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xpd1 pd_t pd_n vss rppd w=1u l=77.6u b=0 m=1 ; 20k
-xpd2 pd_n pd_p vss rppd w=1u l=77.6u b=0 m=1
-xpd3 pd_p pd_b vss rppd w=1u l=77.6u b=0 m=1
+xpd1 pd_t pd_n vss rppd w=1u l=83.6u b=0 m=1 ; 21.6k, vn at 0.641 vdd
+xpd2 pd_n pd_p vss rppd w=1u l=79.5u b=0 m=1 ; 20.5k, vp at 0.299 vdd
+xpd3 pd_p pd_b vss rppd w=1u l=69.6u b=0 m=1 ; 18k
 xpd4 pd_b preset vss vss sg13_lv_nmos w=2u l=0.13u
 xpp1 pd_p preset vp vss sg13_lv_nmos w=2u l=0.13u
 xpp2 pd_p presetb vp vdd sg13_lv_pmos w=2u l=0.13u

@@ -116,7 +116,9 @@ Operating point at ff_cold and ss_hot
 Reference path, PFD, pump and window
 ------------------------------------
 
-Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schematic).
+The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. About a third of its reset pulse comes from a short rppd between the reset NAND and the reset gates. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd.
+
+Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic). The pump bench drives ref through a copy of the refbuf output stage and fb through a copy of the counter output stage with its 10 fF wire (24 and 41 ps edges at tt), loads the pump with the filter, and takes ib_pump and vcm from the bias. The static phase offset is fb minus ref at the PFD pins where the net charge over five cycles is zero, fitted through offsets of about -24, -9 and +6 ps. The charge gain is the charge into each line in a reference cycle per radian of phase error, from the up/dn width difference times the code-3 current, and from the integrated charge. Each corner was run with the plain deck and the corner's model sections, supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -125,28 +127,150 @@ Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schemat
      - tt
      - ss_hot
      - ff_cold
-   * - up/dn pulse at zero offset (ps)
-     - 113.9
-     - 160.1
-     - 83.0
-   * - static phase offset at Vd -0.4 / -0.22 / -0.58 V (ps)
-     - 0.86 / 0.96 / 1.60
-     - 0.03 / 2.0 / 17.2
-     - 0.43 / 0.51 / -0.13
-   * - PFD width gain
-     - 1.30
-     - 1.33
-     - 1.24
-   * - window hi / lo trip, rising ramp (V)
-     - -0.222 / -0.581
-     - -0.209 / -0.553
-     - -0.237 / -0.624
-   * - refbuf ref delay (ps)
-     - 200
-     - 273
-     - 151
+   * - Reset pulse, up and dn mean at zero offset (ps)
+     - 109.5
+     - 139.0
+     - 88.8
+   * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+     - -3.1 / 0.5 / 2.9
+     - -8.1 / -3.6 / -8.5
+     - -3.2 / -3.1 / -1.2
+   * - Code-3 current, fixed source / fixed sink (µA)
+     - 225.3 / 220.4
+     - 200.8 / 192.9
+     - 260.6 / 263.6
+   * - Icp·R at code 3, with the filter rppd (V)
+     - 5.12
+     - 5.08
+     - 5.37
+   * - Width gain, d(up - dn)/d(offset)
+     - 2.00
+     - 2.23
+     - 1.60
+   * - Charge gain from widths / from charge (1e-13 C/rad)
+     - 2.89 / 3.04
+     - 2.85 / 3.05
+     - 2.72 / 5.12
+   * - Standby leakage into vp / vn (pA)
+     - 413 / 521
+     - 1322 / 3055
+     - 64 / 99
+   * - Common-mode error 300 ns after a 30 mV step (mV)
+     - -96
+     - -126
+     - -38
+   * - PFD and pump power (µW)
+     - 924
+     - 799
+     - 1121
+   * - Window hi trip, rising / falling ramp (V)
+     - -0.118 / -0.121
+     - -0.112 / -0.115
+     - -0.136 / -0.119
+   * - Window lo trip, falling / rising ramp (V)
+     - -0.703 / -0.701
+     - -0.668 / -0.665
+     - -0.747 / -0.722
+   * - Window power (µW)
+     - 50
+     - 45
+     - 55
 
-refbuf, pfd, pump and window take about 0.63 mW together at tt. The reset pulse at ss_hot is over the plan's 150 ps, and the static phase offset at ss_hot at the lower window edge is over 5 ps. refbuf at ss, -40 °C did not reach an operating point in a transient ("timestep too small"), and its cause has not been found.
+The pump current of every code at tt (fixed source, µA) is 158.5, 178.6, 199.8, 225.3, 253.4, 285.3, 319.0 and 359.4 for codes 0 to 7, within 1.6 % of 160 µA·1.12^code. The fixed sink falls behind at high codes (337.4 µA at code 7). bench/refbuf.sp gives 84 µW for refbuf at tt, so refbuf, pfd, pump and window take about 1.06 mW together. A run of the pump bench took 520 to 750 s of wall time on one thread.
+
+Crossings
+   Each crossing was run once outside CI. ss at -40 °C and ff at 125 °C keep the passives of their device corner (wcs and bcs), and the passive crossings keep the supply and temperature of their device corner (ss, 1.14 V, 125 °C with bcs; ff, 1.26 V, -40 °C with wcs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss, 1.14 V, -40 °C
+        - ff, 1.14 V, 125 °C
+        - ss, bcs
+        - ff, wcs
+      * - Reset pulse (ps)
+        - 139.4
+        - 96.6
+        - 127.0
+        - 95.7
+      * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+        - -5.2 / -2.3 / 4.3
+        - -1.8 / -0.1 / -1.6
+        - -8.3 / -4.4 / -7.2
+        - -2.7 / -1.3 / 3.0
+      * - Code-3 current, fixed source / fixed sink (µA)
+        - 204.2 / 183.1
+        - 235.4 / 240.0
+        - 250.8 / 236.0
+        - 213.4 / 220.2
+      * - Icp·R at code 3 (V)
+        - 4.85
+        - 5.02
+        - 5.14
+        - 5.43
+      * - Charge gain from widths / from charge (1e-13 C/rad)
+        - 2.99 / 2.76
+        - 3.05 / 3.87
+        - 4.15 / 3.79
+        - 2.17 / 3.92
+      * - Standby leakage into vp / vn (pA)
+        - -0.6 / 0.6
+        - 75300 / 94400
+        - 1322 / 3056
+        - 64 / 98
+      * - Common-mode error 300 ns after a 30 mV step (mV)
+        - -100
+        - -60
+        - -127
+        - -22
+      * - Window hi trip, rising / falling ramp (V)
+        - -0.112 / -0.115
+        - -0.114 / -0.116
+        - -0.114 / -0.117
+        - -0.137 / -0.118
+      * - Window lo trip, falling / rising ramp (V)
+        - -0.668 / -0.666
+        - -0.668 / -0.664
+        - -0.665 / -0.666
+        - -0.750 / -0.725
+      * - ib_pump from bench/bias.sp (µA)
+        - 20.2
+        - 19.7
+        - 24.1
+        - 16.6
+
+   At ss, 1.14 V, -40 °C the static offset at the low window edge was -7.6 ps with 8 µm vn-side sink switches, and 10 µm brought it to -5.2 ps (see below). The servo range faults below were found at ss, -40 °C and at ff, 125 °C, 1.14 V in a DC sweep and mended before these runs. Still out: the offset with ss devices and bcs passives (-8.3 and -7.2 ps at the window edges), Icp·R at ss, -40 °C (-5.3 % from tt) and with ff devices and wcs passives (+6.0 %), and the common-mode hold everywhere. The standby leakage with ff devices at 125 °C (75 and 94 nA) moves Vd by about 1.2 mV and the common mode by about 5 mV a millisecond.
+
+Pump servos out of range at 1.14 V
+   A DC sweep of the idle pump over the trip window showed the vp-side PMOS pair losing its tail above vp of about 0.4 V (the PMOS threshold is 0.63 V at ss, -40 °C) and the vn-side NMOS pair in triode above vn of about 0.8 V, with the dummy 30 to 77 mV off the line. An NMOS pair now works beside the PMOS pair on the vp side, the vn pair mirrors both halves to its output, its PMOS loads are wide for a low gate voltage, and the servoed devices are shorter and wider.
+
+Sink servo floor at ff, 125 °C
+   The vp-side NMOS pair first drove gnp directly, so gnp could not fall below that pair's tail (0.15 V) while the sink needed 0.13 V, and the dummy sat 208 mV below vp. The NMOS pair now reaches gnp through mirrors.
+
+Current code short by 8 % at code 7
+   Channel-length modulation in the mirror chain and in the output mirror, whose diode voltage rises with code, gave a ratio of 2.03 instead of 2.21 from code 0 to 7. The chain now uses 2 µm units and ratios 1 to 3 % above the powers of 1.12.
+
+Sink 15 % above the source
+   The fixed sink works at about 0.7 V of drain voltage against 0.45 V on its diode and gave 260 µA against 225 µA at code 3. Its diode is 15 % wider.
+
+Wide vn-side sink switches
+   Raising the vn-side NMOS switches from 8 to 20 µm for more drive at vn = 0.89 V moved the static offset at ss, 1.14 V, -40 °C from -7.6 / -4.3 / 1.3 ps to 8.1 / 9.4 / 21.3 ps at the window's low edge, centre and high edge. They are 10 µm, which gives -5.2 / -2.3 / 4.3 ps.
+
+CMFB with a larger injection, tried and not kept
+   Fixed sources of 4.5 µA and sinks of 0 to 5 µA would cover more switching charge, but the sinks' current differs by 0.4 to 0.5 µA between vp at 0.19 V and vn at 0.89 V even at L = 4 to 8 µm, and the lines' static difference rose to 0.5 µA at Vd = -0.70 V. The 2.5 µA injection was kept.
+
+Common mode not held (open)
+   From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt, a net 7 µA out of each line, far beyond the CMFB's 2.5 µA. Doubling the PMOS switches raised the loss at tt from 39 to 111 mV, and 20 µm vn-side NMOS switches cut it at ss, 1.14 V, -40 °C from 111 to 46 mV, so it follows the switches' timing and charge. The likely cause is the up/upb skew (upb is one inversion ahead of up), which opens a source switch before its dummy partner closes, and the servo then moves the charge onto the line. This has not been confirmed by a run, and vp at the low window edge then loses the sink's headroom.
+
+Static offset at ss_hot (open)
+   At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced.
+
+PFD gain of about 2 (open)
+   The difference of the up and dn widths changes by about twice the phase offset (1.6 to 2.4 over the corners), and the integrated charge agrees at tt and ss_hot, so the charge gain is about twice Icp·T/2π. The later pulse shortens as the offset grows. The cause has not been found. The model must take the loop gain from pump_charge_gain, not from the nominal current.
+
+Window trips follow vdd (open)
+   The taps are a vdd divider, so the trips scale with vdd, -0.668 and -0.112 V at ss_hot. At ff_cold the comparators add up to 25 mV of offset between the two ramp directions. The lo trip also moves by about 2 mV per mV of common mode (-0.765 V with vcm + 30 mV at tt), which matters while the common mode is not held.
 
 Pump switches miswired
    Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
@@ -166,13 +290,18 @@ Dead zone from gated switch drivers
 Pump with a push-pull CMFB, tried and not kept
    The CMFB of this pump injects ±1.25 µA about a fixed 2.5 µA and leaves 17.8 mV of a 30 mV common-mode error after 300 ns at tt. A second pump had a cascoded push-pull CMFB with about 81 µS of injection gain a line, which left 2.9 mV, and a vn-side servo with a 2u/2u input pair, which cut the static offset at ss_hot, Vd = -0.58 V, from 17.2 to 3.75 ps in bench/pfd_pump.sp (the vn servo's input pair had been in triode, leaving the dummy 72 mV above vn). In the loop's settle run at tt, however, its static phase offset in lock was -14 ps against -8.5 ps with this pump, so lock_tt would have been missed, and it was not kept. The difference between the pump bench's offset and the loop's has not been explained.
 
-Reset pulse over the corners (open)
-   The reset pulse is 160 ps at ss_hot and 83 ps at ff_cold, a spread of 1.93 where the 80 to 150 ps window allows 1.875. An RC in the reset path added a delay that spread like a gate delay, or slowed the next stage. The reset loop needs a faster gate part (about 85 to 90 ps at tt) with about 20 ps of RC delay, which has not been built.
+Reset pulse over the corners
+   The reset pulse was 160 ps at ss_hot and 83 ps at ff_cold, a spread of 1.93 where the 80 to 150 ps window allows 1.875, and with the input buffers and the larger pump switches it was 79 to 152 ps. A larger first reset inverter (up_r, dn_r) and a stronger NAND pull-down cut the gate part of the loop to about 62 ps at tt, and an rppd between r_and and the reset gates (r_d) adds the rest. An RC spreads less over the corners than gates do, so the pulse is now 89 to 139 ps over the three corners. A 10 fF cap_cmim on r_d was tried as well and slowed the gate part more than it helped.
 
 Bias and output
 ---------------
 
-The beta-multiplier bias gives 19.6 µA an output at tt, 23.8 µA at ss_hot and 18.1 µA at ff_cold (bench/bias.sp), 12.3 µA at ss, -40 °C and 33.1 µA at ff, 125 °C, 1.14 V, and it started on every 1 µs supply ramp that was run. The spread follows the constant-gm reference with rppd.
+The beta-multiplier bias gives 19.6 µA an output at tt, 23.8 µA at ss_hot and 18.1 µA at ff_cold (bench/bias.sp), 12.3 µA at ss, -40 °C and 33.1 µA at ff, 125 °C, 1.14 V, and it started on every 1 µs supply ramp that was run. The spread follows the constant-gm reference with rppd. The bench's supply is now its vdd parameter, so it follows the corner, and the same figures come out at the corner's supply.
+
+ib_pump no longer comes from the core. xmr1 takes 20 µA from the core, xmr2 follows its drain and holds vr at the gate voltage that xmr1 needs, and the current through the 18.9 kΩ rppd on vr is mirrored out. The pump current is then a gate voltage over an rppd, so Icp·R with the filter's rppd cancels the passive corner. xmr1 (4 µm by 0.5 µm) is sized where its gate voltage rises at ss_hot and falls at ff_cold about as much as the pump's own mirrors lose and gain there. ib_pump is 19.8 µA at tt, 18.6 µA at ss_hot and 21.1 µA at ff_cold, and Icp·R at code 3 (bench/pfd_pump.sp, schematic) is 5.12, 5.08 and 5.37 V, within +4.9 % and -0.9 % of tt. At ss, 1.14 V, -40 °C it is 4.85 V (-5.3 %). The bias draws 0.22 mW at tt.
+
+Control common mode
+   vcm is 0.47 vdd (0.536 V at 1.14 V), set by the bias divider and sim::vcm together. The segment switch (sg13_lv_nmos, 1 µm by 0.13 µm) is taken as centred where its on-resistance equals 10 kΩ, the reactance of its two 4.3 fF series capacitors at 7.4 GHz. A DC sweep at ss, -40 °C puts that point at a gate-source voltage of 0.622 V with the source at 0 V, 0.667 V at 0.40 V and 0.672 V at 0.45 V. An n segment with dp = 0 then centres at vn = 0.622 V, and reaches Vd = -0.16 V only if vcm ≥ 0.542 V. A p segment with dn at 63/64 of 1.14 V (1.122 V) centres at vp = 0.45 V, and reaches -0.16 V only if vcm ≤ 0.53 V. The two bounds miss each other by 12 mV, so vcm sits between them and both kinds reach about -0.17 V. With vcm = vdd/2 (0.57 V) the p segments would stop near -0.24 V. The bounds move with the criterion (at 20 kΩ they overlap from 0.50 to 0.58 V, at 5 kΩ they miss by 0.13 V) and with the tank swing, which a DC sweep leaves out, so the trim fit at this crossing is the check. Over the trip window at vcm, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, and the pump was sized for that range. The pump's preset divider now centres on vcm as well, and gives Vd = -0.404 V at 0.469 vdd of common mode at tt (-0.383 and -0.425 V at ss_hot and ff_cold).
 
 The output buffer (bench/outbuf.sp) gives 532 mVppd at tt into 100 Ω and 150 fF a side with 0.3 V a side from the tank, and 13.8 mW. It gives 451 to 460 mVppd at ss_hot and 379 to 384 mVppd at ff, 1.14 V, 125 °C, short of 500 mVppd, and 14.4 mW at tt with 0.6 V in, over its 14 mW budget.
 
