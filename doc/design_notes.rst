@@ -806,7 +806,7 @@ Model agreement at ff_cold (open)
 Phase-domain model
 ------------------
 
-model/loop_model.py holds the loop in the s domain and cycle by cycle. Each control line has R in series with C1 and C2 across, and the pump drives Icp into one line as it draws Icp from the other, so the differential control Vd = vp - vn sees 2·Icp·Z(s) with Z(s) = (1 + sRC1) / (s(C1 + C2)(1 + sRC1C2/(C1 + C2))). The open-loop gain is G(s) = 2·Icp·KVCO·Z(s)·exp(-sT/2) / (N·s), where KVCO is KVCO,diff in Hz/V, T the reference period and Icp the pump's charge per unit of phase error measured at the chosen code. The half period of delay stands for the pump acting once a reference period. The bandwidth is the highest frequency at which |G/(1 + G)| is still 1/√2, and the phase margin is 180° plus the phase of G where |G| = 1.
+model/loop_model.py holds the loop in the s domain and cycle by cycle. Each control line has R in series with C1 and C2 across, and the pump drives Icp into one line as it draws Icp from the other, so the differential control Vd = vp - vn sees 2·Icp·Z(s) with Z(s) = (1 + sRC1) / (s(C1 + C2)(1 + sRC1C2/(C1 + C2))). The open-loop gain is G(s) = 2·Icp·KVCO·Z(s)·exp(-sT/2) / (N·s), where KVCO is KVCO,diff in Hz/V, T the reference period and Icp the pump's charge per unit of phase error measured at the chosen code. The half period of delay stands for the pump acting once a reference period. The bandwidth is the highest frequency at which the magnitude of G/(1 + G) is still 1/√2, and the phase margin is 180° plus the phase of G where its magnitude is 1.
 
 R, C1 and C2 are read from the filter subcircuit of the run's netlist with the kit's rppd and cap_cmim equations and the sheet figures of the corner's passives at its temperature, taken from the run's header. They agree with an ngspice .op and .ac of the same devices within 0.05 % at typ, 27 °C, wcs, 125 °C and bcs, -40 °C.
 
