@@ -324,5 +324,8 @@ def test_code_counts_the_charge_gain_ratio():
     # 7600 / (1.42 * 34.64) = 154.5 uA nominal, nearest 160 uA
     assert model.pump_code(30e6, 40e6, 1.42)[0] == 0
     assert model.pump_code(30e6, 40e6, 0.7)[0] > model.pump_code(30e6, 40e6)[0]
+    assert model.pump_code(30e6, 40e6, 2.66)[0] == 0
     with pytest.raises(model.ModelError):
         model.pump_code(30e6, 40e6, 0.0)
+    with pytest.raises(model.ModelError):
+        model.pump_code(30e6, 40e6, 5.0)
