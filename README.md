@@ -18,17 +18,18 @@ Its LC oscillator is tuned coarsely by a 7-bit cap_cmim bank and finely by a lin
 | Block | File | Function |
 |---|---|---|
 | refbuf | circuits/refbuf.spice | AC-coupled reference buffer, clk = ref/2, release flop on the rising edge of ref |
-| pfd | circuits/pfd.spice | tri-state PFD with TSPC flops and a delayed reset, cleared by rstb |
-| pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset and high-impedance off state |
+| pfd | circuits/pfd.spice | tri-state PFD with identical two-inverter input buffers, TSPC flops and a delayed reset, cleared by rstb |
+| pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset, high-impedance off state and a 3-bit current code (160 µA·1.12^code) |
 | filter | circuits/filter.spice | 23 kΩ, 15 pF and 0.95 pF on each control line |
-| window | circuits/window.spice | clocked comparators against the tracking window |
+| window | circuits/window.spice | clocked comparators against the tracking window, Vd = -0.70 and -0.12 V |
 | vco_core | circuits/vco_core.spice | AC-coupled NMOS/PMOS cross-coupled current-reuse core |
 | tank_array | circuits/tank_array.spice | 7-bit bank and the four varactor segments |
 | dac6 | circuits/dac6.spice | 6-bit R-2R trim DAC, four instances |
-| bias | circuits/bias.spice | beta-multiplier bias and vcm, always on |
-| prescaler | circuits/prescaler.spice | CML 2/3 cell with CML-to-CMOS output |
-| counter | circuits/counter.spice | TSPC 2/3 cells, N = 16 + 8p3 + 4p2 + 2p1 + p0 |
+| bias | circuits/bias.spice | beta-multiplier bias, pump reference from a voltage over an rppd, vcm = 0.47·vdd, always on |
+| prescaler | circuits/prescaler.spice | two CML 2/3 cells with CML-to-CMOS output, latches held while rstb is low |
+| counter | circuits/counter.spice | TSPC 2/3 cells with ck gated through a latch, N = 16 + 8p3 + 4p2 + 2p1 + p0 |
 | outbuf | circuits/outbuf.spice | CML output buffer with pre-driver into the converter's clock input |
+| logic | logic/pll_logic.sv | sequencer, band search, registers, lock detection, drift tracker, standby and wake (clk = 122.88 MHz) |
 
 circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the converter's clock-input load (100 Ω differential in rppd, 150 fF a side) are in bench/.
 
