@@ -23,6 +23,11 @@ namespace eval vco {
     variable edge_window 2.0e-9
     variable edge_skip 0.3e-9
 
+    # Wait at the start of every chain of band-edge codes. Released bank nodes charge through
+    # their pull-ups for about 10 ns at ss_hot (hand run from code 15 to 16), and a chain start
+    # can release several times as much capacitance as that run did.
+    variable release_wait 15e-9
+
     # each code only adds bank bits to the one before, so no slot waits on a pull-up
     variable coarse_codes {0 32 48 56 60 62 63 127}
 
@@ -462,39 +467,77 @@ proc vco::settle_after {previous code scale} {
     expr {$scale * min(12e-9, $edge_skip + 6e-9 * ($released + $moved) / 64.0)}
 }
 
-# band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz, in one
-# transient with the codes rising. A step that switches bank bits off waits longer, because
-# their nodes charge through weak pull-ups. Extra readings at Vd are taken on the codes in extra.
-proc vco::band_edges {trim {extra {}} {vds {}}} {
-    variable edges
+# codes first..last split into chains in which each code only adds bank bits to the one before
+proc vco::chains {first last} {
+    set codes {}
+    for {set code $first} {$code <= $last} {incr code} {
+        lappend codes [list [ones $code] $code]
+    }
+    set order {}
+    foreach item [lsort -index 0 -integer [lsort -index 1 -integer $codes]] {
+        lappend order [lindex $item 1]
+    }
+    set used [dict create]
+    set chains {}
+    foreach code $order {
+        if {[dict exists $used $code]} {
+            continue
+        }
+        set chain [list $code]
+        dict set used $code 1
+        while 1 {
+            set tail [lindex $chain end]
+            set next ""
+            foreach candidate $order {
+                if {![dict exists $used $candidate] && ($tail & $candidate) == $tail} {
+                    set next $candidate
+                    break
+                }
+            }
+            if {$next eq ""} {
+                break
+            }
+            lappend chain $next
+            dict set used $next 1
+        }
+        lappend chains $chain
+    }
+    return $chains
+}
+
+proc vco::ones {code} {
+    set count 0
+    for {set bit 0} {$bit < 7} {incr bit} {
+        incr count [expr {($code >> $bit) & 1}]
+    }
+    return $count
+}
+
+# band-edge schedule over the chains: {steps rows points stop releases}
+proc vco::edge_schedule {chains extra vds} {
     variable edge_window
     variable edge_skip
     variable edge
-    variable figures
-    variable period
-    set temp [run_temp]
-    if {[dict exists $edges [list $trim $temp]]} {
-        return [dict get $edges [list $trim $temp]]
-    }
-    set table [coarse_pass $temp $trim]
-    set ends [list [code_near $table 7.2e9] [code_near $table 7.8e9]]
-    set first [expr {max(0, int(floor([tcl::mathfunc::min {*}$ends])) - 2)}]
-    set last [expr {min(127, int(ceil([tcl::mathfunc::max {*}$ends])) + 2)}]
-    set fastest [expr {1.02 * [dict get $table [lindex [lsort -integer [dict keys $table]] 0]]}]
-    set step [step $fastest]
+    variable release_wait
     set vcm [vcm]
-
-    set name edges_[string map {- m} $temp]
-    foreach scale {1 2} {
-        set steps {}
-        set rows {}
-        set points {}
-        set time 0.0
-        set vd -0.8
-        set previous ""
-        for {set code $first} {$code <= $last} {incr code} {
+    set steps {}
+    set rows {}
+    set points {}
+    set time 0.0
+    set vd -0.8
+    set previous ""
+    set releases 0
+    foreach chain $chains {
+        foreach code $chain {
             lappend steps $time $code
-            set settle [expr {$previous eq "" ? [lead] : [settle_after $previous $code $scale]}]
+            if {$previous eq ""} {
+                set settle [lead]
+            } elseif {$code == [lindex $chain 0]} {
+                set settle $release_wait
+                incr releases
+            } else {
+                set settle [settle_after $previous $code 1]
+            }
             set reads [list $vd [expr {$vd == -0.8 ? 0.0 : -0.8}]]
             if {[lsearch -integer $extra $code] >= 0} {
                 lappend reads {*}$vds
@@ -505,30 +548,81 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
                 lappend rows [list $code $level $start $stop]
                 lappend points $time $level $vcm [expr {$stop - $edge}] $level $vcm
                 set time $stop
-                set settle [expr {$scale * $edge_skip}]
+                set settle $edge_skip
             }
             set vd [lindex $reads 1]
             set previous $code
         }
-        set body [fixture]
-        append body [control $points]
-        append body [band_sources $steps]
-        append body [instances $trim [band_nets] vdd]
-        set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
-        set values [python edges $data [schedule_file $name $rows] --step $step --period $period]
-        set refused [catch {
-            for {set code $first} {$code <= $last} {incr code} {
-                accept "the band edge of code $code at Vd -0.8 V" [sim::value $values drift_low_$code $name]
-                accept "the band edge of code $code at Vd 0 V" [sim::value $values drift_high_$code $name]
-            }
-        } refusal]
-        if {!$refused} {
-            break
-        }
-        puts "$refusal; the band edges run again with every wait after a step doubled"
     }
-    if {$refused} {
-        error $refusal
+    list $steps $rows $points $time $releases
+}
+
+# band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz, in one
+# transient. The codes run in chains that only add bank bits, and only a chain start waits
+# for released nodes. Extra readings at Vd are taken on the codes in extra.
+proc vco::band_edges {trim {extra {}} {vds {}}} {
+    variable edges
+    variable figures
+    variable period
+    variable drift_limit
+    variable release_wait
+    set temp [run_temp]
+    if {[dict exists $edges [list $trim $temp]]} {
+        return [dict get $edges [list $trim $temp]]
+    }
+    set table [coarse_pass $temp $trim]
+    set ends [list [code_near $table 7.2e9] [code_near $table 7.8e9]]
+    set first [expr {max(0, int(floor([tcl::mathfunc::min {*}$ends])) - 2)}]
+    set last [expr {min(127, int(ceil([tcl::mathfunc::max {*}$ends])) + 2)}]
+    set fastest [expr {1.02 * [dict get $table [lindex [lsort -integer [dict keys $table]] 0]]}]
+    set step [step $fastest]
+
+    set name edges_[string map {- m} $temp]
+    set chains [chains $first $last]
+    lassign [edge_schedule $chains $extra $vds] steps rows points stop releases
+    puts [format "band edges of codes %d to %d in %d chains, %d release waits of %.1f ns, %.1f ns of transient" \
+        $first $last [llength $chains] $releases [expr {$release_wait * 1e9}] [expr {$stop * 1e9}]]
+    set body [fixture]
+    append body [control $points]
+    append body [band_sources $steps]
+    append body [instances $trim [band_nets] vdd]
+    set data [transient $name $body $stop $step $temp "v(vp)-v(vn)"]
+    set values [python edges $data [schedule_file $name $rows] --step $step --period $period \
+        --release-wait $release_wait --drift-limit $drift_limit]
+
+    # settling after each chain start, read from the run itself
+    set slowest ""
+    foreach chain [lrange $chains 1 end] {
+        set code [lindex $chain 0]
+        if {[dict exists $values release_open_$code]} {
+            puts "  code $code: drift still over [mhz $drift_limit] MHz a group at the end of its first slot"
+        } else {
+            set settled [sim::value $values release_settled_$code $name]
+            if {$slowest eq "" || $settled > [lindex $slowest 1]} {
+                set slowest [list $code $settled]
+            }
+        }
+    }
+    if {$slowest ne ""} {
+        puts [format "slowest settling after a chain start: %.1f ns, at code %d (schematic, run %s)" \
+            [expr {[lindex $slowest 1] * 1e9}] [lindex $slowest 0] $name]
+    }
+
+    # every refusal is printed before the run stops
+    set refusals {}
+    foreach chain $chains {
+        foreach code $chain {
+            foreach {edge label} {low -0.8 high 0} {
+                if {[catch {accept "the band edge of code $code at Vd $label V" \
+                        [sim::value $values drift_${edge}_$code $name]} refusal]} {
+                    puts "  $refusal"
+                    lappend refusals $refusal
+                }
+            }
+        }
+    }
+    if {[llength $refusals]} {
+        error "[llength $refusals] band-edge readings refused, the first: [lindex $refusals 0]"
     }
 
     set result {}

@@ -330,13 +330,16 @@ def trapezoidal(freq, step):
     return np.tan(np.pi * freq * step) / (np.pi * step)
 
 
-def settle_time(time, signal, stop, cycles, limit, every=0.5e-9):
-    """First time after which the drift between adjacent groups of cycles stays under limit."""
-    ends = np.arange(every, stop + every / 2, every)
+def settle_time(time, signal, stop, cycles, limit, every=0.5e-9, start=0.0):
+    """First time after which the drift between adjacent groups of cycles stays under limit.
+
+    Groups are counted from start, so a disturbance at start does not reach back into them.
+    """
+    ends = start + np.arange(every, stop - start + every / 2, every)
     drifts = []
     for end in ends:
         try:
-            drifts.append(settled_frequency(time, signal, 0.0, end, cycles)[1])
+            drifts.append(settled_frequency(time, signal, start, end, cycles)[1])
         except MeasureError:
             drifts.append(np.inf)
     drifts = np.array(drifts)
@@ -479,6 +482,21 @@ def command_edges(args):
         print(f"low_{code} = {low:.9e}")
         print(f"high_{code} = {high:.9e}")
 
+    # a slot that waited the release wait follows a step that switched bank bits off
+    if args.release_wait is not None:
+        for previous, row in zip(schedule[:-1], schedule[1:]):
+            code, _, start, stop = row
+            if start - previous[3] < 0.999 * args.release_wait:
+                continue
+            keep = (time >= previous[3]) & (time <= stop)
+            try:
+                settled, _ = settle_time(time[keep], signal[keep], stop, args.period, args.drift_limit,
+                                         every=0.1e-9, start=previous[3])
+            except MeasureError:
+                print(f"release_open_{code} = 1")
+                continue
+            print(f"release_settled_{code} = {settled - previous[3]:.4e}")
+
 
 def command_figures(args):
     rows = []
@@ -590,6 +608,8 @@ def main(argv=None):
     edges.add_argument("schedule")
     edges.add_argument("--step", type=float, required=True, help="largest time step (s)")
     edges.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
+    edges.add_argument("--release-wait", type=float, help="wait after a step that switches bank bits off (s)")
+    edges.add_argument("--drift-limit", type=float, default=0.2e6, help="drift bound for the release settling (Hz)")
     edges.set_defaults(run=command_edges)
 
     figures = commands.add_parser("figures", help="coverage, overlap and step from a band table")

@@ -455,3 +455,35 @@ def test_figures_command_fails_on_a_garbled_table(tmp_path, text):
     path = tmp_path / "bands.table"
     path.write_text(text)
     assert vco_fit.main(["figures", str(path)]) != 0
+
+
+def write_release(tmp_path, tau, step_time=6.3e-9, wait=15e-9, drop=12e6):
+    # code 10 steady, then code 9 released at step_time and settling exponentially
+    time = np.arange(0, 26e-9, 1 / (7.4e9 * 50))
+    after = np.clip(time - step_time, 0, None)
+    freq = np.where(time < step_time, 7.40e9, 7.45e9 + drop * np.exp(-after / tau))
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(freq[:-1] * np.diff(time))))
+    write_waves(tmp_path / "edges.txt", time, np.sin(phase), np.zeros_like(time))
+    start = step_time + wait
+    rows = [(10, -0.8, 2e-9, 4e-9), (10, 0.0, 4.3e-9, step_time),
+            (9, -0.8, start, start + 2e-9), (9, 0.0, start + 2.3e-9, start + 4.3e-9)]
+    (tmp_path / "edges.schedule").write_text("".join(f"{c} {v} {a:.6e} {b:.6e}\n" for c, v, a, b in rows))
+    return ["edges", str(tmp_path / "edges.txt"), str(tmp_path / "edges.schedule"), "--step", "1e-15",
+            "--period", "6", "--release-wait", f"{wait}", "--drift-limit", "0.1e6"]
+
+
+def test_edges_command_times_the_settling_after_a_release(tmp_path, capsys):
+    assert vco_fit.main(write_release(tmp_path, 2e-9)) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = 2e-9 * np.log(12e6 * (np.exp(0.805e-9 / 2e-9) - 1) / 0.1e6) + 0.805e-9
+    assert expected - 0.4e-9 <= float(printed["release_settled_9"]) <= expected + 0.4e-9
+    assert "release_settled_10" not in printed
+    assert float(printed["low_9"]) == pytest.approx(7.45e9, rel=2e-5)
+    assert float(printed["high_10"]) == pytest.approx(7.40e9, rel=2e-5)
+
+
+def test_edges_command_names_a_release_that_never_settles(tmp_path, capsys):
+    assert vco_fit.main(write_release(tmp_path, 20e-9)) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["release_open_9"] == "1"
+    assert "release_settled_9" not in printed
