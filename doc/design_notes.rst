@@ -123,7 +123,11 @@ Trim fit at ss_hot
    The fit stopped at ss_hot because a segment turned on at -0.95 V, at the end of the part of its sweep that the fit accepts. The fit now runs each pair first at codes aimed at -0.4 V, moves a segment that turned on beyond its sweep by about 0.35 V and runs it again, and places the second code set 0.4 V from the turn-on it measured, toward the centre. A target outside a segment's reach with codes 0 to 63 is refused with that reach in the message. At ss_hot the fit placed the pairs at -0.800 and -0.155 V with a predicted deviation of 3.4 %.
 
 Bank bits released mid-transient (open)
-   The band edges are read in one transient with the bank code rising, and a step that switches bits off lets their nodes charge through the weak pull-ups. At ss_hot the reading of code 16 at Vd = -0.8 V, taken 2.3 to 4.3 ns after the step from code 15, drifted 4.6 MHz from one group of six cycles to the next, so the bench refused it (run edges_125 of a signoff sim at ss_hot, schematic). The wait after a step is scaled with the capacitance switched and doubled once on a refusal. The doubled pass was stopped unfinished because the run would have passed its time limit, so no band edge has been measured on pll_osc yet. A hand run of the same fixture at ss_hot, stepping from code 15 to 16 at Vd = -0.8 V, read 6.7 MHz above code 15 just after the step and then fell 21 MHz over about 10 ns, to 14.6 MHz below code 15, before the drift stayed under 0.2 MHz a group (schematic, 155 s of CPU). A wait of 10 ns after each of the 27 or so releases in a corner's code range would add about 270 ns to the transient, and chains of codes that only add bits would need about 19 settled starts of 17 ns, so either doubles the band-edge run. Until then a corner run measures the gains first, at the band that the coarse pass gives for 7.3728 GHz, and a refused band edge is printed and leaves the range, overlap and step rows without a figure.
+   The band edges were read in one transient with the bank code rising, and a step that switches bits off lets their nodes charge through the weak pull-ups. At ss_hot the reading of code 16 at Vd = -0.8 V, taken 2.3 to 4.3 ns after the step from code 15, drifted 4.6 MHz from one group of six cycles to the next, so the bench refused it (run edges_125 of a signoff sim at ss_hot, schematic). A hand run of the same fixture at ss_hot, stepping from code 15 to 16 at Vd = -0.8 V, read 6.7 MHz above code 15 just after the step and then fell 21 MHz over about 10 ns before the drift stayed under 0.2 MHz a group (schematic, 155 s of CPU). The wait after a release, scaled with the capacitance switched and at most 12 ns, was far too short for small releases.
+
+   The codes are now read in chains in which each code only adds bits to the one before, concatenated in one transient. The first code of every chain after the first waits 15 ns, and every other code keeps the short wait, since switching bits on is fast. The drift bound and the 2 ns reading windows are unchanged. The edges command also times, from the run itself, how long the drift took to stay under 0.2 MHz a group after each chain start. The doubled pass after a refusal is dropped, because it could not finish inside the run's time limit. At tt the codes 23 to 77 form 20 chains with 19 release waits, and the transient is 559 ns (573 ns with the trip-point readings of a mismatch sample), against 284 ns with the codes rising and 27 releases, so the band edges cost about twice the CPU of the old order.
+
+   A signoff sim of the vco bench at tt with two mismatch samples ran the chained band edges in the corner run and in sample 1 (output folder build/signoff-edges1, schematic). Neither band-edge transient had ended by the end of this work, after 2,500 s of CPU in sample 1 and 1,800 s in the corner run, against about 2,300 s expected from the 4.1 s of CPU a simulated nanosecond of the coarse pass, so no band edge has been measured on pll_osc yet and the runs were stopped. Sample 2 was stopped before its first transient. The corner run's other figures at tt (band 60, trim dp1 19, dp2 7, dn1 42, dn2 60) were KVCO,diff 38.82 MHz/V, deviation 4.36 %, centre 7.368918 GHz, window gain ratio 1.15, trip window span 22.2 MHz, KVCO,CM share 10.56 % and peak ratio 0.684, with no drift over 0.134 MHz a group. The coarse pass settled 8.0 ns after the kick at tt in both runs.
 
 Divider
 -------
