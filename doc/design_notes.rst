@@ -127,7 +127,27 @@ Bank bits released mid-transient (open)
 
    The codes are now read in chains in which each code only adds bits to the one before, concatenated in one transient. The first code of every chain after the first waits 15 ns, and every other code keeps the short wait, since switching bits on is fast. The drift bound and the 2 ns reading windows are unchanged. The edges command also times, from the run itself, how long the drift took to stay under 0.2 MHz a group after each chain start. The doubled pass after a refusal is dropped, because it could not finish inside the run's time limit. At tt the codes 23 to 77 form 20 chains with 19 release waits, and the transient is 559 ns (573 ns with the trip-point readings of a mismatch sample), against 284 ns with the codes rising and 27 releases, so the band edges cost about twice the CPU of the old order.
 
-   A signoff sim of the vco bench at tt with two mismatch samples ran the chained band edges in the corner run and in sample 1 (output folder build/signoff-edges1, schematic). Neither band-edge transient had ended by the end of this work, after 2,500 s of CPU in sample 1 and 1,800 s in the corner run, against about 2,300 s expected from the 4.1 s of CPU a simulated nanosecond of the coarse pass, so no band edge has been measured on pll_osc yet and the runs were stopped. Sample 2 was stopped before its first transient. The corner run's other figures at tt (band 60, trim dp1 19, dp2 7, dn1 42, dn2 60) were KVCO,diff 38.82 MHz/V, deviation 4.36 %, centre 7.368918 GHz, window gain ratio 1.15, trip window span 22.2 MHz, KVCO,CM share 10.56 % and peak ratio 0.684, with no drift over 0.134 MHz a group. The coarse pass settled 8.0 ns after the kick at tt in both runs.
+   A signoff sim of the vco bench at tt with two mismatch samples read every band edge of sample 1 with the nominal trim (run edges_27 in build/signoff-edges1, schematic). No reading was refused, the largest accepted drift was 0.106 MHz a group, and the slowest settling after a chain start was 10.3 ns (before code 23). The edges transient took about 2,650 s of CPU, more than the 2,300 s expected from the coarse pass's 4.1 s a simulated nanosecond.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (tt, sample 1)
+        - Value
+      * - cover_low_ghz
+        - 7.166
+      * - cover_high_ghz
+        - 7.858
+      * - overlap_pct
+        - 61.79
+      * - step_max_mhz
+        - 14.2
+      * - window_step_ratio (band 60, trip window 24.36 MHz)
+        - 1.716
+      * - ngspice CPU of the run (s)
+        - 2868
+
+   The corner run at tt was stopped in its band-edge transient after about 2,070 s of CPU, so no corner has band edges yet. Its other figures (band 60, trim dp1 19, dp2 7, dn1 42, dn2 60) were KVCO,diff 38.82 MHz/V, deviation 4.36 %, centre 7.368918 GHz, window gain ratio 1.15, trip window span 22.2 MHz, KVCO,CM share 10.56 % and peak ratio 0.684. Sample 2 and a temperature end that signoff started next were stopped before their figures.
 
 Divider
 -------
