@@ -59,12 +59,16 @@ The loop bench measures the lock point of the N = 30 band at the loop's own step
 ## Use
 
 ```
-make loop CORNER=tt         # closed loop on transistors at one corner
-make test                   # unit tests of the measurements and fits
+make loop CORNER=ss_hot     # closed loop on transistors at one corner
+make kvco CORNER=ff_cold BAND=64   # KVCO,diff and KVCO,CM at one band
+make model CORNER=tt        # phase-domain model from the block runs, with the noise budget
+make logic                  # logic bench with the loop model, and the reset test in Icarus
+make drift CORNER=tt        # the -40 to 125 °C ramp from the model bench's block figures
+make test                   # unit tests of the measurements, fits and model
 ```
 
-`make kvco CORNER=ff_cold BAND=64` runs the VCO bench at one corner, `make behavioural` the behavioural loop, and `make signoff` the whole sign-off.
+`make logic-cosim` runs the logic through d_cosim in a small ngspice deck, `make behavioural` the behavioural loop, and `make signoff` the whole sign-off.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, which runs the benches over corners and mismatch samples and judges each figure against the specification's limits (signoff/pll.limits.toml, a locked copy). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not met or not built yet, which CI prints.
+The project needs `signoff`, the sign-off tool installed on the design machines, which runs the benches over corners and mismatch samples and judges each figure against the specification's limits (signoff/pll.limits.toml and signoff/tank_array.limits.toml, locked copies). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not met or not built yet, which CI prints. CI (.ci/run) runs make test and then `signoff run` on each configuration in signoff/.
 
-The tools used are ngspice 45, Tcl 8.6, Python 3.11 with NumPy, SciPy, pytest and matplotlib (requirements.txt), and the IHP SG13G2 PDK under PDK_ROOT.
+The tools used are ngspice 45, Tcl 8.6, Python 3.11 with NumPy, SciPy, pytest and matplotlib (requirements.txt), Verilator 5 and Icarus Verilog for the logic, and the IHP SG13G2 PDK under PDK_ROOT.
