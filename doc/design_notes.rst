@@ -400,3 +400,46 @@ d_cosim output timing (open)
 
 One output vector does not fit (open)
    The wrapper needs 43 inputs and 47 outputs. vlnggen's shim reads and writes each port bit with a 32-bit integer shift, so a port wider than 32 bits would map its upper bits onto the lower ones. The wrapper therefore has two vectors each way, and logic::cosim_lines takes their order from the inputs.h and outputs.h that vlnggen writes, rather than assuming one.
+
+Repairs of the first transistor loop
+------------------------------------
+
+The repairs for the review of the first transistor loop (doc/design_review.rst, R1 to R17 and P1 to P4) were built and run block by block, and then together at tt, in commit be561f7, which is kept in this repository's history as the second parent of the merge that follows it. They are not in this tree, because their benches need more CPU than CI allows. That commit holds identical input buffers in the PFD, a pump with a 3-bit current code set from a voltage over an rppd, vcm at 0.47·vdd, trip points at Vd = -0.70 and -0.12 V, a prescaler held in reset with a latched clock gate in the counter, an outbuf whose current follows a matched rppd, the VCO bench on pll_osc with settling checked before every reading, the loop bench with the count run over ten cycles, a settle run sized by the model and a reference settled before release, the phase-domain model with drift and relock, and the noise bench.
+
+Figures at tt from signoff sim of the benches named, on that line of work (the loop bench on its commit ca34814, whose circuits and loop bench are those of be561f7, and the vco bench on its band-edge commit 1d858fc), all on schematic blocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Largest phase error, last ten reference cycles
+     - 8.58 ps
+     - loop bench, settle run of 993 ns
+   * - Tank cycles a reference cycle, correction sign
+     - 30 in each of ten, right sign
+     - loop bench, count run
+   * - Power
+     - 22.5 mW
+     - loop bench, count run
+   * - Model against transistors on the phase step
+     - 39.0 %
+     - loop bench, settle run against the model at the nominal pump current
+   * - Output range, overlap, largest step
+     - 7.166 to 7.858 GHz, 61.8 %, 14.2 MHz
+     - vco bench, one mismatch sample at tt
+   * - KVCO,diff, deviation, KVCO,CM
+     - 38.8 MHz/V, 4.4 %, 10.6 %
+     - vco bench, tt corner run
+
+An earlier model bench run at tt, before the vco bench moved to pll_osc, gave 2.62 to 3.39 MHz of bandwidth and 60.8 to 61.2° of phase margin over N = 30 and 31 and the trip window (model), and a noise bench run at tt gave an estimated 200 fs of jitter from 10 kHz to 30 MHz, 184 fs of it from the oscillator (model estimate from the oscillator's impulse sensitivity and .noise).
+
+CI time of the repaired benches
+   On the pll_osc fixture a transient costs about 5 CPU-seconds a simulated nanosecond, four times the bare oscillator, and every reading waits for the oscillator's AC-coupled bias (8 to 16 ns) and, after a bank step that releases bits, for their nodes to charge through the weak pull-ups (about 10 ns, 15 ns allowed). A vco corner run then takes about 92 CPU-minutes, a mismatch sample 48, a temperature end about 48, the loop bench 50 and the model bench 35. signoff starts runs in the order of the rows, so the vco runs fill the cores first and the loop runs would start only after about an hour. The whole CI came to 130 minutes or more against its 120-minute limit, so the CI run started on that commit was stopped. The trim fit and coarse pass must move to a cheaper fixture or a shared first run, the mismatch samples must read only the bands inside 7.32 to 7.68 GHz, and KLU and fewer steps a cycle must be measured on the pll_osc decks.
+
+PFD charge gain (open)
+   With identical input buffers the PFD gives 2 to 2.7 times the pump's nominal charge per unit of phase error over the corners (bench/pfd_pump.sp and the model bench's pump run in that commit). The loop bench still compares its settle run with the model at the nominal current, which leaves the 39 % gap above, and the pump code chosen from the measured gain is the lowest, where the bandwidth at N = 31 still reaches 4.2 MHz at the top of the trip window. The cause has not been found.
+
+Pump common mode (open)
+   In that commit the pump's CMFB leaves -96 mV of a 30 mV common-mode step after 300 ns at tt and -126 mV at ss_hot. A weaker first inverter on upb and dnb cut the drift at tt from 23 to 2.5 mV in a 100 ns trial, which has not been run further.
