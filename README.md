@@ -35,7 +35,7 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-Schematic figures at tt (1.20 V, 27 °C) from `signoff run signoff/pll.toml` on this revision, with the bench run that made each. Nothing has been extracted or drawn yet. Figures at the other corners, and the rows that are not met, stand in signoff/pending and in the sign-off report that CI prints.
+Schematic figures at tt (1.20 V, 27 °C) from the CI run of `signoff run signoff/pll.toml` on this revision (.ci/run on a clean clone), with the bench run that made each. Nothing has been extracted or drawn yet. Figures at the other corners, and the rows that are not met, stand in signoff/pending and in the sign-off report that CI prints.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
@@ -46,13 +46,24 @@ Schematic figures at tt (1.20 V, 27 °C) from `signoff run signoff/pll.toml` on 
 | KVCO,diff deviation after trim, 27 / -40 / 125 °C | 13.4 / 15.1 / 6.6 % | at most 30 % | vco bench, transistors, trim held from 27 °C |
 | KVCO,CM against KVCO,diff | 34 % | at most 20 % (stretch) | vco bench, transistors |
 | Peak KVCO,diff against one common turn-on | 0.66 | at most 0.5 (stretch) | vco bench, transistors |
-| Least band overlap over five mismatch samples | 51.7 % | at least 25 % | vco bench, transistors |
-| Largest phase error, last ten reference cycles | 9.26 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Least band overlap over five mismatch samples | 51.74 % (51.74 to 53.51) | at least 25 % | vco bench, transistors |
+| Largest phase error, last ten reference cycles | 9.257 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
 | Tank cycles per reference cycle | 30 in each of ten | 30 | loop bench, run count: whole transistor deck |
-| Power, locked, with the converter load | 24.2 mW | at most 36 mW | loop bench, run count: whole transistor deck |
+| Power, locked, with the converter load | 24.23 mW | at most 36 mW | loop bench, run count: whole transistor deck |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | logic bench (RTL with the loop as a model), Icarus reset test |
 | Start frequency error at the preset | 1.59 MHz | | loop bench, run count: whole transistor deck |
-| CPU of one loop bench run | 34 min (2044 s) | | loop bench at tt |
-| Whole CI wall time | 50 min (2989 s) on 8 cores | aim 45 min | .ci/run on a clean clone |
+| CPU of one loop bench run | 36 min (2153 s) | | loop bench at tt |
+| Whole CI wall time | 50 min (2978 s) on 8 cores | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone |
+
+ngspice CPU of each bench run in that CI run (the logic bench's is Verilator, its own bench and Icarus):
+
+| Bench run | CPU (s) |
+|---|---|
+| vco at tt, ff_cold | 680, 757 (ss_hot stops in its trim fit) |
+| vco at the temperature ends, tt -40 / 125 °C, ff_cold -40 / 125 °C | 742 / 785, 804 / 909 |
+| vco, five mismatch samples at tt | 623 to 650 each |
+| loop at tt | 2153 (ss_hot and ff_cold stop before the settle run) |
+| logic, and its planted fault | 31, 30 |
 
 The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 16 s of CPU a nanosecond, so an 800 ns run would take 3.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: an 800 ns settling run with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck started in lock, which show the count and the sign of the correction.
 
