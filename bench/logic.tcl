@@ -31,15 +31,12 @@ proc logic::tool {label folder args} {
     cd $folder
     set failed [catch {exec /usr/bin/time -f "cpu_seconds %U %S" -o $times {*}$args 2>@1} output]
     cd $here
-    if {[file exists $times]} {
-        set stream [open $times]
-        if {[regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} [read $stream] -> user system]} {
-            if {![dict exists $cpu $label]} {
-                dict set cpu $label 0.0
-            }
-            dict set cpu $label [expr {[dict get $cpu $label] + $user + $system}]
+    set seconds [expr {[file exists $times] ? [sim::cpu_seconds $times] : ""}]
+    if {$seconds ne ""} {
+        if {![dict exists $cpu $label]} {
+            dict set cpu $label 0.0
         }
-        close $stream
+        dict set cpu $label [expr {[dict get $cpu $label] + $seconds}]
     }
     if {$failed} {
         error "$label failed in $folder:\n$output"

@@ -57,13 +57,23 @@ proc sim::run {name body {temp ""}} {
             error "ngspice reported on $name: $line (see $log)"
         }
     }
-    set times [open [file join $dir $name.time]]
-    if {[regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} [read $times] -> user system]} {
-        set cpu [expr {$cpu + $user + $system}]
+    set seconds [sim::cpu_seconds [file join $dir $name.time]]
+    if {$seconds ne ""} {
+        set cpu [expr {$cpu + $seconds}]
     }
-    close $times
     # a measure line goes on with its window after the value
     sim::values $output {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)}
+}
+
+# user and system seconds that /usr/bin/time -f "cpu_seconds %U %S" wrote, or nothing
+proc sim::cpu_seconds {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    if {![regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} $text -> user system]} {
+        return ""
+    }
+    expr {$user + $system}
 }
 
 # {name value} of every line of text that pattern takes apart
