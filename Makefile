@@ -2,13 +2,25 @@ CORNER ?= tt
 BAND ?= 64
 CONFIG = signoff/pll.toml
 
-.PHONY: loop kvco logic logic-cosim test signoff behavioural
+RUN = build/model-$(CORNER)/spec/model/$(CORNER)
+
+.PHONY: loop kvco model drift logic logic-cosim test signoff behavioural
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
 kvco:
 	signoff sim $(CONFIG) vco --corner $(CORNER) --samples 0 --at band=$(BAND)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model-$(CORNER)
+
+# the ramp again from the model bench's block figures, with long segments run cycle by cycle
+drift: $(RUN)/model.params
+	python3 model/drift.py $(RUN)/model.params --netlist $(RUN)/cells.spice --header $(RUN)/header.spice
+
+$(RUN)/model.params:
+	$(MAKE) model CORNER=$(CORNER)
 
 logic:
 	tclsh bench/pll.tcl logic

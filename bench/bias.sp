@@ -3,14 +3,14 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
-.param vsupply=1.2
+.param vdd=1.2
 .include ../circuits/bias.spice
 
-vdd vdd 0 pwl(0 0 1u {vsupply})
+vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias
 
-* consumer diodes, w=4u l=2u
+* consumer diodes, w=4u l=2u, and the pump's own input diode
 vmvco ib_vco dvco 0
 vmcml ib_cml dcml 0
 vmpump ib_pump dpump 0
@@ -18,7 +18,7 @@ vmwin ib_win dwin 0
 vmout ib_out dout 0
 xdvco dvco dvco vss vss sg13_lv_nmos w=4u l=2u
 xdcml dcml dcml vss vss sg13_lv_nmos w=4u l=2u
-xdpump dpump dpump vss vss sg13_lv_nmos w=4u l=2u
+xdpump dpump dpump vss vss sg13_lv_nmos w=1u l=2u m=8
 xdwin dwin dwin vss vss sg13_lv_nmos w=4u l=2u
 xdout dout dout vss vss sg13_lv_nmos w=4u l=2u
 cvcm vcm vss 50f

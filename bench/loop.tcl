@@ -1,18 +1,41 @@
-# closed loop from the lock point of the n = 30 band
-#
-# The whole transistor deck costs about 16 s of CPU a nanosecond, so 800 ns would pass 30 minutes
-# a corner. Two runs serve in its place: settle, with the reference path, pfd, pump, filter and
-# window on transistors around an oscillator and divider fitted at this corner, and count, ten
-# reference cycles of the whole transistor deck started in lock.
+# closed loop at n = 30 in the two-run form: a settle run around a fitted oscillator and divider,
+# and a count run of the whole transistor deck started in lock
 
 namespace eval loop {
     variable fref 245.76e6
     variable ndiv 30
     variable start_error 30e-12
-    variable run_ns 800
     variable release 6e-9
     variable tries 3
     variable settle_step 10e-12
+    variable count_periods 12.5
+    variable precharge_periods 50
+    variable drift_limit 0.1e-12
+
+    # control ramps of the lock points: the count run's over the control range, the settle
+    # run's narrow, around the point the trapezoidal slow-down predicts
+    variable ramp_from -0.78
+    variable ramp_to 0.0
+    variable ramp_hold 10e-9
+    variable ramp_time 30e-9
+    variable fine_span 0.3
+    variable fine_hold 10e-9
+    variable fine_time 12e-9
+
+    # the prescaler pulls the tank in a pattern of one divider period, so a frequency is read
+    # over whole periods on the wide ramp and over half periods on the fine one
+    variable ramp_cycles 30
+    variable fine_cycles 15
+    variable band_hz 12e6
+
+    # the count run's lock point is kept near -0.25 V, so that the settle run's, about 0.25 V
+    # lower at 200 steps a cycle, falls inside the trip window
+    variable lock_centre -0.25
+    variable lock_reach 0.25
+
+    # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck
+    variable options "method=trap reltol=1e-4 rshunt=1e9"
+    variable whole_options "method=trap reltol=1e-3 rshunt=1e9"
 }
 
 proc loop::period {} {
@@ -26,9 +49,14 @@ proc loop::target {} {
     expr {$ndiv * $fref}
 }
 
-# the loop's own step, 50 a tank cycle
-proc loop::step {} {
-    expr {1.0 / (50.0 * [loop::target])}
+proc loop::step {steps} {
+    expr {1.0 / ($steps * [loop::target])}
+}
+
+# trapezoidal slow-down of an oscillator at the given steps a cycle
+proc loop::slowdown {steps} {
+    set angle [expr {2 * acos(-1) / $steps}]
+    expr {$angle * $angle / 12.0}
 }
 
 proc loop::codes {trim band} {
@@ -39,7 +67,10 @@ proc loop::codes {trim band} {
     join $codes
 }
 
-proc loop::supplies {vdd} {
+proc loop::supplies {vdd {options ""}} {
+    if {$options eq ""} {
+        set options $loop::options
+    }
     set root $sim::root
     join [list \
         ".include $root/circuits/pll.spice" \
@@ -47,7 +78,7 @@ proc loop::supplies {vdd} {
         ".include $root/bench/converter.spice" \
         "vsupply vdd 0 $vdd" \
         "vground vss 0 0" \
-        ".option method=trap reltol=1e-4 rshunt=1e9"] "\n"
+        ".option $options"] "\n"
 }
 
 proc loop::output_load {} {
@@ -71,156 +102,339 @@ proc loop::release_request {vdd} {
     return "vrun runsource 0 pwl(0 0 $release 0 [expr {$release + 50e-12}] $vdd)\nrrun runsource run 1k"
 }
 
+# pump current code from the logic's register, through its output resistance
+proc loop::pump_code_lines {vdd code} {
+    set lines {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "vicp$bit icpsource$bit 0 $level" "ricp$bit icpsource$bit icp$bit 1k"
+    }
+    join $lines "\n"
+}
+
 # 5 fC across the tank after a clean operating point, so no coupling capacitor starts off its bias
 proc loop::tank_kick {} {
     return "ikick tankp tankn pulse(0 60u 0 10p 10p 80p 1)"
 }
 
-proc loop::wrdata {file vectors} {
-    return ".control\nrun\nset wr_singlescale\nset numdgt=15\nwrdata $file $vectors\n.endc"
+# measures go in the control block, because a .meas line makes ngspice -b run the whole
+# transient a second time after the block
+proc loop::wrdata {file vectors {measures ""}} {
+    set lines [list ".control" "run"]
+    if {$measures ne ""} {
+        lappend lines $measures
+    }
+    lappend lines "set wr_singlescale" "set numdgt=15" "wrdata $file $vectors" ".endc"
+    join $lines "\n"
+}
+
+# the run retiming flop in refbuf has no defined state in the operating point, and one
+# solution starts the loop released with up asserted, so it is started in reset
+proc loop::held {vdd top} {
+    set flop ${top}xloop.xrefbuf
+    return "v(${top}rstb)=0 v($flop.rf_q)=0 v($flop.rf_sa)=$vdd"
 }
 
 proc loop::lines {vdd vd} {
-    set vcm [expr {$vdd / 2.0}]
+    set vcm [sim::vcm $vdd]
     list [expr {$vcm + $vd / 2.0}] [expr {$vcm - $vd / 2.0}]
 }
 
-# oscillator, trim, divider and output at the loop's step, vp and vn forced, counter held
-proc loop::lock_point {vdd trim band} {
-    set step [loop::step]
-    set vcm [expr {$vdd / 2.0}]
+# one transient with its cpu printed
+proc loop::run {name body simulated} {
+    set before $sim::cpu
+    set values [sim::run $name $body]
+    set cpu [expr {$sim::cpu - $before}]
+    puts [format "cpu of the run %s: %.1f s, %.2f s a simulated ns" $name $cpu [expr {$cpu / ($simulated * 1e9)}]]
+    return $values
+}
+
+# oscillator, trim, divider and output with vp and vn forced in a ramp; the divider runs, so the
+# tank sees the prescaler's load as in lock
+proc loop::ramp {name vdd trim band steps from to hold ramp} {
+    set step [loop::step $steps]
+    set vcm [sim::vcm $vdd]
+    set stop [expr {$hold + $ramp}]
     set body [loop::supplies $vdd]
     append body "\n[loop::output_load]"
     append body "\nxbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias"
-    append body "\nxosc tankp tankn outp outn vp vn vss fb vdd vdd vdd vss [loop::codes $trim $band] ib_vco ib_cml ib_out vdd vss pll_osc"
+    append body "\nxosc tankp tankn outp outn vp vn vdd fb vdd vdd vdd vss [loop::codes $trim $band] ib_vco ib_cml ib_out vdd vss pll_osc"
     append body "\ncfb fb vss 10f"
-    append body "\nbvd vd 0 v = {-0.6 + 0.4 * max(0, time - 10n) / 30n}"
+    append body "\nbvd vd 0 v = {$from + [expr {$to - $from}] * min(1, max(0, time - $hold) / $ramp)}"
     append body "\nbvp vpforce 0 v = {$vcm + v(vd) / 2}"
     append body "\nbvn vnforce 0 v = {$vcm - v(vd) / 2}"
     append body "\nrvp vpforce vp 10"
     append body "\nrvn vnforce vn 10"
     append body "\n[loop::tank_kick]"
-    append body "\n.tran $step 40n 0 $step"
-    append body "\n[loop::wrdata lockpoint_$band.txt {v(tankp)-v(tankn) v(vd)}]"
-    sim::run lockpoint_$band $body
-    sim::python lock.py lockpoint [file join $sim::dir lockpoint_$band.txt] [loop::target] 10e-9
+    append body "\n.tran $step $stop 0 $step"
+    append body "\n[loop::wrdata $name.txt {v(tankp)-v(tankn) v(vd)}]"
+    loop::run $name $body $stop
+    file join $sim::dir $name.txt
+}
+
+proc loop::lock_point {name vdd trim band steps from to hold ramp cycles} {
+    set data [loop::ramp $name $vdd $trim $band $steps $from $to $hold $ramp]
+    sim::python lock.py lockpoint $data [loop::target] $hold $cycles
+}
+
+# refbuf alone from a cold start: the settled level of its coupling node, sampled where the
+# loop runs start (half a nanosecond before a rising reference edge)
+proc loop::precharge {vdd} {
+    variable precharge_periods
+    variable drift_limit
+    set period [loop::period]
+    set at [expr {$precharge_periods * $period}]
+    set stop [expr {$at + 3.5 * $period}]
+    set body [loop::supplies $vdd]
+    append body "\nxrefbuf refin ref clk vdd vss rstb vdd vss refbuf"
+    append body "\ncref ref vss 10f"
+    append body "\ncclk clk vss 10f"
+    append body "\ncrstb rstb vss 5f"
+    append body "\n[loop::reference 0.5n]"
+    append body "\n.tran 10p $stop 0 10p"
+    append body "\n[loop::wrdata precharge.txt v(ref) "meas tran coupling_v find v(xrefbuf.ina) at=$at"]"
+    set values [loop::run precharge $body $stop]
+    set drift [sim::value [sim::python lock.py reference [file join $sim::dir precharge.txt] $period $at] ref_drift_ps precharge]
+    puts [format "reference period drift after %d periods of the run precharge: %.4f ps" $precharge_periods $drift]
+    if {$drift > $drift_limit * 1e12} {
+        error "reference period still moves by $drift ps after $precharge_periods periods: no release"
+    }
+    sim::value $values coupling_v precharge
+}
+
+proc loop::check_drift {values run} {
+    variable drift_limit
+    set drift [sim::value $values ref_drift_ps $run]
+    if {$drift > $drift_limit * 1e12} {
+        error "the reference period moved by $drift ps at release in the run $run, over [expr {$drift_limit * 1e12}] ps"
+    }
+    return $drift
+}
+
+# the counter's output stage, as in circuits/counter.spice, driven from the fitted divider at xm2
+proc loop::counter_stage {} {
+    join [list \
+        "xstage_m2p m2 xm2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1" \
+        "xstage_m2n m2 xm2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1" \
+        "xstage_f1p fbn m2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1" \
+        "xstage_f1n fbn m2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1" \
+        "xstage_f2p fb fbn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1" \
+        "xstage_f2n fb fbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1" \
+        "cstage_xm2 xm2 vss 1f" \
+        "cstage_m2 m2 vss 1f" \
+        "cstage_fbn fbn vss 1f"] "\n"
 }
 
 # transistor reference path, pfd, pump, filter and window around the fitted oscillator and divider
 # offset: time the fitted oscillator is ahead at release, so its first edge comes that much early
-proc loop::settle {name vdd vd oscillator offset stop} {
+proc loop::settle {name vdd vd oscillator offset stop coupling code} {
     variable ndiv
     variable settle_step
+    variable release
     lassign [loop::lines $vdd $vd] vp vn
     set target [loop::target]
     set gain [dict get $oscillator osc_gain_hz_per_v]
     set curvature [dict get $oscillator osc_curvature_hz_per_v2]
     set body [loop::supplies $vdd]
     append body "\nxbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias"
-    append body "\nxloop refin ref clk fb rstb run vss vdd vdd vp vn hi lo ib_pump ib_win vcm vdd vss pll_loop"
+    append body "\nxloop refin ref clk fb rstb run vss vdd vdd icp0 icp1 icp2 vp vn hi lo ib_pump ib_win vcm vdd vss pll_loop"
+    append body "\n[loop::pump_code_lines $vdd $code]"
     append body "\n[loop::reference 0.5n]"
     append body "\n[loop::release_request $vdd]"
+
     # the fitted divider counts from the release, as the counter does
     append body "\nbphase 0 phase i = {v(rstb) > $vdd / 2 ? $target + $gain * (v(vp) - v(vn) - $vd) + $curvature * (v(vp) - v(vn) - $vd)**2 : 0}"
     append body "\ncphase phase 0 1"
-    # no edge before three quarters of the first count, so the first one comes one count after release
-    append body "\nbdivider fbsource 0 v = {v(phase) > [expr {0.75 * $ndiv}] ? $vdd / 2 + $vdd / 2 * tanh(30 * sin(2 * pi * v(phase) / $ndiv)) : 0}"
-    append body "\nrdivider fbsource fb 1k"
+
+    # no edge before three quarters of the first count, so the first one comes one count after
+    # release; xm2 falls where fb rises, since the stage inverts
+    append body "\nbdivider xm2source 0 v = {v(phase) > [expr {0.75 * $ndiv}] ? $vdd / 2 - $vdd / 2 * tanh(60 * sin(2 * pi * v(phase) / $ndiv)) : $vdd}"
+    append body "\nrdivider xm2source xm2 1k"
+    append body "\n[loop::counter_stage]"
+
     append body "\nctank_lines_p vp vss 40f"
     append body "\nctank_lines_n vn vss 40f"
-    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xloop.xfilter.c1p)=$vp v(xloop.xfilter.c1n)=$vn v(phase)=[expr {$target * $offset}]"
+    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xloop.xfilter.c1p)=$vp v(xloop.xfilter.c1n)=$vn v(phase)=[expr {$target * $offset}] v(xloop.xrefbuf.ina)=$coupling [loop::held $vdd {}]"
     append body "\n.tran $settle_step $stop 0 $settle_step"
     append body "\n[loop::wrdata $name.txt {v(ref) v(fb)}]"
-    sim::run $name $body
-    sim::python lock.py [expr {$name eq "settle" ? "settle" : "start"}] [file join $sim::dir $name.txt] [loop::period]
+    loop::run $name $body $stop
+    sim::python lock.py [expr {$name eq "settle" ? "settle" : "start"}] [file join $sim::dir $name.txt] [loop::period] $release
 }
 
 # whole transistor deck from the lock point
-proc loop::whole {name vdd trim band vd stop} {
-    set step [loop::step]
+proc loop::whole {name vdd trim band vd stop coupling code} {
+    variable whole_options
+    set step [loop::step 50]
     lassign [loop::lines $vdd $vd] vp vn
-    set body [loop::supplies $vdd]
+    set body [loop::supplies $vdd $whole_options]
     append body "\n[loop::output_load]"
-    append body "\nxpll refin outp outn tankp tankn vp vn run vss vdd vdd vdd vdd vdd vss [loop::codes $trim $band] clk fb hi lo vdd vss pll"
+    append body "\nxpll refin outp outn tankp tankn vp vn run vss vdd vdd vdd vdd vdd vss icp0 icp1 icp2 [loop::codes $trim $band] clk fb hi lo vdd vss pll"
+    append body "\n[loop::pump_code_lines $vdd $code]"
     append body "\nclogic_clk clk vss 10f"
     append body "\nclogic_fb fb vss 5f"
     append body "\nclogic_hi hi vss 5f"
     append body "\nclogic_lo lo vss 5f"
-    append body "\n[loop::reference 5e-10]"
+    append body "\n[loop::reference 0.5n]"
     append body "\n[loop::release_request $vdd]"
     append body "\n[loop::tank_kick]"
-    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn"
+    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn v(xpll.xloop.xrefbuf.ina)=$coupling [loop::held $vdd xpll.]"
     append body "\n.tran $step $stop 0 $step"
-    append body "\n.meas tran supply_current avg i(vsupply) from=[expr {$stop - 5 * [loop::period]}] to=$stop"
-    append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)}]"
-    sim::run $name $body
+    set supply "meas tran supply_current avg i(vsupply) from=[expr {$stop - 5 * [loop::period]}] to=$stop"
+    append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)} $supply]"
+    loop::run $name $body $stop
+}
+
+# the band whose count-run lock point sits near lock_centre, from the vco bench's guess
+proc loop::find_band {vdd trim band} {
+    variable tries
+    variable ramp_from
+    variable ramp_to
+    variable ramp_hold
+    variable ramp_time
+    variable band_hz
+    variable ramp_cycles
+    variable lock_centre
+    variable lock_reach
+    set target [loop::target]
+    for {set try 0} {$try < $tries} {incr try} {
+        set name lockpoint_$band
+        set point [loop::lock_point $name $vdd $trim $band 50 $ramp_from $ramp_to $ramp_hold $ramp_time $ramp_cycles]
+        set side [sim::value $point lock_side $name]
+        if {$side == 0} {
+            set vd [sim::value $point vd_lock $name]
+            set gain [sim::value $point osc_gain_hz_per_v $name]
+            if {abs($vd - $lock_centre) <= $lock_reach} {
+                return [list $band $point]
+            }
+            set moved [expr {int(round($gain * ($lock_centre - $vd) / $band_hz))}]
+            if {$moved == 0} {
+                set moved [expr {$vd < $lock_centre ? 1 : -1}]
+            }
+            puts [format "lock point of band %d at %.3f V, moved by %d codes toward %.2f V" $band $vd $moved $lock_centre]
+        } else {
+            # frequency falls with the code
+            set moved [expr {int(round(($target - [sim::value $point osc_mid_hz $name]) / -$band_hz))}]
+            if {$moved == 0} {
+                set moved [expr {-int($side)}]
+            }
+            puts "target off the ramp of band $band, moved by $moved codes"
+        }
+        set band [expr {$band + $moved}]
+    }
+    error "no band within $tries tries holds $target Hz near $lock_centre V at the loop's step"
 }
 
 proc loop::main {} {
     variable tries
     variable start_error
-    variable run_ns
     variable release
     variable ndiv
+    variable count_periods
+    variable ramp_hold
+    variable fine_span
+    variable fine_hold
+    variable fine_time
+    variable fine_cycles
+    variable ramp_cycles
     set corner [sim::corner]
     set vdd [dict get $corner vdd]
     set period [loop::period]
     set target [loop::target]
+    set netlist $::env(SIGNOFF_NETLIST)
 
     set trim [vco::fit_trim]
-    set band [vco::band_guess $target $trim]
+    set guess [vco::band_guess $target $trim]
     puts "trim from vco::fit_trim at [sim::corner_temp [dict get $corner name]] C: $trim"
-    puts "first band from vco::band_guess: $band"
+    sim::figure band_guess $guess %d
 
-    # lock point at the loop's own step, the band moved while the target is off the ramp
+    # count-run lock point at 50 steps a tank cycle
+    lassign [loop::find_band $vdd $trim $guess] band point
+    set data [file join $sim::dir lockpoint_$band.txt]
+    set vd_count [sim::value $point vd_lock lockpoint_$band]
+    set gain_count [sim::value $point osc_gain_hz_per_v lockpoint_$band]
+    puts "count-run lock point from lockpoint_$band (schematic, 50 steps a tank cycle)"
+    sim::figure band_lock $band %d
+    sim::figure band_moved [expr {$band - $guess}] %d
+    sim::figure lock_vd_count_v $vd_count %.4f
+    sim::figure lock_gain_count_mhz_per_v [expr {$gain_count / 1e6}]
+
+    # pump code from the gain over the tracking window
+    lassign [sim::trips] low high
+    set window [sim::python lock.py gain $data $ramp_hold $ramp_cycles $low $high]
+    set kvco_low [sim::value $window kvco_low_hz_per_v lockpoint_$band]
+    set kvco_high [sim::value $window kvco_high_hz_per_v lockpoint_$band]
+    puts [format "KVCO,diff over the trip window from lockpoint_%d: %.2f to %.2f MHz/V" $band [expr {$kvco_low / 1e6}] [expr {$kvco_high / 1e6}]]
+    set chosen [sim::python loop_model.py code --kvco-low $kvco_low --kvco-high $kvco_high]
+    set code [expr {int([sim::value $chosen icp_code loop_model])}]
+    set icp [sim::pump_current $code]
+    sim::figure pump_code $code %d
+
+    # settle-run lock point at 200 steps a tank cycle, around the predicted point
+    set shift [expr {$target * ([loop::slowdown 50] - [loop::slowdown 200]) / $gain_count}]
+    set centre [expr {$vd_count - $shift}]
     for {set try 0} {$try < $tries} {incr try} {
-        set point [loop::lock_point $vdd $trim $band]
-        set side [sim::value $point lock_side lockpoint_$band]
+        set name lockpoint200_$band
+        set fine [loop::lock_point $name $vdd $trim $band 200 \
+            [expr {$centre - $fine_span / 2}] [expr {$centre + $fine_span / 2}] $fine_hold $fine_time $fine_cycles]
+        set side [sim::value $fine lock_side $name]
         if {$side == 0} {
             break
         }
-        # about 12 MHz a code, frequency falling with the code
-        set moved [expr {int(round(($target - [sim::value $point osc_mid_hz lockpoint_$band]) / 12e6))}]
-        if {$moved == 0} {
-            set moved [expr {int($side)}]
-        }
-        set band [expr {$band - $moved}]
-        puts "target off the ramp, band moved to $band"
+        set centre [expr {$centre + $side * 0.8 * $fine_span}]
+        puts [format "target off the fine ramp, centre moved to %.3f V" $centre]
     }
     if {$side != 0} {
-        error "no band within $tries tries holds $target Hz at the loop's step"
+        error "the 200-step ramp of band $band holds no lock point within $tries tries"
     }
-    set vd [sim::value $point vd_lock lockpoint]
-    puts "lock point from lockpoint_$band (transistors, [format %.3g [loop::step]] s step): vd [format %.4f $vd] V, gain [format %.4g [expr {[dict get $point osc_gain_hz_per_v] / 1e6}]] MHz/V"
+    set vd [sim::value $fine vd_lock $name]
+    set gain [sim::value $fine osc_gain_hz_per_v $name]
+    puts "settle-run lock point from $name (schematic, 200 steps a tank cycle)"
+    sim::figure lock_vd_settle_v $vd %.4f
+    sim::figure lock_gain_settle_mhz_per_v [expr {$gain / 1e6}]
+
+    # refbuf's coupling node at its settled level
+    set coupling [loop::precharge $vdd]
+
+    # run length from the model at this corner's gain
+    set sized [sim::python loop_model.py runlength --kvco $gain --icp $icp --n $ndiv --netlist $netlist]
+    set run_ns [sim::value $sized run_ns loop_model]
+    puts "run length from model/loop_model.py runlength at the settle run's gain and code $code"
+    sim::figure residual_ps [sim::value $sized residual_ps loop_model] %.3f
 
     # settle: the fitted oscillator's phase at release set for the start error, from a short run
     set offset [expr {-$start_error}]
-    set short [expr {$release + 2.5 * $period}]
+    set short [expr {$release + 3.5 * $period}]
     for {set try 0} {$try < $tries} {incr try} {
-        set first [sim::value [loop::settle settle_start$try $vdd $vd $point $offset $short] start_error_ps settle_start$try]
+        set values [loop::settle settle_start$try $vdd $vd $fine $offset $short $coupling $code]
+        loop::check_drift $values settle_start$try
+        set first [sim::value $values start_error_ps settle_start$try]
         set offset [expr {$offset + ($first * 1e-12 - $start_error)}]
         if {abs($first * 1e-12 - $start_error) < 1e-12} {
             break
         }
     }
     set stop [expr {$release + $run_ns * 1e-9}]
-    set settled [loop::settle settle $vdd $vd $point $offset $stop]
-    puts "lock_error_ps, start_error_ps and run_ns from the run settle: pll_loop and bias on transistors, oscillator and divider fitted to lockpoint_$band, $run_ns ns from release"
+    set settled [loop::settle settle $vdd $vd $fine $offset $stop $coupling $code]
+    puts "lock_error_ps, start_error_ps and run_ns from the run settle: pll_loop and bias on transistors, oscillator and divider fitted to $name, fb through the counter's output stage, $run_ns ns from release (schematic)"
+    sim::figure ref_drift_settle_ps [loop::check_drift $settled settle] %.4f
     sim::figure lock_error_ps [sim::value $settled lock_error_ps settle]
     sim::figure start_error_ps [sim::value $settled start_error_ps settle]
     sim::figure run_ns $run_ns %.0f
 
-    # count: the whole transistor deck for ten reference cycles, started in lock; the start
-    # error is the divider's own release latency, which the prescaler's free phase sets
-    set stop [expr {$release + 11.5 * $period}]
-    set values [loop::whole count $vdd $trim $band $vd $stop]
+    # count: the whole transistor deck for ten reference cycles, started in lock at its own step
+    set stop [expr {$release + $count_periods * $period}]
+    set values [loop::whole count $vdd $trim $band $vd_count $stop $coupling $code]
     set counted [sim::python lock.py count [file join $sim::dir count.txt] $period $target $release]
-    puts "count, power and start frequency from the run count: whole transistor deck, ten reference cycles from release"
+    puts "count, power and start frequency from the run count: whole transistor deck, $count_periods reference periods from the release request (schematic)"
+    sim::figure ref_drift_count_ps [loop::check_drift $counted count] %.4f
     foreach name {count_min count_max correction_sign transistor_start_error_ps transistor_mean_error_ps vd_change_mv start_frequency_error_mhz} {
         sim::figure $name [sim::value $counted $name count]
     }
     sim::figure power_mw [expr {-[sim::value $values supply_current count] * $vdd * 1e3}]
-    if {[sim::value $counted count_min count] != $ndiv || [sim::value $counted count_max count] != $ndiv} {
-        puts "the divider did not count $ndiv tank cycles in every reference cycle of the run count"
-    }
+
+    # phase-step response against the model
+    set compared [sim::python loop_model.py compare [file join $sim::dir settle.txt] --period $period \
+        --kvco $gain --icp $icp --n $ndiv --netlist $netlist]
+    puts "model_error_pct from model/loop_model.py compare on the run settle (model against schematic)"
+    sim::figure model_error_pct [sim::value $compared model_error_pct loop_model]
 }

@@ -4,7 +4,9 @@
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vsupply=1.2
-.param freq=7.3728e9 amplitude=0.3
+* tank amplitude a side at the ends of the corner's range
+.param freq=7.3728e9 amplitude=0.55 amp_low=0.52 amp_high=0.59
+.csparam amp_low={amp_low} amp_high={amp_high}
 .include ../circuits/outbuf.spice
 .include ../circuits/bias.spice
 .include converter.spice
@@ -45,15 +47,15 @@ let flist[0] = 7.3728e9
 let flist[1] = 7.3728e9
 let flist[2] = 7.61856e9
 let flist[3] = 7.61856e9
-let alist[0] = 0.3
-let alist[1] = 0.6
-let alist[2] = 0.3
-let alist[3] = 0.6
+let alist[0] = amp_low
+let alist[1] = amp_high
+let alist[2] = amp_low
+let alist[3] = amp_high
 let failures = 0
 let worst_swing = 1e3
 let k = 0
 
-foreach tag a300_f7373 a600_f7373 a300_f7619 a600_f7619
+foreach tag low_f7373 high_f7373 low_f7619 high_f7619
   let fhz = flist[k]
   let amp = alist[k]
   alterparam freq = $&fhz
@@ -84,6 +86,19 @@ foreach tag a300_f7373 a600_f7373 a300_f7619 a600_f7619
     let failures = failures + 1
   end
 
+  * large-signal load on inp, fundamental over the measured cycles, wire excluded
+  let omega = 2*pi*fhz
+  let i_in = (v(tankp) - v(inp))/280 - 16f*deriv(v(inp))
+  let v_c = v(inp)*cos(omega*time)
+  let v_s = v(inp)*sin(omega*time)
+  let i_c = i_in*cos(omega*time)
+  let i_s = i_in*sin(omega*time)
+  meas tran vc integ v_c from=$&tstart to=$&tstop
+  meas tran vsn integ v_s from=$&tstart to=$&tstop
+  meas tran ic integ i_c from=$&tstart to=$&tstop
+  meas tran isn integ i_s from=$&tstart to=$&tstop
+  let load = 1e15*(ic*vsn - isn*vc)/(vc*vc + vsn*vsn)/omega
+
   let swing = 1000*(vmax - vmin)
   let current = -1000*idd
   let power = current*v(vdd)[0]
@@ -101,6 +116,7 @@ foreach tag a300_f7373 a600_f7373 a300_f7619 a600_f7619
   echo "power_mw_$tag = $&power"
   echo "duty_percent_$tag = $&duty"
   echo "crossing_offset_mv_$tag = $&cross_offset"
+  echo "tank_load_ff_$tag = $&load"
   let k = k + 1
 end
 

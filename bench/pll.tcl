@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
-# command benches of pepper-tank: tclsh bench/pll.tcl vco|loop|logic|logic_cosim
+# command benches of pepper-tank: tclsh bench/pll.tcl loop|model|vco|noise|logic|logic_cosim
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 source [file join $here vco.tcl]
 source [file join $here loop.tcl]
+source [file join $here noise.tcl]
+source [file join $here model.tcl]
 source [file join $here logic.tcl]
 
 set bench [lindex $argv 0]
@@ -12,6 +14,8 @@ set start [clock milliseconds]
 switch -- $bench {
     vco { vco::main }
     loop { loop::main }
+    model { model::main }
+    noise { noise::main }
     logic {
         logic::main
         exit 0
@@ -21,7 +25,7 @@ switch -- $bench {
         exit 0
     }
     default {
-        puts stderr "usage: tclsh bench/pll.tcl vco|loop|logic|logic_cosim"
+        puts stderr "usage: tclsh bench/pll.tcl loop|model|vco|noise|logic|logic_cosim"
         exit 2
     }
 }

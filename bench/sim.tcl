@@ -22,6 +22,21 @@ proc sim::corner_temp {corner} {
     dict get {tt 27 ss_hot 125 ff_cold -40} $corner
 }
 
+# common mode of the control lines, as the bias divider sets it
+proc sim::vcm {vdd} {
+    expr {0.47 * $vdd}
+}
+
+# tracking-window trip points in Vd, lo then hi
+proc sim::trips {} {
+    return {-0.70 -0.12}
+}
+
+# pump current of a 3-bit code, about 12 % a step
+proc sim::pump_current {code} {
+    expr {160e-6 * pow(1.12, $code)}
+}
+
 # write DECK.sp in the run folder around the header and the cells, run it, and return its name = value lines
 proc sim::run {name body {temp ""}} {
     variable dir

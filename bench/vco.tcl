@@ -3,42 +3,66 @@
 namespace eval vco {
     variable target 7.3728e9
     variable coil [file join $sim::root bench coil.spice]
+    variable converter [file join $sim::root bench converter.spice]
+    variable top [file join $sim::root circuits pll.spice]
 
-    # ramps read the slope at 50 steps a cycle, band edges the frequency at 200
-    variable ramp_steps 50
-    variable edge_steps 200
-    variable ramp_time 20e-9
-    variable segment_time 12e-9
-    variable hold_time 2e-9
-    variable window_time 0.3e-9
-    variable skip_time 0.3e-9
-    variable coarse_slot 1.0e-9
-    variable coarse_skip 0.4e-9
+    # band edges and ramps at 50 steps a cycle, read through the trapezoidal correction
+    variable steps 50
+    variable ramp_time 16e-9
+    variable segment_time 14e-9
     variable edge 20e-12
 
-    # every sixteenth bank code, for the first look at the bank
-    variable coarse_codes {0 16 32 48 64 80 96 112 127}
+    # The prescaler, running with the counter held, pulls the tank once every six cycles, so
+    # every frequency is read over whole groups of six and drift is one group against the next.
+    variable period 6
+    variable drift_limit 0.2e6
+    variable first_hold 24e-9
+    variable lead ""
+
+    # band-edge slots: a settle, then twelve cycles at 6.5 GHz or above
+    variable edge_window 2.0e-9
+    variable edge_skip 0.3e-9
+
+    # Wait at the start of every chain of band-edge codes. Released bank nodes charge through
+    # their pull-ups for about 10 ns at ss_hot (hand run from code 15 to 16), and a chain start
+    # can release several times as much capacitance as that run did.
+    variable release_wait 15e-9
+
+    # each code only adds bank bits to the one before, so no slot waits on a pull-up
+    variable coarse_codes {0 32 48 56 60 62 63 127}
 
     variable fitted {}
     variable common {}
+    variable fit_band ""
     variable coarse [dict create]
     variable edges [dict create]
+    variable figures [dict create]
 }
 
 proc vco::vdd {} {
     return $::env(SIGNOFF_VDD)
 }
 
+# as %g, so that -40 and -40.0 name one temperature
 proc vco::fit_temp {} {
-    sim::corner_temp $::env(SIGNOFF_CORNER)
+    format %g [sim::corner_temp $::env(SIGNOFF_CORNER)]
 }
 
 proc vco::run_temp {} {
-    return $::env(SIGNOFF_TEMP)
+    format %g $::env(SIGNOFF_TEMP)
+}
+
+proc vco::vcm {} {
+    sim::vcm [vdd]
 }
 
 proc vco::python {args} {
     sim::python vco_fit.py {*}$args
+}
+
+proc vco::step {fastest} {
+    variable steps
+    expr {1.0 / ($fastest * $steps)}
 }
 
 proc vco::bits {value count} {
@@ -55,20 +79,26 @@ proc vco::check_code {name code} {
     }
 }
 
-# oscillator, tank, coil and DACs on nets outp outn vp vn ib_vco vdd vss
+# pll_osc with the coil and the converter load; tank on tankp tankn, control on vp vn.
+# The counter is held in reset with the divider enabled, so the prescaler loads the tank
+# as it does in the loop.
 proc vco::instances {trim bandnets enable} {
     variable coil
+    variable converter
+    variable top
     foreach name {dp1 dp2 dn1 dn2} {
         check_code $name [dict get $trim $name]
     }
-    set text ".include $coil\n"
-    append text "xcore outp outn $enable ib_vco vdd vss vco_core\n"
-    append text "xtank outp outn $bandnets vp vn dp1 dp2 dn1 dn2 vdd vss tank_array\n"
-    append text "xcoil outp outn coil\n"
+    set codes {}
     foreach name {dp1 dp2 dn1 dn2} {
-        append text "xdac_$name [bits [dict get $trim $name] 6] $name vdd vss dac6\n"
-        append text "cw_$name $name vss 20f\n"
+        lappend codes {*}[bits [dict get $trim $name] 6]
     }
+    set text ".include $top\n.include $coil\n.include $converter\n"
+    append text "xosc tankp tankn outp outn vp vn vss fb $enable vdd vdd vss $bandnets [join $codes] ib_vco ib_cml ib_out vdd vss pll_osc\n"
+    append text "cfb fb vss 10f\n"
+    append text "xcoil tankp tankn coil\n"
+    append text "xload outp outn vss converter\n"
+    append text "cwire_outp outp vss 16f\ncwire_outn outn vss 16f\n"
     return $text
 }
 
@@ -79,27 +109,19 @@ proc vco::tank_instances {trim band {enable vdd}} {
     instances $trim [bits $band 7] $enable
 }
 
-# bias with its other outputs in their receiving diodes, output loads and supplies
+# supplies, bias with its other outputs in their receiving diodes, and the start-up kick
 proc vco::fixture {} {
     set vdd [vdd]
     set text "vsupply vdd 0 $vdd\nvground vss 0 0\n"
     append text "xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias\n"
-    foreach name {cml pump win out} {
+    foreach name {pump win} {
         append text "xload_$name ib_$name ib_$name vss vss sg13_lv_nmos w=4u l=2u\n"
     }
     append text "cw_vcm vcm vss 20f\n"
 
-    # prescaler and output buffer inputs, and their routes at 0.2 fF/um
-    foreach side {outp outn} {
-        append text "xprescaler_$side $side vss cap_cmim w=4.04u l=4.04u\n"
-        append text "xoutbuf_$side $side vss cap_cmim w=4.04u l=4.04u\n"
-        append text "cw_prescaler_$side $side vss 12f\n"
-        append text "cw_outbuf_$side $side vss 16f\n"
-    }
-
-    # a current kick starts the oscillator from the balanced operating point
-    append text "ikick outn outp pulse(0 200u 10p 10p 10p 40p)\n"
-    append text ".option method=trap\n"
+    # 5 fC across the tank after a clean operating point
+    append text "ikick tankp tankn pulse(0 60u 0 10p 10p 80p 1)\n"
+    append text ".option method=trap rshunt=1e9\n"
     return $text
 }
 
@@ -157,13 +179,13 @@ proc vco::band_nets {} {
     return "band0 band1 band2 band3 band4 band5 band6"
 }
 
-# transient with the differential output and one control column written for NumPy
-proc vco::transient {name body stop step temp second} {
+# transient with the tank's differential voltage and control columns written for NumPy
+proc vco::transient {name body stop step temp columns} {
     set data [file join $sim::dir $name.txt]
     file delete $data
     append body ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]\n"
-    append body ".control\nsave v(outp) v(outn) v(vp) v(vn)\nrun\n"
-    append body "wrdata $data v(outp)-v(outn) $second\n.endc\n"
+    append body ".control\nsave v(tankp) v(tankn) v(vp) v(vn)\nrun\nset numdgt=15\n"
+    append body "wrdata $data v(tankp)-v(tankn) $columns\n.endc\n"
     sim::run $name $body $temp
     return $data
 }
@@ -178,43 +200,88 @@ proc vco::schedule_file {name rows} {
     return $path
 }
 
-# first look at the bank: frequency at Vd = -0.4 V for every sixteenth code
+proc vco::mhz {hz} {
+    format %.3f [expr {$hz / 1e6}]
+}
+
+# refuses a reading whose drift is over the bound, and prints the drift it accepted
+proc vco::accept {what drift} {
+    variable drift_limit
+    variable period
+    if {abs($drift) > $drift_limit} {
+        error "$what: drift [mhz $drift] MHz from one group of $period cycles to the next, over the bound of [mhz $drift_limit] MHz"
+    }
+    puts "  drift [mhz $drift] MHz between the last two groups of $period cycles accepted for $what"
+}
+
+# hold before the first reading of a transient: the settling that the coarse pass measured
+proc vco::lead {} {
+    variable lead
+    variable first_hold
+    expr {$lead eq "" ? $first_hold : $lead}
+}
+
+# first look at the bank at Vd = -0.4 V, after a long hold that measures the settling time
 proc vco::coarse_pass {temp trim} {
     variable coarse
     variable coarse_codes
-    variable ramp_steps
-    variable hold_time
-    variable coarse_slot
-    variable coarse_skip
+    variable first_hold
+    variable edge_window
+    variable edge_skip
+    variable period
+    variable drift_limit
+    variable lead
     if {[dict exists $coarse $temp]} {
         return [dict get $coarse $temp]
     }
-    set vcm [expr {[vdd] / 2.0}]
 
-    set steps {}
-    set rows {}
-    set time 0.0
-    foreach code $coarse_codes {
-        set length [expr {$time == 0.0 ? $hold_time + $coarse_slot : $coarse_slot}]
-        lappend steps $time $code
-        lappend rows [list $code -0.4 [expr {$time + $length - $coarse_slot + $coarse_skip}] [expr {$time + $length}]]
-        set time [expr {$time + $length}]
-    }
-    set body [fixture]
-    append body [control [list 0 -0.4 $vcm]]
-    append body [band_sources $steps]
-    append body [instances $trim [band_nets] vdd]
-    # the top of the bank sets the step, 9.5 GHz at most
     set name coarse_[string map {- m} $temp]
-    set step [expr {1.0 / (9.5e9 * $ramp_steps)}]
-    set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
-    set values [python coarse $data [schedule_file $name $rows] --step $step]
+    set step [step 9.5e9]
+    foreach scale {1 2} {
+        # the first code is read at the end of the hold
+        set steps [list 0.0 [lindex $coarse_codes 0]]
+        set rows [list [list [lindex $coarse_codes 0] -0.4 [expr {$first_hold - $edge_window}] $first_hold]]
+        set time $first_hold
+        set previous [lindex $coarse_codes 0]
+        foreach code [lrange $coarse_codes 1 end] {
+            set start [expr {$time + [settle_after $previous $code $scale]}]
+            set stop [expr {$start + $edge_window}]
+            lappend steps $time $code
+            lappend rows [list $code -0.4 $start $stop]
+            set time $stop
+            set previous $code
+        }
+        set body [fixture]
+        append body [control [list 0 -0.4 [vcm]]]
+        append body [band_sources $steps]
+        append body [instances $trim [band_nets] vdd]
+        set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
+        set values [python coarse $data [schedule_file $name $rows] --step $step \
+            --period $period --drift-limit $drift_limit]
 
-    set result [dict create]
-    foreach code $coarse_codes {
-        dict set result $code [sim::value $values f_$code $name]
+        set settled [sim::value $values settled_s $name]
+        puts [format "settling at %s C: drift under %s MHz from one group of %d cycles to the next from %.1f ns after the kick (schematic, run %s)" \
+            $temp [mhz $drift_limit] $period [expr {$settled * 1e9}] $name]
+        if {$lead eq ""} {
+            set lead [expr {max(4e-9, $settled + 2e-9)}]
+            puts [format "every later transient holds %.1f ns before its first reading" [expr {$lead * 1e9}]]
+        }
+        set result [dict create]
+        set refused [catch {
+            foreach code $coarse_codes {
+                accept "the coarse reading of code $code" [sim::value $values drift_$code $name]
+                dict set result $code [sim::value $values f_$code $name]
+            }
+        } refusal]
+        if {!$refused} {
+            break
+        }
+        puts "$refusal; the coarse pass runs again with every wait after a step doubled"
     }
-    puts "bank at $temp C, every sixteenth code at Vd -0.4 V (schematic):"
+    if {$refused} {
+        error $refusal
+    }
+    puts "bank at $temp C at Vd -0.4 V (schematic, run $name):"
     foreach code $coarse_codes {
         puts [format "  code %3d  %.4f GHz" $code [expr {[dict get $result $code] / 1e9}]]
     }
@@ -261,68 +328,125 @@ proc vco::ideal_code {kind vd} {
     sim::value $values code
 }
 
-# slow Vd ramp at a fixed band and trim; returns the data file
-proc vco::ramp {name trim band from to temp} {
-    variable ramp_steps
-    variable ramp_time
-    variable hold_time
-    set vcm [expr {[vdd] / 2.0}]
-    set stop [expr {$hold_time + $ramp_time}]
-    set body [fixture]
-    append body [control [list 0 $from $vcm $hold_time $from $vcm $stop $to $vcm]]
-    append body [tank_instances $trim $band]
-    transient $name $body $stop [expr {1.0 / (8.5e9 * $ramp_steps)}] $temp "v(vp)-v(vn)"
+# trim from the square-law picture, pair turn-on points at -0.6 and -0.2 V
+proc vco::nominal_trim {} {
+    dict create dp1 [ideal_code n -0.6] dn1 [ideal_code p -0.6] \
+        dp2 [ideal_code n -0.2] dn2 [ideal_code p -0.2]
 }
 
-# the trim at the corner's own temperature: each pair alone at two code sets, fitted in NumPy
+# slow Vd ramp at a fixed band and trim after the settling hold; returns the data file
+proc vco::ramp {name trim band from to temp} {
+    variable ramp_time
+    set hold [lead]
+    set stop [expr {$hold + $ramp_time}]
+    set body [fixture]
+    append body [control [list 0 $from [vcm] $hold $from [vcm] $stop $to [vcm]]]
+    append body [tank_instances $trim $band]
+    transient $name $body $stop [step 8.5e9] $temp "v(vp)-v(vn)"
+}
+
+# one fit transient: vn sweeps the n segment, then vp the p segment, of one pair
+proc vco::fit_run {name band pair codes} {
+    variable segment_time
+    variable period
+    set vcm [vcm]
+    set hold [lead]
+    set stop [expr {$hold + 2 * $segment_time}]
+    set from -1.1
+    set to 0.4
+    set points [list 0 [expr {$vcm + $from / 2}] [expr {$vcm - $from / 2}] \
+        $hold [expr {$vcm + $from / 2}] [expr {$vcm - $from / 2}] \
+        [expr {$hold + $segment_time}] [expr {$vcm + $from / 2}] [expr {$vcm - $to / 2}] \
+        $stop [expr {$vcm + $to / 2}] [expr {$vcm - $to / 2}]]
+    set parked [dict get {1 {dp2 63 dn2 0} 2 {dp1 63 dn1 0}} $pair]
+    set trim [dict merge $parked [dict create dp$pair [dict get $codes n$pair] dn$pair [dict get $codes p$pair]]]
+    set body [fixture]
+    append body [lines $points]
+    append body [tank_instances $trim $band]
+    set data [transient $name $body $stop [step 8.5e9] [fit_temp] "2*($vcm-v(vn)) 2*(v(vp)-$vcm)"]
+    set values [python centres $data --hold $hold --period $period --cycles $period \
+        --n-window [expr {$hold + 0.3e-9}],[expr {$hold + $segment_time}] \
+        --p-window [expr {$hold + $segment_time + 0.3e-9}],$stop]
+    accept "the sweeps of the run $name" [sim::value $values drift_hz $name]
+    return [list $data $values $hold]
+}
+
+# codes that move a segment's turn-on by about dvd volts, from the square-law slope
+proc vco::code_shift {kind dvd} {
+    expr {int(round($dvd * ($kind eq "n" ? -32.0 : 32.0) / [vdd]))}
+}
+
+# the trim at the corner's own temperature: each pair alone at two code sets, fitted in NumPy.
+# The first set aims at the centre by the square-law picture; the second is placed from the
+# turn-on that the first measured, so that both steps sit well inside their sweeps.
 proc vco::fit_trim {} {
     variable fitted
     variable common
+    variable fit_band
     variable target
-    variable hold_time
     variable segment_time
-    variable ramp_steps
+    variable period
     if {$fitted ne ""} {
         return $fitted
     }
     set temp [fit_temp]
-    set nominal [dict create dp1 [ideal_code n -0.6] dn1 [ideal_code p -0.6] \
-        dp2 [ideal_code n -0.2] dn2 [ideal_code p -0.2]]
-    set band [expr {round([code_at [coarse_pass $temp $nominal] $target])}]
+    set band [expr {round([code_at [coarse_pass $temp [nominal_trim]] $target])}]
+    set fit_band $band
     puts "trim fitted at $temp C on bank code $band"
 
-    # vn sweeps the n segment, then vp the p segment, so each is seen alone
-    set vcm [expr {[vdd] / 2.0}]
-    set sweep $segment_time
-    set stop [expr {$hold_time + 2 * $sweep}]
-    set from -1.1
-    set to 0.4
-    set points [list 0 [expr {$vcm + $from / 2}] [expr {$vcm - $from / 2}] \
-        $hold_time [expr {$vcm + $from / 2}] [expr {$vcm - $from / 2}] \
-        [expr {$hold_time + $sweep}] [expr {$vcm + $from / 2}] [expr {$vcm - $to / 2}] \
-        $stop [expr {$vcm + $to / 2}] [expr {$vcm - $to / 2}]]
-    set parked {1 {dp2 63 dn2 0} 2 {dp1 63 dn1 0}}
+    # both pairs are one schematic, so without mismatch the second pair's runs would repeat the first's
+    set pairs [expr {[dict get [sim::corner] seed] eq "" ? {1} : {1 2}}]
+    set hold [lead]
     set arguments {}
-    foreach pair {1 2} {
-        foreach set {a b} aim {-0.6 -0.2} {
-            set codes [dict create n$pair [ideal_code n $aim] p$pair [ideal_code p $aim]]
-            set trim [dict merge [dict get $parked $pair] \
-                [dict create dp$pair [dict get $codes n$pair] dn$pair [dict get $codes p$pair]]]
-            set body [fixture]
-            append body [lines $points]
-            append body [tank_instances $trim $band]
-            set data [transient fit_$pair$set $body $stop [expr {1.0 / (8.5e9 * $ramp_steps)}] $temp \
-                "2*($vcm-v(vn)) 2*(v(vp)-$vcm)"]
-            lappend arguments --ramp "$data@n$pair=[dict get $codes n$pair],p$pair=[dict get $codes p$pair]"
+    foreach pair $pairs {
+        set first [dict create n$pair [ideal_code n -0.4] p$pair [ideal_code p -0.4]]
+        for {set try 0} {$try < 3} {incr try} {
+            lassign [fit_run fit_${pair}a $band $pair $first] data values
+            set moved 0
+            foreach kind {n p} {
+                set side [sim::value $values ${kind}_side fit_${pair}a]
+                if {$side != 0} {
+                    set code [expr {min(63, max(0, [dict get $first $kind$pair] + [code_shift $kind [expr {-0.35 * $side}]]))}]
+                    puts "segment $kind$pair at code [dict get $first $kind$pair] turned on beyond its sweep; tried again at $code"
+                    dict set first $kind$pair $code
+                    set moved 1
+                }
+            }
+            if {!$moved} {
+                break
+            }
         }
+        if {$moved} {
+            error "a segment of pair $pair turned on beyond its fit sweep at every code tried"
+        }
+
+        # second set 0.4 V from the measured turn-on, toward the centre of the control range
+        set second [dict create]
+        foreach kind {n p} {
+            set centre [sim::value $values ${kind}_centre fit_${pair}a]
+            set shift [code_shift $kind [expr {$centre < -0.4 ? 0.4 : -0.4}]]
+            dict set second $kind$pair [expr {min(63, max(0, [dict get $first $kind$pair] + $shift))}]
+            puts [format "segment %s%s turned on at %+.3f V at code %d; second code %d" $kind $pair $centre \
+                [dict get $first $kind$pair] [dict get $second $kind$pair]]
+        }
+        lappend arguments --ramp "$data@n$pair=[dict get $first n$pair],p$pair=[dict get $first p$pair]"
+        lassign [fit_run fit_${pair}b $band $pair $second] data values
+        lappend arguments --ramp "$data@n$pair=[dict get $second n$pair],p$pair=[dict get $second p$pair]"
     }
-    set values [python trim {*}$arguments --cycles 5 \
-        --n-window [expr {$hold_time + 0.5e-9}],[expr {$hold_time + $sweep}] \
-        --p-window [expr {$hold_time + $sweep + 0.3e-9}],$stop]
+    if {$pairs eq {1}} {
+        foreach {option ramp} $arguments {
+            lappend arguments $option [string map {@n1= @n2= ,p1= ,p2=} $ramp]
+        }
+        puts "pair 2 takes the runs of pair 1"
+    }
+    set values [python trim {*}$arguments --cycles $period \
+        --n-window [expr {$hold + 0.3e-9}],[expr {$hold + $segment_time}] \
+        --p-window [expr {$hold + $segment_time + 0.3e-9}],[expr {$hold + 2 * $segment_time}]]
     foreach name {n1 p1 n2 p2} {
-        puts [format "segment %s: turn-on %+.1f mV a code, width %.3f V, step %.2f MHz" $name \
+        puts [format "segment %s: turn-on %+.1f mV a code, width %.3f V, step %.2f MHz, reach %+.3f to %+.3f V" $name \
             [expr {1e3 * [sim::value $values ${name}_volts_per_code]}] [sim::value $values ${name}_width] \
-            [expr {[sim::value $values ${name}_step_hz] / 1e6}]]
+            [expr {[sim::value $values ${name}_step_hz] / 1e6}] \
+            [sim::value $values ${name}_reach_low] [sim::value $values ${name}_reach_high]]
     }
     set fitted [dict create dp1 [sim::value $values n1] dp2 [sim::value $values n2] \
         dn1 [sim::value $values p1] dn2 [sim::value $values p2]]
@@ -332,6 +456,15 @@ proc vco::fit_trim {} {
         $fitted [sim::value $values turn_on_1] [sim::value $values turn_on_2] \
         [sim::value $values predicted_dev_pct]]
     return $fitted
+}
+
+# wait after a bank step: bits switched off charge through weak pull-ups, and a large change
+# of capacitance moves the amplitude and with it the core's self-bias
+proc vco::settle_after {previous code scale} {
+    variable edge_skip
+    set released [expr {$previous & ~$code}]
+    set moved [expr {abs($code - $previous)}]
+    expr {$scale * min(12e-9, $edge_skip + 6e-9 * ($released + $moved) / 64.0)}
 }
 
 # codes first..last split into chains in which each code only adds bank bits to the one before
@@ -380,17 +513,59 @@ proc vco::ones {code} {
     return $count
 }
 
-# band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz.
-# Switching bank bits off is slow (their nodes charge through weak pull-ups, several
-# ns), so each transient starts settled at one code and only switches bits on.
-proc vco::band_edges {trim} {
-    variable edges
-    variable edge_steps
-    variable hold_time
-    variable window_time
-    variable skip_time
+# band-edge schedule over the chains: {steps rows points stop releases}
+proc vco::edge_schedule {chains extra vds} {
+    variable edge_window
+    variable edge_skip
     variable edge
+    variable release_wait
+    set vcm [vcm]
+    set steps {}
+    set rows {}
+    set points {}
+    set time 0.0
+    set vd -0.8
+    set previous ""
+    set releases 0
+    foreach chain $chains {
+        foreach code $chain {
+            lappend steps $time $code
+            if {$previous eq ""} {
+                set settle [lead]
+            } elseif {$code == [lindex $chain 0]} {
+                set settle $release_wait
+                incr releases
+            } else {
+                set settle [settle_after $previous $code 1]
+            }
+            set reads [list $vd [expr {$vd == -0.8 ? 0.0 : -0.8}]]
+            if {[lsearch -integer $extra $code] >= 0} {
+                lappend reads {*}$vds
+            }
+            foreach level $reads {
+                set start [expr {$time + $settle}]
+                set stop [expr {$start + $edge_window}]
+                lappend rows [list $code $level $start $stop]
+                lappend points $time $level $vcm [expr {$stop - $edge}] $level $vcm
+                set time $stop
+                set settle $edge_skip
+            }
+            set vd [lindex $reads 1]
+            set previous $code
+        }
+    }
+    list $steps $rows $points $time $releases
+}
+
+# band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz, in one
+# transient. The codes run in chains that only add bank bits, and only a chain start waits
+# for released nodes. Extra readings at Vd are taken on the codes in extra.
+proc vco::band_edges {trim {extra {}} {vds {}}} {
+    variable edges
     variable figures
+    variable period
+    variable drift_limit
+    variable release_wait
     set temp [run_temp]
     if {[dict exists $edges [list $trim $temp]]} {
         return [dict get $edges [list $trim $temp]]
@@ -399,58 +574,80 @@ proc vco::band_edges {trim} {
     set ends [list [code_near $table 7.2e9] [code_near $table 7.8e9]]
     set first [expr {max(0, int(floor([tcl::mathfunc::min {*}$ends])) - 2)}]
     set last [expr {min(127, int(ceil([tcl::mathfunc::max {*}$ends])) + 2)}]
-    set fastest 0.0
-    dict for {code freq} $table {
-        if {$code <= $last + 16 && $code >= $first - 16} {
-            set fastest [expr {max($fastest, $freq)}]
+    set fastest [expr {1.02 * [dict get $table [lindex [lsort -integer [dict keys $table]] 0]]}]
+    set step [step $fastest]
+
+    set name edges_[string map {- m} $temp]
+    set chains [chains $first $last]
+    lassign [edge_schedule $chains $extra $vds] steps rows points stop releases
+    puts [format "band edges of codes %d to %d in %d chains, %d release waits of %.1f ns, %.1f ns of transient" \
+        $first $last [llength $chains] $releases [expr {$release_wait * 1e9}] [expr {$stop * 1e9}]]
+    set body [fixture]
+    append body [control $points]
+    append body [band_sources $steps]
+    append body [instances $trim [band_nets] vdd]
+    set data [transient $name $body $stop $step $temp "v(vp)-v(vn)"]
+    set values [python edges $data [schedule_file $name $rows] --step $step --period $period \
+        --release-wait $release_wait --drift-limit $drift_limit]
+
+    # settling after each chain start, read from the run itself
+    set slowest ""
+    foreach chain [lrange $chains 1 end] {
+        set code [lindex $chain 0]
+        if {[dict exists $values release_open_$code]} {
+            puts "  code $code: drift still over [mhz $drift_limit] MHz a group at the end of its first slot"
+        } else {
+            set settled [sim::value $values release_settled_$code $name]
+            if {$slowest eq "" || $settled > [lindex $slowest 1]} {
+                set slowest [list $code $settled]
+            }
         }
     }
-    set step [expr {1.0 / (1.02 * $fastest * $edge_steps)}]
-    set vcm [expr {[vdd] / 2.0}]
+    if {$slowest ne ""} {
+        puts [format "slowest settling after a chain start: %.1f ns, at code %d (schematic, run %s)" \
+            [expr {[lindex $slowest 1] * 1e9}] [lindex $slowest 0] $name]
+    }
 
-    set values [dict create]
-    set index 0
-    foreach chain [chains $first $last] {
-        # each code at one edge and then the other, so Vd changes once a code
-        set steps {}
-        set rows {}
-        set points {}
-        set time 0.0
-        set vd -0.8
+    # every refusal is printed before the run stops
+    set refusals {}
+    foreach chain $chains {
         foreach code $chain {
-            lappend steps $time $code
-            foreach half {0 1} {
-                set settle [expr {$time == 0.0 ? $hold_time + $skip_time : $skip_time}]
-                set stop [expr {$time + $settle + $window_time}]
-                lappend rows [list $code $vd [expr {$time + $settle}] $stop]
-                lappend points $time $vd $vcm [expr {$stop - $edge}] $vd $vcm
-                set time $stop
-                if {$half == 0} {
-                    set vd [expr {$vd == -0.8 ? 0.0 : -0.8}]
+            foreach {edge label} {low -0.8 high 0} {
+                if {[catch {accept "the band edge of code $code at Vd $label V" \
+                        [sim::value $values drift_${edge}_$code $name]} refusal]} {
+                    puts "  $refusal"
+                    lappend refusals $refusal
                 }
             }
         }
-        set body [fixture]
-        append body [control $points]
-        append body [band_sources $steps]
-        append body [instances $trim [band_nets] vdd]
-        set name edges_[string map {- m} $temp]_[incr index]
-        set data [transient $name $body $time $step $temp "v(vp)-v(vn)"]
-        set values [dict merge $values [python edges $data [schedule_file $name $rows]]]
+    }
+    if {[llength $refusals]} {
+        error "[llength $refusals] band-edge readings refused, the first: [lindex $refusals 0]"
     }
 
     set result {}
-    set path [file join $sim::dir edges_[string map {- m} $temp].table]
+    set path [file join $sim::dir $name.table]
     set stream [open $path w]
     for {set code $first} {$code <= $last} {incr code} {
-        set row [list $code [sim::value $values low_$code edges] [sim::value $values high_$code edges]]
+        set row [list $code [sim::value $values low_$code $name] [sim::value $values high_$code $name]]
         lappend result $row
         puts $stream [join $row " "]
     }
     close $stream
+    set readings [dict create]
+    foreach code $extra {
+        foreach level $vds {
+            set label vd_${code}_[string map {+ p - m} [format %+d [expr {round($level * 1000)}]]]
+            accept "the reading of code $code at Vd $level V" [sim::value $values drift_$label $name]
+            dict set readings $code $level [sim::value $values f_$label $name]
+        }
+    }
+    dict set figures table $path
+    dict set figures readings $readings
+    dict set figures run $name
     set measured [python figures $path]
     foreach key {cover_low_ghz cover_high_ghz overlap_pct step_max_mhz} {
-        dict set figures $key [sim::value $measured $key edges]
+        dict set figures $key [sim::value $measured $key $name]
     }
     dict set edges [list $trim $temp] $result
     return $result
@@ -480,38 +677,98 @@ proc vco::band_guess {target trim} {
     expr {round([code_near [coarse_pass [run_temp] $trim] $target])}
 }
 
-# a gain the measurement refuses (one that changes sign, say) is logged and returns nothing
+# a gain the measurement refuses (one of zero or below, say) is logged and returns nothing
 proc vco::kvco_ramp {name trim band} {
-    variable hold_time
-    set data [ramp $name $trim $band -0.8 0.0 [run_temp]]
-    if {[catch {python kvco $data --start [expr {$hold_time + 0.5e-9}] --cycles 5} values]} {
-        set lines [lsearch -all -inline -not [split [string trim $values] \n] "child process exited abnormally"]
-        puts "KVCO of the run $name not measured: [lindex $lines end]"
-        return ""
+    variable period
+    for {set try 0} {$try < 2} {incr try} {
+        set data [ramp $name $trim $band -0.8 0.0 [run_temp]]
+        set hold [lead]
+        if {[catch {python kvco $data --hold $hold --period $period \
+                --start [expr {$hold + 0.3e-9}] --cycles $period} values]} {
+            set lines [lsearch -all -inline -not [split [string trim $values] \n] "child process exited abnormally"]
+            puts "KVCO of the run $name not measured: [lindex $lines end]"
+            return ""
+        }
+        if {![catch {accept "the ramp of the run $name" [sim::value $values drift_hz $name]} refusal]} {
+            return $values
+        }
+        puts "$refusal; run again with a longer hold"
+        lengthen
     }
-    return $values
+    error $refusal
 }
 
+# a longer hold for every later transient, after a reading was refused
+proc vco::lengthen {} {
+    variable lead
+    set lead [expr {1.5 * [lead]}]
+    puts [format "every later transient holds %.1f ns before its first reading" [expr {$lead * 1e9}]]
+}
+
+# corner runs read band edges and gains, temperature ends the gains with the corner's trim
+# held, and mismatch samples the band edges alone
 proc vco::main {} {
     variable target
-    variable figures [dict create]
-    variable ramp_time
-    variable hold_time
+    variable figures
+    variable fit_band
     set corner [sim::corner]
-    puts "vco bench at [dict get $corner name], [dict get $corner temp] C, vdd [vdd] V, schematic"
+    set start $sim::cpu
+    set kind corner
+    if {[dict get $corner seed] ne ""} {
+        set kind sample
+    } elseif {[run_temp] != [fit_temp]} {
+        set kind end
+    }
+    puts "vco bench at [dict get $corner name], [run_temp] C, vdd [vdd] V, schematic ([dict get {corner "corner run" end "temperature end" sample "mismatch sample"} $kind])"
 
-    set trim [fit_trim]
-
-    # make kvco names its band and skips the band edges
     if {[info exists ::env(SIGNOFF_BAND)] && $::env(SIGNOFF_BAND) ne ""} {
         set band [expr {int($::env(SIGNOFF_BAND))}]
         puts "band $band from SIGNOFF_BAND; band edges not measured"
-        gains $trim $band
+        gains [fit_trim] $band ""
+        cpu $start
         return
     }
 
-    set rows [band_edges $trim]
-    puts "band edges at [run_temp] C (code, GHz at Vd -0.8 V and at 0 V, schematic):"
+    switch -- $kind {
+        sample {
+            set trim [nominal_trim]
+            puts "trim $trim from the square-law picture, not fitted in a mismatch sample"
+            set guess [band_guess $target $trim]
+            if {[catch {
+                edges $trim [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]
+                window_from_edges $trim
+            } refusal]} {
+                puts "band edges not measured: $refusal"
+            }
+        }
+        end {
+            set trim [fit_trim]
+            puts "band $fit_band and trim held from [fit_temp] C; band edges not measured at a temperature end"
+            gains $trim $fit_band ""
+        }
+        corner {
+            # gains first, so that a refused band edge leaves the KVCO rows measured
+            set trim [fit_trim]
+            puts "band for N 30 from the coarse pass is code $fit_band"
+            set span [gains $trim $fit_band ""]
+            if {[catch {edges $trim {}} refusal]} {
+                puts "band edges not measured: $refusal"
+            } elseif {$span ne ""} {
+                sim::figure window_step_ratio [expr {$span / ([dict get $figures step_max_mhz] * 1e6)}]
+            }
+        }
+    }
+    cpu $start
+}
+
+proc vco::cpu {start} {
+    puts [format "vco bench CPU: %.0f s of ngspice" [expr {$sim::cpu - $start}]]
+}
+
+proc vco::edges {trim extra} {
+    variable figures
+    set rows [band_edges $trim $extra [sim::trips]]
+    puts "band edges at [run_temp] C (code, GHz at Vd -0.8 V and at 0 V, schematic, run [dict get $figures run]):"
     foreach row $rows {
         lassign $row code low high
         puts [format "  %3d  %.4f  %.4f" $code [expr {$low / 1e9}] [expr {$high / 1e9}]]
@@ -519,45 +776,73 @@ proc vco::main {} {
     foreach key {cover_low_ghz cover_high_ghz overlap_pct step_max_mhz} {
         sim::figure $key [dict get $figures $key]
     }
-    if {[dict get $corner seed] ne ""} {
-        return
-    }
-
-    set band [band_for $target $trim]
-    puts "band for N 30 is code $band"
-    gains $trim $band
 }
 
-# KVCO,diff, KVCO,CM and the peak ratio at one band with the trim held
-proc vco::gains {trim band} {
+# window-to-step ratio at the band that holds the target, from readings at the trip points
+proc vco::window_from_edges {trim} {
+    variable figures
+    variable target
+    set band [band_for $target $trim]
+    set readings [dict get $figures readings]
+    if {![dict exists $readings $band]} {
+        error "band $band holds the target but was not read at the trip points (read: [dict keys $readings])"
+    }
+    lassign [sim::trips] low high
+    set span [expr {[dict get $readings $band $high] - [dict get $readings $band $low]}]
+    set ratio [python figures [dict get $figures table] --span $span]
+    puts "trip window at band $band spans [mhz $span] MHz (run [dict get $figures run])"
+    sim::figure window_step_ratio [sim::value $ratio window_step_ratio [dict get $figures run]]
+}
+
+# KVCO,diff, KVCO,CM, the peak ratio and the trip window at one band with the trim held;
+# returns the window's span in Hz, or nothing where KVCO was not measured
+proc vco::gains {trim band step_max} {
     variable ramp_time
-    variable hold_time
+    variable period
     set trimmed [kvco_ramp kvco_trimmed $trim $band]
     if {$trimmed eq ""} {
-        return
+        return ""
     }
     set mean [sim::value $trimmed kvco_mean kvco_trimmed]
+    puts "KVCO figures at band $band from the run kvco_trimmed (schematic)"
     sim::figure kvco_mhz_per_v [expr {$mean / 1e6}]
     sim::figure kvco_dev_pct [sim::value $trimmed kvco_dev_pct kvco_trimmed]
+    sim::figure centre_ghz [expr {[sim::value $trimmed f_centre kvco_trimmed] / 1e9}] %.6f
+    set lowest [sim::value $trimmed window_min_hz_per_v kvco_trimmed]
+    if {$lowest > 0} {
+        sim::figure window_kvco_ratio [sim::value $trimmed window_kvco_ratio kvco_trimmed]
+    } else {
+        puts "KVCO,diff is not above zero over the trip window: lowest [mhz $lowest] MHz/V (run kvco_trimmed)"
+    }
+    set span [sim::value $trimmed window_span_hz kvco_trimmed]
+    puts "trip window spans [mhz $span] MHz at band $band"
+    if {$step_max ne ""} {
+        sim::figure window_step_ratio [expr {$span / ($step_max * 1e6)}]
+    }
 
     # common-mode gain at Vd = -0.4 V
-    set vcm [expr {[vdd] / 2.0}]
-    set stop [expr {$hold_time + 0.4 * $ramp_time}]
+    set vcm [vcm]
+    set hold [lead]
+    set stop [expr {$hold + 0.4 * $ramp_time}]
     set body [fixture]
-    append body [control [list 0 -0.4 [expr {$vcm - 0.1}] $hold_time -0.4 [expr {$vcm - 0.1}] $stop -0.4 [expr {$vcm + 0.1}]]]
+    append body [control [list 0 -0.4 [expr {$vcm - 0.1}] $hold -0.4 [expr {$vcm - 0.1}] $stop -0.4 [expr {$vcm + 0.1}]]]
     append body [tank_instances $trim $band]
-    variable ramp_steps
-    set data [transient kvco_cm $body $stop [expr {1.0 / (8.5e9 * $ramp_steps)}] [run_temp] "(v(vp)+v(vn))/2"]
-    set cm [python cm $data --start [expr {$hold_time + 0.5e-9}] --cycles 5]
-    sim::figure kvco_cm_pct [expr {100.0 * abs([sim::value $cm kvco_cm kvco_cm]) / $mean}]
+    set data [transient kvco_cm $body $stop [step 8.5e9] [run_temp] "(v(vp)+v(vn))/2"]
+    set cm [python cm $data --hold $hold --period $period --start [expr {$hold + 0.3e-9}] \
+        --cycles $period --diff $mean]
+    accept "the ramp of the run kvco_cm" [sim::value $cm drift_hz kvco_cm]
+    sim::figure kvco_cm_pct [sim::value $cm kvco_cm_pct kvco_cm]
 
     # all four segments at one turn-on point
     variable common
     set single [kvco_ramp kvco_common $common $band]
     if {$single eq ""} {
-        return
+        return $span
     }
-    sim::figure kvco_peak_ratio [expr {[sim::value $trimmed kvco_peak kvco_trimmed] / [sim::value $single kvco_peak kvco_common]}]
+    set peak [python peak [file join $sim::dir kvco_trimmed.txt] [file join $sim::dir kvco_common.txt] \
+        --start [expr {$hold + 0.3e-9}] --cycles $period]
+    sim::figure kvco_peak_ratio [sim::value $peak kvco_peak_ratio kvco_common]
     puts [format "one common turn-on (%s): peak %.1f MHz/V; trimmed peak %.1f MHz/V" $common \
         [expr {[sim::value $single kvco_peak kvco_common] / 1e6}] [expr {[sim::value $trimmed kvco_peak kvco_trimmed] / 1e6}]]
+    return $span
 }

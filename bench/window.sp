@@ -7,6 +7,7 @@ tracking-window comparators on a slow differential ramp
 .temp 27
 .param vdd=1.2
 .param cmoff=0
+.param vcm={0.47*vdd}
 .param clkper=8.138e-9
 .option method=trap
 
@@ -21,10 +22,10 @@ vsup vdd 0 {vdd}
 vclks clks 0 pulse(0 {vdd} 1n 100p 100p {clkper/2-100p} {clkper})
 xdrv clks clk vdd 0 driver
 
-* vd = -0.4 v, then -0.8 to 0 and back, at a common mode of vdd/2 + cmoff
-vvd vd 0 pwl(0 -0.4 0.3u -0.4 0.31u -0.8 0.4u -0.8 2.4u 0 4.4u -0.8)
-bvp sp 0 v={vdd/2+cmoff}+v(vd)/2
-bvn sn 0 v={vdd/2+cmoff}-v(vd)/2
+* vd = -0.41 v, then -0.9 to 0 and back, at a common mode of vcm + cmoff (vcm as sim::vcm)
+vvd vd 0 pwl(0 -0.41 0.3u -0.41 0.31u -0.9 0.4u -0.9 2.4u 0 4.4u -0.9)
+bvp sp 0 v={vcm+cmoff}+v(vd)/2
+bvn sn 0 v={vcm+cmoff}-v(vd)/2
 rsp sp vp 1k
 rsn sn vn 1k
 xfilter vp vn 0 filter

@@ -1,21 +1,27 @@
 * counter: cells 2 and 3 of the divider in tspc, with a preset state
 .subckt counter ck p1 p2 p3 modout fb rstb vdd vss
 
-* reset polarity
-* rstb low presets a2 m2 a3 m3 to 0 1 0 1 with the clock of cell 2 gated low. Cell 1 sits
-* in the prescaler with its p held high and runs on through reset, so p1 is not used here
-* and the first fb edge follows release by 26 to 30 tank cycles at tt, set by where
-* release falls in the ck period.
-xrstp rst rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xrstn rst rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* release latch
+* rstb low presets a2 m2 a3 m3 to 0 0 0 0, the start of a count, so fb and modout rest low
+* and no swallow is pending at release. The prescaler holds ck low at the same time. run is
+* rstb latched while ck is low and cleared at once by rstb low, so a release while ck is high
+* waits for the next low phase and ckg never gets a runt pulse.
+xckbp ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xckbn ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlp1 runb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlp2 runb ckb ly vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlp3 ly run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xln1 runb rstb lx vss sg13_lv_nmos w=1u l=0.13u ng=1
+xln2 lx ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xln3 lx run vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlip run runb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlin run runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * clock gate
-* The prescaler runs on through reset, so cell 2 gets its clock through a gate that rests
-* low while rstb is low, and the preset is not fought by the clock.
 xgp1 gq ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xgp2 gq rstb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xgp2 gq run vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xgn1 gq ck gx vss sg13_lv_nmos w=2u l=0.13u ng=1
-xgn2 gx rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgn2 gx run vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgip ckg gq vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1              ; eight clock gates of cell 2
 xgin ckg gq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
@@ -49,7 +55,7 @@ xm2n3 sm2 ckg vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xm2p4 xm2 n2m2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xm2n4 xm2 ckg tm2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xm2n5 tm2 n2m2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm2nr xm2 rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; reset sets the state high
+xm2pr xm2 rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        ; reset sets the state low
 xm2qp m2 xm2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xm2qn m2 xm2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
@@ -81,7 +87,7 @@ xm3n3 sm3 a2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 xm3p4 xm3 n2m3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
 xm3n4 xm3 a2 tm3 vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 xm3n5 tm3 n2m3 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-xm3nr xm3 rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; reset sets the state high
+xm3pr xm3 rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        ; reset sets the state low
 xm3qp m3 xm3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xm3qn m3 xm3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -96,6 +102,11 @@ xf2p fb fbn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1                ; 10 ff of wir
 xf2n fb fbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * wire loads
+cwckb ckb vss 1f
+cwrunb runb vss 1f
+cwrun run vss 1f
+cwlx lx vss 1f
+cwly ly vss 1f
 cwgq gq vss 1f
 cwgx gx vss 1f
 cwckg ckg vss 1f
@@ -114,7 +125,6 @@ cwn2m2 n2m2 vss 1f
 cwn2m3 n2m3 vss 1f
 cwpb2 pb2 vss 1f
 cwpb3 pb3 vss 1f
-cwrst rst vss 1f
 cwsa2 sa2 vss 1f
 cwsa3 sa3 vss 1f
 cwsm2 sm2 vss 1f

@@ -33,9 +33,20 @@ xcqn qn gqn cap_cmim w=20u l=20u m=1 ; 600 ff, about 7 times the main gate
 xcqp qp gqp cap_cmim w=20u l=20u m=1
 xrgn gqn vbm vss rppd w=0.5u l=9.35u b=0 m=1 ; 5k, corner near 50 mhz
 xrgp gqp vbm vss rppd w=0.5u l=9.35u b=0 m=1
-xmgref pg nb vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2 ; 40 uA
+xmgref pg nb vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 xmgdio pg pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-xmgsrc vbm pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+
+* replica current, vgs over a matched rppd
+* The main current follows vgs/r rather than the constant-gm bias, so it rises at ss, -40 c
+* where the swing is short and falls at ff, 1.14 v, 125 c where the output common mode sags.
+* The rppd matches the load resistors, so the swing does not move with the resistor corner.
+xmvb vd pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 ; 20 ua into the vgs device
+xmv1 vd vg vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1 ; long, so vgs sits near threshold
+xmvoff vd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmv2 vq vd vg vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xrv vg vss vss rppd w=0.5u l=22u b=0 m=1 ; 11.6k, about 40 ua at tt
+xmvp vq vq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2
+xmgsrc vbm vq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2
 xmrep vbm vbm vss vss sg13_lv_nmos w=0.47u l=0.13u ng=1 m=1 ; 1/85 of a main device, 3.4 ma a side at rest
 
 * main stage

@@ -1,10 +1,10 @@
 * pll: pepper-tank top level, the coil and the converter load are outside
 
 * reference, phase detector, pump, filter and window
-.subckt pll_loop refin ref clk fb rstb run preset pump_en ref_en vp vn hi lo ib_pump ib_win vcm vdd vss
+.subckt pll_loop refin ref clk fb rstb run preset pump_en ref_en icp0 icp1 icp2 vp vn hi lo ib_pump ib_win vcm vdd vss
 xrefbuf refin ref clk ref_en run rstb vdd vss refbuf
 xpfd ref fb rstb up upb dn dnb vdd vss pfd
-xpump up upb dn dnb vp vn vcm ib_pump pump_en preset vdd vss pump
+xpump up upb dn dnb vp vn vcm ib_pump icp0 icp1 icp2 pump_en preset vdd vss pump
 xfilter vp vn vss filter
 xwindow vp vn clk hi lo ib_win vdd vss window
 
@@ -21,6 +21,9 @@ cwdn dn vss 2f
 cwdnb dnb vss 2f
 cwhi hi vss 2f
 cwlo lo vss 2f
+cwicp0 icp0 vss 2f
+cwicp1 icp1 vss 2f
+cwicp2 icp2 vss 2f
 .ends pll_loop
 
 * oscillator, trim, divider and output
@@ -37,7 +40,7 @@ xdacn1 dn1_0 dn1_1 dn1_2 dn1_3 dn1_4 dn1_5 dn1 vdd vss dac6
 xdacn2 dn2_0 dn2_1 dn2_2 dn2_3 dn2_4 dn2_5 dn2 vdd vss dac6
 
 * n = 30 + n31
-xprescaler tankp tankn n31 modin modout ck div_en ib_cml vdd vss prescaler
+xprescaler tankp tankn n31 modin modout ck div_en rstb ib_cml vdd vss prescaler
 xcounter ck vdd vdd vdd modin fb rstb vdd vss counter
 
 xoutbuf tankp tankn outp outn out_en ib_out vdd vss outbuf
@@ -56,12 +59,12 @@ cwmodin modin vss 2f
 cwmodout modout vss 2f
 .ends pll_osc
 
-.subckt pll refin outp outn tankp tankn vp vn run preset tank_en div_en pump_en ref_en out_en n31
+.subckt pll refin outp outn tankp tankn vp vn run preset tank_en div_en pump_en ref_en out_en n31 icp0 icp1 icp2
 + band0 band1 band2 band3 band4 band5 band6
 + dp1_0 dp1_1 dp1_2 dp1_3 dp1_4 dp1_5 dp2_0 dp2_1 dp2_2 dp2_3 dp2_4 dp2_5
 + dn1_0 dn1_1 dn1_2 dn1_3 dn1_4 dn1_5 dn2_0 dn2_1 dn2_2 dn2_3 dn2_4 dn2_5
 + clk fb hi lo vdd vss
-xloop refin ref clk fb rstb run preset pump_en ref_en vp vn hi lo ib_pump ib_win vcm vdd vss pll_loop
+xloop refin ref clk fb rstb run preset pump_en ref_en icp0 icp1 icp2 vp vn hi lo ib_pump ib_win vcm vdd vss pll_loop
 xosc tankp tankn outp outn vp vn rstb fb tank_en div_en out_en n31
 + band0 band1 band2 band3 band4 band5 band6
 + dp1_0 dp1_1 dp1_2 dp1_3 dp1_4 dp1_5 dp2_0 dp2_1 dp2_2 dp2_3 dp2_4 dp2_5

@@ -3,11 +3,13 @@
 
 * ac-coupled self-biased input
 xcin refin ina cap_cmim w=20u l=20u m=1 ; 0.6p, large against the 20f input
-xrfb ina inb vss rppd w=0.5u l=100u b=0 m=1 ; 50k feedback, 30 ns with the coupling cap
+xrfb ina inb vss rppd w=0.5u l=24u b=0 m=1 ; 12.6k, 7.5 ns with the coupling cap, so the edges settle in about 40 ns
 xi1p inb ina vdd vdd sg13_lv_pmos w=3u l=0.13u
 xi1n inb ina vss vss sg13_lv_nmos w=1.5u l=0.13u
-xi2p inc inb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xi2n inc inb vss vss sg13_lv_nmos w=1.5u l=0.13u
+* The second inverter trips below the first, so at dc the chain sits at the rails and not at
+* mid-supply. With every stage at its trip point the flops had no operating point at ss, -40 c.
+xi2p inc inb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xi2n inc inb vss vss sg13_lv_nmos w=3u l=0.13u
 xi3p rinb inc vdd vdd sg13_lv_pmos w=3u l=0.13u
 xi3n rinb inc vss vss sg13_lv_nmos w=1.5u l=0.13u
 xi4p rint rinb vdd vdd sg13_lv_pmos w=6u l=0.13u

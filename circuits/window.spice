@@ -4,12 +4,12 @@
 * bias input
 xnb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ; sinks the 20u, the comparators draw no static current
 
-* thresholds as fractions of vdd, 240k in all
-xr1 vdd rn_lo vss rppd w=0.5u l=120.5u b=0 m=1 ; 62k, vdd/2 + 0.29 v at tap
-xr2 rn_lo rn_hi vss rppd w=0.5u l=69.9u b=0 m=1 ; 36k, vdd/2 + 0.11 v
-xr3 rn_hi rp_hi vss rppd w=0.5u l=85.5u b=0 m=1 ; 44k, vdd/2 - 0.11 v
-xr4 rp_hi rp_lo vss rppd w=0.5u l=69.9u b=0 m=1 ; 36k, vdd/2 - 0.29 v
-xr5 rp_lo vss vss rppd w=0.5u l=120.5u b=0 m=1 ; 62k
+* thresholds as fractions of vdd, 240k in all, centred on vcm = 0.47 vdd
+xr1 vdd rn_lo vss rppd w=0.5u l=111.2u b=0 m=1 ; 57k, vcm + 0.35 v at tap at 1.2 v
+xr2 rn_lo rn_hi vss rppd w=0.5u l=112.7u b=0 m=1 ; 58k, vcm + 0.06 v
+xr3 rn_hi rp_hi vss rppd w=0.5u l=46.6u b=0 m=1 ; 24k, vcm - 0.06 v
+xr4 rp_hi rp_lo vss rppd w=0.5u l=112.7u b=0 m=1 ; 58k, vcm - 0.35 v
+xr5 rp_lo vss vss rppd w=0.5u l=83.2u b=0 m=1 ; 43k
 xc1 rn_lo vss cap_cmim w=12u l=12u m=1 ; 0.2p against kickback
 xc2 rn_hi vss cap_cmim w=12u l=12u m=1
 xc3 rp_hi vss cap_cmim w=12u l=12u m=1
@@ -19,9 +19,10 @@ xc4 rp_lo vss cap_cmim w=12u l=12u m=1
 xk1 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xk2 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 
-* The pmos inputs sum vp with the upper tap against vn with the lower tap, so the
-* trip point sits exactly on the threshold at a common mode of vdd/2.
-* hi, vd above -0.22 v, side two wins
+* The pmos inputs sum vp with the upper tap against vn with the lower tap. At a common
+* mode of vcm both sides then hold the same pair of gate voltages at the trip point, so
+* the trip does not depend on the input devices' curvature. The taps scale with vdd.
+* hi, vd above -0.12 v, side two wins
 xht h_ts clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xh1a h_x1 vp h_ts vdd sg13_lv_pmos w=2u l=0.3u
 xh1b h_x1 rn_hi h_ts vdd sg13_lv_pmos w=2u l=0.3u
@@ -46,7 +47,7 @@ xhl8 h_qb h_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhl9 hi h_qb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xhl10 hi h_qb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* lo, vd below -0.58 v, side one wins
+* lo, vd below -0.70 v, side one wins
 xlt l_ts clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xl1a l_x1 vp l_ts vdd sg13_lv_pmos w=2u l=0.3u
 xl1b l_x1 rn_lo l_ts vdd sg13_lv_pmos w=2u l=0.3u

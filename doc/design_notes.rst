@@ -13,7 +13,7 @@ The first behavioural run could not be measured: wrdata prints nine significant 
 Oscillator and tank
 -------------------
 
-Figures are from bench/vco_core.sp (schematic, ideal coil, 25 fF stand-ins for each tank load) at about 200 steps a cycle.
+Figures are from bench/vco_core.sp (schematic, ideal coil, 25 fF stand-ins for each tank load) at about 200 steps a cycle, measured before the gate-bias change below.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,88 @@ KVCO below plan (open)
 p segments at ss, 1.14 V, -40 °C (open)
    Body effect with vp near 0.4 V raises the switch threshold to about 0.73 V, and dn is at most 1.12 V, so the p segments centre only below Vd of about -0.36 V there. The n segments reach up to about -0.16 V. This is a small-signal estimate and has not been run as a transient.
 
+The vco bench's fixture is now pll_osc itself with the coil, the converter load and its 16 fF of wire a side, the bias, and the counter held in reset with the divider enabled. Every transient holds the settling time that the coarse pass measured at its corner before its first reading, and every reading is refused if its drift over the group of six cycles before it exceeds 0.2 MHz. Frequencies are read at about 50 steps a cycle and corrected by the trapezoidal rule's own error, f = tan(πf'h)/(πh) for a reading f' at step h, which is 1,316 ppm at 50 steps. At tt on band 64 at Vd = -0.4 V the corrected reading was 7.333732 GHz at 50 steps a cycle and 7.333551 GHz at 200 (7.324765 and 7.332990 GHz uncorrected), 25 ppm apart (hand runs of the fixture through bench/dev-env.sh, schematic, 71 and 303 s of CPU for 20 ns).
+
+The figures below come from signoff sim of the vco bench with the band set to the fitted band (--at band), so the band edges were not run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ss_hot
+   * - settling time after the kick (ns)
+     - 15.0
+     - 16.0
+   * - trim dp1 / dp2 / dn1 / dn2
+     - 21 / 9 / 39 / 57
+     - 18 / 2 / 45 / 63
+   * - pair turn-on points (V)
+     - -0.800, -0.190
+     - -0.800, -0.155
+   * - band
+     - 77
+     - 47
+   * - KVCO,diff mean (MHz/V)
+     - 32.64
+     - 41.54
+   * - KVCO,diff deviation (%)
+     - 6.32
+     - 5.08
+   * - KVCO,diff highest over lowest across the trip window
+     - 1.167
+     - 1.106
+   * - trip window span (MHz)
+     - 18.64
+     - 23.92
+   * - KVCO,CM share (%)
+     - 12.7
+     - 17.47
+   * - peak ratio
+     - 0.678
+     - 0.654
+   * - ngspice CPU of the run (s)
+     - 1552
+     - 1603
+
+KVCO,diff stayed above zero over the whole trip window at both corners, so the sign change seen at ff_cold in the first whole sign-off run does not appear once the oscillator has settled. The window-to-step ratio needs the largest band step on pll_osc, which has not been measured. Against the 17.5 MHz step of the earlier fixture at ff_cold, the ff_cold span would give about 1.07, under the 1.25 that the tracking window needs (open). Of the CPU, the coarse pass took 280 to 292 s, the four fit transients 831 to 854 s and the three KVCO ramps 437 to 452 s. The second pair is now fitted from the first pair's runs where there is no mismatch, since at both corners the two pairs gave the same lines to four digits, which removes two fit transients (about 450 s). A KVCO run at a corner then costs about 1,100 s and a corner run with band edges will cost more, against a budget of about 360 s (open).
+
+Gate bias settled too slowly
+   Held at Vd = -0.8 V after the start-up kick, pll_osc with the coil and converter load fell 14.5 MHz between 3 and 37 ns at ff_cold (hand deck of the vco bench's fixture, band 64, schematic, 50 steps a cycle), while the benches read band edges and ramps from 2 ns on. The AC-coupled gate bias of both pairs set the settling (PMOS 50 kΩ with 220 fF, NMOS 20 kΩ with 150 fF). The gate resistors are now 12.5 kΩ and 10 kΩ. From 15 ns on the old core fell another 2.1 MHz by 37 ns and the new one 0.4 MHz by 23 ns, and the vco bench's coarse pass at ff_cold finds the drift under 0.2 MHz from one group of six cycles to the next from 15 ns after the kick. At ss, 1.14 V, -40 °C on code 127 (bench/vco_core.sp with a 7 ns transient, schematic) the start-up margin moved from 1.82 to 1.81, the amplitude from 0.466 to 0.461 V a side and the fixed capacitance from 249 to 242 fF a side. The shorter rppd also carries less parasitic capacitance, which raised band 64 at ff_cold by about 36 MHz.
+
+Prescaler pull every six cycles
+   With the counter held in reset, the running prescaler pulls the tank once every six cycles, so single cycles differ by 1.8 MHz rms at ff_cold and a reading over three or four cycles moved by up to 1.5 MHz. Every frequency of the vco bench is now read over whole groups of six cycles, and each KVCO point is one group.
+
+Trim fit at ss_hot
+   The fit stopped at ss_hot because a segment turned on at -0.95 V, at the end of the part of its sweep that the fit accepts. The fit now runs each pair first at codes aimed at -0.4 V, moves a segment that turned on beyond its sweep by about 0.35 V and runs it again, and places the second code set 0.4 V from the turn-on it measured, toward the centre. A target outside a segment's reach with codes 0 to 63 is refused with that reach in the message. At ss_hot the fit placed the pairs at -0.800 and -0.155 V with a predicted deviation of 3.4 %.
+
+Bank bits released mid-transient (open)
+   The band edges were read in one transient with the bank code rising, and a step that switches bits off lets their nodes charge through the weak pull-ups. At ss_hot the reading of code 16 at Vd = -0.8 V, taken 2.3 to 4.3 ns after the step from code 15, drifted 4.6 MHz from one group of six cycles to the next, so the bench refused it (run edges_125 of a signoff sim at ss_hot, schematic). A hand run of the same fixture at ss_hot, stepping from code 15 to 16 at Vd = -0.8 V, read 6.7 MHz above code 15 just after the step and then fell 21 MHz over about 10 ns before the drift stayed under 0.2 MHz a group (schematic, 155 s of CPU). The wait after a release, scaled with the capacitance switched and at most 12 ns, was far too short for small releases.
+
+   The codes are now read in chains in which each code only adds bits to the one before, concatenated in one transient. The first code of every chain after the first waits 15 ns, and every other code keeps the short wait, since switching bits on is fast. The drift bound and the 2 ns reading windows are unchanged. The edges command also times, from the run itself, how long the drift took to stay under 0.2 MHz a group after each chain start. The doubled pass after a refusal is dropped, because it could not finish inside the run's time limit. At tt the codes 23 to 77 form 20 chains with 19 release waits, and the transient is 559 ns (573 ns with the trip-point readings of a mismatch sample), against 284 ns with the codes rising and 27 releases, so the band edges cost about twice the CPU of the old order.
+
+   A signoff sim of the vco bench at tt with two mismatch samples read every band edge of sample 1 with the nominal trim (run edges_27 in build/signoff-edges1, schematic). No reading was refused, the largest accepted drift was 0.106 MHz a group, and the slowest settling after a chain start was 10.3 ns (before code 23). The edges transient took about 2,650 s of CPU, more than the 2,300 s expected from the coarse pass's 4.1 s a simulated nanosecond.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (tt, sample 1)
+        - Value
+      * - cover_low_ghz
+        - 7.166
+      * - cover_high_ghz
+        - 7.858
+      * - overlap_pct
+        - 61.79
+      * - step_max_mhz
+        - 14.2
+      * - window_step_ratio (band 60, trip window 24.36 MHz)
+        - 1.716
+      * - ngspice CPU of the run (s)
+        - 2868
+
+   The corner run at tt was stopped in its band-edge transient after about 2,070 s of CPU, so no corner has band edges yet. Its other figures (band 60, trim dp1 19, dp2 7, dn1 42, dn2 60) were KVCO,diff 38.82 MHz/V, deviation 4.36 %, centre 7.368918 GHz, window gain ratio 1.15, trip window span 22.2 MHz, KVCO,CM share 10.56 % and peak ratio 0.684. Sample 2 and a temperature end that signoff started next were stopped before their figures.
+
 Divider
 -------
 
@@ -116,7 +198,9 @@ Operating point at ff_cold and ss_hot
 Reference path, PFD, pump and window
 ------------------------------------
 
-Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schematic).
+The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. About a third of its reset pulse comes from a short rppd between the reset NAND and the reset gates. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd.
+
+Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic). The pump bench drives ref through a copy of the refbuf output stage and fb through a copy of the counter output stage with its 10 fF wire (24 and 41 ps edges at tt), loads the pump with the filter, and takes ib_pump and vcm from the bias. The static phase offset is fb minus ref at the PFD pins where the net charge over five cycles is zero, fitted through offsets of about -24, -9 and +6 ps. The charge gain is the charge into each line in a reference cycle per radian of phase error, from the up/dn width difference times the code-3 current, and from the integrated charge. Each corner was run with the plain deck and the corner's model sections, supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -125,28 +209,150 @@ Figures are from bench/refbuf.sp, bench/pfd_pump.sp and bench/window.sp (schemat
      - tt
      - ss_hot
      - ff_cold
-   * - up/dn pulse at zero offset (ps)
-     - 113.9
-     - 160.1
-     - 83.0
-   * - static phase offset at Vd -0.4 / -0.22 / -0.58 V (ps)
-     - 0.86 / 0.96 / 1.60
-     - 0.03 / 2.0 / 17.2
-     - 0.43 / 0.51 / -0.13
-   * - PFD width gain
-     - 1.30
-     - 1.33
-     - 1.24
-   * - window hi / lo trip, rising ramp (V)
-     - -0.222 / -0.581
-     - -0.209 / -0.553
-     - -0.237 / -0.624
-   * - refbuf ref delay (ps)
-     - 200
-     - 273
-     - 151
+   * - Reset pulse, up and dn mean at zero offset (ps)
+     - 109.5
+     - 139.0
+     - 88.8
+   * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+     - -3.1 / 0.5 / 2.9
+     - -8.1 / -3.6 / -8.5
+     - -3.2 / -3.1 / -1.2
+   * - Code-3 current, fixed source / fixed sink (µA)
+     - 225.3 / 220.4
+     - 200.8 / 192.9
+     - 260.6 / 263.6
+   * - Icp·R at code 3, with the filter rppd (V)
+     - 5.12
+     - 5.08
+     - 5.37
+   * - Width gain, d(up - dn)/d(offset)
+     - 2.00
+     - 2.23
+     - 1.60
+   * - Charge gain from widths / from charge (1e-13 C/rad)
+     - 2.89 / 3.04
+     - 2.85 / 3.05
+     - 2.72 / 5.12
+   * - Standby leakage into vp / vn (pA)
+     - 413 / 521
+     - 1322 / 3055
+     - 64 / 99
+   * - Common-mode error 300 ns after a 30 mV step (mV)
+     - -96
+     - -126
+     - -38
+   * - PFD and pump power (µW)
+     - 924
+     - 799
+     - 1121
+   * - Window hi trip, rising / falling ramp (V)
+     - -0.118 / -0.121
+     - -0.112 / -0.115
+     - -0.136 / -0.119
+   * - Window lo trip, falling / rising ramp (V)
+     - -0.703 / -0.701
+     - -0.668 / -0.665
+     - -0.747 / -0.722
+   * - Window power (µW)
+     - 50
+     - 45
+     - 55
 
-refbuf, pfd, pump and window take about 0.63 mW together at tt. The reset pulse at ss_hot is over the plan's 150 ps, and the static phase offset at ss_hot at the lower window edge is over 5 ps. refbuf at ss, -40 °C did not reach an operating point in a transient ("timestep too small"), and its cause has not been found.
+The pump current of every code at tt (fixed source, µA) is 158.5, 178.6, 199.8, 225.3, 253.4, 285.3, 319.0 and 359.4 for codes 0 to 7, within 1.6 % of 160 µA·1.12^code. The fixed sink falls behind at high codes (337.4 µA at code 7). bench/refbuf.sp gives 84 µW for refbuf at tt, so refbuf, pfd, pump and window take about 1.06 mW together. A run of the pump bench took 520 to 750 s of wall time on one thread.
+
+Crossings
+   Each crossing was run once outside CI. ss at -40 °C and ff at 125 °C keep the passives of their device corner (wcs and bcs), and the passive crossings keep the supply and temperature of their device corner (ss, 1.14 V, 125 °C with bcs; ff, 1.26 V, -40 °C with wcs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss, 1.14 V, -40 °C
+        - ff, 1.14 V, 125 °C
+        - ss, bcs
+        - ff, wcs
+      * - Reset pulse (ps)
+        - 139.4
+        - 96.6
+        - 127.0
+        - 95.7
+      * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+        - -5.2 / -2.3 / 4.3
+        - -1.8 / -0.1 / -1.6
+        - -8.3 / -4.4 / -7.2
+        - -2.7 / -1.3 / 3.0
+      * - Code-3 current, fixed source / fixed sink (µA)
+        - 204.2 / 183.1
+        - 235.4 / 240.0
+        - 250.8 / 236.0
+        - 213.4 / 220.2
+      * - Icp·R at code 3 (V)
+        - 4.85
+        - 5.02
+        - 5.14
+        - 5.43
+      * - Charge gain from widths / from charge (1e-13 C/rad)
+        - 2.99 / 2.76
+        - 3.05 / 3.87
+        - 4.15 / 3.79
+        - 2.17 / 3.92
+      * - Standby leakage into vp / vn (pA)
+        - -0.6 / 0.6
+        - 75300 / 94400
+        - 1322 / 3056
+        - 64 / 98
+      * - Common-mode error 300 ns after a 30 mV step (mV)
+        - -100
+        - -60
+        - -127
+        - -22
+      * - Window hi trip, rising / falling ramp (V)
+        - -0.112 / -0.115
+        - -0.114 / -0.116
+        - -0.114 / -0.117
+        - -0.137 / -0.118
+      * - Window lo trip, falling / rising ramp (V)
+        - -0.668 / -0.666
+        - -0.668 / -0.664
+        - -0.665 / -0.666
+        - -0.750 / -0.725
+      * - ib_pump from bench/bias.sp (µA)
+        - 20.2
+        - 19.7
+        - 24.1
+        - 16.6
+
+   At ss, 1.14 V, -40 °C the static offset at the low window edge was -7.6 ps with 8 µm vn-side sink switches, and 10 µm brought it to -5.2 ps (see below). The servo range faults below were found at ss, -40 °C and at ff, 125 °C, 1.14 V in a DC sweep and mended before these runs. Still out: the offset with ss devices and bcs passives (-8.3 and -7.2 ps at the window edges), Icp·R at ss, -40 °C (-5.3 % from tt) and with ff devices and wcs passives (+6.0 %), and the common-mode hold everywhere. The standby leakage with ff devices at 125 °C (75 and 94 nA) moves Vd by about 1.2 mV and the common mode by about 5 mV a millisecond.
+
+Pump servos out of range at 1.14 V
+   A DC sweep of the idle pump over the trip window showed the vp-side PMOS pair losing its tail above vp of about 0.4 V (the PMOS threshold is 0.63 V at ss, -40 °C) and the vn-side NMOS pair in triode above vn of about 0.8 V, with the dummy 30 to 77 mV off the line. An NMOS pair now works beside the PMOS pair on the vp side, the vn pair mirrors both halves to its output, its PMOS loads are wide for a low gate voltage, and the servoed devices are shorter and wider.
+
+Sink servo floor at ff, 125 °C
+   The vp-side NMOS pair first drove gnp directly, so gnp could not fall below that pair's tail (0.15 V) while the sink needed 0.13 V, and the dummy sat 208 mV below vp. The NMOS pair now reaches gnp through mirrors.
+
+Current code short by 8 % at code 7
+   Channel-length modulation in the mirror chain and in the output mirror, whose diode voltage rises with code, gave a ratio of 2.03 instead of 2.21 from code 0 to 7. The chain now uses 2 µm units and ratios 1 to 3 % above the powers of 1.12.
+
+Sink 15 % above the source
+   The fixed sink works at about 0.7 V of drain voltage against 0.45 V on its diode and gave 260 µA against 225 µA at code 3. Its diode is 15 % wider.
+
+Wide vn-side sink switches
+   Raising the vn-side NMOS switches from 8 to 20 µm for more drive at vn = 0.89 V moved the static offset at ss, 1.14 V, -40 °C from -7.6 / -4.3 / 1.3 ps to 8.1 / 9.4 / 21.3 ps at the window's low edge, centre and high edge. They are 10 µm, which gives -5.2 / -2.3 / 4.3 ps.
+
+CMFB with a larger injection, tried and not kept
+   Fixed sources of 4.5 µA and sinks of 0 to 5 µA would cover more switching charge, but the sinks' current differs by 0.4 to 0.5 µA between vp at 0.19 V and vn at 0.89 V even at L = 4 to 8 µm, and the lines' static difference rose to 0.5 µA at Vd = -0.70 V. The 2.5 µA injection was kept.
+
+Common mode not held (open)
+   From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt, a net 7 µA out of each line, far beyond the CMFB's 2.5 µA. Doubling the PMOS switches raised the loss at tt from 39 to 111 mV, and 20 µm vn-side NMOS switches cut it at ss, 1.14 V, -40 °C from 111 to 46 mV, so it follows the switches' timing and charge. The likely cause is the up/upb skew (upb is one inversion ahead of up), which opens a source switch before its dummy partner closes, and the servo then moves the charge onto the line. This has not been confirmed by a run, and vp at the low window edge then loses the sink's headroom.
+
+Static offset at ss_hot (open)
+   At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced.
+
+PFD gain of about 2 (open)
+   The difference of the up and dn widths changes by about twice the phase offset (1.6 to 2.4 over the corners), and the integrated charge agrees at tt and ss_hot, so the charge gain is about twice Icp·T/2π. The later pulse shortens as the offset grows. The cause has not been found. The model must take the loop gain from pump_charge_gain, not from the nominal current.
+
+Window trips follow vdd (open)
+   The taps are a vdd divider, so the trips scale with vdd, -0.668 and -0.112 V at ss_hot. At ff_cold the comparators add up to 25 mV of offset between the two ramp directions. The lo trip also moves by about 2 mV per mV of common mode (-0.765 V with vcm + 30 mV at tt), which matters while the common mode is not held.
 
 Pump switches miswired
    Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
@@ -166,15 +372,66 @@ Dead zone from gated switch drivers
 Pump with a push-pull CMFB, tried and not kept
    The CMFB of this pump injects ±1.25 µA about a fixed 2.5 µA and leaves 17.8 mV of a 30 mV common-mode error after 300 ns at tt. A second pump had a cascoded push-pull CMFB with about 81 µS of injection gain a line, which left 2.9 mV, and a vn-side servo with a 2u/2u input pair, which cut the static offset at ss_hot, Vd = -0.58 V, from 17.2 to 3.75 ps in bench/pfd_pump.sp (the vn servo's input pair had been in triode, leaving the dummy 72 mV above vn). In the loop's settle run at tt, however, its static phase offset in lock was -14 ps against -8.5 ps with this pump, so lock_tt would have been missed, and it was not kept. The difference between the pump bench's offset and the loop's has not been explained.
 
-Reset pulse over the corners (open)
-   The reset pulse is 160 ps at ss_hot and 83 ps at ff_cold, a spread of 1.93 where the 80 to 150 ps window allows 1.875. An RC in the reset path added a delay that spread like a gate delay, or slowed the next stage. The reset loop needs a faster gate part (about 85 to 90 ps at tt) with about 20 ps of RC delay, which has not been built.
+Reset pulse over the corners
+   The reset pulse was 160 ps at ss_hot and 83 ps at ff_cold, a spread of 1.93 where the 80 to 150 ps window allows 1.875, and with the input buffers and the larger pump switches it was 79 to 152 ps. A larger first reset inverter (up_r, dn_r) and a stronger NAND pull-down cut the gate part of the loop to about 62 ps at tt, and an rppd between r_and and the reset gates (r_d) adds the rest. An RC spreads less over the corners than gates do, so the pulse is now 89 to 139 ps over the three corners. A 10 fF cap_cmim on r_d was tried as well and slowed the gate part more than it helped.
 
 Bias and output
 ---------------
 
-The beta-multiplier bias gives 19.6 µA an output at tt, 23.8 µA at ss_hot and 18.1 µA at ff_cold (bench/bias.sp), 12.3 µA at ss, -40 °C and 33.1 µA at ff, 125 °C, 1.14 V, and it started on every 1 µs supply ramp that was run. The spread follows the constant-gm reference with rppd.
+The beta-multiplier bias gives 19.6 µA an output at tt, 23.8 µA at ss_hot and 18.1 µA at ff_cold (bench/bias.sp), 12.3 µA at ss, -40 °C and 33.1 µA at ff, 125 °C, 1.14 V, and it started on every 1 µs supply ramp that was run. The spread follows the constant-gm reference with rppd. The bench's supply is now its vdd parameter, so it follows the corner, and the same figures come out at the corner's supply.
 
-The output buffer (bench/outbuf.sp) gives 532 mVppd at tt into 100 Ω and 150 fF a side with 0.3 V a side from the tank, and 13.8 mW. It gives 451 to 460 mVppd at ss_hot and 379 to 384 mVppd at ff, 1.14 V, 125 °C, short of 500 mVppd, and 14.4 mW at tt with 0.6 V in, over its 14 mW budget.
+ib_pump no longer comes from the core. xmr1 takes 20 µA from the core, xmr2 follows its drain and holds vr at the gate voltage that xmr1 needs, and the current through the 18.9 kΩ rppd on vr is mirrored out. The pump current is then a gate voltage over an rppd, so Icp·R with the filter's rppd cancels the passive corner. xmr1 (4 µm by 0.5 µm) is sized where its gate voltage rises at ss_hot and falls at ff_cold about as much as the pump's own mirrors lose and gain there. ib_pump is 19.8 µA at tt, 18.6 µA at ss_hot and 21.1 µA at ff_cold, and Icp·R at code 3 (bench/pfd_pump.sp, schematic) is 5.12, 5.08 and 5.37 V, within +4.9 % and -0.9 % of tt. At ss, 1.14 V, -40 °C it is 4.85 V (-5.3 %). The bias draws 0.22 mW at tt.
+
+Control common mode
+   vcm is 0.47 vdd (0.536 V at 1.14 V), set by the bias divider and sim::vcm together. The segment switch (sg13_lv_nmos, 1 µm by 0.13 µm) is taken as centred where its on-resistance equals 10 kΩ, the reactance of its two 4.3 fF series capacitors at 7.4 GHz. A DC sweep at ss, -40 °C puts that point at a gate-source voltage of 0.622 V with the source at 0 V, 0.667 V at 0.40 V and 0.672 V at 0.45 V. An n segment with dp = 0 then centres at vn = 0.622 V, and reaches Vd = -0.16 V only if vcm ≥ 0.542 V. A p segment with dn at 63/64 of 1.14 V (1.122 V) centres at vp = 0.45 V, and reaches -0.16 V only if vcm ≤ 0.53 V. The two bounds miss each other by 12 mV, so vcm sits between them and both kinds reach about -0.17 V. With vcm = vdd/2 (0.57 V) the p segments would stop near -0.24 V. The bounds move with the criterion (at 20 kΩ they overlap from 0.50 to 0.58 V, at 5 kΩ they miss by 0.13 V) and with the tank swing, which a DC sweep leaves out, so the trim fit at this crossing is the check. Over the trip window at vcm, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, and the pump was sized for that range. The pump's preset divider now centres on vcm as well, and gives Vd = -0.404 V at 0.469 vdd of common mode at tt (-0.383 and -0.425 V at ss_hot and ff_cold).
+
+The output buffer is driven from the tank through 280 Ω and 16 fF of wire a side, at both ends of the corner's amplitude from the oscillator table, and loaded with 100 Ω differential and 150 fF a side (bench/converter.spice). Its main stage has no tail. Its current is set by a replica whose feed is the gate-source voltage of a long NMOS across an rppd matched to the load resistors, so the swing follows neither the constant-gm bias nor the resistor corner. Figures are from bench/outbuf.sp (schematic). The least swing is the lower amplitude at 7.62 GHz, and the power is at the higher amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tank amplitude a side (V)
+     - Least swing (mVppd)
+     - Power (mW)
+     - Large-signal load on the tank a side (fF)
+   * - tt
+     - 0.52 to 0.59
+     - 654
+     - 13.62
+     - 22.1 to 22.5
+   * - ss_hot
+     - 0.41 to 0.53
+     - 523
+     - 11.56
+     - 23.0 to 23.5
+   * - ff_cold
+     - 0.60 to 0.64
+     - 680
+     - 15.25
+     - 21.6 to 21.8
+   * - ss, 1.14 V, -40 °C
+     - 0.45 to 0.53
+     - 535
+     - 11.53
+     - 20.5 to 21.0
+   * - ff, 1.14 V, 125 °C
+     - 0.45 to 0.60, assumed
+     - 513
+     - 13.11
+     - 23.6 to 24.2
+   * - ss, bcs passives, 1.14 V, 125 °C
+     - 0.41 to 0.53, assumed
+     - 469
+     - 13.27
+     - 22.0 to 22.4
+   * - ff, wcs passives, 1.26 V, -40 °C
+     - 0.60 to 0.64, assumed
+     - 661
+     - 12.12
+     - 22.0 to 22.2
+
+The crossings with other passives than typical are taken at the supply and temperature of ss_hot and ff_cold. Their tank amplitudes, and that of ff, 1.14 V, 125 °C, have not been measured on the oscillator, so the ranges marked assumed are estimates. The large-signal load is the fundamental of the input current against the fundamental of the input voltage over the measured cycles. It is the same as before the change of the replica (22.1 to 22.5 fF at tt), because the input stage did not change, and the small-signal load at 7.37 GHz is 24.1 fF at tt.
 
 Pre-driver too weak at 7.4 GHz
    A CML main stage with a 9 mA tail behind a 200 Ω pre-driver gave 445 to 468 mVppd at tt, because the pre-driver current could not slew the main gates. Larger load resistors, PMOS bleeders and other widths each gained only 5 to 10 %.
@@ -182,8 +439,14 @@ Pre-driver too weak at 7.4 GHz
 Main tail out of saturation
    At ss_hot the main tail fell to about 0.1 V and left saturation. The main gates are now AC-coupled and biased from a replica, and the main pair has no tail, which raised tt to 532 mVppd.
 
-Swing at ss_hot (open)
-   At 125 °C the lower mobility needs more gate drive than the pre-driver delivers at 1.14 V, and more current in either stage did not help there. At ff, 1.14 V, 125 °C the bias current is 65 % high, so the output common mode falls to 0.51 V and both stages compress. A tail current set by a voltage over a matched rppd inside the buffer has not been tried.
+Bench driven at 0.3 V
+   The bench drove the buffer with 0.3 V a side, where it gave 451 mVppd at ss_hot and 379 mVppd at ff, 1.14 V, 125 °C. At the corner's own tank amplitude the same circuit gave 545 mVppd at ss_hot and 514 mVppd at ff, 1.14 V, 125 °C, but 14.35 mW at tt, over the 14 mW budget, and 496 mVppd at ss, 1.14 V, -40 °C. The bench now drives both ends of the corner's amplitude.
+
+Replica current from the constant-gm bias
+   The replica was fed from the bias block, whose current spans 12.3 to 33.1 µA over the corners, so the main current was low where the devices are slow (ss, -40 °C) and high where the output common mode sags (ff, 1.14 V, 125 °C). A replica fed from vdd through an rppd, (vdd - vgs)/R, was tried first and gave 462 mVppd at ss, -40 °C, because vgs rises in the cold, so it was not kept. A vgs/R feed rises in the cold and falls in the heat, and with it every corner above meets 500 mVppd at 13.62 mW at tt.
+
+Swing with ss devices and bcs passives (open)
+   At ss, 1.14 V, 125 °C with bcs passives the swing is 469 mVppd at 0.41 V in (486 mVppd with the earlier replica). 13 % more pre-driver current or 10 % more main current each gave 475 mVppd and cost about 0.5 mW at tt, and an 18 % larger pre-driver load gave 471 mVppd. The cause has not been found.
 
 Closed loop at tt
 -----------------
@@ -401,45 +664,397 @@ d_cosim output timing (open)
 One output vector does not fit (open)
    The wrapper needs 43 inputs and 47 outputs. vlnggen's shim reads and writes each port bit with a 32-bit integer shift, so a port wider than 32 bits would map its upper bits onto the lower ones. The wrapper therefore has two vectors each way, and logic::cosim_lines takes their order from the inputs.h and outputs.h that vlnggen writes, rather than assuming one.
 
-Repairs of the first transistor loop
-------------------------------------
+Loop bench
+----------
 
-The repairs for the review of the first transistor loop (doc/design_review.rst, R1 to R17 and P1 to P4) were built and run block by block, and then together at tt, in commit be561f7, which is kept in this repository's history as the second parent of the merge that follows it. They are not in this tree, because their benches need more CPU than CI allows. That commit holds identical input buffers in the PFD, a pump with a 3-bit current code set from a voltage over an rppd, vcm at 0.47·vdd, trip points at Vd = -0.70 and -0.12 V, a prescaler held in reset with a latched clock gate in the counter, an outbuf whose current follows a matched rppd, the VCO bench on pll_osc with settling checked before every reading, the loop bench with the count run over ten cycles, a settle run sized by the model and a reference settled before release, the phase-domain model with drift and relock, and the noise bench.
+bench/loop.tcl runs the specification's two-run form at the corner of the run. Every run is a deck in the bench's own folder, and the bench prints the CPU of each run and its cost a simulated nanosecond.
 
-Figures at tt from signoff sim of the benches named, on that line of work (the loop bench on its commit ca34814, whose circuits and loop bench are those of be561f7, and the vco bench on its band-edge commit 1d858fc), all on schematic blocks:
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Step
+     - Gives
+   * - lockpoint_B
+     - pll_osc with the divider running, the output buffer and its load, vp and vn forced from -0.78 to 0 V over 30 ns after 10 ns
+     - 50 a tank cycle
+     - the count run's lock point, KVCO,diff over the trip window, the band
+   * - lockpoint200_B
+     - the same deck, a 0.3 V ramp over 12 ns after 10 ns, centred where the trapezoidal slow-down puts the lock point
+     - 200 a tank cycle
+     - the settle run's lock point, gain and curvature
+   * - precharge
+     - refbuf alone for 50 reference periods
+     - 10 ps
+     - the settled level of the coupling node, and the reference period drift
+   * - settle_startN
+     - the settle deck for 3.5 reference periods
+     - 10 ps
+     - the start error, to set the fitted oscillator's phase
+   * - settle
+     - pll_loop and bias on transistors, the fitted oscillator and divider, fb through a copy of the counter's output stage
+     - 10 ps
+     - lock_error_ps, start_error_ps, the phase-step comparison
+   * - count
+     - the whole transistor deck for 12.5 reference periods from the release request
+     - 50 a tank cycle
+     - count_min, count_max, correction_sign, power_mw
+
+The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 steps a cycle and 82 ppm at 200. At 36 MHz/V the two lock points therefore lie about 0.25 V apart, and each run starts from the one read at its own step. The prescaler pulls the tank in a pattern that repeats every divider period, so the ramps are read in groups of 30 tank cycles on the wide ramp and 15 on the fine one. The band is moved from the vco bench's guess until the count run's lock point lies within 0.25 V of -0.25 V, so that the settle run's falls inside the trip window.
+
+The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp, and the run length from ``model/loop_model.py runlength``. ``model/loop_model.py compare`` takes the settle run's own edges, gain and pump current. The code lines are driven through 1 kΩ, like the run request.
+
+refbuf's coupling node (0.6 pF with 50 kΩ) starts every loop run at the level that the run precharge reaches, read half a nanosecond before a rising reference edge, which is where the loop runs start. Every run measures the reference period drift within three periods of the release request, and the bench stops if it exceeds 0.1 ps. The drift compares periods two apart and leaves out the run's first edge, which follows the operating point.
+
+Figures per run
+~~~~~~~~~~~~~~~
+
+Each figure below is from the schematic. The first tt run used 10-cycle groups on the ramps, code 3 and a 1,080 ns settle run, since model/loop_model.py was not yet in the tree, and was stopped in the second pass of its count run, so it has no power or comparison. The final tt run is signoff sim of the bench loop at tt on the committed bench. The ff_cold run had the 30-cycle groups but still its .meas lines, and was stopped in the second pass of its count run, and its count figures and model_error_pct were computed from its own files with the commands the bench uses.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt, first run
+     - tt, final run
+     - ff_cold
+   * - band guess, band of lock
+     - 64, 57
+     - 64, 57
+     - 80, 74
+   * - count-run lock point (V, MHz/V)
+     - -0.2676, 36.0
+     - -0.2627, 36.5
+     - -0.3205, 28.6
+   * - settle-run lock point (V, MHz/V)
+     - -0.5133, 36.9
+     - -0.5068, 33.8
+     - -0.6359, 16.9
+   * - KVCO,diff over the trip window (MHz/V)
+     - 26.0 to 44.8
+     - 33.4 to 37.3
+     - 18.3 to 30.5
+   * - pump code
+     - 3
+     - 3
+     - 6
+   * - run_ns (residual_ps)
+     - 1080
+     - 956 (0.684)
+     - 1042 (0.130)
+   * - reference drift at release, settle and count (ps)
+     - 0.078, 0.066
+     - 0.078, 0.066
+     - 0.031, 0.069
+   * - lock_error_ps
+     - 10.06
+     - 10.04
+     - 7.76
+   * - start_error_ps
+     - 29.96
+     - 29.96
+     - 29.98
+   * - count_min, count_max, correction_sign
+     - 30, 30, 1
+     - 30, 30, 1
+     - 30, 30, 1
+   * - count run: mean error (ps), Vd change (mV), start frequency error (MHz)
+     - 175.9, 388.8, 0.81
+     - 175.3, 387.6, 1.00
+     - 104.1, 333.2, 5.69
+   * - power_mw
+     -
+     - 24.51
+     -
+   * - model_error_pct
+     -
+     - 16.09
+     - 25.93
+
+The final tt run took 2,453 s of ngspice CPU and 2,749 s of wall time on a shared machine: 153 s for the trim fit, 216 and 198 s for lockpoint_64 and lockpoint_57 (5.4 and 5.0 s a simulated ns), 401 s for lockpoint200_57 (18.2 s a ns), 36 s for the precharge, 68 s for three settle starts, 878 s for the 956 ns settle run (0.91 s a ns) and 501 s for the count run (8.8 s a ns). The settle and lock-point rates were 0.82 and 4.4 s a ns in the first run, when the machine was less loaded.
+
+CPU of the whole deck
+~~~~~~~~~~~~~~~~~~~~~
+
+Solver settings were compared on the first 14 ns of the count run at tt (band 57, trim dp1 20, dp2 6, dn1 41, dn2 59), run by hand with bench/dev-env.sh. The figures compared were the tank frequency before and after release, the first reference and feedback edges, Vd at the end and the mean supply current. Each of these decks still held a .meas line, so each ran its transient twice (see below), and the times are those of two passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - Change of the compared figures
+   * - reltol 1e-4 (the first setting)
+     - 296
+     - reference
+   * - reltol 1e-4, .save of the written vectors only
+     - 292
+     - none
+   * - reltol 1e-4, KLU
+     - none
+     - the operating point failed (singular matrix at a prescaler resistor node)
+   * - reltol 1e-3
+     - 264
+     - 0.002 MHz, 0.01 ps, 1 µA of 19.2 mA
+   * - reltol 1e-3, no gmin stepping (gminsteps=0, noopiter), with the new pump and divider
+     - 229 (230 without)
+     - none comparable, since the two found different operating points
+   * - reltol 1e-3, abstol 1e-10, vntol 1e-4, no gmin stepping
+     - 225 (229 without)
+     - 0.008 MHz, 0.01 ps, 0.2 µA
+
+reltol 1e-3 is kept for the whole deck. The other settings saved 2 % or less and were not kept. The operating point alone took 50 s at reltol 1e-4, where dynamic and true gmin stepping both failed before source stepping converged. Gear integration was not tried, because the lock point is read with the trapezoidal rule.
+
+Retiming flop set in the operating point
+   A count run at reltol 1e-3 found an operating point with refbuf's run retiming flop set, so rstb was high and up asserted from the start, and Vd rose from -0.25 to +0.16 V within the first nanosecond. The flop has no defined state in the operating point. The loop runs now give its nodes and rstb initial conditions in the reset state.
+
+Reference period alternates
+   The first drift measure compared successive periods and read 0.72 ps after 70 periods of the precharge run. The periods alternate by ±0.36 ps because the clk divider in refbuf loads the reference chain on every other edge. Periods two apart are now compared.
+
+Every transient run twice
+   Every deck with a .meas line ran its transient twice under ngspice -b, first for the control block and then again for the batch output. The count run of the first tt run below took 570 s for its first pass and was stopped in its second. The measures now sit in the control block, after run. One pass of the whole deck costs 8.8 s a simulated nanosecond at reltol 1e-3 in the final tt count run, against the 16 s given before for the whole deck.
+
+Prescaler pull on the lock-point ramp
+   On groups of 10 tank cycles, KVCO,diff over the trip window at tt read 26.0 to 44.8 MHz/V, and the ff_cold ramp was refused as not monotonic. The points alias the prescaler's pull, which repeats every divider period of 30 cycles. Read from the same tt ramp in groups of 30 cycles the range is 33.4 to 37.3 MHz/V, and the ff_cold ramp is monotonic.
+
+Oscillator drift at ff_cold (open)
+   During the 10 ns hold before the ramp, the ff_cold tank at band 74 fell from 7375 to 7364 MHz between 2 and 9 ns, and it is still falling when the ramp starts. Both lock points at ff_cold therefore carry part of this drift. A longer hold costs about 18 CPU seconds a nanosecond at 200 steps a cycle, and a shorter gate-bias time constant in vco_core would remove the cause.
+
+Static phase offset at tt (open)
+   The final tt settle run settles to a static offset of -9.9 ps (feedback early), with ±0.18 ps of alternation from the reference periods, so lock_error_ps is 10.04 ps and lock_tt is missed by 0.04 ps. The earlier -8.5 ps came from a run at Vd = -0.25 V with the previous pump and an unsettled reference. A 600 ns settle run by hand at the same lock point, with fb driven from the fitted divider through 1 kΩ and no counter output stage, gave a mean of -9.9 ps over cycles 136 to 146, against -10.5 ps with the stage in the final run. The feedback edge rate therefore accounts for about 0.5 ps, and the rest lies in the PFD and pump, which this bench does not separate.
+
+Model agreement at ff_cold (open)
+   At ff_cold model_error_pct is 25.9 %, over the specification's 20 %, with the settle run's oscillator at 16.9 MHz/V and code 6. That gain was read on the fine ramp while the tank was still drifting, so the comparison may change once the oscillator settles before the ramp.
+
+Phase-domain model
+------------------
+
+model/loop_model.py holds the loop in the s domain and cycle by cycle. Each control line has R in series with C1 and C2 across, and the pump drives Icp into one line as it draws Icp from the other, so the differential control Vd = vp - vn sees 2·Icp·Z(s) with Z(s) = (1 + sRC1) / (s(C1 + C2)(1 + sRC1C2/(C1 + C2))). The open-loop gain is G(s) = 2·Icp·KVCO·Z(s)·exp(-sT/2) / (N·s), where KVCO is KVCO,diff in Hz/V, T the reference period and Icp the pump's charge per unit of phase error measured at the chosen code. The half period of delay stands for the pump acting once a reference period. The bandwidth is the highest frequency at which the magnitude of G/(1 + G) is still 1/√2, and the phase margin is 180° plus the phase of G where its magnitude is 1.
+
+R, C1 and C2 are read from the filter subcircuit of the run's netlist with the kit's rppd and cap_cmim equations and the sheet figures of the corner's passives at its temperature, taken from the run's header. They agree with an ngspice .op and .ac of the same devices within 0.05 % at typ, 27 °C, wcs, 125 °C and bcs, -40 °C.
+
+The time-domain parts step a tri-state PFD on the ref and fb edges, so its characteristic wraps at ±2π, and drive the exact RC network with the pump current between edges. The oscillator phase is integrated on 16 steps a reference period. The logic's rules act on top of it:
+
+- The window is sampled on each rising edge of clk (122.88 MHz) against the trip points -0.70 and -0.12 V.
+- The tracker steps the band by one when hi or lo holds for eight samples, and then waits 512 clk cycles.
+- A count window is 16 reference cycles, closed half a period from the fb edges.
+- Lost is asserted on a wrong count or on an UP or DN pulse over 500 ps, reset pulse included.
+- Locked needs four clean windows in a row with hi and lo low, and hunt is two opposite steps within 64 µs.
+
+The drift ramp runs from -40 to 125 °C at 10 °C/s. Frequency against Vd at the N = 30 lock band is read at -40, 27 and 125 °C with the trim held and joined by a quadratic in temperature, and the band step is the coarse pass's slope at 7.3728 GHz. Vd follows the lock point analytically until it reaches a trip point, and each step is then run cycle by cycle from 1 µs before the trip to 5 µs after the step (longer if the phase error is not back under 20 ps). One segment is run on for 20 µs in the bench (500 µs in make drift) as a cross-check against the analytic lock point.
+
+Relock starts at the wake request from the preset voltages measured with the pump off and the preset closed. The loop is taken to have been locked at either trip point before standby, and the oscillator curve is taken 20 °C warmer or colder, which gives four cases of which the worst is printed. The release lands one reference period after the request with the counter's measured release error on its first fb edge, and the standby leakage difference of vp and vn is added as a constant current. Relock ends when the phase error stays under 20 ps with locked asserted.
+
+The run length for the loop bench is the time after which a 37 ps step (30 ps of start error against 7 ps of offset) stays under 1 ps at 0.8 times the loop gain, plus ten reference cycles. The comparison with the settle run takes the static offset from the mean of its last ten cycles and compares the rest with the model's response to the same step.
+
+The model bench (tclsh bench/pll.tcl model) measures its blocks at the run's corner and then runs the model. The CPU in the table is that of the tt run before the vco bench moved to the pll_osc fixture:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Content
+     - CPU at tt (s)
+   * - coarse_27, fit_1a to fit_2b
+     - vco::fit_trim: oscillator, tank and DACs, trim fitted at the corner's temperature
+     - 130
+   * - ramp_n30_b64, ramp_n30_b60, ramp_n31_b40
+     - Vd from -0.8 to 0 V at the lock bands of N = 30 and 31 (the first band from the coarse pass, moved once)
+     - 63
+   * - ramp_n30_b60_m40, ramp_n30_b60_125
+     - the N = 30 band at the other two temperatures with the trim held
+     - 47
+   * - pump_3, pump_1, pump_0
+     - bias, PFD, pump and filter from edge drivers at -20, 0 and 20 ps, standby leakage and preset levels by .op, at code 3 and at the chosen codes
+     - 177
+   * - release
+     - bias, prescaler and counter from a 0.5 V tank-like source through 280 Ω, first fb edge after rstb
+     - 32
+   * - isf, tank_noise, pump_noise_off, pump_noise_on
+     - the oscillator and pump noise of bench/noise.tcl at tt, for the jitter estimate
+     - 99
+   * - whole bench
+     - 550.6 s of ngspice CPU, 7 s of model CPU, 591 s wall
+     -
+
+Results at tt, from make model (signoff sim, schematic blocks, model figures), with the vco bench as it was before it moved to the pll_osc fixture:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - N = 30
+     - N = 31
+   * - lock band, lock point
+     - 60, Vd -0.431 V
+     - 40, Vd -0.392 V
+   * - KVCO,diff at -0.70 / -0.12 V, highest in the window (MHz/V)
+     - 27.17 / 30.92, 35.05
+     - 31.05 / 33.47, 38.63
+   * - pump code, charge gain per line (µA)
+     - 1, 266.5 and 269.1
+     - 0, 243.6 and 243.0
+   * - bandwidth (MHz)
+     - 2.619 / 2.982 / 3.389
+     - 2.631 / 2.837 / 3.281
+   * - phase margin (°)
+     - 61.2 / 61.2 / 60.8
+     - 61.2 / 61.2 / 60.9
+   * - run length, residual
+     - 891 ns, 0.725 ps
+     -
+   * - drift: band steps, lock losses
+     - 1, 0 (peak error 97 ps, longest pulse 211 ps)
+     -
+   * - relock, worst of four cases
+     - 907 ns
+     -
+   * - jitter, 10 kHz to 30 MHz (estimate)
+     - 194 fs
+     -
+
+The reset pulse was 114 ps, the standby leakage -118 pA on vp and -161 pA on vn, the preset Vd -0.395 V and the counter's release 4258 ps, 189 ps after the next reference edge. The frequency drift at a fixed band and Vd = -0.4 V is at most 9.3 ppm/°C. The ff_cold and ss_hot figures are in the sign-off report.
+
+The circuit fault tests/faults/filter_c2_slip.patch draws both ripple capacitors C2 with the size of a C1 device (7.5 pF instead of 0.95 pF). make model on a patched copy at tt gave a phase margin of 27.0 to 28.7° and a bandwidth of 1.66 to 2.02 MHz, so phase_margin and loop_bandwidth were both missed there.
+
+Differential pump counted once
+   The cycle-by-cycle loop first put Icp, not 2·Icp, into the differential network, so its step response decayed at half the rate of the s-domain loop. The known-answer test of a critically damped second-order loop caught it, and the pump now drives 2·Icp into the differential network.
+
+Prescaler starved in the release run
+   The first release run loaded every unused bias output with a receiving diode, ib_cml included, so the prescaler got no current and ck never toggled. Only the outputs that a run leaves unused are loaded now.
+
+Too few points on a ramp
+   At 10 cycles a point, a 20 ns ramp gives 14 points, too few for the fifth-order fit of frequency against Vd. The model reads 4 cycles a point, about 36 points.
+
+Pump code from the nominal current
+   The second tt run chose the codes from the nominal pump current and gave 3.52 to 4.55 MHz, over the 4 MHz limit at the top of the window. The pump bench's charge per unit of phase error is 1.44 times the nominal current at code 3, because the PFD's pulse-width gain is above 1. The model bench now measures the charge gain at code 3 first and chooses each code from that ratio (code 1 for N = 30 and 0 for N = 31 at tt), which gave 2.62 to 3.39 MHz. The code command takes the ratio as --charge-ratio, and without it assumes 1, as the loop bench calls it now.
+
+Tracker during acquisition
+   The first tt run, with a prescaler that ran free through the release, had a release error of -341 ps and gave a relock of 5.1 µs. The proportional path holds Vd several hundred millivolts from C1 while the phase error is that large, so lo held for eight samples, the tracker stepped the band the wrong way and waited 512 clk cycles before stepping back. With the prescaler held in reset by rstb the release error is +189 ps and relock is 907 ns. The logic steps the band whenever hi or lo holds, locked or not, so a large release error can still set off a step during acquisition.
+
+Bench time-out with the pll_osc fixture (open)
+   Once the vco bench measured the oscillator on pll_osc, the coarse pass and trim fit of a tt model run took 1048 s of ngspice CPU and its ramps 117 to 154 s each, against 130 and 21 to 30 s before. The run was stopped by signoff's 30-minute limit before the model ran, and the bench's limit is now 60 minutes. The bench is over its budget of about 10 CPU-minutes, and most of it is the trim fit.
+
+Unequal charge gain at the lower window (open)
+   In that run the N = 30 lock point fell to Vd = -0.636 V, and the pump at code 0 gave 223.6 µA a ps of phase error on vp against 302.1 µA on vn. The model takes the mean of the two lines. The cause in the pump has not been looked into.
+
+Temperature points read early (open)
+   The ramps at -40 and 125 °C of the first runs started reading 2.5 ns after the kick, while the oscillator's AC-coupled bias can take about 20 ns to settle at ff_cold, and the drift and relock figures above rest on them. The ramps now hold for the settling that the vco bench's coarse pass measures at the run's temperature (8.5 ns at tt) and read in groups of six cycles. The settling at the other two temperatures is not measured.
+
+Noise and jitter
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate built from simulated sensitivities and .noise (bench/noise.tcl, model/noise.py). Every figure in this section comes from the schematic.
+
+The impulse sensitivity function (ISF) is read from one transient of the vco fixture (pll_osc with the coil and the converter load, divider held in reset) at the lock band, trim and Vd, at 100 steps a cycle. After 4 ns, 24 charge kicks go into tankp, alternately 2 and 4 fC, about 8 cycles apart. Each pair of kicks lands at the next fraction of the cycle in a van der Corput sequence, so the kicks of each size spread over the cycle and the two sizes sample nearly the same phases. The phase that each kick leaves is fitted on the rising crossings of tankp - tankn, as a quadratic drift in the cycle count plus a step, from the end of the previous kick's recovery to the next kick. The two crossings after a kick are left out. The shifts are then fitted as the charge times a Fourier series to the third harmonic, plus one shift common to every kick. Each size's ISF is fitted on its shifts less that common shift, and the larger rms gap between a size's fit and the common fit is the linearity figure. The normalised Γ uses qmax = C·A, with C the coil's resonant capacitance of one side and A that side's amplitude.
+
+The tank's noise sources come from .noise (Sparse 1.3, never KLU) of the same fixture without the coil, at 12 phases of the last cycle before the first kick. tankp and tankn are held by sources at their values at that phase. The gates of the core and ibn are fed their values through 1 MH inductors, which set the bias at DC and leave those nodes free at every analysed frequency. The short-circuit noise currents of tankp, of tankn and of their sum give each side's density and the correlation of the two sides. Each side's noise is taken as one device noise modulated over the cycle. The dc term of its effective ISF carries the density at the offset (flicker and the bias chain's noise), and the harmonics carry the density at the carrier. The ISF of tankn is that of tankp half a cycle later. The coil's loss adds 4kT over its parallel resistance across the tank.
+
+The pump's noise is the difference of the two lines' short-circuit currents with vp and vn held at the lock point. Idle (up and dn low), the lines take only the CMFB injectors' noise. During a pulse they take the current that the dummy nodes take while idle, because each servo makes its sink (or source) follow the fixed device between pulses. That current is the dummy nodes' voltage noise with every loop closed, times the admittance of a dummy node with the servo output held. The pulse's white part is scaled by the pulse width over the reference period (d), and its low-frequency excess by d². The model bench passes the reset pulse of its pump run, and the noise case of bench/pll.tcl uses 150 ps, the top of the plan's window.
+
+model/noise.py jitter integrates each source at the output from 10 kHz to 30 MHz with the model's open-loop gain G:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Transfer to the output phase
+   * - reference, -150 dBc/Hz
+     - N²·\|G/(1 + G)\|²
+   * - oscillator, free-running L(f)
+     - \|1/(1 + G)\|²
+   * - pump, difference of the lines' currents
+     - (KVCO·\|Z\|/f)²·\|1/(1 + G)\|², Z the filter impedance of one side
+   * - filter resistors, 4kT/R each side through R + 1/(sC1)
+     - as the pump
+   * - trim DACs, largest of the four output densities
+     - (2·KVCO/f)²·\|1/(1 + G)\|²
+
+The DAC term is a bound, because it puts the whole KVCO,diff on one segment whose turn-on moves with its DAC voltage. The total is the root sum of squares.
+
+The figures below come from the tt noise case's trim (dp1 19, dp2 7, dn1 43, dn2 60, vco::fit_trim) and lock point (band 62, Vd = -0.396 V, 40.96 MHz/V, run lockpoint_62). The noise runs were then made from that point by the same procedures (run folder tt_osc5), with pump code 1 (179 µA nominal) and the 150 ps pulse. doc/figures/phase_noise_tt.png is drawn from them by model/plots.py phase_noise, which the noise case calls.
+
+.. list-table:: Noise at tt, 1.20 V, 27 °C (estimates from the schematic)
+   :header-rows: 1
+
+   * - Figure
      - Value
      - Run
-   * - Largest phase error, last ten reference cycles
-     - 8.58 ps
-     - loop bench, settle run of 993 ns
-   * - Tank cycles a reference cycle, correction sign
-     - 30 in each of ten, right sign
-     - loop bench, count run
-   * - Power
-     - 22.5 mW
-     - loop bench, count run
-   * - Model against transistors on the phase step
-     - 39.0 %
-     - loop bench, settle run against the model at the nominal pump current
-   * - Output range, overlap, largest step
-     - 7.166 to 7.858 GHz, 61.8 %, 14.2 MHz
-     - vco bench, one mismatch sample at tt
-   * - KVCO,diff, deviation, KVCO,CM
-     - 38.8 MHz/V, 4.4 %, 10.6 %
-     - vco bench, tt corner run
+   * - ISF rms and dc, one side, normalised to qmax
+     - 0.366, 0.0008
+     - isf
+   * - ISF gap between 2 fC and 4 fC kicks
+     - 2.8 %
+     - isf
+   * - crossing fit residual, step common to every kick
+     - 0.18 fs, 0.30 fs
+     - isf
+   * - noise current of one side at the carrier
+     - 21.2 pA/√Hz
+     - tank_noise
+   * - noise current of one side at 3 MHz
+     - 324 pA/√Hz
+     - tank_noise
+   * - flicker corner of the tank noise current
+     - 1.22 MHz
+     - tank_noise
+   * - free-running L(1 MHz)
+     - -104.5 dBc/Hz
+     - isf, tank_noise
+   * - corner between the 1/f³ and 1/f² regions of L(f)
+     - 0.71 MHz
+     - isf, tank_noise
+   * - trim DAC noise at 1 MHz, largest of four
+     - 27.1 nV/√Hz
+     - tank_noise
+   * - pump pulse noise at 1 MHz, and its white level
+     - 1.8 pA/√Hz, 40 pA/√Hz
+     - pump_noise_off, pump_admittance
+   * - pump noise at 1 MHz with the servos held, for comparison
+     - 145 pA/√Hz
+     - pump_noise_on
+   * - pump idle noise at 1 MHz
+     - 1.2 pA/√Hz
+     - pump_noise_off
+   * - pump noise at the loop input at 1 MHz (Icp = 179 µA)
+     - -156.3 dBc/Hz
+     - pump_noise_off, pump_admittance
 
-An earlier model bench run at tt, before the vco bench moved to pll_osc, gave 2.62 to 3.39 MHz of bandwidth and 60.8 to 61.2° of phase margin over N = 30 and 31 and the trip window (model), and a noise bench run at tt gave an estimated 200 fs of jitter from 10 kHz to 30 MHz, 184 fs of it from the oscillator (model estimate from the oscillator's impulse sensitivity and .noise).
+.. list-table:: Jitter at tt from 10 kHz to 30 MHz (estimate)
+   :header-rows: 1
 
-CI time of the repaired benches
-   On the pll_osc fixture a transient costs about 5 CPU-seconds a simulated nanosecond, four times the bare oscillator, and every reading waits for the oscillator's AC-coupled bias (8 to 16 ns) and, after a bank step that releases bits, for their nodes to charge through the weak pull-ups (about 10 ns, 15 ns allowed). A vco corner run then takes about 92 CPU-minutes, a mismatch sample 48, a temperature end about 48, the loop bench 50 and the model bench 35. signoff starts runs in the order of the rows, so the vco runs fill the cores first and the loop runs would start only after about an hour. The whole CI came to 130 minutes or more against its 120-minute limit, so the CI run started on that commit was stopped. The trim fit and coarse pass must move to a cheaper fixture or a shared first run, the mismatch samples must read only the bands inside 7.32 to 7.68 GHz, and KLU and fewer steps a cycle must be measured on the pll_osc decks.
+   * - Source
+     - Jitter (fs)
+   * - oscillator
+     - 184
+   * - reference
+     - 55
+   * - trim DACs (bound)
+     - 44
+   * - pump
+     - 29
+   * - filter resistors
+     - 23
+   * - total, root sum of squares
+     - 200
 
-PFD charge gain (open)
-   With identical input buffers the PFD gives 2 to 2.7 times the pump's nominal charge per unit of phase error over the corners (bench/pfd_pump.sp and the model bench's pump run in that commit). The loop bench still compares its settle run with the model at the nominal current, which leaves the 39 % gap above, and the pump code chosen from the measured gain is the lowest, where the bandwidth at N = 31 still reaches 4.2 MHz at the top of the trip window. The cause has not been found.
+The noise runs took 334 s of ngspice CPU at tt: 281 s for isf, 49 s for tank_noise and 3 s for the three pump decks. That is over the model bench's budget of about 4 minutes a corner, and nearly all of it is the ISF transient of pll_osc at 100 steps a cycle.
 
-Pump common mode (open)
-   In that commit the pump's CMFB leaves -96 mV of a 30 mV common-mode step after 300 ns at tt and -126 mV at ss_hot. A weaker first inverter on upb and dnb cut the drift at tt from 23 to 2.5 mV in a 100 ns trial, which has not been run further.
+ISF settling at ff_cold (open)
+   At ff_cold the noise case stopped at the lock point, which was refused at band 74 as in the loop bench. A partial run (run folder ff_osc5) took the trim of an earlier fit at -40 °C (dp1 23, dp2 11, dn1 37, dn2 54), band 74 at Vd = -0.4 V (7.443 GHz) and an assumed KVCO,diff of 30 and 40 MHz/V. It gave an ISF rms of 0.347, L(1 MHz) = -103.4 dBc/Hz and 241 and 211 fs. Its kick fit is weaker (1.5 fs of residual, 9.8 % between sizes), because 4 ns after start-up the AC-coupled bias is still settling at ff_cold. The ISF run would need the vco bench's measured settling time there.
+
+Bias chain sets the oscillator's close-in noise (open)
+   The tank's noise current is 21 pA/√Hz at the carrier, but 324 pA/√Hz at 3 MHz and 9.7 nA/√Hz at 1 kHz. A per-device .noise at 1 MHz, at one bias point of an earlier deck that held the core, tank and DACs alone, put most of it in the core's NMOS mirror reference (xref, 0.7/0.13 µm, mirrored 1:45 into the pair), the bias block's xmp2 and the PMOS gate resistors (xrgp1, xrgp2). The gate resistors and coupling capacitors filter this noise only above about 40 MHz, so it reaches the pair's gates and is upconverted through the dc term of the effective ISF. It gives the 1/f³ region and most of the free-running L(1 MHz). A longer reference device and an RC filter between ibn and the gate resistors would lower it. Neither has been tried.
+
+Kick fit over the whole run
+   A single fit of all crossings, a degree-8 polynomial drift plus one step a kick, left 129 fs of residual, and the 2 fC and 4 fC kicks disagreed by 136 %. The bias still moved the period by about 1 fs a cycle over the 50 ns run, which no polynomial of that degree follows. The fit is now local to each kick.
+
+Kicks folded into eighths
+   The kicks first landed 8.618 cycles of the target period apart. The lock band ran 0.1 % fast, so the step became 0.626 cycle, close to 5/8, and the kicks of each size fell on four phases only. The per-size fits then disagreed by 84 %. The van der Corput fractions do not depend on the period in this way.
+
+Steps forced by the kicks
+   At 50 steps a cycle the simulator's short steps at each kick's breakpoints lagged less than the trapezoidal rule does elsewhere, and every kick left about 6.6 fs of phase step of its own whatever its charge. The ISF's dc and the per-size gap (8 %) were dominated by it. The ISF run now uses 100 steps a cycle, where the common step is 0.3 fs, and the fit takes it out as a constant.
+
+Pump held in its on state
+   A static on state (up and dn high) leaves the dummy nodes and the servo outputs without their loops. The servo amplifiers then drove their outputs to a rail, and the CMFB's 400 kΩ resistors passed their vmax. Holding the servo outputs at their idle values gave 145 pA/√Hz at 1 MHz, and feeding them through inductors instead gave 538 pA/√Hz (the pump before its current code), because the servo's noise then integrates on its 2 pF. Neither credits the servo's tracking between pulses, which the dummy-node reading does, and at 1 MHz the pulse noise falls to 1.8 pA/√Hz. Between about 25 and 80 MHz the servo loops peak (142 pA/√Hz at 40 MHz against 38 pA/√Hz held), which points to lightly damped servos. That has not been looked at further.

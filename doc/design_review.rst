@@ -29,7 +29,7 @@ First review
      - With C2 the closed-loop bandwidth is 3.17 MHz rather than 2.8 MHz, and the high side of the tolerance stack reaches 4.0 to 4.5 MHz at N = 31.
      - binding
      - Bandwidth from the full third-order response; loop values 100 µA, 23 kΩ, 15 pF, 0.95 pF at 80 MHz/V; spread budget ×0.74 to ×1.33.
-     - Rows loop_bandwidth and phase_margin of the model, worst over both N and the tracking window (model still to come).
+     - Rows loop_bandwidth and phase_margin of the model bench, printed for N = 30 and 31 at the lock point and both trip points.
    * - O4
      - Starting at the preset's Vd leaves up to half a band step of frequency error, which takes longer to settle than the run allows.
      - binding
@@ -44,7 +44,7 @@ First review
      - A wake that releases the divider from the logic clock starts 2.3 ns out of phase with 20.7 MHz of error, and relock takes about 4.6 µs.
      - binding
      - PFD reset input; counter and PFD released together by a flop on the rising edge of ref (in refbuf); pump outputs at high impedance in standby; preset at wake only when the window reports Vd outside.
-     - The loop bench starts every run through that release; the logic bench's standby and wake case. The relock row waits for the model.
+     - The loop bench starts every run through that release; row relock (model bench, with the measured release delay and standby leakage); the logic bench's standby and wake case.
    * - L2
      - The narrowest corner leaves 5.5 ps of a 50 ps start after 600 ns, plus up to 5 ps of static offset.
      - binding
@@ -59,17 +59,17 @@ First review
      - No bench measures frequency against temperature at a fixed band and trim, and a linear phase model cannot produce a count error.
      - binding
      - KVCO and band centres at -40, 27 and 125 °C with the corner's trim held; a piecewise ramp with a wrapping PFD and the logic's count rule.
-     - The vco bench fits the trim at the corner's own temperature and holds it at both ends; the planted fault tests/faults/tracker_wrong_way.patch, which the logic bench must catch. Row drift_lock waits for the model.
+     - The vco bench fits the trim at the corner's own temperature and holds it at both ends; row drift_lock (model bench); the planted fault tests/faults/tracker_wrong_way.patch, which the logic bench catches.
    * - L5
      - cal_fail accepts two band steps of final error, and the search visits bands above 7.68 GHz that the divider was not planned for.
      - lesser
      - cal_fail at one step plus two counts and at either end of the bank; the divider counts to the top of the bank at every corner.
-     - bench/divider.sp at the bank's top frequency at each corner; the logic bench's cases with the target above the top band, below the bottom one and in a gap of the bank.
+     - bench/divider.sp at the bank's top frequency at each corner; the logic bench's cases with the target above the top band and below the bottom one, and in a gap of the bank.
    * - B1
      - At ss_hot with N = 31 the loop gain rises far enough to put the bandwidth at 4.06 to 4.37 MHz.
      - binding
      - As O3, with KVCO held to ±8 % over the tracking window and Icp·R to ±5 %.
-     - Row loop_bandwidth at ss_hot, N = 31, at the window edges (model still to come).
+     - Row loop_bandwidth at ss_hot, N = 31, at the window edges (model bench).
    * - B2
      - The trapezoidal rule slows the tank by (ωh)²/12, 10 MHz at 2.7 ps, so a lock point read at another step starts the loop 0.1 V off.
      - binding
@@ -89,7 +89,7 @@ First review
      - A brute-force temperature ramp is 4×10⁹ reference cycles.
      - CI time
      - Piecewise ramp with one short brute-force segment as a cross-check.
-     - Row drift_lock and the model bench's CPU time (model still to come).
+     - Row drift_lock and the model bench's CPU time; make drift runs longer segments cycle by cycle.
 
 Second review
 -------------
@@ -113,13 +113,13 @@ A second reading of the plan and the specification, with no simulation, gave fou
    * - S2
      - C1 leaks in a 2 s standby, both control lines droop together, the window still accepts Vd, the preset stays open, and a CMFB acting through 150 ps reset pulses needs more than 1.4 µs to restore the common mode, so relock passes 2 µs.
      - binding
-     - Partly. The logic keeps the preset closed through standby and opens it one clk edge after the release. The relock model, which must start from the preset voltages with the worst Vd after a 20 °C change, is not built yet.
-     - The logic bench's standby case, which checks the preset at every clk edge; row relock, on signoff/pending.
+     - Fixed in the logic and the model. The logic keeps the preset closed through standby and opens it one clk edge after the release, and the relock model starts from the preset voltages with the worst Vd after a 20 °C change (either trip edge, either direction).
+     - Row relock (model bench); the logic bench's standby case, which checks the preset at every clk edge.
    * - S3
      - With tracking off, a 1 MHz frequency error slips one cycle every 30 µs, so one count window in 460 is wrong and locked is asserted about 99 % of the time; a random counter phase at cold start gives exact counts with 1 ns of error.
      - binding
-     - Partly. In the logic a flag for an UP or DN pulse longer than about 500 ps asserts lost, and locked needs four exact windows with no such pulse and with hi and lo low. No circuit raises the flag yet, and the drift model is not built.
-     - The logic bench's slipping-loop, long-pulse and random-release cases; row drift_lock, on signoff/pending.
+     - Fixed in the logic and the drift model: a flag for an UP or DN pulse longer than about 500 ps asserts lost, and locked needs four exact windows with no such pulse and with hi and lo low. The circuit that raises the flag from the PFD's pulses is not built, so on transistors only the count rule acts.
+     - Row drift_lock; the logic bench's slipping-loop, long-pulse and random-release cases. The flag's circuit stands on signoff/pending.
    * - S4
      - With both gate pairs AC-coupled and biased apart, nothing sets the DC level of the oscillator outputs, so a 10 % n/p current difference moves it about 0.25 V and can push a pair into triode.
      - binding
@@ -129,7 +129,7 @@ A second reading of the plan and the specification, with no simulation, gave fou
 Review of the first loop on transistors
 ---------------------------------------
 
-The first closed loop on transistors, locked at tt, was read as netlists, as benches and as a re-derived loop, with short NumPy models; two cases (R8, R17) were read from the waveforms of a CI run's own decks. The plan was revised for each case and then read once more (P1 to P4). The repairs of this tree's circuits and benches are still to come for every case but R14, and each stands on signoff/pending under review-transistor-loop.
+The first closed loop on transistors, locked at tt, was read as netlists, as benches and as a re-derived loop, with short NumPy models and no new simulation; two cases (R8, R17) were read from the waveforms of a CI run's own decks. The plan was revised for each case and then read once more (P1 to P4).
 
 .. list-table::
    :header-rows: 1
@@ -143,105 +143,105 @@ The first closed loop on transistors, locked at tt, was read as netlists, as ben
    * - R1
      - The loop settled at -8.5 ps at tt while the pump bench showed about 1 ps, because the PFD's TSPC flops took their clocks straight from ref and fb, whose edge rates differ by more than two to one, and a flop fires later on a slow edge.
      - binding
-     - Open. One identical two-inverter buffer on ref and on fb inside the PFD, and the settle run's fb through the counter's real output stage.
-     - Rows lock_tt and lock_corners; the static offset at the window's edges and centre on the pump bench.
+     - Fixed. One identical two-inverter buffer on ref and on fb inside the PFD. The settle run's fb passes through a copy of the counter's output stage, and bench/pfd_pump.sp drives ref and fb from copies of the refbuf and counter output stages.
+     - Rows lock_tt and lock_corners; the static offset at the window's edges and centre in bench/pfd_pump.sp.
    * - R2
      - The count run's figures gated nothing, and the run counted nine intervals, not ten.
      - binding
-     - Partly. The rows lock_count_low, lock_count_high and lock_sign now judge the count run's figures. The run must still cover twelve and a half reference periods.
-     - Rows lock_count_low, lock_count_high and lock_sign; count cases with a 29 among 30s in both orders.
+     - Fixed. The count run covers twelve and a half reference periods and prints count_min, count_max and correction_sign.
+     - Rows lock_count_low, lock_count_high and lock_sign; count cases with a 29 and a 31 among 30s in both orders and all four sign cases in tests/test_lock.py.
    * - R3
-     - The settle run's oscillator is fitted to a lock point read at 50 steps a cycle, 9.7 MHz slow, so the pump and window run about 0.25 V of Vd from where the circuit locks.
+     - The settle run's oscillator was fitted to a lock point read at 50 steps a cycle, 9.7 MHz slow, so the pump and window ran about 0.25 V of Vd from where the circuit locks.
      - binding
-     - Open. The settle run must read its lock point at 200 steps a cycle and the count run at its own.
+     - Fixed. The settle run reads its own lock point at 200 steps a cycle, the count run at its own 50. The bench prints both.
      - Rows lock_tt and lock_corners; both lock points in the loop bench's log.
    * - R4
-     - kvco_flat passes a KVCO of the wrong sign.
+     - kvco_flat passed a KVCO of the wrong sign.
      - binding
-     - Open. The KVCO measurement must refuse a mean gain of zero or below.
-     - A falling-ramp test that must fail.
+     - Fixed. The KVCO measurement refuses a mean gain of zero or below.
+     - A falling-ramp case in tests/test_measure.py that must fail.
    * - R5
-     - The VCO bench loads the tank with stand-ins and no wire load, so its rows describe another oscillator than the loop's.
+     - The VCO bench loaded the tank with stand-ins and no wire load, so its rows described another oscillator than the loop's.
      - binding
-     - Open. The VCO bench's fixture must be pll_osc with the coil and the converter load.
-     - Rows range_low, range_high and band_overlap; the band the loop moves to from the VCO bench's guess.
+     - Fixed. The VCO bench's fixture is pll_osc with the coil, the converter load and the bias, the counter held in reset.
+     - Rows range_low, range_high, band_overlap; the loop bench prints the band it moved to from the VCO bench's guess.
    * - R6
-     - With the measured KVCO the 100 µA pump gives 1.03 to 2.24 MHz of bandwidth.
+     - With the measured KVCO the plan's 100 µA pump gave 1.03 to 2.24 MHz of bandwidth.
      - binding
-     - Open. A pump current of about 230 µA with a 3-bit code, from a reference voltage over an rppd.
-     - Rows loop_bandwidth and phase_margin, worst over both N and the trip window.
+     - Fixed. Pump current of a 3-bit code, 160 µA·1.12^code (225 µA at code 3), from a reference voltage over an rppd in the bias, so that Icp·R follows the filter resistor.
+     - Rows loop_bandwidth and phase_margin (model bench, every N and window edge); the code currents at every corner in bench/pfd_pump.sp.
    * - R7
-     - At 33 to 40 MHz/V the 0.36 V tracking window spans less than one band step, so the tracker chatters.
+     - At 33 to 40 MHz/V the 0.36 V tracking window spanned less than one band step, so the tracker chattered.
      - binding
-     - Open. Trip points that span at least 1.25 times the largest band step in frequency, printed by the VCO bench.
-     - Row drift_lock; the VCO bench's window-to-step ratio.
+     - Trip points moved to Vd = -0.70 and -0.12 V. The VCO bench prints the window-to-step ratio, which must be at least 1.25.
+     - Row drift_lock; the VCO bench's window_step_ratio; the logic bench's drift and carry cases.
    * - R8
-     - The benches read the oscillator before its AC-coupled bias has settled, which makes KVCO look negative at ff_cold and band edges 12 % off.
+     - The benches read the oscillator before its AC-coupled bias had settled, which made KVCO look negative at ff_cold and band edges 12 % off.
      - binding
-     - Open. Every reading must wait until the oscillator has settled, checked by its drift.
-     - kvco_flat and lock_corners at ff_cold; the drift printed before each reading.
+     - Fixed. The core's gate-bias resistors are shorter, the VCO bench measures the settling time at its corner, holds that long before any reading and refuses a reading that still drifts by more than 0.2 MHz between groups of six cycles.
+     - kvco_flat and lock_corners at ff_cold; the drift printed before every reading.
    * - R9
-     - At 1.14 V the pump servos lose their input range above Vd of about -0.27 V and the static offset reaches 17.2 ps at ss_hot.
+     - At 1.14 V the pump servos lost their input range above Vd of about -0.27 V and the static offset reached 17.2 ps at ss_hot.
      - binding
-     - Open. Servo inputs over the whole trip window, more headroom on the vn side, and the static offset under 7 ps.
-     - The pump bench's static offset at the window's edges at every corner; lock_corners.
+     - Servo inputs and outputs cover the whole trip window at 1.14 V, output devices and switches widened.
+     - Static offset at the window's edges and centre in bench/pfd_pump.sp at every corner and crossing; lock_corners.
    * - R10
-     - At ss, 1.14 V, -40 °C the p segments cannot reach 40 % of the central range with vcm at vdd/2.
+     - At ss, 1.14 V, -40 °C the p segments could not reach 40 % of the central range with vcm at vdd/2.
      - binding
-     - Open. vcm and the control range re-derived, and the trim fit refusing an unreachable target.
-     - kvco_flat at the crossing run; the trim fit's test.
+     - vcm moved to 0.47·vdd in the bias divider (sim::vcm in the benches); the trim fit refuses an unreachable target and names the segment's reach.
+     - kvco_flat; the trim fit's refusal in tests/test_vco_fit.py.
    * - R11
-     - The prescaler runs free while the counter is held, so the first feedback edge after release lands anywhere in a 542 ps period.
+     - The prescaler ran free while the counter was held, so the first feedback edge after release landed anywhere in a 542 ps period.
      - binding
-     - Open. Prescaler latches held in reset and the counter's clock gated through a latch.
-     - The divider bench's release latency at every corner; row relock.
+     - Fixed. The prescaler's latches are held while rstb is low, the counter resets to the start of a count and takes rstb through a latch open while ck is low. The release latency spreads over 0.80 to 0.85 tank cycles.
+     - Release latency spread in bench/divider.sp at every corner; row relock.
    * - R12
-     - The 800 ns settle run leaves 4 to 5 ps of the 30 ps start, of the same sign as the offset.
+     - The 800 ns settle run left 4 to 5 ps of the 30 ps start, of the same sign as the offset.
      - binding
-     - Open. Run length from the model.
-     - Rows lock_tt and lock_corners; run_ns and its residual in the loop bench's log.
+     - Fixed. The settle run's length comes from the model for a 37 ps transient to fall under 1 ps at a loop gain 20 % below the model's; the bench prints run_ns and the residual.
+     - Rows lock_tt and lock_corners.
    * - R13
-     - The benches' CPU puts CI at 90 to 110 minutes with every part built.
+     - The benches' CPU put CI at 90 to 110 minutes with every part built.
      - CI
-     - Open. Mismatch samples on band edges only, temperature ends on KVCO only, loop runs first, a cheaper whole deck.
-     - Every bench's CPU and the CI wall time in the README.
+     - Measures in the control block (every .meas deck ran its transient twice), reltol 1e-3 on the whole deck (8.8 s a simulated ns from 16), one trim fit a run, mismatch samples on band edges only, temperature ends on KVCO only.
+     - Every bench prints its CPU, CI prints them all, and the README keeps the CI wall time.
    * - R14
      - .ci/run failed on an empty pending list and never emptied HOME.
      - CI
      - Fixed. The list is printed with an empty case, and HOME is a new empty folder.
      - .ci/run.
    * - R15
-     - The tests miss KVCO,CM, use uniform counts only and hold one assertion that cannot fail.
+     - The tests missed KVCO,CM, used uniform counts only and held one assertion that could not fail.
      - field
-     - Open. Known-answer tests for KVCO,CM and the peak, counts with one 29 among 30s in both orders.
+     - Fixed. Known-answer tests for KVCO,CM and the peak, counts with one 29 or 31 in both orders, and a start-frequency case whose tank moves between release and the first feedback edge.
      - make test.
    * - R16
-     - The prescaler and outbuf benches drive 0.3 V where the tank gives 0.52 to 0.59 V.
+     - The prescaler and outbuf benches drove 0.3 V where the tank gives 0.52 to 0.59 V.
      - budget
-     - Open. Block benches driven at the corner's tank amplitude.
-     - The divider and outbuf benches at every corner; row power.
+     - Fixed. Both benches drive at the corner's tank amplitude. The prescaler fell from 5.3 to 3.9 mW at tt (budget 3.0 mW, still over).
+     - bench/divider.sp and bench/outbuf.sp at every corner; row power.
    * - R17
-     - Every loop run releases while refbuf's AC-coupled input is still charging, so the reference moves by about 120 ps over the first 150 ns.
+     - Every loop run released while refbuf's AC-coupled input was still charging, so the reference moved by about 120 ps over the first 150 ns.
      - binding
-     - Open. The reference started early enough, and a release refused while its period still moves by more than 0.1 ps.
-     - The reference drift at release in the loop bench's log; lock_tt, lock_corners and model_agreement.
+     - Fixed. refbuf's feedback resistor is 12.6 kΩ, and every loop run starts refbuf's coupling node at the level a precharge run reaches and stops if the reference period still moves by more than 0.1 ps at release.
+     - The reference drift at release in every loop run's log; lock_tt, lock_corners, model_agreement.
    * - P1
-     - One pump code from one KVCO leaves the low window edge at 1.69 to 1.84 MHz.
+     - One pump code from one KVCO left the low window edge at 1.69 to 1.84 MHz.
      - binding
-     - Open. A 3-bit code from the geometric mean of the lowest and highest KVCO over the trip window, whose KVCO ratio is held to 1.55.
-     - Row loop_bandwidth, worst over the window.
+     - The code comes from the geometric mean of the lowest and highest KVCO over the trip window at the lock band (model/loop_model.py code); the VCO bench prints the window's KVCO ratio.
+     - Row loop_bandwidth, worst over the window; window_kvco_ratio.
    * - P2
-     - At low KVCO a band step taken at one trip lands past the other.
+     - At low KVCO a step at one trip lands past the other.
      - binding
-     - Open. The window-to-step ratio of at least 1.25 at every corner, temperature end and sample.
-     - Row drift_lock; the VCO bench's ratio.
+     - The window-to-step ratio of at least 1.25 is printed by the VCO bench at every corner, temperature end and sample.
+     - Row drift_lock; window_step_ratio.
    * - P3
      - The residual at the end of a model-sized run lies in the undershoot and adds to the offset.
      - binding
-     - Open. Run length for a 37 ps transient to fall under 1 ps at a loop gain 20 % below the model's.
+     - As R12, sized at a loop gain 20 % below the model's.
      - Rows lock_tt and lock_corners.
    * - P4
-     - The count and settle runs alone pass the loop bench's budget, and every bench refits the trim.
+     - The count and settle runs alone passed the loop bench's budget, and every bench refitted the trim.
      - CI
-     - Open. As R13.
-     - The CI wall time and each bench's CPU in the README.
+     - As R13.
+     - CI wall time and each bench's CPU in the README.

@@ -143,7 +143,78 @@ def kvco_deviation_pct(control, gain, low, high):
     mean = inside.mean()
     if mean == 0:
         raise MeasureError(f"mean gain is zero in [{low}, {high}]")
-    return float(100.0 * np.max(np.abs(inside - mean)) / abs(mean))
+    # frequency must rise with Vd, so a falling curve is a fault and not a flat gain
+    if mean < 0:
+        raise MeasureError(f"mean gain {mean:.4g} Hz/V in [{low}, {high}] is below zero")
+    return float(100.0 * np.max(np.abs(inside - mean)) / mean)
+
+
+def window_gain_ratio(control, gain, low, high):
+    """Highest over lowest gain across [low, high], refusing a gain of zero or below there."""
+    control = _vector("control", control)
+    gain = _vector("gain", gain)
+    if control.size != gain.size:
+        raise MeasureError(f"control has {control.size} points but gain has {gain.size}")
+    if high <= low:
+        raise MeasureError(f"window high {high} is not above low {low}")
+    inside = gain[(control >= low) & (control <= high)]
+    if inside.size < 3:
+        raise MeasureError(
+            f"need at least three points in [{low}, {high}], found {inside.size}")
+    if inside.min() <= 0:
+        where = control[(control >= low) & (control <= high)][np.argmin(inside)]
+        raise MeasureError(f"gain {inside.min():.4g} Hz/V at {where:.3f} V is not above zero")
+    return float(inside.max() / inside.min())
+
+
+def common_mode_share_pct(cm_gain, diff_gain):
+    """KVCO,CM as a share of a positive KVCO,diff, in percent."""
+    for name, value in (("common-mode gain", cm_gain), ("differential gain", diff_gain)):
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    if diff_gain <= 0:
+        raise MeasureError(f"differential gain {diff_gain:.4g} Hz/V is not above zero")
+    return float(100.0 * abs(cm_gain) / diff_gain)
+
+
+def peak_ratio(trimmed, single):
+    """Peak of the trimmed gain over the peak of the single-point gain."""
+    trimmed = _vector("trimmed gain", trimmed)
+    single = _vector("single gain", single)
+    if trimmed.max() <= 0 or single.max() <= 0:
+        raise MeasureError("a gain curve has no peak above zero")
+    return float(trimmed.max() / single.max())
+
+
+def drift(time, signal, start, stop, level=0.0):
+    """Frequency of the second half of [start, stop] less that of the first half, in Hz."""
+    if stop <= start:
+        raise MeasureError(f"window stop {stop} is not after start {start}")
+    middle = (start + stop) / 2
+    return frequency(time, signal, middle, stop, level) - frequency(time, signal, start, middle, level)
+
+
+def settled_frequency(time, signal, start, stop, cycles, level=0.0):
+    """Frequency of the last 2 x cycles whole cycles before stop, and its drift.
+
+    The drift is the frequency of the last group of cycles less that of the group before
+    it. A load that disturbs the tank once every few cycles drops out when cycles is a
+    multiple of its period.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, got {cycles}")
+    cycles = int(cycles)
+    if stop <= start:
+        raise MeasureError(f"window stop {stop} is not after start {start}")
+    edges = crossings(time, signal, level, rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2 * cycles + 1:
+        raise MeasureError(
+            f"need {2 * cycles} whole cycles from {start} to {stop} s, found {max(edges.size - 1, 0)}")
+    edges = edges[-(2 * cycles + 1):]
+    first = cycles / (edges[cycles] - edges[0])
+    second = cycles / (edges[-1] - edges[cycles])
+    return float(2 * cycles / (edges[-1] - edges[0])), float(second - first)
 
 
 # bands

@@ -9,17 +9,27 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (MeasureError, band_overlap, coverage, crossings, frequency,  # noqa: E402
-                     frequency_curve, kvco, kvco_deviation_pct, read_table, read_waves)
+from measure import (MeasureError, band_overlap, common_mode_share_pct, coverage,  # noqa: E402
+                     crossings, frequency, frequency_curve, kvco, kvco_deviation_pct,
+                     peak_ratio, read_table, read_waves, settled_frequency, window_gain_ratio)
 
 CODES = 64
 CENTRAL = (-0.64, -0.16)
 CENTRE = -0.4
+TRIPS = (-0.70, -0.12)
 COIL_HENRY = 1.2e-9
 
 
 class FitError(ValueError):
     """Raised when the trim cannot be fitted or lands outside the DAC."""
+
+
+class StepOutside(FitError):
+    """Raised when a step sits at one end of its sweep; side is -1 below it and +1 above."""
+
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
 
 
 def dac_code(value, name="code"):
@@ -86,7 +96,8 @@ def fit_step(vd, freq):
     if rms > 0.02:
         raise FitError(f"one step misses the ramp by {100 * rms:.1f} % of its span")
     if not low + 0.05 < centre < high - 0.05:
-        raise FitError(f"the step at {centre:.3f} V is not inside the ramp {low:.2f} to {high:.2f} V")
+        raise StepOutside(f"the step at {centre:.3f} V is not inside the ramp {low:.2f} to {high:.2f} V",
+                          -1 if centre <= low + 0.05 else 1)
     return {"offset": offset * span + freq.min(), "slope": slope * span,
             "curvature": curvature * span, "amplitude": amplitude * span,
             "centre": centre, "width": width, "rms": rms}
@@ -131,8 +142,18 @@ def segment_line(first, second):
             "width": (fit_a["width"] + fit_b["width"]) / 2}
 
 
+def reach(line):
+    """Lowest and highest turn-on point that codes 0..63 give a segment."""
+    ends = sorted((centre_at(line, 0), centre_at(line, CODES - 1)))
+    return ends[0], ends[1]
+
+
 def code_for(line, target, name="segment"):
     real = line["code"] + (target - line["centre"]) / line["per_code"]
+    if not 0 <= round(real) <= CODES - 1:
+        low, high = reach(line)
+        raise FitError(f"{name} cannot turn on at {target:.3f} V: that needs code {round(real)}, "
+                       f"outside 0..{CODES - 1}, and its reach is {low:.3f} to {high:.3f} V")
     return dac_code(round(real), f"{name} code for a turn-on at {target:.3f} V")
 
 
@@ -182,6 +203,9 @@ def fit_trim(lines, background, window=CENTRAL, reach=(-0.8, 0.0), resolution=0.
     keep = (first <= second) & reachable[0][:, None] & reachable[1][None, :]
     if not keep.any():
         raise FitError(f"every turn-on point from {reach[0]} to {reach[1]} V needs a code outside 0..63")
+    if not (reachable[0] & (points >= window[0]) & (points <= window[1])).any() \
+            or not (reachable[1] & (points >= window[0]) & (points <= window[1])).any():
+        raise FitError(f"a pair cannot turn on anywhere from {window[0]} to {window[1]} V with codes 0..63")
     first, second = first[keep], second[keep]
     gain = np.tile(predicted_gain(vd, {}, {}, background), (first.size, 1))
     for name, position in (("n1", first), ("p1", first), ("n2", second), ("p2", second)):
@@ -301,14 +325,41 @@ def parse_codes(text):
     return codes
 
 
+def trapezoidal(freq, step):
+    """Frequency of a linear LC tank that trapezoidal steps of step seconds read as freq."""
+    return np.tan(np.pi * freq * step) / (np.pi * step)
+
+
+def settle_time(time, signal, stop, cycles, limit, every=0.5e-9, start=0.0):
+    """First time after which the drift between adjacent groups of cycles stays under limit.
+
+    Groups are counted from start, so a disturbance at start does not reach back into them.
+    """
+    ends = start + np.arange(every, stop - start + every / 2, every)
+    drifts = []
+    for end in ends:
+        try:
+            drifts.append(settled_frequency(time, signal, start, end, cycles)[1])
+        except MeasureError:
+            drifts.append(np.inf)
+    drifts = np.array(drifts)
+    late = np.flatnonzero(np.abs(drifts) > limit)
+    first = 0 if late.size == 0 else late[-1] + 1
+    if first >= drifts.size:
+        raise MeasureError(f"the drift was still {drifts[-1] / 1e6:.3f} MHz at {ends[-1]:.3g} s")
+    return ends[first], drifts[first:]
+
+
 def command_coarse(args):
     time, (signal, _) = read_waves(args.data, 2)
     schedule = read_schedule(args.schedule)
+    settled, drifts = settle_time(time, signal, schedule[0][2], args.period, args.drift_limit)
+    print(f"settled_s = {settled:.4e}")
+    print(f"settled_drift_hz = {np.max(np.abs(drifts)):.4e}")
     for code, _, start, stop in schedule:
-        freq = frequency(time, signal, start, stop)
-        # trapezoidal integration runs slow by (w h)^2 / 12
-        freq *= 1.0 + (2 * np.pi * freq * args.step) ** 2 / 12
-        print(f"f_{code} = {freq:.9e}")
+        freq, change = settled_frequency(time, signal, start, stop, args.period)
+        print(f"drift_{code} = {change:.4e}")
+        print(f"f_{code} = {trapezoidal(freq, args.step):.9e}")
     first_stop = schedule[0][3]
     window = time <= first_stop
     startup, peak = envelope_start(time[window], signal[window])
@@ -374,6 +425,9 @@ def command_trim(args):
         print(f"{name}_volts_per_code = {lines[name]['per_code']:.5f}")
         print(f"{name}_width = {lines[name]['width']:.4f}")
         print(f"{name}_step_hz = {lines[name]['amplitude']:.4e}")
+        low, high = reach(lines[name])
+        print(f"{name}_reach_low = {low:.4f}")
+        print(f"{name}_reach_high = {high:.4f}")
 
     # each sweep moved one line, so a Vd ramp sees the background of both
     background = (2 * float(np.mean(slopes)), 2 * float(np.mean(curvatures)))
@@ -389,6 +443,20 @@ def command_trim(args):
         print(f"common_{name} = {code_for(lines[name], CENTRE, name)}")
 
 
+def command_centres(args):
+    """Turn-on of the n and p segment in one fit transient, or the end of the sweep it fell off."""
+    time, (signal, vd_n, vd_p) = read_waves(args.data, 3)
+    print(f"drift_hz = {settled_frequency(time, signal, 0.0, args.hold, args.period)[1]:.4e}")
+    for kind, control, span in (("n", vd_n, args.n_window), ("p", vd_p, args.p_window)):
+        try:
+            fit = fit_step(*segment_curve(time, signal, control, span, args.cycles))
+        except StepOutside as outside:
+            print(f"{kind}_side = {outside.side}")
+            continue
+        print(f"{kind}_side = 0")
+        print(f"{kind}_centre = {fit['centre']:.4f}")
+
+
 def command_code(args):
     real = ideal_code(args.kind, args.target, args.vdd,
                       guess_threshold(args.kind, args.process, args.temp))
@@ -398,10 +466,36 @@ def command_code(args):
 
 def command_edges(args):
     time, (signal, _) = read_waves(args.data, 2)
-    rows = band_table(slot_frequencies(time, signal, read_schedule(args.schedule)))
-    for code, low, high in rows:
+    schedule = read_schedule(args.schedule)
+    edges = []
+    for code, vd, start, stop in schedule:
+        name = "low" if np.isclose(vd, -0.8) else "high" if np.isclose(vd, 0.0) else None
+        label = f"{name}_{code}" if name else f"vd_{code}_{round(vd * 1000):+d}".replace("+", "p").replace("-", "m")
+        freq, change = settled_frequency(time, signal, start, stop, args.period)
+        print(f"drift_{label} = {change:.4e}")
+        freq = trapezoidal(freq, args.step)
+        if name:
+            edges.append((code, vd, freq))
+        else:
+            print(f"f_{label} = {freq:.9e}")
+    for code, low, high in band_table(edges):
         print(f"low_{code} = {low:.9e}")
         print(f"high_{code} = {high:.9e}")
+
+    # a slot that waited the release wait follows a step that switched bank bits off
+    if args.release_wait is not None:
+        for previous, row in zip(schedule[:-1], schedule[1:]):
+            code, _, start, stop = row
+            if start - previous[3] < 0.999 * args.release_wait:
+                continue
+            keep = (time >= previous[3]) & (time <= stop)
+            try:
+                settled, _ = settle_time(time[keep], signal[keep], stop, args.period, args.drift_limit,
+                                         every=0.1e-9, start=previous[3])
+            except MeasureError:
+                print(f"release_open_{code} = 1")
+                continue
+            print(f"release_settled_{code} = {settled - previous[3]:.4e}")
 
 
 def command_figures(args):
@@ -410,26 +504,63 @@ def command_figures(args):
         if code != round(code):
             raise MeasureError(f"{args.table}: bank code {code} is not a whole number")
         rows.append((int(code), low, high))
-    for name, value in band_figures(rows).items():
+    figures = band_figures(rows)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if args.span is not None:
+        print(f"window_step_ratio = {window_step_ratio(args.span, figures['step_max_mhz'] * 1e6):.4f}")
+
+
+def hold_drift(path, hold, cycles):
+    time, (signal, _) = read_waves(path, 2)
+    return settled_frequency(time, signal, 0.0, hold, cycles)[1]
+
+
+def window_step_ratio(span, step_max):
+    if not step_max > 0:
+        raise MeasureError(f"largest band step {step_max} Hz is not above zero")
+    if not span > 0:
+        raise MeasureError(f"the trip window spans {span / 1e6:.3f} MHz, not above zero")
+    return span / step_max
 
 
 def command_kvco(args):
+    print(f"drift_hz = {hold_drift(args.data, args.hold, args.period):.4e}")
     vd, freq = ramp_curve(args.data, args.start, args.cycles)
     gain = kvco(vd, freq)
     low, high = CENTRAL
     inside = (vd >= low) & (vd <= high)
+    deviation = kvco_deviation_pct(vd, gain, low, high)
     print(f"kvco_mean = {gain[inside].mean():.6e}")
-    print(f"kvco_dev_pct = {kvco_deviation_pct(vd, gain, low, high):.4f}")
+    print(f"kvco_dev_pct = {deviation:.4f}")
     print(f"kvco_peak = {gain.max():.6e}")
     print(f"f_centre = {np.interp(CENTRE, vd, freq):.9e}")
+    if vd.min() <= TRIPS[0] and vd.max() >= TRIPS[1]:
+        span = np.interp(TRIPS[1], vd, freq) - np.interp(TRIPS[0], vd, freq)
+        inside = (vd >= TRIPS[0]) & (vd <= TRIPS[1])
+        print(f"window_span_hz = {span:.6e}")
+        print(f"window_min_hz_per_v = {gain[inside].min():.6e}")
+        # a gain of zero or below in the window is reported by the bench, so the row figures still print
+        if gain[inside].min() > 0:
+            print(f"window_kvco_ratio = {window_gain_ratio(vd, gain, *TRIPS):.4f}")
 
 
 def command_cm(args):
+    print(f"drift_hz = {hold_drift(args.data, args.hold, args.period):.4e}")
     vcm, freq = ramp_curve(args.data, args.start, args.cycles)
     kvco(vcm, freq)  # input checks
     slope = np.polyfit(vcm, freq, 1)[0]
     print(f"kvco_cm = {slope:.6e}")
+    if args.diff is not None:
+        print(f"kvco_cm_pct = {common_mode_share_pct(slope, args.diff):.4f}")
+
+
+def command_peak(args):
+    gains = []
+    for path in (args.trimmed, args.single):
+        vd, freq = ramp_curve(path, args.start, args.cycles)
+        gains.append(kvco(vd, freq))
+    print(f"kvco_peak_ratio = {peak_ratio(*gains):.4f}")
 
 
 def main(argv=None):
@@ -440,6 +571,8 @@ def main(argv=None):
     coarse.add_argument("data")
     coarse.add_argument("schedule")
     coarse.add_argument("--step", type=float, required=True, help="largest time step (s)")
+    coarse.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
+    coarse.add_argument("--drift-limit", type=float, default=0.2e6, help="Hz between adjacent groups")
     coarse.set_defaults(run=command_coarse)
 
     capacitance = commands.add_parser("capacitance", help="tank capacitance per side")
@@ -453,6 +586,15 @@ def main(argv=None):
     trim.add_argument("--cycles", type=int, default=10)
     trim.set_defaults(run=command_trim)
 
+    centres = commands.add_parser("centres", help="turn-on points of one fit transient")
+    centres.add_argument("data")
+    centres.add_argument("--n-window", type=window, required=True, help="START,STOP of the vn sweep (s)")
+    centres.add_argument("--p-window", type=window, required=True, help="START,STOP of the vp sweep (s)")
+    centres.add_argument("--hold", type=float, required=True, help="end of the hold before the sweeps (s)")
+    centres.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
+    centres.add_argument("--cycles", type=int, default=10)
+    centres.set_defaults(run=command_centres)
+
     code = commands.add_parser("code", help="DAC code for a turn-on point")
     code.add_argument("--kind", choices=("n", "p"), required=True)
     code.add_argument("--target", type=float, required=True)
@@ -464,23 +606,40 @@ def main(argv=None):
     edges = commands.add_parser("edges", help="band edges from the stepped transient")
     edges.add_argument("data")
     edges.add_argument("schedule")
+    edges.add_argument("--step", type=float, required=True, help="largest time step (s)")
+    edges.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
+    edges.add_argument("--release-wait", type=float, help="wait after a step that switches bank bits off (s)")
+    edges.add_argument("--drift-limit", type=float, default=0.2e6, help="drift bound for the release settling (Hz)")
     edges.set_defaults(run=command_edges)
 
     figures = commands.add_parser("figures", help="coverage, overlap and step from a band table")
     figures.add_argument("table", help="code f_low f_high, one band a line")
+    figures.add_argument("--span", type=float, help="frequency span of the trip window at the lock band (Hz)")
     figures.set_defaults(run=command_figures)
 
     gain = commands.add_parser("kvco", help="KVCO,diff from a Vd ramp")
     gain.add_argument("data")
     gain.add_argument("--start", type=float, required=True)
     gain.add_argument("--cycles", type=int, default=10)
+    gain.add_argument("--hold", type=float, required=True, help="end of the hold before the ramp (s)")
+    gain.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
     gain.set_defaults(run=command_kvco)
 
     common = commands.add_parser("cm", help="KVCO,CM from a common-mode ramp")
     common.add_argument("data")
     common.add_argument("--start", type=float, required=True)
     common.add_argument("--cycles", type=int, default=10)
+    common.add_argument("--hold", type=float, required=True, help="end of the hold before the ramp (s)")
+    common.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
+    common.add_argument("--diff", type=float, help="mean KVCO,diff for the share (Hz/V)")
     common.set_defaults(run=command_cm)
+
+    peak = commands.add_parser("peak", help="peak KVCO,diff of the trim over that of one turn-on point")
+    peak.add_argument("trimmed")
+    peak.add_argument("single")
+    peak.add_argument("--start", type=float, required=True)
+    peak.add_argument("--cycles", type=int, default=10)
+    peak.set_defaults(run=command_peak)
 
     args = parser.parse_args(argv)
     try:

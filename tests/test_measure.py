@@ -6,9 +6,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from measure import (MeasureError, band_overlap, coverage, crossings, frequency,
-                     frequency_curve, kvco, kvco_deviation_pct, lock_error,
-                     phase_errors, read_table, read_waves)
+from measure import (MeasureError, band_overlap, common_mode_share_pct, coverage, crossings,
+                     drift, frequency, frequency_curve, kvco, kvco_deviation_pct, lock_error,
+                     peak_ratio, phase_errors, read_table, read_waves, settled_frequency,
+                     window_gain_ratio)
 
 F0 = 7.3728e9
 
@@ -133,6 +134,80 @@ def test_deviation_finds_the_worst_point_either_way(inside, order):
 def test_deviation_refuses_a_meaningless_mean(gain, message):
     with pytest.raises(MeasureError, match=message):
         kvco_deviation_pct(np.linspace(-0.8, 0.0, 5), gain, -0.8, 0.0)
+
+
+def test_deviation_refuses_a_falling_curve():
+    # a -30 MHz/V chirp is flat, but frequency must rise with Vd
+    time, signal, control = chirp(-30e6)
+    voltage, freq = frequency_curve(time, signal, control, cycles=25)
+    with pytest.raises(MeasureError, match="below zero"):
+        kvco_deviation_pct(voltage, kvco(voltage, freq), -0.64, -0.16)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_gain_ratio_takes_highest_over_lowest_either_way(order):
+    control = np.linspace(-0.8, 0.0, 9)
+    gain = np.array([5, 31, 45, 40, 36, 33, 30, 31, -9])[::order] * 1e6
+    assert window_gain_ratio(control[::order], gain, -0.70, -0.12) == pytest.approx(1.5)
+
+
+def test_window_gain_ratio_refuses_a_gain_of_zero_or_below():
+    control = np.linspace(-0.8, 0.0, 9)
+    for low in (0.0, -2e6):
+        gain = np.array([30, 30, 45, 40, low, 33, 31, 30, 30]) * 1e6
+        with pytest.raises(MeasureError, match="not above zero"):
+            window_gain_ratio(control, gain, -0.70, -0.12)
+
+
+@pytest.mark.parametrize("cm_gain", [6e6, -6e6])
+def test_common_mode_share(cm_gain):
+    assert common_mode_share_pct(cm_gain, 40e6) == pytest.approx(15.0)
+    with pytest.raises(MeasureError, match="not above zero"):
+        common_mode_share_pct(cm_gain, -40e6)
+    with pytest.raises(MeasureError):
+        common_mode_share_pct(float("nan"), 40e6)
+
+
+def test_peak_ratio_either_way():
+    trimmed = np.array([38, 42, 40, 39]) * 1e6
+    single = np.array([10, 84, 30, 5]) * 1e6
+    assert peak_ratio(trimmed, single) == pytest.approx(0.5)
+    assert peak_ratio(single, trimmed) == pytest.approx(2.0)
+    with pytest.raises(MeasureError, match="no peak"):
+        peak_ratio(-trimmed, single)
+
+
+@pytest.mark.parametrize("gain", [80e6, -80e6])
+def test_drift_of_a_known_chirp(gain):
+    # control moves 0.8 V over the chirp, so half the span apart the frequency moves gain * 0.4 V
+    time, signal, control = chirp(gain)
+    assert drift(time, signal, 0.0, time[-1]) == pytest.approx(gain * 0.4, rel=0.01)
+    with pytest.raises(MeasureError, match="not after"):
+        drift(time, signal, time[-1], 0.0)
+
+
+def test_settled_frequency_cancels_a_load_every_six_cycles():
+    # one cycle in six 4 MHz slow, as the running prescaler makes it, on a steady 7.4 GHz
+    periods = np.tile([1 / 7.404e9] * 5 + [1 / 7.38e9], 40)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.linspace(0, edges[-1], 200 * edges.size)
+    signal = np.sin(2 * np.pi * np.interp(time, edges, np.arange(edges.size)))
+    mean = 6 / (5 / 7.404e9 + 1 / 7.38e9)
+    freq, change = settled_frequency(time, signal, 0.0, edges[-1] * 0.999, 6)
+    assert freq == pytest.approx(mean, rel=1e-6)
+    assert abs(change) < 1e3
+    _, aliased = settled_frequency(time, signal, 0.0, edges[-1] * 0.999, 5)
+    assert abs(aliased) > 0.5e6
+
+
+@pytest.mark.parametrize("gain", [80e6, -80e6])
+def test_settled_frequency_drift_of_a_chirp(gain):
+    # 0.8 V over the chirp, so six cycles later the frequency has moved gain * 0.8 V * 6 / 1500
+    time, signal, control = chirp(gain)
+    _, change = settled_frequency(time, signal, 0.0, time[-1], 6)
+    assert change == pytest.approx(gain * 0.8 * 6 / 1500, rel=0.05)
+    with pytest.raises(MeasureError, match="whole cycles"):
+        settled_frequency(time, signal, 0.0, 1e-9, 6)
 
 
 def test_deviation_needs_three_points_inside():

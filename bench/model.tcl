@@ -1,0 +1,343 @@
+# phase-domain model from block measurements at the corner of the run
+
+namespace eval model {
+    variable fref 245.76e6
+    variable temps {-40 27 125}
+    variable offsets {-20e-12 0 20e-12}
+    variable tries 3
+    variable tank_amplitude 0.5
+    variable release_at 6e-9
+}
+
+proc model::python {args} {
+    sim::python loop_model.py {*}$args
+}
+
+# port names of a cell from its .subckt line in the run's netlist
+proc model::ports {cell} {
+    set stream [open $::env(SIGNOFF_NETLIST)]
+    set text [string map {"\n+" " "} [read $stream]]
+    close $stream
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# an instance of cell wired by port name, so a port added to the cell must be named here
+proc model::instance {name cell nets} {
+    set line $name
+    foreach port [ports $cell] {
+        if {![dict exists $nets $port]} {
+            error "no net for port $port of $cell"
+        }
+        append line " [dict get $nets $port]"
+    }
+    return "$line $cell"
+}
+
+proc model::has_port {cell port} {
+    expr {[lsearch -exact [ports $cell] $port] >= 0}
+}
+
+# bias with the outputs that the run does not use in their receiving diodes
+proc model::bias {used} {
+    set text "xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vdd vss bias\n"
+    foreach name {vco cml pump win out} {
+        if {$name in $used} {
+            continue
+        }
+        append text "xload_$name ib_$name ib_$name vss vss sg13_lv_nmos w=4u l=2u\n"
+    }
+    return $text
+}
+
+# ramp of Vd at one band; returns the data file and the gains over the trip window
+proc model::ramp {name trim band temp target} {
+    set data [vco::ramp $name $trim $band -0.8 0.0 $temp]
+    set values [python ramp $data --start [ramp_start] --step [ramp_step] --cycles $vco::period --target $target]
+    list $data $values
+}
+
+# a ramp holds its start for the settling that the coarse pass measured
+proc model::ramp_start {} {
+    expr {[vco::lead] + 0.3e-9}
+}
+
+proc model::ramp_step {} {
+    vco::step 8.5e9
+}
+
+# frequency step of one bank code near freq, from the coarse pass
+proc model::band_step {table freq} {
+    set low [vco::code_at $table [expr {$freq - 1e6}]]
+    set high [vco::code_at $table [expr {$freq + 1e6}]]
+    expr {2e6 / abs($high - $low)}
+}
+
+# lock band for a target: the ramp whose lock point sits inside the trip window
+proc model::lock_band {n trim temp step} {
+    variable fref
+    variable tries
+    set target [expr {$n * $fref}]
+    set band [vco::band_guess $target $trim]
+    lassign [sim::trips] low high
+    for {set try 0} {$try < $tries} {incr try} {
+        set name ramp_n${n}_b$band
+        lassign [ramp $name $trim $band $temp $target] data values
+        if {[sim::value $values lock_side $name] == 0} {
+            set vd [sim::value $values vd_lock $name]
+            if {$vd >= $low && $vd <= $high} {
+                puts [format "N = %d locks in band %d at Vd %+.3f V (run %s, schematic)" $n $band $vd $name]
+                return [list $band $data $values]
+            }
+        }
+        # the frequency falls as the code rises
+        set moved [expr {int(round(([sim::value $values f_centre $name] - $target) / $step))}]
+        if {$moved == 0} {
+            set moved [expr {[sim::value $values f_centre $name] > $target ? 1 : -1}]
+        }
+        set band [expr {$band + $moved}]
+        puts "N = $n: lock point of run $name outside the trip window, band moved to $band"
+    }
+    error "no band within $tries tries locks N = $n inside the trip window"
+}
+
+# pump current code as logic levels, or none where the pump has no code
+proc model::code_nets {code} {
+    set nets [dict create]
+    foreach bit {0 1 2} {
+        dict set nets icp$bit [expr {($code >> $bit) & 1 ? "vdd" : "vss"}]
+    }
+    return $nets
+}
+
+# charge per unit of phase error, reset pulse, standby leakage and preset levels
+proc model::pump_run {name code vd} {
+    variable fref
+    variable offsets
+    set vdd $::env(SIGNOFF_VDD)
+    set period [expr {1.0 / $fref}]
+    set vcm [sim::vcm $vdd]
+    set vp [expr {$vcm + $vd / 2.0}]
+    set vn [expr {$vcm - $vd / 2.0}]
+
+    set body "vsupply vdd 0 $vdd\nvground vss 0 0\n[bias pump]"
+    append body ".param offset=0 enable=1 presetting=0 rforce=1e12\n"
+    append body ".subckt edge_driver in out vdd vss\n"
+    append body "xd1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u\nxd2 mid in vss vss sg13_lv_nmos w=1u l=0.13u\n"
+    append body "xd3 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u\nxd4 out mid vss vss sg13_lv_nmos w=2u l=0.13u\n"
+    append body ".ends edge_driver\n"
+    set high [expr {$period / 2 - 60e-12}]
+    append body "vrefs refs 0 pulse(0 $vdd [expr {$period / 2}] 60p 60p $high $period)\n"
+    append body "vfbs fbs 0 pulse(0 $vdd {[expr {$period / 2}] + offset} 60p 60p $high $period)\n"
+    append body "xref refs ref vdd vss edge_driver\nxfb fbs fb vdd vss edge_driver\n"
+    append body "vrstb rstb_source 0 $vdd\nrrstb rstb_source rstb 1k\n"
+    append body "ven en_source 0 {enable * $vdd}\nren en_source en 1k\n"
+    append body "vpreset preset_source 0 {presetting * $vdd}\nrpreset preset_source preset 1k\n"
+    append body "xpfd ref fb rstb up upb dn dnb vdd vss pfd\n"
+    set nets [dict create up up upb upb dn dn dnb dnb vp pvp vn pvn vcm vcm ibias ib_pump en en preset preset vdd vdd vss vss]
+    if {$code ne ""} {
+        set nets [dict merge $nets [code_nets $code]]
+    }
+    append body "[instance xpump pump $nets]\n"
+    append body "vmeter_p pvp vp 0\nvmeter_n pvn vn 0\nxfilter vp vn vss filter\n"
+    append body "cwire_vp vp vss 24f\ncwire_vn vn vss 24f\nctank_vp vp vss 40f\nctank_vn vn vss 40f\n"
+    foreach net {up upb dn dnb ref fb} {
+        append body "cwire_$net $net vss 2f\n"
+    }
+    # forcing sources for the leakage, open during the transients
+    append body "rforce_p vp force_p {rforce}\nrforce_n vn force_n {rforce}\n"
+    append body "vforce_p force_p 0 [expr {$vcm - 0.2}]\nvforce_n force_n 0 [expr {$vcm + 0.2}]\n"
+    append body ".ic v(vp)=$vp v(vn)=$vn v(xfilter.c1p)=$vp v(xfilter.c1n)=$vn\n"
+    append body ".option method=trap\n"
+
+    set from [expr {6 * $period}]
+    set to [expr {11 * $period}]
+    set mark [expr {9.5 * $period}]
+    append body ".control\n"
+    append body "alterparam enable = 0\nalterparam rforce = 1\nreset\nop\n"
+    append body "let leak_vp_a = i(vforce_p)\nlet leak_vn_a = i(vforce_n)\nprint leak_vp_a leak_vn_a\n"
+    append body "alterparam rforce = 1e12\nalterparam presetting = 1\nreset\nop\n"
+    append body "let preset_vd = v(vp) - v(vn)\nprint preset_vd\n"
+    append body "alterparam enable = 1\nalterparam presetting = 0\n"
+    set index 0
+    foreach offset $offsets {
+        append body "alterparam offset = $offset\nreset\ntran 10p [expr {11.5 * $period}]\n"
+        append body "let half = $vdd / 2\n"
+        foreach vector {qp qn width} {
+            append body "let $vector = -1\n"
+        }
+        append body "meas tran qp integ i(vmeter_p) from=$from to=$to\n"
+        append body "meas tran qn integ i(vmeter_n) from=$from to=$to\n"
+        append body "meas tran width trig v(up) val=half rise=1 td=$mark targ v(up) val=half fall=1 td=$mark\n"
+        append body "let qp_$index = qp\nlet qn_$index = qn\nlet width_$index = width\n"
+        append body "print qp_$index qn_$index width_$index\n"
+        incr index
+    }
+    append body ".endc\n"
+    set values [sim::run $name $body]
+
+    set span [expr {[lindex $offsets end] - [lindex $offsets 0]}]
+    set cycles 5.0
+    foreach key {qp_0 qn_0 qp_2 qn_2 width_1} {
+        sim::value $values $key $name
+    }
+    set width [dict get $values width_1]
+    if {$width <= 0} {
+        error "the run $name measured no up pulse at zero offset"
+    }
+    set gain_p [expr {([dict get $values qp_2] - [dict get $values qp_0]) / $cycles / $span}]
+    set gain_n [expr {([dict get $values qn_0] - [dict get $values qn_2]) / $cycles / $span}]
+    if {$gain_p <= 0 || $gain_n <= 0} {
+        error [format "the run %s gave a charge gain of the wrong sign (vp %.3g A, vn %.3g A)" $name $gain_p $gain_n]
+    }
+    dict create icp [expr {($gain_p + $gain_n) / 2}] gain_p $gain_p gain_n $gain_n reset $width \
+        leak_vp [sim::value $values leak_vp_a $name] leak_vn [sim::value $values leak_vn_a $name] \
+        preset_vd [sim::value $values preset_vd $name]
+}
+
+# first feedback edge after the counter's release, from a tank-like source at the target
+proc model::release_run {name target} {
+    variable fref
+    variable tank_amplitude
+    variable release_at
+    set vdd $::env(SIGNOFF_VDD)
+    set step [expr {1.0 / (50 * $target)}]
+    set stop [expr {$release_at + 2.5 / $fref}]
+    set body "vsupply vdd 0 $vdd\nvground vss 0 0\n[bias cml]"
+    append body "vtank_p tank_p 0 sin([expr {$vdd / 2}] $tank_amplitude $target 0 0 0)\n"
+    append body "vtank_n tank_n 0 sin([expr {$vdd / 2}] $tank_amplitude $target 0 0 180)\n"
+    append body "rtank_p tank_p inp 280\nrtank_n tank_n inn 280\ncwire_inp inp vss 12f\ncwire_inn inn vss 12f\n"
+    append body "vrelease release 0 pwl(0 0 $release_at 0 [expr {$release_at + 40e-12}] $vdd)\n"
+    append body "xrelease_1p release_b release vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+    append body "xrelease_1n release_b release vss vss sg13_lv_nmos w=0.5u l=0.13u\n"
+    append body "xrelease_2p rstb release_b vdd vdd sg13_lv_pmos w=2u l=0.13u\n"
+    append body "xrelease_2n rstb release_b vss vss sg13_lv_nmos w=1u l=0.13u\n"
+    set nets [dict create inp inp inn inn p0 vss modin modin modout modout ck ck en vdd rstb rstb ibias ib_cml vdd vdd vss vss]
+    append body "[instance xprescaler prescaler $nets]\n"
+    append body "xcounter ck vdd vdd vdd modin fb rstb vdd vss counter\n"
+    append body "cwire_ck ck vss 2f\ncwire_modin modin vss 2f\ncwire_modout modout vss 2f\ncwire_fb fb vss 10f\ncwire_rstb rstb vss 2f\n"
+    append body ".option method=trap rshunt=1e9\n"
+    append body ".tran $step $stop 0 $step\n"
+    append body ".control\nrun\nlet half = $vdd / 2\nlet released = -1\nlet first = -1\n"
+    append body "meas tran released when v(rstb)=half rise=1\n"
+    append body "meas tran first when v(fb)=half rise=1 td=released\n"
+    append body "let release_delay = first - released\nprint release_delay\n.endc\n"
+    set values [sim::run $name $body]
+    set delay [sim::value $values release_delay $name]
+    if {$delay <= 0} {
+        error "the run $name found no feedback edge after the release"
+    }
+    if {![has_port prescaler rstb]} {
+        puts "the prescaler has no rstb port: it runs free through the release (run $name)"
+    }
+    return $delay
+}
+
+proc model::main {} {
+    variable fref
+    variable temps
+    set corner [sim::corner]
+    set temp [dict get $corner temp]
+    puts "model bench at [dict get $corner name], $temp C, vdd $::env(SIGNOFF_VDD) V: block figures from the schematic, loop figures from the model"
+
+    set trim [vco::fit_trim]
+    set table [vco::coarse_pass [vco::run_temp] $trim]
+    set step [band_step $table [expr {30 * $fref}]]
+    puts [format "band step near 7.3728 GHz %.2f MHz a code (coarse pass, schematic)" [expr {$step / 1e6}]]
+
+    set params [dict create temp $temp ramp_start [ramp_start] ramp_step [ramp_step] ramp_cycles $vco::period \
+        band_step_hz $step]
+    foreach n {30 31} {
+        lassign [lock_band $n $trim $temp $step] band($n) data values($n)
+        dict set params ramp_${n}_[string map {- m} [expr {int($temp)}]] $data
+        puts [format "N = %d, band %d: KVCO,diff %.2f to %.2f MHz/V over the trip window (run ramp_n%d_b%d, schematic)" \
+            $n $band($n) [expr {[dict get $values($n) kvco_low] / 1e6}] [expr {[dict get $values($n) kvco_high] / 1e6}] $n $band($n)]
+    }
+
+    # the n = 30 band at the other temperatures, trim held
+    foreach other $temps {
+        if {$other == int($temp)} {
+            continue
+        }
+        set name ramp_n30_b$band(30)_[string map {- m} $other]
+        set data [vco::ramp $name $trim $band(30) -0.8 0.0 $other]
+        dict set params ramp_30_[string map {- m} $other] $data
+        puts "N = 30, band $band(30) at $other C with the trim held: run $name (schematic)"
+    }
+
+    # the pump's charge gain at the nominal code sets the code of each n, then is measured at it
+    set coded [has_port pump icp0]
+    set nominal [expr {$coded ? 3 : ""}]
+    set measured [dict create]
+    dict set measured $nominal [pump_run pump_$nominal $nominal [dict get $values(30) vd_lock]]
+    set ratio [expr {[dict get $measured $nominal icp] / ($coded ? [sim::pump_current 3] : 100e-6)}]
+    puts [format "charge gain %.1f uA at code %s, %.2f times its nominal current (run pump_%s, schematic)" \
+        [expr {[dict get $measured $nominal icp] * 1e6}] $nominal $ratio $nominal]
+    foreach n {30 31} {
+        if {$coded} {
+            set chosen [python code --kvco-low [dict get $values($n) kvco_low] \
+                --kvco-high [dict get $values($n) kvco_high] --charge-ratio $ratio]
+            set code($n) [expr {int([sim::value $chosen icp_code code])}]
+            puts [format "N = %d: pump code %d (%.0f uA nominal)" $n $code($n) [sim::value $chosen icp_ua code]]
+        } else {
+            set code($n) ""
+            puts "N = $n: the pump has no current code, so it runs at its own current"
+        }
+        if {![dict exists $measured $code($n)]} {
+            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock]]
+        }
+        set pump($n) [dict get $measured $code($n)]
+        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn, reset pulse %.0f ps (run pump_%s, schematic)" $n \
+            [expr {[dict get $pump($n) gain_p] * 1e6}] [expr {[dict get $pump($n) gain_n] * 1e6}] \
+            [expr {[dict get $pump($n) reset] * 1e12}] $code($n)]
+        dict set params icp_$n [dict get $pump($n) icp]
+    }
+    set vd [dict get $values(30) vd_lock]
+    dict set params reset_s [dict get $pump(30) reset]
+    dict set params leak_vp_a [dict get $pump(30) leak_vp]
+    dict set params leak_vn_a [dict get $pump(30) leak_vn]
+    dict set params preset_vd [dict get $pump(30) preset_vd]
+    puts [format "standby leakage %.3g A on vp, %.3g A on vn, preset Vd %+.3f V (run pump_$code(30), schematic)" \
+        [dict get $pump(30) leak_vp] [dict get $pump(30) leak_vn] [dict get $pump(30) preset_vd]]
+
+    set delay [release_run release [expr {30 * $fref}]]
+    set period [expr {1.0 / $fref}]
+    set error [expr {$delay - round($delay / $period) * $period}]
+    dict set params release_error_s $error
+    puts [format "counter release delay %.0f ps, %+.0f ps from the nearest reference edge (run release, schematic)" \
+        [expr {$delay * 1e12}] [expr {$error * 1e12}]]
+
+    # jitter is estimated where its row applies
+    set jitter ""
+    if {[dict get $corner name] eq "tt"} {
+        set oscillator [noise::oscillator $trim $band(30) $vd]
+        set pump_noise [noise::pump $vd [expr {$code(30) eq "" ? 0 : $code(30)}] [dict get $pump(30) reset]]
+        set jitter [list --oscillator $oscillator --pump $pump_noise]
+    } else {
+        puts "jitter is estimated at tt alone, where its row applies"
+    }
+
+    set path [file join $sim::dir model.params]
+    set stream [open $path w]
+    dict for {key value} $params {
+        puts $stream "$key $value"
+    }
+    close $stream
+
+    set output [exec python3 [file join $sim::root model loop_model.py] bench $path \
+        --netlist $::env(SIGNOFF_NETLIST) --header $::env(SIGNOFF_HEADER) 2>@1]
+    puts "model figures from the model on the block runs above:"
+    puts $output
+
+    if {$jitter ne ""} {
+        set lock [python ramp [dict get $params ramp_30_[string map {- m} [expr {int($temp)}]]] \
+            --start [ramp_start] --step [ramp_step] --cycles $vco::period --target [expr {30 * $fref}]]
+        set gain [sim::value $lock kvco_at_lock ramp_n30_b$band(30)]
+        puts [format "jitter of N = 30 at KVCO,diff %.2f MHz/V and %.1f uA of charge gain (model estimate on the runs isf, tank_noise, pump_noise_off and pump_noise_on)" \
+            [expr {$gain / 1e6}] [expr {[dict get $params icp_30] * 1e6}]]
+        puts [exec python3 [file join $sim::root model noise.py] jitter --kvco $gain --icp [dict get $params icp_30] \
+            --n 30 --netlist $::env(SIGNOFF_NETLIST) {*}$jitter 2>@1]
+    }
+}

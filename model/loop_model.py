@@ -1,0 +1,856 @@
+"""Phase-domain model of the differential charge-pump loop."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import vco_fit  # noqa: E402
+
+REFERENCE_HZ = 245.76e6
+CLOCK_HZ = REFERENCE_HZ / 2
+TRIPS = (-0.70, -0.12)
+
+CODE_CURRENT_A = 160e-6
+CODE_RATIO = 1.12
+CODES = 8
+GAIN_PRODUCT = 7600.0  # uA MHz/V
+
+START_ERROR_S = 30e-12
+OFFSET_S = 7e-12
+SETTLED_S = 1e-12
+SLOW_GAIN = 0.8
+
+SUBSTEPS = 16
+COUNT_WINDOW = 16
+LONG_PULSE_S = 500e-12
+TRACK_SAMPLES = 8
+TRACK_WAIT = 512
+HUNT_S = 64e-6
+LOCK_WINDOWS = 4
+
+
+class ModelError(ValueError):
+    """Raised when an input cannot give a trustworthy model figure."""
+
+
+# kit passives
+
+RPPD_HEAD_OHM_M = 35e-6
+RPPD_WIDTH_GROWTH = 0.012e-6
+RPPD_TC = (170e-6, 0.4e-6)
+CMIM_AREA_F_UM2 = 1.5e-15
+CMIM_EDGE_F_UM = 40e-18
+CMIM_TC = (3.6e-6, 2e-9)
+SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+AREA = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+NOMINAL_C = 27.0
+
+
+def read_corner(header):
+    """Passive corners and temperature named by a corner's header file."""
+    path = Path(header)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such header")
+    text = path.read_text()
+    found = {}
+    for kind in ("res", "cap"):
+        match = re.search(rf"corner{kind.upper()}\.lib\s+{kind}_([a-z]+)", text)
+        if not match or match[1] not in SHEET:
+            raise ModelError(f"{path}: no {kind} corner of the kit (typ, bcs or wcs)")
+        found[kind] = match[1]
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise ModelError(f"{path}: no .temp line")
+    found["temp"] = float(match[1])
+    return found
+
+
+def _number(text, name):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)", text.lower())
+    if not match:
+        raise ModelError(f"{name}={text} is not a number")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def rppd_ohm(width, length, bends=0, multiplier=1, res="typ", temp=NOMINAL_C):
+    if bends:
+        raise ModelError("a bent rppd is not modelled")
+    rise = temp - NOMINAL_C
+    body = SHEET[res] * length / (width + RPPD_WIDTH_GROWTH)
+    factor = 1 + RPPD_TC[0] * rise + RPPD_TC[1] * rise ** 2
+    return (body * factor + 2 * RPPD_HEAD_OHM_M / width) / multiplier
+
+
+def cmim_farad(width, length, multiplier=1, cap="typ", temp=NOMINAL_C):
+    rise = temp - NOMINAL_C
+    w, l = width * 1e6, length * 1e6
+    value = AREA[cap] * CMIM_AREA_F_UM2 * w * l + CMIM_EDGE_F_UM * 2 * (w + l)
+    return value * (1 + CMIM_TC[0] * rise + CMIM_TC[1] * rise ** 2) * multiplier
+
+
+def _subckt(netlist, name):
+    path = Path(netlist)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such netlist")
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    inside = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = [words[2:], []]
+        elif inside is not None and words[0].lower() == ".ends":
+            return inside
+        elif inside is not None:
+            inside[1].append(words)
+    raise ModelError(f"{path}: no complete subcircuit {name}")
+
+
+def _resistance(resistors, start, end):
+    """Resistance between two nodes of a resistor network, from its conductance matrix."""
+    reached = _component(resistors, start)
+    if end not in reached:
+        raise ModelError(f"no resistor path from {start} to {end}")
+    resistors = [item for item in resistors if item[0] in reached]
+    nodes = sorted(reached)
+    index = {node: number for number, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in resistors:
+        i, j = index[a], index[b]
+        matrix[i, i] += 1 / ohm
+        matrix[j, j] += 1 / ohm
+        matrix[i, j] -= 1 / ohm
+        matrix[j, i] -= 1 / ohm
+    keep = [number for number, node in enumerate(nodes) if node != end]
+    current = np.zeros(len(nodes))
+    current[index[start]] = 1.0
+    try:
+        volts = np.linalg.solve(matrix[np.ix_(keep, keep)], current[keep])
+    except np.linalg.LinAlgError:
+        raise ModelError(f"no resistor path from {start} to {end}") from None
+    return float(volts[keep.index(index[start])])
+
+
+def read_filter(netlist, corner=None):
+    """R, C1 and C2 of one side of the filter subcircuit, the mean of the vp and vn sides.
+
+    Values follow the kit's rppd and cap_cmim equations with the sheet figures of the
+    corner's passives at its temperature (checked against an ngspice .op to 0.05 %).
+    """
+    corner = corner or {"res": "typ", "cap": "typ", "temp": NOMINAL_C}
+    ports, devices = _subckt(netlist, "filter")
+    if len(ports) != 3:
+        raise ModelError(f"filter has ports {ports}, expected vp vn vss")
+    ground = ports[2]
+    resistors, capacitors = [], []
+    for words in devices:
+        cell = next((word for word in words[1:] if word in ("rppd", "cap_cmim")), None)
+        if cell is None:
+            raise ModelError(f"filter device {words[0]} is neither rppd nor cap_cmim")
+        nodes = words[1:words.index(cell)]
+        values = dict(word.split("=", 1) for word in words[words.index(cell) + 1:] if "=" in word)
+        for key in ("w", "l"):
+            if key not in values:
+                raise ModelError(f"filter device {words[0]} has no {key}")
+        width, length = _number(values["w"], "w"), _number(values["l"], "l")
+        multiplier = _number(values.get("m", "1"), "m")
+        if cell == "rppd":
+            ohm = rppd_ohm(width, length, _number(values.get("b", "0"), "b"), multiplier,
+                           corner["res"], corner["temp"])
+            resistors.append((nodes[0], nodes[1], ohm))
+        else:
+            capacitors.append((nodes[0], nodes[1], cmim_farad(width, length, multiplier,
+                                                               corner["cap"], corner["temp"])))
+    sides = []
+    for port in ports[:2]:
+        grounded = {}
+        for a, b, farad in capacitors:
+            if ground not in (a, b):
+                raise ModelError(f"filter capacitor between {a} and {b} does not go to {ground}")
+            node = b if a == ground else a
+            grounded[node] = grounded.get(node, 0.0) + farad
+        if port not in grounded:
+            raise ModelError(f"filter has no C2 on {port}")
+        reach = _component(resistors, port)
+        reached = [node for node in grounded if node not in ports and node in reach]
+        if len(reached) != 1:
+            raise ModelError(f"filter side {port} has {len(reached)} C1 nodes, expected one")
+        sides.append({"r": _resistance(resistors, port, reached[0]),
+                      "c1": grounded[reached[0]], "c2": grounded[port]})
+    return {key: 0.5 * (sides[0][key] + sides[1][key]) for key in ("r", "c1", "c2")}
+
+
+def _component(resistors, start):
+    seen, todo = {start}, [start]
+    while todo:
+        node = todo.pop()
+        for a, b, _ in resistors:
+            for here, there in ((a, b), (b, a)):
+                if here == node and there not in seen:
+                    seen.add(there)
+                    todo.append(there)
+    return seen
+
+
+# loop in the s domain
+
+def filter_impedance(s, filt):
+    r, c1, c2 = filt["r"], filt["c1"], filt["c2"]
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(freq_hz, kvco_hz_per_v, icp_a, n, filt, fref=REFERENCE_HZ):
+    """Loop gain at freq_hz. Icp flows into vp and out of vn, so Vd sees 2 Icp Z.
+
+    The pump acts once a reference period, shown as half a period of delay; fref=None drops it.
+    """
+    s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+    gain = 2 * icp_a * kvco_hz_per_v * filter_impedance(s, filt) / (n * s)
+    if fref:
+        gain = gain * np.exp(-s / (2 * fref))
+    return gain
+
+
+def _check_loop(kvco_hz_per_v, icp_a, n):
+    if not kvco_hz_per_v > 0:
+        raise ModelError(f"KVCO,diff {kvco_hz_per_v} Hz/V is not positive")
+    if not icp_a > 0:
+        raise ModelError(f"pump current {icp_a} A is not positive")
+    if not n > 0:
+        raise ModelError(f"division {n} is not positive")
+
+
+def _grid():
+    return np.logspace(3, 9, 6001)
+
+
+def crossover(kvco_hz_per_v, icp_a, n, filt, fref=REFERENCE_HZ):
+    _check_loop(kvco_hz_per_v, icp_a, n)
+    freq = _grid()
+    magnitude = np.abs(open_loop(freq, kvco_hz_per_v, icp_a, n, filt, fref))
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("the loop gain does not cross unity between 1 kHz and 1 GHz")
+    k = below[0]
+    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    return float(freq[k - 1] * (freq[k] / freq[k - 1]) ** fraction)
+
+
+def phase_margin(kvco_hz_per_v, icp_a, n, filt, fref=REFERENCE_HZ):
+    """Degrees above -180 at the unity-gain frequency."""
+    unity = crossover(kvco_hz_per_v, icp_a, n, filt, fref)
+    return float(180.0 + np.degrees(np.angle(open_loop(unity, kvco_hz_per_v, icp_a, n, filt, fref))))
+
+
+def closed_loop(freq_hz, kvco_hz_per_v, icp_a, n, filt, fref=REFERENCE_HZ):
+    gain = open_loop(freq_hz, kvco_hz_per_v, icp_a, n, filt, fref)
+    return gain / (1 + gain)
+
+
+def bandwidth(kvco_hz_per_v, icp_a, n, filt, fref=REFERENCE_HZ):
+    """Highest frequency at which the closed loop is still within 3 dB of its DC gain."""
+    _check_loop(kvco_hz_per_v, icp_a, n)
+    freq = _grid()
+    magnitude = np.abs(closed_loop(freq, kvco_hz_per_v, icp_a, n, filt, fref))
+    above = np.flatnonzero(magnitude >= 1 / math.sqrt(2))
+    if above.size == 0 or above[-1] == freq.size - 1:
+        raise ModelError("the closed loop has no -3 dB point between 1 kHz and 1 GHz")
+    k = above[-1]
+    level = 1 / math.sqrt(2)
+    fraction = (magnitude[k] - level) / (magnitude[k] - magnitude[k + 1])
+    return float(freq[k] * (freq[k + 1] / freq[k]) ** fraction)
+
+
+def pump_code(kvco_low, kvco_high, charge_ratio=1.0):
+    """Pump code whose charge gain times the geometric-mean KVCO,diff is nearest GAIN_PRODUCT.
+
+    charge_ratio is the pump bench's charge per unit of phase error over the nominal current of
+    the code it was measured at, which the PFD's pulse-width gain lifts above 1.
+    """
+    for value in (kvco_low, kvco_high):
+        if not value > 0:
+            raise ModelError(f"KVCO,diff {value} Hz/V is not positive")
+    if not 0.25 < charge_ratio < 4.0:
+        raise ModelError(f"charge gain ratio {charge_ratio} is outside 0.25 to 4")
+    mean = math.sqrt(kvco_low * kvco_high) / 1e6
+    currents = CODE_CURRENT_A * CODE_RATIO ** np.arange(CODES) * 1e6
+    code = int(np.argmin(np.abs(np.log(charge_ratio * currents * mean / GAIN_PRODUCT))))
+    return code, float(currents[code] * 1e-6)
+
+
+# cycle by cycle
+
+class Oscillator:
+    """Frequency against Vd and temperature at one band, with bank steps about it.
+
+    curves maps a temperature to (vd, f) points, and band_step_hz is the fall in frequency
+    for one bank code up. Beyond the measured Vd the end slopes carry on, and between the
+    temperatures the curves are joined by a polynomial through all of them.
+    """
+
+    def __init__(self, curves, band_step_hz=0.0, band=0, points=401):
+        if not curves:
+            raise ModelError("no oscillator curve")
+        self.temps = np.array(sorted(curves), dtype=float)
+        measured = []
+        for temp in sorted(curves):
+            vd, freq = (np.asarray(values, dtype=float) for values in curves[temp])
+            if vd.size != freq.size:
+                raise ModelError(f"the curve at {temp} C has {vd.size} Vd points and {freq.size} frequencies")
+            order = np.argsort(vd)
+            vd, freq = vd[order], freq[order]
+            if vd.size < 3 or np.any(np.diff(vd) <= 0):
+                raise ModelError(f"the curve at {temp} C needs three distinct Vd points")
+            if np.any(np.diff(freq) <= 0):
+                raise ModelError(f"frequency does not rise with Vd everywhere at {temp} C")
+            measured.append((vd, freq))
+        self.low = max(vd[0] for vd, _ in measured)
+        self.high = min(vd[-1] for vd, _ in measured)
+        self.grid = np.linspace(self.low, self.high, points)
+        self.table = np.array([np.interp(self.grid, vd, freq) for vd, freq in measured])
+        self.band_step = band_step_hz
+        self.band = band
+        self._cache = {}
+
+    def curve(self, temp):
+        key = round(float(temp), 4)
+        if key not in self._cache:
+            weights = np.ones(self.temps.size)
+            for i, ti in enumerate(self.temps):
+                for j, tj in enumerate(self.temps):
+                    if i != j:
+                        weights[i] *= (key - tj) / (ti - tj)
+            curve = weights @ self.table
+            if np.any(np.diff(curve) <= 0):
+                raise ModelError(f"frequency does not rise with Vd at {key:.1f} C")
+            ends = ((curve[1] - curve[0]) / (self.grid[1] - self.grid[0]),
+                    (curve[-1] - curve[-2]) / (self.grid[-1] - self.grid[-2]))
+            if len(self._cache) > 64:
+                self._cache.clear()
+            self._cache[key] = (curve, ends)
+        return self._cache[key]
+
+    def frequency(self, vd, temp, band=None):
+        band = self.band if band is None else band
+        curve, (low_slope, high_slope) = self.curve(temp)
+        if vd < self.low:
+            base = curve[0] + (vd - self.low) * low_slope
+        elif vd > self.high:
+            base = curve[-1] + (vd - self.high) * high_slope
+        else:
+            base = float(np.interp(vd, self.grid, curve))
+        return base - band * self.band_step
+
+    def gain(self, vd, temp, band=None, delta=2e-3):
+        return (self.frequency(vd + delta, temp, band) - self.frequency(vd - delta, temp, band)) / (2 * delta)
+
+    def lock_vd(self, target, temp, band=None, low=-2.0, high=1.0):
+        """Vd at which the band meets target, by bisection."""
+        f_low, f_high = self.frequency(low, temp, band), self.frequency(high, temp, band)
+        if not f_low <= target <= f_high:
+            raise ModelError(f"band {band} does not reach {target / 1e9:.5f} GHz at {temp:.1f} C")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.frequency(middle, temp, band) < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+class CycleLoop:
+    """Tri-state PFD, pump, filter and oscillator stepped in time with the logic's rules.
+
+    Vd is the differential control. The differential network has each side's R, C1 and C2,
+    and a pump pulse puts Icp into vp and takes Icp from vn, so it sees 2 Icp.
+    """
+
+    def __init__(self, filt, icp, n, oscillator, temp=lambda t: NOMINAL_C, fref=REFERENCE_HZ,
+                 reset_s=0.0, leak_a=0.0, trips=TRIPS, tracking=True):
+        self.r, self.c1, self.c2 = filt["r"], filt["c1"], filt["c2"]
+        self.total = self.c1 + self.c2
+        self.tau = self.r * self.c1 * self.c2 / self.total
+        self.icp, self.n, self.osc, self.temp = icp, n, oscillator, temp
+        self.period = 1.0 / fref
+        self.reset_s, self.leak, self.trips, self.tracking = reset_s, leak_a, trips, tracking
+
+    def start(self, time, vd, phase_error_s=0.0, c1_vd=None):
+        """Start half a period before a reference edge at time, fb due phase_error_s after it."""
+        if not abs(phase_error_s) < 0.5 * self.period:
+            raise ModelError(f"a start error of {phase_error_s * 1e12:.0f} ps is over half a period")
+        c1_vd = vd if c1_vd is None else c1_vd
+        self.t = time - 0.5 * self.period
+        self.charge = self.c1 * c1_vd + self.c2 * vd
+        self.split = vd - c1_vd
+        freq = self.osc.frequency(vd, self.temp(time))
+        self.phase = -(0.5 * self.period + phase_error_s) * freq / self.n
+        self.state, self.pulse_start = 0, None
+        self.ref_edges, self.fb_edges, self.pulses = [], [], []
+        self.samples, self.steps = [], []
+        self.streak, self.hold = 0, 0.0
+        self.last_ref = time - self.period
+        self.substep = SUBSTEPS // 2
+
+    def vd(self):
+        return (self.charge + self.c1 * self.split) / self.total
+
+    def _advance(self, dt, current):
+        """Exact network step under a constant current, with the phase by Simpson's rule."""
+        temp = self.temp(self.t)
+        v0 = self.vd()
+        settle = current * self.r * self.c1 / self.total
+        decay = math.exp(-dt / self.tau)
+        split_mid = settle + (self.split - settle) * math.exp(-dt / (2 * self.tau))
+        charge_mid = self.charge + current * dt / 2
+        self.split = settle + (self.split - settle) * decay
+        self.charge += current * dt
+        v_mid = (charge_mid + self.c1 * split_mid) / self.total
+        v1 = self.vd()
+        f0, fm, f1 = (self.osc.frequency(v, temp) for v in (v0, v_mid, v1))
+        self.t += dt
+        return dt * (f0 + 4 * fm + f1) / (6 * self.n)
+
+    def _current(self):
+        return 2 * self.state * self.icp + self.leak
+
+    def _edge(self, kind, time):
+        if kind == "ref":
+            self.ref_edges.append(time)
+            if self.state == -1:
+                self._close(time)
+            elif self.state == 0:
+                self.state, self.pulse_start = 1, time
+        else:
+            self.fb_edges.append(time)
+            if self.state == 1:
+                self._close(time)
+            elif self.state == 0:
+                self.state, self.pulse_start = -1, time
+
+    def _close(self, time):
+        self.pulses.append((self.pulse_start, self.state * (time - self.pulse_start) + 0.0))
+        self.state, self.pulse_start = 0, None
+
+    def _sample(self):
+        vd = self.vd()
+        hi, lo = vd > self.trips[1], vd < self.trips[0]
+        self.samples.append((self.t, hi, lo))
+        if not self.tracking:
+            return
+        if self.hold > self.t:
+            return
+        side = 1 if hi else -1 if lo else 0
+        if side and self.streak * side > 0:
+            self.streak += side
+        else:
+            self.streak = side
+        if abs(self.streak) >= TRACK_SAMPLES:
+            # hi means too little frequency: one code down raises it
+            self.osc.band -= side
+            self.steps.append((self.t, -side))
+            self.streak = 0
+            self.hold = self.t + TRACK_WAIT / CLOCK_HZ
+
+    def _to(self, end):
+        while self.t < end - 1e-18:
+            saved = (self.t, self.charge, self.split)
+            gained = self._advance(end - self.t, self._current())
+            if math.floor(self.phase + gained) == math.floor(self.phase):
+                self.phase += gained
+                continue
+            # back to the feedback edge, found on a linear phase
+            target = math.floor(self.phase + gained) - self.phase
+            dt = (end - saved[0]) * target / gained
+            self.t, self.charge, self.split = saved
+            self._advance(dt, self._current())
+            self.phase = float(math.floor(self.phase) + 1)
+            self._edge("fb", self.t)
+        self.t = end
+
+    def run(self, until):
+        """Run to time until on a grid of SUBSTEPS a reference period."""
+        h = self.period / SUBSTEPS
+        while self.t < until - 1e-18:
+            self.substep += 1
+            self._to(self.last_ref + self.substep * h)
+            if self.substep == SUBSTEPS:
+                self.last_ref += self.period
+                self.substep = 0
+                self._edge("ref", self.last_ref)
+            elif self.substep == SUBSTEPS // 2 and len(self.ref_edges) % 2 == 0:
+                # clk rises on every other falling edge of ref
+                self._sample()
+        return self
+
+    # figures
+
+    def errors(self):
+        """Feedback edge minus the nearest reference edge, with its reference time."""
+        ref = np.array(self.ref_edges)
+        fb = np.array(self.fb_edges)
+        if fb.size == 0:
+            raise ModelError("the model made no feedback edge")
+        nearest = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+        choice = np.where(np.abs(fb - ref[nearest - 1]) <= np.abs(fb - ref[nearest]), nearest - 1, nearest)
+        return ref[choice], fb - ref[choice]
+
+    def windows(self, start):
+        """(end time, clean) of each count window from start, per the logic's lock rule."""
+        fb = np.array(self.fb_edges)
+        pulses = np.array(self.pulses) if self.pulses else np.zeros((0, 2))
+        samples = np.array(self.samples, dtype=float) if self.samples else np.zeros((0, 3))
+        result = []
+        first = start + self.period / 2
+        count = int((self.t - first) / (COUNT_WINDOW * self.period))
+        for index in range(count):
+            low = first + index * COUNT_WINDOW * self.period
+            high = low + COUNT_WINDOW * self.period
+            edges = np.count_nonzero((fb > low) & (fb <= high))
+            inside = (pulses[:, 0] > low - self.period) & (pulses[:, 0] <= high) if pulses.size else []
+            longest = np.max(np.abs(pulses[inside, 1])) + self.reset_s if np.any(inside) else 0.0
+            sampled = (samples[:, 0] > low) & (samples[:, 0] <= high) if samples.size else []
+            window_hi_lo = bool(np.any(samples[sampled, 1:])) if np.any(sampled) else False
+            exact = edges == COUNT_WINDOW
+            short = longest <= LONG_PULSE_S
+            result.append((high, exact, short, not window_hi_lo))
+        return result
+
+
+def lost(windows):
+    """Windows that assert lost: a wrong count or a pulse over the limit."""
+    return [window for window in windows if not (window[1] and window[2])]
+
+
+def locked_at(windows):
+    """End of the fourth clean window in a row, or None."""
+    run = 0
+    for high, exact, short, quiet in windows:
+        run = run + 1 if exact and short and quiet else 0
+        if run >= LOCK_WINDOWS:
+            return high
+    return None
+
+
+def linear_oscillator(kvco_hz_per_v, n, fref=REFERENCE_HZ, vd=-0.4):
+    target = n * fref
+    return Oscillator({NOMINAL_C: ([vd - 2, vd, vd + 2], [target - 2 * kvco_hz_per_v, target,
+                                                          target + 2 * kvco_hz_per_v])})
+
+
+def step_response(kvco_hz_per_v, icp_a, n, filt, step_s, stop_s, fref=REFERENCE_HZ):
+    """Phase error of each feedback edge after a start step_s late, from lock, no tracking."""
+    loop = CycleLoop(filt, icp_a, n, linear_oscillator(kvco_hz_per_v, n, fref), fref=fref, tracking=False)
+    loop.start(0.0, -0.4, step_s)
+    loop.run(stop_s)
+    return loop.errors()
+
+
+def run_length(kvco_hz_per_v, icp_a, n, filt, start_s=START_ERROR_S, offset_s=OFFSET_S,
+               fref=REFERENCE_HZ, limit_s=20e-6):
+    """Run from release after which the transient stays under SETTLED_S at SLOW_GAIN of the loop gain.
+
+    Returns the run length and the largest residual at the model's own gain over its last ten cycles.
+    """
+    step = start_s + offset_s
+    stop = limit_s
+    times, errors = step_response(SLOW_GAIN * kvco_hz_per_v, icp_a, n, filt, step, stop, fref)
+    outside = np.flatnonzero(np.abs(errors) >= SETTLED_S)
+    if outside.size and outside[-1] >= errors.size - 10:
+        raise ModelError(f"the transient is not under {SETTLED_S * 1e12:g} ps within {limit_s * 1e6:g} us")
+    end = times[outside[-1] + 1] if outside.size else times[0]
+    length = end + 10 / fref
+    times, errors = step_response(kvco_hz_per_v, icp_a, n, filt, step, length + 1 / fref, fref)
+    last = errors[(times > length - 10.5 / fref) & (times <= length)]
+    return float(length), float(np.max(np.abs(last)))
+
+
+def read_edges(path):
+    """Reference and feedback edge times from a settle run's wrdata file (time, ref, fb)."""
+    table = measure.read_table(path, 3)
+    time, ref, fb = table[:, 0], table[:, 1], table[:, 2]
+    edges = []
+    for wave in (ref, fb):
+        level = 0.5 * (wave.max() + wave.min())
+        if wave.max() - wave.min() < 0.1:
+            raise ModelError(f"{path}: a column does not switch")
+        edges.append(measure.crossings(time, wave, level))
+    return edges
+
+
+def compare(ref_edges, fb_edges, period, kvco_hz_per_v, icp_a, n, filt, fref=REFERENCE_HZ, settled=10):
+    """Largest gap between model and transient as a share of the step.
+
+    The step is the first error less the mean of the last `settled` errors, which is the
+    static offset that the model does not hold.
+    """
+    errors = measure.phase_errors(ref_edges, fb_edges, period)
+    ref_edges = np.asarray(ref_edges)
+    nearest = measure.pair_edges(ref_edges, fb_edges, period)
+    times = ref_edges[nearest]
+    if errors.size < 3 * settled:
+        raise ModelError(f"{errors.size} cycles in the transient, need {3 * settled}")
+    offset = float(np.mean(errors[-settled:]))
+    step = errors[0] - offset
+    if abs(step) < 2e-12:
+        raise ModelError(f"the transient's step is {step * 1e12:.2f} ps, too small to compare")
+    model_times, model_errors = step_response(kvco_hz_per_v, icp_a, n, filt, step,
+                                              times[-1] - times[0] + period, fref)
+    model = np.interp(times - times[0], model_times, model_errors)
+    gap = np.abs(errors - offset - model)
+    return float(100 * np.max(gap) / abs(step))
+
+
+# oscillator ramps
+
+def ramp_curve(path, start, step, cycles=6, degree=4):
+    """Smooth frequency against Vd from a vco::ramp file, corrected for the trapezoidal slow-down."""
+    vd, freq = vco_fit.ramp_curve(path, start, cycles)
+    freq = freq * (1.0 + (2 * np.pi * freq * step) ** 2 / 12)
+    if vd.size < 3 * (degree + 1):
+        raise ModelError(f"{path}: {vd.size} points on the ramp, need {3 * (degree + 1)}")
+    centre, scale = vd.mean(), np.ptp(vd) / 2
+    fit = np.polyfit((vd - centre) / scale, freq, degree)
+    misfit = np.std(freq - np.polyval(fit, (vd - centre) / scale))
+    grid = np.linspace(vd.min(), vd.max(), 161)
+    smooth = np.polyval(fit, (grid - centre) / scale)
+    if misfit > 0.01 * np.ptp(freq):
+        raise ModelError(f"{path}: the ramp is not smooth in Vd ({misfit / 1e6:.2f} MHz rms misfit)")
+    return grid, smooth
+
+
+def window_gains(grid, freq, trips=TRIPS, points=25):
+    """KVCO,diff at the trip points and its lowest and highest value between them."""
+    if grid[0] > trips[0] or grid[-1] < trips[1]:
+        raise ModelError(f"the ramp from {grid[0]:.2f} to {grid[-1]:.2f} V does not span the trip window")
+    slope = np.gradient(freq, grid)
+    inside = np.linspace(trips[0], trips[1], points)
+    values = np.interp(inside, grid, slope)
+    return {"kvco_lo_edge": float(values[0]), "kvco_hi_edge": float(values[-1]),
+            "kvco_low": float(values.min()), "kvco_high": float(values.max())}
+
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such parameter file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise ModelError(f"{path}, line {number}: expected a name and a value")
+        params[words[0]] = words[1]
+    return params
+
+
+def _param(params, name, kind=float):
+    if name not in params:
+        raise ModelError(f"the parameter file has no {name}")
+    try:
+        return kind(params[name])
+    except ValueError:
+        raise ModelError(f"parameter {name} = {params[name]!r} is not a number") from None
+
+
+def _oscillator(params, n):
+    start, step = _param(params, "ramp_start"), _param(params, "ramp_step")
+    cycles = _param(params, "ramp_cycles", int)
+    curves = {}
+    for name, value in params.items():
+        match = re.fullmatch(rf"ramp_{n}_(m?[0-9]+)", name)
+        if match:
+            curves[float(match[1].replace("m", "-"))] = ramp_curve(value, start, step, cycles)
+    if not curves:
+        raise ModelError(f"no ramp for N = {n} in the parameter file")
+    return Oscillator(curves, _param(params, "band_step_hz"))
+
+
+# command line
+
+def _corner(args):
+    header = args.header or os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise ModelError("no corner header: give --header or set SIGNOFF_HEADER")
+    return read_corner(header)
+
+
+def command_code(args):
+    code, current = pump_code(args.kvco_low, args.kvco_high, args.charge_ratio)
+    print(f"icp_code = {code}")
+    print(f"icp_ua = {current * 1e6:.2f}")
+
+
+def command_runlength(args):
+    filt = read_filter(args.netlist, _corner(args))
+    length, residual = run_length(args.kvco, args.icp, args.n, filt, args.start_ps * 1e-12,
+                                  args.offset_ps * 1e-12)
+    print(f"run_ns = {length * 1e9:.0f}")
+    print(f"residual_ps = {residual * 1e12:.3f}")
+
+
+def command_compare(args):
+    filt = read_filter(args.netlist, _corner(args))
+    ref, fb = read_edges(args.edges)
+    ref, fb = _paired(ref, fb, args.period)
+    print(f"model_error_pct = {compare(ref, fb, args.period, args.kvco, args.icp, args.n, filt):.3f}")
+
+
+def _paired(ref, fb, period):
+    ref = ref[ref > fb[0] - period / 2]
+    count = min(ref.size, fb.size)
+    return ref[:count], fb[:count]
+
+
+def command_filter(args):
+    filt = read_filter(args.netlist, _corner(args))
+    print(f"filter_r_ohm = {filt['r']:.6g}")
+    print(f"filter_c1_f = {filt['c1']:.6g}")
+    print(f"filter_c2_f = {filt['c2']:.6g}")
+
+
+def command_ramp(args):
+    grid, freq = ramp_curve(args.data, args.start, args.step, args.cycles)
+    for name, value in window_gains(grid, freq).items():
+        print(f"{name} = {value:.6e}")
+    print(f"f_centre = {np.interp(-0.4, grid, freq):.9e}")
+    if freq[0] <= args.target <= freq[-1]:
+        vd = np.interp(args.target, freq, grid)
+        print(f"vd_lock = {vd:.5f}")
+        print(f"kvco_at_lock = {np.interp(vd, grid, np.gradient(freq, grid)):.6e}")
+    print(f"lock_side = {0 if freq[0] <= args.target <= freq[-1] else 1 if args.target > freq[-1] else -1}")
+
+
+def command_bench(args):
+    import drift
+    import relock
+    params = read_params(args.params)
+    filt = read_filter(args.netlist, _corner(args))
+    temp = _param(params, "temp")
+    reset = _param(params, "reset_s")
+    print(f"filter at the corner: R {filt['r'] / 1e3:.2f} kOhm, C1 {filt['c1'] * 1e12:.2f} pF, "
+          f"C2 {filt['c2'] * 1e12:.3f} pF a side (kit equations, {args.netlist})")
+
+    oscillators = {}
+    for n in (30, 31):
+        osc = _oscillator(params, n)
+        oscillators[n] = osc
+        icp = _param(params, f"icp_{n}")
+        curve, _ = osc.curve(temp)
+        gains = window_gains(osc.grid, curve)
+        cases = [(f"Vd {TRIPS[0]:+.2f}", gains["kvco_lo_edge"]), (f"Vd {TRIPS[1]:+.2f}", gains["kvco_hi_edge"])]
+        for label, kvco in (("lowest in the window", gains["kvco_low"]), ("highest in the window", gains["kvco_high"])):
+            if all(abs(kvco - edge) > 1e-3 * edge for _, edge in cases):
+                cases.append((label, kvco))
+        for label, kvco in cases:
+            width = bandwidth(kvco, icp, n, filt)
+            margin = phase_margin(kvco, icp, n, filt)
+            print(f"N = {n}, {label}: KVCO,diff {kvco / 1e6:.2f} MHz/V, pump {icp * 1e6:.1f} uA, "
+                  f"bandwidth {width / 1e6:.3f} MHz, phase margin {margin:.1f} deg (model)")
+            print(f"bandwidth_mhz = {width / 1e6:.4f}")
+            print(f"phase_margin_deg = {margin:.3f}")
+
+    osc, icp = oscillators[30], _param(params, "icp_30")
+    target = 30 * REFERENCE_HZ
+    osc.band = 0
+    vd = osc.lock_vd(target, temp)
+    length, residual = run_length(osc.gain(vd, temp), icp, 30, filt)
+    print(f"loop run for N = 30 at Vd {vd:+.3f} V, KVCO,diff {osc.gain(vd, temp) / 1e6:.2f} MHz/V (model)")
+    print(f"run_ns = {length * 1e9:.0f}")
+    print(f"residual_ps = {residual * 1e12:.3f}")
+
+    print(f"frequency drift at a fixed band and Vd -0.4 V: at most {drift.worst_rate_of(osc, 30):.1f} ppm/C, "
+          f"band step {osc.band_step / 1e6:.2f} MHz (model, from the ramps)")
+    result = drift.ramp(osc, filt, icp, 30, reset)
+    print(f"drift ramp: {result['steps']} band steps, {result['hunts']} hunts (model)")
+    print(f"drift_lock_losses = {result['losses']}")
+    if result["segments"]:
+        at, band, _ = result["segments"][0]
+        gap, bad = drift.cross_check(osc, filt, icp, 30, reset, at, band, length=args.check_us * 1e-6)
+        print(f"cross-check, first step run cycle by cycle for {args.check_us:g} us: Vd {gap * 1e3:+.3f} mV "
+              f"from the analytic lock point, {bad} lost windows (model)")
+
+    leak = _param(params, "leak_vp_a") - _param(params, "leak_vn_a")
+    worst = relock.relock(osc, filt, icp, 30, temp, _param(params, "preset_vd"), reset, leak,
+                          _param(params, "release_error_s"))
+    if worst is None:
+        worst = relock.HORIZON_S
+        print(f"no relock within {worst * 1e6:g} us: relock_ns is the horizon (model)")
+    print(f"relock_ns = {worst * 1e9:.0f}")
+    print(f"model CPU {time.process_time():.1f} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    code = commands.add_parser("code", help="pump code from the trip window's KVCO,diff")
+    code.add_argument("--kvco-low", type=float, required=True)
+    code.add_argument("--kvco-high", type=float, required=True)
+    code.add_argument("--charge-ratio", type=float, default=1.0)
+    code.set_defaults(run=command_code)
+
+    length = commands.add_parser("runlength", help="settle run length from release")
+    length.add_argument("--kvco", type=float, required=True)
+    length.add_argument("--icp", type=float, required=True)
+    length.add_argument("--n", type=int, required=True)
+    length.add_argument("--netlist", required=True)
+    length.add_argument("--header")
+    length.add_argument("--offset-ps", type=float, default=OFFSET_S * 1e12)
+    length.add_argument("--start-ps", type=float, default=START_ERROR_S * 1e12)
+    length.set_defaults(run=command_runlength)
+
+    agree = commands.add_parser("compare", help="model against a settle run's edges")
+    agree.add_argument("edges")
+    agree.add_argument("--period", type=float, required=True)
+    agree.add_argument("--kvco", type=float, required=True)
+    agree.add_argument("--icp", type=float, required=True)
+    agree.add_argument("--n", type=int, required=True)
+    agree.add_argument("--netlist", required=True)
+    agree.add_argument("--header")
+    agree.set_defaults(run=command_compare)
+
+    ramp = commands.add_parser("ramp", help="KVCO,diff over the trip window from a vco::ramp file")
+    ramp.add_argument("data")
+    ramp.add_argument("--start", type=float, required=True)
+    ramp.add_argument("--step", type=float, required=True)
+    ramp.add_argument("--cycles", type=int, default=6)
+    ramp.add_argument("--target", type=float, required=True)
+    ramp.set_defaults(run=command_ramp)
+
+    bench = commands.add_parser("bench", help="every model figure from the model bench's parameters")
+    bench.add_argument("params")
+    bench.add_argument("--netlist", required=True)
+    bench.add_argument("--header")
+    bench.add_argument("--check-us", type=float, default=20.0)
+    bench.set_defaults(run=command_bench)
+
+    values = commands.add_parser("filter", help="filter values of the netlist at the corner")
+    values.add_argument("--netlist", required=True)
+    values.add_argument("--header")
+    values.set_defaults(run=command_filter)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (ModelError, measure.MeasureError) as error:
+        sys.exit(f"loop_model: {error}")
+
+
+if __name__ == "__main__":
+    main()

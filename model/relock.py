@@ -1,0 +1,67 @@
+"""Relock from standby after a temperature change, started from the preset voltages."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from loop_model import REFERENCE_HZ, TRIPS, CycleLoop, ModelError, locked_at  # noqa: E402
+
+CHANGE_C = 20.0
+SETTLED_S = 20e-12
+HORIZON_S = 10e-6
+
+
+def relock_time(loop, release):
+    """From the wake request (time 0) until the error stays under 20 ps with locked asserted."""
+    times, errors = loop.errors()
+    outside = np.flatnonzero(np.abs(errors) >= SETTLED_S)
+    if outside.size and outside[-1] == errors.size - 1:
+        return None
+    settled = times[outside[-1] + 1] if outside.size else times[0]
+    locked = locked_at(loop.windows(release))
+    if locked is None:
+        return None
+    return float(max(settled, locked))
+
+
+def case(osc, filt, icp, n, temp, edge, change, preset_vd, reset_s, leak_a, release_error_s,
+         trips=TRIPS, fref=REFERENCE_HZ, horizon=HORIZON_S):
+    """One start: locked at a trip edge at temp before standby, woken at temp + change."""
+    target = n * fref
+    period = 1 / fref
+    osc.band = (osc.frequency(edge, temp, 0) - target) / osc.band_step
+    needed = osc.lock_vd(target, temp + change)
+    loop = CycleLoop(filt, icp, n, osc, temp=lambda t: temp + change, fref=fref, reset_s=reset_s,
+                     leak_a=leak_a, trips=trips)
+    # the release flop fires on the next rising edge of ref, at worst a period after the request
+    release = period
+    loop.start(release + period, preset_vd, release_error_s)
+    done = None
+    while loop.t < horizon:
+        loop.run(loop.t + 0.5e-6)
+        done = relock_time(loop, release)
+        if done is not None and loop.t > done + 0.5e-6:
+            break
+    return done, needed
+
+
+def relock(osc, filt, icp, n, temp, preset_vd, reset_s, leak_a, release_error_s, trips=TRIPS,
+           change=CHANGE_C, fref=REFERENCE_HZ, horizon=HORIZON_S, log=print):
+    """Worst relock time over both trip edges and both signs of the change; None if any case fails."""
+    worst = 0.0
+    for edge in trips:
+        for sign in (1, -1):
+            if osc.band_step <= 0:
+                raise ModelError(f"band step {osc.band_step} Hz is not positive")
+            done, needed = case(osc, filt, icp, n, temp, edge, sign * change, preset_vd, reset_s, leak_a,
+                                release_error_s, trips, fref, horizon)
+            text = "no relock" if done is None else f"{done * 1e9:.0f} ns"
+            log(f"relock from Vd {preset_vd:+.3f} V to {needed:+.3f} V (locked at {edge:+.2f} V, "
+                f"{sign * change:+.0f} C): {text} (model)")
+            if done is None:
+                return None
+            worst = max(worst, done)
+    return worst

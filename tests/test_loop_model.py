@@ -1,0 +1,331 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_model as model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 1 / model.REFERENCE_HZ
+
+# second-order loop solved by hand: fn = 1 MHz, N = 30, C1 = 15 pF, 200 uA each way
+OMEGA = 2 * math.pi * 1e6
+N = 30
+C1 = 15e-12
+ICP = 200e-6
+KVCO = OMEGA ** 2 * N * C1 / (2 * ICP)
+
+
+def second_order(damping, c2=0.0):
+    return {"r": 2 * damping / (C1 * OMEGA), "c1": C1, "c2": c2}
+
+
+# bandwidth and phase margin
+
+def test_bandwidth_of_second_order_loop():
+    # damping 1/sqrt(2): w3dB = wn sqrt(2 + sqrt(5))
+    width = model.bandwidth(KVCO, ICP, N, second_order(1 / math.sqrt(2)), fref=None)
+    assert width == pytest.approx(1e6 * math.sqrt(2 + math.sqrt(5)), rel=2e-3)
+
+
+def test_phase_margin_of_second_order_loop():
+    # |G| = 1 where x^4 = 1 + 2 x^2, so x^2 = 1 + sqrt(2) and the margin is atan(sqrt(2) x)
+    margin = model.phase_margin(KVCO, ICP, N, second_order(1 / math.sqrt(2)), fref=None)
+    expected = math.degrees(math.atan(math.sqrt(2) * math.sqrt(1 + math.sqrt(2))))
+    assert margin == pytest.approx(expected, abs=0.1)
+
+
+def test_pump_current_counts_on_both_lines():
+    # a loop that forgot one of the two pump lines would sit at wn / sqrt(2)
+    width = model.bandwidth(KVCO / 2, ICP, N, second_order(1 / math.sqrt(2) / math.sqrt(2)), fref=None)
+    assert width < 0.8e6 * math.sqrt(2 + math.sqrt(5))
+
+
+def test_ripple_capacitor_and_sampling_cost_margin():
+    filt = second_order(1 / math.sqrt(2))
+    bare = model.phase_margin(KVCO, ICP, N, filt, fref=None)
+    with_c2 = model.phase_margin(KVCO, ICP, N, dict(filt, c2=C1 / 16), fref=None)
+    sampled = model.phase_margin(KVCO, ICP, N, dict(filt, c2=C1 / 16))
+    unity = model.crossover(KVCO, ICP, N, dict(filt, c2=C1 / 16))
+    assert with_c2 < bare - 5
+    assert with_c2 - sampled == pytest.approx(math.degrees(math.pi * unity * PERIOD), abs=0.05)
+
+
+def test_bandwidth_rises_with_gain():
+    filt = {"r": 23e3, "c1": 15e-12, "c2": 0.95e-12}
+    low = model.bandwidth(28e6, 230e-6, 30, filt)
+    high = model.bandwidth(44e6, 230e-6, 30, filt)
+    assert high > 1.4 * low
+
+
+@pytest.mark.parametrize("kvco, icp, n", [(-33e6, 230e-6, 30), (33e6, 0.0, 30), (33e6, 230e-6, 0)])
+def test_refuses_a_loop_without_gain(kvco, icp, n):
+    with pytest.raises(model.ModelError):
+        model.bandwidth(kvco, icp, n, {"r": 23e3, "c1": 15e-12, "c2": 0.95e-12})
+
+
+# pump code
+
+def test_code_from_geometric_mean():
+    # 7600 / sqrt(30 * 40) = 219.4 uA, nearest 160 * 1.12^3 = 224.8 uA
+    assert model.pump_code(30e6, 40e6) == (3, pytest.approx(224.8e-6, rel=1e-3))
+    assert model.pump_code(40e6, 30e6)[0] == 3
+
+
+def test_code_follows_gain_down():
+    assert model.pump_code(20e6, 24e6)[0] == 7
+    assert model.pump_code(50e6, 60e6)[0] == 0
+    assert model.pump_code(30e6, 30e6)[0] > model.pump_code(40e6, 40e6)[0]
+
+
+def test_code_refuses_negative_gain():
+    with pytest.raises(model.ModelError):
+        model.pump_code(-30e6, 40e6)
+
+
+# time response
+
+def test_step_response_of_critically_damped_loop():
+    # e(t) = e0 (1 - wn t) exp(-wn t), with a small C2 standing in for none
+    times, errors = model.step_response(KVCO, ICP, N, second_order(1.0, C1 / 200), 30e-12, 2e-6)
+    expected = 30e-12 * (1 - OMEGA * times) * np.exp(-OMEGA * times)
+    assert np.max(np.abs(errors - expected)) < 0.05 * 30e-12
+    assert errors[0] == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_step_response_sign_follows_the_step():
+    times, early = model.step_response(KVCO, ICP, N, second_order(1.0, C1 / 200), -30e-12, 1e-6)
+    _, late = model.step_response(KVCO, ICP, N, second_order(1.0, C1 / 200), 30e-12, 1e-6)
+    assert early[0] < 0 < late[0]
+    assert np.allclose(early, -late, atol=0.05 * 30e-12)
+
+
+def test_run_length_of_critically_damped_loop():
+    # at 0.8 of the gain, e = 37 ps times the continuous response; last time |e| >= 1 ps, plus ten cycles
+    from scipy import signal
+    filt = second_order(1.0, C1 / 200)
+    length, residual = model.run_length(KVCO, ICP, N, filt)
+    wn = OMEGA * math.sqrt(0.8)
+    damping = math.sqrt(0.8)
+    times = np.linspace(0, 5e-6, 50001)
+    _, response = signal.step(([1, 0, 0], [1, 2 * damping * wn, wn ** 2]), T=times)
+    outside = np.flatnonzero(np.abs(37e-12 * response) >= 1e-12)
+    expected = times[outside[-1]] + 10 * PERIOD
+    assert length == pytest.approx(expected, rel=0.05)
+    assert residual < 1e-12
+
+
+def test_run_length_grows_as_the_loop_slows():
+    filt = {"r": 23e3, "c1": 15e-12, "c2": 0.95e-12}
+    fast, _ = model.run_length(44e6, 230e-6, 30, filt)
+    slow, _ = model.run_length(22e6, 230e-6, 30, filt)
+    assert slow > 1.3 * fast
+
+
+# comparison with a transient
+
+def write_edges(path, ref, fb, vdd=1.2, lines=None):
+    time = np.sort(np.concatenate([ref, ref + PERIOD / 2, fb, fb + PERIOD / 2, ref - 1e-12, fb - 1e-12]))
+    time = np.unique(np.concatenate([time, [0.0]]))
+
+    def wave(edges):
+        phase = np.zeros_like(time)
+        for edge in edges:
+            phase[(time >= edge) & (time < edge + PERIOD / 2)] = vdd
+        return phase
+
+    rows = np.column_stack([time, wave(ref), wave(fb)])
+    with open(path, "w") as stream:
+        for row in rows:
+            stream.write(f"{row[0]:.15e} {row[1]:.6e} {row[2]:.6e}\n")
+        for line in lines or []:
+            stream.write(line + "\n")
+    return path
+
+
+def transient(kvco, offset=-7e-12, step=37e-12, cycles=240):
+    filt = {"r": 23e3, "c1": 15e-12, "c2": 0.95e-12}
+    times, errors = model.step_response(kvco, 230e-6, 30, filt, step, cycles * PERIOD)
+    ref = 10e-9 + np.arange(errors.size) * PERIOD
+    return ref, ref + errors + offset, filt
+
+
+def test_compare_agrees_with_itself():
+    ref, fb, filt = transient(33e6)
+    assert model.compare(ref, fb, PERIOD, 33e6, 230e-6, 30, filt) < 2
+
+
+def test_compare_sees_a_loop_half_as_fast():
+    ref, fb, filt = transient(16.5e6)
+    assert model.compare(ref, fb, PERIOD, 33e6, 230e-6, 30, filt) > 20
+
+
+def test_compare_reads_an_edges_file(tmp_path):
+    ref, fb, filt = transient(33e6)
+    found_ref, found_fb = model.read_edges(write_edges(tmp_path / "settle.txt", ref, fb))
+    assert found_ref.size == ref.size
+    assert np.allclose(found_fb - fb, -0.5e-12, atol=0.3e-12)
+
+
+def test_garbled_edges_file_fails(tmp_path):
+    ref, fb, _ = transient(33e6)
+    path = write_edges(tmp_path / "settle.txt", ref, fb, lines=["1.0e-6 0.0 garbled"])
+    with pytest.raises(MeasureError):
+        model.read_edges(path)
+
+
+def test_missing_edges_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_edges(tmp_path / "none.txt")
+
+
+# filter from the netlist
+
+def test_filter_of_the_committed_netlist():
+    # ngspice .op and .ac of the kit's rppd and cap_cmim at typ, 27 C: 22987 ohm, 7.509 + 0.9528 pF
+    filt = model.read_filter(ROOT / "circuits" / "filter.spice")
+    assert filt["r"] == pytest.approx(22987, rel=1e-3)
+    assert filt["c1"] == pytest.approx(2 * 7.509e-12, rel=1e-3)
+    assert filt["c2"] == pytest.approx(0.9528e-12, rel=1e-3)
+
+
+def test_filter_at_the_slow_corner():
+    # the same deck at res_wcs, cap_wcs and 125 C gave 25789 ohm and 8.259 + 1.048 pF
+    filt = model.read_filter(ROOT / "circuits" / "filter.spice", {"res": "wcs", "cap": "wcs", "temp": 125})
+    assert filt["r"] == pytest.approx(25789, rel=1e-3)
+    assert filt["c2"] == pytest.approx(1.048e-12, rel=2e-3)
+
+
+def test_filter_resistor_drawn_in_two_pieces(tmp_path):
+    path = tmp_path / "filter.spice"
+    path.write_text(".subckt filter vp vn vss\n"
+                    "xra vp mid vss rppd w=1u l=44.6u b=0 m=1\nxrb mid c1p vss rppd w=1u l=44.6u b=0 m=1\n"
+                    "xc1 c1p vss cap_cmim w=70.7u l=70.7u m=2\nxc2 vp vss cap_cmim w=25.15u\n+ l=25.15u m=1\n"
+                    "xrn vn c1n vss rppd w=1u l=89.2u b=0 m=1\n"
+                    "xc1n c1n vss cap_cmim w=70.7u l=70.7u m=2\nxc2n vn vss cap_cmim w=25.15u l=25.15u m=1\n"
+                    ".ends filter\n")
+    filt = model.read_filter(path)
+    assert filt["r"] == pytest.approx(22987 + 35, rel=1e-3)
+    assert filt["c1"] == pytest.approx(2 * 7.509e-12, rel=1e-3)
+
+
+def test_netlist_without_a_filter_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt pump up dn vp vn vss\n.ends pump\n")
+    with pytest.raises(model.ModelError):
+        model.read_filter(path)
+
+
+def test_filter_without_c1_fails(tmp_path):
+    path = tmp_path / "filter.spice"
+    path.write_text(".subckt filter vp vn vss\nxc2 vp vss cap_cmim w=25u l=25u\nxc2n vn vss cap_cmim w=25u l=25u\n"
+                    ".ends filter\n")
+    with pytest.raises(model.ModelError):
+        model.read_filter(path)
+
+
+def test_filter_with_a_foreign_device_fails(tmp_path):
+    path = (ROOT / "circuits" / "filter.spice").read_text().replace("xc2n vn vss cap_cmim", "cc2n vn vss 1p ;")
+    (tmp_path / "filter.spice").write_text(path)
+    with pytest.raises(model.ModelError):
+        model.read_filter(tmp_path / "filter.spice")
+
+
+def test_corner_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerRES.lib res_wcs\n.lib /kit/cornerCAP.lib cap_bcs\n.temp -40\n")
+    assert model.read_corner(header) == {"res": "wcs", "cap": "bcs", "temp": -40.0}
+    header.write_text(".lib /kit/cornerRES.lib res_typ\n.temp 27\n")
+    with pytest.raises(model.ModelError):
+        model.read_corner(header)
+
+
+# ramps and parameters
+
+def ramp_file(path, slope, curvature=0.0, start=-0.8, stop=0.0, freq=7.3728e9, length=20e-9):
+    step = 1 / (8.5e9 * 50)
+    time = np.arange(0, length, step)
+    vd = start + (stop - start) * time / length
+    rate = freq + slope * (vd + 0.4) + curvature * (vd + 0.4) ** 2
+    phase = 2 * np.pi * np.cumsum(rate) * step
+    with open(path, "w") as stream:
+        for t, value, control in zip(time, np.sin(phase), vd):
+            stream.write(f"{t:.15e} {value:.9e} {t:.15e} {control:.9e}\n")
+    return path
+
+
+def test_window_gains_of_a_rising_slope(tmp_path):
+    grid, freq = model.ramp_curve(ramp_file(tmp_path / "r.txt", 35e6, 20e6), 0.0, 1 / (8.5e9 * 50))
+    gains = model.window_gains(grid, freq)
+    # slope 35 + 40 (vd + 0.4) MHz/V: 23 at -0.70 and 46.2 at -0.12
+    assert gains["kvco_lo_edge"] == pytest.approx(23e6, rel=0.03)
+    assert gains["kvco_hi_edge"] == pytest.approx(46.2e6, rel=0.03)
+    assert gains["kvco_low"] == pytest.approx(gains["kvco_lo_edge"], rel=1e-6)
+    assert gains["kvco_high"] == pytest.approx(gains["kvco_hi_edge"], rel=1e-6)
+
+
+def test_window_gains_of_a_falling_slope(tmp_path):
+    grid, freq = model.ramp_curve(ramp_file(tmp_path / "r.txt", 35e6, -20e6), 0.0, 1 / (8.5e9 * 50))
+    gains = model.window_gains(grid, freq)
+    assert gains["kvco_low"] == pytest.approx(gains["kvco_hi_edge"], rel=1e-6)
+    assert gains["kvco_high"] == pytest.approx(gains["kvco_lo_edge"], rel=1e-6)
+    assert gains["kvco_high"] == pytest.approx(47e6, rel=0.03)
+
+
+def test_oscillator_refuses_a_falling_curve():
+    with pytest.raises(model.ModelError):
+        model.Oscillator({27: ([-0.8, -0.4, 0.0], [7.4e9, 7.38e9, 7.37e9])})
+
+
+def test_oscillator_between_temperatures():
+    osc = model.Oscillator({-40: ([-1, 0, 1], [7.0e9, 7.1e9, 7.2e9]), 27: ([-1, 0, 1], [6.9e9, 7.0e9, 7.1e9]),
+                            125: ([-1, 0, 1], [6.7e9, 6.8e9, 6.9e9])}, band_step_hz=10e6)
+    assert osc.frequency(0.0, 27) == pytest.approx(7.0e9)
+    assert osc.frequency(0.5, -40, band=2) == pytest.approx(7.15e9 - 20e6)
+    assert osc.lock_vd(7.05e9, 27) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_missing_parameter_fails(tmp_path):
+    path = tmp_path / "model.params"
+    path.write_text("temp 27\nicp_30 2.3e-4\n")
+    params = model.read_params(path)
+    with pytest.raises(model.ModelError):
+        model._param(params, "reset_s")
+    path.write_text("temp 27 C\n")
+    with pytest.raises(model.ModelError):
+        model.read_params(path)
+    with pytest.raises(model.ModelError):
+        model.read_params(tmp_path / "none.params")
+
+
+# command line
+
+def test_code_command(capsys):
+    model.main(["code", "--kvco-low", "30e6", "--kvco-high", "40e6"])
+    out = capsys.readouterr().out
+    assert "icp_code = 3" in out
+    assert "icp_ua = 224.79" in out
+
+
+def test_runlength_command_needs_a_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        model.main(["runlength", "--kvco", "33e6", "--icp", "230e-6", "--n", "30",
+                    "--netlist", str(ROOT / "circuits" / "filter.spice")])
+    assert "header" in str(stop.value)
+
+
+def test_code_counts_the_charge_gain_ratio():
+    # 7600 / (1.42 * 34.64) = 154.5 uA nominal, nearest 160 uA
+    assert model.pump_code(30e6, 40e6, 1.42)[0] == 0
+    assert model.pump_code(30e6, 40e6, 0.7)[0] > model.pump_code(30e6, 40e6)[0]
+    assert model.pump_code(30e6, 40e6, 2.66)[0] == 0
+    with pytest.raises(model.ModelError):
+        model.pump_code(30e6, 40e6, 0.0)
+    with pytest.raises(model.ModelError):
+        model.pump_code(30e6, 40e6, 5.0)

@@ -18,18 +18,18 @@ Its LC oscillator is tuned coarsely by a 7-bit cap_cmim bank and finely by a lin
 | Block | File | Function |
 |---|---|---|
 | refbuf | circuits/refbuf.spice | AC-coupled reference buffer, clk = ref/2, release flop on the rising edge of ref |
-| pfd | circuits/pfd.spice | tri-state PFD with TSPC flops and a delayed reset, cleared by rstb |
-| pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset and high-impedance off state |
+| pfd | circuits/pfd.spice | tri-state PFD with identical two-inverter input buffers, TSPC flops and a delayed reset, cleared by rstb |
+| pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset, high-impedance off state and a 3-bit current code (160 µA·1.12^code) |
 | filter | circuits/filter.spice | 23 kΩ, 15 pF and 0.95 pF on each control line |
-| window | circuits/window.spice | clocked comparators against the tracking window |
+| window | circuits/window.spice | clocked comparators against the tracking window, Vd = -0.70 and -0.12 V |
 | vco_core | circuits/vco_core.spice | AC-coupled NMOS/PMOS cross-coupled current-reuse core |
 | tank_array | circuits/tank_array.spice | 7-bit bank and the four varactor segments |
 | dac6 | circuits/dac6.spice | 6-bit R-2R trim DAC, four instances |
-| bias | circuits/bias.spice | beta-multiplier bias and vcm, always on |
-| prescaler | circuits/prescaler.spice | CML 2/3 cell with CML-to-CMOS output |
-| counter | circuits/counter.spice | TSPC 2/3 cells, N = 16 + 8p3 + 4p2 + 2p1 + p0 |
+| bias | circuits/bias.spice | beta-multiplier bias, pump reference from a voltage over an rppd, vcm = 0.47·vdd, always on |
+| prescaler | circuits/prescaler.spice | two CML 2/3 cells with CML-to-CMOS output, latches held while rstb is low |
+| counter | circuits/counter.spice | TSPC 2/3 cells with ck gated through a latch, N = 16 + 8p3 + 4p2 + 2p1 + p0 |
 | outbuf | circuits/outbuf.spice | CML output buffer with pre-driver into the converter's clock input |
-| logic | logic/pll_logic.sv | sequencer, band search, registers, lock detection, drift tracker, standby and wake, in the 122.88 MHz clk domain |
+| logic | logic/pll_logic.sv | sequencer, band search, registers, lock detection, drift tracker, standby and wake (clk = 122.88 MHz) |
 
 circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the converter's clock-input load (100 Ω differential in rppd, 150 fF a side) are in bench/.
 
@@ -65,20 +65,21 @@ ngspice CPU of each bench run in that CI run (the logic bench's is Verilator, it
 | loop at tt | 2153 (ss_hot and ff_cold stop before the settle run) |
 | logic, and its planted fault | 31, 30 |
 
-The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 16 s of CPU a nanosecond, so an 800 ns run would take 3.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: an 800 ns settling run with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck started in lock, which show the count and the sign of the correction.
-
-The logic bench (bench logic, RTL with the loop as a model) gives logic.failures = 0 over its cases (calibration at the three corners' band tables, a target above the top band, below the bottom one and in a gap, an oversized carry step, drift in both directions, the tracker at the end of the bank, standby and wake, a slipping loop, random release phases and reset in every phase), and its reset test in Icarus gives logic.reset_unknowns = 0. The phase-domain model, the pump bench and the layout are not in this tree yet, so the bandwidth, phase margin, jitter, spur, drift and relock rows are open.
+The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 16 s of CPU a nanosecond, so an 800 ns run would take 3.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: an 800 ns settling run with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck started in lock, which show the count and the sign of the correction. The phase-domain model, the logic, the pump bench and the layout are not built yet, so the bandwidth, phase margin, jitter, spur, drift and relock rows are open.
 
 ## Use
 
 ```
-make loop CORNER=tt         # closed loop on transistors at one corner
+make loop CORNER=ss_hot     # closed loop on transistors at one corner
+make kvco CORNER=ff_cold BAND=64   # KVCO,diff and KVCO,CM at one band
+make model CORNER=tt        # phase-domain model from the block runs, with the noise budget
 make logic                  # logic bench with the loop model, and the reset test in Icarus
-make test                   # unit tests of the measurements and fits
+make drift CORNER=tt        # the -40 to 125 °C ramp from the model bench's block figures
+make test                   # unit tests of the measurements, fits and model
 ```
 
-`make kvco CORNER=ff_cold BAND=64` runs the VCO bench at one corner, `make logic-cosim` runs the logic through d_cosim in a small ngspice deck, `make behavioural` the behavioural loop, and `make signoff` the whole sign-off.
+`make logic-cosim` runs the logic through d_cosim in a small ngspice deck, `make behavioural` the behavioural loop, and `make signoff` the whole sign-off.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, which runs the benches over corners and mismatch samples and judges each figure against the specification's limits (signoff/pll.limits.toml and signoff/tank_array.limits.toml, locked copies). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not met or not built yet, which CI prints. CI (.ci/run) runs make test and then `signoff run` on each configuration in signoff/, and prints every bench run's CPU.
+The project needs `signoff`, the sign-off tool installed on the design machines, which runs the benches over corners and mismatch samples and judges each figure against the specification's limits (signoff/pll.limits.toml and signoff/tank_array.limits.toml, locked copies). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of what is not met or not built yet, which CI prints. CI (.ci/run) runs make test and then `signoff run` on each configuration in signoff/.
 
 The tools used are ngspice 45, Tcl 8.6, Python 3.11 with NumPy, SciPy, pytest and matplotlib (requirements.txt), Verilator 5 and Icarus Verilog for the logic, and the IHP SG13G2 PDK under PDK_ROOT.
