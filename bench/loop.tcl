@@ -142,9 +142,19 @@ proc loop::lines {vdd vd} {
 
 # one transient with its cpu printed
 proc loop::run {name body simulated} {
-    set before $sim::cpu
-    set values [sim::run $name $body]
-    set cpu [expr {$sim::cpu - $before}]
+    loop::finish [loop::start $name $body $simulated]
+}
+
+# the same, started in the background
+proc loop::start {name body simulated} {
+    list [sim::start $name $body] $simulated
+}
+
+proc loop::finish {job} {
+    lassign $job run simulated
+    set name [lindex $run 0]
+    set values [sim::finish $run]
+    set cpu [sim::cpu_seconds [file join $sim::dir $name.time]]
     puts [format "cpu of the run %s: %.1f s, %.2f s a simulated ns" $name $cpu [expr {$cpu / ($simulated * 1e9)}]]
     return $values
 }
@@ -181,7 +191,6 @@ proc loop::lock_point {name vdd trim band steps from to hold ramp cycles} {
 # loop runs start (half a nanosecond before a rising reference edge)
 proc loop::precharge {vdd} {
     variable precharge_periods
-    variable drift_limit
     set period [loop::period]
     set at [expr {$precharge_periods * $period}]
     set stop [expr {$at + 3.5 * $period}]
@@ -193,7 +202,15 @@ proc loop::precharge {vdd} {
     append body "\n[loop::reference 0.5n]"
     append body "\n.tran 10p $stop 0 10p"
     append body "\n[loop::wrdata precharge.txt v(ref) "meas tran coupling_v find v(xrefbuf.ina) at=$at"]"
-    set values [loop::run precharge $body $stop]
+    loop::start precharge $body $stop
+}
+
+proc loop::coupling {job} {
+    variable precharge_periods
+    variable drift_limit
+    set period [loop::period]
+    set at [expr {$precharge_periods * $period}]
+    set values [loop::finish $job]
     set drift [sim::value [sim::python lock.py reference [file join $sim::dir precharge.txt] $period $at] ref_drift_ps precharge]
     puts [format "reference period drift after %d periods of the run precharge: %.4f ps" $precharge_periods $drift]
     if {$drift > $drift_limit * 1e12} {
@@ -281,7 +298,7 @@ proc loop::whole {name vdd trim band vd stop coupling code} {
     append body "\n.tran $step $stop 0 $step"
     set supply "meas tran supply_current avg i(vsupply) from=[expr {$stop - 5 * [loop::period]}] to=$stop"
     append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)} $supply]"
-    loop::run $name $body $stop
+    loop::start $name $body $stop
 }
 
 # the band whose count-run lock point sits near lock_centre, from the vco bench's guess
@@ -342,6 +359,9 @@ proc loop::main {} {
     set target [loop::target]
     set netlist $::env(SIGNOFF_NETLIST)
 
+    # refbuf's precharge needs nothing of the oscillator, so it runs beside the trim fit
+    set precharge [loop::precharge $vdd]
+
     set trim [vco::fit_trim]
     set guess [vco::band_guess $target $trim]
     puts "trim from vco::fit_trim at [sim::corner_temp [dict get $corner name]] C: $trim"
@@ -369,6 +389,13 @@ proc loop::main {} {
     set icp [sim::pump_current $code]
     sim::figure pump_code $code %d
 
+    # refbuf's coupling node at its settled level
+    set coupling [loop::coupling $precharge]
+
+    # the count run needs only the 50-step lock point, so it runs beside the settle chain
+    set stop [expr {$release + $count_periods * $period}]
+    set count [loop::whole count $vdd $trim $band $vd_count $stop $coupling $code]
+
     # settle-run lock point at 200 steps a tank cycle, around the predicted point
     set shift [expr {$target * ([loop::slowdown 50] - [loop::slowdown 200]) / $gain_count}]
     set centre [expr {$vd_count - $shift}]
@@ -391,9 +418,6 @@ proc loop::main {} {
     puts "settle-run lock point from $name (schematic, 200 steps a tank cycle)"
     sim::figure lock_vd_settle_v $vd %.4f
     sim::figure lock_gain_settle_mhz_per_v [expr {$gain / 1e6}]
-
-    # refbuf's coupling node at its settled level
-    set coupling [loop::precharge $vdd]
 
     # run length from the model at this corner's gain
     set sized [sim::python loop_model.py runlength --kvco $gain --icp $icp --n $ndiv --netlist $netlist]
@@ -422,8 +446,7 @@ proc loop::main {} {
     sim::figure run_ns $run_ns %.0f
 
     # count: the whole transistor deck for ten reference cycles, started in lock at its own step
-    set stop [expr {$release + $count_periods * $period}]
-    set values [loop::whole count $vdd $trim $band $vd_count $stop $coupling $code]
+    set values [loop::finish $count]
     set counted [sim::python lock.py count [file join $sim::dir count.txt] $period $target $release]
     puts "count, power and start frequency from the run count: whole transistor deck, $count_periods reference periods from the release request (schematic)"
     sim::figure ref_drift_count_ps [loop::check_drift $counted count] %.4f

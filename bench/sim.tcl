@@ -39,8 +39,12 @@ proc sim::pump_current {code} {
 
 # write DECK.sp in the run folder around the header and the cells, run it, and return its name = value lines
 proc sim::run {name body {temp ""}} {
+    sim::finish [sim::start $name $body $temp]
+}
+
+# the same run started in the background; sim::finish waits for it and reads it
+proc sim::start {name body {temp ""}} {
     variable dir
-    variable cpu
     set header [open $::env(SIGNOFF_HEADER)]
     set text [read $header]
     close $header
@@ -59,9 +63,17 @@ proc sim::run {name body {temp ""}} {
     set log [file join $dir $name.log]
     set here [pwd]
     cd $dir
-    set failed [catch {exec /usr/bin/time -f "cpu_seconds %U %S" -o $name.time ngspice -b $path >& $log}]
+    set channel [open |[list /usr/bin/time -f "cpu_seconds %U %S" -o $name.time ngspice -b $path >& $log] w]
     cd $here
-    if {$failed} {
+    list $name $channel
+}
+
+proc sim::finish {job} {
+    variable dir
+    variable cpu
+    lassign $job name channel
+    set log [file join $dir $name.log]
+    if {[catch {close $channel}]} {
         error "ngspice failed on $name: see $log"
     }
     set stream [open $log]
