@@ -16,6 +16,7 @@ namespace eval loop {
     # run's narrow, around the point the trapezoidal slow-down predicts
     variable ramp_from -0.78
     variable ramp_to 0.0
+    # holds before the ramps, raised to the vco bench's settling time at the corner
     variable ramp_hold 10e-9
     variable ramp_time 30e-9
     variable fine_span 0.3
@@ -346,6 +347,11 @@ proc loop::main {} {
     set guess [vco::band_guess $target $trim]
     puts "trim from vco::fit_trim at [sim::corner_temp [dict get $corner name]] C: $trim"
     sim::figure band_guess $guess %d
+
+    # no ramp is read before the oscillator has settled as far as the coarse pass measured
+    set ramp_hold [expr {max($ramp_hold, [vco::lead])}]
+    set fine_hold [expr {max($fine_hold, [vco::lead])}]
+    puts [format "lock-point ramps hold %.1f ns before the ramp" [expr {$ramp_hold * 1e9}]]
 
     # count-run lock point at 50 steps a tank cycle
     lassign [loop::find_band $vdd $trim $guess] band point
