@@ -364,20 +364,32 @@ proc loop::main {} {
     sim::figure lock_vd_count_v $vd_count %.4f
     sim::figure lock_gain_count_mhz_per_v [expr {$gain_count / 1e6}]
 
-    # pump code from the gain over the tracking window
+    # settle-run lock point as the trapezoidal slow-down predicts it
+    set shift [expr {$target * ([loop::slowdown 50] - [loop::slowdown 200]) / $gain_count}]
+    set centre [expr {$vd_count - $shift}]
+
+    # pump code from the gain over the tracking window and the pump's charge gain, as the model
+    # bench chooses it. The PFD gives about twice the nominal charge a unit of phase error, so
+    # the run length and the comparison take the charge gain measured at the chosen code.
     lassign [sim::trips] low high
     set window [sim::python lock.py gain $data $ramp_hold $ramp_cycles $low $high]
     set kvco_low [sim::value $window kvco_low_hz_per_v lockpoint_$band]
     set kvco_high [sim::value $window kvco_high_hz_per_v lockpoint_$band]
     puts [format "KVCO,diff over the trip window from lockpoint_%d: %.2f to %.2f MHz/V" $band [expr {$kvco_low / 1e6}] [expr {$kvco_high / 1e6}]]
-    set chosen [sim::python loop_model.py code --kvco-low $kvco_low --kvco-high $kvco_high]
+    set pumps [dict create 3 [model::pump_run pump_3 3 $centre]]
+    set ratio [expr {[dict get $pumps 3 icp] / [sim::pump_current 3]}]
+    set chosen [sim::python loop_model.py code --kvco-low $kvco_low --kvco-high $kvco_high --charge-ratio $ratio]
     set code [expr {int([sim::value $chosen icp_code loop_model])}]
-    set icp [sim::pump_current $code]
+    if {![dict exists $pumps $code]} {
+        dict set pumps $code [model::pump_run pump_$code $code $centre]
+    }
+    set icp [dict get $pumps $code icp]
+    puts [format "charge gain %.1f uA at code 3, %.2f times its nominal current; %.1f uA at code %d (runs pump_3 and pump_%d at Vd %.3f V, schematic)" \
+        [expr {[dict get $pumps 3 icp] * 1e6}] $ratio [expr {$icp * 1e6}] $code $code $centre]
     sim::figure pump_code $code %d
+    sim::figure pump_charge_gain_ua [expr {$icp * 1e6}]
 
     # settle-run lock point at 200 steps a tank cycle, around the predicted point
-    set shift [expr {$target * ([loop::slowdown 50] - [loop::slowdown 200]) / $gain_count}]
-    set centre [expr {$vd_count - $shift}]
     for {set try 0} {$try < $tries} {incr try} {
         set name lockpoint200_$band
         set fine [loop::lock_point $name $vdd $trim $band 200 \
