@@ -369,7 +369,7 @@ proc loop::main {} {
     set centre [expr {$vd_count - $shift}]
 
     # pump code from the gain over the tracking window and the pump's charge gain, as the model
-    # bench chooses it. The PFD gives about twice the nominal charge a unit of phase error, so
+    # bench chooses it. The PFD gives two to three times the nominal charge a unit of phase error, so
     # the run length and the comparison take the charge gain measured at the chosen code.
     lassign [sim::trips] low high
     set window [sim::python lock.py gain $data $ramp_hold $ramp_cycles $low $high]

@@ -677,13 +677,17 @@ bench/loop.tcl runs the specification's two-run form at the corner of the run. E
      - Step
      - Gives
    * - lockpoint_B
-     - pll_osc with the divider running, the output buffer and its load, vp and vn forced from -0.78 to 0 V over 30 ns after 10 ns
+     - pll_osc with the divider running, the output buffer and its load, vp and vn forced from -0.78 to 0 V over 30 ns after a hold
      - 50 a tank cycle
      - the count run's lock point, KVCO,diff over the trip window, the band
    * - lockpoint200_B
-     - the same deck, a 0.3 V ramp over 12 ns after 10 ns, centred where the trapezoidal slow-down puts the lock point
+     - the same deck, a 0.3 V ramp over 12 ns after a hold, centred where the trapezoidal slow-down puts the lock point
      - 200 a tank cycle
      - the settle run's lock point, gain and curvature
+   * - pump_3, pump_C
+     - two-inverter edge drivers, pfd, pump, filter and bias at the predicted settle lock point, fb at -20, 0 and +20 ps (model::pump_run)
+     - 10 ps
+     - the charge gain at code 3 and at the chosen code C
    * - precharge
      - refbuf alone for 50 reference periods
      - 10 ps
@@ -701,9 +705,9 @@ bench/loop.tcl runs the specification's two-run form at the corner of the run. E
      - 50 a tank cycle
      - count_min, count_max, correction_sign, power_mw
 
-The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 steps a cycle and 82 ppm at 200. At 36 MHz/V the two lock points therefore lie about 0.25 V apart, and each run starts from the one read at its own step. The prescaler pulls the tank in a pattern that repeats every divider period, so the ramps are read in groups of 30 tank cycles on the wide ramp and 15 on the fine one. The band is moved from the vco bench's guess until the count run's lock point lies within 0.25 V of -0.25 V, so that the settle run's falls inside the trip window.
+The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 steps a cycle and 82 ppm at 200. At 36 MHz/V the two lock points therefore lie about 0.25 V apart, and each run starts from the one read at its own step. Each ramp holds 10 ns, or the settling time that the vco bench's coarse pass measured at the corner plus 2 ns where that is longer (vco::lead, 19 to 20 ns at ss_hot and ff_cold). The prescaler pulls the tank in a pattern that repeats every divider period, so the ramps are read in groups of 30 tank cycles on the wide ramp and 15 on the fine one. The band is moved from the vco bench's guess until the count run's lock point lies within 0.25 V of -0.25 V, so that the settle run's falls inside the trip window.
 
-The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp, and the run length from ``model/loop_model.py runlength``. ``model/loop_model.py compare`` takes the settle run's own edges, gain and pump current. The code lines are driven through 1 kΩ, like the run request.
+The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp and the charge gain of the run pump_3 over the nominal code-3 current (--charge-ratio), as in the model bench. The run length comes from ``model/loop_model.py runlength``, and ``model/loop_model.py compare`` takes the settle run's own edges and gain. Both take the charge gain measured at the chosen code as the pump current. The code lines are driven through 1 kΩ, like the run request.
 
 refbuf's coupling node (0.6 pF with 50 kΩ) starts every loop run at the level that the run precharge reaches, read half a nanosecond before a rising reference edge, which is where the loop runs start. Every run measures the reference period drift within three periods of the release request, and the bench stops if it exceeds 0.1 ps. The drift compares periods two apart and leaves out the run's first edge, which follows the operating point.
 
@@ -818,14 +822,97 @@ Every transient run twice
 Prescaler pull on the lock-point ramp
    On groups of 10 tank cycles, KVCO,diff over the trip window at tt read 26.0 to 44.8 MHz/V, and the ff_cold ramp was refused as not monotonic. The points alias the prescaler's pull, which repeats every divider period of 30 cycles. Read from the same tt ramp in groups of 30 cycles the range is 33.4 to 37.3 MHz/V, and the ff_cold ramp is monotonic.
 
-Oscillator drift at ff_cold (open)
-   During the 10 ns hold before the ramp, the ff_cold tank at band 74 fell from 7375 to 7364 MHz between 2 and 9 ns, and it is still falling when the ramp starts. Both lock points at ff_cold therefore carry part of this drift. A longer hold costs about 18 CPU seconds a nanosecond at 200 steps a cycle, and a shorter gate-bias time constant in vco_core would remove the cause.
+Oscillator drift at ff_cold
+   During the 10 ns hold before the ramp, the ff_cold tank at band 74 fell from 7375 to 7364 MHz between 2 and 9 ns, and it is still falling when the ramp starts. Both lock points at ff_cold therefore carry part of this drift. The coarse pass of the vco bench measured 17 ns at ff_cold and 18 ns at ss_hot before the drift fell under 0.2 MHz a group, and at ss_hot the tank at band 49 rose from 7311 to 7341 MHz between the first and the second 4 ns of the hold. The ramps now hold for vco::lead. At ff_cold the settle run's gain then read 29.8 MHz/V against 16.9 MHz/V, and KVCO,diff over the trip window 30.3 to 33.1 MHz/V against 18.3 to 30.5 MHz/V. The longer holds cost about 60 s for the 50-step ramp and 200 s for the 200-step ramp.
 
 Static phase offset at tt (open)
    The final tt settle run settles to a static offset of -9.9 ps (feedback early), with ±0.18 ps of alternation from the reference periods, so lock_error_ps is 10.04 ps and lock_tt is missed by 0.04 ps. The earlier -8.5 ps came from a run at Vd = -0.25 V with the previous pump and an unsettled reference. A 600 ns settle run by hand at the same lock point, with fb driven from the fitted divider through 1 kΩ and no counter output stage, gave a mean of -9.9 ps over cycles 136 to 146, against -10.5 ps with the stage in the final run. The feedback edge rate therefore accounts for about 0.5 ps, and the rest lies in the PFD and pump, which this bench does not separate.
 
-Model agreement at ff_cold (open)
-   At ff_cold model_error_pct is 25.9 %, over the specification's 20 %, with the settle run's oscillator at 16.9 MHz/V and code 6. That gain was read on the fine ramp while the tank was still drifting, so the comparison may change once the oscillator settles before the ramp.
+Model agreement at ff_cold
+   At ff_cold model_error_pct was 25.9 %, over the specification's 20 %, with the settle run's oscillator at 16.9 MHz/V and code 6. That gain was read on the fine ramp while the tank was still drifting, and the comparison took the nominal pump current (see "Loop gain from the nominal pump current" below).
+
+Corner runs
+~~~~~~~~~~~
+
+Three runs were made at the two outer corners, all on the schematic. "ss_hot, signoff" is signoff sim of the bench loop on the bench before the two changes below (10 ns holds, code from the nominal current). "ss_hot, settle by hand" repeats its settle run with the same fitted oscillator, lock point, trim and precharge level, but with the code and the pump current taken from the measured charge gain. "ff_cold, by hand" is loop::main with the changed bench, run by a driver outside signoff against signoff's own header and netlist, because the signoff run at ff_cold stopped in the trim fit (see "Trim fit at ff_cold" below). Its driver placed the fit's second code set from the slopes measured in that run's first fit transient (-71 and +36 mV a code) instead of the square-law guess.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot, signoff
+     - ss_hot, settle by hand
+     - ff_cold, by hand
+   * - trim dp1, dp2, dn1, dn2
+     - 16, 0, 44, 62
+     - as signoff
+     - 20, 7, 37, 55
+   * - band guess, band of lock
+     - 49, 49
+     - as signoff
+     - 80, 80
+   * - count-run lock point (V, MHz/V)
+     - -0.1031, 38.86
+     - as signoff
+     - -0.3306, 32.18
+   * - KVCO,diff over the trip window (MHz/V)
+     - 40.19 to 46.40
+     - as signoff
+     - 30.26 to 33.10
+   * - settle-run lock point (V, MHz/V)
+     - -0.3067, 47.63
+     - as signoff
+     - -0.6034, 29.75
+   * - charge gain at code 3 over its nominal current
+     -
+     - 2.59
+     - 3.19
+   * - pump code, charge gain (µA)
+     - 1, 470.6 (run pump_1, by hand afterwards)
+     - 0, 419.4
+     - 0, 536.1
+   * - run_ns (residual_ps)
+     - 977 (0.749)
+     - 594 (0.772)
+     - 659 (0.741)
+   * - reference drift at release, settle and count (ps)
+     - 0.080, 0.093
+     - 0.080
+     - 0.043, 0.042
+   * - lock_error_ps, start_error_ps
+     - 18.26, 29.98
+     - 11.29, 29.99
+     - 2.41, 30.09
+   * - count_min, count_max, correction_sign
+     - 30, 30, 1
+     -
+     - 30, 30, 1
+   * - count run: mean error (ps), Vd change (mV), start frequency error (MHz)
+     - -1112, -942.2, -2.35
+     -
+     - -1552, -849.6, 3.63
+   * - power_mw
+     - 18.82
+     -
+     - 26.02
+   * - model_error_pct
+     - 36.39
+     - 14.30
+     - 12.07
+
+The signoff run at ss_hot took 3,643 s of ngspice CPU and 4,069 s of wall time (coarse pass 366 s, fit transients 258 and 293 s, lockpoint_49 255 s, lockpoint200_49 487 s, precharge 45 s, settle starts 87 s, settle 1,268 s, count 583 s). The ff_cold run by hand took 3,768 s and 4,165 s (lockpoint_80 321 s, lockpoint200_80 674 s, pump_3 and pump_0 105 and 107 s, settle 915 s, count 598 s). The signoff run at ff_cold stopped after 927 s. The settle by hand at ss_hot took 1,059 s with its two pump runs, pump_1 84 s, and each pump-alone run about 260 s.
+
+Trim fit at ff_cold (open)
+   The signoff run at ff_cold stopped in vco::fit_trim. Segment n1 turned on at -0.292 V at code 10, and the second code was set 10 codes higher from the square-law slope of about 39 mV a code at 1.26 V. In that transient the n segment turned on beyond its sweep (n_side = -1, which fit_trim does not check for the second set), and the fit refused its step at -1.003 V. The run by hand, with the second code at 16, measured -47.8 mV a code and fitted the trim above. The second code set needs the measured side check and a slope that holds at ff_cold. This is in bench/vco.tcl and is left to its owner.
+
+Loop gain from the nominal pump current
+   The bench chose the code and sized the run length and the comparison from the nominal current, while the PFD and pump deliver 2.6 (ss_hot) to 3.2 (ff_cold) times that charge a unit of phase error at code 3. At ss_hot the signoff run used code 1 and model_error_pct was 36.4 %, and the same settle run compared at the measured 470.6 µA gives 24.0 %. The ff_cold settle run by hand gives 46.7 % when compared at the nominal 160 µA and 12.1 % at the measured 536 µA. The bench now measures the charge gain with model::pump_run, as the model bench does, chooses the code from it and passes the measured gain to runlength and compare. Even code 0 leaves Icp·KVCO at 2.2 to 2.6 times the plan's 7,600 µA·MHz/V at both corners, which stays with the PFD gain (see "PFD gain of about 2").
+
+Oscillation on vn at ss_hot (open)
+   At ss_hot the settle run's phase error does not settle. After the first undershoot it swings by about ±4 ps around -10 to -13 ps with a period of about 20 reference cycles (12 MHz), at code 1 (18.26 ps) and at code 0 (11.29 ps) alike. The lines written in the settle by hand show vn swinging between 0.53 and 0.64 V at that period while vp holds within about 10 mV, and the common mode falling from 0.548 to 0.382 V over 600 ns against vcm = 0.536 V. The pump alone (pfd, pump, filter and bias with fb 10 ps early, code 0, no loop, 400 ns) shows the same swing of about ±35 mV on vn with vp smooth, at ss_hot from about 25 reference cycles on and at tt from about 20. The cause lies in the pump's vn side or its CMFB and has not been traced further. The model's step response at the measured charge gain and 47.6 MHz/V shows no such oscillation (phase margin 45.4° at code 1 and 47.6° at code 0, bandwidth 7.9 and 7.2 MHz). This is in the pump and is left to its owner.
+
+Count run far from lock at the outer corners (open)
+   The count runs started with the feedback edge 1.19 ns (ss_hot) and 1.61 ns (ff_cold) early, and Vd fell by 942 and 850 mV over the ten counted cycles. The counts were still 30 in every cycle and the correction sign right. This is the counter's release latency already listed as open, and lies in the count run, which is not changed here.
 
 Phase-domain model
 ------------------
