@@ -200,7 +200,7 @@ Reference path, PFD, pump and window
 
 The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. About a third of its reset pulse comes from a short rppd between the reset NAND and the reset gates. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd.
 
-Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic). The pump bench drives ref through a copy of the refbuf output stage and fb through a copy of the counter output stage with its 10 fF wire (24 and 41 ps edges at tt), loads the pump with the filter, and takes ib_pump and vcm from the bias. The static phase offset is fb minus ref at the PFD pins where the net charge over five cycles is zero, fitted through offsets of about -24, -9 and +6 ps. The charge gain is the charge into each line in a reference cycle per radian of phase error, from the up/dn width difference times the code-3 current, and from the integrated charge. Each corner was run with the plain deck and the corner's model sections, supply and temperature.
+Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic). The pump bench drives ref through a copy of the refbuf output stage and fb through a copy of the counter output stage with its 10 fF wire (24 and 41 ps edges at tt), loads the pump with the filter, and takes ib_pump and vcm from the bias. The static phase offset is fb minus ref at the PFD pins where the net charge over five cycles is zero, fitted through offsets of about -24, -9 and +6 ps. The charge gain is the charge into each line in a reference cycle per radian of phase error, from the up/dn width difference times the code-3 current, and from the integrated charge. Each corner was run with the plain deck and the corner's model sections, supply and temperature. The pump bench was run again at tt, ss_hot and ff_cold on the committed circuits and gave the figures of the table to the digits shown. The window and bias rows were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -343,13 +343,51 @@ CMFB with a larger injection, tried and not kept
    Fixed sources of 4.5 µA and sinks of 0 to 5 µA would cover more switching charge, but the sinks' current differs by 0.4 to 0.5 µA between vp at 0.19 V and vn at 0.89 V even at L = 4 to 8 µm, and the lines' static difference rose to 0.5 µA at Vd = -0.70 V. The 2.5 µA injection was kept.
 
 Common mode not held (open)
-   From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt, a net 7 µA out of each line, far beyond the CMFB's 2.5 µA. Doubling the PMOS switches raised the loss at tt from 39 to 111 mV, and 20 µm vn-side NMOS switches cut it at ss, 1.14 V, -40 °C from 111 to 46 mV, so it follows the switches' timing and charge. The likely cause is the up/upb skew (upb is one inversion ahead of up), which opens a source switch before its dummy partner closes, and the servo then moves the charge onto the line. This has not been confirmed by a run, and vp at the low window edge then loses the sink's headroom.
+   From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. What is left at ss_hot has not been traced.
 
 Static offset at ss_hot (open)
-   At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced.
+   At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced. With the rail-to-rail PFD of the note below, the offset at Vd = -0.70 / -0.41 / -0.12 V was -5.7 / -5.2 / -6.1 ps at ss_hot and -1.9 / -3.5 / -1.1 ps at ff_cold, but 13.4 / -1.5 / 5.4 ps at tt (bench/pfd_pump.sp, schematic). At Vd = -0.70 V vp sits at 0.21 V and vn at 0.91 V, so the two switches that an up pulse closes (the PMOS source on vp and the NMOS sink on vn) have the least gate drive. This points at the pump's switches rather than the PFD. It has not been run further.
 
 PFD gain of about 2 (open)
-   The difference of the up and dn widths changes by about twice the phase offset (1.6 to 2.4 over the corners), and the integrated charge agrees at tt and ss_hot, so the charge gain is about twice Icp·T/2π. The later pulse shortens as the offset grows. The cause has not been found. The model must take the loop gain from pump_charge_gain, not from the nominal current.
+   The difference of the up and dn widths changes by about twice the phase offset (1.6 to 2.2 over the corners), and the charge per radian from the integrated charge is 2.11, 2.39 and 3.02 times Icp·T/2π at tt, ss_hot and ff_cold. The measurement of bench/pfd_pump.sp was checked by hand against saved edges (offset between the PFD pins, widths at vdd/2, charge a cycle over five cycles) and is right. The cause is in the PFD. Hand runs of the bench's circuit at tt with offsets of -20, 0 and +20 ps and every internal node saved show that the second TSPC stage discharged through three stacked NMOS with n1 on the upper gate. The falling source of that device pulled n1 from 1.3 to 0.7 V through its gate, so n2 fell over about 150 ps and was cleared by the reset before it reached ground. The pulse at n2 was a triangle, and every stage after it cut the triangle at a level that it only partly reached. A triangle that falls at a slope s1 and is cleared at s2 grows at a fixed level by (1 + s1/s2) times any shift of its start, which gives the gain of about 2.
+
+   A PFD with the clock device on top of the stack, 8 µm stack devices, the reset NAND fed from inverters of its own, 4 µm and 12 µm output stages and a 150 Ω rppd on r_d lets n2 settle low in about 60 ps, and every output swings rail to rail. It gave these figures (bench/pfd_pump.sp, schematic), against the table above:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - Reset pulse (ps)
+        - 112.3
+        - 152.7
+        - 85.6
+      * - Width gain
+        - 1.42
+        - 1.48
+        - 1.32
+      * - Charge per radian from the integrated charge, over Icp·T/2π
+        - 1.59
+        - 1.86
+        - 2.27
+      * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+        - 13.4 / -1.5 / 5.4
+        - -5.7 / -5.2 / -6.1
+        - -1.9 / -3.5 / -1.1
+      * - Common-mode error 300 ns after a 30 mV step (mV)
+        - -6.5
+        - -59.7
+        - -0.8
+      * - PFD and pump power (µW)
+        - 1078
+        - 927
+        - 1303
+
+   The code currents, Icp·R and the standby leakage did not change. The reset pulse misses 150 ps at ss_hot, so this PFD was not kept. Once n2 settles, the reset loop alone sets the pulse, and its gates spread by 1.91 from ff_cold to ss_hot (74 to 141 ps without the rppd), where the 80 to 150 ps window allows 1.875. The old pulse of 89 to 139 ps was kept inside the window by the clipping itself. The 150 Ω rppd added 12 ps at both corners, and with these gates only 6 to 9.5 ps of it would meet the window, which leaves no margin for the crossings. The gate part of the loop must become faster first (the figures without the rppd are hand runs of the bench's centre point).
+
+   Two parts of the gain are left in that PFD. The three output stages take about 130 ps at tt with 50 to 70 ps edges against 110 ps pulses, so a short pulse still loses more width than a long one. In hand runs at tt of an earlier step of the same PFD, 60 fF stand-ins in place of the pump gave a width gain of 1.47 against 1.37 with the pump, so the pump's load is not the cause. The pump then adds a factor of 1.1 to 1.7 between the widths and the charge, which has not been traced. Until both are mended the model must take the loop gain from the integrated charge, not from the nominal current.
 
 Window trips follow vdd (open)
    The taps are a vdd divider, so the trips scale with vdd, -0.668 and -0.112 V at ss_hot. At ff_cold the comparators add up to 25 mV of offset between the two ramp directions. The lo trip also moves by about 2 mV per mV of common mode (-0.765 V with vcm + 30 mV at tt), which matters while the common mode is not held.
