@@ -385,7 +385,7 @@ PFD gain of about 2 (open)
         - 927
         - 1303
 
-   The code currents, Icp·R and the standby leakage did not change. The reset pulse misses 150 ps at ss_hot, so this PFD was not kept. Once n2 settles, the reset loop alone sets the pulse, and its gates spread by 1.91 from ff_cold to ss_hot (74 to 141 ps without the rppd), where the 80 to 150 ps window allows 1.875. The old pulse of 89 to 139 ps was kept inside the window by the clipping itself. The 150 Ω rppd added 12 ps at both corners, and with these gates only 6 to 9.5 ps of it would meet the window, which leaves no margin for the crossings. The gate part of the loop must become faster first (the figures without the rppd are hand runs of the bench's centre point).
+   The code currents, Icp·R and the standby leakage did not change. The reset pulse misses 150 ps at ss_hot, so this PFD was not kept. Once n2 settles, the reset loop alone sets the pulse, and its gates spread by 1.91 from ff_cold to ss_hot (74 to 141 ps without the rppd), where the 80 to 150 ps window allows 1.875. The old pulse of 89 to 139 ps was kept inside the window by the clipping itself. The 150 Ω rppd added 12 ps at both corners, and with these gates only 6 to 9.5 ps of it would meet the window, which leaves no margin for the crossings. With a 107 Ω rppd (1 µm by 0.15 µm) the pulse was 149.2 ps at ss_hot and 82.8 ps at ff_cold, inside the window by less than 1 ps at ss_hot, and the rest of the bench was not run with it. The gate part of the loop must become faster first. The figures without the rppd and with 107 Ω are hand runs of the bench's centre point.
 
    Two parts of the gain are left in that PFD. The three output stages take about 130 ps at tt with 50 to 70 ps edges against 110 ps pulses, so a short pulse still loses more width than a long one. In hand runs at tt of an earlier step of the same PFD, 60 fF stand-ins in place of the pump gave a width gain of 1.47 against 1.37 with the pump, so the pump's load is not the cause. The pump then adds a factor of 1.1 to 1.7 between the widths and the charge, which has not been traced. Until both are mended the model must take the loop gain from the integrated charge, not from the nominal current.
 
