@@ -5,7 +5,7 @@
     python3 model/lock.py reference FILE PERIOD_S AT_S              time, ref
     python3 model/lock.py start FILE PERIOD_S RELEASE_S             time, ref, fb
     python3 model/lock.py settle FILE PERIOD_S RELEASE_S            time, ref, fb
-    python3 model/lock.py count FILE PERIOD_S TARGET_HZ RELEASE_S   time, ref, fb, tank difference, vd
+    python3 model/lock.py count FILE PERIOD_S TARGET_HZ             time, ref, fb, tank difference, vd, run
 """
 
 import sys
@@ -121,12 +121,25 @@ def settle(path, period, release):
     np.savetxt(Path(path).with_suffix(".phase"), np.column_stack([ref, errors]), fmt="%.6e")
 
 
-def count(path, period, target, release, cycles=10):
-    time, (ref_wave, fb_wave, tank, vd) = waves(path, 4)
+def release_time(time, run):
+    """First rising crossing of the release request through half its swing."""
+    if run.max() - run.min() < 0.1:
+        raise measure.MeasureError("the release request never switches")
+    rising = measure.crossings(time, run, 0.5 * (run.max() + run.min()))
+    if rising.size == 0:
+        raise measure.MeasureError("the release request never rises")
+    return float(rising[0])
+
+
+def count(path, period, target, cycles=10):
+    time, (ref_wave, fb_wave, tank, vd, run) = waves(path, 5)
+    release = release_time(time, run)
+    print(f"release_ns = {release * 1e9:.4f}")
     fb_all = edges(time, fb_wave)
+    fb_all = fb_all[fb_all > release]
     if fb_all.size < cycles + 1:
         raise measure.MeasureError(
-            f"{path}: {fb_all.size} feedback edges, need {cycles + 1} for {cycles} reference cycles")
+            f"{path}: {fb_all.size} feedback edges after the release, need {cycles + 1} for {cycles} reference cycles")
     tank_edges = measure.crossings(time, tank, 0.0)
     counts = np.diff(np.searchsorted(tank_edges, fb_all[: cycles + 1]))
     print(f"count_min = {counts.min()}")
@@ -152,7 +165,7 @@ def count(path, period, target, release, cycles=10):
 
 def main(argv):
     commands = {"lockpoint": (lock_point, 3), "gain": (gain, 4), "reference": (reference, 2), "start": (start, 2),
-                "settle": (settle, 2), "count": (count, 3)}
+                "settle": (settle, 2), "count": (count, 2)}
     if len(argv) < 3 or argv[1] not in commands or len(argv) != 3 + commands[argv[1]][1]:
         raise SystemExit(__doc__)
     function, _ = commands[argv[1]]

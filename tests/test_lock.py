@@ -189,12 +189,13 @@ def counted(tmp_path, counts, vd_slope, offset, release=COUNT_RELEASE, start_err
     phase = np.where(time <= knots[-1], np.interp(time, knots, phases), phases[-1] + slope_after * (time - knots[-1]))
     tank = np.sin(2 * np.pi * phase)
     vd = -0.3 + vd_slope * time
+    run_request = 1.2 * np.clip((time - release) / 50e-12, 0, 1)
     return write(tmp_path / "count.txt", time, square(time, ref_edges, 0.5 * PERIOD),
-                 square(time, fb_edges, 0.15 * PERIOD), tank, vd)
+                 square(time, fb_edges, 0.15 * PERIOD), tank, vd, run_request)
 
 
 def test_count_of_ten_cycles_in_lock(tmp_path, capsys):
-    values = run(capsys, "count", counted(tmp_path, [30] * 10, 1e6, 60e-12), PERIOD, TARGET, COUNT_RELEASE)
+    values = run(capsys, "count", counted(tmp_path, [30] * 10, 1e6, 60e-12), PERIOD, TARGET)
     assert values["count_min"] == 30 and values["count_max"] == 30
     assert values["count_cycles"] == 10
     assert values["transistor_start_error_ps"] == pytest.approx(60, abs=2.5)
@@ -206,7 +207,7 @@ def test_count_of_ten_cycles_in_lock(tmp_path, capsys):
 def test_count_sees_one_short_cycle_in_either_place(tmp_path, capsys, where):
     counts = [30] * 10
     counts[where] = 29
-    values = run(capsys, "count", counted(tmp_path, counts, 1e6, 60e-12), PERIOD, TARGET, COUNT_RELEASE)
+    values = run(capsys, "count", counted(tmp_path, counts, 1e6, 60e-12), PERIOD, TARGET)
     assert values["count_min"] == 29
     assert values["count_max"] == 30
 
@@ -215,20 +216,20 @@ def test_count_sees_one_short_cycle_in_either_place(tmp_path, capsys, where):
 def test_count_sees_one_long_cycle_in_either_place(tmp_path, capsys, where):
     counts = [30] * 10
     counts[where] = 31
-    values = run(capsys, "count", counted(tmp_path, counts, 1e6, 60e-12), PERIOD, TARGET, COUNT_RELEASE)
+    values = run(capsys, "count", counted(tmp_path, counts, 1e6, 60e-12), PERIOD, TARGET)
     assert values["count_min"] == 30
     assert values["count_max"] == 31
 
 
 def test_count_sees_a_wrong_ratio(tmp_path, capsys):
-    values = run(capsys, "count", counted(tmp_path, [31] * 10, 1e6, 60e-12), PERIOD, TARGET, COUNT_RELEASE)
+    values = run(capsys, "count", counted(tmp_path, [31] * 10, 1e6, 60e-12), PERIOD, TARGET)
     assert values["count_min"] == 31 and values["count_max"] == 31
 
 
 @pytest.mark.parametrize("offset, vd_slope, sign", [
     (60e-12, 1e6, 1), (-60e-12, -1e6, 1), (60e-12, -1e6, -1), (-60e-12, 1e6, -1)])
 def test_correction_sign(tmp_path, capsys, offset, vd_slope, sign):
-    values = run(capsys, "count", counted(tmp_path, [30] * 10, vd_slope, offset), PERIOD, TARGET, COUNT_RELEASE)
+    values = run(capsys, "count", counted(tmp_path, [30] * 10, vd_slope, offset), PERIOD, TARGET)
     assert values["correction_sign"] == sign
     assert values["transistor_mean_error_ps"] == pytest.approx(offset * 1e12, abs=2.5)
 
@@ -239,4 +240,41 @@ def test_count_needs_eleven_feedback_edges(tmp_path, capsys):
     table = table[table[:, 0] < COUNT_RELEASE + 10.5 * PERIOD]
     np.savetxt(path, table, fmt="%.15e")
     with pytest.raises(MeasureError, match="need 11"):
-        run(capsys, "count", path, PERIOD, TARGET, COUNT_RELEASE)
+        run(capsys, "count", path, PERIOD, TARGET)
+
+
+@pytest.mark.parametrize("release", [10e-9, 37e-9])
+def test_count_reads_the_release_from_the_run_line(tmp_path, capsys, release):
+    values = run(capsys, "count", counted(tmp_path, [30] * 10, 1e6, 60e-12, release=release), PERIOD, TARGET)
+    assert values["release_ns"] == pytest.approx(release * 1e9 + 0.025, abs=0.002)
+    # read from time zero, the 50 MHz before the release would pull this to about 40 MHz
+    assert values["start_frequency_error_mhz"] == pytest.approx(2, abs=0.05)
+
+
+def test_count_leaves_out_feedback_edges_before_the_release(tmp_path, capsys):
+    path = counted(tmp_path, [30] * 10, 1e6, 60e-12)
+    table = np.loadtxt(path)
+    early = (table[:, 0] > 2e-9) & (table[:, 0] < 3e-9)
+    table[early, 2] = 1.2
+    np.savetxt(path, table, fmt="%.15e")
+    values = run(capsys, "count", path, PERIOD, TARGET)
+    assert values["count_min"] == 30 and values["count_max"] == 30
+    assert values["transistor_start_error_ps"] == pytest.approx(60, abs=2.5)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.2])
+def test_count_needs_a_release_request(tmp_path, capsys, level):
+    path = counted(tmp_path, [30] * 10, 1e6, 60e-12)
+    table = np.loadtxt(path)
+    table[:, 5] = level
+    np.savetxt(path, table, fmt="%.15e")
+    with pytest.raises(MeasureError, match="release request"):
+        run(capsys, "count", path, PERIOD, TARGET)
+
+
+def test_count_needs_the_run_column(tmp_path, capsys):
+    path = counted(tmp_path, [30] * 10, 1e6, 60e-12)
+    table = np.loadtxt(path)
+    np.savetxt(path, table[:, :5], fmt="%.15e")
+    with pytest.raises(MeasureError):
+        run(capsys, "count", path, PERIOD, TARGET)
