@@ -211,6 +211,41 @@ proc logic::cosim_lines {library vdd codes pump n31 track {nets {}} {prefix lg}}
     join $text "\n"
 }
 
+# output levels that the wrapper drives before the sequencer starts the oscillator, as in pll_cosim.sv
+proc logic::preset_levels {codes pump n31} {
+    set levels [dict create tank_en 1 div_en 1 pump_en 0 out_en 1 ref_en 1 preset 1 run 0 \
+        n31 [expr {$n31 ? 1 : 0}] locked 0 lost 0 cal_fail 0 hunt 0 busy 1]
+    foreach net {icp2 icp1 icp0} level [bits $pump 3] {
+        dict set levels $net [expr {$level eq "vdd"}]
+    }
+    foreach name {band dp1 dp2 dn1 dn2} width {7 6 6 6 6} {
+        set bit [expr {$width - 1}]
+        foreach level [bits [dict get $codes $name] $width] {
+            dict set levels [expr {$name eq "band" ? "band$bit" : "${name}_$bit"}] [expr {$level eq "vdd"}]
+            incr bit -1
+        }
+    }
+    return $levels
+}
+
+# .ic terms that start every output of cosim_lines, on both sides of its 1 kOhm, at the wrapper's
+# levels before the hand-over, since d_cosim gives every output zero in the operating point
+proc logic::cosim_start {library vdd codes pump n31 {nets {}} {prefix lg}} {
+    set levels [preset_levels $codes $pump $n31]
+    set terms {}
+    set index 0
+    foreach net [port_order $library outputs] {
+        if {![dict exists $levels $net]} {
+            error "no starting level for the wrapper output $net"
+        }
+        set volts [expr {[dict get $levels $net] ? $vdd : 0}]
+        set target [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}]
+        lappend terms "v(${prefix}_d$index)=$volts" "v($target)=$volts"
+        incr index
+    }
+    join $terms
+}
+
 # a short deck around the library: clk and fb from pulse sources, the codes and run read back
 proc logic::cosim_demo {} {
     set folder [file join [dir] cosim]

@@ -1,0 +1,69 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = "{band 57 dp1 20 dp2 6 dn1 41 dn2 59}"
+
+
+def library(folder, outputs_first):
+    objects = folder / "_obj_dir"
+    objects.mkdir(parents=True)
+    (objects / "inputs.h").write_text("VL_DATA(12,pins,11,0)\nVL_DATA(31,codes,30,0)\n")
+    ports = ["VL_DATA(16,lines,15,0)", "VL_DATA(31,code_lines,30,0)"]
+    if not outputs_first:
+        ports.reverse()
+    (objects / "outputs.h").write_text("\n".join(ports) + "\n")
+    return folder / "pll_cosim.so"
+
+
+def tcl(script, folder):
+    path = folder / "case.tcl"
+    path.write_text(f"source {ROOT}/bench/sim.tcl\nsource {ROOT}/bench/logic.tcl\n{script}\n")
+    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
+
+
+def terms(text):
+    return dict(re.findall(r"v\((\S+)\)=(\S+)", text))
+
+
+def test_preset_levels_follow_the_codes(tmp_path):
+    result = tcl(f"puts [logic::preset_levels {CODES} 3 0]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    levels = dict(zip(*[iter(result.stdout.split())] * 2))
+    # 57 = 0111001, 20 = 010100, pump 3 = 011
+    assert [levels[f"band{bit}"] for bit in range(7)] == ["1", "0", "0", "1", "1", "1", "0"]
+    assert [levels[f"dp1_{bit}"] for bit in range(6)] == ["0", "0", "1", "0", "1", "0"]
+    assert [levels[f"icp{bit}"] for bit in range(3)] == ["1", "1", "0"]
+    assert levels["preset"] == "1" and levels["run"] == "0" and levels["pump_en"] == "0"
+    assert levels["tank_en"] == "1" and levels["n31"] == "0"
+
+
+@pytest.mark.parametrize("outputs_first", [True, False])
+def test_start_levels_match_the_bridge_nodes(tmp_path, outputs_first):
+    path = library(tmp_path, outputs_first)
+    nets = "{up_long vss dn_long vss run run_net}"
+    result = tcl(f"puts [logic::cosim_lines {path} 1.2 {CODES} 3 0 1 {nets}]\nputs START\n"
+                 f"puts [logic::cosim_start {path} 1.2 {CODES} 3 0 {nets}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines, start = result.stdout.split("START")
+    start = terms(start)
+    resistors = re.findall(r"^rlg_(\w+) (lg_d\d+) (\S+) 1k$", lines, re.M)
+    assert len(resistors) == 47
+    for net, node, target in resistors:
+        assert start[node] == start[target], net
+    named = {net: start[target] for net, _, target in resistors}
+    assert "run_net" in start and start["run_net"] == "0"
+    assert named["band0"] == "1.2" and named["band1"] == "0"
+    assert named["icp2"] == "0" and named["icp0"] == "1.2"
+    assert named["preset"] == "1.2" and named["busy"] == "1.2"
+    first = resistors[0][0]
+    assert first == ("tank_en" if outputs_first else "band6")
+
+
+def test_start_needs_the_library_headers(tmp_path):
+    result = tcl(f"puts [logic::cosim_start {tmp_path}/pll_cosim.so 1.2 {CODES} 3 0]", tmp_path)
+    assert result.returncode != 0
+    assert "no " in result.stderr
