@@ -9,6 +9,7 @@ namespace eval loop {
     variable tries 3
     variable settle_step 10e-12
     variable count_periods 12.5
+    variable release_clock 10
     variable precharge_periods 50
     variable drift_limit 0.1e-12
 
@@ -32,6 +33,13 @@ namespace eval loop {
     # lower at 200 steps a cycle, falls inside the trip window
     variable lock_centre -0.25
     variable lock_reach 0.25
+
+    # The lock-point deck reads below the vco bench's coarse table at the same code and Vd, since
+    # its prescaler runs, its trim is the fitted one and not the coarse pass's nominal trim, and it
+    # reads at 50 steps without the trapezoidal correction. At tt the first two gave 73 MHz together
+    # (band 64 guessed from the table at -0.4 V, lock band 57), and the gain is the count-run gain there.
+    variable deck_offset_hz -73e6
+    variable kvco_estimate 36e6
 
     # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck
     variable options "method=trap reltol=1e-4 rshunt=1e9"
@@ -261,30 +269,101 @@ proc loop::settle {name vdd vd oscillator offset stop coupling code} {
     sim::python lock.py [expr {$name eq "settle" ? "settle" : "start"}] [file join $sim::dir $name.txt] [loop::period] $release
 }
 
-# whole transistor deck from the lock point
-proc loop::whole {name vdd trim band vd stop coupling code} {
+# the logic's reset: high at time zero, so that Verilator sees a falling edge, and released
+# well before clk's first rising edge
+proc loop::logic_reset {vdd} {
+    return "vlogic_rstb rstbsource 0 pwl(0 $vdd 0.1n $vdd 0.15n 0 1n 0 1.05n $vdd)\nrlogic_rstb rstbsource logic_rstb 1k"
+}
+
+# latest time at which the logic can request the release: clk's first rising edge falls on the
+# first or second falling reference edge, whichever the divider's operating point gives
+proc loop::release_latest {} {
+    variable release_clock
+    set period [loop::period]
+    expr {0.5e-9 + 1.5 * $period + ($release_clock - 1) * 2 * $period + 1e-9}
+}
+
+# whole transistor deck from the lock point, with every code, enable and the release request from
+# the logic in d_cosim
+proc loop::whole {name vdd trim band vd coupling code library} {
     variable whole_options
+    variable count_periods
     set step [loop::step 50]
+    set period [loop::period]
+    set stop [expr {[loop::release_latest] + $count_periods * $period}]
     lassign [loop::lines $vdd $vd] vp vn
+    set codes [dict merge [dict create band $band] $trim]
+    set nets [dict create logic_rstb logic_rstb up_long vss dn_long vss]
     set body [loop::supplies $vdd $whole_options]
     append body "\n[loop::output_load]"
-    append body "\nxpll refin outp outn tankp tankn vp vn run vss vdd vdd vdd vdd vdd vss icp0 icp1 icp2 [loop::codes $trim $band] clk fb hi lo vdd vss pll"
-    append body "\n[loop::pump_code_lines $vdd $code]"
+    append body "\nxpll refin outp outn tankp tankn vp vn run preset tank_en div_en pump_en ref_en out_en n31 icp0 icp1 icp2"
+    append body " [loop::code_nets] clk fb hi lo vdd vss pll"
+    append body "\n[logic::cosim_lines $library $vdd $codes $code 0 1 $nets]"
+    append body "\n[loop::logic_reset $vdd]"
     append body "\nclogic_clk clk vss 10f"
     append body "\nclogic_fb fb vss 5f"
     append body "\nclogic_hi hi vss 5f"
     append body "\nclogic_lo lo vss 5f"
+    append body "\nclogic_rstb logic_rstb vss 5f"
     append body "\n[loop::reference 0.5n]"
-    append body "\n[loop::release_request $vdd]"
     append body "\n[loop::tank_kick]"
+
+    # d_cosim gives every output zero in the operating point, so the lines start at the levels
+    # that the wrapper drives before the hand-over
+    set start [logic::cosim_start $library $vdd $codes $code 0 $nets]
     append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn v(xpll.xloop.xrefbuf.ina)=$coupling [loop::held $vdd xpll.]"
+    append body "\n.ic $start"
     append body "\n.tran $step $stop 0 $step"
-    set supply "meas tran supply_current avg i(vsupply) from=[expr {$stop - 5 * [loop::period]}] to=$stop"
-    append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn)} $supply]"
-    loop::run $name $body $stop
+
+    # power over the last five reference periods of the count window from the logic's release request
+    set measures [join [list \
+        "meas tran run_time when v(run)=[expr {$vdd / 2}] rise=1" \
+        "let supply_from = run_time + [expr {($count_periods - 5) * $period}]" \
+        "let supply_to = run_time + [expr {$count_periods * $period}]" \
+        "meas tran supply_current avg i(vsupply) from=\$&supply_from to=\$&supply_to"] "\n"]
+    append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn) v(run)} $measures]"
+    list [loop::run $name $body $stop] $stop
 }
 
-# the band whose count-run lock point sits near lock_centre, from the vco bench's guess
+# d_cosim library of the logic, built once a run in the run folder
+proc loop::logic_library {} {
+    variable release_clock
+    set start [clock milliseconds]
+    set library [logic::cosim_build [file join $sim::dir cosim] $release_clock]
+    puts [format "cpu of the logic build (ngspice vlnggen, Verilator): %.1f s, wall %d s" \
+        [dict get $logic::cpu vlnggen] [expr {([clock milliseconds] - $start) / 1000}]]
+    return $library
+}
+
+# bank and trim nets of the pll instance, in its port order
+proc loop::code_nets {} {
+    set nets {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend nets band$bit
+    }
+    foreach dac {dp1 dp2 dn1 dn2} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend nets ${dac}_$bit
+        }
+    }
+    join $nets
+}
+
+# band whose 50-step lock point should fall at lock_centre, from the vco bench's coarse table at -0.4 V
+proc loop::band_guess {trim} {
+    variable lock_centre
+    variable deck_offset_hz
+    variable kvco_estimate
+    set table [vco::coarse_pass [vco::run_temp] $trim]
+    set reading [expr {[loop::target] / (1 - [loop::slowdown 50])}]
+    set needed [expr {$reading - $kvco_estimate * ($lock_centre + 0.4) - $deck_offset_hz}]
+    set code [vco::code_near $table $needed]
+    puts [format "band guess: %.4f GHz on the coarse table at -0.4 V for %.4f GHz read at 50 steps at %.2f V, code %.2f" \
+        [expr {$needed / 1e9}] [expr {[loop::target] / 1e9}] $lock_centre $code]
+    expr {max(0, min(127, int(round($code))))}
+}
+
+# the band whose count-run lock point sits near lock_centre, from the guess
 proc loop::find_band {vdd trim band} {
     variable tries
     variable ramp_from
@@ -342,8 +421,11 @@ proc loop::main {} {
     set target [loop::target]
     set netlist $::env(SIGNOFF_NETLIST)
 
+    # the logic's library first, so that a failed build stops the bench before its long runs
+    set library [loop::logic_library]
+
     set trim [vco::fit_trim]
-    set guess [vco::band_guess $target $trim]
+    set guess [loop::band_guess $trim]
     puts "trim from vco::fit_trim at [sim::corner_temp [dict get $corner name]] C: $trim"
     sim::figure band_guess $guess %d
 
@@ -421,16 +503,17 @@ proc loop::main {} {
     sim::figure start_error_ps [sim::value $settled start_error_ps settle]
     sim::figure run_ns $run_ns %.0f
 
-    # count: the whole transistor deck for ten reference cycles, started in lock at its own step
-    set stop [expr {$release + $count_periods * $period}]
-    set values [loop::whole count $vdd $trim $band $vd_count $stop $coupling $code]
-    set counted [sim::python lock.py count [file join $sim::dir count.txt] $period $target $release]
-    puts "count, power and start frequency from the run count: whole transistor deck, $count_periods reference periods from the release request (schematic)"
+    # count: the whole transistor deck started in lock at its own step, with the logic driving it
+    set values [loop::whole count $vdd $trim $band $vd_count $coupling $code $library]
+    set counted [sim::python lock.py count [file join $sim::dir count.txt] $period $target]
+    set released [sim::value $counted release_ns count]
+    puts [format "count, power and start frequency from the run count: whole transistor deck, codes, enables and run from the logic in d_cosim, run requested at %.2f ns on clk edge %d, %.1f reference periods from there (schematic)" \
+        $released $loop::release_clock $count_periods]
     sim::figure ref_drift_count_ps [loop::check_drift $counted count] %.4f
     foreach name {count_min count_max correction_sign transistor_start_error_ps transistor_mean_error_ps vd_change_mv start_frequency_error_mhz} {
         sim::figure $name [sim::value $counted $name count]
     }
-    sim::figure power_mw [expr {-[sim::value $values supply_current count] * $vdd * 1e3}]
+    sim::figure power_mw [expr {-[sim::value [lindex $values 0] supply_current count] * $vdd * 1e3}]
 
     # phase-step response against the model
     set compared [sim::python loop_model.py compare [file join $sim::dir settle.txt] --period $period \
