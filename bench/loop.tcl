@@ -34,11 +34,7 @@ namespace eval loop {
     variable lock_centre -0.25
     variable lock_reach 0.25
 
-    # The lock-point deck reads below the vco bench's coarse table at the same code and Vd, since
-    # its prescaler runs, its trim is the fitted one and not the coarse pass's nominal trim, and it
-    # reads at 50 steps without the trapezoidal correction. At tt the first two gave 73 MHz together
-    # (band 64 guessed from the table at -0.4 V, lock band 57), and the gain is the count-run gain there.
-    variable deck_offset_hz -73e6
+    # gain for the band guess, the count-run gain at tt
     variable kvco_estimate 36e6
 
     # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck
@@ -352,11 +348,10 @@ proc loop::code_nets {} {
 # band whose 50-step lock point should fall at lock_centre, from the vco bench's coarse table at -0.4 V
 proc loop::band_guess {trim} {
     variable lock_centre
-    variable deck_offset_hz
     variable kvco_estimate
     set table [vco::coarse_pass [vco::run_temp] $trim]
     set reading [expr {[loop::target] / (1 - [loop::slowdown 50])}]
-    set needed [expr {$reading - $kvco_estimate * ($lock_centre + 0.4) - $deck_offset_hz}]
+    set needed [expr {$reading - $kvco_estimate * ($lock_centre + 0.4)}]
     set code [vco::code_near $table $needed]
     puts [format "band guess: %.4f GHz on the coarse table at -0.4 V for %.4f GHz read at 50 steps at %.2f V, code %.2f" \
         [expr {$needed / 1e9}] [expr {[loop::target] / 1e9}] $lock_centre $code]
