@@ -658,8 +658,8 @@ Icarus and SystemVerilog
 vlnggen library name
    ngspice vlnggen names its library after the first .v source and makes ".so" when there is none, so logic::cosim_build renames it to pll_cosim.so.
 
-d_cosim output timing (open)
-   d_cosim posts every output change 1 ns after the event by default and sets every output to zero at initialisation, so in the first demo the codes appeared 1 ns after time zero. The delay is now 100 ps. The operating point of a deck still sees every logic output at zero, so a loop deck that needs the DAC and bank nodes at their codes at time zero must set them with .ic.
+d_cosim output timing
+   d_cosim posts every output change 1 ns after the event by default and sets every output to zero at initialisation, so in the first demo the codes appeared 1 ns after time zero. The delay is now 100 ps. The operating point of a deck still sees every logic output at zero, so logic::cosim_start gives the bridge node and the net on each side of every 1 kΩ output resistor the level that the wrapper drives before the hand-over, and the count run of the loop bench puts these in its .ic line.
 
 One output vector does not fit (open)
    The wrapper needs 43 inputs and 47 outputs. vlnggen's shim reads and writes each port bit with a 32-bit integer shift, so a port wider than 32 bits would map its upper bits onto the lower ones. The wrapper therefore has two vectors each way, and logic::cosim_lines takes their order from the inputs.h and outputs.h that vlnggen writes, rather than assuming one.
@@ -697,13 +697,15 @@ bench/loop.tcl runs the specification's two-run form at the corner of the run. E
      - 10 ps
      - lock_error_ps, start_error_ps, the phase-step comparison
    * - count
-     - the whole transistor deck for 12.5 reference periods from the release request
+     - the whole transistor deck with the logic in d_cosim, from time zero to 12.5 reference periods after the logic's release request
      - 50 a tank cycle
      - count_min, count_max, correction_sign, power_mw
 
-The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 steps a cycle and 82 ppm at 200. At 36 MHz/V the two lock points therefore lie about 0.25 V apart, and each run starts from the one read at its own step. The prescaler pulls the tank in a pattern that repeats every divider period, so the ramps are read in groups of 30 tank cycles on the wide ramp and 15 on the fine one. The band is moved from the vco bench's guess until the count run's lock point lies within 0.25 V of -0.25 V, so that the settle run's falls inside the trip window.
+The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 steps a cycle and 82 ppm at 200. At 36 MHz/V the two lock points therefore lie about 0.25 V apart, and each run starts from the one read at its own step. The prescaler pulls the tank in a pattern that repeats every divider period, so the ramps are read in groups of 30 tank cycles on the wide ramp and 15 on the fine one. The band is moved from its guess until the count run's lock point lies within 0.25 V of -0.25 V, so that the settle run's falls inside the trip window. The guess is the code at which the vco bench's coarse table, read at Vd = -0.4 V with the trapezoidal correction, meets the target raised by the 50-step slow-down and lowered by 36 MHz/V times the 0.15 V from -0.4 to -0.25 V.
 
-The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp, and the run length from ``model/loop_model.py runlength``. ``model/loop_model.py compare`` takes the settle run's own edges, gain and pump current. The code lines are driven through 1 kΩ, like the run request.
+The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp, and the run length from ``model/loop_model.py runlength``. ``model/loop_model.py compare`` takes the settle run's own edges, gain and pump current. The settle run drives its pump code and run request from sources through 1 kΩ.
+
+In the count run the logic drives the pll instance. logic::cosim_build builds pll_cosim.sv with RELEASE_CLOCK = 10 into the run folder once, before the trim fit, so a failed build stops the bench before its long runs. Every code, the pump code, n31 and the enables come from the wrapper's output vectors through 1 kΩ, and clk, fb, hi and lo feed its input vector, with up_long and dn_long tied to vss. The wrapper's reset is a pulse of its own, low from 0.15 to 1 ns. run rises on clk edge 10, about 76 ns into the deck at tt, and the preset opens with pump_en on the next clk edge. The deck ends 12.5 reference periods after the latest time at which run can rise, since clk's first rising edge falls on the first or the second falling reference edge depending on the divider's operating point. ``model/lock.py count`` reads the release request from the run line of the waveform and counts from there, and the supply current is averaged over the last five of the 12.5 periods after that same crossing.
 
 refbuf's coupling node (0.6 pF with 50 kΩ) starts every loop run at the level that the run precharge reaches, read half a nanosecond before a rising reference edge, which is where the loop runs start. Every run measures the reference period drift within three periods of the release request, and the bench stops if it exceeds 0.1 ps. The drift compares periods two apart and leaves out the run's first edge, which follows the operating point.
 
