@@ -5,6 +5,10 @@ namespace eval loop {
     variable fref 245.76e6
     variable ndiv 30
     variable start_error 30e-12
+
+    # lead of the fitted oscillator at release that gave start_error at tt (163.4 ps), where the
+    # settle starts begin, since the counter's output stage alone delays fb by about 190 ps
+    variable start_offset 163e-12
     variable release 6e-9
     variable tries 3
     variable settle_step 10e-12
@@ -479,7 +483,7 @@ proc loop::main {} {
     sim::figure residual_ps [sim::value $sized residual_ps loop_model] %.3f
 
     # settle: the fitted oscillator's phase at release set for the start error, from a short run
-    set offset [expr {-$start_error}]
+    set offset $loop::start_offset
     set short [expr {$release + 3.5 * $period}]
     for {set try 0} {$try < $tries} {incr try} {
         set values [loop::settle settle_start$try $vdd $vd $fine $offset $short $coupling $code]
