@@ -721,60 +721,76 @@ Each figure below is from the schematic. The first tt run used 10-cycle groups o
      - tt, first run
      - tt, final run
      - ff_cold
+     - tt, logic in d_cosim
    * - band guess, band of lock
      - 64, 57
      - 64, 57
      - 80, 74
+     - 62, 62
    * - count-run lock point (V, MHz/V)
      - -0.2676, 36.0
      - -0.2627, 36.5
      - -0.3205, 28.6
+     - -0.3761, 36.7
    * - settle-run lock point (V, MHz/V)
      - -0.5133, 36.9
      - -0.5068, 33.8
      - -0.6359, 16.9
+     - -0.6188, 34.8
    * - KVCO,diff over the trip window (MHz/V)
      - 26.0 to 44.8
      - 33.4 to 37.3
      - 18.3 to 30.5
+     - 35.2 to 37.7
    * - pump code
      - 3
      - 3
      - 6
+     - 2
    * - run_ns (residual_ps)
      - 1080
      - 956 (0.684)
      - 1042 (0.130)
+     - 993 (0.643)
    * - reference drift at release, settle and count (ps)
      - 0.078, 0.066
      - 0.078, 0.066
      - 0.031, 0.069
+     - 0.055, 0.088
    * - lock_error_ps
      - 10.06
      - 10.04
      - 7.76
+     - 8.58
    * - start_error_ps
      - 29.96
      - 29.96
+     - 29.98
      - 29.98
    * - count_min, count_max, correction_sign
      - 30, 30, 1
      - 30, 30, 1
      - 30, 30, 1
+     - 30, 30, -1
    * - count run: mean error (ps), Vd change (mV), start frequency error (MHz)
      - 175.9, 388.8, 0.81
      - 175.3, 387.6, 1.00
      - 104.1, 333.2, 5.69
+     - -1434.3, 100.7, 0.04
    * - power_mw
      -
      - 24.51
      -
+     - 21.80
    * - model_error_pct
      -
      - 16.09
      - 25.93
+     - 38.98
 
 The final tt run took 2,453 s of ngspice CPU and 2,749 s of wall time on a shared machine: 153 s for the trim fit, 216 and 198 s for lockpoint_64 and lockpoint_57 (5.4 and 5.0 s a simulated ns), 401 s for lockpoint200_57 (18.2 s a ns), 36 s for the precharge, 68 s for three settle starts, 878 s for the 956 ns settle run (0.91 s a ns) and 501 s for the count run (8.8 s a ns). The settle and lock-point rates were 0.82 and 4.4 s a ns in the first run, when the machine was less loaded.
+
+With the logic in the count run, signoff sim of the bench loop at tt (run folder build/signoff-loop2-b) guessed band 62 and locked there. It was stopped 62 minutes in, early in its count run, which could not have ended within the bench's 75-minute limit (the first run of the new guess was stopped by that limit in its count run). The count deck that it wrote was then run by hand with bench/run-deck.sh, and model_error_pct was computed from its settle run with the command that the bench uses. Its ngspice CPU was 375 s for the coarse pass, 464 s for the two fit runs, 232 s for lockpoint_62 (5.8 s a simulated ns), 477 s for lockpoint200_62 (21.7 s a ns), 38 s for the precharge, 78 s for three settle starts, 1,296 s for the 993 ns settle run (1.3 s a ns) and 1,267 s for the 132 ns count run (9.6 s a ns), of which the 76 ns before the release took about 730 s. The machine was more heavily loaded than in the earlier runs, so the rates per nanosecond are higher for the same decks.
 
 CPU of the whole deck
 ~~~~~~~~~~~~~~~~~~~~~
@@ -828,6 +844,21 @@ Static phase offset at tt (open)
 
 Model agreement at ff_cold (open)
    At ff_cold model_error_pct is 25.9 %, over the specification's 20 %, with the settle run's oscillator at 16.9 MHz/V and code 6. That gain was read on the fine ramp while the tank was still drifting, so the comparison may change once the oscillator settles before the ramp.
+
+Model agreement at tt (open)
+   In the tt run with the logic (build/signoff-loop2-b) model_error_pct is 38.98 %, over the specification's 20 %, at band 62 with code 2 and the settle-run lock point at -0.619 V, near the lo trip point. The transistor loop settles faster than the model. Of a 37.6 ps step (the first error less the static offset of -7.64 ps) it keeps 2.4 ps after 20 cycles, where the model keeps 14.2 ps. With 225 µA in the model in place of the 200.7 µA of code 2 the gap is 33.3 %. The earlier 16.09 % was at band 57 with code 3.
+
+Band guess from an earlier tree
+   The first run of the new band guess (build/signoff-loop2) also took off a 73 MHz gap between the lock-point deck and the coarse table, read from the earlier tree's runs (band 64 guessed, band 57 locked). It guessed band 56, whose ramp missed the target, and the next ramp found band 62 at -0.376 V, so 243 s went to a wasted ramp. In this tree the lock-point deck read 6 MHz above the coarse table at band 62. The gap was dropped, and the coarse table with the slow-down and the gain alone gives code 61.85, which the second run used without a move.
+
+Preset closed before the release
+   The logic keeps the preset closed and the pump off until the clk edge after run rises, while the earlier count deck had the preset open and the pump on from time zero. In a hand deck of the count run started at -0.263 V (band 57 with the earlier trim, 30 ns past the release, build/loop2/hand), Vd fell to -0.370 V in the 76 ns before the release, toward the preset's -0.404 V, and rose again once the preset opened. The count run now starts from where the logic's sequence leaves Vd, which at band 62 (-0.376 V) is close to the preset level.
+
+First feedback edge after the release (open)
+   In that hand deck, and in a count deck of the earlier form with the same band and trim (run from a source at 6 ns), the first fb edge came 2.64 and 2.56 ns after the reference edge that releases rstb, about 19 to 20 tank cycles, against the 26.4 to 29.5 cycles given under Counter reset. The cause has not been looked for.
+
+Loop bench over its time limit (open)
+   The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt.
 
 Phase-domain model
 ------------------
