@@ -857,6 +857,9 @@ Preset closed before the release
 First feedback edge after the release (open)
    In that hand deck, and in a count deck of the earlier form with the same band and trim (run from a source at 6 ns), the first fb edge came 2.64 and 2.56 ns after the reference edge that releases rstb, about 19 to 20 tank cycles, against the 26.4 to 29.5 cycles given under Counter reset. The cause has not been looked for.
 
+Correction sign with the logic (open)
+   The count run with the logic at band 62 gave count_min = count_max = 30 but correction_sign = -1. Its first fb edge came 1.43 ns before the next reference edge and stayed there, while Vd rose by about 95 mV between 80 and 84 ns, before the preset opened, and then moved by less than 15 mV a cycle. The same deck in the earlier form (sources, preset open and pump on from time zero, run at 6 ns, build/loop2/old62) gave the same first edge (-1.41 ns) with Vd falling 756 mV over the ten cycles and correction_sign = 1. The pump therefore does not seem to act in the 47 ns after the logic raises pump_en and opens the preset. The count deck records neither pump_en, preset nor the PFD outputs, so this has not been checked, and a slow start of the pump after en rises is one possible cause.
+
 Loop bench over its time limit (open)
    The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt.
 
