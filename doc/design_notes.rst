@@ -696,8 +696,8 @@ Icarus and SystemVerilog
 vlnggen library name
    ngspice vlnggen names its library after the first .v source and makes ".so" when there is none, so logic::cosim_build renames it to pll_cosim.so.
 
-d_cosim output timing (open)
-   d_cosim posts every output change 1 ns after the event by default and sets every output to zero at initialisation, so in the first demo the codes appeared 1 ns after time zero. The delay is now 100 ps. The operating point of a deck still sees every logic output at zero, so a loop deck that needs the DAC and bank nodes at their codes at time zero must set them with .ic.
+d_cosim output timing
+   d_cosim posts every output change 1 ns after the event by default and sets every output to zero at initialisation, so in the first demo the codes appeared 1 ns after time zero. The delay is now 100 ps. The operating point of a deck still sees every logic output at zero, so logic::cosim_start gives the bridge node and the net on each side of every 1 kΩ output resistor the level that the wrapper drives before the hand-over, and the count run of the loop bench puts these in its .ic line.
 
 One output vector does not fit (open)
    The wrapper needs 43 inputs and 47 outputs. vlnggen's shim reads and writes each port bit with a 32-bit integer shift, so a port wider than 32 bits would map its upper bits onto the lower ones. The wrapper therefore has two vectors each way, and logic::cosim_lines takes their order from the inputs.h and outputs.h that vlnggen writes, rather than assuming one.
@@ -739,13 +739,15 @@ bench/loop.tcl runs the specification's two-run form at the corner of the run. E
      - 10 ps
      - lock_error_ps, start_error_ps, the phase-step comparison
    * - count
-     - the whole transistor deck for 12.5 reference periods from the release request
+     - the whole transistor deck with the logic in d_cosim, from time zero to 12.5 reference periods after the logic's release request
      - 50 a tank cycle
      - count_min, count_max, correction_sign, power_mw
 
-The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 steps a cycle and 82 ppm at 200. At 36 MHz/V the two lock points therefore lie about 0.25 V apart, and each run starts from the one read at its own step. Each ramp holds 10 ns, or the settling time that the vco bench's coarse pass measured at the corner plus 2 ns where that is longer (vco::lead, 19 to 20 ns at ss_hot and ff_cold). The prescaler pulls the tank in a pattern that repeats every divider period, so the ramps are read in groups of 30 tank cycles on the wide ramp and 15 on the fine one. The band is moved from the vco bench's guess until the count run's lock point lies within 0.25 V of -0.25 V, so that the settle run's falls inside the trip window.
+The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 steps a cycle and 82 ppm at 200. At 36 MHz/V the two lock points therefore lie about 0.25 V apart, and each run starts from the one read at its own step. Each ramp holds 10 ns, or the settling time that the vco bench's coarse pass measured at the corner plus 2 ns where that is longer (vco::lead, 19 to 20 ns at ss_hot and ff_cold). The prescaler pulls the tank in a pattern that repeats every divider period, so the ramps are read in groups of 30 tank cycles on the wide ramp and 15 on the fine one. The band is moved from its guess until the count run's lock point lies within 0.25 V of -0.25 V, so that the settle run's falls inside the trip window. The guess is the code at which the vco bench's coarse table, read at Vd = -0.4 V with the trapezoidal correction, meets the target raised by the 50-step slow-down and lowered by 36 MHz/V times the 0.15 V from -0.4 to -0.25 V.
 
-The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp and the charge gain of the run pump_3 over the nominal code-3 current (--charge-ratio), as in the model bench. The run length comes from ``model/loop_model.py runlength``, and ``model/loop_model.py compare`` takes the settle run's own edges and gain. Both take the charge gain measured at the chosen code as the pump current. The code lines are driven through 1 kΩ, like the run request.
+The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp and the charge gain of the run pump_3 over the nominal code-3 current (--charge-ratio), as in the model bench. The run length comes from ``model/loop_model.py runlength``, and ``model/loop_model.py compare`` takes the settle run's own edges and gain. Both take the charge gain measured at the chosen code as the pump current. The settle run drives its pump code and run request from sources through 1 kΩ.
+
+In the count run the logic drives the pll instance. logic::cosim_build builds pll_cosim.sv with RELEASE_CLOCK = 10 into the run folder once, before the trim fit, so a failed build stops the bench before its long runs. Every code, the pump code, n31 and the enables come from the wrapper's output vectors through 1 kΩ, and clk, fb, hi and lo feed its input vector, with up_long and dn_long tied to vss. The wrapper's reset is a pulse of its own, low from 0.15 to 1 ns. run rises on clk edge 10, about 76 ns into the deck at tt, and the preset opens with pump_en on the next clk edge. The deck ends 12.5 reference periods after the latest time at which run can rise, since clk's first rising edge falls on the first or the second falling reference edge depending on the divider's operating point. ``model/lock.py count`` reads the release request from the run line of the waveform and counts from there, and the supply current is averaged over the last five of the 12.5 periods after that same crossing.
 
 refbuf's coupling node (0.6 pF with 50 kΩ) starts every loop run at the level that the run precharge reaches, read half a nanosecond before a rising reference edge, which is where the loop runs start. Every run measures the reference period drift within three periods of the release request, and the bench stops if it exceeds 0.1 ps. The drift compares periods two apart and leaves out the run's first edge, which follows the operating point.
 
@@ -761,60 +763,76 @@ Each figure below is from the schematic. The first tt run used 10-cycle groups o
      - tt, first run
      - tt, final run
      - ff_cold
+     - tt, logic in d_cosim
    * - band guess, band of lock
      - 64, 57
      - 64, 57
      - 80, 74
+     - 62, 62
    * - count-run lock point (V, MHz/V)
      - -0.2676, 36.0
      - -0.2627, 36.5
      - -0.3205, 28.6
+     - -0.3761, 36.7
    * - settle-run lock point (V, MHz/V)
      - -0.5133, 36.9
      - -0.5068, 33.8
      - -0.6359, 16.9
+     - -0.6188, 34.8
    * - KVCO,diff over the trip window (MHz/V)
      - 26.0 to 44.8
      - 33.4 to 37.3
      - 18.3 to 30.5
+     - 35.2 to 37.7
    * - pump code
      - 3
      - 3
      - 6
+     - 2
    * - run_ns (residual_ps)
      - 1080
      - 956 (0.684)
      - 1042 (0.130)
+     - 993 (0.643)
    * - reference drift at release, settle and count (ps)
      - 0.078, 0.066
      - 0.078, 0.066
      - 0.031, 0.069
+     - 0.055, 0.088
    * - lock_error_ps
      - 10.06
      - 10.04
      - 7.76
+     - 8.58
    * - start_error_ps
      - 29.96
      - 29.96
+     - 29.98
      - 29.98
    * - count_min, count_max, correction_sign
      - 30, 30, 1
      - 30, 30, 1
      - 30, 30, 1
+     - 30, 30, -1
    * - count run: mean error (ps), Vd change (mV), start frequency error (MHz)
      - 175.9, 388.8, 0.81
      - 175.3, 387.6, 1.00
      - 104.1, 333.2, 5.69
+     - -1434.3, 100.7, 0.04
    * - power_mw
      -
      - 24.51
      -
+     - 21.80
    * - model_error_pct
      -
      - 16.09
      - 25.93
+     - 38.98
 
 The final tt run took 2,453 s of ngspice CPU and 2,749 s of wall time on a shared machine: 153 s for the trim fit, 216 and 198 s for lockpoint_64 and lockpoint_57 (5.4 and 5.0 s a simulated ns), 401 s for lockpoint200_57 (18.2 s a ns), 36 s for the precharge, 68 s for three settle starts, 878 s for the 956 ns settle run (0.91 s a ns) and 501 s for the count run (8.8 s a ns). The settle and lock-point rates were 0.82 and 4.4 s a ns in the first run, when the machine was less loaded.
+
+With the logic in the count run, signoff sim of the bench loop at tt (run folder build/signoff-loop2-b) guessed band 62 and locked there. It was stopped 62 minutes in, early in its count run, which could not have ended within the bench's 75-minute limit (the first run of the new guess was stopped by that limit in its count run). The count deck that it wrote was then run by hand with bench/run-deck.sh, and model_error_pct was computed from its settle run with the command that the bench uses. Its ngspice CPU was 375 s for the coarse pass, 464 s for the two fit runs, 232 s for lockpoint_62 (5.8 s a simulated ns), 477 s for lockpoint200_62 (21.7 s a ns), 38 s for the precharge, 78 s for three settle starts, 1,296 s for the 993 ns settle run (1.3 s a ns) and 1,267 s for the 132 ns count run (9.6 s a ns), of which the 76 ns before the release took about 730 s. The machine was more heavily loaded than in the earlier runs, so the rates per nanosecond are higher for the same decks.
 
 CPU of the whole deck
 ~~~~~~~~~~~~~~~~~~~~~
@@ -951,6 +969,24 @@ Oscillation on vn at ss_hot (open)
 
 Count run far from lock at the outer corners (open)
    The count runs started with the feedback edge 1.19 ns (ss_hot) and 1.61 ns (ff_cold) early, and Vd fell by 942 and 850 mV over the ten counted cycles. The counts were still 30 in every cycle and the correction sign right. This is the counter's release latency already listed as open, and lies in the count run, which is not changed here.
+
+Model agreement at tt (open)
+   In the tt run with the logic (build/signoff-loop2-b) model_error_pct is 38.98 %, over the specification's 20 %, at band 62 with code 2 and the settle-run lock point at -0.619 V, near the lo trip point. The transistor loop settles faster than the model. Of a 37.6 ps step (the first error less the static offset of -7.64 ps) it keeps 2.4 ps after 20 cycles, where the model keeps 14.2 ps. With 225 µA in the model in place of the 200.7 µA of code 2 the gap is 33.3 %. The earlier 16.09 % was at band 57 with code 3.
+
+Band guess from an earlier tree
+   The first run of the new band guess (build/signoff-loop2) also took off a 73 MHz gap between the lock-point deck and the coarse table, read from the earlier tree's runs (band 64 guessed, band 57 locked). It guessed band 56, whose ramp missed the target, and the next ramp found band 62 at -0.376 V, so 243 s went to a wasted ramp. In this tree the lock-point deck read 6 MHz above the coarse table at band 62. The gap was dropped, and the coarse table with the slow-down and the gain alone gives code 61.85, which the second run used without a move.
+
+Preset closed before the release
+   The logic keeps the preset closed and the pump off until the clk edge after run rises, while the earlier count deck had the preset open and the pump on from time zero. In a hand deck of the count run started at -0.263 V (band 57 with the earlier trim, 30 ns past the release, build/loop2/hand), Vd fell to -0.370 V in the 76 ns before the release, toward the preset's -0.404 V, and rose again once the preset opened. The count run now starts from where the logic's sequence leaves Vd, which at band 62 (-0.376 V) is close to the preset level.
+
+First feedback edge after the release (open)
+   In that hand deck, and in a count deck of the earlier form with the same band and trim (run from a source at 6 ns), the first fb edge came 2.64 and 2.56 ns after the reference edge that releases rstb, about 19 to 20 tank cycles, against the 26.4 to 29.5 cycles given under Counter reset. The cause has not been looked for.
+
+Correction sign with the logic (open)
+   The count run with the logic at band 62 gave count_min = count_max = 30 but correction_sign = -1. Its first fb edge came 1.43 ns before the next reference edge and stayed there, while Vd rose by about 95 mV between 80 and 84 ns, before the preset opened, and then moved by less than 15 mV a cycle. The same deck in the earlier form (sources, preset open and pump on from time zero, run at 6 ns, build/loop2/old62) gave the same first edge (-1.41 ns) with Vd falling 756 mV over the ten cycles and correction_sign = 1. The pump therefore does not seem to act in the 47 ns after the logic raises pump_en and opens the preset. The count deck records neither pump_en, preset nor the PFD outputs, so this has not been checked, and a slow start of the pump after en rises is one possible cause.
+
+Loop bench over its time limit (open)
+   The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt.
 
 Phase-domain model
 ------------------
