@@ -28,6 +28,9 @@ namespace eval vco {
     # can release several times as much capacitance as that run did.
     variable release_wait 15e-9
 
+    # largest gap between a held-out band edge read and its prediction from the bit weights
+    variable fit_limit 1.0
+
     # each code only adds bank bits to the one before, so no slot waits on a pull-up
     variable coarse_codes {0 32 48 56 60 62 63 127}
 
@@ -186,7 +189,10 @@ proc vco::transient {name body stop step temp columns} {
     append body ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]\n"
     append body ".control\nsave v(tankp) v(tankn) v(vp) v(vn)\nrun\nset numdgt=15\n"
     append body "wrdata $data v(tankp)-v(tankn) $columns\n.endc\n"
+    set before $sim::cpu
     sim::run $name $body $temp
+    set cpu [expr {$sim::cpu - $before}]
+    puts [format "cpu of the run %s: %.0f s, %.2f s a simulated ns" $name $cpu [expr {$cpu / ($stop * 1e9)}]]
     return $data
 }
 
@@ -467,52 +473,6 @@ proc vco::settle_after {previous code scale} {
     expr {$scale * min(12e-9, $edge_skip + 6e-9 * ($released + $moved) / 64.0)}
 }
 
-# codes first..last split into chains in which each code only adds bank bits to the one before
-proc vco::chains {first last} {
-    set codes {}
-    for {set code $first} {$code <= $last} {incr code} {
-        lappend codes [list [ones $code] $code]
-    }
-    set order {}
-    foreach item [lsort -index 0 -integer [lsort -index 1 -integer $codes]] {
-        lappend order [lindex $item 1]
-    }
-    set used [dict create]
-    set chains {}
-    foreach code $order {
-        if {[dict exists $used $code]} {
-            continue
-        }
-        set chain [list $code]
-        dict set used $code 1
-        while 1 {
-            set tail [lindex $chain end]
-            set next ""
-            foreach candidate $order {
-                if {![dict exists $used $candidate] && ($tail & $candidate) == $tail} {
-                    set next $candidate
-                    break
-                }
-            }
-            if {$next eq ""} {
-                break
-            }
-            lappend chain $next
-            dict set used $next 1
-        }
-        lappend chains $chain
-    }
-    return $chains
-}
-
-proc vco::ones {code} {
-    set count 0
-    for {set bit 0} {$bit < 7} {incr bit} {
-        incr count [expr {($code >> $bit) & 1}]
-    }
-    return $count
-}
-
 # band-edge schedule over the chains: {steps rows points stop releases}
 proc vco::edge_schedule {chains extra vds} {
     variable edge_window
@@ -557,15 +517,21 @@ proc vco::edge_schedule {chains extra vds} {
     list $steps $rows $points $time $releases
 }
 
-# band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz, in one
-# transient. The codes run in chains that only add bank bits, and only a chain start waits
-# for released nodes. Extra readings at Vd are taken on the codes in extra.
+# Band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz. 1/f^2 of
+# the tank is linear in the bank's bits, so a few codes read in bit-adding chains give the bit
+# weights at each edge and the rest are predicted. The codes next to the target and the codes in
+# extra are read too, kept out of the fit, and the run stops if the prediction misses them by
+# more than fit_limit.
 proc vco::band_edges {trim {extra {}} {vds {}}} {
     variable edges
     variable figures
     variable period
     variable drift_limit
     variable release_wait
+    variable target
+    variable fit_limit
+    variable edge_window
+    variable edge_skip
     set temp [run_temp]
     if {[dict exists $edges [list $trim $temp]]} {
         return [dict get $edges [list $trim $temp]]
@@ -578,10 +544,24 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     set step [step $fastest]
 
     set name edges_[string map {- m} $temp]
-    set chains [chains $first $last]
+    set guess [expr {round([code_near $table $target])}]
+    set held [lsort -integer -unique [concat [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] $extra]]
+    foreach code $held {
+        if {$code < $first || $code > $last} {
+            error "code $code, read to check the bit-weight fit, is outside the codes $first to $last"
+        }
+    }
+    set chain_file [file join $sim::dir $name.chains]
+    set plan [python plan --first $first --last $last --held-out [join $held ,] --out $chain_file \
+        --lead [lead] --window $edge_window --skip $edge_skip --release-wait $release_wait]
+    set stream [open $chain_file]
+    set chains [lsearch -all -inline -not [split [string trim [read $stream]] \n] {}]
+    close $stream
+
     lassign [edge_schedule $chains $extra $vds] steps rows points stop releases
-    puts [format "band edges of codes %d to %d in %d chains, %d release waits of %.1f ns, %.1f ns of transient" \
-        $first $last [llength $chains] $releases [expr {$release_wait * 1e9}] [expr {$stop * 1e9}]]
+    puts [format "band edges of codes %d to %d from the bit weights of %d codes, with %s held out, in %d chains (%s), %d release waits of %.1f ns, %.1f ns of transient" \
+        $first $last [sim::value $plan fitted_codes plan] $held [llength $chains] [join $chains {; }] \
+        $releases [expr {$release_wait * 1e9}] [expr {$stop * 1e9}]]
     set body [fixture]
     append body [control $points]
     append body [band_sources $steps]
@@ -625,15 +605,33 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
         error "[llength $refusals] band-edge readings refused, the first: [lindex $refusals 0]"
     }
 
-    set result {}
-    set path [file join $sim::dir $name.table]
-    set stream [open $path w]
-    for {set code $first} {$code <= $last} {incr code} {
-        set row [list $code [sim::value $values low_$code $name] [sim::value $values high_$code $name]]
-        lappend result $row
-        puts $stream [join $row " "]
+    set read [file join $sim::dir $name.read]
+    set stream [open $read w]
+    puts "band edges read (code, GHz at Vd -0.8 V and at 0 V, schematic, run $name):"
+    foreach code [lsort -integer [concat {*}$chains]] {
+        set low [sim::value $values low_$code $name]
+        set high [sim::value $values high_$code $name]
+        puts $stream "$code $low $high"
+        puts [format "  %3d  %.4f  %.4f%s" $code [expr {$low / 1e9}] [expr {$high / 1e9}] \
+            [expr {[lsearch -integer $held $code] >= 0 ? "  held out" : ""}]]
     }
     close $stream
+
+    # the held-out gap refuses a prediction over fit_limit
+    set path [file join $sim::dir $name.table]
+    if {[catch {python bitfit $read --first $first --last $last --held-out [join $held ,] \
+            --out $path --limit $fit_limit} fit]} {
+        error "band edges from the bit weights refused: [string trim $fit]"
+    }
+    sim::figure edge_fit_rms_mhz [sim::value $fit edge_fit_rms_mhz $name]
+    sim::figure edge_fit_error_mhz [sim::value $fit edge_fit_error_mhz $name]
+    set result {}
+    set stream [open $path]
+    foreach line [split [string trim [read $stream]] \n] {
+        lappend result $line
+    }
+    close $stream
+
     set readings [dict create]
     foreach code $extra {
         foreach level $vds {
@@ -744,7 +742,7 @@ proc vco::main {} {
         end {
             set trim [fit_trim]
             puts "band $fit_band and trim held from [fit_temp] C; band edges not measured at a temperature end"
-            gains $trim $fit_band ""
+            gains $trim $fit_band "" 0
         }
         corner {
             # gains first, so that a refused band edge leaves the KVCO rows measured
@@ -768,7 +766,7 @@ proc vco::cpu {start} {
 proc vco::edges {trim extra} {
     variable figures
     set rows [band_edges $trim $extra [sim::trips]]
-    puts "band edges at [run_temp] C (code, GHz at Vd -0.8 V and at 0 V, schematic, run [dict get $figures run]):"
+    puts "band edges at [run_temp] C from the bit weights (code, GHz at Vd -0.8 V and at 0 V, schematic, run [dict get $figures run]):"
     foreach row $rows {
         lassign $row code low high
         puts [format "  %3d  %.4f  %.4f" $code [expr {$low / 1e9}] [expr {$high / 1e9}]]
@@ -795,8 +793,9 @@ proc vco::window_from_edges {trim} {
 }
 
 # KVCO,diff, KVCO,CM, the peak ratio and the trip window at one band with the trim held;
-# returns the window's span in Hz, or nothing where KVCO was not measured
-proc vco::gains {trim band step_max} {
+# returns the window's span in Hz, or nothing where KVCO was not measured. Without stretch
+# the KVCO,CM and peak-ratio runs are left out, as at a temperature end.
+proc vco::gains {trim band step_max {stretch 1}} {
     variable ramp_time
     variable period
     set trimmed [kvco_ramp kvco_trimmed $trim $band]
@@ -818,6 +817,10 @@ proc vco::gains {trim band step_max} {
     puts "trip window spans [mhz $span] MHz at band $band"
     if {$step_max ne ""} {
         sim::figure window_step_ratio [expr {$span / ($step_max * 1e6)}]
+    }
+    if {!$stretch} {
+        puts "KVCO,CM and the peak ratio are judged at the corners only; not run here"
+        return $span
     }
 
     # common-mode gain at Vd = -0.4 V

@@ -487,3 +487,173 @@ def test_edges_command_names_a_release_that_never_settles(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["release_open_9"] == "1"
     assert "release_settled_9" not in printed
+
+
+# band edges from the bank's bit weights
+
+CASES = Path(__file__).resolve().parent / "cases"
+COIL = 1.2e-9
+FIXED = 250e-15
+# unequal bits, so a swapped pair changes the answer
+UNITS = np.array([2.9, 6.1, 11.8, 24.3, 47.6, 96.9, 191.2]) * 1e-15
+
+
+def bank_frequency(codes, units=UNITS, fixed=FIXED):
+    bits = (np.asarray(codes)[:, None] >> np.arange(7)) & 1
+    return 1 / (2 * np.pi * np.sqrt(COIL * (fixed + bits @ units)))
+
+
+PLAN_CODES = [24, 28, 60, 61, 63, 36, 37, 39, 47, 56, 57, 59, 68, 69, 71]
+
+
+def test_bit_weights_of_a_known_bank():
+    fitted = [code for code in PLAN_CODES if code not in (59, 60, 61)]
+    coefficients = vco_fit.fit_bit_weights(fitted, bank_frequency(fitted))
+    scale = 4 * np.pi ** 2 * COIL
+    assert coefficients[0] == pytest.approx(scale * FIXED, rel=1e-9)
+    np.testing.assert_allclose(coefficients[1:], scale * UNITS, rtol=1e-8)
+    codes = np.arange(23, 78)
+    np.testing.assert_allclose(vco_fit.predict_bits(coefficients, codes), bank_frequency(codes), rtol=1e-12)
+
+
+@pytest.mark.parametrize("units", [UNITS * np.where(np.arange(7) == 3, 2, 1),
+                                   UNITS[[0, 1, 2, 4, 3, 5, 6]]])
+def test_bit_weights_tell_a_doubled_or_swapped_bit(units):
+    # fitted on the true bank, checked against one with bit 3 doubled or bits 3 and 4 swapped
+    fitted = [code for code in PLAN_CODES if code not in (59, 60, 61)]
+    coefficients = vco_fit.fit_bit_weights(fitted, bank_frequency(fitted))
+    codes = np.arange(23, 78)
+    gap = np.abs(vco_fit.predict_bits(coefficients, codes) - bank_frequency(codes, units))
+    assert gap.max() > 10e6
+
+
+@pytest.mark.parametrize("codes, message", [
+    ([24, 25, 27, 31, 32, 33, 35, 39, 47, 48, 56, 60, 63], "bit 6"),
+    ([0, 3, 4, 7, 8, 11, 12, 15, 16, 19, 32, 35, 64, 67, 96, 99, 112, 115], "determine only"),
+    ([64, 65, 66, 67, 68, 71, 72, 79, 80, 88, 95], "bit 5 is on in 0"),
+])
+def test_bit_weights_refuse_a_code_set_that_leaves_a_weight_open(codes, message):
+    with pytest.raises(FitError, match=message):
+        vco_fit.fit_bit_weights(codes, bank_frequency(codes))
+
+
+def test_lowest_first_chains():
+    assert vco_fit.lowest_first(32, 77) == [32, 33, 35, 39, 47, 63]
+    assert vco_fit.lowest_first(64, 77) == [64, 65, 67, 71]
+    assert vco_fit.lowest_first(48, 77, via=60) == [48, 52, 60, 61, 63]
+
+
+def test_chain_time_of_a_known_schedule():
+    # lead, two readings of 32, a one-code step to 33, then a release wait before 64
+    time = vco_fit.chain_time([[32, 33], [64]], lead=6e-9, window=2e-9, skip=0.3e-9, release_wait=15e-9)
+    assert time == pytest.approx(6e-9 + 4.3e-9 + (0.3e-9 + 6e-9 / 64) + 4.3e-9 + 15e-9 + 4.3e-9)
+
+
+def test_plan_reads_the_held_out_codes_and_fixes_every_weight():
+    chains, time, fitted, _ = vco_fit.plan_chains(23, 77, [59, 60, 61])
+    read = [code for chain in chains for code in chain]
+    assert len(read) == len(set(read))
+    assert {59, 60, 61} <= set(read)
+    assert all(23 <= code <= 77 for code in read)
+    for chain in chains:
+        assert all(earlier & later == earlier and earlier != later for earlier, later in zip(chain, chain[1:]))
+    assert sorted(fitted) == sorted(set(read) - {59, 60, 61})
+    vco_fit.check_bit_set(fitted, least=3)
+    assert len(chains) <= 4
+    assert time < 130e-9
+    assert time == pytest.approx(vco_fit.chain_time(chains, 6e-9, 2e-9, 0.3e-9, 15e-9))
+
+
+def test_plan_fails_where_a_bit_never_changes():
+    with pytest.raises(FitError, match="no 4 bit-adding chains"):
+        vco_fit.plan_chains(40, 47, [43])
+    with pytest.raises(FitError, match="held-out"):
+        vco_fit.plan_chains(23, 77, [80])
+
+
+def write_rows(path, rows):
+    path.write_text("".join(f"{code} {low:.9e} {high:.9e}\n" for code, low, high in rows))
+
+
+def synthetic_rows(codes):
+    return list(zip(codes, bank_frequency(codes), bank_frequency(codes, fixed=FIXED - 1.5e-15)))
+
+
+def run_bitfit(tmp_path, rows, held_out, *extra):
+    table = tmp_path / "read.table"
+    write_rows(table, rows)
+    out = tmp_path / "predicted.table"
+    status = vco_fit.main(["bitfit", str(table), "--first", "23", "--last", "77",
+                           "--held-out", ",".join(map(str, held_out)), "--out", str(out), *extra])
+    return status, out
+
+
+def test_bitfit_command_predicts_a_known_bank(tmp_path, capsys):
+    status, out = run_bitfit(tmp_path, synthetic_rows(PLAN_CODES), [59, 60, 61])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    assert float(printed["edge_fit_error_mhz"]) < 1e-3
+    assert float(printed["edge_fit_rms_mhz"]) < 1e-3
+    predicted = np.loadtxt(out)
+    np.testing.assert_array_equal(predicted[:, 0], np.arange(23, 78))
+    np.testing.assert_allclose(predicted[:, 1], bank_frequency(np.arange(23, 78)), rtol=1e-9)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.6e6, False), (1.4e6, True), (-1.4e6, True)])
+def test_bitfit_command_stops_on_a_held_out_gap(tmp_path, capsys, shift, fails):
+    rows = [(code, low + (shift if code == 60 else 0), high) for code, low, high in synthetic_rows(PLAN_CODES)]
+    status, _ = run_bitfit(tmp_path, rows, [59, 60, 61])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(printed["edge_fit_error_mhz"]) == pytest.approx(abs(shift) / 1e6, rel=1e-3)
+    assert (status != 0) == fails
+    assert ("over the bound" in captured.err) == fails
+
+
+@pytest.mark.parametrize("text", ["", "24 7.8e9\n", "24 7.8e9 x\n", "24 7.8e9 7.84e9\n24 7.8e9 7.84e9\n",
+                                  "24.5 7.8e9 7.84e9\n", "24 0 7.84e9\n"])
+def test_bitfit_command_fails_on_a_garbled_table(tmp_path, text):
+    table = tmp_path / "read.table"
+    table.write_text(text)
+    assert vco_fit.main(["bitfit", str(table), "--first", "23", "--last", "77", "--held-out", "24",
+                         "--out", str(tmp_path / "out")]) != 0
+
+
+def test_bitfit_command_fails_on_a_missing_table_or_held_out_code(tmp_path):
+    assert vco_fit.main(["bitfit", str(tmp_path / "none.table"), "--first", "23", "--last", "77",
+                         "--held-out", "59", "--out", str(tmp_path / "out")]) != 0
+    rows = [row for row in synthetic_rows(PLAN_CODES) if row[0] != 60]
+    assert run_bitfit(tmp_path, rows, [59, 60, 61])[0] != 0
+    assert run_bitfit(tmp_path, synthetic_rows(PLAN_CODES), [])[0] != 0
+
+
+def test_bitfit_on_the_full_table_of_a_mismatch_sample(tmp_path, capsys):
+    table = tmp_path / "full.table"
+    table.write_text("".join(line for line in (CASES / "edges_tt_sample_1.txt").open() if not line.startswith("#")))
+    rows = vco_fit.read_band_rows(table)
+    fitted = [32, 33, 35, 39, 47, 63, 64, 65, 67, 71, 24, 25, 27, 31]
+    read = [row for row in rows if row[0] in fitted + [56, 57, 59]]
+    table, rms, gap = vco_fit.bit_fit_table(read, [56, 57, 59], 23, 77)
+    assert gap < 0.4e6
+    assert rms < 0.1e6
+    predicted = {row[0]: row for row in table}
+    for code, low, high in rows:
+        assert abs(predicted[code][1] - low) < 0.7e6
+        assert abs(predicted[code][2] - high) < 0.7e6
+    step_read = sum(rows[[row[0] for row in rows].index(27)][1:]) / 2 - sum(rows[[row[0] for row in rows].index(28)][1:]) / 2
+    step_predicted = sum(predicted[27][1:]) / 2 - sum(predicted[28][1:]) / 2
+    assert step_predicted == pytest.approx(step_read, abs=0.1e6)
+
+
+def test_plan_command_writes_its_chains(tmp_path, capsys):
+    out = tmp_path / "edges.chains"
+    assert vco_fit.main(["plan", "--first", "23", "--last", "77", "--held-out", "59,60,61",
+                         "--out", str(out)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    chains = [[int(code) for code in line.split()] for line in out.read_text().splitlines()]
+    assert int(printed["chains"]) == len(chains)
+    assert int(printed["fitted_codes"]) == sum(map(len, chains)) - 3
+    assert float(printed["plan_ns"]) < 130
+    with pytest.raises(SystemExit) as refused:
+        vco_fit.main(["plan", "--first", "23", "--last", "77", "--held-out", "59,x", "--out", str(out)])
+    assert refused.value.code != 0
