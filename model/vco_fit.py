@@ -304,39 +304,45 @@ def bank_bits(codes):
     return (codes[:, None] >> np.arange(BANK_BITS)[None, :]) & 1
 
 
-def bit_design(codes):
-    bits = bank_bits(codes)
-    return np.hstack((np.ones((bits.shape[0], 1)), bits.astype(float)))
+def varying_bits(first, last):
+    """Bank bits that change somewhere in first..last; the others add to the constant."""
+    codes = np.arange(first, last + 1)
+    return tuple(bit for bit in range(BANK_BITS) if 0 < np.sum(codes >> bit & 1) < codes.size)
 
 
-def check_bit_set(codes, least=2):
-    """Refuses a code set that leaves a bit weight open: rank 8, each bit on and off in least codes."""
+def bit_design(codes, bits=tuple(range(BANK_BITS))):
+    chosen = bank_bits(codes)[:, list(bits)]
+    return np.hstack((np.ones((chosen.shape[0], 1)), chosen.astype(float)))
+
+
+def check_bit_set(codes, least=2, bits=tuple(range(BANK_BITS))):
+    """Refuses a code set that leaves a bit weight open: full rank, each bit on and off in least codes."""
     codes = sorted(set(int(code) for code in codes))
     if any(not 0 <= code <= 127 for code in codes):
         raise FitError(f"bank codes {codes} are not all in 0..127")
-    bits = bank_bits(codes) if codes else np.zeros((0, BANK_BITS), dtype=int)
-    for bit in range(BANK_BITS):
-        on = int(bits[:, bit].sum())
+    levels = bank_bits(codes) if codes else np.zeros((0, BANK_BITS), dtype=int)
+    for bit in bits:
+        on = int(levels[:, bit].sum())
         if on < least or len(codes) - on < least:
             raise FitError(f"bit {bit} is on in {on} and off in {len(codes) - on} of the codes {codes}, "
                            f"{least} of each are needed")
-    rank = np.linalg.matrix_rank(bit_design(codes))
-    if rank < BANK_BITS + 1:
-        raise FitError(f"the codes {codes} determine only {rank} of the {BANK_BITS + 1} bit weights")
+    rank = np.linalg.matrix_rank(bit_design(codes, bits)) if codes else 0
+    if rank < len(bits) + 1:
+        raise FitError(f"the codes {codes} determine only {rank} of the {len(bits) + 1} bit weights")
 
 
-def fit_bit_weights(codes, freqs):
-    """Least-squares a + sum b_i bit_i of 1/f^2; returns the coefficients in 1/Hz^2."""
-    check_bit_set(codes)
+def fit_bit_weights(codes, freqs, bits=tuple(range(BANK_BITS))):
+    """Least-squares a + sum b_i bit_i of 1/f^2 over the given bits; coefficients in 1/Hz^2."""
+    check_bit_set(codes, bits=bits)
     freqs = np.asarray(freqs, dtype=float)
     if freqs.shape != (len(codes),) or not np.all(np.isfinite(freqs)) or not np.all(freqs > 0):
         raise FitError(f"frequencies {freqs!r} do not match the codes one to one, or are not above zero")
-    coefficients, *_ = np.linalg.lstsq(bit_design(codes), 1.0 / freqs ** 2, rcond=None)
+    coefficients, *_ = np.linalg.lstsq(bit_design(codes, bits), 1.0 / freqs ** 2, rcond=None)
     return coefficients
 
 
-def predict_bits(coefficients, codes):
-    inverse_square = bit_design(codes) @ coefficients
+def predict_bits(coefficients, codes, bits=tuple(range(BANK_BITS))):
+    inverse_square = bit_design(codes, bits) @ coefficients
     if not np.all(inverse_square > 0):
         raise FitError("the bit weights give a tank with no positive 1/f^2")
     return 1.0 / np.sqrt(inverse_square)
@@ -398,9 +404,10 @@ def plan_chains(first, last, held_out, least=3, fitted=12, most=4, lead=6e-9, wi
                 skip=0.3e-9, release_wait=15e-9):
     """Fewest-nanosecond set of bit-adding chains inside first..last for the bit-weight fit.
 
-    Every held-out code is read; the other codes read must leave each bit on and off in at
-    least least codes, determine all eight weights and number at least fitted. Chains run
-    lowest clear bit first from a start, or through a held-out code first.
+    Every held-out code is read; the other codes read must leave each bit that changes over the
+    range on and off in at least least codes (two where least cannot be had), determine every
+    weight and number at least fitted. Chains run lowest clear bit first from a start, or
+    through a held-out code first.
     """
     if not 0 <= first < last <= 127:
         raise FitError(f"code range {first} to {last} is not inside 0..127")
@@ -419,12 +426,14 @@ def plan_chains(first, last, held_out, least=3, fitted=12, most=4, lead=6e-9, wi
     needed = sum(1 << code for code in held_out)
 
     # codes with each bit on and off, as masks, to count before any matrix is built
+    bits = varying_bits(first, last)
     columns = [(sum(1 << code for code in range(first, last + 1) if code >> bit & 1),
                 sum(1 << code for code in range(first, last + 1) if not code >> bit & 1))
-               for bit in range(BANK_BITS)]
+               for bit in bits]
 
+    # a bit that changes near one end of the range may not have least codes on each side
     best = None
-    for count in range(1, most + 1):
+    for count, least in [(count, least) for least in (least, 2) for count in range(1, most + 1)]:
         for chosen in combinations(range(len(candidates)), count):
             mask = 0
             for index in chosen:
@@ -437,12 +446,12 @@ def plan_chains(first, last, held_out, least=3, fitted=12, most=4, lead=6e-9, wi
                 continue
             fit = [code for code in range(first, last + 1) if mask >> code & 1]
             try:
-                check_bit_set(fit, least)
+                check_bit_set(fit, least, bits)
             except FitError:
                 continue
             chains = merge_chains(candidates[index] for index in chosen)
             cost = chain_time(chains, lead, window, skip, release_wait)
-            design = bit_design(fit)
+            design = bit_design(fit, bits)
             spread = float(np.trace(np.linalg.inv(design.T @ design)))
             key = (round(cost * 1e10), spread)
             if best is None or key < best[0]:
@@ -486,13 +495,17 @@ def bit_fit_table(rows, held_out, first, last):
     if outside:
         raise FitError(f"held-out codes {outside} are outside {first} to {last}")
     fitted = sorted(set(readings) - held_out)
+    outside = sorted(code for code in fitted if not first <= code <= last)
+    if outside:
+        raise FitError(f"codes {outside} were read outside {first} to {last}")
     codes = list(range(first, last + 1))
+    bits = varying_bits(first, last)
     predicted = []
     residuals = []
     for edge in (0, 1):
-        coefficients = fit_bit_weights(fitted, [readings[code][edge] for code in fitted])
-        predicted.append(predict_bits(coefficients, codes))
-        residuals.append(predict_bits(coefficients, fitted) - [readings[code][edge] for code in fitted])
+        coefficients = fit_bit_weights(fitted, [readings[code][edge] for code in fitted], bits)
+        predicted.append(predict_bits(coefficients, codes, bits))
+        residuals.append(predict_bits(coefficients, fitted, bits) - [readings[code][edge] for code in fitted])
     table = [(code, predicted[0][index], predicted[1][index]) for index, code in enumerate(codes)]
     rms = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
     gaps = [abs(predicted[edge][codes.index(code)] - readings[code][edge])

@@ -657,3 +657,14 @@ def test_plan_command_writes_its_chains(tmp_path, capsys):
     with pytest.raises(SystemExit) as refused:
         vco_fit.main(["plan", "--first", "23", "--last", "77", "--held-out", "59,x", "--out", str(out)])
     assert refused.value.code != 0
+
+
+def test_bit_weights_inside_a_range_where_a_bit_stays_on():
+    # bit 6 is on over 64..118, so its weight joins the constant
+    assert vco_fit.varying_bits(64, 118) == (0, 1, 2, 3, 4, 5)
+    chains, _, fitted, _ = vco_fit.plan_chains(64, 118, [89, 90, 91])
+    read = [code for chain in chains for code in chain]
+    table, rms, gap = vco_fit.bit_fit_table(synthetic_rows(read), [89, 90, 91], 64, 118)
+    codes = np.arange(64, 119)
+    np.testing.assert_allclose([row[1] for row in table], bank_frequency(codes), rtol=1e-9)
+    assert gap < 1e3 and rms < 1e3
