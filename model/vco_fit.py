@@ -405,8 +405,8 @@ def plan_chains(first, last, held_out, least=3, fitted=12, most=4, lead=6e-9, wi
     """Fewest-nanosecond set of bit-adding chains inside first..last for the bit-weight fit.
 
     Every held-out code is read; the other codes read must leave each bit that changes over the
-    range on and off in at least least codes (two where least cannot be had), determine every
-    weight and number at least fitted. Chains run lowest clear bit first from a start, or
+    range on and off in at least least codes, determine every weight and number at least fitted
+    (two a side and ten where that cannot be had). Chains run lowest clear bit first from a start, or
     through a held-out code first.
     """
     if not 0 <= first < last <= 127:
@@ -431,9 +431,11 @@ def plan_chains(first, last, held_out, least=3, fitted=12, most=4, lead=6e-9, wi
                 sum(1 << code for code in range(first, last + 1) if not code >> bit & 1))
                for bit in bits]
 
-    # a bit that changes near one end of the range may not have least codes on each side
+    # A bit that changes near one end of the range may not have least codes on each side, so
+    # the search falls back to two codes a side and ten codes in all.
     best = None
-    for count, least in [(count, least) for least in (least, 2) for count in range(1, most + 1)]:
+    for count, least, fitted in [(count, least, fitted) for least, fitted in ((least, fitted), (2, 10))
+                                 for count in range(1, most + 1)]:
         for chosen in combinations(range(len(candidates)), count):
             mask = 0
             for index in chosen:

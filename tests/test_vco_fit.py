@@ -668,3 +668,15 @@ def test_bit_weights_inside_a_range_where_a_bit_stays_on():
     codes = np.arange(64, 119)
     np.testing.assert_allclose([row[1] for row in table], bank_frequency(codes), rtol=1e-9)
     assert gap < 1e3 and rms < 1e3
+
+
+def test_plan_falls_back_to_two_codes_a_side_near_the_top_bit():
+    # bit 6 is on only at 64 and 65, so three codes a side cannot be had
+    chains, _, fitted, _ = vco_fit.plan_chains(17, 65, [48, 49, 50], lead=20e-9)
+    read = [code for chain in chains for code in chain]
+    assert {48, 49, 50} <= set(read) and len(fitted) >= 10
+    vco_fit.check_bit_set(fitted, least=2)
+    table, _, gap = vco_fit.bit_fit_table(synthetic_rows(read), [48, 49, 50], 17, 65)
+    np.testing.assert_allclose([row[2] for row in table],
+                               bank_frequency(np.arange(17, 66), fixed=FIXED - 1.5e-15), rtol=1e-9)
+    assert gap < 1e3
