@@ -436,7 +436,31 @@ proc vco::fit_trim {} {
                 [dict get $first $kind$pair] [dict get $second $kind$pair]]
         }
         lappend arguments --ramp "$data@n$pair=[dict get $first n$pair],p$pair=[dict get $first p$pair]"
-        lassign [fit_run fit_${pair}b $band $pair $second] data values
+
+        # the turn-on moves faster a code at some corners, so a second step off its sweep is
+        # brought back to half its distance from the first code
+        for {set try 0} {$try < 3} {incr try} {
+            lassign [fit_run fit_${pair}b $band $pair $second] data values
+            set moved 0
+            foreach kind {n p} {
+                if {[sim::value $values ${kind}_side fit_${pair}b] != 0} {
+                    set from [dict get $first $kind$pair]
+                    set code [expr {$from + int(([dict get $second $kind$pair] - $from) / 2.0)}]
+                    if {$code == $from} {
+                        error "segment $kind$pair turned on beyond its fit sweep one code from code $from"
+                    }
+                    puts "segment $kind$pair at code [dict get $second $kind$pair] turned on beyond its sweep; tried again at $code"
+                    dict set second $kind$pair $code
+                    set moved 1
+                }
+            }
+            if {!$moved} {
+                break
+            }
+        }
+        if {$moved} {
+            error "a segment of pair $pair turned on beyond its second fit sweep at every code tried"
+        }
         lappend arguments --ramp "$data@n$pair=[dict get $second n$pair],p$pair=[dict get $second p$pair]"
     }
     if {$pairs eq {1}} {
