@@ -149,6 +149,102 @@ Bank bits released mid-transient (open)
 
    The corner run at tt was stopped in its band-edge transient after about 2,070 s of CPU, so no corner has band edges yet. Its other figures (band 60, trim dp1 19, dp2 7, dn1 42, dn2 60) were KVCO,diff 38.82 MHz/V, deviation 4.36 %, centre 7.368918 GHz, window gain ratio 1.15, trip window span 22.2 MHz, KVCO,CM share 10.56 % and peak ratio 0.684. Sample 2 and a temperature end that signoff started next were stopped before their figures.
 
+Band edges from the bank's bit weights
+   The chained band-edge transient cost about 2,650 s of CPU in every corner run and every mismatch sample, eight times in CI. The tank's 1/f² is linear in its capacitance and the bank's bits are capacitors in parallel, so at each end of Vd 1/f² = a + Σ b_i·bit_i. The bench now reads a small set of codes inside the same code range, in bit-adding chains, fits the eight coefficients by least squares at Vd = -0.8 and 0 V, and writes the band table and its figures from the prediction for every code of the range. The plan command of model/vco_fit.py chooses the chains with the shortest transient in which every bit that changes over the range is on and off in at least three fitted codes, with at least twelve fitted codes. Where the top bit changes within three codes of an end of the range it accepts two codes a side and ten codes in all. The code that the coarse pass puts at 7.3728 GHz and its two neighbours are read as well and kept out of the fit. Their largest gap to the prediction is printed as edge_fit_error_mhz, and the bench stops if it exceeds 1.0 MHz. A mismatch sample takes its trip-point readings on those same codes, so they stay direct readings. A temperature end now runs only the coarse pass, the trim fit and kvco_trimmed, because KVCO,CM and the peak ratio are judged at the corners only.
+
+   The method was checked against the full table of mismatch sample 1 at tt (run edges_27 in build/signoff-edges1, every code 23 to 77 read, schematic). Fitted on codes 24, 25, 27, 31, 32, 33, 35, 39, 47, 63, 64, 65, 67 and 71, the prediction met every one of the 55 codes within 0.62 MHz at both edges and the held-out codes 56, 57 and 59 within 0.34 MHz, and its largest step was 14.21 MHz against 14.20 MHz read.
+
+   The first ss_hot run of the new bench stopped before its band edges, because the planner found no four chains over the range 17 to 65 with 48 to 50 held out, where bit 6 is on only at codes 64 and 65 (run ss_hot in build/signoff-vco2-ss-first, schematic). The fallback to two codes a side was added for that case.
+
+   The runs below are signoff sim runs of the vco bench (schematic). The machine carried other simulations at the time, and the transients took 6.0 to 7.0 s of CPU a simulated nanosecond against about 4.7 s before, so the CPU is given with its rate.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - tt
+        - tt, sample 1
+        - tt, sample 2
+        - ss_hot
+        - ff_cold
+      * - code range, codes held out
+        - 26 to 80, 61 to 63
+        - 26 to 80, 61 to 63
+        - 28 to 81, 63 to 65
+        - 17 to 65, 48 to 50
+        - FF_RANGE
+      * - codes read, chains
+        - 15, 4
+        - 15, 4
+        - 15, 4
+        - 13, 4
+        - FF_READ
+      * - edges transient (ns)
+        - 127.7
+        - 141.5
+        - 146.0
+        - 128.7
+        - FF_NS
+      * - edges CPU (s), s a simulated ns
+        - 813, 6.37
+        - 929, 6.57
+        - 871, 5.96
+        - 732, 5.69
+        - FF_CPU
+      * - edge_fit_rms_mhz
+        - 0.070
+        - 0.057
+        - 0.024
+        - 0.026
+        - FF_RMS
+      * - edge_fit_error_mhz
+        - 0.439
+        - 0.378
+        - 0.140
+        - 0.167
+        - FF_ERR
+      * - cover_low_ghz
+        - 7.167
+        - 7.161
+        - 7.165
+        - 7.152
+        - FF_LOW
+      * - cover_high_ghz
+        - 7.860
+        - 7.859
+        - 7.851
+        - 7.853
+        - FF_HIGH
+      * - overlap_pct
+        - 57.71
+        - 61.37
+        - 61.30
+        - 57.15
+        - FF_OVL
+      * - step_max_mhz
+        - 13.73
+        - 15.20
+        - 14.79
+        - 15.80
+        - FF_STEP
+      * - window_step_ratio
+        - 1.528
+        - 1.546
+        - 1.574
+        - 1.515
+        - FF_WSR
+      * - vco bench CPU (s)
+        - 2089
+        - 1295
+        - 1226
+        - 2261
+        - FF_TOTAL
+
+   The temperature ends at tt took 942 s of CPU at -40 °C (coarse pass 346 s, fit 211 and 217 s, kvco_trimmed 168 s, run tt_temp_-40 in build/signoff-vco2-tt) and 952 s at 125 °C (run tt_temp_125.0 in build/signoff-vco2-tt125), where kvco_cm and kvco_common took 104 and 165 s in the tt corner run. Their kvco_dev_pct was 4.54 and 4.74 %.
+
+Second fit step off its sweep at ff_cold
+   At ff_cold the trim fit stopped because segment n1 at its second code, 20, turned on at -1.003 V, outside its sweep, while code 10 had turned on at -0.292 V (run ff_cold_temp_-40.0 in build/signoff-vco2-ff-first, schematic). The turn-on moves about 71 mV a code there, against 42 mV at tt, so the code step meant for 0.4 V moved it 0.71 V. A second step that falls off its sweep is now brought back to half its distance from the first code and run again, at most three times. FF_TRIM_RESULT
+
 Divider
 -------
 
