@@ -156,7 +156,7 @@ Band edges from the bank's bit weights
 
    The first ss_hot run of the new bench stopped before its band edges, because the planner found no four chains over the range 17 to 65 with 48 to 50 held out, where bit 6 is on only at codes 64 and 65 (run ss_hot in build/signoff-vco2-ss-first, schematic). The fallback to two codes a side was added for that case.
 
-   The runs below are signoff sim runs of the vco bench (schematic). The machine carried other simulations at the time, and the transients took 6.0 to 7.0 s of CPU a simulated nanosecond against about 4.7 s before, so the CPU is given with its rate.
+   The runs below are signoff sim runs of the vco bench (schematic). The machine carried other simulations at the time, and the transients took 4.7 to 7.0 s of CPU a simulated nanosecond against about 4.1 to 4.7 s before, so the CPU is given with its rate.
 
    .. list-table::
       :header-rows: 1
@@ -172,78 +172,78 @@ Band edges from the bank's bit weights
         - 26 to 80, 61 to 63
         - 28 to 81, 63 to 65
         - 17 to 65, 48 to 50
-        - FF_RANGE
+        - 38 to 100, 79 to 81
       * - codes read, chains
         - 15, 4
         - 15, 4
         - 15, 4
         - 13, 4
-        - FF_READ
+        - 15, 4
       * - edges transient (ns)
         - 127.7
         - 141.5
         - 146.0
         - 128.7
-        - FF_NS
+        - 135.2
       * - edges CPU (s), s a simulated ns
         - 813, 6.37
         - 929, 6.57
         - 871, 5.96
         - 732, 5.69
-        - FF_CPU
+        - 673, 4.98
       * - edge_fit_rms_mhz
         - 0.070
         - 0.057
         - 0.024
         - 0.026
-        - FF_RMS
+        - 0.033
       * - edge_fit_error_mhz
         - 0.439
         - 0.378
         - 0.140
         - 0.167
-        - FF_ERR
+        - 0.066
       * - cover_low_ghz
         - 7.167
         - 7.161
         - 7.165
         - 7.152
-        - FF_LOW
+        - 7.174
       * - cover_high_ghz
         - 7.860
         - 7.859
         - 7.851
         - 7.853
-        - FF_HIGH
+        - 7.860
       * - overlap_pct
         - 57.71
         - 61.37
         - 61.30
         - 57.15
-        - FF_OVL
+        - 58.92
       * - step_max_mhz
         - 13.73
         - 15.20
         - 14.79
         - 15.80
-        - FF_STEP
+        - 11.92
       * - window_step_ratio
         - 1.528
         - 1.546
         - 1.574
         - 1.515
-        - FF_WSR
+        - 1.574
       * - vco bench CPU (s)
         - 2089
         - 1295
         - 1226
         - 2261
-        - FF_TOTAL
+        - 2252
 
    The temperature ends at tt took 942 s of CPU at -40 °C (coarse pass 346 s, fit 211 and 217 s, kvco_trimmed 168 s, run tt_temp_-40 in build/signoff-vco2-tt) and 952 s at 125 °C (run tt_temp_125.0 in build/signoff-vco2-tt125), where kvco_cm and kvco_common took 104 and 165 s in the tt corner run. Their kvco_dev_pct was 4.54 and 4.74 %.
 
 Second fit step off its sweep at ff_cold
-   At ff_cold the trim fit stopped because segment n1 at its second code, 20, turned on at -1.003 V, outside its sweep, while code 10 had turned on at -0.292 V (run ff_cold_temp_-40.0 in build/signoff-vco2-ff-first, schematic). The turn-on moves about 71 mV a code there, against 42 mV at tt, so the code step meant for 0.4 V moved it 0.71 V. A second step that falls off its sweep is now brought back to half its distance from the first code and run again, at most three times. FF_TRIM_RESULT
+   At ff_cold the trim fit stopped because the step fit placed the turn-on of segment n1 at its second code, 20, at -1.003 V, outside the part of its sweep that the fit accepts, while code 10 had turned on at -0.292 V (run ff_cold_temp_-40.0 in build/signoff-vco2-ff-first, schematic). The line through codes 10 and 15 of the rerun gives -47.1 mV a code, which puts code 20 near -0.76 V, so the step fit of that sweep took some other feature for the step (not examined further). A second step that falls off its sweep is now brought back to half its distance from the first code and run again, at most three times. In the rerun (run ff_cold_temp_-40.0 in build/signoff-vco2-ff) code 15 was accepted, the trim came out as dp1 20, dp2 7, dn1 38 and dn2 55 with pair turn-on points at -0.760 and -0.145 V, and kvco_dev_pct was 5.49 %.
 
 Divider
 -------
