@@ -1081,8 +1081,11 @@ First feedback edge after the release (open)
 Correction sign with the logic (open)
    The count run with the logic at band 62 gave count_min = count_max = 30 but correction_sign = -1. Its first fb edge came 1.43 ns before the next reference edge and stayed there, while Vd rose by about 95 mV between 80 and 84 ns, before the preset opened, and then moved by less than 15 mV a cycle. The same deck in the earlier form (sources, preset open and pump on from time zero, run at 6 ns, build/loop2/old62) gave the same first edge (-1.41 ns) with Vd falling 756 mV over the ten cycles and correction_sign = 1. The pump therefore does not seem to act in the 47 ns after the logic raises pump_en and opens the preset. The count deck records neither pump_en, preset nor the PFD outputs, so this has not been checked, and a slow start of the pump after en rises is one possible cause.
 
-Loop bench over its time limit (open)
-   The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt.
+Loop bench over its time limit
+   The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt. The count run needs only the 50-step lock point, the pump code and refbuf's coupling level, so it now runs as a second ngspice process beside the 200-step ramp, the settle starts and the settle run, and refbuf's precharge runs beside the logic build and the trim fit (sim::start and sim::finish in bench/sim.tcl). A tt run of that form on a loaded machine took 3,562 s of ngspice CPU and 3,115 s of wall time (build/signoff-r2-tt, before the logic was put into the count run), and gave the figures of the earlier form (lock_error_ps 8.576, counts 30 and 30, sign 1, 22.49 mW).
+
+Runs queued behind the vco bench
+   signoff queues a configuration's runs in the order of the rows of the locked limits file, so the three loop runs, whose rows come last, waited for the fourteen vco runs and the three model runs. A CI run with eight workers had the loop runs at tt and ss_hot start 42 minutes in, and ff_cold later still. From the runs' CPU so far, the whole CI would have ended near 116 minutes, so that run was stopped 48 minutes in, and .ci/run now gives signoff three workers a core, so every bench run starts at once and the cores are shared by time-slicing. The loop runs then end near the total CPU over eight cores instead of after the queue.
 
 Phase-domain model
 ------------------

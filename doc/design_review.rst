@@ -203,7 +203,7 @@ The first closed loop on transistors, locked at tt, was read as netlists, as ben
    * - R13
      - The benches' CPU put CI at 90 to 110 minutes with every part built.
      - CI
-     - Measures in the control block (every .meas deck ran its transient twice), reltol 1e-3 on the whole deck (8.8 s a simulated ns from 16), one trim fit a run, mismatch samples on band edges only, temperature ends on KVCO only.
+     - Measures in the control block (every .meas deck ran its transient twice), reltol 1e-3 on the whole deck (8.8 s a simulated ns from 16), one trim fit a run, mismatch samples on band edges only, temperature ends on KVCO only. Band edges are predicted from the bank's bit weights, fitted to about 14 codes read on transistors and checked on three codes left out of the fit (130 ns of transient against 559 ns). The loop bench runs its count run beside its settle chain and refbuf's precharge beside the trim fit, and CI starts every bench run at once, because signoff queues the loop runs last.
      - Every bench prints its CPU, CI prints them all, and the README keeps the CI wall time.
    * - R14
      - .ci/run failed on an empty pending list and never emptied HOME.
