@@ -35,37 +35,63 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-Schematic figures at tt (1.20 V, 27 °C) from the CI run of `signoff run signoff/pll.toml` on this revision (.ci/run on a clean clone), with the bench run that made each. Nothing has been extracted or drawn yet. Figures at the other corners, and the rows that are not met, stand in signoff/pending and in the sign-off report that CI prints.
+Schematic figures from the CI run of `signoff run signoff/pll.toml` on this revision (.ci/run on a clean clone, read from its run folders before it had finished), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| Output range around 7.3728 GHz | 7.130 to 7.849 GHz | 7.32 to 7.68 GHz | vco bench, transistors |
-| Least band overlap | 54.6 % | at least 25 % | vco bench, transistors |
-| Largest band step, 7.2 to 7.8 GHz | 14.3 MHz | at most 20 MHz | vco bench, transistors |
-| KVCO,diff mean over the central 60 % | 32.9 MHz/V | | vco bench, transistors |
-| KVCO,diff deviation after trim, 27 / -40 / 125 °C | 13.4 / 15.1 / 6.6 % | at most 30 % | vco bench, transistors, trim held from 27 °C |
-| KVCO,CM against KVCO,diff | 34 % | at most 20 % (stretch) | vco bench, transistors |
-| Peak KVCO,diff against one common turn-on | 0.66 | at most 0.5 (stretch) | vco bench, transistors |
-| Least band overlap over five mismatch samples | 51.74 % (51.74 to 53.51) | at least 25 % | vco bench, transistors |
-| Largest phase error, last ten reference cycles | 9.257 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
-| Tank cycles per reference cycle | 30 in each of ten | 30 | loop bench, run count: whole transistor deck |
-| Power, locked, with the converter load | 24.23 mW | at most 36 mW | loop bench, run count: whole transistor deck |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | logic bench (RTL with the loop as a model), Icarus reset test |
-| Start frequency error at the preset | 1.59 MHz | | loop bench, run count: whole transistor deck |
-| CPU of one loop bench run | 36 min (2153 s) | | loop bench at tt |
-| Whole CI wall time | 50 min (2978 s) on 8 cores | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone |
+| Figure | tt | ss_hot | ff_cold | Limit | Source |
+|---|---|---|---|---|---|
+| Low end of the band set holding 7.3728 GHz | 7.167 GHz | 7.152 GHz | 7.174 GHz | at most 7.32 GHz | vco bench, transistors |
+| High end of that band set | 7.860 GHz | 7.853 GHz | 7.860 GHz | at least 7.68 GHz | vco bench, transistors |
+| Least band overlap | 57.71 % | 57.15 % | 58.92 % | at least 25 % | vco bench, transistors |
+| Largest band step, 7.2 to 7.8 GHz | 13.73 MHz | 15.80 MHz | 11.92 MHz | at most 20 MHz | vco bench, transistors |
+| Band edges: largest gap between read and predicted codes | 0.44 MHz | 0.17 MHz | 0.07 MHz | stops above 1 MHz | vco bench, transistors |
+| KVCO,diff mean over the central 60 % | 36.6 MHz/V | 41.5 MHz/V | 32.7 MHz/V | | vco bench, transistors |
+| KVCO,diff deviation after trim, at the corner / -40 °C / 125 °C | 4.30 / 4.54 / 4.74 % | 3.09 / 7.82 / 3.09 % | 5.49 / 5.49 / 9.62 % | at most 30 % | vco bench, transistors, trim held from the corner's temperature |
+| KVCO,CM against KVCO,diff | 7.1 % | 16.8 % | 1.3 % | at most 20 % (stretch) | vco bench, transistors |
+| Peak KVCO,diff against one common turn-on | 0.64 | 0.65 | 0.69 | at most 0.5 (stretch) | vco bench, transistors |
+| Trip window over the largest band step | 1.53 | 1.52 | 1.57 | at least 1.25 (plan) | vco bench, transistors |
+| Least band overlap over five mismatch samples | 47.74 % (47.74 to 61.37) | | | at least 25 % | vco bench, transistors |
+| Closed-loop bandwidth, worst over N = 30, 31 and the trip window | 6.55 MHz | 6.72 MHz | 6.27 MHz | 2 to 4 MHz | model bench, model |
+| Phase margin, worst over the same cases | 53.9° | 49.4° | 57.4° | at least 50° | model bench, model |
+| Integrated jitter, 10 kHz to 30 MHz (estimate) | 144 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
+| Lock losses over the -40 to 125 °C ramp | 0 | 0 | 0 | 0 | model bench, model |
+| Relock from standby after 20 °C | 8944 ns | 9062 ns | 8860 ns | at most 2000 ns | model bench, model |
+| Pump code chosen | 0 | 0 | 0 |  | loop bench |
+| Largest phase error, last ten reference cycles | 4.413 ps | 12.930 ps | run not finished when recorded | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Fewest tank cycles in a reference cycle | 30 | run not finished when recorded | run not finished when recorded | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
+| Most tank cycles in a reference cycle | 30 | run not finished when recorded | run not finished when recorded | 30 | loop bench, run count |
+| Correction sign | -1 | run not finished when recorded | run not finished when recorded | 1 | loop bench, run count |
+| Power, locked, with the converter load | 21.79 mW | run not finished when recorded | run not finished when recorded | at most 36 mW at tt | loop bench, run count |
+| Model against transistors on the phase step | 9.8 % | run not finished when recorded | run not finished when recorded | at most 20 % | loop bench, settle run against the model |
+| Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL with the loop as a model), Icarus reset test |
+| Whole CI wall time | not recorded: the CI run on this revision (every bench run at once) was still in its loop run at ff_cold 86 minutes after it started | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone, 8 cores |
 
-ngspice CPU of each bench run in that CI run (the logic bench's is Verilator, its own bench and Icarus):
+ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores (the logic bench's CPU is Verilator, its own bench and Icarus):
 
-| Bench run | CPU (s) |
+| Bench run | CPU and wall |
 |---|---|
-| vco at tt, ff_cold | 680, 757 (ss_hot stops in its trim fit) |
-| vco at the temperature ends, tt -40 / 125 °C, ff_cold -40 / 125 °C | 742 / 785, 804 / 909 |
-| vco, five mismatch samples at tt | 623 to 650 each |
-| loop at tt | 2153 (ss_hot and ff_cold stop before the settle run) |
-| logic, and its planted fault | 31, 30 |
+| logic/tt | verilator 23.5 s, logic_bench 1.6 s, iverilog 0.0 s, vvp 1.9 s, wall 81 s |
+| loop/ff_cold | no cpu line |
+| loop/ss_hot | no cpu line |
+| loop/tt | ngspice 3369.8 s, wall 4559 s |
+| model/ff_cold | ngspice 2156.0 s, wall 4445 s |
+| model/ss_hot | ngspice 1814.5 s, wall 4029 s |
+| model/tt | ngspice 1833.5 s, wall 4011 s |
+| vco/ff_cold | ngspice 2241.5 s, wall 4519 s |
+| vco/ff_cold_temp_-40 | ngspice 2229.2 s, wall 4501 s |
+| vco/ff_cold_temp_125 | ngspice 1328.7 s, wall 3233 s |
+| vco/ss_hot | ngspice 1969.7 s, wall 4230 s |
+| vco/ss_hot_temp_-40 | ngspice 1110.5 s, wall 2832 s |
+| vco/ss_hot_temp_125 | ngspice 1955.5 s, wall 4176 s |
+| vco/tt | ngspice 1766.0 s, wall 3940 s |
+| vco/tt_sample_1 | ngspice 1152.0 s, wall 2923 s |
+| vco/tt_sample_2 | ngspice 1193.7 s, wall 2952 s |
+| vco/tt_sample_3 | ngspice 1181.4 s, wall 2940 s |
+| vco/tt_sample_4 | ngspice 1122.8 s, wall 2853 s |
+| vco/tt_sample_5 | ngspice 1174.9 s, wall 2938 s |
+| vco/tt_temp_-40 | ngspice 930.5 s, wall 2398 s |
+| vco/tt_temp_125 | ngspice 939.4 s, wall 2433 s |
 
-The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 16 s of CPU a nanosecond, so an 800 ns run would take 3.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: an 800 ns settling run with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and ten reference cycles of the whole transistor deck started in lock, which show the count and the sign of the correction. The phase-domain model, the logic, the pump bench and the layout are not built yet, so the bandwidth, phase margin, jitter, spur, drift and relock rows are open.
+The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 9 s of CPU a simulated nanosecond, so a 1 µs run would take about 2.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: a settle run of the length the model gives (0.6 to 1 µs), with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and a count run of the whole transistor deck, started in lock, in which the logic (through d_cosim) writes the band, trim and pump codes, raises the enables and requests the release, and which counts ten reference cycles from that request. The pump code is chosen from the gain over the trip window and the charge gain measured at the corner.
 
 ## Use
 
