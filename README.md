@@ -57,11 +57,11 @@ Schematic figures from the CI run of `signoff run signoff/pll.toml` on this revi
 | Relock from standby after 20 °C | 8944 ns | 9062 ns | 8860 ns | at most 2000 ns | model bench, model |
 | Pump code chosen | 0 | 0 | 0 |  | loop bench |
 | Largest phase error, last ten reference cycles | 4.413 ps | 12.930 ps | run not finished when recorded | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
-| Fewest tank cycles in a reference cycle | 30 | run not finished when recorded | run not finished when recorded | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
-| Most tank cycles in a reference cycle | 30 | run not finished when recorded | run not finished when recorded | 30 | loop bench, run count |
-| Correction sign | -1 | run not finished when recorded | run not finished when recorded | 1 | loop bench, run count |
-| Power, locked, with the converter load | 21.79 mW | run not finished when recorded | run not finished when recorded | at most 36 mW at tt | loop bench, run count |
-| Model against transistors on the phase step | 9.8 % | run not finished when recorded | run not finished when recorded | at most 20 % | loop bench, settle run against the model |
+| Fewest tank cycles in a reference cycle | 30 | stopped: reference drift 0.131 ps at release | run not finished when recorded | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
+| Most tank cycles in a reference cycle | 30 | stopped: reference drift 0.131 ps at release | run not finished when recorded | 30 | loop bench, run count |
+| Correction sign | -1 | stopped: reference drift 0.131 ps at release | run not finished when recorded | 1 | loop bench, run count |
+| Power, locked, with the converter load | 21.79 mW | stopped: reference drift 0.131 ps at release | run not finished when recorded | at most 36 mW at tt | loop bench, run count |
+| Model against transistors on the phase step | 9.8 % | stopped: reference drift 0.131 ps at release | run not finished when recorded | at most 20 % | loop bench, settle run against the model |
 | Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL with the loop as a model), Icarus reset test |
 | Whole CI wall time | not recorded: the CI run on this revision (every bench run at once) was still in its loop run at ff_cold 86 minutes after it started | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone, 8 cores |
 
