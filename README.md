@@ -35,7 +35,7 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-Schematic figures from the CI run of `signoff run signoff/pll.toml` on this revision (.ci/run on a clean clone, read from its run folders before it had finished), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
+Schematic figures from the CI run of `signoff run signoff/pll.toml` on this revision (.ci/run on a clean clone of 0e81ce4; the later commits change only documents and signoff/pending), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
@@ -56,22 +56,22 @@ Schematic figures from the CI run of `signoff run signoff/pll.toml` on this revi
 | Lock losses over the -40 to 125 °C ramp | 0 | 0 | 0 | 0 | model bench, model |
 | Relock from standby after 20 °C | 8944 ns | 9062 ns | 8860 ns | at most 2000 ns | model bench, model |
 | Pump code chosen | 0 | 0 | 0 |  | loop bench |
-| Largest phase error, last ten reference cycles | 4.413 ps | 12.930 ps | run not finished when recorded | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
-| Fewest tank cycles in a reference cycle | 30 | stopped: reference drift 0.131 ps at release | run not finished when recorded | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
-| Most tank cycles in a reference cycle | 30 | stopped: reference drift 0.131 ps at release | run not finished when recorded | 30 | loop bench, run count |
-| Correction sign | -1 | stopped: reference drift 0.131 ps at release | run not finished when recorded | 1 | loop bench, run count |
-| Power, locked, with the converter load | 21.79 mW | stopped: reference drift 0.131 ps at release | run not finished when recorded | at most 36 mW at tt | loop bench, run count |
-| Model against transistors on the phase step | 9.8 % | stopped: reference drift 0.131 ps at release | run not finished when recorded | at most 20 % | loop bench, settle run against the model |
+| Largest phase error, last ten reference cycles | 4.413 ps | 12.930 ps | 2.493 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Fewest tank cycles in a reference cycle | 30 | stopped: reference drift 0.131 ps at release | 30 | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
+| Most tank cycles in a reference cycle | 30 | stopped: reference drift 0.131 ps at release | 30 | 30 | loop bench, run count |
+| Correction sign | -1 | stopped: reference drift 0.131 ps at release | -1 | 1 | loop bench, run count |
+| Power, locked, with the converter load | 21.79 mW | stopped: reference drift 0.131 ps at release | 25.25 mW | at most 36 mW at tt | loop bench, run count |
+| Model against transistors on the phase step | 9.8 % | stopped: reference drift 0.131 ps at release | 12.6 % | at most 20 % | loop bench, settle run against the model |
 | Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL with the loop as a model), Icarus reset test |
-| Whole CI wall time | not recorded: the CI run on this revision (every bench run at once) was still in its loop run at ff_cold 86 minutes after it started | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone, 8 cores |
+| Whole CI wall time | 89 min (5328 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 0e81ce4 |
 
 ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores (the logic bench's CPU is Verilator, its own bench and Icarus):
 
 | Bench run | CPU and wall |
 |---|---|
 | logic/tt | verilator 23.5 s, logic_bench 1.6 s, iverilog 0.0 s, vvp 1.9 s, wall 81 s |
-| loop/ff_cold | no cpu line |
-| loop/ss_hot | no cpu line |
+| loop/ff_cold | ngspice 3942.7 s, wall 5208 s |
+| loop/ss_hot | ngspice 3369.8 s, wall 4559 s (the bench then stopped on the reference drift at release) |
 | loop/tt | ngspice 3369.8 s, wall 4559 s |
 | model/ff_cold | ngspice 2156.0 s, wall 4445 s |
 | model/ss_hot | ngspice 1814.5 s, wall 4029 s |
