@@ -71,7 +71,7 @@ ngspice CPU and wall time of each bench run in that CI run, with every run start
 |---|---|
 | logic/tt | verilator 23.5 s, logic_bench 1.6 s, iverilog 0.0 s, vvp 1.9 s, wall 81 s |
 | loop/ff_cold | ngspice 3942.7 s, wall 5208 s |
-| loop/ss_hot | ngspice 3369.8 s, wall 4559 s (the bench then stopped on the reference drift at release) |
+| loop/ss_hot | no cpu line, since the bench stopped on the reference drift at release; its runs' .time files sum to 3584.0 s of ngspice |
 | loop/tt | ngspice 3369.8 s, wall 4559 s |
 | model/ff_cold | ngspice 2156.0 s, wall 4445 s |
 | model/ss_hot | ngspice 1814.5 s, wall 4029 s |
