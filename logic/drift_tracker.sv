@@ -1,12 +1,14 @@
 module drift_tracker #(
     parameter int HOLD = 8,
     parameter int WAIT = 512,
+    parameter int START_WAIT = 64,
     parameter int HUNT_CYCLES = 7865
 ) (
     input  logic       clk,
     input  logic       rstb,
     input  logic       enable,
     input  logic       clear,
+    input  logic       long_pulse,
     input  logic       hi,
     input  logic       lo,
     input  logic [6:0] band,
@@ -20,6 +22,7 @@ module drift_tracker #(
     logic [3:0]  lo_count;
     logic [9:0]  wait_count;
     logic [12:0] since_step;
+    logic        starting;
     logic        stepped;
     logic        last_down;
     logic        request_down;
@@ -35,6 +38,7 @@ module drift_tracker #(
             lo_count    <= '0;
             wait_count  <= '0;
             since_step  <= '0;
+            starting    <= 1'b1;
             stepped     <= 1'b0;
             last_down   <= 1'b0;
             band_write  <= 1'b0;
@@ -53,13 +57,18 @@ module drift_tracker #(
             if (!enable) begin
                 hi_count   <= '0;
                 lo_count   <= '0;
-                wait_count <= 10'(WAIT - 1);
+                wait_count <= 10'(START_WAIT - 1);
+                starting   <= 1'b1;
                 stepped    <= 1'b0;
+            end else if (starting && long_pulse) begin
+                // restart the start wait on each long pump pulse, since the loop is still acquiring
+                wait_count <= 10'(START_WAIT - 1);
             end else if (wait_count != 0) begin
                 wait_count <= wait_count - 1'b1;
                 hi_count   <= '0;
                 lo_count   <= '0;
             end else if (!hunt) begin
+                starting <= 1'b0;
                 hi_count <= hi ? hi_count + 1'b1 : '0;
                 lo_count <= lo ? lo_count + 1'b1 : '0;
 

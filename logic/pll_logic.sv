@@ -241,6 +241,7 @@ module pll_logic #(
         .rstb       (rstb),
         .enable     (active && ctrl[2]),
         .clear      (clear_flags),
+        .long_pulse (long_pulse),
         .hi         (hi_sync),
         .lo         (lo_sync),
         .band       (band),
