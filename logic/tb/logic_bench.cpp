@@ -786,6 +786,55 @@ void standby(const BandTable &table) {
     report(test.name, failures == before ? format("preset closed through standby, relocked %.2f us after wake, vd %.3f V", relock * 1e6, bench.vd()) : "FAILED");
 }
 
+// Wake with the lock point moved to vd_wake by a tank that drifted in standby and with the counter
+// released start_error off the reference edge. The window reports hi while the loop acquires; the
+// band must take exactly the steps given and relock must come within 2 us of the wake request.
+void standby_hi(const BandTable &table, const std::string &name, double vd_wake, double start_error, int steps) {
+    int before = failures;
+    Case test;
+    test.name = name;
+    test.table = &table;
+    Bench bench(test, failures);
+    bench.reset(20e-9);
+    bench.program(bench.base_ctrl());
+    bench.run_until([&] { return bench.logic->locked || bench.logic->cal_fail; }, 400e-6, "lock");
+    bench.run_for(5e-6);
+    int band = bench.logic->band;
+    double vd_locked = bench.vd();
+    bench.write(CTRL, bench.base_ctrl() | STANDBY);
+    bench.settle_host();
+    bench.run_for(3 * clock_period);
+    bench.standby_band = band;
+    bench.standby_watch = true;
+    test.offset_hz = table.kvco * (vd_locked - vd_wake);
+    test.start_error = start_error;
+    bench.run_for(20e-6);
+    bench.standby_watch = false;
+
+    double wake = bench.now;
+    bench.watch_band = true;
+    bench.write(CTRL, bench.base_ctrl());
+    bench.settle_host();
+    bool hi_seen = false;
+    bench.run_until([&] {
+        if (bench.logic->run && bench.logic->hi)
+            hi_seen = true;
+        return bench.logic->locked;
+    }, 20e-6, "relock after wake");
+    double relock = bench.now - wake;
+    bench.run_for(10e-6);
+    bench.expect(hi_seen, "the window never reported hi after the wake, so the case tests nothing");
+    bench.expect(bench.tracker_steps_down == steps && bench.tracker_steps_up == 0,
+                 format("%.0f steps down and %.0f up after the wake, expected %.0f down", bench.tracker_steps_down,
+                        bench.tracker_steps_up, steps));
+    bench.expect(relock < 2e-6, format("relock %.2f us after the wake", relock * 1e6));
+    bench.expect(bench.logic->locked && bench.lock_rises == 2 && !bench.logic->hunt && !bench.logic->cal_fail,
+                 "lock not held after the relock, or hunt or cal_fail asserted");
+    bench.expect(bench.vd() > trip_lo && bench.vd() < trip_hi, "vd outside the tracking window after the relock");
+    std::string stepped = steps == 1 ? "one band step" : format("%.0f band steps", steps);
+    report(test.name, failures == before ? stepped + format(", relocked %.2f us after wake, vd %.3f V", relock * 1e6, bench.vd()) : "FAILED");
+}
+
 // a loop that cannot hold its frequency, or that holds it with long pump pulses, must never read locked
 void never_locked(const std::string &name, const BandTable &table, int band_offset, double leak, bool expect_slips) {
     int before = failures;
@@ -908,6 +957,8 @@ int main(int argc, char **argv) {
     drift("drift_up", tt, 0.6e12, 1);
     tracker_end(tt);
     standby(tt);
+    standby_hi(tt, "standby_wake_past_hi", trip_hi + 0.07, -1.39e-9, 1);
+    standby_hi(tt, "standby_wake_overshoot", trip_hi - 0.04, 100e-12, 0);
     never_locked("slip_off_band", tt, 2, 0.0, true);
     never_locked("long_pulse_leak", tt, 0, 0.16, false);
     for (unsigned seed : {1u, 2u, 3u})
