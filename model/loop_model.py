@@ -36,6 +36,7 @@ TRACK_SAMPLES = 8
 TRACK_WAIT = 512
 HUNT_S = 64e-6
 LOCK_WINDOWS = 4
+TRACK_START_WAIT = 64
 
 
 class ModelError(ValueError):
@@ -389,10 +390,16 @@ class CycleLoop:
         self.period = 1.0 / fref
         self.reset_s, self.leak, self.trips, self.tracking = reset_s, leak_a, trips, tracking
 
-    def start(self, time, vd, phase_error_s=0.0, c1_vd=None):
-        """Start half a period before a reference edge at time, fb due phase_error_s after it."""
+    def start(self, time, vd, phase_error_s=0.0, c1_vd=None, release=None):
+        """Start half a period before a reference edge at time, fb due phase_error_s after it.
+
+        With a release time the tracker first waits, as the logic does, TRACK_START_WAIT clk
+        cycles after the release and after every long pump pulse until that wait has run out.
+        """
         if not abs(phase_error_s) < 0.5 * self.period:
             raise ModelError(f"a start error of {phase_error_s * 1e12:.0f} ps is over half a period")
+        if release is not None and not release <= time:
+            raise ModelError(f"a release at {release} s does not come before the start at {time} s")
         c1_vd = vd if c1_vd is None else c1_vd
         self.t = time - 0.5 * self.period
         self.charge = self.c1 * c1_vd + self.c2 * vd
@@ -403,6 +410,9 @@ class CycleLoop:
         self.ref_edges, self.fb_edges, self.pulses = [], [], []
         self.samples, self.steps = [], []
         self.streak, self.hold = 0, 0.0
+        self.starting = release is not None
+        if self.starting:
+            self.hold = release + TRACK_START_WAIT / CLOCK_HZ
         self.last_ref = time - self.period
         self.substep = SUBSTEPS // 2
 
@@ -444,6 +454,8 @@ class CycleLoop:
 
     def _close(self, time):
         self.pulses.append((self.pulse_start, self.state * (time - self.pulse_start) + 0.0))
+        if self.starting and time - self.pulse_start + self.reset_s > LONG_PULSE_S:
+            self.hold = max(self.hold, time + TRACK_START_WAIT / CLOCK_HZ)
         self.state, self.pulse_start = 0, None
 
     def _sample(self):
@@ -454,6 +466,7 @@ class CycleLoop:
             return
         if self.hold > self.t:
             return
+        self.starting = False
         side = 1 if hi else -1 if lo else 0
         if side and self.streak * side > 0:
             self.streak += side

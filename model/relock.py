@@ -29,7 +29,10 @@ def relock_time(loop, release):
 
 def case(osc, filt, icp, n, temp, edge, change, preset_vd, reset_s, leak_a, release_error_s,
          trips=TRIPS, fref=REFERENCE_HZ, horizon=HORIZON_S):
-    """One start: locked at a trip edge at temp before standby, woken at temp + change."""
+    """One start: locked at a trip edge at temp before standby, woken at temp + change.
+
+    Returns the relock time, the lock point that the change needs and the tracker's steps.
+    """
     target = n * fref
     period = 1 / fref
     osc.band = (osc.frequency(edge, temp, 0) - target) / osc.band_step
@@ -38,14 +41,15 @@ def case(osc, filt, icp, n, temp, edge, change, preset_vd, reset_s, leak_a, rele
                      leak_a=leak_a, trips=trips)
     # the release flop fires on the next rising edge of ref, at worst a period after the request
     release = period
-    loop.start(release + period, preset_vd, release_error_s)
+    loop.start(release + period, preset_vd, release_error_s, release=release)
     done = None
     while loop.t < horizon:
         loop.run(loop.t + 0.5e-6)
         done = relock_time(loop, release)
-        if done is not None and loop.t > done + 0.5e-6:
+        # run on past the tracker's wait, which can end with a step after the loop has settled
+        if done is not None and loop.t > max(done, loop.hold) + 0.5e-6:
             break
-    return done, needed
+    return done, needed, loop.steps
 
 
 def relock(osc, filt, icp, n, temp, preset_vd, reset_s, leak_a, release_error_s, trips=TRIPS,
@@ -56,7 +60,7 @@ def relock(osc, filt, icp, n, temp, preset_vd, reset_s, leak_a, release_error_s,
         for sign in (1, -1):
             if osc.band_step <= 0:
                 raise ModelError(f"band step {osc.band_step} Hz is not positive")
-            done, needed = case(osc, filt, icp, n, temp, edge, sign * change, preset_vd, reset_s, leak_a,
+            done, needed, _ = case(osc, filt, icp, n, temp, edge, sign * change, preset_vd, reset_s, leak_a,
                                 release_error_s, trips, fref, horizon)
             text = "no relock" if done is None else f"{done * 1e9:.0f} ns"
             log(f"relock from Vd {preset_vd:+.3f} V to {needed:+.3f} V (locked at {edge:+.2f} V, "

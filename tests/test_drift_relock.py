@@ -73,6 +73,52 @@ def test_tracker_steps_toward_the_window():
     assert osc.band == pytest.approx(first - 1)
 
 
+def woken(lock_vd, release_error, length=3e-6):
+    """Loop released one period in, from the preset at -0.4 V, on a band that locks at lock_vd."""
+    osc = oscillator()
+    osc.band = (osc.frequency(lock_vd, 27, 0) - TARGET) / osc.band_step
+    period = 1 / model.REFERENCE_HZ
+    loop = model.CycleLoop(FILTER, 230e-6, 30, osc)
+    loop.start(2 * period, -0.4, release_error, release=period)
+    loop.run(length)
+    return loop, period
+
+
+def test_tracker_waits_64_clk_after_a_release():
+    loop, release = woken(0.05, 0.0)
+    start = release + 64 / model.CLOCK_HZ
+    assert len(loop.steps) == 1 and loop.steps[0][1] == -1
+    assert start < loop.steps[0][0] < start + 9 / model.CLOCK_HZ
+
+
+def test_tracker_steps_up_when_woken_below_the_lo_trip():
+    loop, _ = woken(-0.85, 0.0)
+    assert [direction for _, direction in loop.steps] == [1]
+
+
+def test_long_pulses_restart_the_start_wait():
+    quiet, _ = woken(0.05, 0.0)
+    loop, _ = woken(0.05, -1.2e-9)
+    longest = max(start + abs(width) for start, width in loop.pulses if abs(width) > 500e-12)
+    assert len(loop.steps) == 1
+    assert loop.steps[0][0] > longest + 64 / model.CLOCK_HZ
+    assert loop.steps[0][0] > quiet.steps[0][0]
+
+
+@pytest.mark.parametrize("lock_vd, release_error", [(-0.2, 1.0e-9), (-0.3, 1.5e-9)])
+def test_no_step_while_the_release_transient_crosses_the_hi_trip(lock_vd, release_error):
+    loop, _ = woken(lock_vd, release_error)
+    assert any(hi for _, hi, _ in loop.samples)
+    assert loop.steps == []
+
+
+@pytest.mark.parametrize("release", [float("nan"), 3e-9])
+def test_release_after_the_start_or_garbled_fails(release):
+    loop = model.CycleLoop(FILTER, 230e-6, 30, oscillator())
+    with pytest.raises(model.ModelError):
+        loop.start(2e-9, -0.4, 0.0, release=release)
+
+
 # drift
 
 def test_drift_ramp_with_a_small_step_holds_lock():
@@ -128,3 +174,22 @@ def test_relock_slows_with_the_pump():
     fast = relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=lambda text: None)
     slow = relock.relock(oscillator(), FILTER, 80e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=lambda text: None)
     assert slow is None or slow > 1.3 * fast
+
+
+def test_relock_past_the_hi_trip_takes_one_step_after_the_start_wait():
+    # -40 ppm/C over 20 C moves the lock point from -0.12 V to +0.05 V, past the hi trip
+    done, needed, steps = relock.case(oscillator(), FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
+    assert needed == pytest.approx(0.0485, abs=2e-3)
+    assert [direction for _, direction in steps] == [-1]
+    assert 0.9e-6 < done < 1.5e-6
+
+
+def test_relock_waits_for_a_step_due_after_the_loop_has_settled(monkeypatch):
+    # with a 512-cycle start wait the loop asserts locked on its way past the lo trip, long before the step
+    monkeypatch.setattr(model, "TRACK_START_WAIT", 512)
+    done, needed, steps = relock.case(oscillator(), FILTER, 400e-6, 30, 27, -0.70, -4.0, -0.4, 110e-12, 0.0,
+                                      -1.5e-9)
+    assert needed < -0.70
+    assert [direction for _, direction in steps] == [1]
+    assert steps[0][0] > 512 / model.CLOCK_HZ
+    assert done > steps[0][0]
