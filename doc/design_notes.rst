@@ -726,7 +726,7 @@ Lock and loss of lock
    Count windows of 8 cycles (16 reference cycles) run back to back from the release, sharing their end samples. The first one is discarded because it opens before the counter's first edge has crossed the synchroniser. locked is asserted after four windows in a row with exactly 16 counts, no long pulse and hi and lo low at every sample. A wrong count or a long pulse at any time clears locked and asserts lost, and lost clears when locked is asserted again. hi or lo alone does not clear a held lock, so a tracker step keeps it. Each of up_long and dn_long sets a flop on its own rising edge, because the flag can be shorter than a clk period. The flop is read through a two-flop synchroniser and cleared once seen, and both are held clear outside the locked phase.
 
 Drift tracker
-   With track set, the tracker starts 512 cycles after the release. When hi holds for eight samples it lowers the code by one (higher frequency), when lo holds it raises it, and then it waits 512 cycles. A request past code 0 or 127 sets cal_fail and changes nothing. Two opposite steps within 7865 cycles (64.0 µs) set hunt, and the tracker makes no more steps until the next start.
+   With track set, the tracker starts 64 cycles (521 ns) after the release, and until then every long pulse starts that wait again, so the band stays put while the loop is still pulling in the phase. When hi holds for eight samples it lowers the code by one (higher frequency), when lo holds it raises it, and then it waits 512 cycles. A request past code 0 or 127 sets cal_fail and changes nothing. Two opposite steps within 7865 cycles (64.0 µs) set hunt, and the tracker makes no more steps until the next start.
 
 Standby and wake
    Setting standby turns off the tank, divider, output buffer, reference path and pump and lowers run, while the preset stays closed and every register keeps its value. Clearing it starts the oscillator and, after the oscillator wait, requests the release without a new search, and the preset opens only on the clk edge after run rises.
@@ -757,6 +757,10 @@ Logic bench
      - one step to band 0, then cal_fail
    * - standby for 30 µs with a 5 MHz move of the tank, then wake
      - preset closed through standby, codes kept, relocked 0.63 µs after wake
+   * - wake with the lock point moved to 0.07 V past the hi trip and a release 1.39 ns early
+     - one band step down, relocked 1.54 µs after wake, Vd -0.339 V
+   * - wake with the lock point 0.04 V inside the hi trip and a release 100 ps late, hi reported while the loop acquires
+     - no band step, relocked 0.76 µs after wake, Vd -0.160 V
    * - band two codes off the target with the tracker off (slipping)
      - never locked, lost asserted
    * - pump leakage of 16 % of the pump current (about 650 ps of static UP)
@@ -766,7 +770,7 @@ Logic bench
    * - reset in the bias wait, oscillator start, search, release, acquisition, lock, standby and halt
      - reset values in each, then a clean calibration and lock
 
-The bench gave failures = 0. Under signoff sim (signoff/pll.toml, bench logic) the whole run took 26 s of wall time, of which the Verilator build took 20 to 23 s of CPU, the bench 1.1 to 1.6 s and the reset test 1.0 to 1.5 s.
+The two wake cases must see hi after the release, take exactly the band steps given and relock within 2 µs of the wake request. The bench gave failures = 0 in 30 cases (tclsh bench/pll.tcl logic on this branch). Under signoff sim (signoff/pll.toml, bench logic) the whole run took 26 s of wall time, of which the Verilator build took 20 to 23 s of CPU, the bench 1.1 to 1.6 s and the reset test 1.0 to 1.5 s.
 
 Reset test
    logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait and a 4-cycle oscillator wait. It asserts rstb with every other input unknown and toggles clk four times, then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
@@ -775,7 +779,7 @@ d_cosim wrapper
    logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[11:0] (logic_rstb, clk, fb, hi, lo, up_long, dn_long, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes the preset codes and ctrl (start and track, no search) through the host port, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening and pump_en rising one edge later. Until the sequencer has started the oscillator, the wrapper drives its outputs with the state the sequencer is about to reach (codes from the preset lines, tank, divider, output and reference enabled, preset closed), so the codes hold from the start of a deck. logic::cosim_build FOLDER RELEASE_CLOCK builds the library with ngspice vlnggen, and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net, and since up_long and dn_long have no circuit yet a deck ties them to vss there. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns), and preset and pump_en switching together at 99.9 ns. No code, pump or enable line crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0).
 
 Logic fault
-   tests/faults/tracker_wrong_way.patch makes the tracker step the band the wrong way. On a patched copy of the branch tclsh bench/pll.tcl logic gave failures = 14 (carry_hunt, drift_down, drift_up and tracker_end) and reset_unknowns = 0.
+   tests/faults/tracker_wrong_way.patch makes the tracker step the band the wrong way. On a patched copy of the branch tclsh bench/pll.tcl logic gave failures = 19 (carry_hunt, drift_down, drift_up, tracker_end and standby_wake_past_hi) and reset_unknowns = 0.
 
 First lock window short
    In the first runs every clean acquisition asserted lost. The first window after the release counted 13 edges, because it opened before the counter's first edge had crossed the synchroniser. That window is now discarded.
@@ -785,6 +789,14 @@ Long pulses carried from the search
 
 Reset never applied in Verilator
    With a synchronised copy of rstb as the reset of the clk domain, the first reset in Verilator left band, the DAC codes, icp and preset at zero. Verilator starts every signal at zero, so the copy never saw a falling edge. Every flop is now reset by rstb itself.
+
+Tracker start after a wake
+   The tracker used to wait 512 cycles (4.2 µs) after every release. A lock point that the 20 °C change of the relock row moves past a trip point needs one band step, so relock could not come before that wait had run out. On a copy of the branch with the old tracker, standby_wake_past_hi relocked 4.86 µs after wake. The start wait is now 64 cycles and starts again on every long pulse until it has run out, which gave 1.54 µs in that case, and the model mirrors it (see "Relock missed at every corner" in the model's section).
+
+   Two other starts were tried and not kept. A tracker held until two count windows in a row had the exact count and no long pulse relocked the model in at most 977 ns, but in the logic bench the random-phase releases of -1281 and -1747 ps drove Vd below -0.8 V, where the bench's tank has no more gain. The counts were clean while lo held, the band was raised and the loop locked 5.17 and 5.36 µs after release, against 0.87 and 1.06 µs before. A loop that never gets a clean count would also never get a tracker step. A fixed 64-cycle wait without the restart on long pulses still let random_phase_3 step the wrong way (locked 5.17 µs after release), and a fixed 128-cycle wait kept the random-phase cases clean but gave the model 1579 to 1632 ns at ss_hot in the cases that need a step.
+
+Unneeded step after a late release on the bench (open)
+   On the logic bench, a late release with a lock point just inside the hi trip drives Vd above 0 V, where the bench's tank has no more gain, and up to the 0.3 V limit of its filter model. Vd stays there for longer than the start wait after the last long pulse, and the tracker takes one step down that the lock point does not need. The lock point of the new band lies about 0.3 V lower, inside the window. Over lock points 0.02 to 0.12 V inside the trip and releases from -400 to +1000 ps, the step came at 400 ps late or more with the lock point 0.02 or 0.04 V inside, at 700 ps late or more with it 0.06 or 0.08 V inside, and at 400 ps early with it 0.02 V inside. With 1.39 ns late and 0.08 V inside, relock was 2.06 µs. These cases are not in the bench. Whether the circuit's tuning ends behave like the bench's is not known, because the vco bench reads Vd only from -0.76 to -0.03 V.
 
 Icarus and SystemVerilog
    Icarus 13 rejected inside expressions and conditional expressions between enum values, so the sequencer decodes its states with plain comparisons and if statements.
@@ -1097,14 +1109,14 @@ R, C1 and C2 are read from the filter subcircuit of the run's netlist with the k
 The time-domain parts step a tri-state PFD on the ref and fb edges, so its characteristic wraps at ±2π, and drive the exact RC network with the pump current between edges. The oscillator phase is integrated on 16 steps a reference period. The logic's rules act on top of it:
 
 - The window is sampled on each rising edge of clk (122.88 MHz) against the trip points -0.70 and -0.12 V.
-- The tracker steps the band by one when hi or lo holds for eight samples, and then waits 512 clk cycles.
+- The tracker steps the band by one when hi or lo holds for eight samples, and then waits 512 clk cycles. After a release it first waits 64 clk cycles, and every long pulse starts that wait again until it has run out.
 - A count window is 16 reference cycles, closed half a period from the fb edges.
 - Lost is asserted on a wrong count or on an UP or DN pulse over 500 ps, reset pulse included.
 - Locked needs four clean windows in a row with hi and lo low, and hunt is two opposite steps within 64 µs.
 
 The drift ramp runs from -40 to 125 °C at 10 °C/s. Frequency against Vd at the N = 30 lock band is read at -40, 27 and 125 °C with the trim held and joined by a quadratic in temperature, and the band step is the coarse pass's slope at 7.3728 GHz. Vd follows the lock point analytically until it reaches a trip point, and each step is then run cycle by cycle from 1 µs before the trip to 5 µs after the step (longer if the phase error is not back under 20 ps). One segment is run on for 20 µs in the bench (500 µs in make drift) as a cross-check against the analytic lock point.
 
-Relock starts at the wake request from the preset voltages measured with the pump off and the preset closed. The loop is taken to have been locked at either trip point before standby, and the oscillator curve is taken 20 °C warmer or colder, which gives four cases of which the worst is printed. The release lands one reference period after the request with the counter's measured release error on its first fb edge, and the standby leakage difference of vp and vn is added as a constant current. Relock ends when the phase error stays under 20 ps with locked asserted.
+Relock starts at the wake request from the preset voltages measured with the pump off and the preset closed. The loop is taken to have been locked at either trip point before standby, and the oscillator curve is taken 20 °C warmer or colder, which gives four cases of which the worst is printed. The release lands one reference period after the request with the counter's measured release error on its first fb edge, and the standby leakage difference of vp and vn is added as a constant current. Relock ends when the phase error stays under 20 ps with locked asserted. Each case runs on until 0.5 µs past both that time and the end of the tracker's wait, so a step that falls due after the loop has settled is still seen.
 
 The run length for the loop bench is the time after which a 37 ps step (30 ps of start error against 7 ps of offset) stays under 1 ps at 0.8 times the loop gain, plus ten reference cycles. The comparison with the settle run takes the static offset from the mean of its last ten cycles and compares the rest with the model's response to the same step.
 
@@ -1192,6 +1204,54 @@ Pump code from the nominal current
 
 Tracker during acquisition
    The first tt run, with a prescaler that ran free through the release, had a release error of -341 ps and gave a relock of 5.1 µs. The proportional path holds Vd several hundred millivolts from C1 while the phase error is that large, so lo held for eight samples, the tracker stepped the band the wrong way and waited 512 clk cycles before stepping back. With the prescaler held in reset by rstb the release error is +189 ps and relock is 907 ns. The logic steps the band whenever hi or lo holds, locked or not, so a large release error can still set off a step during acquisition.
+
+Relock missed at every corner
+   The last CI run (the README's results table) gave a relock of 8860 to 9062 ns (model, on the schematic block runs of that run). Traced with the same parameter files, every case went the same way at first. The counter's release error (-1.53 ns at tt, -1.39 ns at ss_hot and -1.76 ns at ff_cold, the first fb edge early) drove long DN pulses that held Vd below the lo trip from 14 ns to between 112 and 153 ns after the release. The model's tracker sampled from the release, so lo held for eight samples and the band was raised at 71 ns, which moved every lock point 0.30 to 0.32 V up. Locked at -0.70 V before standby, the loop still relocked inside the window in 761 to 867 ns. Locked at -0.12 V, the new lock point lay past the hi trip, and the tracker stepped back at 4295 ns, after its 512-cycle wait. With 20 °C of cooling that was the right band (4694 to 4871 ns). With 20 °C of warming the lock point (-0.058 to -0.020 V) was still past the hi trip, and a second step at 8518 ns gave 8860 to 9062 ns.
+
+   The logic already waited 512 cycles after the release, which the model did not mirror. Given that wait, the model avoided the wrong step but still relocked in 4631 to 4830 ns in the two cases whose lock point the change moves past a trip point, because their one needed step came after the wait. The tracker now waits 64 clk cycles after the release and after every long pulse until that wait has run out, in the logic and in the model.
+
+   .. list-table:: Relock (ns) from the CI run's block measurements (model, schematic blocks), before and after the change
+      :header-rows: 1
+
+      * - Locked at, change
+        - tt before
+        - tt after
+        - ss_hot before
+        - ss_hot after
+        - ff_cold before
+        - ff_cold after
+      * - -0.70 V, +20 °C
+        - 846
+        - 732
+        - 867
+        - 618
+        - 793
+        - 741
+      * - -0.70 V, -20 °C
+        - 814
+        - 1147
+        - 761
+        - 1200
+        - 777
+        - 1054
+      * - -0.12 V, +20 °C
+        - 8944
+        - 983
+        - 9062
+        - 983
+        - 8860
+        - 983
+      * - -0.12 V, -20 °C
+        - 4765
+        - 842
+        - 4871
+        - 863
+        - 4694
+        - 787
+
+   With the release error set to -100 ps and +100 ps in the same parameter files, the worst case was 972 and 968 ns at tt, 1005 and 1038 ns at ss_hot, and 918 ns both ways at ff_cold. drift_lock_losses was 0 at every corner in all these runs, with the same band steps and no hunt.
+
+   Note that the model has no limit on Vd. With the measured release errors, Vd swings to between -4.4 and -7.0 V in the first microsecond, far beyond what vp and vn can reach on a 1.2 V supply, and the oscillator curve is extended beyond the -0.76 to -0.03 V that the ramps read. The figures at the measured release error are therefore optimistic. At ±100 ps Vd stays within -0.96 and +0.15 V.
 
 Bench time-out with the pll_osc fixture (open)
    Once the vco bench measured the oscillator on pll_osc, the coarse pass and trim fit of a tt model run took 1048 s of ngspice CPU and its ramps 117 to 154 s each, against 130 and 21 to 30 s before. The run was stopped by signoff's 30-minute limit before the model ran, and the bench's limit is now 60 minutes. The bench is over its budget of about 10 CPU-minutes, and most of it is the trim fit.
