@@ -878,7 +878,11 @@ void random_phase(const BandTable &table, unsigned seed) {
     Bench bench(test, failures);
     bench.reset(20e-9);
     bench.program(bench.base_ctrl());
+    bench.watch_band = true;
     bench.run_until([&] { return bench.logic->locked; }, 60e-6, "lock");
+    bench.run_for(5e-6);
+    // the band already holds the target, so a step can only come from the release transient
+    bench.expect(bench.band_changes_after == 0, format("%.0f tracker steps after the release", bench.band_changes_after));
     report(test.name, failures == before ? format("start %.0f ps, locked %.2f us after release", test.start_error * 1e12, (bench.first_lock - bench.release_time) * 1e6) : "FAILED");
 }
 
