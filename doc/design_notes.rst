@@ -793,7 +793,7 @@ Reset never applied in Verilator
 Tracker start after a wake
    The tracker used to wait 512 cycles (4.2 µs) after every release. A lock point that the 20 °C change of the relock row moves past a trip point needs one band step, so relock could not come before that wait had run out. On a copy of the branch with the old tracker, standby_wake_past_hi relocked 4.86 µs after wake. The start wait is now 64 cycles and starts again on every long pulse until it has run out, which gave 1.54 µs in that case, and the model mirrors it (see "Relock missed at every corner" in the model's section).
 
-   Two other starts were tried and not kept. A tracker held until two count windows in a row had the exact count and no long pulse relocked the model in at most 977 ns, but in the logic bench the random-phase releases of -1281 and -1747 ps drove Vd below -0.8 V, where the bench's tank has no more gain. The counts were clean while lo held, the band was raised and the loop locked 5.17 and 5.36 µs after release, against 0.87 and 1.06 µs before. A loop that never gets a clean count would also never get a tracker step. A fixed 64-cycle wait without the restart on long pulses still let random_phase_3 step the wrong way (locked 5.17 µs after release), and with the random-phase cases now checking that the band stays put, a copy without the restart failed random_phase_1 and random_phase_3, and a fixed 128-cycle wait kept the random-phase cases clean but gave the model 1579 to 1632 ns at ss_hot in the cases that need a step.
+   Two other starts were tried and not kept. A tracker held until two count windows in a row had the exact count and no long pulse relocked the model in at most 977 ns, but in the logic bench the random-phase releases of -1281 and -1747 ps drove Vd below -0.8 V, where the bench's tank has no more gain. The counts were clean while lo held, the band was raised and the loop locked 5.17 and 5.36 µs after release, against 0.87 and 1.06 µs before. A loop that never gets a clean count would also never get a tracker step. A fixed 64-cycle wait without the restart on long pulses still let random_phase_3 step the wrong way (locked 5.17 µs after release). The random-phase cases now check that the band stays put, and a copy without the restart fails random_phase_1 and random_phase_3. A fixed 128-cycle wait kept the random-phase cases clean but gave the model 1579 to 1632 ns at ss_hot in the cases that need a step.
 
 Unneeded step after a late release on the bench (open)
    On the logic bench, a late release with a lock point just inside the hi trip drives Vd above 0 V, where the bench's tank has no more gain, and up to the 0.3 V limit of its filter model. Vd stays there for longer than the start wait after the last long pulse, and the tracker takes one step down that the lock point does not need. The lock point of the new band lies about 0.3 V lower, inside the window. Over lock points 0.02 to 0.12 V inside the trip and releases from -400 to +1000 ps, the step came at 400 ps late or more with the lock point 0.02 or 0.04 V inside, at 700 ps late or more with it 0.06 or 0.08 V inside, and at 400 ps early with it 0.02 V inside. With 1.39 ns late and 0.08 V inside, relock was 2.06 µs. These cases are not in the bench. Whether the circuit's tuning ends behave like the bench's is not known, because the vco bench reads Vd only from -0.76 to -0.03 V.
