@@ -44,7 +44,7 @@ First review
      - A wake that releases the divider from the logic clock starts 2.3 ns out of phase with 20.7 MHz of error, and relock takes about 4.6 µs.
      - binding
      - PFD reset input; counter and PFD released together by a flop on the rising edge of ref (in refbuf); pump outputs at high impedance in standby; preset at wake only when the window reports Vd outside.
-     - The loop bench starts every run through that release; row relock (model bench, with the measured release delay and standby leakage); the logic bench's standby and wake case.
+     - The loop bench starts every run through that release; row relock (model bench, with the measured release delay and standby leakage); the logic bench's standby and wake cases (standby_wake, standby_wake_past_hi and standby_wake_overshoot).
    * - L2
      - The narrowest corner leaves 5.5 ps of a 50 ps start after 600 ns, plus up to 5 ps of static offset.
      - binding
