@@ -61,7 +61,7 @@ def relock(osc, filt, icp, n, temp, preset_vd, reset_s, leak_a, release_error_s,
             if osc.band_step <= 0:
                 raise ModelError(f"band step {osc.band_step} Hz is not positive")
             done, needed, _ = case(osc, filt, icp, n, temp, edge, sign * change, preset_vd, reset_s, leak_a,
-                                release_error_s, trips, fref, horizon)
+                                   release_error_s, trips, fref, horizon)
             text = "no relock" if done is None else f"{done * 1e9:.0f} ns"
             log(f"relock from Vd {preset_vd:+.3f} V to {needed:+.3f} V (locked at {edge:+.2f} V, "
                 f"{sign * change:+.0f} C): {text} (model)")

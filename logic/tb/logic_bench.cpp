@@ -786,9 +786,7 @@ void standby(const BandTable &table) {
     report(test.name, failures == before ? format("preset closed through standby, relocked %.2f us after wake, vd %.3f V", relock * 1e6, bench.vd()) : "FAILED");
 }
 
-// Wake with the lock point moved to vd_wake by a tank that drifted in standby and with the counter
-// released start_error off the reference edge. The window reports hi while the loop acquires; the
-// band must take exactly the steps given and relock must come within 2 us of the wake request.
+// wake with the lock point moved to vd_wake in standby and the counter released start_error off its edge
 void standby_hi(const BandTable &table, const std::string &name, double vd_wake, double start_error, int steps) {
     int before = failures;
     Case test;
