@@ -829,7 +829,7 @@ void standby_hi(const BandTable &table, const std::string &name, double vd_wake,
     bench.expect(bench.logic->locked && bench.lock_rises == 2 && !bench.logic->hunt && !bench.logic->cal_fail,
                  "lock not held after the relock, or hunt or cal_fail asserted");
     bench.expect(bench.vd() > trip_lo && bench.vd() < trip_hi, "vd outside the tracking window after the relock");
-    std::string stepped = steps == 1 ? "one band step" : format("%.0f band steps", steps);
+    std::string stepped = steps == 0 ? "no band step" : steps == 1 ? "one band step" : format("%.0f band steps", steps);
     report(test.name, failures == before ? stepped + format(", relocked %.2f us after wake, vd %.3f V", relock * 1e6, bench.vd()) : "FAILED");
 }
 
