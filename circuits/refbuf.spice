@@ -15,6 +15,14 @@ xi3n rinb inc vss vss sg13_lv_nmos w=1.5u l=0.13u
 xi4p rint rinb vdd vdd sg13_lv_pmos w=6u l=0.13u
 xi4n rint rinb vss vss sg13_lv_nmos w=3u l=0.13u
 
+* flop clocks
+* The two flops load their clock with a gate capacitance that follows their state, so on rint
+* they moved the ref edge by 0.1 to 0.3 ps whenever run changed. They have a buffer of their own.
+xi5p finb inc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi5n finb inc vss vss sg13_lv_nmos w=1u l=0.13u
+xi6p fint finb vdd vdd sg13_lv_pmos w=3u l=0.13u ; four clock gates of each flop
+xi6n fint finb vss vss sg13_lv_nmos w=1.5u l=0.13u
+
 * ref to the pfd, held low while en is low
 xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -26,44 +34,44 @@ xr5 ref refn vdd vdd sg13_lv_pmos w=8u l=0.13u ; pfd, logic clock input and wire
 xr6 ref refn vss vss sg13_lv_nmos w=4u l=0.13u
 
 * clk = ref/2, toggles on the falling edge of ref, runs in standby
-xdv1 dv_qb rint dv_ma vss sg13_lv_nmos w=0.5u l=0.13u
-xdv2 dv_qb rinb dv_ma vdd sg13_lv_pmos w=1u l=0.13u
+xdv1 dv_qb fint dv_ma vss sg13_lv_nmos w=0.5u l=0.13u
+xdv2 dv_qb finb dv_ma vdd sg13_lv_pmos w=1u l=0.13u
 xdv3 dv_mb dv_ma vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdv4 dv_mb dv_ma vss vss sg13_lv_nmos w=0.5u l=0.13u
 xdv5 dv_mc dv_mb vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 xdv6 dv_mc dv_mb vss vss sg13_lv_nmos w=0.3u l=0.3u
-xdv7 dv_mc rinb dv_ma vss sg13_lv_nmos w=0.3u l=0.13u
-xdv8 dv_mc rint dv_ma vdd sg13_lv_pmos w=0.3u l=0.13u
-xdv9 dv_mb rinb dv_sa vss sg13_lv_nmos w=0.5u l=0.13u
-xdv10 dv_mb rint dv_sa vdd sg13_lv_pmos w=1u l=0.13u
+xdv7 dv_mc finb dv_ma vss sg13_lv_nmos w=0.3u l=0.13u
+xdv8 dv_mc fint dv_ma vdd sg13_lv_pmos w=0.3u l=0.13u
+xdv9 dv_mb finb dv_sa vss sg13_lv_nmos w=0.5u l=0.13u
+xdv10 dv_mb fint dv_sa vdd sg13_lv_pmos w=1u l=0.13u
 xdv11 dv_q dv_sa vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdv12 dv_q dv_sa vss vss sg13_lv_nmos w=0.5u l=0.13u
 xdv13 dv_sf dv_q vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 xdv14 dv_sf dv_q vss vss sg13_lv_nmos w=0.3u l=0.3u
-xdv15 dv_sf rint dv_sa vss sg13_lv_nmos w=0.3u l=0.13u
-xdv16 dv_sf rinb dv_sa vdd sg13_lv_pmos w=0.3u l=0.13u
+xdv15 dv_sf fint dv_sa vss sg13_lv_nmos w=0.3u l=0.13u
+xdv16 dv_sf finb dv_sa vdd sg13_lv_pmos w=0.3u l=0.13u
 xdv17 dv_qb dv_q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdv18 dv_qb dv_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xc1 clk dv_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ; 10f logic clock input and wire
 xc2 clk dv_qb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * run retimed on the rising edge of ref
-xrf1 run rinb rf_ma vss sg13_lv_nmos w=0.5u l=0.13u
-xrf2 run rint rf_ma vdd sg13_lv_pmos w=1u l=0.13u
+xrf1 run finb rf_ma vss sg13_lv_nmos w=0.5u l=0.13u
+xrf2 run fint rf_ma vdd sg13_lv_pmos w=1u l=0.13u
 xrf3 rf_mb rf_ma vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrf4 rf_mb rf_ma vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrf5 rf_mc rf_mb vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 xrf6 rf_mc rf_mb vss vss sg13_lv_nmos w=0.3u l=0.3u
-xrf7 rf_mc rint rf_ma vss sg13_lv_nmos w=0.3u l=0.13u
-xrf8 rf_mc rinb rf_ma vdd sg13_lv_pmos w=0.3u l=0.13u
-xrf9 rf_mb rint rf_sa vss sg13_lv_nmos w=0.5u l=0.13u
-xrf10 rf_mb rinb rf_sa vdd sg13_lv_pmos w=1u l=0.13u
+xrf7 rf_mc fint rf_ma vss sg13_lv_nmos w=0.3u l=0.13u
+xrf8 rf_mc finb rf_ma vdd sg13_lv_pmos w=0.3u l=0.13u
+xrf9 rf_mb fint rf_sa vss sg13_lv_nmos w=0.5u l=0.13u
+xrf10 rf_mb finb rf_sa vdd sg13_lv_pmos w=1u l=0.13u
 xrf11 rf_q rf_sa vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrf12 rf_q rf_sa vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrf13 rf_sf rf_q vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 xrf14 rf_sf rf_q vss vss sg13_lv_nmos w=0.3u l=0.3u
-xrf15 rf_sf rinb rf_sa vss sg13_lv_nmos w=0.3u l=0.13u
-xrf16 rf_sf rint rf_sa vdd sg13_lv_pmos w=0.3u l=0.13u
+xrf15 rf_sf finb rf_sa vss sg13_lv_nmos w=0.3u l=0.13u
+xrf16 rf_sf fint rf_sa vdd sg13_lv_pmos w=0.3u l=0.13u
 xrf17 rf_qb rf_q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrf18 rf_qb rf_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs1 rstb rf_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ; pfd and counter reset inputs
