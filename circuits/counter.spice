@@ -2,10 +2,12 @@
 .subckt counter ck p1 p2 p3 modout fb rstb vdd vss
 
 * release latch
-* rstb low presets a2 m2 a3 m3 to 0 0 0 0, the start of a count, so fb and modout rest low
-* and no swallow is pending at release. The prescaler holds ck low at the same time. run is
-* rstb latched while ck is low and cleared at once by rstb low, so a release while ck is high
-* waits for the next low phase and ckg never gets a runt pulse.
+* rstb low presets a2 m2 a3 m3 to 0 0 0 1, so fb and modout rest low. With cell 1 held at
+* a1 m1 = 0 0 the first fb edge comes 23.5 tank cycles after the first edge of cell 0, ten more
+* than from 0 0 0 0, which brings it nearest the next reference edge at the pfd over the three
+* corners. The prescaler holds ck high meanwhile. run is
+* rstb latched while ck is low and cleared at once by rstb low, so the release waits for the
+* first low phase of ck and ckg never gets a runt pulse.
 xckbp ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xckbn ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlp1 runb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -87,7 +89,7 @@ xm3n3 sm3 a2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 xm3p4 xm3 n2m3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
 xm3n4 xm3 a2 tm3 vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 xm3n5 tm3 n2m3 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
-xm3pr xm3 rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        ; reset sets the state low
+xm3nr xm3 runb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; reset sets m3 high, held until ck first falls
 xm3qp m3 xm3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xm3qn m3 xm3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
