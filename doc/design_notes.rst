@@ -291,6 +291,51 @@ Counter reset
 Operating point at ff_cold and ss_hot
    With p0 low ngspice stopped at the initial point with "timestep too small", and more gmin or source steps did not help. The benches set rshunt to 1 GΩ (1 nA/V), which moved no figure by more than 0.1 %.
 
+First feedback edge after release (open)
+   The prescaler is held in reset and lets go on a tank edge, so the first fb edge falls on the grid of tank edges after the release. Because the tank runs free at wake, its error against the reference edge at the PFD covers exactly one tank cycle (135.6 ps at N = 30) as the tank phase moves. bench/release.sp releases refbuf's run flop six times with the tank at 30·fref, steps the tank phase by a sixth of a cycle in each reset, and reads the first fb edge against the nearest ref edge at the PFD's buffered inputs (fbi and refi). With a1 m1 = 1 0 and a2 m2 a3 m3 = 0 0 0 0 the first edge came 1503 to 1390 ps early at tt (run rel0_tt, schematic), ten tank cycles too soon, in line with the count runs (1.19 ns at ss_hot, 1.43 ns at tt, 1.61 ns at ff_cold).
+
+   An event model of the chain's logic, with cell 0 toggling on every tank edge, cell 1 clocked by the falling master of cell 0 and cells 2 and 3 as in the netlists, put the first fb edge 13.5 tank cycles after the first edge of cell 0 for that state, and gave the count for every other state. Cells 1 to 3 move it in steps of two cycles and only cell 0 moves it by one. Ten cycles more (23.5) come from a1 m1 = 0 0 and a2 m2 a3 m3 = 0 0 0 1, which keeps fb and modout low in reset. ck now rests high in reset, so the counter's run latch opens at the first falling edge of ck, and m3 is held high by an NMOS on runb, which lets go at that edge. The figures below are from bench/release.sp (runs rel1_CORNER, schematic, N = 30 unless stated). The six phases cover 113 ps of the cycle, so the full window reaches up to 23 ps past the latest reading.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - First-edge error, least and most of six phases (ps)
+        - -151.7 to -38.7
+        - 156.3 to 269.4
+        - -339.8 to -227.0
+      * - The same at N = 31 (ps)
+        - -241.9 to -133.2
+        - not run
+        - not run
+      * - Next fb period (tank cycles)
+        - 30.02
+        - 30.02
+        - 30.02
+      * - ref pin to rstb (ps)
+        - 107.4
+        - 151.8
+        - 77.0
+      * - ref pin to refi, fb pin to fbi (ps)
+        - 70.3, 81.1
+        - 101.4, 116.5
+        - 51.1, 58.2
+      * - rstb to the first fb edge at the counter (ps)
+        - 3800 to 3913
+        - 4060 to 4173
+        - 3646 to 3759
+      * - ck to fb in the counter (ps)
+        - 247.9
+        - 346.4
+        - 182.8
+
+   The window's centre moves by +308 ps from tt to ss_hot and by -188 ps to ff_cold, 496 ps between the outer corners. The first edge lands within 100 ps at every phase only if the centre is within 32 ps of zero, so no reset state reaches 100 ps at all three corners. Ten cycles balance the outer corners best (nine would put ff_cold at -476 ps and eleven ss_hot at +428 ps). Of the 496 ps, 75 ps is refbuf's delay from the ref edge to rstb and 8 ps the PFD buffer's slower fb edge. Both are gate delay that the release and reference paths could share. The other 414 ps is the delay from rstb to the first fb edge less its whole cycles: the prescaler's reset buffer, the first edge of cell 0, the prescaler's forward delay to ck and the counter's 183 to 346 ps. In lock the loop shifts the tank phase to absorb the forward delay, but the release is timed by the tank, so the delay stays in the first edge. Only a matching delay in the reference path to the PFD would cancel it (about 0.6 ns at tt, made of gates that track the divider), which would add jitter and power to the reference path. It was not tried.
+
+   At N = 31 the first count is the same 23.5 cycles, because the swallow of cell 0 comes after the first fb edge, and the shorter tank cycle moves the window 93 ps earlier at tt. A count longer by one cycle at N = 31 alone would need cell 0 held at m0 = p0 in reset, with a CML forcing device that wins against the data pair of the master of m. That has not been built.
+
 Reference path, PFD, pump and window
 ------------------------------------
 
@@ -354,7 +399,7 @@ Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic
      - 45
      - 55
 
-The pump current of every code at tt (fixed source, µA) is 158.5, 178.6, 199.8, 225.3, 253.4, 285.3, 319.0 and 359.4 for codes 0 to 7, within 1.6 % of 160 µA·1.12^code. The fixed sink falls behind at high codes (337.4 µA at code 7). bench/refbuf.sp gives 84 µW for refbuf at tt, so refbuf, pfd, pump and window take about 1.06 mW together. A run of the pump bench took 520 to 750 s of wall time on one thread.
+The pump current of every code at tt (fixed source, µA) is 158.5, 178.6, 199.8, 225.3, 253.4, 285.3, 319.0 and 359.4 for codes 0 to 7, within 1.6 % of 160 µA·1.12^code. The fixed sink falls behind at high codes (337.4 µA at code 7). bench/refbuf.sp gave 84 µW for refbuf at tt before the run flop was added (124 µW now), so refbuf, pfd, pump and window take about 1.1 mW together. A run of the pump bench took 520 to 750 s of wall time on one thread.
 
 Crossings
    Each crossing was run once outside CI. ss at -40 °C and ff at 125 °C keep the passives of their device corner (wcs and bcs), and the passive crossings keep the supply and temperature of their device corner (ss, 1.14 V, 125 °C with bcs; ff, 1.26 V, -40 °C with wcs).
@@ -508,6 +553,39 @@ Pump with a push-pull CMFB, tried and not kept
 
 Reset pulse over the corners
    The reset pulse was 160 ps at ss_hot and 83 ps at ff_cold, a spread of 1.93 where the 80 to 150 ps window allows 1.875, and with the input buffers and the larger pump switches it was 79 to 152 ps. A larger first reset inverter (up_r, dn_r) and a stronger NAND pull-down cut the gate part of the loop to about 62 ps at tt, and an rppd between r_and and the reset gates (r_d) adds the rest. An RC spreads less over the corners than gates do, so the pulse is now 89 to 139 ps over the three corners. A 10 fF cap_cmim on r_d was tried as well and slowed the gate part more than it helped.
+
+Reference drift at release
+   At ss_hot the loop bench stopped after its count run, because the reference period moved by 0.131 ps within three periods of the logic's release request, against the bench's 0.1 ps. The coupled input was not the cause. bench/refbuf.sp from a cold start, read cycle by cycle as the loop bench reads it (schematic, run folders build/front3/cold_CORNER), had its period drift under 0.1 ps from 36.9 ns at tt, 45.1 ns at ss_hot and 32.8 ns at ff_cold on, and 0.004, 0.016 and 0.001 ps around 60 ns. At the first edges after run rose at 75.3 ns the drift came back to 0.088, 0.133 and 0.089 ps, and at ss_hot it stayed over 0.1 ps until 85.8 ns. The run retiming flop and the clk divider were clocked from rint and rinb, and the gate capacitance of their pass gates follows the state of the flop, so a change of run moved the ref edge. The same load made alternate periods differ by 0.41, 0.59 and 0.35 ps. Both flops now take their clock from a buffer of their own on inc (finb, fint), and ref keeps rint alone.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (bench/refbuf.sp, schematic)
+        - tt
+        - ss_hot
+        - ff_cold
+      * - Drift around 60 ns, before / after (ps)
+        - 0.004 / 0.005
+        - 0.016 / 0.016
+        - 0.001 / 0.000
+      * - Drift at the release request, before / after (ps)
+        - 0.088 / 0.035
+        - 0.133 / 0.046
+        - 0.089 / 0.025
+      * - Last edge with more than 0.1 ps of drift, before / after (ns)
+        - 36.9 / 36.9
+        - 85.8 / 45.1
+        - 32.8 / 32.8
+      * - Alternation of successive periods, before / after (ps)
+        - 0.41 / 0.02
+        - 0.59 / 0.02
+        - 0.35 / 0.01
+      * - Power, before / after (µW)
+        - 115.9 / 124.3
+        - 99.2 / 106.6
+        - 136.1 / 145.5
+
+   The before figures are from the same stimulus in copies of the deck that wrote the ref edges out (cold_CORNER), the after figures from the bench itself (rb1_CORNER, rb2_tt), except the ss_hot drifts, which come from the written edges of cold1_ss_hot because the bench rounds its echo to two decimals. The 84 µW given above is older than the run flop, and the bench gave 115.9 µW at tt before this change. The new buffer costs 7 to 9 µW. The coupling time constant (0.6 pF with 12.6 kΩ) was not changed, because the drift had already settled by 45 ns at every corner, and a faster restore would not have moved the drift at release. Noise was not simulated. The ref path itself is unchanged apart from 3 µm more gate on inc.
 
 Bias and output
 ---------------
