@@ -142,13 +142,16 @@ xmon modout ibias vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * reset state
 * Cell 0 is held through its master of a, whose d is forced low while rst is high, so a0 m0
 * settle at 0 0 on the running tank and let go only on a clock phase. Cell 1 and its buffer
-* see no clock edge in reset, so its latches are held at a1 m1 = 0 0 with the masters equal to
-* the slaves. The slaves that become transparent at release then copy what they hold. ck rests
-* high, and the counter's run latch opens at its first falling edge.
+* see no clock edge in reset, so its latches are held at a1 m1 = 0 1 with the masters equal to
+* the slaves. The slaves that become transparent at release then copy what they hold, and ck
+* rests high. With m1 high the first clock of cell 1 is a swallow, so ck's first edge comes
+* two tank cycles after the buffer has started. A first clock straight from the starting
+* buffer raises a1 late and leaves a runt low phase of ck at ss_hot. With p0 high, cell 0
+* also swallows once before the first fb edge.
 xra1 a1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      ; agrees with its master, so no fight
-xrm1 m1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrm1 m1n rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrd1 da1p rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; fights its data pair through the half-open clock
-xrdm1 dm1p rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrdm1 dm1n rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; the same
 
 * cml to cmos from cell 1
 * Cell 1 swings wide at half rate, so the pair is dc coupled and works as two switches.
