@@ -292,9 +292,11 @@ Operating point at ff_cold and ss_hot
    With p0 low ngspice stopped at the initial point with "timestep too small", and more gmin or source steps did not help. The benches set rshunt to 1 GΩ (1 nA/V), which moved no figure by more than 0.1 %.
 
 First feedback edge after release (open)
-   The prescaler is held in reset and lets go on a tank edge, so the first fb edge falls on the grid of tank edges after the release. Because the tank runs free at wake, its error against the reference edge at the PFD covers exactly one tank cycle (135.6 ps at N = 30) as the tank phase moves. bench/release.sp releases refbuf's run flop six times with the tank at 30·fref, steps the tank phase by a sixth of a cycle in each reset, and reads the first fb edge against the nearest ref edge at the PFD's buffered inputs (fbi and refi). With a1 m1 = 1 0 and a2 m2 a3 m3 = 0 0 0 0 the first edge came 1503 to 1390 ps early at tt (run rel0_tt, schematic), ten tank cycles too soon, in line with the count runs (1.19 ns at ss_hot, 1.43 ns at tt, 1.61 ns at ff_cold).
+   The prescaler is held in reset and lets go on a tank edge, so the first fb edge falls on the grid of tank edges after the release. Because the tank runs free at wake, its error against the reference edge at the PFD covers exactly one tank cycle (135.6 ps at N = 30) as the tank phase moves. bench/release.sp releases refbuf's run flop six times with the tank at 30·fref, steps the tank phase by a sixth of a cycle in each reset, and reads the first fb edge against the nearest ref edge at the PFD's buffered inputs (fbi and refi). The six phases cover 113 ps of the cycle, so the full window reaches up to 23 ps past the latest reading. With a1 m1 = 1 0 and a2 m2 a3 m3 = 0 0 0 0 the first edge came 1503 to 1390 ps early at tt (run rel0_tt, schematic), ten tank cycles too soon, in line with the count runs (1.19 ns at ss_hot, 1.43 ns at tt, 1.61 ns at ff_cold).
 
-   An event model of the chain's logic, with cell 0 toggling on every tank edge, cell 1 clocked by the falling master of cell 0 and cells 2 and 3 as in the netlists, put the first fb edge 13.5 tank cycles after the first edge of cell 0 for that state, and gave the count for every other state. Cells 1 to 3 move it in steps of two cycles and only cell 0 moves it by one. Ten cycles more (23.5) come from a1 m1 = 0 0 and a2 m2 a3 m3 = 0 0 0 1, which keeps fb and modout low in reset. ck now rests high in reset, so the counter's run latch opens at the first falling edge of ck, and m3 is held high by an NMOS on runb, which lets go at that edge. The figures below are from bench/release.sp (runs rel1_CORNER, schematic, N = 30 unless stated). The six phases cover 113 ps of the cycle, so the full window reaches up to 23 ps past the latest reading.
+   An event model of the chain's logic, with cell 0 toggling on every tank edge, cell 1 clocked by the falling master of cell 0 and cells 2 and 3 as in the netlists, put the first fb edge 13.5 tank cycles after the first edge of cell 0 for that state, and gave the count for every other state. Cells 1 to 3 move it in steps of two cycles and only cell 0 moves it by one. The divider is now preset to a1 m1 = 0 1 and a2 m2 a3 m3 = 0 0 0 1, twelve cycles more (25.5), with fb and modout still low in reset. ck rests high in reset, so the counter's run latch opens at the first falling edge of ck, and m3 is held high by an NMOS on runb, which lets go at that edge. With p0 high and m1 high at release, cell 0 swallows once before the first fb edge, so the first count is 26.5 cycles at N = 31 (bench/divider.sp, 3.0 cycles longer than with a1 m1 = 0 0 at ss_hot and 7.62 GHz).
+
+   The first state tried was a1 m1 = 0 0 with the same counter state, ten cycles more (23.5), which the figures below are from (bench/release.sp, runs rel1_CORNER, schematic, N = 30 unless stated). It was not kept because of the runt clock in the note below. The state that was kept moves every N = 30 window by two tank cycles (+271.3 ps), which its tt run confirms to within the 23 ps of the phase steps, and the last row gives it.
 
    .. list-table::
       :header-rows: 1
@@ -303,7 +305,7 @@ First feedback edge after release (open)
         - tt
         - ss_hot
         - ff_cold
-      * - First-edge error, least and most of six phases (ps)
+      * - First-edge error with a1 m1 = 0 0, least and most of six phases (ps)
         - -151.7 to -38.7
         - 156.3 to 269.4
         - -339.8 to -227.0
@@ -331,10 +333,19 @@ First feedback edge after release (open)
         - 247.9
         - 346.4
         - 182.8
+      * - First-edge error with a1 m1 = 0 1, as kept (ps)
+        - 142.3 to 255.1 (rel_c12_tt)
+        - 427.6 to 540.7, the first row plus 271.3 ps
+        - -68.5 to 44.3, the first row plus 271.3 ps
 
-   The window's centre moves by +308 ps from tt to ss_hot and by -188 ps to ff_cold, 496 ps between the outer corners. The first edge lands within 100 ps at every phase only if the centre is within 32 ps of zero, so no reset state reaches 100 ps at all three corners. Ten cycles balance the outer corners best (nine would put ff_cold at -476 ps and eleven ss_hot at +428 ps). Of the 496 ps, 75 ps is refbuf's delay from the ref edge to rstb and 8 ps the PFD buffer's slower fb edge. Both are gate delay that the release and reference paths could share. The other 414 ps is the delay from rstb to the first fb edge less its whole cycles: the prescaler's reset buffer, the first edge of cell 0, the prescaler's forward delay to ck and the counter's 183 to 346 ps. In lock the loop shifts the tank phase to absorb the forward delay, but the release is timed by the tank, so the delay stays in the first edge. Only a matching delay in the reference path to the PFD would cancel it (about 0.6 ns at tt, made of gates that track the divider), which would add jitter and power to the reference path. It was not tried.
+   The window's centre moves by +308 ps from tt to ss_hot and by -188 ps to ff_cold, 496 ps between the outer corners. The first edge lands within 100 ps at every phase only if the centre is within 32 ps of zero, so no reset state reaches 100 ps at all three corners. With a1 m1 = 0 0 the outer corners were balanced best (worst -340 ps at ff_cold). The state that was kept puts ff_cold inside 100 ps, tt at about 120 to 255 ps and ss_hot at up to 563 ps. Of the 496 ps, 75 ps is refbuf's delay from the ref edge to rstb and 8 ps the PFD buffer's slower fb edge. Both are gate delay that the release and reference paths could share. The other 414 ps is the delay from rstb to the first fb edge less its whole cycles: the prescaler's reset buffer, the first edge of cell 0, the prescaler's forward delay to ck and the counter's 183 to 346 ps. In lock the loop shifts the tank phase to absorb the forward delay, but the release is timed by the tank, so the delay stays in the first edge. Only a matching delay in the reference path to the PFD would cancel it (about 0.6 ns at tt, made of gates that track the divider), which would add jitter and power to the reference path. It was not tried.
 
-   At N = 31 the first count is the same 23.5 cycles, because the swallow of cell 0 comes after the first fb edge, and the shorter tank cycle moves the window 93 ps earlier at tt. A count longer by one cycle at N = 31 alone would need cell 0 held at m0 = p0 in reset, with a CML forcing device that wins against the data pair of the master of m. That has not been built.
+   bench/divider.sp with the corner's ib and 0.55 V a side, at 7.37 and 7.62 GHz at tt, 7.9 GHz at ss_hot and 8.7 GHz at ff_cold, gave N = 30.00 and 31.00 from the second period on at every corner with a1 m1 = 0 0 (runs div1_CORNER_N, schematic). The prescaler took 3.87, 3.05 and 4.62 mW and the counter 0.29, 0.27 and 0.39 mW at tt, ss_hot and ff_cold with N = 30. With the state that was kept the same bench gave N = 30.00 at tt, ss_hot and ff_cold and N = 31.00 at tt, ss_hot (7.62 GHz) and ff_cold, the same power, and latency spreads of 0.81 to 0.86 cycles (div_c12_CORNER). At N = 31 its latency was 3.0 cycles longer than with a1 m1 = 0 0 at tt, so its N = 31 window at tt should lie near +152 to +283 ps, which was not run. The model bench's release deck, run by hand with a1 m1 = 0 0 (mrel_CORNER), gave a release delay of 3902, 4042 and 3672 ps, which it reads as -167, -27 and -397 ps from the nearest reference edge, against 2313, 2683 and 2543 ps before. That figure leaves out refbuf's lag to rstb and the PFD buffers (84 to 167 ps) and takes a single tank phase.
+
+   With a1 m1 = 0 0 the first count was 23.5 cycles at N = 31 as well, because the swallow of cell 0 came after the first fb edge, and the shorter tank cycle moved the window 93 ps earlier at tt. With m1 held high, cell 0 swallows before the first fb edge at N = 31, which adds the cycle that N = 31 needs.
+
+Runt clock with cell 1 held at a1 m1 = 0 0
+   In bench/divider.sp at ss_hot the latency of one release in six came 3.15 to 3.3 tank cycles later than the rest: the first release, 3 ns after a reset held from time zero, at 7.9 GHz (34.28 cycles against 30.46 to 31.12, N = 30 and 31 alike), and the second at 7.62 GHz with N = 31 (33.99 against 30.13 to 30.82). At 7.37 GHz all six kept within 0.84 cycles. With the old state a1 m1 = 1 0 the 7.9 GHz deck gave 20.45 to 21.26 cycles for all six (div0_ss_hot_0). A run with the nodes written (diag_ss_hot, schematic) shows the cause. The first clock of cell 1 after release raised a1 late, and the CML-to-CMOS converter took 336 ps for its first falling ck edge against 263 ps later on, so the first low phase of ck lasted 16 ps. The counter's run latch opened only in the next one, and cell 2 lost its first clock. A bleed of about 10 µA from each converter mirror (an NMOS of 0.3/2 µm on en) was tried to keep the mirrors on in reset and changed neither latency (div3_ss_hot_0, div3_ss_hot_762), so it was not kept. With m1 held high the first clock of cell 1 is a swallow, and the first edge of ck comes two tank cycles after the buffer has started. That state gave 33.14 to 34.00 cycles at 7.62 GHz with N = 31 and 32.46 to 33.28 cycles at 7.9 GHz with N = 30, 0.86 and 0.81 cycles apart (div_c12_762, div_c12_79). Holding a1 m1 = 1 0 with m3 high instead also removes the runt (28.14 to 28.99 cycles at 7.62 GHz, div_c8_762) but gives only eight cycles more, which leaves ff_cold at -611 ps.
 
 Reference path, PFD, pump and window
 ------------------------------------
