@@ -47,8 +47,8 @@ xdr2 dn_r dn_n2 vss vss sg13_lv_nmos w=2.5u l=0.13u
 * reset
 * r_d clears both second stages at once. rst follows one stage later and holds the first
 * stages low, so a released r_d cannot set the flop again. The gates of this loop spread
-* by about 1.8 from ff_cold to ss_hot, more than the 80 to 150 ps window allows. The rppd
-* adds about 18 ps at every corner, which brings the pulse inside at both ends.
+* by about 1.8 from ff_cold to ss_hot, close to the 1.875 that the 80 to 150 ps window
+* allows. The rppd adds about 20 ps, which spreads less, and brings the pulse inside at both ends.
 xra1 r_and up_r vdd vdd sg13_lv_pmos w=2u l=0.13u
 xra2 r_and dn_r vdd vdd sg13_lv_pmos w=2u l=0.13u
 xra3 r_and up_r r_s vss sg13_lv_nmos w=10u l=0.13u ; stacked pair, fast falling edge
