@@ -568,16 +568,40 @@ PFD gain of about 2 (open)
         - not run / 87.3
         - not run / 1.32
         - not run / 1.90
+      * - The present PFD with the stack's top devices on a second NAND with 4 µm PMOS and no rppd (dv9)
+        - 159.3 / 88.6
+        - 1.16 / 1.10
+        - 1.36 / 1.65
+      * - dv9 with 1.5 µm PMOS and 6 µm NMOS in the first NAND and 3 µm PMOS in the second (pv10a)
+        - 159.0 / 88.0
+        - not run
+        - not run
+      * - pv10a with 6 µm up_r and dn_r (pv10b)
+        - 152.8 / 85.1
+        - not run
+        - not run
+      * - pv10b with 14 µm pull-ups (pv10d)
+        - 153.0 / not run
+        - not run
+        - not run
+      * - pv10b with 8 µm up_r and dn_r (pv10c)
+        - 145.1 / 81.5
+        - not run
+        - not run
+      * - pv10c with rppd 1 µm by 0.9 µm (dv10e)
+        - 146.4 / 82.4
+        - 1.32 / 1.19
+        - 1.76 / 2.11
 
    The runs split what is left of the gain into three parts.
 
-   With the reset device on top, the flop that fires second takes 3 to 4 ps longer from its clock to n2 than the one that fires first (run wv4_ff_cold: refi to up_n2 36.2 ps when up fires second and 32.9 ps when it fires first), so the n2 widths alone have a gain of 1.22 to 1.35 in every such PFD. While both n2 fall, r_d is pulled from 1.27 to 0.95 V through the gates of the reset devices, which lowers the drive of the second flop's stack. A NAND, rppd and rst for each flop (dv7, dv7s) and a keeper on n1 (dv6) left the gain as it was, so the cause has not been found. With the reset device at the bottom, the n2 widths have a gain of 1.03 to 1.10 (dv2, dv5, dv8), but the gates of the reset loop spread by 1.83 to 1.85 from ff_cold to ss_hot and are already near 85 ps at ff_cold, which leaves no room for an rppd in the 80 to 150 ps window.
+   With the reset device on top, the flop that fires second takes 3 to 4 ps longer from its clock to n2 than the one that fires first (run wv4_ff_cold: refi to up_n2 36.2 ps when up fires second and 32.9 ps when it fires first), so the n2 widths alone have a gain of 1.22 to 1.35 in every such PFD. While both n2 fall, r_d, which sits behind the rppd, is pulled from 1.27 to 0.95 V through the gates of the stack's top devices, and the lower gate slows the second flop's stack. With those gates on a second NAND that has no rppd (dv9) the n2 widths have a gain of 1.03 to 1.04 and the widths at up and dn 1.10 to 1.16. A NAND, rppd and rst for each flop (dv7, dv7s), which leaves an rppd in front of those gates, and a keeper on n1 (dv6) left the gain as it was. The pulse of dv9 grew to 159.3 ps at ss_hot, most likely because the second NAND loads up_r and dn_r and r_d no longer dips ahead of the reset. Wider up_r and dn_r brought it to 145.1 ps (pv10c), but the pulse at ff_cold fell to 81.5 ps, 1.5 ps inside the window, and the wider inverters on n2 raised the width gain at ff_cold to 1.19 and the charge ratio to 2.11 (dv10e). These PFDs were found too late for runs of the whole bench, so dv9's change is not in the present PFD. With the reset device at the bottom, the n2 widths have a gain of 1.03 to 1.10 (dv2, dv5, dv8), but the gates of the reset loop spread by 1.83 to 1.85 from ff_cold to ss_hot and are already near 85 ps at ff_cold, which leaves no room for an rppd in the 80 to 150 ps window.
 
    The output stages lose width on the trailing edge. In run wv2_ss_hot, with n2 close to a gain of 1, the leading edges at up and dn moved by 29.6 ps for 30.1 ps at the pins, but the trailing edges moved by 5.6 ps at up and dn and by 12.0 ps at upb and dnb, because the output stages of the flop that fired second had not settled when the reset reached them. upb and dnb, whose first stage has a fanout of 3 to 4 from n2, add the most. The pump's switches follow the crossing of up and upb, whose gain lies between the two.
 
    The pump adds a factor at ff_cold. In run w972_ff_cold (the PFD of 972a74c, offsets of -15 and +15 ps, one cycle integrated) the up and upb crossing had a gain of 1.39, and the charge into vp moved by 12.2 fC, against 11.1 fC from that width and the code-3 current, while the charge into vn moved by 27.9 fC. The vn-side dummy node dnd sat 20 mV above vn at -15 ps and 60 to 100 mV below it at +15 ps, because vn ran from its start at 0.80 V to 0.85 V and 0.74 V in the 47 ns before the measurement and the dummy did not follow. Each switch between dnd and vn then moves charge between the large source and sink nodes and vn. Over the runs above the charge ratio at ff_cold is 1.4 to 1.7 times the width gain, against 1.1 at tt. This part lies in the pump and in the bench's open lines, and it was not run further.
 
-   Still open with the present PFD: the charge ratio (1.75, 2.14 and 2.41 at tt, ss_hot and ff_cold, against about 0.8 to 1.3), the static offset at ss_hot, and the power, which is 130 to 185 µW above the PFD before it because every output now swings rail to rail through larger stages. The reset pulse is inside the window by 3.6 ps at ss_hot and 5.0 ps at ff_cold, while dn alone is 151.3 ps wide at ss_hot and up alone 80.4 ps at ff_cold.
+   Still open with the present PFD: the charge ratio (1.75, 2.14 and 2.41 at tt, ss_hot and ff_cold, against about 0.8 to 1.3), the static offset at ss_hot, and the power, which is 130 to 185 µW above the PFD before it, most likely because every output now swings rail to rail through larger stages. The reset pulse is inside the window by 3.6 ps at ss_hot and 5.0 ps at ff_cold, while dn alone is 151.3 ps wide at ss_hot and up alone 80.4 ps at ff_cold. The next step is dv9's second NAND with a reset loop fast enough to keep a few ps of margin at both ends of the window, and a vn-side dummy in the pump that follows vn.
 
 Window trips follow vdd (open)
    The taps are a vdd divider, so the trips scale with vdd, -0.668 and -0.112 V at ss_hot. At ff_cold the comparators add up to 25 mV of offset between the two ramp directions. The lo trip also moves by about 2 mV per mV of common mode (-0.765 V with vcm + 30 mV at tt), which matters while the common mode is not held.
