@@ -294,9 +294,9 @@ Operating point at ff_cold and ss_hot
 Reference path, PFD, pump and window
 ------------------------------------
 
-The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. An rppd of about 280 Ω between the reset NAND and the reset gates adds about 20 ps to the reset pulse, a part that spreads less over the corners than the gates do. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd.
+The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. About a third of its reset pulse comes from a short rppd between the reset NAND and the reset gates. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd.
 
-Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic). The pump bench drives ref through a copy of the refbuf output stage and fb through a copy of the counter output stage with its 10 fF wire (24 and 41 ps edges at tt), loads the pump with the filter, and takes ib_pump and vcm from the bias. The static phase offset is fb minus ref at the PFD pins where the net charge over five cycles is zero, fitted through offsets of about -24, -9 and +6 ps. The charge gain is the charge into each line in a reference cycle per radian of phase error, from the up/dn width difference times the code-3 current, and from the integrated charge. Each corner was run with the plain deck and the corner's model sections, supply and temperature. The pump bench was run again at tt, ss_hot and ff_cold on the committed circuits (runs full_tt, full_ss_hot and full_ff_cold) and gave the figures of the table to the digits shown. The window and bias rows were not run again.
+Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic). The pump bench drives ref through a copy of the refbuf output stage and fb through a copy of the counter output stage with its 10 fF wire (24 and 41 ps edges at tt), loads the pump with the filter, and takes ib_pump and vcm from the bias. The static phase offset is fb minus ref at the PFD pins where the net charge over five cycles is zero, fitted through offsets of about -24, -9 and +6 ps. The charge gain is the charge into each line in a reference cycle per radian of phase error, from the up/dn width difference times the code-3 current, and from the integrated charge. Each corner was run with the plain deck and the corner's model sections, supply and temperature. The pump bench was run again at tt, ss_hot and ff_cold on the committed circuits and gave the figures of the table to the digits shown. The window and bias rows were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -306,13 +306,13 @@ Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic
      - ss_hot
      - ff_cold
    * - Reset pulse, up and dn mean at zero offset (ps)
-     - 108.6
-     - 146.4
-     - 85.0
+     - 109.5
+     - 139.0
+     - 88.8
    * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
-     - -4.6 / -2.4 / 3.8
-     - -7.5 / -7.0 / -7.3
-     - -3.2 / -4.9 / -2.2
+     - -3.1 / 0.5 / 2.9
+     - -8.1 / -3.6 / -8.5
+     - -3.2 / -3.1 / -1.2
    * - Code-3 current, fixed source / fixed sink (µA)
      - 225.3 / 220.4
      - 200.8 / 192.9
@@ -322,25 +322,25 @@ Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic
      - 5.08
      - 5.37
    * - Width gain, d(up - dn)/d(offset)
-     - 1.56
+     - 2.00
+     - 2.23
      - 1.60
-     - 1.44
    * - Charge gain from widths / from charge (1e-13 C/rad)
-     - 2.25 / 2.52
-     - 2.04 / 2.73
-     - 2.45 / 4.09
+     - 2.89 / 3.04
+     - 2.85 / 3.05
+     - 2.72 / 5.12
    * - Standby leakage into vp / vn (pA)
      - 413 / 521
      - 1322 / 3055
      - 64 / 99
    * - Common-mode error 300 ns after a 30 mV step (mV)
-     - 1.7
-     - -59.2
-     - -4.4
+     - -96
+     - -126
+     - -38
    * - PFD and pump power (µW)
-     - 1079
-     - 929
-     - 1305
+     - 924
+     - 799
+     - 1121
    * - Window hi trip, rising / falling ramp (V)
      - -0.118 / -0.121
      - -0.112 / -0.115
@@ -357,7 +357,7 @@ Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic
 The pump current of every code at tt (fixed source, µA) is 158.5, 178.6, 199.8, 225.3, 253.4, 285.3, 319.0 and 359.4 for codes 0 to 7, within 1.6 % of 160 µA·1.12^code. The fixed sink falls behind at high codes (337.4 µA at code 7). bench/refbuf.sp gives 84 µW for refbuf at tt, so refbuf, pfd, pump and window take about 1.06 mW together. A run of the pump bench took 520 to 750 s of wall time on one thread.
 
 Crossings
-   Each crossing was run once outside CI, with the PFD before the present one. ss at -40 °C and ff at 125 °C keep the passives of their device corner (wcs and bcs), and the passive crossings keep the supply and temperature of their device corner (ss, 1.14 V, 125 °C with bcs; ff, 1.26 V, -40 °C with wcs). With the present PFD only the reset pulse was run at two crossings with typical passives (hand runs of the bench's centre point, runs cross_ss_cold and cross_ff_hot): 143.3 ps with ss devices at 1.14 V and -40 °C, and 103.9 ps with ff devices at 1.14 V and 125 °C.
+   Each crossing was run once outside CI. ss at -40 °C and ff at 125 °C keep the passives of their device corner (wcs and bcs), and the passive crossings keep the supply and temperature of their device corner (ss, 1.14 V, 125 °C with bcs; ff, 1.26 V, -40 °C with wcs).
 
    .. list-table::
       :header-rows: 1
@@ -439,13 +439,13 @@ CMFB with a larger injection, tried and not kept
    Fixed sources of 4.5 µA and sinks of 0 to 5 µA would cover more switching charge, but the sinks' current differs by 0.4 to 0.5 µA between vp at 0.19 V and vn at 0.89 V even at L = 4 to 8 µm, and the lines' static difference rose to 0.5 µA at Vd = -0.70 V. The 2.5 µA injection was kept.
 
 Common mode not held (open)
-   From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. The present PFD, also rail to rail, gives 1.7 mV at tt, -59.2 mV at ss_hot and -4.4 mV at ff_cold. What is left at ss_hot has not been traced.
+   From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. What is left at ss_hot has not been traced.
 
 Static offset at ss_hot (open)
-   At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced. With the rail-to-rail PFD of the note below, the offset at Vd = -0.70 / -0.41 / -0.12 V was -5.7 / -5.2 / -6.1 ps at ss_hot and -1.9 / -3.5 / -1.1 ps at ff_cold, but 13.4 / -1.5 / 5.4 ps at tt (bench/pfd_pump.sp, schematic). At Vd = -0.70 V vp sits at 0.21 V and vn at 0.91 V, so the two switches that an up pulse closes (the PMOS source on vp and the NMOS sink on vn) have the least gate drive. This points at the pump's switches rather than the PFD. The present PFD gives -7.5 / -7.0 / -7.3 ps at ss_hot. It has not been run further.
+   At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced. With the rail-to-rail PFD of the note below, the offset at Vd = -0.70 / -0.41 / -0.12 V was -5.7 / -5.2 / -6.1 ps at ss_hot and -1.9 / -3.5 / -1.1 ps at ff_cold, but 13.4 / -1.5 / 5.4 ps at tt (bench/pfd_pump.sp, schematic). At Vd = -0.70 V vp sits at 0.21 V and vn at 0.91 V, so the two switches that an up pulse closes (the PMOS source on vp and the NMOS sink on vn) have the least gate drive. This points at the pump's switches rather than the PFD. It has not been run further.
 
 PFD gain of about 2 (open)
-   With the PFD before the present one, the difference of the up and dn widths changed by about twice the phase offset (1.6 to 2.2 over the corners), and the charge per radian from the integrated charge was 2.11, 2.39 and 3.02 times Icp·T/2π at tt, ss_hot and ff_cold. The measurement of bench/pfd_pump.sp was checked by hand against saved edges (offset between the PFD pins, widths at vdd/2, charge a cycle over five cycles) and is right. The cause is in the PFD. Hand runs of the bench's circuit at tt with offsets of -20, 0 and +20 ps and every internal node saved show that the second TSPC stage discharged through three stacked NMOS with n1 on the upper gate. The falling source of that device pulled n1 from 1.3 to 0.7 V through its gate, so n2 fell over about 150 ps and was cleared by the reset before it reached ground. The pulse at n2 was a triangle, and every stage after it cut the triangle at a level that it only partly reached. A triangle that falls at a slope s1 and is cleared at s2 grows at a fixed level by (1 + s1/s2) times any shift of its start, which gives the gain of about 2.
+   The difference of the up and dn widths changes by about twice the phase offset (1.6 to 2.2 over the corners), and the charge per radian from the integrated charge is 2.11, 2.39 and 3.02 times Icp·T/2π at tt, ss_hot and ff_cold. The measurement of bench/pfd_pump.sp was checked by hand against saved edges (offset between the PFD pins, widths at vdd/2, charge a cycle over five cycles) and is right. The cause is in the PFD. Hand runs of the bench's circuit at tt with offsets of -20, 0 and +20 ps and every internal node saved show that the second TSPC stage discharged through three stacked NMOS with n1 on the upper gate. The falling source of that device pulled n1 from 1.3 to 0.7 V through its gate, so n2 fell over about 150 ps and was cleared by the reset before it reached ground. The pulse at n2 was a triangle, and every stage after it cut the triangle at a level that it only partly reached. A triangle that falls at a slope s1 and is cleared at s2 grows at a fixed level by (1 + s1/s2) times any shift of its start, which gives the gain of about 2.
 
    A PFD with the clock device on top of the stack, 8 µm stack devices, the reset NAND fed from inverters of its own, 4 µm and 12 µm output stages and a 150 Ω rppd on r_d lets n2 settle low in about 60 ps, and every output swings rail to rail. It gave these figures (bench/pfd_pump.sp, schematic), against the table above:
 
@@ -485,7 +485,7 @@ PFD gain of about 2 (open)
 
    Two parts of the gain are left in that PFD. The three output stages take about 130 ps at tt with 50 to 70 ps edges against 110 ps pulses, so a short pulse still loses more width than a long one. In hand runs at tt of an earlier step of the same PFD, 60 fF stand-ins in place of the pump gave a width gain of 1.47 against 1.37 with the pump, so the pump's load is not the cause. The pump then adds a factor of 1.1 to 1.7 between the widths and the charge, which has not been traced. Until both are mended the model must take the loop gain from the integrated charge, not from the nominal current.
 
-   The present PFD puts the reset device at the top of the second stage's stack, with the clock device below it and n1 at the bottom, so the reset pull-up charges n2 alone and not the stack's inner nodes. The gate part of the reset loop is then 10 to 15 % faster (120.3 ps at ss_hot and 66.5 ps at ff_cold with a 55 Ω rppd, runs pa_ss_hot and pa_ff_cold), and an rppd of 1 µm by 0.8 µm (about 280 Ω) brings the pulse into the window. The clock inverters are 4 µm and the up_i and up_j stages 3 and 6 µm wide. Against the PFD before it (bench/pfd_pump.sp, schematic, runs full_tt, full_ss_hot and full_ff_cold, previous figures in parentheses):
+   A second PFD (dv3) put the reset device at the top of the second stage's stack, with the clock device below it and n1 at the bottom, so the reset pull-up charges n2 alone and not the stack's inner nodes. The gate part of the reset loop was then 10 to 15 % faster (120.3 ps at ss_hot and 66.5 ps at ff_cold with a 55 Ω rppd, runs pa_ss_hot and pa_ff_cold), and an rppd of 1 µm by 0.8 µm (about 280 Ω) brought the pulse into the window. Its clock inverters were 4 µm and its up_i and up_j stages 3 and 6 µm wide. Against the PFD in circuits/pfd.spice (bench/pfd_pump.sp, schematic, runs full_tt, full_ss_hot and full_ff_cold in build/pfd3, figures of circuits/pfd.spice in parentheses):
 
    .. list-table::
       :header-rows: 1
@@ -548,11 +548,11 @@ PFD gain of about 2 (open)
         - 120.3 / 66.5
         - not run / 1.70
         - not run / 3.24
-      * - The present PFD (dv3)
+      * - dv3
         - 146.4 / 85.0
         - 1.60 / 1.44
         - 2.14 / 2.41
-      * - The present PFD with 1.5 µm and 8 µm input inverters, a 10 µm stack and a 5 µm up_t (dv4)
+      * - dv3 with 1.5 µm and 8 µm input inverters, a 10 µm stack and a 5 µm up_t (dv4)
         - 155.6 / 90.2
         - 1.62 / 1.48
         - 1.78 / 2.16
@@ -568,7 +568,7 @@ PFD gain of about 2 (open)
         - not run / 87.3
         - not run / 1.32
         - not run / 1.90
-      * - The present PFD with the stack's top devices on a second NAND with 4 µm PMOS and no rppd (dv9)
+      * - dv3 with the stack's top devices on a second NAND with 4 µm PMOS and no rppd (dv9)
         - 159.3 / 88.6
         - 1.16 / 1.10
         - 1.36 / 1.65
@@ -595,13 +595,17 @@ PFD gain of about 2 (open)
 
    The runs split what is left of the gain into three parts.
 
-   With the reset device on top, the flop that fires second takes 3 to 4 ps longer from its clock to n2 than the one that fires first (run wv4_ff_cold: refi to up_n2 36.2 ps when up fires second and 32.9 ps when it fires first), so the n2 widths alone have a gain of 1.22 to 1.35 in every such PFD. While both n2 fall, r_d, which sits behind the rppd, is pulled from 1.27 to 0.95 V through the gates of the stack's top devices, and the lower gate slows the second flop's stack. With those gates on a second NAND that has no rppd (dv9) the n2 widths have a gain of 1.03 to 1.04 and the widths at up and dn 1.10 to 1.16. A NAND, rppd and rst for each flop (dv7, dv7s), which leaves an rppd in front of those gates, and a keeper on n1 (dv6) left the gain as it was. The pulse of dv9 grew to 159.3 ps at ss_hot, most likely because the second NAND loads up_r and dn_r and r_d no longer dips ahead of the reset. Wider up_r and dn_r brought it to 145.1 ps (pv10c), but the pulse at ff_cold fell to 81.5 ps, 1.5 ps inside the window, and the wider inverters on n2 raised the width gain at ff_cold to 1.19 and the charge ratio to 2.11 (dv10e). These PFDs were found too late for runs of the whole bench, so dv9's change is not in the present PFD. With the reset device at the bottom, the n2 widths have a gain of 1.03 to 1.10 (dv2, dv5, dv8), but the gates of the reset loop spread by 1.83 to 1.85 from ff_cold to ss_hot and are already near 85 ps at ff_cold, which leaves no room for an rppd in the 80 to 150 ps window.
+   With the reset device on top, the flop that fires second takes 3 to 4 ps longer from its clock to n2 than the one that fires first (run wv4_ff_cold: refi to up_n2 36.2 ps when up fires second and 32.9 ps when it fires first), so the n2 widths alone have a gain of 1.22 to 1.35 in every such PFD. While both n2 fall, r_d, which sits behind the rppd, is pulled from 1.27 to 0.95 V through the gates of the stack's top devices, and the lower gate slows the second flop's stack. With those gates on a second NAND that has no rppd (dv9) the n2 widths have a gain of 1.03 to 1.04 and the widths at up and dn 1.10 to 1.16. A NAND, rppd and rst for each flop (dv7, dv7s), which leaves an rppd in front of those gates, and a keeper on n1 (dv6) left the gain as it was. The pulse of dv9 grew to 159.3 ps at ss_hot, most likely because the second NAND loads up_r and dn_r and r_d no longer dips ahead of the reset. Wider up_r and dn_r brought it to 145.1 ps (pv10c), but the pulse at ff_cold fell to 81.5 ps, 1.5 ps inside the window, and the wider inverters on n2 raised the width gain at ff_cold to 1.19 and the charge ratio to 2.11 (dv10e). These PFDs were found too late for runs of the whole bench. With the reset device at the bottom, the n2 widths have a gain of 1.03 to 1.10 (dv2, dv5, dv8), but the gates of the reset loop spread by 1.83 to 1.85 from ff_cold to ss_hot and are already near 85 ps at ff_cold, which leaves no room for an rppd in the 80 to 150 ps window.
 
    The output stages lose width on the trailing edge. In run wv2_ss_hot, with n2 close to a gain of 1, the leading edges at up and dn moved by 29.6 ps for 30.1 ps at the pins, but the trailing edges moved by 5.6 ps at up and dn and by 12.0 ps at upb and dnb, because the output stages of the flop that fired second had not settled when the reset reached them. upb and dnb, whose first stage has a fanout of 3 to 4 from n2, add the most. The pump's switches follow the crossing of up and upb, whose gain lies between the two.
 
    The pump adds a factor at ff_cold. In run w972_ff_cold (the PFD of 972a74c, offsets of -15 and +15 ps, one cycle integrated) the up and upb crossing had a gain of 1.39, and the charge into vp moved by 12.2 fC, against 11.1 fC from that width and the code-3 current, while the charge into vn moved by 27.9 fC. The vn-side dummy node dnd sat 20 mV above vn at -15 ps and 60 to 100 mV below it at +15 ps, because vn ran from its start at 0.80 V to 0.85 V and 0.74 V in the 47 ns before the measurement and the dummy did not follow. Each switch between dnd and vn then moves charge between the large source and sink nodes and vn. Over the runs above the charge ratio at ff_cold is 1.4 to 1.7 times the width gain, against 1.1 at tt. This part lies in the pump and in the bench's open lines, and it was not run further.
 
-   Still open with the present PFD: the charge ratio (1.75, 2.14 and 2.41 at tt, ss_hot and ff_cold, against about 0.8 to 1.3), the static offset at ss_hot, and the power, which is 130 to 185 µW above the PFD before it, most likely because every output now swings rail to rail through larger stages. The reset pulse is inside the window by 3.6 ps at ss_hot and 5.0 ps at ff_cold, while dn alone is 151.3 ps wide at ss_hot and up alone 80.4 ps at ff_cold. The next step is dv9's second NAND with a reset loop fast enough to keep a few ps of margin at both ends of the window, and a vn-side dummy in the pump that follows vn.
+   With dv3 the reset pulse was 143.3 ps with ss devices at 1.14 V and -40 °C and 103.9 ps with ff devices at 1.14 V and 125 °C, typical passives (hand runs of the bench's centre point, runs cross_ss_cold and cross_ff_hot). Its power was 130 to 185 µW above that of circuits/pfd.spice, most likely because every output swings rail to rail through larger stages, and the static offset at ss_hot stayed near -7 ps.
+
+   The model bench was run once with dv3 at ss_hot (signoff sim, build/signoff-pfd3). It measured a charge gain of 475.0 µA at code 3, 2.11 times the nominal current (run pump_3), chose code 0, and then stopped, because ngspice printed a singular-matrix warning at node n.xfilter.xrn.nr1#i2 in an operating point of run pump_0, which the bench takes as a failure. No bandwidth or phase margin was printed. The same pump_0 deck run by hand with the PFD of circuits/pfd.spice in place of dv3 (build/pfd3/pump0_old) gave no such warning. The cause in dv3 has not been traced, so dv3 was not kept, and circuits/pfd.spice is unchanged.
+
+   Still open: the charge ratio, which no PFD of this round brought under 1.36 at ss_hot and 1.65 at ff_cold, the static offset at ss_hot, the power of the rail-to-rail PFDs and the operating-point warning of dv3. The next step is dv9's second NAND with a reset loop fast enough to keep a few ps of margin at both ends of the window, and a vn-side dummy in the pump that follows vn.
 
 Window trips follow vdd (open)
    The taps are a vdd divider, so the trips scale with vdd, -0.668 and -0.112 V at ss_hot. At ff_cold the comparators add up to 25 mV of offset between the two ramp directions. The lo trip also moves by about 2 mV per mV of common mode (-0.765 V with vcm + 30 mV at tt), which matters while the common mode is not held.
