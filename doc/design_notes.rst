@@ -541,6 +541,128 @@ PFD gain of about 2 (open)
 
    Two parts of the gain are left in that PFD. The three output stages take about 130 ps at tt with 50 to 70 ps edges against 110 ps pulses, so a short pulse still loses more width than a long one. In hand runs at tt of an earlier step of the same PFD, 60 fF stand-ins in place of the pump gave a width gain of 1.47 against 1.37 with the pump, so the pump's load is not the cause. The pump then adds a factor of 1.1 to 1.7 between the widths and the charge, which has not been traced. Until both are mended the model must take the loop gain from the integrated charge, not from the nominal current.
 
+   A second PFD (dv3) put the reset device at the top of the second stage's stack, with the clock device below it and n1 at the bottom, so the reset pull-up charges n2 alone and not the stack's inner nodes. The gate part of the reset loop was then 10 to 15 % faster (120.3 ps at ss_hot and 66.5 ps at ff_cold with a 55 Ω rppd, runs pa_ss_hot and pa_ff_cold), and an rppd of 1 µm by 0.8 µm (about 280 Ω) brought the pulse into the window. Its clock inverters were 4 µm and its up_i and up_j stages 3 and 6 µm wide. Against the PFD in circuits/pfd.spice (bench/pfd_pump.sp, schematic, runs full_tt, full_ss_hot and full_ff_cold in build/pfd3, figures of circuits/pfd.spice in parentheses):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - Reset pulse (ps)
+        - 108.6 (109.5)
+        - 146.4 (139.0)
+        - 85.0 (88.8)
+      * - Width gain
+        - 1.56 (2.00)
+        - 1.60 (2.23)
+        - 1.44 (1.60)
+      * - Charge per radian from the integrated charge, over Icp·T/2π
+        - 1.75 (2.11)
+        - 2.14 (2.39)
+        - 2.41 (3.02)
+      * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+        - -4.6 / -2.4 / 3.8 (-3.1 / 0.5 / 2.9)
+        - -7.5 / -7.0 / -7.3 (-8.1 / -3.6 / -8.5)
+        - -3.2 / -4.9 / -2.2 (-3.2 / -3.1 / -1.2)
+      * - Common-mode error 300 ns after a 30 mV step (mV)
+        - 1.7 (-96)
+        - -59.2 (-126)
+        - -4.4 (-38)
+      * - PFD and pump power (µW)
+        - 1079 (924)
+        - 929 (799)
+        - 1305 (1121)
+
+   Other changes were tried on the way, as hand runs of the bench's centre point (Vd = -0.41 V, offsets of -15, 0 and +15 ps, schematic, run folders in build/pfd3). The reset pulse is the mean of the up and dn widths at zero offset.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from the PFD of 972a74c (runs)
+        - Reset pulse, ss_hot / ff_cold (ps)
+        - Width gain, ss_hot / ff_cold
+        - Charge over Icp·T/2π, ss_hot / ff_cold
+      * - 4 µm clock inverters, 6 µm up_j, rppd 1 µm by 0.6 µm (dv1)
+        - 160.0 / 91.1
+        - 1.46 / 1.27
+        - 1.72 / 1.95
+      * - 2 µm and 8 µm input inverters, stack of 10, 10 and 8 µm, 3 µm up_i, 4 µm up_r, 6 µm up_j (wv2, dv2)
+        - 172.5 at up / 99.6
+        - 1.17 at up / 1.10
+        - 1.11 over one cycle / 1.71
+      * - The same with 1 µm input inverters, the NAND fed from 5 µm up_i and dn_i with 1 µm PMOS, 12 µm pull-up, rppd 2 µm by 0.2 µm (dv8)
+        - 170.5 / 93.1
+        - 1.28 / 1.21
+        - 1.37 / 1.70
+      * - 8 µm clock inverters, 3, 5 and 6 µm output stages, rppd 2 µm by 0.2 µm (dv5)
+        - 153.3 / 82.9
+        - 1.38 / 1.26
+        - 1.52 / 2.02
+      * - Reset device on top of the stack, rppd 2 µm by 0.2 µm (pa, dA)
+        - 120.3 / 66.5
+        - not run / 1.70
+        - not run / 3.24
+      * - dv3
+        - 146.4 / 85.0
+        - 1.60 / 1.44
+        - 2.14 / 2.41
+      * - dv3 with 1.5 µm and 8 µm input inverters, a 10 µm stack and a 5 µm up_t (dv4)
+        - 155.6 / 90.2
+        - 1.62 / 1.48
+        - 1.78 / 2.16
+      * - dv4 with a 0.5 µm keeper on n1, gated by n2 (dv6)
+        - not run / 90.5
+        - not run / 1.49
+        - not run / 2.17
+      * - dv4 with a NAND, rppd and rst for each flop, rppd 1 µm by 1.6 µm (dv7)
+        - 174.7 / 98.7
+        - 1.38 / 1.31
+        - 1.43 / 1.94
+      * - dv7 with rppd 1 µm by 0.3 µm (dv7s)
+        - not run / 87.3
+        - not run / 1.32
+        - not run / 1.90
+      * - dv3 with the stack's top devices on a second NAND with 4 µm PMOS and no rppd (dv9)
+        - 159.3 / 88.6
+        - 1.16 / 1.10
+        - 1.36 / 1.65
+      * - dv9 with 1.5 µm PMOS and 6 µm NMOS in the first NAND and 3 µm PMOS in the second (pv10a)
+        - 159.0 / 88.0
+        - not run
+        - not run
+      * - pv10a with 6 µm up_r and dn_r (pv10b)
+        - 152.8 / 85.1
+        - not run
+        - not run
+      * - pv10b with 14 µm pull-ups (pv10d)
+        - 153.0 / not run
+        - not run
+        - not run
+      * - pv10b with 8 µm up_r and dn_r (pv10c)
+        - 145.1 / 81.5
+        - not run
+        - not run
+      * - pv10c with rppd 1 µm by 0.9 µm (dv10e)
+        - 146.4 / 82.4
+        - 1.32 / 1.19
+        - 1.76 / 2.11
+
+   The runs split what is left of the gain into three parts.
+
+   With the reset device on top, the flop that fires second takes 3 to 4 ps longer from its clock to n2 than the one that fires first (run wv4_ff_cold: refi to up_n2 36.2 ps when up fires second and 32.9 ps when it fires first), so the n2 widths alone have a gain of 1.22 to 1.35 in every such PFD. While both n2 fall, r_d, which sits behind the rppd, is pulled from 1.27 to 0.95 V through the gates of the stack's top devices, and the lower gate slows the second flop's stack. With those gates on a second NAND that has no rppd (dv9) the n2 widths have a gain of 1.03 to 1.04 and the widths at up and dn 1.10 to 1.16. A NAND, rppd and rst for each flop (dv7, dv7s), which leaves an rppd in front of those gates, and a keeper on n1 (dv6) left the gain as it was. The pulse of dv9 grew to 159.3 ps at ss_hot, most likely because the second NAND loads up_r and dn_r and r_d no longer dips ahead of the reset. Wider up_r and dn_r brought it to 145.1 ps (pv10c), but the pulse at ff_cold fell to 81.5 ps, 1.5 ps inside the window, and the wider inverters on n2 raised the width gain at ff_cold to 1.19 and the charge ratio to 2.11 (dv10e). These PFDs were found too late for runs of the whole bench. With the reset device at the bottom, the n2 widths have a gain of 1.03 to 1.10 (dv2, dv5, dv8), but the gates of the reset loop spread by 1.83 to 1.85 from ff_cold to ss_hot and are already near 85 ps at ff_cold, which leaves no room for an rppd in the 80 to 150 ps window.
+
+   The output stages lose width on the trailing edge. In run wv2_ss_hot, with n2 close to a gain of 1, the leading edges at up and dn moved by 29.6 ps for 30.1 ps at the pins, but the trailing edges moved by 5.6 ps at up and dn and by 12.0 ps at upb and dnb, because the output stages of the flop that fired second had not settled when the reset reached them. upb and dnb, whose first stage has a fanout of 3 to 4 from n2, add the most. The pump's switches follow the crossing of up and upb, whose gain lies between the two.
+
+   The pump adds a factor at ff_cold. In run w972_ff_cold (the PFD of 972a74c, offsets of -15 and +15 ps, one cycle integrated) the up and upb crossing had a gain of 1.39, and the charge into vp moved by 12.2 fC, against 11.1 fC from that width and the code-3 current, while the charge into vn moved by 27.9 fC. The vn-side dummy node dnd sat 20 mV above vn at -15 ps and 60 to 100 mV below it at +15 ps, because vn ran from its start at 0.80 V to 0.85 V and 0.74 V in the 47 ns before the measurement and the dummy did not follow. Each switch between dnd and vn then moves charge between the large source and sink nodes and vn. Over the runs above the charge ratio at ff_cold is 1.4 to 1.7 times the width gain, against 1.1 at tt. This part lies in the pump and in the bench's open lines, and it was not run further.
+
+   With dv3 the reset pulse was 143.3 ps with ss devices at 1.14 V and -40 °C and 103.9 ps with ff devices at 1.14 V and 125 °C, typical passives (hand runs of the bench's centre point, runs cross_ss_cold and cross_ff_hot). Its power was 130 to 185 µW above that of circuits/pfd.spice, most likely because every output swings rail to rail through larger stages, and the static offset at ss_hot stayed near -7 ps.
+
+   The model bench was run once with dv3 at ss_hot (signoff sim, build/signoff-pfd3). It measured a charge gain of 475.0 µA at code 3, 2.11 times the nominal current (run pump_3), chose code 0, and then stopped, because ngspice printed a singular-matrix warning at node n.xfilter.xrn.nr1#i2 in an operating point of run pump_0, which the bench takes as a failure. No bandwidth or phase margin was printed. The same pump_0 deck run by hand with the PFD of circuits/pfd.spice in place of dv3 (build/pfd3/pump0_old) gave no such warning. The cause in dv3 has not been traced, so dv3 was not kept, and circuits/pfd.spice is unchanged.
+
+   Still open: the charge ratio, which no PFD of this round brought under 1.36 at ss_hot and 1.65 at ff_cold, the static offset at ss_hot, the power of the rail-to-rail PFDs and the operating-point warning of dv3. The next step is dv9's second NAND with a reset loop fast enough to keep a few ps of margin at both ends of the window, and a vn-side dummy in the pump that follows vn.
+
 Window trips follow vdd (open)
    The taps are a vdd divider, so the trips scale with vdd, -0.668 and -0.112 V at ss_hot. At ff_cold the comparators add up to 25 mV of offset between the two ramp directions. The lo trip also moves by about 2 mV per mV of common mode (-0.765 V with vcm + 30 mV at tt), which matters while the common mode is not held.
 
