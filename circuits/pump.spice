@@ -114,12 +114,13 @@ xcm0 ca ca vdd vdd sg13_lv_pmos w=2u l=2u
 xcm2 cb cb vdd vdd sg13_lv_pmos w=2u l=2u ; matches the drain voltage of xca
 xcm1 gi ca vdd vdd sg13_lv_pmos w=2u l=2u
 xci0 gi gi vss vss sg13_lv_nmos w=1u l=4u
-xcip vp gi cis vss sg13_lv_nmos w=0.5u l=4u ; 0 to 2.5u
-xcin vn gi cis vss sg13_lv_nmos w=0.5u l=4u
-xcfp vp pref0 cfs vdd sg13_lv_pmos w=4u l=2.5u ; fixed 2.5u, the switching charge per cycle draws the common mode down
-xcfn vn pref0 cfs vdd sg13_lv_pmos w=4u l=2.5u
-xcis cis en vss vss sg13_lv_nmos w=1u l=0.13u
-xcfs cfs enb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xcio gi enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; turns the sinks off while en is low
+xcip vp gi vss vss sg13_lv_nmos w=0.5u l=4u ; 0 to 2.5u
+xcin vn gi vss vss sg13_lv_nmos w=0.5u l=4u
+xcfp vp pref0 cfp vdd sg13_lv_pmos w=4u l=2.5u ; fixed 2.5u, the switching charge per cycle draws the common mode down
+xcfn vn pref0 cfn vdd sg13_lv_pmos w=4u l=2.5u
+xcsp cfp enb vdd vdd sg13_lv_pmos w=1u l=1u ; one switch a source, a shared node would join vp and vn, long for low leakage
+xcsn cfn enb vdd vdd sg13_lv_pmos w=1u l=1u
 
 * steering, switches driven straight from the pfd
 xwp1 vpx upb sp vdd sg13_lv_pmos w=20u l=0.13u ; vp side, up sources
@@ -143,6 +144,13 @@ xln vn enb vnx vdd sg13_lv_pmos w=48u l=0.13u
 xln2 vn en vnx vss sg13_lv_nmos w=24u l=0.13u
 xlnd dnd vss dndx vdd sg13_lv_pmos w=48u l=0.13u
 xlnd2 dnd vdd dndx vss sg13_lv_nmos w=24u l=0.13u
+
+* While en is low the inner side of each open gate is held at its dummy, which the servo
+* keeps at the line voltage, so the gate leaks with almost no voltage across it.
+xhp1 vpx enb dp vss sg13_lv_nmos w=1u l=0.13u
+xhp2 vpx en dp vdd sg13_lv_pmos w=1u l=0.13u
+xhn1 vnx enb dnd vss sg13_lv_nmos w=1u l=0.13u
+xhn2 vnx en dnd vdd sg13_lv_pmos w=1u l=0.13u
 
 * idle path while en is low
 * The pfd can run for a few cycles before en rises. These switches keep every source and
