@@ -88,10 +88,6 @@ xbq8 gnp bqc vss vss sg13_lv_nmos w=4u l=2u
 xbpc gnp vss cap_cmim w=36u l=36u m=1 ; 2p sets the dominant pole of the servo
 xbpo gnp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbpd dp vss cap_cmim w=26u l=26u m=1 ; 1p holds the dummy through one-sided pulses
-* The dummy node and the servo output each integrate, and with the load mirrors the loop
-* had no phase margin and rang at 20 to 30 mhz. The cap from dummy to gate closes a
-* direct path around the servo amplifier.
-xbpf dp gnp cap_cmim w=36u l=36u m=1 ; 2p
 
 * vn side servo, drives the source gate
 * Both halves of the nmos pair are mirrored to the output, so gpn can fall well below
@@ -108,7 +104,6 @@ xbn8 gpn bnc vss vss sg13_lv_nmos w=4u l=2u
 xbnc gpn vdd cap_cmim w=36u l=36u m=1
 xbno gpn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xbnd dnd vss cap_cmim w=26u l=26u m=1
-xbnf dnd gpn cap_cmim w=36u l=36u m=1
 
 * cmfb, nmos pair on the dummy common mode against vcm, small matched injection on vp and vn
 xcs1 dp cms vss rppd w=0.5u l=780u b=0 m=1 ; 400k, averages the dummy nodes
