@@ -509,6 +509,53 @@ Pump with a push-pull CMFB, tried and not kept
 Reset pulse over the corners
    The reset pulse was 160 ps at ss_hot and 83 ps at ff_cold, a spread of 1.93 where the 80 to 150 ps window allows 1.875, and with the input buffers and the larger pump switches it was 79 to 152 ps. A larger first reset inverter (up_r, dn_r) and a stronger NAND pull-down cut the gate part of the loop to about 62 ps at tt, and an rppd between r_and and the reset gates (r_d) adds the rest. An RC spreads less over the corners than gates do, so the pulse is now 89 to 139 ps over the three corners. A 10 fF cap_cmim on r_d was tried as well and slowed the gate part more than it helped.
 
+Pump idle after enable (open)
+   While en is low the pump holds every mirror gate and both servo outputs at a rail, so after en rises the mirror chain, the 2 pF servo nodes and the dummy nodes slew from the rails on 20 to 30 µA. bench/pump_start.sp runs the PFD, pump, filter and bias with fb 1 ns early, releases the PFD two cycles before en, and raises en and drops preset together at 20 ns from the preset levels. It compares the charge of each of the 14 cycles after en with the same cycle of a run in which en was high from the start, and gives the start time from en to the first cycle after which both lines stay within 10 %. No cycle came within 10 % in the 58 ns watched at tt and ss_hot, and the first cycle carried -0.32 and 0.23 times the reference charge on vn and vp at tt (-0.31 and 0.23 at ss_hot), so vn moved the wrong way (build/pump3/start_tt_0f and start_ss_0f, schematic). 58 ns after en, gnp was at 0.05 V and gpn at 1.07 V at tt against about 0.28 and 0.58 V at idle. ff_cold was run only in the first form of the deck, with the PFD running from the start and against the mean of the first three cycles of a reference run whose pump had run against the closed preset (start_ff_0). Its first cycle carried -0.46 and 0.31 times that charge, where tt and ss_hot gave -0.39 and 0.35 and -0.37 and 0.42 in the same form. This is the idle pump of the count run (see "Correction sign with the logic").
+
+   A pump kept biased while en is low, idling into its dummy branches, with a transmission gate in series with each line that en opens and matched gates that are always on in the dummy branches, was tried and not kept. In its form with an NMOS gate on vp, a PMOS gate on vn and four switches that put every source and sink on its dummy while en is low, it reached its charge 13.6 ns after en at tt, 5.4 ns at ss_hot and 13.6 ns at ff_cold (start_CORNER_5), and the first cycle carried 0.92 and 0.99 times the reference at tt. Without those four switches it took 25.8 ns at tt (start_tt_4), because the PFD cycles before en pushed the cut-off sources and sinks into the dummies and kicked both servos. The PFD and pump then drew 683, 608 and 791 µA in standby at tt, ss_hot and ff_cold, against 19.7 µA (the preset divider) before.
+
+   The PMOS gate on vn lost its gate drive to the body effect at vn = 0.62 V, and the static offset at Vd = -0.12 V at tt was 19.9 ps (bench/pfd_pump.sp, pp_tt_6). A transmission gate on both lines gave -4.9 ps there (edge_tg, the bench's high-edge points alone). Shared switches for the two CMFB sinks and the two fixed CMFB sources joined vp and vn in standby, and the leakage into vp at ss_hot rose to -7.56 nA (leak_ss_7, the bench's standby point alone). With a switch for each source, the sinks turned off at their gate and the inner side of each line gate held at its dummy, the whole bench gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+      * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+        - -5.1 / -2.6 / -4.7
+        - -9.1 / -3.7 / -7.3
+      * - Standby leakage into vp / vn (pA)
+        - 23 / 82
+        - -1827 / -1433
+      * - Common-mode error 300 ns after a 30 mV step (mV)
+        - -85.6
+        - -106.9
+
+   This form also carried the caps from dummy to servo output of the note below. The code currents and Icp·R were those of the table above (pp_tt_f and pp_ss_f). ff_cold was not run in this form. The caps alone moved the offset about as far (next note), so most of the shift is theirs, but the leakage into vp at ss_hot is above the earlier 1.32 nA and the standby current is that of the running pump. The pump was returned to its gated standby. The biased form without the caps has not been run. A cheaper way may be to raise pump_en well before the preset opens, with the PFD held in reset, so that the pump settles while the preset still holds the lines. That is a change of the sequence in the logic, and how long the pump needs has not been measured beyond the 58 ns above.
+
+Servo loops without phase margin (open)
+   The swing on vn seen in the loop's settle run at ss_hot (see "Oscillation on vn at ss_hot") comes from the vn servo. In bench/pump_alone.sp (fb 10 ps early, code 0, 400 ns) the dummy node dnd swung between 0.54 and 1.07 V with a period of about 12 reference cycles at tt while vn stayed within 0.77 and 0.86 V, and gpn moved by ±20 mV, so the source current and the charge shared from sn changed from cycle to cycle (alone_tt_0). The dummy node and the servo output each act as an integrator, and the load mirrors add poles near 20 MHz. An AC run of the idle pump at tt, code 0, with the loop broken at the servo's dummy input (build/pump3/loop_*, schematic) gave a crossover of 33.6 MHz with -42.6° of phase margin for the vn servo and 67.0 MHz with -21.8° for the vp servo, which matches the peaking between 25 and 80 MHz of the noise runs. A 5 µA, 2 ns kick into both dummy nodes of the idle pump left a limit cycle of 713 mV peak to peak on dnd and 532 mV on dp (st_orig).
+
+   Four times the compensation caps gave -28.8° and -7.8°, with vn loads of 20 µm by 0.5 µm -5.1° and of 10 µm by 0.5 µm -1.2°, and 5 kΩ or 20 kΩ in series with the compensation caps -27.3° and -42.8° on vn (all in the AC run). The gate capacitance of the servoed device sits on the output node, so a series resistor adds no useful zero. None of these was kept.
+
+   A 2 pF cap_cmim from each dummy node to its servo's output closes a direct path around the amplifier. After the same kick the dummy moved by 2.5 mV at tt and 2.8 mV at ss_hot and settled, and 1 pF gave 4.0 mV (st_x, st_xs and st_y). In bench/pump_alone.sp, the peak-to-peak of the line voltages sampled once a cycle from 120 ns on less a straight line was (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+      * - vn swing, without / with the caps (mV)
+        - 68.8 / 0.45
+        - 50.9 / 1.45
+      * - vp swing, without / with the caps (mV)
+        - 19.7 / 0.43
+        - 6.7 / 1.18
+
+   The caps were not kept, because bench/pfd_pump.sp gave a static offset of -5.4 / -3.5 / -5.0 ps at Vd -0.70 / -0.41 / -0.12 V at tt and -9.7 / -4.7 / -7.5 ps at ss_hot (pp_tt_c and pp_ss_c), against -3.1 / 0.5 / 2.9 and -8.1 / -3.6 / -8.5 ps in the table above. The code currents, Icp·R and the standby leakage did not change, and the common-mode step and ff_cold were not run. Both servoed devices carry dn, the sink on vp and the source on vn, and during a dn pulse each dummy node loses that device's current, so the caps pull both gates the way that raises the dn current. That may cause the shift and has not been checked. With 1 pF caps the offset was -4.9 / -3.3 / -5.4 ps at tt and -8.8 / -4.3 / -7.9 ps at ss_hot (edge3_tt_cf1 and edge3_ss_cf1, the bench's offset points alone), so at tt halving the caps hardly moved it. The offsets in the table may themselves carry the unstable servos, which were kicked by every pulse, and that has not been separated either. The loop's settle run has not been run with the caps. The runs are alone_tt_0, alone_ss_0, alone_tt_c and alone_ss_c.
+
 Bias and output
 ---------------
 
@@ -1061,7 +1108,7 @@ Loop gain from the nominal pump current
    The bench chose the code and sized the run length and the comparison from the nominal current, while the PFD and pump deliver 2.6 (ss_hot) to 3.2 (ff_cold) times that charge a unit of phase error at code 3. At ss_hot the signoff run used code 1 and model_error_pct was 36.4 %, and the same settle run compared at the measured 470.6 µA gives 24.0 %. The ff_cold settle run by hand gives 46.7 % when compared at the nominal 160 µA and 12.1 % at the measured 536 µA. The bench now measures the charge gain with model::pump_run, as the model bench does, chooses the code from it and passes the measured gain to runlength and compare. Even code 0 leaves Icp·KVCO at 2.2 to 2.6 times the plan's 7,600 µA·MHz/V at both corners, which stays with the PFD gain (see "PFD gain of about 2").
 
 Oscillation on vn at ss_hot (open)
-   At ss_hot the settle run's phase error does not settle. After the first undershoot it swings by about ±4 ps around -10 to -13 ps with a period of about 20 reference cycles (12 MHz), at code 1 (18.26 ps) and at code 0 (11.29 ps) alike. The lines written in the settle by hand show vn swinging between 0.53 and 0.64 V at that period while vp holds within about 10 mV, and the common mode falling from 0.548 to 0.382 V over 600 ns against vcm = 0.536 V. The pump alone (pfd, pump, filter and bias with fb 10 ps early, code 0, no loop, 400 ns) shows the same swing of about ±35 mV on vn with vp smooth, at ss_hot from about 25 reference cycles on and at tt from about 20. The cause lies in the pump's vn side or its CMFB and has not been traced further. The model's step response at the measured charge gain and 47.6 MHz/V shows no such oscillation (phase margin 45.4° at code 1 and 47.6° at code 0, bandwidth 7.9 and 7.2 MHz). This is in the pump and is left to its owner.
+   At ss_hot the settle run's phase error does not settle. After the first undershoot it swings by about ±4 ps around -10 to -13 ps with a period of about 20 reference cycles (12 MHz), at code 1 (18.26 ps) and at code 0 (11.29 ps) alike. The lines written in the settle by hand show vn swinging between 0.53 and 0.64 V at that period while vp holds within about 10 mV, and the common mode falling from 0.548 to 0.382 V over 600 ns against vcm = 0.536 V. The pump alone (pfd, pump, filter and bias with fb 10 ps early, code 0, no loop, 400 ns) shows the same swing of about ±35 mV on vn with vp smooth, at ss_hot from about 25 reference cycles on and at tt from about 20. The cause lies in the pump's vn side or its CMFB and has not been traced further. The model's step response at the measured charge gain and 47.6 MHz/V shows no such oscillation (phase margin 45.4° at code 1 and 47.6° at code 0, bandwidth 7.9 and 7.2 MHz). This is in the pump and is left to its owner. The pump-alone swing was later traced to the vn servo (see "Servo loops without phase margin"), where the fix that was tried moved the static offset and was not kept.
 
 Count run far from lock at the outer corners (open)
    The count runs started with the feedback edge 1.19 ns (ss_hot) and 1.61 ns (ff_cold) early, and Vd fell by 942 and 850 mV over the ten counted cycles. The counts were still 30 in every cycle and the correction sign right. This is the counter's release latency already listed as open, and lies in the count run, which is not changed here.
@@ -1079,7 +1126,7 @@ First feedback edge after the release (open)
    In that hand deck, and in a count deck of the earlier form with the same band and trim (run from a source at 6 ns), the first fb edge came 2.64 and 2.56 ns after the reference edge that releases rstb, about 19 to 20 tank cycles, against the 26.4 to 29.5 cycles given under Counter reset. The cause has not been looked for.
 
 Correction sign with the logic (open)
-   The count run with the logic at band 62 gave count_min = count_max = 30 but correction_sign = -1. Its first fb edge came 1.43 ns before the next reference edge and stayed there, while Vd rose by about 95 mV between 80 and 84 ns, before the preset opened, and then moved by less than 15 mV a cycle. The same deck in the earlier form (sources, preset open and pump on from time zero, run at 6 ns, build/loop2/old62) gave the same first edge (-1.41 ns) with Vd falling 756 mV over the ten cycles and correction_sign = 1. The pump therefore does not seem to act in the 47 ns after the logic raises pump_en and opens the preset. The count deck records neither pump_en, preset nor the PFD outputs, so this has not been checked, and a slow start of the pump after en rises is one possible cause.
+   The count run with the logic at band 62 gave count_min = count_max = 30 but correction_sign = -1. Its first fb edge came 1.43 ns before the next reference edge and stayed there, while Vd rose by about 95 mV between 80 and 84 ns, before the preset opened, and then moved by less than 15 mV a cycle. The same deck in the earlier form (sources, preset open and pump on from time zero, run at 6 ns, build/loop2/old62) gave the same first edge (-1.41 ns) with Vd falling 756 mV over the ten cycles and correction_sign = 1. The pump therefore does not seem to act in the 47 ns after the logic raises pump_en and opens the preset. The count deck records neither pump_en, preset nor the PFD outputs, so this has not been checked, and a slow start of the pump after en rises is one possible cause. A short deck of the PFD and pump later showed the pump carrying none of its charge for more than 58 ns after en (see "Pump idle after enable").
 
 Loop bench over its time limit
    The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt. The count run needs only the 50-step lock point, the pump code and refbuf's coupling level, so it now runs as a second ngspice process beside the 200-step ramp, the settle starts and the settle run, and refbuf's precharge runs beside the logic build and the trim fit (sim::start and sim::finish in bench/sim.tcl). A tt run of that form on a loaded machine took 3,562 s of ngspice CPU and 3,115 s of wall time (build/signoff-r2-tt, before the logic was put into the count run), and gave the figures of the earlier form (lock_error_ps 8.576, counts 30 and 30, sign 1, 22.49 mW).
