@@ -74,7 +74,7 @@ vfp fvp 0 {vcm+vdset/2}
 vfn fvn 0 {vcm-vdset/2}
 
 * replica of the filter resistor, to give icp times r
-xrrep rrep 0 0 rppd w=1u l=89.2u b=0 m=1
+xrrep rrep 0 0 rppd w=1u l=44.6u b=0 m=1
 irrep 0 rrep 10u
 
 * wire loads as in pll_loop
