@@ -663,6 +663,37 @@ PFD gain of about 2 (open)
 
    Still open: the charge ratio, which no PFD of this round brought under 1.36 at ss_hot and 1.65 at ff_cold, the static offset at ss_hot, the power of the rail-to-rail PFDs and the operating-point warning of dv3. The next step is dv9's second NAND with a reset loop fast enough to keep a few ps of margin at both ends of the window, and a vn-side dummy in the pump that follows vn.
 
+Filter at half the plan's impedance
+   Even at pump code 0 the PFD's charge gain put the closed-loop bandwidth at 5.2 to 6.7 MHz, over the 4 MHz allowed, and the phase margin at ss_hot at 49.4°. Two rounds of PFD repairs (see "PFD gain of about 2") left the gain at 1.6 to 2.4 with the reset pulse still inside its window, so the filter was scaled instead. Halving R and doubling C1 and C2 keeps every pole and zero where it was and halves the loop gain, which brings the loop back to the plan's at the codes the bench picks. Each side now has an 11.7 kΩ rppd, four 7.5 pF cap_cmim devices for C1 (30 pF) and 1.9 pF for C2. The cost is about 20,000 µm² more of MIM and a settle run about 40 % longer.
+
+   The figures below are from the model on the block measurements of the last CI run (model.params of build/signoff/pll/spec/model at each corner, schematic), with the filter of the netlist scaled by hand and the pump codes of that run. They are the worst over N = 30 and 31 and the trip window.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Filter (R, C1, C2 a side)
+        - Bandwidth (MHz) tt / ss_hot / ff_cold
+        - Phase margin (°)
+        - Settle run (ns)
+        - Relock (ns)
+      * - 23 kΩ, 15 pF, 0.95 pF
+        - 6.55 / 6.72 / 6.27
+        - 53.9 / 49.4 / 57.4
+        - 692 / 671 / 651
+        - 1147 / 1200 / 1054
+      * - 11.7 kΩ, 30 pF, 1.9 pF (kept)
+        - 3.36 / 3.66 / 3.12
+        - 60.9 / 59.3 / 60.1
+        - 940 / 981 / 863
+        - 1388 / 1518 / 1465
+      * - 9.3 kΩ, 37.5 pF, 2.4 pF
+        - 2.69 / 2.93 / 2.52
+        - 60.9 / 60.8 / 58.5
+        - 1029 / 1078 / 948
+        - 1652 / 1611 / 1636
+
+   The relock figures include the tracker's wait after release (see the logic's notes). drift_lock_losses stayed 0 in every case. The planted C2 slip (tests/faults/filter_c2_slip.patch, C2 drawn as a 7.5 pF C1 device) gives 38.2° at tt and 35.4° at ss_hot in the same model runs.
+
 Window trips follow vdd (open)
    The taps are a vdd divider, so the trips scale with vdd, -0.668 and -0.112 V at ss_hot. At ff_cold the comparators add up to 25 mV of offset between the two ramp directions. The lo trip also moves by about 2 mV per mV of common mode (-0.765 V with vcm + 30 mV at tt), which matters while the common mode is not held.
 
