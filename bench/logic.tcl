@@ -213,7 +213,7 @@ proc logic::cosim_lines {library vdd codes pump n31 track {nets {}} {prefix lg}}
 
 # output levels that the wrapper drives before the sequencer starts the oscillator, as in pll_cosim.sv
 proc logic::preset_levels {codes pump n31} {
-    set levels [dict create tank_en 1 div_en 1 pump_en 0 out_en 1 ref_en 1 preset 1 run 0 \
+    set levels [dict create tank_en 1 div_en 1 pump_en 1 out_en 1 ref_en 1 preset 1 run 0 \
         n31 [expr {$n31 ? 1 : 0}] locked 0 lost 0 cal_fail 0 hunt 0 busy 1]
     foreach net {icp2 icp1 icp0} level [bits $pump 3] {
         dict set levels $net [expr {$level eq "vdd"}]
@@ -283,7 +283,7 @@ proc logic::cosim_demo {} {
     puts $stream "run"
     puts $stream "set wr_singlescale"
     puts $stream "set numdgt=15"
-    puts $stream "wrdata held.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(tank_en) v(div_en) v(out_en) v(ref_en) v(icp0) v(icp1) v(icp2)"
+    puts $stream "wrdata held.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(tank_en) v(div_en) v(pump_en) v(out_en) v(ref_en) v(icp0) v(icp1) v(icp2)"
     foreach at [list 0.5e-9 [expr {$first_edge + ($release_clock + 3) * $period}]] name {band_start band_end} {
         puts $stream "let $name = 0"
         for {set bit 0} {$bit < 7} {incr bit} {

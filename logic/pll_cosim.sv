@@ -8,6 +8,7 @@ module pll_cosim #(
 );
 
     localparam int WRITES = 7;
+    localparam int OSC_WAIT = RELEASE_CLOCK - WRITES - 2;
 
     logic       rstb;
     logic       clk;
@@ -35,10 +36,12 @@ module pll_cosim #(
 
     assign {rstb, clk, fb, hi, lo, up_long, dn_long, pump, n31, track} = pins;
 
-    // seven writes, one cycle to leave idle and one of bias wait come before the oscillator wait
+    // Seven writes, one cycle to leave idle and one of bias wait come before the oscillator wait.
+    // The pump lead spans the whole wait, so the pump is on from the start of a deck.
     pll_logic #(
         .BIAS_WAIT(1),
-        .OSC_WAIT (RELEASE_CLOCK - WRITES - 2)
+        .OSC_WAIT (OSC_WAIT),
+        .PUMP_LEAD(OSC_WAIT)
     ) u_logic (
         .clk            (clk),
         .rstb           (rstb),
@@ -133,7 +136,7 @@ module pll_cosim #(
                           locked, lost, cal_fail, hunt, busy};
         end else begin
             code_lines = codes;
-            lines      = {1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, pump, n31, 5'b00001};
+            lines      = {1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0, pump, n31, 5'b00001};
         end
     end
 

@@ -1,6 +1,7 @@
 module pll_logic #(
     parameter int BIAS_WAIT = 256,
     parameter int OSC_WAIT = 32,
+    parameter int PUMP_LEAD = 60,
     parameter int SEARCH_LENGTH = 2048,
     parameter int LOCK_LENGTH = 8
 ) (
@@ -181,7 +182,8 @@ module pll_logic #(
 
     sequencer #(
         .BIAS_WAIT(BIAS_WAIT),
-        .OSC_WAIT (OSC_WAIT)
+        .OSC_WAIT (OSC_WAIT),
+        .PUMP_LEAD(PUMP_LEAD)
     ) u_sequencer (
         .clk            (clk),
         .rstb           (rstb),

@@ -1,6 +1,7 @@
 module sequencer #(
     parameter int BIAS_WAIT = 256,
-    parameter int OSC_WAIT = 32
+    parameter int OSC_WAIT = 32,
+    parameter int PUMP_LEAD = 60
 ) (
     input  logic clk,
     input  logic rstb,
@@ -41,8 +42,16 @@ module sequencer #(
     logic [8:0]  next_timer;
     logic        calibrated;
     logic        running;
+    logic        pump_lead;
+
+    // The pump's servos take about 400 ns from en to reach their levels, so en rises the
+    // lead ahead of a release while the preset holds the lines and the PFD is in reset.
+    localparam int PAUSE_WAIT = PUMP_LEAD + 1;
+    localparam int START_WAIT = PUMP_LEAD > OSC_WAIT ? PUMP_LEAD : OSC_WAIT;
 
     assign running = next == START || next == SEARCH || next == PAUSE || next == RELEASE || next == ACTIVE;
+    assign pump_lead = (next == START && !(search && !calibrated) && next_timer < 9'(PUMP_LEAD))
+        || (next == PAUSE && next_timer < 9'(PUMP_LEAD));
 
     always_comb begin
         next       = state;
@@ -59,7 +68,7 @@ module sequencer #(
                     next = STANDBY;
                 end else if (timer == 0) begin
                     next       = START;
-                    next_timer = 9'(OSC_WAIT - 1);
+                    next_timer = (search && !calibrated) ? 9'(OSC_WAIT - 1) : 9'(START_WAIT - 1);
                 end
             START:
                 if (standby) begin
@@ -76,9 +85,9 @@ module sequencer #(
                     next = HALT;
                 end else if (search_finished) begin
                     next       = PAUSE;
-                    next_timer = 9'd1;
+                    next_timer = 9'(PAUSE_WAIT - 1);
                 end
-            // run stays low for two cycles so that refbuf's flop sees a fresh release
+            // run stays low one cycle before the pump lead, so that refbuf's flop has reset the PFD
             PAUSE:
                 if (standby)
                     next = STANDBY;
@@ -95,7 +104,7 @@ module sequencer #(
             STANDBY:
                 if (!standby) begin
                     next       = START;
-                    next_timer = 9'(OSC_WAIT - 1);
+                    next_timer = (search && !calibrated) ? 9'(OSC_WAIT - 1) : 9'(START_WAIT - 1);
                 end
             default: ;
         endcase
@@ -140,7 +149,7 @@ module sequencer #(
             ref_en    <= running;
             run       <= next == SEARCH || next == RELEASE || next == ACTIVE;
             preset    <= next != ACTIVE;
-            pump_en   <= next == ACTIVE;
+            pump_en   <= next == RELEASE || next == ACTIVE || pump_lead;
             busy      <= (running && next != ACTIVE) || next == BIAS;
             searching <= next == SEARCH;
             active    <= next == ACTIVE;

@@ -37,7 +37,9 @@ def test_preset_levels_follow_the_codes(tmp_path):
     assert [levels[f"band{bit}"] for bit in range(7)] == ["1", "0", "0", "1", "1", "1", "0"]
     assert [levels[f"dp1_{bit}"] for bit in range(6)] == ["0", "0", "1", "0", "1", "0"]
     assert [levels[f"icp{bit}"] for bit in range(3)] == ["1", "1", "0"]
-    assert levels["preset"] == "1" and levels["run"] == "0" and levels["pump_en"] == "0"
+    assert levels["preset"] == "1" and levels["run"] == "0"
+    # the wrapper's pump lead spans its whole oscillator wait, so the pump is on from the start
+    assert levels["pump_en"] == "1"
     assert levels["tank_en"] == "1" and levels["n31"] == "0"
 
 
@@ -58,7 +60,7 @@ def test_start_levels_match_the_bridge_nodes(tmp_path, outputs_first):
     assert "run_net" in start and start["run_net"] == "0"
     assert named["band0"] == "1.2" and named["band1"] == "0"
     assert named["icp2"] == "0" and named["icp0"] == "1.2"
-    assert named["preset"] == "1.2" and named["busy"] == "1.2"
+    assert named["preset"] == "1.2" and named["busy"] == "1.2" and named["pump_en"] == "1.2"
     first = resistors[0][0]
     assert first == ("tank_en" if outputs_first else "band6")
 

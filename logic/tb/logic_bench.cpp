@@ -32,6 +32,8 @@ constexpr double trip_lo = -0.70;
 constexpr double trip_hi = -0.12;
 constexpr double long_pulse = 500e-12;
 constexpr double oscillator_start = 30e-9;
+// least number of clk cycles that pump_en must lead run at a release (bench/pump_lead.sp)
+constexpr int pump_lead_least = 49;
 constexpr double substep = 0.5e-9;
 
 // reset values of the registers
@@ -431,6 +433,7 @@ private:
         bool locked_before = logic->locked;
         bool lost_before = logic->lost;
         bool run_before = logic->run;
+        bool preset_before = logic->preset;
         bool tank_before = logic->tank_en && logic->div_en;
         logic->clk = 1;
         logic->eval();
@@ -482,14 +485,30 @@ private:
                 std::printf("trace %s %.4f us: lost, vd %.3f, last long %.4f us, last slip %.4f us, release %.4f us\n",
                             test.name.c_str(), now * 1e6, vd(), last_long * 1e6, last_slip * 1e6, release_time * 1e6);
         }
-        check_invariants(locked_before);
+        check_invariants(locked_before, run_before, preset_before);
     }
 
-    void check_invariants(bool locked_before) {
-        expect(!(logic->pump_en && logic->preset), "pump enabled with the preset closed");
+    void check_invariants(bool locked_before, bool run_before, bool preset_before) {
+        // with the preset closed the pump may only run ahead of a release, while run is low,
+        // and in the release cycle itself, after which the preset must open
+        bool release_cycle = logic->pump_en && logic->preset && logic->run;
+        expect(!logic->pump_en || !logic->preset || !logic->run || !run_before,
+               "pump enabled with run high and the preset closed after the release cycle");
+        if (release_last)
+            expect(!logic->preset && logic->pump_en, "preset closed or pump off on the clk edge after the release");
+        release_last = release_cycle;
+
+        pump_cycles = logic->pump_en ? pump_cycles + 1 : 0;
+        if (logic->run && !run_before)
+            lead_at_run = pump_cycles - 1;
+        if (preset_before && !logic->preset)
+            expect(lead_at_run >= pump_lead_least,
+                   "pump_en led run by " + std::to_string(lead_at_run) + " cycles at the release, under " +
+                       std::to_string(pump_lead_least));
+
         expect(!(logic->pump_en && !logic->tank_en), "pump enabled with the tank off");
         expect(logic->preset || released, "preset open before the counter and PFD are released");
-        expect(!logic->busy || (logic->preset && !logic->pump_en), "preset open or pump on during the sequence");
+        expect(!logic->busy || logic->preset, "preset open during the sequence");
         if (logic->locked && !locked_before) {
             double clean = 28 * clock_period;
             expect(last_long < now - clean, "locked asserted within four windows of a long pump pulse");
@@ -545,6 +564,9 @@ private:
     bool slip_base_valid = false;
     double locked_since = 0;
     bool reported_long = false, reported_slip = false;
+    bool release_last = false;
+    int pump_cycles = 0;
+    int lead_at_run = -1;
 };
 
 int failures = 0;
@@ -775,13 +797,13 @@ void standby(const BandTable &table) {
             run_seen = true;
         if (!bench.logic->preset && !run_seen)
             order_ok = false;
-        if (bench.logic->pump_en == bench.logic->preset)
+        if (bench.logic->run && !bench.logic->pump_en)
             pump_ok = false;
         return bench.logic->locked;
     }, 20e-6, "relock after wake");
     double relock = bench.now - wake;
     bench.expect(order_ok, "preset opened before run");
-    bench.expect(pump_ok, "pump_en and preset out of step");
+    bench.expect(pump_ok, "pump off while run is high after the wake");
     bench.expect(bench.logic->band == band, "band moved at wake");
     report(test.name, failures == before ? format("preset closed through standby, relocked %.2f us after wake, vd %.3f V", relock * 1e6, bench.vd()) : "FAILED");
 }
@@ -903,7 +925,7 @@ void reset_in_phase(const BandTable &table, const std::string &phase) {
     else if (phase == "release")
         bench.run_until([&] { return bench.logic->run && bench.logic->preset && bench.now > 100e-6; }, 400e-6, "release");
     else if (phase == "acquire")
-        bench.run_until([&] { return bench.logic->pump_en; }, 400e-6, "pump enable");
+        bench.run_until([&] { return !bench.logic->preset; }, 400e-6, "preset opening");
     else if (phase == "locked")
         bench.run_until([&] { return bench.logic->locked; }, 400e-6, "lock");
     else if (phase == "standby")

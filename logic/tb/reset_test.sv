@@ -26,7 +26,8 @@ module reset_test;
 
     pll_logic #(
         .BIAS_WAIT(8),
-        .OSC_WAIT (4)
+        .OSC_WAIT (4),
+        .PUMP_LEAD(3)
     ) dut (.*);
 
     task automatic check(input string when);
