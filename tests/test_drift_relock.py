@@ -165,7 +165,7 @@ def test_relock_from_the_preset_is_under_two_us_with_an_aligned_release():
 def test_relock_is_the_worst_case():
     seen = []
     worst = relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=seen.append)
-    times = [float(line.split(": ")[1].split(" ns")[0]) for line in seen]
+    times = [float(line.split(": ")[1].split(" ns")[0]) for line in seen if line.startswith("relock from")]
     assert len(times) == 4
     assert worst * 1e9 == pytest.approx(max(times), abs=1)
 
@@ -181,7 +181,9 @@ def test_relock_past_the_hi_trip_takes_one_step_after_the_start_wait():
     done, needed, steps = relock.case(oscillator(), FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
     assert needed == pytest.approx(0.0485, abs=2e-3)
     assert [direction for _, direction in steps] == [-1]
-    assert 0.9e-6 < done < 1.5e-6
+    # counted from a release one reference period after the wake request
+    shift = relock.release_delay(relock.start_wait()) - 1 / model.REFERENCE_HZ
+    assert 0.9e-6 < done - shift < 1.5e-6
 
 
 def test_relock_waits_for_a_step_due_after_the_loop_has_settled(monkeypatch):
@@ -193,3 +195,44 @@ def test_relock_waits_for_a_step_due_after_the_loop_has_settled(monkeypatch):
     assert [direction for _, direction in steps] == [1]
     assert steps[0][0] > 512 / model.CLOCK_HZ
     assert done > steps[0][0]
+
+
+def test_release_follows_the_sequencer():
+    # 33 clk cycles from the wake write to run, then half a reference period to the ref edge
+    clock = 2 / model.REFERENCE_HZ
+    assert relock.release_delay(32) == pytest.approx(33 * clock + clock / 4, rel=1e-12)
+    assert relock.release_delay(32) * 1e9 == pytest.approx(270.6, abs=0.1)
+    assert relock.release_delay(8) < relock.release_delay(32)
+    with pytest.raises(model.ModelError):
+        relock.release_delay(0)
+
+
+def test_start_wait_is_read_from_the_logic(tmp_path):
+    assert relock.logic_parameter("OSC_WAIT") == 32
+    top = tmp_path / "top.sv"
+    top.write_text("module top #(\n    parameter int BIAS_WAIT = 256,\n    parameter int OSC_WAIT = 12,\n"
+                   "    parameter int PUMP_LEAD = 20\n) ();\n")
+    assert relock.logic_parameter("OSC_WAIT", top) == 12
+    assert relock.logic_parameter("BIAS_WAIT", top) == 256
+    assert relock.start_wait(top) == 20
+    top.write_text("parameter int OSC_WAIT = 32,\nparameter int PUMP_LEAD = 20)")
+    assert relock.start_wait(top) == 32
+
+
+@pytest.mark.parametrize("text", ["", "parameter int OSC_WAIT = x,", "parameter int OSC_WAIT = 4,\nparameter int OSC_WAIT = 5,"])
+def test_oscillator_wait_missing_or_garbled_fails(tmp_path, text):
+    top = tmp_path / "top.sv"
+    top.write_text(text)
+    with pytest.raises(model.ModelError):
+        relock.logic_parameter("OSC_WAIT", top)
+    with pytest.raises(model.ModelError):
+        relock.logic_parameter("OSC_WAIT", tmp_path / "absent.sv")
+
+
+def test_relock_counts_the_oscillator_wait():
+    # the same start released a period or the sequencer's delay after the wake request
+    args = (oscillator(), FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
+    early, _, _ = relock.case(*args, release=1 / model.REFERENCE_HZ)
+    late, _, _ = relock.case(*args)
+    shift = relock.release_delay(relock.start_wait()) - 1 / model.REFERENCE_HZ
+    assert late - early == pytest.approx(shift, abs=5e-9)
