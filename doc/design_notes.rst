@@ -745,6 +745,30 @@ Pump idle after enable (open)
 
    This form also carried the caps from dummy to servo output of the note below. The code currents and Icp·R were those of the table above (pp_tt_f and pp_ss_f). ff_cold was not run in this form. The caps alone moved the offset about as far (next note), so most of the shift is theirs, but the leakage into vp at ss_hot is above the earlier 1.32 nA and the standby current is that of the running pump. The pump was returned to its gated standby. The biased form without the caps has not been run. A cheaper way may be to raise pump_en well before the preset opens, with the PFD held in reset, so that the pump settles while the preset still holds the lines. That is a change of the sequence in the logic, and how long the pump needs has not been measured beyond the 58 ns above.
 
+   bench/pump_lead.sp measures that lead on the committed pump, with its 2 pF caps from each dummy node to its servo output. It holds the PFD in reset and the preset closed, raises en at 8.6 ns and watches the servo outputs gpn and gnp and the dummy nodes dnd and dp to 500 ns against their levels at the operating point with en high. It then runs a reference with en high from the start and one run for each lead, in which en rises the lead before the PFD's release. The PFD is released 0.5 ns after a ref edge, as refbuf's flop would release it, and the preset opens 1.5 reference periods later, on the next clk edge. The charge of each of the 14 cycles after the preset opens is compared with the same cycle of the reference. The ss_hot and ff_cold runs used copies of the deck with the corner's model sections, supply and temperature (build/pumpen/decks, schematic). gpn, which sets the vn-side source, is the slowest node at every corner, because it slews from vdd on the servo's 10 µA tail into about 5 pF.
+
+   .. list-table:: gpn after en, PFD in reset and preset closed (settle_CORNER, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - With en high (V)
+        - 95 / 195 / 295 / 395 ns after en (V)
+        - All four nodes within 20 / 5 mV after (ns)
+      * - tt
+        - 0.582
+        - 1.012 / 0.762 / 0.598 / 0.579
+        - 466 / 479
+      * - ss_hot
+        - 0.537
+        - 0.991 / 0.783 / 0.608 / 0.539
+        - over 491
+      * - ff_cold
+        - 0.659
+        - 1.014 / 0.733 / 0.660 / 0.659
+        - 374 / 383
+
+   gnp was within 3 mV of its level from 95 ns on at every corner. The runs took en at 3.5 ns where it rose at 8.6 ns, and the figures above are corrected for it, which the deck now measures. gpn and gnp were read only every 100 ns, so which node set the late 20 mV figures at tt and ss_hot has not been read out, and a dummy node away from its operating-point level is the likely one. This has not been traced. In the charge runs at tt (lead_tt_1), leads of 40, 80 and 120 ns all left vn taking -79 to -108 fC a cycle against +59 to +171 fC in the reference, a charge error of 237 %, while vp was within 2 % from the second cycle at 80 and 120 ns. At ss_hot (charge_ss_hot) a lead of 350 ns gave vn 0.52 and 0.69 of the reference charge in the first two cycles and 0.88 to 0.98 after, with vp at 1.04 to 1.12, and gpn was 21 mV above the reference's level when the preset opened. A lead of 400 ns gave vn 0.80 and 0.90 and vp 1.05 and 1.14 in the first two cycles, so its largest error was 20 %, and every later cycle was within 10 % (vn 0.91 to 0.98, vp 1.07 to 1.09). The later cycles stayed 7 to 9 % off in both runs, which points to a node slower than gpn. The lead that ss_hot needs is therefore over 400 ns and has not been found. The charge runs at tt from 300 ns on and at ff_cold were not run for lack of time. The logic raises pump_en 60 clk cycles (488 ns) before run, 490 ns before the PFD's release (see "Pump lead" in the logic's section), and en stays low in standby, so the standby supply does not change. Whether 490 ns is enough at ss_hot has not been run. The count run of the loop bench enables the pump from its operating point, the state of the reference runs here, so the 76 ns before run rises there do not have to cover the lead. Counted from time zero alone, 76 ns would cover the lead at no corner. A count run that started the pump from en low would need RELEASE_CLOCK = 50 for a 400 ns lead, which adds about 325 ns of the whole transistor deck, or about 49 CPU-minutes at 9 CPU-seconds a simulated nanosecond.
+
 Servo loops without phase margin
    The swing on vn seen in the loop's settle run at ss_hot (see "Oscillation on vn at ss_hot") comes from the vn servo. In bench/pump_alone.sp (fb 10 ps early, code 0, 400 ns) the dummy node dnd swung between 0.54 and 1.07 V with a period of about 12 reference cycles at tt while vn stayed within 0.77 and 0.86 V, and gpn moved by ±20 mV, so the source current and the charge shared from sn changed from cycle to cycle (alone_tt_0). The dummy node and the servo output each act as an integrator, and the load mirrors add poles near 20 MHz. An AC run of the idle pump at tt, code 0, with the loop broken at the servo's dummy input (build/pump3/loop_*, schematic) gave a crossover of 33.6 MHz with -42.6° of phase margin for the vn servo and 67.0 MHz with -21.8° for the vp servo, which matches the peaking between 25 and 80 MHz of the noise runs. A 5 µA, 2 ns kick into both dummy nodes of the idle pump left a limit cycle of 713 mV peak to peak on dnd and 532 mV on dp (st_orig).
 
@@ -975,7 +999,10 @@ The logic is pll_logic (logic/pll_logic.sv and one file for each module below it
      - read only: bit 0 locked, 1 lost, 2 cal_fail, 3 hunt, 4 busy
 
 Sequence
-   Setting start leaves idle and clears lost, cal_fail and hunt. After 256 cycles for the bias (2.1 µs) the oscillator, divider, output buffer and reference path are enabled with the preset closed, and 32 cycles (260 ns) are given to the oscillator. With search set, run is asserted so that the counter runs, while the pump stays off and the preset closed. The search then sets the bits of band MSB first. Each trial band settles for 16 cycles and fb is counted over 2048 cycles, which is 4096 reference cycles and a target count of 4096 for either N. A count at or above the target keeps the bit, since the frequency falls with the code. The result c and the band c + 1 are counted once more and the nearer of the two is kept, which places the lock point within about half a step of the centre of the control range. The search takes nine windows (about 151 µs). run then falls for two cycles, and rises again to request the release, which refbuf's flop makes on the next rising edge of ref. On the next clk edge the preset opens and pump_en rises. Without search the oscillator wait leads straight to the release. Clearing start returns to idle from any state.
+   Setting start leaves idle and clears lost, cal_fail and hunt. After 256 cycles for the bias (2.1 µs) the oscillator, divider, output buffer and reference path are enabled with the preset closed, and 32 cycles (260 ns) are given to the oscillator. With search set, run is asserted so that the counter runs, while the pump stays off and the preset closed. The search then sets the bits of band MSB first. Each trial band settles for 16 cycles and fb is counted over 2048 cycles, which is 4096 reference cycles and a target count of 4096 for either N. A count at or above the target keeps the bit, since the frequency falls with the code. The result c and the band c + 1 are counted once more and the nearer of the two is kept, which places the lock point within about half a step of the centre of the control range. The search takes nine windows (about 151 µs). run then falls for PUMP_LEAD + 1 cycles, and pump_en rises after the first of them, once refbuf's flop has put the PFD and counter back in reset. run rises again to request the release, which refbuf's flop makes on the next rising edge of ref, and on the next clk edge the preset opens. Without search, pump_en rises PUMP_LEAD cycles before the end of the oscillator wait, which is lengthened to PUMP_LEAD cycles when that is longer, and the wait leads straight to the release. pump_en is low in idle, the bias wait, the search, standby and halt. Clearing start returns to idle from any state.
+
+Pump lead (open)
+   PUMP_LEAD is 60 cycles (488 ns), so the oscillator wait before a release without search is 60 cycles as well. While en is low the pump holds its mirror gates and servo outputs at the rails, and the vn servo output (gpn) then takes about 400 ns at tt and ss_hot and 300 ns at ff_cold to come within 3 mV of its level, with the PFD in reset and the preset holding the lines. Until then the vn line takes charge of the wrong sign in every cycle. The pump is therefore enabled PUMP_LEAD cycles before run rises. The 60 cycles give about a fifth more than the 400 ns that gpn needs at ss_hot, but at a 400 ns lead the first two cycles at ss_hot were still 20 % from the charge of a pump that was on from the start, and 490 ns has not been run (see "Pump idle after enable"). Only the release cycle has run high with the preset closed and the pump on.
 
 cal_fail
    The search sets cal_fail when its final count lies more than STEP_COUNTS + 2 = 9 counts from the target (STEP_COUNTS = 7 is about 12.6 MHz at 7.37 GHz over 4096 reference cycles), or when it ends on code 0 or 127 with the target beyond. The sequence then halts with every enable low and the preset closed.
@@ -987,12 +1014,12 @@ Drift tracker
    With track set, the tracker starts 64 cycles (521 ns) after the release, and until then every long pulse starts that wait again, so the band stays put while the loop is still pulling in the phase. When hi holds for eight samples it lowers the code by one (higher frequency), when lo holds it raises it, and then it waits 512 cycles. A request past code 0 or 127 sets cal_fail and changes nothing. Two opposite steps within 7865 cycles (64.0 µs) set hunt, and the tracker makes no more steps until the next start.
 
 Standby and wake
-   Setting standby turns off the tank, divider, output buffer, reference path and pump and lowers run, while the preset stays closed and every register keeps its value. Clearing it starts the oscillator and, after the oscillator wait, requests the release without a new search, and the preset opens only on the clk edge after run rises.
+   Setting standby turns off the tank, divider, output buffer, reference path and pump and lowers run, while the preset stays closed and every register keeps its value. Clearing it starts the oscillator and enables the pump PUMP_LEAD cycles before the end of the wait, then requests the release without a new search, and the preset opens only on the clk edge after run rises.
 
 Logic bench
    logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code, the plan's filter on each side (23 kΩ, 15 pF, 0.95 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), hi and lo compare Vd with -0.70 and -0.12 V on clk, and up_long or dn_long rises when the PFD has held UP or DN for 500 ps. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 10.1 to 14.5 MHz at the bands that hold the N = 30 and 31 targets. KVCO is the 40.3 MHz/V of the lock point at tt, and an assumed 33 and 28 MHz/V at ss_hot and ff_cold, where none has been measured.
 
-   At every clk edge the bench checks that the pump is never on with the preset closed, that the preset never opens before the release, that the preset is closed and the pump off while busy, that locked is never asserted within 28 cycles of a long pulse or of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of either. Every case starts with a reset, during which every output must hold its reset value. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled.
+   At every clk edge the bench checks that the pump is on with the preset closed only while run is low or in the release cycle, after which the preset must open, that pump_en led run by at least 49 cycles (400 ns, a lead known to fall short at ss_hot) at every release, that the pump is off with the tank off, that the preset never opens before the release, that the preset is closed while busy, that locked is never asserted within 28 cycles of a long pulse or of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of either. Every case starts with a reset, during which every output must hold its reset value. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled.
 
 .. list-table:: Logic bench, tclsh bench/pll.tcl logic (RTL with the loop model)
    :header-rows: 1
@@ -1000,7 +1027,7 @@ Logic bench
    * - Case
      - Result
    * - calibration at tt, ss_hot and ff_cold, N = 30 and 31
-     - bands 72, 52, 56, 39, 92 and 69, each the nearest or (ss_hot, N = 30) within one count of it, locked 154.1 µs after reset
+     - bands 72, 52, 56, 39, 92 and 69, each the nearest or (ss_hot, N = 30) within one count of it, locked 154.6 µs after reset
    * - registers
      - every register read back, status not writable
    * - target above the top band, below the bottom band
@@ -1014,11 +1041,11 @@ Logic bench
    * - drift past the end of the bank from band 1
      - one step to band 0, then cal_fail
    * - standby for 30 µs with a 5 MHz move of the tank, then wake
-     - preset closed through standby, codes kept, relocked 0.63 µs after wake
+     - preset closed through standby, codes kept, relocked 0.85 µs after wake
    * - wake with the lock point moved to 0.07 V past the hi trip and a release 1.39 ns early
-     - one band step down, relocked 1.54 µs after wake, Vd -0.339 V
+     - one band step down, relocked 1.77 µs after wake, Vd -0.339 V
    * - wake with the lock point 0.04 V inside the hi trip and a release 100 ps late, hi reported while the loop acquires
-     - no band step, relocked 0.76 µs after wake, Vd -0.160 V
+     - no band step, relocked 0.99 µs after wake, Vd -0.160 V
    * - band two codes off the target with the tracker off (slipping)
      - never locked, lost asserted
    * - pump leakage of 16 % of the pump current (about 650 ps of static UP)
@@ -1028,13 +1055,13 @@ Logic bench
    * - reset in the bias wait, oscillator start, search, release, acquisition, lock, standby and halt
      - reset values in each, then a clean calibration and lock
 
-The two wake cases must see hi after the release, take exactly the band steps given and relock within 2 µs of the wake request. The bench gave failures = 0 in 30 cases (tclsh bench/pll.tcl logic on this branch). Under signoff sim (signoff/pll.toml, bench logic) the whole run took 26 s of wall time, of which the Verilator build took 20 to 23 s of CPU, the bench 1.1 to 1.6 s and the reset test 1.0 to 1.5 s.
+The two wake cases must see hi after the release, take exactly the band steps given and relock within 2 µs of the wake request. The bench gave failures = 0 in 30 cases (tclsh bench/pll.tcl logic on this branch, with the pump lead). Copies of the logic with pump_en raised only with the preset, with pump_en also high in the search and with it also high in standby gave failures = 32, 1005903 and 18189, from the lead, release-cycle and tank-off checks. Under signoff sim (signoff/pll.toml, bench logic) the whole run took 26 s of wall time, of which the Verilator build took 20 to 23 s of CPU, the bench 1.1 to 1.6 s and the reset test 1.0 to 1.5 s.
 
 Reset test
-   logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait and a 4-cycle oscillator wait. It asserts rstb with every other input unknown and toggles clk four times, then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
+   logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait, a 4-cycle oscillator wait and a 3-cycle pump lead. It asserts rstb with every other input unknown and toggles clk four times, then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
 
 d_cosim wrapper
-   logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[11:0] (logic_rstb, clk, fb, hi, lo, up_long, dn_long, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes the preset codes and ctrl (start and track, no search) through the host port, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening and pump_en rising one edge later. Until the sequencer has started the oscillator, the wrapper drives its outputs with the state the sequencer is about to reach (codes from the preset lines, tank, divider, output and reference enabled, preset closed), so the codes hold from the start of a deck. logic::cosim_build FOLDER RELEASE_CLOCK builds the library with ngspice vlnggen, and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net, and since up_long and dn_long have no circuit yet a deck ties them to vss there. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns), and preset and pump_en switching together at 99.9 ns. No code, pump or enable line crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0).
+   logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[11:0] (logic_rstb, clk, fb, hi, lo, up_long, dn_long, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes the preset codes and ctrl (start and track, no search) through the host port, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening one edge later. The wrapper sets the pump lead to its whole oscillator wait, so pump_en rises with the oscillator. Until the sequencer has started the oscillator, the wrapper drives its outputs with the state the sequencer is about to reach (codes from the preset lines, tank, divider, output, reference and pump enabled, preset closed), so the codes and enables hold from the start of a deck, and the pump of a deck starts from its operating point with en high. logic::cosim_build FOLDER RELEASE_CLOCK builds the library with ngspice vlnggen, and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net, and since up_long and dn_long have no circuit yet a deck ties them to vss there. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 and pump_en crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns) and the preset opening at 99.9 ns. No code, pump-code or enable line, pump_en included, crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0).
 
 Logic fault
    tests/faults/tracker_wrong_way.patch makes the tracker step the band the wrong way. On a patched copy of the branch tclsh bench/pll.tcl logic gave failures = 19 (carry_hunt, drift_down, drift_up, tracker_end and standby_wake_past_hi) and reset_unknowns = 0.
@@ -1113,7 +1140,7 @@ The trapezoidal rule slows the tank by (ωh)²/12, which is 1,316 ppm at 50 step
 
 The pump code comes from ``model/loop_model.py code`` with the lowest and highest KVCO,diff over the trip window on the 50-step ramp and the charge gain of the run pump_3 over the nominal code-3 current (--charge-ratio), as in the model bench. The run length comes from ``model/loop_model.py runlength``, and ``model/loop_model.py compare`` takes the settle run's own edges and gain. Both take the charge gain measured at the chosen code as the pump current. The settle run drives its pump code and run request from sources through 1 kΩ.
 
-In the count run the logic drives the pll instance. logic::cosim_build builds pll_cosim.sv with RELEASE_CLOCK = 10 into the run folder once, before the trim fit, so a failed build stops the bench before its long runs. Every code, the pump code, n31 and the enables come from the wrapper's output vectors through 1 kΩ, and clk, fb, hi and lo feed its input vector, with up_long and dn_long tied to vss. The wrapper's reset is a pulse of its own, low from 0.15 to 1 ns. run rises on clk edge 10, about 76 ns into the deck at tt, and the preset opens with pump_en on the next clk edge. The deck ends 12.5 reference periods after the latest time at which run can rise, since clk's first rising edge falls on the first or the second falling reference edge depending on the divider's operating point. ``model/lock.py count`` reads the release request from the run line of the waveform and counts from there, and the supply current is averaged over the last five of the 12.5 periods after that same crossing.
+In the count run the logic drives the pll instance. logic::cosim_build builds pll_cosim.sv with RELEASE_CLOCK = 10 into the run folder once, before the trim fit, so a failed build stops the bench before its long runs. Every code, the pump code, n31 and the enables come from the wrapper's output vectors through 1 kΩ, and clk, fb, hi and lo feed its input vector, with up_long and dn_long tied to vss. The wrapper's reset is a pulse of its own, low from 0.15 to 1 ns. run rises on clk edge 10, about 76 ns into the deck at tt, and the preset opens on the next clk edge. pump_en is high from the operating point on. The deck ends 12.5 reference periods after the latest time at which run can rise, since clk's first rising edge falls on the first or the second falling reference edge depending on the divider's operating point. ``model/lock.py count`` reads the release request from the run line of the waveform and counts from there, and the supply current is averaged over the last five of the 12.5 periods after that same crossing.
 
 refbuf's coupling node (0.6 pF with 50 kΩ) starts every loop run at the level that the run precharge reaches, read half a nanosecond before a rising reference edge, which is where the loop runs start. Every run measures the reference period drift within three periods of the release request, and the bench stops if it exceeds 0.1 ps. The drift compares periods two apart and leaves out the run's first edge, which follows the operating point.
 
@@ -1349,7 +1376,7 @@ First feedback edge after the release (open)
    In that hand deck, and in a count deck of the earlier form with the same band and trim (run from a source at 6 ns), the first fb edge came 2.64 and 2.56 ns after the reference edge that releases rstb, about 19 to 20 tank cycles, against the 26.4 to 29.5 cycles given under Counter reset. The cause has not been looked for.
 
 Correction sign with the logic (open)
-   The count run with the logic at band 62 gave count_min = count_max = 30 but correction_sign = -1. Its first fb edge came 1.43 ns before the next reference edge and stayed there, while Vd rose by about 95 mV between 80 and 84 ns, before the preset opened, and then moved by less than 15 mV a cycle. The same deck in the earlier form (sources, preset open and pump on from time zero, run at 6 ns, build/loop2/old62) gave the same first edge (-1.41 ns) with Vd falling 756 mV over the ten cycles and correction_sign = 1. The pump therefore does not seem to act in the 47 ns after the logic raises pump_en and opens the preset. The count deck records neither pump_en, preset nor the PFD outputs, so this has not been checked, and a slow start of the pump after en rises is one possible cause. A short deck of the PFD and pump later showed the pump carrying none of its charge for more than 58 ns after en (see "Pump idle after enable").
+   The count run with the logic at band 62 gave count_min = count_max = 30 but correction_sign = -1. Its first fb edge came 1.43 ns before the next reference edge and stayed there, while Vd rose by about 95 mV between 80 and 84 ns, before the preset opened, and then moved by less than 15 mV a cycle. The same deck in the earlier form (sources, preset open and pump on from time zero, run at 6 ns, build/loop2/old62) gave the same first edge (-1.41 ns) with Vd falling 756 mV over the ten cycles and correction_sign = 1. The pump therefore does not seem to act in the 47 ns after the logic raises pump_en and opens the preset. The count deck records neither pump_en, preset nor the PFD outputs, so this has not been checked, and a slow start of the pump after en rises is one possible cause. A short deck of the PFD and pump later showed the pump carrying none of its charge for more than 58 ns after en (see "Pump idle after enable"). The logic now raises pump_en 60 clk cycles before run, and the wrapper drives it high from the deck's start, so the count run's pump starts from its operating point with en high. The count run has not been run again with this logic.
 
 Loop bench over its time limit
    The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt. The count run needs only the 50-step lock point, the pump code and refbuf's coupling level, so it now runs as a second ngspice process beside the 200-step ramp, the settle starts and the settle run, and refbuf's precharge runs beside the logic build and the trim fit (sim::start and sim::finish in bench/sim.tcl). A tt run of that form on a loaded machine took 3,562 s of ngspice CPU and 3,115 s of wall time (build/signoff-r2-tt, before the logic was put into the count run), and gave the figures of the earlier form (lock_error_ps 8.576, counts 30 and 30, sign 1, 22.49 mW).
@@ -1374,7 +1401,7 @@ The time-domain parts step a tri-state PFD on the ref and fb edges, so its chara
 
 The drift ramp runs from -40 to 125 °C at 10 °C/s. Frequency against Vd at the N = 30 lock band is read at -40, 27 and 125 °C with the trim held and joined by a quadratic in temperature, and the band step is the coarse pass's slope at 7.3728 GHz. Vd follows the lock point analytically until it reaches a trip point, and each step is then run cycle by cycle from 1 µs before the trip to 5 µs after the step (longer if the phase error is not back under 20 ps). One segment is run on for 20 µs in the bench (500 µs in make drift) as a cross-check against the analytic lock point.
 
-Relock starts at the wake request from the preset voltages measured with the pump off and the preset closed. The loop is taken to have been locked at either trip point before standby, and the oscillator curve is taken 20 °C warmer or colder, which gives four cases of which the worst is printed. The release lands one reference period after the request with the counter's measured release error on its first fb edge, and the standby leakage difference of vp and vn is added as a constant current. Relock ends when the phase error stays under 20 ps with locked asserted. Each case runs on until 0.5 µs past both that time and the end of the tracker's wait, so a step that falls due after the loop has settled is still seen.
+Relock starts at the wake request from the preset voltages measured with the pump off and the preset closed. The loop is taken to have been locked at either trip point before standby, and the oscillator curve is taken 20 °C warmer or colder, which gives four cases of which the worst is printed. The release lands where the sequencer puts it, after one clk cycle to leave standby, the start wait, one more cycle to raise run and half a reference period to refbuf's flop, with the counter's measured release error on its first fb edge. The start wait is the longer of OSC_WAIT and PUMP_LEAD, read from the parameter defaults in logic/pll_logic.sv, so the release comes 498.5 ns after the request with the 60-cycle pump lead. The standby leakage difference of vp and vn is added as a constant current. Relock ends when the phase error stays under 20 ps with locked asserted. Each case runs on until 0.5 µs past both that time and the end of the tracker's wait, so a step that falls due after the loop has settled is still seen.
 
 The run length for the loop bench is the time after which a 37 ps step (30 ps of start error against 7 ps of offset) stays under 1 ps at 0.8 times the loop gain, plus ten reference cycles. The comparison with the settle run takes the static offset from the mean of its last ten cycles and compares the rest with the model's response to the same step.
 
@@ -1510,6 +1537,35 @@ Relock missed at every corner
    With the release error set to -100 ps and +100 ps in the same parameter files, the worst case was 972 and 968 ns at tt, 1005 and 1038 ns at ss_hot, and 918 ns both ways at ff_cold. drift_lock_losses was 0 at every corner in all these runs, with the same band steps and no hunt.
 
    Note that the model has no limit on Vd. With the measured release errors, Vd swings to between -4.4 and -7.0 V in the first microsecond, far beyond what vp and vn can reach on a 1.2 V supply, and the oscillator curve is extended beyond the -0.76 to -0.03 V that the ramps read. The figures at the measured release error are therefore optimistic. At ±100 ps Vd stays within -0.96 and +0.15 V. The model's lock rule also counts the first window after the release, which the logic discards. Dropping that window left every worst case above unchanged, because the phase error settles after locked is asserted.
+
+Release one period after the wake request
+   The model released the loop one reference period after the wake request, while the sequencer first waits out the oscillator and, since the pump lead, a start of 60 clk cycles. The release now follows the sequencer (498.5 ns), and every relock case moved by the same 494 ns. Figures are from model/loop_model.py bench on copies of the last CI run's model.params, ramp files, header.spice and cells.spice (model, schematic blocks, build/pumpen/ci_model).
+
+   .. list-table:: Relock (ns), release one period after the request / after the sequencer's start
+      :header-rows: 1
+
+      * - Locked at, change
+        - tt
+        - ss_hot
+        - ff_cold
+      * - -0.70 V, +20 °C
+        - 732 / 1227
+        - 618 / 1113
+        - 741 / 1235
+      * - -0.70 V, -20 °C
+        - 1147 / 1642
+        - 1200 / 1695
+        - 1054 / 1548
+      * - -0.12 V, +20 °C
+        - 983 / 1477
+        - 983 / 1477
+        - 983 / 1477
+      * - -0.12 V, -20 °C
+        - 842 / 1337
+        - 863 / 1357
+        - 787 / 1282
+
+   With a start of 32 cycles, the oscillator wait alone, the worst case at tt was 1414 ns. drift_lock_losses stayed 0 at every corner.
 
 Bench time-out with the pll_osc fixture (open)
    Once the vco bench measured the oscillator on pll_osc, the coarse pass and trim fit of a tt model run took 1048 s of ngspice CPU and its ramps 117 to 154 s each, against 130 and 21 to 30 s before. The run was stopped by signoff's 30-minute limit before the model ran, and the bench's limit is now 60 minutes. The bench is over its budget of about 10 CPU-minutes, and most of it is the trim fit.
