@@ -767,7 +767,7 @@ Pump idle after enable (open)
         - 1.014 / 0.733 / 0.660 / 0.659
         - 374 / 383
 
-   gnp was within 3 mV of its level from 95 ns on at every corner. The runs took en at 3.5 ns where it rose at 8.6 ns, and the figures above are corrected for it, which the deck now measures. gpn and gnp were read only every 100 ns, so which node set the late 20 mV figures at tt and ss_hot has not been read out, and a dummy node away from its operating-point level is the likely one. This has not been traced. In the charge runs at tt (lead_tt_1), leads of 40, 80 and 120 ns all left vn taking -79 to -108 fC a cycle against +59 to +171 fC in the reference, a charge error of 237 %, while vp was within 2 % from the second cycle at 80 and 120 ns. At ss_hot (charge_ss_hot) a lead of 350 ns gave vn 0.52 and 0.69 of the reference charge in the first two cycles and 0.88 to 0.98 after, with vp at 1.04 to 1.12, and gpn was 21 mV above the reference's level when the preset opened. A lead of 400 ns gave vn 0.80 and 0.90 and vp 1.05 and 1.14 in the first two cycles, so its largest error was 20 %, and every later cycle was within 10 % (vn 0.91 to 0.98, vp 1.07 to 1.09). The later cycles stayed 7 to 9 % off in both runs, which points to a node slower than gpn. The lead that ss_hot needs is therefore over 400 ns and has not been found. The charge runs at tt from 300 ns on and at ff_cold were not run for lack of time. The logic raises pump_en 60 clk cycles (488 ns) before run, 490 ns before the PFD's release (see "Pump lead" in the logic's section), and en stays low in standby, so the standby supply does not change. Whether 490 ns is enough at ss_hot has not been run. The count run of the loop bench enables the pump from its operating point, the state of the reference runs here, so the 76 ns before run rises there do not have to cover the lead. Counted from time zero alone, 76 ns would cover the lead at no corner. A count run that started the pump from en low would need RELEASE_CLOCK = 50 for a 400 ns lead, which adds about 325 ns of the whole transistor deck, or about 49 CPU-minutes at 9 CPU-seconds a simulated nanosecond.
+   gnp was within 3 mV of its level from 95 ns on at every corner. The runs took en at 3.5 ns where it rose at 8.6 ns, and the figures above are corrected for it. The deck now measures the time of en, and it has not been run since that change. gpn and gnp were read only every 100 ns, so which node set the late 20 mV figures at tt and ss_hot has not been read out, and a dummy node away from its operating-point level is the likely one. This has not been traced. In the charge runs at tt (lead_tt_1), leads of 40, 80 and 120 ns all left vn taking -79 to -108 fC a cycle against +59 to +171 fC in the reference, a charge error of 237 %, while vp was within 2 % from the second cycle at 80 and 120 ns. At ss_hot (charge_ss_hot) a lead of 350 ns gave vn 0.52 and 0.69 of the reference charge in the first two cycles and 0.88 to 0.98 after, with vp at 1.04 to 1.12, and gpn was 21 mV above the reference's level when the preset opened. A lead of 400 ns gave vn 0.80 and 0.90 and vp 1.05 and 1.14 in the first two cycles, so its largest error was 20 %, and every later cycle was within 10 % (vn 0.91 to 0.98, vp 1.07 to 1.09). The later cycles stayed 7 to 9 % off in both runs, which points to a node slower than gpn. The lead that ss_hot needs is therefore over 400 ns and has not been found. The charge runs at tt from 300 ns on and at ff_cold were not run for lack of time. The logic raises pump_en 60 clk cycles (488 ns) before run, 490 ns before the PFD's release (see "Pump lead" in the logic's section), and en stays low in standby, so the standby supply does not change. Whether 490 ns is enough at ss_hot has not been run. The count run of the loop bench enables the pump from its operating point, the state of the reference runs here, so the 76 ns before run rises there do not have to cover the lead. Counted from time zero alone, 76 ns would cover the lead at no corner. A count run that started the pump from en low would need RELEASE_CLOCK = 50 for a 400 ns lead, which adds about 325 ns of the whole transistor deck, or about 49 CPU-minutes at 9 CPU-seconds a simulated nanosecond.
 
 Servo loops without phase margin
    The swing on vn seen in the loop's settle run at ss_hot (see "Oscillation on vn at ss_hot") comes from the vn servo. In bench/pump_alone.sp (fb 10 ps early, code 0, 400 ns) the dummy node dnd swung between 0.54 and 1.07 V with a period of about 12 reference cycles at tt while vn stayed within 0.77 and 0.86 V, and gpn moved by ±20 mV, so the source current and the charge shared from sn changed from cycle to cycle (alone_tt_0). The dummy node and the servo output each act as an integrator, and the load mirrors add poles near 20 MHz. An AC run of the idle pump at tt, code 0, with the loop broken at the servo's dummy input (build/pump3/loop_*, schematic) gave a crossover of 33.6 MHz with -42.6° of phase margin for the vn servo and 67.0 MHz with -21.8° for the vp servo, which matches the peaking between 25 and 80 MHz of the noise runs. A 5 µA, 2 ns kick into both dummy nodes of the idle pump left a limit cycle of 713 mV peak to peak on dnd and 532 mV on dp (st_orig).
