@@ -1048,7 +1048,7 @@ Standby and wake
    Setting standby turns off the tank, divider, output buffer, reference path and pump and lowers run, while the preset stays closed and every register keeps its value. Clearing it starts the oscillator and enables the pump PUMP_LEAD cycles before the end of the wait, then requests the release without a new search, and the preset opens only on the clk edge after run rises.
 
 Logic bench
-   logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code, the plan's filter on each side (23 kΩ, 15 pF, 0.95 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), hi and lo compare Vd with -0.70 and -0.12 V on clk, and up_long or dn_long rises when the PFD has held UP or DN for 500 ps. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 10.1 to 14.5 MHz at the bands that hold the N = 30 and 31 targets. KVCO is the 40.3 MHz/V of the lock point at tt, and an assumed 33 and 28 MHz/V at ss_hot and ff_cold, where none has been measured.
+   logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code times the PFD's charge gain of 2.3 (the pump runs give 2.1 to 3.0), the filter of circuits/filter.spice on each side (11.7 kΩ, 30 pF, 1.9 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), hi and lo compare Vd with -0.70 and -0.12 V on clk, and up_long or dn_long rises when the PFD has held UP or DN for 500 ps. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 10.1 to 14.5 MHz at the bands that hold the N = 30 and 31 targets. KVCO is the 40.3 MHz/V of the lock point at tt, and an assumed 33 and 28 MHz/V at ss_hot and ff_cold, where none has been measured.
 
    At every clk edge the bench checks that the pump is on with the preset closed only while run is low or in the release cycle, after which the preset must open, that pump_en led run by at least 49 cycles (400 ns, a lead known to fall short at ss_hot) at every release, that the pump is off with the tank off, that the preset never opens before the release, that the preset is closed while busy, that locked is never asserted within 28 cycles of a long pulse or of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of either. Every case starts with a reset, during which every output must hold its reset value. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled.
 

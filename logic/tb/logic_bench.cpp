@@ -20,10 +20,12 @@ constexpr double reference_hz = 245.76e6;
 constexpr double reference_period = 1.0 / reference_hz;
 constexpr double clock_period = 2.0 * reference_period;
 
-// loop values of the plan, each side of the differential filter
-constexpr double filter_r = 23e3;
-constexpr double filter_c1 = 15e-12;
-constexpr double filter_c2 = 0.95e-12;
+// each side of the differential filter, as in circuits/filter.spice
+constexpr double filter_r = 11.7e3;
+constexpr double filter_c1 = 30e-12;
+constexpr double filter_c2 = 1.9e-12;
+// the PFD delivers about this many times the pump's nominal charge per radian (2.29 at ss_hot)
+constexpr double charge_gain = 2.3;
 constexpr double preset_r = 5e3;
 constexpr double vd_centre = -0.4;
 constexpr double vd_low = -0.8;
@@ -316,7 +318,7 @@ private:
         }
     }
 
-    double pump_current() const { return 160e-6 * std::pow(1.12, static_cast<int>(logic->icp)); }
+    double pump_current() const { return charge_gain * 160e-6 * std::pow(1.12, static_cast<int>(logic->icp)); }
 
     bool oscillating() const { return logic->tank_en && logic->div_en && oscillator_on >= 0 && now - oscillator_on >= oscillator_start; }
 
