@@ -187,18 +187,18 @@ def test_missing_edges_file_fails(tmp_path):
 # filter from the netlist
 
 def test_filter_of_the_committed_netlist():
-    # ngspice .op and .ac of the kit's rppd and cap_cmim at typ, 27 C: 22987 ohm, 7.509 + 0.9528 pF
+    # ngspice .op and .ac of the kit's rppd and cap_cmim at typ, 27 C: 11529 ohm, 7.509 + 1.9035 pF
     filt = model.read_filter(ROOT / "circuits" / "filter.spice")
-    assert filt["r"] == pytest.approx(22987, rel=1e-3)
-    assert filt["c1"] == pytest.approx(2 * 7.509e-12, rel=1e-3)
-    assert filt["c2"] == pytest.approx(0.9528e-12, rel=1e-3)
+    assert filt["r"] == pytest.approx(11529, rel=1e-3)
+    assert filt["c1"] == pytest.approx(4 * 7.509e-12, rel=1e-3)
+    assert filt["c2"] == pytest.approx(1.9035e-12, rel=1e-3)
 
 
 def test_filter_at_the_slow_corner():
-    # the same deck at res_wcs, cap_wcs and 125 C gave 25789 ohm and 8.259 + 1.048 pF
+    # the same deck at res_wcs, cap_wcs and 125 C gave 12926 ohm and 8.262 + 2.094 pF
     filt = model.read_filter(ROOT / "circuits" / "filter.spice", {"res": "wcs", "cap": "wcs", "temp": 125})
-    assert filt["r"] == pytest.approx(25789, rel=1e-3)
-    assert filt["c2"] == pytest.approx(1.048e-12, rel=2e-3)
+    assert filt["r"] == pytest.approx(12926, rel=1e-3)
+    assert filt["c2"] == pytest.approx(2.094e-12, rel=2e-3)
 
 
 def test_filter_resistor_drawn_in_two_pieces(tmp_path):
