@@ -195,6 +195,23 @@ public:
         return START | (test.track ? TRACK : 0) | (test.n == 31 ? N31 : 0) | (test.search ? SEARCH : 0);
     }
 
+    // from reset to a lock held for 5 us
+    void lock_from_reset() {
+        reset(20e-9);
+        program(base_ctrl());
+        run_until([&] { return logic->locked || logic->cal_fail; }, 400e-6, "lock");
+        run_for(5e-6);
+    }
+
+    // standby, with the band watched while the tank is off
+    void sleep() {
+        write(CTRL, base_ctrl() | STANDBY);
+        settle_host();
+        run_for(3 * clock_period);
+        standby_band = logic->band;
+        standby_watch = true;
+    }
+
     void reset(double length) {
         logic->rstb = 0;
         logic->eval();
@@ -770,17 +787,10 @@ void standby(const BandTable &table) {
     test.name = "standby_wake";
     test.table = &table;
     Bench bench(test, failures);
-    bench.reset(20e-9);
-    bench.program(bench.base_ctrl());
-    bench.run_until([&] { return bench.logic->locked || bench.logic->cal_fail; }, 400e-6, "lock");
-    bench.run_for(5e-6);
+    bench.lock_from_reset();
     int band = bench.logic->band;
     int dacs = bench.logic->dac_p1 | bench.logic->dac_p2 << 6 | bench.logic->dac_n1 << 12 | bench.logic->dac_n2 << 18;
-    bench.write(CTRL, bench.base_ctrl() | STANDBY);
-    bench.settle_host();
-    bench.run_for(3 * clock_period);
-    bench.standby_band = band;
-    bench.standby_watch = true;
+    bench.sleep();
     bench.run_for(15e-6);
     // the tank falls 5 MHz while it sleeps, about 10 C of warming
     test.offset_hz = -5e6;
@@ -817,17 +827,9 @@ void standby_hi(const BandTable &table, const std::string &name, double vd_wake,
     test.name = name;
     test.table = &table;
     Bench bench(test, failures);
-    bench.reset(20e-9);
-    bench.program(bench.base_ctrl());
-    bench.run_until([&] { return bench.logic->locked || bench.logic->cal_fail; }, 400e-6, "lock");
-    bench.run_for(5e-6);
-    int band = bench.logic->band;
+    bench.lock_from_reset();
     double vd_locked = bench.vd();
-    bench.write(CTRL, bench.base_ctrl() | STANDBY);
-    bench.settle_host();
-    bench.run_for(3 * clock_period);
-    bench.standby_band = band;
-    bench.standby_watch = true;
+    bench.sleep();
     test.offset_hz = table.kvco * (vd_locked - vd_wake);
     test.start_error = start_error;
     bench.run_for(20e-6);
