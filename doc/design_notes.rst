@@ -1388,14 +1388,20 @@ Trim fit at ff_cold (open)
 Loop gain from the nominal pump current
    The bench chose the code and sized the run length and the comparison from the nominal current, while the PFD and pump deliver 2.6 (ss_hot) to 3.2 (ff_cold) times that charge a unit of phase error at code 3. At ss_hot the signoff run used code 1 and model_error_pct was 36.4 %, and the same settle run compared at the measured 470.6 µA gives 24.0 %. The ff_cold settle run by hand gives 46.7 % when compared at the nominal 160 µA and 12.1 % at the measured 536 µA. The bench now measures the charge gain with model::pump_run, as the model bench does, chooses the code from it and passes the measured gain to runlength and compare. Even code 0 leaves Icp·KVCO at 2.2 to 2.6 times the plan's 7,600 µA·MHz/V at both corners, which stays with the PFD gain (see "PFD gain of about 2").
 
-Oscillation on vn at ss_hot (open)
+Oscillation on vn at ss_hot
    At ss_hot the settle run's phase error does not settle. After the first undershoot it swings by about ±4 ps around -10 to -13 ps with a period of about 20 reference cycles (12 MHz), at code 1 (18.26 ps) and at code 0 (11.29 ps) alike. The lines written in the settle by hand show vn swinging between 0.53 and 0.64 V at that period while vp holds within about 10 mV, and the common mode falling from 0.548 to 0.382 V over 600 ns against vcm = 0.536 V. The pump alone (pfd, pump, filter and bias with fb 10 ps early, code 0, no loop, 400 ns) shows the same swing of about ±35 mV on vn with vp smooth, at ss_hot from about 25 reference cycles on and at tt from about 20. The cause lies in the pump's vn side or its CMFB and has not been traced further. The model's step response at the measured charge gain and 47.6 MHz/V shows no such oscillation (phase margin 45.4° at code 1 and 47.6° at code 0, bandwidth 7.9 and 7.2 MHz). This is in the pump and is left to its owner. The pump-alone swing was later traced to the vn servo (see "Servo loops without phase margin"), where the fix that was tried moved the static offset and was not kept.
 
-Count run far from lock at the outer corners (open)
+   The swing was the vn servo ringing without phase margin (see "Servo loops without phase margin"). With the caps from each dummy node to its servo output and the halved filter, the settle run at ss_hot gave lock_error_ps = 3.278, against 10 ps allowed (signoff sim of the loop bench on commit 40affea, build/check-loop-ss_hot, schematic).
+
+Count run far from lock at the outer corners
    The count runs started with the feedback edge 1.19 ns (ss_hot) and 1.61 ns (ff_cold) early, and Vd fell by 942 and 850 mV over the ten counted cycles. The counts were still 30 in every cycle and the correction sign right. This is the counter's release latency already listed as open, and lies in the count run, which is not changed here.
 
-Model agreement at tt (open)
+   With the counter's new reset state (see "First feedback edge after release") the count run's first error was +192 ps at tt and +416 ps at ss_hot, Vd moved by 57 and 45 mV over the ten counted cycles, and both runs counted 30 in every cycle with correction_sign = 1 (signoff sim of the loop bench on commit 40affea, build/check-loop-CORNER, schematic). Those count runs had the earlier logic, which raised pump_en with the release.
+
+Model agreement at tt
    In the tt run with the logic (build/signoff-loop2-b) model_error_pct is 38.98 %, over the specification's 20 %, at band 62 with code 2 and the settle-run lock point at -0.619 V, near the lo trip point. The transistor loop settles faster than the model. Of a 37.6 ps step (the first error less the static offset of -7.64 ps) it keeps 2.4 ps after 20 cycles, where the model keeps 14.2 ps. With 225 µA in the model in place of the 200.7 µA of code 2 the gap is 33.3 %. The earlier 16.09 % was at band 57 with code 3.
+
+   With the halved filter and the measured charge gain, model_error_pct was 5.34 % at tt and 3.47 % at ss_hot (signoff sim of the loop bench on commit 40affea, build/check-loop-CORNER, schematic).
 
 Band guess from an earlier tree
    The first run of the new band guess (build/signoff-loop2) also took off a 73 MHz gap between the lock-point deck and the coarse table, read from the earlier tree's runs (band 64 guessed, band 57 locked). It guessed band 56, whose ramp missed the target, and the next ramp found band 62 at -0.376 V, so 243 s went to a wasted ramp. In this tree the lock-point deck read 6 MHz above the coarse table at band 62. The gap was dropped, and the coarse table with the slow-down and the gain alone gives code 61.85, which the second run used without a move.
@@ -1406,8 +1412,10 @@ Preset closed before the release
 First feedback edge after the release (open)
    In that hand deck, and in a count deck of the earlier form with the same band and trim (run from a source at 6 ns), the first fb edge came 2.64 and 2.56 ns after the reference edge that releases rstb, about 19 to 20 tank cycles, against the 26.4 to 29.5 cycles given under Counter reset. The cause has not been looked for.
 
-Correction sign with the logic (open)
+Correction sign with the logic
    The count run with the logic at band 62 gave count_min = count_max = 30 but correction_sign = -1. Its first fb edge came 1.43 ns before the next reference edge and stayed there, while Vd rose by about 95 mV between 80 and 84 ns, before the preset opened, and then moved by less than 15 mV a cycle. The same deck in the earlier form (sources, preset open and pump on from time zero, run at 6 ns, build/loop2/old62) gave the same first edge (-1.41 ns) with Vd falling 756 mV over the ten cycles and correction_sign = 1. The pump therefore does not seem to act in the 47 ns after the logic raises pump_en and opens the preset. The count deck records neither pump_en, preset nor the PFD outputs, so this has not been checked, and a slow start of the pump after en rises is one possible cause. A short deck of the PFD and pump later showed the pump carrying none of its charge for more than 58 ns after en (see "Pump idle after enable"). The logic now raises pump_en 60 clk cycles before run, and the wrapper drives it high from the deck's start, so the count run's pump starts from its operating point with en high. The count run has not been run again with this logic.
+
+   Two changes act on this since. The feedback edge now comes late rather than early after the release, so the first pulses are up pulses of about 0.2 to 0.4 ns, and the logic raises pump_en 60 clk cycles before the release (see "Pump lead"), so in the count run the pump starts from its operating point. The check runs at tt and ss_hot, which had only the first change, gave correction_sign = 1 (signoff sim of the loop bench on commit 40affea, build/check-loop-CORNER, schematic).
 
 Loop bench over its time limit
    The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt. The count run needs only the 50-step lock point, the pump code and refbuf's coupling level, so it now runs as a second ngspice process beside the 200-step ramp, the settle starts and the settle run, and refbuf's precharge runs beside the logic build and the trim fit (sim::start and sim::finish in bench/sim.tcl). A tt run of that form on a loaded machine took 3,562 s of ngspice CPU and 3,115 s of wall time (build/signoff-r2-tt, before the logic was put into the count run), and gave the figures of the earlier form (lock_error_ps 8.576, counts 30 and 30, sign 1, 22.49 mW).
