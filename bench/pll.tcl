@@ -12,7 +12,11 @@ source [file join $here logic.tcl]
 set bench [lindex $argv 0]
 set start [clock milliseconds]
 switch -- $bench {
-    vco { vco::main }
+    vco {
+        # the vco runs yield the cores to the loop and model runs, whose chains are longer
+        set sim::niceness 10
+        vco::main
+    }
     loop { loop::main }
     model { model::main }
     noise { noise::main }

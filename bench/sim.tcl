@@ -4,6 +4,7 @@ namespace eval sim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
     variable cpu 0.0
+    variable niceness 0
 }
 
 proc sim::corner {} {
@@ -63,7 +64,12 @@ proc sim::start {name body {temp ""}} {
     set log [file join $dir $name.log]
     set here [pwd]
     cd $dir
-    set channel [open |[list /usr/bin/time -f "cpu_seconds %U %S" -o $name.time ngspice -b $path >& $log] w]
+    variable niceness
+    set command [list /usr/bin/time -f "cpu_seconds %U %S" -o $name.time ngspice -b $path]
+    if {$niceness > 0} {
+        set command [list nice -n $niceness {*}$command]
+    }
+    set channel [open |[list {*}$command >& $log] w]
     cd $here
     list $name $channel
 }
