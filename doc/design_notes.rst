@@ -1423,6 +1423,8 @@ Loop bench over its time limit
 Runs queued behind the vco bench
    signoff queues a configuration's runs in the order of the rows of the locked limits file, so the three loop runs, whose rows come last, waited for the fourteen vco runs and the three model runs. A CI run with eight workers had the loop runs at tt and ss_hot start 42 minutes in, and ff_cold later still. From the runs' CPU so far, the whole CI would have ended near 116 minutes, so that run was stopped 48 minutes in, and .ci/run now gives signoff three workers a core, so every bench run starts at once and the cores are shared by time-slicing. The loop runs then end near the total CPU over eight cores instead of after the queue.
 
+   With the filter at half the plan's impedance the settle runs grew to about 1 µs, and in the CI run on a clean clone of 0fc2cd9 the loop run at ff_cold had reached only its 200-step lock point 79 minutes in, because 24 runs shared the 8 cores alike. The vco bench now runs its ngspice at niceness 10, so the loop and model runs, whose chains of dependent runs are the longest, take the cores first and the vco runs fill the rest. The figures do not change. This has not yet been timed in a whole CI run.
+
 Phase-domain model
 ------------------
 
