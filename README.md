@@ -35,63 +35,64 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-Schematic figures from the CI run of `signoff run signoff/pll.toml` on this revision (.ci/run on a clean clone of 0e81ce4; the later commits change only documents and signoff/pending), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
+Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on a clean clone of 0fc2cd9; the later commits change the logic bench's code layout, the niceness of the vco runs and documents only), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Low end of the band set holding 7.3728 GHz | 7.167 GHz | 7.152 GHz | 7.174 GHz | at most 7.32 GHz | vco bench, transistors |
-| High end of that band set | 7.860 GHz | 7.853 GHz | 7.860 GHz | at least 7.68 GHz | vco bench, transistors |
-| Least band overlap | 57.71 % | 57.15 % | 58.92 % | at least 25 % | vco bench, transistors |
-| Largest band step, 7.2 to 7.8 GHz | 13.73 MHz | 15.80 MHz | 11.92 MHz | at most 20 MHz | vco bench, transistors |
-| Band edges: largest gap between read and predicted codes | 0.44 MHz | 0.17 MHz | 0.07 MHz | stops above 1 MHz | vco bench, transistors |
-| KVCO,diff mean over the central 60 % | 36.6 MHz/V | 41.5 MHz/V | 32.7 MHz/V | | vco bench, transistors |
-| KVCO,diff deviation after trim, at the corner / -40 °C / 125 °C | 4.30 / 4.54 / 4.74 % | 3.09 / 7.82 / 3.09 % | 5.49 / 5.49 / 9.62 % | at most 30 % | vco bench, transistors, trim held from the corner's temperature |
-| KVCO,CM against KVCO,diff | 7.1 % | 16.8 % | 1.3 % | at most 20 % (stretch) | vco bench, transistors |
-| Peak KVCO,diff against one common turn-on | 0.64 | 0.65 | 0.69 | at most 0.5 (stretch) | vco bench, transistors |
-| Trip window over the largest band step | 1.53 | 1.52 | 1.57 | at least 1.25 (plan) | vco bench, transistors |
-| Least band overlap over five mismatch samples | 47.74 % (47.74 to 61.37) | | | at least 25 % | vco bench, transistors |
-| Closed-loop bandwidth, worst over N = 30, 31 and the trip window | 6.55 MHz | 6.72 MHz | 6.27 MHz | 2 to 4 MHz | model bench, model |
-| Phase margin, worst over the same cases | 53.9° | 49.4° | 57.4° | at least 50° | model bench, model |
-| Integrated jitter, 10 kHz to 30 MHz (estimate) | 144 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
+| Low end of the band set holding 7.3728 GHz | 7.167 GHz | 7.152 GHz | 7.175 GHz | at most 7.32 GHz | vco bench, transistors |
+| High end of that band set | 7.860 GHz | 7.852 GHz | 7.861 GHz | at least 7.68 GHz | vco bench, transistors |
+| Least band overlap | 57.65 % | 57.63 % | 58.74 % | at least 25 % | vco bench, transistors |
+| Largest band step, 7.2 to 7.8 GHz | 13.73 MHz | 15.78 MHz | 11.92 MHz | at most 20 MHz | vco bench, transistors |
+| Band edges: largest gap between read and predicted codes | 0.44 MHz | 0.17 MHz | 0.09 MHz | stops above 1 MHz | vco bench, transistors |
+| KVCO,diff mean over the central 60 % | 36.6 MHz/V | 41.8 MHz/V | 32.8 MHz/V |  | vco bench, transistors |
+| KVCO,diff deviation after trim, at the corner / -40 °C / 125 °C | 4.28 / 4.74 / 5.79 % | 2.38 / 6.37 / 2.38 % | 5.64 / 5.64 / 8.34 % | at most 30 % | vco bench, transistors, trim held from the corner's temperature |
+| KVCO,CM against KVCO,diff | 7.1 % | 9.0 % | 11.4 % | at most 20 % (stretch) | vco bench, transistors |
+| Peak KVCO,diff against one common turn-on | 0.65 | 0.65 | 0.69 | at most 0.5 (stretch) | vco bench, transistors |
+| Trip window over the largest band step | 1.53 | 1.53 | 1.57 | at least 1.25 (plan) | vco bench, transistors |
+| Least band overlap over five mismatch samples | 47.75 % (47.75 to 61.43) |  |  | at least 25 % | vco bench, transistors |
+| Closed-loop bandwidth over N = 30, 31 and the trip window | 2.67 to 3.14 MHz | 2.93 to 3.39 MHz | 2.58 to 3.08 MHz | 2 to 4 MHz | model bench, model |
+| Phase margin, worst over the same cases | 61.1° | 59.9° | 60.1° | at least 50° | model bench, model |
+| Integrated jitter, 10 kHz to 30 MHz (estimate) | 184 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
 | Lock losses over the -40 to 125 °C ramp | 0 | 0 | 0 | 0 | model bench, model |
-| Relock from standby after 20 °C | 8944 ns | 9062 ns | 8860 ns | at most 2000 ns | model bench, model |
+| Relock from standby after 20 °C | 1731 ns | 1878 ns | 1617 ns | at most 2000 ns | model bench, model |
 | Pump code chosen | 0 | 0 | 0 |  | loop bench |
-| Largest phase error, last ten reference cycles | 4.413 ps | 12.930 ps | 2.493 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
-| Fewest tank cycles in a reference cycle | 30 | stopped: reference drift 0.131 ps at release | 30 | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
-| Most tank cycles in a reference cycle | 30 | stopped: reference drift 0.131 ps at release | 30 | 30 | loop bench, run count |
-| Correction sign | -1 | stopped: reference drift 0.131 ps at release | -1 | 1 | loop bench, run count |
-| Power, locked, with the converter load | 21.79 mW | stopped: reference drift 0.131 ps at release | 25.25 mW | at most 36 mW at tt | loop bench, run count |
-| Model against transistors on the phase step | 9.8 % | stopped: reference drift 0.131 ps at release | 12.6 % | at most 20 % | loop bench, settle run against the model |
+| Largest phase error, last ten reference cycles | 4.191 ps | 3.278 ps | 4.795 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Fewest tank cycles in a reference cycle | 30 | 30 | 30 | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
+| Most tank cycles in a reference cycle | 30 | 30 | 30 | 30 | loop bench, run count |
+| Correction sign | 1 | 1 | 1 | 1 | loop bench, run count |
+| First phase error of the count run | +192 ps | +416 ps | +1 ps |  | loop bench, run count |
+| Power, locked, with the converter load | 22.19 mW | 18.65 mW | 25.74 mW | at most 36 mW at tt | loop bench, run count |
+| Model against transistors on the phase step | 5.3 % | 3.5 % | 10.5 % | at most 20 % | loop bench, settle run against the model |
 | Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL with the loop as a model), Icarus reset test |
-| Whole CI wall time | 89 min (5328 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 0e81ce4 |
+| Whole CI wall time | 111 min (6648 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 0fc2cd9 |
 
-ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores (the logic bench's CPU is Verilator, its own bench and Icarus):
+ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores (the logic bench's CPU is Verilator, its own bench and Icarus). The vco runs have since been moved to niceness 10, so that the loop and model chains take the cores first, and that has not yet been timed in a whole CI run.
 
 | Bench run | CPU and wall |
 |---|---|
-| logic/tt | verilator 23.5 s, logic_bench 1.6 s, iverilog 0.0 s, vvp 1.9 s, wall 81 s |
-| loop/ff_cold | ngspice 3942.7 s, wall 5208 s |
-| loop/ss_hot | no cpu line, since the bench stopped on the reference drift at release; its runs' .time files sum to 3584.0 s of ngspice |
-| loop/tt | ngspice 3369.8 s, wall 4559 s |
-| model/ff_cold | ngspice 2156.0 s, wall 4445 s |
-| model/ss_hot | ngspice 1814.5 s, wall 4029 s |
-| model/tt | ngspice 1833.5 s, wall 4011 s |
-| vco/ff_cold | ngspice 2241.5 s, wall 4519 s |
-| vco/ff_cold_temp_-40 | ngspice 2229.2 s, wall 4501 s |
-| vco/ff_cold_temp_125 | ngspice 1328.7 s, wall 3233 s |
-| vco/ss_hot | ngspice 1969.7 s, wall 4230 s |
-| vco/ss_hot_temp_-40 | ngspice 1110.5 s, wall 2832 s |
-| vco/ss_hot_temp_125 | ngspice 1955.5 s, wall 4176 s |
-| vco/tt | ngspice 1766.0 s, wall 3940 s |
-| vco/tt_sample_1 | ngspice 1152.0 s, wall 2923 s |
-| vco/tt_sample_2 | ngspice 1193.7 s, wall 2952 s |
-| vco/tt_sample_3 | ngspice 1181.4 s, wall 2940 s |
-| vco/tt_sample_4 | ngspice 1122.8 s, wall 2853 s |
-| vco/tt_sample_5 | ngspice 1174.9 s, wall 2938 s |
-| vco/tt_temp_-40 | ngspice 930.5 s, wall 2398 s |
-| vco/tt_temp_125 | ngspice 939.4 s, wall 2433 s |
+| logic/tt | verilator 30.7 s, logic_bench 2.1 s, iverilog 0.0 s, vvp 1.8 s, wall 113 s |
+| loop/ff_cold | ngspice 5066.0 s, wall 6477 s |
+| loop/ss_hot | ngspice 4732.5 s, wall 6099 s |
+| loop/tt | ngspice 4240.9 s, wall 5553 s |
+| model/ff_cold | ngspice 2370.6 s, wall 4852 s |
+| model/ss_hot | ngspice 1851.1 s, wall 4163 s |
+| model/tt | ngspice 1998.4 s, wall 4442 s |
+| vco/ff_cold | ngspice 2426.6 s, wall 4939 s |
+| vco/ff_cold_temp_-40 | ngspice 2450.5 s, wall 4938 s |
+| vco/ff_cold_temp_125 | ngspice 1341.4 s, wall 3338 s |
+| vco/ss_hot | ngspice 2044.7 s, wall 4473 s |
+| vco/ss_hot_temp_-40 | ngspice 1078.3 s, wall 2855 s |
+| vco/ss_hot_temp_125 | ngspice 2034.7 s, wall 4459 s |
+| vco/tt | ngspice 1894.7 s, wall 4284 s |
+| vco/tt_sample_1 | ngspice 1177.9 s, wall 3040 s |
+| vco/tt_sample_2 | ngspice 1203.7 s, wall 3113 s |
+| vco/tt_sample_3 | ngspice 1190.1 s, wall 3102 s |
+| vco/tt_sample_4 | ngspice 1141.6 s, wall 2983 s |
+| vco/tt_sample_5 | ngspice 1189.7 s, wall 3102 s |
+| vco/tt_temp_-40 | ngspice 976.9 s, wall 2599 s |
+| vco/tt_temp_125 | ngspice 971.9 s, wall 2629 s |
 
-The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 9 s of CPU a simulated nanosecond, so a 1 µs run would take about 2.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: a settle run of the length the model gives (0.6 to 1 µs), with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and a count run of the whole transistor deck, started in lock, in which the logic (through d_cosim) writes the band, trim and pump codes, raises the enables and requests the release, and which counts ten reference cycles from that request. The pump code is chosen from the gain over the trip window and the charge gain measured at the corner.
+The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 9 s of CPU a simulated nanosecond, so a 1 µs run would take about 2.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: a settle run of the length the model gives (0.87 to 1.03 µs), with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and a count run of the whole transistor deck, started in lock, in which the logic (through d_cosim) writes the band, trim and pump codes, raises the enables and requests the release, and which counts ten reference cycles from that request. The pump code is chosen from the gain over the trip window and the charge gain measured at the corner.
 
 ## Use
 
