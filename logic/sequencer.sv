@@ -43,6 +43,8 @@ module sequencer #(
     logic        calibrated;
     logic        running;
     logic        pump_lead;
+    logic        search_due;
+    logic [8:0]  start_timer;
 
     // The pump's servos take about 400 ns from en to reach their levels, so en rises the
     // lead ahead of a release while the preset holds the lines and the PFD is in reset.
@@ -50,7 +52,9 @@ module sequencer #(
     localparam int START_WAIT = PUMP_LEAD > OSC_WAIT ? PUMP_LEAD : OSC_WAIT;
 
     assign running = next == START || next == SEARCH || next == PAUSE || next == RELEASE || next == ACTIVE;
-    assign pump_lead = (next == START && !(search && !calibrated) && next_timer < 9'(PUMP_LEAD))
+    assign search_due  = search && !calibrated;
+    assign start_timer = search_due ? 9'(OSC_WAIT - 1) : 9'(START_WAIT - 1);
+    assign pump_lead   = (next == START && !search_due && next_timer < 9'(PUMP_LEAD))
         || (next == PAUSE && next_timer < 9'(PUMP_LEAD));
 
     always_comb begin
@@ -68,12 +72,12 @@ module sequencer #(
                     next = STANDBY;
                 end else if (timer == 0) begin
                     next       = START;
-                    next_timer = (search && !calibrated) ? 9'(OSC_WAIT - 1) : 9'(START_WAIT - 1);
+                    next_timer = start_timer;
                 end
             START:
                 if (standby) begin
                     next = STANDBY;
-                end else if (timer == 0 && search && !calibrated) begin
+                end else if (timer == 0 && search_due) begin
                     next = SEARCH;
                 end else if (timer == 0) begin
                     next = RELEASE;
@@ -104,7 +108,7 @@ module sequencer #(
             STANDBY:
                 if (!standby) begin
                     next       = START;
-                    next_timer = (search && !calibrated) ? 9'(OSC_WAIT - 1) : 9'(START_WAIT - 1);
+                    next_timer = start_timer;
                 end
             default: ;
         endcase

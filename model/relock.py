@@ -86,8 +86,9 @@ def case(osc, filt, icp, n, temp, edge, change, preset_vd, reset_s, leak_a, rele
 def relock(osc, filt, icp, n, temp, preset_vd, reset_s, leak_a, release_error_s, trips=TRIPS,
            change=CHANGE_C, fref=REFERENCE_HZ, horizon=HORIZON_S, log=print):
     """Worst relock time over both trip edges and both signs of the change; None if any case fails."""
-    release = release_delay(start_wait(), fref)
-    log(f"release {release * 1e9:.1f} ns after the wake request, {start_wait()} clk cycles in START (model)")
+    wait = start_wait()
+    release = release_delay(wait, fref)
+    log(f"release {release * 1e9:.1f} ns after the wake request, {wait} clk cycles in START (model)")
     worst = 0.0
     for edge in trips:
         for sign in (1, -1):
