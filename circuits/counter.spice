@@ -5,9 +5,9 @@
 * rstb low presets a2 m2 a3 m3 to 0 0 0 1, so fb and modout rest low. With cell 1 held at
 * a1 m1 = 0 1 the first fb edge comes 25.5 tank cycles after the first edge of cell 0 (26.5 at
 * n = 31), twelve more than from 1 0 and 0 0 0 0, which brings it near the next reference edge
-* at the pfd. The prescaler holds ck high meanwhile. run is
-* rstb latched while ck is low and cleared at once by rstb low, so the release waits for the
-* first low phase of ck and ckg never gets a runt pulse.
+* at the pfd. The prescaler holds ck high meanwhile. run is rstb latched while ck is low and
+* cleared at once by rstb low, so the release waits for the first low phase of ck and ckg
+* never gets a runt pulse.
 xckbp ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xckbn ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlp1 runb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
