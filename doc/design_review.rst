@@ -245,3 +245,128 @@ The first closed loop on transistors, locked at tt, was read as netlists, as ben
      - CI
      - As R13.
      - CI wall time and each bench's CPU in the README.
+
+Review of the loop at three corners
+-----------------------------------
+
+The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count row met in a clean-clone CI run, was read by two engineers, one taking the circuits, the plan changes and the open items, the other the benches, the model and the tests, asking whether each figure is what its row defines. A third priced the sign-off's CPU from that run's timing files and a few short timing runs. No circuit of the project was run beyond those timing runs and a check of T6 with bench/pfd_pump.sp at nine phase offsets at tt. T1 was confirmed on a synthetic waveform. T6 to T9 and Q3 read the plan changes made after the previous review: the filter at half the plan's impedance (11.7 kΩ, 30 pF and 1.9 pF a side), the 60-cycle pump lead before the release and the tracker's 64-cycle wait after it. An open row names the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - T1
+     - The count run counted tank edges between consecutive feedback edges, which only repeats the divider's ratio, so an open loop, or a tank 1 % off with a working divide-by-30, read a count of 30 in every cycle.
+     - binding
+     - Fixed. The count run counts tank cycles in each reference period, between reference edges, with its window starting mid-way between tank edges, and prints the tank's mean frequency error over the ten cycles.
+     - Rows lock_count_low and lock_count_high; a tank 1 % off with a correct divider in tests/test_lock.py, which must fail.
+   * - T2
+     - The count run's correction_sign was the sign of the Vd change times the sign of the mean error. The preset, closed until the sequencer's ACTIVE state, pulls Vd toward -0.41 V, and C2 relaxes toward C1 once it opens, so Vd moves with no pump action and a dead pump could pass.
+     - binding
+     - Fixed. The sign is judged from each cycle's pump charge on vp and vn, after the preset has opened and the C2 split has decayed.
+     - Row lock_sign; a Vd move with no pump charge in tests/test_lock.py, which must fail.
+   * - T3
+     - Nothing checked what the logic wrote in the whole-deck run. The wrapper drove the same codes and every enable before tank_en, and the data file held no code or enable net, so a wrong band, trim or pump register still counted 30 with a sign of +1.
+     - binding
+     - Fixed. The count run reads back the codes and enables that the logic drives. It fails unless the codes after the hand-over equal those the logic was given and hold while locked, and unless the enables rise from the logic during the run.
+     - Rows lock_count_low, lock_count_high and lock_sign, with the codes read printed in the loop bench's log; a wrong band code in tests/test_lock.py, which must fail.
+   * - T4
+     - The model's trips (-0.70 and -0.12 V), one band step for every band (bit 0's 11.7 MHz also for the carry from 63 to 64), a release error from a typed 0.5 V sine at one tank phase, the coil's L and R and the tracker's constants were typed in.
+     - binding
+     - Fixed in the model. These inputs are read from the corner's runs, the netlists and the RTL.
+     - Rows drift_lock, relock and loop_bandwidth; tests in tests/test_loop_model.py and tests/test_drift_relock.py, where a changed parameter in the RTL or a netlist must move the model.
+   * - T5
+     - Relock ran at the corner's temperature ±20 °C, so ss_hot reached 145 °C and ff_cold -60 °C on a quadratic extrapolated from three ramps. The pump's gain, reset pulse and leakage stayed at the corner's temperature over the whole drift ramp.
+     - binding
+     - Fixed in the model. Relock at the ends runs from 105 to 125 °C and from -20 to -40 °C, and pump runs at the ramp's ends feed the drift model.
+     - Rows relock and drift_lock; tests/test_drift_relock.py.
+   * - T6
+     - The PFD gives 2.1 to 3.2 times the nominal charge for errors of tens of ps and falls toward nominal above about 100 ps, so the halved filter fits the small signal only. In bench/pfd_pump.sp at tt, code 3 (225 µA), the gain was 2.34 and 2.67 at +20 and -20 ps, about 1.7 at ±100 ps and 1.2 at ±300 ps. A wake at ss_hot starts 430 to 560 ps out at about half the modelled gain, so relock comes near 3 µs by hand, against 1878 ns from a linear model with no Vd clamp. The pump code is already 0 at every corner.
+     - binding
+     - Open, for the PFD with a linear charge gain and the pump bench. The charge a radian is to be linear within 10 % from ±20 to ±500 ps and within 1.3 times nominal, the filter and code are chosen again from that gain, and the model takes the charge against error over ±1 ns and clamps Vd.
+     - The pump bench's charge gain at ±20, ±100 and ±500 ps at every corner; row relock; model agreement on a 300 ps step, outside CI.
+   * - T7
+     - The CMFB sources at most 2.5 µA a line against about 6 µA of switching loss from the clipped upb and dnb, so the common mode falls 96 mV at tt and 126 mV at ss_hot in 300 ns. The lo trip follows the common mode at about -2 mV per mV, which brings the window over the largest band step to 1.0 at tt and 0.8 at ss_hot, and every n/p pair splits. No bench showed it, because the vco bench forces vp and vn about vcm and the settle run's oscillator follows Vd alone.
+     - binding
+     - Open, for the CMFB. A correction of at least three times the worst switching loss, rail-to-rail switch drive, and window trips that do not follow the common mode.
+     - The pump bench holds the common mode within ±15 mV over 5 µs at every corner and crossing; window trips, KVCO,diff and KVCO,CM at vcm ± 100 mV.
+   * - T8
+     - At ss_hot the pump needs more than 400 ns after en, because the vn-side source gate slews from vdd on a 10 µA tail. The 490 ns lead has not been run at any corner and takes a quarter of the 2 µs relock budget.
+     - binding
+     - Open, for the pump start. The pump is to deliver its charge from the first reference cycles after en with no standby current, its servo gates held on their capacitors through standby, and the lead is then cut to match.
+     - bench/pump_lead.sp with the logic's lead at every corner, charge within 5 % from the first cycle; one wake run with the pump starting from en low.
+   * - T9
+     - No circuit raises up_long or dn_long, while the model restarts the tracker's wait on long pulses and counts them against locked. The tracker arms 64 cycles after the release whatever the error, and locked can assert with hundreds of ps left. The release error at ss_hot is +428 to +563 ps against 100 ps.
+     - binding
+     - Open, for the long-pulse detector and the tracker armed on locked. The detector is built beside the PFD or the rule leaves logic and model together, and the release is aligned within 100 ps or relock starts from the worst measured release error.
+     - Row relock with the chip's rules; a logic bench case with a +560 ps release error.
+   * - T10
+     - At ss_hot the lo trip (-0.668 V) puts vp at 0.202 V where the sink needs 0.19 V, and the static offset there is -9.7 ps against 7 ps. At ss, 1.14 V, -40 °C the p segments need vcm of at most 0.53 V and the n segments at least 0.54 V, while vcm is 0.536 V.
+     - binding
+     - Open, for vcm, the trips and the pump's output range, which are to be re-derived together with at least 50 mV of margin at both trips at 1.14 V.
+     - Static offset at both trips at every corner and at the crossing; the vco bench once at ss, 1.14 V, -40 °C.
+   * - T11
+     - A clean-clone CI run took 549 CPU-minutes of ngspice (vco 286, loop 184, model 79) and 82 minutes of wall on 8 cores, against 240 planned and a 120-minute limit. The coarse pass and the trim fit, repeated in all five runs of each corner, took 39 % and band edges 18 %. The temperature-end runs at the corner's own temperature (ff_cold at -40 °C, ss_hot at 125 °C) repeated the whole corner run, the ff_cold trim fit was refused and rerun in every ff_cold run, and the loop's band guess was one code off at ss_hot and ff_cold.
+     - CI
+     - The trim and the band table come from operating points and .ac of the oscillator and segments at the corner, calibrated by one transient. Mismatch samples take band edges from .ac bit weights calibrated by transients at both Vd ends, and temperature-end runs measure trimmed KVCO alone. First guesses land where the retries landed. The loop bench reads one lock-point ramp at 50 steps a cycle with the trapezoidal correction, and its count run uses KLU.
+     - The CPU of every bench run and the CI wall in the README, against 240 CPU-minutes for the whole sign-off with its faults.
+   * - T12
+     - Some tests could not fail for what they claimed. test_loop_model.py checked a different loop against a constant, a relock test passed when relock gave up, the jitter test's 10 to 200 fs and the relock test's 0.3 to 2 µs could not catch a factor of 2, and the sign test used ±60 ps only.
+     - field
+     - Fixed. Known answers tight enough to catch a factor of 2, a relock that gives up fails, and the sign has a case near 1 ps and one with a Vd move that the pump did not cause.
+     - make test (tests/test_loop_model.py, tests/test_drift_relock.py, tests/test_lock.py).
+   * - T13
+     - doc/design_notes.rst had grown to 1,735 lines of run records, where a reader needs one short note a failure.
+     - field
+     - Open, for the design notes condensed to one short note a failure (cause, fix, run), with the figures kept in the README and the datasheet.
+     - The notes, read at the next design review.
+
+Review of the plan revised for T1 to T13
+----------------------------------------
+
+The revised plan was worked through a third-order NumPy model of the loop with the measured figures, by a reader given only the specification, the locked limits, the plan and this record. Q1 to Q5 were taken into the plan. Q6 came from weighing a longer reset pulse as the fix for T6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - Q1
+     - The code was chosen from Icp·KVCO alone, while the PFD may keep a charge gain g of up to 1.3. At 44 MHz/V and g = 1.3 the loop sees 11,480 µA·MHz/V, 4.01 MHz at N = 30 and 4.20 MHz with Icp·R at +5 %. The 7,600 µA·MHz/V target is not the centre of the 6,150 to 10,890 that 2 to 4 MHz allows, so rounding down at -5 % gives 1.90 MHz.
+     - binding
+     - Open, for the code chosen from Icp·g·KVCO with the pump bench's g at the corner, aimed at 8,200 µA·MHz/V and rounded on a log scale. The code set must reach that target at every corner.
+     - Row loop_bandwidth at every corner with Icp·R at its measured spread.
+   * - Q2
+     - At 1.14 V the pump needs vp of at least 0.19 V and vn of at most 0.89 V. With 50 mV of margin and ±15 mV of common mode on each line, abs(Vd) reaches only 0.57 V whatever vcm is, while the lo trip is -0.70 V (-0.668 V at ss_hot). A trip at -0.57 V would cut ss_hot's window over the largest band step from 1.53 to about 1.26, at the floor before samples and temperature ends.
+     - binding
+     - Open, for compliance at 1.14 V. About 130 mV is to come out of the output stage's combined headroom, or the largest band step is to shrink, with the compliance sum shown at ss_hot over the samples.
+     - Static offset and saturation margin at both trips at 1.14 V; window_step_ratio at ss_hot over the samples.
+   * - Q3
+     - With the tracker armed on locked, relock can deadlock. Locked at Vd = -0.60 V at tt and cooled 20 °C in standby, the loop needs -0.84 V, past the lo trip and the control range, so lo stays high, locked never asserts and the tracker never steps. About 40 % of the window fails so. Keeping the pump biased in standby, weighed for T8, breaks the specification, which turns the pump off.
+     - binding
+     - Open, for relock after a wake past a trip. After a wake the tracker may act once the count windows are exact, and the model's worst relock starts from a trip plus the 20 °C shift, including one band step. The pump starts within a few cycles of en with no standby current.
+     - Row relock from a trip edge with a band step; a logic bench case of a wake past the trip.
+   * - Q4
+     - The budget underpriced the loop (the count and settle runs alone took 18 and 16 CPU-minutes in the CI run) and the model (26 to 40 minutes, about 14 of them trim and coarse pass), and a fault on a model row reruns the model bench at every corner. 240 CPU-minutes already take about two hours on a 2-core machine.
+     - CI
+     - The plan's run-time table prices each bench from its work with the cuts of T11, about 280 CPU-minutes in all against an aim of 240. A fault on a model row is aimed at a row with one corner, or at a short model bench.
+     - The CPU of every bench run and the CI wall in the README.
+   * - Q5
+     - The count run started at the release error (+416 ps at ss_hot, +192 ps at tt, +1 ps at ff_cold). Counted between reference edges, a start of 416 to 563 ps moves the tank by 0.6 to 1.4 tank cycles over the ten cycles, so a healthy loop reads 31. At ff_cold a +1 ps start lies inside the static offset, so a healthy loop can read a sign of -1.
+     - binding
+     - Fixed. The count run starts 30 to 60 ps beyond the corner's measured static offset, its count window starts mid-way between tank edges, and a predicted phase move over 0.35 tank cycle is refused.
+     - Rows lock_count_low, lock_count_high and lock_sign at every corner.
+   * - Q6
+     - A reset of 150 to 300 ps, weighed as the fix for T6's runt pulses, fails. An 11 µA up/down mismatch over 300 ps is 3.3 fC a cycle, which the loop cancels with 14 to 18 ps of static offset, and a band step's transient of about 180 ps plus a 300 ps lagging pulse reaches the 500 ps long-pulse flag at ss_hot. At a linear gain (g = 1) the offset charges that today's g of 1.9 to 2.4 divides down count in full, which would put ss_hot's offset at 11 to 20 ps.
+     - binding
+     - Open, for flat-topped pulses inside an 80 to 150 ps reset. The stack's top gates go on a second NAND, the stages from n2 to the switch gates are made lighter, and the dummy node dnd settles to within a few mV of vn in a cycle. The offset's charge sources are mended together with the gain.
+     - The pump bench's charge gain at ±20 to ±500 ps and its static offset at both trips, at every corner.
