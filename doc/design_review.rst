@@ -286,7 +286,7 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
      - Fixed in the model. Relock at the ends runs from 105 to 125 °C and from -20 to -40 °C, and pump runs at the ramp's ends feed the drift model.
      - Rows relock and drift_lock; tests/test_drift_relock.py.
    * - T6
-     - The PFD gives 2.1 to 3.2 times the nominal charge for errors of tens of ps and falls toward nominal above about 100 ps, so the halved filter fits the small signal only. In bench/pfd_pump.sp at tt, code 3 (225 µA), the gain was 2.34 and 2.67 at +20 and -20 ps, about 1.7 at ±100 ps and 1.2 at ±300 ps. A wake at ss_hot starts 430 to 560 ps out at about half the modelled gain, so relock comes near 3 µs by hand, against 1878 ns from a linear model with no Vd clamp. The pump code is already 0 at every corner.
+     - The PFD gives 2.1 to 3.2 times the nominal charge for errors of tens of ps and falls toward nominal above about 100 ps, so the halved filter fits the small signal only. In bench/pfd_pump.sp at tt, code 3 (225 µA), the gain was 2.34 and 2.67 at +20 and -20 ps, about 1.7 at ±100 ps and 1.2 at ±300 ps. A wake at ss_hot starts 430 to 560 ps out at about half the modelled gain, so relock comes near 3 µs by hand, against 1878 ns from a linear model with no Vd clamp. The pump code is already 0 at every corner, so the code cannot take up the excess gain.
      - binding
      - Open, for the PFD with a linear charge gain and the pump bench. The charge a radian is to be linear within 10 % from ±20 to ±500 ps and within 1.3 times nominal, the filter and code are chosen again from that gain, and the model takes the charge against error over ±1 ns and clamps Vd.
      - The pump bench's charge gain at ±20, ±100 and ±500 ps at every corner; row relock; model agreement on a 300 ps step, outside CI.
@@ -366,7 +366,7 @@ The revised plan was worked through a third-order NumPy model of the loop with t
      - Fixed. The count run starts 30 to 60 ps beyond the corner's measured static offset, its count window starts mid-way between tank edges, and a predicted phase move over 0.35 tank cycle is refused.
      - Rows lock_count_low, lock_count_high and lock_sign at every corner.
    * - Q6
-     - A reset of 150 to 300 ps, weighed as the fix for T6's runt pulses, fails. An 11 µA up/down mismatch over 300 ps is 3.3 fC a cycle, which the loop cancels with 14 to 18 ps of static offset, and a band step's transient of about 180 ps plus a 300 ps lagging pulse reaches the 500 ps long-pulse flag at ss_hot. At a linear gain (g = 1) the offset charges that today's g of 1.9 to 2.4 divides down count in full, which would put ss_hot's offset at 11 to 20 ps.
+     - A reset of 150 to 300 ps, weighed as the fix for T6's runt pulses, fails. An 11 µA up/down mismatch over 300 ps is 3.3 fC a cycle, which the loop cancels with 14 to 18 ps of static offset, and a band step's transient of about 180 ps plus a 300 ps lagging pulse reaches the 500 ps long-pulse flag at ss_hot. At a linear gain (g = 1) the offset charges that the built PFD's g of 1.9 to 2.4 divides down count in full, which would put ss_hot's offset at 11 to 20 ps.
      - binding
      - Open, for flat-topped pulses inside an 80 to 150 ps reset. The stack's top gates go on a second NAND, the stages from n2 to the switch gates are made lighter, and the dummy node dnd settles to within a few mV of vn in a cycle. The offset's charge sources are mended together with the gain.
      - The pump bench's charge gain at ±20 to ±500 ps and its static offset at both trips, at every corner.
