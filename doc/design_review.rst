@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by engineers who had no part in it. Each finding below is a failing case worked by hand from the plan's numbers and the kit's model cards. The plan was fixed for each, and each fix is covered by a test or run of this project, or by a part that is still to come and stands on the pending list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked from the plan's numbers and the kit's model cards. The plan was fixed for each, and each fix is covered by a test or run of this project, or by a part that is still to come and stands on the pending list (signoff/pending).
 
 First review
 ------------
@@ -249,7 +249,7 @@ The first closed loop on transistors, locked at tt, was read as netlists, as ben
 Review of the loop at three corners
 -----------------------------------
 
-The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count row met in a clean-clone CI run, was read by two engineers, one taking the circuits, the plan changes and the open items, the other the benches, the model and the tests, asking whether each figure is what its row defines. A third priced the sign-off's CPU from that run's timing files and a few short timing runs. No circuit of the project was run beyond those timing runs and a check of T6 with bench/pfd_pump.sp at nine phase offsets at tt. T1 was confirmed on a synthetic waveform. T6 to T9 and Q3 read the plan changes made after the previous review: the filter at half the plan's impedance (11.7 kΩ, 30 pF and 1.9 pF a side), the 60-cycle pump lead before the release and the tracker's 64-cycle wait after it. An open row names the part that will cover it.
+The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count row met in a clean-clone CI run, was reviewed for its circuits, plan changes and open items, for whether each bench, model figure and test is what its row defines, and for the sign-off's CPU, which was priced from that run's timing files and a few short timing runs. No circuit of the project was run beyond those timing runs and a check of T6 with bench/pfd_pump.sp at nine phase offsets at tt. T1 was confirmed on a synthetic waveform. T6 to T9 and Q3 read the plan changes made after the previous review: the filter at half the plan's impedance (11.7 kΩ, 30 pF and 1.9 pF a side), the 60-cycle pump lead before the release and the tracker's 64-cycle wait after it. An open row names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
