@@ -286,7 +286,7 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
      - Fixed in the model. Relock at the ends runs from 105 to 125 °C and from -20 to -40 °C, and pump runs at the ramp's ends feed the drift model.
      - Rows relock and drift_lock; tests/test_drift_relock.py.
    * - T6
-     - The PFD gives 2.1 to 3.2 times the nominal charge for errors of tens of ps and falls toward nominal above about 100 ps, so the halved filter fits the small signal only. In bench/pfd_pump.sp at tt, code 3 (225 µA), the gain was 2.34 and 2.67 at +20 and -20 ps, about 1.7 at ±100 ps and 1.2 at ±300 ps. A wake at ss_hot starts 430 to 560 ps out at about half the modelled gain, so relock comes near 3 µs by hand, against 1878 ns from a linear model with no Vd clamp. The pump code is already 0 at every corner, so the code cannot take up the excess gain.
+     - The PFD gives 2.1 to 3.2 times the nominal charge for errors of tens of ps and falls toward nominal above about 100 ps, so the halved filter fits the small signal only. In bench/pfd_pump.sp at tt, code 3 (225 µA), the gain was 2.34 and 2.67 at +20 and -20 ps, about 1.7 at ±100 ps and 1.2 at ±300 ps. A wake at ss_hot starts 430 to 560 ps out at about half the modelled gain, so relock comes near 3 µs by an estimate outside the model, against 1878 ns from a linear model with no Vd clamp. The pump code is already 0 at every corner, so the code cannot take up the excess gain.
      - binding
      - Open, for the PFD with a linear charge gain and the pump bench. The charge a radian is to be linear within 10 % from ±20 to ±500 ps and within 1.3 times nominal, the filter and code are chosen again from that gain, and the model takes the charge against error over ±1 ns and clamps Vd.
      - The pump bench's charge gain at ±20, ±100 and ±500 ps at every corner; row relock; model agreement on a 300 ps step, outside CI.
