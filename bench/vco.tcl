@@ -28,11 +28,15 @@ namespace eval vco {
     # can release several times as much capacitance as that run did.
     variable release_wait 15e-9
 
-    # largest gap between a held-out band edge read and its prediction from the bit weights
+    # largest gap between a held-out band edge read and its prediction from the calibrated .ac table
     variable fit_limit 1.0
 
-    # each code only adds bank bits to the one before, so no slot waits on a pull-up
-    variable coarse_codes {0 32 48 56 60 62 63 127}
+    # Bank codes of the coarse table at Vd = -0.4 V, each resonated by .ac. Two of them are read
+    # by transient to calibrate the rest. The second only adds bank bits to the first, so its
+    # slot waits on no pull-up, and the two bracket the target at every corner.
+    variable coarse_codes {0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 64 68 72 76 80 84 88 92 96 100 104 108 112 116 120 124 127}
+    variable calibration_codes {32 96}
+    variable sweep "lin 19 6.0e9 9.6e9"
 
     variable fitted {}
     variable common {}
@@ -61,6 +65,10 @@ proc vco::vcm {} {
 
 proc vco::python {args} {
     sim::python vco_fit.py {*}$args
+}
+
+proc vco::table {args} {
+    sim::python band_table.py {*}$args
 }
 
 proc vco::step {fastest} {
@@ -227,10 +235,58 @@ proc vco::lead {} {
     expr {$lead eq "" ? $first_hold : $lead}
 }
 
-# first look at the bank at Vd = -0.4 V, after a long hold that measures the settling time
+# .ac resonance across the tank for each bank code at each Vd; returns the file of vd code f.
+# Every operating point needs gmin stepping on this deck, so the plain Newton pass is skipped.
+proc vco::resonances {name temp trim vds codes} {
+    variable sweep
+    set vdd [vdd]
+    set vcm [vcm]
+    set body [fixture]
+    append body "iac tankp tankn dc 0 ac 1\n"
+    append body "vcontrol_p vp_source 0 dc $vcm\nvcontrol_n vn_source 0 dc $vcm\n"
+    foreach line {vp vn} {
+        append body "r_$line ${line}_source $line 50\nc_$line $line vss 1p\ncw_$line $line vss 24f\n"
+    }
+    for {set bit 0} {$bit < 7} {incr bit} {
+        append body "vband$bit band${bit}_source 0 dc 0\nrband$bit band${bit}_source band$bit 100\n"
+    }
+    append body [instances $trim [band_nets] vdd]
+    append body ".option noopiter\n"
+
+    set data [file join $sim::dir $name.txt]
+    file delete $data
+    append body ".control\nset appendwrite\nset wr_singlescale\nset numdgt=12\n"
+    foreach vd $vds {
+        append body [format "alter vcontrol_p dc = %.6g\nalter vcontrol_n dc = %.6g\n" \
+            [expr {$vcm + $vd / 2.0}] [expr {$vcm - $vd / 2.0}]]
+        foreach code $codes {
+            for {set bit 0} {$bit < 7} {incr bit} {
+                append body "alter vband$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+            }
+            append body "ac $sweep\n"
+            append body "let vd = 0 * real(frequency) + $vd\nlet code = 0 * real(frequency) + $code\n"
+            append body "wrdata $data vd code real(v(tankp) - v(tankn)) imag(v(tankp) - v(tankn))\n"
+        }
+    }
+    append body ".endc\n"
+    set before $sim::cpu
+    sim::run $name $body $temp
+    set path [file join $sim::dir $name.table]
+    set values [table resonance $data --out $path]
+    set count [sim::value $values sweeps $name]
+    if {$count != [llength $vds] * [llength $codes]} {
+        error "the run $name resonated $count sweeps of [expr {[llength $vds] * [llength $codes]}]"
+    }
+    puts [format "cpu of the run %s: %.0f s for %d .ac sweeps" $name [expr {$sim::cpu - $before}] $count]
+    return $path
+}
+
+# First look at the bank at Vd = -0.4 V: .ac resonances of the coarse codes, calibrated on the
+# calibration codes read by transient after a long hold that measures the settling time
 proc vco::coarse_pass {temp trim} {
     variable coarse
     variable coarse_codes
+    variable calibration_codes
     variable first_hold
     variable edge_window
     variable edge_skip
@@ -241,15 +297,27 @@ proc vco::coarse_pass {temp trim} {
         return [dict get $coarse $temp]
     }
 
-    set name coarse_[string map {- m} $temp]
-    set step [step 9.5e9]
+    set tag [string map {- m} $temp]
+    set resonances [resonances resonance_$tag $temp $trim {-0.4} $coarse_codes]
+    set stream [open $resonances]
+    set fastest 0.0
+    foreach line [split [string trim [read $stream]] \n] {
+        lassign $line vd code freq
+        if {[lsearch -integer $calibration_codes $code] >= 0} {
+            set fastest [expr {max($fastest, $freq)}]
+        }
+    }
+    close $stream
+
+    set name coarse_$tag
+    set step [step [expr {1.02 * $fastest}]]
     foreach scale {1 2} {
         # the first code is read at the end of the hold
-        set steps [list 0.0 [lindex $coarse_codes 0]]
-        set rows [list [list [lindex $coarse_codes 0] -0.4 [expr {$first_hold - $edge_window}] $first_hold]]
+        set steps [list 0.0 [lindex $calibration_codes 0]]
+        set rows [list [list [lindex $calibration_codes 0] -0.4 [expr {$first_hold - $edge_window}] $first_hold]]
         set time $first_hold
-        set previous [lindex $coarse_codes 0]
-        foreach code [lrange $coarse_codes 1 end] {
+        set previous [lindex $calibration_codes 0]
+        foreach code [lrange $calibration_codes 1 end] {
             set start [expr {$time + [settle_after $previous $code $scale]}]
             set stop [expr {$start + $edge_window}]
             lappend steps $time $code
@@ -272,27 +340,48 @@ proc vco::coarse_pass {temp trim} {
             set lead [expr {max(4e-9, $settled + 2e-9)}]
             puts [format "every later transient holds %.1f ns before its first reading" [expr {$lead * 1e9}]]
         }
-        set result [dict create]
+        set readings {}
         set refused [catch {
-            foreach code $coarse_codes {
-                accept "the coarse reading of code $code" [sim::value $values drift_$code $name]
-                dict set result $code [sim::value $values f_$code $name]
+            foreach code $calibration_codes {
+                accept "the calibration reading of code $code" [sim::value $values drift_$code $name]
+                lappend readings $code:[sim::value $values f_$code $name]
             }
         } refusal]
         if {!$refused} {
             break
         }
-        puts "$refusal; the coarse pass runs again with every wait after a step doubled"
+        puts "$refusal; the calibration runs again with every wait after a step doubled"
     }
     if {$refused} {
         error $refusal
     }
-    puts "bank at $temp C at Vd -0.4 V (schematic, run $name):"
-    foreach code $coarse_codes {
-        puts [format "  code %3d  %.4f GHz" $code [expr {[dict get $result $code] / 1e9}]]
-    }
     puts [format "start-up %.2f ns from the kick, amplitude %.3f V a side" \
         [expr {[sim::value $values startup_s $name] * 1e9}] [sim::value $values amplitude_v $name]]
+
+    set path [file join $sim::dir $name.table]
+    set calibration [table calibrate $resonances --vd -0.4 --reading [join $readings ,] --out $path]
+    puts "bank at $temp C at Vd -0.4 V from .ac (run resonance_$tag), calibrated on codes $calibration_codes (run $name, schematic):"
+    foreach code $calibration_codes {
+        puts [format "  code %3d read %.4f GHz, %+.2f MHz from its .ac resonance" $code \
+            [expr {[lindex [split [lsearch -inline $readings $code:*] :] 1] / 1e9}] \
+            [expr {[sim::value $calibration ac_shift_${code}_hz $name] / 1e6}]]
+    }
+    set result [dict create]
+    set stream [open $path]
+    foreach line [split [string trim [read $stream]] \n] {
+        lassign $line code freq
+        dict set result $code $freq
+    }
+    close $stream
+    foreach code $coarse_codes {
+        if {![dict exists $result $code]} {
+            error "the calibrated table of the run $name lacks code $code"
+        }
+        if {$code % 16 == 0 || $code == 127} {
+            puts [format "  code %3d  %.4f GHz" $code [expr {[dict get $result $code] / 1e9}]]
+        }
+    }
+
     set points {}
     dict for {code freq} $result {
         lappend points $code:$freq
@@ -541,11 +630,10 @@ proc vco::edge_schedule {chains extra vds} {
     list $steps $rows $points $time $releases
 }
 
-# Band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz. 1/f^2 of
-# the tank is linear in the bank's bits, so a few codes read in bit-adding chains give the bit
-# weights at each edge and the rest are predicted. The codes next to the target and the codes in
-# extra are read too, kept out of the fit, and the run stops if the prediction misses them by
-# more than fit_limit.
+# Band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz, from .ac
+# resonances at both Vd ends calibrated by transient readings near both ends of the range. The
+# codes next to the target and the codes in extra are read too and kept out of the calibration,
+# and the run stops if the prediction misses them by more than fit_limit.
 proc vco::band_edges {trim {extra {}} {vds {}}} {
     variable edges
     variable figures
@@ -564,27 +652,43 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     set ends [list [code_near $table 7.2e9] [code_near $table 7.8e9]]
     set first [expr {max(0, int(floor([tcl::mathfunc::min {*}$ends])) - 2)}]
     set last [expr {min(127, int(ceil([tcl::mathfunc::max {*}$ends])) + 2)}]
-    set fastest [expr {1.02 * [dict get $table [lindex [lsort -integer [dict keys $table]] 0]]}]
-    set step [step $fastest]
 
-    set name edges_[string map {- m} $temp]
+    set tag [string map {- m} $temp]
+    set name edges_$tag
     set guess [expr {round([code_near $table $target])}]
     set held [lsort -integer -unique [concat [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] $extra]]
     foreach code $held {
         if {$code < $first || $code > $last} {
-            error "code $code, read to check the bit-weight fit, is outside the codes $first to $last"
+            error "code $code, read to check the calibrated table, is outside the codes $first to $last"
         }
     }
+    set codes {}
+    for {set code $first} {$code <= $last} {incr code} {
+        lappend codes $code
+    }
+    set resonances [resonances edges_resonance_$tag $temp $trim {-0.8 0} $codes]
+
     set chain_file [file join $sim::dir $name.chains]
-    set plan [python plan --first $first --last $last --held-out [join $held ,] --out $chain_file \
-        --lead [lead] --window $edge_window --skip $edge_skip --release-wait $release_wait]
+    set plan [table chains --first $first --last $last --held-out [join $held ,] --out $chain_file]
     set stream [open $chain_file]
     set chains [lsearch -all -inline -not [split [string trim [read $stream]] \n] {}]
     close $stream
 
+    # step from the fastest code read, whose .ac resonance lies above its reading
+    set stream [open $resonances]
+    set fastest 0.0
+    foreach line [split [string trim [read $stream]] \n] {
+        lassign $line vd code freq
+        if {[lsearch -integer [concat {*}$chains] $code] >= 0} {
+            set fastest [expr {max($fastest, $freq)}]
+        }
+    }
+    close $stream
+    set step [step [expr {1.02 * $fastest}]]
+
     lassign [edge_schedule $chains $extra $vds] steps rows points stop releases
-    puts [format "band edges of codes %d to %d from the bit weights of %d codes, with %s held out, in %d chains (%s), %d release waits of %.1f ns, %.1f ns of transient" \
-        $first $last [sim::value $plan fitted_codes plan] $held [llength $chains] [join $chains {; }] \
+    puts [format "band edges of codes %d to %d from .ac (run %s) calibrated on %d codes, with %s held out, in %d chains (%s), %d release waits of %.1f ns, %.1f ns of transient" \
+        $first $last edges_resonance_$tag [sim::value $plan fitted_codes plan] $held [llength $chains] [join $chains {; }] \
         $releases [expr {$release_wait * 1e9}] [expr {$stop * 1e9}]]
     set body [fixture]
     append body [control $points]
@@ -643,9 +747,9 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
 
     # the held-out gap refuses a prediction over fit_limit
     set path [file join $sim::dir $name.table]
-    if {[catch {python bitfit $read --first $first --last $last --held-out [join $held ,] \
+    if {[catch {table edges $read --table $resonances --first $first --last $last --held-out [join $held ,] \
             --out $path --limit $fit_limit} fit]} {
-        error "band edges from the bit weights refused: [string trim $fit]"
+        error "band edges from the calibrated .ac table refused: [string trim $fit]"
     }
     sim::figure edge_fit_rms_mhz [sim::value $fit edge_fit_rms_mhz $name]
     sim::figure edge_fit_error_mhz [sim::value $fit edge_fit_error_mhz $name]
@@ -727,6 +831,13 @@ proc vco::lengthen {} {
     puts [format "every later transient holds %.1f ns before its first reading" [expr {$lead * 1e9}]]
 }
 
+# A temperature end at the corner's own temperature sees the corner's environment, and only its
+# folder (ff_cold_temp_-40, say) tells it apart. A folder that does not tell gets the corner run,
+# whose figures include the end's.
+proc vco::temperature_end {folder} {
+    regexp {_temp_-?[0-9.]+(_|$)} [file tail [file normalize $folder]]
+}
+
 # corner runs read band edges and gains, temperature ends the gains with the corner's trim
 # held, and mismatch samples the band edges alone
 proc vco::main {} {
@@ -738,7 +849,7 @@ proc vco::main {} {
     set kind corner
     if {[dict get $corner seed] ne ""} {
         set kind sample
-    } elseif {[run_temp] != [fit_temp]} {
+    } elseif {[run_temp] != [fit_temp] || [temperature_end $sim::dir]} {
         set kind end
     }
     puts "vco bench at [dict get $corner name], [run_temp] C, vdd [vdd] V, schematic ([dict get {corner "corner run" end "temperature end" sample "mismatch sample"} $kind])"
@@ -790,7 +901,7 @@ proc vco::cpu {start} {
 proc vco::edges {trim extra} {
     variable figures
     set rows [band_edges $trim $extra [sim::trips]]
-    puts "band edges at [run_temp] C from the bit weights (code, GHz at Vd -0.8 V and at 0 V, schematic, run [dict get $figures run]):"
+    puts "band edges at [run_temp] C from the calibrated .ac table (code, GHz at Vd -0.8 V and at 0 V, schematic, run [dict get $figures run]):"
     foreach row $rows {
         lassign $row code low high
         puts [format "  %3d  %.4f  %.4f" $code [expr {$low / 1e9}] [expr {$high / 1e9}]]
