@@ -208,11 +208,12 @@ def subset_above(code, first):
 
 
 def edge_chains(first, last, held_out):
-    """Bit-adding chains that read the held-out codes and one calibration code near each end.
+    """Bit-adding chains that read the held-out codes and a calibration code near each end.
 
     The held-out codes are split where a step would switch a bank bit off. The first chain
     starts at the smallest subset of its first code inside the range and the last chain ends
-    at the largest superset of its last code, so that both ends of the range calibrate.
+    at the largest superset of its last code. An end that this leaves more than a third of the
+    range away gets a chain of its own at the end code, read first.
     """
     held_out = sorted(set(held_out))
     if not held_out:
@@ -231,6 +232,11 @@ def edge_chains(first, last, held_out):
         chains[0].insert(0, low)
     if high != chains[-1][-1]:
         chains[-1].append(high)
+    reach = (last - first) / 3
+    if high < last - reach:
+        chains.insert(0, [last])
+    if low > first + reach:
+        chains.insert(0, [first])
     fitted = sorted(set(code for chain in chains for code in chain) - set(held_out))
     if len(fitted) < 2:
         raise TableError(f"the range {first} to {last} leaves fewer than two calibration codes "

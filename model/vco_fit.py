@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-from itertools import combinations
 from pathlib import Path
 
 import numpy as np
@@ -293,228 +292,6 @@ def band_figures(rows, target=7.3728e9, inside=(7.32e9, 7.68e9), steps=(7.2e9, 7
 
 
 
-# band edges from the bank's bit weights
-
-BANK_BITS = 7
-
-
-def bank_bits(codes):
-    """Bank bits of each code as rows of 0 and 1, bit 0 first."""
-    codes = np.asarray(codes, dtype=int)
-    return (codes[:, None] >> np.arange(BANK_BITS)[None, :]) & 1
-
-
-def varying_bits(first, last):
-    """Bank bits that change somewhere in first..last; the others add to the constant."""
-    codes = np.arange(first, last + 1)
-    return tuple(bit for bit in range(BANK_BITS) if 0 < np.sum(codes >> bit & 1) < codes.size)
-
-
-def bit_design(codes, bits=tuple(range(BANK_BITS))):
-    chosen = bank_bits(codes)[:, list(bits)]
-    return np.hstack((np.ones((chosen.shape[0], 1)), chosen.astype(float)))
-
-
-def check_bit_set(codes, least=2, bits=tuple(range(BANK_BITS))):
-    """Refuses a code set that leaves a bit weight open: full rank, each bit on and off in least codes."""
-    codes = sorted(set(int(code) for code in codes))
-    if any(not 0 <= code <= 127 for code in codes):
-        raise FitError(f"bank codes {codes} are not all in 0..127")
-    levels = bank_bits(codes) if codes else np.zeros((0, BANK_BITS), dtype=int)
-    for bit in bits:
-        on = int(levels[:, bit].sum())
-        if on < least or len(codes) - on < least:
-            raise FitError(f"bit {bit} is on in {on} and off in {len(codes) - on} of the codes {codes}, "
-                           f"{least} of each are needed")
-    rank = np.linalg.matrix_rank(bit_design(codes, bits)) if codes else 0
-    if rank < len(bits) + 1:
-        raise FitError(f"the codes {codes} determine only {rank} of the {len(bits) + 1} bit weights")
-
-
-def fit_bit_weights(codes, freqs, bits=tuple(range(BANK_BITS))):
-    """Least-squares a + sum b_i bit_i of 1/f^2 over the given bits; coefficients in 1/Hz^2."""
-    check_bit_set(codes, bits=bits)
-    freqs = np.asarray(freqs, dtype=float)
-    if freqs.shape != (len(codes),) or not np.all(np.isfinite(freqs)) or not np.all(freqs > 0):
-        raise FitError(f"frequencies {freqs!r} do not match the codes one to one, or are not above zero")
-    coefficients, *_ = np.linalg.lstsq(bit_design(codes, bits), 1.0 / freqs ** 2, rcond=None)
-    return coefficients
-
-
-def predict_bits(coefficients, codes, bits=tuple(range(BANK_BITS))):
-    inverse_square = bit_design(codes, bits) @ coefficients
-    if not np.all(inverse_square > 0):
-        raise FitError("the bit weights give a tank with no positive 1/f^2")
-    return 1.0 / np.sqrt(inverse_square)
-
-
-def lowest_first(start, last, via=None):
-    """Chain from start that adds one bank bit a step, lowest clear bit first, up to last.
-
-    With via, the chain first adds the bits that via has and start lacks, so it passes
-    through via.
-    """
-    chain = [start]
-    code = start
-    if via is not None:
-        for bit in range(BANK_BITS):
-            if (via >> bit) & 1 and not (code >> bit) & 1:
-                code |= 1 << bit
-                chain.append(code)
-    while True:
-        clear = [bit for bit in range(BANK_BITS) if not (code >> bit) & 1]
-        if not clear or code | (1 << clear[0]) > last:
-            return chain
-        code |= 1 << clear[0]
-        chain.append(code)
-
-
-def settle_after(previous, code, skip, scale=1.0):
-    """Wait after a bank step, as vco::settle_after sets it."""
-    released = previous & ~code
-    return scale * min(12e-9, skip + 6e-9 * (released + abs(code - previous)) / 64.0)
-
-
-def chain_time(chains, lead, window, skip, release_wait):
-    """Transient time of chains read at both band edges, as vco::edge_schedule lays them out."""
-    time = 0.0
-    for number, chain in enumerate(chains):
-        for index, code in enumerate(chain):
-            if index == 0:
-                time += lead if number == 0 else release_wait
-            else:
-                time += settle_after(chain[index - 1], code, skip)
-            time += 2 * window + skip
-    return time
-
-
-def merge_chains(chains):
-    """Chains with every code kept only where it first appears; each stays bit-adding."""
-    seen = set()
-    merged = []
-    for chain in chains:
-        kept = [code for code in chain if code not in seen]
-        seen.update(kept)
-        if kept:
-            merged.append(kept)
-    return merged
-
-
-def plan_chains(first, last, held_out, least=3, fitted=12, most=4, lead=6e-9, window=2.0e-9,
-                skip=0.3e-9, release_wait=15e-9):
-    """Fewest-nanosecond set of bit-adding chains inside first..last for the bit-weight fit.
-
-    Every held-out code is read; the other codes read must leave each bit that changes over the
-    range on and off in at least least codes, determine every weight and number at least fitted
-    (two a side and ten where that cannot be had). Chains run lowest clear bit first from a start, or
-    through a held-out code first.
-    """
-    if not 0 <= first < last <= 127:
-        raise FitError(f"code range {first} to {last} is not inside 0..127")
-    held_out = sorted(set(held_out))
-    if any(not first <= code <= last for code in held_out):
-        raise FitError(f"held-out codes {held_out} are not all inside {first} to {last}")
-    candidates = []
-    for start in range(first, last + 1):
-        candidates.append(lowest_first(start, last))
-        for code in held_out:
-            if start & code == start and start != code:
-                candidates.append(lowest_first(start, last, code))
-    unique = {tuple(chain) for chain in candidates}
-    candidates = sorted(unique)
-    masks = [sum(1 << code for code in chain) for chain in candidates]
-    needed = sum(1 << code for code in held_out)
-
-    # codes with each bit on and off, as masks, to count before any matrix is built
-    bits = varying_bits(first, last)
-    columns = [(sum(1 << code for code in range(first, last + 1) if code >> bit & 1),
-                sum(1 << code for code in range(first, last + 1) if not code >> bit & 1))
-               for bit in bits]
-
-    # A bit that changes near one end of the range may not have least codes on each side, so
-    # the search falls back to two codes a side and ten codes in all.
-    best = None
-    for count, least, fitted in [(count, least, fitted) for least, fitted in ((least, fitted), (2, 10))
-                                 for count in range(1, most + 1)]:
-        for chosen in combinations(range(len(candidates)), count):
-            mask = 0
-            for index in chosen:
-                mask |= masks[index]
-            if mask & needed != needed:
-                continue
-            mask &= ~needed
-            if mask.bit_count() < fitted or any((mask & on).bit_count() < least or (mask & off).bit_count() < least
-                                                for on, off in columns):
-                continue
-            fit = [code for code in range(first, last + 1) if mask >> code & 1]
-            try:
-                check_bit_set(fit, least, bits)
-            except FitError:
-                continue
-            chains = merge_chains(candidates[index] for index in chosen)
-            cost = chain_time(chains, lead, window, skip, release_wait)
-            design = bit_design(fit, bits)
-            spread = float(np.trace(np.linalg.inv(design.T @ design)))
-            key = (round(cost * 1e10), spread)
-            if best is None or key < best[0]:
-                best = (key, chains, cost, fit, spread)
-        if best is not None:
-            break
-    if best is None:
-        raise FitError(f"no {most} bit-adding chains inside {first} to {last} read the held-out codes "
-                       f"{held_out} and fix every bit weight")
-    return best[1], best[2], best[3], best[4]
-
-
-def read_band_rows(path):
-    rows = []
-    for code, low, high in read_table(path, 3):
-        if code != round(code) or not 0 <= code <= 127:
-            raise MeasureError(f"{path}: bank code {code} is not a whole number in 0..127")
-        if not (low > 0 and high > 0):
-            raise MeasureError(f"{path}: band {int(code)} has a frequency of zero or below")
-        rows.append((int(code), low, high))
-    codes = [row[0] for row in rows]
-    if len(set(codes)) != len(codes):
-        raise MeasureError(f"{path}: a bank code appears twice")
-    return rows
-
-
-def bit_fit_table(rows, held_out, first, last):
-    """Band edges of first..last from the bit weights of the rows not held out.
-
-    Returns the predicted rows, the rms residual on the fitted codes and the largest gap on the
-    held-out codes, both in Hz and taken over both band edges.
-    """
-    held_out = set(held_out)
-    readings = {code: (low, high) for code, low, high in rows}
-    missing = sorted(held_out - set(readings))
-    if missing:
-        raise FitError(f"held-out codes {missing} were not read")
-    if not held_out:
-        raise FitError("no held-out code to check the prediction against")
-    outside = sorted(code for code in held_out if not first <= code <= last)
-    if outside:
-        raise FitError(f"held-out codes {outside} are outside {first} to {last}")
-    fitted = sorted(set(readings) - held_out)
-    outside = sorted(code for code in fitted if not first <= code <= last)
-    if outside:
-        raise FitError(f"codes {outside} were read outside {first} to {last}")
-    codes = list(range(first, last + 1))
-    bits = varying_bits(first, last)
-    predicted = []
-    residuals = []
-    for edge in (0, 1):
-        coefficients = fit_bit_weights(fitted, [readings[code][edge] for code in fitted], bits)
-        predicted.append(predict_bits(coefficients, codes, bits))
-        residuals.append(predict_bits(coefficients, fitted, bits) - [readings[code][edge] for code in fitted])
-    table = [(code, predicted[0][index], predicted[1][index]) for index, code in enumerate(codes)]
-    rms = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
-    gaps = [abs(predicted[edge][codes.index(code)] - readings[code][edge])
-            for code in sorted(held_out) for edge in (0, 1)]
-    return table, rms, max(gaps)
-
-
 # ramps
 
 def ramp_curve(path, start, cycles=10):
@@ -735,38 +512,10 @@ def command_figures(args):
         print(f"window_step_ratio = {window_step_ratio(args.span, figures['step_max_mhz'] * 1e6):.4f}")
 
 
-def codes_option(text):
-    try:
-        codes = [int(item) for item in text.split(",") if item.strip()]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a list of bank codes") from None
-    return codes
 
 
-def command_plan(args):
-    chains, time, fitted, spread = plan_chains(
-        args.first, args.last, args.held_out, lead=args.lead, window=args.window, skip=args.skip,
-        release_wait=args.release_wait)
-    with open(args.out, "w") as stream:
-        for chain in chains:
-            stream.write(" ".join(str(code) for code in chain) + "\n")
-    print(f"chains = {len(chains)}")
-    print(f"fitted_codes = {len(fitted)}")
-    print(f"plan_ns = {time * 1e9:.1f}")
-    print(f"weight_spread = {spread:.4f}")
 
 
-def command_bitfit(args):
-    rows = read_band_rows(args.table)
-    table, rms, gap = bit_fit_table(rows, args.held_out, args.first, args.last)
-    with open(args.out, "w") as stream:
-        for code, low, high in table:
-            stream.write(f"{code} {low:.9e} {high:.9e}\n")
-    print(f"edge_fit_rms_mhz = {rms / 1e6:.4f}")
-    print(f"edge_fit_error_mhz = {gap / 1e6:.4f}")
-    if gap > args.limit * 1e6:
-        raise FitError(f"the bit weights miss a held-out band edge by {gap / 1e6:.3f} MHz, "
-                       f"over the bound of {args.limit:.3f} MHz")
 
 
 def hold_drift(path, hold, cycles):
@@ -874,26 +623,6 @@ def main(argv=None):
     figures.add_argument("table", help="code f_low f_high, one band a line")
     figures.add_argument("--span", type=float, help="frequency span of the trip window at the lock band (Hz)")
     figures.set_defaults(run=command_figures)
-
-    plan = commands.add_parser("plan", help="bit-adding chains of band-edge codes for the bit-weight fit")
-    plan.add_argument("--first", type=int, required=True)
-    plan.add_argument("--last", type=int, required=True)
-    plan.add_argument("--held-out", type=codes_option, required=True, help="codes read but kept out of the fit")
-    plan.add_argument("--out", required=True, help="chains, one a line")
-    plan.add_argument("--lead", type=float, default=6e-9, help="hold before the first reading (s)")
-    plan.add_argument("--window", type=float, default=2.0e-9, help="reading window (s)")
-    plan.add_argument("--skip", type=float, default=0.3e-9, help="wait between readings of one code (s)")
-    plan.add_argument("--release-wait", type=float, default=15e-9, help="wait at a chain start (s)")
-    plan.set_defaults(run=command_plan)
-
-    bitfit = commands.add_parser("bitfit", help="band edges of a code range from the bank's bit weights")
-    bitfit.add_argument("table", help="code f_low f_high of the codes read")
-    bitfit.add_argument("--first", type=int, required=True)
-    bitfit.add_argument("--last", type=int, required=True)
-    bitfit.add_argument("--held-out", type=codes_option, required=True, help="codes read but kept out of the fit")
-    bitfit.add_argument("--out", required=True, help="predicted table, code f_low f_high")
-    bitfit.add_argument("--limit", type=float, default=1.0, help="largest held-out gap (MHz)")
-    bitfit.set_defaults(run=command_bitfit)
 
     gain = commands.add_parser("kvco", help="KVCO,diff from a Vd ramp")
     gain.add_argument("data")

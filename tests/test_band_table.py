@@ -238,6 +238,13 @@ def test_edge_chains_split_where_a_bit_goes_off():
     assert edge_chains(20, 100, [62, 63, 64]) == [[20, 62, 63], [64, 100]]
 
 
+def test_edge_chains_read_a_far_end_first():
+    # the subset of 73 in range is 64, more than a third of 40 to 100 above 40
+    assert edge_chains(40, 100, [73, 74, 75]) == [[40], [64, 73], [74, 75, 95]]
+    # the superset of 62 up to 100 is 63, more than a third of 21 to 100 below 100
+    assert edge_chains(21, 100, [60, 61, 62]) == [[100], [24, 60, 61], [62, 63]]
+
+
 def test_edge_chains_need_a_calibration_code():
     with pytest.raises(TableError, match="fewer than two"):
         edge_chains(59, 61, [59, 60, 61])
