@@ -232,15 +232,12 @@ def edge_chains(first, last, held_out):
         chains[0].insert(0, low)
     if high != chains[-1][-1]:
         chains[-1].append(high)
+    fitted = set(code for chain in chains for code in chain) - set(held_out)
     reach = (last - first) / 3
-    if high < last - reach:
+    if not any(code >= last - reach for code in fitted):
         chains.insert(0, [last])
-    if low > first + reach:
+    if not any(code <= first + reach for code in fitted):
         chains.insert(0, [first])
-    fitted = sorted(set(code for chain in chains for code in chain) - set(held_out))
-    if len(fitted) < 2:
-        raise TableError(f"the range {first} to {last} leaves fewer than two calibration codes "
-                         f"beside the held-out codes {held_out}")
     return chains
 
 

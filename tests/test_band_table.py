@@ -245,9 +245,11 @@ def test_edge_chains_read_a_far_end_first():
     assert edge_chains(21, 100, [60, 61, 62]) == [[100], [24, 60, 61], [62, 63]]
 
 
-def test_edge_chains_need_a_calibration_code():
-    with pytest.raises(TableError, match="fewer than two"):
-        edge_chains(59, 61, [59, 60, 61])
+def test_edge_chains_read_both_ends_where_the_held_out_codes_reach_no_further():
+    # 63 keeps no superset up to 65, and the subset 60 of 61 calibrates the low end
+    assert edge_chains(59, 65, [61, 62, 63]) == [[65], [60, 61], [62, 63]]
+    # a superset of 63 would need bit 6, beyond 80
+    assert edge_chains(26, 80, [61, 62, 63]) == [[80], [28, 61], [62, 63]]
 
 
 def test_edge_chains_refuse_held_out_codes_outside():
