@@ -631,9 +631,9 @@ proc vco::edge_schedule {chains extra vds} {
 }
 
 # Band edges at Vd = -0.8 and 0 V for every code whose band may touch 7.2 to 7.8 GHz, from .ac
-# resonances at both Vd ends calibrated by transient readings near both ends of the range. The
-# codes next to the target and the codes in extra are read too and kept out of the calibration,
-# and the run stops if the prediction misses them by more than fit_limit.
+# resonances at Vd = -0.4 V calibrated at each end by transient readings near both ends of the
+# range. The codes next to the target and the codes in extra are read too and kept out of the
+# calibration, and the run stops if the prediction misses them by more than fit_limit.
 proc vco::band_edges {trim {extra {}} {vds {}}} {
     variable edges
     variable figures
@@ -666,7 +666,8 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     for {set code $first} {$code <= $last} {incr code} {
         lappend codes $code
     }
-    set resonances [resonances edges_resonance_$tag $temp $trim {-0.8 0} $codes]
+    # the bank's shape is the same at every Vd, so one sweep a code serves both ends
+    set resonances [resonances edges_resonance_$tag $temp $trim {-0.4} $codes]
 
     set chain_file [file join $sim::dir $name.chains]
     set plan [table chains --first $first --last $last --held-out [join $held ,] --out $chain_file]
@@ -747,8 +748,8 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
 
     # the held-out gap refuses a prediction over fit_limit
     set path [file join $sim::dir $name.table]
-    if {[catch {table edges $read --table $resonances --first $first --last $last --held-out [join $held ,] \
-            --out $path --limit $fit_limit} fit]} {
+    if {[catch {table edges $read --table $resonances --ac-vd -0.4 --first $first --last $last \
+            --held-out [join $held ,] --out $path --limit $fit_limit} fit]} {
         error "band edges from the calibrated .ac table refused: [string trim $fit]"
     }
     sim::figure edge_fit_rms_mhz [sim::value $fit edge_fit_rms_mhz $name]

@@ -150,12 +150,15 @@ def apply(offset, slope, freq):
     return 1.0 / np.sqrt(inverse_square)
 
 
-def calibrated_edges(resonances, readings, held_out, first, last, low=-0.8, high=0.0):
-    """Band edges of first..last from the .ac resonances at both Vd ends, calibrated on the codes read.
+def calibrated_edges(resonances, readings, held_out, first, last):
+    """Band edges of first..last from one .ac resonance a code, calibrated at each Vd end.
 
-    readings maps code -> (f at low, f at high) from transients. The held-out codes are kept
-    out of the calibration and their largest gap to the prediction is returned, with the rms
-    residual of the codes that calibrated and the predicted rows (code, f_low, f_high).
+    The bank's share of the tank does not depend on Vd and the varactor's does not depend on
+    the bank code, so one .ac sweep a code gives the shape at both ends and the calibration
+    carries the varactor. resonances maps code -> .ac frequency and readings code ->
+    (f at Vd -0.8 V, f at 0 V) from transients. The held-out codes are kept out of the
+    calibration. Returns the predicted rows (code, f_low, f_high), the rms residual of the codes
+    that calibrated and the largest gap at a held-out code, both in Hz over both ends.
     """
     held_out = set(held_out)
     if not held_out:
@@ -166,20 +169,20 @@ def calibrated_edges(resonances, readings, held_out, first, last, low=-0.8, high
     outside = sorted(code for code in readings if not first <= code <= last)
     if outside:
         raise TableError(f"codes {outside} were read outside {first} to {last}")
-    fitted = sorted(set(readings) - held_out)
     codes = list(range(first, last + 1))
+    lacking = [code for code in codes if code not in resonances]
+    if lacking:
+        raise TableError(f"codes {lacking} have no .ac resonance")
+    fitted = sorted(set(readings) - held_out)
     predicted = []
     residuals = []
     gaps = []
-    for edge, vd in enumerate((low, high)):
-        ac = at_vd(resonances, vd)
-        lacking = [code for code in codes if code not in ac]
-        if lacking:
-            raise TableError(f"codes {lacking} have no .ac resonance at Vd {vd} V")
-        offset, slope, misses = calibrate(ac, {code: readings[code][edge] for code in fitted})
-        predicted.append(apply(offset, slope, [ac[code] for code in codes]))
+    for edge in (0, 1):
+        offset, slope, misses = calibrate(resonances, {code: readings[code][edge] for code in fitted})
+        predicted.append(apply(offset, slope, [resonances[code] for code in codes]))
         residuals.append(misses)
-        gaps.extend(abs(float(apply(offset, slope, ac[code])) - readings[code][edge]) for code in sorted(held_out))
+        gaps.extend(abs(float(apply(offset, slope, resonances[code])) - readings[code][edge])
+                    for code in sorted(held_out))
     table = [(code, float(predicted[0][index]), float(predicted[1][index])) for index, code in enumerate(codes)]
     rms = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
     return table, rms, max(gaps)
@@ -302,8 +305,8 @@ def command_edges(args):
         if int(code) in readings:
             raise TableError(f"{args.read}: code {int(code)} appears twice")
         readings[int(code)] = (low, high)
-    table, rms, gap = calibrated_edges(read_resonances(args.table), readings, args.held_out,
-                                       args.first, args.last)
+    resonances = at_vd(read_resonances(args.table), args.ac_vd)
+    table, rms, gap = calibrated_edges(resonances, readings, args.held_out, args.first, args.last)
     with open(args.out, "w") as stream:
         for code, low, high in table:
             stream.write(f"{code} {low:.9e} {high:.9e}\n")
@@ -337,12 +340,13 @@ def main(argv=None):
     chains.add_argument("--out", required=True, help="chains, one a line")
     chains.set_defaults(run=command_chains)
 
-    edges = commands.add_parser("edges", help="band edges from the resonances calibrated at both Vd ends")
+    edges = commands.add_parser("edges", help="band edges from the resonances, calibrated at both Vd ends")
     edges.add_argument("read", help="code f_low f_high of the codes read by transient")
     edges.add_argument("--table", required=True, help="vd code f from the resonance command")
     edges.add_argument("--first", type=int, required=True)
     edges.add_argument("--last", type=int, required=True)
     edges.add_argument("--held-out", type=codes_option, required=True)
+    edges.add_argument("--ac-vd", type=float, default=-0.4, help="Vd of the .ac sweeps (V)")
     edges.add_argument("--out", required=True, help="predicted table, code f_low f_high")
     edges.add_argument("--limit", type=float, default=1.0, help="largest held-out gap (MHz)")
     edges.set_defaults(run=command_edges)

@@ -151,17 +151,13 @@ def test_calibration_refuses_a_reading_of_zero():
 # band edges
 
 def resonance_table(first, last):
-    table = {}
-    for code in range(first, last + 1):
-        table[(-0.8, code)] = 7.9e9 - 12e6 * code
-        table[(0.0, code)] = 7.94e9 - 12e6 * code
-    return table
+    return {code: 7.92e9 - 12e6 * code for code in range(first, last + 1)}
 
 
 def edge_readings(table, codes, shifts=None):
     shifts = shifts or {}
-    return {code: (float(mapped(table[(-0.8, code)])) + shifts.get(code, 0.0),
-                   float(mapped(table[(0.0, code)], slope=1.02))) for code in codes}
+    return {code: (float(mapped(table[code], offset=2.6e-22)) + shifts.get(code, 0.0),
+                   float(mapped(table[code], offset=1.6e-22, slope=1.02))) for code in codes}
 
 
 def test_calibrated_edges_predict_every_code():
@@ -169,8 +165,9 @@ def test_calibrated_edges_predict_every_code():
     readings = edge_readings(table, [20, 59, 60, 61, 80])
     rows, rms, gap = calibrated_edges(table, readings, [59, 60, 61], 20, 80)
     assert [row[0] for row in rows] == list(range(20, 81))
-    assert rows[30][1] == pytest.approx(float(mapped(table[(-0.8, 50)])), abs=1.0)
-    assert rows[30][2] == pytest.approx(float(mapped(table[(0.0, 50)], slope=1.02)), abs=1.0)
+    assert rows[30][1] == pytest.approx(float(mapped(table[50], offset=2.6e-22)), abs=1.0)
+    assert rows[30][2] == pytest.approx(float(mapped(table[50], offset=1.6e-22, slope=1.02)), abs=1.0)
+    assert rows[30][2] - rows[30][1] == pytest.approx(53.3e6, abs=0.1e6)
     assert rms < 1.0
     assert gap < 1.0
 
@@ -197,7 +194,7 @@ def test_calibrated_edges_need_the_held_out_readings():
 
 def test_calibrated_edges_need_every_resonance():
     table = resonance_table(20, 80)
-    del table[(0.0, 44)]
+    del table[44]
     with pytest.raises(TableError, match="44"):
         calibrated_edges(table, edge_readings(table, [20, 60, 80]), [60], 20, 80)
 
@@ -205,7 +202,7 @@ def test_calibrated_edges_need_every_resonance():
 def test_edges_command_refuses_a_miss_over_the_bound(tmp_path, capsys):
     table = resonance_table(20, 80)
     resonances = tmp_path / "resonances"
-    resonances.write_text("".join(f"{vd:+.4f} {code} {f:.9e}\n" for (vd, code), f in table.items()))
+    resonances.write_text("".join(f"{vd:+.4f} {code} {f:.9e}\n" for vd in (-0.4, 0.0) for code, f in table.items()))
     read = tmp_path / "read"
     readings = edge_readings(table, [20, 59, 60, 61, 80], {60: 1.5e6})
     read.write_text("".join(f"{code} {low:.9e} {high:.9e}\n" for code, (low, high) in readings.items()))
