@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -252,3 +253,30 @@ def test_edge_chains_read_both_ends_where_the_held_out_codes_reach_no_further():
 def test_edge_chains_refuse_held_out_codes_outside():
     with pytest.raises(TableError, match="not inside"):
         edge_chains(20, 60, [59, 60, 61])
+
+
+# run kind from the run folder
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def temperature_end(folder, tmp_path):
+    path = tmp_path / "case.tcl"
+    path.write_text(f"source {ROOT}/bench/sim.tcl\nsource {ROOT}/bench/vco.tcl\n"
+                    f"puts [vco::temperature_end {{{folder}}}]\n")
+    result = subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+@pytest.mark.parametrize("folder, end", [
+    ("build/signoff/spec/vco/ff_cold_temp_-40", "1"),
+    ("build/signoff/spec/vco/ss_hot_temp_125", "1"),
+    ("build/signoff/spec/vco/tt_temp_125.0", "1"),
+    ("build/signoff/spec/vco/ff_cold", "0"),
+    ("build/signoff/spec/vco/tt_sample_1", "0"),
+    ("build/signoff/spec/vco/tt_band_64.0", "0"),
+    ("build/signoff/spec/vco/tt_temp_x", "0"),
+])
+def test_a_temperature_end_is_told_by_its_folder(folder, end, tmp_path):
+    assert temperature_end(folder, tmp_path) == end
