@@ -340,11 +340,11 @@ proc vco::coarse_pass {temp trim} {
             set lead [expr {max(4e-9, $settled + 2e-9)}]
             puts [format "every later transient holds %.1f ns before its first reading" [expr {$lead * 1e9}]]
         }
-        set readings {}
+        set readings [dict create]
         set refused [catch {
             foreach code $calibration_codes {
                 accept "the calibration reading of code $code" [sim::value $values drift_$code $name]
-                lappend readings $code:[sim::value $values f_$code $name]
+                dict set readings $code [sim::value $values f_$code $name]
             }
         } refusal]
         if {!$refused} {
@@ -359,11 +359,14 @@ proc vco::coarse_pass {temp trim} {
         [expr {[sim::value $values startup_s $name] * 1e9}] [sim::value $values amplitude_v $name]]
 
     set path [file join $sim::dir $name.table]
-    set calibration [table calibrate $resonances --vd -0.4 --reading [join $readings ,] --out $path]
+    set pairs {}
+    dict for {code freq} $readings {
+        lappend pairs $code:$freq
+    }
+    set calibration [table calibrate $resonances --vd -0.4 --reading [join $pairs ,] --out $path]
     puts "bank at $temp C at Vd -0.4 V from .ac (run resonance_$tag), calibrated on codes $calibration_codes (run $name, schematic):"
-    foreach code $calibration_codes {
-        puts [format "  code %3d read %.4f GHz, %+.2f MHz from its .ac resonance" $code \
-            [expr {[lindex [split [lsearch -inline $readings $code:*] :] 1] / 1e9}] \
+    dict for {code freq} $readings {
+        puts [format "  code %3d read %.4f GHz, %+.2f MHz from its .ac resonance" $code [expr {$freq / 1e9}] \
             [expr {[sim::value $calibration ac_shift_${code}_hz $name] / 1e6}]]
     }
     set result [dict create]
@@ -642,8 +645,6 @@ proc vco::band_edges {trim {extra {}} {vds {}}} {
     variable release_wait
     variable target
     variable fit_limit
-    variable edge_window
-    variable edge_skip
     set temp [run_temp]
     if {[dict exists $edges [list $trim $temp]]} {
         return [dict get $edges [list $trim $temp]]
