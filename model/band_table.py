@@ -18,7 +18,7 @@ class TableError(ValueError):
 # resonance of one sweep
 
 def resonance(freq, response):
-    """Frequency at which the admittance across the tank turns from capacitive to inductive.
+    """Frequency at which the susceptance across the tank changes sign.
 
     response is the complex voltage across the tank for a unit current. The imaginary part of
     its inverse is interpolated by a parabola through the three points about the sign change
@@ -70,6 +70,9 @@ def read_sweeps(path):
     keys = data[:, 1:3]
     starts = np.flatnonzero(np.r_[True, np.any(keys[1:] != keys[:-1], axis=1)])
     ends = np.r_[starts[1:], len(data)]
+    lengths = set((ends - starts).tolist())
+    if len(lengths) != 1:
+        raise TableError(f"{path}: sweeps of {sorted(lengths)} points, not one length")
     table = {}
     for start, end in zip(starts, ends):
         vd, code = keys[start]

@@ -86,6 +86,14 @@ def test_read_sweeps_refuses_a_repeated_sweep(tmp_path):
         read_sweeps(path)
 
 
+def test_read_sweeps_refuses_a_cut_sweep(tmp_path):
+    path = sweep_file(tmp_path / "ac.txt", [(-0.4, 32, 380e-15), (-0.4, 33, 385e-15)])
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-30]))
+    with pytest.raises(TableError, match="one length"):
+        read_sweeps(path)
+
+
 def test_read_sweeps_refuses_a_garbled_line(tmp_path):
     path = sweep_file(tmp_path / "ac.txt", [(-0.4, 32, 380e-15)])
     with open(path, "a") as stream:
