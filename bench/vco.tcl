@@ -9,7 +9,6 @@ namespace eval vco {
     # band edges and ramps at 50 steps a cycle, read through the trapezoidal correction
     variable steps 50
     variable ramp_time 16e-9
-    variable segment_time 14e-9
     variable edge 20e-12
 
     # The prescaler, running with the counter held, pulls the tank once every six cycles, so
@@ -33,6 +32,14 @@ namespace eval vco {
 
     # each code only adds bank bits to the one before, so no slot waits on a pull-up
     variable coarse_codes {0 32 48 56 60 62 63 127}
+
+    # trim: .ac sweep of tank_array over Vd, its segment codes aimed by the square law at these
+    # turn-on points, and a short run from the kick for the tank amplitude
+    variable sweep_from -1.9
+    variable sweep_to 1.1
+    variable sweep_step 0.02
+    variable sweep_aims {-1.0 -0.7 -0.4 -0.1 0.2}
+    variable swing_time 6e-9
 
     variable fitted {}
     variable common {}
@@ -351,131 +358,135 @@ proc vco::ramp {name trim band from to temp} {
     transient $name $body $stop [step 8.5e9] $temp "v(vp)-v(vn)"
 }
 
-# one fit transient: vn sweeps the n segment, then vp the p segment, of one pair
-proc vco::fit_run {name band pair codes} {
-    variable segment_time
-    variable period
+# tank_array alone at every Vd of the sweep, driven across the tank at the target frequency,
+# with one instance for each segment and code of the layout and the other segments parked
+proc vco::segment_sweep {name band layout temp} {
+    variable target
+    variable sweep_from
+    variable sweep_to
+    variable sweep_step
+    set vdd [vdd]
     set vcm [vcm]
-    set hold [lead]
-    set stop [expr {$hold + 2 * $segment_time}]
-    set from -1.1
-    set to 0.4
-    set points [list 0 [expr {$vcm + $from / 2}] [expr {$vcm - $from / 2}] \
-        $hold [expr {$vcm + $from / 2}] [expr {$vcm - $from / 2}] \
-        [expr {$hold + $segment_time}] [expr {$vcm + $from / 2}] [expr {$vcm - $to / 2}] \
-        $stop [expr {$vcm + $to / 2}] [expr {$vcm - $to / 2}]]
-    set parked [dict get {1 {dp2 63 dn2 0} 2 {dp1 63 dn1 0}} $pair]
-    set trim [dict merge $parked [dict create dp$pair [dict get $codes n$pair] dn$pair [dict get $codes p$pair]]]
+    set data [file join $sim::dir $name.txt]
+    file delete $data
+    set text "vsupply vdd 0 $vdd\nvground vss 0 0\n"
+    append text "vcontrol_p vp 0 $vcm\nvcontrol_n vn 0 $vcm\n"
+    append text "vreference_p reference_p 0 dc 0 ac 0.5\nvreference_n reference_n 0 dc 0 ac 0.5 180\n"
+    append text "creference reference_p reference_n 10f\n"
+
+    # the r-2r ladder's output is code/64 of vdd, so each level is a source
+    set lines {n1 dp1 n2 dp2 p1 dn1 p2 dn2}
+    set bank [bits $band 7]
+    set columns [list i(vreference_p)]
+    set index 0
+    foreach {segment code} $layout {
+        set codes {dp1 63 dp2 63 dn1 0 dn2 0}
+        if {$segment eq "parked"} {
+            set parked $index
+        } else {
+            check_code $segment $code
+            dict set codes [dict get $lines $segment] $code
+        }
+        append text "vdrive_p$index tp$index 0 dc [expr {$vdd / 2}] ac 0.5\n"
+        append text "vdrive_n$index tn$index 0 dc [expr {$vdd / 2}] ac 0.5 180\n"
+        dict for {line level} $codes {
+            append text "v${line}_$index ${line}_$index 0 [format %.6g [expr {$level * $vdd / 64.0}]]\n"
+        }
+        append text "xtank$index tp$index tn$index [join $bank] vp vn dp1_$index dp2_$index dn1_$index dn2_$index vdd vss tank_array\n"
+        lappend columns i(vdrive_p$index)
+        incr index
+    }
+    lappend columns v(xtank$parked.sn1a) v(xtank$parked.sp1a)
+
+    append text ".control\nset wr_singlescale\n"
+    set count [expr {int(round(($sweep_to - $sweep_from) / $sweep_step))}]
+    for {set point 0} {$point <= $count} {incr point} {
+        set vd [expr {$sweep_from + $point * $sweep_step}]
+        append text [format "alter @vcontrol_p\[dc\] = %.6f\nalter @vcontrol_n\[dc\] = %.6f\n" \
+            [expr {$vcm + $vd / 2}] [expr {$vcm - $vd / 2}]]
+        append text "ac lin 1 $target $target\nlet vd = [format %.4f $vd]\n"
+        append text "wrdata $data vd [join $columns]\nset appendwrite\ndestroy all\n"
+    }
+    append text ".endc\n"
+    set before $sim::cpu
+    sim::run $name $text $temp
+    puts [format "cpu of the run %s: %.0f s, %d instances at %d points" $name [expr {$sim::cpu - $before}] \
+        $index [expr {$count + 1}]]
+    return $data
+}
+
+# tank amplitude a side at one band and trim, after a short run from the kick
+proc vco::swing {name trim band temp} {
+    variable swing_time
     set body [fixture]
-    append body [lines $points]
+    append body [control [list 0 -0.4 [vcm]]]
     append body [tank_instances $trim $band]
-    set data [transient $name $body $stop [step 8.5e9] [fit_temp] "2*($vcm-v(vn)) 2*(v(vp)-$vcm)"]
-    set values [python centres $data --hold $hold --period $period --cycles $period \
-        --n-window [expr {$hold + 0.3e-9}],[expr {$hold + $segment_time}] \
-        --p-window [expr {$hold + $segment_time + 0.3e-9}],$stop]
-    accept "the sweeps of the run $name" [sim::value $values drift_hz $name]
-    return [list $data $values $hold]
+    set data [transient $name $body $swing_time [step 8.5e9] $temp ""]
+    set values [sim::python segments.py swing $data --start [expr {$swing_time - 2e-9}] --stop $swing_time]
+    sim::value $values swing_v $name
 }
 
-# codes that move a segment's turn-on by about dvd volts, from the square-law slope
-proc vco::code_shift {kind dvd} {
-    expr {int(round($dvd * ($kind eq "n" ? -32.0 : 32.0) / [vdd]))}
-}
-
-# the trim at the corner's own temperature: each pair alone at two code sets, fitted in NumPy.
-# The first set aims at the centre by the square-law picture; the second is placed from the
-# turn-on that the first measured, so that both steps sit well inside their sweeps.
+# The trim at the corner's own temperature from the segments' capacitance against Vd, averaged
+# over the switch nodes' swing. The sweep codes are square-law aims across the control range and
+# beyond, so the turn-on lines are read on both sides of every code the trim can need.
 proc vco::fit_trim {} {
     variable fitted
     variable common
     variable fit_band
     variable target
-    variable segment_time
-    variable period
+    variable sweep_aims
     if {$fitted ne ""} {
         return $fitted
     }
     set temp [fit_temp]
-    set band [expr {round([code_at [coarse_pass $temp [nominal_trim]] $target])}]
+    set first [nominal_trim]
+    set band [expr {round([code_at [coarse_pass $temp $first] $target])}]
     set fit_band $band
     puts "trim fitted at $temp C on bank code $band"
+    set after_coarse $sim::cpu
 
-    # both pairs are one schematic, so without mismatch the second pair's runs would repeat the first's
+    set amplitude [swing trim_swing $first $band $temp]
+    puts [format "tank amplitude %.3f V a side at Vd -0.4 V with trim %s (schematic, run trim_swing)" $amplitude $first]
+
+    # with mismatch each segment is swept; without it pair 2 takes the sweeps of pair 1
     set pairs [expr {[dict get [sim::corner] seed] eq "" ? {1} : {1 2}}]
-    set hold [lead]
-    set arguments {}
+    set layout {parked {}}
     foreach pair $pairs {
-        set first [dict create n$pair [ideal_code n -0.4] p$pair [ideal_code p -0.4]]
-        for {set try 0} {$try < 3} {incr try} {
-            lassign [fit_run fit_${pair}a $band $pair $first] data values
-            set moved 0
-            foreach kind {n p} {
-                set side [sim::value $values ${kind}_side fit_${pair}a]
-                if {$side != 0} {
-                    set code [expr {min(63, max(0, [dict get $first $kind$pair] + [code_shift $kind [expr {-0.35 * $side}]]))}]
-                    puts "segment $kind$pair at code [dict get $first $kind$pair] turned on beyond its sweep; tried again at $code"
-                    dict set first $kind$pair $code
-                    set moved 1
-                }
-            }
-            if {!$moved} {
-                break
-            }
-        }
-        if {$moved} {
-            error "a segment of pair $pair turned on beyond its fit sweep at every code tried"
-        }
-
-        # second set 0.4 V from the measured turn-on, toward the centre of the control range
-        set second [dict create]
         foreach kind {n p} {
-            set centre [sim::value $values ${kind}_centre fit_${pair}a]
-            set shift [code_shift $kind [expr {$centre < -0.4 ? 0.4 : -0.4}]]
-            dict set second $kind$pair [expr {min(63, max(0, [dict get $first $kind$pair] + $shift))}]
-            puts [format "segment %s%s turned on at %+.3f V at code %d; second code %d" $kind $pair $centre \
-                [dict get $first $kind$pair] [dict get $second $kind$pair]]
-        }
-        lappend arguments --ramp "$data@n$pair=[dict get $first n$pair],p$pair=[dict get $first p$pair]"
-
-        # the turn-on moves faster a code at some corners, so a second step off its sweep is
-        # brought back to half its distance from the first code
-        for {set try 0} {$try < 3} {incr try} {
-            lassign [fit_run fit_${pair}b $band $pair $second] data values
-            set moved 0
-            foreach kind {n p} {
-                if {[sim::value $values ${kind}_side fit_${pair}b] != 0} {
-                    set from [dict get $first $kind$pair]
-                    set code [expr {$from + int(([dict get $second $kind$pair] - $from) / 2.0)}]
-                    if {$code == $from} {
-                        error "segment $kind$pair turned on beyond its fit sweep one code from code $from"
-                    }
-                    puts "segment $kind$pair at code [dict get $second $kind$pair] turned on beyond its sweep; tried again at $code"
-                    dict set second $kind$pair $code
-                    set moved 1
-                }
+            set codes {}
+            foreach vd $sweep_aims {
+                lappend codes [ideal_code $kind $vd]
             }
-            if {!$moved} {
-                break
+            foreach code [lsort -integer -unique $codes] {
+                lappend layout $kind$pair $code
             }
         }
-        if {$moved} {
-            error "a segment of pair $pair turned on beyond its second fit sweep at every code tried"
-        }
-        lappend arguments --ramp "$data@n$pair=[dict get $second n$pair],p$pair=[dict get $second p$pair]"
     }
-    if {$pairs eq {1}} {
-        foreach {option ramp} $arguments {
-            lappend arguments $option [string map {@n1= @n2= ,p1= ,p2=} $ramp]
-        }
-        puts "pair 2 takes the runs of pair 1"
+    set data [segment_sweep trim_sweep $band $layout $temp]
+    set items {}
+    foreach {segment code} $layout {
+        lappend items [expr {$segment eq "parked" ? "parked" : "$segment=$code"}]
     }
-    set values [python trim {*}$arguments --cycles $period \
-        --n-window [expr {$hold + 0.3e-9}],[expr {$hold + $segment_time}] \
-        --p-window [expr {$hold + $segment_time + 0.3e-9}],[expr {$hold + 2 * $segment_time}]]
+    set values [sim::python segments.py trim $data --layout [join $items ,] --frequency $target \
+        --swing $amplitude]
+    puts [format "switch nodes swing %.3f V, %.3f of the tank's (schematic, run trim_sweep)" \
+        [sim::value $values node_swing_v trim_sweep] [sim::value $values divider trim_sweep]]
+    foreach {segment code} $layout {
+        if {$segment eq "parked"} {
+            continue
+        }
+        if {[dict exists $values outside_${segment}_$code]} {
+            puts "  segment $segment at code $code: turn-on outside the sweep, left out"
+        } else {
+            puts [format "  segment %s at code %d turns on at %+.3f V" $segment $code \
+                [sim::value $values centre_${segment}_$code trim_sweep]]
+        }
+    }
     foreach name {n1 p1 n2 p2} {
-        puts [format "segment %s: turn-on %+.1f mV a code, width %.3f V, step %.2f MHz, reach %+.3f to %+.3f V" $name \
-            [expr {1e3 * [sim::value $values ${name}_volts_per_code]}] [sim::value $values ${name}_width] \
-            [expr {[sim::value $values ${name}_step_hz] / 1e6}] \
+        puts [format "segment %s: turn-on %+.1f mV a code (line misfit %.1f mV), width %.3f V, step %.2f fF (%.2f MHz), reach %+.3f to %+.3f V" $name \
+            [expr {1e3 * [sim::value $values ${name}_volts_per_code]}] \
+            [expr {1e3 * [sim::value $values ${name}_misfit]}] [sim::value $values ${name}_width] \
+            [sim::value $values ${name}_step_ff] [expr {[sim::value $values ${name}_step_hz] / 1e6}] \
             [sim::value $values ${name}_reach_low] [sim::value $values ${name}_reach_high]]
     }
     set fitted [dict create dp1 [sim::value $values n1] dp2 [sim::value $values n2] \
@@ -485,6 +496,7 @@ proc vco::fit_trim {} {
     puts [format "trim %s: pair turn-on points %.3f and %.3f V, predicted deviation %.1f %%" \
         $fitted [sim::value $values turn_on_1] [sim::value $values turn_on_2] \
         [sim::value $values predicted_dev_pct]]
+    puts [format "trim CPU: %.0f s of ngspice after the coarse pass" [expr {$sim::cpu - $after_coarse}]]
     return $fitted
 }
 
