@@ -33,11 +33,11 @@ namespace eval vco {
     # each code only adds bank bits to the one before, so no slot waits on a pull-up
     variable coarse_codes {0 32 48 56 60 62 63 127}
 
-    # trim: .ac sweep of tank_array over Vd, its segment codes aimed by the square law at these
+    # trim: .ac sweep of tank_array over Vd at segment codes aimed by the square law at these
     # turn-on points, and a short run from the kick for the tank amplitude
     variable sweep_from -1.9
     variable sweep_to 1.1
-    variable sweep_step 0.02
+    variable sweep_step 0.03
     variable sweep_aims {-1.0 -0.7 -0.4 -0.1 0.2}
     variable swing_time 6e-9
 
@@ -381,9 +381,7 @@ proc vco::segment_sweep {name band layout temp} {
     set index 0
     foreach {segment code} $layout {
         set codes {dp1 63 dp2 63 dn1 0 dn2 0}
-        if {$segment eq "parked"} {
-            set parked $index
-        } else {
+        if {$segment ne "parked"} {
             check_code $segment $code
             dict set codes [dict get $lines $segment] $code
         }
@@ -393,10 +391,10 @@ proc vco::segment_sweep {name band layout temp} {
             append text "v${line}_$index ${line}_$index 0 [format %.6g [expr {$level * $vdd / 64.0}]]\n"
         }
         append text "xtank$index tp$index tn$index [join $bank] vp vn dp1_$index dp2_$index dn1_$index dn2_$index vdd vss tank_array\n"
-        lappend columns i(vdrive_p$index)
+        set pair [expr {$segment eq "parked" ? 1 : [string index $segment 1]}]
+        lappend columns i(vdrive_p$index) v(xtank$index.sn${pair}a) v(xtank$index.sp${pair}a)
         incr index
     }
-    lappend columns v(xtank$parked.sn1a) v(xtank$parked.sp1a)
 
     append text ".control\nset wr_singlescale\n"
     set count [expr {int(round(($sweep_to - $sweep_from) / $sweep_step))}]
@@ -448,18 +446,16 @@ proc vco::fit_trim {} {
     set amplitude [swing trim_swing $first $band $temp]
     puts [format "tank amplitude %.3f V a side at Vd -0.4 V with trim %s (schematic, run trim_swing)" $amplitude $first]
 
-    # with mismatch each segment is swept; without it pair 2 takes the sweeps of pair 1
-    set pairs [expr {[dict get [sim::corner] seed] eq "" ? {1} : {1 2}}]
+    # Pair 2 takes the sweep of pair 1. A mismatch draw in the sweep deck would not be the
+    # oscillator's own, so sweeping both pairs would tell nothing more.
     set layout {parked {}}
-    foreach pair $pairs {
-        foreach kind {n p} {
-            set codes {}
-            foreach vd $sweep_aims {
-                lappend codes [ideal_code $kind $vd]
-            }
-            foreach code [lsort -integer -unique $codes] {
-                lappend layout $kind$pair $code
-            }
+    foreach kind {n p} {
+        set codes {}
+        foreach vd $sweep_aims {
+            lappend codes [ideal_code $kind $vd]
+        }
+        foreach code [lsort -integer -unique $codes] {
+            lappend layout ${kind}1 $code
         }
     }
     set data [segment_sweep trim_sweep $band $layout $temp]
@@ -469,8 +465,6 @@ proc vco::fit_trim {} {
     }
     set values [sim::python segments.py trim $data --layout [join $items ,] --frequency $target \
         --swing $amplitude]
-    puts [format "switch nodes swing %.3f V, %.3f of the tank's (schematic, run trim_sweep)" \
-        [sim::value $values node_swing_v trim_sweep] [sim::value $values divider trim_sweep]]
     foreach {segment code} $layout {
         if {$segment eq "parked"} {
             continue
@@ -478,8 +472,8 @@ proc vco::fit_trim {} {
         if {[dict exists $values outside_${segment}_$code]} {
             puts "  segment $segment at code $code: turn-on outside the sweep, left out"
         } else {
-            puts [format "  segment %s at code %d turns on at %+.3f V" $segment $code \
-                [sim::value $values centre_${segment}_$code trim_sweep]]
+            puts [format "  segment %s at code %d turns on at %+.3f V, its switch nodes swinging %.3f V" $segment $code \
+                [sim::value $values centre_${segment}_$code trim_sweep] [sim::value $values node_swing_${segment}_$code trim_sweep]]
         }
     }
     foreach name {n1 p1 n2 p2} {

@@ -48,31 +48,32 @@ def parse_layout(text):
 
 
 def read_sweep(path, layout, frequency, reference=10e-15):
-    """Control points, capacitance of each instance and the switch node divider from a sweep file.
+    """Control points, capacitance of each instance and its switch nodes' share of the drive.
 
-    Columns: frequency, Vd, then real and imaginary parts of the reference
-    capacitor's drive current, of each instance's drive current in layout
-    order, and of the n and p switch node voltages of the parked instance.
-    The reference must read within 1 % of its value, so a scale or sign
-    error in the deck stops the fit.
+    Columns: frequency, Vd, the real and imaginary parts of the reference
+    capacitor's drive current, then for each instance in layout order those
+    of its drive current and of its n and p switch node voltages. The
+    reference must read within 1 % of its value, so a scale or sign error in
+    the deck stops the fit.
     """
     count = len(layout)
-    table = read_table(path, 2 + 2 * (count + 3))
+    table = read_table(path, 4 + 6 * count)
     if not np.allclose(table[:, 0], frequency, rtol=1e-6):
         raise MeasureError(f"{path}: analysis frequency is not {frequency:.6g} Hz throughout")
     vd = table[:, 1]
     if vd.size < 20 or np.any(np.diff(vd) <= 0):
         raise MeasureError(f"{path}: Vd does not rise through at least 20 points")
-    parts = table[:, 2:].reshape(vd.size, count + 3, 2)
-    measured = capacitance(parts[:, 0, 1], frequency)
+    measured = capacitance(table[:, 3], frequency)
     error = np.max(np.abs(measured / reference - 1))
     if not error < 0.01:
         raise MeasureError(f"{path}: the {reference * 1e15:.1f} fF reference reads "
                            f"{measured.min() * 1e15:.3f} to {measured.max() * 1e15:.3f} fF")
-    caps = capacitance(parts[:, 1:count + 1, 1], frequency).T
-    divider = {kind: np.abs(parts[:, count + 1 + index, 0] + 1j * parts[:, count + 1 + index, 1]) / 0.5
-               for index, kind in enumerate("np")}
-    return vd, caps, divider
+    parts = table[:, 4:].reshape(vd.size, count, 3, 2)
+    caps = capacitance(parts[:, :, 0, 1], frequency).T
+
+    # each side of the tank is driven with half a volt
+    nodes = np.abs(parts[:, :, 1:, 0] + 1j * parts[:, :, 1:, 1]).transpose(1, 2, 0) / 0.5
+    return vd, caps, {"n": nodes[:, 0, :], "p": nodes[:, 1, :]}
 
 
 def swing_average(vd, cap, amplitude):
@@ -187,18 +188,32 @@ def step_hz(step, frequency, coil=COIL_HENRY):
     return frequency * step / (2 * total)
 
 
-def trim_from_sweep(vd, caps, layout, amplitude, window=CENTRAL):
+def large_signal_turn_on(vd, cap, divider, tank):
+    """Turn-on of one segment over the swing its switch nodes carry at that point.
+
+    The nodes swing less as the switch closes across them, so the swing is
+    the tank amplitude times their share of the drive where the small-signal
+    step is half way. In Vd it counts twice, since each switch sees half of Vd.
+    """
+    small = turn_on(vd, cap)
+    node = tank * float(np.interp(small["centre"], vd, divider))
+    fit = turn_on(*swing_average(vd, cap, 2 * node))
+    fit["node_swing"] = node
+    return fit
+
+
+def trim_from_sweep(vd, caps, nodes, layout, tank, window=CENTRAL):
     """Segment lines, background and trim from the swept capacitances of the layout's instances."""
-    averaged = [swing_average(vd, cap, amplitude) for cap in caps]
-    points = averaged[0][0]
+    if not tank >= 0:
+        raise MeasureError(f"tank amplitude {tank} V is negative")
     parked = [index for index, (name, _) in enumerate(layout) if name == "parked"][0]
     readings = {}
     outside = []
-    for (name, code), (_, cap) in zip(layout, averaged):
+    for index, (name, code) in enumerate(layout):
         if name == "parked":
             continue
         try:
-            fit = turn_on(points, cap - averaged[parked][1])
+            fit = large_signal_turn_on(vd, caps[index] - caps[parked], nodes[name[0]][index], tank)
         except StepOutside:
             outside.append(f"{name}={code}")
             continue
@@ -212,7 +227,8 @@ def trim_from_sweep(vd, caps, layout, amplitude, window=CENTRAL):
                 raise FitError(f"segment {name} was not swept")
             readings[name] = readings[twin]
     lines = {name: segment_fit(name, readings[name]) for name in SEGMENTS}
-    slope, curvature = background(points, averaged[parked][1], window)
+    off = tank * float(np.mean(nodes["n"][parked]))
+    slope, curvature = background(*swing_average(vd, caps[parked], 2 * off), window)
     ends = [segment_reach(name, readings[name]) for name in SEGMENTS]
     limits = (max([-0.8] + [low for low, _ in ends]), min([0.0] + [high for _, high in ends]))
     _, targets, _ = fit_trim(lines, (slope, curvature), window, reach=limits)
@@ -255,20 +271,14 @@ def command_swing(args):
 
 def command_trim(args):
     layout = parse_layout(args.layout)
-    vd, caps, divider = read_sweep(args.data, layout, args.frequency)
-
-    # the n and p switch nodes see the tank through their coupling capacitors
-    ratio = float(np.mean(np.concatenate((divider["n"], divider["p"]))))
-    node = args.swing * ratio
-    amplitude = 2 * node
-    print(f"divider = {ratio:.4f}")
-    print(f"node_swing_v = {node:.4f}")
-    result = trim_from_sweep(vd, caps, layout, amplitude)
+    vd, caps, nodes = read_sweep(args.data, layout, args.frequency)
+    result = trim_from_sweep(vd, caps, nodes, layout, args.swing)
     for item in result["outside"]:
         print(f"outside_{item.replace('=', '_')} = 1")
     for name in SEGMENTS:
         for code, fit in result["readings"][name]:
             print(f"centre_{name}_{code} = {fit['centre']:.4f}")
+            print(f"node_swing_{name}_{code} = {fit['node_swing']:.4f}")
     for name in SEGMENTS:
         line = result["lines"][name]
         low, high = reach(line)

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import segments  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from segments import (bracket, capacitance, parse_layout, read_sweep, segment_fit,  # noqa: E402
-                      segment_reach, step_hz, swing_average, tank_swing, trim_from_sweep, turn_on)
+from segments import (bracket, capacitance, large_signal_turn_on, parse_layout, read_sweep,  # noqa: E402
+                      segment_fit, segment_reach, step_hz, swing_average, tank_swing, trim_from_sweep, turn_on)
 from vco_fit import FitError, step  # noqa: E402
 
 FREQUENCY = 7.3728e9
@@ -35,9 +35,7 @@ def sweep_file(path, layout, vd, caps, reference=10e-15, divider=(0.57, 0.55)):
     for index, point in enumerate(vd):
         row = [FREQUENCY, point, 0.0, -OMEGA * reference]
         for cap in caps:
-            row += [-2e-4, -OMEGA * cap[index]]
-        for ratio in divider:
-            row += [0.5 * ratio, 0.0]
+            row += [-2e-4, -OMEGA * cap[index], 0.0, 0.5 * divider[0], 0.5 * divider[1], 0.0]
         rows.append(" ".join(f"{value:.9e}" for value in row))
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -54,6 +52,10 @@ def known_sweep(kinds="np", codes=(8, 16, 24, 32, 40, 48, 56)):
                 layout.append((f"{kind}1", code))
                 caps.append(background + segment_cap(vd, kind, code))
     return vd, layout, caps
+
+
+def flat_nodes(layout, vd, share=0.57):
+    return {kind: np.full((len(layout), np.size(vd)), share) for kind in "np"}
 
 
 def layout_text(layout):
@@ -77,6 +79,7 @@ def test_sweep_reads_each_instance_and_the_divider(tmp_path):
     points, read, divider = read_sweep(sweep_file(tmp_path / "s.txt", layout, vd, caps), layout, FREQUENCY)
     assert np.allclose(points, vd)
     assert np.allclose(read, caps, rtol=1e-8)
+    assert divider["n"].shape == divider["p"].shape == (len(layout), vd.size)
     assert np.allclose(divider["n"], 0.57)
     assert np.allclose(divider["p"], 0.55)
 
@@ -187,6 +190,22 @@ def test_turn_on_refuses_a_flat_or_short_sweep():
         turn_on(vd, segment_cap(vd[:-3], "n", 20))
 
 
+def test_large_signal_turn_on_takes_the_node_swing_at_the_turn_on():
+    vd = np.linspace(-2.0, 1.2, 321)
+    cap = segment_cap(vd, "n", 20, width=0.05)
+
+    # the switch nodes carry 0.6 of the drive when open and 0.3 when closed
+    divider = 0.3 + 0.3 * step(vd, centre("n", 20), 0.05)
+    fit = large_signal_turn_on(vd, cap, divider, 0.5)
+    assert fit["node_swing"] == pytest.approx(0.225, rel=0.01)
+    assert fit["centre"] == pytest.approx(-0.45, abs=0.01)
+    wide = turn_on(*swing_average(vd, cap, 0.45))
+    assert fit["width"] == pytest.approx(wide["width"], rel=0.01)
+    assert fit["width"] > 1.5 * turn_on(vd, cap)["width"]
+    with pytest.raises(MeasureError, match="fewer than 10"):
+        large_signal_turn_on(vd, cap, divider * 20, 0.5)
+
+
 # turn-on against code
 
 def readings(kind, codes):
@@ -236,7 +255,7 @@ def test_reach_of_a_bent_segment_comes_from_the_codes_at_its_ends():
 def test_trim_from_a_known_sweep(tmp_path):
     vd, layout, caps = known_sweep()
     points, read, _ = read_sweep(sweep_file(tmp_path / "s.txt", layout, vd, caps), layout, FREQUENCY)
-    result = trim_from_sweep(points, read, layout, 0.0)
+    result = trim_from_sweep(points, read, flat_nodes(layout, vd), layout, 0.0)
     targets = result["targets"]
     assert targets[1] + targets[2] == pytest.approx(-0.8, abs=0.03)
     assert targets[2] - targets[1] > 0.2
@@ -257,20 +276,20 @@ def test_trim_refuses_a_sweep_with_n_and_p_swapped(tmp_path):
     vd, layout, caps = known_sweep()
     swapped = [(("p1" if name == "n1" else "n1" if name == "p1" else name), code) for name, code in layout]
     with pytest.raises(FitError):
-        trim_from_sweep(vd, caps, swapped, 0.0)
+        trim_from_sweep(vd, caps, flat_nodes(swapped, vd), swapped, 0.0)
 
 
 def test_trim_refuses_a_kind_that_was_not_swept():
     vd, layout, caps = known_sweep(kinds="n")
     with pytest.raises(FitError, match="not swept"):
-        trim_from_sweep(vd, caps, layout, 0.0)
+        trim_from_sweep(vd, caps, flat_nodes(layout, vd), layout, 0.0)
 
 
 def test_trim_leaves_out_a_code_whose_turn_on_is_outside_the_sweep():
     vd, layout, caps = known_sweep()
     layout.append(("n1", 2))
     caps.append(caps[0] + 1.2e-15 * (1 - step(vd, 1.08, 0.05)))
-    result = trim_from_sweep(vd, caps, layout, 0.0)
+    result = trim_from_sweep(vd, caps, flat_nodes(layout, vd), layout, 0.0)
     assert result["outside"] == ["n1=2"]
 
 
@@ -304,9 +323,9 @@ def test_trim_command_prints_the_codes(tmp_path, capsys):
                           "--swing", "0.0"]) == 0
     out = capsys.readouterr().out
     values = dict(line.split(" = ") for line in out.strip().splitlines())
-    for name in ("n1", "p1", "n2", "p2", "common_n1", "turn_on_1", "predicted_dev_pct", "node_swing_v"):
+    for name in ("n1", "p1", "n2", "p2", "common_n1", "turn_on_1", "predicted_dev_pct", "centre_p1_40"):
         assert name in values
-    assert float(values["divider"]) == pytest.approx(0.56)
+    assert float(values["node_swing_n1_16"]) == pytest.approx(0.0)
 
 
 def test_trim_command_fails_on_a_missing_or_garbled_sweep(tmp_path, capsys):
