@@ -125,24 +125,6 @@ def ideal_code(kind, vd, vdd, vtn):
     return level / vdd * CODES
 
 
-def segment_line(first, second):
-    """One segment's turn-on against its code, from fits at two codes.
-
-    Each argument is (code, fit). Returns the straight line through the two
-    turn-on points and the mean amplitude and width of the step.
-    """
-    (code_a, fit_a), (code_b, fit_b) = first, second
-    code_a, code_b = dac_code(code_a), dac_code(code_b)
-    if code_a == code_b:
-        raise FitError(f"a segment was measured at code {code_a} only")
-    per_code = (fit_b["centre"] - fit_a["centre"]) / (code_b - code_a)
-    if abs(per_code) < 0.003:
-        raise FitError(f"the turn-on moved {per_code * 1e3:.2f} mV a code only")
-    return {"code": code_a, "centre": fit_a["centre"], "per_code": per_code,
-            "amplitude": (fit_a["amplitude"] + fit_b["amplitude"]) / 2,
-            "width": (fit_a["width"] + fit_b["width"]) / 2}
-
-
 def reach(line):
     """Lowest and highest turn-on point that codes 0..63 give a segment."""
     ends = sorted((centre_at(line, 0), centre_at(line, CODES - 1)))
@@ -180,7 +162,7 @@ def flatness_pct(vd, gain):
 def fit_trim(lines, background, window=CENTRAL, reach=(-0.8, 0.0), resolution=0.005):
     """Pair turn-on points, and their codes, that make KVCO,diff flattest over the window.
 
-    lines maps n1, p1, n2, p2 to segment_line results and background is the
+    lines maps n1, p1, n2, p2 to turn-on lines against code and background is the
     (slope, curvature) of what the segments leave; the n and p segment
     of a pair share one turn-on point, searched inside reach where the DACs
     can place it. Returns the codes, the two turn-on points and the
@@ -539,16 +521,6 @@ def envelope_start(time, signal, settle_fraction=0.9):
 
 # commands
 
-def parse_codes(text):
-    codes = {}
-    for item in text.split(","):
-        name, _, value = item.partition("=")
-        if name not in ("n1", "p1", "n2", "p2"):
-            raise FitError(f"unknown segment {name!r} in {text!r}")
-        codes[name] = dac_code(value, name)
-    return codes
-
-
 def trapezoidal(freq, step):
     """Frequency of a linear LC tank that trapezoidal steps of step seconds read as freq."""
     return np.tan(np.pi * freq * step) / (np.pi * step)
@@ -598,87 +570,6 @@ def command_capacitance(args):
     unit, base = np.polyfit(codes, side, 1)
     print(f"base_ff = {base * 1e15:.1f}")
     print(f"unit_ff = {unit * 1e15:.3f}")
-
-
-def parse_ramp(text):
-    """PATH@n1=C,p1=C: one fit transient and the codes of its active pair."""
-    path, separator, codes = text.partition("@")
-    if not separator:
-        raise FitError(f"ramp {text!r} is not PATH@CODES")
-    codes = parse_codes(codes)
-    pairs = {name[1] for name in codes}
-    if len(codes) != 2 or len(pairs) != 1 or {name[0] for name in codes} != {"n", "p"}:
-        raise FitError(f"ramp {path} must name the n and p segment of one pair")
-    return path, codes
-
-
-def window(text):
-    try:
-        start, stop = (float(value) for value in text.split(","))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not START,STOP") from None
-    return start, stop
-
-
-def segment_curve(time, signal, control, span, cycles):
-    keep = (time >= span[0]) & (time <= span[1])
-    if np.count_nonzero(keep) < 2:
-        raise MeasureError(f"no samples from {span[0]} to {span[1]} s")
-    return frequency_curve(time[keep], signal[keep], control[keep], cycles)
-
-
-def command_trim(args):
-    measured = {name: [] for name in ("n1", "p1", "n2", "p2")}
-    slopes = []
-    curvatures = []
-    for item in args.ramp:
-        path, codes = parse_ramp(item)
-        time, (signal, vd_n, vd_p) = read_waves(path, 3)
-        for name, code in codes.items():
-            control, span = (vd_n, args.n_window) if name[0] == "n" else (vd_p, args.p_window)
-            fit = fit_step(*segment_curve(time, signal, control, span, args.cycles))
-            measured[name].append((code, fit))
-            slopes.append(fit["slope"])
-            curvatures.append(fit["curvature"])
-            print(f"centre_{name}_{code} = {fit['centre']:.4f}")
-    lines = {}
-    for name, fits in measured.items():
-        if len(fits) != 2:
-            raise FitError(f"segment {name} needs two codes, got {len(fits)}")
-        lines[name] = segment_line(*fits)
-        print(f"{name}_volts_per_code = {lines[name]['per_code']:.5f}")
-        print(f"{name}_width = {lines[name]['width']:.4f}")
-        print(f"{name}_step_hz = {lines[name]['amplitude']:.4e}")
-        low, high = reach(lines[name])
-        print(f"{name}_reach_low = {low:.4f}")
-        print(f"{name}_reach_high = {high:.4f}")
-
-    # each sweep moved one line, so a Vd ramp sees the background of both
-    background = (2 * float(np.mean(slopes)), 2 * float(np.mean(curvatures)))
-    codes, targets, predicted = fit_trim(lines, background)
-    for name in ("n1", "p1", "n2", "p2"):
-        print(f"{name} = {codes[name]}")
-    print(f"turn_on_1 = {targets[1]:.4f}")
-    print(f"turn_on_2 = {targets[2]:.4f}")
-    print(f"predicted_dev_pct = {predicted:.2f}")
-
-    # every segment at the centre, for the peak-gain comparison
-    for name in ("n1", "p1", "n2", "p2"):
-        print(f"common_{name} = {code_for(lines[name], CENTRE, name)}")
-
-
-def command_centres(args):
-    """Turn-on of the n and p segment in one fit transient, or the end of the sweep it fell off."""
-    time, (signal, vd_n, vd_p) = read_waves(args.data, 3)
-    print(f"drift_hz = {settled_frequency(time, signal, 0.0, args.hold, args.period)[1]:.4e}")
-    for kind, control, span in (("n", vd_n, args.n_window), ("p", vd_p, args.p_window)):
-        try:
-            fit = fit_step(*segment_curve(time, signal, control, span, args.cycles))
-        except StepOutside as outside:
-            print(f"{kind}_side = {outside.side}")
-            continue
-        print(f"{kind}_side = 0")
-        print(f"{kind}_centre = {fit['centre']:.4f}")
 
 
 def command_code(args):
@@ -836,22 +727,6 @@ def main(argv=None):
     capacitance = commands.add_parser("capacitance", help="tank capacitance per side")
     capacitance.add_argument("points", help="code:frequency,...")
     capacitance.set_defaults(run=command_capacitance)
-
-    trim = commands.add_parser("trim", help="fit the trim from four ramps")
-    trim.add_argument("--ramp", action="append", required=True, help="PATH@n1=C,p1=C")
-    trim.add_argument("--n-window", type=window, required=True, help="START,STOP of the vn sweep (s)")
-    trim.add_argument("--p-window", type=window, required=True, help="START,STOP of the vp sweep (s)")
-    trim.add_argument("--cycles", type=int, default=10)
-    trim.set_defaults(run=command_trim)
-
-    centres = commands.add_parser("centres", help="turn-on points of one fit transient")
-    centres.add_argument("data")
-    centres.add_argument("--n-window", type=window, required=True, help="START,STOP of the vn sweep (s)")
-    centres.add_argument("--p-window", type=window, required=True, help="START,STOP of the vp sweep (s)")
-    centres.add_argument("--hold", type=float, required=True, help="end of the hold before the sweeps (s)")
-    centres.add_argument("--period", type=int, default=1, help="cycles of the tank in one period of its load")
-    centres.add_argument("--cycles", type=int, default=10)
-    centres.set_defaults(run=command_centres)
 
     code = commands.add_parser("code", help="DAC code for a turn-on point")
     code.add_argument("--kind", choices=("n", "p"), required=True)

@@ -235,6 +235,12 @@ def test_segment_line_needs_two_codes():
         segment_fit("n1", readings("n", (10, 10)))
 
 
+def test_segment_line_refuses_a_turn_on_that_does_not_move():
+    still = [(code, {"centre": -0.4, "amplitude": 1.2e-15, "width": 0.1}) for code in (10, 20)]
+    with pytest.raises(FitError, match="0.00 mV"):
+        segment_fit("n1", still)
+
+
 def test_bracket_takes_the_codes_either_side_of_the_target():
     chosen = bracket(readings("n", (5, 10, 15, 20, 25)), -0.30)
     assert sorted(code for code, _ in chosen) == [15, 20]

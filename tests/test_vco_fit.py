@@ -8,8 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import vco_fit  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from segments import segment_fit  # noqa: E402
 from vco_fit import (FitError, band_figures, band_table, centre_at, code_for, dac_code,  # noqa: E402
-                     fit_step, fit_trim, segment_line, step)
+                     fit_step, fit_trim, step)
 
 # each segment's turn-on against its code, as measured at two codes
 TRUE = {
@@ -86,23 +87,6 @@ def test_step_fit_refuses_garbled_ramps():
         fit_step(vd, freq + 3e6 * np.sin(40 * vd))
 
 
-def test_segment_line_through_two_codes():
-    line = segment_line(*synthetic_fits("n1"))
-    assert line["centre"] == pytest.approx(-0.62, abs=0.002)
-    assert line["per_code"] == pytest.approx(-0.044, rel=0.01)
-    assert code_for(line, -0.4) == 19
-    assert code_for(line, -0.62) == 24
-    assert centre_at(line, 19) == pytest.approx(-0.40, abs=0.003)
-
-
-def test_segment_line_needs_two_codes_that_move_the_turn_on():
-    (code, fit), _ = synthetic_fits("p1")
-    with pytest.raises(FitError, match="only"):
-        segment_line((code, fit), (code, fit))
-    with pytest.raises(FitError, match="only"):
-        segment_line((code, fit), (code + 10, fit))
-
-
 # trim
 
 def identical_lines():
@@ -127,7 +111,7 @@ def test_trim_places_identical_pairs_symmetrically():
 
 
 def test_trim_from_fitted_ramps_matches_trim_from_the_true_lines():
-    lines = {name: segment_line(*synthetic_fits(name)) for name in TRUE}
+    lines = {name: segment_fit(name, synthetic_fits(name)) for name in TRUE}
     fitted, _, _ = fit_trim(lines, (3e6, 0.0))
     true, _, _ = fit_trim(TRUE, (3e6, 0.0))
     for name in true:
@@ -366,76 +350,6 @@ def test_kvco_command_fails_on_a_garbled_file(tmp_path, capsys):
 
 def test_kvco_command_fails_on_a_missing_file(tmp_path):
     assert vco_fit.main(["kvco", str(tmp_path / "none.txt"), "--start", "0", "--hold", "2e-9"]) != 0
-
-
-def write_fit_transient(path, centres, hold=2e-9, sweep=15e-9):
-    # vn sweeps the n segment, then vp the p segment, as the bench does
-    time = np.arange(0, hold + 2 * sweep, 1 / (7.4e9 * 50))
-    vd_n = np.interp(time, [0, hold, hold + sweep], [-0.95, -0.95, 0.15])
-    vd_p = np.interp(time, [0, hold + sweep, hold + 2 * sweep], [-0.95, -0.95, 0.15])
-    freq = 7.3e9 + 1.5e6 * (vd_n + vd_p)
-    for control, (centre, amplitude, width) in zip((vd_n, vd_p), centres):
-        freq = freq + amplitude * step(control, centre, width)
-    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(freq[:-1] * np.diff(time))))
-    with open(path, "w") as stream:
-        for t, s, n, p in zip(time, 0.5 * np.sin(phase), vd_n, vd_p):
-            stream.write(f" {t:.15e} {s:.15e} {t:.15e} {n:.15e} {t:.15e} {p:.15e}\n")
-
-
-def test_trim_command_finds_the_trim_of_known_segments(tmp_path, capsys):
-    arguments = []
-    for pair in (1, 2):
-        n, p = TRUE[f"n{pair}"], TRUE[f"p{pair}"]
-        for codes in ((n["code"], p["code"]), (SECOND[f"n{pair}"], SECOND[f"p{pair}"])):
-            path = tmp_path / f"fit_{pair}_{codes[0]}.txt"
-            write_fit_transient(path, [(centre_at(n, codes[0]), n["amplitude"], n["width"]),
-                                       (centre_at(p, codes[1]), p["amplitude"], p["width"])])
-            arguments += ["--ramp", f"{path}@n{pair}={codes[0]},p{pair}={codes[1]}"]
-    status = vco_fit.main(["trim", *arguments, "--cycles", "5",
-                           "--n-window", "2.5e-9,17e-9", "--p-window", "17.3e-9,32e-9"])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert status == 0
-    true, _, _ = fit_trim(TRUE, (3e6, 0.0))
-    for name, code in true.items():
-        assert abs(int(printed[name]) - code) <= 1
-    assert float(printed["n1_volts_per_code"]) == pytest.approx(-0.044, rel=0.05)
-    assert float(printed["p2_volts_per_code"]) == pytest.approx(0.031, rel=0.05)
-
-
-def test_centres_command_finds_both_turn_ons(tmp_path, capsys):
-    path = tmp_path / "fit.txt"
-    write_fit_transient(path, [(-0.62, 6e6, 0.12), (-0.31, 7e6, 0.10)])
-    assert vco_fit.main(["centres", str(path), "--cycles", "5", "--hold", "2e-9",
-                         "--n-window", "2.5e-9,17e-9", "--p-window", "17.3e-9,32e-9"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["n_centre"]) == pytest.approx(-0.62, abs=0.01)
-    assert float(printed["p_centre"]) == pytest.approx(-0.31, abs=0.01)
-    assert printed["n_side"] == "0" and printed["p_side"] == "0"
-
-
-@pytest.mark.parametrize("centre, side", [(-0.96, "-1"), (0.12, "1")])
-def test_centres_command_names_the_end_a_step_fell_off(tmp_path, capsys, centre, side):
-    path = tmp_path / "fit.txt"
-    write_fit_transient(path, [(centre, 6e6, 0.05), (-0.4, 7e6, 0.10)])
-    assert vco_fit.main(["centres", str(path), "--cycles", "5", "--hold", "2e-9",
-                         "--n-window", "2.5e-9,17e-9", "--p-window", "17.3e-9,32e-9"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["n_side"] == side
-    assert "n_centre" not in printed
-    assert float(printed["p_centre"]) == pytest.approx(-0.4, abs=0.01)
-
-
-def test_trim_command_refuses_a_ramp_without_its_pair(tmp_path):
-    assert vco_fit.main(["trim", "--ramp", f"{tmp_path / 'x.txt'}@n1=3,p2=4",
-                         "--n-window", "0,1", "--p-window", "1,2"]) != 0
-
-
-@pytest.mark.parametrize("spec", ["@n1=64,p1=3", "@n1=-1,p1=3", "@n1=2.5,p1=3", "n1=3,p1=3"])
-def test_trim_command_refuses_codes_outside_the_dac(tmp_path, spec):
-    path = tmp_path / "fit.txt"
-    write_fit_transient(path, [(-0.5, 6e6, 0.1), (-0.5, 6e6, 0.1)])
-    assert vco_fit.main(["trim", "--ramp", f"{path}{spec}",
-                         "--n-window", "2.5e-9,17e-9", "--p-window", "17.3e-9,32e-9"]) != 0
 
 
 def test_figures_command_on_a_band_table(tmp_path, capsys):
