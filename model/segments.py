@@ -121,7 +121,7 @@ def turn_on(vd, cap):
     if not cap[:tenth].mean() > cap[-tenth:].mean():
         raise FitError("no falling step: the capacitance at the top of the sweep is not below that at its foot")
 
-    # fitted in fF as a rising curve, the shape fit_step expects
+    # scaled and negated into the rising step that fit_step expects
     fit = fit_step(vd, -cap / scale)
     if fit["amplitude"] < 0.5:
         raise FitError(f"no falling step: it holds {100 * fit['amplitude']:.0f} % of the sweep's span")
@@ -235,12 +235,9 @@ def trim_from_sweep(vd, caps, nodes, layout, tank, window=CENTRAL):
 
     # The turn-on bends toward the rails, so each code comes from the two codes read either
     # side of its target rather than from the line through every code.
-    codes = {}
-    for name in SEGMENTS:
-        target = targets[int(name[1])]
-        codes[name] = code_for(segment_fit(name, bracket(readings[name], target)), target, name)
-    centres = {name: centre_at(segment_fit(name, bracket(readings[name], targets[int(name[1])])), codes[name])
-               for name in SEGMENTS}
+    local = {name: segment_fit(name, bracket(readings[name], targets[int(name[1])])) for name in SEGMENTS}
+    codes = {name: code_for(local[name], targets[int(name[1])], name) for name in SEGMENTS}
+    centres = {name: centre_at(local[name], codes[name]) for name in SEGMENTS}
     grid = np.linspace(window[0], window[1], 97)
     predicted = flatness_pct(grid, predicted_gain(grid, lines, centres, (slope, curvature)))
     common = {name: code_for(segment_fit(name, bracket(readings[name], CENTRE)), CENTRE, name)
