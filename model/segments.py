@@ -261,9 +261,19 @@ def tank_swing(time, signal, start, stop):
     return float(np.mean(spans)) / 4
 
 
+def settled_swing(time, signal, start, stop, limit=0.01):
+    """Tank amplitude a side over the window, refused while it still moves by more than limit between its halves."""
+    middle = (start + stop) / 2
+    early, late = tank_swing(time, signal, start, middle), tank_swing(time, signal, middle, stop)
+    if not abs(late / early - 1) <= limit:
+        raise MeasureError(f"the tank amplitude moved from {early:.4f} to {late:.4f} V a side "
+                           f"between the halves of {start:.3g} to {stop:.3g} s")
+    return tank_swing(time, signal, start, stop)
+
+
 def command_swing(args):
     time, (signal,) = read_waves(args.data, 1)
-    print(f"swing_v = {tank_swing(time, signal, args.start, args.stop):.5f}")
+    print(f"swing_v = {settled_swing(time, signal, args.start, args.stop):.5f}")
 
 
 def command_trim(args):

@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import segments  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from segments import (bracket, capacitance, large_signal_turn_on, parse_layout, read_sweep,  # noqa: E402
-                      segment_fit, segment_reach, step_hz, swing_average, tank_swing, trim_from_sweep, turn_on)
+                      segment_fit, segment_reach, settled_swing, step_hz, swing_average, tank_swing,
+                      trim_from_sweep, turn_on)
 from vco_fit import FitError, step  # noqa: E402
 
 FREQUENCY = 7.3728e9
@@ -318,6 +319,14 @@ def test_tank_swing_needs_whole_cycles():
     signal = np.sin(2 * np.pi * 7.4e9 * time)
     with pytest.raises(MeasureError, match="cycles"):
         tank_swing(time, signal, 3.8e-9, 4e-9)
+
+
+def test_swing_is_refused_while_the_amplitude_grows():
+    time = np.linspace(0, 4e-9, 4001)
+    signal = np.sin(2 * np.pi * 7.4e9 * time)
+    assert settled_swing(time, signal, 2e-9, 4e-9) == pytest.approx(0.5, rel=0.01)
+    with pytest.raises(MeasureError, match="moved"):
+        settled_swing(time, signal * (1 + 0.02e9 * time), 2e-9, 4e-9)
 
 
 # commands
