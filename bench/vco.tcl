@@ -375,7 +375,7 @@ proc vco::segment_sweep {name band layout temp} {
     append text "creference reference_p reference_n 10f\n"
 
     # the r-2r ladder's output is code/64 of vdd, so each level is a source
-    set lines {n1 dp1 n2 dp2 p1 dn1 p2 dn2}
+    set dacs {n1 dp1 n2 dp2 p1 dn1 p2 dn2}
     set bank [bits $band 7]
     set columns [list i(vreference_p)]
     set index 0
@@ -383,7 +383,7 @@ proc vco::segment_sweep {name band layout temp} {
         set codes {dp1 63 dp2 63 dn1 0 dn2 0}
         if {$segment ne "parked"} {
             check_code $segment $code
-            dict set codes [dict get $lines $segment] $code
+            dict set codes [dict get $dacs $segment] $code
         }
         append text "vdrive_p$index tp$index 0 dc [expr {$vdd / 2}] ac 0.5\n"
         append text "vdrive_n$index tn$index 0 dc [expr {$vdd / 2}] ac 0.5 180\n"
