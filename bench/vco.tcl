@@ -35,7 +35,7 @@ namespace eval vco {
 
     # trim: .ac sweep of tank_array over Vd at segment codes aimed by the square law at these
     # turn-on points, and a short run from the kick for the tank amplitude
-    variable sweep_from -1.9
+    variable sweep_from -1.75
     variable sweep_to 1.1
     variable sweep_step 0.03
     variable sweep_aims {-1.0 -0.7 -0.4 -0.1 0.2}

@@ -129,6 +129,23 @@ def turn_on(vd, cap):
             "slope": fit["slope"] * scale, "curvature": fit["curvature"] * scale}
 
 
+def half_point(vd, cap):
+    """Vd where a falling capacitance step is half way from its highest level to its level at the top of the sweep."""
+    vd = np.asarray(vd, dtype=float)
+    cap = np.asarray(cap, dtype=float)
+    if vd.shape != cap.shape or vd.size < 10:
+        raise MeasureError(f"{vd.size} control points and {cap.size} capacitances, 10 or more of each needed")
+    tenth = max(1, cap.size // 10)
+    top, bottom = cap.max(), cap[-tenth:].mean()
+    if not cap[:tenth].mean() > bottom:
+        raise FitError("no falling step: the capacitance at the top of the sweep is not below that at its foot")
+    middle = (top + bottom) / 2
+    last = np.flatnonzero(cap >= middle)[-1]
+    if last >= cap.size - tenth:
+        raise StepOutside(f"the step is not half way by the top of the sweep at {vd[-1]:.2f} V", 1)
+    return vd[last] + (vd[last + 1] - vd[last]) * (cap[last] - middle) / (cap[last] - cap[last + 1])
+
+
 def segment_fit(name, readings):
     """Straight line of turn-on against code for one segment, from (code, fit) at two codes or more.
 
@@ -195,8 +212,7 @@ def large_signal_turn_on(vd, cap, divider, tank):
     the tank amplitude times their share of the drive where the small-signal
     step is half way. In Vd it counts twice, since each switch sees half of Vd.
     """
-    small = turn_on(vd, cap)
-    node = tank * float(np.interp(small["centre"], vd, divider))
+    node = tank * float(np.interp(half_point(vd, cap), vd, divider))
     fit = turn_on(*swing_average(vd, cap, 2 * node))
     fit["node_swing"] = node
     return fit

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import segments  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from segments import (bracket, capacitance, large_signal_turn_on, parse_layout, read_sweep,  # noqa: E402
+from segments import (bracket, capacitance, half_point, large_signal_turn_on, parse_layout, read_sweep,  # noqa: E402
                       segment_fit, segment_reach, settled_swing, step_hz, swing_average, tank_swing,
                       trim_from_sweep, turn_on)
 from vco_fit import FitError, step  # noqa: E402
@@ -205,6 +205,22 @@ def test_large_signal_turn_on_takes_the_node_swing_at_the_turn_on():
     assert fit["width"] > 1.5 * turn_on(vd, cap)["width"]
     with pytest.raises(MeasureError, match="fewer than 10"):
         large_signal_turn_on(vd, cap, divider * 20, 0.5)
+
+
+@pytest.mark.parametrize("kind,code", [("n", 12), ("p", 50)])
+def test_half_point_of_a_known_step(kind, code):
+    vd = np.linspace(-1.9, 1.1, 101)
+    assert half_point(vd, 50e-15 + segment_cap(vd, kind, code)) == pytest.approx(centre(kind, code), abs=0.002)
+
+
+def test_half_point_refuses_a_rising_step_or_one_beyond_the_sweep():
+    vd = np.linspace(-1.9, 1.1, 101)
+    with pytest.raises(FitError, match="falling"):
+        half_point(vd, 1.2e-15 * step(vd, -0.4, 0.08))
+    with pytest.raises(FitError, match="half way"):
+        half_point(vd, 1.2e-15 * (1 - step(vd, 1.3, 0.08)))
+    with pytest.raises(MeasureError):
+        half_point(vd[:5], vd[:5])
 
 
 # turn-on against code
