@@ -1382,8 +1382,10 @@ Three runs were made at the two outer corners, all on the schematic. "ss_hot, si
 
 The signoff run at ss_hot took 3,643 s of ngspice CPU and 4,069 s of wall time (coarse pass 366 s, fit transients 258 and 293 s, lockpoint_49 255 s, lockpoint200_49 487 s, precharge 45 s, settle starts 87 s, settle 1,268 s, count 583 s). The ff_cold run by hand took 3,768 s and 4,165 s (lockpoint_80 321 s, lockpoint200_80 674 s, pump_3 and pump_0 105 and 107 s, settle 915 s, count 598 s). The signoff run at ff_cold stopped after 927 s. The settle by hand at ss_hot took 1,059 s with its two pump runs, pump_1 84 s, and each pump-alone run about 260 s.
 
-Trim fit at ff_cold (open)
+Trim fit at ff_cold
    The signoff run at ff_cold stopped in vco::fit_trim. Segment n1 turned on at -0.292 V at code 10, and the second code was set 10 codes higher from the square-law slope of about 39 mV a code at 1.26 V. In that transient the n segment turned on beyond its sweep (n_side = -1, which fit_trim does not check for the second set), and the fit refused its step at -1.003 V. The run by hand, with the second code at 16, measured -47.8 mV a code and fitted the trim above. The second code set needs the measured side check and a slope that holds at ff_cold. This is in bench/vco.tcl and is left to its owner.
+
+   The trim no longer comes from fit transients, so there is no second code set to refuse or rerun. vco::fit_trim reads each segment's differential capacitance by .ac of tank_array at 7.3728 GHz, with Vd swept from -1.75 to 1.1 V and the segment at codes that the square-law picture aims at -1.0 to 0.2 V. Each curve is averaged over the swing that its switch nodes carry where the small-signal step is half way, which is the tank amplitude from a 6 ns run of pll_osc times the nodes' share of the drive there (0.40 of the tank's at tt, 0.57 with the switch open). At tt the averaged curves put the turn-on of n1 at codes 0 and 11 and of p1 at codes 48 (interpolated between codes 43 and 51) and 59 between 22 and 58 mV below the fit transients of the same bench (runs fit_1a and fit_1b in build/before-tt), with widths of 0.21 to 0.22 V against 0.20 to 0.23 V. At ff_cold every code turned on inside the sweep, the trim came out as dp1 18, dp2 4, dn1 41 and dn2 59, and kvco_dev_pct was 5.70 % at band 80 (signoff sim of the vco bench with band 80, run folder build/after-ff80, schematic). The trim took 33 s of ngspice CPU after the coarse pass there, against about 1,100 s for the fit transients and their reruns.
 
 Loop gain from the nominal pump current
    The bench chose the code and sized the run length and the comparison from the nominal current, while the PFD and pump deliver 2.6 (ss_hot) to 3.2 (ff_cold) times that charge a unit of phase error at code 3. At ss_hot the signoff run used code 1 and model_error_pct was 36.4 %, and the same settle run compared at the measured 470.6 µA gives 24.0 %. The ff_cold settle run by hand gives 46.7 % when compared at the nominal 160 µA and 12.1 % at the measured 536 µA. The bench now measures the charge gain with model::pump_run, as the model bench does, chooses the code from it and passes the measured gain to runlength and compare. Even code 0 leaves Icp·KVCO at 2.2 to 2.6 times the plan's 7,600 µA·MHz/V at both corners, which stays with the PFD gain (see "PFD gain of about 2").
