@@ -94,7 +94,7 @@ proc noise::isf {name trim band vd period} {
 
     set schedule [vco::schedule_file $name $rows]
     set json [file join $sim::dir $name.json]
-    set values [python isf $data $schedule --phases $phases --out $json]
+    set values [python isf $data $schedule --phases $phases --out $json --coil $vco::coil]
     list $json $values
 }
 
@@ -161,7 +161,7 @@ proc noise::oscillator {trim band {vd -0.4}} {
         [sim::value $values kicks isf] [sim::value $values fit_residual_fs isf]]
     set spectra [tank_noise tank_noise $trim $band $vd $json]
     set out [file join $sim::dir OSC.json]
-    set figures [python oscillator $json --spectra $spectra --temp [vco::run_temp] --out $out]
+    set figures [python oscillator $json --spectra $spectra --temp [vco::run_temp] --coil $vco::coil --out $out]
     foreach key {isf_rms isf_dc isf_linearity_pct frequency_ghz tank_noise_pa_per_rthz tank_baseband_pa_per_rthz tank_flicker_corner_hz phase_noise_corner_hz phase_noise_1mhz_dbc dac_noise_1mhz_nv_per_rthz} {
         sim::figure $key [sim::value [dict merge $values $figures] $key oscillator]
     }

@@ -21,7 +21,8 @@ def start_band(osc, target, temp, centre=-0.4):
     """Band whose lock point at temp lies nearest the centre of the control range."""
     if osc.band_step <= 0:
         raise ModelError(f"band step {osc.band_step} Hz is not positive")
-    return int(round((osc.frequency(centre, temp, 0) - target) / osc.band_step))
+    osc.offset = 0.0
+    return int(round(osc.band_for(osc.frequency(centre, temp, 0) - target)))
 
 
 def next_trip(osc, target, band, time, stop, trips=TRIPS, rate=RATE_C_PER_S, cold=COLD_C, resolution=1e-4):
@@ -118,7 +119,7 @@ def cross_check(osc, filt, icp, n, reset_s, at, band, trips=TRIPS, rate=RATE_C_P
     Returns the gap between the cycle model's Vd (mean over the last ten cycles) and the
     analytic lock point, and the lost windows of the brute-force run.
     """
-    osc.band = band
+    osc.band, osc.offset = band, 0.0
     target = n * fref
     loop, start = segment(osc, filt, icp, n, target, at, reset_s, trips, rate, cold, fref, BEFORE_S, length)
     samples = [loop.vd()]
@@ -140,7 +141,7 @@ def worst_rate_of(osc, n, fref=REFERENCE_HZ, cold=COLD_C, hot=HOT_C):
 
 def main(argv=None):
     import argparse
-    from loop_model import _corner, _oscillator, _param, read_filter, read_params
+    from loop_model import _corner, _oscillator, _param, _trips, pump_gain, read_filter, read_params
     parser = argparse.ArgumentParser(description="the temperature ramp with longer cycle-by-cycle segments")
     parser.add_argument("params")
     parser.add_argument("--netlist", required=True)
@@ -152,13 +153,13 @@ def main(argv=None):
         params = read_params(args.params)
         filt = read_filter(args.netlist, _corner(args))
         osc = _oscillator(params, 30)
-        icp, reset = _param(params, "icp_30"), _param(params, "reset_s")
-        result = ramp(osc, filt, icp, 30, reset, after=args.after_us * 1e-6)
+        icp, reset, trips = pump_gain(params, 30), _param(params, "reset_s"), _trips(params)
+        result = ramp(osc, filt, icp, 30, reset, trips, after=args.after_us * 1e-6)
         print(f"drift ramp with {args.after_us:g} us after each step: {result['steps']} band steps, "
               f"{result['hunts']} hunts (model)")
         print(f"drift_lock_losses = {result['losses']}")
         for at, band, _ in result["segments"]:
-            gap, bad = cross_check(osc, filt, icp, 30, reset, at, band, length=args.check_us * 1e-6)
+            gap, bad = cross_check(osc, filt, icp, 30, reset, at, band, trips, length=args.check_us * 1e-6)
             print(f"step at {COLD_C + RATE_C_PER_S * at:.2f} C run cycle by cycle for {args.check_us:g} us: "
                   f"Vd {gap * 1e3:+.3f} mV from the analytic lock point, {bad} lost windows (model)")
     except ModelError as error:

@@ -32,15 +32,61 @@ SLOW_GAIN = 0.8
 SUBSTEPS = 16
 COUNT_WINDOW = 16
 LONG_PULSE_S = 500e-12
-TRACK_SAMPLES = 8
-TRACK_WAIT = 512
 HUNT_S = 64e-6
 LOCK_WINDOWS = 4
-TRACK_START_WAIT = 64
+LOGIC = Path(__file__).resolve().parents[1] / "logic"
 
 
 class ModelError(ValueError):
     """Raised when an input cannot give a trustworthy model figure."""
+
+
+# tracker constants from the RTL
+
+def module_defaults(path, module):
+    """Integer parameter defaults in the #( ... ) header of one module."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    text = re.sub(r"//[^\n]*", "", text)
+    match = re.search(rf"\bmodule\s+{module}\s*#\s*\((.*?)\)\s*\(", text, re.S)
+    if not match:
+        raise ModelError(f"{path} has no parameter header for module {module}")
+    defaults = {}
+    for item in match[1].split(","):
+        found = re.fullmatch(r"\s*parameter\s+int\s+(\w+)\s*=\s*(\d+)\s*", item)
+        if not found:
+            raise ModelError(f"{path}: cannot read the parameter {item.strip()!r} of {module}")
+        defaults[found[1]] = int(found[2])
+    return defaults
+
+
+def tracker_constants(logic=LOGIC):
+    """HOLD, WAIT and START_WAIT of the drift tracker as the top level instantiates it."""
+    logic = Path(logic)
+    values = module_defaults(logic / "drift_tracker.sv", "drift_tracker")
+    try:
+        top = (logic / "pll_logic.sv").read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {logic / 'pll_logic.sv'}: {error}") from error
+    instances = re.findall(r"\bdrift_tracker\s*(#\s*\(.*?\))?\s*\w+\s*\(", top, re.S)
+    if len(instances) != 1:
+        raise ModelError(f"{logic / 'pll_logic.sv'} has {len(instances)} drift_tracker instances, not one")
+    for name, value in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", instances[0]):
+        if name not in values or not value.isdigit():
+            raise ModelError(f"{logic / 'pll_logic.sv'} sets the tracker's {name} to {value!r}, not a number")
+        values[name] = int(value)
+    for name in ("HOLD", "WAIT", "START_WAIT"):
+        if name not in values or values[name] < 1:
+            raise ModelError(f"the drift tracker has no usable {name}")
+    return {"samples": values["HOLD"], "wait": values["WAIT"], "start_wait": values["START_WAIT"]}
+
+
+_TRACKER = tracker_constants()
+TRACK_SAMPLES = _TRACKER["samples"]
+TRACK_WAIT = _TRACKER["wait"]
+TRACK_START_WAIT = _TRACKER["start_wait"]
 
 
 # kit passives
@@ -299,12 +345,14 @@ def pump_code(kvco_low, kvco_high, charge_ratio=1.0):
 class Oscillator:
     """Frequency against Vd and temperature at one band, with bank steps about it.
 
-    curves maps a temperature to (vd, f) points, and band_step_hz is the fall in frequency
-    for one bank code up. Beyond the measured Vd the end slopes carry on, and between the
-    temperatures the curves are joined by a polynomial through all of them.
+    curves maps a temperature to (vd, f) points. band counts bank codes up from the curves'
+    own code, and each code up lowers the frequency by band_step_hz, or with a table (bank
+    code to frequency) by that code's own step. Beyond the measured Vd the end slopes carry
+    on, and between the temperatures the curves are joined by a polynomial through all of them.
+    offset_hz moves every band alike, to place a lock point exactly.
     """
 
-    def __init__(self, curves, band_step_hz=0.0, band=0, points=401):
+    def __init__(self, curves, band_step_hz=0.0, band=0, points=401, table=None, code=None):
         if not curves:
             raise ModelError("no oscillator curve")
         self.temps = np.array(sorted(curves), dtype=float)
@@ -326,7 +374,59 @@ class Oscillator:
         self.table = np.array([np.interp(self.grid, vd, freq) for vd, freq in measured])
         self.band_step = band_step_hz
         self.band = band
+        self.offset = 0.0
+        self.bank = None
+        if table is not None:
+            codes = np.array(sorted(table), dtype=float)
+            freq = np.array([table[key] for key in sorted(table)], dtype=float)
+            if codes.size < 2 or np.any(freq <= 0) or np.any(np.diff(freq) >= 0):
+                raise ModelError("the band table needs two or more codes with the frequency falling as the code rises")
+            if code is None or not codes[0] <= code <= codes[-1]:
+                raise ModelError(f"the curves' code {code} is outside the band table")
+            # capacitance, so 1 / f^2, is what a bank code adds
+            self.bank = (codes, 1.0 / freq ** 2)
+            self.code = code
+            self.band_step = self.shift(1)
         self._cache = {}
+
+    def _table_frequency(self, code):
+        codes, inverse = self.bank
+        if code < codes[0]:
+            value = inverse[0] + (code - codes[0]) * (inverse[1] - inverse[0]) / (codes[1] - codes[0])
+        elif code > codes[-1]:
+            value = inverse[-1] + (code - codes[-1]) * (inverse[-1] - inverse[-2]) / (codes[-1] - codes[-2])
+        else:
+            value = np.interp(code, codes, inverse)
+        return 1.0 / math.sqrt(value)
+
+    def shift(self, band):
+        """Fall in frequency from the curves' code to band codes up."""
+        if self.bank is None:
+            return band * self.band_step
+        return self._table_frequency(self.code) - self._table_frequency(self.code + band)
+
+    def band_for(self, fall):
+        """Band, fractional where it falls between codes, whose shift is fall."""
+        if self.bank is None:
+            if self.band_step <= 0:
+                raise ModelError(f"band step {self.band_step} Hz is not positive")
+            return fall / self.band_step
+        low, high = -256.0, 256.0
+        if not self.shift(low) <= fall <= self.shift(high):
+            raise ModelError(f"the band table does not reach a shift of {fall / 1e6:.1f} MHz")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.shift(middle) < fall:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def place(self, vd, target, temp):
+        """Nearest whole band, and the offset, that put the lock point for target at vd."""
+        self.offset = 0.0
+        self.band = int(round(self.band_for(self.frequency(vd, temp, 0) - target)))
+        self.offset = target - self.frequency(vd, temp)
 
     def curve(self, temp):
         key = round(float(temp), 4)
@@ -355,7 +455,7 @@ class Oscillator:
             base = curve[-1] + (vd - self.high) * high_slope
         else:
             base = float(np.interp(vd, self.grid, curve))
-        return base - band * self.band_step
+        return base - self.shift(band) + self.offset
 
     def gain(self, vd, temp, band=None, delta=2e-3):
         return (self.frequency(vd + delta, temp, band) - self.frequency(vd - delta, temp, band)) / (2 * delta)
@@ -382,18 +482,23 @@ class CycleLoop:
     """
 
     def __init__(self, filt, icp, n, oscillator, temp=lambda t: NOMINAL_C, fref=REFERENCE_HZ,
-                 reset_s=0.0, leak_a=0.0, trips=TRIPS, tracking=True):
+                 reset_s=0.0, leak_a=0.0, trips=TRIPS, tracking=True, tracker=None):
         self.r, self.c1, self.c2 = filt["r"], filt["c1"], filt["c2"]
         self.total = self.c1 + self.c2
         self.tau = self.r * self.c1 * self.c2 / self.total
-        self.icp, self.n, self.osc, self.temp = icp, n, oscillator, temp
+        self.icp = icp if callable(icp) else (lambda temp, value=icp: value)
+        self.n, self.osc, self.temp = n, oscillator, temp
         self.period = 1.0 / fref
         self.reset_s, self.leak, self.trips, self.tracking = reset_s, leak_a, trips, tracking
+        tracker = tracker or {"samples": TRACK_SAMPLES, "wait": TRACK_WAIT, "start_wait": TRACK_START_WAIT}
+        self.track_samples = tracker["samples"]
+        self.track_wait = tracker["wait"] / CLOCK_HZ
+        self.track_start_wait = tracker["start_wait"] / CLOCK_HZ
 
     def start(self, time, vd, phase_error_s=0.0, c1_vd=None, release=None):
         """Start half a period before a reference edge at time, fb due phase_error_s after it.
 
-        With a release time the tracker first waits, as the logic does, TRACK_START_WAIT clk
+        With a release time the tracker first waits, as the logic does, its start wait in clk
         cycles after the release and after every long pump pulse until that wait has run out.
         """
         if not abs(phase_error_s) < 0.5 * self.period:
@@ -412,7 +517,7 @@ class CycleLoop:
         self.streak, self.hold = 0, 0.0
         self.starting = release is not None
         if self.starting:
-            self.hold = release + TRACK_START_WAIT / CLOCK_HZ
+            self.hold = release + self.track_start_wait
         self.last_ref = time - self.period
         self.substep = SUBSTEPS // 2
 
@@ -436,7 +541,9 @@ class CycleLoop:
         return dt * (f0 + 4 * fm + f1) / (6 * self.n)
 
     def _current(self):
-        return 2 * self.state * self.icp + self.leak
+        if not self.state:
+            return self.leak
+        return 2 * self.state * self.icp(self.temp(self.t)) + self.leak
 
     def _edge(self, kind, time):
         if kind == "ref":
@@ -455,7 +562,7 @@ class CycleLoop:
     def _close(self, time):
         self.pulses.append((self.pulse_start, self.state * (time - self.pulse_start) + 0.0))
         if self.starting and time - self.pulse_start + self.reset_s > LONG_PULSE_S:
-            self.hold = max(self.hold, time + TRACK_START_WAIT / CLOCK_HZ)
+            self.hold = max(self.hold, time + self.track_start_wait)
         self.state, self.pulse_start = 0, None
 
     def _sample(self):
@@ -472,12 +579,12 @@ class CycleLoop:
             self.streak += side
         else:
             self.streak = side
-        if abs(self.streak) >= TRACK_SAMPLES:
+        if abs(self.streak) >= self.track_samples:
             # hi means too little frequency: one code down raises it
             self.osc.band -= side
             self.steps.append((self.t, -side))
             self.streak = 0
-            self.hold = self.t + TRACK_WAIT / CLOCK_HZ
+            self.hold = self.t + self.track_wait
 
     def _to(self, end):
         while self.t < end - 1e-18:
@@ -657,6 +764,26 @@ def window_gains(grid, freq, trips=TRIPS, points=25):
             "kvco_low": float(values.min()), "kvco_high": float(values.max())}
 
 
+# release and window runs
+
+def release_error(delays, period=1 / REFERENCE_HZ):
+    """Each delay's error to the nearest reference edge, and the index of the largest in size."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 1 or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise ModelError(f"release delays {delays.tolist()} are not all positive")
+    errors = delays - np.round(delays / period) * period
+    return errors, int(np.argmax(np.abs(errors)))
+
+
+def window_trips(lo_on, lo_off, hi_on, hi_off, lo_span=(-0.85, -0.55), hi_span=(-0.27, 0.03)):
+    """Trips as the mean of the Vd where each flag asserts and where it clears."""
+    for name, value, (low, high) in (("lo asserts", lo_on, lo_span), ("lo clears", lo_off, lo_span),
+                                     ("hi asserts", hi_on, hi_span), ("hi clears", hi_off, hi_span)):
+        if not low < value < high:
+            raise ModelError(f"{name} at Vd {value:+.3f} V, not inside its ramp from {low:+.2f} to {high:+.2f} V")
+    return 0.5 * (lo_on + lo_off), 0.5 * (hi_on + hi_off)
+
+
 def read_params(path):
     path = Path(path)
     if not path.is_file():
@@ -681,6 +808,32 @@ def _param(params, name, kind=float):
         raise ModelError(f"parameter {name} = {params[name]!r} is not a number") from None
 
 
+def read_band_table(path):
+    """Bank code and frequency at Vd -0.4 V, one pair a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such band table")
+    table = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            code, freq = int(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise ModelError(f"{path}, line {number}: expected a bank code and a frequency") from None
+        if len(words) != 2 or code in table or not 0 <= code <= 127 or not freq > 0:
+            raise ModelError(f"{path}, line {number}: expected one new code of 0 to 127 and a frequency")
+        table[code] = freq
+    if len(table) < 2:
+        raise ModelError(f"{path}: fewer than two codes")
+    return table
+
+
+def _temp_of(text):
+    return float(text.replace("m", "-"))
+
+
 def _oscillator(params, n):
     start, step = _param(params, "ramp_start"), _param(params, "ramp_step")
     cycles = _param(params, "ramp_cycles", int)
@@ -688,10 +841,45 @@ def _oscillator(params, n):
     for name, value in params.items():
         match = re.fullmatch(rf"ramp_{n}_(m?[0-9]+)", name)
         if match:
-            curves[float(match[1].replace("m", "-"))] = ramp_curve(value, start, step, cycles)
+            curves[_temp_of(match[1])] = ramp_curve(value, start, step, cycles)
     if not curves:
         raise ModelError(f"no ramp for N = {n} in the parameter file")
-    return Oscillator(curves, _param(params, "band_step_hz"))
+    table = read_band_table(_param(params, "band_table", str))
+    return Oscillator(curves, table=table, code=_param(params, f"band_code_{n}", int))
+
+
+def _trips(params):
+    trips = (_param(params, "trip_lo_v"), _param(params, "trip_hi_v"))
+    if not -1.2 < trips[0] < trips[1] < 0.6:
+        raise ModelError(f"trips lo {trips[0]} V and hi {trips[1]} V are not an ordered window")
+    return trips
+
+
+class PumpGain:
+    """Charge gain against temperature through the pump runs, a line or a parabola."""
+
+    def __init__(self, points):
+        if not points or any(not value > 0 for value in points.values()):
+            raise ModelError(f"charge gains {points} are not all positive")
+        self.points = dict(sorted(points.items()))
+        temps = np.array(list(self.points), dtype=float)
+        values = np.array(list(self.points.values()), dtype=float)
+        self.coefficients = [float(c) for c in np.polyfit(temps, values, min(2, temps.size - 1))]
+
+    def __call__(self, temp):
+        value = 0.0
+        for coefficient in self.coefficients:
+            value = value * temp + coefficient
+        return value
+
+
+def pump_gain(params, n):
+    points = {_param(params, "temp"): _param(params, f"icp_{n}")}
+    for name in params:
+        match = re.fullmatch(rf"icp_{n}_at_(m?[0-9]+)", name)
+        if match:
+            points[_temp_of(match[1])] = _param(params, name)
+    return PumpGain(points)
 
 
 # command line
@@ -739,7 +927,7 @@ def command_filter(args):
 
 def command_ramp(args):
     grid, freq = ramp_curve(args.data, args.start, args.step, args.cycles)
-    for name, value in window_gains(grid, freq).items():
+    for name, value in window_gains(grid, freq, (args.trip_lo, args.trip_hi)).items():
         print(f"{name} = {value:.6e}")
     print(f"f_centre = {np.interp(-0.4, grid, freq):.9e}")
     if freq[0] <= args.target <= freq[-1]:
@@ -749,6 +937,20 @@ def command_ramp(args):
     print(f"lock_side = {0 if freq[0] <= args.target <= freq[-1] else 1 if args.target > freq[-1] else -1}")
 
 
+def command_release(args):
+    errors, worst = release_error(args.delays)
+    for index, error in enumerate(errors):
+        print(f"release_error_{index}_s = {error:.6e}")
+    print(f"release_worst = {worst}")
+    print(f"release_error_s = {errors[worst]:.6e}")
+
+
+def command_trips(args):
+    low, high = window_trips(args.lo_on, args.lo_off, args.hi_on, args.hi_off)
+    print(f"trip_lo_v = {low:.5f}")
+    print(f"trip_hi_v = {high:.5f}")
+
+
 def command_bench(args):
     import drift
     import relock
@@ -756,8 +958,11 @@ def command_bench(args):
     filt = read_filter(args.netlist, _corner(args))
     temp = _param(params, "temp")
     reset = _param(params, "reset_s")
+    trips = _trips(params)
     print(f"filter at the corner: R {filt['r'] / 1e3:.2f} kOhm, C1 {filt['c1'] * 1e12:.2f} pF, "
           f"C2 {filt['c2'] * 1e12:.3f} pF a side (kit equations, {args.netlist})")
+    print(f"trips lo {trips[0]:+.3f} V and hi {trips[1]:+.3f} V (window run); tracker HOLD {TRACK_SAMPLES}, "
+          f"WAIT {TRACK_WAIT}, START_WAIT {TRACK_START_WAIT} clk cycles (logic/drift_tracker.sv)")
 
     oscillators = {}
     for n in (30, 31):
@@ -765,8 +970,8 @@ def command_bench(args):
         oscillators[n] = osc
         icp = _param(params, f"icp_{n}")
         curve, _ = osc.curve(temp)
-        gains = window_gains(osc.grid, curve)
-        cases = [(f"Vd {TRIPS[0]:+.2f}", gains["kvco_lo_edge"]), (f"Vd {TRIPS[1]:+.2f}", gains["kvco_hi_edge"])]
+        gains = window_gains(osc.grid, curve, trips)
+        cases = [(f"Vd {trips[0]:+.3f}", gains["kvco_lo_edge"]), (f"Vd {trips[1]:+.3f}", gains["kvco_hi_edge"])]
         for label, kvco in (("lowest in the window", gains["kvco_low"]), ("highest in the window", gains["kvco_high"])):
             if all(abs(kvco - edge) > 1e-3 * edge for _, edge in cases):
                 cases.append((label, kvco))
@@ -779,32 +984,37 @@ def command_bench(args):
             print(f"phase_margin_deg = {margin:.3f}")
 
     osc, icp = oscillators[30], _param(params, "icp_30")
+    steps = ", ".join(f"{osc.code + band} to {osc.code + band + 1} {(osc.shift(band + 1) - osc.shift(band)) / 1e6:.2f}"
+                      for band in range(-3, 3))
+    print(f"band steps in MHz about the N = 30 band {osc.code}: {steps} (band table)")
     target = 30 * REFERENCE_HZ
-    osc.band = 0
+    osc.band, osc.offset = 0, 0.0
     vd = osc.lock_vd(target, temp)
     length, residual = run_length(osc.gain(vd, temp), icp, 30, filt)
     print(f"loop run for N = 30 at Vd {vd:+.3f} V, KVCO,diff {osc.gain(vd, temp) / 1e6:.2f} MHz/V (model)")
     print(f"run_ns = {length * 1e9:.0f}")
     print(f"residual_ps = {residual * 1e12:.3f}")
 
+    gain = pump_gain(params, 30)
+    print("charge gain over temperature: " + ", ".join(f"{value * 1e6:.1f} uA at {at:g} C"
+                                                       for at, value in gain.points.items()) + " (pump runs)")
     print(f"frequency drift at a fixed band and Vd -0.4 V: at most {drift.worst_rate_of(osc, 30):.1f} ppm/C, "
-          f"band step {osc.band_step / 1e6:.2f} MHz (model, from the ramps)")
-    result = drift.ramp(osc, filt, icp, 30, reset)
+          f"band step {osc.band_step / 1e6:.2f} MHz (model, from the ramps and the band table)")
+    result = drift.ramp(osc, filt, gain, 30, reset, trips)
     print(f"drift ramp: {result['steps']} band steps, {result['hunts']} hunts (model)")
     print(f"drift_lock_losses = {result['losses']}")
     if result["segments"]:
         at, band, _ = result["segments"][0]
-        gap, bad = drift.cross_check(osc, filt, icp, 30, reset, at, band, length=args.check_us * 1e-6)
+        gap, bad = drift.cross_check(osc, filt, gain, 30, reset, at, band, trips, length=args.check_us * 1e-6)
         print(f"cross-check, first step run cycle by cycle for {args.check_us:g} us: Vd {gap * 1e3:+.3f} mV "
               f"from the analytic lock point, {bad} lost windows (model)")
 
     leak = _param(params, "leak_vp_a") - _param(params, "leak_vn_a")
-    worst = relock.relock(osc, filt, icp, 30, temp, _param(params, "preset_vd"), reset, leak,
-                          _param(params, "release_error_s"))
+    worst = relock.relock(osc, filt, gain, 30, temp, _param(params, "preset_vd"), reset, leak,
+                          _param(params, "release_error_s"), trips)
     if worst is None:
-        worst = relock.HORIZON_S
-        print(f"no relock within {worst * 1e6:g} us: relock_ns is the horizon (model)")
-    print(f"relock_ns = {worst * 1e9:.0f}")
+        print(f"no relock within {relock.HORIZON_S * 1e6:g} us: relock_ns is the horizon (model)")
+    print(f"relock_ns = {relock.reported(worst) * 1e9:.0f}")
     print(f"model CPU {time.process_time():.1f} s")
 
 
@@ -844,7 +1054,18 @@ def main(argv=None):
     ramp.add_argument("--step", type=float, required=True)
     ramp.add_argument("--cycles", type=int, default=6)
     ramp.add_argument("--target", type=float, required=True)
+    ramp.add_argument("--trip-lo", type=float, required=True)
+    ramp.add_argument("--trip-hi", type=float, required=True)
     ramp.set_defaults(run=command_ramp)
+
+    release = commands.add_parser("release", help="the largest release error over the tank phases")
+    release.add_argument("delays", type=float, nargs="+")
+    release.set_defaults(run=command_release)
+
+    trips = commands.add_parser("trips", help="window trips from the window run's switching points")
+    for name in ("--lo-on", "--lo-off", "--hi-on", "--hi-off"):
+        trips.add_argument(name, type=float, required=True)
+    trips.set_defaults(run=command_trips)
 
     bench = commands.add_parser("bench", help="every model figure from the model bench's parameters")
     bench.add_argument("params")

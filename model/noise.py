@@ -1,8 +1,8 @@
 """Oscillator and pump noise, and the integrated jitter estimate.
 
-    python3 model/noise.py isf WAVES SCHEDULE --phases K --out ISF.json
+    python3 model/noise.py isf WAVES SCHEDULE --phases K --out ISF.json --coil COIL.spice
     python3 model/noise.py bias ISF.json --out TABLE
-    python3 model/noise.py oscillator ISF.json --spectra PREFIX --temp C --out OSC.json
+    python3 model/noise.py oscillator ISF.json --spectra PREFIX --temp C --coil COIL.spice --out OSC.json
     python3 model/noise.py pump IDLE DUMMY ADMITTANCE --held ON --pulse S --period S --icp-code C --vd V --temp C --out PUMP.json
     python3 model/noise.py jitter --kvco HZ_PER_V --icp A --n N --netlist FILE --oscillator OSC.json --pump PUMP.json
 
@@ -13,6 +13,7 @@ phase noise and jitter figure here is an estimate from simulated sensitivities a
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -26,15 +27,52 @@ REFERENCE_HZ = 245.76e6
 REFERENCE_FLOOR_DBC = -150.0
 BAND = (1e4, 30e6)
 
-# coil of bench/coil.spice
-COIL_HENRY = 1.2e-9
-COIL_SERIES_OHM = 5.65
+COIL = Path(__file__).resolve().parents[1] / "bench" / "coil.spice"
 
 NODES = ["tankp", "tankn", "gn1", "gn2", "gp1", "gp2", "ib_vco"]
 HARMONICS = 3
 
 
 # input checks
+
+def spice_value(text, name):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise MeasureError(f"{name} = {text} is not a number")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def read_coil(path=COIL):
+    """L and series R of the coil subcircuit: its one inductor and the resistor on its inner node."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such coil file")
+    lines = [line.split(";")[0].split() for line in path.read_text().splitlines()]
+    lines = [words for words in lines if words and not words[0].startswith("*")]
+    heads = [index for index, words in enumerate(lines) if words[0].lower() == ".subckt" and words[1:2] == ["coil"]]
+    if len(heads) != 1:
+        raise MeasureError(f"{path}: {len(heads)} subcircuits named coil, not one")
+    ports, devices = lines[heads[0]][2:], []
+    for words in lines[heads[0] + 1:]:
+        if words[0].lower() == ".ends":
+            break
+        devices.append(words)
+    inductors = [words for words in devices if words[0].lower().startswith("l")]
+    if len(inductors) != 1 or len(inductors[0]) != 4:
+        raise MeasureError(f"{path}: the coil needs exactly one inductor line, name, two nodes and a value")
+    henry = spice_value(inductors[0][3], inductors[0][0])
+    inner = [node for node in inductors[0][1:3] if node not in ports]
+    if len(inner) != 1:
+        raise MeasureError(f"{path}: the inductor has no inner node for a series resistor")
+    series = [words for words in devices if words[0].lower().startswith("r") and inner[0] in words[1:3]]
+    if len(series) != 1 or len(series[0]) != 4:
+        raise MeasureError(f"{path}: {len(series)} resistors on the inductor's inner node {inner[0]}, not one")
+    ohm = spice_value(series[0][3], series[0][0])
+    if not henry > 0 or not ohm > 0:
+        raise MeasureError(f"{path}: coil of {henry} H and {ohm} ohm")
+    return henry, ohm
+
 
 def _positive(name, value):
     value = float(value)
@@ -214,7 +252,8 @@ def isf_command(args):
     frequency = 1.0 / period
     settled = (time > kick_times[0] - 3 * period) & (time < kick_times[0])
     amplitude = 0.5 * float(np.ptp(columns[0][settled]))
-    capacitance = 2.0 / ((2 * np.pi * frequency) ** 2 * COIL_HENRY)
+    henry, _ = read_coil(args.coil)
+    capacitance = 2.0 / ((2 * np.pi * frequency) ** 2 * henry)
     qmax = capacitance * amplitude
     rms, dc = fourier_rms_dc(overall)
 
@@ -293,9 +332,9 @@ def oscillator_phase_noise(coefficients, phases, frequency, densities, carrier, 
     return 10 * np.log10((dc + harmonics + across) / scale), 10 * np.log10((harmonics + across) / scale)
 
 
-def coil_density(frequency, temp_c):
+def coil_density(frequency, temp_c, henry, ohm):
     """White noise current density across the tank from the coil's loss, as its parallel resistance."""
-    parallel = (2 * np.pi * frequency * COIL_HENRY) ** 2 / COIL_SERIES_OHM
+    parallel = (2 * np.pi * frequency * henry) ** 2 / ohm
     return 4 * BOLTZMANN * (temp_c + 273.15) / parallel
 
 
@@ -348,7 +387,7 @@ def oscillator_command(args):
     dac = np.max(dac, axis=0)
 
     offsets = np.logspace(3, 8, 51)
-    coil = coil_density(carrier, args.temp)
+    coil = coil_density(carrier, args.temp, *read_coil(args.coil))
     total, white = oscillator_phase_noise(isf["coefficients"], phases, frequency, densities, carrier, offsets, coil)
     mean = np.mean(densities[0], axis=0)
     at_carrier = loglog(frequency, mean, carrier, "mean tank noise")[0]
@@ -551,6 +590,7 @@ def main(argv=None):
     isf.add_argument("schedule")
     isf.add_argument("--phases", type=int, default=16)
     isf.add_argument("--out", required=True)
+    isf.add_argument("--coil", required=True)
 
     bias = commands.add_parser("bias")
     bias.add_argument("isf")
@@ -560,6 +600,7 @@ def main(argv=None):
     oscillator.add_argument("isf")
     oscillator.add_argument("--spectra", required=True)
     oscillator.add_argument("--temp", type=float, required=True)
+    oscillator.add_argument("--coil", required=True)
     oscillator.add_argument("--out", required=True)
 
     pump = commands.add_parser("pump")

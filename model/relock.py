@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop_model import CLOCK_HZ, REFERENCE_HZ, TRIPS, CycleLoop, ModelError, locked_at  # noqa: E402
 
 CHANGE_C = 20.0
+COLD_C, HOT_C = -40.0, 125.0
 SETTLED_S = 20e-12
 HORIZON_S = 10e-6
 LOGIC_TOP = Path(__file__).resolve().parents[1] / "logic" / "pll_logic.sv"
@@ -66,7 +67,7 @@ def case(osc, filt, icp, n, temp, edge, change, preset_vd, reset_s, leak_a, rele
     """
     target = n * fref
     period = 1 / fref
-    osc.band = (osc.frequency(edge, temp, 0) - target) / osc.band_step
+    osc.place(edge, target, temp)
     needed = osc.lock_vd(target, temp + change)
     loop = CycleLoop(filt, icp, n, osc, temp=lambda t: temp + change, fref=fref, reset_s=reset_s,
                      leak_a=leak_a, trips=trips)
@@ -83,22 +84,38 @@ def case(osc, filt, icp, n, temp, edge, change, preset_vd, reset_s, leak_a, rele
     return done, needed, loop.steps
 
 
+def reported(worst):
+    """The figure for a relock: the horizon where the relock gave up, so that the row fails."""
+    return HORIZON_S if worst is None else worst
+
+
+def temperature_pairs(temp, change=CHANGE_C, cold=COLD_C, hot=HOT_C):
+    """(standby, wake) temperatures of a change each way, moved inside cold to hot at the ends."""
+    warming = (temp, temp + change) if temp + change <= hot else (hot - change, hot)
+    cooling = (temp, temp - change) if temp - change >= cold else (cold + change, cold)
+    return [warming, cooling]
+
+
 def relock(osc, filt, icp, n, temp, preset_vd, reset_s, leak_a, release_error_s, trips=TRIPS,
            change=CHANGE_C, fref=REFERENCE_HZ, horizon=HORIZON_S, log=print):
-    """Worst relock time over both trip edges and both signs of the change; None if any case fails."""
+    """Worst relock time over both trip edges and a change each way; None if any case fails.
+
+    Each case locks at a trip edge in standby and wakes after the change, so a change that
+    takes the lock point past the other side of the trip needs one band step to relock.
+    """
     wait = start_wait()
     release = release_delay(wait, fref)
     log(f"release {release * 1e9:.1f} ns after the wake request, {wait} clk cycles in START (model)")
+    if osc.band_step <= 0:
+        raise ModelError(f"band step {osc.band_step} Hz is not positive")
     worst = 0.0
     for edge in trips:
-        for sign in (1, -1):
-            if osc.band_step <= 0:
-                raise ModelError(f"band step {osc.band_step} Hz is not positive")
-            done, needed, _ = case(osc, filt, icp, n, temp, edge, sign * change, preset_vd, reset_s, leak_a,
-                                   release_error_s, trips, fref, horizon, release)
+        for standby, wake in temperature_pairs(temp, change):
+            done, needed, steps = case(osc, filt, icp, n, standby, edge, wake - standby, preset_vd, reset_s,
+                                       leak_a, release_error_s, trips, fref, horizon, release)
             text = "no relock" if done is None else f"{done * 1e9:.0f} ns"
-            log(f"relock from Vd {preset_vd:+.3f} V to {needed:+.3f} V (locked at {edge:+.2f} V, "
-                f"{sign * change:+.0f} C): {text} (model)")
+            log(f"relock from Vd {preset_vd:+.3f} V to {needed:+.3f} V (locked at {edge:+.3f} V at {standby:g} C, "
+                f"woken at {wake:g} C, {len(steps)} band steps): {text} (model)")
             if done is None:
                 return None
             worst = max(worst, done)

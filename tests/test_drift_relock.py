@@ -157,9 +157,57 @@ def test_drift_refuses_a_bank_without_steps():
 
 # relock
 
-def test_relock_from_the_preset_is_under_two_us_with_an_aligned_release():
-    worst = relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=lambda text: None)
-    assert 0.3e-6 < worst < 2e-6
+# critically damped at 200 uA: wn = 2 pi 1 MHz, R = 2 / (C1 wn), C2 small
+OMEGA = 2 * np.pi * 1e6
+C1 = 15e-12
+SECOND_ORDER = {"r": 2 / (C1 * OMEGA), "c1": C1, "c2": C1 / 200}
+KVCO = OMEGA ** 2 * 30 * C1 / (2 * 200e-6)
+WIDE = (-2.0, 1.0)
+
+
+def settle_time(icp, step_v):
+    """Last time the error of a frequency step is 20 ps or more, from the continuous loop."""
+    wn = np.sqrt(2 * icp * KVCO / (30 * C1))
+    damping = SECOND_ORDER["r"] * C1 * wn / 2
+    rate = KVCO * step_v / TARGET
+    times = np.linspace(0, 10e-6, 1000001)
+    if damping < 1:
+        damped = wn * np.sqrt(1 - damping ** 2)
+        errors = rate / damped * np.exp(-damping * wn * times) * np.sin(damped * times)
+    else:
+        errors = rate * times * np.exp(-wn * times)
+    return times[np.flatnonzero(np.abs(errors) >= 20e-12)[-1]]
+
+
+def linear(gain=KVCO):
+    vd = np.linspace(-1.5, 0.5, 25)
+    return model.Oscillator({temp: (vd, TARGET + gain * (vd + 0.4)) for temp in (-40, 27, 125)}, 12e6)
+
+
+@pytest.mark.parametrize("icp", [200e-6, 50e-6])
+def test_relock_of_a_frequency_step_meets_the_continuous_loop(icp):
+    # preset 0.3 V below the lock point, trips out of reach: 648 ns at 200 uA, 2017 ns at 50 uA (damping 0.5)
+    done, needed, steps = relock.case(linear(), SECOND_ORDER, icp, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)
+    start = relock.release_delay(relock.start_wait()) + 1 / model.REFERENCE_HZ
+    assert needed == pytest.approx(-0.3, abs=1e-6)
+    assert steps == []
+    assert done - start == pytest.approx(settle_time(icp, 0.3), rel=0.03)
+
+
+def test_relock_from_the_lock_point_takes_four_count_windows():
+    # no error to settle: locked at the end of the fourth 16-cycle window from half a period after release
+    done, _, _ = relock.case(linear(), SECOND_ORDER, 200e-6, 30, 27, -0.3, 20.0, -0.3, 0.0, 0.0, 0.0, WIDE)
+    release = relock.release_delay(relock.start_wait())
+    assert done == pytest.approx(release + 64.5 / model.REFERENCE_HZ, abs=1e-12)
+
+
+def test_relock_that_gives_up_is_no_figure():
+    args = (linear(), SECOND_ORDER, 50e-6, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)
+    assert relock.case(*args, horizon=1.5e-6)[0] is None
+    worst = relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, horizon=0.5e-6,
+                          log=lambda text: None)
+    assert worst is None
+    assert relock.reported(worst) > 2e-6
 
 
 def test_relock_is_the_worst_case():
@@ -170,10 +218,29 @@ def test_relock_is_the_worst_case():
     assert worst * 1e9 == pytest.approx(max(times), abs=1)
 
 
-def test_relock_slows_with_the_pump():
-    fast = relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=lambda text: None)
-    slow = relock.relock(oscillator(), FILTER, 80e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=lambda text: None)
-    assert slow is None or slow > 1.3 * fast
+def test_relock_uses_the_charge_gain_at_the_wake_temperature():
+    # a gain curve that is 200 uA at 47 C and 50 uA at 27 C relocks as 200 uA does
+    curve = model.PumpGain({7.0: 350e-6, 27.0: 50e-6, 47.0: 200e-6})
+    fixed, _, _ = relock.case(linear(), SECOND_ORDER, 200e-6, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)
+    varied, _, _ = relock.case(linear(), SECOND_ORDER, curve, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)
+    assert varied == pytest.approx(fixed, abs=1e-12)
+    assert curve(47.0) == pytest.approx(200e-6) and curve(7.0) == pytest.approx(350e-6)
+
+
+@pytest.mark.parametrize("temp, pairs", [(27, [(27, 47), (27, 7)]), (125, [(105, 125), (125, 105)]),
+                                         (-40, [(-40, -20), (-20, -40)]), (115, [(105, 125), (115, 95)])])
+def test_relock_changes_stay_inside_the_temperature_range(temp, pairs):
+    assert relock.temperature_pairs(temp) == [pytest.approx(pair) for pair in pairs]
+
+
+def test_relock_at_the_hot_end_never_runs_past_125_c():
+    seen = []
+    relock.relock(oscillator(), FILTER, 230e-6, 30, 125, -0.4, 110e-12, 0.0, 0.0, log=seen.append)
+    cases = [line for line in seen if line.startswith("relock from")]
+    assert len(cases) == 4
+    assert all("145" not in line for line in cases)
+    assert sum("at 105 C, woken at 125 C" in line for line in cases) == 2
+    assert sum("at 125 C, woken at 105 C" in line for line in cases) == 2
 
 
 def test_relock_past_the_hi_trip_takes_one_step_after_the_start_wait():
@@ -236,3 +303,128 @@ def test_relock_counts_the_oscillator_wait():
     late, _, _ = relock.case(*args)
     shift = relock.release_delay(relock.start_wait()) - 1 / model.REFERENCE_HZ
     assert late - early == pytest.approx(shift, abs=5e-9)
+
+
+# inputs from the RTL and the runs
+
+def copy_logic(tmp_path, old=None, new=None):
+    folder = tmp_path / "logic"
+    folder.mkdir()
+    for name in ("drift_tracker.sv", "pll_logic.sv"):
+        text = (LOGIC / name).read_text()
+        if old and name == "drift_tracker.sv":
+            assert old in text
+            text = text.replace(old, new)
+        (folder / name).write_text(text)
+    return folder
+
+
+LOGIC = Path(__file__).resolve().parents[1] / "logic"
+
+
+def test_tracker_constants_come_from_the_rtl(tmp_path):
+    assert model.tracker_constants() == {"samples": 8, "wait": 512, "start_wait": 64}
+    assert (model.TRACK_SAMPLES, model.TRACK_WAIT, model.TRACK_START_WAIT) == (8, 512, 64)
+    changed = copy_logic(tmp_path, "parameter int START_WAIT = 64", "parameter int START_WAIT = 32")
+    assert model.tracker_constants(changed)["start_wait"] == 32
+
+
+def test_a_shorter_start_wait_in_the_rtl_moves_the_first_step(tmp_path):
+    changed = model.tracker_constants(copy_logic(tmp_path, "parameter int START_WAIT = 64",
+                                                 "parameter int START_WAIT = 32"))
+    steps = {}
+    for label, tracker in (("rtl", None), ("changed", changed)):
+        osc = oscillator()
+        osc.band = (osc.frequency(0.05, 27, 0) - TARGET) / osc.band_step
+        period = 1 / model.REFERENCE_HZ
+        loop = model.CycleLoop(FILTER, 230e-6, 30, osc, tracker=tracker)
+        loop.start(2 * period, -0.4, 0.0, release=period)
+        loop.run(3e-6)
+        steps[label] = loop.steps[0][0]
+    assert steps["rtl"] - steps["changed"] == pytest.approx(32 / model.CLOCK_HZ, abs=2 / model.CLOCK_HZ)
+
+
+@pytest.mark.parametrize("old, new", [("parameter int HOLD = 8", "parameter int HOLD = x"),
+                                      ("parameter int WAIT = 512,", "")])
+def test_a_garbled_or_missing_tracker_parameter_fails(tmp_path, old, new):
+    with pytest.raises(model.ModelError):
+        model.tracker_constants(copy_logic(tmp_path, old, new))
+    with pytest.raises(model.ModelError):
+        model.tracker_constants(tmp_path / "absent")
+
+
+def bank(carry=11.7e6, step=11.7e6, base=7.6e9):
+    """Bank table from code 56 to 72 with its own step at the carry from 63 to 64."""
+    table, freq = {}, base
+    for code in range(56, 73):
+        table[code] = freq
+        freq -= carry if code == 63 else step
+    return table
+
+
+def test_band_table_gives_each_code_its_own_step():
+    vd = np.linspace(-1.0, 0.2, 25)
+    osc = model.Oscillator({27: (vd, TARGET + 35e6 * (vd + 0.4))}, table=bank(carry=30e6), code=62)
+    assert osc.shift(1) == pytest.approx(11.7e6, rel=1e-6)
+    assert osc.shift(2) - osc.shift(1) == pytest.approx(30e6, rel=1e-6)
+    assert osc.shift(-1) == pytest.approx(-11.7e6, rel=1e-6)
+    osc.band = 2
+    assert osc.frequency(-0.4, 27) == pytest.approx(TARGET - 41.7e6, rel=1e-9)
+    assert osc.band_for(41.7e6) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_band_table_between_sparse_codes_is_linear_in_capacitance():
+    table = {32: 8.0e9, 48: 7.0e9}
+    vd = np.linspace(-1.0, 0.2, 25)
+    osc = model.Oscillator({27: (vd, TARGET + 35e6 * (vd + 0.4))}, table=table, code=32)
+    middle = 1 / np.sqrt(0.5 / 8.0e9 ** 2 + 0.5 / 7.0e9 ** 2)
+    assert osc.shift(8) == pytest.approx(8.0e9 - middle, rel=1e-9)
+
+
+@pytest.mark.parametrize("table", [{62: 7.4e9}, {62: 7.4e9, 63: 7.41e9}, {62: 7.4e9, 63: -1.0}])
+def test_a_band_table_that_is_short_or_not_falling_fails(table):
+    with pytest.raises(model.ModelError):
+        model.Oscillator({27: ([-1.0, 0.0, 1.0], [7.3e9, 7.35e9, 7.4e9])}, table=table, code=62)
+
+
+def test_band_table_file(tmp_path):
+    path = tmp_path / "band_table.txt"
+    path.write_text("62 7.38e9\n63 7.37e9\n64 7.35e9\n")
+    assert model.read_band_table(path) == {62: 7.38e9, 63: 7.37e9, 64: 7.35e9}
+    for text in ("62 7.38e9\n", "62 7.38e9\n63 garbled\n", "62 7.38e9\n62 7.37e9\n", "62 7.38e9\n200 7e9\n"):
+        path.write_text(text)
+        with pytest.raises(model.ModelError):
+            model.read_band_table(path)
+    with pytest.raises(model.ModelError):
+        model.read_band_table(tmp_path / "absent.txt")
+
+
+def test_a_large_carry_step_shows_in_the_relock():
+    # locked at the hi trip on code 64, warmed 20 C past it: the one step down is the carry to 63
+    vd = np.linspace(-1.0, 0.2, 25)
+    curves = {temp: (vd, TARGET * (1 - 40e-6 * (temp - 27)) - 8e6 + 35e6 * (vd + 0.4)) for temp in (-40, 27, 125)}
+    results = {}
+    for carry in (11.7e6, 20e6):
+        osc = model.Oscillator(curves, table=bank(carry=carry), code=64)
+        done, needed, steps = relock.case(osc, FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
+        vd_after = osc.lock_vd(TARGET, 47.0)
+        results[carry] = (len(steps), osc.band, vd_after, done)
+    assert results[11.7e6][:2] == (1, -1) and results[20e6][:2] == (1, -1)
+    # the lock point after the step falls by the carry less the bit-0 step over 35 MHz/V
+    assert results[11.7e6][2] - results[20e6][2] == pytest.approx(8.3e6 / 35e6, rel=0.01)
+    assert results[20e6][3] != pytest.approx(results[11.7e6][3], abs=5e-9)
+
+
+def test_pump_gain_through_three_temperatures_is_exact():
+    curve = model.PumpGain({-40.0: 240e-6, 27.0: 230e-6, 125.0: 200e-6})
+    for temp, value in ((-40.0, 240e-6), (27.0, 230e-6), (125.0, 200e-6)):
+        assert curve(temp) == pytest.approx(value, rel=1e-9)
+    line = model.PumpGain({-40.0: 240e-6, 125.0: 200e-6})
+    assert line(42.5) == pytest.approx(220e-6, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.PumpGain({27.0: 230e-6, 125.0: 0.0})
+
+
+def test_pump_gain_reads_the_end_runs():
+    params = {"temp": "27", "icp_30": "230e-6", "icp_30_at_m40": "240e-6", "icp_30_at_125": "200e-6"}
+    assert model.pump_gain(params, 30).points == {-40.0: 240e-6, 27.0: 230e-6, 125.0: 200e-6}

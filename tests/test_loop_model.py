@@ -40,27 +40,44 @@ def test_phase_margin_of_second_order_loop():
     assert margin == pytest.approx(expected, abs=0.1)
 
 
-def test_pump_current_counts_on_both_lines():
-    # a loop that forgot one of the two pump lines would sit at wn / sqrt(2)
-    width = model.bandwidth(KVCO / 2, ICP, N, second_order(1 / math.sqrt(2) / math.sqrt(2)), fref=None)
-    assert width < 0.8e6 * math.sqrt(2 + math.sqrt(5))
+@pytest.mark.parametrize("damping", [0.5, 1.0])
+def test_second_order_loop_at_other_dampings(damping):
+    # w3dB = wn sqrt(1 + 2z^2 + sqrt((1 + 2z^2)^2 + 1)); |G| = 1 at x^2 = 2z^2 + sqrt(4z^4 + 1), margin atan(2 z x)
+    filt = second_order(damping)
+    width = model.bandwidth(KVCO, ICP, N, filt, fref=None)
+    base = 1 + 2 * damping ** 2
+    assert width == pytest.approx(1e6 * math.sqrt(base + math.sqrt(base ** 2 + 1)), rel=2e-3)
+    x = math.sqrt(2 * damping ** 2 + math.sqrt(4 * damping ** 4 + 1))
+    margin = model.phase_margin(KVCO, ICP, N, filt, fref=None)
+    assert margin == pytest.approx(math.degrees(math.atan(2 * damping * x)), abs=0.1)
+
+
+def third_order_margin(kvco, icp, n, filt, fref):
+    """Crossover and margin of 2 Icp KVCO Z / (N s) with Z's zero and pole, from the cubic in w^2."""
+    r, c1, c2 = filt["r"], filt["c1"], filt["c2"]
+    zero, pole = r * c1, r * c1 * c2 / (c1 + c2)
+    gain = 2 * icp * kvco / (n * (c1 + c2))
+    roots = np.roots([pole ** 2, 1.0, -(gain * zero) ** 2, -gain ** 2])
+    square = max(root.real for root in roots if abs(root.imag) < 1e-6 * abs(root) and root.real > 0)
+    omega = math.sqrt(square)
+    margin = math.atan(omega * zero) - math.atan(omega * pole) - omega / (2 * fref)
+    return omega / (2 * math.pi), math.degrees(margin)
+
+
+@pytest.mark.parametrize("kvco, icp", [(33e6, 230e-6), (16.5e6, 230e-6), (33e6, 460e-6)])
+def test_margin_with_ripple_capacitor_and_sampling(kvco, icp):
+    filt = {"r": 11.5e3, "c1": 30e-12, "c2": 1.9e-12}
+    unity, margin = third_order_margin(kvco, icp, 30, filt, model.REFERENCE_HZ)
+    assert model.crossover(kvco, icp, 30, filt) == pytest.approx(unity, rel=2e-3)
+    assert model.phase_margin(kvco, icp, 30, filt) == pytest.approx(margin, abs=0.1)
 
 
 def test_ripple_capacitor_and_sampling_cost_margin():
     filt = second_order(1 / math.sqrt(2))
-    bare = model.phase_margin(KVCO, ICP, N, filt, fref=None)
     with_c2 = model.phase_margin(KVCO, ICP, N, dict(filt, c2=C1 / 16), fref=None)
     sampled = model.phase_margin(KVCO, ICP, N, dict(filt, c2=C1 / 16))
     unity = model.crossover(KVCO, ICP, N, dict(filt, c2=C1 / 16))
-    assert with_c2 < bare - 5
     assert with_c2 - sampled == pytest.approx(math.degrees(math.pi * unity * PERIOD), abs=0.05)
-
-
-def test_bandwidth_rises_with_gain():
-    filt = {"r": 23e3, "c1": 15e-12, "c2": 0.95e-12}
-    low = model.bandwidth(28e6, 230e-6, 30, filt)
-    high = model.bandwidth(44e6, 230e-6, 30, filt)
-    assert high > 1.4 * low
 
 
 @pytest.mark.parametrize("kvco, icp, n", [(-33e6, 230e-6, 30), (33e6, 0.0, 30), (33e6, 230e-6, 0)])
@@ -329,3 +346,42 @@ def test_code_counts_the_charge_gain_ratio():
         model.pump_code(30e6, 40e6, 0.0)
     with pytest.raises(model.ModelError):
         model.pump_code(30e6, 40e6, 5.0)
+
+
+# release and window runs
+
+def test_release_error_takes_the_largest_in_size_in_either_order():
+    # 4173.6 ps is 104.6 ps past the 4069 ps reference edge, 4061.8 ps is 7.3 ps short of it
+    delays = [4173.6e-12, 4061.8e-12, 3990.0e-12]
+    errors, worst = model.release_error(delays)
+    assert errors == pytest.approx([104.6e-12, -7.3e-12, -79.0e-12], abs=0.1e-12)
+    assert worst == 0
+    errors, worst = model.release_error(list(reversed(delays)))
+    assert worst == 2
+    _, worst = model.release_error([4061.8e-12, 3940.0e-12])
+    assert worst == 1
+
+
+@pytest.mark.parametrize("delays", [[], [4.1e-9, -1.0], [4.1e-9, float("nan")]])
+def test_release_without_a_feedback_edge_fails(delays):
+    with pytest.raises(model.ModelError):
+        model.release_error(delays)
+
+
+def test_trips_are_the_mean_of_assert_and_clear():
+    low, high = model.window_trips(-0.703, -0.697, -0.118, -0.124)
+    assert low == pytest.approx(-0.700)
+    assert high == pytest.approx(-0.121)
+
+
+@pytest.mark.parametrize("values", [(9, -0.697, -0.118, -0.124), (-0.703, -0.697, -0.40, -0.124),
+                                    (-0.703, -0.697, -0.118, 0.05)])
+def test_trips_outside_their_ramp_fail(values):
+    with pytest.raises(model.ModelError):
+        model.window_trips(*values)
+
+
+def test_trips_command(capsys):
+    model.main(["trips", "--lo-on", "-0.703", "--lo-off", "-0.697", "--hi-on", "-0.118", "--hi-off", "-0.124"])
+    out = capsys.readouterr().out
+    assert "trip_lo_v = -0.70000" in out and "trip_hi_v = -0.12100" in out

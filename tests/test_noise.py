@@ -291,7 +291,20 @@ def test_jitter_command_prints_every_source_as_an_estimate(tmp_path, capsys, loo
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
     parts = [float(figures[f"jitter_{name}_fs"]) for name in ("reference", "pump", "filter", "oscillator")]
     assert float(figures["jitter_fs"]) == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-3)
-    assert 10 < float(figures["jitter_reference_fs"]) < 200
+    # reference: -150 dBc/Hz times N^2 through |G / (1 + G)|^2; oscillator: -100 dBc/Hz at 1 MHz, 1/f^2, through |1 / (1 + G)|^2
+    from scipy import integrate
+
+    def gain(f):
+        return (3e6 / (1j * f)) * (1 + 1j * f / 0.5e6) / (1 + 1j * f / 20e6)
+
+    def jitter(density):
+        value, _ = integrate.quad(density, 1e4, 30e6, limit=400, points=[1e5, 1e6, 3e6, 1e7])
+        return math.sqrt(value) / (2 * math.pi * F0) * 1e15
+
+    reference = jitter(lambda f: 2e-15 * 900 * abs(gain(f) / (1 + gain(f))) ** 2)
+    oscillator = jitter(lambda f: 2e-10 * (1e6 / f) ** 2 * abs(1 / (1 + gain(f))) ** 2)
+    assert float(figures["jitter_reference_fs"]) == pytest.approx(reference, rel=0.01)
+    assert float(figures["jitter_oscillator_fs"]) == pytest.approx(oscillator, rel=0.01)
 
 
 def test_jitter_command_fails_on_a_garbled_oscillator_file(tmp_path, loop_model):
@@ -302,3 +315,31 @@ def test_jitter_command_fails_on_a_garbled_oscillator_file(tmp_path, loop_model)
 
 def test_pulse_noise_is_dummy_voltage_through_the_admittance():
     assert noise.pulse_noise([1e6], [1e-14], [2e-5])[0] == pytest.approx(4e-24)
+
+
+# coil
+
+def test_coil_from_the_bench_file():
+    assert noise.read_coil() == (pytest.approx(1.2e-9), pytest.approx(5.65))
+
+
+def test_another_coil_moves_its_noise(tmp_path):
+    # the parallel loss resistance is (w L)^2 / R, so 1.5 nH and 8 ohm give 1.2^2 / 1.5^2 * 8 / 5.65 of the noise
+    text = (Path(__file__).resolve().parents[1] / "bench" / "coil.spice").read_text()
+    other = write(tmp_path / "coil.spice", text.replace("1.2n", "1.5n").replace("5.65", "8"))
+    assert noise.read_coil(other) == (pytest.approx(1.5e-9), pytest.approx(8.0))
+    base = noise.coil_density(F0, 27.0, *noise.read_coil())
+    moved = noise.coil_density(F0, 27.0, *noise.read_coil(other))
+    assert moved / base == pytest.approx((1.2 / 1.5) ** 2 * 8 / 5.65, rel=1e-9)
+    assert base == pytest.approx(4 * KT * 5.65 / (2 * math.pi * F0 * 1.2e-9) ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [".subckt coil outp outn\nrcoil outp outn 5\n.ends coil\n",
+                                  ".subckt coil outp outn\nlcoil outp mid 1.2x\nrcoil mid outn 5\n.ends coil\n",
+                                  ".subckt coil outp outn\nlcoil outp outn 1.2n\n.ends coil\n",
+                                  ".subckt other outp outn\nlcoil outp mid 1.2n\nrcoil mid outn 5\n.ends other\n"])
+def test_a_garbled_coil_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        noise.read_coil(write(tmp_path / "coil.spice", text))
+    with pytest.raises(MeasureError):
+        noise.read_coil(tmp_path / "absent.spice")
