@@ -7,6 +7,10 @@ namespace eval model {
     variable tries 3
     variable tank_amplitude 0.5
     variable release_at 6e-9
+    variable release_phases {0 60 120 180 240 300}
+    variable release_spacing 50
+    variable release_hold 5e-9
+    variable ends {-40 125}
 }
 
 proc model::python {args} {
@@ -53,10 +57,15 @@ proc model::bias {used} {
 }
 
 # ramp of Vd at one band; returns the data file and the gains over the trip window
-proc model::ramp {name trim band temp target} {
+proc model::ramp {name trim band temp target trips} {
     set data [vco::ramp $name $trim $band -0.8 0.0 $temp]
-    set values [python ramp $data --start [ramp_start] --step [ramp_step] --cycles $vco::period --target $target]
-    list $data $values
+    list $data [gains $data $target $trips]
+}
+
+proc model::gains {data target trips} {
+    lassign $trips low high
+    python ramp $data --start [ramp_start] --step [ramp_step] --cycles $vco::period --target $target \
+        --trip-lo=$low --trip-hi=$high
 }
 
 # a ramp holds its start for the settling that the coarse pass measured
@@ -76,15 +85,15 @@ proc model::band_step {table freq} {
 }
 
 # lock band for a target: the ramp whose lock point sits inside the trip window
-proc model::lock_band {n trim temp step} {
+proc model::lock_band {n trim temp step trips} {
     variable fref
     variable tries
     set target [expr {$n * $fref}]
     set band [vco::band_guess $target $trim]
-    lassign [sim::trips] low high
+    lassign $trips low high
     for {set try 0} {$try < $tries} {incr try} {
         set name ramp_n${n}_b$band
-        lassign [ramp $name $trim $band $temp $target] data values
+        lassign [ramp $name $trim $band $temp $target $trips] data values
         if {[sim::value $values lock_side $name] == 0} {
             set vd [sim::value $values vd_lock $name]
             if {$vd >= $low && $vd <= $high} {
@@ -113,7 +122,7 @@ proc model::code_nets {code} {
 }
 
 # charge per unit of phase error, reset pulse, standby leakage and preset levels
-proc model::pump_run {name code vd} {
+proc model::pump_run {name code vd {temp ""}} {
     variable fref
     variable offsets
     set vdd $::env(SIGNOFF_VDD)
@@ -176,7 +185,7 @@ proc model::pump_run {name code vd} {
         incr index
     }
     append body ".endc\n"
-    set values [sim::run $name $body]
+    set values [sim::run $name $body $temp]
 
     set span [expr {[lindex $offsets end] - [lindex $offsets 0]}]
     set cycles 5.0
@@ -197,19 +206,37 @@ proc model::pump_run {name code vd} {
         preset_vd [sim::value $values preset_vd $name]
 }
 
-# first feedback edge after the counter's release, from a tank-like source at the target
+# First feedback edge after each release of the counter by a tank-like source. The releases
+# follow one another in one transient, each a fraction of a tank cycle later in the cycle than
+# the one before, with the counter and prescaler reset between them. Returns the error to the
+# nearest reference edge at each tank phase.
 proc model::release_run {name target} {
     variable fref
     variable tank_amplitude
     variable release_at
+    variable release_phases
+    variable release_spacing
+    variable release_hold
     set vdd $::env(SIGNOFF_VDD)
-    set step [expr {1.0 / (50 * $target)}]
-    set stop [expr {$release_at + 2.5 / $fref}]
+    set cycle [expr {1.0 / $target}]
+    set step [expr {$cycle / 50}]
+    set points [list 0 0]
+    set times {}
+    set index 0
+    foreach phase $release_phases {
+        set at [expr {$release_at + $index * $release_spacing * $cycle + $phase / 360.0 * $cycle}]
+        set low [expr {$at + $release_hold}]
+        lappend times $at
+        lappend points [format %.6e $at] 0 [format %.6e [expr {$at + 40e-12}]] $vdd \
+            [format %.6e $low] $vdd [format %.6e [expr {$low + 40e-12}]] 0
+        incr index
+    }
+    set stop [expr {[lindex $times end] + $release_hold}]
     set body "vsupply vdd 0 $vdd\nvground vss 0 0\n[bias cml]"
     append body "vtank_p tank_p 0 sin([expr {$vdd / 2}] $tank_amplitude $target 0 0 0)\n"
     append body "vtank_n tank_n 0 sin([expr {$vdd / 2}] $tank_amplitude $target 0 0 180)\n"
     append body "rtank_p tank_p inp 280\nrtank_n tank_n inn 280\ncwire_inp inp vss 12f\ncwire_inn inn vss 12f\n"
-    append body "vrelease release 0 pwl(0 0 $release_at 0 [expr {$release_at + 40e-12}] $vdd)\n"
+    append body "vrelease release 0 pwl([join $points { }])\n"
     append body "xrelease_1p release_b release vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
     append body "xrelease_1n release_b release vss vss sg13_lv_nmos w=0.5u l=0.13u\n"
     append body "xrelease_2p rstb release_b vdd vdd sg13_lv_pmos w=2u l=0.13u\n"
@@ -220,38 +247,124 @@ proc model::release_run {name target} {
     append body "cwire_ck ck vss 2f\ncwire_modin modin vss 2f\ncwire_modout modout vss 2f\ncwire_fb fb vss 10f\ncwire_rstb rstb vss 2f\n"
     append body ".option method=trap rshunt=1e9\n"
     append body ".tran $step $stop 0 $step\n"
-    append body ".control\nrun\nlet half = $vdd / 2\nlet released = -1\nlet first = -1\n"
-    append body "meas tran released when v(rstb)=half rise=1\n"
-    append body "meas tran first when v(fb)=half rise=1 td=released\n"
-    append body "let release_delay = first - released\nprint release_delay\n.endc\n"
-    set values [sim::run $name $body]
-    set delay [sim::value $values release_delay $name]
-    if {$delay <= 0} {
-        error "the run $name found no feedback edge after the release"
+    append body ".control\nrun\nlet half = $vdd / 2\n"
+    set index 0
+    foreach at $times {
+        append body "let released = -1\nlet first = -1\n"
+        append body "meas tran released when v(rstb)=half rise=1 from=[format %.6e $at]\n"
+        append body "meas tran first when v(fb)=half rise=1 from=[format %.6e $at]\n"
+        append body "let release_delay_$index = first - released\nprint release_delay_$index\n"
+        incr index
     }
+    append body ".endc\n"
+    set values [sim::run $name $body]
     if {![has_port prescaler rstb]} {
         puts "the prescaler has no rstb port: it runs free through the release (run $name)"
     }
-    return $delay
+    set delays {}
+    set index 0
+    foreach phase $release_phases {
+        set delay [sim::value $values release_delay_$index $name]
+        if {$delay <= 0 || $delay >= $release_hold} {
+            error "the run $name found no feedback edge within [expr {$release_hold * 1e9}] ns of the release at tank phase $phase deg"
+        }
+        lappend delays $delay
+        incr index
+    }
+    set errors [python release {*}$delays]
+    set index 0
+    foreach phase $release_phases delay $delays {
+        puts [format "counter release at tank phase %3d deg: delay %.1f ps, %+.1f ps from the nearest reference edge (run %s, schematic)" \
+            $phase [expr {$delay * 1e12}] [expr {[sim::value $errors release_error_${index}_s release] * 1e12}] $name]
+        incr index
+    }
+    set worst [expr {int([sim::value $errors release_worst release])}]
+    list [lindex $release_phases $worst] [sim::value $errors release_error_s release]
+}
+
+# Trip points of the tracking window in Vd, lo then hi, at the corner. Vd ramps across each
+# trip one way and back, and each trip is the mean of its two switching points, so that the
+# lag of the clocked comparators cancels. The control lines sit on about C2 of the filter.
+proc model::window_run {name} {
+    variable fref
+    set vdd $::env(SIGNOFF_VDD)
+    set vcm [sim::vcm $vdd]
+    set clock [expr {2.0 / $fref}]
+    set body "vsupply vdd 0 $vdd\nvground vss 0 0\n[bias win]"
+    append body ".subckt window_driver in out vdd vss\n"
+    append body "xd1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u\nxd2 mid in vss vss sg13_lv_nmos w=1u l=0.13u\n"
+    append body "xd3 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u\nxd4 out mid vss vss sg13_lv_nmos w=2u l=0.13u\n"
+    append body ".ends window_driver\n"
+    append body "vclocks clocks 0 pulse(0 $vdd 1n 100p 100p [expr {$clock / 2 - 100e-12}] $clock)\n"
+    append body "xclock clocks clk vdd vss window_driver\n"
+    append body "vvd vd 0 pwl(0 -0.41 0.1u -0.41 0.11u -0.85 0.36u -0.55 0.37u -0.27 0.62u 0.03 0.87u -0.27 0.88u -0.55 1.13u -0.85)\n"
+    append body "bvp sp 0 v=$vcm+v(vd)/2\nbvn sn 0 v=$vcm-v(vd)/2\n"
+    append body "rsp sp vp 1k\nrsn sn vn 1k\ncline_vp vp vss 2p\ncline_vn vn vss 2p\n"
+    append body "[instance xwindow window [dict create vp vp vn vn clk clk hi hi lo lo ibias ib_win vdd vdd vss vss]]\n"
+    append body "cwire_clk clk vss 2f\ncwire_hi hi vss 5f\ncwire_lo lo vss 5f\n"
+    append body ".option method=trap\n.tran 100p 1.13u\n"
+    append body ".control\nrun\nlet half = $vdd / 2\nlet vdiff = v(vp) - v(vn)\n"
+    foreach {vector output edge from} {lo_off lo fall 0.13u hi_on hi rise 0.37u hi_off hi fall 0.62u lo_on lo rise 0.88u} {
+        append body "let t_$vector = -1\nlet vd_$vector = 9\n"
+        append body "meas tran t_$vector when v($output)=half $edge=1 from=$from\n"
+        append body "meas tran vd_$vector find vdiff at=\$&t_$vector\n"
+        append body "print vd_$vector\n"
+    }
+    append body ".endc\n"
+    set values [sim::run $name $body]
+    foreach vector {hi_on hi_off lo_on lo_off} {
+        set vd($vector) [sim::value $values vd_$vector $name]
+    }
+    set trips [python trips --lo-on=$vd(lo_on) --lo-off=$vd(lo_off) --hi-on=$vd(hi_on) --hi-off=$vd(hi_off)]
+    set low [sim::value $trips trip_lo_v trips]
+    set high [sim::value $trips trip_hi_v trips]
+    puts [format "window trips lo %+.3f V (asserts at %+.3f, clears at %+.3f) and hi %+.3f V (asserts at %+.3f, clears at %+.3f) (run %s, schematic)" \
+        $low $vd(lo_on) $vd(lo_off) $high $vd(hi_on) $vd(hi_off) $name]
+    list $low $high
+}
+
+# the coarse pass's bank table as a file for the model, code and frequency a line
+proc model::band_table {table} {
+    set path [file join $sim::dir band_table.txt]
+    set stream [open $path w]
+    foreach code [lsort -integer [dict keys $table]] {
+        puts $stream "$code [dict get $table $code]"
+    }
+    close $stream
+    return $path
+}
+
+# ngspice CPU of the runs since a mark, printed under a label
+proc model::cpu {label mark} {
+    puts [format "cpu of %s: %.0f s" $label [expr {$sim::cpu - $mark}]]
 }
 
 proc model::main {} {
     variable fref
     variable temps
+    variable ends
     set corner [sim::corner]
     set temp [dict get $corner temp]
     puts "model bench at [dict get $corner name], $temp C, vdd $::env(SIGNOFF_VDD) V: block figures from the schematic, loop figures from the model"
 
+    set mark $sim::cpu
     set trim [vco::fit_trim]
     set table [vco::coarse_pass [vco::run_temp] $trim]
     set step [band_step $table [expr {30 * $fref}]]
     puts [format "band step near 7.3728 GHz %.2f MHz a code (coarse pass, schematic)" [expr {$step / 1e6}]]
+    cpu "the trim and the coarse pass" $mark
+
+    set mark $sim::cpu
+    set trips [window_run window]
+    cpu "the window run" $mark
 
     set params [dict create temp $temp ramp_start [ramp_start] ramp_step [ramp_step] ramp_cycles $vco::period \
-        band_step_hz $step]
+        band_table [band_table $table] trip_lo_v [lindex $trips 0] trip_hi_v [lindex $trips 1]]
+    set mark $sim::cpu
     foreach n {30 31} {
-        lassign [lock_band $n $trim $temp $step] band($n) data values($n)
+        lassign [lock_band $n $trim $temp $step $trips] band($n) data values($n)
         dict set params ramp_${n}_[string map {- m} [expr {int($temp)}]] $data
+        dict set params band_code_$n $band($n)
         puts [format "N = %d, band %d: KVCO,diff %.2f to %.2f MHz/V over the trip window (run ramp_n%d_b%d, schematic)" \
             $n $band($n) [expr {[dict get $values($n) kvco_low] / 1e6}] [expr {[dict get $values($n) kvco_high] / 1e6}] $n $band($n)]
     }
@@ -266,8 +379,10 @@ proc model::main {} {
         dict set params ramp_30_[string map {- m} $other] $data
         puts "N = 30, band $band(30) at $other C with the trim held: run $name (schematic)"
     }
+    cpu "the ramps" $mark
 
     # the pump's charge gain at the nominal code sets the code of each n, then is measured at it
+    set mark $sim::cpu
     set coded [has_port pump icp0]
     set nominal [expr {$coded ? 3 : ""}]
     set measured [dict create]
@@ -302,19 +417,33 @@ proc model::main {} {
     puts [format "standby leakage %.3g A on vp, %.3g A on vn, preset Vd %+.3f V (run pump_$code(30), schematic)" \
         [dict get $pump(30) leak_vp] [dict get $pump(30) leak_vn] [dict get $pump(30) preset_vd]]
 
-    set delay [release_run release [expr {30 * $fref}]]
-    set period [expr {1.0 / $fref}]
-    set error [expr {$delay - round($delay / $period) * $period}]
+    # the charge gain at the drift ramp's ends, for the ramp and the relock
+    foreach end $ends {
+        if {$end == int($temp)} {
+            continue
+        }
+        set name pump_$code(30)_[string map {- m} $end]
+        set gain [dict get [pump_run $name $code(30) $vd $end] icp]
+        dict set params icp_30_at_[string map {- m} $end] $gain
+        puts [format "N = 30: charge gain %.1f uA at %s C (run %s, schematic)" [expr {$gain * 1e6}] $end $name]
+    }
+    cpu "the pump runs" $mark
+
+    set mark $sim::cpu
+    lassign [release_run release [expr {30 * $fref}]] phase error
     dict set params release_error_s $error
-    puts [format "counter release delay %.0f ps, %+.0f ps from the nearest reference edge (run release, schematic)" \
-        [expr {$delay * 1e12}] [expr {$error * 1e12}]]
+    puts [format "release error %+.1f ps, the largest over %d tank phases, at %d deg (run release, schematic)" \
+        [expr {$error * 1e12}] [llength $model::release_phases] $phase]
+    cpu "the release run" $mark
 
     # jitter is estimated where its row applies
     set jitter ""
     if {[dict get $corner name] eq "tt"} {
+        set mark $sim::cpu
         set oscillator [noise::oscillator $trim $band(30) $vd]
         set pump_noise [noise::pump $vd [expr {$code(30) eq "" ? 0 : $code(30)}] [dict get $pump(30) reset]]
         set jitter [list --oscillator $oscillator --pump $pump_noise]
+        cpu "the noise runs" $mark
     } else {
         puts "jitter is estimated at tt alone, where its row applies"
     }
@@ -332,8 +461,7 @@ proc model::main {} {
     puts $output
 
     if {$jitter ne ""} {
-        set lock [python ramp [dict get $params ramp_30_[string map {- m} [expr {int($temp)}]]] \
-            --start [ramp_start] --step [ramp_step] --cycles $vco::period --target [expr {30 * $fref}]]
+        set lock [gains [dict get $params ramp_30_[string map {- m} [expr {int($temp)}]]] [expr {30 * $fref}] $trips]
         set gain [sim::value $lock kvco_at_lock ramp_n30_b$band(30)]
         puts [format "jitter of N = 30 at KVCO,diff %.2f MHz/V and %.1f uA of charge gain (model estimate on the runs isf, tank_noise, pump_noise_off and pump_noise_on)" \
             [expr {$gain / 1e6}] [expr {[dict get $params icp_30] * 1e6}]]
