@@ -121,8 +121,9 @@ proc model::code_nets {code} {
     return $nets
 }
 
-# charge per unit of phase error, reset pulse, standby leakage and preset levels
-proc model::pump_run {name code vd {temp ""}} {
+# charge per unit of phase error, reset pulse, standby leakage and preset levels; with gain_only
+# set, the charge per unit of phase error alone, from the two outer offsets
+proc model::pump_run {name code vd {temp ""} {gain_only 0}} {
     variable fref
     variable offsets
     set vdd $::env(SIGNOFF_VDD)
@@ -165,13 +166,19 @@ proc model::pump_run {name code vd {temp ""}} {
     set to [expr {11 * $period}]
     set mark [expr {9.5 * $period}]
     append body ".control\n"
-    append body "alterparam enable = 0\nalterparam rforce = 1\nreset\nop\n"
-    append body "let leak_vp_a = i(vforce_p)\nlet leak_vn_a = i(vforce_n)\nprint leak_vp_a leak_vn_a\n"
-    append body "alterparam rforce = 1e12\nalterparam presetting = 1\nreset\nop\n"
-    append body "let preset_vd = v(vp) - v(vn)\nprint preset_vd\n"
+    if {!$gain_only} {
+        append body "alterparam enable = 0\nalterparam rforce = 1\nreset\nop\n"
+        append body "let leak_vp_a = i(vforce_p)\nlet leak_vn_a = i(vforce_n)\nprint leak_vp_a leak_vn_a\n"
+        append body "alterparam rforce = 1e12\nalterparam presetting = 1\nreset\nop\n"
+        append body "let preset_vd = v(vp) - v(vn)\nprint preset_vd\n"
+    }
     append body "alterparam enable = 1\nalterparam presetting = 0\n"
-    set index 0
+    set index -1
     foreach offset $offsets {
+        incr index
+        if {$gain_only && $index == 1} {
+            continue
+        }
         append body "alterparam offset = $offset\nreset\ntran 10p [expr {11.5 * $period}]\n"
         append body "let half = $vdd / 2\n"
         foreach vector {qp qn width} {
@@ -182,24 +189,26 @@ proc model::pump_run {name code vd {temp ""}} {
         append body "meas tran width trig v(up) val=half rise=1 td=$mark targ v(up) val=half fall=1 td=$mark\n"
         append body "let qp_$index = qp\nlet qn_$index = qn\nlet width_$index = width\n"
         append body "print qp_$index qn_$index width_$index\n"
-        incr index
     }
     append body ".endc\n"
     set values [sim::run $name $body $temp]
 
     set span [expr {[lindex $offsets end] - [lindex $offsets 0]}]
     set cycles 5.0
-    foreach key {qp_0 qn_0 qp_2 qn_2 width_1} {
+    foreach key {qp_0 qn_0 qp_2 qn_2} {
         sim::value $values $key $name
-    }
-    set width [dict get $values width_1]
-    if {$width <= 0} {
-        error "the run $name measured no up pulse at zero offset"
     }
     set gain_p [expr {([dict get $values qp_2] - [dict get $values qp_0]) / $cycles / $span}]
     set gain_n [expr {([dict get $values qn_0] - [dict get $values qn_2]) / $cycles / $span}]
     if {$gain_p <= 0 || $gain_n <= 0} {
         error [format "the run %s gave a charge gain of the wrong sign (vp %.3g A, vn %.3g A)" $name $gain_p $gain_n]
+    }
+    if {$gain_only} {
+        return [dict create icp [expr {($gain_p + $gain_n) / 2}] gain_p $gain_p gain_n $gain_n]
+    }
+    set width [sim::value $values width_1 $name]
+    if {$width <= 0} {
+        error "the run $name measured no up pulse at zero offset"
     }
     dict create icp [expr {($gain_p + $gain_n) / 2}] gain_p $gain_p gain_n $gain_n reset $width \
         leak_vp [sim::value $values leak_vp_a $name] leak_vn [sim::value $values leak_vn_a $name] \
@@ -423,7 +432,7 @@ proc model::main {} {
             continue
         }
         set name pump_$code(30)_[string map {- m} $end]
-        set gain [dict get [pump_run $name $code(30) $vd $end] icp]
+        set gain [dict get [pump_run $name $code(30) $vd $end 1] icp]
         dict set params icp_30_at_[string map {- m} $end] $gain
         puts [format "N = 30: charge gain %.1f uA at %s C (run %s, schematic)" [expr {$gain * 1e6}] $end $name]
     }
