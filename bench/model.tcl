@@ -395,7 +395,7 @@ proc model::main {} {
     set coded [has_port pump icp0]
     set nominal [expr {$coded ? 3 : ""}]
     set measured [dict create]
-    dict set measured $nominal [pump_run pump_$nominal $nominal [dict get $values(30) vd_lock]]
+    dict set measured $nominal [pump_run pump_$nominal $nominal [dict get $values(30) vd_lock] "" 1]
     set ratio [expr {[dict get $measured $nominal icp] / ($coded ? [sim::pump_current 3] : 100e-6)}]
     puts [format "charge gain %.1f uA at code %s, %.2f times its nominal current (run pump_%s, schematic)" \
         [expr {[dict get $measured $nominal icp] * 1e6}] $nominal $ratio $nominal]
@@ -409,13 +409,13 @@ proc model::main {} {
             set code($n) ""
             puts "N = $n: the pump has no current code, so it runs at its own current"
         }
-        if {![dict exists $measured $code($n)]} {
-            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock]]
+        # N = 30 needs the reset pulse, leakage and preset too, N = 31 the gain alone
+        if {![dict exists $measured $code($n)] || ($n == 30 && ![dict exists $measured $code($n) reset])} {
+            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock] "" [expr {$n != 30}]]
         }
         set pump($n) [dict get $measured $code($n)]
-        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn, reset pulse %.0f ps (run pump_%s, schematic)" $n \
-            [expr {[dict get $pump($n) gain_p] * 1e6}] [expr {[dict get $pump($n) gain_n] * 1e6}] \
-            [expr {[dict get $pump($n) reset] * 1e12}] $code($n)]
+        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn (run pump_%s, schematic)" $n \
+            [expr {[dict get $pump($n) gain_p] * 1e6}] [expr {[dict get $pump($n) gain_n] * 1e6}] $code($n)]
         dict set params icp_$n [dict get $pump($n) icp]
     }
     set vd [dict get $values(30) vd_lock]
@@ -423,6 +423,7 @@ proc model::main {} {
     dict set params leak_vp_a [dict get $pump(30) leak_vp]
     dict set params leak_vn_a [dict get $pump(30) leak_vn]
     dict set params preset_vd [dict get $pump(30) preset_vd]
+    puts [format "reset pulse %.0f ps (run pump_$code(30), schematic)" [expr {[dict get $pump(30) reset] * 1e12}]]
     puts [format "standby leakage %.3g A on vp, %.3g A on vn, preset Vd %+.3f V (run pump_$code(30), schematic)" \
         [dict get $pump(30) leak_vp] [dict get $pump(30) leak_vn] [dict get $pump(30) preset_vd]]
 
