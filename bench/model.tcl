@@ -215,10 +215,9 @@ proc model::pump_run {name code vd {temp ""} {gain_only 0}} {
         preset_vd [sim::value $values preset_vd $name]
 }
 
-# First feedback edge after each release of the counter by a tank-like source. The releases
-# follow one another in one transient, each a fraction of a tank cycle later in the cycle than
-# the one before, with the counter and prescaler reset between them. Returns the error to the
-# nearest reference edge at each tank phase.
+# first feedback edge after the counter's release from a tank-like source, at each tank phase;
+# the releases follow one another in one transient, each later in the tank cycle, with the
+# counter and prescaler reset between them
 proc model::release_run {name target} {
     variable fref
     variable tank_amplitude
@@ -291,9 +290,8 @@ proc model::release_run {name target} {
     list [lindex $release_phases $worst] [sim::value $errors release_error_s release]
 }
 
-# Trip points of the tracking window in Vd, lo then hi, at the corner. Vd ramps across each
-# trip one way and back, and each trip is the mean of its two switching points, so that the
-# lag of the clocked comparators cancels. The control lines sit on about C2 of the filter.
+# window trips in Vd at the corner, lo then hi: Vd crosses each trip both ways, on lines loaded
+# as by C2, and each trip is the mean of its two switching points, so the comparators' lag cancels
 proc model::window_run {name} {
     variable fref
     set vdd $::env(SIGNOFF_VDD)
