@@ -218,11 +218,9 @@ proc model::pump_run {name code vd {temp ""} {gain_only 0}} {
 # first feedback edge after the counter's release from a tank-like source, at each tank phase;
 # the releases follow one another in one transient, each later in the tank cycle, with the
 # counter and prescaler reset between them
-proc model::release_run {name target} {
-    variable fref
+proc model::release_run {name target phases} {
     variable tank_amplitude
     variable release_at
-    variable release_phases
     variable release_spacing
     variable release_hold
     set vdd $::env(SIGNOFF_VDD)
@@ -231,7 +229,7 @@ proc model::release_run {name target} {
     set points [list 0 0]
     set times {}
     set index 0
-    foreach phase $release_phases {
+    foreach phase $phases {
         set at [expr {$release_at + $index * $release_spacing * $cycle + $phase / 360.0 * $cycle}]
         set low [expr {$at + $release_hold}]
         lappend times $at
@@ -271,7 +269,7 @@ proc model::release_run {name target} {
     }
     set delays {}
     set index 0
-    foreach phase $release_phases {
+    foreach phase $phases {
         set delay [sim::value $values release_delay_$index $name]
         if {$delay <= 0 || $delay >= $release_hold} {
             error "the run $name found no feedback edge within [expr {$release_hold * 1e9}] ns of the release at tank phase $phase deg"
@@ -279,15 +277,32 @@ proc model::release_run {name target} {
         lappend delays $delay
         incr index
     }
+    return $delays
+}
+
+# The delay falls with the tank phase except where the release moves to the next tank edge,
+# and the latch resolves slowly next to that point. A second run fills that step of the first
+# run's phases, and the largest error of both is taken.
+proc model::release {target} {
+    variable release_phases
+    set delays [release_run release $target $release_phases]
+    set fine [python refine --phases [join $release_phases ,] --delays [join $delays ,]]
+    set phases {}
+    for {set index 0} {$index < [sim::value $fine refine_count refine]} {incr index} {
+        lappend phases [sim::value $fine refine_phase_$index refine]
+    }
+    set delays [concat $delays [release_run release_fine $target $phases]]
+    set phases [concat $release_phases $phases]
     set errors [python release {*}$delays]
     set index 0
-    foreach phase $release_phases delay $delays {
-        puts [format "counter release at tank phase %3d deg: delay %.1f ps, %+.1f ps from the nearest reference edge (run %s, schematic)" \
-            $phase [expr {$delay * 1e12}] [expr {[sim::value $errors release_error_${index}_s release] * 1e12}] $name]
+    foreach phase $phases delay $delays {
+        puts [format "counter release at tank phase %5.1f deg: delay %.1f ps, %+.1f ps from the nearest reference edge (run %s, schematic)" \
+            $phase [expr {$delay * 1e12}] [expr {[sim::value $errors release_error_${index}_s release] * 1e12}] \
+            [expr {$index < [llength $release_phases] ? "release" : "release_fine"}]]
         incr index
     }
     set worst [expr {int([sim::value $errors release_worst release])}]
-    list [lindex $release_phases $worst] [sim::value $errors release_error_s release]
+    list [lindex $phases $worst] [sim::value $errors release_error_s release] [llength $phases]
 }
 
 # window trips in Vd at the corner, lo then hi: Vd crosses each trip both ways, on lines loaded
@@ -438,10 +453,10 @@ proc model::main {} {
     cpu "the pump runs" $mark
 
     set mark $sim::cpu
-    lassign [release_run release [expr {30 * $fref}]] phase error
+    lassign [release [expr {30 * $fref}]] phase error count
     dict set params release_error_s $error
-    puts [format "release error %+.1f ps, the largest over %d tank phases, at %d deg (run release, schematic)" \
-        [expr {$error * 1e12}] [llength $model::release_phases] $phase]
+    puts [format "release error %+.1f ps, the largest over %d tank phases, at %.1f deg (runs release and release_fine, schematic)" \
+        [expr {$error * 1e12}] $count $phase]
     cpu "the release run" $mark
 
     # jitter is estimated where its row applies

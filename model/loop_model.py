@@ -775,6 +775,21 @@ def release_error(delays, period=1 / REFERENCE_HZ):
     return errors, int(np.argmax(np.abs(errors)))
 
 
+def release_refinement(phases, delays, count=5):
+    """Phases that split evenly the step, cyclic in phase, where the delay rises the most."""
+    phases, delays = np.asarray(phases, dtype=float), np.asarray(delays, dtype=float)
+    if phases.size < 3 or phases.size != delays.size or np.unique(phases % 360).size != phases.size:
+        raise ModelError(f"release phases {phases.tolist()} and delays {delays.tolist()} do not pair up")
+    order = np.argsort(phases % 360)
+    phases, delays = phases[order] % 360, delays[order]
+    rises = np.roll(delays, -1) - delays
+    start = int(np.argmax(rises))
+    if not rises[start] > 0:
+        raise ModelError("the release delay never rises with the tank phase, so the release never moved an edge")
+    gap = (phases[(start + 1) % phases.size] - phases[start]) % 360
+    return [float((phases[start] + gap * (index + 1) / (count + 1)) % 360) for index in range(count)]
+
+
 def window_trips(lo_on, lo_off, hi_on, hi_off, lo_span=(-0.85, -0.55), hi_span=(-0.27, 0.03)):
     """Trips as the mean of the Vd where each flag asserts and where it clears."""
     for name, value, (low, high) in (("lo asserts", lo_on, lo_span), ("lo clears", lo_off, lo_span),
@@ -945,6 +960,20 @@ def command_release(args):
     print(f"release_error_s = {errors[worst]:.6e}")
 
 
+def command_refine(args):
+    phases = release_refinement(_floats(args.phases), _floats(args.delays))
+    print(f"refine_count = {len(phases)}")
+    for index, phase in enumerate(phases):
+        print(f"refine_phase_{index} = {phase:.4f}")
+
+
+def _floats(text):
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError:
+        raise ModelError(f"{text!r} is not a list of numbers") from None
+
+
 def command_trips(args):
     low, high = window_trips(args.lo_on, args.lo_off, args.hi_on, args.hi_off)
     print(f"trip_lo_v = {low:.5f}")
@@ -1061,6 +1090,11 @@ def main(argv=None):
     release = commands.add_parser("release", help="the largest release error over the tank phases")
     release.add_argument("delays", type=float, nargs="+")
     release.set_defaults(run=command_release)
+
+    refine = commands.add_parser("refine", help="release phases inside the step of the delay")
+    refine.add_argument("--phases", required=True)
+    refine.add_argument("--delays", required=True)
+    refine.set_defaults(run=command_refine)
 
     trips = commands.add_parser("trips", help="window trips from the window run's switching points")
     for name in ("--lo-on", "--lo-off", "--hi-on", "--hi-off"):

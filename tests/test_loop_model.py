@@ -385,3 +385,36 @@ def test_trips_command(capsys):
     model.main(["trips", "--lo-on", "-0.703", "--lo-off", "-0.697", "--hi-on", "-0.118", "--hi-off", "-0.124"])
     out = capsys.readouterr().out
     assert "trip_lo_v = -0.70000" in out and "trip_hi_v = -0.12100" in out
+
+
+def sawtooth(phases, wrap, slow=0.0):
+    """Release delays that fall 22.6 ps each 60 deg and step up one tank cycle just past wrap."""
+    delays = []
+    for phase in phases:
+        past = (phase - wrap) % 360
+        delays.append(4.2e-9 - 22.6e-12 * past / 60 + (slow if past < 15 else 0.0))
+    return delays
+
+
+@pytest.mark.parametrize("wrap, expected", [(30, [10, 20, 30, 40, 50]), (330, [310, 320, 330, 340, 350]),
+                                            (100, [70, 80, 90, 100, 110])])
+def test_release_refinement_fills_the_step(wrap, expected):
+    phases = [0, 60, 120, 180, 240, 300]
+    assert model.release_refinement(phases, sawtooth(phases, wrap)) == pytest.approx(expected)
+    assert model.release_refinement(phases[::-1], sawtooth(phases[::-1], wrap)) == pytest.approx(expected)
+
+
+def test_release_refinement_finds_the_slow_release():
+    # a release 20 deg in resolves 270 ps late, as at ss_hot: only the refined phases see it
+    phases = [0, 60, 120, 180, 240, 300]
+    fine = model.release_refinement(phases, sawtooth(phases, 15, 270e-12))
+    errors, worst = model.release_error(sawtooth(phases + fine, 15, 270e-12))
+    assert (phases + fine)[worst] == pytest.approx(20)
+    assert errors[worst] == pytest.approx(4.2e-9 - 22.6e-12 * 5 / 60 + 270e-12 - 1 / model.REFERENCE_HZ)
+
+
+@pytest.mark.parametrize("phases, delays", [([0, 60], [4.1e-9, 4.2e-9]), ([0, 60, 120], [4.1e-9, 4.2e-9]),
+                                            ([0, 60, 120], [4.1e-9, 4.1e-9, 4.1e-9]), ([0, 360, 120], [4.1e-9, 4.2e-9, 4.0e-9])])
+def test_release_refinement_refuses_a_grid_without_a_step(phases, delays):
+    with pytest.raises(model.ModelError):
+        model.release_refinement(phases, delays)
