@@ -356,6 +356,22 @@ proc model::band_table {table} {
     return $path
 }
 
+# bank codes of the .ac table: every code from first to last, every fourth elsewhere, both ends
+proc model::table_codes {first last} {
+    set codes {}
+    for {set code 0} {$code < 128} {incr code} {
+        if {($code >= $first && $code <= $last) || $code % 4 == 0 || $code == 127} {
+            lappend codes $code
+        }
+    }
+    foreach code $vco::calibration_codes {
+        if {[lsearch -integer $codes $code] < 0} {
+            error "calibration code $code is not among the table's codes"
+        }
+    }
+    return $codes
+}
+
 # ngspice CPU of the runs since a mark, printed under a label
 proc model::cpu {label mark} {
     puts [format "cpu of %s: %.0f s" $label [expr {$sim::cpu - $mark}]]
@@ -368,6 +384,10 @@ proc model::main {} {
     set corner [sim::corner]
     set temp [dict get $corner temp]
     puts "model bench at [dict get $corner name], $temp C, vdd $::env(SIGNOFF_VDD) V: block figures from the schematic, loop figures from the model"
+
+    # every code over the bands that the drift ramp and relock visit, so each band step, the
+    # carries included, is read for itself rather than averaged over the vco bench's spacing
+    set vco::coarse_codes [table_codes 28 100]
 
     set mark $sim::cpu
     set trim [vco::fit_trim]
