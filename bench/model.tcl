@@ -5,7 +5,6 @@ namespace eval model {
     variable temps {-40 27 125}
     variable offsets {-20e-12 0 20e-12}
     variable tries 3
-    variable tank_amplitude 0.5
     variable release_at 6e-9
     variable release_phases {0 60 120 180 240 300}
     variable release_spacing 50
@@ -219,11 +218,11 @@ proc model::pump_run {name code vd {temp ""} {gain_only 0}} {
 # the releases follow one another in one transient, each later in the tank cycle, with the
 # counter and prescaler reset between them
 proc model::release_run {name target phases} {
-    variable tank_amplitude
     variable release_at
     variable release_spacing
     variable release_hold
     set vdd $::env(SIGNOFF_VDD)
+    set tank_amplitude [vco::tank_amplitude]
     set cycle [expr {1.0 / $target}]
     set step [expr {$cycle / 50}]
     set points [list 0 0]
@@ -285,6 +284,7 @@ proc model::release_run {name target phases} {
 # run's phases, and the largest error of both is taken.
 proc model::release {target} {
     variable release_phases
+    puts [format "counter release from a sine of %.3f V a side, the tank amplitude of the run trim_swing" [vco::tank_amplitude]]
     set delays [release_run release $target $release_phases]
     set fine [python refine --phases [join $release_phases ,] --delays [join $delays ,]]
     set phases {}

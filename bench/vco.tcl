@@ -48,6 +48,7 @@ namespace eval vco {
     variable fitted {}
     variable common {}
     variable fit_band ""
+    variable amplitude ""
     variable coarse [dict create]
     variable edges [dict create]
     variable figures [dict create]
@@ -505,6 +506,15 @@ proc vco::segment_sweep {name band layout temp} {
     return $data
 }
 
+# tank amplitude a side that the trim measured at its fit band
+proc vco::tank_amplitude {} {
+    variable amplitude
+    if {$amplitude eq ""} {
+        error "no tank amplitude measured: the trim has not been fitted in this run"
+    }
+    return $amplitude
+}
+
 # tank amplitude a side at one band and trim, after a short run from the kick
 proc vco::swing {name trim band temp} {
     variable swing_time
@@ -535,6 +545,7 @@ proc vco::fit_trim {} {
     puts "trim fitted at $temp C on bank code $band"
     set after_coarse $sim::cpu
 
+    variable amplitude
     set amplitude [swing trim_swing $first $band $temp]
     puts [format "tank amplitude %.3f V a side at Vd -0.4 V with trim %s (schematic, run trim_swing)" $amplitude $first]
 
