@@ -213,7 +213,7 @@ proc logic::cosim_lines {library vdd codes pump n31 track {nets {}} {prefix lg}}
 
 # output levels that the wrapper drives before the sequencer starts the oscillator, as in pll_cosim.sv
 proc logic::preset_levels {codes pump n31} {
-    set levels [dict create tank_en 1 div_en 1 pump_en 1 out_en 1 ref_en 1 preset 1 run 0 \
+    set levels [dict create tank_en 1 div_en 0 pump_en 1 out_en 0 ref_en 0 preset 1 run 0 \
         n31 [expr {$n31 ? 1 : 0}] locked 0 lost 0 cal_fail 0 hunt 0 busy 1]
     foreach net {icp2 icp1 icp0} level [bits $pump 3] {
         dict set levels $net [expr {$level eq "vdd"}]
@@ -275,7 +275,7 @@ proc logic::cosim_demo {} {
         puts $stream "r$net $net vss 1k"
     }
     puts $stream $lines
-    foreach net {band0 band1 band2 band3 band4 band5 band6 run preset pump_en tank_en} {
+    foreach net {band0 band1 band2 band3 band4 band5 band6 run preset pump_en tank_en div_en ref_en out_en} {
         puts $stream "c$net $net vss 10f"
     }
     puts $stream ".tran 10p [expr {$first_edge + ($release_clock + 4) * $period}]"
@@ -283,7 +283,7 @@ proc logic::cosim_demo {} {
     puts $stream "run"
     puts $stream "set wr_singlescale"
     puts $stream "set numdgt=15"
-    puts $stream "wrdata held.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(tank_en) v(div_en) v(pump_en) v(out_en) v(ref_en) v(icp0) v(icp1) v(icp2)"
+    puts $stream "wrdata held.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(tank_en) v(pump_en) v(icp0) v(icp1) v(icp2)"
     foreach at [list 0.5e-9 [expr {$first_edge + ($release_clock + 3) * $period}]] name {band_start band_end} {
         puts $stream "let $name = 0"
         for {set bit 0} {$bit < 7} {incr bit} {
@@ -295,7 +295,9 @@ proc logic::cosim_demo {} {
     puts $stream "meas tran codes_time when v(band0)=[expr {$vdd / 2}] rise=1"
     puts $stream "meas tran run_time when v(run)=[expr {$vdd / 2}] rise=1"
     puts $stream "meas tran preset_time when v(preset)=[expr {$vdd / 2}] fall=1"
-    puts $stream "meas tran pump_time when v(pump_en)=[expr {$vdd / 2}] rise=1"
+    foreach net {div_en ref_en out_en} {
+        puts $stream "meas tran ${net}_time when v($net)=[expr {$vdd / 2}] rise=1"
+    }
     puts $stream "let run_clock = floor((run_time - $first_edge) / $period) + 1"
     puts $stream "echo run_clock = \$&run_clock"
     puts $stream ".endc"
@@ -306,7 +308,7 @@ proc logic::cosim_demo {} {
         error "ngspice reported on $deck: $line"
     }
     foreach line [split $output "\n"] {
-        if {[regexp {^\s*(band_start|band_end|run_clock|codes_time|run_time|preset_time|pump_time)\s*=\s*(\S+)} $line -> name value]} {
+        if {[regexp {^\s*(band_start|band_end|run_clock|codes_time|run_time|preset_time|div_en_time|ref_en_time|out_en_time)\s*=\s*(\S+)} $line -> name value]} {
             puts "$name = $value"
         }
     }

@@ -14,24 +14,25 @@ namespace eval loop {
     variable settle_step 10e-12
     variable count_periods 12.5
     variable release_clock 10
+    # the count run's first counted error, past the static offset, and the largest phase step
+    # of the reference that may set it
+    variable start_beyond 45e-12
+    variable step_limit 0.8e-9
+    # tank cycles that the loop may move the tank against the reference over the counted cycles
+    variable move_limit 0.35
     variable precharge_periods 50
     variable drift_limit 0.1e-12
 
-    # control ramps of the lock points: the count run's over the control range, the settle
-    # run's narrow, around the point the trapezoidal slow-down predicts
+    # control ramp of the lock point over the control range
     variable ramp_from -0.78
     variable ramp_to 0.0
-    # holds before the ramps, raised to the vco bench's settling time at the corner
+    # hold before the ramp, raised to the vco bench's settling time at the corner
     variable ramp_hold 10e-9
     variable ramp_time 30e-9
-    variable fine_span 0.3
-    variable fine_hold 10e-9
-    variable fine_time 12e-9
 
     # the prescaler pulls the tank in a pattern of one divider period, so a frequency is read
-    # over whole periods on the wide ramp and over half periods on the fine one
+    # over whole periods
     variable ramp_cycles 30
-    variable fine_cycles 15
     variable band_hz 12e6
 
     # the count run's lock point is kept near -0.25 V, so that the settle run's, about 0.25 V
@@ -42,7 +43,8 @@ namespace eval loop {
     # gain for the band guess, the count-run gain at tt
     variable kvco_estimate 36e6
 
-    # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck
+    # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck, and KLU
+    # another 14 to 16 % at the same newton iterations
     variable options "method=trap reltol=1e-4 rshunt=1e9"
     variable whole_options "method=trap reltol=1e-3 rshunt=1e9"
 }
@@ -196,6 +198,22 @@ proc loop::lock_point {name vdd trim band steps from to hold ramp cycles} {
     sim::python lock.py lockpoint $data [loop::target] $hold $cycles
 }
 
+# zero of the pump's net charge against phase offset, from a run of model::pump_run
+proc loop::static_offset {run} {
+    set stream [open [file join $sim::dir $run.log]]
+    set text [read $stream]
+    close $stream
+    set values [sim::values $text {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)}]
+    set up {}
+    set down {}
+    for {set index 0} {$index < [llength $model::offsets]} {incr index} {
+        lappend up [sim::value $values qp_$index $run]
+        lappend down [sim::value $values qn_$index $run]
+    }
+    set found [sim::python lock.py offset [join $model::offsets ,] [join $up ,] [join $down ,]]
+    sim::value $found static_offset_ps $run
+}
+
 # refbuf alone from a cold start: the settled level of its coupling node, sampled where the
 # loop runs start (half a nanosecond before a rising reference edge)
 proc loop::precharge {vdd} {
@@ -301,18 +319,30 @@ proc loop::release_latest {} {
     expr {0.5e-9 + 1.5 * $period + ($release_clock - 1) * 2 * $period + 1e-9}
 }
 
-# whole transistor deck from the lock point, with every code, enable and the release request from
-# the logic in d_cosim
-proc loop::whole {name vdd trim band vd coupling code library} {
+# whole transistor deck from the lock point, with the codes, the enables from div_en on and the
+# release request from the logic in d_cosim
+#
+# The deck stops at the counter's release, again mid-way through the first reference cycle, where
+# it moves the off-chip reference by a phase step so that the next cycle starts start_beyond past
+# the static offset, and once more after the counted cycles.
+proc loop::whole {name vdd trim band vd coupling code library offset solver} {
     variable whole_options
     variable count_periods
+    variable start_beyond
+    variable step_limit
     set step [loop::step 50]
     set period [loop::period]
-    set stop [expr {[loop::release_latest] + $count_periods * $period}]
+    set delay 0.5e-9
+    set high [expr {$period / 2 - 100e-12}]
+    set stop [expr {[loop::release_latest] + ($count_periods + 2) * $period}]
     lassign [loop::lines $vdd $vd] vp vn
     set codes [dict merge [dict create band $band] $trim]
     set nets [dict create logic_rstb logic_rstb up_long vss dn_long vss]
-    set body [loop::supplies $vdd $whole_options]
+    set options $whole_options
+    if {$solver eq "klu"} {
+        append options " klu"
+    }
+    set body [loop::supplies $vdd $options]
     append body "\n[loop::output_load]"
     append body "\nxpll refin outp outn tankp tankn vp vn run preset tank_en div_en pump_en ref_en out_en n31 icp0 icp1 icp2"
     append body " [loop::code_nets] clk fb hi lo vdd vss pll"
@@ -323,7 +353,7 @@ proc loop::whole {name vdd trim band vd coupling code library} {
     append body "\nclogic_hi hi vss 5f"
     append body "\nclogic_lo lo vss 5f"
     append body "\nclogic_rstb logic_rstb vss 5f"
-    append body "\n[loop::reference 0.5n]"
+    append body "\n[loop::reference $delay]"
     append body "\n[loop::tank_kick]"
 
     # d_cosim gives every output zero in the operating point, so the lines start at the levels
@@ -333,14 +363,88 @@ proc loop::whole {name vdd trim band vd coupling code library} {
     append body "\n.ic $start"
     append body "\n.tran $step $stop 0 $step"
 
-    # power over the last five reference periods of the count window from the logic's release request
-    set measures [join [list \
-        "meas tran run_time when v(run)=[expr {$vdd / 2}] rise=1" \
-        "let supply_from = run_time + [expr {($count_periods - 5) * $period}]" \
-        "let supply_to = run_time + [expr {$count_periods * $period}]" \
-        "meas tran supply_current avg i(vsupply) from=\$&supply_from to=\$&supply_to"] "\n"]
-    append body "\n[loop::wrdata $name.txt {v(xpll.ref) v(fb) v(tankp)-v(tankn) v(vp)-v(vn) v(run)} $measures]"
+    set half [expr {$vdd / 2}]
+    set target [expr {$offset + $start_beyond}]
+    set lines [list ".control" "stop when v(xpll.rstb) > $half" "run" "delete all"]
+
+    # reference edges at the source, counted from the release
+    lappend lines \
+        "let released = time\[length(time) - 1\]" \
+        "let first_ref = $delay + (floor((released - $delay) / $period) + 1) * $period" \
+        "let pause = first_ref + [expr {0.75 * $period}]" \
+        "stop when time > \$&pause" "resume" "delete all"
+
+    # the first error, and the phase step that sets the next one
+    lappend lines \
+        "let ref_first = -1" "let fb_first = -1" \
+        "let ref_from = first_ref - [expr {0.25 * $period}]" \
+        "meas tran ref_first when v(xpll.ref)=$half rise=1 from=\$&ref_from" \
+        "meas tran fb_first when v(fb)=$half rise=1 from=\$&released" \
+        "let release_error = fb_first - ref_first" \
+        "let phase_step = release_error - $target" \
+        "print released release_error phase_step pause" \
+        "if ref_first < 0 or fb_first < 0 or abs(phase_step) > $step_limit" \
+        "echo Error: no phase step of the reference within $step_limit s sets the start error" \
+        "quit" \
+        "end" \
+        "let moved = $delay + phase_step" \
+        "alter @vref\[pulse\] = \[ 0 0.8 \$&moved 100p 100p $high $period \]"
+
+    # ten counted cycles from the first shifted reference edge, power over their last five
+    lappend lines \
+        "let count_from = first_ref + phase_step + $period" \
+        "let count_to = count_from + [expr {$count_periods * $period}]" \
+        "let finish = count_to + [expr {0.9 * $period}]" \
+        "stop when time > \$&finish" "resume" \
+        "rusage traniter tranpoints" \
+        "let supply_from = count_to - [expr {5 * $period}]" \
+        "meas tran supply_current avg i(vsupply) from=\$&supply_from to=\$&count_to"
+    set vectors {time tank ref rint fb vp vn c1p c1n}
+    lappend lines \
+        "let tank = v(tankp) - v(tankn)" \
+        "let ref = v(xpll.ref)" \
+        "let rint = v(xpll.xloop.xrefbuf.rint)" \
+        "let c1p = v(xpll.xloop.xfilter.c1p)" \
+        "let c1n = v(xpll.xloop.xfilter.c1n)"
+    foreach net [concat [loop::code_nets] {icp0 icp1 icp2 n31 tank_en div_en pump_en ref_en out_en preset run}] {
+        lappend vectors $net
+    }
+    set written {}
+    foreach vector [lrange $vectors 1 end] {
+        lappend written [expr {$vector in {tank ref rint c1p c1n} ? $vector : "v($vector)"}]
+    }
+    lappend lines "set wr_singlescale" "set wr_vecnames" "set numdgt=15" "wrdata $name.txt $written" ".endc"
+    append body "\n[join $lines \n]"
     loop::start $name $body $stop
+}
+
+# the count run, on Sparse again where KLU finds no operating point
+proc loop::count_finish {job name args} {
+    if {![catch {loop::finish $job} values]} {
+        return [list $values klu]
+    }
+    set log [file join $sim::dir $name.log]
+    set stream [open $log]
+    set text [read $stream]
+    close $stream
+    if {![regexp -nocase {gmin stepping failed|source stepping failed|op failed|no convergence in operating point} $text line]} {
+        error $values
+    }
+    puts "the run $name found no operating point with KLU ($line): run again with Sparse"
+    file rename -force $log [file join $sim::dir ${name}_klu.log]
+    list [loop::finish [loop::whole $name {*}$args sparse]] sparse
+}
+
+# newton iterations and time points of a run, from its rusage lines
+proc loop::iterations {name} {
+    set stream [open [file join $sim::dir $name.log]]
+    set text [read $stream]
+    close $stream
+    if {![regexp {Transient iterations = ([0-9]+)} $text -> iterations] ||
+        ![regexp {Transient timepoints = ([0-9]+)} $text -> points]} {
+        error "the run $name printed no iteration count"
+    }
+    list $iterations $points
 }
 
 # d_cosim library of the logic, built once a run in the run folder
@@ -427,11 +531,8 @@ proc loop::main {} {
     variable ndiv
     variable count_periods
     variable ramp_hold
-    variable fine_span
-    variable fine_hold
-    variable fine_time
-    variable fine_cycles
     variable ramp_cycles
+    variable move_limit
     set corner [sim::corner]
     set vdd [dict get $corner vdd]
     set period [loop::period]
@@ -451,8 +552,7 @@ proc loop::main {} {
 
     # no ramp is read before the oscillator has settled as far as the coarse pass measured
     set ramp_hold [expr {max($ramp_hold, [vco::lead])}]
-    set fine_hold [expr {max($fine_hold, [vco::lead])}]
-    puts [format "lock-point ramps hold %.1f ns before the ramp" [expr {$ramp_hold * 1e9}]]
+    puts [format "lock-point ramp holds %.1f ns before the ramp" [expr {$ramp_hold * 1e9}]]
 
     # count-run lock point at 50 steps a tank cycle
     lassign [loop::find_band $vdd $trim $guess] band point
@@ -465,57 +565,48 @@ proc loop::main {} {
     sim::figure lock_vd_count_v $vd_count %.4f
     sim::figure lock_gain_count_mhz_per_v [expr {$gain_count / 1e6}]
 
-    # settle-run lock point as the trapezoidal slow-down predicts it
-    set shift [expr {$target * ([loop::slowdown 50] - [loop::slowdown 200]) / $gain_count}]
-    set centre [expr {$vd_count - $shift}]
+    # settle-run lock point from the same ramp, corrected for the trapezoidal slow-down, since the
+    # settle run's oscillator is fitted and integrates exactly
+    set fine [sim::python lock.py lockpoint $data $target $ramp_hold $ramp_cycles [loop::step 50]]
+    if {[sim::value $fine lock_side lockpoint_$band] != 0} {
+        error "the corrected reading of lockpoint_$band holds no lock point"
+    }
+    set vd [sim::value $fine vd_lock lockpoint_$band]
+    set gain [sim::value $fine osc_gain_hz_per_v lockpoint_$band]
+    puts "settle-run lock point from lockpoint_$band, corrected by f = tan(pi f' h) / (pi h) (schematic)"
+    sim::figure lock_vd_settle_v $vd %.4f
+    sim::figure lock_gain_settle_mhz_per_v [expr {$gain / 1e6}]
 
     # pump code from the gain over the tracking window and the pump's charge gain, as the model
     # bench chooses it. The PFD gives two to three times the nominal charge a unit of phase error, so
-    # the run length and the comparison take the charge gain measured at the chosen code.
+    # the run length, the comparison and the count run's charge check take the charge gain measured
+    # at the chosen code.
     lassign [sim::trips] low high
     set window [sim::python lock.py gain $data $ramp_hold $ramp_cycles $low $high]
     set kvco_low [sim::value $window kvco_low_hz_per_v lockpoint_$band]
     set kvco_high [sim::value $window kvco_high_hz_per_v lockpoint_$band]
     puts [format "KVCO,diff over the trip window from lockpoint_%d: %.2f to %.2f MHz/V" $band [expr {$kvco_low / 1e6}] [expr {$kvco_high / 1e6}]]
-    set pumps [dict create 3 [model::pump_run pump_3 3 $centre]]
+    set pumps [dict create 3 [model::pump_run pump_3 3 $vd]]
     set ratio [expr {[dict get $pumps 3 icp] / [sim::pump_current 3]}]
     set chosen [sim::python loop_model.py code --kvco-low $kvco_low --kvco-high $kvco_high --charge-ratio $ratio]
     set code [expr {int([sim::value $chosen icp_code loop_model])}]
     if {![dict exists $pumps $code]} {
-        dict set pumps $code [model::pump_run pump_$code $code $centre]
+        dict set pumps $code [model::pump_run pump_$code $code $vd]
     }
     set icp [dict get $pumps $code icp]
     puts [format "charge gain %.1f uA at code 3, %.2f times its nominal current; %.1f uA at code %d (runs pump_3 and pump_%d at Vd %.3f V, schematic)" \
-        [expr {[dict get $pumps 3 icp] * 1e6}] $ratio [expr {$icp * 1e6}] $code $code $centre]
+        [expr {[dict get $pumps 3 icp] * 1e6}] $ratio [expr {$icp * 1e6}] $code $code $vd]
     sim::figure pump_code $code %d
     sim::figure pump_charge_gain_ua [expr {$icp * 1e6}]
+    set offset [expr {[loop::static_offset pump_$code] * 1e-12}]
+    puts "static offset from the net charge of the run pump_$code at -20, 0 and +20 ps (schematic)"
+    sim::figure static_offset_ps [expr {$offset * 1e12}] %.3f
 
     # refbuf's coupling node at its settled level
     set coupling [loop::coupling $precharge]
 
     # the count run needs only the 50-step lock point, so it runs beside the settle chain
-    set count [loop::whole count $vdd $trim $band $vd_count $coupling $code $library]
-
-    # settle-run lock point at 200 steps a tank cycle, around the predicted point
-    for {set try 0} {$try < $tries} {incr try} {
-        set name lockpoint200_$band
-        set fine [loop::lock_point $name $vdd $trim $band 200 \
-            [expr {$centre - $fine_span / 2}] [expr {$centre + $fine_span / 2}] $fine_hold $fine_time $fine_cycles]
-        set side [sim::value $fine lock_side $name]
-        if {$side == 0} {
-            break
-        }
-        set centre [expr {$centre + $side * 0.8 * $fine_span}]
-        puts [format "target off the fine ramp, centre moved to %.3f V" $centre]
-    }
-    if {$side != 0} {
-        error "the 200-step ramp of band $band holds no lock point within $tries tries"
-    }
-    set vd [sim::value $fine vd_lock $name]
-    set gain [sim::value $fine osc_gain_hz_per_v $name]
-    puts "settle-run lock point from $name (schematic, 200 steps a tank cycle)"
-    sim::figure lock_vd_settle_v $vd %.4f
-    sim::figure lock_gain_settle_mhz_per_v [expr {$gain / 1e6}]
+    set count [loop::whole count $vdd $trim $band $vd_count $coupling $code $library $offset klu]
 
     # run length from the model at this corner's gain
     set sized [sim::python loop_model.py runlength --kvco $gain --icp $icp --n $ndiv --netlist $netlist]
@@ -524,33 +615,46 @@ proc loop::main {} {
     sim::figure residual_ps [sim::value $sized residual_ps loop_model] %.3f
 
     # settle: the fitted oscillator's phase at release set for the start error, from a short run
-    set offset $loop::start_offset
+    set offset_lead $loop::start_offset
     set short [expr {$release + 3.5 * $period}]
     for {set try 0} {$try < $tries} {incr try} {
-        set values [loop::settle settle_start$try $vdd $vd $fine $offset $short $coupling $code]
+        set values [loop::settle settle_start$try $vdd $vd $fine $offset_lead $short $coupling $code]
         loop::check_drift $values settle_start$try
         set first [sim::value $values start_error_ps settle_start$try]
-        set offset [expr {$offset + ($first * 1e-12 - $start_error)}]
+        set offset_lead [expr {$offset_lead + ($first * 1e-12 - $start_error)}]
         if {abs($first * 1e-12 - $start_error) < 1e-12} {
             break
         }
     }
     set stop [expr {$release + $run_ns * 1e-9}]
-    set settled [loop::settle settle $vdd $vd $fine $offset $stop $coupling $code]
-    puts "lock_error_ps, start_error_ps and run_ns from the run settle: pll_loop and bias on transistors, oscillator and divider fitted to $name, fb through the counter's output stage, $run_ns ns from release (schematic)"
+    set settled [loop::settle settle $vdd $vd $fine $offset_lead $stop $coupling $code]
+    puts "lock_error_ps, start_error_ps and run_ns from the run settle: pll_loop and bias on transistors, oscillator and divider fitted to the corrected reading of lockpoint_$band, fb through the counter's output stage, $run_ns ns from release (schematic)"
     sim::figure ref_drift_settle_ps [loop::check_drift $settled settle] %.4f
     sim::figure lock_error_ps [sim::value $settled lock_error_ps settle]
     sim::figure start_error_ps [sim::value $settled start_error_ps settle]
     sim::figure run_ns $run_ns %.0f
 
-    # count: the whole transistor deck started in lock at its own step, with the logic driving it
-    set values [loop::finish $count]
-    set counted [sim::python lock.py count [file join $sim::dir count.txt] $period $target]
-    set released [sim::value $counted release_ns count]
-    puts [format "count, power and start frequency from the run count: whole transistor deck, codes, enables and run from the logic in d_cosim, run requested at %.2f ns on clk edge %d, %.1f reference periods from there (schematic)" \
-        $released $loop::release_clock $count_periods]
+    # count: the whole transistor deck at its own step, with the logic driving it
+    lassign [loop::count_finish $count count $vdd $trim $band $vd_count $coupling $code $library $offset] values solver
+    lassign [loop::iterations count] iterations points
+    puts "count run on $solver: $iterations newton iterations over $points time points"
+    set filter [sim::python loop_model.py filter --netlist $netlist]
+    set codes [list band=$band]
+    foreach dac {dp1 dp2 dn1 dn2} {
+        lappend codes $dac=[dict get $trim $dac]
+    }
+    lappend codes icp=$code n31=0
+    set counted [sim::python lock.py count [file join $sim::dir count.txt] \
+        --period $period --target $target --vdd $vdd \
+        --offset-ps [expr {$offset * 1e12}] --charge-gain-ua [expr {$icp * 1e6}] \
+        --c1 [sim::value $filter filter_c1_f loop_model] --c2 [sim::value $filter filter_c2_f loop_model] \
+        --step-at [sim::value $values pause count] --codes [join $codes ,] --settle [file join $sim::dir settle.phase] --move-limit $move_limit]
+    puts [format "count, sign, read-back and power from the run count: whole transistor deck, codes, enables from div_en on and run from the logic in d_cosim, release at %.2f ns, reference moved by %.1f ps mid-way through the first cycle, %d cycles counted from there (schematic)" \
+        [expr {[sim::value $values released count] * 1e9}] [expr {[sim::value $values phase_step count] * 1e12}] $count_periods]
+    sim::figure release_error_ps [expr {[sim::value $values release_error count] * 1e12}] %.3f
     sim::figure ref_drift_count_ps [loop::check_drift $counted count] %.4f
-    foreach name {count_min count_max correction_sign transistor_start_error_ps transistor_mean_error_ps vd_change_mv start_frequency_error_mhz} {
+    foreach name {count_min count_max tank_frequency_error_ppm predicted_move_cycles correction_sign charge_ratio_min charge_ratio_max sign_cycles
+                  transistor_start_error_ps transistor_mean_error_ps vd_change_mv codes_read enables_read} {
         sim::figure $name [sim::value $counted $name count]
     }
     sim::figure power_mw [expr {-[sim::value $values supply_current count] * $vdd * 1e3}]

@@ -120,8 +120,10 @@ module pll_cosim #(
             write_index <= write_index + 1'b1;
     end
 
-    // Until the sequencer has started the oscillator, the lines show the state that it is about to
+    // Until the sequencer has started the oscillator, the codes show the state that it is about to
     // reach, so that a deck starting in the middle of the sequence sees its codes from time zero.
+    // tank_en and pump_en are held high as well, because the tank and the pump's servos take longer
+    // to start than a deck can afford; every other line comes from the sequencer from reset.
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb)
             handed_over <= 1'b0;
@@ -136,7 +138,7 @@ module pll_cosim #(
                           locked, lost, cal_fail, hunt, busy};
         end else begin
             code_lines = codes;
-            lines      = {1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0, pump, n31, 5'b00001};
+            lines      = {1'b1, div_en, 1'b1, out_en, ref_en, preset, run, pump, n31, 5'b00001};
         end
     end
 

@@ -1,13 +1,16 @@
 """Loop-bench figures from ngspice wrdata files written with wr_singlescale.
 
-    python3 model/lock.py lockpoint FILE TARGET_HZ START_S CYCLES   time, tank difference, vd
+    python3 model/lock.py lockpoint FILE TARGET_HZ START_S CYCLES [STEP_S]   time, tank difference, vd
+    python3 model/lock.py offset OFFSETS_S CHARGES_VP CHARGES_VN     comma-separated, one a phase offset
     python3 model/lock.py gain FILE START_S CYCLES LOW_V HIGH_V     time, tank difference, vd
     python3 model/lock.py reference FILE PERIOD_S AT_S              time, ref
     python3 model/lock.py start FILE PERIOD_S RELEASE_S             time, ref, fb
     python3 model/lock.py settle FILE PERIOD_S RELEASE_S            time, ref, fb
-    python3 model/lock.py count FILE PERIOD_S TARGET_HZ             time, ref, fb, tank difference, vd, run
+    python3 model/lock.py count FILE --period S --target HZ ...     named columns, see count_parser
 """
 
+import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -34,8 +37,18 @@ def curve(path, start, cycles):
     return control[order], freq[order]
 
 
-def lock_point(path, target, start, cycles):
+def corrected(freq, step):
+    """Frequency of an oscillator read at a trapezoidal step, without the rule's slow-down."""
+    angle = np.pi * freq * step
+    if step <= 0 or np.any(angle >= np.pi / 2):
+        raise measure.MeasureError(f"a step of {step} s cannot be corrected at {freq.max():.6g} Hz")
+    return np.tan(angle) / (np.pi * step)
+
+
+def lock_point(path, target, start, cycles, step=None):
     control, freq = curve(path, start, cycles)
+    if step is not None:
+        freq = corrected(freq, step)
     print(f"osc_mid_hz = {np.interp(np.median(control), control, freq):.6g}")
     if not freq.min() <= target <= freq.max():
         print(f"lock point outside the ramp: {freq.min() / 1e9:.5f} to {freq.max() / 1e9:.5f} GHz")
@@ -131,42 +144,298 @@ def release_time(time, run):
     return float(rising[0])
 
 
-def count(path, period, target, cycles=10):
-    time, (ref_wave, fb_wave, tank, vd, run) = waves(path, 5)
-    release = release_time(time, run)
-    print(f"release_ns = {release * 1e9:.4f}")
-    fb_all = edges(time, fb_wave)
-    fb_all = fb_all[fb_all > release]
-    if fb_all.size < cycles + 1:
+def numbers(text):
+    try:
+        values = np.array([float(field) for field in text.split(",")])
+    except ValueError:
+        raise measure.MeasureError(f"{text!r} is not a comma-separated list of numbers") from None
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"{text!r} holds NaN or infinity")
+    return values
+
+
+def static_offset(offsets, up, down):
+    """Phase offset where the pump's net charge into the lines crosses zero.
+
+    Charge into vp rises and charge into vn falls with late feedback, so the net charge is up less
+    down. The crossing is interpolated between the two offsets around it, since the PFD's gain is
+    not linear, and refused outside the measured offsets.
+    """
+    offsets, up, down = (np.asarray(values, dtype=float) for values in (offsets, up, down))
+    if not offsets.size == up.size == down.size or offsets.size < 2:
         raise measure.MeasureError(
-            f"{path}: {fb_all.size} feedback edges after the release, need {cycles + 1} for {cycles} reference cycles")
-    tank_edges = measure.crossings(time, tank, 0.0)
-    counts = np.diff(np.searchsorted(tank_edges, fb_all[: cycles + 1]))
+            f"{offsets.size} offsets, {up.size} and {down.size} charges: need the same count, two or more")
+    measure._increasing("offsets", offsets)
+    net = up - down
+    if np.any(np.diff(net) <= 0):
+        raise measure.MeasureError(f"the net charge {net} does not rise with the offset")
+    if not net[0] <= 0 <= net[-1]:
+        raise measure.MeasureError(
+            f"the net charge does not cross zero between {offsets[0]} and {offsets[-1]} s")
+    return float(np.interp(0.0, net, offsets))
+
+
+def read_named(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames, by name; v(x) is named x."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    with path.open() as stream:
+        names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in stream.readline().split()]
+    if not names or names[0] != "time" or len(set(names)) != len(names):
+        raise measure.MeasureError(f"{path}: the first line names no time column or repeats a name")
+    table = np.atleast_2d(read_rows(path, len(names)))
+    columns = dict(zip(names, table.T))
+    measure._increasing("time", columns["time"])
+    return columns
+
+
+def read_rows(path, width):
+    rows = []
+    with Path(path).open() as stream:
+        next(stream)
+        for number, line in enumerate(stream, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise measure.MeasureError(f"{path}, line {number}: {len(fields)} columns, expected {width}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise measure.MeasureError(f"{path}, line {number}: non-numeric field") from None
+    if len(rows) < 2:
+        raise measure.MeasureError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"{path}: NaN or infinity")
+    return table
+
+
+def column(columns, name):
+    if name not in columns:
+        raise measure.MeasureError(f"the count data holds no column {name}")
+    return columns[name]
+
+
+CODE_WIDTHS = {"band": 7, "dp1": 6, "dp2": 6, "dn1": 6, "dn2": 6, "icp": 3, "n31": 1}
+
+
+def code_nets(name, width):
+    if name == "n31":
+        return ["n31"]
+    if name in ("band", "icp"):
+        return [f"{name}{bit}" for bit in range(width)]
+    return [f"{name}_{bit}" for bit in range(width)]
+
+
+def parse_codes(text):
+    codes = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if name not in CODE_WIDTHS or not value.isdigit() or int(value) >= 1 << CODE_WIDTHS[name]:
+            raise measure.MeasureError(f"{item!r} is not a code of {sorted(CODE_WIDTHS)} within its width")
+        codes[name] = int(value)
+    if set(codes) != set(CODE_WIDTHS):
+        raise measure.MeasureError(f"codes {sorted(codes)} given, need {sorted(CODE_WIDTHS)}")
+    return codes
+
+
+def level(wave, vdd, net):
+    """1 or 0 where a line stays beyond 0.7 or 0.3 of vdd over every sample given, else an error."""
+    if wave.min() > 0.7 * vdd:
+        return 1
+    if wave.max() < 0.3 * vdd:
+        return 0
+    raise measure.MeasureError(
+        f"{net} moves between {wave.min():.3f} and {wave.max():.3f} V where it must hold a level")
+
+
+def read_back(columns, codes, vdd, release, settle=1e-9):
+    """Codes that the logic drives from the hand-over on, checked against the codes it was given.
+
+    The wrapper hands over to the logic's registers on the clk edge that raises run, so every line
+    is read from a nanosecond after the release to the end of the run.
+    """
+    time = column(columns, "time")
+    after = time >= release + settle
+    if np.count_nonzero(after) < 2:
+        raise measure.MeasureError("no samples after the release")
+    read = {}
+    for name, width in CODE_WIDTHS.items():
+        value = 0
+        for bit, net in enumerate(code_nets(name, width)):
+            value |= level(column(columns, net)[after], vdd, net) << bit
+        read[name] = value
+        print(f"{name}_read = {value}")
+    wrong = {name: (read[name], codes[name]) for name in codes if read[name] != codes[name]}
+    if wrong:
+        raise measure.MeasureError(
+            "the logic drives " + ", ".join(f"{name} {got} for {given}" for name, (got, given) in wrong.items()))
+    print("codes_read = 1")
+
+
+def enables(columns, vdd, release, settle=1e-9):
+    """Enables and preset from the logic's sequence, with the rise or fall of each printed.
+
+    tank_en and pump_en are held high from the start of the deck, since the tank and the pump's
+    servos take longer to start than the deck runs before the release. div_en, ref_en and out_en must
+    rise once before the release, run once, and the preset must open once after it.
+    """
+    time = column(columns, "time")
+    start = time <= time[0] + settle
+    after = time >= release + settle
+    for net in ("tank_en", "pump_en"):
+        if level(column(columns, net)[time >= time[0] + settle], vdd, net) != 1:
+            raise measure.MeasureError(f"{net} is not high over the run")
+    for net, rising in (("div_en", True), ("ref_en", True), ("out_en", True), ("run", True), ("preset", False)):
+        wave = column(columns, net)
+        first = level(wave[start], vdd, net)
+        last = level(wave[after], vdd, net)
+        if (first, last) != ((0, 1) if rising else (1, 0)):
+            raise measure.MeasureError(f"{net} starts at {first} and holds {last} after the release")
+        moves = measure.crossings(time, wave, vdd / 2, rising=rising)
+        others = measure.crossings(time, wave, vdd / 2, rising=not rising)
+        if moves.size != 1 or others.size != 0:
+            raise measure.MeasureError(f"{net} switches {moves.size + others.size} times, not once")
+        if net != "preset" and moves[0] > release + settle:
+            raise measure.MeasureError(f"{net} rises after the release")
+        print(f"{net}_{'rise' if rising else 'fall'}_ns = {moves[0] * 1e9:.3f}")
+    print("enables_read = 1")
+    return float(measure.crossings(time, column(columns, "preset"), vdd / 2, rising=False)[0])
+
+
+def nearest_errors(ref, fb, period):
+    """fb less the nearest fb edge within half a period of every reference edge."""
+    errors = []
+    for edge in ref:
+        near = fb[np.abs(fb - edge) < period / 2]
+        if near.size != 1:
+            raise measure.MeasureError(f"{near.size} feedback edges within half a period of the reference edge at {edge}")
+        errors.append(near[0] - edge)
+    return np.array(errors)
+
+
+def response_peak(path, cycles):
+    """Largest share of a phase step that the loop removes within the given cycles, from a settle run."""
+    table = measure.read_table(path, 2)
+    errors = table[:, 1]
+    if errors.size < cycles + 11:
+        raise measure.MeasureError(f"{path}: {errors.size} cycles, need {cycles + 11}")
+    step = errors[0] - np.mean(errors[-10:])
+    if abs(step) < 5e-12:
+        raise measure.MeasureError(f"{path}: a step of {step * 1e12:.2f} ps gives no response")
+    return float(np.max(np.abs(errors[0] - errors[: cycles + 1]) / abs(step)))
+
+
+def tank_phase(tank_edges, at):
+    if at[0] < tank_edges[0] or at[-1] > tank_edges[-1]:
+        raise measure.MeasureError("the tank's edges do not cover the counted cycles")
+    return np.interp(at, tank_edges, np.arange(tank_edges.size))
+
+
+def count(columns, period, target, vdd, offset, charge_gain, c1, c2, codes, response, step_at,
+          cycles=10, move_limit=0.35, factor=3.0, least_error=10e-12, least_cycles=3):
+    time = column(columns, "time")
+    release = release_time(time, column(columns, "run"))
+    print(f"release_ns = {release * 1e9:.4f}")
+    read_back(columns, codes, vdd, release)
+    opened = enables(columns, vdd, release)
+    if step_at <= release:
+        raise measure.MeasureError(f"the phase step at {step_at} s comes before the release at {release} s")
+
+    # reference drift at the release, on refbuf's own edges up to the phase step
+    rint = edges(time, column(columns, "rint"))
+    print(f"ref_drift_ps = {drift(rint[rint < step_at], release, period, span=4) * 1e12:.4f}")
+
+    # windows of one reference period from the first edge after the step, started mid-way between tank edges
+    ref = edges(time, column(columns, "ref"))
+    ref = ref[ref > step_at][: cycles + 1]
+    if ref.size < cycles + 1:
+        raise measure.MeasureError(f"{ref.size} reference edges after the phase step, need {cycles + 1}")
+    tank_edges = measure.crossings(time, column(columns, "tank"), 0.0)
+    after = np.searchsorted(tank_edges, ref[0])
+    if after == 0 or after == tank_edges.size:
+        raise measure.MeasureError("no tank edge on both sides of the first counted reference edge")
+    starts = ref + 0.5 * (tank_edges[after - 1] + tank_edges[after]) - ref[0]
+    phase = tank_phase(tank_edges, starts)
+    counts = np.diff(np.searchsorted(tank_edges, starts))
     print(f"count_min = {counts.min()}")
     print(f"count_max = {counts.max()}")
     print(f"count_cycles = {counts.size}")
+    mean_frequency = (phase[-1] - phase[0]) / (starts[-1] - starts[0])
+    print(f"tank_frequency_error_ppm = {(mean_frequency / target - 1) * 1e6:.2f}")
 
-    ref_all = edges(time, ref_wave)
-    print(f"ref_drift_ps = {drift(ref_all, release, period) * 1e12:.4f}")
-    ref, fb = paired(ref_all, fb_all[: cycles + 1], period)
-    errors = measure.phase_errors(ref, fb, period)
-    early = (time > release) & (time < fb[0])
-    start_frequency = measure.frequency(time[early], tank[early])
-    first, last = np.interp([fb[0], fb[-1]], time, vd)
-    mean_error = float(np.mean(errors))
-    # late feedback must raise vd
-    sign = int(np.sign(last - first) * np.sign(mean_error))
+    # phase errors of the counted cycles and the move that the loop's response predicts from the first
+    fb = edges(time, column(columns, "fb"))
+    errors = nearest_errors(ref[:cycles], fb[fb > release], period)
+    moved = abs(errors[0] - offset) * response * target
     print(f"transistor_start_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"transistor_mean_error_ps = {mean_error * 1e12:.3f}")
+    print(f"transistor_mean_error_ps = {np.mean(errors) * 1e12:.3f}")
+    print(f"predicted_move_cycles = {moved:.4f}")
+    if moved > move_limit:
+        raise measure.MeasureError(
+            f"a start {errors[0] * 1e12:.1f} ps from the static offset moves the tank by a predicted "
+            f"{moved:.3f} cycles, over {move_limit}")
+    vd = column(columns, "vp") - column(columns, "vn")
+    first, last = np.interp([ref[0], ref[-1]], time, vd)
     print(f"vd_change_mv = {(last - first) * 1e3:.4f}")
+
+    # pump charge of each cycle on both capacitors of each side, sampled a quarter period before
+    # each reference edge; the sum holds through the C2 split, so only the preset's opening is waited out
+    charge = c1 * (column(columns, "c1p") - column(columns, "c1n")) + c2 * vd
+    samples = np.interp(ref - 0.25 * period, time, charge)
+    pumped = np.diff(samples)
+    expected = 2 * charge_gain * (errors - offset)
+    judged = (ref[:cycles] - 0.25 * period >= opened + period) & (np.abs(errors - offset) >= least_error)
+    if np.count_nonzero(judged) < least_cycles:
+        raise measure.MeasureError(
+            f"{np.count_nonzero(judged)} cycles after the preset opened lie {least_error * 1e12:.0f} ps or more "
+            f"from the static offset, need {least_cycles}")
+    ratios = pumped[judged] / expected[judged]
+    print(f"sign_cycles = {ratios.size}")
+    print(f"charge_ratio_min = {ratios.min():.4f}")
+    print(f"charge_ratio_max = {ratios.max():.4f}")
+    if np.all((ratios >= 1 / factor) & (ratios <= factor)):
+        sign = 1
+    elif np.all((-ratios >= 1 / factor) & (-ratios <= factor)):
+        sign = -1
+    else:
+        sign = 0
     print(f"correction_sign = {sign}")
-    print(f"start_frequency_error_mhz = {(start_frequency - target) / 1e6:.4f}")
+
+
+def count_command(argv):
+    parser = argparse.ArgumentParser(prog="lock.py count")
+    parser.add_argument("path")
+    for name in ("period", "target", "vdd", "offset-ps", "charge-gain-ua", "c1", "c2", "step-at"):
+        parser.add_argument(f"--{name}", type=float, required=True)
+    parser.add_argument("--codes", required=True)
+    parser.add_argument("--settle", required=True)
+    parser.add_argument("--move-limit", type=float, default=0.35)
+    parser.add_argument("--cycles", type=int, default=10)
+    args = parser.parse_args(argv)
+    if min(args.period, args.target, args.vdd, args.charge_gain_ua, args.c1, args.c2) <= 0:
+        raise measure.MeasureError("period, target, vdd, charge gain and capacitors must be positive")
+    columns = read_named(args.path)
+    response = response_peak(args.settle, args.cycles)
+    count(columns, args.period, args.target, args.vdd, args.offset_ps * 1e-12, args.charge_gain_ua * 1e-6,
+          args.c1, args.c2, parse_codes(args.codes), response, args.step_at, args.cycles, args.move_limit)
 
 
 def main(argv):
-    commands = {"lockpoint": (lock_point, 3), "gain": (gain, 4), "reference": (reference, 2), "start": (start, 2),
-                "settle": (settle, 2), "count": (count, 2)}
-    if len(argv) < 3 or argv[1] not in commands or len(argv) != 3 + commands[argv[1]][1]:
+    if len(argv) >= 2 and argv[1] == "count":
+        count_command(argv[2:])
+        return
+    if len(argv) >= 2 and argv[1] == "offset":
+        if len(argv) != 5:
+            raise SystemExit(__doc__)
+        lists = [numbers(text) for text in argv[2:]]
+        print(f"static_offset_ps = {static_offset(*lists) * 1e12:.3f}")
+        return
+    commands = {"lockpoint": (lock_point, (3, 4)), "gain": (gain, (4,)), "reference": (reference, (2,)),
+                "start": (start, (2,)), "settle": (settle, (2,))}
+    if len(argv) < 3 or argv[1] not in commands or len(argv) - 3 not in commands[argv[1]][1]:
         raise SystemExit(__doc__)
     function, _ = commands[argv[1]]
     function(argv[2], *(float(value) for value in argv[3:]))
