@@ -12,7 +12,7 @@ namespace eval loop {
     variable release 6e-9
     variable tries 3
     variable settle_step 10e-12
-    variable count_periods 12.5
+    variable count_cycles 10
     variable release_clock 10
     # the count run's first counted error, past the static offset, and the largest phase step
     # of the reference that may set it
@@ -327,14 +327,14 @@ proc loop::release_latest {} {
 # the static offset, and once more after the counted cycles.
 proc loop::whole {name vdd trim band vd coupling code library offset solver} {
     variable whole_options
-    variable count_periods
+    variable count_cycles
     variable start_beyond
     variable step_limit
     set step [loop::step 50]
     set period [loop::period]
     set delay 0.5e-9
     set high [expr {$period / 2 - 100e-12}]
-    set stop [expr {[loop::release_latest] + ($count_periods + 2) * $period}]
+    set stop [expr {[loop::release_latest] + ($count_cycles + 5) * $period + $step_limit}]
     lassign [loop::lines $vdd $vd] vp vn
     set codes [dict merge [dict create band $band] $trim]
     set nets [dict create logic_rstb logic_rstb up_long vss dn_long vss]
@@ -393,7 +393,7 @@ proc loop::whole {name vdd trim band vd coupling code library offset solver} {
     # ten counted cycles from the first shifted reference edge, power over their last five
     lappend lines \
         "let count_from = first_ref + phase_step + $period" \
-        "let count_to = count_from + [expr {$count_periods * $period}]" \
+        "let count_to = count_from + [expr {$count_cycles * $period}]" \
         "let finish = count_to + [expr {0.9 * $period}]" \
         "stop when time > \$&finish" "resume" \
         "rusage traniter tranpoints" \
@@ -529,7 +529,7 @@ proc loop::main {} {
     variable start_error
     variable release
     variable ndiv
-    variable count_periods
+    variable count_cycles
     variable ramp_hold
     variable ramp_cycles
     variable move_limit
@@ -648,9 +648,14 @@ proc loop::main {} {
         --period $period --target $target --vdd $vdd \
         --offset-ps [expr {$offset * 1e12}] --charge-gain-ua [expr {$icp * 1e6}] \
         --c1 [sim::value $filter filter_c1_f loop_model] --c2 [sim::value $filter filter_c2_f loop_model] \
-        --step-at [sim::value $values pause count] --codes [join $codes ,] --settle [file join $sim::dir settle.phase] --move-limit $move_limit]
+        --step-at [sim::value $values pause count] --codes [join $codes ,] --settle [file join $sim::dir settle.phase] --move-limit $move_limit --cycles $count_cycles]
     puts [format "count, sign, read-back and power from the run count: whole transistor deck, codes, enables from div_en on and run from the logic in d_cosim, release at %.2f ns, reference moved by %.1f ps mid-way through the first cycle, %d cycles counted from there (schematic)" \
-        [expr {[sim::value $values released count] * 1e9}] [expr {[sim::value $values phase_step count] * 1e12}] $count_periods]
+        [expr {[sim::value $values released count] * 1e9}] [expr {[sim::value $values phase_step count] * 1e12}] $count_cycles]
+    set read {}
+    foreach name {band dp1 dp2 dn1 dn2 icp n31} {
+        lappend read "$name [sim::value $counted ${name}_read count]"
+    }
+    puts "codes read from the lines after the hand-over: [join $read {, }]"
     sim::figure release_error_ps [expr {[sim::value $values release_error count] * 1e12}] %.3f
     sim::figure ref_drift_count_ps [loop::check_drift $counted count] %.4f
     foreach name {count_min count_max tank_frequency_error_ppm predicted_move_cycles correction_sign charge_ratio_min charge_ratio_max sign_cycles

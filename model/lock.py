@@ -284,22 +284,22 @@ def enables(columns, vdd, release, settle=1e-9):
     """
     time = column(columns, "time")
     start = time <= time[0] + settle
-    after = time >= release + settle
     for net in ("tank_en", "pump_en"):
         if level(column(columns, net)[time >= time[0] + settle], vdd, net) != 1:
             raise measure.MeasureError(f"{net} is not high over the run")
     for net, rising in (("div_en", True), ("ref_en", True), ("out_en", True), ("run", True), ("preset", False)):
         wave = column(columns, net)
-        first = level(wave[start], vdd, net)
-        last = level(wave[after], vdd, net)
-        if (first, last) != ((0, 1) if rising else (1, 0)):
-            raise measure.MeasureError(f"{net} starts at {first} and holds {last} after the release")
         moves = measure.crossings(time, wave, vdd / 2, rising=rising)
         others = measure.crossings(time, wave, vdd / 2, rising=not rising)
-        if moves.size != 1 or others.size != 0:
-            raise measure.MeasureError(f"{net} switches {moves.size + others.size} times, not once")
-        if net != "preset" and moves[0] > release + settle:
+        first = level(wave[start], vdd, net)
+        if first != (0 if rising else 1) or moves.size != 1 or others.size != 0:
+            raise measure.MeasureError(
+                f"{net} starts at {first} and switches {moves.size + others.size} times, not once")
+        if rising and net != "run" and moves[0] >= release:
             raise measure.MeasureError(f"{net} rises after the release")
+        if not rising and moves[0] < release:
+            raise measure.MeasureError(f"{net} opens before the release")
+        level(wave[time >= max(moves[0], release) + settle], vdd, net)
         print(f"{net}_{'rise' if rising else 'fall'}_ns = {moves[0] * 1e9:.3f}")
     print("enables_read = 1")
     return float(measure.crossings(time, column(columns, "preset"), vdd / 2, rising=False)[0])
