@@ -421,7 +421,7 @@ proc loop::whole {name vdd trim band vd coupling code library offset solver} {
 # the count run, on Sparse again where KLU finds no operating point
 proc loop::count_finish {job name args} {
     if {![catch {loop::finish $job} values]} {
-        return [list $values klu]
+        return $values
     }
     set log [file join $sim::dir $name.log]
     set stream [open $log]
@@ -432,19 +432,20 @@ proc loop::count_finish {job name args} {
     }
     puts "the run $name found no operating point with KLU ($line): run again with Sparse"
     file rename -force $log [file join $sim::dir ${name}_klu.log]
-    list [loop::finish [loop::whole $name {*}$args sparse]] sparse
+    loop::finish [loop::whole $name {*}$args sparse]
 }
 
-# newton iterations and time points of a run, from its rusage lines
+# solver, newton iterations and time points of a run, from its log
 proc loop::iterations {name} {
     set stream [open [file join $sim::dir $name.log]]
     set text [read $stream]
     close $stream
-    if {![regexp {Transient iterations = ([0-9]+)} $text -> iterations] ||
+    if {![regexp {Using (\S+)[^\n]* as Direct Linear Solver} $text -> solver] ||
+        ![regexp {Transient iterations = ([0-9]+)} $text -> iterations] ||
         ![regexp {Transient timepoints = ([0-9]+)} $text -> points]} {
-        error "the run $name printed no iteration count"
+        error "the run $name printed no solver or iteration count"
     }
-    list $iterations $points
+    list $solver $iterations $points
 }
 
 # d_cosim library of the logic, built once a run in the run folder
@@ -635,8 +636,8 @@ proc loop::main {} {
     sim::figure run_ns $run_ns %.0f
 
     # count: the whole transistor deck at its own step, with the logic driving it
-    lassign [loop::count_finish $count count $vdd $trim $band $vd_count $coupling $code $library $offset] values solver
-    lassign [loop::iterations count] iterations points
+    set values [loop::count_finish $count count $vdd $trim $band $vd_count $coupling $code $library $offset]
+    lassign [loop::iterations count] solver iterations points
     puts "count run on $solver: $iterations newton iterations over $points time points"
     set filter [sim::python loop_model.py filter --netlist $netlist]
     set codes [list band=$band]

@@ -6,7 +6,9 @@
     python3 model/lock.py reference FILE PERIOD_S AT_S              time, ref
     python3 model/lock.py start FILE PERIOD_S RELEASE_S             time, ref, fb
     python3 model/lock.py settle FILE PERIOD_S RELEASE_S            time, ref, fb
-    python3 model/lock.py count FILE --period S --target HZ ...     named columns, see count_parser
+    python3 model/lock.py count FILE --period S --target HZ --vdd V --offset-ps PS --charge-gain-ua UA
+        --c1 F --c2 F --step-at S --codes band=B,dp1=..,icp=I,n31=0 --settle SETTLE.phase
+                                                                    columns named by wr_vecnames
 """
 
 import argparse

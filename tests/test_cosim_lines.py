@@ -41,6 +41,8 @@ def test_preset_levels_follow_the_codes(tmp_path):
     # the wrapper's pump lead spans its whole oscillator wait, so the pump is on from the start
     assert levels["pump_en"] == "1"
     assert levels["tank_en"] == "1" and levels["n31"] == "0"
+    # the other enables wait for the sequencer
+    assert levels["div_en"] == "0" and levels["ref_en"] == "0" and levels["out_en"] == "0"
 
 
 @pytest.mark.parametrize("outputs_first", [True, False])
