@@ -8,7 +8,7 @@ module pll_cosim #(
 );
 
     localparam int WRITES = 7;
-    localparam int OSC_WAIT = RELEASE_CLOCK - WRITES - 2;
+    localparam int OSC_WAIT = RELEASE_CLOCK - 3;
 
     logic       rstb;
     logic       clk;
@@ -36,8 +36,9 @@ module pll_cosim #(
 
     assign {rstb, clk, fb, hi, lo, up_long, dn_long, pump, n31, track} = pins;
 
-    // Seven writes, one cycle to leave idle and one of bias wait come before the oscillator wait.
-    // The pump lead spans the whole wait, so the pump is on from the start of a deck.
+    // ctrl is written first, so that the sequencer starts the divider on clk edge 3 and it has the
+    // whole oscillator wait to settle; the codes follow while the lines still show the wrapper's.
+    // The pump lead spans the whole wait.
     pll_logic #(
         .BIAS_WAIT(1),
         .OSC_WAIT (OSC_WAIT),
@@ -75,39 +76,39 @@ module pll_cosim #(
         .busy           (busy)
     );
 
-    // host: the preset codes, then start without a search
+    // host: start without a search, then the preset codes
     always_comb begin
         host_write      = write_index < WRITES;
         host_address    = write_index;
         host_write_data = 8'd0;
         case (write_index)
             4'd0: begin
+                host_address    = 4'd0;
+                host_write_data = {3'b000, 1'b0, n31, track, 1'b0, 1'b1};
+            end
+            4'd1: begin
                 host_address    = 4'd2;
                 host_write_data = {1'b0, codes[30:24]};
             end
-            4'd1: begin
+            4'd2: begin
                 host_address    = 4'd3;
                 host_write_data = {2'b00, codes[23:18]};
             end
-            4'd2: begin
+            4'd3: begin
                 host_address    = 4'd4;
                 host_write_data = {2'b00, codes[17:12]};
             end
-            4'd3: begin
+            4'd4: begin
                 host_address    = 4'd5;
                 host_write_data = {2'b00, codes[11:6]};
             end
-            4'd4: begin
+            4'd5: begin
                 host_address    = 4'd6;
                 host_write_data = {2'b00, codes[5:0]};
             end
-            4'd5: begin
+            4'd6: begin
                 host_address    = 4'd1;
                 host_write_data = {5'b00000, pump};
-            end
-            4'd6: begin
-                host_address    = 4'd0;
-                host_write_data = {3'b000, 1'b0, n31, track, 1'b0, 1'b1};
             end
             default: ;
         endcase
@@ -120,14 +121,15 @@ module pll_cosim #(
             write_index <= write_index + 1'b1;
     end
 
-    // Until the sequencer has started the oscillator, the codes show the state that it is about to
-    // reach, so that a deck starting in the middle of the sequence sees its codes from time zero.
-    // tank_en and pump_en are held high as well, because the tank and the pump's servos take longer
-    // to start than a deck can afford; every other line comes from the sequencer from reset.
+    // Until the sequencer has started the oscillator and every code is written, the codes show the
+    // state that it is about to reach, so that a deck starting in the middle of the sequence sees
+    // its codes from time zero. tank_en and pump_en are held high as well, because the tank and
+    // the pump's servos take longer to start than a deck can afford; every other line comes from
+    // the sequencer from reset.
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb)
             handed_over <= 1'b0;
-        else if (tank_en)
+        else if (tank_en && write_index == WRITES)
             handed_over <= 1'b1;
     end
 
