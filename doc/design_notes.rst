@@ -1092,7 +1092,7 @@ Reset test
    logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait, a 4-cycle oscillator wait and a 3-cycle pump lead. It asserts rstb with every other input unknown and toggles clk four times, then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
 
 d_cosim wrapper
-   logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[11:0] (logic_rstb, clk, fb, hi, lo, up_long, dn_long, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes the preset codes and ctrl (start and track, no search) through the host port, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening one edge later. The wrapper sets the pump lead to its whole oscillator wait, so pump_en rises with the oscillator. Until the sequencer has started the oscillator, the wrapper drives the codes from the preset lines and holds tank_en and pump_en high, so the codes hold from the start of a deck and the tank and the pump start from their operating points. div_en, ref_en, out_en, preset and run come from the sequencer from reset, so the first three rise on the clk edge that starts the oscillator. logic::cosim_build FOLDER RELEASE_CLOCK builds the library with ngspice vlnggen, and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net, and since up_long and dn_long have no circuit yet a deck ties them to vss there. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 and pump_en crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns) and the preset opening at 99.9 ns. No code, pump-code, tank_en or pump_en line crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0), and div_en, ref_en and out_en rose at 67.3 ns.
+   logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[11:0] (logic_rstb, clk, fb, hi, lo, up_long, dn_long, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes ctrl (start and track, no search) and then the preset codes through the host port, so the sequencer starts the oscillator on clk edge 3, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening one edge later. The wrapper sets the pump lead to its whole oscillator wait, so pump_en rises with the oscillator. Until the sequencer has started the oscillator and the codes are written, the wrapper drives the codes from the preset lines and holds tank_en and pump_en high, so the codes hold from the start of a deck and the tank and the pump start from their operating points. div_en, ref_en, out_en, preset and run come from the sequencer from reset, so the first three rise on the clk edge that starts the oscillator. logic::cosim_build FOLDER RELEASE_CLOCK builds the library with ngspice vlnggen, and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net, and since up_long and dn_long have no circuit yet a deck ties them to vss there. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 and pump_en crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns) and the preset opening at 99.9 ns. No code, pump-code, tank_en or pump_en line crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0), and div_en, ref_en and out_en rose at 18.5 ns.
 
 Logic fault
    tests/faults/tracker_wrong_way.patch makes the tracker step the band the wrong way. On a patched copy of the branch tclsh bench/pll.tcl logic gave failures = 19 (carry_hunt, drift_down, drift_up, tracker_end and standby_wake_past_hi) and reset_unknowns = 0.
