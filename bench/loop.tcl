@@ -663,8 +663,9 @@ proc loop::main {} {
     puts "codes read from the lines after the hand-over: [join $read {, }]"
     sim::figure release_error_ps [expr {[sim::value $values release_error count] * 1e12}] %.3f
     sim::figure ref_drift_count_ps [loop::check_drift $counted count] %.4f
-    foreach name {count_min count_max tank_frequency_error_ppm predicted_move_cycles correction_sign charge_ratio_min charge_ratio_max sign_cycles
-                  transistor_start_error_ps transistor_mean_error_ps vd_change_mv codes_read enables_read} {
+    foreach name {count_min count_max tank_frequency_error_ppm tank_phase_move_cycles predicted_move_cycles
+                  correction_sign charge_ratio_min charge_ratio_max sign_cycles transistor_start_error_ps
+                  transistor_mean_error_ps vd_change_mv start_frequency_error_mhz codes_read enables_read} {
         sim::figure $name [sim::value $counted $name count]
     }
     sim::figure power_mw [expr {-[sim::value $values supply_current count] * $vdd * 1e3}]

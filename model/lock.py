@@ -282,17 +282,19 @@ def enables(columns, vdd, release, settle=1e-9):
 
     tank_en and pump_en are held high from the start of the deck, since the tank and the pump's
     servos take longer to start than the deck runs before the release. div_en, ref_en and out_en must
-    rise once before the release, run once, and the preset must open once after it.
+    rise once before the release, run once, and the preset must open once after it. d_cosim gives
+    every output zero for the first few hundred ps of a deck, so lines are read from settle on.
     """
     time = column(columns, "time")
-    start = time <= time[0] + settle
+    live = time >= time[0] + settle
+    start = live & (time <= time[0] + 2 * settle)
     for net in ("tank_en", "pump_en"):
-        if level(column(columns, net)[time >= time[0] + settle], vdd, net) != 1:
+        if level(column(columns, net)[live], vdd, net) != 1:
             raise measure.MeasureError(f"{net} is not high over the run")
     for net, rising in (("div_en", True), ("ref_en", True), ("out_en", True), ("run", True), ("preset", False)):
         wave = column(columns, net)
-        moves = measure.crossings(time, wave, vdd / 2, rising=rising)
-        others = measure.crossings(time, wave, vdd / 2, rising=not rising)
+        moves = measure.crossings(time[live], wave[live], vdd / 2, rising=rising)
+        others = measure.crossings(time[live], wave[live], vdd / 2, rising=not rising)
         first = level(wave[start], vdd, net)
         if first != (0 if rising else 1) or moves.size != 1 or others.size != 0:
             raise measure.MeasureError(
@@ -304,7 +306,7 @@ def enables(columns, vdd, release, settle=1e-9):
         level(wave[time >= max(moves[0], release) + settle], vdd, net)
         print(f"{net}_{'rise' if rising else 'fall'}_ns = {moves[0] * 1e9:.3f}")
     print("enables_read = 1")
-    return float(measure.crossings(time, column(columns, "preset"), vdd / 2, rising=False)[0])
+    return float(measure.crossings(time[live], column(columns, "preset")[live], vdd / 2, rising=False)[0])
 
 
 def nearest_errors(ref, fb, period):
@@ -367,6 +369,11 @@ def count(columns, period, target, vdd, offset, charge_gain, c1, c2, codes, resp
     print(f"count_cycles = {counts.size}")
     mean_frequency = (phase[-1] - phase[0]) / (starts[-1] - starts[0])
     print(f"tank_frequency_error_ppm = {(mean_frequency / target - 1) * 1e6:.2f}")
+    drifted = phase - phase[0] - target * (starts - starts[0])
+    print(f"tank_phase_move_cycles = {np.max(np.abs(drifted)):.4f}")
+    early = (time > release) & (time < ref[0])
+    start_frequency = measure.frequency(time[early], column(columns, "tank")[early])
+    print(f"start_frequency_error_mhz = {(start_frequency - target) / 1e6:.4f}")
 
     # phase errors of the counted cycles and the move that the loop's response predicts from the first
     fb = edges(time, column(columns, "fb"))

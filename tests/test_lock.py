@@ -286,6 +286,9 @@ def test_count_reads_a_small_frequency_error(tmp_path, capsys):
     values = count_run(tmp_path, capsys, count_columns(tank_ppm=300))
     assert values["count_min"] == 30 and values["count_max"] == 30
     assert values["tank_frequency_error_ppm"] == pytest.approx(300, abs=5)
+    # 300 ppm of 300 cycles, and the same from the release on
+    assert values["tank_phase_move_cycles"] == pytest.approx(0.09, abs=0.002)
+    assert values["start_frequency_error_mhz"] == pytest.approx(300e-6 * TARGET / 1e6, abs=0.05)
 
 
 def test_count_windows_start_between_tank_edges(tmp_path, capsys):
@@ -396,6 +399,16 @@ def test_preset_that_never_opens_fails(tmp_path, capsys):
     columns["preset"] = np.full_like(columns["time"], VDD)
     with pytest.raises(MeasureError, match="preset"):
         count_run(tmp_path, capsys, columns)
+
+
+def test_start_of_the_deck_is_left_out(tmp_path, capsys):
+    # d_cosim's outputs start at zero for a few hundred ps before the logic's levels reach them
+    columns = count_columns()
+    early = columns["time"] < 0.3e-9
+    for net in ("tank_en", "pump_en", "preset"):
+        columns[net] = np.where(early, 0.0, columns[net])
+    values = count_run(tmp_path, capsys, columns)
+    assert values["enables_read"] == 1
 
 
 def test_tank_enable_dropping_fails(tmp_path, capsys):
