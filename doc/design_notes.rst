@@ -1420,6 +1420,9 @@ Correction sign with the logic
 Loop bench over its time limit
    The first run of the new band guess was stopped by the bench's 75-minute limit of wall time in its count run, and the second was stopped by hand in its count run for the same reason. The count run grew from 57 to 132 ns of the whole deck, since the logic requests the release on clk edge 10 at about 76 ns. The band guess saves one lock-point ramp (about 230 s), and starting the settle starts at the lead found at tt saves two of the three (about 50 s, since a hand run of the first start at a lead of 163 ps gave a start error of 30.39 ps, inside the 1 ps tolerance), but the bench still needs about 4,200 s of CPU at tt. The count run needs only the 50-step lock point, the pump code and refbuf's coupling level, so it now runs as a second ngspice process beside the 200-step ramp, the settle starts and the settle run, and refbuf's precharge runs beside the logic build and the trim fit (sim::start and sim::finish in bench/sim.tcl). A tt run of that form on a loaded machine took 3,562 s of ngspice CPU and 3,115 s of wall time (build/signoff-r2-tt, before the logic was put into the count run), and gave the figures of the earlier form (lock_error_ps 8.576, counts 30 and 30, sign 1, 22.49 mW).
 
+Divider enabled late in the count run
+   Once div_en came from the sequencer, the count run found no feedback edge between the counter's release (78.2 ns) and the middle of the next reference cycle, and refused its phase step (signoff sim of the loop bench at tt, build/loop-tt-1, schematic). The cosim wrapper wrote ctrl last, so the sequencer raised div_en on clk edge 9, one clk before run, and the prescaler's clock bias and AC-coupled clock nodes had 8 ns to start. The wrapper now writes ctrl first and the codes after it, so div_en, ref_en and out_en rise on clk edge 3 (19.3 ns) and the divider has 57 ns before the release. The next run at tt gave its first feedback edge 157 ps after the reference edge, and counted 30 in every cycle (build/loop-tt).
+
 Runs queued behind the vco bench
    signoff queues a configuration's runs in the order of the rows of the locked limits file, so the three loop runs, whose rows come last, waited for the fourteen vco runs and the three model runs. A CI run with eight workers had the loop runs at tt and ss_hot start 42 minutes in, and ff_cold later still. From the runs' CPU so far, the whole CI would have ended near 116 minutes, so that run was stopped 48 minutes in, and .ci/run now gives signoff three workers a core, so every bench run starts at once and the cores are shared by time-slicing. The loop runs then end near the total CPU over eight cores instead of after the queue.
 
