@@ -256,8 +256,8 @@ def level(wave, vdd, net):
 def read_back(columns, codes, vdd, release, settle=1e-9):
     """Codes that the logic drives from the hand-over on, checked against the codes it was given.
 
-    The wrapper hands over to the logic's registers on the clk edge that raises run, so every line
-    is read from a nanosecond after the release to the end of the run.
+    The wrapper hands over to the logic's registers two clk edges before it raises run, so every
+    line is read from a nanosecond after the release to the end of the run.
     """
     time = column(columns, "time")
     after = time >= release + settle
@@ -391,7 +391,8 @@ def count(columns, period, target, vdd, offset, charge_gain, c1, c2, codes, resp
     print(f"vd_change_mv = {(last - first) * 1e3:.4f}")
 
     # pump charge of each cycle on both capacitors of each side, sampled a quarter period before
-    # each reference edge; the sum holds through the C2 split, so only the preset's opening is waited out
+    # each reference edge. The sum does not move with the C2 split, so only the preset's opening
+    # is waited out.
     charge = c1 * (column(columns, "c1p") - column(columns, "c1n")) + c2 * vd
     samples = np.interp(ref - 0.25 * period, time, charge)
     pumped = np.diff(samples)
