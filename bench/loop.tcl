@@ -42,9 +42,6 @@ namespace eval loop {
 
     # gain for the band guess, the count-run gain at tt
     variable kvco_estimate 36e6
-    # the lock-point deck, with its divider running and its lines forced, read band 62 at -0.4 V
-    # 6.3 MHz above the coarse pass at tt (both corrected), about half a code
-    variable deck_gap 6.3e6
 
     # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck, and KLU
     # another 14 to 16 % at the same newton iterations
@@ -479,10 +476,9 @@ proc loop::code_nets {} {
 proc loop::band_guess {trim} {
     variable lock_centre
     variable kvco_estimate
-    variable deck_gap
     set table [vco::coarse_pass [vco::run_temp] $trim]
     set reading [expr {[loop::target] / (1 - [loop::slowdown 50])}]
-    set needed [expr {$reading - $deck_gap - $kvco_estimate * ($lock_centre + 0.4)}]
+    set needed [expr {$reading - $kvco_estimate * ($lock_centre + 0.4)}]
     set code [vco::code_near $table $needed]
     puts [format "band guess: %.4f GHz on the coarse table at -0.4 V for %.4f GHz read at 50 steps at %.2f V, code %.2f" \
         [expr {$needed / 1e9}] [expr {[loop::target] / 1e9}] $lock_centre $code]
