@@ -418,7 +418,8 @@ proc loop::whole {name vdd trim band vd coupling code library offset solver} {
     loop::start $name $body $stop
 }
 
-# the count run, on Sparse again where KLU finds no operating point
+# the count run, on Sparse again where KLU's operating point met a singular matrix or failed
+# (at ff_cold KLU warned of a singular matrix at the window's clkb and went on by gmin stepping)
 proc loop::count_finish {job name args} {
     if {![catch {loop::finish $job} values]} {
         return $values
@@ -427,10 +428,10 @@ proc loop::count_finish {job name args} {
     set stream [open $log]
     set text [read $stream]
     close $stream
-    if {![regexp -nocase {gmin stepping failed|source stepping failed|op failed|no convergence in operating point} $text line]} {
+    if {![regexp -nocase {singular matrix|gmin stepping failed|source stepping failed|op failed|no convergence in operating point} $text line]} {
         error $values
     }
-    puts "the run $name found no operating point with KLU ($line): run again with Sparse"
+    puts "the run $name met \"$line\" on KLU: run again with Sparse"
     file rename -force $log [file join $sim::dir ${name}_klu.log]
     loop::finish [loop::whole $name {*}$args sparse]
 }
