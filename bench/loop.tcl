@@ -43,8 +43,9 @@ namespace eval loop {
     # gain for the band guess, the count-run gain at tt
     variable kvco_estimate 36e6
 
-    # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck, and KLU
-    # another 14 to 16 % at the same newton iterations
+    # reltol 1e-3 moved no figure of the count run and takes 11 % off the whole deck. KLU gave the
+    # same newton iterations at tt, but its operating point met a singular matrix at ff_cold, so the
+    # whole deck stays on Sparse.
     variable options "method=trap reltol=1e-4 rshunt=1e9"
     variable whole_options "method=trap reltol=1e-3 rshunt=1e9"
 }
@@ -325,7 +326,7 @@ proc loop::release_latest {} {
 # The deck stops at the counter's release, again mid-way through the first reference cycle, where
 # it moves the off-chip reference by a phase step so that the next cycle starts start_beyond past
 # the static offset, and once more after the counted cycles.
-proc loop::whole {name vdd trim band vd coupling code library offset solver} {
+proc loop::whole {name vdd trim band vd coupling code library offset} {
     variable whole_options
     variable count_cycles
     variable start_beyond
@@ -338,11 +339,7 @@ proc loop::whole {name vdd trim band vd coupling code library offset solver} {
     lassign [loop::lines $vdd $vd] vp vn
     set codes [dict merge [dict create band $band] $trim]
     set nets [dict create logic_rstb logic_rstb up_long vss dn_long vss]
-    set options $whole_options
-    if {$solver eq "klu"} {
-        append options " klu"
-    }
-    set body [loop::supplies $vdd $options]
+    set body [loop::supplies $vdd $whole_options]
     append body "\n[loop::output_load]"
     append body "\nxpll refin outp outn tankp tankn vp vn run preset tank_en div_en pump_en ref_en out_en n31 icp0 icp1 icp2"
     append body " [loop::code_nets] clk fb hi lo vdd vss pll"
@@ -416,24 +413,6 @@ proc loop::whole {name vdd trim band vd coupling code library offset solver} {
     lappend lines "set wr_singlescale" "set wr_vecnames" "set numdgt=15" "wrdata $name.txt $written" ".endc"
     append body "\n[join $lines \n]"
     loop::start $name $body $stop
-}
-
-# the count run, on Sparse again where KLU's operating point met a singular matrix or failed
-# (at ff_cold KLU warned of a singular matrix at the window's clkb and went on by gmin stepping)
-proc loop::count_finish {job name args} {
-    if {![catch {loop::finish $job} values]} {
-        return $values
-    }
-    set log [file join $sim::dir $name.log]
-    set stream [open $log]
-    set text [read $stream]
-    close $stream
-    if {![regexp -nocase {singular matrix|gmin stepping failed|source stepping failed|op failed|no convergence in operating point} $text line]} {
-        error $values
-    }
-    puts "the run $name met \"$line\" on KLU: run again with Sparse"
-    file rename -force $log [file join $sim::dir ${name}_klu.log]
-    loop::finish [loop::whole $name {*}$args sparse]
 }
 
 # solver, newton iterations and time points of a run, from its log
@@ -608,7 +587,7 @@ proc loop::main {} {
     set coupling [loop::coupling $precharge]
 
     # the count run needs only the 50-step lock point, so it runs beside the settle chain
-    set count [loop::whole count $vdd $trim $band $vd_count $coupling $code $library $offset klu]
+    set count [loop::whole count $vdd $trim $band $vd_count $coupling $code $library $offset]
 
     # run length from the model at this corner's gain
     set sized [sim::python loop_model.py runlength --kvco $gain --icp $icp --n $ndiv --netlist $netlist]
@@ -637,7 +616,7 @@ proc loop::main {} {
     sim::figure run_ns $run_ns %.0f
 
     # count: the whole transistor deck at its own step, with the logic driving it
-    set values [loop::count_finish $count count $vdd $trim $band $vd_count $coupling $code $library $offset]
+    set values [loop::finish $count]
     lassign [loop::iterations count] solver iterations points
     puts "count run on $solver: $iterations newton iterations over $points time points"
     set filter [sim::python loop_model.py filter --netlist $netlist]
