@@ -268,22 +268,22 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
    * - T2
      - The count run's correction_sign was the sign of the Vd change times the sign of the mean error. The preset, closed until the sequencer's ACTIVE state, pulls Vd toward -0.41 V, and C2 relaxes toward C1 once it opens, so Vd moves with no pump action and a dead pump could pass.
      - binding
-     - Fixed. The sign is judged from each cycle's pump charge on vp and vn, after the preset has opened and the C2 split has decayed.
+     - Fixed. The sign is judged from each cycle's pump charge, C1·Δ(c1p − c1n) + C2·ΔVd read a quarter period before each reference edge, from one period after the preset opens, on cycles whose error is at least 10 ps from the static offset. Each cycle's charge must lie within a factor of 3 of twice the measured charge gain times its error less the offset, and a dead pump gives a sign of 0.
      - Row lock_sign; a Vd move with no pump charge in tests/test_lock.py, which must fail.
    * - T3
      - Nothing checked what the logic wrote in the whole-deck run. The wrapper drove the same codes and every enable before tank_en, and the data file held no code or enable net, so a wrong band, trim or pump register still counted 30 with a sign of +1.
      - binding
-     - Fixed. The count run reads back the codes and enables that the logic drives. It fails unless the codes after the hand-over equal those the logic was given and hold while locked, and unless the enables rise from the logic during the run.
+     - Partly fixed. The count run writes every code and enable net to its data file and fails unless the codes after the release equal those the logic was given and hold, div_en, ref_en and out_en rise once from the sequencer before the release, run rises once and preset opens once after it. tank_en and pump_en are still held high by the wrapper from the start of the deck and are only checked high, because the tank's start-up and the pump's start after en (T8) do not fit in the deck; open.
      - Rows lock_count_low, lock_count_high and lock_sign, with the codes read printed in the loop bench's log; a wrong band code in tests/test_lock.py, which must fail.
    * - T4
      - The model's trips (-0.70 and -0.12 V), one band step for every band (bit 0's 11.7 MHz also for the carry from 63 to 64), a release error from a typed 0.5 V sine at one tank phase, the coil's L and R and the tracker's constants were typed in.
      - binding
-     - Fixed in the model. These inputs are read from the corner's runs, the netlists and the RTL.
+     - Fixed in the model. The trips come from a short window transient at the corner, the band table from the .ac resonances of every code from 28 to 100 calibrated by transient readings, the release error from the worst of eleven tank phases of a sine at the tank amplitude that the trim run measures, the coil from bench/coil.spice and the tracker's constants from the SystemVerilog.
      - Rows drift_lock, relock and loop_bandwidth; tests in tests/test_loop_model.py and tests/test_drift_relock.py, where a changed parameter in the RTL or a netlist must move the model.
    * - T5
      - Relock ran at the corner's temperature ±20 °C, so ss_hot reached 145 °C and ff_cold -60 °C on a quadratic extrapolated from three ramps. The pump's gain, reset pulse and leakage stayed at the corner's temperature over the whole drift ramp.
      - binding
-     - Fixed in the model. Relock at the ends runs from 105 to 125 °C and from -20 to -40 °C, and pump runs at the ramp's ends feed the drift model.
+     - Fixed in the model for the charge gain. Relock at the ends runs between 105 and 125 °C and between -20 and -40 °C, and pump runs at -40 and 125 °C give the drift ramp and relock the charge gain at each temperature. The reset pulse and the standby leakage still stay at the corner's temperature (open).
      - Rows relock and drift_lock; tests/test_drift_relock.py.
    * - T6
      - The PFD gives 2.1 to 3.2 times the nominal charge for errors of tens of ps and falls toward nominal above about 100 ps, so the halved filter fits the small signal only. In bench/pfd_pump.sp at tt, code 3 (225 µA), the gain was 2.34 and 2.67 at +20 and -20 ps, about 1.7 at ±100 ps and 1.2 at ±300 ps. A wake at ss_hot starts 430 to 560 ps out at about half the modelled gain, so relock comes near 3 µs by an estimate outside the model, against 1878 ns from a linear model with no Vd clamp. The pump code is already 0 at every corner, so the code cannot take up the excess gain.
@@ -313,7 +313,7 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
    * - T11
      - A clean-clone CI run took 549 CPU-minutes of ngspice (vco 286, loop 184, model 79) and 82 minutes of wall on 8 cores, against 240 planned and a 120-minute limit. The coarse pass and the trim fit, repeated in all five runs of each corner, took 39 % and band edges 18 %. The temperature-end runs at the corner's own temperature (ff_cold at -40 °C, ss_hot at 125 °C) repeated the whole corner run, the ff_cold trim fit was refused and rerun in every ff_cold run, and the loop's band guess was one code off at ss_hot and ff_cold.
      - CI
-     - The trim and the band table come from operating points and .ac of the oscillator and segments at the corner, calibrated by one transient. Mismatch samples take band edges from .ac bit weights calibrated by transients at both Vd ends, and temperature-end runs measure trimmed KVCO alone. First guesses land where the retries landed. The loop bench reads one lock-point ramp at 50 steps a cycle with the trapezoidal correction, and its count run uses KLU.
+     - The trim and the band table come from operating points and .ac of the oscillator and segments at the corner, calibrated by one transient. Mismatch samples take band edges from .ac bit weights calibrated by transients at both Vd ends, and temperature-end runs measure trimmed KVCO alone. First guesses land where the retries landed. The loop bench reads one lock-point ramp at 50 steps a cycle with the trapezoidal correction. KLU gave the count run the same Newton iterations at tt but met a singular matrix in its operating point at ff_cold, so the whole deck stays on Sparse. The loop's band guess still misses by one code at ss_hot and ff_cold (one 30 ns ramp each), since the .ac table reads against the lock-point deck with an offset whose sign differs by corner.
      - The CPU of every bench run and the CI wall in the README, against 240 CPU-minutes for the whole sign-off with its faults.
    * - T12
      - Some tests could not fail for what they claimed. test_loop_model.py checked a different loop against a constant, a relock test passed when relock gave up, the jitter test's 10 to 200 fs and the relock test's 0.3 to 2 µs could not catch a factor of 2, and the sign test used ±60 ps only.
@@ -358,12 +358,12 @@ The revised plan was worked through a third-order NumPy model of the loop with t
    * - Q4
      - The budget underpriced the loop (the count and settle runs alone took 18 and 16 CPU-minutes in the CI run) and the model (26 to 40 minutes, about 14 of them trim and coarse pass), and a fault on a model row reruns the model bench at every corner. 240 CPU-minutes already take about two hours on a 2-core machine.
      - CI
-     - The plan's run-time table prices each bench from its work with the cuts of T11, about 280 CPU-minutes in all against an aim of 240. A fault on a model row is aimed at a row with one corner, or at a short model bench.
+     - The plan's run-time table prices each bench from its work with the cuts of T11, about 280 CPU-minutes in all against an aim of 240. The filter_c2_slip fault is aimed at phase_margin and reruns the model bench, cut to about 12 to 15 CPU-minutes a run, at the three corners.
      - The CPU of every bench run and the CI wall in the README.
    * - Q5
      - The count run started at the release error (+416 ps at ss_hot, +192 ps at tt, +1 ps at ff_cold). Counted between reference edges, a start of 416 to 563 ps moves the tank by 0.6 to 1.4 tank cycles over the ten cycles, so a healthy loop reads 31. At ff_cold a +1 ps start lies inside the static offset, so a healthy loop can read a sign of -1.
      - binding
-     - Fixed. The count run starts 30 to 60 ps beyond the corner's measured static offset, its count window starts mid-way between tank edges, and a predicted phase move over 0.35 tank cycle is refused.
+     - Fixed. The count run stops mid-way through the first reference cycle after the release and moves the off-chip reference by a phase step, so that the first counted error lies 45 ps beyond the static offset from the pump run at the chosen code. Its count windows start mid-way between tank edges, and a predicted phase move over 0.35 tank cycle is refused. The prediction, from the settle run's response, reads about half the measured move, because the whole deck starts 2.6 to 6.5 MHz off its target; the measured move is printed.
      - Rows lock_count_low, lock_count_high and lock_sign at every corner.
    * - Q6
      - A reset of 150 to 300 ps, weighed as the fix for T6's runt pulses, fails. An 11 µA up/down mismatch over 300 ps is 3.3 fC a cycle, which the loop cancels with 14 to 18 ps of static offset, and a band step's transient of about 180 ps plus a 300 ps lagging pulse reaches the 500 ps long-pulse flag at ss_hot. At a linear gain (g = 1) the offset charges that the built PFD's g of 1.9 to 2.4 divides down count in full, which would put ss_hot's offset at 11 to 20 ps.
