@@ -1425,6 +1425,9 @@ Loop bench over its time limit
 Divider enabled late in the count run
    Once div_en came from the sequencer, the count run found no feedback edge between the counter's release (78.2 ns) and the middle of the next reference cycle, and refused its phase step (signoff sim of the loop bench at tt, build/loop-tt-1, schematic). The cosim wrapper wrote ctrl last, so the sequencer raised div_en on clk edge 9, one clk before run, and the prescaler's clock bias and AC-coupled clock nodes had 8 ns to start. The wrapper now writes ctrl first and the codes after it, so div_en, ref_en and out_en rise on clk edge 3 (19.3 ns) and the divider has 57 ns before the release. The next run at tt gave its first feedback edge 157 ps after the reference edge, and counted 30 in every cycle (build/loop-tt).
 
+KLU's operating point at ff_cold
+   The count run on KLU warned of a singular matrix at the window's clkb in its operating point at ff_cold and went on by gmin stepping, and the bench stops on that warning (hand run of the loop bench's count deck, schematic). At tt KLU and Sparse took the same 22,439 Newton iterations over 7,464 time points on a 20 ns slice of the deck. A rerun on Sparse would cost more at ff_cold than KLU saves at the other corners, so the whole deck stays on Sparse.
+
 Runs queued behind the vco bench
    signoff queues a configuration's runs in the order of the rows of the locked limits file, so the three loop runs, whose rows come last, waited for the fourteen vco runs and the three model runs. A CI run with eight workers had the loop runs at tt and ss_hot start 42 minutes in, and ff_cold later still. From the runs' CPU so far, the whole CI would have ended near 116 minutes, so that run was stopped 48 minutes in, and .ci/run now gives signoff three workers a core, so every bench run starts at once and the cores are shared by time-slicing. The loop runs then end near the total CPU over eight cores instead of after the queue.
 
