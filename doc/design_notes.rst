@@ -156,6 +156,8 @@ Band edges from the bank's bit weights
 
    The first ss_hot run of the new bench stopped before its band edges, because the planner found no four chains over the range 17 to 65 with 48 to 50 held out, where bit 6 is on only at codes 64 and 65 (run ss_hot in build/signoff-vco2-ss-first, schematic). The fallback to two codes a side was added for that case.
 
+   The bit-weight fit has since been replaced by .ac resonances of pll_osc at every code, calibrated by transient readings of two or three codes at each Vd end and checked against the codes next to the target. With the trim of that time held, it moved the range ends by at most 2 MHz, the largest step by at most 0.24 MHz and the overlap by at most 0.9 points at the three corners (vco bench runs by signoff sim and by hand, schematic), and the edge transient fell from 126 to 147 ns to 58 to 79 ns.
+
    The runs below are signoff sim runs of the vco bench (schematic). The machine carried other simulations at the time, and the transients took 4.7 to 7.0 s of CPU a simulated nanosecond against about 4.1 to 4.7 s before, so the CPU is given with its rate.
 
    .. list-table::

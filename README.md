@@ -35,64 +35,76 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on a clean clone of 0fc2cd9; the later commits change the logic bench's code layout, the niceness of the vco runs and documents only), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
+Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on a clean clone of 1f47061; the later commits change documents and signoff/pending only), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Low end of the band set holding 7.3728 GHz | 7.167 GHz | 7.152 GHz | 7.175 GHz | at most 7.32 GHz | vco bench, transistors |
-| High end of that band set | 7.860 GHz | 7.852 GHz | 7.861 GHz | at least 7.68 GHz | vco bench, transistors |
-| Least band overlap | 57.65 % | 57.63 % | 58.74 % | at least 25 % | vco bench, transistors |
-| Largest band step, 7.2 to 7.8 GHz | 13.73 MHz | 15.78 MHz | 11.92 MHz | at most 20 MHz | vco bench, transistors |
-| Band edges: largest gap between read and predicted codes | 0.44 MHz | 0.17 MHz | 0.09 MHz | stops above 1 MHz | vco bench, transistors |
-| KVCO,diff mean over the central 60 % | 36.6 MHz/V | 41.8 MHz/V | 32.8 MHz/V |  | vco bench, transistors |
-| KVCO,diff deviation after trim, at the corner / -40 °C / 125 °C | 4.28 / 4.74 / 5.79 % | 2.38 / 6.37 / 2.38 % | 5.64 / 5.64 / 8.34 % | at most 30 % | vco bench, transistors, trim held from the corner's temperature |
-| KVCO,CM against KVCO,diff | 7.1 % | 9.0 % | 11.4 % | at most 20 % (stretch) | vco bench, transistors |
-| Peak KVCO,diff against one common turn-on | 0.65 | 0.65 | 0.69 | at most 0.5 (stretch) | vco bench, transistors |
-| Trip window over the largest band step | 1.53 | 1.53 | 1.57 | at least 1.25 (plan) | vco bench, transistors |
-| Least band overlap over five mismatch samples | 47.75 % (47.75 to 61.43) |  |  | at least 25 % | vco bench, transistors |
-| Closed-loop bandwidth over N = 30, 31 and the trip window | 2.67 to 3.14 MHz | 2.93 to 3.39 MHz | 2.58 to 3.08 MHz | 2 to 4 MHz | model bench, model |
-| Phase margin, worst over the same cases | 61.1° | 59.9° | 60.1° | at least 50° | model bench, model |
-| Integrated jitter, 10 kHz to 30 MHz (estimate) | 184 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
+| Low end of the band set holding 7.3728 GHz | 7.163 GHz | 7.151 GHz | 7.172 GHz | at most 7.32 GHz | vco bench, transistors |
+| High end of that band set | 7.857 GHz | 7.853 GHz | 7.855 GHz | at least 7.68 GHz | vco bench, transistors |
+| Least band overlap | 59.99 % | 59.46 % | 58.25 % | at least 25 % | vco bench, transistors |
+| Largest band step, 7.2 to 7.8 GHz | 13.75 MHz | 15.54 MHz | 11.85 MHz | at most 20 MHz | vco bench, transistors |
+| Band edges: largest gap between a transient reading and the calibrated .ac table | 0.31 MHz | 0.36 MHz | 0.22 MHz | stops above 1 MHz | vco bench, transistors |
+| KVCO,diff mean over the central 60 % | 37.8 MHz/V | 43.5 MHz/V | 30.5 MHz/V |  | vco bench, transistors |
+| KVCO,diff deviation after trim, at the corner / -40 °C / 125 °C | 7.98 / 5.42 / 9.05 % | 3.70 / 9.22 / 3.70 % | 8.58 / 8.58 / 10.75 % | at most 30 % | vco bench, transistors, trim held from the corner's temperature |
+| KVCO,CM against KVCO,diff | 6.1 % | 8.2 % | 3.8 % | at most 20 % (stretch) | vco bench, transistors |
+| Peak KVCO,diff against one common turn-on | 0.67 | 0.68 | 0.65 | at most 0.5 (stretch) | vco bench, transistors |
+| Trip window over the largest band step | 1.58 | 1.61 | 1.48 | at least 1.25 (plan) | vco bench, transistors |
+| Least band overlap over five mismatch samples | 47.46 % (47.46 to 61.81) |  |  | at least 25 % | vco bench, transistors |
+| Window trips, lo and hi | -0.700, -0.121 V | -0.661, -0.111 V | -0.719, -0.140 V |  | model bench, window transient |
+| Closed-loop bandwidth over N = 30, 31 and the trip window | 2.49 to 3.15 MHz | 2.92 to 3.53 MHz | 2.26 to 2.84 MHz | 2 to 4 MHz | model bench, model |
+| Phase margin, worst over the same cases | 61.1° | 59.6° | 59.1° | at least 50° | model bench, model |
+| Integrated jitter, 10 kHz to 30 MHz (estimate) | 180 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
 | Lock losses over the -40 to 125 °C ramp | 0 | 0 | 0 | 0 | model bench, model |
-| Relock from standby after 20 °C | 1731 ns | 1878 ns | 1617 ns | at most 2000 ns | model bench, model |
+| Relock from standby after 20 °C, inside -40 to 125 °C | 1735 ns | 1976 ns | 1658 ns | at most 2000 ns | model bench, model |
 | Pump code chosen | 0 | 0 | 0 |  | loop bench |
-| Largest phase error, last ten reference cycles | 4.191 ps | 3.278 ps | 4.795 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
-| Fewest tank cycles in a reference cycle | 30 | 30 | 30 | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
-| Most tank cycles in a reference cycle | 30 | 30 | 30 | 30 | loop bench, run count |
-| Correction sign | 1 | 1 | 1 | 1 | loop bench, run count |
-| First phase error of the count run | +192 ps | +416 ps | +1 ps |  | loop bench, run count |
-| Power, locked, with the converter load | 22.19 mW | 18.65 mW | 25.74 mW | at most 36 mW at tt | loop bench, run count |
-| Model against transistors on the phase step | 5.3 % | 3.5 % | 10.5 % | at most 20 % | loop bench, settle run against the model |
+| Static phase offset at that code | 3.3 ps | 5.8 ps | 0.6 ps |  | loop bench, pump run at -20, 0 and +20 ps |
+| Largest phase error, last ten reference cycles | 3.250 ps | 2.156 ps | 4.599 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Fewest tank cycles in a reference period | 30 | 30 | 30 | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
+| Most tank cycles in a reference period | 30 | 30 | 30 | 30 | loop bench, run count |
+| Tank's mean frequency error over the ten periods | 436 ppm | 314 ppm | 149 ppm |  | loop bench, run count |
+| Correction sign | 1 | 1 | 1 | 1 | loop bench, run count, from each cycle's pump charge |
+| Pump charge over its expected value, least and most | 0.89, 1.27 | 1.10, 1.35 | 0.63, 0.82 | within a factor of 3 | loop bench, run count |
+| Release error, first counted error | +181, +52 ps | +539, +62 ps | +38, +48 ps |  | loop bench, run count |
+| Power, locked, with the converter load | 21.36 mW | 17.63 mW | 25.15 mW | at most 36 mW at tt | loop bench, run count |
+| Model against transistors on the phase step | 2.3 % | 11.1 % | 9.4 % | at most 20 % | loop bench, settle run against the model |
 | Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL with the loop as a model), Icarus reset test |
-| Whole CI wall time | 111 min (6648 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 0fc2cd9 |
+| Whole CI wall time | 43 min (2569 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 1f47061 |
 
-ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores (the logic bench's CPU is Verilator, its own bench and Icarus). The vco runs have since been moved to niceness 10, so that the loop and model chains take the cores first, and that has not yet been timed in a whole CI run.
+ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores and the vco runs at niceness 10 (the logic bench's CPU is Verilator, its own bench and Icarus). The bench runs took 202 CPU-minutes and the two faults 35 more, about 237 in all, against the 240 aimed at.
 
 | Bench run | CPU and wall |
 |---|---|
-| logic/tt | verilator 30.7 s, logic_bench 2.1 s, iverilog 0.0 s, vvp 1.8 s, wall 113 s |
-| loop/ff_cold | ngspice 5066.0 s, wall 6477 s |
-| loop/ss_hot | ngspice 4732.5 s, wall 6099 s |
-| loop/tt | ngspice 4240.9 s, wall 5553 s |
-| model/ff_cold | ngspice 2370.6 s, wall 4852 s |
-| model/ss_hot | ngspice 1851.1 s, wall 4163 s |
-| model/tt | ngspice 1998.4 s, wall 4442 s |
-| vco/ff_cold | ngspice 2426.6 s, wall 4939 s |
-| vco/ff_cold_temp_-40 | ngspice 2450.5 s, wall 4938 s |
-| vco/ff_cold_temp_125 | ngspice 1341.4 s, wall 3338 s |
-| vco/ss_hot | ngspice 2044.7 s, wall 4473 s |
-| vco/ss_hot_temp_-40 | ngspice 1078.3 s, wall 2855 s |
-| vco/ss_hot_temp_125 | ngspice 2034.7 s, wall 4459 s |
-| vco/tt | ngspice 1894.7 s, wall 4284 s |
-| vco/tt_sample_1 | ngspice 1177.9 s, wall 3040 s |
-| vco/tt_sample_2 | ngspice 1203.7 s, wall 3113 s |
-| vco/tt_sample_3 | ngspice 1190.1 s, wall 3102 s |
-| vco/tt_sample_4 | ngspice 1141.6 s, wall 2983 s |
-| vco/tt_sample_5 | ngspice 1189.7 s, wall 3102 s |
-| vco/tt_temp_-40 | ngspice 976.9 s, wall 2599 s |
-| vco/tt_temp_125 | ngspice 971.9 s, wall 2629 s |
+| logic/tt | verilator 16.4 s, logic_bench 0.9 s, iverilog 0.0 s, vvp 0.8 s, wall 32 s |
+| loop/ff_cold | ngspice 1656.4 s, wall 1271 s |
+| loop/ss_hot | ngspice 1567.2 s, wall 1165 s |
+| loop/tt | ngspice 1547.2 s, wall 1150 s |
+| model/ff_cold | ngspice 800.2 s, wall 944 s |
+| model/ss_hot | ngspice 764.8 s, wall 913 s |
+| model/tt | ngspice 872.3 s, wall 1045 s |
+| vco/ff_cold | ngspice 582.6 s, wall 1741 s |
+| vco/ff_cold_temp_-40 | ngspice 258.9 s, wall 1399 s |
+| vco/ff_cold_temp_125 | ngspice 258.0 s, wall 1408 s |
+| vco/ss_hot | ngspice 533.4 s, wall 1679 s |
+| vco/ss_hot_temp_-40 | ngspice 242.0 s, wall 1376 s |
+| vco/ss_hot_temp_125 | ngspice 244.6 s, wall 1384 s |
+| vco/tt | ngspice 528.2 s, wall 1674 s |
+| vco/tt_sample_1 | ngspice 365.7 s, wall 1507 s |
+| vco/tt_sample_2 | ngspice 348.1 s, wall 1493 s |
+| vco/tt_sample_3 | ngspice 344.2 s, wall 1483 s |
+| vco/tt_sample_4 | ngspice 338.4 s, wall 1485 s |
+| vco/tt_sample_5 | ngspice 359.0 s, wall 1497 s |
+| vco/tt_temp_-40 | ngspice 233.8 s, wall 1373 s |
+| vco/tt_temp_125 | ngspice 233.8 s, wall 1370 s |
+| fault filter_c2_slip, model/tt | ngspice 743.3 s, wall 772 s |
+| fault filter_c2_slip, model/ss_hot | ngspice 654.2 s, wall 681 s |
+| fault filter_c2_slip, model/ff_cold | ngspice 695.3 s, wall 725 s |
+| fault tracker_wrong_way, logic/tt | verilator 10.2 s, logic_bench 0.9 s, iverilog 0.0 s, vvp 0.7 s, wall 11 s |
 
-The loop bench measures the lock point of the N = 30 band at the loop's own step, presets vp, vn and the C1 nodes there, and starts with 30 ps of phase error. The whole transistor deck costs about 9 s of CPU a simulated nanosecond, so a 1 µs run would take about 2.5 h a corner. The bench therefore uses the two-run form that the specification allows beyond 30 minutes a corner: a settle run of the length the model gives (0.87 to 1.03 µs), with the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, and a count run of the whole transistor deck, started in lock, in which the logic (through d_cosim) writes the band, trim and pump codes, raises the enables and requests the release, and which counts ten reference cycles from that request. The pump code is chosen from the gain over the trip window and the charge gain measured at the corner.
+Both faults were caught in that run: tracker_wrong_way by logic_bench (19 failures), and filter_c2_slip by phase_margin (35.5 to 40.9° at the three corners, model on the block runs of the patched copy).
+
+Every run takes its band table and trim from cheap analyses at its corner. The band table is an .ac resonance of pll_osc, with its loads, at every fourth bank code (every code from 28 to 100 in the model bench), calibrated by a transient reading of two codes that also measures the oscillator's settling. The trim comes from an .ac sweep of tank_array's segments against Vd, averaged over the switch nodes' swing at the tank amplitude of one 6 ns run, and the KVCO transient of each run judges it. Band edges at both Vd ends are the calibrated .ac table checked against transient readings of the codes next to the target and of two or three calibration codes. A temperature-end run, including one at the corner's own temperature, measures the trimmed KVCO alone.
+
+The loop bench reads the lock point of the N = 30 band from one ramp at 50 steps a tank cycle, as read for the count run, which runs at that step, and corrected for the trapezoidal slow-down for the settle run's fitted oscillator. The whole transistor deck costs about 3.7 s of CPU a simulated nanosecond, so a 1 µs run would take over an hour a corner, and the bench uses the two-run form that the specification allows beyond 30 minutes a corner. The settle run has the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, presets vp, vn and the C1 nodes at the lock point, starts 30 ps off and runs the length the model gives (0.90 to 1.01 µs). The count run is the whole transistor deck, in which the logic (through d_cosim) writes the band, trim and pump codes, raises div_en, ref_en and out_en, requests the release and opens the preset. tank_en and pump_en are still held high by the logic's wrapper from the start of the deck. Mid-way through the first reference cycle after the release the deck stops and the off-chip reference takes a phase step, so that the first counted error lies 45 ps beyond the static offset of the pump run at that corner. The run then counts tank cycles in each of ten reference periods, between reference edges with each window starting mid-way between tank edges, judges the correction sign from each cycle's pump charge on the filter, and reads back every code and enable. The pump code is chosen from the gain over the trip window and the charge gain measured at the corner.
 
 ## Use
 
