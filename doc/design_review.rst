@@ -313,7 +313,7 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
    * - T11
      - A clean-clone CI run took 549 CPU-minutes of ngspice (vco 286, loop 184, model 79) and 82 minutes of wall on 8 cores, against 240 planned and a 120-minute limit. The coarse pass and the trim fit, repeated in all five runs of each corner, took 39 % and band edges 18 %. The temperature-end runs at the corner's own temperature (ff_cold at -40 °C, ss_hot at 125 °C) repeated the whole corner run, the ff_cold trim fit was refused and rerun in every ff_cold run, and the loop's band guess was one code off at ss_hot and ff_cold.
      - CI
-     - The trim and the band table come from operating points and .ac of the oscillator and segments at the corner, calibrated by one transient. Mismatch samples take band edges from .ac bit weights calibrated by transients at both Vd ends, and temperature-end runs measure trimmed KVCO alone. First guesses land where the retries landed. The loop bench reads one lock-point ramp at 50 steps a cycle with the trapezoidal correction. KLU gave the count run the same Newton iterations at tt but met a singular matrix in its operating point at ff_cold, so the whole deck stays on Sparse. The loop's band guess still misses by one code at ss_hot and ff_cold (one 30 ns ramp each), since the .ac table reads against the lock-point deck with an offset whose sign differs by corner. The CI run on a clean clone of 1f47061 took 237 CPU-minutes with both faults and 43 minutes of wall on 8 cores, against the plan's 210 for these benches and faults; the vco runs and the C2 fault are still over their lines (open, on the pending list as ci-time).
+     - The trim and the band table come from operating points and .ac of the oscillator and segments at the corner, calibrated by one transient. Mismatch samples take band edges from .ac bit weights calibrated by transients at both Vd ends, and temperature-end runs measure trimmed KVCO alone. First guesses land where the retries landed. The loop bench reads one lock-point ramp at 50 steps a cycle with the trapezoidal correction. KLU gave the count run the same Newton iterations at tt but met a singular matrix in its operating point at ff_cold, so the whole deck stays on Sparse. The loop's band guess still misses by one code at ss_hot and ff_cold (one 30 ns ramp each), since the .ac table reads against the lock-point deck with an offset whose sign differs by corner. The CI run on a clean clone of 1f47061 took 237 CPU-minutes with both faults and 43 minutes of wall on 8 cores, against the plan's 210 for these benches and faults. The vco runs and the C2 fault are still over their lines, which stays open on the pending list as ci-time.
      - The CPU of every bench run and the CI wall in the README, against 240 CPU-minutes for the whole sign-off with its faults.
    * - T12
      - Some tests could not fail for what they claimed. test_loop_model.py checked a different loop against a constant, a relock test passed when relock gave up, the jitter test's 10 to 200 fs and the relock test's 0.3 to 2 µs could not catch a factor of 2, and the sign test used ±60 ps only.
