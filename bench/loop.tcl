@@ -199,19 +199,10 @@ proc loop::lock_point {name vdd trim band steps from to hold ramp cycles} {
     sim::python lock.py lockpoint $data [loop::target] $hold $cycles
 }
 
-# zero of the pump's net charge against phase offset, from a run of model::pump_run
-proc loop::static_offset {run} {
-    set stream [open [file join $sim::dir $run.log]]
-    set text [read $stream]
-    close $stream
-    set values [sim::values $text {^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)}]
-    set up {}
-    set down {}
-    for {set index 0} {$index < [llength $model::offsets]} {incr index} {
-        lappend up [sim::value $values qp_$index $run]
-        lappend down [sim::value $values qn_$index $run]
-    }
-    set found [sim::python lock.py offset [join $model::offsets ,] [join $up ,] [join $down ,]]
+# zero of the pump's net charge against phase offset, from the charges of a model::pump_run
+proc loop::static_offset {pump run} {
+    set found [sim::python lock.py offset [join $model::offsets ,] \
+        [join [dict get $pump charges_p] ,] [join [dict get $pump charges_n] ,]]
     sim::value $found static_offset_ps $run
 }
 
@@ -579,7 +570,7 @@ proc loop::main {} {
         [expr {[dict get $pumps 3 icp] * 1e6}] $ratio [expr {$icp * 1e6}] $code $code $vd]
     sim::figure pump_code $code %d
     sim::figure pump_charge_gain_ua [expr {$icp * 1e6}]
-    set offset [expr {[loop::static_offset pump_$code] * 1e-12}]
+    set offset [expr {[loop::static_offset [dict get $pumps $code] pump_$code] * 1e-12}]
     puts "static offset from the net charge of the run pump_$code at -20, 0 and +20 ps (schematic)"
     sim::figure static_offset_ps [expr {$offset * 1e12}] %.3f
 

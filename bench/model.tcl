@@ -209,9 +209,15 @@ proc model::pump_run {name code vd {temp ""} {gain_only 0}} {
     if {$width <= 0} {
         error "the run $name measured no up pulse at zero offset"
     }
+    set charges_p {}
+    set charges_n {}
+    for {set index 0} {$index < [llength $offsets]} {incr index} {
+        lappend charges_p [sim::value $values qp_$index $name]
+        lappend charges_n [sim::value $values qn_$index $name]
+    }
     dict create icp [expr {($gain_p + $gain_n) / 2}] gain_p $gain_p gain_n $gain_n reset $width \
         leak_vp [sim::value $values leak_vp_a $name] leak_vn [sim::value $values leak_vn_a $name] \
-        preset_vd [sim::value $values preset_vd $name]
+        preset_vd [sim::value $values preset_vd $name] charges_p $charges_p charges_n $charges_n
 }
 
 # first feedback edge after the counter's release from a tank-like source, at each tank phase;
