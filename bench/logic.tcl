@@ -84,19 +84,58 @@ proc logic::main {} {
     puts "cpu: [join $parts {, }], wall [expr {([clock milliseconds] - $start) / 1000}] s"
 }
 
-# d_cosim library of logic/pll_cosim.sv with run asserted on clk edge release_clock
-proc logic::cosim_build {folder {release_clock 16}} {
+# d_cosim library of logic/pll_cosim.sv with run asserted on clk edge release_clock, and tank_en
+# or pump_en in from_logic driven by the sequencer from reset instead of held high by the wrapper
+proc logic::cosim_build {folder {release_clock 16} {from_logic {}}} {
     if {$release_clock < 10} {
         error "the wrapper cannot release before clk edge 10"
+    }
+    set held {tank_en pump_en}
+    set options {}
+    foreach net $from_logic {
+        if {$net ni $held} {
+            error "$net cannot come from the logic's sequencer: only tank_en and pump_en are held by the wrapper"
+        }
+    }
+    foreach net $held parameter {TANK_FROM_LOGIC PUMP_FROM_LOGIC} {
+        lappend options -G$parameter=[expr {$net in $from_logic}]
     }
     file mkdir $folder
     # vlnggen names its library after a .v source, and the sources here are .sv
     file delete -force [file join $folder .so] [file join $folder _obj_dir]
     logic::tool vlnggen $folder ngspice vlnggen -- --top-module pll_cosim -GRELEASE_CLOCK=$release_clock \
-        -Wno-fatal -Wno-DECLFILENAME {*}[sources]
+        {*}$options -Wno-fatal -Wno-DECLFILENAME {*}[sources]
     set library [file join $folder pll_cosim.so]
     file rename -force [file join $folder .so] $library
+
+    # the enables that the wrapper holds, for cosim_start
+    set kept {}
+    foreach net $held {
+        if {$net ni $from_logic} {
+            lappend kept $net
+        }
+    }
+    set stream [open [file rootname $library].held w]
+    puts $stream $kept
+    close $stream
     return $library
+}
+
+# enables held high by the wrapper of a library from cosim_build
+proc logic::held_enables {library} {
+    set path [file rootname $library].held
+    if {![file exists $path]} {
+        error "no $path beside $library"
+    }
+    set stream [open $path]
+    set held [string trim [read $stream]]
+    close $stream
+    foreach net $held {
+        if {$net ni {tank_en pump_en}} {
+            error "$path names $net, not an enable that the wrapper holds"
+        }
+    }
+    return $held
 }
 
 # nets of each port vector, in the order that the built library takes its pins
@@ -109,7 +148,7 @@ proc logic::port_order {library kind} {
     set text [read $stream]
     close $stream
     set names {
-        pins {logic_rstb clk fb hi lo up_long dn_long host_icp2 host_icp1 host_icp0 host_n31 host_track}
+        pins {logic_rstb clk fb hi lo host_icp2 host_icp1 host_icp0 host_n31 host_track}
         codes {host_band6 host_band5 host_band4 host_band3 host_band2 host_band1 host_band0
                host_dp1_5 host_dp1_4 host_dp1_3 host_dp1_2 host_dp1_1 host_dp1_0
                host_dp2_5 host_dp2_4 host_dp2_3 host_dp2_2 host_dp2_1 host_dp2_0
@@ -211,10 +250,11 @@ proc logic::cosim_lines {library vdd codes pump n31 track {nets {}} {prefix lg}}
     join $text "\n"
 }
 
-# output levels that the wrapper drives before the sequencer starts the oscillator, as in pll_cosim.sv
-proc logic::preset_levels {codes pump n31} {
-    set levels [dict create tank_en 1 div_en 0 pump_en 1 out_en 0 ref_en 0 preset 1 run 0 \
-        n31 [expr {$n31 ? 1 : 0}] locked 0 lost 0 cal_fail 0 hunt 0 busy 1]
+# output levels that the wrapper drives before the sequencer starts the oscillator, as in pll_cosim.sv,
+# with the enables in held high and the others low as the sequencer leaves them in reset
+proc logic::preset_levels {codes pump n31 {held {tank_en pump_en}}} {
+    set levels [dict create tank_en [expr {"tank_en" in $held}] div_en 0 pump_en [expr {"pump_en" in $held}] \
+        out_en 0 ref_en 0 preset 1 run 0 n31 [expr {$n31 ? 1 : 0}] locked 0 lost 0 cal_fail 0 hunt 0 busy 1]
     foreach net {icp2 icp1 icp0} level [bits $pump 3] {
         dict set levels $net [expr {$level eq "vdd"}]
     }
@@ -231,7 +271,7 @@ proc logic::preset_levels {codes pump n31} {
 # .ic terms that start every output of cosim_lines, on both sides of its 1 kOhm, at the wrapper's
 # levels before the hand-over, since d_cosim gives every output zero in the operating point
 proc logic::cosim_start {library vdd codes pump n31 {nets {}} {prefix lg}} {
-    set levels [preset_levels $codes $pump $n31]
+    set levels [preset_levels $codes $pump $n31 [held_enables $library]]
     set terms {}
     set index 0
     foreach net [port_order $library outputs] {
@@ -246,11 +286,13 @@ proc logic::cosim_start {library vdd codes pump n31 {nets {}} {prefix lg}} {
     join $terms
 }
 
-# a short deck around the library: clk and fb from pulse sources, the codes and run read back
-proc logic::cosim_demo {} {
+# a short deck around the library: clk and fb from pulse sources, the codes and run read back,
+# with the enables in from_logic driven by the sequencer
+proc logic::cosim_demo {{from_logic {}}} {
     set folder [file join [dir] cosim]
     set release_clock 12
-    set library [cosim_build $folder $release_clock]
+    set library [cosim_build $folder $release_clock $from_logic]
+    set held [held_enables $library]
     set vdd 1.2
     set period [expr {2.0 / 245.76e6}]
     set codes [dict create band 57 dp1 20 dp2 6 dn1 41 dn2 59]
@@ -271,7 +313,7 @@ proc logic::cosim_demo {} {
     puts $stream "* reset pulse at power-up, every other input low"
     puts $stream "vrstb rstbsource 0 pwl(0 $vdd 0.2n $vdd 0.25n 0 1n 0 1.05n $vdd)"
     puts $stream "rrstb rstbsource logic_rstb 1k"
-    foreach net {hi lo up_long dn_long} {
+    foreach net {hi lo} {
         puts $stream "r$net $net vss 1k"
     }
     puts $stream $lines
@@ -283,7 +325,7 @@ proc logic::cosim_demo {} {
     puts $stream "run"
     puts $stream "set wr_singlescale"
     puts $stream "set numdgt=15"
-    puts $stream "wrdata held.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(tank_en) v(pump_en) v(icp0) v(icp1) v(icp2)"
+    puts $stream "wrdata held.txt v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) [lmap net $held {string cat v($net)}] v(icp0) v(icp1) v(icp2)"
     foreach at [list 0.5e-9 [expr {$first_edge + ($release_clock + 3) * $period}]] name {band_start band_end} {
         puts $stream "let $name = 0"
         for {set bit 0} {$bit < 7} {incr bit} {
@@ -295,7 +337,7 @@ proc logic::cosim_demo {} {
     puts $stream "meas tran codes_time when v(band0)=[expr {$vdd / 2}] rise=1"
     puts $stream "meas tran run_time when v(run)=[expr {$vdd / 2}] rise=1"
     puts $stream "meas tran preset_time when v(preset)=[expr {$vdd / 2}] fall=1"
-    foreach net {div_en ref_en out_en} {
+    foreach net [concat $from_logic {div_en ref_en out_en}] {
         puts $stream "meas tran ${net}_time when v($net)=[expr {$vdd / 2}] rise=1"
     }
     puts $stream "let run_clock = floor((run_time - $first_edge) / $period) + 1"
@@ -308,7 +350,7 @@ proc logic::cosim_demo {} {
         error "ngspice reported on $deck: $line"
     }
     foreach line [split $output "\n"] {
-        if {[regexp {^\s*(band_start|band_end|run_clock|codes_time|run_time|preset_time|div_en_time|ref_en_time|out_en_time)\s*=\s*(\S+)} $line -> name value]} {
+        if {[regexp {^\s*(band_start|band_end|run_clock|codes_time|run_time|preset_time|\w+_en_time)\s*=\s*(\S+)} $line -> name value]} {
             puts "$name = $value"
         }
     }

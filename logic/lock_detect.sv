@@ -8,52 +8,46 @@ module lock_detect #(
     input  logic             enable,
     input  logic             window_done,
     input  logic [WIDTH-1:0] window_count,
-    input  logic             long_pulse,
     input  logic             hi,
     input  logic             lo,
     output logic             locked,
-    output logic             lost
+    output logic             lost,
+    output logic             counting,
+    output logic             window_checked,
+    output logic             window_exact
 );
 
     logic [2:0] good;
-    logic       window_pulse;
     logic       window_outside;
-    logic       count_wrong;
-    logic       primed;
 
-    assign count_wrong = window_count != WIDTH'(EXPECTED);
+    assign window_exact   = window_count == WIDTH'(EXPECTED);
+    assign window_checked = counting && window_done;
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
             good           <= '0;
-            window_pulse   <= 1'b0;
             window_outside <= 1'b0;
             locked         <= 1'b0;
             lost           <= 1'b0;
-            primed         <= 1'b0;
+            counting       <= 1'b0;
         end else if (!enable) begin
             good           <= '0;
-            window_pulse   <= 1'b0;
             window_outside <= 1'b0;
             locked         <= 1'b0;
             lost           <= 1'b0;
-            primed         <= 1'b0;
-        end else if (!primed) begin
+            counting       <= 1'b0;
+        end else if (!counting) begin
             // the first window opens before the counter's first edge has crossed the synchroniser
-            window_pulse   <= 1'b0;
             window_outside <= 1'b0;
-            primed         <= window_done;
+            counting       <= window_done;
         end else begin
-            if (window_done) begin
-                window_pulse   <= long_pulse;
+            if (window_done)
                 window_outside <= hi | lo;
-            end else begin
-                window_pulse   <= window_pulse | long_pulse;
+            else
                 window_outside <= window_outside | hi | lo;
-            end
 
             // a control line outside the window stops acquisition, but a held lock survives it
-            if (long_pulse || (window_done && (count_wrong || window_pulse))) begin
+            if (window_done && !window_exact) begin
                 good   <= '0;
                 locked <= 1'b0;
                 lost   <= 1'b1;

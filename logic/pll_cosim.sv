@@ -1,7 +1,10 @@
 module pll_cosim #(
-    parameter int RELEASE_CLOCK = 16
+    parameter int RELEASE_CLOCK = 16,
+    parameter bit TANK_FROM_LOGIC = 1'b0,
+    parameter bit PUMP_FROM_LOGIC = 1'b0,
+    parameter int PUMP_LEAD = 2
 ) (
-    input  logic [11:0] pins,
+    input  logic [9:0]  pins,
     input  logic [30:0] codes,
     output logic [15:0] lines,
     output logic [30:0] code_lines
@@ -15,8 +18,6 @@ module pll_cosim #(
     logic       fb;
     logic       hi;
     logic       lo;
-    logic       up_long;
-    logic       dn_long;
     logic [2:0] pump;
     logic       n31;
     logic       track;
@@ -33,24 +34,24 @@ module pll_cosim #(
     logic [2:0] icp;
     logic       logic_n31, tank_en, div_en, pump_en, out_en, ref_en, preset, run;
     logic       locked, lost, cal_fail, hunt, busy;
+    logic       tank_line, pump_line;
 
-    assign {rstb, clk, fb, hi, lo, up_long, dn_long, pump, n31, track} = pins;
+    assign {rstb, clk, fb, hi, lo, pump, n31, track} = pins;
 
     // ctrl is written first, so that the sequencer starts the divider on clk edge 3 and it has the
     // whole oscillator wait to settle; the codes follow while the lines still show the wrapper's.
-    // The pump lead spans the whole wait.
+    // A pump held on by the wrapper gets a lead that spans the whole wait, so that the sequencer's
+    // pump_en is already high at the hand-over.
     pll_logic #(
         .BIAS_WAIT(1),
         .OSC_WAIT (OSC_WAIT),
-        .PUMP_LEAD(OSC_WAIT)
+        .PUMP_LEAD(PUMP_FROM_LOGIC ? PUMP_LEAD : OSC_WAIT)
     ) u_logic (
         .clk            (clk),
         .rstb           (rstb),
         .fb             (fb),
         .hi             (hi),
         .lo             (lo),
-        .up_long        (up_long),
-        .dn_long        (dn_long),
         .host_write     (host_write),
         .host_address   (host_address),
         .host_write_data(host_write_data),
@@ -123,9 +124,9 @@ module pll_cosim #(
 
     // Until the sequencer has started the oscillator and every code is written, the codes show the
     // state that it is about to reach, so that a deck starting in the middle of the sequence sees
-    // its codes from time zero. tank_en and pump_en are held high as well, because the tank and
-    // the pump's servos take longer to start than a deck can afford; every other line comes from
-    // the sequencer from reset.
+    // its codes from time zero. Unless TANK_FROM_LOGIC or PUMP_FROM_LOGIC is set, tank_en and
+    // pump_en are held high as well, because the tank and the pump take longer to start than a
+    // deck can afford. Every other line comes from the sequencer from reset.
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb)
             handed_over <= 1'b0;
@@ -133,14 +134,17 @@ module pll_cosim #(
             handed_over <= 1'b1;
     end
 
+    assign tank_line = TANK_FROM_LOGIC || handed_over ? tank_en : 1'b1;
+    assign pump_line = PUMP_FROM_LOGIC || handed_over ? pump_en : 1'b1;
+
     always_comb begin
         if (handed_over) begin
             code_lines = {band, dac_p1, dac_p2, dac_n1, dac_n2};
-            lines      = {tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, logic_n31,
+            lines      = {tank_line, div_en, pump_line, out_en, ref_en, preset, run, icp, logic_n31,
                           locked, lost, cal_fail, hunt, busy};
         end else begin
             code_lines = codes;
-            lines      = {1'b1, div_en, 1'b1, out_en, ref_en, preset, run, pump, n31, 5'b00001};
+            lines      = {tank_line, div_en, pump_line, out_en, ref_en, preset, run, pump, n31, 5'b00001};
         end
     end
 

@@ -1,7 +1,7 @@
 module pll_logic #(
     parameter int BIAS_WAIT = 256,
     parameter int OSC_WAIT = 32,
-    parameter int PUMP_LEAD = 60,
+    parameter int PUMP_LEAD = 2,
     parameter int SEARCH_LENGTH = 2048,
     parameter int LOCK_LENGTH = 8
 ) (
@@ -10,8 +10,6 @@ module pll_logic #(
     input  logic       fb,
     input  logic       hi,
     input  logic       lo,
-    input  logic       up_long,
-    input  logic       dn_long,
 
     input  logic       host_write,
     input  logic [3:0] host_address,
@@ -55,9 +53,6 @@ module pll_logic #(
     logic [WIDTH-1:0] gray;
     logic             hi_sync;
     logic             lo_sync;
-    logic             up_seen;
-    logic             dn_seen;
-    logic             long_pulse;
 
     logic             searching;
     logic             search_go;
@@ -68,7 +63,12 @@ module pll_logic #(
     logic             search_meter_start;
     logic             active;
     logic             active_before;
+    logic             woken;
     logic             clear_flags;
+
+    logic             counting;
+    logic             window_checked;
+    logic             window_exact;
 
     logic             meter_start;
     logic             meter_done;
@@ -127,7 +127,7 @@ module pll_logic #(
 
     assign n31 = ctrl[3];
 
-    // feedback count and loop flags
+    // feedback count and window flags
     gray_counter #(.WIDTH(WIDTH)) u_counter (
         .fb  (fb),
         .rstb(rstb),
@@ -140,24 +140,6 @@ module pll_logic #(
         .d   ({hi, lo}),
         .q   ({hi_sync, lo_sync})
     );
-
-    pulse_catch u_up (
-        .clk   (clk),
-        .rstb  (rstb),
-        .enable(active),
-        .flag  (up_long),
-        .seen  (up_seen)
-    );
-
-    pulse_catch u_dn (
-        .clk   (clk),
-        .rstb  (rstb),
-        .enable(active),
-        .flag  (dn_long),
-        .seen  (dn_seen)
-    );
-
-    assign long_pulse = up_seen | dn_seen;
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb)
@@ -203,6 +185,7 @@ module pll_logic #(
         .searching      (searching),
         .search_go      (search_go),
         .active         (active),
+        .woken          (woken),
         .clear_flags    (clear_flags)
     );
 
@@ -226,31 +209,37 @@ module pll_logic #(
         .WIDTH   (WIDTH),
         .EXPECTED(2 * LOCK_LENGTH)
     ) u_lock (
-        .clk         (clk),
-        .rstb        (rstb),
-        .enable      (active),
-        .window_done (meter_done),
-        .window_count(meter_count),
-        .long_pulse  (long_pulse),
-        .hi          (hi_sync),
-        .lo          (lo_sync),
-        .locked      (locked),
-        .lost        (lost)
+        .clk           (clk),
+        .rstb          (rstb),
+        .enable        (active),
+        .window_done   (meter_done),
+        .window_count  (meter_count),
+        .hi            (hi_sync),
+        .lo            (lo_sync),
+        .locked        (locked),
+        .lost          (lost),
+        .counting      (counting),
+        .window_checked(window_checked),
+        .window_exact  (window_exact)
     );
 
     drift_tracker u_tracker (
-        .clk        (clk),
-        .rstb       (rstb),
-        .enable     (active && ctrl[2]),
-        .clear      (clear_flags),
-        .long_pulse (long_pulse),
-        .hi         (hi_sync),
-        .lo         (lo_sync),
-        .band       (band),
-        .band_write (track_band_write),
-        .band_value (track_band),
-        .end_reached(end_reached),
-        .hunt       (hunt)
+        .clk           (clk),
+        .rstb          (rstb),
+        .enable        (active && ctrl[2]),
+        .clear         (clear_flags),
+        .locked        (locked),
+        .woken         (woken),
+        .counting      (counting),
+        .window_checked(window_checked),
+        .window_exact  (window_exact),
+        .hi            (hi_sync),
+        .lo            (lo_sync),
+        .band          (band),
+        .band_write    (track_band_write),
+        .band_value    (track_band),
+        .end_reached   (end_reached),
+        .hunt          (hunt)
     );
 
     always_ff @(posedge clk or negedge rstb) begin

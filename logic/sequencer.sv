@@ -1,7 +1,7 @@
 module sequencer #(
     parameter int BIAS_WAIT = 256,
     parameter int OSC_WAIT = 32,
-    parameter int PUMP_LEAD = 60
+    parameter int PUMP_LEAD = 2
 ) (
     input  logic clk,
     input  logic rstb,
@@ -21,6 +21,7 @@ module sequencer #(
     output logic searching,
     output logic search_go,
     output logic active,
+    output logic woken,
     output logic clear_flags
 );
 
@@ -46,8 +47,8 @@ module sequencer #(
     logic        search_due;
     logic [8:0]  start_timer;
 
-    // The pump's servos take about 400 ns from en to reach their levels, so en rises the
-    // lead ahead of a release while the preset holds the lines and the PFD is in reset.
+    // pump_en rises the lead ahead of a release, while the preset holds the lines and the PFD is
+    // in reset, so that the pump delivers its full charge from the first reference cycle
     localparam int PAUSE_WAIT = PUMP_LEAD + 1;
     localparam int START_WAIT = PUMP_LEAD > OSC_WAIT ? PUMP_LEAD : OSC_WAIT;
 
@@ -133,6 +134,7 @@ module sequencer #(
             searching   <= 1'b0;
             search_go   <= 1'b0;
             active      <= 1'b0;
+            woken       <= 1'b0;
             clear_flags <= 1'b0;
         end else begin
             state       <= next;
@@ -146,6 +148,12 @@ module sequencer #(
                 calibrated <= 1'b1;
             else if (state == START && next == RELEASE)
                 calibrated <= 1'b1;
+
+            // a release straight from standby keeps the band of the last lock
+            if (state == STANDBY && next == START)
+                woken <= 1'b1;
+            else if (next == IDLE || next == SEARCH)
+                woken <= 1'b0;
 
             tank_en   <= running;
             div_en    <= running;

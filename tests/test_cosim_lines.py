@@ -8,10 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CODES = "{band 57 dp1 20 dp2 6 dn1 41 dn2 59}"
 
 
-def library(folder, outputs_first):
+def library(folder, outputs_first, held="tank_en pump_en"):
     objects = folder / "_obj_dir"
     objects.mkdir(parents=True)
-    (objects / "inputs.h").write_text("VL_DATA(12,pins,11,0)\nVL_DATA(31,codes,30,0)\n")
+    (objects / "inputs.h").write_text("VL_DATA(10,pins,9,0)\nVL_DATA(31,codes,30,0)\n")
+    (folder / "pll_cosim.held").write_text(held + "\n")
     ports = ["VL_DATA(16,lines,15,0)", "VL_DATA(31,code_lines,30,0)"]
     if not outputs_first:
         ports.reverse()
@@ -48,7 +49,7 @@ def test_preset_levels_follow_the_codes(tmp_path):
 @pytest.mark.parametrize("outputs_first", [True, False])
 def test_start_levels_match_the_bridge_nodes(tmp_path, outputs_first):
     path = library(tmp_path, outputs_first)
-    nets = "{up_long vss dn_long vss run run_net}"
+    nets = "{run run_net}"
     result = tcl(f"puts [logic::cosim_lines {path} 1.2 {CODES} 3 0 1 {nets}]\nputs START\n"
                  f"puts [logic::cosim_start {path} 1.2 {CODES} 3 0 {nets}]", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -65,6 +66,36 @@ def test_start_levels_match_the_bridge_nodes(tmp_path, outputs_first):
     assert named["preset"] == "1.2" and named["busy"] == "1.2" and named["pump_en"] == "1.2"
     first = resistors[0][0]
     assert first == ("tank_en" if outputs_first else "band6")
+
+
+def test_start_levels_of_enables_from_the_sequencer(tmp_path):
+    path = library(tmp_path, True, held="tank_en")
+    result = tcl(f"puts [logic::cosim_start {path} 1.2 {CODES} 3 0]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    start = terms(result.stdout)
+    assert start["tank_en"] == "1.2" and start["pump_en"] == "0"
+
+
+@pytest.mark.parametrize("held", [None, "pump_en div_en"])
+def test_start_needs_the_held_enables(tmp_path, held):
+    path = library(tmp_path, True, held=held or "")
+    if held is None:
+        (tmp_path / "pll_cosim.held").unlink()
+    result = tcl(f"puts [logic::cosim_start {path} 1.2 {CODES} 3 0]", tmp_path)
+    assert result.returncode != 0
+    assert ("no " if held is None else "div_en") in result.stderr
+
+
+def test_an_enable_the_wrapper_does_not_hold_is_refused(tmp_path):
+    result = tcl(f"logic::cosim_build {tmp_path}/cosim 16 {{div_en}}", tmp_path)
+    assert result.returncode != 0
+    assert "div_en" in result.stderr
+
+
+def test_wrapper_ports_name_no_long_pulse_flag():
+    text = (ROOT / "logic" / "pll_cosim.sv").read_text()
+    assert "input  logic [9:0]  pins" in text
+    assert "up_long" not in text and "dn_long" not in text
 
 
 def test_start_needs_the_library_headers(tmp_path):
