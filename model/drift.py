@@ -1,5 +1,6 @@
 """Temperature ramp with drift tracking: Vd followed analytically between band steps, cycle by cycle about each."""
 
+import bisect
 import sys
 from pathlib import Path
 
@@ -7,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from loop_model import REFERENCE_HZ, TRIPS, CycleLoop, ModelError, lost  # noqa: E402
+import loop_model  # noqa: E402
+from loop_model import COUNT_WINDOW, LOCK_WINDOWS, REFERENCE_HZ, TRIPS, CycleLoop, ModelError  # noqa: E402
 
 RATE_C_PER_S = 10.0
 COLD_C, HOT_C = -40.0, 125.0
@@ -15,6 +17,117 @@ BEFORE_S, AFTER_S = 1e-6, 5e-6
 SETTLED_S = 20e-12
 EXTEND_S = 45e-6
 STEP_LIMIT = 200
+# the lock windows start on the second clk edge of ACTIVE, 3.5 reference periods after the release
+METER_START_PERIODS = 3.5
+
+
+class TrackedLoop(CycleLoop):
+    """The cycle loop with the logic's count windows, lock rule and tracker.
+
+    There is no long-pulse flag: a window is clean when its count is exact and neither hi nor lo
+    was sampled in it, and locked asserts after four clean windows in a row and falls on a wrong
+    count. After a release the first window is discarded, and the tracker arms on locked, or after
+    a wake once hi or lo has held for START_WAIT clk cycles with every window ending in that span
+    exact. A loop started without a release is taken as locked and tracks at once.
+    """
+
+    def __init__(self, filt, icp, n, oscillator, tracker=None, **options):
+        super().__init__(filt, icp, n, oscillator, **options)
+        tracker = tracker or {"samples": loop_model.TRACK_SAMPLES, "wait": loop_model.TRACK_WAIT,
+                              "start_wait": loop_model.TRACK_START_WAIT}
+        self.track_samples = tracker["samples"]
+        self.track_wait = tracker["wait"] / loop_model.CLOCK_HZ
+        self.wake_samples = tracker["start_wait"]
+
+    def start(self, time, vd, phase_error_s=0.0, c1_vd=None, release=None, woken=False):
+        """Start half a period before a reference edge at time, fb due phase_error_s after it.
+
+        With a release time the count windows start as the logic's do after that release.
+        """
+        if release is not None and not release <= time:
+            raise ModelError(f"a release at {release} s does not come before the start at {time} s")
+        super().start(time, vd, phase_error_s, c1_vd)
+        self.woken = woken
+        self.armed = release is None
+        self.locked = release is None
+        self.lock_times = []
+        self.checked = []
+        self.good = 0
+        self.outside = 0
+        self.skip = 0 if release is None else 1
+        first = time + 0.5 * self.period if release is None else release + METER_START_PERIODS * self.period
+        self.window_end = first + COUNT_WINDOW * self.period
+        self.sample_times, self.sample_flags = [], []
+
+    def _window(self, low, high):
+        edges = bisect.bisect_right(self.fb_edges, high) - bisect.bisect_right(self.fb_edges, low)
+        first = bisect.bisect_right(self.sample_times, low)
+        last = bisect.bisect_right(self.sample_times, high)
+        return edges == COUNT_WINDOW, not any(self.sample_flags[first:last])
+
+    def _close_window(self):
+        high = self.window_end
+        exact, quiet = self._window(high - COUNT_WINDOW * self.period, high)
+        self.window_end += COUNT_WINDOW * self.period
+        if self.skip:
+            self.skip -= 1
+            return
+        self.checked.append((high, exact, quiet))
+        if not exact:
+            self.good, self.outside, self.locked = 0, 0, False
+        elif not quiet:
+            self.good = 0
+        else:
+            self.good += 1
+            if self.good >= LOCK_WINDOWS and not self.locked:
+                self.locked = True
+                self.lock_times.append(high)
+        if self.locked or (self.woken and exact and self.outside >= self.wake_samples):
+            self.armed = True
+
+    def _sample(self):
+        vd = self.vd()
+        hi, lo = vd > self.trips[1], vd < self.trips[0]
+        self.samples.append((self.t, hi, lo))
+        self.sample_times.append(self.t)
+        self.sample_flags.append(hi or lo)
+        self.outside = self.outside + 1 if hi or lo else 0
+        armed = self.armed
+        while self.window_end <= self.t:
+            self._close_window()
+        if not self.tracking or not armed or self.hold > self.t:
+            self.streak = 0
+            return
+        side = 1 if hi else -1 if lo else 0
+        if side and self.streak * side > 0:
+            self.streak += side
+        else:
+            self.streak = side
+        if abs(self.streak) >= self.track_samples:
+            # hi means too little frequency: one code down raises it
+            self.osc.band -= side
+            self.steps.append((self.t, -side))
+            self.streak = 0
+            self.hold = self.t + self.track_wait
+
+    def windows(self):
+        """(end time, exact, quiet) of each count window checked so far."""
+        return list(self.checked)
+
+
+def lost(windows):
+    """Windows that assert lost: a wrong count."""
+    return [window for window in windows if not window[1]]
+
+
+def locked_at(windows):
+    """End of the fourth clean window in a row, or None."""
+    run = 0
+    for high, exact, quiet in windows:
+        run = run + 1 if exact and quiet else 0
+        if run >= LOCK_WINDOWS:
+            return high
+    return None
 
 
 def start_band(osc, target, temp, centre=-0.4):
@@ -49,8 +162,8 @@ def next_trip(osc, target, band, time, stop, trips=TRIPS, rate=RATE_C_PER_S, col
 def segment(osc, filt, icp, n, target, at, reset_s, trips, rate, cold, fref, before, after):
     """Cycle-by-cycle run from before ahead of the trip time at to after past the first step."""
     start = at - before
-    loop = CycleLoop(filt, icp, n, osc, temp=lambda t: cold + rate * (start + t), fref=fref,
-                     reset_s=reset_s, trips=trips)
+    loop = TrackedLoop(filt, icp, n, osc, temp=lambda t: cold + rate * (start + t), fref=fref,
+                       reset_s=reset_s, trips=trips)
     vd = osc.lock_vd(target, cold + rate * start)
     loop.start(0.0, vd)
     loop.run(before + 0.5e-6)
@@ -93,8 +206,7 @@ def ramp(osc, filt, icp, n, reset_s, trips=TRIPS, rate=RATE_C_PER_S, cold=COLD_C
             raise ModelError(f"over {STEP_LIMIT} band steps: the tracker does not settle")
         band = osc.band
         loop, start = segment(osc, filt, icp, n, target, at, reset_s, trips, rate, cold, fref, before, after)
-        windows = loop.windows(0.0)
-        bad = lost(windows)
+        bad = lost(loop.windows())
         times, errors = loop.errors()
         peak = float(np.max(np.abs(errors)))
         pulse = max(abs(width) for _, width in loop.pulses) + reset_s if loop.pulses else 0.0
@@ -128,7 +240,7 @@ def cross_check(osc, filt, icp, n, reset_s, at, band, trips=TRIPS, rate=RATE_C_P
         loop.run(end + (index + 1) / fref)
         samples.append(loop.vd())
     analytic = osc.lock_vd(target, cold + rate * (start + loop.t))
-    return float(np.mean(samples) - analytic), len(lost(loop.windows(0.0)))
+    return float(np.mean(samples) - analytic), len(lost(loop.windows()))
 
 
 def worst_rate_of(osc, n, fref=REFERENCE_HZ, cold=COLD_C, hot=HOT_C):

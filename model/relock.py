@@ -8,12 +8,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from loop_model import CLOCK_HZ, REFERENCE_HZ, TRIPS, CycleLoop, ModelError, locked_at  # noqa: E402
+from drift import TrackedLoop  # noqa: E402
+from loop_model import CLOCK_HZ, REFERENCE_HZ, TRIPS, ModelError  # noqa: E402
 
 CHANGE_C = 20.0
 COLD_C, HOT_C = -40.0, 125.0
 SETTLED_S = 20e-12
 HORIZON_S = 10e-6
+STEP_LIMIT = 3
 LOGIC_TOP = Path(__file__).resolve().parents[1] / "logic" / "pll_logic.sv"
 
 
@@ -46,42 +48,55 @@ def release_delay(wait, fref=REFERENCE_HZ, clock_hz=CLOCK_HZ):
     return (wait + 1) / clock_hz + 0.5 / fref
 
 
-def relock_time(loop, release):
+def relock_time(loop):
     """From the wake request (time 0) until the error stays under 20 ps with locked asserted."""
     times, errors = loop.errors()
     outside = np.flatnonzero(np.abs(errors) >= SETTLED_S)
     if outside.size and outside[-1] == errors.size - 1:
         return None
     settled = times[outside[-1] + 1] if outside.size else times[0]
-    locked = locked_at(loop.windows(release))
-    if locked is None:
+    if not loop.locked or not loop.lock_times:
         return None
-    return float(max(settled, locked))
+    return float(max(settled, loop.lock_times[-1]))
+
+
+def steps_needed(osc, target, temp, trips=TRIPS):
+    """Band steps that bring the lock point at temp inside the trips, as the tracker takes them."""
+    band = osc.band
+    for count in range(STEP_LIMIT + 1):
+        vd = osc.lock_vd(target, temp, band)
+        if trips[0] < vd < trips[1]:
+            return count
+        # lo means too much frequency: one code up lowers it
+        band += 1 if vd <= trips[0] else -1
+    raise ModelError(f"the lock point at {temp:g} C is more than {STEP_LIMIT} band steps outside the trips")
 
 
 def case(osc, filt, icp, n, temp, edge, change, preset_vd, reset_s, leak_a, release_error_s,
          trips=TRIPS, fref=REFERENCE_HZ, horizon=HORIZON_S, release=None):
     """One start: locked at a trip edge at temp before standby, woken at temp + change.
 
-    Returns the relock time, the lock point that the change needs and the tracker's steps.
+    Returns the relock time, the lock point that the change needs, the tracker's steps and the
+    number of steps that the lock point needs.
     """
     target = n * fref
     period = 1 / fref
     osc.place(edge, target, temp)
     needed = osc.lock_vd(target, temp + change)
-    loop = CycleLoop(filt, icp, n, osc, temp=lambda t: temp + change, fref=fref, reset_s=reset_s,
-                     leak_a=leak_a, trips=trips)
+    due = steps_needed(osc, target, temp + change, trips)
+    loop = TrackedLoop(filt, icp, n, osc, temp=lambda t: temp + change, fref=fref, reset_s=reset_s,
+                       leak_a=leak_a, trips=trips)
     if release is None:
         release = release_delay(start_wait(), fref)
-    loop.start(release + period, preset_vd, release_error_s, release=release)
+    loop.start(release + period, preset_vd, release_error_s, release=release, woken=True)
     done = None
     while loop.t < horizon:
         loop.run(loop.t + 0.5e-6)
-        done = relock_time(loop, release)
+        done = relock_time(loop)
         # run on past the tracker's wait, which can end with a step after the loop has settled
         if done is not None and loop.t > max(done, loop.hold) + 0.5e-6:
             break
-    return done, needed, loop.steps
+    return done, needed, loop.steps, due
 
 
 def reported(worst):
@@ -101,22 +116,27 @@ def relock(osc, filt, icp, n, temp, preset_vd, reset_s, leak_a, release_error_s,
     """Worst relock time over both trip edges and a change each way; None if any case fails.
 
     Each case locks at a trip edge in standby and wakes after the change, so a change that
-    takes the lock point past the other side of the trip needs one band step to relock.
+    takes the lock point past the trip needs one band step to relock. A case fails when it
+    takes another number of steps than its lock point needs.
     """
     wait = start_wait()
     release = release_delay(wait, fref)
     log(f"release {release * 1e9:.1f} ns after the wake request, {wait} clk cycles in START (model)")
     if osc.band_step <= 0:
         raise ModelError(f"band step {osc.band_step} Hz is not positive")
-    worst = 0.0
+    log(f"release error {release_error_s * 1e12:+.1f} ps on the first feedback edge (release runs)")
+    worst, stepping = 0.0, 0
     for edge in trips:
         for standby, wake in temperature_pairs(temp, change):
-            done, needed, steps = case(osc, filt, icp, n, standby, edge, wake - standby, preset_vd, reset_s,
-                                       leak_a, release_error_s, trips, fref, horizon, release)
+            done, needed, steps, due = case(osc, filt, icp, n, standby, edge, wake - standby, preset_vd,
+                                            reset_s, leak_a, release_error_s, trips, fref, horizon, release)
             text = "no relock" if done is None else f"{done * 1e9:.0f} ns"
             log(f"relock from Vd {preset_vd:+.3f} V to {needed:+.3f} V (locked at {edge:+.3f} V at {standby:g} C, "
-                f"woken at {wake:g} C, {len(steps)} band steps): {text} (model)")
-            if done is None:
+                f"woken at {wake:g} C, {len(steps)} band steps, {due} needed): {text} (model)")
+            if done is None or len(steps) != due:
                 return None
+            stepping += due > 0
             worst = max(worst, done)
+    if not stepping:
+        raise ModelError("no relock case needs a band step, so the worst case has none")
     return worst

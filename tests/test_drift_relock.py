@@ -29,36 +29,52 @@ def test_hunt_needs_opposite_steps_within_64_us():
     assert drift.hunts([(0.0, 1), (30e-6, 1)]) == 0
 
 
-def test_lost_on_a_wrong_count_or_a_long_pulse():
-    windows = [(1.0, True, True, True), (2.0, False, True, True), (3.0, True, False, True), (4.0, True, True, False)]
-    assert [window[0] for window in model.lost(windows)] == [2.0, 3.0]
-    assert model.lost(list(reversed(windows)))[0][0] == 3.0
+def test_lost_on_a_wrong_count_alone():
+    windows = [(1.0, True, True), (2.0, False, True), (3.0, True, False), (4.0, False, False)]
+    assert [window[0] for window in drift.lost(windows)] == [2.0, 4.0]
+    assert drift.lost(list(reversed(windows)))[0][0] == 4.0
 
 
 def test_locked_after_four_clean_windows_in_a_row():
-    clean = (0.0, True, True, True)
-    windows = [clean] * 3 + [(0.0, True, True, False)] + [clean] * 4
+    clean = (0.0, True, True)
+    windows = [clean] * 3 + [(0.0, True, False)] + [clean] * 4
     windows = [(float(index), *window[1:]) for index, window in enumerate(windows)]
-    assert model.locked_at(windows) == 7.0
-    assert model.locked_at(windows[:7]) is None
+    assert drift.locked_at(windows) == 7.0
+    assert drift.locked_at(windows[:7]) is None
+    windows[5] = (5.0, False, True)
+    assert drift.locked_at(windows) is None
 
 
 def test_count_window_sees_a_slipped_cycle():
     # fb 2 MHz slow at the reference (60 MHz at the tank) with no pump slips a cycle every 0.5 us
     osc = model.Oscillator({27: ([-1.0, 0.0, 1.0], [TARGET - 60e6 - 35e6, TARGET - 60e6, TARGET - 60e6 + 35e6])})
-    loop = model.CycleLoop(FILTER, 1e-12, 30, osc, tracking=False)
+    loop = drift.TrackedLoop(FILTER, 1e-12, 30, osc, tracking=False)
     loop.start(0.0, 0.0)
     loop.run(1.2e-6)
-    assert model.lost(loop.windows(0.0))
+    assert drift.lost(loop.windows())
+    assert not loop.locked
 
 
 def test_clean_loop_loses_nothing():
-    loop = model.CycleLoop(FILTER, 230e-6, 30, model.linear_oscillator(35e6, 30), tracking=False)
+    loop = drift.TrackedLoop(FILTER, 230e-6, 30, model.linear_oscillator(35e6, 30), tracking=False)
     loop.start(0.0, -0.4, 20e-12)
     loop.run(2e-6)
-    windows = loop.windows(0.0)
-    assert not model.lost(windows)
-    assert model.locked_at(windows) is not None
+    windows = loop.windows()
+    assert len(windows) == int(2e-6 * model.REFERENCE_HZ / 16)
+    assert not drift.lost(windows)
+    assert drift.locked_at(windows) is not None
+
+
+def test_long_pump_pulses_alone_do_not_stop_a_lock():
+    # a leak of a quarter of the pump current holds about 1 ns of static UP, which no flag reports
+    period = 1 / model.REFERENCE_HZ
+    loop = drift.TrackedLoop(FILTER, 230e-6, 30, model.linear_oscillator(35e6, 30), leak_a=-115e-6,
+                             tracking=False)
+    loop.start(2 * period, -0.4, 0.0, release=period)
+    loop.run(4e-6)
+    widths = [abs(width) for start, width in loop.pulses if start > 3e-6]
+    assert min(widths) > 500e-12
+    assert loop.locked and not drift.lost(loop.windows())
 
 
 def test_tracker_steps_toward_the_window():
@@ -66,55 +82,75 @@ def test_tracker_steps_toward_the_window():
     osc = oscillator()
     osc.band = (osc.frequency(-0.05, 27, 0) - TARGET) / osc.band_step
     first = osc.band
-    loop = model.CycleLoop(FILTER, 230e-6, 30, osc)
+    loop = drift.TrackedLoop(FILTER, 230e-6, 30, osc)
     loop.start(0.0, -0.05)
     loop.run(0.3e-6)
     assert loop.steps and loop.steps[0][1] == -1
     assert osc.band == pytest.approx(first - 1)
 
 
-def woken(lock_vd, release_error, length=3e-6):
+def woken(lock_vd, release_error, length=3e-6, wake=True, tracker=None):
     """Loop released one period in, from the preset at -0.4 V, on a band that locks at lock_vd."""
     osc = oscillator()
     osc.band = (osc.frequency(lock_vd, 27, 0) - TARGET) / osc.band_step
     period = 1 / model.REFERENCE_HZ
-    loop = model.CycleLoop(FILTER, 230e-6, 30, osc)
-    loop.start(2 * period, -0.4, release_error, release=period)
+    loop = drift.TrackedLoop(FILTER, 230e-6, 30, osc, tracker=tracker)
+    loop.start(2 * period, -0.4, release_error, release=period, woken=wake)
     loop.run(length)
     return loop, period
 
 
-def test_tracker_waits_64_clk_after_a_release():
-    loop, release = woken(0.05, 0.0)
-    start = release + 64 / model.CLOCK_HZ
-    assert len(loop.steps) == 1 and loop.steps[0][1] == -1
-    assert start < loop.steps[0][0] < start + 9 / model.CLOCK_HZ
+def held_from(loop, flag):
+    """Time of the first sample of the flag's last unbroken run before the first step."""
+    column = 1 if flag == "hi" else 2
+    before = [sample for sample in loop.samples if not loop.steps or sample[0] < loop.steps[0][0]]
+    start = None
+    for sample in before:
+        if sample[column]:
+            start = sample[0] if start is None else start
+        else:
+            start = None
+    return start
+
+
+def test_a_start_past_the_hi_trip_steps_only_after_a_wake():
+    # past the trip locked never asserts, so a tracker that waits for it never steps
+    started, _ = woken(0.05, 0.0, wake=False)
+    assert any(hi for _, hi, _ in started.samples) and not started.lock_times
+    assert started.steps == []
+    loop, _ = woken(0.05, 0.0)
+    assert [direction for _, direction in loop.steps] == [-1]
+
+
+def test_a_woken_tracker_steps_once_hi_has_held_its_start_wait():
+    loop, _ = woken(0.05, 0.0)
+    held = held_from(loop, "hi")
+    clock = 1 / model.CLOCK_HZ
+    least = held + (model.TRACK_START_WAIT + model.TRACK_SAMPLES - 1) * clock
+    assert least - clock / 2 < loop.steps[0][0] < least + 9 * clock
 
 
 def test_tracker_steps_up_when_woken_below_the_lo_trip():
     loop, _ = woken(-0.85, 0.0)
     assert [direction for _, direction in loop.steps] == [1]
-
-
-def test_long_pulses_restart_the_start_wait():
-    quiet, _ = woken(0.05, 0.0)
-    loop, _ = woken(0.05, -1.2e-9)
-    longest = max(start + abs(width) for start, width in loop.pulses if abs(width) > 500e-12)
-    assert len(loop.steps) == 1
-    assert loop.steps[0][0] > longest + 64 / model.CLOCK_HZ
-    assert loop.steps[0][0] > quiet.steps[0][0]
+    assert not any(window[1] is False for window in loop.windows() if window[0] < loop.steps[0][0])
 
 
 @pytest.mark.parametrize("lock_vd, release_error", [(-0.2, 1.0e-9), (-0.3, 1.5e-9)])
 def test_no_step_while_the_release_transient_crosses_the_hi_trip(lock_vd, release_error):
     loop, _ = woken(lock_vd, release_error)
-    assert any(hi for _, hi, _ in loop.samples)
+    run, longest = 0, 0
+    for _, hi, _ in loop.samples:
+        run = run + 1 if hi else 0
+        longest = max(longest, run)
+    # longer than the tracker's hold, so only the start wait keeps the band
+    assert model.TRACK_SAMPLES < longest < model.TRACK_START_WAIT + model.TRACK_SAMPLES
     assert loop.steps == []
 
 
 @pytest.mark.parametrize("release", [float("nan"), 3e-9])
 def test_release_after_the_start_or_garbled_fails(release):
-    loop = model.CycleLoop(FILTER, 230e-6, 30, oscillator())
+    loop = drift.TrackedLoop(FILTER, 230e-6, 30, oscillator())
     with pytest.raises(model.ModelError):
         loop.start(2e-9, -0.4, 0.0, release=release)
 
@@ -130,7 +166,8 @@ def test_drift_ramp_with_a_small_step_holds_lock():
 
 
 def test_drift_ramp_with_a_large_step_and_a_slow_loop_loses_lock():
-    result = drift.ramp(oscillator(80e6, step=40e6), FILTER, 40e-6, 30, 110e-12, log=lambda text: None)
+    # the 40 MHz step slips a cycle at 6 uA (at 10 uA the loop holds it)
+    result = drift.ramp(oscillator(80e6, step=40e6), FILTER, 6e-6, 30, 110e-12, log=lambda text: None)
     assert result["losses"] >= 1
 
 
@@ -187,18 +224,18 @@ def linear(gain=KVCO):
 @pytest.mark.parametrize("icp", [200e-6, 50e-6])
 def test_relock_of_a_frequency_step_meets_the_continuous_loop(icp):
     # preset 0.3 V below the lock point, trips out of reach: 648 ns at 200 uA, 2017 ns at 50 uA (damping 0.5)
-    done, needed, steps = relock.case(linear(), SECOND_ORDER, icp, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)
+    done, needed, steps, due = relock.case(linear(), SECOND_ORDER, icp, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)
     start = relock.release_delay(relock.start_wait()) + 1 / model.REFERENCE_HZ
     assert needed == pytest.approx(-0.3, abs=1e-6)
-    assert steps == []
+    assert steps == [] and due == 0
     assert done - start == pytest.approx(settle_time(icp, 0.3), rel=0.03)
 
 
-def test_relock_from_the_lock_point_takes_four_count_windows():
-    # no error to settle: locked at the end of the fourth 16-cycle window from half a period after release
-    done, _, _ = relock.case(linear(), SECOND_ORDER, 200e-6, 30, 27, -0.3, 20.0, -0.3, 0.0, 0.0, 0.0, WIDE)
+def test_relock_from_the_lock_point_takes_five_count_windows():
+    # no error to settle: the windows start 3.5 periods after the release, and the first is discarded
+    done, _, _, _ = relock.case(linear(), SECOND_ORDER, 200e-6, 30, 27, -0.3, 20.0, -0.3, 0.0, 0.0, 0.0, WIDE)
     release = relock.release_delay(relock.start_wait())
-    assert done == pytest.approx(release + 64.5 / model.REFERENCE_HZ, abs=1e-12)
+    assert done == pytest.approx(release + (3.5 + 5 * 16) / model.REFERENCE_HZ, abs=1e-12)
 
 
 def test_relock_that_gives_up_is_no_figure():
@@ -221,8 +258,8 @@ def test_relock_is_the_worst_case():
 def test_relock_uses_the_charge_gain_at_the_wake_temperature():
     # a gain curve that is 200 uA at 47 C and 50 uA at 27 C relocks as 200 uA does
     curve = model.PumpGain({7.0: 350e-6, 27.0: 50e-6, 47.0: 200e-6})
-    fixed, _, _ = relock.case(linear(), SECOND_ORDER, 200e-6, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)
-    varied, _, _ = relock.case(linear(), SECOND_ORDER, curve, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)
+    fixed = relock.case(linear(), SECOND_ORDER, 200e-6, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)[0]
+    varied = relock.case(linear(), SECOND_ORDER, curve, 30, 27, -0.3, 20.0, -0.6, 0.0, 0.0, 0.0, WIDE)[0]
     assert varied == pytest.approx(fixed, abs=1e-12)
     assert curve(47.0) == pytest.approx(200e-6) and curve(7.0) == pytest.approx(350e-6)
 
@@ -245,23 +282,65 @@ def test_relock_at_the_hot_end_never_runs_past_125_c():
 
 def test_relock_past_the_hi_trip_takes_one_step_after_the_start_wait():
     # -40 ppm/C over 20 C moves the lock point from -0.12 V to +0.05 V, past the hi trip
-    done, needed, steps = relock.case(oscillator(), FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
+    done, needed, steps, due = relock.case(oscillator(), FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
     assert needed == pytest.approx(0.0485, abs=2e-3)
-    assert [direction for _, direction in steps] == [-1]
+    assert [direction for _, direction in steps] == [-1] and due == 1
     # counted from a release one reference period after the wake request
     shift = relock.release_delay(relock.start_wait()) - 1 / model.REFERENCE_HZ
     assert 0.9e-6 < done - shift < 1.5e-6
 
 
 def test_relock_waits_for_a_step_due_after_the_loop_has_settled(monkeypatch):
-    # with a 512-cycle start wait the loop asserts locked on its way past the lo trip, long before the step
+    # with a 512-cycle start wait the loop settles past the lo trip long before the step
     monkeypatch.setattr(model, "TRACK_START_WAIT", 512)
-    done, needed, steps = relock.case(oscillator(), FILTER, 400e-6, 30, 27, -0.70, -4.0, -0.4, 110e-12, 0.0,
-                                      -1.5e-9)
+    done, needed, steps, _ = relock.case(oscillator(), FILTER, 400e-6, 30, 27, -0.70, -4.0, -0.4, 110e-12, 0.0,
+                                         -1.5e-9)
     assert needed < -0.70
     assert [direction for _, direction in steps] == [1]
     assert steps[0][0] > 512 / model.CLOCK_HZ
     assert done > steps[0][0]
+
+
+def test_steps_needed_follow_the_trips():
+    osc = oscillator()
+    for lock_vd, count in ((-0.4, 0), (-0.75, 1), (0.0, 1)):
+        osc.band = (osc.frequency(lock_vd, 27, 0) - TARGET) / osc.band_step
+        assert relock.steps_needed(osc, TARGET, 27) == count, lock_vd
+    # a step moves the lock point by 12 MHz over 35 MHz/V, 0.343 V
+    osc.band = (osc.frequency(-0.95, 27, 0) - TARGET) / osc.band_step
+    assert relock.steps_needed(osc, TARGET, 27, trips=(-0.6, -0.1)) == 2
+    with pytest.raises(model.ModelError):
+        relock.steps_needed(osc, TARGET, 27, trips=(-0.01, 0.0))
+
+
+@pytest.mark.parametrize("due", [0, 2])
+def test_relock_with_a_step_count_other_than_needed_fails(monkeypatch, due):
+    seen = []
+    assert relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=seen.append) is not None
+    assert sum(", 1 needed)" in line for line in seen) == 2
+    monkeypatch.setattr(relock, "steps_needed", lambda *args: due)
+    assert relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=seen.append) is None
+
+
+def test_a_wake_past_the_trip_needs_the_wake_rule(monkeypatch):
+    # a tracker that waits for locked never steps, so the loop never relocks
+    args = (oscillator(), FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
+    assert relock.case(*args)[0] is not None
+
+    class LockedOnly(drift.TrackedLoop):
+        def start(self, *args, **options):
+            options["woken"] = False
+            super().start(*args, **options)
+
+    monkeypatch.setattr(relock, "TrackedLoop", LockedOnly)
+    done, _, steps, due = relock.case(*args, horizon=4e-6)
+    assert done is None and steps == [] and due == 1
+
+
+def test_relock_reports_the_release_error():
+    seen = []
+    relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 428e-12, log=seen.append)
+    assert any("release error +428.0 ps" in line for line in seen)
 
 
 def test_release_follows_the_sequencer():
@@ -299,8 +378,8 @@ def test_oscillator_wait_missing_or_garbled_fails(tmp_path, text):
 def test_relock_counts_the_oscillator_wait():
     # the same start released a period or the sequencer's delay after the wake request
     args = (oscillator(), FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
-    early, _, _ = relock.case(*args, release=1 / model.REFERENCE_HZ)
-    late, _, _ = relock.case(*args)
+    early = relock.case(*args, release=1 / model.REFERENCE_HZ)[0]
+    late = relock.case(*args)[0]
     shift = relock.release_delay(relock.start_wait()) - 1 / model.REFERENCE_HZ
     assert late - early == pytest.approx(shift, abs=5e-9)
 
@@ -323,25 +402,22 @@ LOGIC = Path(__file__).resolve().parents[1] / "logic"
 
 
 def test_tracker_constants_come_from_the_rtl(tmp_path):
-    assert model.tracker_constants() == {"samples": 8, "wait": 512, "start_wait": 64}
-    assert (model.TRACK_SAMPLES, model.TRACK_WAIT, model.TRACK_START_WAIT) == (8, 512, 64)
-    changed = copy_logic(tmp_path, "parameter int START_WAIT = 64", "parameter int START_WAIT = 32")
-    assert model.tracker_constants(changed)["start_wait"] == 32
+    assert model.tracker_constants() == {"samples": 8, "wait": 512, "start_wait": 32}
+    assert (model.TRACK_SAMPLES, model.TRACK_WAIT, model.TRACK_START_WAIT) == (8, 512, 32)
+    changed = copy_logic(tmp_path, "parameter int START_WAIT = 32", "parameter int START_WAIT = 16")
+    assert model.tracker_constants(changed)["start_wait"] == 16
 
 
 def test_a_shorter_start_wait_in_the_rtl_moves_the_first_step(tmp_path):
-    changed = model.tracker_constants(copy_logic(tmp_path, "parameter int START_WAIT = 64",
-                                                 "parameter int START_WAIT = 32"))
+    changed = model.tracker_constants(copy_logic(tmp_path, "parameter int START_WAIT = 32",
+                                                 "parameter int START_WAIT = 16"))
     steps = {}
     for label, tracker in (("rtl", None), ("changed", changed)):
-        osc = oscillator()
-        osc.band = (osc.frequency(0.05, 27, 0) - TARGET) / osc.band_step
-        period = 1 / model.REFERENCE_HZ
-        loop = model.CycleLoop(FILTER, 230e-6, 30, osc, tracker=tracker)
-        loop.start(2 * period, -0.4, 0.0, release=period)
-        loop.run(3e-6)
+        loop, _ = woken(0.05, 0.0, tracker=tracker)
         steps[label] = loop.steps[0][0]
-    assert steps["rtl"] - steps["changed"] == pytest.approx(32 / model.CLOCK_HZ, abs=2 / model.CLOCK_HZ)
+    # the wake rule arms at a window's end, so the step moves by whole windows
+    assert steps["rtl"] - steps["changed"] == pytest.approx(16 / model.CLOCK_HZ, abs=8.5 / model.CLOCK_HZ)
+    assert steps["rtl"] > steps["changed"]
 
 
 @pytest.mark.parametrize("old, new", [("parameter int HOLD = 8", "parameter int HOLD = x"),
@@ -406,7 +482,7 @@ def test_a_large_carry_step_shows_in_the_relock():
     results = {}
     for carry in (11.7e6, 20e6):
         osc = model.Oscillator(curves, table=bank(carry=carry), code=64)
-        done, needed, steps = relock.case(osc, FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
+        done, needed, steps, _ = relock.case(osc, FILTER, 230e-6, 30, 27, -0.12, 20.0, -0.4, 110e-12, 0.0, 0.0)
         vd_after = osc.lock_vd(TARGET, 47.0)
         results[carry] = (len(steps), osc.band, vd_after, done)
     assert results[11.7e6][:2] == (1, -1) and results[20e6][:2] == (1, -1)
