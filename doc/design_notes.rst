@@ -978,9 +978,6 @@ The logic is pll_logic (logic/pll_logic.sv and one file for each module below it
    * - hi, lo
      - in
      - window comparator outputs, clocked on clk
-   * - up_long, dn_long
-     - in
-     - flags from the loop, high while UP or DN has been on for more than about 500 ps
    * - host_write, host_address[3:0], host_write_data[7:0]
      - in
      - register write, taken on the rising edge of clk
@@ -1035,24 +1032,28 @@ Sequence
    Setting start leaves idle and clears lost, cal_fail and hunt. After 256 cycles for the bias (2.1 µs) the oscillator, divider, output buffer and reference path are enabled with the preset closed, and 32 cycles (260 ns) are given to the oscillator. With search set, run is asserted so that the counter runs, while the pump stays off and the preset closed. The search then sets the bits of band MSB first. Each trial band settles for 16 cycles and fb is counted over 2048 cycles, which is 4096 reference cycles and a target count of 4096 for either N. A count at or above the target keeps the bit, since the frequency falls with the code. The result c and the band c + 1 are counted once more and the nearer of the two is kept, which places the lock point within about half a step of the centre of the control range. The search takes nine windows (about 151 µs). run then falls for PUMP_LEAD + 1 cycles, and pump_en rises after the first of them, once refbuf's flop has put the PFD and counter back in reset. run rises again to request the release, which refbuf's flop makes on the next rising edge of ref, and on the next clk edge the preset opens. Without search, pump_en rises PUMP_LEAD cycles before the end of the oscillator wait, which is lengthened to PUMP_LEAD cycles when that is longer, and the wait leads straight to the release. pump_en is low in idle, the bias wait, the search, standby and halt. Clearing start returns to idle from any state.
 
 Pump lead (open)
-   PUMP_LEAD is 60 cycles (488 ns), so the oscillator wait before a release without search is 60 cycles as well. While en is low the pump holds its mirror gates and servo outputs at the rails, and the vn servo output (gpn) then takes about 400 ns at tt and ss_hot and 300 ns at ff_cold to come within 3 mV of its level, with the PFD in reset and the preset holding the lines. Until then the vn line takes charge of the wrong sign in every cycle. The pump is therefore enabled PUMP_LEAD cycles before run rises. The 60 cycles give about a fifth more than the 400 ns that gpn needs at ss_hot, but at a 400 ns lead the first two cycles at ss_hot were still 20 % from the charge of a pump that was on from the start, and 490 ns has not been run (see "Pump idle after enable"). Only the release cycle has run high with the preset closed and the pump on.
+   PUMP_LEAD is 2 cycles (16 ns), so a release without search follows the 32-cycle oscillator wait, 270.6 ns after a wake request. The pump is being reworked to hold its servo gates on their capacitors through standby and to deliver its charge from the first reference cycle after en, and the two cycles cover that start with the PFD in reset and the preset holding the lines. The 60 cycles used before covered a pump whose vn servo output slewed from the rail for about 400 ns (see "Pump idle after enable"). bench/pump_lead.sp has not been run with the 2-cycle lead on this branch, so the lead stays open until the reworked pump shows its charge within 5 % from the first cycle at every corner.
 
 cal_fail
    The search sets cal_fail when its final count lies more than STEP_COUNTS + 2 = 9 counts from the target (STEP_COUNTS = 7 is about 12.6 MHz at 7.37 GHz over 4096 reference cycles), or when it ends on code 0 or 127 with the target beyond. The sequence then halts with every enable low and the preset closed.
 
 Lock and loss of lock
-   Count windows of 8 cycles (16 reference cycles) run back to back from the release, sharing their end samples. The first one is discarded because it opens before the counter's first edge has crossed the synchroniser. locked is asserted after four windows in a row with exactly 16 counts, no long pulse and hi and lo low at every sample. A wrong count or a long pulse at any time clears locked and asserts lost, and lost clears when locked is asserted again. hi or lo alone does not clear a held lock, so a tracker step keeps it. Each of up_long and dn_long sets a flop on its own rising edge, because the flag can be shorter than a clk period. The flop is read through a two-flop synchroniser and cleared once seen, and both are held clear outside the locked phase.
+   Count windows of 8 cycles (16 reference cycles) run back to back from the release, sharing their end samples. The first one is discarded because it opens before the counter's first edge has crossed the synchroniser. locked is asserted after four windows in a row with exactly 16 counts and hi and lo low at every sample. A wrong count clears locked and asserts lost, and lost clears when locked is asserted again. hi or lo alone does not clear a held lock, so a tracker step keeps it.
+
+   The logic used to assert lost also on an UP or DN pulse longer than about 500 ps, flagged on up_long and dn_long by a detector beside the PFD. That detector was never built, so on transistors only the count rule acted while the model and the logic bench counted the long pulses too. The rule, its inputs and its pulse catchers were therefore removed from the logic and the model together. The logic then cannot see a static phase offset with exact counts, and locked can assert while hundreds of ps of a release error are still being pulled in. Relock is counted to a phase error under 20 ps with locked asserted, in the model and on the logic bench, for that reason.
 
 Drift tracker
-   With track set, the tracker starts 64 cycles (521 ns) after the release, and until then every long pulse starts that wait again, so the band stays put while the loop is still pulling in the phase. When hi holds for eight samples it lowers the code by one (higher frequency), when lo holds it raises it, and then it waits 512 cycles. A request past code 0 or 127 sets cal_fail and changes nothing. Two opposite steps within 7865 cycles (64.0 µs) set hunt, and the tracker makes no more steps until the next start.
+   With track set, the tracker arms when locked is asserted after a release and stays armed until the loop is stopped. When hi holds for eight samples it lowers the code by one (higher frequency), when lo holds it raises it, and then it waits 512 cycles. A request past code 0 or 127 sets cal_fail and changes nothing. Two opposite steps within 7865 cycles (64.0 µs) set hunt, and the tracker makes no more steps until the next start.
+
+   After a wake without a search the tracker also arms once hi or lo has held for START_WAIT = 32 cycles (260 ns) with every count window that ended in that time exact. A loop that cooled or warmed 20 °C in standby can need a Vd past a trip, where lo or hi never clears, so locked never asserts and a tracker armed on locked alone would never step. The held flag keeps the band through the overshoot of an acquisition, which crosses a trip for a shorter time.
 
 Standby and wake
-   Setting standby turns off the tank, divider, output buffer, reference path and pump and lowers run, while the preset stays closed and every register keeps its value. Clearing it starts the oscillator and enables the pump PUMP_LEAD cycles before the end of the wait, then requests the release without a new search, and the preset opens only on the clk edge after run rises.
+   Setting standby turns off the tank, divider, output buffer, reference path and pump and lowers run, while the preset stays closed and every register keeps its value. Clearing it starts the oscillator and enables the pump PUMP_LEAD cycles before the end of the wait, then requests the release without a new search, and the preset opens only on the clk edge after run rises. The sequencer marks such a release as a wake for the tracker (woken), and a search or a new start clears the mark.
 
 Logic bench
-   logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code times the PFD's charge gain of 2.3 (the pump runs give 2.1 to 3.0), the filter of circuits/filter.spice on each side (11.7 kΩ, 30 pF, 1.9 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), hi and lo compare Vd with -0.70 and -0.12 V on clk, and up_long or dn_long rises when the PFD has held UP or DN for 500 ps. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 10.1 to 14.5 MHz at the bands that hold the N = 30 and 31 targets. KVCO is the 40.3 MHz/V of the lock point at tt, and an assumed 33 and 28 MHz/V at ss_hot and ff_cold, where none has been measured.
+   logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code times the PFD's charge gain of 2.3 (the pump runs give 2.1 to 3.0), the filter of circuits/filter.spice on each side (11.7 kΩ, 30 pF, 1.9 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), and hi and lo compare Vd with -0.70 and -0.12 V on clk. The bench notes every PFD pulse longer than 500 ps and the phase error of every fb edge for its own checks. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 10.1 to 14.5 MHz at the bands that hold the N = 30 and 31 targets. KVCO is the 40.3 MHz/V of the lock point at tt, and an assumed 33 and 28 MHz/V at ss_hot and ff_cold, where none has been measured.
 
-   At every clk edge the bench checks that the pump is on with the preset closed only while run is low or in the release cycle, after which the preset must open, that pump_en led run by at least 49 cycles (400 ns, a lead known to fall short at ss_hot) at every release, that the pump is off with the tank off, that the preset never opens before the release, that the preset is closed while busy, that locked is never asserted within 28 cycles of a long pulse or of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of either. Every case starts with a reset, during which every output must hold its reset value. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled.
+   At every clk edge the bench checks that the pump is on with the preset closed only while run is low or in the release cycle, after which the preset must open, that pump_en led run by at least 2 cycles at every release, that the pump is off with the tank off, that the preset never opens before the release, that the preset is closed while busy, that locked is never asserted within 28 cycles of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of a slip. Every case starts with a reset, during which every output must hold its reset value. Relock in the wake cases is counted from the wake request until the phase error stays under 20 ps with locked asserted. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled. A case listed as a miss is still run, and its failures count as one miss (misses) instead of failures, while a listed miss that passes is a failure.
 
 .. list-table:: Logic bench, tclsh bench/pll.tcl logic (RTL with the loop model)
    :header-rows: 1
@@ -1074,47 +1075,74 @@ Logic bench
    * - drift past the end of the bank from band 1
      - one step to band 0, then cal_fail
    * - standby for 30 µs with a 5 MHz move of the tank, then wake
-     - preset closed through standby, codes kept, relocked 0.85 µs after wake
+     - preset closed through standby, codes kept, relocked 0.76 µs after wake
    * - wake with the lock point moved to 0.07 V past the hi trip and a release 1.39 ns early
-     - one band step down, relocked 1.77 µs after wake, Vd -0.339 V
+     - one band step down, relocked 1.21 µs after wake, Vd -0.339 V
    * - wake with the lock point 0.04 V inside the hi trip and a release 100 ps late, hi reported while the loop acquires
-     - no band step, relocked 0.99 µs after wake, Vd -0.160 V
+     - no band step, relocked 0.76 µs after wake, Vd -0.160 V
+   * - locked at Vd -0.60 V, then a wake 20 °C colder with the lock point at -0.84 V, past the lo trip and the tank's range
+     - one band step up, relocked 1.63 µs after wake, Vd -0.552 V
+   * - wake at ss_hot with a release 560 ps late, lock point -0.609 V
+     - no band step, relocked 1.21 µs after wake, lo held for 228 ns while the loop acquired
+   * - wake at tt with a release 560 ps late and the lock point 0.04 V inside the hi trip
+     - listed miss: one band step down that the lock point does not need, relocked 1.49 µs after wake, Vd -0.449 V
    * - band two codes off the target with the tracker off (slipping)
      - never locked, lost asserted
    * - pump leakage of 16 % of the pump current (about 650 ps of static UP)
-     - never locked, lost asserted, counts exact
+     - listed miss: locked with exact counts, since no long-pulse flag is left
    * - release at a random counter phase, three seeds
      - lost at first, locked 0.87 to 1.65 µs after release, no band step in the 5 µs after lock
    * - reset in the bias wait, oscillator start, search, release, acquisition, lock, standby and halt
      - reset values in each, then a clean calibration and lock
 
-The two wake cases must see hi after the release, take exactly the band steps given and relock within 2 µs of the wake request. The bench gave failures = 0 in 30 cases (tclsh bench/pll.tcl logic on this branch, with the pump lead). Copies of the logic with pump_en raised only with the preset, with pump_en also high in the search and with it also high in standby gave failures = 32, 1005903 and 18189, from the lead, release-cycle and tank-off checks. Under signoff sim (signoff/pll.toml, bench logic) the whole run took 26 s of wall time, of which the Verilator build took 20 to 23 s of CPU, the bench 1.1 to 1.6 s and the reset test 1.0 to 1.5 s.
+Every wake case must take exactly the band steps given and relock within 2 µs of the wake request, and those with a moved lock point must see hi or lo after the release. The bench gave failures = 0 and misses = 2 in 33 cases (tclsh bench/pll.tcl logic, RTL). Copies of the logic gave these failures:
+
+.. list-table:: Logic bench on broken copies of the logic
+   :header-rows: 1
+
+   * - Copy
+     - Failures
+     - Cases that failed
+   * - tracker armed on locked alone
+     - 10
+     - standby_wake_past_hi and standby_wake_past_lo, never relocked
+   * - tracker armed on exact counts after a wake, without the held flag
+     - 1
+     - standby_wake_late_release, one step up that the lock point does not need
+   * - tracker armed 64 cycles after the release, whatever the counts and flags
+     - 3
+     - standby_wake_late_release, random_phase_1 and random_phase_3
+   * - PUMP_LEAD of 1
+     - 34
+     - the lead check at every release
+   * - tests/faults/tracker_wrong_way.patch
+     - 24
+     - carry_hunt, drift_down, drift_up, tracker_end, standby_wake_past_hi and standby_wake_past_lo
+
+The late release at ss_hot leaves lo high for 228 ns, against the 32 cycles plus eight samples (325 ns) that a wake step needs, so the held flag has about 100 ns of margin on that case. A clean run took 7 s of wall time, of which the Verilator build took 4.7 s of CPU, the bench 1.2 s and the reset test 1.1 s.
 
 Reset test
    logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait, a 4-cycle oscillator wait and a 3-cycle pump lead. It asserts rstb with every other input unknown and toggles clk four times, then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
 
 d_cosim wrapper
-   logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[11:0] (logic_rstb, clk, fb, hi, lo, up_long, dn_long, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes ctrl (start and track, no search) and then the preset codes through the host port, so the sequencer starts the oscillator on clk edge 3, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening one edge later. The wrapper sets the pump lead to its whole oscillator wait, so pump_en rises with the oscillator. Until the sequencer has started the oscillator and the codes are written, the wrapper drives the codes from the preset lines and holds tank_en and pump_en high, so the codes hold from the start of a deck and the tank and the pump start from their operating points. div_en, ref_en, out_en, preset and run come from the sequencer from reset, so the first three rise on the clk edge that starts the oscillator. logic::cosim_build FOLDER RELEASE_CLOCK builds the library with ngspice vlnggen, and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net, and since up_long and dn_long have no circuit yet a deck ties them to vss there. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 and pump_en crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns) and the preset opening at 99.9 ns. No code, pump-code, tank_en or pump_en line crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0), and div_en, ref_en and out_en rose at 18.5 ns.
+   logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[9:0] (logic_rstb, clk, fb, hi, lo, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes ctrl (start and track, no search) and then the preset codes through the host port, so the sequencer starts the oscillator on clk edge 3, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening one edge later. Until the sequencer has started the oscillator and the codes are written, the wrapper drives the codes from the preset lines and holds tank_en and pump_en high, so the codes hold from the start of a deck and the tank and the pump start from their operating points. The wrapper then sets the pump lead to its whole oscillator wait, so the sequencer's pump_en is already high at the hand-over. div_en, ref_en, out_en, preset and run come from the sequencer from reset, so the first three rise on the clk edge that starts the oscillator.
+
+   With the parameter TANK_FROM_LOGIC or PUMP_FROM_LOGIC set, tank_en or pump_en comes from the sequencer from reset as well, and pump_en then leads run by the wrapper's PUMP_LEAD (2 cycles). Both are clear by default. logic::cosim_build FOLDER RELEASE_CLOCK FROM_LOGIC builds the library with ngspice vlnggen, with FROM_LOGIC a list of tank_en and pump_en (empty by default), and writes the enables that the wrapper holds into pll_cosim.held beside it, from which logic::cosim_start takes their starting levels. and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 and pump_en crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns) and the preset opening at 99.9 ns. No code, pump-code, tank_en or pump_en line crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0), and div_en, ref_en and out_en rose at 18.5 ns. The same deck built by logic::cosim_demo {tank_en pump_en} gave the same codes and times, with tank_en rising at 18.5 ns with the other enables and pump_en at 75.5 ns, two clk cycles before run.
 
 Logic fault
-   tests/faults/tracker_wrong_way.patch makes the tracker step the band the wrong way. On a patched copy of the branch tclsh bench/pll.tcl logic gave failures = 19 (carry_hunt, drift_down, drift_up, tracker_end and standby_wake_past_hi) and reset_unknowns = 0.
+   tests/faults/tracker_wrong_way.patch makes the tracker step the band the wrong way. On a patched copy of the branch tclsh bench/pll.tcl logic gave failures = 24 (carry_hunt, drift_down, drift_up, tracker_end, standby_wake_past_hi and standby_wake_past_lo) and reset_unknowns = 0.
 
 First lock window short
    In the first runs every clean acquisition asserted lost. The first window after the release counted 13 edges, because it opened before the counter's first edge had crossed the synchroniser. That window is now discarded.
-
-Long pulses carried from the search
-   The PFD runs free with the pump off during the search, so its long pulses were still in the pulse catchers when the loop was released, and lost was asserted at once. The catchers are now held clear outside the locked phase.
 
 Reset never applied in Verilator
    With a synchronised copy of rstb as the reset of the clk domain, the first reset in Verilator left band, the DAC codes, icp and preset at zero. Verilator starts every signal at zero, so the copy never saw a falling edge. Every flop is now reset by rstb itself.
 
 Tracker start after a wake
-   The tracker used to wait 512 cycles (4.2 µs) after every release. A lock point that the 20 °C change of the relock row moves past a trip point needs one band step, so relock could not come before that wait had run out. On a copy of the branch with the old tracker, standby_wake_past_hi relocked 4.86 µs after wake. The start wait is now 64 cycles and starts again on every long pulse until it has run out, which gave 1.54 µs in that case, and the model mirrors it (see "Relock missed at every corner" in the model's section).
+   The tracker used to wait 512 cycles after every release, which put relock past 4.8 µs whenever the lock point needed a step, and then 64 cycles restarted by every long pulse, which leaned on a flag that no circuit raised. A tracker armed on locked alone never steps on a wake past a trip, and one armed on exact counts alone stepped on the late release at ss_hot, so after a wake the flag must now also hold for START_WAIT cycles (see the broken copies above).
 
-   Two other starts were tried and not kept. A tracker held until two count windows in a row had the exact count and no long pulse relocked the model in at most 977 ns, but in the logic bench the random-phase releases of -1281 and -1747 ps drove Vd below -0.8 V, where the bench's tank has no more gain. The counts were clean while lo held, the band was raised and the loop locked 5.17 and 5.36 µs after release, against 0.87 and 1.06 µs before. A loop that never gets a clean count would also never get a tracker step. A fixed 64-cycle wait without the restart on long pulses still let random_phase_3 step the wrong way (locked 5.17 µs after release). The random-phase cases now check that the band stays put, and a copy without the restart fails random_phase_1 and random_phase_3. A fixed 128-cycle wait kept the random-phase cases clean but gave the model 1579 to 1632 ns at ss_hot in the cases that need a step.
-
-Unneeded step after a late release on the bench (open)
-   On the logic bench, a late release with a lock point just inside the hi trip drives Vd above 0 V, where the bench's tank has no more gain, and up to the 0.3 V limit of its filter model. Vd stays there for longer than the start wait after the last long pulse, and the tracker takes one step down that the lock point does not need. The lock point of the new band lies about 0.3 V lower, inside the window. Over lock points 0.02 to 0.12 V inside the trip and releases from -400 to +1000 ps, the step came at 400 ps late or more with the lock point 0.02 or 0.04 V inside, at 700 ps late or more with it 0.06 or 0.08 V inside, and at 400 ps early with it 0.02 V inside. With 1.39 ns late and 0.08 V inside, relock was 2.06 µs. These cases are not in the bench. Whether the circuit's tuning ends behave like the bench's is not known, because the vco bench reads Vd only from -0.76 to -0.03 V.
+Unneeded step after a large release error on the bench (open)
+   Near a trip a large release error still drives Vd past it for longer than START_WAIT and the hold, because the bench's tank has no gain beyond -0.8 and 0 V and its filter model reaches -1.1 and +0.3 V. The tracker then takes a step that the lock point does not need, and the loop relocks on the next band with its lock point about 0.3 V away, inside the window. On copies of the bench with the lock point 0.02 to 0.12 V inside a trip and release errors of -1000 to +1000 ps, hi side at tt and lo side at ss_hot, the step came at +400 ps with the lock point up to 0.08 V inside the hi trip and at +560 ps with it 0.12 V inside, and at -400 ps and earlier on the lo side. Every such case up to ±560 ps relocked within 1.40 to 1.92 µs of the wake request. The earlier tracker (64 cycles restarted by long pulses) stepped in fewer hi-side cases (at +400 ps only with 0.02 and 0.04 V inside, none with 0.12 V) and in more lo-side ones. A START_WAIT of 64 would match it on the hi side at about 260 ns more for every wake that needs a step. The counter's measured release errors run from -7 to +123 ps at tt and up to +563 ps at ss_hot, so the early cases lie outside them. standby_wake_late_near_hi stands as a listed miss. Whether the circuit's tuning ends behave like the bench's is not known, because the vco bench reads Vd only from -0.76 to -0.03 V.
 
 Icarus and SystemVerilog
    Icarus 13 rejected inside expressions and conditional expressions between enum values, so the sequencer decodes its states with plain comparisons and if statements.
@@ -1445,14 +1473,14 @@ R, C1 and C2 are read from the filter subcircuit of the run's netlist with the k
 The time-domain parts step a tri-state PFD on the ref and fb edges, so its characteristic wraps at ±2π, and drive the exact RC network with the pump current between edges. The oscillator phase is integrated on 16 steps a reference period. The logic's rules act on top of it:
 
 - The window is sampled on each rising edge of clk (122.88 MHz) against the trip points -0.70 and -0.12 V.
-- The tracker steps the band by one when hi or lo holds for eight samples, and then waits 512 clk cycles. After a release it first waits 64 clk cycles, and every long pulse starts that wait again until it has run out.
-- A count window is 16 reference cycles, closed half a period from the fb edges.
-- Lost is asserted on a wrong count or on an UP or DN pulse over 500 ps, reset pulse included.
+- The tracker steps the band by one when hi or lo holds for eight samples, and then waits 512 clk cycles. After a release it arms on locked, and after a wake also once hi or lo has held for START_WAIT clk cycles with every count window in that time exact (drift.TrackedLoop).
+- A count window is 16 reference cycles. After a release the windows start 3.5 reference periods later, on the meter's start, and the first is discarded.
+- Lost is asserted on a wrong count. There is no long-pulse rule, as in the logic.
 - Locked needs four clean windows in a row with hi and lo low, and hunt is two opposite steps within 64 µs.
 
 The drift ramp runs from -40 to 125 °C at 10 °C/s. Frequency against Vd at the N = 30 lock band is read at -40, 27 and 125 °C with the trim held and joined by a quadratic in temperature, and the band step is the coarse pass's slope at 7.3728 GHz. Vd follows the lock point analytically until it reaches a trip point, and each step is then run cycle by cycle from 1 µs before the trip to 5 µs after the step (longer if the phase error is not back under 20 ps). One segment is run on for 20 µs in the bench (500 µs in make drift) as a cross-check against the analytic lock point.
 
-Relock starts at the wake request from the preset voltages measured with the pump off and the preset closed. The loop is taken to have been locked at either trip point before standby, and the oscillator curve is taken 20 °C warmer or colder, which gives four cases of which the worst is printed. The release lands where the sequencer puts it, after one clk cycle to leave standby, the start wait, one more cycle to raise run and half a reference period to refbuf's flop, with the counter's measured release error on its first fb edge. The start wait is the longer of OSC_WAIT and PUMP_LEAD, read from the parameter defaults in logic/pll_logic.sv, so the release comes 498.5 ns after the request with the 60-cycle pump lead. The standby leakage difference of vp and vn is added as a constant current. Relock ends when the phase error stays under 20 ps with locked asserted. Each case runs on until 0.5 µs past both that time and the end of the tracker's wait, so a step that falls due after the loop has settled is still seen.
+Relock starts at the wake request from the preset voltages measured with the pump off and the preset closed. The loop is taken to have been locked at either trip point before standby, and the oscillator curve is taken 20 °C warmer or colder, which gives four cases of which the worst is printed. The release lands where the sequencer puts it, after one clk cycle to leave standby, the start wait, one more cycle to raise run and half a reference period to refbuf's flop, with the counter's measured release error on its first fb edge. The start wait is the longer of OSC_WAIT and PUMP_LEAD, read from the parameter defaults in logic/pll_logic.sv, so the release comes 270.6 ns after the request with the 32-cycle oscillator wait and the 2-cycle pump lead. The standby leakage difference of vp and vn is added as a constant current. Relock ends when the phase error stays under 20 ps with locked asserted. A case fails when the tracker takes another number of band steps than its lock point needs, and the relock fails when none of the four cases needs a step. Each case runs on until 0.5 µs past both that time and the end of the tracker's wait, so a step that falls due after the loop has settled is still seen.
 
 The run length for the loop bench is the time after which a 37 ps step (30 ps of start error against 7 ps of offset) stays under 1 ps at 0.8 times the loop gain, plus ten reference cycles. The comparison with the settle run takes the static offset from the mean of its last ten cycles and compares the rest with the model's response to the same step.
 

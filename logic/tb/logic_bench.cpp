@@ -1052,6 +1052,15 @@ int main(int argc, char **argv) {
     late.table = &ss_hot;
     late.start_error = 560e-12;
     wake_moved(late);
+
+    Wake late_near_hi;
+    late_near_hi.name = "standby_wake_late_near_hi";
+    late_near_hi.table = &tt;
+    late_near_hi.vd_wake = trip_hi - 0.04;
+    late_near_hi.start_error = 560e-12;
+    late_near_hi.flag = 1;
+    listed_miss(late_near_hi.name, "the acquisition holds hi for longer than START_WAIT and the hold, so the tracker "
+                "takes a step that the lock point does not need", [&] { wake_moved(late_near_hi); });
     never_locked("slip_off_band", tt, 2, 0.0, true);
     listed_miss("long_pulse_leak", "the logic has no long-pulse flag, so a static offset with exact counts reads locked",
                 [&] { never_locked("long_pulse_leak", tt, 0, 0.16, false); });
