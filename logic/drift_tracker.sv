@@ -45,18 +45,18 @@ module drift_tracker #(
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
-            hi_count     <= '0;
-            lo_count     <= '0;
-            wait_count   <= '0;
+            hi_count       <= '0;
+            lo_count       <= '0;
+            wait_count     <= '0;
             outside_cycles <= '0;
-            since_step   <= '0;
-            armed        <= 1'b0;
-            stepped      <= 1'b0;
-            last_down    <= 1'b0;
-            band_write   <= 1'b0;
-            band_value   <= 7'd64;
-            end_reached  <= 1'b0;
-            hunt         <= 1'b0;
+            since_step     <= '0;
+            armed          <= 1'b0;
+            stepped        <= 1'b0;
+            last_down      <= 1'b0;
+            band_write     <= 1'b0;
+            band_value     <= 7'd64;
+            end_reached    <= 1'b0;
+            hunt           <= 1'b0;
         end else begin
             band_write  <= 1'b0;
             end_reached <= 1'b0;
