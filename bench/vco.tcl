@@ -946,6 +946,83 @@ proc vco::window_from_edges {trim} {
     sim::figure window_step_ratio [sim::value $ratio window_step_ratio [dict get $figures run]]
 }
 
+# Control path of the run kvco_cm, {time vd vcm} points: a hold at vcm - 0.15 V, the common
+# mode ramped to vcm + 0.15 V at Vd = -0.4 V at the rate of the KVCO,CM row, then Vd ramped
+# from -0.5 to -0.3 V at vcm + 0.1 V and at vcm - 0.1 V at the rate of the trimmed ramp.
+proc vco::shift_path {hold vcm} {
+    set times [shift_times $hold]
+    list 0 -0.4 [expr {$vcm - 0.15}] $hold -0.4 [expr {$vcm - 0.15}] \
+        [dict get $times cm_end] -0.4 [expr {$vcm + 0.15}] \
+        [dict get $times up_start] -0.5 [expr {$vcm + 0.1}] [dict get $times up_stop] -0.3 [expr {$vcm + 0.1}] \
+        [dict get $times down_start] -0.5 [expr {$vcm - 0.1}] [dict get $times down_stop] -0.3 [expr {$vcm - 0.1}]
+}
+
+# times along shift_path; cm_low and cm_high bound the KVCO,CM row's vcm - 0.1 to vcm + 0.1 V
+proc vco::shift_times {hold} {
+    variable ramp_time
+    set cm_rate [expr {0.2 / (0.4 * $ramp_time)}]
+    set vd_rate [expr {0.8 / $ramp_time}]
+    set cm_end [expr {$hold + 0.3 / $cm_rate}]
+    set up_start [expr {$cm_end + 1.5e-9}]
+    set up_stop [expr {$up_start + 0.2 / $vd_rate}]
+    set down_start [expr {$up_stop + 3e-9}]
+    dict create cm_low [expr {$hold + 0.05 / $cm_rate}] cm_high [expr {$hold + 0.25 / $cm_rate}] \
+        cm_minus_high [expr {$hold + 0.1 / $cm_rate}] cm_plus_low [expr {$hold + 0.2 / $cm_rate}] cm_end $cm_end \
+        up_start $up_start up_stop $up_stop down_start $down_start down_stop [expr {$down_start + 0.2 / $vd_rate}] \
+        trimmed_low [expr {$hold + 0.3 / $vd_rate}] trimmed_high [expr {$hold + 0.5 / $vd_rate}]
+}
+
+# rows of a wrdata file up to a time, with the tank and one control column (1 for Vd, 2 for
+# the common mode), for the readings of one stretch of a run
+proc vco::slice {data name stop column} {
+    set path [file join $sim::dir $name.txt]
+    set input [open $data]
+    set output [open $path w]
+    while {[gets $input line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[lindex $fields 0] > $stop} {
+            break
+        }
+        puts $output [join [list {*}[lrange $fields 0 1] {*}[lrange $fields [expr {2 * $column}] [expr {2 * $column + 1}]]] " "]
+    }
+    close $input
+    close $output
+    return $path
+}
+
+# KVCO,diff over Vd -0.5 to -0.3 V and KVCO,CM about vcm - 0.1, vcm and vcm + 0.1 V, printed
+# for the reader and never judged. Each stretch is read from 0.3 ns after it starts, as the
+# rows are, and the run at vcm is the trimmed ramp over the same Vd.
+proc vco::shifted_gains {data hold times trimmed row_cm} {
+    variable period
+    set skip 0.3e-9
+    set readings {
+        cm_minus cm cm_start cm_minus_high 2
+        cm_plus cm cm_plus_low cm_end 2
+        diff_plus kvco up_start up_stop 1
+        diff_minus kvco down_start down_stop 1
+    }
+    dict set times cm_start $hold
+    foreach {name command from to column} $readings {
+        set part [slice $data kvco_cm_$name [dict get $times $to] $column]
+        set values [python $command $part --hold $hold --period $period \
+            --start [expr {[dict get $times $from] + $skip}] --cycles $period]
+        set gain($name) [expr {[sim::value $values [expr {$command eq "cm" ? "kvco_cm" : "kvco_mean"}] kvco_cm] / 1e6}]
+    }
+    set centre [python kvco [slice $trimmed kvco_trimmed_centre [dict get $times trimmed_high] 1] --hold $hold \
+        --period $period --start [expr {[dict get $times trimmed_low] + $skip}] --cycles $period]
+    set gain(diff_centre) [expr {[sim::value $centre kvco_mean kvco_trimmed] / 1e6}]
+    set gain(cm_centre) [expr {$row_cm / 1e6}]
+    puts "KVCO at three common modes (MHz/V; diff over Vd -0.5 to -0.3 V, CM over 0.1 V about vcm - 0.1 and"
+    puts "vcm + 0.1 V at Vd -0.4 V and over the row's 0.2 V about vcm; runs kvco_cm and kvco_trimmed, schematic):"
+    foreach {label diff common} {"vcm - 0.1 V" diff_minus cm_minus "vcm" diff_centre cm_centre "vcm + 0.1 V" diff_plus cm_plus} {
+        puts [format "  %-12s KVCO,diff %6.2f  KVCO,CM %6.2f" $label $gain($diff) $gain($common)]
+    }
+}
+
 # KVCO,diff, KVCO,CM, the peak ratio and the trip window at one band with the trim held;
 # returns the window's span in Hz, or nothing where KVCO was not measured. Without stretch
 # the KVCO,CM and peak-ratio runs are left out, as at a temperature end.
@@ -977,18 +1054,24 @@ proc vco::gains {trim band step_max {stretch 1}} {
         return $span
     }
 
-    # common-mode gain at Vd = -0.4 V
+    # common-mode gain at Vd = -0.4 V, then KVCO,diff at vcm + 0.1 and vcm - 0.1 V
     set vcm [vcm]
     set hold [lead]
-    set stop [expr {$hold + 0.4 * $ramp_time}]
+    set path [shift_path $hold $vcm]
+    set stop [lindex $path end-2]
     set body [fixture]
-    append body [control [list 0 -0.4 [expr {$vcm - 0.1}] $hold -0.4 [expr {$vcm - 0.1}] $stop -0.4 [expr {$vcm + 0.1}]]]
+    append body [control $path]
     append body [tank_instances $trim $band]
-    set data [transient kvco_cm $body $stop [step 8.5e9] [run_temp] "(v(vp)+v(vn))/2"]
-    set cm [python cm $data --hold $hold --period $period --start [expr {$hold + 0.3e-9}] \
-        --cycles $period --diff $mean]
+    set data [transient kvco_cm $body $stop [step 8.5e9] [run_temp] "v(vp)-v(vn) (v(vp)+v(vn))/2"]
+    set times [shift_times $hold]
+    set cm [python cm [slice $data kvco_cm_row [dict get $times cm_high] 2] --hold $hold --period $period \
+        --start [dict get $times cm_low] --cycles $period --diff $mean]
     accept "the ramp of the run kvco_cm" [sim::value $cm drift_hz kvco_cm]
     sim::figure kvco_cm_pct [sim::value $cm kvco_cm_pct kvco_cm]
+    if {[catch {shifted_gains $data $hold $times [file join $sim::dir kvco_trimmed.txt] \
+            [sim::value $cm kvco_cm kvco_cm]} refusal]} {
+        puts "KVCO at vcm - 0.1 and vcm + 0.1 V not measured: $refusal"
+    }
 
     # all four segments at one turn-on point
     variable common
