@@ -1,4 +1,4 @@
-tracking-window comparators on a slow differential ramp
+tracking-window comparators on slow differential ramps at three common modes
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -22,8 +22,9 @@ vsup vdd 0 {vdd}
 vclks clks 0 pulse(0 {vdd} 1n 100p 100p {clkper/2-100p} {clkper})
 xdrv clks clk vdd 0 driver
 
-* vd = -0.41 v, then -0.9 to 0 and back, at a common mode of vcm + cmoff (vcm as sim::vcm)
-vvd vd 0 pwl(0 -0.41 0.3u -0.41 0.31u -0.9 0.4u -0.9 2.4u 0 4.4u -0.9)
+* Vd held at -0.41 V, then down and up through the lo trip and up and down through the hi
+* trip at 0.5 mV a ns (4 mV a clk period), at a common mode of vcm + cmoff (vcm as sim::vcm)
+vvd vd 0 pwl(0 -0.41 0.2u -0.41 0.25u -0.45 1.25u -0.95 2.25u -0.45 2.3u -0.35 3.3u 0.1 4.3u -0.35)
 bvp sp 0 v={vcm+cmoff}+v(vd)/2
 bvn sn 0 v={vcm+cmoff}-v(vd)/2
 rsp sp vp 1k
@@ -41,37 +42,58 @@ chi hi 0 5f
 clo lo 0 5f
 
 .control
-tran 100p 4.4u
-let vh = v(vdd)[0]/2
-let vdiff = v(vp) - v(vn)
-meas tran t_hi_on when v(hi)=$&vh rise=1 from=0.4u
-meas tran t_lo_off when v(lo)=$&vh fall=1 from=0.4u
-meas tran t_hi_off when v(hi)=$&vh fall=1 from=2.4u
-meas tran t_lo_on when v(lo)=$&vh rise=1 from=2.4u
-meas tran vd_hi_rise find vdiff at=$&t_hi_on
-meas tran vd_lo_fall find vdiff at=$&t_lo_off
-meas tran vd_hi_fall find vdiff at=$&t_hi_off
-meas tran vd_lo_rise find vdiff at=$&t_lo_on
-meas tran vp_pin_current avg i(vip) from=97.656n to=292.968n
-meas tran vn_pin_current avg i(vin) from=97.656n to=292.968n
-meas tran supply_avg avg i(vsup) from=97.656n to=292.968n
-meas tran hi_centre find v(hi) at=0.29u
-meas tran lo_centre find v(lo) at=0.29u
-let power_uw = -supply_avg*v(vdd)[0]*1e6
-let vp_pin_na = vp_pin_current*1e9
-let vn_pin_na = vn_pin_current*1e9
-print vd_hi_rise vd_hi_fall vd_lo_fall vd_lo_rise vp_pin_na vn_pin_na power_uw hi_centre lo_centre
+set cms = ( -0.1 0 0.1 )
+set tags = ( m100 0 p100 )
+let k = 1
+foreach cm $cms
+  alterparam cmoff = $cm
+  reset
+  tran 100p 4.3u
+  let vh = v(vdd)[0]/2
+  let vdiff = v(vp) - v(vn)
+  meas tran t_lo_on when v(lo)=vh rise=1 from=0.25u
+  meas tran t_lo_off when v(lo)=vh fall=1 from=1.25u
+  meas tran t_hi_on when v(hi)=vh rise=1 from=2.3u
+  meas tran t_hi_off when v(hi)=vh fall=1 from=3.3u
+  meas tran lo_on find vdiff at=t_lo_on
+  meas tran lo_off find vdiff at=t_lo_off
+  meas tran hi_on find vdiff at=t_hi_on
+  meas tran hi_off find vdiff at=t_hi_off
+  meas tran hi_centre find v(hi) at=0.19u
+  meas tran lo_centre find v(lo) at=0.19u
+  let lo_trip = (lo_on + lo_off)/2
+  let hi_trip = (hi_on + hi_off)/2
+  let lo_split = lo_off - lo_on
+  let hi_split = hi_on - hi_off
+  set tag = $tags[$&k]
+  echo "lo_assert_cm$tag = $&lo_on"
+  echo "lo_clear_cm$tag = $&lo_off"
+  echo "hi_assert_cm$tag = $&hi_on"
+  echo "hi_clear_cm$tag = $&hi_off"
+  echo "lo_trip_cm$tag = $&lo_trip"
+  echo "hi_trip_cm$tag = $&hi_trip"
+  echo "lo_split_cm$tag = $&lo_split"
+  echo "hi_split_cm$tag = $&hi_split"
+  echo "centre_levels_cm$tag = $&hi_centre $&lo_centre"
 
-* common mode 30 mV high, rising ramp only
-alterparam cmoff = 0.03
-reset
-tran 100p 2.4u
-let vh = v(vdd)[0]/2
-let vdiff = v(vp) - v(vn)
-meas tran t_hi_on_cm when v(hi)=$&vh rise=1 from=0.4u
-meas tran t_lo_off_cm when v(lo)=$&vh fall=1 from=0.4u
-meas tran vd_hi_rise_cm30 find vdiff at=$&t_hi_on_cm
-meas tran vd_lo_fall_cm30 find vdiff at=$&t_lo_off_cm
-print vd_hi_rise_cm30 vd_lo_fall_cm30
+  * charge into the window's vp and vn pins over the clk rise (evaluate) and fall (reset) of
+  * one cycle at Vd = -0.41 V, and the supply over twelve cycles
+  if $cm = 0
+    meas tran q_vp_rise integ i(vip) from=122.6n to=126.9n
+    meas tran q_vp_fall integ i(vip) from=126.9n to=130.9n
+    meas tran q_vn_rise integ i(vin) from=122.6n to=126.9n
+    meas tran q_vn_fall integ i(vin) from=126.9n to=130.9n
+    meas tran supply_avg avg i(vsup) from=97.656n to=195.312n
+    let q_vp_rise_fc = q_vp_rise*1e15
+    let q_vp_fall_fc = q_vp_fall*1e15
+    let q_vn_rise_fc = q_vn_rise*1e15
+    let q_vn_fall_fc = q_vn_fall*1e15
+    let power_uw = -supply_avg*v(vdd)[0]*1e6
+    echo "kickback_vp_fc = $&q_vp_rise_fc $&q_vp_fall_fc"
+    echo "kickback_vn_fc = $&q_vn_rise_fc $&q_vn_fall_fc"
+    echo "power_uw = $&power_uw"
+  end
+  let k = k + 1
+end
 .endc
 .end
