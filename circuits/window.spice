@@ -1,8 +1,9 @@
-* tracking-window comparators on the differential control voltage
 .subckt window vp vn clk hi lo ibias vdd vss
 
-* bias input
-xnb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ; sinks the 20u, the comparators draw no static current
+* bias
+xnb ibias ibias vss vss sg13_lv_nmos w=4u l=1u ; sinks the 20u
+xnf vbp ibias vss vss sg13_lv_nmos w=1u l=2u ; 1/16 of ib_win into xpd
+xpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u
 
 * thresholds as fractions of vdd, 240k in all, centred on vcm = 0.47 vdd
 xr1 vdd rn_lo vss rppd w=0.5u l=111.2u b=0 m=1 ; 57k, vcm + 0.35 v at tap at 1.2 v
@@ -19,15 +20,31 @@ xc4 rp_lo vss cap_cmim w=12u l=12u m=1
 xk1 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xk2 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 
-* The pmos inputs sum vp with the upper tap against vn with the lower tap. At a common
-* mode of vcm both sides then hold the same pair of gate voltages at the trip point, so
-* the trip does not depend on the input devices' curvature. The taps scale with vdd.
-* hi, vd above -0.12 v, side two wins
+* Each line is compared with its own tap on an nmos pair of its own, and the two pairs'
+* drain currents add on fa and fb. A pair with a current-source tail answers its own input
+* difference alone, so a common-mode move shifts both pairs alike and cancels. The tails run
+* continuously, because a clocked tail dumped a charge that followed the last decision.
+* vp and the p tap reach their pair through matched pmos followers, since an nmos gate
+* cannot take vp at the lo trip (0.09 to 0.29 v at 1.14 v).
+* hi, vd above -0.12 v, fa falls first
+xfh1 vss vp h_fp h_fp sg13_lv_pmos w=4u l=0.5u ; body on source, so the shift is the same at every level
+xfh2 vss rp_hi h_ft h_ft sg13_lv_pmos w=4u l=0.5u
+xfh3 h_fp vbp vdd vdd sg13_lv_pmos w=1u l=2u ; 1.25u
+xfh4 h_ft vbp vdd vdd sg13_lv_pmos w=1u l=2u
+xfh5 h_fp vss cap_cmim w=19u l=19u m=1 ; 0.5p, small kicks so the follower does not rectify them
+xfh6 h_ft vss cap_cmim w=19u l=19u m=1
+xah1 h_fa h_fp h_sa vss sg13_lv_nmos w=2u l=0.5u
+xah2 h_fb h_ft h_sa vss sg13_lv_nmos w=2u l=0.5u
+xah3 h_sa ibias vss vss sg13_lv_nmos w=2u l=8u ; 1.25u, long so both tails hold it over 0.3 v of source level
+xbh1 h_fa rn_hi h_sb vss sg13_lv_nmos w=2u l=0.5u
+xbh2 h_fb vn h_sb vss sg13_lv_nmos w=2u l=0.5u
+xbh3 h_sb ibias vss vss sg13_lv_nmos w=2u l=8u
+xph1 h_fa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xph2 h_fb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* latch, fed from fa and fb
 xht h_ts clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xh1a h_x1 vp h_ts vdd sg13_lv_pmos w=2u l=0.3u
-xh1b h_x1 rn_hi h_ts vdd sg13_lv_pmos w=2u l=0.3u
-xh2a h_x2 rp_hi h_ts vdd sg13_lv_pmos w=2u l=0.3u
-xh2b h_x2 vn h_ts vdd sg13_lv_pmos w=2u l=0.3u
+xh1 h_x1 h_fa h_ts vdd sg13_lv_pmos w=2u l=0.3u
+xh2 h_x2 h_fb h_ts vdd sg13_lv_pmos w=2u l=0.3u
 xh3 h_o1 h_o2 h_x1 vdd sg13_lv_pmos w=1u l=0.13u
 xh4 h_o2 h_o1 h_x2 vdd sg13_lv_pmos w=1u l=0.13u
 xh5 h_o1 h_o2 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -36,23 +53,36 @@ xh7 h_o1 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xh8 h_o2 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xh9 h_x1 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xh10 h_x2 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhl1 h_la h_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xhl1 h_la h_o2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhl2 h_q h_qb h_la vdd sg13_lv_pmos w=1u l=0.13u
-xhl3 h_q h_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhl3 h_q h_o2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhl4 h_q h_qb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhl5 h_lb h_o2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xhl5 h_lb h_o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhl6 h_qb h_q h_lb vdd sg13_lv_pmos w=1u l=0.13u
-xhl7 h_qb h_o2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhl7 h_qb h_o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhl8 h_qb h_q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhl9 hi h_qb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xhl10 hi h_qb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* lo, vd below -0.70 v, side one wins
+* lo, vd below -0.70 v, fa falls first
+xfl1 vss vp l_fp l_fp sg13_lv_pmos w=1u l=2u ; larger shift brings pair a up toward pair b
+xfl2 vss rp_lo l_ft l_ft sg13_lv_pmos w=1u l=2u
+xfl3 l_fp vbp vdd vdd sg13_lv_pmos w=1u l=2u ; 1.25u
+xfl4 l_ft vbp vdd vdd sg13_lv_pmos w=1u l=2u
+xfl5 l_fp vss cap_cmim w=19u l=19u m=1 ; 0.5p
+xfl6 l_ft vss cap_cmim w=19u l=19u m=1
+xal1 l_fa l_ft l_sa vss sg13_lv_nmos w=2u l=0.5u
+xal2 l_fb l_fp l_sa vss sg13_lv_nmos w=2u l=0.5u
+xal3 l_sa ibias vss vss sg13_lv_nmos w=2u l=8u ; 1.25u
+xbl1 l_fa vn l_sb vss sg13_lv_nmos w=2u l=0.5u
+xbl2 l_fb rn_lo l_sb vss sg13_lv_nmos w=2u l=0.5u
+xbl3 l_sb ibias vss vss sg13_lv_nmos w=2u l=8u
+xpl1 l_fa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpl2 l_fb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* latch, fed from fa and fb
 xlt l_ts clkb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xl1a l_x1 vp l_ts vdd sg13_lv_pmos w=2u l=0.3u
-xl1b l_x1 rn_lo l_ts vdd sg13_lv_pmos w=2u l=0.3u
-xl2a l_x2 rp_lo l_ts vdd sg13_lv_pmos w=2u l=0.3u
-xl2b l_x2 vn l_ts vdd sg13_lv_pmos w=2u l=0.3u
+xl1 l_x1 l_fa l_ts vdd sg13_lv_pmos w=2u l=0.3u
+xl2 l_x2 l_fb l_ts vdd sg13_lv_pmos w=2u l=0.3u
 xl3 l_o1 l_o2 l_x1 vdd sg13_lv_pmos w=1u l=0.13u
 xl4 l_o2 l_o1 l_x2 vdd sg13_lv_pmos w=1u l=0.13u
 xl5 l_o1 l_o2 vss vss sg13_lv_nmos w=1u l=0.13u

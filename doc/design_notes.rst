@@ -352,7 +352,7 @@ Runt clock with cell 1 held at a1 m1 = 0 0
 Reference path, PFD, pump and window
 ------------------------------------
 
-The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. About a third of its reset pulse comes from a short rppd between the reset NAND and the reset gates. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd.
+The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. About a third of its reset pulse comes from a short rppd between the reset NAND and the reset gates. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd. Each window comparator compares vp with its low tap and vn with its high tap on two NMOS pairs with current-source tails, adds the pairs' drain currents on two nodes that are precharged while clk is low, and latches the node that falls first. vp and the low tap pass through matched PMOS followers on the way, because an NMOS gate cannot take vp at the lo trip.
 
 Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic). The pump bench drives ref through a copy of the refbuf output stage and fb through a copy of the counter output stage with its 10 fF wire (24 and 41 ps edges at tt), loads the pump with the filter, and takes ib_pump and vcm from the bias. The static phase offset is fb minus ref at the PFD pins where the net charge over five cycles is zero, fitted through offsets of about -24, -9 and +6 ps. The charge gain is the charge into each line in a reference cycle per radian of phase error, from the up/dn width difference times the code-3 current, and from the integrated charge. Each corner was run with the plain deck and the corner's model sections, supply and temperature. The pump bench was run again at tt, ss_hot and ff_cold on the committed circuits and gave the figures of the table to the digits shown. The window and bias rows were not run again.
 
@@ -696,8 +696,8 @@ Filter at half the plan's impedance
 
    The relock figures include the tracker's wait after release (see the logic's notes). drift_lock_losses stayed 0 in every case. The planted C2 slip (tests/faults/filter_c2_slip.patch, C2 drawn as a 7.5 pF C1 device) gives 38.2° at tt and 35.4° at ss_hot in the same model runs.
 
-Window trips follow vdd (open)
-   The taps are a vdd divider, so the trips scale with vdd, -0.668 and -0.112 V at ss_hot. At ff_cold the comparators add up to 25 mV of offset between the two ramp directions. The lo trip also moves by about 2 mV per mV of common mode (-0.765 V with vcm + 30 mV at tt), which matters while the common mode is not held.
+Window trips followed the common mode
+   Each comparator summed vp with one tap against vn with another on PMOS devices under a clocked tail. At the lo trip vn sits near 0.89 V at 1.14 V, where its PMOS is nearly off, so the trip followed vp alone and moved by about 2 mV of Vd per mV of common mode. bench/window.sp gave a lo trip of -0.502, -0.698 and -0.900 V and a hi trip of -0.079, -0.120 and -0.212 V at vcm - 0.1, vcm and vcm + 0.1 V at tt (run w0_tt, schematic). Each line now meets its own tap on an NMOS pair with a current-source tail, as described above, so a common-mode move reaches both pairs alike. Two first versions failed in the same bench. Tails switched by clk and long enough to hold their current left 20 to 80 mV between the ramp directions, because each clock edge released a charge that followed the last decision, so the tails run continuously. Followers loaded by 50 fF rectified the kickback, which shifted their outputs by the last decision too, so each carries 0.5 pF. Over vcm ± 0.1 V the lo trip now moves by 4, 6, 16 and 6 mV and the hi trip by 7, 5, 22 and 25 mV at tt, ss_hot, ff_cold and ss, 1.14 V, -40 °C (runs wa_CORNER, schematic). The hi comparator misses 20 mV at ff_cold, where its followed pair sits about 0.25 V above the other and the body effect gives it more gain, and at ss, 1.14 V, -40 °C, where both ends lose headroom (open). The two ramp directions of the lo trip now differ by 18 to 39 mV at 0.5 mV a ns, which is at least partly the lag of its followers (0.5 pF on about 1.25 µA). A slower ramp was not run.
 
 Pump switches miswired
    Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
