@@ -23,7 +23,7 @@ xk2 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 * Each line is compared with its own tap on an nmos pair of its own, and the two pairs'
 * drain currents add on fa and fb. A pair with a current-source tail answers its own input
 * difference alone, so a common-mode move shifts both pairs alike and cancels. The tails run
-* continuously, because a clocked tail dumped a charge that followed the last decision.
+* continuously, since clocked tails left up to 80 mV between the ramp directions.
 * vp and the p tap reach their pair through matched pmos followers, since an nmos gate
 * cannot take vp at the lo trip (0.09 to 0.29 v at 1.14 v).
 * hi, vd above -0.12 v, fa falls first
@@ -31,7 +31,7 @@ xfh1 vss vp h_fp h_fp sg13_lv_pmos w=4u l=0.5u ; body on source, so the shift is
 xfh2 vss rp_hi h_ft h_ft sg13_lv_pmos w=4u l=0.5u
 xfh3 h_fp vbp vdd vdd sg13_lv_pmos w=1u l=2u ; 1.25u
 xfh4 h_ft vbp vdd vdd sg13_lv_pmos w=1u l=2u
-xfh5 h_fp vss cap_cmim w=19u l=19u m=1 ; 0.5p, small kicks so the follower does not rectify them
+xfh5 h_fp vss cap_cmim w=19u l=19u m=1 ; 0.5p against kickback
 xfh6 h_ft vss cap_cmim w=19u l=19u m=1
 xah1 h_fa h_fp h_sa vss sg13_lv_nmos w=2u l=0.5u
 xah2 h_fb h_ft h_sa vss sg13_lv_nmos w=2u l=0.5u

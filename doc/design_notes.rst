@@ -697,7 +697,7 @@ Filter at half the plan's impedance
    The relock figures include the tracker's wait after release (see the logic's notes). drift_lock_losses stayed 0 in every case. The planted C2 slip (tests/faults/filter_c2_slip.patch, C2 drawn as a 7.5 pF C1 device) gives 38.2° at tt and 35.4° at ss_hot in the same model runs.
 
 Window trips followed the common mode
-   Each comparator summed vp with one tap against vn with another on PMOS devices under a clocked tail. At the lo trip vn sits near 0.89 V at 1.14 V, where its PMOS is nearly off, so the trip followed vp alone and moved by about 2 mV of Vd per mV of common mode. bench/window.sp gave a lo trip of -0.502, -0.698 and -0.900 V and a hi trip of -0.079, -0.120 and -0.212 V at vcm - 0.1, vcm and vcm + 0.1 V at tt (run w0_tt, schematic). Each line now meets its own tap on an NMOS pair with a current-source tail, as described above, so a common-mode move reaches both pairs alike. Two first versions failed in the same bench. Tails switched by clk and long enough to hold their current left 20 to 80 mV between the ramp directions, because each clock edge released a charge that followed the last decision, so the tails run continuously. Followers loaded by 50 fF rectified the kickback, which shifted their outputs by the last decision too, so each carries 0.5 pF. Over vcm ± 0.1 V the lo trip now moves by 4, 6, 16 and 6 mV and the hi trip by 7, 5, 22 and 25 mV at tt, ss_hot, ff_cold and ss, 1.14 V, -40 °C (runs wa_CORNER, schematic). The hi comparator misses 20 mV at ff_cold, where its followed pair sits about 0.25 V above the other and the body effect gives it more gain, and at ss, 1.14 V, -40 °C, where both ends lose headroom (open). The two ramp directions now differ by 18 to 39 mV at the lo trip and 9 to 18 mV at the hi trip at 0.5 mV a ns. Most of it is the followers' lag (0.5 pF on 1.25 µA), because the model bench's window run, which ramps at about 1.2 mV a ns, gave 60 and 41 mV at tt with the same trips to within 7 mV (hand run of model::window_run, schematic).
+   Each comparator summed vp with one tap against vn with another on PMOS devices under a clocked tail. At the lo trip vn sits near 0.89 V at 1.14 V, where its PMOS is nearly off, so the trip followed vp alone and moved by about 2 mV of Vd per mV of common mode. bench/window.sp gave a lo trip of -0.502, -0.698 and -0.900 V and a hi trip of -0.079, -0.120 and -0.212 V at vcm - 0.1, vcm and vcm + 0.1 V at tt (run w0_tt, schematic). Each line now meets its own tap on an NMOS pair with a current-source tail, as described above, so a common-mode move reaches both pairs alike. Two first versions failed in the same bench. Tails switched by clk and long enough to hold their current left 20 to 80 mV between the ramp directions, most likely because each clock edge released a charge that followed the last decision, so the tails run continuously. Over vcm ± 0.1 V the lo trip now moves by 4, 6, 16 and 6 mV and the hi trip by 7, 5, 22 and 25 mV at tt, ss_hot, ff_cold and ss, 1.14 V, -40 °C (runs wa_CORNER, schematic). The hi comparator misses 20 mV at ff_cold, where its followed pair sits about 0.25 V above the other, and at ss, 1.14 V, -40 °C, where the trip rises by 25 mV at both ends (open). Followers on both hi pairs held ff_cold within 5 mV in a shorter deck, but the vn follower ran out of headroom at vcm + 0.1 V (-0.154 V at tt), so they were not kept. The two ramp directions now differ by 18 to 39 mV at the lo trip and 9 to 18 mV at the hi trip at 0.5 mV a ns. Most of it is the followers' lag (0.5 pF on 1.25 µA), because the model bench's window run, which ramps at about 1.2 mV a ns, gave 60 and 41 mV at tt with the same trips to within 7 mV (hand run of model::window_run, schematic).
 
 Pump switches miswired
    Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
