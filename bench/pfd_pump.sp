@@ -200,6 +200,146 @@ let icp_ua = icp*1e6
 print up_width_ps dn_width_ps pfd_reset_ps width_gain icp_ua pump_charge_gain pump_charge_gain_integrated
 print spo_lo_ps spo_centre_ps spo_hi_ps power_uw
 
+* width part of each static offset, where up minus dn width crosses zero
+let spw = vector(3)
+foreach j 0 1 2
+  let a = 3*$j
+  let x0 = dt[a]
+  let x1 = dt[a+1]
+  let x2 = dt[a+2]
+  let w0 = uw[a] - dw[a]
+  let w1 = uw[a+1] - dw[a+1]
+  let w2 = uw[a+2] - dw[a+2]
+  let xm = (x0 + x1 + x2)/3
+  let ym = (w0 + w1 + w2)/3
+  let sxy = (x0 - xm)*(w0 - ym) + (x1 - xm)*(w1 - ym) + (x2 - xm)*(w2 - ym)
+  let sxx = (x0 - xm)^2 + (x1 - xm)^2 + (x2 - xm)^2
+  let slope = sxy/sxx
+  if slope <= 0
+    let failures = failures + 1
+  end
+  let spw[$j] = xm - ym/slope
+end
+let spo_width_lo_ps = spw[0]*1e12
+let spo_width_centre_ps = spw[1]*1e12
+let spo_width_hi_ps = spw[2]*1e12
+let spo_pump_lo_ps = spo_lo_ps - spo_width_lo_ps
+let spo_pump_centre_ps = spo_centre_ps - spo_width_centre_ps
+let spo_pump_hi_ps = spo_hi_ps - spo_width_hi_ps
+print spo_width_lo_ps spo_width_centre_ps spo_width_hi_ps
+print spo_pump_lo_ps spo_pump_centre_ps spo_pump_hi_ps
+
+* charge gain over +-500 ps at the centre
+* Both lines are forced through 1 ohm and the meters, to keep a 500 ps error from
+* walking them out of the window. A width left at -1 is a measure that failed.
+alterparam vdset = -0.41
+alterparam rforce = 1
+let gq = vector(7)
+let gt = vector(7)
+let gu = vector(7)
+let gd = vector(7)
+let gub = vector(7)
+let gdb = vector(7)
+let tops = vector(4)
+let runts = 0
+let m = 0
+foreach off -500e-12 -100e-12 -20e-12 0 20e-12 100e-12 500e-12
+  alterparam offset = $off
+  reset
+  tran 10p 54n
+  let vh = v(vdd)[0]/2
+  let upw = -1
+  let dnw = -1
+  let upbw = -1
+  let dnbw = -1
+  meas tran qvp integ i(vmp) from=32.552n to=52.897n
+  meas tran qvn integ i(vmn) from=32.552n to=52.897n
+  meas tran tref when v(ref)=$&vh rise=1 td=45.5n
+  meas tran tfb when v(fb)=$&vh rise=1 td=45.5n
+  meas tran upw trig v(up) val=$&vh rise=1 td=45.5n targ v(up) val=$&vh fall=1 td=45.5n
+  meas tran dnw trig v(dn) val=$&vh rise=1 td=45.5n targ v(dn) val=$&vh fall=1 td=45.5n
+  meas tran upbw trig v(upb) val=$&vh fall=1 td=45.5n targ v(upb) val=$&vh rise=1 td=45.5n
+  meas tran dnbw trig v(dnb) val=$&vh fall=1 td=45.5n targ v(dnb) val=$&vh rise=1 td=45.5n
+  if m = 3
+    meas tran up_top max v(up) from=45.5n to=48.5n
+    meas tran dn_top max v(dn) from=45.5n to=48.5n
+    meas tran upb_floor min v(upb) from=45.5n to=48.5n
+    meas tran dnb_floor min v(dnb) from=45.5n to=48.5n
+    let const.tops[0] = up_top
+    let const.tops[1] = dn_top
+    let const.tops[2] = upb_floor
+    let const.tops[3] = dnb_floor
+  end
+  if upw < 20p or upw > 1n or dnw < 20p or dnw > 1n or abs(tfb - tref - ($off)) > 100p
+    let const.failures = const.failures + 1
+  end
+  if upbw < 0 or dnbw < 0 or upbw > 1n or dnbw > 1n
+    let const.failures = const.failures + 1
+  end
+  if upbw < 20p or dnbw < 20p
+    let const.runts = const.runts + 1
+  end
+  let const.gq[m] = (qvp - qvn)/10
+  let const.gt[m] = tfb - tref
+  let const.gu[m] = upw
+  let const.gd[m] = dnw
+  let const.gub[m] = upbw
+  let const.gdb[m] = dnbw
+  let const.m = const.m + 1
+end
+setplot const
+
+* charge over icp times the offset, width gain and pump factor, each against zero offset
+let gain = vector(7)
+let wgain = vector(7)
+let bgain = vector(7)
+foreach i 0 1 2 4 5 6
+  let span = gt[$i] - gt[3]
+  let gain[$i] = (gq[$i] - gq[3])/(icp*span)
+  let wgain[$i] = ((gu[$i] - gd[$i]) - (gu[3] - gd[3]))/span
+  let bgain[$i] = ((gub[$i] - gdb[$i]) - (gub[3] - gdb[3]))/span
+  if wgain[$i] <= 0 or gain[$i] <= 0
+    let failures = failures + 1
+  end
+end
+let charge_gain_m500 = gain[0]
+let charge_gain_m100 = gain[1]
+let charge_gain_m20 = gain[2]
+let charge_gain_p20 = gain[4]
+let charge_gain_p100 = gain[5]
+let charge_gain_p500 = gain[6]
+let width_gain_m500 = wgain[0]
+let width_gain_m100 = wgain[1]
+let width_gain_m20 = wgain[2]
+let width_gain_p20 = wgain[4]
+let width_gain_p100 = wgain[5]
+let width_gain_p500 = wgain[6]
+let bar_width_gain_m500 = bgain[0]
+let bar_width_gain_m20 = bgain[2]
+let bar_width_gain_p20 = bgain[4]
+let bar_width_gain_p500 = bgain[6]
+let pump_factor_m500 = gain[0]/wgain[0]
+let pump_factor_m100 = gain[1]/wgain[1]
+let pump_factor_m20 = gain[2]/wgain[2]
+let pump_factor_p20 = gain[4]/wgain[4]
+let pump_factor_p100 = gain[5]/wgain[5]
+let pump_factor_p500 = gain[6]/wgain[6]
+let held_reset_ps = (gu[3] + gd[3])/2*1e12
+let held_reset_bar_ps = (gub[3] + gdb[3])/2*1e12
+let held_zero_charge_fc = gq[3]*1e15
+let up_top_v = tops[0]
+let dn_top_v = tops[1]
+let upb_floor_v = tops[2]
+let dnb_floor_v = tops[3]
+let runt_bar_pulses = runts
+print charge_gain_m500 charge_gain_m100 charge_gain_m20 charge_gain_p20 charge_gain_p100 charge_gain_p500
+print width_gain_m500 width_gain_m100 width_gain_m20 width_gain_p20 width_gain_p100 width_gain_p500
+print pump_factor_m500 pump_factor_m100 pump_factor_m20 pump_factor_p20 pump_factor_p100 pump_factor_p500
+print bar_width_gain_m500 bar_width_gain_m20 bar_width_gain_p20 bar_width_gain_p500
+print held_reset_ps held_reset_bar_ps held_zero_charge_fc
+print up_top_v dn_top_v upb_floor_v dnb_floor_v runt_bar_pulses
+alterparam rforce = 1e12
+
 * common-mode hold, started 30 mV high at the centre with no offset
 alterparam vdset = -0.41
 alterparam offset = 0
