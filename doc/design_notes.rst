@@ -503,47 +503,9 @@ Static offset at ss_hot (open)
    At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced. With the rail-to-rail PFD of the note below, the offset at Vd = -0.70 / -0.41 / -0.12 V was -5.7 / -5.2 / -6.1 ps at ss_hot and -1.9 / -3.5 / -1.1 ps at ff_cold, but 13.4 / -1.5 / 5.4 ps at tt (bench/pfd_pump.sp, schematic). At Vd = -0.70 V vp sits at 0.21 V and vn at 0.91 V, so the two switches that an up pulse closes (the PMOS source on vp and the NMOS sink on vn) have the least gate drive. This points at the pump's switches rather than the PFD. It has not been run further.
 
 PFD gain of about 2 (open)
-   The difference of the up and dn widths changes by about twice the phase offset (1.6 to 2.2 over the corners), and the charge per radian from the integrated charge is 2.11, 2.39 and 3.02 times Icp·T/2π at tt, ss_hot and ff_cold. The measurement of bench/pfd_pump.sp was checked by hand against saved edges (offset between the PFD pins, widths at vdd/2, charge a cycle over five cycles) and is right. The cause is in the PFD. Hand runs of the bench's circuit at tt with offsets of -20, 0 and +20 ps and every internal node saved show that the second TSPC stage discharged through three stacked NMOS with n1 on the upper gate. The falling source of that device pulled n1 from 1.3 to 0.7 V through its gate, so n2 fell over about 150 ps and was cleared by the reset before it reached ground. The pulse at n2 was a triangle, and every stage after it cut the triangle at a level that it only partly reached. A triangle that falls at a slope s1 and is cleared at s2 grows at a fixed level by (1 + s1/s2) times any shift of its start, which gives the gain of about 2.
+   The difference of the up and dn widths changes by 1.4 to 2.4 times a 20 ps phase offset, and the charge by 2.4 to 2.9 times Icp·Δt. The second TSPC stage discharges through three stacked NMOS with n1 on the upper gate. The falling source of that device pulls n1 down through its gate, so n2 falls over about 150 ps and is cleared by the reset before it reaches ground. The pulse at n2 is a triangle, and every stage after it cuts the triangle at a level that it only partly reaches. A triangle that falls at a slope s1 and is cleared at s2 grows at a fixed level by (1 + s1/s2) times any shift of its start, which gives the gain of about 2.
 
-   A PFD with the clock device on top of the stack, 8 µm stack devices, the reset NAND fed from inverters of its own, 4 µm and 12 µm output stages and a 150 Ω rppd on r_d lets n2 settle low in about 60 ps, and every output swings rail to rail. It gave these figures (bench/pfd_pump.sp, schematic), against the table above:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Figure
-        - tt
-        - ss_hot
-        - ff_cold
-      * - Reset pulse (ps)
-        - 112.3
-        - 152.7
-        - 85.6
-      * - Width gain
-        - 1.42
-        - 1.48
-        - 1.32
-      * - Charge per radian from the integrated charge, over Icp·T/2π
-        - 1.59
-        - 1.86
-        - 2.27
-      * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
-        - 13.4 / -1.5 / 5.4
-        - -5.7 / -5.2 / -6.1
-        - -1.9 / -3.5 / -1.1
-      * - Common-mode error 300 ns after a 30 mV step (mV)
-        - -6.5
-        - -59.7
-        - -0.8
-      * - PFD and pump power (µW)
-        - 1078
-        - 927
-        - 1303
-
-   The code currents, Icp·R and the standby leakage did not change. The reset pulse misses 150 ps at ss_hot, so this PFD was not kept. Once n2 settles, the reset loop alone sets the pulse, and its gates spread by 1.91 from ff_cold to ss_hot (74 to 141 ps without the rppd), where the 80 to 150 ps window allows 1.875. The old pulse of 89 to 139 ps was kept inside the window by the clipping itself. The 150 Ω rppd added 12 ps at both corners, and with these gates only 6 to 9.5 ps of it would meet the window, which leaves no margin for the crossings. With a 107 Ω rppd (1 µm by 0.15 µm) the pulse was 149.2 ps at ss_hot and 82.8 ps at ff_cold, inside the window by less than 1 ps at ss_hot, and the rest of the bench was not run with it. The gate part of the loop must become faster first. The figures without the rppd and with 107 Ω are hand runs of the bench's centre point.
-
-   Two parts of the gain are left in that PFD. The three output stages take about 130 ps at tt with 50 to 70 ps edges against 110 ps pulses, so a short pulse still loses more width than a long one. In hand runs at tt of an earlier step of the same PFD, 60 fF stand-ins in place of the pump gave a width gain of 1.47 against 1.37 with the pump, so the pump's load is not the cause. The pump then adds a factor of 1.1 to 1.7 between the widths and the charge, which has not been traced. Until both are mended the model must take the loop gain from the integrated charge, not from the nominal current.
-
-   A second PFD (dv3) put the reset device at the top of the second stage's stack, with the clock device below it and n1 at the bottom, so the reset pull-up charges n2 alone and not the stack's inner nodes. The gate part of the reset loop was then 10 to 15 % faster (120.3 ps at ss_hot and 66.5 ps at ff_cold with a 55 Ω rppd, runs pa_ss_hot and pa_ff_cold), and an rppd of 1 µm by 0.8 µm (about 280 Ω) brought the pulse into the window. Its clock inverters were 4 µm and its up_i and up_j stages 3 and 6 µm wide. Against the PFD in circuits/pfd.spice (bench/pfd_pump.sp, schematic, runs full_tt, full_ss_hot and full_ff_cold in build/pfd3, figures of circuits/pfd.spice in parentheses):
+   bench/pfd_pump.sp measures the gain with both lines forced to Vd = -0.41 V through 1 Ω and the meters, because at 500 ps an open line drifts by about 4 mV a cycle on its 30 pF. Each figure is taken against the zero-offset run. The width gain is the change of the up minus dn width at the switch gates per ps of offset, and the pump factor is the charge over Icp times that width change. The static offset is split the same way, into the offset at which the up and dn widths are equal and the rest, which the pump adds. Figures of circuits/pfd.spice (bench/pfd_pump.sp, schematic, runs build/final_CORNER, 261 to 299 s of CPU a corner):
 
    .. list-table::
       :header-rows: 1
@@ -552,118 +514,83 @@ PFD gain of about 2 (open)
         - tt
         - ss_hot
         - ff_cold
-      * - Reset pulse (ps)
-        - 108.6 (109.5)
-        - 146.4 (139.0)
-        - 85.0 (88.8)
-      * - Width gain
-        - 1.56 (2.00)
-        - 1.60 (2.23)
-        - 1.44 (1.60)
-      * - Charge per radian from the integrated charge, over Icp·T/2π
-        - 1.75 (2.11)
-        - 2.14 (2.39)
-        - 2.41 (3.02)
-      * - Static phase offset at Vd -0.70 / -0.41 / -0.12 V (ps)
-        - -4.6 / -2.4 / 3.8 (-3.1 / 0.5 / 2.9)
-        - -7.5 / -7.0 / -7.3 (-8.1 / -3.6 / -8.5)
-        - -3.2 / -4.9 / -2.2 (-3.2 / -3.1 / -1.2)
-      * - Common-mode error 300 ns after a 30 mV step (mV)
-        - 1.7 (-96)
-        - -59.2 (-126)
-        - -4.4 (-38)
+      * - Charge gain at -500 / -100 / -20 ps
+        - 1.41 / 1.83 / 2.84
+        - 1.47 / 2.10 / 2.73
+        - 1.40 / 1.58 / 2.73
+      * - Charge gain at +20 / +100 / +500 ps
+        - 2.50 / 1.79 / 1.18
+        - 2.85 / 2.27 / 1.26
+        - 2.41 / 1.63 / 1.14
+      * - Width gain at -500 / -100 / -20 ps
+        - 1.05 / 1.24 / 1.77
+        - 1.08 / 1.38 / 2.05
+        - 1.02 / 1.13 / 1.44
+      * - Width gain at +20 / +100 / +500 ps
+        - 1.99 / 1.23 / 1.04
+        - 2.39 / 1.52 / 1.07
+        - 1.78 / 1.17 / 1.03
+      * - Pump factor at -500 / -100 / -20 ps
+        - 1.35 / 1.48 / 1.61
+        - 1.36 / 1.52 / 1.33
+        - 1.37 / 1.41 / 1.90
+      * - Pump factor at +20 / +100 / +500 ps
+        - 1.25 / 1.46 / 1.14
+        - 1.19 / 1.49 / 1.18
+        - 1.35 / 1.39 / 1.11
+      * - Reset pulse, up and dn / upb and dnb (ps)
+        - 109.8 / 71.5
+        - 138.9 / 86.7
+        - 88.2 / 62.2
+      * - Lowest upb and dnb inside the pulse (V)
+        - 0.36 / 0.37
+        - 0.41 / 0.39
+        - 0.34 / 0.26
+      * - Static offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+        - -4.3 / -3.1 / -5.5
+        - -7.1 / -4.2 / -8.4
+        - -3.2 / -2.8 / -3.9
+      * - Width part of it (ps)
+        - -9.0 / -8.0 / -7.7
+        - -12.8 / -11.3 / -10.8
+        - -6.3 / -5.6 / -5.3
+      * - Pump part of it (ps)
+        - 4.7 / 4.9 / 2.1
+        - 5.7 / 7.1 / 2.4
+        - 3.1 / 2.8 / 1.4
       * - PFD and pump power (µW)
-        - 1079 (924)
-        - 929 (799)
-        - 1305 (1121)
+        - 931
+        - 788
+        - 1133
 
-   Other changes were tried on the way, as hand runs of the bench's centre point (Vd = -0.41 V, offsets of -15, 0 and +15 ps, schematic, run folders in build/pfd3). The reset pulse is the mean of the up and dn widths at zero offset.
+   At zero offset upb and dnb stop 0.26 to 0.41 V above ground, and at ss_hot with a 100 ps offset dnb fell below vdd/2 for 7.9 ps only (counted in runt_bar_pulses). The two halves of the static offset have opposite signs at every corner, so the measured offset hides a width mismatch of 5 to 13 ps. The PFDs of earlier rounds (the dv and pv PFDs in the history of this note) showed that with the reset device on top of the stack and its gates on a second NAND the n2 widths have a gain of 1.03 to 1.10, but the output stages of the flop that fires second have not settled when the reset reaches them, so their trailing edges move by 5 to 12 ps for a 30 ps shift. The gates of the reset loop spread by 1.83 to 1.91 from ff_cold to ss_hot, against the 1.875 that the 80 to 150 ps window allows, and no PFD of those rounds or of the next note held the pulse inside the window with margin. circuits/pfd.spice is therefore unchanged, and the model must still take the loop gain from the integrated charge.
+
+Gated PFD outputs, tried and not kept
+   Cutting every output at its last gate by one common reset signal, rather than through each flop's own n2, removes the unsettled trailing edges. In these PFDs upb is a NAND of the flop's inverted n2 and r_en (low during reset), up is a second such NAND followed by a 14 µm by 7 µm inverter, and the n2 pull-ups and rst are driven from r_en (through two more inverters in the r PFDs), so n2 is cleared no earlier than the outputs. Where the outputs settled the width gain at the switch gates was 0.95 to 1.05, and the full bench at ff_cold (k2, run k2_ff_cold) gave a charge gain of 1.07, 1.12 and 1.33 at -20, -100 and -500 ps and 1.09, 1.13 and 1.06 at +20, +100 and +500 ps. Its pump factor of 1.02 to 1.14 (1.33 at -500 ps) shows that most of the pump factor in the table above comes from the runt upb and dnb.
+
+   The reset path of these PFDs holds three or four loaded gates beyond the leading path (the both-fired NAND or NOR, the r_en driver and the reset input of the output gate), and the pulse spread with them. Hand runs of the bench's centre with the lines held (offsets 0 and +20 ps, schematic, run folders d_NAME_ff, d_NAME_tt and d_NAME_ss) gave:
 
    .. list-table::
       :header-rows: 1
 
-      * - Change from the PFD of 972a74c (runs)
-        - Reset pulse, ss_hot / ff_cold (ps)
-        - Width gain, ss_hot / ff_cold
-        - Charge over Icp·T/2π, ss_hot / ff_cold
-      * - 4 µm clock inverters, 6 µm up_j, rppd 1 µm by 0.6 µm (dv1)
-        - 160.0 / 91.1
-        - 1.46 / 1.27
-        - 1.72 / 1.95
-      * - 2 µm and 8 µm input inverters, stack of 10, 10 and 8 µm, 3 µm up_i, 4 µm up_r, 6 µm up_j (wv2, dv2)
-        - 172.5 at up / 99.6
-        - 1.17 at up / 1.10
-        - 1.11 over one cycle / 1.71
-      * - The same with 1 µm input inverters, the NAND fed from 5 µm up_i and dn_i with 1 µm PMOS, 12 µm pull-up, rppd 2 µm by 0.2 µm (dv8)
-        - 170.5 / 93.1
-        - 1.28 / 1.21
-        - 1.37 / 1.70
-      * - 8 µm clock inverters, 3, 5 and 6 µm output stages, rppd 2 µm by 0.2 µm (dv5)
-        - 153.3 / 82.9
-        - 1.38 / 1.26
-        - 1.52 / 2.02
-      * - Reset device on top of the stack, rppd 2 µm by 0.2 µm (pa, dA)
-        - 120.3 / 66.5
-        - not run / 1.70
-        - not run / 3.24
-      * - dv3
-        - 146.4 / 85.0
-        - 1.60 / 1.44
-        - 2.14 / 2.41
-      * - dv3 with 1.5 µm and 8 µm input inverters, a 10 µm stack and a 5 µm up_t (dv4)
-        - 155.6 / 90.2
-        - 1.62 / 1.48
-        - 1.78 / 2.16
-      * - dv4 with a 0.5 µm keeper on n1, gated by n2 (dv6)
-        - not run / 90.5
-        - not run / 1.49
-        - not run / 2.17
-      * - dv4 with a NAND, rppd and rst for each flop, rppd 1 µm by 1.6 µm (dv7)
-        - 174.7 / 98.7
-        - 1.38 / 1.31
-        - 1.43 / 1.94
-      * - dv7 with rppd 1 µm by 0.3 µm (dv7s)
-        - not run / 87.3
-        - not run / 1.32
-        - not run / 1.90
-      * - dv3 with the stack's top devices on a second NAND with 4 µm PMOS and no rppd (dv9)
-        - 159.3 / 88.6
-        - 1.16 / 1.10
-        - 1.36 / 1.65
-      * - dv9 with 1.5 µm PMOS and 6 µm NMOS in the first NAND and 3 µm PMOS in the second (pv10a)
-        - 159.0 / 88.0
-        - not run
-        - not run
-      * - pv10a with 6 µm up_r and dn_r (pv10b)
-        - 152.8 / 85.1
-        - not run
-        - not run
-      * - pv10b with 14 µm pull-ups (pv10d)
-        - 153.0 / not run
-        - not run
-        - not run
-      * - pv10b with 8 µm up_r and dn_r (pv10c)
-        - 145.1 / 81.5
-        - not run
-        - not run
-      * - pv10c with rppd 1 µm by 0.9 µm (dv10e)
-        - 146.4 / 82.4
-        - 1.32 / 1.19
-        - 1.76 / 2.11
+      * - PFD (runs)
+        - up width, ff_cold / tt / ss_hot (ps)
+        - upb width, ff_cold / ss_hot (ps)
+        - Width gain at up, ff_cold / ss_hot
+      * - NAND, rppd and two inverters to r_en (k2)
+        - 130 / 177 / 242
+        - 121 / 225
+        - 0.97 / not run
+      * - NOR of the two n2, rppd and one inverter, PMOS 8 µm in the output NANDs (r2)
+        - 103 / not run / 158
+        - 107 / 176
+        - 1.19 / 1.53
+      * - r2 with two more inverters in each leading path and an rppd of 0.5 µm by 3.5 µm (r4)
+        - 160 / not run / 191
+        - 138 / 153
+        - 1.05 / 1.46
 
-   The runs split what is left of the gain into three parts.
-
-   With the reset device on top, the flop that fires second takes 3 to 4 ps longer from its clock to n2 than the one that fires first (run wv4_ff_cold: refi to up_n2 36.2 ps when up fires second and 32.9 ps when it fires first), so the n2 widths alone have a gain of 1.22 to 1.35 in every such PFD. While both n2 fall, r_d, which sits behind the rppd, is pulled from 1.27 to 0.95 V through the gates of the stack's top devices, and the lower gate slows the second flop's stack. With those gates on a second NAND that has no rppd (dv9) the n2 widths have a gain of 1.03 to 1.04 and the widths at up and dn 1.10 to 1.16. A NAND, rppd and rst for each flop (dv7, dv7s), which leaves an rppd in front of those gates, and a keeper on n1 (dv6) left the gain as it was. The pulse of dv9 grew to 159.3 ps at ss_hot, most likely because the second NAND loads up_r and dn_r and r_d no longer dips ahead of the reset. Wider up_r and dn_r brought it to 145.1 ps (pv10c), but the pulse at ff_cold fell to 81.5 ps, 1.5 ps inside the window, and the wider inverters on n2 raised the width gain at ff_cold to 1.19 and the charge ratio to 2.11 (dv10e). These PFDs were found too late for runs of the whole bench. With the reset device at the bottom, the n2 widths have a gain of 1.03 to 1.10 (dv2, dv5, dv8), but the gates of the reset loop spread by 1.83 to 1.85 from ff_cold to ss_hot and are already near 85 ps at ff_cold, which leaves no room for an rppd in the 80 to 150 ps window.
-
-   The output stages lose width on the trailing edge. In run wv2_ss_hot, with n2 close to a gain of 1, the leading edges at up and dn moved by 29.6 ps for 30.1 ps at the pins, but the trailing edges moved by 5.6 ps at up and dn and by 12.0 ps at upb and dnb, because the output stages of the flop that fired second had not settled when the reset reached them. upb and dnb, whose first stage has a fanout of 3 to 4 from n2, add the most. The pump's switches follow the crossing of up and upb, whose gain lies between the two.
-
-   The pump adds a factor at ff_cold. In run w972_ff_cold (the PFD of 972a74c, offsets of -15 and +15 ps, one cycle integrated) the up and upb crossing had a gain of 1.39, and the charge into vp moved by 12.2 fC, against 11.1 fC from that width and the code-3 current, while the charge into vn moved by 27.9 fC. The vn-side dummy node dnd sat 20 mV above vn at -15 ps and 60 to 100 mV below it at +15 ps, because vn ran from its start at 0.80 V to 0.85 V and 0.74 V in the 47 ns before the measurement and the dummy did not follow. Each switch between dnd and vn then moves charge between the large source and sink nodes and vn. Over the runs above the charge ratio at ff_cold is 1.4 to 1.7 times the width gain, against 1.1 at tt. This part lies in the pump and in the bench's open lines, and it was not run further.
-
-   With dv3 the reset pulse was 143.3 ps with ss devices at 1.14 V and -40 °C and 103.9 ps with ff devices at 1.14 V and 125 °C, typical passives (hand runs of the bench's centre point, runs cross_ss_cold and cross_ff_hot). Its power was 130 to 185 µW above that of circuits/pfd.spice, most likely because every output swings rail to rail through larger stages, and the static offset at ss_hot stayed near -7 ps.
-
-   The model bench was run once with dv3 at ss_hot (signoff sim, build/signoff-pfd3). It measured a charge gain of 475.0 µA at code 3, 2.11 times the nominal current (run pump_3), chose code 0, and then stopped, because ngspice printed a singular-matrix warning at node n.xfilter.xrn.nr1#i2 in an operating point of run pump_0, which the bench takes as a failure. No bandwidth or phase margin was printed. The same pump_0 deck run by hand with the PFD of circuits/pfd.spice in place of dv3 (build/pfd3/pump0_old) gave no such warning. The cause in dv3 has not been traced, so dv3 was not kept, and circuits/pfd.spice is unchanged.
-
-   Still open: the charge ratio, which no PFD of this round brought under 1.36 at ss_hot and 1.65 at ff_cold, the static offset at ss_hot, the power of the rail-to-rail PFDs and the operating-point warning of dv3. The next step is dv9's second NAND with a reset loop fast enough to keep a few ps of margin at both ends of the window, and a vn-side dummy in the pump that follows vn.
+   The ratio from ff_cold to ss_hot ran from 1.86 (k2) down to 1.11 (upb of r4), but r4's pulses were too long and its upb only reached 0.10 V at ss_hot. In the full bench at tt, k2 put -167 fC a cycle into the lines at zero offset and gave a static offset of about 600 ps (run k2_tt), which was not traced. A reset path whose delay is mostly an RC behind a strong both-fired gate, with the leading path lengthened by matching gates, is the step left to try.
 
 Filter at half the plan's impedance
    Even at pump code 0 the PFD's charge gain put the closed-loop bandwidth at 5.2 to 6.7 MHz, over the 4 MHz allowed, and the phase margin at ss_hot at 49.4°. Two rounds of PFD repairs (see "PFD gain of about 2") left the gain at 1.6 to 2.4 with the reset pulse still inside its window, so the filter was scaled instead. Halving R and doubling C1 and C2 keeps every pole and zero where it was and halves the loop gain, which brings the loop back to the plan's at the codes the bench picks. Each side now has an 11.7 kΩ rppd, four 7.5 pF cap_cmim devices for C1 (30 pF) and 1.9 pF for C2. The cost is about 20,000 µm² more of MIM and a settle run about 40 % longer.
