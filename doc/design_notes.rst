@@ -566,7 +566,7 @@ PFD gain of about 2 (open)
    At zero offset upb and dnb stop 0.26 to 0.41 V above ground, and at ss_hot with a 100 ps offset dnb fell below vdd/2 for 7.9 ps only (counted in runt_bar_pulses). The two halves of the static offset have opposite signs at every corner, so the measured offset hides a width mismatch of 5 to 13 ps. The PFDs of earlier rounds (the dv and pv PFDs in the history of this note) showed that with the reset device on top of the stack and its gates on a second NAND the n2 widths have a gain of 1.03 to 1.10, but the output stages of the flop that fires second have not settled when the reset reaches them, so their trailing edges move by 5 to 12 ps for a 30 ps shift. The gates of the reset loop spread by 1.83 to 1.91 from ff_cold to ss_hot, against the 1.875 that the 80 to 150 ps window allows, and no PFD of those rounds or of the next note held the pulse inside the window with margin. circuits/pfd.spice is therefore unchanged, and the model must still take the loop gain from the integrated charge.
 
 Gated PFD outputs, tried and not kept
-   Cutting every output at its last gate by one common reset signal, rather than through each flop's own n2, removes the unsettled trailing edges. In these PFDs upb is a NAND of the flop's inverted n2 and r_en (low during reset), up is a second such NAND followed by a 14 µm by 7 µm inverter, and the n2 pull-ups and rst are driven from r_en (through two more inverters in the r PFDs), so n2 is cleared no earlier than the outputs. Where the outputs settled the width gain at the switch gates was 0.95 to 1.05, and the full bench at ff_cold (k2, run k2_ff_cold) gave a charge gain of 1.07, 1.12 and 1.33 at -20, -100 and -500 ps and 1.09, 1.13 and 1.06 at +20, +100 and +500 ps. Its pump factor of 1.02 to 1.14 (1.33 at -500 ps) shows that most of the pump factor in the table above comes from the runt upb and dnb.
+   Cutting every output at its last gate by one common reset signal, rather than through each flop's own n2, removes the unsettled trailing edges. In these PFDs upb is a NAND of the flop's inverted n2 and r_en (low during reset), up is a second such NAND followed by a 14 µm by 7 µm inverter, and the n2 pull-ups and rst are driven from r_en (through two more inverters in the r PFDs), so n2 is cleared no earlier than the outputs. Where the outputs settled the width gain at the switch gates was 0.95 to 1.05, and the full bench at ff_cold (k2, run k2_ff_cold) gave a charge gain of 1.07, 1.12 and 1.33 at -20, -100 and -500 ps and 1.09, 1.13 and 1.06 at +20, +100 and +500 ps. At ss_hot (run k2_ss_hot, with a 245 ps pulse) it gave 1.07 to 1.17 over ±20 and ±100 ps, 1.28 at -500 ps and 1.09 at +500 ps, and a static offset of 16.8 / 4.2 / 3.9 ps at Vd -0.70 / -0.41 / -0.12 V, of which the pump part was 25.0 / 12.2 / 12.3 ps. Its pump factor of 1.02 to 1.15 at both corners (1.28 and 1.33 at -500 ps) shows that most of the pump factor in the table above comes from the runt upb and dnb.
 
    The reset path of these PFDs holds three or four loaded gates beyond the leading path (the both-fired NAND or NOR, the r_en driver and the reset input of the output gate), and the pulse spread with them. Hand runs of the bench's centre with the lines held (offsets 0 and +20 ps, schematic, run folders d_NAME_ff, d_NAME_tt and d_NAME_ss) gave:
 
