@@ -36,8 +36,8 @@ constexpr double trip_hi = -0.12;
 constexpr double long_pulse = 500e-12;
 constexpr double settled_error = 20e-12;
 constexpr double oscillator_start = 30e-9;
-// least number of clk cycles that pump_en must lead run at a release
-constexpr int pump_lead_least = 2;
+// least number of clk cycles that pump_en must lead run at a release (bench/pump_lead.sp)
+constexpr int pump_lead_least = 49;
 constexpr double substep = 0.5e-9;
 
 // reset values of the registers
