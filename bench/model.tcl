@@ -429,52 +429,86 @@ proc model::main {} {
     }
     cpu "the ramps" $mark
 
-    # the pump's charge gain at the nominal code sets the code of each n, then is measured at it
+    # The pump bench's charge curve at the trips' mean, first at the lowest code for the small-signal
+    # gain that sets each N's code, then at a code that differs. Each N takes the gain and curve of
+    # its code, and N = 30's curve, line range, reset pulse, leakage and preset go to the model.
     set mark $sim::cpu
     set coded [has_port pump icp0]
-    set nominal [expr {$coded ? 3 : ""}]
-    set measured [dict create]
-    dict set measured $nominal [pump_run pump_$nominal $nominal [dict get $values(30) vd_lock] "" 1]
-    set ratio [expr {[dict get $measured $nominal icp] / ($coded ? [sim::pump_current 3] : 100e-6)}]
-    puts [format "charge gain %.1f uA at code %s, %.2f times its nominal current (run pump_%s, schematic)" \
-        [expr {[dict get $measured $nominal icp] * 1e6}] $nominal $ratio $nominal]
+    set start [pump::precharge $::env(SIGNOFF_VDD)]
+    set centre [expr {([lindex $trips 0] + [lindex $trips 1]) / 2}]
+    set first [expr {$coded ? 0 : ""}]
+    set curves [dict create]
+    dict set curves $first [pump::charge_run charge_$first $first $centre $pump::curve_offsets $start]
+    set figures [dict create]
+    dict set figures $first [pump::charge_figures [dict get $curves $first] [pump::nominal $first]]
+    set ratio [sim::value [dict get $figures $first] gain_small charge_$first]
+    puts [format "small-signal charge gain %.3f times the nominal %.1f uA at code %s, static offset %+.2f ps at Vd %+.3f V (run charge_%s, schematic)" \
+        $ratio [expr {[pump::nominal $first] * 1e6}] $first [sim::value [dict get $figures $first] static_offset_ps charge_$first] $centre $first]
     foreach n {30 31} {
         if {$coded} {
             set chosen [python code --kvco-low [dict get $values($n) kvco_low] \
                 --kvco-high [dict get $values($n) kvco_high] --charge-ratio $ratio]
             set code($n) [expr {int([sim::value $chosen icp_code code])}]
-            puts [format "N = %d: pump code %d (%.0f uA nominal)" $n $code($n) [sim::value $chosen icp_ua code]]
+            puts [format "N = %d: pump code %d (%.0f uA nominal), Icp g KVCO aimed at %s uA MHz/V" $n $code($n) \
+                [sim::value $chosen icp_ua code] [sim::value $chosen gain_product code]]
         } else {
             set code($n) ""
             puts "N = $n: the pump has no current code, so it runs at its own current"
         }
-        # N = 30 needs the reset pulse, leakage and preset too, N = 31 the gain alone
-        if {![dict exists $measured $code($n)] || ($n == 30 && ![dict exists $measured $code($n) reset])} {
-            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock] "" [expr {$n != 30}]]
+        if {![dict exists $curves $code($n)]} {
+            dict set curves $code($n) [pump::charge_run charge_$code($n) $code($n) $centre $pump::curve_offsets $start]
+            dict set figures $code($n) [pump::charge_figures [dict get $curves $code($n)] [pump::nominal $code($n)]]
         }
-        set pump($n) [dict get $measured $code($n)]
-        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn (run pump_%s, schematic)" $n \
-            [expr {[dict get $pump($n) gain_p] * 1e6}] [expr {[dict get $pump($n) gain_n] * 1e6}] $code($n)]
-        dict set params icp_$n [dict get $pump($n) icp]
+        set icp [sim::value [dict get $figures $code($n)] icp_small_a charge_$code($n)]
+        puts [format "N = %d: small-signal charge gain %.1f uA a side (run charge_%s, schematic)" $n [expr {$icp * 1e6}] $code($n)]
+        dict set params icp_$n $icp
     }
-    set vd [dict get $values(30) vd_lock]
-    dict set params reset_s [dict get $pump(30) reset]
-    dict set params leak_vp_a [dict get $pump(30) leak_vp]
-    dict set params leak_vn_a [dict get $pump(30) leak_vn]
-    dict set params preset_vd [dict get $pump(30) preset_vd]
-    puts [format "reset pulse %.0f ps (run pump_$code(30), schematic)" [expr {[dict get $pump(30) reset] * 1e12}]]
-    puts [format "standby leakage %.3g A on vp, %.3g A on vn, preset Vd %+.3f V (run pump_$code(30), schematic)" \
-        [dict get $pump(30) leak_vp] [dict get $pump(30) leak_vn] [dict get $pump(30) preset_vd]]
+    set curve [dict get $curves $code(30)]
+    set net {}
+    foreach up [dict get $curve charges_p] down [dict get $curve charges_n] {
+        lappend net [format %.6e [expr {($up - $down) / 2}]]
+    }
+    set order [lsort -real -indices [dict get $curve errors]]
+    set errors {}
+    set sorted {}
+    foreach index $order {
+        lappend errors [format %.6e [lindex [dict get $curve errors] $index]]
+        lappend sorted [lindex $net $index]
+    }
+    dict set params charge_errors_s [join $errors ,]
+    dict set params charge_net_c [join $sorted ,]
+    dict set params charge_nominal_a [pump::nominal $code(30)]
+    puts "N = 30: charge against error over +-1 ns from the run charge_$code(30), lines held at Vd [format %+.3f $centre] V (schematic):"
+    foreach error $errors charge $sorted {
+        puts [format "  %+8.2f ps: %+8.2f fC a side" [expr {$error * 1e12}] [expr {$charge * 1e15}]]
+    }
 
-    # the charge gain at the drift ramp's ends, for the ramp and the relock
+    set vd [dict get $values(30) vd_lock]
+    set lines [pump::line_run lines_$code(30) $code(30)]
+    foreach key {vd_min vd_max} {
+        dict set params ${key}_v [dict get $lines $key]
+    }
+    dict set params reset_s [dict get $curve reset]
+    dict set params leak_vp_a [dict get $lines leak_vp]
+    dict set params leak_vn_a [dict get $lines leak_vn]
+    dict set params preset_vd [dict get $lines preset_vd]
+    puts [format "line range Vd %+.3f to %+.3f V (vp %.3f to %.3f V, vn %.3f to %.3f V), where a line's current falls by %.0f %% or its servo lets go (run lines_%s, schematic)" \
+        [dict get $lines vd_min] [dict get $lines vd_max] [dict get $lines vp_low] [dict get $lines vp_high] \
+        [dict get $lines vn_low] [dict get $lines vn_high] [expr {100 * $pump::current_drop}] $code(30)]
+    puts [format "reset pulse %.0f ps (run charge_$code(30), schematic)" [expr {[dict get $curve reset] * 1e12}]]
+    puts [format "standby leakage %.3g A into vp, %.3g A into vn, preset Vd %+.3f V (run lines_$code(30), schematic)" \
+        [dict get $lines leak_vp] [dict get $lines leak_vn] [dict get $lines preset_vd]]
+
+    # the small-signal gain at the drift ramp's ends, for the ramp and the relock
     foreach end $ends {
         if {$end == int($temp)} {
             continue
         }
-        set name pump_$code(30)_[string map {- m} $end]
-        set gain [dict get [pump_run $name $code(30) $vd $end 1] icp]
+        set name charge_$code(30)_[string map {- m} $end]
+        set run [pump::charge_run $name $code(30) $centre $pump::edge_offsets $start $end]
+        set gain [sim::value [pump::charge_figures $run [pump::nominal $code(30)]] icp_small_a $name]
         dict set params icp_30_at_[string map {- m} $end] $gain
-        puts [format "N = 30: charge gain %.1f uA at %s C (run %s, schematic)" [expr {$gain * 1e6}] $end $name]
+        puts [format "N = 30: small-signal charge gain %.1f uA at %s C (run %s, schematic)" [expr {$gain * 1e6}] $end $name]
     }
     cpu "the pump runs" $mark
 
@@ -490,7 +524,7 @@ proc model::main {} {
     if {[dict get $corner name] eq "tt"} {
         set mark $sim::cpu
         set oscillator [noise::oscillator $trim $band(30) $vd]
-        set pump_noise [noise::pump $vd [expr {$code(30) eq "" ? 0 : $code(30)}] [dict get $pump(30) reset]]
+        set pump_noise [noise::pump $vd [expr {$code(30) eq "" ? 0 : $code(30)}] [dict get $params reset_s]]
         set jitter [list --oscillator $oscillator --pump $pump_noise]
         cpu "the noise runs" $mark
     } else {

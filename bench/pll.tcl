@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# command benches of pepper-tank: tclsh bench/pll.tcl loop|model|vco|noise|logic|logic_cosim
+# command benches of pepper-tank: tclsh bench/pll.tcl loop|model|pump|vco|noise|logic|logic_cosim
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
@@ -7,6 +7,7 @@ source [file join $here vco.tcl]
 source [file join $here loop.tcl]
 source [file join $here noise.tcl]
 source [file join $here model.tcl]
+source [file join $here pump.tcl]
 source [file join $here logic.tcl]
 
 set bench [lindex $argv 0]
@@ -19,6 +20,7 @@ switch -- $bench {
     }
     loop { loop::main }
     model { model::main }
+    pump { pump::main }
     noise { noise::main }
     logic {
         logic::main
@@ -29,7 +31,7 @@ switch -- $bench {
         exit 0
     }
     default {
-        puts stderr "usage: tclsh bench/pll.tcl loop|model|vco|noise|logic|logic_cosim"
+        puts stderr "usage: tclsh bench/pll.tcl loop|model|pump|vco|noise|logic|logic_cosim"
         exit 2
     }
 }

@@ -22,12 +22,16 @@ TRIPS = (-0.70, -0.12)
 CODE_CURRENT_A = 160e-6
 CODE_RATIO = 1.12
 CODES = 8
-GAIN_PRODUCT = 7600.0  # uA MHz/V
+GAIN_PRODUCT = 8200.0  # uA MHz/V
 
 START_ERROR_S = 30e-12
 OFFSET_S = 7e-12
 SETTLED_S = 1e-12
 SLOW_GAIN = 0.8
+
+SMALL_ERROR_S = 30e-12
+GAIN_ERRORS_S = (20e-12, 100e-12, 500e-12)
+SERVO_V = 10e-3
 
 SUBSTEPS = 16
 COUNT_WINDOW = 16
@@ -324,10 +328,11 @@ def bandwidth(kvco_hz_per_v, icp_a, n, filt, fref=REFERENCE_HZ):
 
 
 def pump_code(kvco_low, kvco_high, charge_ratio=1.0):
-    """Pump code whose charge gain times the geometric-mean KVCO,diff is nearest GAIN_PRODUCT.
+    """Pump code whose Icp g KVCO is nearest GAIN_PRODUCT on a log scale.
 
-    charge_ratio is the pump bench's charge per unit of phase error over the nominal current of
-    the code it was measured at, which the PFD's pulse-width gain lifts above 1.
+    KVCO is the geometric mean of the lowest and highest KVCO,diff over the trip window, and
+    charge_ratio (g) the pump bench's small-signal charge gain over the nominal current of the
+    code it was measured at, which the PFD's pulse-width gain lifts above 1.
     """
     for value in (kvco_low, kvco_high):
         if not value > 0:
@@ -338,6 +343,110 @@ def pump_code(kvco_low, kvco_high, charge_ratio=1.0):
     currents = CODE_CURRENT_A * CODE_RATIO ** np.arange(CODES) * 1e6
     code = int(np.argmin(np.abs(np.log(charge_ratio * currents * mean / GAIN_PRODUCT))))
     return code, float(currents[code] * 1e-6)
+
+
+# charge against phase error and the lines' range, from the pump bench
+
+class ChargeCurve:
+    """Charge a reference period into each side against the error from the static offset.
+
+    errors are fb less ref at the PFD pins and net the charge into vp less that into vn, halved,
+    a period. The curve is shifted so that its zero, the static offset, sits at zero error, and
+    beyond the measured errors it goes on at the nominal current.
+    """
+
+    def __init__(self, errors, net, nominal):
+        errors = measure._vector("errors", errors)
+        net = measure._vector("charges", net)
+        if errors.size != net.size or errors.size < 3:
+            raise ModelError(f"{errors.size} errors and {net.size} charges: need the same count, three or more")
+        measure._increasing("errors", errors)
+        if not nominal > 0:
+            raise ModelError(f"nominal current {nominal} A is not above zero")
+        self.nominal = float(nominal)
+        self.offset = zero_crossing(errors, net)
+        self.errors, self.net = errors - self.offset, net
+        near = np.abs(self.errors) <= SMALL_ERROR_S
+        if np.count_nonzero(near) < 2:
+            raise ModelError(f"fewer than two charges within {SMALL_ERROR_S * 1e12:.0f} ps of the static offset "
+                             f"{self.offset * 1e12:.1f} ps")
+        self.small = float(np.polyfit(self.errors[near], net[near], 1)[0])
+
+    def __call__(self, error):
+        """Charge at an error from the static offset, in coulomb, signed as the error."""
+        low, high = self.errors[0], self.errors[-1]
+        if error < low:
+            return float(self.net[0] + self.nominal * (error - low))
+        if error > high:
+            return float(self.net[-1] + self.nominal * (error - high))
+        return float(np.interp(error, self.errors, self.net))
+
+    def side_gain(self, error):
+        """Charge at one signed error over the nominal current times that error."""
+        if error == 0 or not self.errors[0] <= error <= self.errors[-1]:
+            raise ModelError(f"the charge curve from {self.errors[0] * 1e12:.1f} to {self.errors[-1] * 1e12:.1f} ps "
+                             f"about the static offset does not reach {error * 1e12:+.0f} ps")
+        return self(error) / (error * self.nominal)
+
+
+def zero_crossing(errors, net):
+    """Error where the net charge crosses zero, once, rising, between two measured points."""
+    signs = np.sign(net)
+    if np.any(signs == 0):
+        return float(errors[np.flatnonzero(signs == 0)[0]])
+    changes = np.flatnonzero(np.diff(signs) != 0)
+    if changes.size != 1 or net[changes[0]] > 0:
+        raise ModelError(f"the net charge {net} does not cross zero once, rising, over the errors {errors}")
+    k = changes[0]
+    return float(errors[k] - net[k] * (errors[k + 1] - errors[k]) / (net[k + 1] - net[k]))
+
+
+def _sweep(path):
+    """Line voltage, fixed source and sink currents and dummy errors of a dc sweep file."""
+    table = measure.read_table(path, 6)[:, 1:]
+    measure._increasing(f"{path}: the line voltage", table[:, 0])
+    return table
+
+
+def _end(volts, values, start, limit, rising):
+    """First swept voltage from start, up or down, where values passes limit, interpolated."""
+    order = np.flatnonzero(volts >= start) if rising else np.flatnonzero(volts <= start)[::-1]
+    if order.size < 2:
+        raise ModelError(f"the sweep has no points {'above' if rising else 'below'} {start:.3f} V")
+    for previous, index in zip(order[:-1], order[1:]):
+        if values[index] > limit:
+            fraction = (limit - values[previous]) / (values[index] - values[previous])
+            return float(volts[previous] + fraction * (volts[index] - volts[previous]))
+    return float(volts[order[-1]])
+
+
+def line_range(reset_vp, reset_vn, up_vp, up_vn, vcm, drop=0.1, servo_v=SERVO_V):
+    """Each line's range and the Vd range about vcm from the pump's dc sweeps.
+
+    Each table holds the swept line, the fixed source and sink currents and the two dummy nodes
+    less their lines. The fixed source on vp and sink on vn end where their current falls by drop
+    of its value at vcm; the servoed sink on vp and source on vn end where the servo's dummy node
+    moves servo_v from where it sits at vcm.
+    """
+    if not 0 < drop < 1:
+        raise ModelError(f"a current drop of {drop} is not a share between 0 and 1")
+    ends = {}
+    for key, table, column, rising in (("vp_high", up_vp, 1, True), ("vn_low", up_vn, 2, False)):
+        volts, current = table[:, 0], table[:, column]
+        start = float(np.interp(vcm, volts, current))
+        if not start > 0:
+            raise ModelError(f"no pump current at vcm for {key}")
+        ends[key] = _end(volts, -current, vcm, -(1 - drop) * start, rising)
+    for key, table, column, rising in (("vp_low", reset_vp, 3, False), ("vn_high", reset_vn, 4, True)):
+        volts, error = table[:, 0], table[:, column]
+        moved = np.abs(error - np.interp(vcm, volts, error))
+        ends[key] = _end(volts, moved, vcm, servo_v, rising)
+    ends["vd_max"] = min(2 * (ends["vp_high"] - vcm), 2 * (vcm - ends["vn_low"]))
+    ends["vd_min"] = max(2 * (ends["vp_low"] - vcm), 2 * (vcm - ends["vn_high"]))
+    if not ends["vd_min"] < ends["vd_max"]:
+        raise ModelError(f"the lines leave no Vd range: {ends}")
+    return ends
+
 
 
 # cycle by cycle
@@ -487,6 +596,8 @@ class CycleLoop:
         self.total = self.c1 + self.c2
         self.tau = self.r * self.c1 * self.c2 / self.total
         self.icp = icp if callable(icp) else (lambda temp, value=icp: value)
+        self.curve = getattr(icp, "curve", None)
+        self.vd_range = getattr(icp, "vd_range", None)
         self.n, self.osc, self.temp = n, oscillator, temp
         self.period = 1.0 / fref
         self.reset_s, self.leak, self.trips, self.tracking = reset_s, leak_a, trips, tracking
@@ -538,10 +649,28 @@ class CycleLoop:
         v1 = self.vd()
         f0, fm, f1 = (self.osc.frequency(v, temp) for v in (v0, v_mid, v1))
         self.t += dt
+        self._limit()
         return dt * (f0 + 4 * fm + f1) / (6 * self.n)
 
+    def _limit(self):
+        """Take back the charge that a pulse put past the end of the lines' range."""
+        if self.vd_range is None or not self.state:
+            return
+        excess = self.vd() - self.vd_range[1 if self.state > 0 else 0]
+        if excess * self.state > 0:
+            self.charge -= excess * (self.c2 if self.c2 > 0 else self.c1)
+            if self.c2 > 0:
+                self.split -= excess
+
+    def _clamped(self):
+        """A pulse that would drive the lines past their range delivers nothing."""
+        if self.vd_range is None or not self.state:
+            return False
+        vd = self.vd()
+        return vd >= self.vd_range[1] if self.state > 0 else vd <= self.vd_range[0]
+
     def _current(self):
-        if not self.state:
+        if not self.state or self._clamped():
             return self.leak
         return 2 * self.state * self.icp(self.temp(self.t)) + self.leak
 
@@ -560,7 +689,16 @@ class CycleLoop:
                 self.state, self.pulse_start = -1, time
 
     def _close(self, time):
-        self.pulses.append((self.pulse_start, self.state * (time - self.pulse_start) + 0.0))
+        width = self.state * (time - self.pulse_start) + 0.0
+        self.pulses.append((self.pulse_start, width))
+        if self.curve is not None and not self._clamped():
+            # the pulse ran at the small-signal gain, so the curve's shortfall goes in at its end
+            gain = self.icp(self.temp(time))
+            extra = 2 * gain * (self.curve(width) / self.curve.small - width)
+            self.charge += extra
+            if self.c2 > 0:
+                self.split += extra / self.c2
+            self._limit()
         if self.starting and time - self.pulse_start + self.reset_s > LONG_PULSE_S:
             self.hold = max(self.hold, time + self.track_start_wait)
         self.state, self.pulse_start = 0, None
@@ -871,11 +1009,18 @@ def _trips(params):
 
 
 class PumpGain:
-    """Charge gain against temperature through the pump runs, a line or a parabola."""
+    """Charge gain against temperature through the pump runs, a line or a parabola.
 
-    def __init__(self, points):
+    A charge curve, where there is one, gives the charge of a pulse at the corner's temperature,
+    scaled to other temperatures by the gain, and vd_range the Vd that the lines can reach.
+    """
+
+    def __init__(self, points, curve=None, vd_range=None):
         if not points or any(not value > 0 for value in points.values()):
             raise ModelError(f"charge gains {points} are not all positive")
+        if vd_range is not None and not vd_range[0] < vd_range[1]:
+            raise ModelError(f"Vd range {vd_range} is not ordered")
+        self.curve, self.vd_range = curve, vd_range
         self.points = dict(sorted(points.items()))
         temps = np.array(list(self.points), dtype=float)
         values = np.array(list(self.points.values()), dtype=float)
@@ -894,7 +1039,13 @@ def pump_gain(params, n):
         match = re.fullmatch(rf"icp_{n}_at_(m?[0-9]+)", name)
         if match:
             points[_temp_of(match[1])] = _param(params, name)
-    return PumpGain(points)
+    curve = vd_range = None
+    if "charge_errors_s" in params:
+        curve = ChargeCurve(_floats(_param(params, "charge_errors_s", str)),
+                            _floats(_param(params, "charge_net_c", str)), _param(params, "charge_nominal_a"))
+    if "vd_min_v" in params:
+        vd_range = (_param(params, "vd_min_v"), _param(params, "vd_max_v"))
+    return PumpGain(points, curve, vd_range)
 
 
 # command line
@@ -910,6 +1061,27 @@ def command_code(args):
     code, current = pump_code(args.kvco_low, args.kvco_high, args.charge_ratio)
     print(f"icp_code = {code}")
     print(f"icp_ua = {current * 1e6:.2f}")
+    print(f"gain_product = {GAIN_PRODUCT:.0f}")
+
+
+def command_charge(args):
+    errors, up, down = _floats(args.errors), _floats(args.charges_p), _floats(args.charges_n)
+    if not len(errors) == len(up) == len(down):
+        raise ModelError(f"{len(errors)} errors, {len(up)} and {len(down)} charges: need the same count")
+    curve = ChargeCurve(errors, (np.array(up) - np.array(down)) / 2, args.nominal)
+    print(f"static_offset_ps = {curve.offset * 1e12:.3f}")
+    print(f"gain_small = {curve.small / curve.nominal:.4f}")
+    print(f"icp_small_a = {curve.small:.6e}")
+    for error in GAIN_ERRORS_S:
+        for sign, name in ((-1, "m"), (1, "p")):
+            if curve.errors[0] <= sign * error <= curve.errors[-1]:
+                print(f"gain_{name}{error * 1e12:.0f} = {curve.side_gain(sign * error):.4f}")
+
+
+def command_lines(args):
+    tables = [_sweep(path) for path in (args.reset_vp, args.reset_vn, args.up_vp, args.up_vn)]
+    for name, value in line_range(*tables, args.vcm, args.drop).items():
+        print(f"{name}_v = {value:.5f}")
 
 
 def command_runlength(args):
@@ -1027,6 +1199,16 @@ def command_bench(args):
     gain = pump_gain(params, 30)
     print("charge gain over temperature: " + ", ".join(f"{value * 1e6:.1f} uA at {at:g} C"
                                                        for at, value in gain.points.items()) + " (pump runs)")
+    if gain.curve is not None:
+        curve = gain.curve
+        print(f"pulse charge from the pump bench's curve over {curve.errors[0] * 1e12:+.0f} to "
+              f"{curve.errors[-1] * 1e12:+.0f} ps about its static offset {curve.offset * 1e12:+.2f} ps, "
+              f"{curve.nominal * 1e6:.1f} uA beyond it; gain over nominal "
+              + ", ".join(f"{curve.side_gain(sign * error):.2f} at {sign * error * 1e12:+.0f} ps"
+                          for error in GAIN_ERRORS_S for sign in (-1, 1)
+                          if curve.errors[0] <= sign * error <= curve.errors[-1]) + " (model input)")
+    if gain.vd_range is not None:
+        print(f"Vd held between {gain.vd_range[0]:+.3f} and {gain.vd_range[1]:+.3f} V, the lines' range (model input)")
     print(f"frequency drift at a fixed band and Vd -0.4 V: at most {drift.worst_rate_of(osc, 30):.1f} ppm/C, "
           f"band step {osc.band_step / 1e6:.2f} MHz (model, from the ramps and the band table)")
     result = drift.ramp(osc, filt, gain, 30, reset, trips)
@@ -1056,6 +1238,20 @@ def main(argv=None):
     code.add_argument("--kvco-high", type=float, required=True)
     code.add_argument("--charge-ratio", type=float, default=1.0)
     code.set_defaults(run=command_code)
+
+    charge = commands.add_parser("charge", help="static offset and charge gains from the pump bench's charge runs")
+    charge.add_argument("--errors", required=True)
+    charge.add_argument("--charges-p", required=True)
+    charge.add_argument("--charges-n", required=True)
+    charge.add_argument("--nominal", type=float, required=True)
+    charge.set_defaults(run=command_charge)
+
+    lines = commands.add_parser("lines", help="the lines' range from the pump's dc sweeps")
+    for name in ("reset_vp", "reset_vn", "up_vp", "up_vn"):
+        lines.add_argument(name)
+    lines.add_argument("--vcm", type=float, required=True)
+    lines.add_argument("--drop", type=float, default=0.1)
+    lines.set_defaults(run=command_lines)
 
     length = commands.add_parser("runlength", help="settle run length from release")
     length.add_argument("--kvco", type=float, required=True)

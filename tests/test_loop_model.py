@@ -89,9 +89,22 @@ def test_refuses_a_loop_without_gain(kvco, icp, n):
 # pump code
 
 def test_code_from_geometric_mean():
-    # 7600 / sqrt(30 * 40) = 219.4 uA, nearest 160 * 1.12^3 = 224.8 uA
+    # 8200 / sqrt(30 * 40) = 236.7 uA, nearest 160 * 1.12^3 = 224.8 uA on a log scale
     assert model.pump_code(30e6, 40e6) == (3, pytest.approx(224.8e-6, rel=1e-3))
     assert model.pump_code(40e6, 30e6)[0] == 3
+
+
+def test_code_aims_at_the_centre_of_the_bandwidth_row():
+    # 8200 / 33 = 248.5 uA takes code 4 (251.8 uA); the old 7,600 aim would have taken code 3
+    assert model.GAIN_PRODUCT == 8200.0
+    assert model.pump_code(33e6, 33e6)[0] == 4
+
+
+def test_code_rounds_on_a_log_scale():
+    # 8200 / 34.44 = 238.1 uA lies above the geometric mean of codes 3 and 4 (237.9 uA)
+    # but below their arithmetic mean (238.3 uA)
+    assert model.pump_code(34.44e6, 34.44e6)[0] == 4
+    assert model.pump_code(34.60e6, 34.60e6)[0] == 3
 
 
 def test_code_follows_gain_down():
@@ -323,10 +336,10 @@ def test_missing_parameter_fails(tmp_path):
 # command line
 
 def test_code_command(capsys):
-    model.main(["code", "--kvco-low", "30e6", "--kvco-high", "40e6"])
+    model.main(["code", "--kvco-low", "33e6", "--kvco-high", "33e6"])
     out = capsys.readouterr().out
-    assert "icp_code = 3" in out
-    assert "icp_ua = 224.79" in out
+    assert "icp_code = 4" in out
+    assert "icp_ua = 251.76" in out
 
 
 def test_runlength_command_needs_a_header(tmp_path, monkeypatch):
@@ -338,7 +351,7 @@ def test_runlength_command_needs_a_header(tmp_path, monkeypatch):
 
 
 def test_code_counts_the_charge_gain_ratio():
-    # 7600 / (1.42 * 34.64) = 154.5 uA nominal, nearest 160 uA
+    # 8200 / (1.42 * 34.64) = 166.7 uA nominal, nearest 160 uA
     assert model.pump_code(30e6, 40e6, 1.42)[0] == 0
     assert model.pump_code(30e6, 40e6, 0.7)[0] > model.pump_code(30e6, 40e6)[0]
     assert model.pump_code(30e6, 40e6, 2.66)[0] == 0
@@ -418,3 +431,213 @@ def test_release_refinement_finds_the_slow_release():
 def test_release_refinement_refuses_a_grid_without_a_step(phases, delays):
     with pytest.raises(model.ModelError):
         model.release_refinement(phases, delays)
+
+
+# charge curve
+
+NOMINAL = 160e-6
+
+
+def curve_points(offset=-5e-12, gain=2.5, extra=0.0, errors=None):
+    """Charges of a pump with a small-signal gain about offset and a fixed extra charge beyond it."""
+    errors = np.array(errors if errors is not None else
+                      [-1000e-12, -500e-12, -100e-12, -20e-12, 0.0, 20e-12, 100e-12, 500e-12, 1000e-12])
+    error = errors - offset
+    net = NOMINAL * gain * error
+    wide = np.abs(error) > 30e-12
+    net[wide] = NOMINAL * error[wide] + np.sign(error[wide]) * (NOMINAL * (gain - 1) * 30e-12 + extra)
+    return errors, net
+
+
+def test_charge_curve_of_a_linear_pump():
+    errors = np.linspace(-100e-12, 100e-12, 11)
+    curve = model.ChargeCurve(errors, NOMINAL * 2.5 * (errors + 5e-12), NOMINAL)
+    assert curve.offset == pytest.approx(-5e-12, abs=1e-16)
+    assert curve.small == pytest.approx(2.5 * NOMINAL, rel=1e-6)
+    assert curve.side_gain(-20e-12) == pytest.approx(2.5, rel=1e-6)
+    assert curve(0.0) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_charge_curve_falls_to_nominal_at_large_errors():
+    errors, net = curve_points()
+    curve = model.ChargeCurve(errors, net, NOMINAL)
+    assert curve.offset == pytest.approx(-5e-12, abs=1e-15)
+    # beyond 30 ps the pump adds a fixed 1.5 x 160 uA x 30 ps = 7.2 fC
+    assert curve.side_gain(495e-12) == pytest.approx(1 + 7.2e-15 / (NOMINAL * 495e-12), rel=1e-3)
+    assert curve(2e-9) - curve(1.005e-9) == pytest.approx(NOMINAL * 0.995e-9, rel=1e-9)
+    assert curve(-2e-9) - curve(-0.995e-9) == pytest.approx(-NOMINAL * 1.005e-9, rel=1e-9)
+
+
+def test_charge_gains_on_each_side_in_either_order(capsys):
+    # extra charge on the late side only, then on the early side only
+    errors, net = curve_points(offset=0.0)
+    late = net.copy()
+    late[errors > 50e-12] += 10e-15
+    early = net.copy()
+    early[errors < -50e-12] -= 10e-15
+    for values, larger in ((late, "p"), (early, "m")):
+        curve = model.ChargeCurve(errors, values, NOMINAL)
+        plus, minus = curve.side_gain(100e-12), curve.side_gain(-100e-12)
+        assert (plus > minus) == (larger == "p")
+        assert abs(plus - minus) == pytest.approx(10e-15 / (NOMINAL * 100e-12), rel=1e-6)
+        model.main(["charge", "--errors=" + ",".join(f"{value:.6e}" for value in errors),
+                    "--charges-p=" + ",".join(f"{value:.6e}" for value in values),
+                    "--charges-n=" + ",".join(f"{-value:.6e}" for value in values), "--nominal", str(NOMINAL)])
+        out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(out["gain_p100"]) == pytest.approx(plus, rel=1e-3)
+        assert float(out["gain_m100"]) == pytest.approx(minus, rel=1e-3)
+        assert float(out["static_offset_ps"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_charge_command_halves_the_differential_charge(capsys):
+    errors, net = curve_points(offset=3e-12, gain=2.0)
+    common = 4e-15
+    model.main(["charge", "--errors=" + ",".join(f"{value:.6e}" for value in errors),
+                "--charges-p=" + ",".join(f"{value + common:.6e}" for value in net),
+                "--charges-n=" + ",".join(f"{-value + common:.6e}" for value in net), "--nominal", str(NOMINAL)])
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["static_offset_ps"]) == pytest.approx(3.0, abs=1e-3)
+    assert float(out["gain_small"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(out["icp_small_a"]) == pytest.approx(2.0 * NOMINAL, rel=1e-3)
+
+
+@pytest.mark.parametrize("net", [
+    [-3e-15, -2e-15, -1e-15],                    # no crossing
+    [-2e-15, 1e-15, -1e-15, 2e-15],              # three crossings
+    [2e-15, 1e-15, -1e-15],                      # falling
+    [-2e-15, float("nan"), 2e-15],               # not a number
+])
+def test_charge_curve_without_one_rising_zero_fails(net):
+    errors = np.linspace(-20e-12, 20e-12, len(net))
+    with pytest.raises((model.ModelError, MeasureError)):
+        model.ChargeCurve(errors, net, NOMINAL)
+
+
+def test_charge_curve_refuses_unsorted_or_short_input():
+    with pytest.raises(MeasureError):
+        model.ChargeCurve([0.0, -20e-12, 20e-12], [0.0, -1e-15, 1e-15], NOMINAL)
+    with pytest.raises(model.ModelError):
+        model.ChargeCurve([-20e-12, 20e-12], [-1e-15, 1e-15], NOMINAL)
+    with pytest.raises(model.ModelError):
+        model.ChargeCurve([-20e-12, 0.0, 20e-12], [-1e-15, 0.0, 1e-15], 0.0)
+
+
+def test_charge_gain_outside_the_curve_fails():
+    errors = np.linspace(-20e-12, 20e-12, 5)
+    curve = model.ChargeCurve(errors, NOMINAL * 2 * errors, NOMINAL)
+    with pytest.raises(model.ModelError):
+        curve.side_gain(100e-12)
+    with pytest.raises(model.ModelError):
+        curve.side_gain(-100e-12)
+
+
+def test_charge_curve_without_points_near_its_zero_fails():
+    errors = np.array([-500e-12, -100e-12, 100e-12, 500e-12])
+    with pytest.raises(model.ModelError, match="static offset"):
+        model.ChargeCurve(errors, NOMINAL * errors, NOMINAL)
+
+
+def test_charge_command_with_unequal_lists_fails():
+    with pytest.raises(SystemExit):
+        model.main(["charge", "--errors=-2e-11,0,2e-11", "--charges-p=-1e-15,1e-15",
+                    "--charges-n=1e-15,0,-1e-15", "--nominal", "160e-6"])
+
+
+# lines' range
+
+def sweep_table(path, vdd=1.14, source_end=0.95, sink_end=0.30, servo_low=0.05, servo_high=0.88):
+    """Sweep file of a pump whose fixed currents fall linearly past their ends and whose
+    servo errors grow 0.1 V a volt past theirs."""
+    volts = np.arange(0.0, vdd + 1e-9, 0.01)
+    source = 140e-6 * np.clip(1 - (volts - source_end) / 0.2, 0, None) ** (volts > source_end)
+    sink = 137e-6 * np.clip(1 - (sink_end - volts) / 0.2, 0, None) ** (volts < sink_end)
+    dummy_p = 4e-3 + np.where(volts < servo_low, 0.5 * (servo_low - volts), 0.0)
+    dummy_n = 5e-3 + np.where(volts > servo_high, 0.5 * (volts - servo_high), 0.0)
+    np.savetxt(path, np.column_stack([volts + 1e-4, volts, source, sink, dummy_p, dummy_n]), fmt="%.9e")
+    return path
+
+
+def test_line_range_of_known_ends(tmp_path):
+    path = sweep_table(tmp_path / "sweep.txt")
+    table = model._sweep(path)
+    ends = model.line_range(table, table, table, table, vcm=0.536, drop=0.1)
+    # 10 % of the current is lost 0.02 V past each end, and 10 mV of servo error 0.02 V past theirs
+    assert ends["vp_high"] == pytest.approx(0.97, abs=1e-3)
+    assert ends["vn_low"] == pytest.approx(0.28, abs=1e-3)
+    assert ends["vp_low"] == pytest.approx(0.03, abs=1e-3)
+    assert ends["vn_high"] == pytest.approx(0.90, abs=1e-3)
+    assert ends["vd_max"] == pytest.approx(min(2 * (0.97 - 0.536), 2 * (0.536 - 0.28)), abs=2e-3)
+    assert ends["vd_min"] == pytest.approx(max(2 * (0.03 - 0.536), 2 * (0.536 - 0.90)), abs=2e-3)
+
+
+def test_line_range_takes_the_nearer_line_in_either_order(tmp_path):
+    low_sink = model._sweep(sweep_table(tmp_path / "a.txt", source_end=1.0, sink_end=0.40))
+    low_source = model._sweep(sweep_table(tmp_path / "b.txt", source_end=0.70, sink_end=0.10))
+    first = model.line_range(low_sink, low_sink, low_sink, low_sink, vcm=0.536)
+    second = model.line_range(low_source, low_source, low_source, low_source, vcm=0.536)
+    assert first["vd_max"] == pytest.approx(2 * (0.536 - 0.38), abs=2e-3)
+    assert second["vd_max"] == pytest.approx(2 * (0.72 - 0.536), abs=2e-3)
+
+
+def test_lines_command_with_a_garbled_sweep_fails(tmp_path):
+    path = sweep_table(tmp_path / "sweep.txt")
+    lines = path.read_text().splitlines()
+    lines[20] = " ".join(lines[20].split()[:2]) + " 1.0e-4 nan 0.0 0.0"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        model.main(["lines", str(path), str(path), str(path), str(path), "--vcm", "0.536"])
+    with pytest.raises(SystemExit):
+        model.main(["lines", str(tmp_path / "none.txt"), str(path), str(path), str(path), "--vcm", "0.536"])
+
+
+# charge curve and clamp in the cycle loop
+
+FILTER_CLAMP = {"r": 11.7e3, "c1": 30e-12, "c2": 1.9e-12}
+
+
+def step_errors(icp, step=200e-12, stop=1.5e-6):
+    loop = model.CycleLoop(FILTER_CLAMP, icp, 30, model.linear_oscillator(40e6, 30), tracking=False)
+    loop.start(0.0, -0.4, step)
+    loop.run(stop)
+    return loop
+
+
+def test_a_linear_curve_changes_nothing():
+    errors = np.linspace(-1e-9, 1e-9, 201)
+    gain = model.PumpGain({27.0: 400e-6}, model.ChargeCurve(errors, 400e-6 * errors, 160e-6))
+    plain = step_errors(400e-6).errors()[1]
+    curved = step_errors(gain).errors()[1]
+    assert np.max(np.abs(curved - plain)) < 1e-15
+
+
+def test_a_curve_that_falls_to_nominal_slows_a_large_step():
+    errors, net = curve_points(offset=0.0, gain=2.5)
+    gain = model.PumpGain({27.0: 2.5 * NOMINAL}, model.ChargeCurve(errors, net, NOMINAL))
+    plain = step_errors(2.5 * NOMINAL).errors()[1]
+    curved = step_errors(gain).errors()[1]
+    # pulses over 30 ps carry about 160 uA in place of 400 uA beyond their first 7 fC, so the
+    # error falls more slowly, 128 ps against 72 ps 20 cycles on
+    assert curved[20] > plain[20] + 40e-12
+    assert curved[0] == plain[0]
+
+
+def extreme_vd(icp, step, stop=0.3e-6):
+    """Highest Vd after a late start (step > 0), or lowest after an early one."""
+    pick = max if step > 0 else min
+    loop = model.CycleLoop(FILTER_CLAMP, icp, 30, model.linear_oscillator(40e6, 30), tracking=False)
+    loop.start(0.0, -0.4, step)
+    extreme = loop.vd()
+    for until in np.arange(PERIOD / 4, stop, PERIOD / 4):
+        loop.run(until)
+        extreme = pick(extreme, loop.vd())
+    return extreme
+
+
+def test_vd_stops_at_the_top_of_the_lines_range():
+    assert extreme_vd(400e-6, 1.5e-9) > -0.35 + 0.05
+    assert extreme_vd(model.PumpGain({27.0: 400e-6}, vd_range=(-0.45, -0.35)), 1.5e-9) < -0.35 + 0.02
+
+
+def test_vd_stops_at_the_bottom_of_the_lines_range():
+    assert extreme_vd(400e-6, -1.5e-9) < -0.45 - 0.05
+    assert extreme_vd(model.PumpGain({27.0: 400e-6}, vd_range=(-0.45, -0.35)), -1.5e-9) > -0.45 - 0.02
