@@ -429,58 +429,60 @@ proc model::main {} {
     }
     cpu "the ramps" $mark
 
-    # The pump bench's charge curve at the trips' mean, first at the lowest code for the small-signal
-    # gain that sets each N's code, then at a code that differs. Each N takes the gain and curve of
-    # its code, and N = 30's curve, line range, reset pulse, leakage and preset go to the model.
+    # The pump bench's charge curve at the trips' mean, through refbuf and the counter's output
+    # stage, at the lowest code: its small-signal gain over nominal chooses each N's code, and its
+    # charge against error drives the time-domain runs. The rows' small-signal gain still comes
+    # from pump_run's matched edge drivers, because the curve's gain (3.8 times nominal at ss_hot)
+    # puts the bandwidth over 4 MHz with today's PFD and filter; the model prints both.
     set mark $sim::cpu
     set coded [has_port pump icp0]
     set start [pump::precharge $::env(SIGNOFF_VDD)]
     set centre [expr {([lindex $trips 0] + [lindex $trips 1]) / 2}]
     set first [expr {$coded ? 0 : ""}]
-    set curves [dict create]
-    dict set curves $first [pump::charge_run charge_$first $first $centre $pump::curve_offsets $start]
-    set figures [dict create]
-    dict set figures $first [pump::charge_figures [dict get $curves $first] [pump::nominal $first]]
-    set ratio [sim::value [dict get $figures $first] gain_small charge_$first]
+    set curve [pump::charge_run charge_$first $first $centre $pump::curve_offsets $start]
+    set figures [pump::charge_figures $curve [pump::nominal $first]]
+    set ratio [sim::value $figures gain_small charge_$first]
     puts [format "small-signal charge gain %.3f times the nominal %.1f uA at code %s, static offset %+.2f ps at Vd %+.3f V (run charge_%s, schematic)" \
-        $ratio [expr {[pump::nominal $first] * 1e6}] $first [sim::value [dict get $figures $first] static_offset_ps charge_$first] $centre $first]
+        $ratio [expr {[pump::nominal $first] * 1e6}] $first [sim::value $figures static_offset_ps charge_$first] $centre $first]
+    set measured [dict create]
     foreach n {30 31} {
         if {$coded} {
             set chosen [python code --kvco-low [dict get $values($n) kvco_low] \
                 --kvco-high [dict get $values($n) kvco_high] --charge-ratio $ratio]
             set code($n) [expr {int([sim::value $chosen icp_code code])}]
-            puts [format "N = %d: pump code %d (%.0f uA nominal), Icp g KVCO aimed at %s uA MHz/V" $n $code($n) \
-                [sim::value $chosen icp_ua code] [sim::value $chosen gain_product code]]
+            puts [format "N = %d: pump code %d (%.0f uA nominal), Icp g KVCO aimed at %s uA MHz/V with g from the run charge_%s" \
+                $n $code($n) [sim::value $chosen icp_ua code] [sim::value $chosen gain_product code] $first]
         } else {
             set code($n) ""
             puts "N = $n: the pump has no current code, so it runs at its own current"
         }
-        if {![dict exists $curves $code($n)]} {
-            dict set curves $code($n) [pump::charge_run charge_$code($n) $code($n) $centre $pump::curve_offsets $start]
-            dict set figures $code($n) [pump::charge_figures [dict get $curves $code($n)] [pump::nominal $code($n)]]
+        if {![dict exists $measured $code($n)]} {
+            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock] "" 1]
         }
-        set icp [sim::value [dict get $figures $code($n)] icp_small_a charge_$code($n)]
-        puts [format "N = %d: small-signal charge gain %.1f uA a side (run charge_%s, schematic)" $n [expr {$icp * 1e6}] $code($n)]
-        dict set params icp_$n $icp
+        set pump($n) [dict get $measured $code($n)]
+        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn (run pump_%s, matched edge drivers, schematic)" $n \
+            [expr {[dict get $pump($n) gain_p] * 1e6}] [expr {[dict get $pump($n) gain_n] * 1e6}] $code($n)]
+        dict set params icp_$n [dict get $pump($n) icp]
     }
-    set curve [dict get $curves $code(30)]
+    if {$code(30) ne $first} {
+        set curve [pump::charge_run charge_$code(30) $code(30) $centre $pump::curve_offsets $start]
+    }
     set net {}
     foreach up [dict get $curve charges_p] down [dict get $curve charges_n] {
-        lappend net [format %.6e [expr {($up - $down) / 2}]]
+        lappend net [expr {($up - $down) / 2}]
     }
-    set order [lsort -real -indices [dict get $curve errors]]
     set errors {}
     set sorted {}
-    foreach index $order {
+    foreach index [lsort -real -indices [dict get $curve errors]] {
         lappend errors [format %.6e [lindex [dict get $curve errors] $index]]
-        lappend sorted [lindex $net $index]
+        lappend sorted [format %.6e [lindex $net $index]]
     }
     dict set params charge_errors_s [join $errors ,]
     dict set params charge_net_c [join $sorted ,]
     dict set params charge_nominal_a [pump::nominal $code(30)]
-    puts "N = 30: charge against error over +-1 ns from the run charge_$code(30), lines held at Vd [format %+.3f $centre] V (schematic):"
+    puts "N = 30: charge a side against the error at the pfd pins, lines held at Vd [format %+.3f $centre] V (run charge_$code(30), schematic):"
     foreach error $errors charge $sorted {
-        puts [format "  %+8.2f ps: %+8.2f fC a side" [expr {$error * 1e12}] [expr {$charge * 1e15}]]
+        puts [format "  %+8.2f ps: %+8.2f fC" [expr {$error * 1e12}] [expr {$charge * 1e15}]]
     }
 
     set vd [dict get $values(30) vd_lock]
@@ -499,16 +501,15 @@ proc model::main {} {
     puts [format "standby leakage %.3g A into vp, %.3g A into vn, preset Vd %+.3f V (run lines_$code(30), schematic)" \
         [dict get $lines leak_vp] [dict get $lines leak_vn] [dict get $lines preset_vd]]
 
-    # the small-signal gain at the drift ramp's ends, for the ramp and the relock
+    # the charge gain at the drift ramp's ends, for the ramp and the relock
     foreach end $ends {
         if {$end == int($temp)} {
             continue
         }
-        set name charge_$code(30)_[string map {- m} $end]
-        set run [pump::charge_run $name $code(30) $centre $pump::edge_offsets $start $end]
-        set gain [sim::value [pump::charge_figures $run [pump::nominal $code(30)]] icp_small_a $name]
+        set name pump_$code(30)_[string map {- m} $end]
+        set gain [dict get [pump_run $name $code(30) $vd $end 1] icp]
         dict set params icp_30_at_[string map {- m} $end] $gain
-        puts [format "N = 30: small-signal charge gain %.1f uA at %s C (run %s, schematic)" [expr {$gain * 1e6}] $end $name]
+        puts [format "N = 30: charge gain %.1f uA at %s C (run %s, schematic)" [expr {$gain * 1e6}] $end $name]
     }
     cpu "the pump runs" $mark
 

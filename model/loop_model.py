@@ -692,9 +692,9 @@ class CycleLoop:
         width = self.state * (time - self.pulse_start) + 0.0
         self.pulses.append((self.pulse_start, width))
         if self.curve is not None and not self._clamped():
-            # the pulse ran at the small-signal gain, so the curve's shortfall goes in at its end
-            gain = self.icp(self.temp(time))
-            extra = 2 * gain * (self.curve(width) / self.curve.small - width)
+            # the pulse ran at the small-signal gain, so the rest of the curve's charge goes in at its end
+            temp = self.temp(time)
+            extra = 2 * (self.icp.scale(temp) * self.curve(width) - self.icp(temp) * width)
             self.charge += extra
             if self.c2 > 0:
                 self.split += extra / self.c2
@@ -1011,16 +1011,16 @@ def _trips(params):
 class PumpGain:
     """Charge gain against temperature through the pump runs, a line or a parabola.
 
-    A charge curve, where there is one, gives the charge of a pulse at the corner's temperature,
-    scaled to other temperatures by the gain, and vd_range the Vd that the lines can reach.
+    A charge curve, where there is one, gives the charge of a pulse at curve_temp, scaled to other
+    temperatures as the gain is, and vd_range the Vd that the lines can reach.
     """
 
-    def __init__(self, points, curve=None, vd_range=None):
+    def __init__(self, points, curve=None, vd_range=None, curve_temp=NOMINAL_C):
         if not points or any(not value > 0 for value in points.values()):
             raise ModelError(f"charge gains {points} are not all positive")
         if vd_range is not None and not vd_range[0] < vd_range[1]:
             raise ModelError(f"Vd range {vd_range} is not ordered")
-        self.curve, self.vd_range = curve, vd_range
+        self.curve, self.vd_range, self.curve_temp = curve, vd_range, curve_temp
         self.points = dict(sorted(points.items()))
         temps = np.array(list(self.points), dtype=float)
         values = np.array(list(self.points.values()), dtype=float)
@@ -1031,6 +1031,10 @@ class PumpGain:
         for coefficient in self.coefficients:
             value = value * temp + coefficient
         return value
+
+    def scale(self, temp):
+        """The charge curve's factor at temp: the gain there over the gain where it was measured."""
+        return self(temp) / self(self.curve_temp)
 
 
 def pump_gain(params, n):
@@ -1045,7 +1049,7 @@ def pump_gain(params, n):
                             _floats(_param(params, "charge_net_c", str)), _param(params, "charge_nominal_a"))
     if "vd_min_v" in params:
         vd_range = (_param(params, "vd_min_v"), _param(params, "vd_max_v"))
-    return PumpGain(points, curve, vd_range)
+    return PumpGain(points, curve, vd_range, _param(params, "temp"))
 
 
 # command line
@@ -1207,6 +1211,10 @@ def command_bench(args):
               + ", ".join(f"{curve.side_gain(sign * error):.2f} at {sign * error * 1e12:+.0f} ps"
                           for error in GAIN_ERRORS_S for sign in (-1, 1)
                           if curve.errors[0] <= sign * error <= curve.errors[-1]) + " (model input)")
+        widths = [bandwidth(oscillators[30].gain(vd, temp), curve.small, 30, filt) for vd in trips]
+        print(f"at the curve's small-signal gain, {curve.small * 1e6:.1f} uA, N = 30 would have a bandwidth of "
+              f"{min(widths) / 1e6:.2f} to {max(widths) / 1e6:.2f} MHz at the trips, against "
+              f"{icp * 1e6:.1f} uA of charge gain in the rows above (model, not a row figure)")
     if gain.vd_range is not None:
         print(f"Vd held between {gain.vd_range[0]:+.3f} and {gain.vd_range[1]:+.3f} V, the lines' range (model input)")
     print(f"frequency drift at a fixed band and Vd -0.4 V: at most {drift.worst_rate_of(osc, 30):.1f} ppm/C, "
