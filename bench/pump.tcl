@@ -42,6 +42,14 @@ proc pump::tag {seconds} {
     expr {$ps < 0 ? "m[expr {-$ps}]" : "p$ps"}
 }
 
+# one ngspice run with its cpu printed
+proc pump::run {name body {temp ""}} {
+    set before $sim::cpu
+    set values [sim::run $name $body $temp]
+    puts [format "cpu of the run %s: %.1f s" $name [expr {$sim::cpu - $before}]]
+    return $values
+}
+
 proc pump::supplies {vdd} {
     variable options
     return "vsupply vdd 0 $vdd\nvground vss 0 0\n.option $options\n"
@@ -167,7 +175,7 @@ proc pump::charge_run {name code vd errors start {temp ""}} {
         incr index
     }
     append body ".endc\n"
-    set values [sim::run $name $body $temp]
+    set values [run $name $body $temp]
 
     set pins {}
     set charges_p {}
@@ -258,7 +266,7 @@ proc pump::line_run {name code {temp ""}} {
         }
     }
     append body ".endc\n"
-    set values [sim::run $name $body $temp]
+    set values [run $name $body $temp]
     set files {}
     foreach state {reset up} {
         foreach line {vp vn} {
@@ -304,7 +312,7 @@ proc pump::precharge {vdd} {
         "meas tran fb_at when v(fb)=$half rise=1 td=[format %.6e [expr {$at + 0.5 * $period}]]" \
         "set wr_singlescale" "set numdgt=15" "wrdata precharge.txt v(ref)" ".endc"]
     append body [join $lines \n]
-    set values [sim::run precharge $body]
+    set values [run precharge $body]
     set drift [sim::value [sim::python lock.py reference [file join $sim::dir precharge.txt] $period $at] ref_drift_ps precharge]
     puts [format "reference period drift after %d periods of the run precharge: %.4f ps" $precharge_periods $drift]
     if {$drift > 0.1} {
