@@ -577,6 +577,12 @@ def test_line_range_takes_the_nearer_line_in_either_order(tmp_path):
     second = model.line_range(low_source, low_source, low_source, low_source, vcm=0.536)
     assert first["vd_max"] == pytest.approx(2 * (0.536 - 0.38), abs=2e-3)
     assert second["vd_max"] == pytest.approx(2 * (0.72 - 0.536), abs=2e-3)
+    late_servo_p = model._sweep(sweep_table(tmp_path / "c.txt", servo_low=0.35, servo_high=0.95))
+    late_servo_n = model._sweep(sweep_table(tmp_path / "d.txt", servo_low=0.02, servo_high=0.70))
+    first = model.line_range(late_servo_p, late_servo_p, late_servo_p, late_servo_p, vcm=0.536)
+    second = model.line_range(late_servo_n, late_servo_n, late_servo_n, late_servo_n, vcm=0.536)
+    assert first["vd_min"] == pytest.approx(2 * (0.33 - 0.536), abs=2e-3)
+    assert second["vd_min"] == pytest.approx(2 * (0.536 - 0.72), abs=2e-3)
 
 
 def test_lines_command_with_a_garbled_sweep_fails(tmp_path):
