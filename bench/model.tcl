@@ -439,10 +439,10 @@ proc model::main {} {
     set start [pump::precharge $::env(SIGNOFF_VDD)]
     set centre [expr {([lindex $trips 0] + [lindex $trips 1]) / 2}]
     set first [expr {$coded ? 0 : ""}]
-    set curve [pump::charge_run charge_$first $first $centre $pump::curve_offsets $start]
+    set curve [pump::curve charge_$first $first $centre $start]
     set figures [pump::charge_figures $curve [pump::nominal $first]]
     set ratio [sim::value $figures gain_small charge_$first]
-    puts [format "small-signal charge gain %.3f times the nominal %.1f uA at code %s, static offset %+.2f ps at Vd %+.3f V (run charge_%s, schematic)" \
+    puts [format "small-signal charge gain %.3f times the nominal %.1f uA at code %s, static offset %+.2f ps at Vd %+.3f V (runs charge_%s_coarse and _fine, schematic)" \
         $ratio [expr {[pump::nominal $first] * 1e6}] $first [sim::value $figures static_offset_ps charge_$first] $centre $first]
     set measured [dict create]
     foreach n {30 31} {
@@ -465,7 +465,7 @@ proc model::main {} {
         dict set params icp_$n [dict get $pump($n) icp]
     }
     if {$code(30) ne $first} {
-        set curve [pump::charge_run charge_$code(30) $code(30) $centre $pump::curve_offsets $start]
+        set curve [pump::curve charge_$code(30) $code(30) $centre $start]
     }
     set net {}
     foreach up [dict get $curve charges_p] down [dict get $curve charges_n] {
@@ -480,7 +480,7 @@ proc model::main {} {
     dict set params charge_errors_s [join $errors ,]
     dict set params charge_net_c [join $sorted ,]
     dict set params charge_nominal_a [pump::nominal $code(30)]
-    puts "N = 30: charge a side against the error at the pfd pins, lines held at Vd [format %+.3f $centre] V (run charge_$code(30), schematic):"
+    puts "N = 30: charge a side against the error at the pfd pins, lines held at Vd [format %+.3f $centre] V (runs charge_$code(30)_coarse and _fine, schematic):"
     foreach error $errors charge $sorted {
         puts [format "  %+8.2f ps: %+8.2f fC" [expr {$error * 1e12}] [expr {$charge * 1e15}]]
     }
@@ -497,7 +497,7 @@ proc model::main {} {
     puts [format "line range Vd %+.3f to %+.3f V (vp %.3f to %.3f V, vn %.3f to %.3f V), where a line's current falls by %.0f %% or its servo lets go (run lines_%s, schematic)" \
         [dict get $lines vd_min] [dict get $lines vd_max] [dict get $lines vp_low] [dict get $lines vp_high] \
         [dict get $lines vn_low] [dict get $lines vn_high] [expr {100 * $pump::current_drop}] $code(30)]
-    puts [format "reset pulse %.0f ps (run charge_$code(30), schematic)" [expr {[dict get $curve reset] * 1e12}]]
+    puts [format "reset pulse %.0f ps (run charge_$code(30)_coarse, schematic)" [expr {[dict get $curve reset] * 1e12}]]
     puts [format "standby leakage %.3g A into vp, %.3g A into vn, preset Vd %+.3f V (run lines_$code(30), schematic)" \
         [dict get $lines leak_vp] [dict get $lines leak_vn] [dict get $lines preset_vd]]
 

@@ -4,9 +4,14 @@ namespace eval pump {
     variable fref 245.76e6
     variable ndiv 30
 
-    # charge curve at the trips' mean; the trips take the three nearest zero, for the static offset
-    variable curve_offsets {0 20e-12 -20e-12 100e-12 -100e-12 500e-12 -500e-12 1000e-12 -1000e-12}
-    variable edge_offsets {0 20e-12 -20e-12}
+    # Charge curve at the trips' mean: a coarse run over +-1 ns, then a fine run about the static
+    # offset that the coarse run finds, since a mismatch sample can move it past 50 ps. The trips
+    # take three errors about the mean's static offset.
+    variable curve_offsets {0 100e-12 -100e-12 500e-12 -500e-12 1000e-12 -1000e-12}
+    variable fine_offsets {0 20e-12 -20e-12}
+    variable edge_offsets {0 25e-12 -25e-12}
+    variable edge_shift 75e-12
+    variable edge_tries 3
     variable gain_offsets {20e-12 100e-12 500e-12}
 
     # periods a phase offset is held: one to settle, then the charge is read over the rest
@@ -197,6 +202,25 @@ proc pump::charge_run {name code vd errors start {temp ""}} {
         error [format "the run %s read an up pulse of %.1f ps at its first error" $name [expr {$width * 1e12}]]
     }
     dict create vd $vd aims $errors errors $pins charges_p $charges_p charges_n $charges_n reset $width
+}
+
+# charge curve at vd from a coarse run and a fine run about its static offset, as one run's dict
+proc pump::curve {name code vd start {temp ""}} {
+    variable curve_offsets
+    variable fine_offsets
+    set coarse [charge_run ${name}_coarse $code $vd $curve_offsets $start $temp]
+    set offset [expr {[sim::value [charge_figures $coarse [nominal $code]] static_offset_ps ${name}_coarse] * 1e-12}]
+    set aims {}
+    foreach aim $fine_offsets {
+        lappend aims [expr {$offset + $aim}]
+    }
+    set fine [charge_run ${name}_fine $code $vd $aims $start $temp]
+    set curve $coarse
+    foreach key {aims errors charges_p charges_n} {
+        dict set curve $key [concat [dict get $coarse $key] [dict get $fine $key]]
+    }
+    dict set curve fine [llength $curve_offsets]
+    return $curve
 }
 
 # charge curve sorted by the error at the pins, as the model reads it
@@ -413,16 +437,48 @@ proc pump::cpu {label mark} {
     puts [format "cpu of %s: %.0f s" $label [expr {$sim::cpu - $mark}]]
 }
 
-# charge runs at the trips and their mean at one code; the mean's run has the whole curve
+# charge runs at the trips and their mean at one code; the mean's runs give the whole curve
 proc pump::charges {code trips start} {
-    variable curve_offsets
     variable edge_offsets
     lassign $trips low high
-    set runs [dict create]
-    foreach {label level offsets} [list centre [expr {($low + $high) / 2}] $curve_offsets lo $low $edge_offsets hi $high $edge_offsets] {
-        dict set runs $label [charge_run charge_${label}_$code $code $level $offsets $start]
+    set runs [dict create centre [curve charge_centre_$code $code [expr {($low + $high) / 2}] $start]]
+    set offset [expr {[sim::value [charge_figures [dict get $runs centre] [nominal $code]] static_offset_ps charge_centre_$code] * 1e-12}]
+    set aims {}
+    foreach aim $edge_offsets {
+        lappend aims [expr {$offset + $aim}]
+    }
+    foreach {label level} [list lo $low hi $high] {
+        dict set runs $label [edge_run charge_${label}_$code $code $level $aims $start]
     }
     return $runs
+}
+
+# Three errors about a trip's static offset, moved by edge_shift toward the zero while every
+# charge has the same sign
+proc pump::edge_run {name code vd aims start} {
+    variable edge_shift
+    variable edge_tries
+    for {set try 0} {$try < $edge_tries} {incr try} {
+        set label [expr {$try == 0 ? $name : "${name}_$try"}]
+        set run [charge_run $label $code $vd $aims $start]
+        set signs {}
+        foreach up [dict get $run charges_p] down [dict get $run charges_n] {
+            lappend signs [expr {$up > $down ? 1 : -1}]
+        }
+        set signs [lsort -unique $signs]
+        if {[llength $signs] > 1} {
+            return $run
+        }
+        set moved {}
+        foreach aim $aims {
+            lappend moved [expr {$aim - $signs * $edge_shift}]
+        }
+        puts [format "the run %s has no zero of the net charge from %.1f to %.1f ps, so the errors move by %+.0f ps" \
+            $label [expr {[lindex [lsort -real $aims] 0] * 1e12}] [expr {[lindex [lsort -real $aims] end] * 1e12}] \
+            [expr {-$signs * $edge_shift * 1e12}]]
+        set aims $moved
+    }
+    error "no zero of the net charge at Vd $vd within $edge_tries runs of the charge about the static offset"
 }
 
 proc pump::nominal {code} {
@@ -485,14 +541,19 @@ proc pump::main {} {
     }
     set centre [dict get $runs centre]
     set figures [charge_figures $centre $nominal]
-    puts [format "charge a period against the error at the pfd pins, lines held at Vd %+.3f V, code %s (%.1f uA nominal), run charge_centre_%s (schematic):" \
-        [dict get $centre vd] $code [expr {$nominal * 1e6}] $code]
+    puts [format "charge a period against the error at the pfd pins, lines held at Vd %+.3f V, code %s (%.1f uA nominal) (schematic):" \
+        [dict get $centre vd] $code [expr {$nominal * 1e6}]]
+    set index 0
     foreach aim [dict get $centre aims] error [dict get $centre errors] up [dict get $centre charges_p] down [dict get $centre charges_n] {
-        puts [format "  %+8.2f ps: %+8.2f fC into vp, %+8.2f fC into vn, %+8.2f fC differential" \
-            [expr {$error * 1e12}] [expr {$up * 1e15}] [expr {$down * 1e15}] [expr {($up - $down) / 2 * 1e15}]]
-        sim::figure charge_[tag $aim]_fc [expr {($up - $down) / 2 * 1e15}] %.3f
+        set part [expr {$index < [dict get $centre fine] ? "coarse" : "fine"}]
+        puts [format "  %+8.2f ps: %+8.2f fC into vp, %+8.2f fC into vn, %+8.2f fC differential (run charge_centre_%s_%s)" \
+            [expr {$error * 1e12}] [expr {$up * 1e15}] [expr {$down * 1e15}] [expr {($up - $down) / 2 * 1e15}] $code $part]
+        if {$part eq "coarse"} {
+            sim::figure charge_[tag $aim]_fc [expr {($up - $down) / 2 * 1e15}] %.3f
+        }
+        incr index
     }
-    puts "charge gain over nominal at each error from the static offset, the small-signal one from the slope within 30 ps of it (run charge_centre_$code)"
+    puts "charge gain over nominal at each error from the static offset, the small-signal one from the slope within 30 ps of it (runs charge_centre_${code}_coarse and _fine)"
     foreach offset $gain_offsets {
         foreach sign {m p} {
             set name gain_${sign}[expr {int(round($offset * 1e12))}]

@@ -367,10 +367,14 @@ class ChargeCurve:
         self.offset = zero_crossing(errors, net)
         self.errors, self.net = errors - self.offset, net
         near = np.abs(self.errors) <= SMALL_ERROR_S
-        if np.count_nonzero(near) < 2:
+        self.small = float(np.polyfit(self.errors[near], net[near], 1)[0]) if np.count_nonzero(near) >= 2 else None
+
+    def small_signal(self):
+        """Slope of the charges within SMALL_ERROR_S of the static offset, in ampere."""
+        if self.small is None:
             raise ModelError(f"fewer than two charges within {SMALL_ERROR_S * 1e12:.0f} ps of the static offset "
                              f"{self.offset * 1e12:.1f} ps")
-        self.small = float(np.polyfit(self.errors[near], net[near], 1)[0])
+        return self.small
 
     def __call__(self, error):
         """Charge at an error from the static offset, in coulomb, signed as the error."""
@@ -1074,8 +1078,9 @@ def command_charge(args):
         raise ModelError(f"{len(errors)} errors, {len(up)} and {len(down)} charges: need the same count")
     curve = ChargeCurve(errors, (np.array(up) - np.array(down)) / 2, args.nominal)
     print(f"static_offset_ps = {curve.offset * 1e12:.3f}")
-    print(f"gain_small = {curve.small / curve.nominal:.4f}")
-    print(f"icp_small_a = {curve.small:.6e}")
+    if curve.small is not None:
+        print(f"gain_small = {curve.small / curve.nominal:.4f}")
+        print(f"icp_small_a = {curve.small:.6e}")
     for error in GAIN_ERRORS_S:
         for sign, name in ((-1, "m"), (1, "p")):
             if curve.errors[0] <= sign * error <= curve.errors[-1]:
@@ -1211,8 +1216,9 @@ def command_bench(args):
               + ", ".join(f"{curve.side_gain(sign * error):.2f} at {sign * error * 1e12:+.0f} ps"
                           for error in GAIN_ERRORS_S for sign in (-1, 1)
                           if curve.errors[0] <= sign * error <= curve.errors[-1]) + " (model input)")
-        widths = [bandwidth(oscillators[30].gain(vd, temp), curve.small, 30, filt) for vd in trips]
-        print(f"at the curve's small-signal gain, {curve.small * 1e6:.1f} uA, N = 30 would have a bandwidth of "
+        small = curve.small_signal()
+        widths = [bandwidth(oscillators[30].gain(vd, temp), small, 30, filt) for vd in trips]
+        print(f"at the curve's small-signal gain, {small * 1e6:.1f} uA, N = 30 would have a bandwidth of "
               f"{min(widths) / 1e6:.2f} to {max(widths) / 1e6:.2f} MHz at the trips, against "
               f"{icp * 1e6:.1f} uA of charge gain in the rows above (model, not a row figure)")
     if gain.vd_range is not None:

@@ -453,7 +453,7 @@ def test_charge_curve_of_a_linear_pump():
     errors = np.linspace(-100e-12, 100e-12, 11)
     curve = model.ChargeCurve(errors, NOMINAL * 2.5 * (errors + 5e-12), NOMINAL)
     assert curve.offset == pytest.approx(-5e-12, abs=1e-16)
-    assert curve.small == pytest.approx(2.5 * NOMINAL, rel=1e-6)
+    assert curve.small_signal() == pytest.approx(2.5 * NOMINAL, rel=1e-6)
     assert curve.side_gain(-20e-12) == pytest.approx(2.5, rel=1e-6)
     assert curve(0.0) == pytest.approx(0.0, abs=1e-20)
 
@@ -531,10 +531,19 @@ def test_charge_gain_outside_the_curve_fails():
         curve.side_gain(-100e-12)
 
 
-def test_charge_curve_without_points_near_its_zero_fails():
+def test_charge_curve_without_points_near_its_zero_has_no_small_signal_gain(capsys):
     errors = np.array([-500e-12, -100e-12, 100e-12, 500e-12])
+    curve = model.ChargeCurve(errors, NOMINAL * (errors + 40e-12), NOMINAL)
+    assert curve.offset == pytest.approx(-40e-12, abs=1e-16)
     with pytest.raises(model.ModelError, match="static offset"):
-        model.ChargeCurve(errors, NOMINAL * errors, NOMINAL)
+        curve.small_signal()
+    model.main(["charge", "--errors=" + ",".join(f"{value:.6e}" for value in errors),
+                "--charges-p=" + ",".join(f"{value:.6e}" for value in NOMINAL * (errors + 40e-12)),
+                "--charges-n=" + ",".join(f"{value:.6e}" for value in -NOMINAL * (errors + 40e-12)),
+                "--nominal", str(NOMINAL)])
+    out = capsys.readouterr().out
+    assert "static_offset_ps = -40.000" in out
+    assert "gain_small" not in out
 
 
 def test_charge_command_with_unequal_lists_fails():
