@@ -28,16 +28,34 @@ def _gain(name, value, positive=True):
     return float(value)
 
 
+def period_means(time, signal, starts, period):
+    means = []
+    for start in starts:
+        inside = np.linspace(start, start + period, POINTS + 1)
+        means.append(np.trapezoid(np.interp(inside, time, signal), inside) / period)
+    return np.array(means)
+
+
+def window(time, fref, periods):
+    """Starts of the last whole reference periods of a record."""
+    if int(periods) != periods or periods < 1:
+        raise measure.MeasureError(f"{periods} is not a whole number of periods, one or more")
+    periods = int(periods)
+    period = 1.0 / fref
+    start = time[-1] - periods * period
+    if start < time[0] - 1e-6 * period:
+        raise measure.MeasureError(
+            f"the record spans {(time[-1] - time[0]) / period:.3f} reference periods, fewer than {periods}")
+    return max(start, time[0]) + period * np.arange(periods)
+
+
 def _detrended(time, signal, starts, period):
     """Signal less the line through its mean over each reference period.
 
     For a ripple that repeats every period the line is flat at the mean. A slow drift of the
     lines across the window is taken out with it, so that it does not leak into the sideband.
     """
-    means = []
-    for start in starts:
-        inside = np.linspace(start, start + period, POINTS + 1)
-        means.append(np.trapezoid(np.interp(inside, time, signal), inside) / period)
+    means = period_means(time, signal, starts, period)
     centres = starts + period / 2
     if len(means) > 1:
         slope, offset = np.polyfit(centres, means, 1)
@@ -56,16 +74,9 @@ def sidebands(time, vd, kvco, fref, periods, cm=None, kvco_cm=0.0, harmonics=(1,
     fref = _gain("reference frequency", fref)
     signals = [("Vd", vd)] + ([("common mode", cm)] if cm is not None else [])
     time, signals = measure._waveform(time, *signals)
-    if int(periods) != periods or periods < 1:
-        raise measure.MeasureError(f"{periods} is not a whole number of periods, one or more")
-    periods = int(periods)
-    period = 1.0 / fref
-    start = time[-1] - periods * period
-    if start < time[0] - 1e-6 * period:
-        raise measure.MeasureError(
-            f"the record spans {(time[-1] - time[0]) / period:.3f} reference periods, fewer than {periods}")
-    start = max(start, time[0])
-    starts = start + period * np.arange(periods)
+    starts = window(time, fref, periods)
+    period, start = 1.0 / fref, starts[0]
+    periods = starts.size
 
     rate = 2 * np.pi * kvco * _detrended(time, signals[0], starts, period)
     if cm is not None:
@@ -103,7 +114,9 @@ def main(argv=None):
         time, columns = read(args.data, 2 if args.kvco_cm is None else 3)
         cm = columns[1] if args.kvco_cm is not None else None
         bands = sidebands(time, columns[0], args.kvco, args.fref, args.periods, cm, args.kvco_cm or 0.0)
-        window = time >= time[-1] - args.periods / args.fref
+        starts = window(time, args.fref, args.periods)
+        means = period_means(time, columns[0], starts, 1.0 / args.fref)
+        inside = time >= starts[0]
     except measure.MeasureError as error:
         sys.exit(f"spur: {error}")
     lower, upper = bands[1]
@@ -111,7 +124,8 @@ def main(argv=None):
     print(f"spur_upper_dbc = {dbc(upper):.3f}")
     print(f"spur_dbc = {dbc(max(lower, upper)):.3f}")
     print(f"spur2_dbc = {dbc(max(bands[2])):.3f}")
-    print(f"ripple_pp_mv = {np.ptp(columns[0][window]) * 1e3:.4f}")
+    print(f"ripple_pp_mv = {np.ptp(columns[0][inside]) * 1e3:.4f}")
+    print(f"vd_drift_mv = {(means[-1] - means[0]) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -127,6 +127,17 @@ def test_the_larger_sideband_is_reported_in_either_order(shift, tmp_path):
     assert values["spur_lower_dbc"] == pytest.approx(spur.dbc(expected_lower), abs=0.02)
 
 
+def test_drift_is_read_from_the_first_and_last_period_means(tmp_path):
+    time, vd = record(lambda t: tone(1e-3)(t) + 2e-3 * t / (8 * PERIOD))
+    path = tmp_path / "vd.txt"
+    np.savetxt(path, np.column_stack([time, vd]), fmt="%.12e")
+    values = run_command(path, *ARGS)
+    assert values["vd_drift_mv"] == pytest.approx(2.0 * 7 / 8, abs=1e-3)
+    time, vd = record(lambda t: tone(1e-3)(t) - 2e-3 * t / (8 * PERIOD))
+    np.savetxt(path, np.column_stack([time, vd]), fmt="%.12e")
+    assert run_command(path, *ARGS)["vd_drift_mv"] == pytest.approx(-2.0 * 7 / 8, abs=1e-3)
+
+
 def test_only_the_last_periods_are_read():
     small, large = tone(1e-3), tone(4e-3)
     time, vd = record(lambda t: np.where(t < 4 * PERIOD, large(t), small(t)), periods=12)
