@@ -337,8 +337,8 @@ def pump_code(kvco_low, kvco_high, charge_ratio=1.0):
     for value in (kvco_low, kvco_high):
         if not value > 0:
             raise ModelError(f"KVCO,diff {value} Hz/V is not positive")
-    if not 0.25 < charge_ratio < 4.0:
-        raise ModelError(f"charge gain ratio {charge_ratio} is outside 0.25 to 4")
+    if not 0.25 < charge_ratio < 10.0:
+        raise ModelError(f"charge gain ratio {charge_ratio} is outside 0.25 to 10")
     mean = math.sqrt(kvco_low * kvco_high) / 1e6
     currents = CODE_CURRENT_A * CODE_RATIO ** np.arange(CODES) * 1e6
     code = int(np.argmin(np.abs(np.log(charge_ratio * currents * mean / GAIN_PRODUCT))))

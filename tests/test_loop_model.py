@@ -357,8 +357,10 @@ def test_code_counts_the_charge_gain_ratio():
     assert model.pump_code(30e6, 40e6, 2.66)[0] == 0
     with pytest.raises(model.ModelError):
         model.pump_code(30e6, 40e6, 0.0)
+    # the pump bench reads up to 6 times nominal near the static offset at tt
+    assert model.pump_code(30e6, 40e6, 6.0)[0] == 0
     with pytest.raises(model.ModelError):
-        model.pump_code(30e6, 40e6, 5.0)
+        model.pump_code(30e6, 40e6, 12.0)
 
 
 # release and window runs
