@@ -480,6 +480,11 @@ proc model::main {} {
     dict set params charge_errors_s [join $errors ,]
     dict set params charge_net_c [join $sorted ,]
     dict set params charge_nominal_a [pump::nominal $code(30)]
+    set fine {}
+    foreach error [lrange [dict get $curve errors] [dict get $curve fine] end] {
+        lappend fine [format %.6e $error]
+    }
+    dict set params charge_fine_s [join $fine ,]
     puts "N = 30: charge a side against the error at the pfd pins, lines held at Vd [format %+.3f $centre] V (runs charge_$code(30)_coarse and _fine, schematic):"
     foreach error $errors charge $sorted {
         puts [format "  %+8.2f ps: %+8.2f fC" [expr {$error * 1e12}] [expr {$charge * 1e15}]]

@@ -236,8 +236,16 @@ proc pump::curve_args {run} {
             lset columns $index [concat [lindex $columns $index] [format %.6e [lindex $row $index]]]
         }
     }
-    list --errors=[join [lindex $columns 0] ,] --charges-p=[join [lindex $columns 1] ,] \
-        --charges-n=[join [lindex $columns 2] ,]
+    set args [list --errors=[join [lindex $columns 0] ,] --charges-p=[join [lindex $columns 1] ,] \
+        --charges-n=[join [lindex $columns 2] ,]]
+    if {[dict exists $run fine]} {
+        set fine {}
+        foreach error [lrange [dict get $run errors] [dict get $run fine] end] {
+            lappend fine [format %.6e $error]
+        }
+        lappend args --fine=[join $fine ,]
+    }
+    return $args
 }
 
 # static offset and charge gains over nominal from a charge run

@@ -352,10 +352,12 @@ class ChargeCurve:
 
     errors are fb less ref at the PFD pins and net the charge into vp less that into vn, halved,
     a period. The curve is shifted so that its zero, the static offset, sits at zero error, and
-    beyond the measured errors it goes on at the nominal current.
+    beyond the measured errors it goes on at the nominal current. The small-signal gain is the
+    slope of the points within SMALL_ERROR_S of the static offset, of the fine errors alone where
+    they are given.
     """
 
-    def __init__(self, errors, net, nominal):
+    def __init__(self, errors, net, nominal, fine=None):
         errors = measure._vector("errors", errors)
         net = measure._vector("charges", net)
         if errors.size != net.size or errors.size < 3:
@@ -367,6 +369,9 @@ class ChargeCurve:
         self.offset = zero_crossing(errors, net)
         self.errors, self.net = errors - self.offset, net
         near = np.abs(self.errors) <= SMALL_ERROR_S
+        if fine is not None:
+            # points of one run only, since runs with another history of errors read other charges
+            near &= np.isin(errors, measure._vector("fine errors", fine))
         self.small = float(np.polyfit(self.errors[near], net[near], 1)[0]) if np.count_nonzero(near) >= 2 else None
 
     def small_signal(self):
@@ -1049,8 +1054,9 @@ def pump_gain(params, n):
             points[_temp_of(match[1])] = _param(params, name)
     curve = vd_range = None
     if "charge_errors_s" in params:
+        fine = _floats(_param(params, "charge_fine_s", str)) if "charge_fine_s" in params else None
         curve = ChargeCurve(_floats(_param(params, "charge_errors_s", str)),
-                            _floats(_param(params, "charge_net_c", str)), _param(params, "charge_nominal_a"))
+                            _floats(_param(params, "charge_net_c", str)), _param(params, "charge_nominal_a"), fine)
     if "vd_min_v" in params:
         vd_range = (_param(params, "vd_min_v"), _param(params, "vd_max_v"))
     return PumpGain(points, curve, vd_range, _param(params, "temp"))
@@ -1076,7 +1082,8 @@ def command_charge(args):
     errors, up, down = _floats(args.errors), _floats(args.charges_p), _floats(args.charges_n)
     if not len(errors) == len(up) == len(down):
         raise ModelError(f"{len(errors)} errors, {len(up)} and {len(down)} charges: need the same count")
-    curve = ChargeCurve(errors, (np.array(up) - np.array(down)) / 2, args.nominal)
+    curve = ChargeCurve(errors, (np.array(up) - np.array(down)) / 2, args.nominal,
+                        _floats(args.fine) if args.fine else None)
     print(f"static_offset_ps = {curve.offset * 1e12:.3f}")
     if curve.small is not None:
         print(f"gain_small = {curve.small / curve.nominal:.4f}")
@@ -1258,6 +1265,7 @@ def main(argv=None):
     charge.add_argument("--charges-p", required=True)
     charge.add_argument("--charges-n", required=True)
     charge.add_argument("--nominal", type=float, required=True)
+    charge.add_argument("--fine")
     charge.set_defaults(run=command_charge)
 
     lines = commands.add_parser("lines", help="the lines' range from the pump's dc sweeps")

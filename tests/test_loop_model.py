@@ -515,6 +515,19 @@ def test_charge_curve_without_one_rising_zero_fails(net):
         model.ChargeCurve(errors, net, NOMINAL)
 
 
+def test_small_signal_gain_from_the_fine_run_alone():
+    # a coarse point 5 ps from the zero with another history reads 10 fC more
+    errors = np.array([-1000e-12, -100e-12, -20e-12, -5e-12, 0.0, 20e-12, 1000e-12])
+    net = NOMINAL * 2.0 * errors
+    net[3] += 10e-15
+    mixed = model.ChargeCurve(errors, net, NOMINAL)
+    fine = model.ChargeCurve(errors, net, NOMINAL, fine=[-20e-12, 0.0, 20e-12])
+    assert fine.small_signal() == pytest.approx(2.0 * NOMINAL, rel=1e-6)
+    assert abs(mixed.small_signal() - 2.0 * NOMINAL) > 0.05 * NOMINAL
+    with pytest.raises(MeasureError):
+        model.ChargeCurve(errors, net, NOMINAL, fine=[float("nan")])
+
+
 def test_charge_curve_refuses_unsorted_or_short_input():
     with pytest.raises(MeasureError):
         model.ChargeCurve([0.0, -20e-12, 20e-12], [0.0, -1e-15, 1e-15], NOMINAL)
