@@ -11,7 +11,8 @@ namespace eval pump {
     variable fine_offsets {0 20e-12 -20e-12}
     variable edge_offsets {0 25e-12 -25e-12}
     variable edge_shift 75e-12
-    variable edge_tries 3
+    variable edge_tries 4
+    variable fine_tries 2
     variable gain_offsets {20e-12 100e-12 500e-12}
 
     # periods a phase offset is held: one to settle, then the charge is read over the rest
@@ -208,19 +209,30 @@ proc pump::charge_run {name code vd errors start {temp ""}} {
 proc pump::curve {name code vd start {temp ""}} {
     variable curve_offsets
     variable fine_offsets
+    variable fine_tries
     set coarse [charge_run ${name}_coarse $code $vd $curve_offsets $start $temp]
-    set offset [expr {[sim::value [charge_figures $coarse [nominal $code]] static_offset_ps ${name}_coarse] * 1e-12}]
-    set aims {}
-    foreach aim $fine_offsets {
-        lappend aims [expr {$offset + $aim}]
+    set figures [charge_figures $coarse [nominal $code]]
+    for {set try 0} {$try < $fine_tries} {incr try} {
+        set offset [expr {[sim::value $figures static_offset_ps ${name}_coarse] * 1e-12}]
+        set aims {}
+        foreach aim $fine_offsets {
+            lappend aims [expr {$offset + $aim}]
+        }
+        set label [expr {$try == 0 ? "${name}_fine" : "${name}_fine_$try"}]
+        set fine [charge_run $label $code $vd $aims $start $temp]
+        set curve $coarse
+        foreach key {aims errors charges_p charges_n} {
+            dict set curve $key [concat [dict get $coarse $key] [dict get $fine $key]]
+        }
+        dict set curve fine [llength $curve_offsets]
+        set figures [charge_figures $curve [nominal $code]]
+        if {[dict exists $figures gain_small]} {
+            return $curve
+        }
+        puts [format "the zero of the run %s and its coarse run lies %+.1f ps from the coarse run's, so the fine errors move there" \
+            $label [expr {[sim::value $figures static_offset_ps $label] - $offset * 1e12}]]
     }
-    set fine [charge_run ${name}_fine $code $vd $aims $start $temp]
-    set curve $coarse
-    foreach key {aims errors charges_p charges_n} {
-        dict set curve $key [concat [dict get $coarse $key] [dict get $fine $key]]
-    }
-    dict set curve fine [llength $curve_offsets]
-    return $curve
+    error "no fine run of $name lies within 30 ps of the static offset in $fine_tries tries"
 }
 
 # charge curve sorted by the error at the pins, as the model reads it
@@ -462,21 +474,28 @@ proc pump::charges {code trips start} {
 }
 
 # Three errors about a trip's static offset, moved by edge_shift toward the zero while every
-# charge has the same sign
+# charge read so far has the same sign; the runs' points are read together
 proc pump::edge_run {name code vd aims start} {
     variable edge_shift
     variable edge_tries
     for {set try 0} {$try < $edge_tries} {incr try} {
         set label [expr {$try == 0 ? $name : "${name}_$try"}]
-        set run [charge_run $label $code $vd $aims $start]
+        set next [charge_run $label $code $vd $aims $start]
+        if {$try == 0} {
+            set run $next
+        } else {
+            foreach key {aims errors charges_p charges_n} {
+                dict set run $key [concat [dict get $run $key] [dict get $next $key]]
+            }
+        }
         set signs {}
         foreach up [dict get $run charges_p] down [dict get $run charges_n] {
             lappend signs [expr {$up > $down ? 1 : -1}]
         }
-        set signs [lsort -unique $signs]
-        if {[llength $signs] > 1} {
+        if {[llength [lsort -unique $signs]] > 1} {
             return $run
         }
+        set signs [lindex $signs 0]
         set moved {}
         foreach aim $aims {
             lappend moved [expr {$aim - $signs * $edge_shift}]
@@ -598,10 +617,11 @@ proc pump::main {} {
         sim::figure ${name}_mv [expr {[sim::value $values $name lock] * 1e3}] %.3f
     }
     set spur [sim::python spur.py [file join $sim::dir lock_vd.txt] --kvco $gain --fref $pump::fref --periods $spur_periods]
-    puts [format "reference spur from the last %d periods of the run lock at the schematic tank's KVCO,diff %.2f MHz/V (tank_array is not drawn yet): lower %.2f dBc, upper %.2f dBc, at twice fref %.2f dBc, ripple %.3f mVpp (schematic)" \
+    puts [format "reference spur from the last %d periods of the run lock at the schematic tank's KVCO,diff %.2f MHz/V (tank_array is not drawn yet): lower %.2f dBc, upper %.2f dBc, at twice fref %.2f dBc, ripple %.3f mVpp with a drift of %+.3f mV taken out (schematic)" \
         $spur_periods [expr {$gain / 1e6}] [sim::value $spur spur_lower_dbc lock] [sim::value $spur spur_upper_dbc lock] \
-        [sim::value $spur spur2_dbc lock] [sim::value $spur ripple_pp_mv lock]]
+        [sim::value $spur spur2_dbc lock] [sim::value $spur ripple_pp_mv lock] [sim::value $spur vd_drift_mv lock]]
     sim::figure ripple_pp_mv [sim::value $spur ripple_pp_mv lock] %.4f
+    sim::figure vd_drift_mv [sim::value $spur vd_drift_mv lock] %.4f
     sim::figure ref_spur2_dbc [sim::value $spur spur2_dbc lock] %.3f
     sim::figure ref_spur_dbc [sim::value $spur spur_dbc lock] %.3f
     cpu "the lock runs" $mark
