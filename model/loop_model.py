@@ -353,8 +353,10 @@ class ChargeCurve:
     errors are fb less ref at the PFD pins and net the charge into vp less that into vn, halved,
     a period. The curve is shifted so that its zero, the static offset, sits at zero error, and
     beyond the measured errors it goes on at the nominal current. The small-signal gain is the
-    slope of the points within SMALL_ERROR_S of the static offset, of the fine errors alone where
-    they are given.
+    slope of the points within SMALL_ERROR_S of the static offset.
+
+    fine lists the errors of a run about the static offset. Inside their span the curve is those
+    points alone, because a run with another history of errors reads other charges there.
     """
 
     def __init__(self, errors, net, nominal, fine=None):
@@ -365,13 +367,17 @@ class ChargeCurve:
         measure._increasing("errors", errors)
         if not nominal > 0:
             raise ModelError(f"nominal current {nominal} A is not above zero")
+        if fine is not None:
+            inside = np.isin(errors, measure._vector("fine errors", fine))
+            if np.count_nonzero(inside) < 2:
+                raise ModelError(f"fewer than two of the fine errors {fine} are among the curve's errors")
+            span = errors[inside]
+            keep = inside | (errors < span.min()) | (errors > span.max())
+            errors, net = errors[keep], net[keep]
         self.nominal = float(nominal)
         self.offset = zero_crossing(errors, net)
         self.errors, self.net = errors - self.offset, net
         near = np.abs(self.errors) <= SMALL_ERROR_S
-        if fine is not None:
-            # points of one run only, since runs with another history of errors read other charges
-            near &= np.isin(errors, measure._vector("fine errors", fine))
         self.small = float(np.polyfit(self.errors[near], net[near], 1)[0]) if np.count_nonzero(near) >= 2 else None
 
     def small_signal(self):

@@ -515,17 +515,23 @@ def test_charge_curve_without_one_rising_zero_fails(net):
         model.ChargeCurve(errors, net, NOMINAL)
 
 
-def test_small_signal_gain_from_the_fine_run_alone():
-    # a coarse point 5 ps from the zero with another history reads 10 fC more
-    errors = np.array([-1000e-12, -100e-12, -20e-12, -5e-12, 0.0, 20e-12, 1000e-12])
-    net = NOMINAL * 2.0 * errors
-    net[3] += 10e-15
+def test_the_fine_run_alone_sets_the_curve_about_its_zero():
+    # a coarse point 6 ps past the zero with another history reads 3 fC less
+    errors = np.array([-1000e-12, -100e-12, -20e-12, 0.0, 8e-12, 20e-12, 1000e-12])
+    net = NOMINAL * 2.0 * (errors - 2e-12)
+    net[4] -= 3e-15
     mixed = model.ChargeCurve(errors, net, NOMINAL)
     fine = model.ChargeCurve(errors, net, NOMINAL, fine=[-20e-12, 0.0, 20e-12])
     assert fine.small_signal() == pytest.approx(2.0 * NOMINAL, rel=1e-6)
+    assert fine.offset == pytest.approx(2e-12, abs=1e-16)
+    assert fine.side_gain(-20e-12) == pytest.approx(2.0, rel=1e-6)
     assert abs(mixed.small_signal() - 2.0 * NOMINAL) > 0.05 * NOMINAL
+    assert abs(mixed.offset - 2e-12) > 1e-12
+    assert fine(-500e-12) == pytest.approx(mixed(-500e-12), rel=1e-9)
     with pytest.raises(MeasureError):
         model.ChargeCurve(errors, net, NOMINAL, fine=[float("nan")])
+    with pytest.raises(model.ModelError, match="fine errors"):
+        model.ChargeCurve(errors, net, NOMINAL, fine=[-30e-12, 30e-12])
 
 
 def test_charge_curve_refuses_unsorted_or_short_input():
