@@ -389,10 +389,12 @@ proc pump::lock_run {name code vd gain offset start} {
     set vp [expr {$vcm + $vd / 2.0}]
     set vn [expr {$vcm - $vd / 2.0}]
 
-    # the release is retimed on the reference edge 0.5 ns + 2 T, and the first counted edge meets the next
+    # The release is retimed on the reference edge 0.5 ns + 2 T, and the first counted edge meets
+    # the next. A static offset past the two delays starts the phase below zero, which only
+    # delays that edge, since the divider stays high below 0.75 N.
     set phase [expr {$target * ([dict get $start retime] + [dict get $start stage] - $offset)}]
-    if {$phase < 0 || $phase > 0.5 * $ndiv} {
-        error [format "the lock run's start phase %.2f cycles is outside 0 to N/2" $phase]
+    if {abs($phase) > 0.5 * $ndiv} {
+        error [format "the lock run's start phase %.2f cycles is outside -N/2 to N/2" $phase]
     }
     set stop [expr {0.5e-9 + (2 + $lock_periods) * $period + 0.5e-9}]
 
