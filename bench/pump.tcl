@@ -445,6 +445,9 @@ proc pump::kvco {} {
 proc pump::offset_at {vd offsets} {
     set points [lsort -real -index 0 $offsets]
     lassign [lindex $points 0] v0 s0
+    if {[llength $points] == 1} {
+        return $s0
+    }
     foreach point [lrange $points 1 end] {
         lassign $point v1 s1
         if {$vd <= $v1 || $point eq [lindex $points end]} {
@@ -470,13 +473,18 @@ proc pump::charges {code trips start} {
         lappend aims [expr {$offset + $aim}]
     }
     foreach {label level} [list lo $low hi $high] {
-        dict set runs $label [edge_run charge_${label}_$code $code $level $aims $start]
+        set run [edge_run charge_${label}_$code $code $level $aims $start]
+        if {$run ne ""} {
+            dict set runs $label $run
+        }
     }
     return $runs
 }
 
 # Three errors about a trip's static offset, moved by edge_shift toward the zero while every
-# charge read so far has the same sign; the runs' points are read together
+# charge read so far has the same sign; the runs' points are read together. A trip where the
+# net charge keeps its sign over every try has no static offset in reach, which is reported
+# and returns nothing, so that the lock run and the spur still follow.
 proc pump::edge_run {name code vd aims start} {
     variable edge_shift
     variable edge_tries
@@ -507,7 +515,10 @@ proc pump::edge_run {name code vd aims start} {
             [expr {-$signs * $edge_shift * 1e12}]]
         set aims $moved
     }
-    error "no zero of the net charge at Vd $vd within $edge_tries runs of the charge about the static offset"
+    set errors [lsort -real [dict get $run errors]]
+    puts [format "no static offset at Vd %+.3f V: the net charge keeps one sign from %+.1f to %+.1f ps at the pins over %d runs from %s" \
+        $vd [expr {[lindex $errors 0] * 1e12}] [expr {[lindex $errors end] * 1e12}] $edge_tries $name]
+    return ""
 }
 
 proc pump::nominal {code} {
@@ -561,6 +572,10 @@ proc pump::main {} {
 
     set statics {}
     foreach label {lo centre hi} {
+        if {![dict exists $runs $label]} {
+            puts "static_offset_${label}_ps is not printed: its trip has no static offset in reach (above)"
+            continue
+        }
         set run [dict get $runs $label]
         set figures [charge_figures $run $nominal]
         set offset [sim::value $figures static_offset_ps charge_${label}_$code]
