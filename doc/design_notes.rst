@@ -1745,4 +1745,4 @@ Pump held in its on state
    A static on state (up and dn high) leaves the dummy nodes and the servo outputs without their loops. The servo amplifiers then drove their outputs to a rail, and the CMFB's 400 kΩ resistors passed their vmax. Holding the servo outputs at their idle values gave 145 pA/√Hz at 1 MHz, and feeding them through inductors instead gave 538 pA/√Hz (the pump before its current code), because the servo's noise then integrates on its 2 pF. Neither credits the servo's tracking between pulses, which the dummy-node reading does, and at 1 MHz the pulse noise falls to 1.8 pA/√Hz. Between about 25 and 80 MHz the servo loops peak (142 pA/√Hz at 40 MHz against 38 pA/√Hz held), which points to lightly damped servos. That has not been looked at further.
 
 Charge gain through the loop's own input stages (open)
-   The pump bench drives the PFD through refbuf and the counter's output stage, as the loop does, with the lines held at the trips' mean, and reads the charge a reference period against the error at the PFD pins. Near the static offset the charge rises 4.6 times as fast as the nominal 160 µA at tt and 3.4 times at ss_hot (code 0), where pump_run's matched edge drivers and free lines give 2.6 and 2.3 times. Most of it is on the vn side during DN pulses: at -500 and -1000 ps at ss_hot the vn source delivers 538 and 914 fC a period while the vp sink stays within 1.4 times nominal, so the differential gain over nominal is 4.25 at -500 ps and 0.93 at +500 ps. The same runs with each error held for 10 periods, with free lines on the filter, with one error a run from the operating point, and with pump_run's edge drivers in place of refbuf and the counter's stage all read a vn-side charge of the same size, so the bench's setup does not cause it. At the curve's gain the model's bandwidth for N = 30 would be 4.4 to 5.1 MHz at tt and 4.8 to 5.2 MHz at ss_hot, over the 4 MHz of the bandwidth row. The model bench therefore keeps pump_run's gain for the small-signal rows, gives the curve to the relock and drift runs, and prints the bandwidth that the curve's gain would give. Under mismatch at ss_hot the static offset at the trips' mean was -89 ps in sample 1 and +418 ps in sample 2, against +3.8 ps nominal. Runs: signoff sim of the pump bench at tt and ss_hot with five samples, and of the model bench at tt (schematic), the runs charge_hold10, fresh_m15, fresh_p5, fresh_p25, edge and pump_0 by hand, and model/loop_model.py bench on the last CI run's ss_hot parameters with the ss_hot curve (model).
+   The pump bench drives the PFD through refbuf and the counter's output stage, as the loop does, with the lines held at the trips' mean, and reads the charge a reference period against the error at the PFD pins. Near the static offset the charge rises 4.6 times as fast as the nominal 160 µA at tt and 3.4 times at ss_hot (code 0), where pump_run's matched edge drivers and free lines give 2.6 and 2.3 times. Most of it is on the vn side during DN pulses: at -500 and -1000 ps at ss_hot the vn source delivers 538 and 914 fC a period while the vp sink stays within 1.4 times nominal, so the differential gain over nominal is 4.25 at -500 ps and 0.93 at +500 ps. The same runs with each error held for 10 periods, with free lines on the filter, with one error a run from the operating point, and with pump_run's edge drivers in place of refbuf and the counter's stage all read a vn-side charge of the same size, so the bench's setup does not cause it. At the curve's gain the model's bandwidth for N = 30 would be 4.4 to 5.1 MHz at tt and 4.8 to 5.2 MHz at ss_hot, over the 4 MHz of the bandwidth row. The model bench therefore keeps pump_run's gain for the small-signal rows, gives the curve to the relock and drift runs, and prints the bandwidth that the curve's gain would give. Under mismatch at ss_hot the static offset at the trips' mean was -89, +418, -56 and +42 ps in samples 1, 2, 3 and 5, against +3.8 ps nominal, and in sample 4 the net charge at the lo trip kept its sign from -14 to +261 ps, so that trip had no static offset in reach. Runs: signoff sim of the pump bench at tt and ss_hot with five samples, and of the model bench at tt (schematic), the runs charge_hold10, fresh_m15, fresh_p5, fresh_p25, edge and pump_0 by hand, and model/loop_model.py bench on the last CI run's ss_hot parameters with the ss_hot curve (model).
