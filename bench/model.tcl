@@ -429,42 +429,82 @@ proc model::main {} {
     }
     cpu "the ramps" $mark
 
-    # the pump's charge gain at the nominal code sets the code of each n, then is measured at it
+    # The pump bench's charge curve at the trips' mean, through refbuf and the counter's output
+    # stage, at the lowest code: its small-signal gain over nominal chooses each N's code, and its
+    # charge against error drives the time-domain runs. The rows' small-signal gain still comes
+    # from pump_run's matched edge drivers, because the curve's gain (3.8 times nominal at ss_hot)
+    # puts the bandwidth over 4 MHz with today's PFD and filter; the model prints both.
     set mark $sim::cpu
     set coded [has_port pump icp0]
-    set nominal [expr {$coded ? 3 : ""}]
+    set start [pump::precharge $::env(SIGNOFF_VDD)]
+    set centre [expr {([lindex $trips 0] + [lindex $trips 1]) / 2}]
+    set first [expr {$coded ? 0 : ""}]
+    set curve [pump::curve charge_$first $first $centre $start]
+    set figures [pump::charge_figures $curve [pump::nominal $first]]
+    set ratio [sim::value $figures gain_small charge_$first]
+    puts [format "small-signal charge gain %.3f times the nominal %.1f uA at code %s, static offset %+.2f ps at Vd %+.3f V (runs charge_%s_coarse and _fine, schematic)" \
+        $ratio [expr {[pump::nominal $first] * 1e6}] $first [sim::value $figures static_offset_ps charge_$first] $centre $first]
     set measured [dict create]
-    dict set measured $nominal [pump_run pump_$nominal $nominal [dict get $values(30) vd_lock] "" 1]
-    set ratio [expr {[dict get $measured $nominal icp] / ($coded ? [sim::pump_current 3] : 100e-6)}]
-    puts [format "charge gain %.1f uA at code %s, %.2f times its nominal current (run pump_%s, schematic)" \
-        [expr {[dict get $measured $nominal icp] * 1e6}] $nominal $ratio $nominal]
     foreach n {30 31} {
         if {$coded} {
             set chosen [python code --kvco-low [dict get $values($n) kvco_low] \
                 --kvco-high [dict get $values($n) kvco_high] --charge-ratio $ratio]
             set code($n) [expr {int([sim::value $chosen icp_code code])}]
-            puts [format "N = %d: pump code %d (%.0f uA nominal)" $n $code($n) [sim::value $chosen icp_ua code]]
+            puts [format "N = %d: pump code %d (%.0f uA nominal), Icp g KVCO aimed at %s uA MHz/V with g from the run charge_%s" \
+                $n $code($n) [sim::value $chosen icp_ua code] [sim::value $chosen gain_product code] $first]
         } else {
             set code($n) ""
             puts "N = $n: the pump has no current code, so it runs at its own current"
         }
-        # N = 30 needs the reset pulse, leakage and preset too, N = 31 the gain alone
-        if {![dict exists $measured $code($n)] || ($n == 30 && ![dict exists $measured $code($n) reset])} {
-            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock] "" [expr {$n != 30}]]
+        if {![dict exists $measured $code($n)]} {
+            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock] "" 1]
         }
         set pump($n) [dict get $measured $code($n)]
-        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn (run pump_%s, schematic)" $n \
+        puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn (run pump_%s, matched edge drivers, schematic)" $n \
             [expr {[dict get $pump($n) gain_p] * 1e6}] [expr {[dict get $pump($n) gain_n] * 1e6}] $code($n)]
         dict set params icp_$n [dict get $pump($n) icp]
     }
+    if {$code(30) ne $first} {
+        set curve [pump::curve charge_$code(30) $code(30) $centre $start]
+    }
+    set net {}
+    foreach up [dict get $curve charges_p] down [dict get $curve charges_n] {
+        lappend net [expr {($up - $down) / 2}]
+    }
+    set errors {}
+    set sorted {}
+    foreach index [lsort -real -indices [dict get $curve errors]] {
+        lappend errors [format %.6e [lindex [dict get $curve errors] $index]]
+        lappend sorted [format %.6e [lindex $net $index]]
+    }
+    dict set params charge_errors_s [join $errors ,]
+    dict set params charge_net_c [join $sorted ,]
+    dict set params charge_nominal_a [pump::nominal $code(30)]
+    set fine {}
+    foreach error [lrange [dict get $curve errors] [dict get $curve fine] end] {
+        lappend fine [format %.6e $error]
+    }
+    dict set params charge_fine_s [join $fine ,]
+    puts "N = 30: charge a side against the error at the pfd pins, lines held at Vd [format %+.3f $centre] V (runs charge_$code(30)_coarse and _fine, schematic):"
+    foreach error $errors charge $sorted {
+        puts [format "  %+8.2f ps: %+8.2f fC" [expr {$error * 1e12}] [expr {$charge * 1e15}]]
+    }
+
     set vd [dict get $values(30) vd_lock]
-    dict set params reset_s [dict get $pump(30) reset]
-    dict set params leak_vp_a [dict get $pump(30) leak_vp]
-    dict set params leak_vn_a [dict get $pump(30) leak_vn]
-    dict set params preset_vd [dict get $pump(30) preset_vd]
-    puts [format "reset pulse %.0f ps (run pump_$code(30), schematic)" [expr {[dict get $pump(30) reset] * 1e12}]]
-    puts [format "standby leakage %.3g A on vp, %.3g A on vn, preset Vd %+.3f V (run pump_$code(30), schematic)" \
-        [dict get $pump(30) leak_vp] [dict get $pump(30) leak_vn] [dict get $pump(30) preset_vd]]
+    set lines [pump::line_run lines_$code(30) $code(30)]
+    foreach key {vd_min vd_max} {
+        dict set params ${key}_v [dict get $lines $key]
+    }
+    dict set params reset_s [dict get $curve reset]
+    dict set params leak_vp_a [dict get $lines leak_vp]
+    dict set params leak_vn_a [dict get $lines leak_vn]
+    dict set params preset_vd [dict get $lines preset_vd]
+    puts [format "line range Vd %+.3f to %+.3f V (vp %.3f to %.3f V, vn %.3f to %.3f V), where a line's current falls by %.0f %% or its servo lets go (run lines_%s, schematic)" \
+        [dict get $lines vd_min] [dict get $lines vd_max] [dict get $lines vp_low] [dict get $lines vp_high] \
+        [dict get $lines vn_low] [dict get $lines vn_high] [expr {100 * $pump::current_drop}] $code(30)]
+    puts [format "reset pulse %.0f ps (run charge_$code(30)_coarse, schematic)" [expr {[dict get $curve reset] * 1e12}]]
+    puts [format "standby leakage %.3g A into vp, %.3g A into vn, preset Vd %+.3f V (run lines_$code(30), schematic)" \
+        [dict get $lines leak_vp] [dict get $lines leak_vn] [dict get $lines preset_vd]]
 
     # the charge gain at the drift ramp's ends, for the ramp and the relock
     foreach end $ends {
@@ -490,7 +530,7 @@ proc model::main {} {
     if {[dict get $corner name] eq "tt"} {
         set mark $sim::cpu
         set oscillator [noise::oscillator $trim $band(30) $vd]
-        set pump_noise [noise::pump $vd [expr {$code(30) eq "" ? 0 : $code(30)}] [dict get $pump(30) reset]]
+        set pump_noise [noise::pump $vd [expr {$code(30) eq "" ? 0 : $code(30)}] [dict get $params reset_s]]
         set jitter [list --oscillator $oscillator --pump $pump_noise]
         cpu "the noise runs" $mark
     } else {
