@@ -329,7 +329,7 @@ proc loop::whole {name vdd trim band vd coupling code library offset} {
     set stop [expr {[loop::release_latest] + ($count_cycles + 5) * $period + $step_limit}]
     lassign [loop::lines $vdd $vd] vp vn
     set codes [dict merge [dict create band $band] $trim]
-    set nets [dict create logic_rstb logic_rstb up_long vss dn_long vss]
+    set nets [dict create logic_rstb logic_rstb]
     set body [loop::supplies $vdd $whole_options]
     append body "\n[loop::output_load]"
     append body "\nxpll refin outp outn tankp tankn vp vn run preset tank_en div_en pump_en ref_en out_en n31 icp0 icp1 icp2"

@@ -35,7 +35,6 @@ SERVO_V = 10e-3
 
 SUBSTEPS = 16
 COUNT_WINDOW = 16
-LONG_PULSE_S = 500e-12
 HUNT_S = 64e-6
 LOCK_WINDOWS = 4
 LOGIC = Path(__file__).resolve().parents[1] / "logic"
@@ -599,14 +598,14 @@ class Oscillator:
 
 
 class CycleLoop:
-    """Tri-state PFD, pump, filter and oscillator stepped in time with the logic's rules.
+    """Tri-state PFD, pump, filter and oscillator stepped in time, hi and lo sampled on clk.
 
     Vd is the differential control. The differential network has each side's R, C1 and C2,
     and a pump pulse puts Icp into vp and takes Icp from vn, so it sees 2 Icp.
     """
 
     def __init__(self, filt, icp, n, oscillator, temp=lambda t: NOMINAL_C, fref=REFERENCE_HZ,
-                 reset_s=0.0, leak_a=0.0, trips=TRIPS, tracking=True, tracker=None):
+                 reset_s=0.0, leak_a=0.0, trips=TRIPS, tracking=True):
         self.r, self.c1, self.c2 = filt["r"], filt["c1"], filt["c2"]
         self.total = self.c1 + self.c2
         self.tau = self.r * self.c1 * self.c2 / self.total
@@ -616,21 +615,11 @@ class CycleLoop:
         self.n, self.osc, self.temp = n, oscillator, temp
         self.period = 1.0 / fref
         self.reset_s, self.leak, self.trips, self.tracking = reset_s, leak_a, trips, tracking
-        tracker = tracker or {"samples": TRACK_SAMPLES, "wait": TRACK_WAIT, "start_wait": TRACK_START_WAIT}
-        self.track_samples = tracker["samples"]
-        self.track_wait = tracker["wait"] / CLOCK_HZ
-        self.track_start_wait = tracker["start_wait"] / CLOCK_HZ
 
-    def start(self, time, vd, phase_error_s=0.0, c1_vd=None, release=None):
-        """Start half a period before a reference edge at time, fb due phase_error_s after it.
-
-        With a release time the tracker first waits, as the logic does, its start wait in clk
-        cycles after the release and after every long pump pulse until that wait has run out.
-        """
+    def start(self, time, vd, phase_error_s=0.0, c1_vd=None):
+        """Start half a period before a reference edge at time, fb due phase_error_s after it."""
         if not abs(phase_error_s) < 0.5 * self.period:
             raise ModelError(f"a start error of {phase_error_s * 1e12:.0f} ps is over half a period")
-        if release is not None and not release <= time:
-            raise ModelError(f"a release at {release} s does not come before the start at {time} s")
         c1_vd = vd if c1_vd is None else c1_vd
         self.t = time - 0.5 * self.period
         self.charge = self.c1 * c1_vd + self.c2 * vd
@@ -641,9 +630,6 @@ class CycleLoop:
         self.ref_edges, self.fb_edges, self.pulses = [], [], []
         self.samples, self.steps = [], []
         self.streak, self.hold = 0, 0.0
-        self.starting = release is not None
-        if self.starting:
-            self.hold = release + self.track_start_wait
         self.last_ref = time - self.period
         self.substep = SUBSTEPS // 2
 
@@ -714,30 +700,11 @@ class CycleLoop:
             if self.c2 > 0:
                 self.split += extra / self.c2
             self._limit()
-        if self.starting and time - self.pulse_start + self.reset_s > LONG_PULSE_S:
-            self.hold = max(self.hold, time + self.track_start_wait)
         self.state, self.pulse_start = 0, None
 
     def _sample(self):
         vd = self.vd()
-        hi, lo = vd > self.trips[1], vd < self.trips[0]
-        self.samples.append((self.t, hi, lo))
-        if not self.tracking:
-            return
-        if self.hold > self.t:
-            return
-        self.starting = False
-        side = 1 if hi else -1 if lo else 0
-        if side and self.streak * side > 0:
-            self.streak += side
-        else:
-            self.streak = side
-        if abs(self.streak) >= self.track_samples:
-            # hi means too little frequency: one code down raises it
-            self.osc.band -= side
-            self.steps.append((self.t, -side))
-            self.streak = 0
-            self.hold = self.t + self.track_wait
+        self.samples.append((self.t, vd > self.trips[1], vd < self.trips[0]))
 
     def _to(self, end):
         while self.t < end - 1e-18:
@@ -781,42 +748,6 @@ class CycleLoop:
         nearest = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
         choice = np.where(np.abs(fb - ref[nearest - 1]) <= np.abs(fb - ref[nearest]), nearest - 1, nearest)
         return ref[choice], fb - ref[choice]
-
-    def windows(self, start):
-        """(end time, clean) of each count window from start, per the logic's lock rule."""
-        fb = np.array(self.fb_edges)
-        pulses = np.array(self.pulses) if self.pulses else np.zeros((0, 2))
-        samples = np.array(self.samples, dtype=float) if self.samples else np.zeros((0, 3))
-        result = []
-        first = start + self.period / 2
-        count = int((self.t - first) / (COUNT_WINDOW * self.period))
-        for index in range(count):
-            low = first + index * COUNT_WINDOW * self.period
-            high = low + COUNT_WINDOW * self.period
-            edges = np.count_nonzero((fb > low) & (fb <= high))
-            inside = (pulses[:, 0] > low - self.period) & (pulses[:, 0] <= high) if pulses.size else []
-            longest = np.max(np.abs(pulses[inside, 1])) + self.reset_s if np.any(inside) else 0.0
-            sampled = (samples[:, 0] > low) & (samples[:, 0] <= high) if samples.size else []
-            window_hi_lo = bool(np.any(samples[sampled, 1:])) if np.any(sampled) else False
-            exact = edges == COUNT_WINDOW
-            short = longest <= LONG_PULSE_S
-            result.append((high, exact, short, not window_hi_lo))
-        return result
-
-
-def lost(windows):
-    """Windows that assert lost: a wrong count or a pulse over the limit."""
-    return [window for window in windows if not (window[1] and window[2])]
-
-
-def locked_at(windows):
-    """End of the fourth clean window in a row, or None."""
-    run = 0
-    for high, exact, short, quiet in windows:
-        run = run + 1 if exact and short and quiet else 0
-        if run >= LOCK_WINDOWS:
-            return high
-    return None
 
 
 def linear_oscillator(kvco_hz_per_v, n, fref=REFERENCE_HZ, vd=-0.4):
