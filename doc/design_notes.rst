@@ -683,6 +683,8 @@ Reference drift at release
 Pump idle after enable (open)
    While en is low the pump holds every mirror gate and both servo outputs at a rail, so after en rises the mirror chain, the 2 pF servo nodes and the dummy nodes slew from the rails on 20 to 30 µA. bench/pump_start.sp runs the PFD, pump, filter and bias with fb 1 ns early, releases the PFD two cycles before en, and raises en and drops preset together at 20 ns from the preset levels. It compares the charge of each of the 14 cycles after en with the same cycle of a run in which en was high from the start, and gives the start time from en to the first cycle after which both lines stay within 10 %. No cycle came within 10 % in the 58 ns watched at tt and ss_hot, and the first cycle carried -0.32 and 0.23 times the reference charge on vn and vp at tt (-0.31 and 0.23 at ss_hot), so vn moved the wrong way (build/pump3/start_tt_0f and start_ss_0f, schematic). 58 ns after en, gnp was at 0.05 V and gpn at 1.07 V at tt against about 0.28 and 0.58 V at idle. ff_cold was run only in the first form of the deck, with the PFD running from the start and against the mean of the first three cycles of a reference run whose pump had run against the closed preset (start_ff_0). Its first cycle carried -0.46 and 0.31 times that charge, where tt and ss_hot gave -0.39 and 0.35 and -0.37 and 0.42 in the same form. This is the idle pump of the count run (see "Correction sign with the logic").
 
+   A pump that keeps the gates of its four output devices on their own capacitance through standby was tried and not kept. A header on each source and a footer on each sink opened while en was low, the fixed pair rejoined the mirror chain through hold switches about 100 ns after en, and the servo outputs rejoined their amplifiers on en. After a standby of about 100 ns (bench/pump_lead.sp in that form, schematic) the first cycle carried 0.94 to 0.98 of the settled charge on vn and 0.99 to 1.02 on vp, and a lead of 4 clk cycles kept every one of 40 cycles within 5 % at tt, ss_hot and ff_cold (at ss_hot by 0.02 %). The held gates drift, though. At ss_hot the current error read 10 ns after en was 2.0 % after 10 µs of standby, 8.1 % after 100 µs and 75 % after 1 ms, and a start with en low from the operating point was no faster than this pump (36 of 40 cycles beyond 5 % at ss_hot, all 40 at tt and ff_cold). The first enable after the search and every wake after a standby long enough for a 20 °C change are such starts, so the lead could not be cut. Its CMFB gates had to stay on the chain, since holding them stopped the model bench's pump run at -40 °C at ss_hot at its operating point, and its supply switches took 4.7 mV more of the compliance sum. The standby supply stayed 19.7 µA at tt (the preset divider).
+
    A pump kept biased while en is low, idling into its dummy branches, with a transmission gate in series with each line that en opens and matched gates that are always on in the dummy branches, was tried and not kept. In its form with an NMOS gate on vp, a PMOS gate on vn and four switches that put every source and sink on its dummy while en is low, it reached its charge 13.6 ns after en at tt, 5.4 ns at ss_hot and 13.6 ns at ff_cold (start_CORNER_5), and the first cycle carried 0.92 and 0.99 times the reference at tt. Without those four switches it took 25.8 ns at tt (start_tt_4), because the PFD cycles before en pushed the cut-off sources and sinks into the dummies and kicked both servos. The PFD and pump then drew 683, 608 and 791 µA in standby at tt, ss_hot and ff_cold, against 19.7 µA (the preset divider) before.
 
    The PMOS gate on vn lost its gate drive to the body effect at vn = 0.62 V, and the static offset at Vd = -0.12 V at tt was 19.9 ps (bench/pfd_pump.sp, pp_tt_6). A transmission gate on both lines gave -4.9 ps there (edge_tg, the bench's high-edge points alone). Shared switches for the two CMFB sinks and the two fixed CMFB sources joined vp and vn in standby, and the leakage into vp at ss_hot rose to -7.56 nA (leak_ss_7, the bench's standby point alone). With a switch for each source, the sinks turned off at their gate and the inner side of each line gate held at its dummy, the whole bench gave:
@@ -959,7 +961,7 @@ Sequence
    Setting start leaves idle and clears lost, cal_fail and hunt. After 256 cycles for the bias (2.1 µs) the oscillator, divider, output buffer and reference path are enabled with the preset closed, and 32 cycles (260 ns) are given to the oscillator. With search set, run is asserted so that the counter runs, while the pump stays off and the preset closed. The search then sets the bits of band MSB first. Each trial band settles for 16 cycles and fb is counted over 2048 cycles, which is 4096 reference cycles and a target count of 4096 for either N. A count at or above the target keeps the bit, since the frequency falls with the code. The result c and the band c + 1 are counted once more and the nearer of the two is kept, which places the lock point within about half a step of the centre of the control range. The search takes nine windows (about 151 µs). run then falls for PUMP_LEAD + 1 cycles, and pump_en rises after the first of them, once refbuf's flop has put the PFD and counter back in reset. run rises again to request the release, which refbuf's flop makes on the next rising edge of ref, and on the next clk edge the preset opens. Without search, pump_en rises PUMP_LEAD cycles before the end of the oscillator wait, which is lengthened to PUMP_LEAD cycles when that is longer, and the wait leads straight to the release. pump_en is low in idle, the bias wait, the search, standby and halt. Clearing start returns to idle from any state.
 
 Pump lead (open)
-   PUMP_LEAD is 2 cycles (16 ns), so a release without search follows the 32-cycle oscillator wait, 270.6 ns after a wake request. The pump is being reworked to hold its servo gates on their capacitors through standby and to deliver its charge from the first reference cycle after en, and the two cycles cover that start with the PFD in reset and the preset holding the lines. The 60 cycles used before covered a pump whose vn servo output slewed from the rail for about 400 ns (see "Pump idle after enable"). bench/pump_lead.sp has not been run with the 2-cycle lead on this branch, so the lead stays open until the reworked pump shows its charge within 5 % from the first cycle at every corner.
+   PUMP_LEAD is 60 cycles (488 ns), so a release without search follows a 60-cycle oscillator wait, 498.5 ns after a wake request. While en is low the pump holds its mirror gates and servo outputs at the rails, and the vn servo output takes about 400 ns at tt and ss_hot to come back (see "Pump idle after enable"). A pump that held its output gates through standby started within 4 clk cycles after a short standby, but after a standby of more than 10 to 100 µs at 125 °C it started as slowly as this one, and a 20 °C change in standby is a long standby, so it was not kept and the lead stays at 60 cycles. Whether 60 cycles cover ss_hot has not been run with bench/pump_lead.sp.
 
 cal_fail
    The search sets cal_fail when its final count lies more than STEP_COUNTS + 2 = 9 counts from the target (STEP_COUNTS = 7 is about 12.6 MHz at 7.37 GHz over 4096 reference cycles), or when it ends on code 0 or 127 with the target beyond. The sequence then halts with every enable low and the preset closed.
@@ -980,7 +982,7 @@ Standby and wake
 Logic bench
    logic/tb/logic_bench.cpp runs pll_logic in Verilator inside an event-driven model of the loop. ref runs at 245.76 MHz and clk rises on every other falling edge of ref. The model has a tri-state PFD, a pump of 160 µA·1.12^code times the PFD's charge gain of 2.3 (the pump runs give 2.1 to 3.0), the filter of circuits/filter.spice on each side (11.7 kΩ, 30 pF, 1.9 pF), and a preset through 5 kΩ a side to Vd = -0.4 V. The tank frequency is the corner's band table plus KVCO·(Vd + 0.4 V) over Vd from -0.8 to 0 V, and it runs 30 ns after tank_en and div_en. run is retimed on the rising edge of ref, the first fb edge lands one reference period after the release plus a start error (30 ps unless the case sets it), and hi and lo compare Vd with -0.70 and -0.12 V on clk. The bench notes every PFD pulse longer than 500 ps and the phase error of every fb edge for its own checks. The band tables in tests/cases/ hold codes 0, 64 and 127 of each corner, typed from the table in "Oscillator and tank", and the bench fills the other codes by taking 1/f² as a quadratic in the code through them, which gives steps of 10.1 to 14.5 MHz at the bands that hold the N = 30 and 31 targets. KVCO is the 40.3 MHz/V of the lock point at tt, and an assumed 33 and 28 MHz/V at ss_hot and ff_cold, where none has been measured.
 
-   At every clk edge the bench checks that the pump is on with the preset closed only while run is low or in the release cycle, after which the preset must open, that pump_en led run by at least 2 cycles at every release, that the pump is off with the tank off, that the preset never opens before the release, that the preset is closed while busy, that locked is never asserted within 28 cycles of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of a slip. Every case starts with a reset, during which every output must hold its reset value. Relock in the wake cases is counted from the wake request until the phase error stays under 20 ps with locked asserted. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled. A case listed as a miss is still run, and its failures count as one miss (misses) instead of failures, while a listed miss that passes is a failure.
+   At every clk edge the bench checks that the pump is on with the preset closed only while run is low or in the release cycle, after which the preset must open, that pump_en led run by at least 49 cycles (400 ns) at every release, that the pump is off with the tank off, that the preset never opens before the release, that the preset is closed while busy, that locked is never asserted within 28 cycles of a cycle slip (its own count of fb against ref edges), nor sooner than 32 cycles after run rises, and that locked falls within 12 cycles of a slip. Every case starts with a reset, during which every output must hold its reset value. Relock in the wake cases is counted from the wake request until the phase error stays under 20 ps with locked asserted. The bench prints one line for each failed check and exits non-zero when a band table is missing or garbled. A case listed as a miss is still run, and its failures count as one miss (misses) instead of failures, while a listed miss that passes is a failure.
 
 .. list-table:: Logic bench, tclsh bench/pll.tcl logic (RTL with the loop model)
    :header-rows: 1
@@ -1002,17 +1004,17 @@ Logic bench
    * - drift past the end of the bank from band 1
      - one step to band 0, then cal_fail
    * - standby for 30 µs with a 5 MHz move of the tank, then wake
-     - preset closed through standby, codes kept, relocked 0.76 µs after wake
+     - preset closed through standby, codes kept, relocked 0.99 µs after wake
    * - wake with the lock point moved to 0.07 V past the hi trip and a release 1.39 ns early
-     - one band step down, relocked 1.21 µs after wake, Vd -0.339 V
+     - one band step down, relocked 1.44 µs after wake, Vd -0.339 V
    * - wake with the lock point 0.04 V inside the hi trip and a release 100 ps late, hi reported while the loop acquires
-     - no band step, relocked 0.76 µs after wake, Vd -0.160 V
+     - no band step, relocked 0.99 µs after wake, Vd -0.160 V
    * - locked at Vd -0.60 V, then a wake 20 °C colder with the lock point at -0.84 V, past the lo trip and the tank's range
-     - one band step up, relocked 1.63 µs after wake, Vd -0.552 V
+     - one band step up, relocked 1.86 µs after wake, Vd -0.552 V
    * - wake at ss_hot with a release 560 ps late, lock point -0.609 V
-     - no band step, relocked 1.21 µs after wake, lo held for 228 ns while the loop acquired
+     - no band step, relocked 1.44 µs after wake, lo held while the loop acquired
    * - wake at tt with a release 560 ps late and the lock point 0.04 V inside the hi trip
-     - listed miss: one band step down that the lock point does not need, relocked 1.49 µs after wake, Vd -0.449 V
+     - listed miss: one band step down that the lock point does not need, relocked 1.71 µs after wake, Vd -0.449 V
    * - band two codes off the target with the tracker off (slipping)
      - never locked, lost asserted
    * - pump leakage of 16 % of the pump current (about 650 ps of static UP)
@@ -1022,7 +1024,7 @@ Logic bench
    * - reset in the bias wait, oscillator start, search, release, acquisition, lock, standby and halt
      - reset values in each, then a clean calibration and lock
 
-Every wake case must take exactly the band steps given and relock within 2 µs of the wake request, and those with a moved lock point must see hi or lo after the release. The bench gave failures = 0 and misses = 2 in 33 cases (tclsh bench/pll.tcl logic, RTL). Copies of the logic gave these failures:
+Every wake case must take exactly the band steps given and relock within 2 µs of the wake request, and those with a moved lock point must see hi or lo after the release. The bench gave failures = 0 and misses = 2 in 33 cases with the 60-cycle pump lead (signoff sim of the bench logic, RTL, run int14-logic). The copies below were run with a 2-cycle lead, before the lead went back to 60 cycles, and gave these failures:
 
 .. list-table:: Logic bench on broken copies of the logic
    :header-rows: 1
@@ -1046,7 +1048,7 @@ Every wake case must take exactly the band steps given and relock within 2 µs o
      - 24
      - carry_hunt, drift_down, drift_up, tracker_end, standby_wake_past_hi and standby_wake_past_lo
 
-The late release at ss_hot leaves lo high for 228 ns, against the 32 cycles plus eight samples (325 ns) that a wake step needs, so the held flag has about 100 ns of margin on that case. A clean run took 7 s of wall time, of which the Verilator build took 4.7 s of CPU, the bench 1.2 s and the reset test 1.1 s.
+With the 2-cycle lead the late release at ss_hot left lo high for 228 ns, against the 32 cycles plus eight samples (325 ns) that a wake step needs, so the held flag had about 100 ns of margin on that case. A clean run took 7 s of wall time, of which the Verilator build took 4.7 s of CPU, the bench 1.2 s and the reset test 1.1 s.
 
 Reset test
    logic/tb/reset_test.sv runs pll_logic in Icarus with a 8-cycle bias wait, a 4-cycle oscillator wait and a 3-cycle pump lead. It asserts rstb with every other input unknown and toggles clk four times, then runs 4000 cycles of random inputs with random host writes, resets again with unknown inputs and runs 2000 more cycles. Every output bit is checked on each falling edge of clk, 6006 checks in all, and it gave reset_unknowns = 0. With the reset of the pump register removed from a copy it gave 174.
@@ -1054,7 +1056,7 @@ Reset test
 d_cosim wrapper
    logic/pll_cosim.sv wraps pll_logic for ngspice. It takes pins[9:0] (logic_rstb, clk, fb, hi, lo, the pump code, n31 and track) and codes[30:0] (band, dac_p1, dac_p2, dac_n1, dac_n2), and gives lines[15:0] (tank_en, div_en, pump_en, out_en, ref_en, preset, run, icp, n31 and the status) and code_lines[30:0]. After reset it writes ctrl (start and track, no search) and then the preset codes through the host port, so the sequencer starts the oscillator on clk edge 3, and run rises on clk edge RELEASE_CLOCK (at least 10, 16 by default), with the preset opening one edge later. Until the sequencer has started the oscillator and the codes are written, the wrapper drives the codes from the preset lines and holds tank_en and pump_en high, so the codes hold from the start of a deck and the tank and the pump start from their operating points. The wrapper then sets the pump lead to its whole oscillator wait, so the sequencer's pump_en is already high at the hand-over. div_en, ref_en, out_en, preset and run come from the sequencer from reset, so the first three rise on the clk edge that starts the oscillator.
 
-   With the parameter TANK_FROM_LOGIC or PUMP_FROM_LOGIC set, tank_en or pump_en comes from the sequencer from reset as well, and pump_en then leads run by the wrapper's PUMP_LEAD (2 cycles). Both are clear by default. logic::cosim_build FOLDER RELEASE_CLOCK FROM_LOGIC builds the library with ngspice vlnggen, with FROM_LOGIC a list of tank_en and pump_en (empty by default), and writes the enables that the wrapper holds into pll_cosim.held beside it, from which logic::cosim_start takes their starting levels. and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 and pump_en crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns) and the preset opening at 99.9 ns. No code, pump-code, tank_en or pump_en line crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0), and div_en, ref_en and out_en rose at 18.5 ns. The same deck built by logic::cosim_demo {tank_en pump_en} gave the same codes and times, with tank_en rising at 18.5 ns with the other enables and pump_en at 75.5 ns, two clk cycles before run.
+   With the parameter TANK_FROM_LOGIC or PUMP_FROM_LOGIC set, tank_en or pump_en comes from the sequencer from reset as well, and pump_en then leads run by the wrapper's PUMP_LEAD (60 cycles). Both are clear by default. logic::cosim_build FOLDER RELEASE_CLOCK FROM_LOGIC builds the library with ngspice vlnggen, with FROM_LOGIC a list of tank_en and pump_en (empty by default), and writes the enables that the wrapper holds into pll_cosim.held beside it, from which logic::cosim_start takes their starting levels. and logic::cosim_lines LIBRARY VDD CODES PUMP N31 TRACK NETS returns the adc_bridge, d_cosim and dac_bridge lines, with each output through 1 kΩ to the net of the same name in circuits/pll.spice. NETS renames any input or output net. logic_rstb needs a source of its own, high at time zero and pulsed low, because a reset that starts low gives Verilator no edge. The bridges switch at 0.3 and 0.7 of vdd with 50 ps edges, and d_cosim posts changes 100 ps after the event. tclsh bench/pll.tcl logic_cosim (make logic-cosim) runs a demo deck with clk and fb from pulse sources through 1 kΩ, a reset pulse and RELEASE_CLOCK = 12. It read band 57 from the preset lines at 0.5 ns and after release, band0 and pump_en crossing vdd/2 at 0.135 ns, run on clk edge 12 (91.7 ns) and the preset opening at 99.9 ns. No code, pump-code, tank_en or pump_en line crossed vdd/2 after 0.3 ns, so the hand-over from the preset lines to the logic's registers left no glitch (held_changes = 0), and div_en, ref_en and out_en rose at 18.5 ns. The same deck built by logic::cosim_demo {tank_en pump_en} gave the same codes and times, with tank_en rising at 18.5 ns with the other enables and pump_en at 75.5 ns, two clk cycles before run in that build, whose wrapper lead was then 2 cycles.
 
 Logic fault
    tests/faults/tracker_wrong_way.patch makes the tracker step the band the wrong way. On a patched copy of the branch tclsh bench/pll.tcl logic gave failures = 24 (carry_hunt, drift_down, drift_up, tracker_end, standby_wake_past_hi and standby_wake_past_lo) and reset_unknowns = 0.

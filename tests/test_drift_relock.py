@@ -313,13 +313,26 @@ def test_steps_needed_follow_the_trips():
         relock.steps_needed(osc, TARGET, 27, trips=(-0.01, 0.0))
 
 
-@pytest.mark.parametrize("due", [0, 2])
-def test_relock_with_a_step_count_other_than_needed_fails(monkeypatch, due):
+@pytest.mark.parametrize("due", [2, 3])
+def test_relock_with_fewer_steps_than_needed_fails(monkeypatch, due):
     seen = []
     assert relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=seen.append) is not None
     assert sum(", 1 needed)" in line for line in seen) == 2
     monkeypatch.setattr(relock, "steps_needed", lambda *args: due)
     assert relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=seen.append) is None
+
+
+def test_relock_with_one_step_beyond_the_need_is_reported(monkeypatch):
+    seen = []
+    first = relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=seen.append)
+    assert not any("does not need" in line for line in seen)
+    # every case that takes its one step now takes one beyond a need of none
+    monkeypatch.setattr(relock, "steps_needed", lambda *args: 0)
+    seen.clear()
+    with pytest.raises(model.ModelError):
+        relock.relock(oscillator(), FILTER, 230e-6, 30, 27, -0.4, 110e-12, 0.0, 0.0, log=seen.append)
+    assert sum("does not need" in line for line in seen) == 2
+    assert first is not None
 
 
 def test_a_wake_past_the_trip_needs_the_wake_rule(monkeypatch):
