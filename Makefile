@@ -4,7 +4,7 @@ CONFIG = signoff/pll.toml
 
 RUN = build/model-$(CORNER)/spec/model/$(CORNER)
 
-.PHONY: loop kvco model drift logic logic-cosim test signoff behavioural
+.PHONY: loop kvco model pump drift logic logic-cosim test signoff behavioural
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
@@ -14,6 +14,9 @@ kvco:
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model-$(CORNER)
+
+pump:
+	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 0
 
 # the ramp again from the model bench's block figures, with long segments run cycle by cycle
 drift: $(RUN)/model.params

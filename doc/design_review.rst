@@ -288,27 +288,27 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
    * - T6
      - The PFD gives 2.1 to 3.2 times the nominal charge for errors of tens of ps and falls toward nominal above about 100 ps, so the halved filter fits the small signal only. In bench/pfd_pump.sp at tt, code 3 (225 µA), the gain was 2.34 and 2.67 at +20 and -20 ps, about 1.7 at ±100 ps and 1.2 at ±300 ps. A wake at ss_hot starts 430 to 560 ps out at about half the modelled gain, so relock comes near 3 µs by an estimate outside the model, against 1878 ns from a linear model with no Vd clamp. The pump code is already 0 at every corner, so the code cannot take up the excess gain.
      - binding
-     - Open, for the PFD with a linear charge gain and the pump bench. The charge a radian is to be linear within 10 % from ±20 to ±500 ps and within 1.3 times nominal, the filter and code are chosen again from that gain, and the model takes the charge against error over ±1 ns and clamps Vd.
-     - The pump bench's charge gain at ±20, ±100 and ±500 ps at every corner; row relock; model agreement on a 300 ps step, outside CI.
+     - Open. With both lines held at -0.41 V, bench/pfd_pump.sp gives a charge gain of 2.50 and 2.84 times nominal at +20 and -20 ps, 1.79 and 1.83 at ±100 ps and 1.18 and 1.41 at ±500 ps at tt, and 1.14 to 2.85 over the three corners, split into the width gain at the switch gates (1.02 to 2.39) and the pump factor (1.11 to 1.90). The pump bench reads the charge through refbuf and the counter's stage over ±1 ns, 3.45 times nominal near the static offset at ss_hot and 4.56 at tt. The model takes that curve for relock and the drift ramp and clamps Vd at the lines' range from a DC run, while its bandwidth and phase margin keep the ±20 ps secant of the pump run (2.3 and 2.6 times nominal), which the settle run's phase step matches within 11.1 and 2.3 %. At the curve's gain the bandwidth would be 4.3 to 5.1 MHz. Two more rounds of PFD repairs were tried. The best, with gated outputs and a reset that is mostly an RC with a reset line for each flop, held the pulse at 87 to 127 ps with rail-to-rail drive and offsets within 6.8 ps, but its gain of 1.05 to 1.33 is not linear within 10 % and it drew 0.55 to 0.71 mW more. It was not put into the loop, so the filter stays at half the plan's impedance.
+     - bench/pfd_pump.sp at three corners; the pump bench's charge at ±20, ±100 and ±500 ps at ss_hot; row relock.
    * - T7
      - The CMFB sources at most 2.5 µA a line against about 6 µA of switching loss from the clipped upb and dnb, so the common mode falls 96 mV at tt and 126 mV at ss_hot in 300 ns. The lo trip follows the common mode at about -2 mV per mV, which brings the window over the largest band step to 1.0 at tt and 0.8 at ss_hot, and every n/p pair splits. No bench showed it, because the vco bench forces vp and vn about vcm and the settle run's oscillator follows Vd alone.
      - binding
-     - Open, for the CMFB. A correction of at least three times the worst switching loss, rail-to-rail switch drive, and window trips that do not follow the common mode.
-     - The pump bench holds the common mode within ±15 mV over 5 µs at every corner and crossing; window trips, KVCO,diff and KVCO,CM at vcm ± 100 mV.
+     - Partly fixed. The window comparators now sum two NMOS pairs with current-source tails, so the lo trip moves 4, 6 and 16 mV of Vd over vcm ± 100 mV at tt, ss_hot and ff_cold, and the hi trip 7, 5 and 22 mV (25 mV at ss, 1.14 V, -40 °C), against 20 mV. The vco bench prints KVCO,diff and KVCO,CM at vcm and vcm ± 100 mV. The CMFB is open: it corrects at most 2.5 µA a line against 5.2 to 6.5 µA of switching loss on vp (bench/pump_loss.sp), and the pump bench reads the common mode about 98 mV below vcm in lock at tt and ss_hot.
+     - bench/window.sp at three corners and the crossing; the vco bench's prints at vcm ± 100 mV; the pump bench's common-mode error; the 5 µs hold and the 100 mV step are not run yet.
    * - T8
      - At ss_hot the pump needs more than 400 ns after en, because the vn-side source gate slews from vdd on a 10 µA tail. The 490 ns lead has not been run at any corner and takes a quarter of the 2 µs relock budget.
      - binding
-     - Open, for the pump start. The pump is to deliver its charge from the first reference cycles after en with no standby current, its servo gates held on their capacitors through standby, and the lead is then cut to match.
+     - Open. A pump that holds its output gates on their capacitance through standby was tried and not kept. After a 100 ns standby it delivered every cycle within 5 % with a 4-cycle lead, but its held gates drift 8 % in 100 µs at ss_hot, and a standby long enough for a 20 °C change, like the first enable after the search, starts it as slowly as before. The lead stays at 60 clk cycles.
      - bench/pump_lead.sp with the logic's lead at every corner, charge within 5 % from the first cycle; one wake run with the pump starting from en low.
    * - T9
      - No circuit raises up_long or dn_long, while the model restarts the tracker's wait on long pulses and counts them against locked. The tracker arms 64 cycles after the release whatever the error, and locked can assert with hundreds of ps left. The release error at ss_hot is +428 to +563 ps against 100 ps.
      - binding
-     - Open, for the long-pulse detector and the tracker armed on locked. The detector is built beside the PFD or the rule leaves logic and model together, and the release is aligned within 100 ps or relock starts from the worst measured release error.
-     - Row relock with the chip's rules; a logic bench case with a +560 ps release error.
+     - Fixed. The long-pulse rule left the logic and the model together, since no circuit raised the flags. The tracker arms on locked, and after a wake also once hi or lo has held for 32 clk cycles with every count window exact. Relock starts from the worst release error over eleven tank phases. The logic bench's case standby_wake_late_release (+560 ps) relocks with no band step. Near the hi trip a late release can still earn a band step that the lock point does not need (listed miss standby_wake_late_near_hi), and the model counts such a case by its relock time and reports the step.
+     - Row relock with the chip's rules; logic bench cases standby_wake_late_release and standby_wake_late_near_hi.
    * - T10
      - At ss_hot the lo trip (-0.668 V) puts vp at 0.202 V where the sink needs 0.19 V, and the static offset there is -9.7 ps against 7 ps. At ss, 1.14 V, -40 °C the p segments need vcm of at most 0.53 V and the n segments at least 0.54 V, while vcm is 0.536 V.
      - binding
-     - Open, for vcm, the trips and the pump's output range, which are to be re-derived together with at least 50 mV of margin at both trips at 1.14 V.
+     - Open. bench/pump_compliance.sp prints the compliance sum at ss_hot. At the lo trip (-0.665 V) the sink needs 0.182 V and the source 0.237 V, which leaves 6.7 and 19.5 mV of margin against 50 mV, so abs(Vd) reaches 0.59 V. The static offset at ss_hot is -7.1 and -8.4 ps at the window's edges. The vco bench has not been run at ss, 1.14 V, -40 °C.
      - Static offset at both trips at every corner and at the crossing; the vco bench once at ss, 1.14 V, -40 °C.
    * - T11
      - A clean-clone CI run took 549 CPU-minutes of ngspice (vco 286, loop 184, model 79) and 82 minutes of wall on 8 cores, against 240 planned and a 120-minute limit. The coarse pass and the trim fit, repeated in all five runs of each corner, took 39 % and band edges 18 %. The temperature-end runs at the corner's own temperature (ff_cold at -40 °C, ss_hot at 125 °C) repeated the whole corner run, the ff_cold trim fit was refused and rerun in every ff_cold run, and the loop's band guess was one code off at ss_hot and ff_cold.
@@ -343,18 +343,18 @@ The revised plan was worked through a third-order NumPy model of the loop with t
    * - Q1
      - The code was chosen from Icp·KVCO alone, while the PFD may keep a charge gain g of up to 1.3. At 44 MHz/V and g = 1.3 the loop sees 11,480 µA·MHz/V, 4.01 MHz at N = 30 and 4.20 MHz with Icp·R at +5 %. The 7,600 µA·MHz/V target is not the centre of the 6,150 to 10,890 that 2 to 4 MHz allows, so rounding down at -5 % gives 1.90 MHz.
      - binding
-     - Open, for the code chosen from Icp·g·KVCO with the pump bench's g at the corner, aimed at 8,200 µA·MHz/V and rounded on a log scale. The code set must reach that target at every corner.
+     - Partly fixed. The code is chosen from Icp·g·KVCO aimed at 8,200 µA·MHz/V and rounded on a log scale, with g the pump run's ±20 ps gain over nominal. It is still code 0 at every corner, because g is 2.3 to 2.6, so the code cannot trim down until the PFD's gain falls (T6).
      - Row loop_bandwidth at every corner with Icp·R at its measured spread.
    * - Q2
      - At 1.14 V the pump needs vp of at least 0.19 V and vn of at most 0.89 V. With 50 mV of margin and ±15 mV of common mode on each line, abs(Vd) reaches only 0.57 V whatever vcm is, while the lo trip is -0.70 V (-0.668 V at ss_hot). A trip at -0.57 V would cut ss_hot's window over the largest band step from 1.53 to about 1.26, at the floor before samples and temperature ends.
      - binding
-     - Open, for compliance at 1.14 V. About 130 mV is to come out of the output stage's combined headroom, or the largest band step is to shrink, with the compliance sum shown at ss_hot over the samples.
+     - Open, with the compliance sum of T10 (6.7 and 19.5 mV of margin at the lo trip at ss_hot, abs(Vd) of 0.59 V). No headroom has been taken out of the output stage yet.
      - Static offset and saturation margin at both trips at 1.14 V; window_step_ratio at ss_hot over the samples.
    * - Q3
      - With the tracker armed on locked, relock can deadlock. Locked at Vd = -0.60 V at tt and cooled 20 °C in standby, the loop needs -0.84 V, past the lo trip and the control range, so lo stays high, locked never asserts and the tracker never steps. About 40 % of the window fails so. Keeping the pump biased in standby, weighed for T8, breaks the specification, which turns the pump off.
      - binding
-     - Open, for relock after a wake past a trip. After a wake the tracker may act once the count windows are exact, and the model's worst relock starts from a trip plus the 20 °C shift, including one band step. The pump starts within a few cycles of en with no standby current.
-     - Row relock from a trip edge with a band step; a logic bench case of a wake past the trip.
+     - Fixed in the logic and the model. After a wake the tracker acts once hi or lo has held for 32 clk cycles with exact count windows, and the logic bench's case standby_wake_past_lo (locked at -0.60 V, woken 20 °C colder) takes one band step and relocks in 1.86 µs. The model's worst relock starts from a trip edge plus the 20 °C shift, with one band step. The pump's start within a few cycles is open (T8).
+     - Row relock from a trip edge with a band step; logic bench case standby_wake_past_lo.
    * - Q4
      - The budget underpriced the loop (the count and settle runs alone took 18 and 16 CPU-minutes in the CI run) and the model (26 to 40 minutes, about 14 of them trim and coarse pass), and a fault on a model row reruns the model bench at every corner. 240 CPU-minutes already take about two hours on a 2-core machine.
      - CI
@@ -368,5 +368,5 @@ The revised plan was worked through a third-order NumPy model of the loop with t
    * - Q6
      - A reset of 150 to 300 ps, weighed as the fix for T6's runt pulses, fails. An 11 µA up/down mismatch over 300 ps is 3.3 fC a cycle, which the loop cancels with 14 to 18 ps of static offset, and a band step's transient of about 180 ps plus a 300 ps lagging pulse reaches the 500 ps long-pulse flag at ss_hot. At a linear gain (g = 1) the offset charges that the built PFD's g of 1.9 to 2.4 divides down count in full, which would put ss_hot's offset at 11 to 20 ps.
      - binding
-     - Open, for flat-topped pulses inside an 80 to 150 ps reset. The stack's top gates go on a second NAND, the stages from n2 to the switch gates are made lighter, and the dummy node dnd settles to within a few mV of vn in a cycle. The offset's charge sources are mended together with the gain.
+     - Open. A reset of 80 to 150 ps is kept. The gated-output PFDs tried for T6 gave flat-topped, rail-to-rail pulses, and the best held the offsets within 6.8 ps, but none was linear within 10 % (see T6).
      - The pump bench's charge gain at ±20 to ±500 ps and its static offset at both trips, at every corner.

@@ -21,7 +21,7 @@ Its LC oscillator is tuned coarsely by a 7-bit cap_cmim bank and finely by a lin
 | pfd | circuits/pfd.spice | tri-state PFD with identical two-inverter input buffers, TSPC flops and a delayed reset, cleared by rstb |
 | pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset, high-impedance off state and a 3-bit current code (160 µA·1.12^code) |
 | filter | circuits/filter.spice | 11.7 kΩ, 30 pF and 1.9 pF on each control line (half the plan's impedance, for the PFD's charge gain) |
-| window | circuits/window.spice | clocked comparators against the tracking window, Vd = -0.70 and -0.12 V |
+| window | circuits/window.spice | clocked comparators on two NMOS pairs a side against the tracking window, Vd = -0.70 and -0.12 V, trips held over vcm ± 100 mV |
 | vco_core | circuits/vco_core.spice | AC-coupled NMOS/PMOS cross-coupled current-reuse core |
 | tank_array | circuits/tank_array.spice | 7-bit bank and the four varactor segments |
 | dac6 | circuits/dac6.spice | 6-bit R-2R trim DAC, four instances |
@@ -106,12 +106,15 @@ Every run takes its band table and trim from cheap analyses at its corner. The b
 
 The loop bench reads the lock point of the N = 30 band from one ramp at 50 steps a tank cycle, as read for the count run, which runs at that step, and corrected for the trapezoidal slow-down for the settle run's fitted oscillator. The whole transistor deck costs about 3.7 s of CPU a simulated nanosecond, so a 1 µs run would take over an hour a corner, and the bench uses the two-run form that the specification allows beyond 30 minutes a corner. The settle run has the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, presets vp, vn and the C1 nodes at the lock point, starts 30 ps off and runs the length the model gives (0.90 to 1.01 µs). The count run is the whole transistor deck, in which the logic (through d_cosim) writes the band, trim and pump codes, raises div_en, ref_en and out_en, requests the release and opens the preset. tank_en and pump_en are still held high by the logic's wrapper from the start of the deck. Mid-way through the first reference cycle after the release the deck stops and the off-chip reference takes a phase step, so that the first counted error lies 45 ps beyond the static offset of the pump run at that corner. The run then counts tank cycles in each of ten reference periods, between reference edges with each window starting mid-way between tank edges, judges the correction sign from each cycle's pump charge on the filter, and reads back every code and enable. The pump code is chosen from the gain over the trip window and the charge gain measured at the corner.
 
+The pump bench measures the tank's KVCO at the lock band in its own run (trim, .ac band table, window trips and one KVCO ramp), then drives the PFD through refbuf and a copy of the counter's output stage with both lines held. It reads the charge a reference cycle against phase error over ±1 ns, the static offset at both trips and their mean, the lines' range from a DC run and the standby leakage with the PFD in reset. Its lock run holds refbuf, PFD, pump, filter and bias on transistors in lock around a phase integrator at the measured KVCO, divided by 30 through the counter's stage and started at the static offset, so the pump sets its own phase. The reference spur is the larger sideband of exp(jφ) at ±fref, with φ integrated from the control ripple over the last eight reference periods (model/spur.py). The KVCO is the schematic tank's. The model bench runs the same charge-curve and line-range runs at its corner, and the model takes the curve and clamps Vd at the lines' range in its time-domain runs.
+
 ## Use
 
 ```
 make loop CORNER=ss_hot     # closed loop on transistors at one corner
 make kvco CORNER=ff_cold BAND=64   # KVCO,diff and KVCO,CM at one band
 make model CORNER=tt        # phase-domain model from the block runs, with the noise budget
+make pump CORNER=ss_hot     # reference spur, static offsets and charge curve of the pump bench
 make logic                  # logic bench with the loop model, and the reset test in Icarus
 make drift CORNER=tt        # the -40 to 125 °C ramp from the model bench's block figures
 make test                   # unit tests of the measurements, fits and model
