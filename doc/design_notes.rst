@@ -499,6 +499,12 @@ CMFB with a larger injection, tried and not kept
 Common mode not held (open)
    From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. What is left at ss_hot has not been traced.
 
+Switching loss of each line (open)
+   bench/pump_loss.sp forces vp and vn and compares the current into each line with the PFD running at zero offset against the PFD held in reset, so the CMFB sees the same lines in both runs. At tt, code 3, the switching takes 5.19, 5.48 and 4.85 µA from vp and 3.38, 3.74 and 3.91 µA from vn at Vd = -0.70, -0.41 and -0.12 V (run build/i14/loss_tt, schematic). The held-gate pump of "Pump idle after enable", whose switches and CMFB are the same, gave 5.3 to 6.5 µA from vp at ss_hot and 4.8 to 5.2 µA at ff_cold. The CMFB injects about 1.2 µA a line at idle and at most 2.5 µA, which is under half of the loss where three times is wanted. The loss is the source charge left on sp and sn while upb and dnb are clipped, and the gated PFD with rail-to-rail drive cut the common-mode error after 300 ns from -32 to 3 mV at tt (see "Gated PFD outputs, tried and not kept"), so the CMFB waits for the PFD.
+
+Output compliance at 1.14 V (open)
+   bench/pump_compliance.sp forces the lines of the idle pump at the window trips of ss_hot, with 15 mV of common-mode error the wrong way for each stage, and reads each stage's need as the vdss of its servoed device plus the drop of its line switch. At the lo trip (-0.665 V) the sink needs 0.182 V and the source 0.237 V, which leaves 6.7 and 19.5 mV of margin against 50 mV, so with both margins and the tolerance abs(Vd) can reach 0.59 V. At the hi trip the margins are 255 and 196 mV (run build/i14/compliance_ss_hot, schematic). About 130 mV has still to come out of the two stages.
+
 Static offset at ss_hot (open)
    At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced. With the rail-to-rail PFD of the note below, the offset at Vd = -0.70 / -0.41 / -0.12 V was -5.7 / -5.2 / -6.1 ps at ss_hot and -1.9 / -3.5 / -1.1 ps at ff_cold, but 13.4 / -1.5 / 5.4 ps at tt (bench/pfd_pump.sp, schematic). At Vd = -0.70 V vp sits at 0.21 V and vn at 0.91 V, so the two switches that an up pulse closes (the PMOS source on vp and the NMOS sink on vn) have the least gate drive. This points at the pump's switches rather than the PFD. It has not been run further.
 

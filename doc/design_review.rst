@@ -118,8 +118,8 @@ A second reading of the plan and the specification, with no simulation, gave fou
    * - S3
      - With tracking off, a 1 MHz frequency error slips one cycle every 30 µs, so one count window in 460 is wrong and locked is asserted about 99 % of the time; a random counter phase at cold start gives exact counts with 1 ns of error.
      - binding
-     - Fixed in the logic and the drift model: a flag for an UP or DN pulse longer than about 500 ps asserts lost, and locked needs four exact windows with no such pulse and with hi and lo low. The circuit that raises the flag from the PFD's pulses is not built, so on transistors only the count rule acts.
-     - Row drift_lock; the logic bench's slipping-loop, long-pulse and random-release cases. The flag's circuit stands on signoff/pending.
+     - Partly fixed. A flag for an UP or DN pulse longer than about 500 ps first asserted lost, but no circuit raised it, so the rule left the logic and the model together (T9). Locked needs four exact windows with hi and lo low, and the random-release cases lock only after their error has settled, but a loop with a static error of hundreds of ps and exact counts reads locked (logic bench listed miss long_pulse_leak, long-pulse-leak on signoff/pending).
+     - Row drift_lock; the logic bench's slipping-loop, long-pulse-leak and random-release cases.
    * - S4
      - With both gate pairs AC-coupled and biased apart, nothing sets the DC level of the oscillator outputs, so a 10 % n/p current difference moves it about 0.25 V and can push a pair into triode.
      - binding

@@ -35,7 +35,7 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on a clean clone of 1f47061; the later commits change documents and signoff/pending only), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
+Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on a clean clone of 6e911d6; the later commits change documents only), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
@@ -46,61 +46,74 @@ Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on 
 | Band edges: largest gap between a transient reading and the calibrated .ac table | 0.31 MHz | 0.36 MHz | 0.22 MHz | stops above 1 MHz | vco bench, transistors |
 | KVCO,diff mean over the central 60 % | 37.8 MHz/V | 43.5 MHz/V | 30.5 MHz/V |  | vco bench, transistors |
 | KVCO,diff deviation after trim, at the corner / -40 °C / 125 °C | 7.98 / 5.42 / 9.05 % | 3.70 / 9.22 / 3.70 % | 8.58 / 8.58 / 10.75 % | at most 30 % | vco bench, transistors, trim held from the corner's temperature |
-| KVCO,CM against KVCO,diff | 6.1 % | 8.2 % | 3.8 % | at most 20 % (stretch) | vco bench, transistors |
+| KVCO,CM against KVCO,diff | 5.61 % | 7.17 % | 2.96 % | at most 20 % (stretch) | vco bench, transistors |
 | Peak KVCO,diff against one common turn-on | 0.67 | 0.68 | 0.65 | at most 0.5 (stretch) | vco bench, transistors |
 | Trip window over the largest band step | 1.58 | 1.61 | 1.48 | at least 1.25 (plan) | vco bench, transistors |
 | Least band overlap over five mismatch samples | 47.46 % (47.46 to 61.81) |  |  | at least 25 % | vco bench, transistors |
-| Window trips, lo and hi | -0.700, -0.121 V | -0.661, -0.111 V | -0.719, -0.140 V |  | model bench, window transient |
+| KVCO,diff and KVCO,CM at vcm - 0.1, vcm and vcm + 0.1 V (MHz/V) | 38.1 / 37.9 / 36.7, -4.2 / -2.1 / +3.3 | 41.3 / 44.5 / 42.5, +7.0 / +3.1 / +2.9 | 31.6 / 30.3 / 30.5, -3.5 / -0.9 / +3.3 |  | vco bench, runs kvco_cm and kvco_trimmed, transistors |
+| Window trips, lo and hi | -0.706, -0.116 V | -0.672, -0.111 V | -0.740, -0.121 V |  | model bench, window transient |
 | Closed-loop bandwidth over N = 30, 31 and the trip window | 2.49 to 3.15 MHz | 2.92 to 3.53 MHz | 2.26 to 2.84 MHz | 2 to 4 MHz | model bench, model |
 | Phase margin, worst over the same cases | 61.1° | 59.6° | 59.1° | at least 50° | model bench, model |
 | Integrated jitter, 10 kHz to 30 MHz (estimate) | 180 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
 | Lock losses over the -40 to 125 °C ramp | 0 | 0 | 0 | 0 | model bench, model |
-| Relock from standby after 20 °C, inside -40 to 125 °C | 1735 ns | 1976 ns | 1658 ns | at most 2000 ns | model bench, model |
+| Relock from standby after 20 °C, inside -40 to 125 °C | 1809 ns | 1654 ns | 1898 ns | at most 2000 ns | model bench, model |
 | Pump code chosen | 0 | 0 | 0 |  | loop bench |
 | Static phase offset at that code | 3.3 ps | 5.8 ps | 0.6 ps |  | loop bench, pump run at -20, 0 and +20 ps |
-| Largest phase error, last ten reference cycles | 3.250 ps | 2.156 ps | 4.599 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Reference spur | | -76.7 dBc | | at most -42 dBc | pump bench, lock run, KVCO 44.1 MHz/V of the schematic tank |
+| Reference spur over five mismatch samples | | -70.2 dBc (-78.1 to -70.2) | | at most -42 dBc | pump bench, mismatch of every device |
+| Static offset at the lo trip, centre and hi trip, through refbuf | | +4.2, +3.8, +4.3 ps | |  | pump bench, charge runs with the lines held |
+| Charge over nominal at -20 / +20, -100 / +100, -500 / +500 ps | | 5.37 / 3.33, 7.04 / 1.73, 4.24 / 0.93 | | within 10 % of each other and 1.3 (plan) | pump bench, charge runs |
+| Common mode in lock, mean and range | | -99 mV (-120 to -51) | | within ±15 mV (plan) | pump bench, lock run |
+| Standby leakage into vp and vn, PFD in reset | | -6.8, -12.8 nA | |  | pump bench, dc run |
+| Largest phase error, last ten reference cycles | 3.243 ps | 2.153 ps | 4.605 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
 | Fewest tank cycles in a reference period | 30 | 30 | 30 | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
 | Most tank cycles in a reference period | 30 | 30 | 30 | 30 | loop bench, run count |
-| Tank's mean frequency error over the ten periods | 436 ppm | 314 ppm | 149 ppm |  | loop bench, run count |
+| Tank's mean frequency error over the ten periods | 435 ppm | 313 ppm | 149 ppm |  | loop bench, run count |
 | Correction sign | 1 | 1 | 1 | 1 | loop bench, run count, from each cycle's pump charge |
-| Pump charge over its expected value, least and most | 0.89, 1.27 | 1.10, 1.35 | 0.63, 0.82 | within a factor of 3 | loop bench, run count |
-| Release error, first counted error | +181, +52 ps | +539, +62 ps | +38, +48 ps |  | loop bench, run count |
-| Power, locked, with the converter load | 21.36 mW | 17.63 mW | 25.15 mW | at most 36 mW at tt | loop bench, run count |
-| Model against transistors on the phase step | 2.3 % | 11.1 % | 9.4 % | at most 20 % | loop bench, settle run against the model |
-| Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | logic bench (RTL with the loop as a model), Icarus reset test |
-| Whole CI wall time | 43 min (2569 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 1f47061 |
+| Pump charge over its expected value, least and most | 0.91, 1.24 | 1.09, 1.36 | 0.65, 0.80 | within a factor of 3 | loop bench, run count |
+| Release error, first counted error | +181, +52 ps | +538, +62 ps | +38, +48 ps |  | loop bench, run count |
+| Power, locked, with the converter load | 21.38 mW | 17.65 mW | 25.16 mW | at most 36 mW at tt | loop bench, run count |
+| Model against transistors on the phase step | 2.3 % | 11.1 % | 9.5 % | at most 20 % | loop bench, settle run against the model |
+| Logic bench failures, listed misses, reset unknowns | 0, 2, 0 | | | 0, 0 failures and unknowns | logic bench (RTL with the loop as a model), Icarus reset test |
+| Whole CI wall time | 42 min (2510 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 6e911d6 |
 
-ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores and the vco runs at niceness 10 (the logic bench's CPU is Verilator, its own bench and Icarus). The bench runs took 202 CPU-minutes and the two faults 35 more, about 237 in all, against the 240 aimed at.
+ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores and the vco runs at niceness 10 (the logic bench's CPU is Verilator, its own bench and Icarus). The bench runs took 208 CPU-minutes (loop 61.6, vco 61.0, pump 47.4, model 38.0) and the two faults 30 more, about 238 in all, against the 240 aimed at.
 
 | Bench run | CPU and wall |
 |---|---|
-| logic/tt | verilator 16.4 s, logic_bench 0.9 s, iverilog 0.0 s, vvp 0.8 s, wall 32 s |
-| loop/ff_cold | ngspice 1656.4 s, wall 1271 s |
-| loop/ss_hot | ngspice 1567.2 s, wall 1165 s |
-| loop/tt | ngspice 1547.2 s, wall 1150 s |
-| model/ff_cold | ngspice 800.2 s, wall 944 s |
-| model/ss_hot | ngspice 764.8 s, wall 913 s |
-| model/tt | ngspice 872.3 s, wall 1045 s |
-| vco/ff_cold | ngspice 582.6 s, wall 1741 s |
-| vco/ff_cold_temp_-40 | ngspice 258.9 s, wall 1399 s |
-| vco/ff_cold_temp_125 | ngspice 258.0 s, wall 1408 s |
-| vco/ss_hot | ngspice 533.4 s, wall 1679 s |
-| vco/ss_hot_temp_-40 | ngspice 242.0 s, wall 1376 s |
-| vco/ss_hot_temp_125 | ngspice 244.6 s, wall 1384 s |
-| vco/tt | ngspice 528.2 s, wall 1674 s |
-| vco/tt_sample_1 | ngspice 365.7 s, wall 1507 s |
-| vco/tt_sample_2 | ngspice 348.1 s, wall 1493 s |
-| vco/tt_sample_3 | ngspice 344.2 s, wall 1483 s |
-| vco/tt_sample_4 | ngspice 338.4 s, wall 1485 s |
-| vco/tt_sample_5 | ngspice 359.0 s, wall 1497 s |
-| vco/tt_temp_-40 | ngspice 233.8 s, wall 1373 s |
-| vco/tt_temp_125 | ngspice 233.8 s, wall 1370 s |
-| fault filter_c2_slip, model/tt | ngspice 743.3 s, wall 772 s |
-| fault filter_c2_slip, model/ss_hot | ngspice 654.2 s, wall 681 s |
-| fault filter_c2_slip, model/ff_cold | ngspice 695.3 s, wall 725 s |
-| fault tracker_wrong_way, logic/tt | verilator 10.2 s, logic_bench 0.9 s, iverilog 0.0 s, vvp 0.7 s, wall 11 s |
+| logic/tt | verilator 10.8 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.5 s, wall 18 s |
+| loop/ff_cold | ngspice 1235.1 s, wall 909 s |
+| loop/ss_hot | ngspice 1150.3 s, wall 813 s |
+| loop/tt | ngspice 1312.5 s, wall 1175 s |
+| model/ff_cold | ngspice 775.2 s, wall 1098 s |
+| model/ss_hot | ngspice 707.0 s, wall 1024 s |
+| model/tt | ngspice 797.3 s, wall 1125 s |
+| pump/ss_hot | ngspice 406.3 s, wall 627 s |
+| pump/ss_hot_sample_1 | ngspice 433.4 s, wall 677 s |
+| pump/ss_hot_sample_2 | ngspice 495.2 s, wall 762 s |
+| pump/ss_hot_sample_3 | ngspice 414.7 s, wall 642 s |
+| pump/ss_hot_sample_4 | ngspice 473.8 s, wall 755 s |
+| pump/ss_hot_sample_5 | ngspice 619.3 s, wall 913 s |
+| vco/ff_cold | ngspice 463.0 s, wall 1777 s |
+| vco/ff_cold_temp_-40 | ngspice 194.8 s, wall 1495 s |
+| vco/ff_cold_temp_125 | ngspice 193.7 s, wall 1485 s |
+| vco/ss_hot | ngspice 413.9 s, wall 1731 s |
+| vco/ss_hot_temp_-40 | ngspice 189.9 s, wall 1475 s |
+| vco/ss_hot_temp_125 | ngspice 189.0 s, wall 1485 s |
+| vco/tt | ngspice 406.3 s, wall 1718 s |
+| vco/tt_sample_1 | ngspice 261.6 s, wall 1570 s |
+| vco/tt_sample_2 | ngspice 249.5 s, wall 1560 s |
+| vco/tt_sample_3 | ngspice 248.9 s, wall 1560 s |
+| vco/tt_sample_4 | ngspice 240.7 s, wall 1547 s |
+| vco/tt_sample_5 | ngspice 252.5 s, wall 1566 s |
+| vco/tt_temp_-40 | ngspice 177.9 s, wall 1458 s |
+| vco/tt_temp_125 | ngspice 179.1 s, wall 1453 s |
+| fault filter_c2_slip, model/tt | ngspice 630.8 s, wall 655 s |
+| fault filter_c2_slip, model/ss_hot | ngspice 542.5 s, wall 565 s |
+| fault filter_c2_slip, model/ff_cold | ngspice 602.2 s, wall 626 s |
+| fault tracker_wrong_way, logic/tt | verilator 8.7 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.6 s, wall 9 s |
 
-Both faults were caught in that run: tracker_wrong_way by logic_bench (19 failures), and filter_c2_slip by phase_margin (35.5 to 40.9° at the three corners, model on the block runs of the patched copy).
+Both faults were caught in that run: tracker_wrong_way by logic_bench (24 failures), and filter_c2_slip by phase_margin (35.5 to 40.5° at the three corners, model on the block runs of the patched copy).
 
 Every run takes its band table and trim from cheap analyses at its corner. The band table is an .ac resonance of pll_osc, with its loads, at every fourth bank code (every code from 28 to 100 in the model bench), calibrated by a transient reading of two codes that also measures the oscillator's settling. The trim comes from an .ac sweep of tank_array's segments against Vd, averaged over the switch nodes' swing at the tank amplitude of one 6 ns run, and the KVCO transient of each run judges it. Band edges at both Vd ends are the calibrated .ac table checked against transient readings of the codes next to the target and of two or three calibration codes. A temperature-end run, including one at the corner's own temperature, measures the trimmed KVCO alone.
 
