@@ -31,8 +31,9 @@ class TrackedLoop(CycleLoop):
     exact. A loop started without a release is taken as locked and tracks at once.
     """
 
-    def __init__(self, filt, icp, n, oscillator, tracker=None, **options):
+    def __init__(self, filt, icp, n, oscillator, tracker=None, tracking=True, **options):
         super().__init__(filt, icp, n, oscillator, **options)
+        self.tracking = tracking
         tracker = tracker or {"samples": loop_model.TRACK_SAMPLES, "wait": loop_model.TRACK_WAIT,
                               "start_wait": loop_model.TRACK_START_WAIT}
         self.track_samples = tracker["samples"]
@@ -47,6 +48,8 @@ class TrackedLoop(CycleLoop):
         if release is not None and not release <= time:
             raise ModelError(f"a release at {release} s does not come before the start at {time} s")
         super().start(time, vd, phase_error_s, c1_vd)
+        self.steps = []
+        self.streak, self.hold = 0, 0.0
         self.woken = woken
         self.armed = release is None
         self.locked = release is None

@@ -462,7 +462,6 @@ def line_range(reset_vp, reset_vn, up_vp, up_vn, vcm, drop=0.1, servo_v=SERVO_V)
     return ends
 
 
-
 # cycle by cycle
 
 class Oscillator:
@@ -605,7 +604,7 @@ class CycleLoop:
     """
 
     def __init__(self, filt, icp, n, oscillator, temp=lambda t: NOMINAL_C, fref=REFERENCE_HZ,
-                 reset_s=0.0, leak_a=0.0, trips=TRIPS, tracking=True):
+                 reset_s=0.0, leak_a=0.0, trips=TRIPS):
         self.r, self.c1, self.c2 = filt["r"], filt["c1"], filt["c2"]
         self.total = self.c1 + self.c2
         self.tau = self.r * self.c1 * self.c2 / self.total
@@ -614,7 +613,7 @@ class CycleLoop:
         self.vd_range = getattr(icp, "vd_range", None)
         self.n, self.osc, self.temp = n, oscillator, temp
         self.period = 1.0 / fref
-        self.reset_s, self.leak, self.trips, self.tracking = reset_s, leak_a, trips, tracking
+        self.reset_s, self.leak, self.trips = reset_s, leak_a, trips
 
     def start(self, time, vd, phase_error_s=0.0, c1_vd=None):
         """Start half a period before a reference edge at time, fb due phase_error_s after it."""
@@ -628,8 +627,7 @@ class CycleLoop:
         self.phase = -(0.5 * self.period + phase_error_s) * freq / self.n
         self.state, self.pulse_start = 0, None
         self.ref_edges, self.fb_edges, self.pulses = [], [], []
-        self.samples, self.steps = [], []
-        self.streak, self.hold = 0, 0.0
+        self.samples = []
         self.last_ref = time - self.period
         self.substep = SUBSTEPS // 2
 
@@ -758,7 +756,7 @@ def linear_oscillator(kvco_hz_per_v, n, fref=REFERENCE_HZ, vd=-0.4):
 
 def step_response(kvco_hz_per_v, icp_a, n, filt, step_s, stop_s, fref=REFERENCE_HZ):
     """Phase error of each feedback edge after a start step_s late, from lock, no tracking."""
-    loop = CycleLoop(filt, icp_a, n, linear_oscillator(kvco_hz_per_v, n, fref), fref=fref, tracking=False)
+    loop = CycleLoop(filt, icp_a, n, linear_oscillator(kvco_hz_per_v, n, fref), fref=fref)
     loop.start(0.0, -0.4, step_s)
     loop.run(stop_s)
     return loop.errors()

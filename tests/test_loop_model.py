@@ -632,7 +632,7 @@ FILTER_CLAMP = {"r": 11.7e3, "c1": 30e-12, "c2": 1.9e-12}
 
 
 def step_errors(icp, step=200e-12, stop=1.5e-6):
-    loop = model.CycleLoop(FILTER_CLAMP, icp, 30, model.linear_oscillator(40e6, 30), tracking=False)
+    loop = model.CycleLoop(FILTER_CLAMP, icp, 30, model.linear_oscillator(40e6, 30))
     loop.start(0.0, -0.4, step)
     loop.run(stop)
     return loop
@@ -660,7 +660,7 @@ def test_a_curve_that_falls_to_nominal_slows_a_large_step():
 def extreme_vd(icp, step, stop=0.3e-6):
     """Highest Vd after a late start (step > 0), or lowest after an early one."""
     pick = max if step > 0 else min
-    loop = model.CycleLoop(FILTER_CLAMP, icp, 30, model.linear_oscillator(40e6, 30), tracking=False)
+    loop = model.CycleLoop(FILTER_CLAMP, icp, 30, model.linear_oscillator(40e6, 30))
     loop.start(0.0, -0.4, step)
     extreme = loop.vd()
     for until in np.arange(PERIOD / 4, stop, PERIOD / 4):
