@@ -462,12 +462,18 @@ proc pump::cpu {label mark} {
     puts [format "cpu of %s: %.0f s" $label [expr {$sim::cpu - $mark}]]
 }
 
-# charge runs at the trips and their mean at one code; the mean's runs give the whole curve
-proc pump::charges {code trips start} {
+# charge curve at the trips' mean, at one code
+proc pump::centre {code trips start} {
+    lassign $trips low high
+    curve charge_centre_$code $code [expr {($low + $high) / 2}] $start
+}
+
+# charge runs at the trips about the centre's static offset, with the centre's run as centre
+proc pump::charges {code trips centre start} {
     variable edge_offsets
     lassign $trips low high
-    set runs [dict create centre [curve charge_centre_$code $code [expr {($low + $high) / 2}] $start]]
-    set offset [expr {[sim::value [charge_figures [dict get $runs centre] [nominal $code]] static_offset_ps charge_centre_$code] * 1e-12}]
+    set runs [dict create centre $centre]
+    set offset [expr {[sim::value [charge_figures $centre [nominal $code]] static_offset_ps charge_centre_$code] * 1e-12}]
     set aims {}
     foreach aim $edge_offsets {
         lappend aims [expr {$offset + $aim}]
@@ -479,6 +485,27 @@ proc pump::charges {code trips start} {
         }
     }
     return $runs
+}
+
+# Code as the model bench chooses it, from the small-signal charge gain at the lowest code, then
+# the trips at the chosen code alone; returns the code and the runs of charges
+proc pump::coded_runs {kvco start} {
+    set trips [dict get $kvco trips]
+    set code [expr {[model::has_port pump icp0] ? 0 : ""}]
+    set centre [centre $code $trips $start]
+    if {$code ne ""} {
+        set figures [charge_figures $centre [nominal $code]]
+        set ratio [sim::value $figures gain_small charge_centre_$code]
+        set chosen [sim::python loop_model.py code --kvco-low [dict get $kvco low] --kvco-high [dict get $kvco high] --charge-ratio $ratio]
+        set picked [expr {int([sim::value $chosen icp_code code])}]
+        puts [format "pump code %d from Icp g KVCO aimed at %s uA MHz/V, with g %.3f from the run charge_centre_%d" $picked \
+            [sim::value $chosen gain_product code] $ratio $code]
+        if {$picked != $code} {
+            set code $picked
+            set centre [centre $code $trips $start]
+        }
+    }
+    list $code [charges $code $trips $centre $start]
 }
 
 # Three errors about a trip's static offset, moved by edge_shift toward the zero while every
@@ -545,28 +572,12 @@ proc pump::main {} {
     sim::figure vd_lock_v $vd %.4f
     cpu "the kvco runs" $mark
 
-    set mark $sim::cpu
     set start [precharge $vdd]
     puts [format "reference source to ref %.1f ps, ref to rstb at the release %.1f ps, counter output stage %.1f ps (run precharge, schematic)" \
         [expr {[dict get $start ref_delay] * 1e12}] [expr {[dict get $start retime] * 1e12}] [expr {[dict get $start stage] * 1e12}]]
-    cpu "the run precharge" $mark
 
-    # code as the model bench chooses it, from the small-signal charge gain at the lowest code
     set mark $sim::cpu
-    set code [expr {[model::has_port pump icp0] ? 0 : ""}]
-    set runs [charges $code [dict get $kvco trips] $start]
-    if {$code ne ""} {
-        set figures [charge_figures [dict get $runs centre] [nominal $code]]
-        set ratio [sim::value $figures gain_small charge_centre_$code]
-        set chosen [sim::python loop_model.py code --kvco-low [dict get $kvco low] --kvco-high [dict get $kvco high] --charge-ratio $ratio]
-        set picked [expr {int([sim::value $chosen icp_code code])}]
-        puts [format "pump code %d from Icp g KVCO aimed at %s uA MHz/V, with g %.3f from the run charge_centre_%d" $picked \
-            [sim::value $chosen gain_product code] $ratio $code]
-        if {$picked != $code} {
-            set code $picked
-            set runs [charges $code [dict get $kvco trips] $start]
-        }
-    }
+    lassign [coded_runs $kvco $start] code runs
     sim::figure pump_code [expr {$code eq "" ? -1 : $code}] %d
     set nominal [nominal $code]
 
