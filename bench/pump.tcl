@@ -30,6 +30,7 @@ namespace eval pump {
     variable spur_periods 8
     variable step 10e-12
     variable options "method=trap reltol=1e-4 rshunt=1e9"
+    variable figures [dict create]
 }
 
 proc pump::period {} {
@@ -260,9 +261,14 @@ proc pump::curve_args {run} {
     return $args
 }
 
-# static offset and charge gains over nominal from a charge run
+# static offset and charge gains over nominal from a charge run, read once for each curve
 proc pump::charge_figures {run nominal} {
-    sim::python loop_model.py charge {*}[curve_args $run] --nominal $nominal
+    variable figures
+    set args [list {*}[curve_args $run] --nominal $nominal]
+    if {![dict exists $figures $args]} {
+        dict set figures $args [sim::python loop_model.py charge {*}$args]
+    }
+    dict get $figures $args
 }
 
 # Line range, standby leakage and the preset level from dc runs of the pump with each line forced and swept while

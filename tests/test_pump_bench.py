@@ -61,3 +61,24 @@ def test_kept_code_runs_one_centre(tmp_path):
     assert [line for line in lines if line.startswith(("curve", "edge"))] == [
         "curve charge_centre_0", "edge charge_lo_0 400 425 375", "edge charge_hi_0 400 425 375"]
     assert lines[-1] == "code 0 centre 0 lo 0"
+
+
+def test_each_curve_is_read_once(tmp_path):
+    script = """
+proc sim::python {script args} {
+    puts "python [lindex $args 1]"
+    set first [lindex [split [string range [lindex $args 1] 9 end] ,] 0]
+    dict create static_offset_ps [expr {$first * 1e12}]
+}
+set a [dict create errors {-1e-10 2e-10} charges_p {1e-15 2e-15} charges_n {0 0}]
+set b [dict create errors {-3e-10 2e-10} charges_p {1e-15 2e-15} charges_n {0 0}]
+foreach run [list $a $a $b $a] nominal {160e-6 160e-6 160e-6 200e-6} {
+    puts "offset [dict get [pump::charge_figures $run $nominal] static_offset_ps]"
+}
+"""
+    lines = tcl(tmp_path, script)
+    assert [line for line in lines if line.startswith("python")] == [
+        "python --errors=-1.000000e-10,2.000000e-10", "python --errors=-3.000000e-10,2.000000e-10",
+        "python --errors=-1.000000e-10,2.000000e-10"]
+    assert [line for line in lines if line.startswith("offset")] == [
+        "offset -100.0", "offset -100.0", "offset -300.0", "offset -100.0"]
