@@ -433,10 +433,32 @@ proc pump::lock_run {name code vd gain offset start} {
     dict create values $values edges $edges phase $phase
 }
 
+# codes of a bank table from the first calibration code to the last
+proc pump::bank_codes {codes calibration} {
+    set calibration [lsort -integer $calibration]
+    set first [lindex $calibration 0]
+    set last [lindex $calibration end]
+    set kept {}
+    foreach code $codes {
+        if {$code >= $first && $code <= $last} {
+            lappend kept $code
+        }
+    }
+    if {[llength $kept] < 2} {
+        error "no bank codes from $first to $last among $codes"
+    }
+    return $kept
+}
+
 # KVCO,diff at the lock band of N = 30, as the model bench finds it, with the trips of the window run
 proc pump::kvco {} {
     variable fref
     set temp $::env(SIGNOFF_TEMP)
+
+    # The bench reads the bank only at N = 30, which the calibration codes bracket, so the .ac
+    # pass resonates the codes between them alone. The calibrated table there is unchanged.
+    set vco::coarse_codes [bank_codes $vco::coarse_codes $vco::calibration_codes]
+
     set trim [vco::fit_trim]
     set table [vco::coarse_pass [vco::run_temp] $trim]
     set step [model::band_step $table [expr {30 * $fref}]]

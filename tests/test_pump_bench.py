@@ -1,6 +1,8 @@
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # Stubs for the runs that coded_runs orders: every curve, trip run and model call is logged, a
@@ -82,3 +84,19 @@ foreach run [list $a $a $b $a] nominal {160e-6 160e-6 160e-6 200e-6} {
         "python --errors=-1.000000e-10,2.000000e-10"]
     assert [line for line in lines if line.startswith("offset")] == [
         "offset -100.0", "offset -100.0", "offset -300.0", "offset -100.0"]
+
+
+@pytest.mark.parametrize("calibration", ["32 96", "96 32"])
+def test_bank_codes_span_the_calibration(tmp_path, calibration):
+    codes = " ".join(str(code) for code in list(range(0, 128, 4)) + [127])
+    lines = tcl(tmp_path, f"puts [pump::bank_codes {{{codes}}} {{{calibration}}}]")
+    assert lines == [" ".join(str(code) for code in range(32, 97, 4))]
+
+
+def test_bank_codes_refuse_an_empty_span(tmp_path):
+    path = tmp_path / "case.tcl"
+    path.write_text(f"source {ROOT}/bench/sim.tcl\nsource {ROOT}/bench/pump.tcl\n"
+                    "puts [pump::bank_codes {0 4 8} {32 96}]\n")
+    result = subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no bank codes from 32 to 96" in result.stderr
