@@ -150,7 +150,11 @@ proc pump::charge_run {name code vd errors start {temp ""}} {
     append body "[loop::reference 0.5n]\n"
     append body "vdivider xm2source 0 pwl([join $points { }])\nrdivider xm2source xm2 1k\n"
     append body "[loop::counter_stage]\n"
-    append body "vrstb rstb 0 $vdd\nven en 0 $vdd\n"
+    # The pfd is held in reset through the operating point and released half a period after the
+    # first reference edge. A flop that settles there with up or dn asserted drives a servo to its
+    # rail, and its slew back lasts over 100 ns of charge readings.
+    set released [expr {$first + 0.5 * $period}]
+    append body "vrstb rstb 0 pwl(0 0 [format %.6e $released] 0 [format %.6e [expr {$released + 20e-12}]] $vdd)\nven en 0 $vdd\n"
     append body [core $code]
     append body "vmeter_p pvp 0 $vp\nvmeter_n pvn 0 $vn\n"
     append body ".ic v(xrefbuf.ina)=[dict get $start coupling]\n"
