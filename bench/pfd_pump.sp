@@ -53,7 +53,9 @@ vrefs refs 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
 vfbs fbs 0 pulse({vdd} 0 {period/2+offset} 50p 50p {period/2-50p} {period})
 xrs refs ref vdrv 0 refstage
 xfs fbs fb vdrv 0 fbstage
-vrstb rstb 0 {enable*(1-hold)*vdd}
+* The pfd is held in reset through the operating point and released at 1 ns. From an operating
+* point with dn asserted, each servo drives its device to a rail and takes over 100 ns to slew back.
+vrstb rstb 0 pwl(0 0 1n 0 1.05n {enable*(1-hold)*vdd})
 ven en 0 {enable*vdd}
 vpre preset 0 0
 vicp0 icp0 0 {vdd*(code-2*floor(code/2))}

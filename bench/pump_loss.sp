@@ -57,7 +57,8 @@ vrefs refs 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
 vfbs fbs 0 pulse({vdd} 0 {period/2+offset} 50p 50p {period/2-50p} {period})
 xrs refs ref vdrv 0 refstage
 xfs fbs fb vdrv 0 fbstage
-vrstb rstb 0 {vdd*run}
+* pfd in reset through the operating point, as in bench/pfd_pump.sp
+vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd*run})
 ven en 0 {vdd}
 vpre preset 0 0
 vicp0 icp0 0 {vdd*(code-2*floor(code/2))}
