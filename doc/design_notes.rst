@@ -503,7 +503,31 @@ Switching loss of each line (open)
    bench/pump_loss.sp forces vp and vn and compares the current into each line with the PFD running at zero offset against the PFD held in reset, so the CMFB sees the same lines in both runs. At tt, code 3, the switching takes 5.19, 5.48 and 4.85 µA from vp and 3.38, 3.74 and 3.91 µA from vn at Vd = -0.70, -0.41 and -0.12 V (run build/i14/loss_tt, schematic). The held-gate pump of "Pump idle after enable", whose switches and CMFB are the same, gave 5.3 to 6.5 µA from vp at ss_hot and 4.8 to 5.2 µA at ff_cold. The CMFB injects about 1.2 µA a line at idle and at most 2.5 µA, which is under half of the loss where three times is wanted. The loss is the source charge left on sp and sn while upb and dnb are clipped, and the gated PFD with rail-to-rail drive cut the common-mode error after 300 ns from -32 to 3 mV at tt (see "Gated PFD outputs, tried and not kept"), so the CMFB waits for the PFD.
 
 Output compliance at 1.14 V (open)
-   bench/pump_compliance.sp forces the lines of the idle pump at the window trips of ss_hot, with 15 mV of common-mode error the wrong way for each stage, and reads each stage's need as the vdss of its servoed device plus the drop of its line switch. At the lo trip (-0.665 V) the sink needs 0.182 V and the source 0.237 V, which leaves 6.7 and 19.5 mV of margin against 50 mV, so with both margins and the tolerance abs(Vd) can reach 0.59 V. At the hi trip the margins are 255 and 196 mV (run build/i14/compliance_ss_hot, schematic). About 130 mV has still to come out of the two stages.
+   bench/pump_compliance.sp forces the lines of the idle pump at the window trips of ss_hot, with 15 mV of common-mode error the wrong way for each stage, and reads each stage's need as the vdss of its servoed device plus the drop from the line to that device's drain. At the lo trip (-0.665 V) the sink needs 0.182 V (0.159 V of vdss and 22.5 mV of switch) and the source 0.237 V (0.172 V and 65.2 mV, of which 14.2 mV is the dummy node above vn). That leaves 6.7 and 19.5 mV of margin against 50 mV, so with both margins and the tolerance abs(Vd) can reach 0.59 V. At the hi trip the margins are 255 and 196 mV. At ss, 1.14 V, -40 °C the lo trip leaves 70.7 and 91.0 mV and abs(Vd) can reach 0.73 V, so ss_hot is the binding corner (runs pc0_ss_hot and pc0_ss_cold, the second from a copy of the deck with that corner's model sections and temperature, schematic).
+
+   Sizing within the pump was tried and does not close the gap. Figures at the lo trip at ss_hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pump (run)
+        - Sink / source need (V)
+        - Sink / source margin (mV)
+        - abs(Vd) reach (V)
+      * - committed (pc0_ss_hot)
+        - 0.182 / 0.237
+        - 6.7 / 19.5
+        - 0.591
+      * - xkp and xsn at twice the width (pc_G_ss_hot)
+        - 0.175 / 0.225
+        - 13.1 / 31.9
+        - 0.610
+      * - the same and every line and dummy switch doubled (pc_C_ss_hot)
+        - 0.166 / 0.201
+        - 22.4 / 55.5
+        - 0.643
+
+   At 125 °C the servoed sink is already near weak inversion, so twice the width moves its vdss only from 0.159 to 0.151 V, and vp = 0.188 V leaves it at most about 25 mV of margin whatever its switch. A single 40 µm PMOS switch dropped as much as the 20 µm one, because the ss model raises the threshold of a wide finger (0.54 V at 20 µm and 0.72 V at 40 µm at ss, 125 °C), so wide switches must be built from repeated 20 µm devices. With every switch doubled that way, the PFD's output inverters could no longer drive them. In bench/pfd_pump.sp at ss_hot upb and dnb stopped at 0.64 V and up and dn at 0.74 V, all seven pulses of the gain sweep were runts, the static offset was -4.1 / -6.1 / -12.6 ps at Vd -0.70 / -0.41 / -0.12 V and the standby leakage into vp and vn rose to 2.4 and 5.1 nA (pp_C_ss_hot, schematic). The pump was not changed. The missing margin needs vcm and the trips re-derived together, a smaller largest band step, or stronger switch drivers in a later PFD.
 
 Static offset at ss_hot (open)
    At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced. With the rail-to-rail PFD of the note below, the offset at Vd = -0.70 / -0.41 / -0.12 V was -5.7 / -5.2 / -6.1 ps at ss_hot and -1.9 / -3.5 / -1.1 ps at ff_cold, but 13.4 / -1.5 / 5.4 ps at tt (bench/pfd_pump.sp, schematic). At Vd = -0.70 V vp sits at 0.21 V and vn at 0.91 V, so the two switches that an up pulse closes (the PMOS source on vp and the NMOS sink on vn) have the least gate drive. This points at the pump's switches rather than the PFD. It has not been run further.
