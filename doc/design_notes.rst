@@ -532,6 +532,38 @@ Output compliance at 1.14 V (open)
 Static offset at ss_hot (open)
    At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced. With the rail-to-rail PFD of the note below, the offset at Vd = -0.70 / -0.41 / -0.12 V was -5.7 / -5.2 / -6.1 ps at ss_hot and -1.9 / -3.5 / -1.1 ps at ff_cold, but 13.4 / -1.5 / 5.4 ps at tt (bench/pfd_pump.sp, schematic). At Vd = -0.70 V vp sits at 0.21 V and vn at 0.91 V, so the two switches that an up pulse closes (the PMOS source on vp and the NMOS sink on vn) have the least gate drive. This points at the pump's switches rather than the PFD. It has not been run further.
 
+Servos at a rail after a live operating point
+   Under mismatch the pump bench at ss_hot read static offsets of -167 to +474 ps, and its nominal run put +566 fC into vn on a -493 ps cycle where about 90 fC was due. Each of its charge runs starts from an operating point with the PFD running, and when the flops settle there with dn or up asserted, the servoed device sits on the line while its servo sees only the fixed device on the dummy node. The servo drives its gate to a rail (gnp at 1.06 V and dp at 14 mV against vp at 0.34 V in sample 2). After the first reset the device returns to the dummy node in deep triode, and gnp slews back on the 35 µA of the two vp-side pairs into about 5.5 pF at 6 mV/ns, with gpn slower still on its 10 µA tail. For over 100 ns every dn pulse then joins a device with several times its current to the line, and the charge windows of those runs lie inside that slew.
+
+   bench/pfd_pump.sp, bench/pump_loss.sp and bench/pump_cm.sp now hold the PFD in reset through the operating point and release it at 1 ns. On the committed pump bench/pfd_pump.sp gave the same static offsets at ss_hot as before within 0.01 ps (-7.13 / -4.22 / -8.43 ps at Vd -0.70 / -0.41 / -0.12 V) and the same pump factors to four digits (runs pp0_ss_hot and pp1_ss_hot, schematic). The decks of the pump bench's run folders (p14-pump-ss, signoff sim at ss_hot, schematic) were rerun with that release, each with cycle 0 moved to -20, 0 and +20 ps, and the static offset is the zero of a line through the three differential charges of cycle 0 (runs build/mm/runs). The nominal deck then gave 85.7 fC into vn on the -493 ps cycle.
+
+   .. list-table:: Static offset at the lo trip / centre / hi trip at ss_hot (ps)
+      :header-rows: 1
+
+      * - Run
+        - Pump bench, PFD live at the operating point
+        - PFD in reset through the operating point
+      * - no mismatch
+        - +4.2 / +3.8 / +4.3
+        - -3.3 / -3.6 / -8.8
+      * - sample 1
+        - -105.7 / -88.9 / -167.2
+        - -6.0 / -7.0 / -12.8
+      * - sample 2
+        - +260.8 / +419.1 / +473.9
+        - -13.3 / -11.4 / -16.0
+      * - sample 3
+        - -58.6 / -56.3 / -115.6
+        - -4.5 / -6.0 / -11.7
+      * - sample 4
+        - no zero / +11.4 / +12.1
+        - +5.0 / +4.7 / -0.6
+      * - sample 5
+        - +34.9 / +42.1 / +3.1
+        - -0.6 / -0.4 / -4.9
+
+   The nominal figures of the two columns differ because the bench's fine runs read cycles that follow cycles of up to ±1 ns inside the same slew, while the right-hand column reads only the first cycle of each run. In sample 2 the centre offset was -11.4 ps with every device mismatched, -4.5 ps with the PFD's devices at their nominal values (mm_ok=0 on every PFD transistor, which keeps the order of the random draws) and -11.1 to -12.3 ps with the pump's mirrors, servos, output devices, switches or CMFB at nominal, or -11.6 ps with the whole pump at nominal. What is left under mismatch is therefore the PFD's width mismatch and not the pump's. bench/pump.tcl still starts its charge runs from a live PFD. The slew itself has not been cut, and whether the loop's own runs can drive a servo to its rail (a start from an operating point with a pulse asserted, or a long pulse at a band step) has not been run.
+
 PFD gain of about 2 (open)
    The difference of the up and dn widths changes by 1.4 to 2.4 times a 20 ps phase offset, and the charge by 2.4 to 2.9 times Icp·Δt. The second TSPC stage discharges through three stacked NMOS with n1 on the upper gate. The falling source of that device pulls n1 down through its gate, so n2 falls over about 150 ps and is cleared by the reset before it reaches ground. The pulse at n2 is a triangle, and every stage after it cuts the triangle at a level that it only partly reaches. A triangle that falls at a slope s1 and is cleared at s2 grows at a fixed level by (1 + s1/s2) times any shift of its start, which gives the gain of about 2.
 
