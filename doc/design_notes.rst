@@ -499,6 +499,34 @@ CMFB with a larger injection, tried and not kept
 Common mode not held (open)
    From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. What is left at ss_hot has not been traced.
 
+   bench/pump_cm.sp runs the PFD at the centre's static offset with the lines on the filter and reads the common mode once a reference period, half a period from the ref edge, over 5 µs from vcm and over 1 µs after steps of +100 and -100 mV. It also measures the CMFB's range with the idle lines forced 100 mV below and above vcm, and the switching loss at the centre by the method of bench/pump_loss.sp. On the committed pump (schematic, runs cm0_CORNER, 36 to 45 CPU-minutes a corner) it gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - CMFB range on vp / vn (µA)
+        - 2.08 / 2.18
+        - 1.61 / 1.68
+        - 2.55 / 2.68
+      * - Switching loss of vp / vn at Vd = -0.41 V (µA)
+        - 5.83 / 3.37
+        - 7.12 / 3.08
+        - 5.55 / 2.19
+      * - Common-mode error after 5 µs from vcm (mV)
+        - -300
+        - -276
+        - -179
+      * - Error 1 µs after a +100 / -100 mV step (mV)
+        - -39 / -190
+        - -55 / -209
+        - -12 / -159
+
+   In the hold the error at 5 µs was the largest of the run at every corner, so the common mode was still falling, and a 60 ns trial of the deck at tt had already reached -37 mV. After the +100 mV step the common mode passed through vcm and fell below it. At ff_cold it stayed within ±15 mV from 590 ns to the end of the 1 µs run, on the same fall that the hold shows. The range is 0.23 to 0.46 of the loss on vp, against three times.
+
 Switching loss of each line (open)
    bench/pump_loss.sp forces vp and vn and compares the current into each line with the PFD running at zero offset against the PFD held in reset, so the CMFB sees the same lines in both runs. At tt, code 3, the switching takes 5.19, 5.48 and 4.85 µA from vp and 3.38, 3.74 and 3.91 µA from vn at Vd = -0.70, -0.41 and -0.12 V (run build/i14/loss_tt, schematic). The held-gate pump of "Pump idle after enable", whose switches and CMFB are the same, gave 5.3 to 6.5 µA from vp at ss_hot and 4.8 to 5.2 µA at ff_cold. The CMFB injects about 1.2 µA a line at idle and at most 2.5 µA, which is under half of the loss where three times is wanted. The loss is the source charge left on sp and sn while upb and dnb are clipped, and the gated PFD with rail-to-rail drive cut the common-mode error after 300 ns from -32 to 3 mV at tt (see "Gated PFD outputs, tried and not kept"), so the CMFB waits for the PFD.
 
