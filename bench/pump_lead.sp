@@ -78,7 +78,8 @@ vicp2 icp2 0 {vdd*floor(code/4)}
 
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vbdd 0 bias
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb pvp pvn vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+vpsup vdda 0 {vdd}
+xpump up upb dn dnb pvp pvn vcm ib_pump icp0 icp1 icp2 en preset vdda 0 pump
 vmp pvp vp 0
 vmn pvn vn 0
 xfilter vp vn 0 filter
@@ -107,93 +108,123 @@ setplot const
 let failures = 0
 let cycles = 14
 let period = 4.069e-9
+let clk = 2*period
 let watch = 500e-9
-let charge_runs = 1
-compose leads values 350e-9 400e-9
-compose tolerance values 20e-3 10e-3 5e-3
-let runs = length(leads)
+let settle_run = 1
 let qref = vector(cycles)
 let pref = vector(cycles)
-let worst = vector(runs)
-let level = vector(4)
-let settle = vector(length(tolerance))
+let level = vector(7)
+let standby = vector(7)
 
-* servo levels of a pump that is on, pfd in reset and the preset closed
+* long standby
+* The operating point with en low and the preset closed is the state that a standby of any
+* length ends in, since every gate that the pump pulls to a rail is there and every floating
+* node has reached its leakage balance. Each lead run starts its transient from it.
+alterparam early = 0
+alterparam lead = 2e-6
+reset
+op
+let standby_supply_ua = -i(vpsup)*1e6
+let const.standby[0] = v(xpump.gpn)
+let const.standby[1] = v(xpump.gnp)
+let const.standby[2] = v(xpump.dnd)
+let const.standby[3] = v(xpump.dp)
+let const.standby[4] = v(xpump.pref)
+let const.standby[5] = v(xpump.gn)
+let const.standby[6] = v(xpump.pa)
+echo "standby_supply_ua = $&standby_supply_ua"
+setplot const
+let gpn_level = standby[0]
+let gnp_level = standby[1]
+let dnd_level = standby[2]
+let dp_level = standby[3]
+let pref_level = standby[4]
+let gn_level = standby[5]
+let pa_level = standby[6]
+echo "standby levels: gpn $&gpn_level, gnp $&gnp_level, dnd $&dnd_level, dp $&dp_level, pref $&pref_level, gn $&gn_level, pa $&pa_level V"
+
+* levels of a pump that is on, pfd in reset and the preset closed
 alterparam early = 1
 alterparam lead = 20e-9
 reset
 op
-let gpn_on = v(xpump.gpn)
-let gnp_on = v(xpump.gnp)
-let dnd_on = v(xpump.dnd)
-let dp_on = v(xpump.dp)
-let const.level[0] = gpn_on
-let const.level[1] = gnp_on
-let const.level[2] = dnd_on
-let const.level[3] = dp_on
-echo "servo levels with en high: gpn $&gpn_on, gnp $&gnp_on, dnd $&dnd_on, dp $&dp_on V"
+let const.level[0] = v(xpump.gpn)
+let const.level[1] = v(xpump.gnp)
+let const.level[2] = v(xpump.dnd)
+let const.level[3] = v(xpump.dp)
+let const.level[4] = v(xpump.pref)
+let const.level[5] = v(xpump.gn)
+let const.level[6] = v(xpump.pa)
+let on_supply_ua = -i(vpsup)*1e6
+echo "on_supply_ua = $&on_supply_ua"
 setplot const
+let gpn_level = level[0]
+let gnp_level = level[1]
+let dnd_level = level[2]
+let dp_level = level[3]
+let pref_level = level[4]
+let gn_level = level[5]
+let pa_level = level[6]
+echo "levels with en high: gpn $&gpn_level, gnp $&gnp_level, dnd $&dnd_level, dp $&dp_level, pref $&pref_level, gn $&gn_level, pa $&pa_level V"
 
-* en rises early in the run and the release stays beyond the watch, so the servos start from the rails
-alterparam early = 0
-alterparam lead = 2e-6
-reset
-tran 10p $&const.watch
-let vh = v(vdd)[0]/2
-let ten = -1
-meas tran ten when v(en)=$&vh rise=1
-if ten < 0
-  let const.failures = const.failures + 1
-end
-let t = 0
-while t < length(const.tolerance)
-  let off = abs(v(xpump.gpn) - const.level[0]) gt const.tolerance[t]
-  let off = off + (abs(v(xpump.gnp) - const.level[1]) gt const.tolerance[t])
-  let off = off + (abs(v(xpump.dnd) - const.level[2]) gt const.tolerance[t])
-  let off = off + (abs(v(xpump.dp) - const.level[3]) gt const.tolerance[t])
-  let last = vecmax(time * (off gt 0))
-  let const.settle[t] = last - ten
-  let t = t + 1
-end
-let mark = 100e-9
-while mark < const.watch - ten
-  let at = mark + ten
-  meas tran gpn_at find v(xpump.gpn) at=$&at
-  meas tran gnp_at find v(xpump.gnp) at=$&at
-  let mark_ns = mark*1e9
-  echo "$&mark_ns ns after en: gpn $&gpn_at, gnp $&gnp_at V"
-  let mark = mark + 100e-9
-end
-setplot const
-let settle_ns = settle*1e9
-let tolerance_mv = tolerance*1e3
-print tolerance_mv settle_ns
-let settle_first = settle_ns[0]
-if settle[0] >= watch - 5e-9
-  echo "servo_settle_ns_over = $&settle_first"
-else
-  echo "servo_settle_ns = $&settle_first"
-end
-
-* the reference run has en high from the start, then each lead in turn
-let index = -1
-if charge_runs = 0
-  let index = runs
-end
-while const.index < const.runs
-  setplot const
-  if index < 0
-    alterparam early = 1
-    alterparam lead = 20e-9
-    let lead_now = 20e-9
-  else
-    alterparam early = 0
-    let lead_now = leads[index]
-    alterparam lead = $&lead_now
+* en rises early and the release stays beyond the watch, so the nodes start from standby
+if settle_run > 0
+  alterparam early = 0
+  alterparam lead = 2e-6
+  reset
+  tran 10p $&const.watch
+  let vh = v(vdd)[0]/2
+  let ten = -1
+  meas tran ten when v(en)=$&vh rise=1
+  if ten < 0
+    let const.failures = const.failures + 1
   end
+  let off = abs(v(xpump.gpn) - const.level[0]) gt 20e-3
+  let off = off + (abs(v(xpump.gnp) - const.level[1]) gt 20e-3)
+  let off = off + (abs(v(xpump.dnd) - const.level[2]) gt 20e-3)
+  let off = off + (abs(v(xpump.dp) - const.level[3]) gt 20e-3)
+  let servo_ns = (vecmax(time * (off gt 0)) - ten)*1e9
+  let off = abs(v(xpump.pref) - const.level[4]) gt 5e-3
+  let off = off + (abs(v(xpump.gn) - const.level[5]) gt 5e-3)
+  let off = off + (abs(v(xpump.pa) - const.level[6]) gt 5e-3)
+  let chain_ns = (vecmax(time * (off gt 0)) - ten)*1e9
+  if servo_ns >= (const.watch - ten)*1e9 - 5
+    echo "servo_settle_ns_over = $&servo_ns"
+  else
+    echo "servo_settle_ns = $&servo_ns"
+  end
+  echo "chain_settle_ns = $&chain_ns"
+  let mark = 10e-9
+  while mark < const.watch - ten
+    let at = mark + ten
+    meas tran gpn_at find v(xpump.gpn) at=$&at
+    meas tran gnp_at find v(xpump.gnp) at=$&at
+    meas tran pref_at find v(xpump.pref) at=$&at
+    meas tran dnd_at find v(xpump.dnd) at=$&at
+    let mark_ns = mark*1e9
+    echo "$&mark_ns ns after en: gpn $&gpn_at, gnp $&gnp_at, pref $&pref_at, dnd $&dnd_at V"
+    if mark < 40e-9
+      let mark = mark + 10e-9
+    else
+      let mark = mark + 100e-9
+    end
+  end
+  setplot const
+end
+
+* two runs for each lead in clk cycles
+* The reference has en high from the start and the same release slot, so the lines have
+* drifted under the preset for the same time. A lead that the run does not show between en
+* and the pfd's release is a failure, so a lead that never reached the netlist cannot pass.
+foreach lead_cycles 60 4
+  setplot const
+  let lead_now = $lead_cycles*clk
+  * reference with en high from the start and the same release slot
+  alterparam early = 1
+  alterparam lead = $&lead_now
   let tstop = (floor((lead_now + 3e-9)/period) + 18)*period
   reset
-  tran 10p $&const.tstop
+  tran 10p $&tstop
   let vh = v(vdd)[0]/2
   let topen = -1
   let tfirst = -1
@@ -202,57 +233,86 @@ while const.index < const.runs
   if topen < 0 or tfirst < topen
     let const.failures = const.failures + 1
   end
-  meas tran gpn_open find v(xpump.gpn) at=$&topen
-  meas tran gnp_open find v(xpump.gnp) at=$&topen
-  echo "servo outputs at the preset opening: gpn $&gpn_open, gnp $&gnp_open V"
-  let largest = 0
   let k = 0
   while k < const.cycles
     let t0 = tfirst - 0.5e-9 + k*const.period
     let t1 = t0 + const.period
+    let qn = 0
+    let qp = 0
     meas tran qn integ i(vmn) from=$&t0 to=$&t1
     meas tran qp integ i(vmp) from=$&t0 to=$&t1
-    if const.index < 0
-      let const.qref[k] = qn
-      let const.pref[k] = qp
-    else
-      let error = max(abs(qn/const.qref[k] - 1), abs(qp/const.pref[k] - 1))
-      if error > largest
-        let largest = error
-      end
-    end
-    let k = k + 1
-  end
-  if const.index >= 0
-    let const.worst[const.index] = largest
-    let lead_ns = const.lead_now*1e9
-    let error_pct = largest*100
-    echo "lead $&lead_ns ns: largest charge error of the 14 cycles $&error_pct %"
-  else
-    let qn_fc = const.qref[0]*1e15
-    let qp_fc = const.pref[0]*1e15
-    echo "reference first cycle: vn $&qn_fc fC, vp $&qp_fc fC"
-    if const.qref[0] < 50e-15 or const.pref[0] > -50e-15
+    if qn = 0 or qp = 0
       let const.failures = const.failures + 1
     end
+    let const.qref[k] = qn
+    let const.pref[k] = qp
+    let k = k + 1
   end
-  let const.index = const.index + 1
+  setplot const
+  let qn_fc = qref[0]*1e15
+  let qp_fc = pref[0]*1e15
+  echo "reference first cycle: vn $&qn_fc fC, vp $&qp_fc fC"
+  if qref[0] < 50e-15 or pref[0] > -50e-15
+    let failures = failures + 1
+  end
+
+  * the same release from the long standby
+  alterparam early = 0
+  alterparam lead = $&lead_now
+  reset
+  tran 10p $&tstop
+  let vh = v(vdd)[0]/2
+  let ten = -1
+  let trel = -1
+  let topen = -1
+  let tfirst = -1
+  meas tran ten when v(en)=$&vh rise=1
+  meas tran trel when v(rstb)=$&vh rise=1
+  meas tran topen when v(preset)=$&vh fall=1
+  meas tran tfirst when v(fb)=$&vh rise=1 td=$&topen
+  if ten < 0 or trel < 0 or topen < 0 or tfirst < topen
+    let const.failures = const.failures + 1
+  end
+  let lead_ns = (trel - ten)*1e9
+  if abs(trel - ten - const.lead_now) > 1e-9
+    echo "lead of $lead_cycles cycles not applied: en to release $&lead_ns ns"
+    let const.failures = const.failures + 1
+  end
+  meas tran gpn_open find v(xpump.gpn) at=$&topen
+  meas tran gnp_open find v(xpump.gnp) at=$&topen
+  echo "lead $lead_cycles cycles, $&lead_ns ns from en to release; at the preset opening gpn $&gpn_open, gnp $&gnp_open V"
+  let rn = vector(const.cycles)
+  let rp = vector(const.cycles)
+  let k = 0
+  while k < const.cycles
+    let t0 = tfirst - 0.5e-9 + k*const.period
+    let t1 = t0 + const.period
+    let qn = 0
+    let qp = 0
+    meas tran qn integ i(vmn) from=$&t0 to=$&t1
+    meas tran qp integ i(vmp) from=$&t0 to=$&t1
+    if qn = 0 or qp = 0
+      let const.failures = const.failures + 1
+    end
+    let rn[k] = qn/const.qref[k]
+    let rp[k] = qp/const.pref[k]
+    let k = k + 1
+  end
+  let first_vn = rn[0]
+  let first_vp = rp[0]
+  let error_n = abs(rn - 1)
+  let error_p = abs(rp - 1)
+  let worst_n = error_n eq vecmax(error_n)
+  let worst_p = error_p eq vecmax(error_p)
+  let worst_vn = (vecmax(rn*worst_n) + vecmin(rn*worst_n))/(mean(worst_n)*length(worst_n))
+  let worst_vp = (vecmax(rp*worst_p) + vecmin(rp*worst_p))/(mean(worst_p)*length(worst_p))
+  let beyond = mean(((error_n gt 0.05) + (error_p gt 0.05)) gt 0)*length(error_n)
+  echo "lead_$lead_cycles first cycle ratio: vn $&first_vn, vp $&first_vp"
+  echo "lead_$lead_cycles worst cycle ratio: vn $&worst_vn, vp $&worst_vp"
+  echo "lead_$lead_cycles cycles beyond 5 %: $&beyond of 14"
+  print rn rp
 end
 setplot const
-
-* least lead of the list from which every longer lead keeps every cycle within 10 %
-if charge_runs > 0
-  let least = -1
-  let index = runs - 1
-  while index >= 0
-    if worst[index] > 0.1
-      break
-    end
-    let least = leads[index]*1e9
-    let index = index - 1
-  end
-  echo "pump_lead_ns = $&least"
-end
 echo "measure_failures = $&failures"
 .endc
 .end
