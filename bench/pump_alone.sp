@@ -13,6 +13,8 @@ pump alone with fb slightly early, line and servo swing over 400 ns
 .param offset=-10p
 .param vdset=-0.41
 .param code=0
+.param running=1
+.param kick=0
 .option method=trap
 
 * last stages of refbuf, from rinb through the nand with en to the 8u/4u driver
@@ -57,7 +59,7 @@ vrefs refs 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
 vfbs fbs 0 pulse({vdd} 0 {period/2+offset} 50p 50p {period/2-50p} {period})
 xrs refs ref vdrv 0 refstage
 xfs fbs fb vdrv 0 fbstage
-vrstb rstb 0 {vdd}
+vrstb rstb 0 {vdd*running}
 
 ven ens 0 {vdd}
 vpre pres 0 0
@@ -73,6 +75,10 @@ xpump up upb dn dnb pvp pvn vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
 vmp pvp vp 0
 vmn pvn vn 0
 xfilter vp vn 0 filter
+
+* kick of 2 ns into both dummy nodes
+ikickn 0 xpump.dnd pulse(0 {kick} 100n 50p 50p 2n 1)
+ikickp 0 xpump.dp pulse(0 {kick} 100n 50p 50p 2n 1)
 
 * wire loads as in pll_loop
 cwref ref 0 2f
@@ -133,6 +139,39 @@ echo "vp_swing_mv = $&vp_swing_mv"
 echo "vn_swing_mv = $&vn_swing_mv"
 echo "cm_end_mv = $&cm_end_mv"
 echo "vd_end = $&vd_end"
+
+* kick into the dummy nodes of the idle pump, pfd in reset
+* The lines are free and drift with the common mode, so the servo error is read as each
+* dummy node less its line.
+alterparam running = 0
+alterparam kick = 5e-6
+reset
+tran 10p 400n
+let en_err = v(xpump.dnd) - v(vn)
+let ep_err = v(xpump.dp) - v(vp)
+meas tran dnd_before avg en_err from=90n to=100n
+meas tran dp_before avg ep_err from=90n to=100n
+meas tran dnd_peak max en_err from=100n to=110n
+meas tran dp_peak max ep_err from=100n to=110n
+meas tran dnd_late pp en_err from=300n to=400n
+meas tran dp_late pp ep_err from=300n to=400n
+let dnd_kick_mv = (dnd_peak - dnd_before)*1e3
+let dp_kick_mv = (dp_peak - dp_before)*1e3
+let late_mv = max(dnd_late, dp_late)*1e3
+let off = (abs(en_err - dnd_before) gt 0.5e-3) + (abs(ep_err - dp_before) gt 0.5e-3)
+let kick_settle_ns = (vecmax(time*(off gt 0)) - 100e-9)*1e9
+if dnd_kick_mv < 0.5 or dp_kick_mv < 0.5
+  let const.failures = const.failures + 1
+end
+echo "kick_dnd_mv = $&dnd_kick_mv"
+echo "kick_dp_mv = $&dp_kick_mv"
+if kick_settle_ns > 295
+  echo "kick_settle_ns_over = $&kick_settle_ns"
+else
+  echo "kick_settle_ns = $&kick_settle_ns"
+end
+echo "kick_late_pp_mv = $&late_mv"
+setplot const
 echo "measure_failures = $&failures"
 .endc
 .end

@@ -737,7 +737,81 @@ Pump idle after enable (open)
         - 1.014 / 0.733 / 0.660 / 0.659
         - 374 / 383
 
-   gnp was within 3 mV of its level from 95 ns on at every corner. The runs took en at 3.5 ns where it rose at 8.6 ns, and the figures above are corrected for it. The deck now measures the time of en, and it has not been run since that change. gpn and gnp were read only every 100 ns, so which node set the late 20 mV figures at tt and ss_hot has not been read out, and a dummy node away from its operating-point level is the likely one. This has not been traced. In the charge runs at tt (lead_tt_1), leads of 40, 80 and 120 ns all left vn taking -79 to -108 fC a cycle against +59 to +171 fC in the reference, a charge error of 237 %, while vp was within 2 % from the second cycle at 80 and 120 ns. At ss_hot (charge_ss_hot) a lead of 350 ns gave vn 0.52 and 0.69 of the reference charge in the first two cycles and 0.88 to 0.98 after, with vp at 1.04 to 1.12, and gpn was 21 mV above the reference's level when the preset opened. A lead of 400 ns gave vn 0.80 and 0.90 and vp 1.05 and 1.14 in the first two cycles, so its largest error was 20 %, and every later cycle was within 10 % (vn 0.91 to 0.98, vp 1.07 to 1.09). The later cycles stayed 7 to 9 % off in both runs, which points to a node slower than gpn. The lead that ss_hot needs is therefore over 400 ns and has not been found. The charge runs at tt from 300 ns on and at ff_cold were not run for lack of time. The logic raises pump_en 60 clk cycles (488 ns) before run, 490 ns before the PFD's release (see "Pump lead" in the logic's section), and en stays low in standby, so the standby supply does not change. Whether 490 ns is enough at ss_hot has not been run. The count run of the loop bench enables the pump from its operating point, the state of the reference runs here, so the 76 ns before run rises there do not have to cover the lead. Counted from time zero alone, 76 ns would cover the lead at no corner. A count run that started the pump from en low would need RELEASE_CLOCK = 50 for a 400 ns lead, which adds about 325 ns of the whole transistor deck, or about 49 CPU-minutes at 9 CPU-seconds a simulated nanosecond.
+   gnp was within 3 mV of its level from 95 ns on at every corner. The runs took en at 3.5 ns where it rose at 8.6 ns, and the figures above are corrected for it. gpn and gnp were read only every 100 ns, so which node set the late 20 mV figures at tt and ss_hot has not been read out, and a dummy node away from its operating-point level is the likely one. This has not been traced. In the charge runs at tt (lead_tt_1), leads of 40, 80 and 120 ns all left vn taking -79 to -108 fC a cycle against +59 to +171 fC in the reference, a charge error of 237 %, while vp was within 2 % from the second cycle at 80 and 120 ns. At ss_hot (charge_ss_hot) a lead of 350 ns gave vn 0.52 and 0.69 of the reference charge in the first two cycles and 0.88 to 0.98 after, with vp at 1.04 to 1.12, and gpn was 21 mV above the reference's level when the preset opened. A lead of 400 ns gave vn 0.80 and 0.90 and vp 1.05 and 1.14 in the first two cycles, so its largest error was 20 %, and every later cycle was within 10 % (vn 0.91 to 0.98, vp 1.07 to 1.09). The later cycles stayed 7 to 9 % off in both runs, which points to a node slower than gpn. The lead that ss_hot needs is therefore over 400 ns and has not been found. The charge runs at tt from 300 ns on and at ff_cold were not run for lack of time. The logic raises pump_en 60 clk cycles (488 ns) before run, 490 ns before the PFD's release (see "Pump lead" in the logic's section), and en stays low in standby, so the standby supply does not change. The runs below give the answer. The count run of the loop bench enables the pump from its operating point, the state of the reference runs here, so the 76 ns before run rises there do not have to cover the lead. Counted from time zero alone, 76 ns would cover the lead at no corner. A count run that started the pump from en low would need RELEASE_CLOCK = 50 for a 400 ns lead, which adds about 325 ns of the whole transistor deck, or about 49 CPU-minutes at 9 CPU-seconds a simulated nanosecond.
+
+   Those charge runs at long leads compared the wrong runs. compose with a single value gives a scalar, which ngspice cannot index, so in the one-lead copy of the deck (build/i14/lead_ss_hot) the lead run kept the 20 ns lead of its reference run and its release slot with it. alterparam itself does carry into the parameters that depend on it (tried on a three-line deck). The deck now runs its leads as a foreach list of clk cycles and counts a failure when the time from en to the PFD's release differs from the lead by more than 1 ns. Each lead also gets its own reference run with en high from the start and the same release slot, because the lines drift under the preset (the .ic levels differ from the divider's by about 10 mV at 1.14 V) and a reference released earlier left vp 6 % off in every cycle at ss_hot. Every run starts from the operating point with en low and the preset closed, which is the state that a standby of any length ends in, since the pump pulls gpn, pref and pa to vdd and gnp, gn, nbg and nb to vss, and both dummy nodes leak to within 5 mV of vss. The pump has a supply source of its own, so the deck prints the pump's standby current.
+
+   .. list-table:: Committed pump from a long standby, bench/pump_lead.sp (schematic, lead_before_CORNER)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - First cycle on vn / vp, lead 60 cycles (ratio)
+        - 0.993 / 1.007
+        - 1.024 / 1.005
+        - 0.994 / 1.011
+      * - Worst cycle on vn / vp, lead 60 cycles (ratio)
+        - 0.974 / 1.033
+        - 0.952 / 1.062
+        - 0.977 / 1.029
+      * - Cycles of 14 beyond 5 %, lead 60 / 4 cycles
+        - 0 / 14
+        - 1 / 14
+        - 0 / 14
+      * - First cycle on vn / vp, lead 4 cycles (ratio)
+        - -0.44 / 0.15
+        - -0.44 / 0.18
+        - -0.42 / 0.13
+      * - Servo nodes within 20 mV, mirror gates within 5 mV after en (ns)
+        - 462 / 86
+        - over 491 / 103
+        - 370 / 72
+      * - Standby supply of the pump (µA)
+        - 19.74
+        - 16.95
+        - 23.27
+
+   So the 60-cycle lead misses 5 % at ss_hot in the third cycle after the preset opens (vp at 1.062), and vp stays 2 to 2.4 % high and vn 2 to 2.5 % low at every corner to the end of the 14 cycles. dnd was still 0.24 V under its level 440 ns after en at ss_hot, and the CMFB reads the dummy nodes, so it is the likely cause. A run took 444 to 456 s of CPU.
+
+   A start in three phases from en was tried and not kept, because from a long standby it needs a lead of 12 cycles (ss_hot by 0.3 %) and 16 cycles for margin, not a few. Three rc delays on en, reset when en falls, time the phases. For the first 3 ns caps held at the far rail through standby are shared onto nbg, pa, nb, pref and gn. Until 25 to 45 ns after en (st) each servo output is tied to its dummy node, so the servoed device is a diode that carries exactly the fixed device's current through the parked switches, and pref gets two more copies of xpr3 and of its sinks at the same density, switched on their drain side. Until 45 to 70 ns (sd) the vn servo's tail is tripled. It adds 67 devices and 2,810 µm² of MIM. The figures below are from copies of the deck pointed at that pump (lead_after_CORNER, schematic, 506 to 548 s of CPU a run).
+
+   .. list-table:: Three-phase start from a long standby (lead_after_CORNER, schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - First cycle on vn / vp, lead 16 cycles (ratio)
+        - 0.999 / 1.001
+        - 0.992 / 1.001
+        - 0.999 / 1.002
+      * - Worst cycle on vn / vp, lead 16 cycles (ratio)
+        - 0.996 / 1.007
+        - 0.992 / 1.011
+        - 0.996 / 1.006
+      * - Worst cycle on vn / vp, lead 12 cycles (ratio)
+        - 0.989 / 1.015
+        - 0.987 / 1.047
+        - 0.995 / 1.010
+      * - Worst cycle on vn / vp, lead 8 cycles (ratio)
+        - 1.022 / 1.056
+        - 1.090 / 1.060
+        - 0.980 / 1.050
+      * - Servo nodes within 20 mV, mirror gates within 5 mV after en (ns)
+        - 84 / 48
+        - 110 / 78
+        - 61 / 37
+      * - Standby supply of the pump (µA)
+        - 19.75
+        - 17.00
+        - 23.28
+
+   The static offset at ss_hot was -7.12 / -4.22 / -8.43 ps at Vd -0.70 / -0.41 / -0.12 V against -7.13 / -4.23 / -8.44 ps for the committed pump, from a copy of bench/pfd_pump.sp cut after its offset points (pp_after_ss_hot and pp_before_ss_hot, 202 and 130 s of CPU). The kick of 5 µA for 2 ns into both dummy nodes of the idle pump, now the last run of bench/pump_alone.sp, which reads each dummy node less its line, moved dnd by 2.84 and dp by 2.13 mV at tt and both came back within 0.5 mV in 23.4 ns (23.2 ns for the committed pump), and at ss_hot 3.10 and 2.47 mV in 15.0 ns (14.8 ns), with 0.015 and 0.032 mV peak to peak over the last 100 ns at both (alone_after_CORNER and alone_before_CORNER, 166 to 230 s of CPU). The line swings of the running pump were 0.10 mV on vn and 0.16 mV on vp at tt and 0.33 and 0.44 mV at ss_hot for both pumps.
+
+   What is left at 8 cycles is the dummy nodes. The diode leaves dnd at gpn's level, about 0.2 V under vn, and dp about 0.13 V under vp, and the servos bring them up with an overshoot (dnd 50 mV high 80 ns after en at ss_hot), which the CMFB carries into the first cycles on both lines. Earlier forms did worse. Copying the lines onto the dummy nodes through switches after st pulled vn through the preset's resistance, since the diode's current no longer matched the sink once the drain voltages moved (0.92 on vp at 8 cycles at tt, against a reference released earlier). The tail doubled instead of tripled gave 1.057 and 1.071 at 8 cycles at ss_hot. Precharge caps that drove a gate past its level, as the first sizes did at ss_hot, cost more time than they saved, since a mirror gate returns from the far side on its small-signal time constant (about 12 ns on pref). A start that lands the dummy nodes on the lines without drawing on them, or a servo that does not need its dummy node to integrate, has not been tried.
 
 Servo loops without phase margin
    The swing on vn seen in the loop's settle run at ss_hot (see "Oscillation on vn at ss_hot") comes from the vn servo. In bench/pump_alone.sp (fb 10 ps early, code 0, 400 ns) the dummy node dnd swung between 0.54 and 1.07 V with a period of about 12 reference cycles at tt while vn stayed within 0.77 and 0.86 V, and gpn moved by ±20 mV, so the source current and the charge shared from sn changed from cycle to cycle (alone_tt_0). The dummy node and the servo output each act as an integrator, and the load mirrors add poles near 20 MHz. An AC run of the idle pump at tt, code 0, with the loop broken at the servo's dummy input (build/pump3/loop_*, schematic) gave a crossover of 33.6 MHz with -42.6° of phase margin for the vn servo and 67.0 MHz with -21.8° for the vp servo, which matches the peaking between 25 and 80 MHz of the noise runs. A 5 µA, 2 ns kick into both dummy nodes of the idle pump left a limit cycle of 713 mV peak to peak on dnd and 532 mV on dp (st_orig).
@@ -969,7 +1043,7 @@ Sequence
    Setting start leaves idle and clears lost, cal_fail and hunt. After 256 cycles for the bias (2.1 µs) the oscillator, divider, output buffer and reference path are enabled with the preset closed, and 32 cycles (260 ns) are given to the oscillator. With search set, run is asserted so that the counter runs, while the pump stays off and the preset closed. The search then sets the bits of band MSB first. Each trial band settles for 16 cycles and fb is counted over 2048 cycles, which is 4096 reference cycles and a target count of 4096 for either N. A count at or above the target keeps the bit, since the frequency falls with the code. The result c and the band c + 1 are counted once more and the nearer of the two is kept, which places the lock point within about half a step of the centre of the control range. The search takes nine windows (about 151 µs). run then falls for PUMP_LEAD + 1 cycles, and pump_en rises after the first of them, once refbuf's flop has put the PFD and counter back in reset. run rises again to request the release, which refbuf's flop makes on the next rising edge of ref, and on the next clk edge the preset opens. Without search, pump_en rises PUMP_LEAD cycles before the end of the oscillator wait, which is lengthened to PUMP_LEAD cycles when that is longer, and the wait leads straight to the release. pump_en is low in idle, the bias wait, the search, standby and halt. Clearing start returns to idle from any state.
 
 Pump lead (open)
-   PUMP_LEAD is 60 cycles (488 ns), so a release without search follows a 60-cycle oscillator wait, 498.5 ns after a wake request. While en is low the pump holds its mirror gates and servo outputs at the rails, and the vn servo output takes about 400 ns at tt and ss_hot to come back (see "Pump idle after enable"). A pump that held its output gates through standby started within 4 clk cycles after a short standby, but after a standby of more than 10 to 100 µs at 125 °C it started as slowly as this one, and a 20 °C change in standby is a long standby, so it was not kept and the lead stays at 60 cycles. Whether 60 cycles cover ss_hot has not been run with bench/pump_lead.sp.
+   PUMP_LEAD is 60 cycles (488 ns), so a release without search follows a 60-cycle oscillator wait, 498.5 ns after a wake request. While en is low the pump holds its mirror gates and servo outputs at the rails, and the vn servo output takes about 400 ns at tt and ss_hot to come back (see "Pump idle after enable"). A pump that held its output gates through standby started within 4 clk cycles after a short standby, but after a standby of more than 10 to 100 µs at 125 °C it started as slowly as this one, and a 20 °C change in standby is a long standby, so it was not kept and the lead stays at 60 cycles. bench/pump_lead.sp from a long standby kept every one of 14 cycles within 5 % with that lead at tt and ff_cold and missed in one cycle at ss_hot (1.062 on vp). A three-phase start that needs 12 to 16 cycles was tried and not kept (see "Pump idle after enable").
 
 cal_fail
    The search sets cal_fail when its final count lies more than STEP_COUNTS + 2 = 9 counts from the target (STEP_COUNTS = 7 is about 12.6 MHz at 7.37 GHz over 4096 reference cycles), or when it ends on code 0 or 127 with the target beyond. The sequence then halts with every enable low and the preset closed.
