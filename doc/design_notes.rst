@@ -773,9 +773,9 @@ Pump idle after enable (open)
         - 16.95
         - 23.27
 
-   So the 60-cycle lead misses 5 % at ss_hot in the third cycle after the preset opens (vp at 1.062), and vp stays 2 to 2.4 % high and vn 2 to 2.5 % low at every corner to the end of the 14 cycles. dnd was still 0.24 V under its level 440 ns after en at ss_hot, and the CMFB reads the dummy nodes, so it is the likely cause. A run took 444 to 456 s of CPU.
+   So the 60-cycle lead misses 5 % at ss_hot in the third cycle after the preset opens (vp at 1.062), and vp stays 2.1 to 2.4 % high and vn 2.1 to 2.4 % low at every corner to the end of the 14 cycles. dnd was still 0.24 V under its level 440 ns after en at ss_hot, and the CMFB reads the dummy nodes, so it is the likely cause. A run took 444 to 456 s of CPU.
 
-   A start in three phases from en was tried and not kept, because from a long standby it needs a lead of 12 cycles (ss_hot by 0.3 %) and 16 cycles for margin, not a few. Three rc delays on en, reset when en falls, time the phases. For the first 3 ns caps held at the far rail through standby are shared onto nbg, pa, nb, pref and gn. Until 25 to 45 ns after en (st) each servo output is tied to its dummy node, so the servoed device is a diode that carries exactly the fixed device's current through the parked switches, and pref gets two more copies of xpr3 and of its sinks at the same density, switched on their drain side. Until 45 to 70 ns (sd) the vn servo's tail is tripled. It adds 67 devices and 2,810 µm² of MIM. The figures below are from copies of the deck pointed at that pump (lead_after_CORNER, schematic, 506 to 548 s of CPU a run).
+   A start in three phases from en was tried and not kept, because from a long standby it needs a lead of 12 cycles (ss_hot by 0.3 %) and 16 cycles for margin, not a few. Three rc delays on en, reset when en falls, time the phases. For the first few ns (sh) caps held at the far rail through standby are shared onto nbg, pa, nb, pref and gn. Until st falls (45 ns after en at ss_hot) each servo output is tied to its dummy node, so the servoed device is a diode that carries exactly the fixed device's current through the parked switches, and pref gets two more copies of xpr3 and of its sinks at the same density, switched on their drain side. From then until sd falls (68 ns at ss_hot, 43 ns at ff_cold) the vn servo's tail is tripled. It adds 67 devices and 2,810 µm² of MIM. The figures below are from copies of the deck pointed at that pump (lead_after_CORNER, schematic, 506 to 548 s of CPU a run).
 
    .. list-table:: Three-phase start from a long standby (lead_after_CORNER, schematic)
       :header-rows: 1
