@@ -632,7 +632,11 @@ Filter at half the plan's impedance
    The relock figures include the tracker's wait after release (see the logic's notes). drift_lock_losses stayed 0 in every case. The planted C2 slip (tests/faults/filter_c2_slip.patch, C2 drawn as a 7.5 pF C1 device) gives 38.2° at tt and 35.4° at ss_hot in the same model runs.
 
 Window trips followed the common mode
-   Each comparator summed vp with one tap against vn with another on PMOS devices under a clocked tail. At the lo trip vn sits near 0.89 V at 1.14 V, where its PMOS is nearly off, so the trip followed vp alone and moved by about 2 mV of Vd per mV of common mode. bench/window.sp gave a lo trip of -0.502, -0.698 and -0.900 V and a hi trip of -0.079, -0.120 and -0.212 V at vcm - 0.1, vcm and vcm + 0.1 V at tt (run w0_tt, schematic). Each line now meets its own tap on an NMOS pair with a current-source tail, as described above, so a common-mode move reaches both pairs alike. Two first versions failed in the same bench. Tails switched by clk and long enough to hold their current left 20 to 80 mV between the ramp directions, most likely because each clock edge released a charge that followed the last decision, so the tails run continuously. Over vcm ± 0.1 V the lo trip now moves by 4, 6, 16 and 6 mV and the hi trip by 7, 5, 22 and 25 mV at tt, ss_hot, ff_cold and ss, 1.14 V, -40 °C (runs wa_CORNER, schematic). The hi comparator misses 20 mV at ff_cold, where its followed pair sits about 0.25 V above the other, and at ss, 1.14 V, -40 °C, where the trip rises by 25 mV at both ends (open). Followers on both hi pairs held ff_cold within 5 mV in a shorter deck, but the vn follower ran out of headroom at vcm + 0.1 V (-0.154 V at tt), so they were not kept. The two ramp directions now differ by 18 to 39 mV at the lo trip and 9 to 18 mV at the hi trip at 0.5 mV a ns. Most of it is the followers' lag (0.5 pF on 1.25 µA), because the model bench's window run, which ramps at about 1.2 mV a ns, gave 60 and 41 mV at tt with the same trips to within 7 mV (hand run of model::window_run, schematic).
+   Each comparator summed vp with one tap against vn with another on PMOS devices under a clocked tail. At the lo trip vn sits near 0.89 V at 1.14 V, where its PMOS is nearly off, so the trip followed vp alone and moved by about 2 mV of Vd per mV of common mode (lo trip -0.502, -0.698 and -0.900 V at vcm - 0.1, vcm and vcm + 0.1 V at tt, run w0_tt, schematic). Each line then met its own tap on an NMOS pair with a continuous current-source tail, since tails switched by clk had left 20 to 80 mV between the ramp directions, and the pairs discharged two precharged nodes into a PMOS-input latch. Over vcm ± 0.1 V the trips of that version spread by 4, 6, 16 and 6 mV (lo) and 7, 5, 22 and 25 mV (hi) at tt, ss_hot, ff_cold and ss, 1.14 V, -40 °C (runs wa_CORNER, schematic).
+
+   Two causes were found. At 0.1 V of common-mode offset each pair already steered nearly all its tail, so the trip followed the ratio of the two tails, which moved with their source levels. A DC sweep of the pairs alone, drains held, gave hi spreads of 31 and 34 mV at ff_cold and ss, 1.14 V, -40 °C. With 200 kΩ between split tails the DC spread fell to 6 mV or less, but in the transient the hi trip at ss, 1.14 V, -40 °C rose by 30 mV at vcm + 0.1 V. There the pair behind the followers sat well above the other, and as its precharged drains fell it left saturation (-88 mV of margin) before the latch fired. The drains now sit on 100 kΩ loads about 0.2 V below vdd, and NMOS followers take them down to the same latch. A StrongARM latch straight on the loads gave the same trips, but some of its transients stopped at a clk edge with a time step too small (2 of 12 over the four corners), and neither 40 fF on the loads nor a clock buffer cured it, so it was not kept.
+
+   bench/window.sp now gives spreads of 0, 0, 2 and 2 mV (lo) and 2, 2, 4 and 7 mV (hi) over the same corners (runs n7_CORNER, schematic). The bench reads each trip at clk samples 4 mV of Vd apart, so spreads under about 2 mV read as 0. The trips at vcm stay within 3 mV of those before, and every input device keeps at least 163 mV of saturation margin where the latch starts to resolve, against -101 to +50 mV before. The two ramp directions differ by 10 to 23 mV (lo) and 7 to 18 mV (hi), against 18 to 39 mV and 9 to 18 mV, and the kickback into vn fell from about 2 fC to under 0.15 fC an edge. The followers' sinks add about 3 µA to the window's supply (31.9 against 29.0 µA at tt, divider included).
 
 Pump switches miswired
    Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
