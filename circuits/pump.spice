@@ -5,6 +5,50 @@
 xen1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xen2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* start phases from three delays on en
+xst1 en sd1 vss rppd w=0.5u l=390u b=0 m=1
+xst2 sd1 vss cap_cmim w=14u l=14u m=1
+xst3 sd1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xst4 en sd2 vss rppd w=0.5u l=390u b=0 m=1
+xst5 sd2 vss cap_cmim w=18u l=18u m=1
+xst6 sd2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xst10 sa1 sd1 vdd vdd sg13_lv_pmos w=0.5u l=1u ; long against the crowbar current of the slow edge
+xst11 sa1 sd1 vss vss sg13_lv_nmos w=0.5u l=1u
+xst12 sa2 sd2 vdd vdd sg13_lv_pmos w=0.5u l=1u
+xst13 sa2 sd2 vss vss sg13_lv_nmos w=0.5u l=1u
+xst16 sq1 sa1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst17 sq1 sa1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* sh, en and not sh1, a few ns
+xst60 en sh1 vss rppd w=0.5u l=40u b=0 m=1
+xst61 sh1 vss cap_cmim w=12u l=12u m=1
+xst62 sh1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xst63 sha sh1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xst64 sha sh1 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xst65 shb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst66 shb sha vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst67 shb en sx4 vss sg13_lv_nmos w=1u l=0.13u
+xst68 sx4 sha vss vss sg13_lv_nmos w=1u l=0.13u
+xst69 sh shb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xst70 sh shb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* st, en and not sd1
+xst18 stb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst19 stb sa1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst20 stb en sx1 vss sg13_lv_nmos w=1u l=0.13u
+xst21 sx1 sa1 vss vss sg13_lv_nmos w=1u l=0.13u
+xst22 st stb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xst23 st stb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* sd, sd1 and not sd2
+xst24 sdb sq1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst25 sdb sa2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst26 sdb sq1 sx2 vss sg13_lv_nmos w=1u l=0.13u
+xst27 sx2 sa2 vss vss sg13_lv_nmos w=1u l=0.13u
+xst28 sd sdb vdd vdd sg13_lv_pmos w=0.5u l=2u ; slow edges on the tail switch
+xst29 sd sdb vss vss sg13_lv_nmos w=0.5u l=4u
+
+
 * bias input and gated nmos bias line
 xnb0 ibias ibias vss vss sg13_lv_nmos w=1u l=2u m=8 ; 20u diode, long units against channel-length modulation
 xnb1 ibias en nbg vss sg13_lv_nmos w=1u l=0.13u ; passes the diode voltage, no dc current
@@ -53,6 +97,17 @@ xcd4 gc icp2b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpr3 pref pref vdd vdd sg13_lv_pmos w=40u l=1u ; unit of the source mirror, 20u at code 0
 xpr4 pref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
+* second and third copy of the coded pmos reference while st is high
+* They triple the current and the diode at the same density, so pref reaches its
+* level three times faster with the same code.
+xst100 hpx pref vdd vdd sg13_lv_pmos w=40u l=1u m=2
+xst101 hpx st pref vss sg13_lv_nmos w=4u l=0.13u
+xst106 hpx stb pref vdd sg13_lv_pmos w=8u l=0.13u
+xst102 hpd nb vss vss sg13_lv_nmos w=1u l=2u m=16
+xst103 hpe gc vss vss sg13_lv_nmos w=1u l=2u m=10
+xst104 hpd st pref vss sg13_lv_nmos w=4u l=0.13u
+xst105 hpe st pref vss sg13_lv_nmos w=4u l=0.13u
+
 * nmos reference from the coded pmos reference
 xnr0 gn pref vdd vdd sg13_lv_pmos w=40u l=1u
 xnr1 gn gn vss vss sg13_lv_nmos w=18.4u l=1u ; sink unit, 15 % wide to cancel the higher drain voltage of xkn
@@ -66,6 +121,37 @@ xsp sp pref vdd vdd sg13_lv_pmos w=40u l=1u m=8 ; fixed source, low overdrive fo
 xkp np gnp vss vss sg13_lv_nmos w=24u l=0.5u m=8 ; servoed sink, headroom at vp = 0.19 v
 xsn sn gpn vdd vdd sg13_lv_pmos w=40u l=0.5u m=8 ; servoed source, headroom at vn = 0.89 v
 xkn nn gn vss vss sg13_lv_nmos w=16u l=1u m=8 ; fixed sink
+
+* precharge by charge sharing
+* Each cap sits at the far rail through standby and is shared onto its node for the
+* first few ns after en, which lands the node near its level before the mirrors run.
+xst80 cnbg en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst81 cnbg vss cap_cmim w=10u l=10u m=1
+xst82 cnbg sh nbg vss sg13_lv_nmos w=4u l=0.13u
+xst83 cnbg shb nbg vdd sg13_lv_pmos w=8u l=0.13u
+xst84 cpa enb vss vss sg13_lv_nmos w=1u l=0.13u
+xst85 cpa vss cap_cmim w=15u l=15u m=1
+xst86 cpa sh pa vss sg13_lv_nmos w=4u l=0.13u
+xst87 cpa shb pa vdd sg13_lv_pmos w=8u l=0.13u
+xst88 cnb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst89 cnb vss cap_cmim w=10u l=10u m=1
+xst90 cnb sh nb vss sg13_lv_nmos w=4u l=0.13u
+xst91 cnb shb nb vdd sg13_lv_pmos w=8u l=0.13u
+xst92 cpref enb vss vss sg13_lv_nmos w=1u l=0.13u
+xst93 cpref vss cap_cmim w=40u l=40u m=1
+xst94 cpref sh pref vss sg13_lv_nmos w=8u l=0.13u
+xst95 cpref shb pref vdd sg13_lv_pmos w=16u l=0.13u
+xst96 cgn en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst97 cgn vss cap_cmim w=11u l=11u m=1
+xst98 cgn sh gn vss sg13_lv_nmos w=4u l=0.13u
+xst99 cgn shb gn vdd sg13_lv_pmos w=8u l=0.13u
+
+* start switches
+* While st is high each servoed device is a diode through its dummy switch onto the
+* fixed device, then sd copies the lines onto the dummy nodes.
+xst40 gpn st dnd vss sg13_lv_nmos w=4u l=0.13u
+xst41 gpn stb dnd vdd sg13_lv_pmos w=8u l=0.13u
+xst42 gnp st dp vss sg13_lv_nmos w=4u l=0.13u
 
 * vp side servo, drives the sink gate
 * The window puts vp anywhere from 0.19 to 0.48 v at 1.14 v, too wide for either pair
@@ -97,6 +183,8 @@ xbpf dp gnp cap_cmim w=36u l=36u m=1 ; 2p
 * Both halves of the nmos pair are mirrored to the output, so gpn can fall well below
 * the tail and drive the source hard with vn at 0.89 v.
 xbnt bnt nbg vss vss sg13_lv_nmos w=1u l=2u m=4 ; 10u tail
+xst50 sbt nbg vss vss sg13_lv_nmos w=1u l=2u m=8 ; tail times three while sd is high
+xst51 bnt sd sbt vss sg13_lv_nmos w=2u l=0.13u
 xbn1 bna dnd bnt vss sg13_lv_nmos w=24u l=0.5u
 xbn2 bnb vn bnt vss sg13_lv_nmos w=24u l=0.5u
 xbn3 bna bna vdd vdd sg13_lv_pmos w=40u l=1u ; low source-gate voltage keeps the pair saturated at vn = 0.89 v

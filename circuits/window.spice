@@ -10,11 +10,13 @@ xk1 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xk2 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 
 * thresholds as fractions of vdd, 240k in all, centred on vcm = 0.47 vdd
-xr1 vdd rn_lo vss rppd w=0.5u l=111.2u b=0 m=1 ; 57k, vcm + 0.35 v at tap at 1.2 v
-xr2 rn_lo rn_hi vss rppd w=0.5u l=112.7u b=0 m=1 ; 58k, vcm + 0.06 v
+* The lo taps sit 0.65 v apart at 1.2 v, not 0.70 v, so that at ss_hot the lo trip lies about
+* 70 mv inside the lines' range. Nearer its end a wake past lo stalls before the tracker can step.
+xr1 vdd rn_lo vss rppd w=0.5u l=120.9u b=0 m=1 ; 62k, vcm + 0.325 v at tap at 1.2 v
+xr2 rn_lo rn_hi vss rppd w=0.5u l=103.0u b=0 m=1 ; 53k, vcm + 0.06 v
 xr3 rn_hi rp_hi vss rppd w=0.5u l=46.6u b=0 m=1 ; 24k, vcm - 0.06 v
-xr4 rp_hi rp_lo vss rppd w=0.5u l=112.7u b=0 m=1 ; 58k, vcm - 0.35 v
-xr5 rp_lo vss vss rppd w=0.5u l=83.2u b=0 m=1 ; 43k
+xr4 rp_hi rp_lo vss rppd w=0.5u l=103.0u b=0 m=1 ; 53k, vcm - 0.325 v
+xr5 rp_lo vss vss rppd w=0.5u l=92.9u b=0 m=1 ; 48k
 xc1 rn_lo vss cap_cmim w=12u l=12u m=1 ; 0.2p against kickback
 xc2 rn_hi vss cap_cmim w=12u l=12u m=1
 xc3 rp_hi vss cap_cmim w=12u l=12u m=1

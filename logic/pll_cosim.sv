@@ -2,7 +2,7 @@ module pll_cosim #(
     parameter int RELEASE_CLOCK = 16,
     parameter bit TANK_FROM_LOGIC = 1'b0,
     parameter bit PUMP_FROM_LOGIC = 1'b0,
-    parameter int PUMP_LEAD = 60
+    parameter int PUMP_LEAD = 16
 ) (
     input  logic [9:0]  pins,
     input  logic [30:0] codes,

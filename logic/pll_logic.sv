@@ -1,7 +1,7 @@
 module pll_logic #(
     parameter int BIAS_WAIT = 256,
     parameter int OSC_WAIT = 32,
-    parameter int PUMP_LEAD = 60,
+    parameter int PUMP_LEAD = 16,
     parameter int SEARCH_LENGTH = 2048,
     parameter int LOCK_LENGTH = 8
 ) (

@@ -1,7 +1,7 @@
 module sequencer #(
     parameter int BIAS_WAIT = 256,
     parameter int OSC_WAIT = 32,
-    parameter int PUMP_LEAD = 60
+    parameter int PUMP_LEAD = 16
 ) (
     input  logic clk,
     input  logic rstb,
