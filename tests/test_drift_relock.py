@@ -368,9 +368,9 @@ def test_release_follows_the_sequencer():
 
 def test_start_wait_is_read_from_the_logic(tmp_path):
     assert relock.logic_parameter("OSC_WAIT") == 32
-    # the pump lead outlasts the oscillator wait
+    # the oscillator wait outlasts the pump lead
     assert relock.logic_parameter("PUMP_LEAD") == 16
-    assert relock.start_wait() == 60
+    assert relock.start_wait() == 32
     top = tmp_path / "top.sv"
     top.write_text("module top #(\n    parameter int BIAS_WAIT = 256,\n    parameter int OSC_WAIT = 12,\n"
                    "    parameter int PUMP_LEAD = 20\n) ();\n")
