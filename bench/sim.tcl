@@ -30,7 +30,7 @@ proc sim::vcm {vdd} {
 
 # tracking-window trip points in Vd, lo then hi
 proc sim::trips {} {
-    return {-0.70 -0.12}
+    return {-0.65 -0.12}
 }
 
 # pump current of a 3-bit code, about 12 % a step

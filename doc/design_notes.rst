@@ -863,7 +863,7 @@ Pump idle after enable (open)
 
    So the 60-cycle lead misses 5 % at ss_hot in the third cycle after the preset opens (vp at 1.062), and vp stays 2.1 to 2.4 % high and vn 2.1 to 2.4 % low at every corner to the end of the 14 cycles. dnd was still 0.24 V under its level 440 ns after en at ss_hot, and the CMFB reads the dummy nodes, so it is the likely cause. A run took 444 to 456 s of CPU.
 
-   A start in three phases from en was tried and not kept, because from a long standby it needs a lead of 12 cycles (ss_hot by 0.3 %) and 16 cycles for margin, not a few. Three rc delays on en, reset when en falls, time the phases. For the first few ns (sh) caps held at the far rail through standby are shared onto nbg, pa, nb, pref and gn. Until st falls (45 ns after en at ss_hot) each servo output is tied to its dummy node, so the servoed device is a diode that carries exactly the fixed device's current through the parked switches, and pref gets two more copies of xpr3 and of its sinks at the same density, switched on their drain side. From then until sd falls (68 ns at ss_hot, 43 ns at ff_cold) the vn servo's tail is tripled. It adds 67 devices and 2,810 µm² of MIM. The figures below are from copies of the deck pointed at that pump (lead_after_CORNER, schematic, 506 to 548 s of CPU a run).
+   The pump now starts in three phases from en. From a long standby it needs a lead of 12 cycles (ss_hot by 0.3 %), so PUMP_LEAD is 16 cycles, where the plan asks for a few (open). Three rc delays on en, reset when en falls, time the phases. For the first few ns (sh) caps held at the far rail through standby are shared onto nbg, pa, nb, pref and gn. Until st falls (45 ns after en at ss_hot) each servo output is tied to its dummy node, so the servoed device is a diode that carries exactly the fixed device's current through the parked switches, and pref gets two more copies of xpr3 and of its sinks at the same density, switched on their drain side. From then until sd falls (68 ns at ss_hot, 43 ns at ff_cold) the vn servo's tail is tripled. It adds 67 devices and 2,810 µm² of MIM. The figures below are from copies of the deck pointed at that pump before it was committed unchanged (lead_after_CORNER, schematic, 506 to 548 s of CPU a run).
 
    .. list-table:: Three-phase start from a long standby (lead_after_CORNER, schematic)
       :header-rows: 1
@@ -1131,7 +1131,7 @@ Sequence
    Setting start leaves idle and clears lost, cal_fail and hunt. After 256 cycles for the bias (2.1 µs) the oscillator, divider, output buffer and reference path are enabled with the preset closed, and 32 cycles (260 ns) are given to the oscillator. With search set, run is asserted so that the counter runs, while the pump stays off and the preset closed. The search then sets the bits of band MSB first. Each trial band settles for 16 cycles and fb is counted over 2048 cycles, which is 4096 reference cycles and a target count of 4096 for either N. A count at or above the target keeps the bit, since the frequency falls with the code. The result c and the band c + 1 are counted once more and the nearer of the two is kept, which places the lock point within about half a step of the centre of the control range. The search takes nine windows (about 151 µs). run then falls for PUMP_LEAD + 1 cycles, and pump_en rises after the first of them, once refbuf's flop has put the PFD and counter back in reset. run rises again to request the release, which refbuf's flop makes on the next rising edge of ref, and on the next clk edge the preset opens. Without search, pump_en rises PUMP_LEAD cycles before the end of the oscillator wait, which is lengthened to PUMP_LEAD cycles when that is longer, and the wait leads straight to the release. pump_en is low in idle, the bias wait, the search, standby and halt. Clearing start returns to idle from any state.
 
 Pump lead (open)
-   PUMP_LEAD is 60 cycles (488 ns), so a release without search follows a 60-cycle oscillator wait, 498.5 ns after a wake request. While en is low the pump holds its mirror gates and servo outputs at the rails, and the vn servo output takes about 400 ns at tt and ss_hot to come back (see "Pump idle after enable"). A pump that held its output gates through standby started within 4 clk cycles after a short standby, but after a standby of more than 10 to 100 µs at 125 °C it started as slowly as this one, and a 20 °C change in standby is a long standby, so it was not kept and the lead stays at 60 cycles. bench/pump_lead.sp from a long standby kept every one of 14 cycles within 5 % with that lead at tt and ff_cold and missed in one cycle at ss_hot (1.062 on vp). A three-phase start that needs 12 to 16 cycles was tried and not kept (see "Pump idle after enable").
+   PUMP_LEAD was 60 cycles (488 ns), so a release without search followed a 60-cycle wait, 498.5 ns after a wake request. While en is low the pump holds its mirror gates and servo outputs at the rails, and the vn servo output takes about 400 ns at tt and ss_hot to come back (see "Pump idle after enable"). A pump that held its output gates through standby started within 4 clk cycles after a short standby, but after a standby of more than 10 to 100 µs at 125 °C it started as slowly as this one, and a 20 °C change in standby is a long standby, so it was not kept. bench/pump_lead.sp from a long standby kept every one of 14 cycles within 5 % with the 60-cycle lead at tt and ff_cold and missed in one cycle at ss_hot (1.062 on vp). With the three-phase start of "Pump idle after enable" the lead is 16 cycles (130 ns), and the oscillator's 32-cycle wait now sets the time from a wake request to the release.
 
 cal_fail
    The search sets cal_fail when its final count lies more than STEP_COUNTS + 2 = 9 counts from the target (STEP_COUNTS = 7 is about 12.6 MHz at 7.37 GHz over 4096 reference cycles), or when it ends on code 0 or 127 with the target beyond. The sequence then halts with every enable low and the preset closed.

@@ -16,7 +16,7 @@ from measure import (MeasureError, band_overlap, common_mode_share_pct, coverage
 CODES = 64
 CENTRAL = (-0.64, -0.16)
 CENTRE = -0.4
-TRIPS = (-0.70, -0.12)
+TRIPS = (-0.65, -0.12)
 COIL_HENRY = 1.2e-9
 
 

@@ -167,7 +167,8 @@ def test_drift_ramp_with_a_small_step_holds_lock():
 
 def test_drift_ramp_with_a_large_step_and_a_slow_loop_loses_lock():
     # the 40 MHz step slips a cycle at 6 uA (at 10 uA the loop holds it)
-    result = drift.ramp(oscillator(80e6, step=40e6), FILTER, 6e-6, 30, 110e-12, log=lambda text: None)
+    result = drift.ramp(oscillator(80e6, step=40e6), FILTER, 6e-6, 30, 110e-12, trips=(-0.70, -0.12),
+                        log=lambda text: None)
     assert result["losses"] >= 1
 
 

@@ -291,7 +291,7 @@ def ramp_file(path, slope, curvature=0.0, start=-0.8, stop=0.0, freq=7.3728e9, l
 
 def test_window_gains_of_a_rising_slope(tmp_path):
     grid, freq = model.ramp_curve(ramp_file(tmp_path / "r.txt", 35e6, 20e6), 0.0, 1 / (8.5e9 * 50))
-    gains = model.window_gains(grid, freq)
+    gains = model.window_gains(grid, freq, trips=(-0.70, -0.12))
     # slope 35 + 40 (vd + 0.4) MHz/V: 23 at -0.70 and 46.2 at -0.12
     assert gains["kvco_lo_edge"] == pytest.approx(23e6, rel=0.03)
     assert gains["kvco_hi_edge"] == pytest.approx(46.2e6, rel=0.03)
@@ -301,7 +301,7 @@ def test_window_gains_of_a_rising_slope(tmp_path):
 
 def test_window_gains_of_a_falling_slope(tmp_path):
     grid, freq = model.ramp_curve(ramp_file(tmp_path / "r.txt", 35e6, -20e6), 0.0, 1 / (8.5e9 * 50))
-    gains = model.window_gains(grid, freq)
+    gains = model.window_gains(grid, freq, trips=(-0.70, -0.12))
     assert gains["kvco_low"] == pytest.approx(gains["kvco_hi_edge"], rel=1e-6)
     assert gains["kvco_high"] == pytest.approx(gains["kvco_lo_edge"], rel=1e-6)
     assert gains["kvco_high"] == pytest.approx(47e6, rel=0.03)

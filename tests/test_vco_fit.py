@@ -262,7 +262,7 @@ def test_kvco_command_reads_a_known_slope(tmp_path, capsys):
     assert float(printed["kvco_mean"]) == pytest.approx(80e6, rel=0.01)
     assert float(printed["kvco_dev_pct"]) < 2
     assert float(printed["window_kvco_ratio"]) == pytest.approx(1.0, abs=0.02)
-    assert float(printed["window_span_hz"]) == pytest.approx(80e6 * 0.58, rel=0.01)
+    assert float(printed["window_span_hz"]) == pytest.approx(80e6 * 0.53, rel=0.01)
 
     # the ramp rises 40 mV a nanosecond, so 80 MHz/V drifts 3.2 MHz a nanosecond, and six cycles
     # near 7.242 GHz are 0.829 ns apart
