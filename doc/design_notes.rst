@@ -590,7 +590,7 @@ Servos at a rail after a live operating point
         - +34.9 / +42.1 / +3.1
         - -0.6 / -0.4 / -4.9
 
-   The nominal figures of the two columns differ because the bench's fine runs read cycles that follow cycles of up to ±1 ns inside the same slew, while the right-hand column reads only the first cycle of each run. In sample 2 the centre offset was -11.4 ps with every device mismatched, -4.5 ps with the PFD's devices at their nominal values (mm_ok=0 on every PFD transistor, which keeps the order of the random draws) and -11.1 to -12.3 ps with the pump's mirrors, servos, output devices, switches or CMFB at nominal, or -11.6 ps with the whole pump at nominal. What is left under mismatch is therefore the PFD's width mismatch and not the pump's. bench/pump.tcl still starts its charge runs from a live PFD. The slew itself has not been cut, and whether the loop's own runs can drive a servo to its rail (a start from an operating point with a pulse asserted, or a long pulse at a band step) has not been run.
+   The nominal figures of the two columns differ because the bench's fine runs read cycles that follow cycles of up to ±1 ns inside the same slew, while the right-hand column reads only the first cycle of each run. In sample 2 the centre offset was -11.4 ps with every device mismatched, -4.5 ps with the PFD's devices at their nominal values (mm_ok=0 on every PFD transistor, which keeps the order of the random draws) and -11.1 to -12.3 ps with the pump's mirrors, servos, output devices, switches or CMFB at nominal, or -11.6 ps with the whole pump at nominal. What is left under mismatch is therefore the PFD's width mismatch and not the pump's. bench/pump.tcl now holds the PFD in reset through the operating point of every charge run and releases it half a period after the first reference edge. At ss_hot the pump bench then read -193 fC of differential charge at -993 ps where it had read -602 fC, +156 fC at +1007 ps (+143 fC before), a small-signal gain of 2.51 times nominal (3.44 before) and static offsets of -3.2 / -3.3 / -9.2 ps at the lo trip, centre and hi trip (run fix-pump-ss, signoff sim, schematic, 300 s of ngspice CPU). The slew itself has not been cut, and whether the loop's own runs can drive a servo to its rail (a start from an operating point with a pulse asserted, or a long pulse at a band step) has not been run.
 
 PFD gain of about 2 (open)
    The difference of the up and dn widths changes by 1.4 to 2.4 times a 20 ps phase offset, and the charge by 2.4 to 2.9 times Icp·Δt. The second TSPC stage discharges through three stacked NMOS with n1 on the upper gate. The falling source of that device pulls n1 down through its gate, so n2 falls over about 150 ps and is cleared by the reset before it reaches ground. The pulse at n2 is a triangle, and every stage after it cuts the triangle at a level that it only partly reaches. A triangle that falls at a slope s1 and is cleared at s2 grows at a fixed level by (1 + s1/s2) times any shift of its start, which gives the gain of about 2.
