@@ -684,6 +684,11 @@ Gated PFD outputs, tried and not kept
 
    That step was tried in a later gated PFD (t9). A small inverter on each n2 feeds the both-fired NAND, whose output reaches the next inverter's 36 µm of gate through an rppd of 0.5 µm by 0.8 µm, and that inverter drives an r_en driver and an r_l inverter for each flop. The leading path has five inverters before the output NAND. Shared rst and r_l lines had moved the two flops' n2 edges apart by 1.3 ps for a 20 ps offset (n2 width gain 1.06 in hand runs), and a line for each flop brought it to 1.00. In the full bench (schematic, runs f_t9_ff_cold, f_t9_tt and f_t9_ss_hot, 389 to 416 s of CPU a corner) the pulse at up and dn / upb and dnb was 87 / 92, 105 / 113 and 127 / 141 ps at ff_cold, tt and ss_hot, the outputs were rail to rail, and the static offset stayed within 6.8 ps at the three Vd points. The charge gain was 1.30, 1.12, 1.26, 1.14, 1.11 and 1.05 at -500, -100, -20, +20, +100 and +500 ps at ff_cold, 1.26 to 1.06 at tt and 1.25, 1.24, 1.32, 1.33, 1.24 and 1.08 at ss_hot, and the PFD and pump drew 1838, 1554 and 1337 µW. Two faults remain. The width gain rises from 1.01 to 1.03 at ±500 ps to 1.10 to 1.25 at ±20 ps, because the trailing edge of the output that fired second moves 1.6 ps (ff_cold) to 2.6 ps (ss_hot) less than the other's for a 20 ps shift (hand runs of t7 and t8, the same PFD with a 2.2 µm and a 1.4 µm rppd). The output NAND and inverter take 36 and 46 ps at ss_hot, and the excess grew as the pulse was shortened, which points to a late output that has not settled at the switch gates when r_en reaches it. Even with 200 ps pulses (t7) the width gain at ss_hot was 1.09. As with k2, the pump factor at -500 ps was 1.22 to 1.29. The larger drivers also cost 0.55 to 0.71 mW over circuits/pfd.spice, so t9 was not kept.
 
+Wake stalled at the end of the lines' range
+   With the pump bench's charge curve read from a PFD held in reset through the operating point (see "Servos at a rail after a live operating point"), the model's relock at ss_hot rose from 1654 to 3603 ns (run fix-model-ss, signoff sim, schematic). The slow case locks at the lo trip at 125 °C and wakes at 105 °C, where it needs -0.744 V, past the trip and past the end of the lines' range at -0.685 V. The lo trip (-0.672 V) lay only 13 mV inside that end. Every DN pulse drove the line nodes to the end through C2 within a fraction of a nanosecond, so C1 followed only through R and settled near -0.61 V, and Vd sampled on clk fell below the trip in too few consecutive samples for the tracker to step. The error drifted to about -1 ns with exact counts before a cycle slip let the tracker act. Run on the same measurements with the lo trip moved by hand, the worst relock was 1.68 to 1.72 µs for trips from -0.60 to -0.63 V and 4.5 to 8.0 µs or no relock for trips from -0.635 to -0.665 V, with a 32-cycle start wait.
+
+   The lo taps of the window now sit 0.65 V apart at 1.2 V instead of 0.70 V, so the window run reads the lo trip at -0.648, -0.619 and -0.682 V at tt, ss_hot and ff_cold, and the three-phase pump start lets the oscillator's 32-cycle wait set the release. The model then gave a relock of 1617, 1699 and 1670 ns (runs v10-model-CORNER, signoff sim, schematic) with every other model row met. The trip window is 50 mV narrower at 1.2 V, which lowers the window-to-step ratio by about a tenth. The trips, not the pump's output stage, were moved because the output stage could not give the headroom (see "Output compliance at 1.14 V").
+
 Filter at half the plan's impedance
    Even at pump code 0 the PFD's charge gain put the closed-loop bandwidth at 5.2 to 6.7 MHz, over the 4 MHz allowed, and the phase margin at ss_hot at 49.4°. Two rounds of PFD repairs (see "PFD gain of about 2") left the gain at 1.6 to 2.4 with the reset pulse still inside its window, so the filter was scaled instead. Halving R and doubling C1 and C2 keeps every pole and zero where it was and halves the loop gain, which brings the loop back to the plan's at the codes the bench picks. Each side now has an 11.7 kΩ rppd, four 7.5 pF cap_cmim devices for C1 (30 pF) and 1.9 pF for C2. The cost is about 20,000 µm² more of MIM and a settle run about 40 % longer.
 
