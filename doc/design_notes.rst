@@ -352,7 +352,7 @@ Runt clock with cell 1 held at a1 m1 = 0 0
 Reference path, PFD, pump and window
 ------------------------------------
 
-The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. About a third of its reset pulse comes from a short rppd between the reset NAND and the reset gates. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd. Each window comparator compares vp with its low tap and vn with its high tap on two NMOS pairs with current-source tails, adds the pairs' drain currents on two nodes that are precharged while clk is low, and latches the node that falls first. vp and the low tap pass through matched PMOS followers on the way, because an NMOS gate cannot take vp at the lo trip.
+The PFD takes ref and fb through identical two-inverter buffers, so the TSPC flops see the same edge whatever drives the pins. About a third of its reset pulse comes from a short rppd between the reset NAND and the reset gates. The pump current is about 160 µA·1.12^code on each side. A chain of three switched mirrors scales the bias reference by 8/7, 9/7 and 13/8, one ratio for each bit, so the steps are geometric. Each side has a fixed source or sink mirrored from the coded reference and a servoed device whose servo holds the dummy node at the line voltage. Over the trip window at 1.14 V, vp spans 0.19 to 0.48 V and vn 0.60 to 0.89 V, so the vp servo has a PMOS and an NMOS pair in parallel and the vn servo mirrors both halves of its NMOS pair to the output. The window taps are a vdd divider centred on vcm = 0.47 vdd. Each window comparator compares vp with its low tap and vn with its high tap on two NMOS pairs with current-source tails, adds the pairs' drain currents on two resistor loads about 0.2 V below vdd, and latches them through NMOS followers. The lo taps sit 0.65 V apart and the hi taps 0.12 V apart at 1.2 V. vp and the low tap pass through matched PMOS followers on the way, because an NMOS gate cannot take vp at the lo trip.
 
 Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic). The pump bench drives ref through a copy of the refbuf output stage and fb through a copy of the counter output stage with its 10 fF wire (24 and 41 ps edges at tt), loads the pump with the filter, and takes ib_pump and vcm from the bias. The static phase offset is fb minus ref at the PFD pins where the net charge over five cycles is zero, fitted through offsets of about -24, -9 and +6 ps. The charge gain is the charge into each line in a reference cycle per radian of phase error, from the up/dn width difference times the code-3 current, and from the integrated charge. Each corner was run with the plain deck and the corner's model sections, supply and temperature. The pump bench was run again at tt, ss_hot and ff_cold on the committed circuits and gave the figures of the table to the digits shown. The window and bias rows were not run again.
 
@@ -411,6 +411,8 @@ Figures are from bench/pfd_pump.sp, bench/window.sp and bench/bias.sp (schematic
      - 50
      - 45
      - 55
+
+The window rows of this table come from an earlier comparator and the old lo taps. The present window and its trips are in "Window trips followed the common mode" and "Wake stalled at the end of the lines' range".
 
 The pump current of every code at tt (fixed source, µA) is 158.5, 178.6, 199.8, 225.3, 253.4, 285.3, 319.0 and 359.4 for codes 0 to 7, within 1.6 % of 160 µA·1.12^code. The fixed sink falls behind at high codes (337.4 µA at code 7). bench/refbuf.sp gave 84 µW for refbuf at tt before the run flop was added (124 µW now), so refbuf, pfd, pump and window take about 1.1 mW together. A run of the pump bench took 520 to 750 s of wall time on one thread.
 
