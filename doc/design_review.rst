@@ -288,18 +288,18 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
    * - T6
      - The PFD gives 2.1 to 3.2 times the nominal charge for errors of tens of ps and falls toward nominal above about 100 ps, so the halved filter fits the small signal only. In bench/pfd_pump.sp at tt, code 3 (225 µA), the gain was 2.34 and 2.67 at +20 and -20 ps, about 1.7 at ±100 ps and 1.2 at ±300 ps. A wake at ss_hot starts 430 to 560 ps out at about half the modelled gain, so relock comes near 3 µs by an estimate outside the model, against 1878 ns from a linear model with no Vd clamp. The pump code is already 0 at every corner, so the code cannot take up the excess gain.
      - binding
-     - Open. With both lines held at -0.41 V, bench/pfd_pump.sp gives a charge gain of 2.50 and 2.84 times nominal at +20 and -20 ps, 1.79 and 1.83 at ±100 ps and 1.18 and 1.41 at ±500 ps at tt, and 1.14 to 2.85 over the three corners, split into the width gain at the switch gates (1.02 to 2.39) and the pump factor (1.11 to 1.90). The pump bench reads the charge through refbuf and the counter's stage over ±1 ns, 3.45 times nominal near the static offset at ss_hot and 4.56 at tt. The model takes that curve for relock and the drift ramp and clamps Vd at the lines' range from a DC run, while its bandwidth and phase margin keep the ±20 ps secant of the pump run (2.3 and 2.6 times nominal), which the settle run's phase step matches within 11.1 and 2.3 %. At the curve's gain the bandwidth would be 4.3 to 5.1 MHz. Two more rounds of PFD repairs were tried. The best, with gated outputs and a reset that is mostly an RC with a reset line for each flop, held the pulse at 87 to 127 ps with rail-to-rail drive and offsets within 6.8 ps, but its gain of 1.05 to 1.33 is not linear within 10 % and it drew 0.55 to 0.71 mW more. It was not put into the loop, so the filter stays at half the plan's impedance.
-     - bench/pfd_pump.sp at three corners; the pump bench's charge at ±20, ±100 and ±500 ps at ss_hot; row relock.
+     - Open. With both lines held at -0.41 V, bench/pfd_pump.sp gives a charge gain of 2.50 and 2.84 times nominal at +20 and -20 ps, 1.79 and 1.83 at ±100 ps and 1.18 and 1.41 at ±500 ps at tt, and 1.14 to 2.85 over the three corners, split into the width gain at the switch gates (1.02 to 2.39) and the pump factor (1.11 to 1.90). The pump bench reads the charge through refbuf and the counter's stage over ±1 ns. Its charge runs first started from an operating point with the PFD live, where a flop could settle with up or dn asserted and drive a servo to its rail, so they read the servo's slew (3.45 times nominal near the static offset at ss_hot, and -602 fC at -993 ps). With the PFD held in reset through the operating point it reads 2.51 times nominal near the static offset and -193 fC at -993 ps at ss_hot (run v10-pump-ss, schematic). The model takes that curve for relock and the drift ramp and clamps Vd at the lines' range from a DC run, while its bandwidth and phase margin keep the ±20 ps secant of the pump run (2.3 and 2.6 times nominal), which the settle run's phase step matches. At the curve's small-signal gain the bandwidth at ss_hot would be 3.19 to 3.51 MHz. With the corrected curve the relock at ss_hot rose to 3.6 µs, as this finding had estimated, and came back to 1.70 µs only after the lo trip moved 50 mV inward and the pump lead fell (T8, T10). Two more rounds of PFD repairs were tried. The best, with gated outputs and a reset that is mostly an RC with a reset line for each flop, held the pulse at 87 to 127 ps with rail-to-rail drive and offsets within 6.8 ps, but its gain of 1.05 to 1.33 is not linear within 10 % and it drew 0.55 to 0.71 mW more. It was not put into the loop, so the filter stays at half the plan's impedance.
+     - bench/pfd_pump.sp at three corners; the pump bench's charge at ±20, ±100 and ±500 ps at ss_hot; row relock (runs v10-model-CORNER).
    * - T7
      - The CMFB sources at most 2.5 µA a line against about 6 µA of switching loss from the clipped upb and dnb, so the common mode falls 96 mV at tt and 126 mV at ss_hot in 300 ns. The lo trip follows the common mode at about -2 mV per mV, which brings the window over the largest band step to 1.0 at tt and 0.8 at ss_hot, and every n/p pair splits. No bench showed it, because the vco bench forces vp and vn about vcm and the settle run's oscillator follows Vd alone.
      - binding
-     - Partly fixed. The window comparators now sum two NMOS pairs with current-source tails, so the lo trip moves 4, 6 and 16 mV of Vd over vcm ± 100 mV at tt, ss_hot and ff_cold, and the hi trip 7, 5 and 22 mV (25 mV at ss, 1.14 V, -40 °C), against 20 mV. The vco bench prints KVCO,diff and KVCO,CM at vcm and vcm ± 100 mV. The CMFB is open: it corrects at most 2.5 µA a line against 5.2 to 6.5 µA of switching loss on vp (bench/pump_loss.sp), and the pump bench reads the common mode about 98 mV below vcm in lock at tt and ss_hot.
-     - bench/window.sp at three corners and the crossing; the vco bench's prints at vcm ± 100 mV; the pump bench's common-mode error; the 5 µs hold and the 100 mV step are not run yet.
+     - Partly fixed. Each window comparator now takes each line on a degenerated NMOS pair with resistor loads and NMOS followers to its latch, so over vcm ± 100 mV the lo trip moves by at most 1.9 mV of Vd and the hi trip by at most 3.6 mV at tt, ss_hot and ff_cold and 7.3 mV at ss, 1.14 V, -40 °C, with every input device at least 163 mV in saturation (bench/window.sp, schematic). The window draws about 3 µA more. The vco bench prints KVCO,diff and KVCO,CM at vcm and vcm ± 100 mV. The CMFB is open: it corrects 1.6 to 2.7 µA a line against 5.5 to 7.1 µA of switching loss on vp, and bench/pump_cm.sp reads the common mode 179 to 300 mV below vcm after 5 µs of lock and 159 to 209 mV off 1 µs after a -100 mV step.
+     - bench/window.sp at three corners and the crossing; the vco bench's prints at vcm ± 100 mV; the pump bench's common-mode error; bench/pump_cm.sp (5 µs of lock and ±100 mV steps) at three corners.
    * - T8
      - At ss_hot the pump needs more than 400 ns after en, because the vn-side source gate slews from vdd on a 10 µA tail. The 490 ns lead has not been run at any corner and takes a quarter of the 2 µs relock budget.
      - binding
-     - Open. A pump that holds its output gates on their capacitance through standby was tried and not kept. After a 100 ns standby it delivered every cycle within 5 % with a 4-cycle lead, but its held gates drift 8 % in 100 µs at ss_hot, and a standby long enough for a 20 °C change, like the first enable after the search, starts it as slowly as before. The lead stays at 60 clk cycles.
-     - bench/pump_lead.sp with the logic's lead at every corner, charge within 5 % from the first cycle; one wake run with the pump starting from en low.
+     - Partly fixed. A pump that holds its output gates on their capacitance through standby was tried and not kept, because its held gates drift 8 % in 100 µs at ss_hot and a long standby starts it as slowly as before. The pump now starts in three rc-timed phases after en, with no current in standby. From a long standby it keeps every one of 14 cycles within 5 % with a 12-cycle lead at every corner (worst 1.047 at ss_hot), and the logic's PUMP_LEAD is 16 cycles (worst 1.011), so the oscillator's 32-cycle wait now sets the release. With the old pump the 60-cycle lead missed 5 % at ss_hot (1.062). Sixteen cycles are not the few that the plan asks for (open).
+     - bench/pump_lead.sp from a long standby with leads of 8, 12 and 16 cycles at every corner (runs lead_after_CORNER, schematic); the count run still starts the pump from its operating point.
    * - T9
      - No circuit raises up_long or dn_long, while the model restarts the tracker's wait on long pulses and counts them against locked. The tracker arms 64 cycles after the release whatever the error, and locked can assert with hundreds of ps left. The release error at ss_hot is +428 to +563 ps against 100 ps.
      - binding
@@ -308,7 +308,7 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
    * - T10
      - At ss_hot the lo trip (-0.668 V) puts vp at 0.202 V where the sink needs 0.19 V, and the static offset there is -9.7 ps against 7 ps. At ss, 1.14 V, -40 °C the p segments need vcm of at most 0.53 V and the n segments at least 0.54 V, while vcm is 0.536 V.
      - binding
-     - Open. bench/pump_compliance.sp prints the compliance sum at ss_hot. At the lo trip (-0.665 V) the sink needs 0.182 V and the source 0.237 V, which leaves 6.7 and 19.5 mV of margin against 50 mV, so abs(Vd) reaches 0.59 V. The static offset at ss_hot is -7.1 and -8.4 ps at the window's edges. The vco bench has not been run at ss, 1.14 V, -40 °C.
+     - Open. bench/pump_compliance.sp prints the compliance sum at ss_hot. At the old lo trip (-0.665 V) the sink needs 0.182 V and the source 0.237 V, which leaves 6.7 and 19.5 mV of margin against 50 mV, so abs(Vd) reaches 0.59 V. Wider output devices and switches gave at most 22.4 and 55.5 mV and left the PFD unable to drive the switches, since the sink's vdss has a floor near 0.15 V at 125 °C. The lo trip moved instead to -0.65 V at 1.2 V (-0.619 V at ss_hot, 66 mV inside the lines' range), because a wake past a trip 13 mV from the end of the range stalled in the model. The margins at the new trip have not been run. The static offset is -7.1 and -8.4 ps at the window's edges at ss_hot and -9.6 ps at the hi edge at ss, 1.14 V, -40 °C. The vco bench has not been run at the crossing.
      - Static offset at both trips at every corner and at the crossing; the vco bench once at ss, 1.14 V, -40 °C.
    * - T11
      - A clean-clone CI run took 549 CPU-minutes of ngspice (vco 286, loop 184, model 79) and 82 minutes of wall on 8 cores, against 240 planned and a 120-minute limit. The coarse pass and the trim fit, repeated in all five runs of each corner, took 39 % and band edges 18 %. The temperature-end runs at the corner's own temperature (ff_cold at -40 °C, ss_hot at 125 °C) repeated the whole corner run, the ff_cold trim fit was refused and rerun in every ff_cold run, and the loop's band guess was one code off at ss_hot and ff_cold.
@@ -348,12 +348,12 @@ The revised plan was worked through a third-order NumPy model of the loop with t
    * - Q2
      - At 1.14 V the pump needs vp of at least 0.19 V and vn of at most 0.89 V. With 50 mV of margin and ±15 mV of common mode on each line, abs(Vd) reaches only 0.57 V whatever vcm is, while the lo trip is -0.70 V (-0.668 V at ss_hot). A trip at -0.57 V would cut ss_hot's window over the largest band step from 1.53 to about 1.26, at the floor before samples and temperature ends.
      - binding
-     - Open, with the compliance sum of T10 (6.7 and 19.5 mV of margin at the lo trip at ss_hot, abs(Vd) of 0.59 V). No headroom has been taken out of the output stage yet.
+     - Partly fixed. The lo trip is -0.65 V at 1.2 V and -0.619 V at ss_hot, and the window over the largest band step fell from 1.58 to 1.45 at tt (run v10-vco-tt). Sizing the output stage did not give the headroom (T10), so the 50 mV margins at the trips stay open.
      - Static offset and saturation margin at both trips at 1.14 V; window_step_ratio at ss_hot over the samples.
    * - Q3
      - With the tracker armed on locked, relock can deadlock. Locked at Vd = -0.60 V at tt and cooled 20 °C in standby, the loop needs -0.84 V, past the lo trip and the control range, so lo stays high, locked never asserts and the tracker never steps. About 40 % of the window fails so. Keeping the pump biased in standby, weighed for T8, breaks the specification, which turns the pump off.
      - binding
-     - Fixed in the logic and the model. After a wake the tracker acts once hi or lo has held for 32 clk cycles with exact count windows, and the logic bench's case standby_wake_past_lo (locked at -0.60 V, woken 20 °C colder) takes one band step and relocks in 1.86 µs. The model's worst relock starts from a trip edge plus the 20 °C shift, with one band step. The pump's start within a few cycles is open (T8).
+     - Fixed in the logic and the model. After a wake the tracker acts once hi or lo has held for 32 clk cycles with exact count windows, and the logic bench's case standby_wake_past_lo (locked at -0.60 V, woken 20 °C colder) takes one band step and relocks in 1.86 µs. The model's worst relock starts from a trip edge plus the 20 °C shift, with one band step. The pump's 16-cycle lead now lies inside the oscillator's 32-cycle wait, and the model's relock is 1617, 1699 and 1670 ns at tt, ss_hot and ff_cold with the corrected charge curve (T6, T8).
      - Row relock from a trip edge with a band step; logic bench case standby_wake_past_lo.
    * - Q4
      - The budget underpriced the loop (the count and settle runs alone took 18 and 16 CPU-minutes in the CI run) and the model (26 to 40 minutes, about 14 of them trim and coarse pass), and a fault on a model row reruns the model bench at every corner. 240 CPU-minutes already take about two hours on a 2-core machine.
