@@ -499,14 +499,98 @@ CMFB with a larger injection, tried and not kept
 Common mode not held (open)
    From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. What is left at ss_hot has not been traced.
 
+   bench/pump_cm.sp runs the PFD at the centre's static offset with the lines on the filter and reads the common mode once a reference period, half a period from the ref edge, over 5 µs from vcm and over 1 µs after steps of +100 and -100 mV. It also measures the CMFB's range with the idle lines forced 100 mV below and above vcm, and the switching loss at the centre by the method of bench/pump_loss.sp. On the committed pump (schematic, runs cm0_CORNER, 36 to 45 CPU-minutes a corner) it gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - CMFB range on vp / vn (µA)
+        - 2.08 / 2.18
+        - 1.61 / 1.68
+        - 2.55 / 2.68
+      * - Switching loss of vp / vn at Vd = -0.41 V (µA)
+        - 5.83 / 3.37
+        - 7.12 / 3.08
+        - 5.55 / 2.19
+      * - Common-mode error after 5 µs from vcm (mV)
+        - -300
+        - -276
+        - -179
+      * - Error 1 µs after a +100 / -100 mV step (mV)
+        - -39 / -190
+        - -55 / -209
+        - -12 / -159
+
+   In the hold the error at 5 µs was the largest of the run at every corner, so the common mode was still falling, and a 60 ns trial of the deck at tt had already reached -37 mV. After the +100 mV step the common mode passed through vcm and fell below it. At ff_cold it stayed within ±15 mV from 590 ns to the end of the 1 µs run, on the same fall that the hold shows. The range is 0.23 to 0.46 of the loss on vp, against three times.
+
 Switching loss of each line (open)
    bench/pump_loss.sp forces vp and vn and compares the current into each line with the PFD running at zero offset against the PFD held in reset, so the CMFB sees the same lines in both runs. At tt, code 3, the switching takes 5.19, 5.48 and 4.85 µA from vp and 3.38, 3.74 and 3.91 µA from vn at Vd = -0.70, -0.41 and -0.12 V (run build/i14/loss_tt, schematic). The held-gate pump of "Pump idle after enable", whose switches and CMFB are the same, gave 5.3 to 6.5 µA from vp at ss_hot and 4.8 to 5.2 µA at ff_cold. The CMFB injects about 1.2 µA a line at idle and at most 2.5 µA, which is under half of the loss where three times is wanted. The loss is the source charge left on sp and sn while upb and dnb are clipped, and the gated PFD with rail-to-rail drive cut the common-mode error after 300 ns from -32 to 3 mV at tt (see "Gated PFD outputs, tried and not kept"), so the CMFB waits for the PFD.
 
 Output compliance at 1.14 V (open)
-   bench/pump_compliance.sp forces the lines of the idle pump at the window trips of ss_hot, with 15 mV of common-mode error the wrong way for each stage, and reads each stage's need as the vdss of its servoed device plus the drop of its line switch. At the lo trip (-0.665 V) the sink needs 0.182 V and the source 0.237 V, which leaves 6.7 and 19.5 mV of margin against 50 mV, so with both margins and the tolerance abs(Vd) can reach 0.59 V. At the hi trip the margins are 255 and 196 mV (run build/i14/compliance_ss_hot, schematic). About 130 mV has still to come out of the two stages.
+   bench/pump_compliance.sp forces the lines of the idle pump at the window trips of ss_hot, with 15 mV of common-mode error the wrong way for each stage, and reads each stage's need as the vdss of its servoed device plus the drop from the line to that device's drain. At the lo trip (-0.665 V) the sink needs 0.182 V (0.159 V of vdss and 22.5 mV of switch) and the source 0.237 V (0.172 V and 65.2 mV, of which 14.2 mV is the dummy node above vn). That leaves 6.7 and 19.5 mV of margin against 50 mV, so with both margins and the tolerance abs(Vd) can reach 0.59 V. At the hi trip the margins are 255 and 196 mV. At ss, 1.14 V, -40 °C the lo trip leaves 70.7 and 91.0 mV and abs(Vd) can reach 0.73 V, so ss_hot is the binding corner (runs pc0_ss_hot and pc0_ss_cold, the second from a copy of the deck with that corner's model sections and temperature, schematic).
+
+   Sizing within the pump was tried and does not close the gap. Figures at the lo trip at ss_hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pump (run)
+        - Sink / source need (V)
+        - Sink / source margin (mV)
+        - abs(Vd) reach (V)
+      * - committed (pc0_ss_hot)
+        - 0.182 / 0.237
+        - 6.7 / 19.5
+        - 0.591
+      * - xkp and xsn at twice the width (pc_G_ss_hot)
+        - 0.175 / 0.225
+        - 13.1 / 31.9
+        - 0.610
+      * - the same and every line and dummy switch doubled (pc_C_ss_hot)
+        - 0.166 / 0.201
+        - 22.4 / 55.5
+        - 0.643
+
+   At 125 °C the servoed sink is already near weak inversion, so twice the width moves its vdss only from 0.159 to 0.151 V, and vp = 0.188 V leaves it at most about 25 mV of margin whatever its switch. A single 40 µm PMOS switch dropped as much as the 20 µm one, because the ss model raises the threshold of a wide finger (0.54 V at 20 µm and 0.72 V at 40 µm at ss, 125 °C), so wide switches must be built from repeated 20 µm devices. With every switch doubled that way, the PFD's output inverters could no longer drive them. In bench/pfd_pump.sp at ss_hot upb and dnb stopped at 0.64 V and up and dn at 0.74 V, all seven pulses of the gain sweep were runts, the static offset was -4.1 / -6.1 / -12.6 ps at Vd -0.70 / -0.41 / -0.12 V and the standby leakage into vp and vn rose to 2.4 and 5.1 nA (pp_C_ss_hot, schematic). The pump was not changed. The missing margin needs vcm and the trips re-derived together, a smaller largest band step, or stronger switch drivers in a later PFD.
 
 Static offset at ss_hot (open)
    At ss_hot the offset is -8.1 ps at Vd = -0.70 V and -8.5 ps at -0.12 V, against 7 ps, and ss devices with bcs passives give -8.3 and -7.2 ps. A DC run of the idle pump at ss_hot gives a static line difference of 0.36 µA at -0.70 V, 0.11 µA at the centre and 0.03 µA at -0.12 V (the CMFB's fixed sources and sinks at different drain voltages). With the measured charge gain that accounts for about 1.6 ps at the low edge and almost nothing at the high edge, so most of the offset is dynamic and has not been traced. With the rail-to-rail PFD of the note below, the offset at Vd = -0.70 / -0.41 / -0.12 V was -5.7 / -5.2 / -6.1 ps at ss_hot and -1.9 / -3.5 / -1.1 ps at ff_cold, but 13.4 / -1.5 / 5.4 ps at tt (bench/pfd_pump.sp, schematic). At Vd = -0.70 V vp sits at 0.21 V and vn at 0.91 V, so the two switches that an up pulse closes (the PMOS source on vp and the NMOS sink on vn) have the least gate drive. This points at the pump's switches rather than the PFD. It has not been run further.
+
+Servos at a rail after a live operating point
+   Under mismatch the pump bench at ss_hot read static offsets of -167 to +474 ps, and its nominal run put +566 fC into vn on a -493 ps cycle where about 90 fC was due. Each of its charge runs starts from an operating point with the PFD running, and when the flops settle there with dn or up asserted, the servoed device sits on the line while its servo sees only the fixed device on the dummy node. The servo drives its gate to a rail (gnp at 1.06 V and dp at 14 mV against vp at 0.34 V in sample 2). After the first reset the device returns to the dummy node in deep triode, and gnp slews back on the 35 µA of the two vp-side pairs into about 5.5 pF at 6 mV/ns, with gpn slower still on its 10 µA tail. For over 100 ns every dn pulse then joins a device with several times its current to the line, and the charge windows of those runs lie inside that slew.
+
+   bench/pfd_pump.sp, bench/pump_loss.sp and bench/pump_cm.sp now hold the PFD in reset through the operating point and release it at 1 ns. On the committed pump bench/pfd_pump.sp gave the same static offsets at ss_hot as before within 0.01 ps (-7.13 / -4.22 / -8.43 ps at Vd -0.70 / -0.41 / -0.12 V) and the same pump factors to four digits (runs pp0_ss_hot and pp1_ss_hot, schematic). The decks of the pump bench's run folders (p14-pump-ss, signoff sim at ss_hot, schematic) were rerun with that release, each with cycle 0 moved to -20, 0 and +20 ps, and the static offset is the zero of a line through the three differential charges of cycle 0 (runs build/mm/runs). The nominal deck then gave 85.7 fC into vn on the -493 ps cycle.
+
+   .. list-table:: Static offset at the lo trip / centre / hi trip at ss_hot (ps)
+      :header-rows: 1
+
+      * - Run
+        - Pump bench, PFD live at the operating point
+        - PFD in reset through the operating point
+      * - no mismatch
+        - +4.2 / +3.8 / +4.3
+        - -3.3 / -3.6 / -8.8
+      * - sample 1
+        - -105.7 / -88.9 / -167.2
+        - -6.0 / -7.0 / -12.8
+      * - sample 2
+        - +260.8 / +419.1 / +473.9
+        - -13.3 / -11.4 / -16.0
+      * - sample 3
+        - -58.6 / -56.3 / -115.6
+        - -4.5 / -6.0 / -11.7
+      * - sample 4
+        - no zero / +11.4 / +12.1
+        - +5.0 / +4.7 / -0.6
+      * - sample 5
+        - +34.9 / +42.1 / +3.1
+        - -0.6 / -0.4 / -4.9
+
+   The nominal figures of the two columns differ because the bench's fine runs read cycles that follow cycles of up to ±1 ns inside the same slew, while the right-hand column reads only the first cycle of each run. In sample 2 the centre offset was -11.4 ps with every device mismatched, -4.5 ps with the PFD's devices at their nominal values (mm_ok=0 on every PFD transistor, which keeps the order of the random draws) and -11.1 to -12.3 ps with the pump's mirrors, servos, output devices, switches or CMFB at nominal, or -11.6 ps with the whole pump at nominal. What is left under mismatch is therefore the PFD's width mismatch and not the pump's. bench/pump.tcl still starts its charge runs from a live PFD. The slew itself has not been cut, and whether the loop's own runs can drive a servo to its rail (a start from an operating point with a pulse asserted, or a long pulse at a band step) has not been run.
 
 PFD gain of about 2 (open)
    The difference of the up and dn widths changes by 1.4 to 2.4 times a 20 ps phase offset, and the charge by 2.4 to 2.9 times Icp·Δt. The second TSPC stage discharges through three stacked NMOS with n1 on the upper gate. The falling source of that device pulls n1 down through its gate, so n2 falls over about 150 ps and is cleared by the reset before it reaches ground. The pulse at n2 is a triangle, and every stage after it cuts the triangle at a level that it only partly reaches. A triangle that falls at a slope s1 and is cleared at s2 grows at a fixed level by (1 + s1/s2) times any shift of its start, which gives the gain of about 2.
