@@ -108,6 +108,8 @@ foreach vd -0.70 -0.41 -0.12
   echo "vd $vd: idle current into vp $&idle_vp_ua uA, into vn $&idle_vn_ua uA"
   echo "switching_loss_vp_ua_$vd = $&loss_vp_ua"
   echo "switching_loss_vn_ua_$vd = $&loss_vn_ua"
+  let line_difference_ua = idle_vp_ua - idle_vn_ua
+  echo "idle_line_difference_ua_$vd = $&line_difference_ua"
   if abs(drawn[0]) > 1e-4 or abs(drawn[2]) > 1e-4 or drawn[0] = 0
     let failures = failures + 1
   end
