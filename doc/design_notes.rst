@@ -496,6 +496,36 @@ Wide vn-side sink switches
 CMFB with a larger injection, tried and not kept
    Fixed sources of 4.5 µA and sinks of 0 to 5 µA would cover more switching charge, but the sinks' current differs by 0.4 to 0.5 µA between vp at 0.19 V and vn at 0.89 V even at L = 4 to 8 µm, and the lines' static difference rose to 0.5 µA at Vd = -0.70 V. The 2.5 µA injection was kept.
 
+CMFB from PMOS sources alone, tried and not kept
+   Since the switching loss takes charge from both lines, a CMFB with no sinks was tried. The NMOS pair had a 10 µA tail with its cms side 7.5 times wider than its vcm side and both in weak inversion, so the vcm side took a small share of the tail at balance and most of it 0.1 V below. That side's 4.5/8 µm PMOS diode was mirrored 8.9 times into a 2 × 20/8 µm PMOS source on each line, with a small PMOS on en pulling the mirror gate to vdd in standby. The long sources kept the idle lines within 0.08 µA of each other over the trip window, and the correction reached three times the loss at ss_hot. The common mode held within 7.3 mV over 5 µs at ss_hot, but it settled 20 mV high at ff_cold, neither step recovered within 1 µs, and the -100 mV step overshot to +107 mV at ss_hot and +347 mV at ff_cold. The CMFB senses the dummy nodes, whose servos slew slowly, which may explain the overshoot. This was not traced. The static offset moved by up to 2.9 ps at ss_hot and 1.2 ps at ff_cold. Removing the old sinks' line difference moved the lo trip toward zero, while the hi trip at ss_hot moved 1.4 ps further from zero. The committed CMFB was kept.
+
+   .. list-table:: Committed CMFB against the PMOS-source CMFB (schematic)
+      :header-rows: 1
+
+      * - Figure
+        - ss_hot
+        - ff_cold
+      * - CMFB range on vp / vn against the loss (µA, bench/pump_cm.sp)
+        - 1.61 / 1.68 to 22.5 / 22.3, loss 7.11 / 3.06
+        - 2.55 / 2.68 to 45.7 / 45.5, loss 5.54 / 2.19
+      * - Idle line difference at Vd -0.70 / -0.41 / -0.12 V (µA, DC, PFD in reset)
+        - 0.33 / 0.10 / 0.03 to 0.077 / 0.037 / 0.010
+        - 0.26 / 0.14 / 0.04 to 0.072 / 0.038 / 0.011
+      * - Worst common-mode error over 5 µs (mV)
+        - -276 to +7.3
+        - -179 to +33.4
+      * - Error 1 µs after a +100 / -100 mV step (mV)
+        - -55 / -209 to -24 / +107
+        - -12 / -159 to -21 / +347
+      * - Static offset at Vd -0.70 / -0.41 / -0.12 V (ps, bench/pfd_pump.sp)
+        - -7.13 / -4.22 / -8.43 to -4.19 / -4.43 / -9.82
+        - -3.21 / -2.82 / -3.95 to -2.05 / -2.16 / -4.07
+      * - Standby leakage into vp / vn (pA)
+        - 1322 / 3055 to -2626 / 303
+        - 64 / 99 to 3.4 / 53
+
+   The runs were cmfb3_cm_CORNER of bench/pump_cm.sp (35 CPU-minutes at ss_hot and 35 at ff_cold), cmfb3_pp_CORNER of bench/pfd_pump.sp (5 CPU-minutes each) and DC runs of the idle pump with the lines forced at vcm ± Vd/2 and at 100 mV below and above. The figures before are from the runs cm0_CORNER, pp1_ss_hot and pp0_ff_cold of "Common mode not held (open)" and "Servos at a rail after a live operating point", and from the same DC runs of the committed pump. pp0_ff_cold ran before the PFD was held in reset through the operating point, a change that moved the offsets at ss_hot by under 0.01 ps.
+
 Common mode not held (open)
    From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. What is left at ss_hot has not been traced.
 
