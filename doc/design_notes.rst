@@ -497,7 +497,7 @@ CMFB with a larger injection, tried and not kept
    Fixed sources of 4.5 µA and sinks of 0 to 5 µA would cover more switching charge, but the sinks' current differs by 0.4 to 0.5 µA between vp at 0.19 V and vn at 0.89 V even at L = 4 to 8 µm, and the lines' static difference rose to 0.5 µA at Vd = -0.70 V. The 2.5 µA injection was kept.
 
 CMFB from PMOS sources alone, tried and not kept
-   Since the switching loss takes charge from both lines, a CMFB with no sinks was tried. The NMOS pair had a 10 µA tail with its cms side 7.5 times wider than its vcm side and both in weak inversion, so the vcm side took a small share of the tail at balance and most of it 0.1 V below. That side's 4.5/8 µm PMOS diode was mirrored 8.9 times into a 2 × 20/8 µm PMOS source on each line, with a small PMOS on en pulling the mirror gate to vdd in standby. The long sources kept the idle lines within 0.08 µA of each other over the trip window, and the correction reached three times the loss at ss_hot. The common mode held within 7.3 mV over 5 µs at ss_hot, but it settled 20 mV high at ff_cold, neither step recovered within 1 µs, and the -100 mV step overshot to +107 mV at ss_hot and +347 mV at ff_cold. A rerun of the -100 mV step at ff_cold with the internal nodes saved (cmfb3_diag_ff_cold, 4 CPU-minutes) showed the cause. The sources start at about 45 µA, and that current through the filter's 11.7 kΩ lifts the lines before the main capacitors move, so the line common mode was already +157 mV at 20 ns while the dummy nodes' common mode read +46 mV and dnd sat 186 mV below vn. Once the pair steers away, the mirror gate (about 4 pF of source gates) is pulled up only by its own diode, whose current falls toward zero, so it rose from 0.51 to 0.80 V over the whole microsecond and the sources stayed on. A next attempt needs an active pull-up on the mirror gate and less gain above the filter's zero. The static offset moved by up to 2.9 ps at ss_hot and 1.2 ps at ff_cold. Removing the old sinks' line difference moved the lo trip toward zero, while the hi trip at ss_hot moved 1.4 ps further from zero. The committed CMFB was kept.
+   Since the switching loss takes charge from both lines, a CMFB with no sinks was tried. The NMOS pair had a 10 µA tail with its cms side 7.5 times wider than its vcm side and both in weak inversion, so the vcm side took a small share of the tail at balance and most of it 0.1 V below. That side's 4.5/8 µm PMOS diode was mirrored 8.9 times into a 2 × 20/8 µm PMOS source on each line, with a small PMOS on en pulling the mirror gate to vdd in standby. The long sources kept the idle lines within 0.08 µA of each other over the trip window, and the correction reached three times the loss at ss_hot. The common mode held within 7.3 mV over 5 µs at ss_hot, but it settled 20 mV high at ff_cold, neither step recovered within 1 µs, and the -100 mV step overshot to +107 mV at ss_hot and +347 mV at ff_cold. A rerun of the -100 mV step at ff_cold with the internal nodes saved (cmfb3_diag_ff_cold, 4 CPU-minutes) points to two causes. The sources start at about 45 µA, and that current through the filter's 11.7 kΩ lifts the lines before the main capacitors move, so the line common mode was already +157 mV at 20 ns while the dummy nodes' common mode read +46 mV and dnd sat 186 mV below vn. Once the pair steers away, the mirror gate (about 4 pF of source gates) is pulled up only by its own diode, whose current falls toward zero, so it rose from 0.51 to 0.80 V over the whole microsecond and the sources stayed partly on. A next attempt needs an active pull-up on the mirror gate and less gain above the filter's zero. The static offset moved by up to 2.9 ps at ss_hot and 1.2 ps at ff_cold. Removing the old sinks' line difference moved the lo trip toward zero, while the hi trip at ss_hot moved 1.4 ps further from zero. The committed CMFB was kept.
 
    .. list-table:: Committed CMFB against the PMOS-source CMFB (schematic)
       :header-rows: 1
