@@ -1231,7 +1231,7 @@ Logic bench
    * - reset in the bias wait, oscillator start, search, release, acquisition, lock, standby and halt
      - reset values in each, then a clean calibration and lock
 
-Every wake case must take exactly the band steps given and relock within 2 µs of the wake request, and those with a moved lock point must see hi or lo after the release. The bench gave failures = 0 and misses = 2 in 33 cases with the 60-cycle pump lead (signoff sim of the bench logic, RTL, run int14-logic). The copies below were run with a 2-cycle lead, before the lead went back to 60 cycles, and gave these failures:
+Every wake case must take exactly the band steps given and relock within 2 µs of the wake request, and those with a moved lock point must see hi or lo after the release. The bench gave failures = 0 and misses = 2 in 33 cases with the 60-cycle pump lead (signoff sim of the bench logic, RTL, run int14-logic). With the 16-cycle lead and the bench's lo trip at -0.65 V it gave failures = 0 and misses = 3 (run fix-logic2). The third miss is standby_wake_late_release, whose lock point now lies about 40 mV inside lo, so its +560 ps release holds lo long enough for an unneeded band step, as standby_wake_late_near_hi does near hi. The copies below were run with a 2-cycle lead, before the lead went back to 60 cycles, and gave these failures:
 
 .. list-table:: Logic bench on broken copies of the logic
    :header-rows: 1
