@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+import bench_tcl
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # Stubs for the runs that coded_runs orders: every curve, trip run and model call is logged, a
@@ -34,12 +36,7 @@ proc pump::edge_run {name code vd aims start} {
 
 
 def tcl(folder, script):
-    path = folder / "case.tcl"
-    path.write_text(f"set ::env(SIGNOFF_DIR) {{{folder}}}\n"
-                    f"source {ROOT}/bench/sim.tcl\nsource {ROOT}/bench/pump.tcl\n{script}\n")
-    result = subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout.splitlines()
+    return bench_tcl.run(folder, "pump", script).splitlines()
 
 
 def coded_runs(folder, picked):

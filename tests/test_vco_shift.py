@@ -1,8 +1,9 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import bench_tcl
 
 ROOT = Path(__file__).resolve().parents[1]
 HOLD = 18e-9
@@ -39,12 +40,7 @@ def write_runs(folder, kvco_diff, kvco_cm, kvco_diff_trimmed):
 
 
 def tcl(folder, script):
-    path = folder / "case.tcl"
-    path.write_text(f"set ::env(SIGNOFF_DIR) {{{folder}}}\n"
-                    f"source {ROOT}/bench/sim.tcl\nsource {ROOT}/bench/vco.tcl\n{script}\n")
-    result = subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    return bench_tcl.run(folder, "vco", script)
 
 
 def readings(folder):
