@@ -1,11 +1,9 @@
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 import bench_tcl
 
-ROOT = Path(__file__).resolve().parents[1]
 HOLD = 18e-9
 VCM = 0.564
 STEP = 1 / (8.5e9 * 50)
