@@ -325,7 +325,14 @@ proc model::window_run {name} {
     append body ".ends window_driver\n"
     append body "vclocks clocks 0 pulse(0 $vdd 1n 100p 100p [expr {$clock / 2 - 100e-12}] $clock)\n"
     append body "xclock clocks clk vdd vss window_driver\n"
-    append body "vvd vd 0 pwl(0 -0.41 0.1u -0.41 0.11u -0.85 0.36u -0.55 0.37u -0.27 0.62u 0.03 0.87u -0.27 0.88u -0.55 1.13u -0.85)\n"
+    # each ramp runs 0.15 V either side of its trip, whose taps follow vdd
+    set spans {}
+    foreach trip [sim::trips] {
+        set centre [expr {$trip * $vdd / 1.2}]
+        lappend spans [format %.4f [expr {$centre - 0.15}]] [format %.4f [expr {$centre + 0.15}]]
+    }
+    lassign $spans lo_low lo_high hi_low hi_high
+    append body "vvd vd 0 pwl(0 -0.41 0.1u -0.41 0.11u $lo_low 0.36u $lo_high 0.37u $hi_low 0.62u $hi_high 0.87u $hi_low 0.88u $lo_high 1.13u $lo_low)\n"
     append body "bvp sp 0 v=$vcm+v(vd)/2\nbvn sn 0 v=$vcm-v(vd)/2\n"
     append body "rsp sp vp 1k\nrsn sn vn 1k\ncline_vp vp vss 2p\ncline_vn vn vss 2p\n"
     append body "[instance xwindow window [dict create vp vp vn vn clk clk hi hi lo lo ibias ib_win vdd vdd vss vss]]\n"
@@ -343,7 +350,8 @@ proc model::window_run {name} {
     foreach vector {hi_on hi_off lo_on lo_off} {
         set vd($vector) [sim::value $values vd_$vector $name]
     }
-    set trips [python trips --lo-on=$vd(lo_on) --lo-off=$vd(lo_off) --hi-on=$vd(hi_on) --hi-off=$vd(hi_off)]
+    set trips [python trips --lo-on=$vd(lo_on) --lo-off=$vd(lo_off) --hi-on=$vd(hi_on) --hi-off=$vd(hi_off) \
+        --lo-span=$lo_low,$lo_high --hi-span=$hi_low,$hi_high]
     set low [sim::value $trips trip_lo_v trips]
     set high [sim::value $trips trip_hi_v trips]
     puts [format "window trips lo %+.3f V (asserts at %+.3f, clears at %+.3f) and hi %+.3f V (asserts at %+.3f, clears at %+.3f) (run %s, schematic)" \

@@ -1097,8 +1097,18 @@ def _floats(text):
         raise ModelError(f"{text!r} is not a list of numbers") from None
 
 
+def _span(text):
+    try:
+        low, high = (float(value) for value in text.split(","))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"{text} is not two numbers low,high") from error
+    if not low < high:
+        raise argparse.ArgumentTypeError(f"{text} does not rise")
+    return low, high
+
+
 def command_trips(args):
-    low, high = window_trips(args.lo_on, args.lo_off, args.hi_on, args.hi_off)
+    low, high = window_trips(args.lo_on, args.lo_off, args.hi_on, args.hi_off, args.lo_span, args.hi_span)
     print(f"trip_lo_v = {low:.5f}")
     print(f"trip_hi_v = {high:.5f}")
 
@@ -1252,6 +1262,8 @@ def main(argv=None):
     trips = commands.add_parser("trips", help="window trips from the window run's switching points")
     for name in ("--lo-on", "--lo-off", "--hi-on", "--hi-off"):
         trips.add_argument(name, type=float, required=True)
+    for name, default in (("--lo-span", "-0.85,-0.55"), ("--hi-span", "-0.27,0.03")):
+        trips.add_argument(name, type=_span, default=_span(default), help="the ramp's ends in Vd, low,high")
     trips.set_defaults(run=command_trips)
 
     bench = commands.add_parser("bench", help="every model figure from the model bench's parameters")

@@ -677,3 +677,20 @@ def test_vd_stops_at_the_top_of_the_lines_range():
 def test_vd_stops_at_the_bottom_of_the_lines_range():
     assert extreme_vd(400e-6, -1.5e-9) < -0.45 - 0.05
     assert extreme_vd(model.PumpGain({27.0: 400e-6}, vd_range=(-0.45, -0.35)), -1.5e-9) > -0.45 - 0.02
+
+
+def test_trips_command_takes_the_ramps_ends(capsys):
+    # a lo clear at -0.50 V lies inside a ramp about -0.62 V but outside the default one
+    args = ["trips", "--lo-on", "-0.64", "--lo-off", "-0.50", "--hi-on", "-0.10", "--hi-off", "-0.12"]
+    with pytest.raises(SystemExit, match="lo clears"):
+        model.main(args)
+    model.main(args + ["--lo-span=-0.77,-0.47", "--hi-span=-0.26,0.04"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["trip_lo_v"]) == pytest.approx(-0.57)
+    assert float(printed["trip_hi_v"]) == pytest.approx(-0.11)
+
+
+def test_trips_command_refuses_a_falling_span():
+    with pytest.raises(SystemExit):
+        model.main(["trips", "--lo-on", "-0.64", "--lo-off", "-0.60", "--hi-on", "-0.10", "--hi-off", "-0.12",
+                    "--lo-span=-0.47,-0.77"])
