@@ -759,6 +759,9 @@ Window trips followed the common mode
 
    bench/window.sp now gives spreads of 0, 0, 2 and 2 mV (lo) and 2, 2, 4 and 7 mV (hi) over the same corners (runs n7_CORNER, schematic). The bench reads each trip at clk samples 4 mV of Vd apart, so spreads under about 2 mV read as 0. The trips at vcm stay within 3 mV of those before, and every input device keeps at least 163 mV of saturation margin where the latch starts to resolve, against -101 to +50 mV before. The two ramp directions differ by 10 to 23 mV (lo) and 7 to 18 mV (hi), against 18 to 39 mV and 9 to 18 mV, and the kickback into vn fell from about 2 fC to under 0.15 fC an edge. The followers' sinks add about 3 µA to the window's supply (31.9 against 29.0 µA at tt, divider included).
 
+Window run's ramp left behind by the moved lo taps
+   The first CI run with the lo taps at 0.65 V (clean clone of e6bfd2c) stopped in the pump bench's mismatch sample 1 at ss_hot, because lo cleared at Vd -0.331 V, above the end of the window run's rising ramp at -0.55 V. The ramps were typed in about the old trips (-0.85 to -0.55 V and -0.27 to +0.03 V). They now run 0.15 V either side of each trip at the corner's supply, and the trips command of model/loop_model.py takes the ramps' ends. A hand run of that sample's window run then gave lo -0.561 V (asserts at -0.586, clears at -0.536) and hi -0.111 V, against lo -0.619 V without mismatch and -0.609 to -0.624 V in the other four samples. The comparators that hold their trips over the common mode therefore carry a larger mismatch offset than the earlier ones, whose lo trip read -0.657 to -0.691 V in the same five samples (open).
+
 Pump switches miswired
    Two PMOS of the pump's steering gates had source and drain swapped, so the sink never reached the output. The gating logic was later removed and the switches are driven straight from the PFD.
 
