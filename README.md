@@ -19,9 +19,9 @@ Its LC oscillator is tuned coarsely by a 7-bit cap_cmim bank and finely by a lin
 |---|---|---|
 | refbuf | circuits/refbuf.spice | AC-coupled reference buffer, clk = ref/2, release flop on the rising edge of ref |
 | pfd | circuits/pfd.spice | tri-state PFD with identical two-inverter input buffers, TSPC flops and a delayed reset, cleared by rstb |
-| pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset, high-impedance off state and a 3-bit current code (160 µA·1.12^code) |
+| pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset, high-impedance off state, a 3-bit current code (160 µA·1.12^code) and a start in three rc-timed phases after en |
 | filter | circuits/filter.spice | 11.7 kΩ, 30 pF and 1.9 pF on each control line (half the plan's impedance, for the PFD's charge gain) |
-| window | circuits/window.spice | clocked comparators on two NMOS pairs a side against the tracking window, Vd = -0.70 and -0.12 V, trips held over vcm ± 100 mV |
+| window | circuits/window.spice | clocked comparators on degenerated NMOS pairs with resistor loads and NMOS followers to the latch, taps at Vd = -0.65 and -0.12 V at 1.2 V, trips held within 8 mV over vcm ± 100 mV |
 | vco_core | circuits/vco_core.spice | AC-coupled NMOS/PMOS cross-coupled current-reuse core |
 | tank_array | circuits/tank_array.spice | 7-bit bank and the four varactor segments |
 | dac6 | circuits/dac6.spice | 6-bit R-2R trim DAC, four instances |
