@@ -56,14 +56,14 @@ Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on 
 | Phase margin, worst over the same cases | 61.1° | 59.6° | 59.1° | at least 50° | model bench, model |
 | Integrated jitter, 10 kHz to 30 MHz (estimate) | 180 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
 | Lock losses over the -40 to 125 °C ramp | 0 | 0 | 0 | 0 | model bench, model |
-| Relock from standby after 20 °C, inside -40 to 125 °C | 1809 ns | 1654 ns | 1898 ns | at most 2000 ns | model bench, model |
+| Relock from standby after 20 °C, inside -40 to 125 °C | 1617 ns | 1699 ns | 1670 ns | at most 2000 ns | model bench, model |
 | Pump code chosen | 0 | 0 | 0 |  | loop bench |
 | Static phase offset at that code | 3.3 ps | 5.8 ps | 0.6 ps |  | loop bench, pump run at -20, 0 and +20 ps |
-| Reference spur | | -76.7 dBc | | at most -42 dBc | pump bench, lock run, KVCO 44.1 MHz/V of the schematic tank |
-| Reference spur over five mismatch samples | | -70.2 dBc (-78.1 to -70.2) | | at most -42 dBc | pump bench, mismatch of every device |
-| Static offset at the lo trip, centre and hi trip, through refbuf | | +4.2, +3.8, +4.3 ps | |  | pump bench, charge runs with the lines held |
-| Charge over nominal at -20 / +20, -100 / +100, -500 / +500 ps | | 5.37 / 3.33, 7.04 / 1.73, 4.24 / 0.93 | | within 10 % of each other and 1.3 (plan) | pump bench, charge runs |
-| Common mode in lock, mean and range | | -99 mV (-120 to -51) | | within ±15 mV (plan) | pump bench, lock run |
+| Reference spur | | -78.2 dBc | | at most -42 dBc | pump bench, lock run, KVCO 44.1 MHz/V of the schematic tank |
+| Reference spur over five mismatch samples | | -74.0 dBc (-81.4 to -74.0) | | at most -42 dBc | pump bench, mismatch of every device |
+| Static offset at the lo trip, centre and hi trip, through refbuf | | -2.7, -3.6, -9.2 ps (samples -12.2 to +5.1, -11.1 to +4.9, -16.5 to -0.5) | | at most 7 ps (plan) | pump bench, charge runs with the lines held |
+| Charge over nominal at -20 / +20, -100 / +100, -500 / +500 ps | | 2.28 / 2.58, 1.90 / 1.76, 1.21 / 1.07 | | within 10 % of each other and 1.3 (plan) | pump bench, charge runs |
+| Common mode in lock, mean and range | | -100 mV (-120 to -53) | | within ±15 mV (plan) | pump bench, lock run |
 | Standby leakage into vp and vn, PFD in reset | | -6.8, -12.8 nA | |  | pump bench, dc run |
 | Largest phase error, last ten reference cycles | 3.243 ps | 2.153 ps | 4.605 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
 | Fewest tank cycles in a reference period | 30 | 30 | 30 | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
@@ -75,43 +75,43 @@ Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on 
 | Power, locked, with the converter load | 21.38 mW | 17.65 mW | 25.16 mW | at most 36 mW at tt | loop bench, run count |
 | Model against transistors on the phase step | 2.3 % | 11.1 % | 9.5 % | at most 20 % | loop bench, settle run against the model |
 | Logic bench failures, listed misses, reset unknowns | 0, 2, 0 | | | 0, 0 failures and unknowns | logic bench (RTL with the loop as a model), Icarus reset test |
-| Whole CI wall time | 42 min (2510 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 6e911d6 |
+| Whole CI wall time | 54 min (3222 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 519cb8f |
 
-ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores and the vco runs at niceness 10 (the logic bench's CPU is Verilator, its own bench and Icarus). The bench runs took 208 CPU-minutes (loop 61.6, vco 61.0, pump 47.4, model 38.0) and the two faults 30 more, about 238 in all, against the 240 aimed at.
+ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores and the vco runs at niceness 10 (the logic bench's CPU is Verilator, its own bench and Icarus). The bench runs took 284 CPU-minutes (loop 106.6, vco 88.9, model 45.0, pump 43.8) and the two faults 34 more, about 318 in all, over the plan's 280 and the 240 aimed at. The same oscillator runs took about 1.4 times their CPU of earlier CI runs, so part of the rise is this machine's load at the time.
 
 | Bench run | CPU and wall |
 |---|---|
-| logic/tt | verilator 10.8 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.5 s, wall 18 s |
-| loop/ff_cold | ngspice 1235.1 s, wall 909 s |
-| loop/ss_hot | ngspice 1150.3 s, wall 813 s |
-| loop/tt | ngspice 1312.5 s, wall 1175 s |
-| model/ff_cold | ngspice 775.2 s, wall 1098 s |
-| model/ss_hot | ngspice 707.0 s, wall 1024 s |
-| model/tt | ngspice 797.3 s, wall 1125 s |
-| pump/ss_hot | ngspice 406.3 s, wall 627 s |
-| pump/ss_hot_sample_1 | ngspice 433.4 s, wall 677 s |
-| pump/ss_hot_sample_2 | ngspice 495.2 s, wall 762 s |
-| pump/ss_hot_sample_3 | ngspice 414.7 s, wall 642 s |
-| pump/ss_hot_sample_4 | ngspice 473.8 s, wall 755 s |
-| pump/ss_hot_sample_5 | ngspice 619.3 s, wall 913 s |
-| vco/ff_cold | ngspice 463.0 s, wall 1777 s |
-| vco/ff_cold_temp_-40 | ngspice 194.8 s, wall 1495 s |
-| vco/ff_cold_temp_125 | ngspice 193.7 s, wall 1485 s |
-| vco/ss_hot | ngspice 413.9 s, wall 1731 s |
-| vco/ss_hot_temp_-40 | ngspice 189.9 s, wall 1475 s |
-| vco/ss_hot_temp_125 | ngspice 189.0 s, wall 1485 s |
-| vco/tt | ngspice 406.3 s, wall 1718 s |
-| vco/tt_sample_1 | ngspice 261.6 s, wall 1570 s |
-| vco/tt_sample_2 | ngspice 249.5 s, wall 1560 s |
-| vco/tt_sample_3 | ngspice 248.9 s, wall 1560 s |
-| vco/tt_sample_4 | ngspice 240.7 s, wall 1547 s |
-| vco/tt_sample_5 | ngspice 252.5 s, wall 1566 s |
-| vco/tt_temp_-40 | ngspice 177.9 s, wall 1458 s |
-| vco/tt_temp_125 | ngspice 179.1 s, wall 1453 s |
-| fault filter_c2_slip, model/tt | ngspice 630.8 s, wall 655 s |
-| fault filter_c2_slip, model/ss_hot | ngspice 542.5 s, wall 565 s |
-| fault filter_c2_slip, model/ff_cold | ngspice 602.2 s, wall 626 s |
-| fault tracker_wrong_way, logic/tt | verilator 8.7 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.6 s, wall 9 s |
+| logic/tt | verilator 11.0 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.5 s, wall 18 s |
+| loop/ff_cold | ngspice 2326.0 s, wall 1541 s |
+| loop/ss_hot | ngspice 2136.7 s, wall 1424 s |
+| loop/tt | ngspice 1930.4 s, wall 1501 s |
+| model/ff_cold | ngspice 921.0 s, wall 1230 s |
+| model/ss_hot | ngspice 832.7 s, wall 1137 s |
+| model/tt | ngspice 944.0 s, wall 1256 s |
+| pump/ss_hot | ngspice 442.9 s, wall 685 s |
+| pump/ss_hot_sample_1 | ngspice 445.3 s, wall 690 s |
+| pump/ss_hot_sample_2 | ngspice 435.3 s, wall 670 s |
+| pump/ss_hot_sample_3 | ngspice 422.7 s, wall 631 s |
+| pump/ss_hot_sample_4 | ngspice 444.4 s, wall 685 s |
+| pump/ss_hot_sample_5 | ngspice 438.2 s, wall 665 s |
+| vco/ff_cold | ngspice 639.0 s, wall 2379 s |
+| vco/ff_cold_temp_-40 | ngspice 288.6 s, wall 1970 s |
+| vco/ff_cold_temp_125 | ngspice 287.7 s, wall 1972 s |
+| vco/ss_hot | ngspice 588.1 s, wall 2322 s |
+| vco/ss_hot_temp_-40 | ngspice 264.9 s, wall 1921 s |
+| vco/ss_hot_temp_125 | ngspice 273.6 s, wall 1933 s |
+| vco/tt | ngspice 574.4 s, wall 2302 s |
+| vco/tt_sample_1 | ngspice 392.4 s, wall 2113 s |
+| vco/tt_sample_2 | ngspice 383.5 s, wall 2110 s |
+| vco/tt_sample_3 | ngspice 380.9 s, wall 2109 s |
+| vco/tt_sample_4 | ngspice 360.6 s, wall 2084 s |
+| vco/tt_sample_5 | ngspice 390.3 s, wall 2113 s |
+| vco/tt_temp_-40 | ngspice 255.8 s, wall 1904 s |
+| vco/tt_temp_125 | ngspice 256.5 s, wall 1919 s |
+| fault filter_c2_slip, model/ff_cold | ngspice 701.8 s, wall 727 s |
+| fault filter_c2_slip, model/ss_hot | ngspice 621.6 s, wall 647 s |
+| fault filter_c2_slip, model/tt | ngspice 729.2 s, wall 756 s |
+| fault tracker_wrong_way, logic/tt | verilator 9.5 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.5 s, wall 10 s |
 
 Both faults were caught in that run: tracker_wrong_way by logic_bench (24 failures), and filter_c2_slip by phase_margin (35.5 to 40.5° at the three corners, model on the block runs of the patched copy).
 
@@ -119,7 +119,7 @@ Every run takes its band table and trim from cheap analyses at its corner. The b
 
 The loop bench reads the lock point of the N = 30 band from one ramp at 50 steps a tank cycle, as read for the count run, which runs at that step, and corrected for the trapezoidal slow-down for the settle run's fitted oscillator. The whole transistor deck costs about 3.7 s of CPU a simulated nanosecond, so a 1 µs run would take over an hour a corner, and the bench uses the two-run form that the specification allows beyond 30 minutes a corner. The settle run has the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, presets vp, vn and the C1 nodes at the lock point, starts 30 ps off and runs the length the model gives (0.90 to 1.01 µs). The count run is the whole transistor deck, in which the logic (through d_cosim) writes the band, trim and pump codes, raises div_en, ref_en and out_en, requests the release and opens the preset. tank_en and pump_en are still held high by the logic's wrapper from the start of the deck. Mid-way through the first reference cycle after the release the deck stops and the off-chip reference takes a phase step, so that the first counted error lies 45 ps beyond the static offset of the pump run at that corner. The run then counts tank cycles in each of ten reference periods, between reference edges with each window starting mid-way between tank edges, judges the correction sign from each cycle's pump charge on the filter, and reads back every code and enable. The pump code is chosen from the gain over the trip window and the charge gain measured at the corner.
 
-The pump bench measures the tank's KVCO at the lock band in its own run (trim, .ac band table, window trips and one KVCO ramp), then drives the PFD through refbuf and a copy of the counter's output stage with both lines held. It reads the charge a reference cycle against phase error over ±1 ns, the static offset at both trips and their mean, the lines' range from a DC run and the standby leakage with the PFD in reset. Its lock run holds refbuf, PFD, pump, filter and bias on transistors in lock around a phase integrator at the measured KVCO, divided by 30 through the counter's stage and started at the static offset, so the pump sets its own phase. The reference spur is the larger sideband of exp(jφ) at ±fref, with φ integrated from the control ripple over the last eight reference periods (model/spur.py). The KVCO is the schematic tank's. The model bench runs the same charge-curve and line-range runs at its corner, and the model takes the curve and clamps Vd at the lines' range in its time-domain runs.
+The pump bench measures the tank's KVCO at the lock band in its own run (trim, .ac band table, window trips and one KVCO ramp), then drives the PFD through refbuf and a copy of the counter's output stage with both lines held. Each charge run holds the PFD in reset through its operating point and releases it half a period after the first reference edge, because a flop that settles with up or dn asserted drives a pump servo to its rail. It reads the charge a reference cycle against phase error over ±1 ns, the static offset at both trips and their mean, the lines' range from a DC run and the standby leakage with the PFD in reset. Its lock run holds refbuf, PFD, pump, filter and bias on transistors in lock around a phase integrator at the measured KVCO, divided by 30 through the counter's stage and started at the static offset, so the pump sets its own phase. The reference spur is the larger sideband of exp(jφ) at ±fref, with φ integrated from the control ripple over the last eight reference periods (model/spur.py). The KVCO is the schematic tank's. The model bench runs the same charge-curve and line-range runs at its corner, and the model takes the curve and clamps Vd at the lines' range in its time-domain runs.
 
 ## Use
 
