@@ -48,7 +48,6 @@ xst27 sx2 sa2 vss vss sg13_lv_nmos w=1u l=0.13u
 xst28 sd sdb vdd vdd sg13_lv_pmos w=0.5u l=2u ; slow edges on the tail switch
 xst29 sd sdb vss vss sg13_lv_nmos w=0.5u l=4u
 
-
 * bias input and gated nmos bias line
 xnb0 ibias ibias vss vss sg13_lv_nmos w=1u l=2u m=8 ; 20u diode, long units against channel-length modulation
 xnb1 ibias en nbg vss sg13_lv_nmos w=1u l=0.13u ; passes the diode voltage, no dc current
@@ -148,7 +147,7 @@ xst99 cgn shb gn vdd sg13_lv_pmos w=8u l=0.13u
 
 * start switches
 * While st is high each servoed device is a diode through its dummy switch onto the
-* fixed device, then sd copies the lines onto the dummy nodes.
+* fixed device. sd, which follows, triples the vn servo's tail (xst50, xst51).
 xst40 gpn st dnd vss sg13_lv_nmos w=4u l=0.13u
 xst41 gpn stb dnd vdd sg13_lv_pmos w=8u l=0.13u
 xst42 gnp st dp vss sg13_lv_nmos w=4u l=0.13u
