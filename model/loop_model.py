@@ -17,7 +17,7 @@ import vco_fit  # noqa: E402
 
 REFERENCE_HZ = 245.76e6
 CLOCK_HZ = REFERENCE_HZ / 2
-TRIPS = (-0.65, -0.12)
+TRIPS = vco_fit.TRIPS
 
 CODE_CURRENT_A = 160e-6
 CODE_RATIO = 1.12
