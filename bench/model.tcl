@@ -10,6 +10,9 @@ namespace eval model {
     variable release_spacing 50
     variable release_hold 5e-9
     variable ends {-40 125}
+    variable balance_span {-0.4 0.1}
+    variable balance_steps 5
+    variable balance_errors {-15e-12 15e-12}
 }
 
 proc model::python {args} {
@@ -56,8 +59,8 @@ proc model::bias {used} {
 }
 
 # ramp of Vd at one band; returns the data file and the gains over the trip window
-proc model::ramp {name trim band temp target trips} {
-    set data [vco::ramp $name $trim $band -0.8 0.0 $temp]
+proc model::ramp {name trim band temp target trips {cm 0}} {
+    set data [vco::ramp $name $trim $band -0.8 0.0 $temp $cm]
     list $data [gains $data $target $trips]
 }
 
@@ -83,22 +86,28 @@ proc model::band_step {table freq} {
     expr {2e6 / abs($high - $low)}
 }
 
-# lock band for a target: the ramp whose lock point sits inside the trip window
-proc model::lock_band {n trim temp step trips} {
+# Lock band for a target: the ramp whose lock point sits inside the trip window. With nearest set,
+# a target that no band holds inside the window, as where KVCO,diff has fallen below a band step over
+# the window's span, takes the band whose lock point lies nearest it, so the loop is still judged.
+proc model::lock_band {n trim temp step trips {cm 0} {nearest 0}} {
     variable fref
     variable tries
     set target [expr {$n * $fref}]
     set band [vco::band_guess $target $trim]
     lassign $trips low high
-    for {set try 0} {$try < $tries} {incr try} {
+    set tried [dict create]
+    for {set try 0} {$try < $tries && ![dict exists $tried $band]} {incr try} {
         set name ramp_n${n}_b$band
-        lassign [ramp $name $trim $band $temp $target $trips] data values
+        lassign [ramp $name $trim $band $temp $target $trips $cm] data values
         if {[sim::value $values lock_side $name] == 0} {
             set vd [sim::value $values vd_lock $name]
             if {$vd >= $low && $vd <= $high} {
                 puts [format "N = %d locks in band %d at Vd %+.3f V (run %s, schematic)" $n $band $vd $name]
                 return [list $band $data $values]
             }
+            dict set tried $band [list [expr {max($low - $vd, $vd - $high)}] $data $values]
+        } else {
+            dict set tried $band {}
         }
         # the frequency falls as the code rises
         set moved [expr {int(round(([sim::value $values f_centre $name] - $target) / $step))}]
@@ -108,7 +117,19 @@ proc model::lock_band {n trim temp step trips} {
         set band [expr {$band + $moved}]
         puts "N = $n: lock point of run $name outside the trip window, band moved to $band"
     }
-    error "no band within $tries tries locks N = $n inside the trip window"
+    set best ""
+    dict for {code found} $tried {
+        if {$found ne "" && ($best eq "" || [lindex $found 0] < [lindex [dict get $tried $best] 0])} {
+            set best $code
+        }
+    }
+    if {!$nearest || $best eq ""} {
+        error "no band within $tries tries locks N = $n inside the trip window"
+    }
+    lassign [dict get $tried $best] distance data values
+    puts [format "N = %d: no band locks inside the trip window; band %d, whose lock point %+.3f V lies %.3f V outside it, is taken (schematic)" \
+        $n $best [dict get $values vd_lock] $distance]
+    list $best $data $values
 }
 
 # pump current code as logic levels, or none where the pump has no code
@@ -121,13 +142,14 @@ proc model::code_nets {code} {
 }
 
 # charge per unit of phase error, reset pulse, standby leakage and preset levels; with gain_only
-# set, the charge per unit of phase error alone, from the two outer offsets
-proc model::pump_run {name code vd {temp ""} {gain_only 0}} {
+# set, the charge per unit of phase error alone, from the two outer offsets; cm moves the lines'
+# common mode from vcm
+proc model::pump_run {name code vd {temp ""} {gain_only 0} {cm 0}} {
     variable fref
     variable offsets
     set vdd $::env(SIGNOFF_VDD)
     set period [expr {1.0 / $fref}]
-    set vcm [sim::vcm $vdd]
+    set vcm [expr {[sim::vcm $vdd] + $cm}]
     set vp [expr {$vcm + $vd / 2.0}]
     set vn [expr {$vcm - $vd / 2.0}]
 
@@ -359,6 +381,57 @@ proc model::window_run {name} {
     list $low $high
 }
 
+# net common-mode current into the lines held at vd with their common mode cm from vcm, at the
+# static offset between the run's errors or, where the pump no longer acts, at their mean
+proc model::balance_current {code vd start cm} {
+    variable fref
+    variable balance_errors
+    set name cm_[expr {$cm < 0 ? "m" : "p"}][format %03d [expr {int(round(abs($cm) * 1e3))}]]
+    set run [pump::charge_run $name $code $vd $balance_errors $start "" $cm]
+    set values [python balance --errors=[join [dict get $run errors] ,] --charges-p=[join [dict get $run charges_p] ,] \
+        --charges-n=[join [dict get $run charges_n] ,] --period [expr {1.0 / $fref}] --nominal [pump::nominal $code]]
+    set current [sim::value $values common_mode_a $name]
+    if {[dict exists $values static_offset_ps]} {
+        set where [format "at the static offset %+.1f ps" [dict get $values static_offset_ps]]
+    } else {
+        set where "at the mean of its errors, since the lines no longer follow the error there"
+    }
+    puts [format "common mode %+4.0f mV from vcm: %+.2f uA a line %s (run %s, schematic)" \
+        [expr {$cm * 1e3}] [expr {$current * 1e6}] $where $name]
+    return $current
+}
+
+# Common mode where the lines settle in lock, as an offset from vcm: the level where the net current
+# of pump and CMFB into the lines is zero. The current is read at vcm and at the end of the span on
+# the side that it points to, the bracket is halved balance_steps times, and the zero is interpolated.
+proc model::balance {code vd start} {
+    variable balance_span
+    variable balance_steps
+    set inner 0.0
+    set inner_current [balance_current $code $vd $start $inner]
+    set outer [lindex $balance_span [expr {$inner_current < 0 ? 0 : 1}]]
+    set outer_current [balance_current $code $vd $start $outer]
+    set levels [list $inner $outer]
+    set currents [list $inner_current $outer_current]
+    if {($inner_current < 0) == ($outer_current < 0)} {
+        error [format "the lines' net common-mode current keeps its sign from vcm to vcm %+.2f V (%+.2f and %+.2f uA), so they settle nowhere in that span" \
+            $outer [expr {$inner_current * 1e6}] [expr {$outer_current * 1e6}]]
+    }
+    for {set step 0} {$step < $balance_steps} {incr step} {
+        set middle [expr {round(($inner + $outer) / 2 * 1e4) / 1e4}]
+        set current [balance_current $code $vd $start $middle]
+        lappend levels $middle
+        lappend currents $current
+        if {($current < 0) == ($inner_current < 0)} {
+            set inner $middle
+            set inner_current $current
+        } else {
+            set outer $middle
+        }
+    }
+    sim::value [python level --levels=[join $levels ,] --currents=[join $currents ,]] level_v balance
+}
+
 # the coarse pass's bank table as a file for the model, code and frequency a line
 proc model::band_table {table} {
     set path [file join $sim::dir band_table.txt]
@@ -414,11 +487,24 @@ proc model::main {} {
     set trips [window_run window]
     cpu "the window run" $mark
 
+    # The loop holds Vd, and only the CMFB holds the lines' common mode against the pump's switching
+    # loss, so every gain of the loop is read at the level where the lines settle in lock.
+    set mark $sim::cpu
+    set coded [has_port pump icp0]
+    set first [expr {$coded ? 0 : ""}]
+    set start [pump::precharge $::env(SIGNOFF_VDD)]
+    set centre [expr {([lindex $trips 0] + [lindex $trips 1]) / 2}]
+    set cm [balance $first $centre $start]
+    puts [format "the lines settle %+.1f mV from vcm in lock, at code %s and Vd %+.3f V (runs cm_*, schematic); the ramps and pump runs below hold them there" \
+        [expr {$cm * 1e3}] $first $centre]
+    sim::figure common_mode_mv [expr {$cm * 1e3}] %.2f
+    cpu "the common-mode runs" $mark
+
     set params [dict create temp $temp ramp_start [ramp_start] ramp_step [ramp_step] ramp_cycles $vco::period \
         band_table [band_table $table] trip_lo_v [lindex $trips 0] trip_hi_v [lindex $trips 1]]
     set mark $sim::cpu
     foreach n {30 31} {
-        lassign [lock_band $n $trim $temp $step $trips] band($n) data values($n)
+        lassign [lock_band $n $trim $temp $step $trips $cm 1] band($n) data values($n)
         dict set params ramp_${n}_[string map {- m} [expr {int($temp)}]] $data
         dict set params band_code_$n $band($n)
         puts [format "N = %d, band %d: KVCO,diff %.2f to %.2f MHz/V over the trip window (run ramp_n%d_b%d, schematic)" \
@@ -431,7 +517,7 @@ proc model::main {} {
             continue
         }
         set name ramp_n30_b$band(30)_[string map {- m} $other]
-        set data [vco::ramp $name $trim $band(30) -0.8 0.0 $other]
+        set data [vco::ramp $name $trim $band(30) -0.8 0.0 $other $cm]
         dict set params ramp_30_[string map {- m} $other] $data
         puts "N = 30, band $band(30) at $other C with the trim held: run $name (schematic)"
     }
@@ -443,11 +529,7 @@ proc model::main {} {
     # from pump_run's matched edge drivers, because the curve's gain (3.8 times nominal at ss_hot)
     # puts the bandwidth over 4 MHz with today's PFD and filter; the model prints both.
     set mark $sim::cpu
-    set coded [has_port pump icp0]
-    set start [pump::precharge $::env(SIGNOFF_VDD)]
-    set centre [expr {([lindex $trips 0] + [lindex $trips 1]) / 2}]
-    set first [expr {$coded ? 0 : ""}]
-    set curve [pump::curve charge_$first $first $centre $start]
+    set curve [pump::curve charge_$first $first $centre $start "" $cm]
     set figures [pump::charge_figures $curve [pump::nominal $first]]
     set ratio [sim::value $figures gain_small charge_$first]
     puts [format "small-signal charge gain %.3f times the nominal %.1f uA at code %s, static offset %+.2f ps at Vd %+.3f V (runs charge_%s_coarse and _fine, schematic)" \
@@ -465,7 +547,7 @@ proc model::main {} {
             puts "N = $n: the pump has no current code, so it runs at its own current"
         }
         if {![dict exists $measured $code($n)]} {
-            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock] "" 1]
+            dict set measured $code($n) [pump_run pump_$code($n) $code($n) [dict get $values($n) vd_lock] "" 1 $cm]
         }
         set pump($n) [dict get $measured $code($n)]
         puts [format "N = %d: charge gain %.1f uA on vp, %.1f uA on vn (run pump_%s, matched edge drivers, schematic)" $n \
@@ -473,7 +555,7 @@ proc model::main {} {
         dict set params icp_$n [dict get $pump($n) icp]
     }
     if {$code(30) ne $first} {
-        set curve [pump::curve charge_$code(30) $code(30) $centre $start]
+        set curve [pump::curve charge_$code(30) $code(30) $centre $start "" $cm]
     }
     set net {}
     foreach up [dict get $curve charges_p] down [dict get $curve charges_n] {
@@ -493,7 +575,7 @@ proc model::main {} {
         lappend fine [format %.6e $error]
     }
     dict set params charge_fine_s [join $fine ,]
-    puts "N = 30: charge a side against the error at the pfd pins, lines held at Vd [format %+.3f $centre] V (runs charge_$code(30)_coarse and _fine, schematic):"
+    puts "N = 30: charge a side against the error at the pfd pins, lines held at Vd [format %+.3f $centre] V and [format %+.1f [expr {$cm * 1e3}]] mV of common mode (runs charge_$code(30)_coarse and _fine, schematic):"
     foreach error $errors charge $sorted {
         puts [format "  %+8.2f ps: %+8.2f fC" [expr {$error * 1e12}] [expr {$charge * 1e15}]]
     }
@@ -520,7 +602,7 @@ proc model::main {} {
             continue
         }
         set name pump_$code(30)_[string map {- m} $end]
-        set gain [dict get [pump_run $name $code(30) $vd $end 1] icp]
+        set gain [dict get [pump_run $name $code(30) $vd $end 1 $cm] icp]
         dict set params icp_30_at_[string map {- m} $end] $gain
         puts [format "N = 30: charge gain %.1f uA at %s C (run %s, schematic)" [expr {$gain * 1e6}] $end $name]
     }

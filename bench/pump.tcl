@@ -107,14 +107,14 @@ proc pump::filter {} {
 # output stage from a source that steps through the errors, each held hold_periods, with the
 # charge read over the last read_periods. The source's edges allow for both stages' delays from
 # the run precharge. The lines are held because the charge of a 1 ns error would move a free
-# line by about 80 mV a period on C2.
-proc pump::charge_run {name code vd errors start {temp ""}} {
+# line by about 80 mV a period on C2. cm moves the lines' common mode from vcm.
+proc pump::charge_run {name code vd errors start {temp ""} {cm 0}} {
     variable hold_periods
     variable read_periods
     variable warm_periods
     set vdd $::env(SIGNOFF_VDD)
     set period [period]
-    set vcm [sim::vcm $vdd]
+    set vcm [expr {[sim::vcm $vdd] + $cm}]
     set vp [expr {$vcm + $vd / 2.0}]
     set vn [expr {$vcm - $vd / 2.0}]
 
@@ -211,11 +211,11 @@ proc pump::charge_run {name code vd errors start {temp ""}} {
 }
 
 # charge curve at vd from a coarse run and a fine run about its static offset, as one run's dict
-proc pump::curve {name code vd start {temp ""}} {
+proc pump::curve {name code vd start {temp ""} {cm 0}} {
     variable curve_offsets
     variable fine_offsets
     variable fine_tries
-    set coarse [charge_run ${name}_coarse $code $vd $curve_offsets $start $temp]
+    set coarse [charge_run ${name}_coarse $code $vd $curve_offsets $start $temp $cm]
     set figures [charge_figures $coarse [nominal $code]]
     for {set try 0} {$try < $fine_tries} {incr try} {
         set offset [expr {[sim::value $figures static_offset_ps ${name}_coarse] * 1e-12}]
@@ -224,7 +224,7 @@ proc pump::curve {name code vd start {temp ""}} {
             lappend aims [expr {$offset + $aim}]
         }
         set label [expr {$try == 0 ? "${name}_fine" : "${name}_fine_$try"}]
-        set fine [charge_run $label $code $vd $aims $start $temp]
+        set fine [charge_run $label $code $vd $aims $start $temp $cm]
         set curve $coarse
         foreach key {aims errors charges_p charges_n} {
             dict set curve $key [concat [dict get $coarse $key] [dict get $fine $key]]

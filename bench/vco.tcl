@@ -440,13 +440,15 @@ proc vco::nominal_trim {} {
         dp2 [ideal_code n -0.2] dn2 [ideal_code p -0.2]
 }
 
-# slow Vd ramp at a fixed band and trim after the settling hold; returns the data file
-proc vco::ramp {name trim band from to temp} {
+# slow Vd ramp at a fixed band and trim after the settling hold, with the lines' common mode cm from
+# vcm; returns the data file
+proc vco::ramp {name trim band from to temp {cm 0}} {
     variable ramp_time
     set hold [lead]
     set stop [expr {$hold + $ramp_time}]
+    set level [expr {[vcm] + $cm}]
     set body [fixture]
-    append body [control [list 0 $from [vcm] $hold $from [vcm] $stop $to [vcm]]]
+    append body [control [list 0 $from $level $hold $from $level $stop $to $level]]
     append body [tank_instances $trim $band]
     transient $name $body $stop [step 8.5e9] $temp "v(vp)-v(vn)"
 }

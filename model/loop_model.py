@@ -32,6 +32,8 @@ SLOW_GAIN = 0.8
 SMALL_ERROR_S = 30e-12
 GAIN_ERRORS_S = (20e-12, 100e-12, 500e-12)
 SERVO_V = 10e-3
+BALANCE_GAIN = 0.25
+BALANCE_REACH_S = 50e-12
 
 SUBSTEPS = 16
 COUNT_WINDOW = 16
@@ -413,6 +415,55 @@ def zero_crossing(errors, net):
         raise ModelError(f"the net charge {net} does not cross zero once, rising, over the errors {errors}")
     k = changes[0]
     return float(errors[k] - net[k] * (errors[k + 1] - errors[k]) / (net[k + 1] - net[k]))
+
+
+def common_mode_current(errors, charges_p, charges_n, period, nominal):
+    """Static offset and the lines' mean current there, from charges a period into each held line.
+
+    Lines through the differential charge (qp - qn) / 2 and the common-mode charge (qp + qn) / 2
+    against the error give the offset, where the first is zero, and the second's current there.
+    Where the differential charge rises by less than BALANCE_GAIN of the nominal current, or its
+    zero lies over BALANCE_REACH_S outside the errors, as near and beyond the end of the lines'
+    range, there is no offset (None) and the current is read at the errors' mean.
+    """
+    errors = measure._vector("errors", errors)
+    up, down = measure._vector("charges on vp", charges_p), measure._vector("charges on vn", charges_n)
+    if not errors.size == up.size == down.size or errors.size < 2:
+        raise ModelError(f"{errors.size} errors, {up.size} and {down.size} charges: need the same count, two or more")
+    if np.ptp(errors) <= 0:
+        raise ModelError(f"the errors {errors} do not span an interval")
+    if not period > 0 or not nominal > 0:
+        raise ModelError(f"period {period} s and nominal current {nominal} A must be above zero")
+    slope, intercept = np.polyfit(errors, (up - down) / 2, 1)
+    if slope <= -BALANCE_GAIN * nominal:
+        raise ModelError(f"the differential charge falls by {-slope * 1e6:.1f} uA a second of error: the pump "
+                         "works the wrong way")
+    offset = float(-intercept / slope) if slope >= BALANCE_GAIN * nominal else None
+    if offset is not None and not errors.min() - BALANCE_REACH_S <= offset <= errors.max() + BALANCE_REACH_S:
+        offset = None
+    at = float(np.mean(errors)) if offset is None else offset
+    common = np.polyval(np.polyfit(errors, (up + down) / 2, 1), at)
+    return offset, float(common / period)
+
+
+def balance_level(levels, currents):
+    """Common-mode level where the net current into the lines falls through zero, once."""
+    levels = measure._vector("levels", levels)
+    currents = measure._vector("currents", currents)
+    if levels.size != currents.size or levels.size < 2:
+        raise ModelError(f"{levels.size} levels and {currents.size} currents: need the same count, two or more")
+    order = np.argsort(levels)
+    levels, currents = levels[order], currents[order]
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError(f"the levels {levels} repeat")
+    signs = np.sign(currents)
+    changes = np.flatnonzero(signs[:-1] * signs[1:] <= 0)
+    if changes.size != 1 or currents[changes[0]] < currents[changes[0] + 1]:
+        raise ModelError(f"the net current {currents} does not fall through zero once over the levels {levels}")
+    k = changes[0]
+    if currents[k] == currents[k + 1]:
+        return float(levels[k])
+    return float(levels[k] - currents[k] * (levels[k + 1] - levels[k]) / (currents[k + 1] - currents[k]))
 
 
 def _sweep(path):
@@ -1029,6 +1080,18 @@ def command_charge(args):
                 print(f"gain_{name}{error * 1e12:.0f} = {curve.side_gain(sign * error):.4f}")
 
 
+def command_balance(args):
+    offset, current = common_mode_current(_floats(args.errors), _floats(args.charges_p), _floats(args.charges_n),
+                                          args.period, args.nominal)
+    if offset is not None:
+        print(f"static_offset_ps = {offset * 1e12:.3f}")
+    print(f"common_mode_a = {current:.6e}")
+
+
+def command_level(args):
+    print(f"level_v = {balance_level(_floats(args.levels), _floats(args.currents)):.6f}")
+
+
 def command_lines(args):
     tables = [_sweep(path) for path in (args.reset_vp, args.reset_vn, args.up_vp, args.up_vn)]
     for name, value in line_range(*tables, args.vcm, args.drop).items():
@@ -1212,6 +1275,19 @@ def main(argv=None):
     charge.add_argument("--nominal", type=float, required=True)
     charge.add_argument("--fine")
     charge.set_defaults(run=command_charge)
+
+    balance = commands.add_parser("balance", help="static offset and common-mode current of charge runs at one level")
+    balance.add_argument("--errors", required=True)
+    balance.add_argument("--charges-p", required=True)
+    balance.add_argument("--charges-n", required=True)
+    balance.add_argument("--period", type=float, required=True)
+    balance.add_argument("--nominal", type=float, required=True)
+    balance.set_defaults(run=command_balance)
+
+    level = commands.add_parser("level", help="common-mode level where the net current into the lines is zero")
+    level.add_argument("--levels", required=True)
+    level.add_argument("--currents", required=True)
+    level.set_defaults(run=command_level)
 
     lines = commands.add_parser("lines", help="the lines' range from the pump's dc sweeps")
     for name in ("reset_vp", "reset_vn", "up_vp", "up_vn"):

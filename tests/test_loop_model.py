@@ -694,3 +694,104 @@ def test_trips_command_refuses_a_falling_span():
     with pytest.raises(SystemExit):
         model.main(["trips", "--lo-on", "-0.64", "--lo-off", "-0.60", "--hi-on", "-0.10", "--hi-off", "-0.12",
                     "--lo-span=-0.47,-0.77"])
+
+
+# common mode of the lines in lock
+
+def held_lines(offset, gain, common, errors=(-15e-12, 15e-12)):
+    """Charges a period into vp and vn of a pump with a static offset and a net common-mode current."""
+    errors = np.array(errors)
+    net = gain * NOMINAL * (errors - offset)
+    return errors, net + common * PERIOD, -net + common * PERIOD
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_common_mode_current_at_the_static_offset(order):
+    # the common-mode charge leans on the error, so reading it at zero error would be 0.5 uA off
+    errors, up, down = held_lines(offset=-6e-12, gain=2.5, common=-1.8e-6, errors=(-15e-12, 0.0, 15e-12))
+    lean = 0.5e-6 / 6e-12 * PERIOD * errors
+    offset, current = model.common_mode_current(errors[::order], (up + lean)[::order], (down + lean)[::order],
+                                                PERIOD, NOMINAL)
+    assert offset == pytest.approx(-6e-12, abs=1e-15)
+    assert current == pytest.approx(-1.8e-6 - 0.5e-6, rel=1e-6)
+
+
+def test_common_mode_current_takes_half_the_sum():
+    errors, up, down = held_lines(offset=0.0, gain=1.0, common=0.0)
+    _, current = model.common_mode_current(errors, up + 2e-15, down, PERIOD, NOMINAL)
+    assert current == pytest.approx(1e-15 / PERIOD, rel=1e-6)
+
+
+def test_common_mode_current_refuses_a_reversed_pump():
+    errors, up, down = held_lines(offset=0.0, gain=-2.5, common=-1e-6)
+    with pytest.raises(model.ModelError):
+        model.common_mode_current(errors, up, down, PERIOD, NOMINAL)
+
+
+@pytest.mark.parametrize("gain", [0.0, 0.1])
+def test_common_mode_current_of_a_pump_without_action_at_the_mean_error(gain):
+    # past the lines' range the differential charge stops following the error, so the current is
+    # read at the errors' mean, 5 ps here, where the lean adds 0.2 uA
+    errors, up, down = held_lines(offset=0.0, gain=gain, common=-1e-6, errors=(-5e-12, 15e-12))
+    lean = 0.2e-6 / 5e-12 * PERIOD * errors
+    offset, current = model.common_mode_current(errors, up + lean, down + lean, PERIOD, NOMINAL)
+    assert offset is None
+    assert current == pytest.approx(-1e-6 + 0.2e-6, rel=1e-6)
+
+
+def test_common_mode_current_of_an_offset_far_outside_the_errors_at_the_mean_error():
+    errors, up, down = held_lines(offset=200e-12, gain=2.5, common=-1e-6, errors=(-5e-12, 15e-12))
+    lean = 0.2e-6 / 5e-12 * PERIOD * errors
+    offset, current = model.common_mode_current(errors, up + lean, down + lean, PERIOD, NOMINAL)
+    assert offset is None
+    assert current == pytest.approx(-1e-6 + 0.2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "same_errors"])
+def test_common_mode_current_refuses_garbled_input(change):
+    errors, up, down = held_lines(offset=0.0, gain=2.5, common=-1e-6)
+    if change == "short":
+        up = up[:1]
+    elif change == "nan":
+        up[0] = float("nan")
+    else:
+        errors = np.array([5e-12, 5e-12])
+    with pytest.raises((model.ModelError, MeasureError)):
+        model.common_mode_current(errors, up, down, PERIOD, NOMINAL)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_balance_level_between_unequal_points_in_either_order(order):
+    # the figures of a pump whose common mode settles about 0.33 V below vcm
+    levels = np.array([0.0, -0.1, -0.2, -0.3, -0.35])
+    currents = np.array([-1.78, -0.75, -0.54, -0.45, 0.19]) * 1e-6
+    level = model.balance_level(levels[::order], currents[::order])
+    assert level == pytest.approx(-0.3 - 0.05 * 0.45 / 0.64, abs=1e-9)
+
+
+def test_balance_level_of_a_strong_feedback_near_vcm():
+    assert model.balance_level([-0.05, 0.0, 0.05], [10e-6, 1e-6, -8e-6]) == pytest.approx(0.05 / 9, abs=1e-9)
+
+
+@pytest.mark.parametrize("currents", [
+    [-3e-6, -2e-6, -1e-6],          # falls everywhere, as with a dead cmfb
+    [1e-6, 2e-6, 3e-6],             # rises everywhere
+    [-1e-6, 1e-6, 2e-6],            # rising crossing, pushes away from the level
+    [1e-6, -1e-6, 1e-6],            # two crossings
+])
+def test_balance_level_without_one_falling_zero_fails(currents):
+    with pytest.raises(model.ModelError):
+        model.balance_level([-0.2, -0.1, 0.0], currents)
+
+
+def test_balance_commands(capsys):
+    errors, up, down = held_lines(offset=3e-12, gain=2.0, common=-2e-6)
+    model.main(["balance", "--errors=" + ",".join(f"{value:.6e}" for value in errors),
+                "--charges-p=" + ",".join(f"{value:.6e}" for value in up),
+                "--charges-n=" + ",".join(f"{value:.6e}" for value in down),
+                "--period", str(PERIOD), "--nominal", str(NOMINAL)])
+    model.main(["level", "--levels=-0.2,-0.1", "--currents=1e-6,-3e-6"])
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["static_offset_ps"]) == pytest.approx(3.0, abs=1e-3)
+    assert float(out["common_mode_a"]) == pytest.approx(-2e-6, rel=1e-4)
+    assert float(out["level_v"]) == pytest.approx(-0.175, abs=1e-6)
