@@ -64,10 +64,13 @@ vicp2 icp2 0 {vdd*floor(code/4)}
 
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vbdd 0 bias
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb pvp pvn vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+xpump up upb dn dnb pvp pvn pc1p pc1n vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+* meters on the line outputs and on the cmfb outputs into the c1 nodes, added for the charge
 vmp pvp vp 0
 vmn pvn vn 0
-xfilter vp vn 0 filter
+vmcp pc1p c1p 0
+vmcn pc1n c1n 0
+xfilter vp vn c1p c1n 0 filter
 
 * forcing sources for the code currents and the standby leakage, open (1e12) during the transients
 rfp vp fvp {rforce}
@@ -91,8 +94,8 @@ cwvn vn 0 24f
 cwvcm vcm 0 2f
 cwibp ib_pump 0 2f
 
-.ic v(vp)={vcm+vdset/2+cmset} v(xfilter.c1p)={vcm+vdset/2+cmset}
-+ v(vn)={vcm-vdset/2+cmset} v(xfilter.c1n)={vcm-vdset/2+cmset}
+.ic v(vp)={vcm+vdset/2+cmset} v(c1p)={vcm+vdset/2+cmset}
++ v(vn)={vcm-vdset/2+cmset} v(c1n)={vcm-vdset/2+cmset}
 
 .control
 let failures = 0
@@ -146,8 +149,10 @@ foreach vd -0.70 -0.41 -0.12
     reset
     tran 10p 54n
     let vh = v(vdd)[0]/2
-    meas tran qvp integ i(vmp) from=32.552n to=52.897n
-    meas tran qvn integ i(vmn) from=32.552n to=52.897n
+    let ivp = i(vmp) + i(vmcp)
+    let ivn = i(vmn) + i(vmcn)
+    meas tran qvp integ ivp from=32.552n to=52.897n
+    meas tran qvn integ ivn from=32.552n to=52.897n
     meas tran tref when v(ref)=$&vh rise=1 td=46.794n
     meas tran tfb when v(fb)=$&vh rise=1 td=46.794n
     meas tran upw trig v(up) val=$&vh rise=1 td=46.794n targ v(up) val=$&vh fall=1 td=46.794n
@@ -254,8 +259,10 @@ foreach off -500e-12 -100e-12 -20e-12 0 20e-12 100e-12 500e-12
   let dnw = -1
   let upbw = -1
   let dnbw = -1
-  meas tran qvp integ i(vmp) from=32.552n to=52.897n
-  meas tran qvn integ i(vmn) from=32.552n to=52.897n
+  let ivp = i(vmp) + i(vmcp)
+  let ivn = i(vmn) + i(vmcn)
+  meas tran qvp integ ivp from=32.552n to=52.897n
+  meas tran qvn integ ivn from=32.552n to=52.897n
   meas tran tref when v(ref)=$&vh rise=1 td=45.5n
   meas tran tfb when v(fb)=$&vh rise=1 td=45.5n
   meas tran upw trig v(up) val=$&vh rise=1 td=45.5n targ v(up) val=$&vh fall=1 td=45.5n

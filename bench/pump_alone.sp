@@ -71,10 +71,10 @@ vicp2 icp2 0 {vdd*floor(code/4)}
 
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vbdd 0 bias
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb pvp pvn vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+xpump up upb dn dnb pvp pvn c1p c1n vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
 vmp pvp vp 0
 vmn pvn vn 0
-xfilter vp vn 0 filter
+xfilter vp vn c1p c1n 0 filter
 
 * kick of 2 ns into both dummy nodes
 ikickn 0 xpump.dnd pulse(0 {kick} 100n 50p 50p 2n 1)
@@ -94,8 +94,8 @@ cwibp ib_pump 0 2f
 cwen en 0 4f
 cwpre preset 0 4f
 
-.ic v(vp)={vcm+vdset/2} v(xfilter.c1p)={vcm+vdset/2}
-+ v(vn)={vcm-vdset/2} v(xfilter.c1n)={vcm-vdset/2}
+.ic v(vp)={vcm+vdset/2} v(c1p)={vcm+vdset/2}
++ v(vn)={vcm-vdset/2} v(c1n)={vcm-vdset/2}
 
 .control
 let failures = 0

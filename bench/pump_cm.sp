@@ -62,8 +62,8 @@ vicp2 icp2 0 {vdd*floor(code/4)}
 
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vbdd 0 bias
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb vp vn vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
-xfilter vp vn 0 filter
+xpump up upb dn dnb vp vn c1p c1n vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+xfilter vp vn c1p c1n 0 filter
 
 * forcing sources for the range and the loss, open (1e12) in the hold and step runs
 rfp vp fvp {rforce}
@@ -83,11 +83,13 @@ cwvn vn 0 24f
 cwvcm vcm 0 2f
 cwibp ib_pump 0 2f
 
-.ic v(vp)={vcm+vdset/2+cmset} v(xfilter.c1p)={vcm+vdset/2+cmset}
-+ v(vn)={vcm-vdset/2+cmset} v(xfilter.c1n)={vcm-vdset/2+cmset}
+.ic v(vp)={vcm+vdset/2+cmset} v(c1p)={vcm+vdset/2+cmset}
++ v(vn)={vcm-vdset/2+cmset} v(c1n)={vcm-vdset/2+cmset}
 
 * The common mode is read once a reference period, half a period from the ref edge, where
 * neither line carries a pulse.
+* The c1 nodes start at their lines' level, while in lock the cmfb's current holds them about
+* 60 mV above. The hold therefore also gives its worst error from 500 ns on, after that charging.
 .control
 let failures = 0
 setplot const
@@ -146,6 +148,7 @@ alterparam rforce = 1e12
 alterparam run = 1
 setplot const
 let worst = vector(3)
+let worst_late = vector(3)
 let settle = vector(3)
 let last = vector(3)
 let j = 0
@@ -162,6 +165,8 @@ foreach shift 0 0.1 -0.1
   let vcm_mean = mean(v(vcm))
   let err_max = 0
   let err_min = 0
+  let late_max = 0
+  let late_min = 0
   let out_at = 0
   let n = 1
   let tsample = n*4.069e-9
@@ -180,6 +185,14 @@ foreach shift 0 0.1 -0.1
         let err_min = cm_err
       end
     end
+    if tsample > 500e-9
+      if cm_err > late_max
+        let late_max = cm_err
+      end
+      if cm_err < late_min
+        let late_min = cm_err
+      end
+    end
     if abs(cm_err) > const.tolerance
       let out_at = tsample
     end
@@ -194,6 +207,11 @@ foreach shift 0 0.1 -0.1
   else
     let const.worst[const.j] = err_max
   end
+  if abs(late_min) > abs(late_max)
+    let const.worst_late[const.j] = late_min
+  else
+    let const.worst_late[const.j] = late_max
+  end
   let const.settle[const.j] = out_at
   let const.last[const.j] = cm_err
   let const.j = const.j + 1
@@ -201,6 +219,7 @@ end
 setplot const
 let hold_worst_mv = worst[0]*1e3
 let hold_last_mv = last[0]*1e3
+let hold_late_mv = worst_late[0]*1e3
 let hold_out_ns = settle[0]*1e9
 let step_up_settle_ns = settle[1]*1e9
 let step_up_last_mv = last[1]*1e3
@@ -208,6 +227,7 @@ let step_down_settle_ns = settle[2]*1e9
 let step_down_last_mv = last[2]*1e3
 echo "cm_hold_worst_mv = $&hold_worst_mv"
 echo "cm_hold_end_mv = $&hold_last_mv"
+echo "cm_hold_worst_from_500ns_mv = $&hold_late_mv"
 echo "cm_hold_last_out_ns = $&hold_out_ns"
 echo "cm_step_up_last_out_ns = $&step_up_settle_ns"
 echo "cm_step_up_end_mv = $&step_up_last_mv"

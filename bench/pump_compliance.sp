@@ -3,6 +3,7 @@ pump output compliance at the window trips, idle pump with the lines forced
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
 .include ../circuits/pump.spice
+.include ../circuits/filter.spice
 .include ../circuits/bias.spice
 .temp 125
 .param vdd=1.14
@@ -22,7 +23,8 @@ vicp0 icp0 0 {vdd*(code-2*floor(code/2))}
 vicp1 icp1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vicp2 icp2 0 {vdd*floor(code/4)}
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vbdd 0 bias
-xpump up upb dn dnb vp vn vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+xpump up upb dn dnb vp vn c1p c1n vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+xfilter vp vn c1p c1n 0 filter
 vfp vp 0 {vcm+vd/2+cm}
 vfn vn 0 {vcm-vd/2+cm}
 

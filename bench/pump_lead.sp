@@ -79,10 +79,13 @@ vicp2 icp2 0 {vdd*floor(code/4)}
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vbdd 0 bias
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
 vpsup vdda 0 {vdd}
-xpump up upb dn dnb pvp pvn vcm ib_pump icp0 icp1 icp2 en preset vdda 0 pump
+xpump up upb dn dnb pvp pvn pc1p pc1n vcm ib_pump icp0 icp1 icp2 en preset vdda 0 pump
+* meters on the line outputs and on the cmfb outputs into the c1 nodes, added for the charge
 vmp pvp vp 0
 vmn pvn vn 0
-xfilter vp vn 0 filter
+vmcp pc1p c1p 0
+vmcn pc1n c1n 0
+xfilter vp vn c1p c1n 0 filter
 
 * wire loads as in pll_loop
 cwref ref 0 2f
@@ -99,8 +102,8 @@ cwen en 0 4f
 cwpre preset 0 4f
 cwrstb rstb 0 2f
 
-.ic v(vp)={vcm+vdset/2} v(xfilter.c1p)={vcm+vdset/2}
-+ v(vn)={vcm-vdset/2} v(xfilter.c1n)={vcm-vdset/2}
+.ic v(vp)={vcm+vdset/2} v(c1p)={vcm+vdset/2}
++ v(vn)={vcm-vdset/2} v(c1n)={vcm-vdset/2}
 
 .control
 setplot new
@@ -228,6 +231,8 @@ foreach lead_cycles 60 4
   let vh = v(vdd)[0]/2
   let topen = -1
   let tfirst = -1
+  let ivp = i(vmp) + i(vmcp)
+  let ivn = i(vmn) + i(vmcn)
   meas tran topen when v(preset)=$&vh fall=1
   meas tran tfirst when v(fb)=$&vh rise=1 td=$&topen
   if topen < 0 or tfirst < topen
@@ -239,8 +244,8 @@ foreach lead_cycles 60 4
     let t1 = t0 + const.period
     let qn = 0
     let qp = 0
-    meas tran qn integ i(vmn) from=$&t0 to=$&t1
-    meas tran qp integ i(vmp) from=$&t0 to=$&t1
+    meas tran qn integ ivn from=$&t0 to=$&t1
+    meas tran qp integ ivp from=$&t0 to=$&t1
     if qn = 0 or qp = 0
       let const.failures = const.failures + 1
     end
@@ -266,6 +271,8 @@ foreach lead_cycles 60 4
   let trel = -1
   let topen = -1
   let tfirst = -1
+  let ivp = i(vmp) + i(vmcp)
+  let ivn = i(vmn) + i(vmcn)
   meas tran ten when v(en)=$&vh rise=1
   meas tran trel when v(rstb)=$&vh rise=1
   meas tran topen when v(preset)=$&vh fall=1
@@ -289,8 +296,8 @@ foreach lead_cycles 60 4
     let t1 = t0 + const.period
     let qn = 0
     let qp = 0
-    meas tran qn integ i(vmn) from=$&t0 to=$&t1
-    meas tran qp integ i(vmp) from=$&t0 to=$&t1
+    meas tran qn integ ivn from=$&t0 to=$&t1
+    meas tran qp integ ivp from=$&t0 to=$&t1
     if qn = 0 or qp = 0
       let const.failures = const.failures + 1
     end

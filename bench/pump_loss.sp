@@ -4,6 +4,7 @@ switching loss of each line, pfd running at zero offset against the pfd in reset
 .lib cornerCAP.lib cap_typ
 .include ../circuits/pfd.spice
 .include ../circuits/pump.spice
+.include ../circuits/filter.spice
 .include ../circuits/bias.spice
 .temp 27
 .param vdd=1.2
@@ -67,7 +68,8 @@ vicp2 icp2 0 {vdd*floor(code/4)}
 
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vbdd 0 bias
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb vp vn vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+xpump up upb dn dnb vp vn c1p c1n vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+xfilter vp vn c1p c1n 0 filter
 vfp vp 0 {vcm+vdset/2}
 vfn vn 0 {vcm-vdset/2}
 

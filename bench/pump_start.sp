@@ -75,10 +75,13 @@ vicp2 icp2 0 {vdd*floor(code/4)}
 
 xbias ib_vco ib_cml ib_pump ib_win ib_out vcm vbdd 0 bias
 xpfd ref fb rstb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb pvp pvn vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+xpump up upb dn dnb pvp pvn pc1p pc1n vcm ib_pump icp0 icp1 icp2 en preset vdd 0 pump
+* meters on the line outputs and on the cmfb outputs into the c1 nodes, added for the charge
 vmp pvp vp 0
 vmn pvn vn 0
-xfilter vp vn 0 filter
+vmcp pc1p c1p 0
+vmcn pc1n c1n 0
+xfilter vp vn c1p c1n 0 filter
 
 * wire loads as in pll_loop
 cwref ref 0 2f
@@ -95,8 +98,8 @@ cwen en 0 4f
 cwpre preset 0 4f
 cwrstb rstb 0 2f
 
-.ic v(vp)={vcm+vdset/2} v(xfilter.c1p)={vcm+vdset/2}
-+ v(vn)={vcm-vdset/2} v(xfilter.c1n)={vcm-vdset/2}
+.ic v(vp)={vcm+vdset/2} v(c1p)={vcm+vdset/2}
++ v(vn)={vcm-vdset/2} v(c1n)={vcm-vdset/2}
 
 .control
 let failures = 0
@@ -122,6 +125,8 @@ foreach mode 1 0
   tran 10p 80n
   let vh = v(vdd)[0]/2
   let tfirst = -1
+  let ivp = i(vmp) + i(vmcp)
+  let ivn = i(vmn) + i(vmcn)
   meas tran tfirst when v(fb)=$&vh rise=1 td=20n
   meas tran ten when v(en)=$&vh rise=1 td=19n
   if tfirst < 0
@@ -131,8 +136,8 @@ foreach mode 1 0
   while k < const.cycles
     let t0 = tfirst - 0.5e-9 + k*4.069e-9
     let t1 = t0 + 4.069e-9
-    meas tran qn integ i(vmn) from=$&t0 to=$&t1
-    meas tran qp integ i(vmp) from=$&t0 to=$&t1
+    meas tran qn integ ivn from=$&t0 to=$&t1
+    meas tran qp integ ivp from=$&t0 to=$&t1
     if $mode = 1
       let const.qref[k] = qn
       let const.pref[k] = qp

@@ -30,7 +30,7 @@ bvp sp 0 v={vcm+cmoff}+v(vd)/2
 bvn sn 0 v={vcm+cmoff}-v(vd)/2
 rsp sp vp 1k
 rsn sn vn 1k
-xfilter vp vn 0 filter
+xfilter vp vn c1p c1n 0 filter
 vip vp wvp 0
 vin vn wvn 0
 ibias vdd ibias 20u

@@ -1,5 +1,5 @@
 * loop filter, one rc branch and a ripple capacitor on each control line
-.subckt filter vp vn vss
+.subckt filter vp vn c1p c1n vss
 
 * The PFD gives about 2.1 to 3 times the pump's nominal charge per radian, so the filter's
 * impedance is half the plan's and the loop keeps the plan's bandwidth at the pump's codes.

@@ -4,8 +4,8 @@
 .subckt pll_loop refin ref clk fb rstb run preset pump_en ref_en icp0 icp1 icp2 vp vn hi lo ib_pump ib_win vcm vdd vss
 xrefbuf refin ref clk ref_en run rstb vdd vss refbuf
 xpfd ref fb rstb up upb dn dnb vdd vss pfd
-xpump up upb dn dnb vp vn vcm ib_pump icp0 icp1 icp2 pump_en preset vdd vss pump
-xfilter vp vn vss filter
+xpump up upb dn dnb vp vn c1p c1n vcm ib_pump icp0 icp1 icp2 pump_en preset vdd vss pump
+xfilter vp vn c1p c1n vss filter
 xwindow vp vn clk hi lo ib_win vdd vss window
 
 * estimated wire loads, 0.2 fF/um of route and 2 fF at least

@@ -1,5 +1,5 @@
 * differential current-steering charge pump with common-mode feedback
-.subckt pump up upb dn dnb vp vn vcm ibias icp0 icp1 icp2 en preset vdd vss
+.subckt pump up upb dn dnb vp vn c1p c1n vcm ibias icp0 icp1 icp2 en preset vdd vss
 
 * enable
 xen1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -197,20 +197,50 @@ xbno gpn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xbnd dnd vss cap_cmim w=26u l=26u m=1
 xbnf dnd gpn cap_cmim w=36u l=36u m=1
 
-* cmfb, nmos pair on the dummy common mode against vcm, small matched injection on vp and vn
-xcs1 dp cms vss rppd w=0.5u l=780u b=0 m=1 ; 400k, averages the dummy nodes
-xcs2 dnd cms vss rppd w=0.5u l=780u b=0 m=1
-xct ct nbg vss vss sg13_lv_nmos w=1u l=2u m=2 ; 5u tail
-xca ca cms ct vss sg13_lv_nmos w=10u l=0.5u ; near weak inversion for gain
-xcb cb vcm ct vss sg13_lv_nmos w=10u l=0.5u
-xcm0 ca ca vdd vdd sg13_lv_pmos w=2u l=2u
-xcm2 cb cb vdd vdd sg13_lv_pmos w=2u l=2u ; matches the drain voltage of xca
-xcm1 gi ca vdd vdd sg13_lv_pmos w=2u l=2u
-xci0 gi gi vss vss sg13_lv_nmos w=1u l=4u
-xcip vp gi vss vss sg13_lv_nmos w=0.5u l=4u ; 0 to 2.5u
-xcin vn gi vss vss sg13_lv_nmos w=0.5u l=4u
-xcfp vp pref0 vdd vdd sg13_lv_pmos w=4u l=2.5u ; fixed 2.5u, the switching charge per cycle draws the common mode down
-xcfn vn pref0 vdd vdd sg13_lv_pmos w=4u l=2.5u
+* cmfb, nmos pair on the dummy common mode against vcm, pmos sources into the c1 nodes
+* Below the filter's resistor each line is a plain integrator, so a proportional loop with
+* a large gain stays stable there and no current step lifts the lines through the resistor.
+xcs1 dp cms vss rppd w=0.5u l=390u b=0 m=1 ; 200k, with 400k cms trailed the dummies by 20 mV 130 ns after en
+xcs2 dnd cms vss rppd w=0.5u l=390u b=0 m=1
+xct1 ct1 nbg vss vss sg13_lv_nmos w=1u l=2u m=7 ; 17.5u each side for three times the loss at ss
+xct2 ct2 nbg vss vss sg13_lv_nmos w=1u l=2u m=7
+xcr ct1 ct2 vss rppd w=1u l=4u b=0 m=1 ; 1k of degeneration against the gain at -40 c
+xca ca cms ct1 vss sg13_lv_nmos w=20u l=0.5u m=2 ; weak inversion for gain
+xcb cg vcm ct2 vss sg13_lv_nmos w=20u l=0.5u m=2
+xcm0 ca ca vdd vdd sg13_lv_pmos w=10u l=1u
+xcm1 cg ca vdd vdd sg13_lv_pmos w=10u l=1u ; takes the cms side's current off cg
+xci cg nbg vss vss sg13_lv_nmos w=1u l=2u m=1 ; 2.5u at zero error
+xcd cg cg vdd vdd sg13_lv_pmos w=20u l=2u ; one to one, the mirror pole stays above 10 mhz
+xcop cx cg vdd vdd sg13_lv_pmos w=20u l=2u ; longer sources would load cg and slow the mirror
+xcon cy cg vdd vdd sg13_lv_pmos w=20u l=2u
+
+* vp side cascode
+* vn sits above vp over the whole window, so the vp source would see up to 0.7 v more
+* drain voltage than the vn source. The cascode gate follows c1n down by an nmos vgs, which
+* holds cx near c1n and the two sources within 0.1u of each other.
+xcq cz cf cx vdd sg13_lv_pmos w=20u l=0.5u m=2 ; 20u fingers, a 40u finger has a higher threshold at ss
+xcf vdd c1n cf vss sg13_lv_nmos w=0.5u l=1u ; narrow, its vgs puts cx just under c1n
+xcfs cf nbg vss vss sg13_lv_nmos w=1u l=2u m=1 ; 2.5u
+
+* line switch gate, low only with en high and the preset open
+xcn1 cpo en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xcn2 cpo presetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xcn3 cpo en cpx vss sg13_lv_nmos w=0.5u l=0.13u
+xcn4 cpx presetb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* outputs, to vss while the preset holds the lines
+* Current into c1 would flow through the filter's resistor into the preset and leave the c1
+* nodes charging long after it opens, so the sources run into vss at their own level instead.
+* The line switches also open in standby, since the switches and the cascode drew 6 na from
+* c1p at ss, 125 c.
+xcw1 cz cpo c1p vdd sg13_lv_pmos w=16u l=0.5u
+xcw2 cz preset vss vss sg13_lv_nmos w=1u l=0.5u ; long against leakage
+xcw3 cy cpo c1n vdd sg13_lv_pmos w=16u l=0.5u ; wide, the vn source has 0.19 v to spare at the lo trip
+xcw4 cy preset vss vss sg13_lv_nmos w=1u l=0.5u
+
+* off in standby
+xco0 ca en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xco1 cg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * steering, switches driven straight from the pfd
 * In standby the pfd is held in reset, so up and dn stay low and every output switch is open.
