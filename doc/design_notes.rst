@@ -526,9 +526,134 @@ CMFB from PMOS sources alone, tried and not kept
         - 1322 / 3055 to -2626 / 303
         - 64 / 99 to 3.4 / 53
 
-   The runs were cmfb3_cm_CORNER of bench/pump_cm.sp (35 CPU-minutes at ss_hot and 35 at ff_cold), cmfb3_pp_CORNER of bench/pfd_pump.sp (5 CPU-minutes each) and DC runs of the idle pump with the lines forced at vcm ± Vd/2 and at 100 mV below and above. The figures before are from the runs cm0_CORNER, pp1_ss_hot and pp0_ff_cold of "Common mode not held (open)" and "Servos at a rail after a live operating point", and from the same DC runs of the committed pump. pp0_ff_cold ran before the PFD was held in reset through the operating point, a change that moved the offsets at ss_hot by under 0.01 ps.
+   The runs were cmfb3_cm_CORNER of bench/pump_cm.sp (35 CPU-minutes at ss_hot and 35 at ff_cold), cmfb3_pp_CORNER of bench/pfd_pump.sp (5 CPU-minutes each) and DC runs of the idle pump with the lines forced at vcm ± Vd/2 and at 100 mV below and above. The figures before are from the runs cm0_CORNER, pp1_ss_hot and pp0_ff_cold of "Common mode not held" and "Servos at a rail after a live operating point", and from the same DC runs of the committed pump. pp0_ff_cold ran before the PFD was held in reset through the operating point, a change that moved the offsets at ss_hot by under 0.01 ps.
 
-Common mode not held (open)
+CMFB into the C1 nodes
+   The common mode fell in lock because the CMFB corrected at most 2.5 µA a line against a switching loss of 1.6 to 8 µA. The CMFB now drives PMOS sources into the C1 node of each line, which the filter brings out as c1p and c1n. Seen from that node the line is an integrator up to the pole of R with C2 at about 7.6 MHz, so a proportional loop with a large gain stays stable and a current step does not lift the line through R, which is what made the PMOS-source CMFB above overshoot. An NMOS pair with two 17.5 µA tails and 1 kΩ between them compares the mean of the dummy nodes, taken through two 200 kΩ rppd, with vcm. The vcm side's drain current, less the cms side's current through a PMOS mirror and plus 2.5 µA from nbg, flows in a 20/2 µm PMOS diode that is copied one to one onto the two sources. When the common mode is high, the cms side's mirror pulls the gate up at once, and en pulls it to vdd in standby. The DC current through R holds each C1 node about 40 to 70 mV above its line, in common mode only. The old pair, the sinks xcip and xcin and the fixed sources xcfp and xcfn were removed.
+
+   vn lies 0.12 to 0.7 V above vp over the window, so the vp source sits under a cascode whose gate follows c1n down by an NMOS Vgs. Both sources then see about the same drain voltage, and the idle lines differ by at most 0.095 µA at every corner and crossing. While the preset holds the lines, the sources run into vss through switches, because a current into C1 would flow on through R into the preset and C1 would still be charging when the preset opens (31 % off in a cycle at tt in a copy of bench/pump_lead.sp, run v3_lead_tt). The line switches also open in standby. The sense resistors were halved, since with 400 kΩ cms still trailed the dummy nodes by 20 mV 130 ns after en (run v5_leaddiag2_tt).
+
+   Hand runs of the idle pump with the lines forced (build/dev/cmfb_dc.sp) and with each line's loss as a DC sink and the loop broken at the pair's cms gate (build/dev/cmfb_loop.sp) gave, over the three corners and four crossings (schematic, runs final_dc_CORNER and final_loop_CORNER):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Least
+        - Most
+      * - Gain at zero error, each line (µS)
+        - 183 (ss_hot)
+        - 338 (ff_cold)
+      * - CMFB current at zero error, each line (µA)
+        - 3.2 (ff_wcs)
+        - 6.0 (ss_bcs)
+      * - Loop crossover (MHz) and phase margin (°)
+        - 0.83 and 70.2 (ss_hot)
+        - 1.80 and 60.5 (ff_cold)
+      * - Common-mode error with the losses as sinks (mV)
+        - -3.7 (ss_hot)
+        - +8.4 (ff, 1.14 V, 125 °C)
+
+   The benches that meter the line charge (bench/pfd_pump.sp, bench/pump_lead.sp and bench/pump_start.sp) meter the CMFB outputs as well and add them to each side. bench/pump_loss.sp and bench/pump_compliance.sp load the pump with the filter, so the CMFB's current reaches the forced lines through R. bench/pump_cm.sp starts its runs with C1 at the line, while in lock C1 sits about 60 mV above, so its hold opens with a dip of 34 to 58 mV that is back within ±15 mV by 120 to 310 ns, and the deck now also gives the worst error from 500 ns on. The same start shows in bench/pump_alone.sp, whose line swing over 120 to 400 ns is now that recovery (10 mV on either line, smooth, in common mode) and whose kick no longer reads as settled within 300 ns, because the idle common mode drifts by about 12 mV with no loss to hold it and each servo's error follows its line (runs final_alone_tt and dev_alone_diag_tt).
+
+   Figures of the committed pump before (runs before_*, on e8a34c3) and of this one (runs final_*), all in build/runs, schematic. The hold, steps, range and loss are from bench/pump_cm.sp (37 to 41 CPU-minutes a corner), the offsets, leakage and power from bench/pfd_pump.sp, the line difference from bench/pump_loss.sp, and the start from copies of bench/pump_lead.sp that raise en 16 clk cycles before the PFD's release. Each corner copy of bench/pump_cm.sp runs at that corner's centre offset. The committed pump's hold fell throughout, so its three hold figures coincide.
+
+   .. list-table:: CMFB into the C1 nodes (schematic, before and after)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - CMFB range on vp / vn (µA)
+        - 2.08 / 2.18 to 26.09 / 26.29
+        - 1.61 / 1.68 to 21.48 / 20.89
+        - 2.55 / 2.68 to 31.35 / 31.89
+      * - Switching loss of vp / vn (µA)
+        - 5.83 / 3.37 to 5.84 / 3.37
+        - 7.12 / 3.07 to 7.13 / 3.07
+        - 5.55 / 2.19 to 5.56 / 2.19
+      * - Common-mode error over 5 µs, worst / worst from 500 ns / at the end (mV)
+        - -300 / -300 / -300 to -46.0 / -5.7 / -5.7
+        - -275 / -275 / -275 to -57.8 / -7.9 / -4.4
+        - -179 / -179 / -179 to -34.0 / -10.3 / +2.4
+      * - Last sample beyond ±15 mV in the hold (ns)
+        - 4997 to 187
+        - 4997 to 309
+        - 4997 to 118
+      * - Error 1 µs after a +100 / -100 mV step (mV)
+        - -39.1 / -190.0 to -1.5 / -2.3
+        - -54.5 / -208.8 to -3.8 / -4.7
+        - -11.8 / -159.0 to +2.0 / +1.2
+      * - Static offset at Vd -0.70 / -0.41 / -0.12 V (ps)
+        - -4.24 / -3.10 / -5.53 to -3.06 / -1.77 / -4.42
+        - -7.11 / -4.21 / -8.43 to -5.84 / -3.04 / -7.53
+        - -3.19 / -2.81 / -3.93 to -2.13 / -1.71 / -2.97
+      * - Charge gain from widths / from charge (1e-13 C/rad)
+        - 2.77 / 3.39 to 2.77 / 3.34
+        - 2.88 / 3.11 to 2.89 / 3.09
+        - 2.82 / 4.27 to 2.82 / 4.19
+      * - Idle line difference at Vd -0.70 / -0.41 / -0.12 V (µA)
+        - 0.233 / 0.118 / 0.033 to 0.026 / 0.004 / -0.006
+        - 0.326 / 0.099 / 0.027 to 0.053 / 0.024 / 0.008
+        - 0.261 / 0.143 / 0.041 to 0.016 / -0.003 / -0.013
+      * - Worst cycle on vn / vp, en 16 clk cycles before the release (ratio)
+        - 0.996 / 1.007 to 1.007 / 1.015
+        - 0.992 / 1.011 to 0.981 / 0.967
+        - 0.996 / 1.006 to 1.004 / 1.008
+      * - Standby supply of the pump (µA)
+        - 19.75 to 19.75
+        - 16.99 to 17.04
+        - 23.28 to 23.28
+      * - Standby leakage into vp / vn (pA)
+        - 412 / 519 to 338 / 435
+        - 1322 / 3038 to -409 / 1596
+        - 64 / 98 to 26 / 62
+      * - Pump supply with en high, PFD in reset, preset closed (µA)
+        - 682.1 to 718.0
+        - 607.5 to 642.2
+        - 789.9 to 827.5
+      * - PFD and pump power at zero offset (µW)
+        - 931 to 982
+        - 788 to 830
+        - 1133 to 1195
+
+   At the crossings (the range and loss part of bench/pump_cm.sp, runs before_cmshort_CORNER and final_cmshort_CORNER) the range on vp / vn against the loss became:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Loss of vp / vn (µA)
+        - Range before (µA)
+        - Range after (µA)
+        - Range over the vp loss, after
+      * - ss, 1.14 V, -40 °C
+        - 6.46 / 3.75
+        - 2.01 / 2.14
+        - 25.71 / 26.09
+        - 3.98
+      * - ff, 1.14 V, 125 °C
+        - 6.07 / 1.60
+        - 1.88 / 1.97
+        - 24.47 / 24.04
+        - 4.03
+      * - ss, bcs
+        - 8.03 / 3.01
+        - 1.93 / 2.02
+        - 26.52 / 25.22
+        - 3.30
+      * - ff, wcs
+        - 4.70 / 1.97
+        - 2.07 / 2.19
+        - 25.56 / 25.99
+        - 5.43
+
+   The range is 3.0 times the vp loss at ss_hot and 3.3 to 5.6 times elsewhere, and the vn range is 6.8 to 15 times its loss. The CMFB takes 35 to 38 µA more supply (42 to 62 µW at zero offset) and 13 more devices than the old one. At Vd = -0.70 V at ss_hot the vn source has 0.21 V across it and still matches the vp source within 0.053 µA, and the pump stages' margins at the ss_hot trips moved by under 0.3 mV (bench/pump_compliance.sp, runs before_compliance_ss_hot and final_compliance_ss_hot).
+
+   Three start figures got worse. With 16 clk cycles from en to the release, the worst cycle at ss_hot is 3.3 % off on vp against 1.1 % before, still inside 5 %. With 4 cycles (bench/pump_lead.sp at tt, runs before_lead6004_tt and final_lead_tt) 14 of 14 cycles are beyond 5 % against 5 before (first cycle on vn / vp 1.63 / 0.45 against 0.94 / 0.79), most likely because the dummy nodes, which the CMFB reads with its full gain, have not settled 33 ns after en (not traced). With 60 cycles every cycle is within 0.2 %. In bench/pump_start.sp, which raises en as the preset opens, the first cycle on vn carries -0.60 of the reference charge against -0.32 before, and no cycle was within 10 % in either.
+
+Common mode not held
    From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. What is left at ss_hot has not been traced.
 
    bench/pump_cm.sp runs the PFD at the centre's static offset with the lines on the filter and reads the common mode once a reference period, half a period from the ref edge, over 5 µs from vcm and over 1 µs after steps of +100 and -100 mV. It also measures the CMFB's range with the idle lines forced 100 mV below and above vcm, and the switching loss at the centre by the method of bench/pump_loss.sp. On the committed pump (schematic, runs cm0_CORNER, 36 to 45 CPU-minutes a corner) it gave:
@@ -558,6 +683,8 @@ Common mode not held (open)
         - -12 / -159
 
    In the hold the error at 5 µs was the largest of the run at every corner, so the common mode was still falling, and a 60 ns trial of the deck at tt had already reached -37 mV. After the +100 mV step the common mode passed through vcm and fell below it. At ff_cold it stayed within ±15 mV from 590 ns to the end of the 1 µs run, on the same fall that the hold shows. The range is 0.23 to 0.46 of the loss on vp, against three times.
+
+   The CMFB of "CMFB into the C1 nodes" now holds the common mode within ±15 mV from 310 ns after the start of the hold to its end at 5 µs at tt, ss_hot and ff_cold, and within ±5 mV of vcm after either 100 mV step within 1 µs.
 
 Switching loss of each line (open)
    bench/pump_loss.sp forces vp and vn and compares the current into each line with the PFD running at zero offset against the PFD held in reset, so the CMFB sees the same lines in both runs. At tt, code 3, the switching takes 5.19, 5.48 and 4.85 µA from vp and 3.38, 3.74 and 3.91 µA from vn at Vd = -0.70, -0.41 and -0.12 V (run build/i14/loss_tt, schematic). The held-gate pump of "Pump idle after enable", whose switches and CMFB are the same, gave 5.3 to 6.5 µA from vp at ss_hot and 4.8 to 5.2 µA at ff_cold. The CMFB injects about 1.2 µA a line at idle and at most 2.5 µA, which is under half of the loss where three times is wanted. The loss is the source charge left on sp and sn while upb and dnb are clipped, and the gated PFD with rail-to-rail drive cut the common-mode error after 300 ns from -32 to 3 mV at tt (see "Gated PFD outputs, tried and not kept"), so the CMFB waits for the PFD.
