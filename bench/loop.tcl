@@ -290,7 +290,7 @@ proc loop::settle {name vdd vd oscillator offset stop coupling code} {
 
     append body "\nctank_lines_p vp vss 40f"
     append body "\nctank_lines_n vn vss 40f"
-    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xloop.xfilter.c1p)=$vp v(xloop.xfilter.c1n)=$vn v(phase)=[expr {$target * $offset}] v(xloop.xrefbuf.ina)=$coupling [loop::held $vdd {}]"
+    append body "\n.ic v(vp)=$vp v(vn)=$vn v(phase)=[expr {$target * $offset}] v(xloop.xrefbuf.ina)=$coupling [loop::held $vdd {}]"
     append body "\n.tran $settle_step $stop 0 $settle_step"
     append body "\n[loop::wrdata $name.txt {v(ref) v(fb)}]"
     loop::run $name $body $stop
@@ -347,7 +347,7 @@ proc loop::whole {name vdd trim band vd coupling code library offset} {
     # d_cosim gives every output zero in the operating point, so the lines start at the levels
     # that the wrapper drives before the hand-over
     set start [logic::cosim_start $library $vdd $codes $code 0 $nets]
-    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xfilter.c1p)=$vp v(xpll.xloop.xfilter.c1n)=$vn v(xpll.xloop.xrefbuf.ina)=$coupling [loop::held $vdd xpll.]"
+    append body "\n.ic v(vp)=$vp v(vn)=$vn v(xpll.xloop.xrefbuf.ina)=$coupling [loop::held $vdd xpll.]"
     append body "\n.ic $start"
     append body "\n.tran $step $stop 0 $step"
 
@@ -392,8 +392,8 @@ proc loop::whole {name vdd trim band vd coupling code library offset} {
         "let tank = v(tankp) - v(tankn)" \
         "let ref = v(xpll.ref)" \
         "let rint = v(xpll.xloop.xrefbuf.rint)" \
-        "let c1p = v(xpll.xloop.xfilter.c1p)" \
-        "let c1n = v(xpll.xloop.xfilter.c1n)"
+        "let c1p = v(xpll.xloop.c1p)" \
+        "let c1n = v(xpll.xloop.c1n)"
     foreach net [concat [loop::code_nets] {icp0 icp1 icp2 n31 tank_en div_en pump_en ref_en out_en preset run}] {
         lappend vectors $net
     }

@@ -167,12 +167,12 @@ proc model::pump_run {name code vd {temp ""} {gain_only 0} {cm 0}} {
     append body "ven en_source 0 {enable * $vdd}\nren en_source en 1k\n"
     append body "vpreset preset_source 0 {presetting * $vdd}\nrpreset preset_source preset 1k\n"
     append body "xpfd ref fb rstb up upb dn dnb vdd vss pfd\n"
-    set nets [dict create up up upb upb dn dn dnb dnb vp pvp vn pvn vcm vcm ibias ib_pump en en preset preset vdd vdd vss vss]
+    set nets [dict create up up upb upb dn dn dnb dnb vp pvp vn pvn c1p c1p c1n c1n vcm vcm ibias ib_pump en en preset preset vdd vdd vss vss]
     if {$code ne ""} {
         set nets [dict merge $nets [code_nets $code]]
     }
     append body "[instance xpump pump $nets]\n"
-    append body "vmeter_p pvp vp 0\nvmeter_n pvn vn 0\nxfilter vp vn vss filter\n"
+    append body "vmeter_p pvp vp 0\nvmeter_n pvn vn 0\nxfilter vp vn c1p c1n vss filter\n"
     append body "cwire_vp vp vss 24f\ncwire_vn vn vss 24f\nctank_vp vp vss 40f\nctank_vn vn vss 40f\n"
     foreach net {up upb dn dnb ref fb} {
         append body "cwire_$net $net vss 2f\n"
@@ -180,7 +180,7 @@ proc model::pump_run {name code vd {temp ""} {gain_only 0} {cm 0}} {
     # forcing sources for the leakage, open during the transients
     append body "rforce_p vp force_p {rforce}\nrforce_n vn force_n {rforce}\n"
     append body "vforce_p force_p 0 [expr {$vcm - 0.2}]\nvforce_n force_n 0 [expr {$vcm + 0.2}]\n"
-    append body ".ic v(vp)=$vp v(vn)=$vn v(xfilter.c1p)=$vp v(xfilter.c1n)=$vn\n"
+    append body ".ic v(vp)=$vp v(vn)=$vn\n"
     append body ".option method=trap\n"
 
     set from [expr {6 * $period}]

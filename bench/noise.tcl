@@ -228,7 +228,7 @@ proc noise::pump {vd icp_code {pulse 150e-12}} {
     if {![string is integer -strict $icp_code] || $icp_code < 0 || $icp_code > 7} {
         error "pump current code $icp_code is outside 0..7"
     }
-    set nets [dict create up up upb upb dn dn dnb dnb vp vp vn vn vcm vcm ibias ib_pump \
+    set nets [dict create up up upb upb dn dn dnb dnb vp vp vn vn c1p vp c1n vn vcm vcm ibias ib_pump \
         en vdd preset vss vdd vdd vss vss]
     foreach bit {0 1 2} {
         dict set nets icp$bit [expr {($icp_code >> $bit) & 1 ? "vdd" : "vss"}]

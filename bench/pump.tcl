@@ -81,9 +81,10 @@ proc pump::refstage {} {
         ".ends refstage"] "\n"
 }
 
-# pfd and pump with their wire loads, as pll_loop places them; the lines are the caller's
-proc pump::core {code} {
-    set nets [dict create up up upb upb dn dn dnb dnb vp pvp vn pvn vcm vcm ibias ib_pump \
+# pfd and pump with their wire loads, as pll_loop places them; the lines are the caller's, and
+# with the lines held the cmfb feeds them directly rather than through the filter's resistors
+proc pump::core {code {c1p pvp} {c1n pvn}} {
+    set nets [dict create up up upb upb dn dn dnb dnb vp pvp vn pvn c1p $c1p c1n $c1n vcm vcm ibias ib_pump \
         en en preset vss vdd vdd vss vss]
     if {[model::has_port pump icp0]} {
         set nets [dict merge $nets [model::code_nets $code]]
@@ -99,7 +100,7 @@ proc pump::core {code} {
 
 # filter on the lines, with their wire loads and the tank's
 proc pump::filter {} {
-    return "vmeter_p pvp vp 0\nvmeter_n pvn vn 0\nxfilter vp vn vss filter\ncwvp vp vss 24f\ncwvn vn vss 24f\nctank_vp vp vss 40f\nctank_vn vn vss 40f\n"
+    return "vmeter_p pvp vp 0\nvmeter_n pvn vn 0\nxfilter vp vn c1p c1n vss filter\ncwvp vp vss 24f\ncwvn vn vss 24f\nctank_vp vp vss 40f\nctank_vn vn vss 40f\n"
 }
 
 # Charge into each line a reference period against the error at the pfd pins, one transient with
@@ -290,12 +291,12 @@ proc pump::line_run {name code {temp ""}} {
     append body "vup up 0 {up * $vdd}\nvupb upb 0 {(1 - up) * $vdd}\nvdn dn 0 0\nvdnb dnb 0 $vdd\n"
     append body "ven en_source 0 {enable * $vdd}\nren en_source en 1k\n"
     append body "vpreset preset 0 {presetting * $vdd}\n"
-    set nets [dict create up up upb upb dn dn dnb dnb vp vp vn vn vcm vcm ibias ib_pump en en preset preset vdd vdd vss vss]
+    set nets [dict create up up upb upb dn dn dnb dnb vp vp vn vn c1p c1p c1n c1n vcm vcm ibias ib_pump en en preset preset vdd vdd vss vss]
     if {[model::has_port pump icp0]} {
         set nets [dict merge $nets [model::code_nets $code]]
     }
     append body "[model::instance xpump pump $nets]\n"
-    append body "xfilter vp vn vss filter\nrline_p vp line_p {rforce}\nrline_n vn line_n {rforce}\n"
+    append body "xfilter vp vn c1p c1n vss filter\nrline_p vp line_p {rforce}\nrline_n vn line_n {rforce}\n"
     append body "vline_p line_p 0 $vcm\nvline_n line_n 0 $vcm\n"
     append body ".control\n"
 
@@ -412,7 +413,7 @@ proc pump::lock_run {name code vd gain offset start} {
     append body [model::bias pump]
     append body "xrefbuf refin ref clk vdd run rstb vdd vss refbuf\ncclk clk vss 10f\n"
     append body "[loop::reference 0.5n]\n[loop::release_request $vdd]\n"
-    append body [core $code]
+    append body [core $code c1p c1n]
     append body [filter]
     append body "bphase 0 phase i = {v(rstb) > $vdd / 2 ? $target + $gain * (v(vp) - v(vn) - $vd) : 0}\ncphase phase 0 1\n"
     append body "bdivider xm2source 0 v = {v(phase) > [expr {0.75 * $ndiv}] ? $vdd / 2 - $vdd / 2 * tanh(60 * sin(2 * pi * v(phase) / $ndiv)) : $vdd}\n"
@@ -420,7 +421,7 @@ proc pump::lock_run {name code vd gain offset start} {
 
     # common-mode error as a probe on a node of its own
     append body "bcm cm_error 0 v = {(v(vp) + v(vn)) / 2 - v(vcm)}\n"
-    append body ".ic v(vp)=$vp v(vn)=$vn v(xfilter.c1p)=$vp v(xfilter.c1n)=$vn v(phase)=$phase"
+    append body ".ic v(vp)=$vp v(vn)=$vn v(phase)=$phase"
     append body " v(xrefbuf.ina)=[dict get $start coupling] v(rstb)=0 v(xrefbuf.rf_q)=0 v(xrefbuf.rf_sa)=$vdd\n"
     append body ".tran $step [format %.6e $stop] 0 $step\n"
     set from [format %.6e [expr {$release + 3 * $period}]]

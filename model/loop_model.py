@@ -201,14 +201,16 @@ def _resistance(resistors, start, end):
 def read_filter(netlist, corner=None):
     """R, C1 and C2 of one side of the filter subcircuit, the mean of the vp and vn sides.
 
+    The C1 nodes may be ports of their own, after the two lines and before the ground.
+
     Values follow the kit's rppd and cap_cmim equations with the sheet figures of the
     corner's passives at its temperature (checked against an ngspice .op to 0.05 %).
     """
     corner = corner or {"res": "typ", "cap": "typ", "temp": NOMINAL_C}
     ports, devices = _subckt(netlist, "filter")
-    if len(ports) != 3:
-        raise ModelError(f"filter has ports {ports}, expected vp vn vss")
-    ground = ports[2]
+    if len(ports) not in (3, 5):
+        raise ModelError(f"filter has ports {ports}, expected vp vn vss or vp vn c1p c1n vss")
+    lines, ground = ports[:2], ports[-1]
     resistors, capacitors = [], []
     for words in devices:
         cell = next((word for word in words[1:] if word in ("rppd", "cap_cmim")), None)
@@ -229,7 +231,7 @@ def read_filter(netlist, corner=None):
             capacitors.append((nodes[0], nodes[1], cmim_farad(width, length, multiplier,
                                                                corner["cap"], corner["temp"])))
     sides = []
-    for port in ports[:2]:
+    for port in lines:
         grounded = {}
         for a, b, farad in capacitors:
             if ground not in (a, b):
@@ -239,7 +241,7 @@ def read_filter(netlist, corner=None):
         if port not in grounded:
             raise ModelError(f"filter has no C2 on {port}")
         reach = _component(resistors, port)
-        reached = [node for node in grounded if node not in ports and node in reach]
+        reached = [node for node in grounded if node not in lines and node in reach]
         if len(reached) != 1:
             raise ModelError(f"filter side {port} has {len(reached)} C1 nodes, expected one")
         sides.append({"r": _resistance(resistors, port, reached[0]),

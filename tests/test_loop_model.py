@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -242,6 +243,27 @@ def test_filter_resistor_drawn_in_two_pieces(tmp_path):
     filt = model.read_filter(path)
     assert filt["r"] == pytest.approx(22987 + 35, rel=1e-3)
     assert filt["c1"] == pytest.approx(2 * 7.509e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("ports", ["vp vn vss", "vp vn c1p c1n vss"])
+def test_filter_with_or_without_c1_ports(tmp_path, ports):
+    path = tmp_path / "filter.spice"
+    path.write_text(f".subckt filter {ports}\n"
+                    "xrp vp c1p vss rppd w=1u l=44.6u b=0 m=1\nxc1p c1p vss cap_cmim w=70.7u l=70.7u m=2\n"
+                    "xc2p vp vss cap_cmim w=25.15u l=25.15u m=1\n"
+                    "xrn vn c1n vss rppd w=1u l=89.2u b=0 m=1\nxc1n c1n vss cap_cmim w=70.7u l=70.7u m=4\n"
+                    "xc2n vn vss cap_cmim w=25.15u l=25.15u m=1\n.ends filter\n")
+    filt = model.read_filter(path)
+    assert filt["r"] == pytest.approx(1.5 * 11511, rel=2e-3)
+    assert filt["c1"] == pytest.approx(3 * 7.509e-12, rel=1e-3)
+
+
+def test_filter_with_four_ports_fails(tmp_path):
+    path = (ROOT / "circuits" / "filter.spice").read_text()
+    path = re.sub(r"(?m)^\.subckt filter .*$", ".subckt filter vp vn c1p vss", path)
+    (tmp_path / "filter.spice").write_text(path)
+    with pytest.raises(model.ModelError):
+        model.read_filter(tmp_path / "filter.spice")
 
 
 def test_netlist_without_a_filter_fails(tmp_path):
