@@ -412,7 +412,7 @@ proc pump::lock_run {name code vd gain offset start} {
     set body [supplies $vdd]
     append body [model::bias pump]
     append body "xrefbuf refin ref clk vdd run rstb vdd vss refbuf\ncclk clk vss 10f\n"
-    append body "[loop::reference 0.5n]\n[loop::release_request $vdd]\n"
+    append body "[loop::reference 0.5n]\n[loop::release_request $vdd]\nven en 0 $vdd\n"
     append body [core $code c1p c1n]
     append body [filter]
     append body "bphase 0 phase i = {v(rstb) > $vdd / 2 ? $target + $gain * (v(vp) - v(vn) - $vd) : 0}\ncphase phase 0 1\n"
