@@ -533,7 +533,7 @@ CMFB into the C1 nodes
 
    vn lies 0.12 to 0.7 V above vp over the window, so the vp source sits under a cascode whose gate follows c1n down by an NMOS Vgs. Both sources then see about the same drain voltage, and the idle lines differ by at most 0.095 µA at every corner and crossing. While the preset holds the lines, the sources run into vss through switches, because a current into C1 would flow on through R into the preset and C1 would still be charging when the preset opens (31 % off in a cycle at tt in a copy of bench/pump_lead.sp, run v3_lead_tt). The line switches also open in standby. The sense resistors were halved, since with 400 kΩ cms still trailed the dummy nodes by 20 mV 130 ns after en (run v5_leaddiag2_tt).
 
-   Hand runs of the idle pump with the lines forced (build/dev/cmfb_dc.sp) and with each line's loss as a DC sink and the loop broken at the pair's cms gate (build/dev/cmfb_loop.sp) gave, over the three corners and four crossings (schematic, runs final_dc_CORNER and final_loop_CORNER):
+   Hand decks of the idle pump, not kept in the project, one with the lines forced and one with each line's loss as a DC sink and the loop broken at the pair's cms gate, gave over the three corners and four crossings (schematic, runs final_dc_CORNER and final_loop_CORNER):
 
    .. list-table::
       :header-rows: 1
@@ -652,6 +652,9 @@ CMFB into the C1 nodes
    The range is 3.0 times the vp loss at ss_hot and 3.3 to 5.6 times elsewhere, and the vn range is 6.8 to 15 times its loss. The CMFB takes 35 to 38 µA more supply (42 to 62 µW at zero offset) and 13 more devices than the old one. At Vd = -0.70 V at ss_hot the vn source has 0.21 V across it and still matches the vp source within 0.053 µA, and the pump stages' margins at the ss_hot trips moved by under 0.3 mV (bench/pump_compliance.sp, runs before_compliance_ss_hot and final_compliance_ss_hot).
 
    Three start figures got worse. With 16 clk cycles from en to the release, the worst cycle at ss_hot is 3.3 % off on vp against 1.1 % before, still inside 5 %. With 4 cycles (bench/pump_lead.sp at tt, runs before_lead6004_tt and final_lead_tt) 14 of 14 cycles are beyond 5 % against 5 before (first cycle on vn / vp 1.63 / 0.45 against 0.94 / 0.79), most likely because the dummy nodes, which the CMFB reads with its full gain, have not settled 33 ns after en (not traced). With 60 cycles every cycle is within 0.2 %. In bench/pump_start.sp, which raises en as the preset opens, the first cycle on vn carries -0.60 of the reference charge against -0.32 before, and no cycle was within 10 % in either.
+
+Pump bench's lock run with the pump off
+   The lock run of bench/pump.tcl never drove the pump's en, which floated near 0 V, so its mirrors were off and its reference spur (-78 dBc at ss_hot) and common mode (100 mV below vcm) came from the switches' feedthrough alone. Nothing in the run checks that the pump acted, so the spur row passed. en is now driven high. At ss_hot with the CMFB into the C1 nodes the run gives -90.6 dBc, a lock error of 2.6 ps and a common mode of +15 to +23 mV over its last 48 ns (signoff sim, schematic). That common mode is the start of a 66 ns run from an operating point in which the CMFB's current at zero error holds C1 about 50 mV above the line, not the level of lock. A check that the pump delivers charge in the lock run is still to come (signoff/pending).
 
 Common mode not held
    From 30 mV above vcm, the common mode falls to 96 mV below vcm after 300 ns at tt. In the saved waveforms of the PFD outputs at tt, upb and dnb fall only to 0.36 and 0.39 V while up and dn rise to 1.12 to 1.17 V, because the PFD's pulse is clipped (see the note below). The PMOS switches that source into vp and vn therefore conduct only in part while the NMOS sinks conduct fully, and each line loses charge in every cycle. A weaker first inverter on upb and dnb was tried earlier and cut the drift. Run again at 0.6 and 0.3 µm, it stopped upb and dnb from switching at all (their lowest level was 1.18 V in a 100 ns run at tt), so that drift most likely fell because the sources never reached the lines. It was not kept. With the rail-to-rail PFD of the note below, the error after 300 ns was -6.5 mV at tt, -59.7 mV at ss_hot and -0.8 mV at ff_cold (bench/pfd_pump.sp, schematic), so the clipped upb and dnb are the main cause. What is left at ss_hot has not been traced.
@@ -1920,6 +1923,9 @@ Unequal charge gain at the lower window (open)
 
 Temperature points read early (open)
    The ramps at -40 and 125 °C of the first runs started reading 2.5 ns after the kick, while the oscillator's AC-coupled bias can take about 20 ns to settle at ff_cold, and the drift and relock figures above rest on them. The ramps now hold for the settling that the vco bench's coarse pass measures at the run's temperature (8.5 ns at tt) and read in groups of six cycles. The settling at the other two temperatures is not measured.
+
+Loop gains read at vcm while the lines settled lower
+   The model bench took KVCO,diff from ramps with the lines about vcm and the charge gain from pump runs held at vcm, and met the bandwidth row at every corner. In lock the loop holds only Vd, and the old CMFB, which corrected 1.6 to 2.7 µA a line against up to 7 µA of switching loss, let the common mode fall until the vp-side sink left saturation. The bench now finds the level where the net common-mode current of pump and CMFB into the held lines is zero, with the PFD at its static offset (runs cm_*), and takes every ramp and pump run there. With the old CMFB that level was 357.5 mV below vcm at tt, KVCO,diff fell to 13.3 to 19.0 MHz/V, no band held either N inside the trip window, the bandwidth was 1.34 to 1.76 MHz even at code 7, and the drift ramp found a tracker that never settled (signoff sim at tt, schematic). With the CMFB into the C1 nodes the level is +5.5, +8.1 and +5.1 mV at tt, ss_hot and ff_cold, and the rows hold.
 
 Noise and jitter
 ----------------

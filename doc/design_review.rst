@@ -293,7 +293,7 @@ The loop that locks at tt, ss_hot and ff_cold, with every loop, model and count 
    * - T7
      - The CMFB sources at most 2.5 µA a line against about 6 µA of switching loss from the clipped upb and dnb, so the common mode falls 96 mV at tt and 126 mV at ss_hot in 300 ns. The lo trip follows the common mode at about -2 mV per mV, which brings the window over the largest band step to 1.0 at tt and 0.8 at ss_hot, and every n/p pair splits. No bench showed it, because the vco bench forces vp and vn about vcm and the settle run's oscillator follows Vd alone.
      - binding
-     - Partly fixed. Each window comparator now takes each line on a degenerated NMOS pair with resistor loads and NMOS followers to its latch, so over vcm ± 100 mV the lo trip moves by at most 1.9 mV of Vd and the hi trip by at most 3.6 mV at tt, ss_hot and ff_cold and 7.3 mV at ss, 1.14 V, -40 °C, with every input device at least 163 mV in saturation (bench/window.sp, schematic). The window draws about 3 µA more. The vco bench prints KVCO,diff and KVCO,CM at vcm and vcm ± 100 mV. The CMFB is open: it corrects 1.6 to 2.7 µA a line against 5.5 to 7.1 µA of switching loss on vp, and bench/pump_cm.sp reads the common mode 179 to 300 mV below vcm after 5 µs of lock and 159 to 209 mV off 1 µs after a -100 mV step.
+     - Fixed. Each window comparator now takes each line on a degenerated NMOS pair with resistor loads and NMOS followers to its latch, so over vcm ± 100 mV the lo trip moves by at most 1.9 mV of Vd and the hi trip by at most 3.6 mV at tt, ss_hot and ff_cold and 7.3 mV at ss, 1.14 V, -40 °C, with every input device at least 163 mV in saturation (bench/window.sp, schematic). The window draws about 3 µA more. The vco bench prints KVCO,diff and KVCO,CM at vcm and vcm ± 100 mV. The CMFB feeds PMOS sources into the filter's C1 nodes with 3.0 to 5.6 times the loss on vp at every corner and crossing, and bench/pump_cm.sp holds the common mode within ±15 mV from 310 ns to 5 µs of lock and within 4.7 mV 1 µs after ±100 mV steps. Its runs start with C1 at the line, which opens the hold with a dip of 34 to 58 mV.
      - bench/window.sp at three corners and the crossing; the vco bench's prints at vcm ± 100 mV; the pump bench's common-mode error; bench/pump_cm.sp (5 µs of lock and ±100 mV steps) at three corners.
    * - T8
      - At ss_hot the pump needs more than 400 ns after en, because the vn-side source gate slews from vdd on a 10 µA tail. The 490 ns lead has not been run at any corner and takes a quarter of the 2 µs relock budget.
@@ -370,3 +370,21 @@ The revised plan was worked through a third-order NumPy model of the loop with t
      - binding
      - Open. A reset of 80 to 150 ps is kept. The gated-output PFDs tried for T6 gave flat-topped, rail-to-rail pulses, and the best held the offsets within 6.8 ps, but none was linear within 10 % (see T6).
      - The pump bench's charge gain at ±20 to ±500 ps and its static offset at both trips, at every corner.
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The loop's gains were read at vcm, while in lock the lines settled 0.3 V lower, at about 1 MHz of bandwidth.
+     - binding
+     - Gains read where the common-mode current is zero; CMFB into C1.
+     - Rows loop_bandwidth and phase_margin.

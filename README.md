@@ -19,8 +19,8 @@ Its LC oscillator is tuned coarsely by a 7-bit cap_cmim bank and finely by a lin
 |---|---|---|
 | refbuf | circuits/refbuf.spice | AC-coupled reference buffer, clk = ref/2, release flop on the rising edge of ref |
 | pfd | circuits/pfd.spice | tri-state PFD with identical two-inverter input buffers, TSPC flops and a delayed reset, cleared by rstb |
-| pump | circuits/pump.spice | differential current-steering charge pump with CMFB, preset, high-impedance off state, a 3-bit current code (160 µA·1.12^code) and a start in three rc-timed phases after en |
-| filter | circuits/filter.spice | 11.7 kΩ, 30 pF and 1.9 pF on each control line (half the plan's impedance, for the PFD's charge gain) |
+| pump | circuits/pump.spice | differential current-steering charge pump with a 3-bit current code (160 µA·1.12^code), preset, high-impedance off state and a start in three rc-timed phases after en; its CMFB feeds PMOS sources into the filter's C1 nodes with about three times the switching loss or more |
+| filter | circuits/filter.spice | 11.7 kΩ, 30 pF and 1.9 pF on each control line (half the plan's impedance, for the PFD's charge gain), C1 nodes brought out for the CMFB |
 | window | circuits/window.spice | clocked comparators on degenerated NMOS pairs with resistor loads and NMOS followers to the latch, taps at Vd = -0.65 and -0.12 V at 1.2 V, trips held within 8 mV over vcm ± 100 mV |
 | vco_core | circuits/vco_core.spice | AC-coupled NMOS/PMOS cross-coupled current-reuse core |
 | tank_array | circuits/tank_array.spice | 7-bit bank and the four varactor segments |
@@ -119,7 +119,7 @@ Every run takes its band table and trim from cheap analyses at its corner. The b
 
 The loop bench reads the lock point of the N = 30 band from one ramp at 50 steps a tank cycle, as read for the count run, which runs at that step, and corrected for the trapezoidal slow-down for the settle run's fitted oscillator. The whole transistor deck costs about 3.7 s of CPU a simulated nanosecond, so a 1 µs run would take over an hour a corner, and the bench uses the two-run form that the specification allows beyond 30 minutes a corner. The settle run has the reference path, PFD, pump, filter and window on transistors around an oscillator and divider fitted at that corner, presets vp, vn and the C1 nodes at the lock point, starts 30 ps off and runs the length the model gives (0.90 to 1.01 µs). The count run is the whole transistor deck, in which the logic (through d_cosim) writes the band, trim and pump codes, raises div_en, ref_en and out_en, requests the release and opens the preset. tank_en and pump_en are still held high by the logic's wrapper from the start of the deck. Mid-way through the first reference cycle after the release the deck stops and the off-chip reference takes a phase step, so that the first counted error lies 45 ps beyond the static offset of the pump run at that corner. The run then counts tank cycles in each of ten reference periods, between reference edges with each window starting mid-way between tank edges, judges the correction sign from each cycle's pump charge on the filter, and reads back every code and enable. The pump code is chosen from the gain over the trip window and the charge gain measured at the corner.
 
-The pump bench measures the tank's KVCO at the lock band in its own run (trim, .ac band table, window trips and one KVCO ramp), then drives the PFD through refbuf and a copy of the counter's output stage with both lines held. Each charge run holds the PFD in reset through its operating point and releases it half a period after the first reference edge, because a flop that settles with up or dn asserted drives a pump servo to its rail. It reads the charge a reference cycle against phase error over ±1 ns, the static offset at both trips and their mean, the lines' range from a DC run and the standby leakage with the PFD in reset. Its lock run holds refbuf, PFD, pump, filter and bias on transistors in lock around a phase integrator at the measured KVCO, divided by 30 through the counter's stage and started at the static offset, so the pump sets its own phase. The reference spur is the larger sideband of exp(jφ) at ±fref, with φ integrated from the control ripple over the last eight reference periods (model/spur.py). The KVCO is the schematic tank's. The model bench runs the same charge-curve and line-range runs at its corner, and the model takes the curve and clamps Vd at the lines' range in its time-domain runs.
+The pump bench measures the tank's KVCO at the lock band in its own run (trim, .ac band table, window trips and one KVCO ramp), then drives the PFD through refbuf and a copy of the counter's output stage with both lines held. Each charge run holds the PFD in reset through its operating point and releases it half a period after the first reference edge, because a flop that settles with up or dn asserted drives a pump servo to its rail. It reads the charge a reference cycle against phase error over ±1 ns, the static offset at both trips and their mean, the lines' range from a DC run and the standby leakage with the PFD in reset. Its lock run holds refbuf, PFD, pump, filter and bias on transistors in lock around a phase integrator at the measured KVCO, divided by 30 through the counter's stage and started at the static offset, so the pump sets its own phase. The reference spur is the larger sideband of exp(jφ) at ±fref, with φ integrated from the control ripple over the last eight reference periods (model/spur.py). The KVCO is the schematic tank's. The model bench first finds the common mode at which the lines settle in lock, where the net current of pump and CMFB into the held lines is zero with the PFD at its static offset, by bisection over vcm -0.4 to +0.1 V. It takes its ramps, charge curve and pump runs at that level, since the loop holds only Vd. It runs the same charge-curve and line-range runs as the pump bench, and the model takes the curve and clamps Vd at the lines' range in its time-domain runs.
 
 ## Use
 
