@@ -35,7 +35,7 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 ## Results
 
-Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on a clean clone of 6e911d6; a second whole run on daba4f0, after a refactor of the model's cycle loop, gave the same row figures in 2468 s), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
+Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on a clean clone of 52e9a0d), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
@@ -48,72 +48,73 @@ Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on 
 | KVCO,diff deviation after trim, at the corner / -40 °C / 125 °C | 7.98 / 5.42 / 9.05 % | 3.70 / 9.22 / 3.70 % | 8.58 / 8.58 / 10.75 % | at most 30 % | vco bench, transistors, trim held from the corner's temperature |
 | KVCO,CM against KVCO,diff | 5.61 % | 7.17 % | 2.96 % | at most 20 % (stretch) | vco bench, transistors |
 | Peak KVCO,diff against one common turn-on | 0.67 | 0.68 | 0.65 | at most 0.5 (stretch) | vco bench, transistors |
-| Trip window over the largest band step | 1.58 | 1.61 | 1.48 | at least 1.25 (plan) | vco bench, transistors |
-| Least band overlap over five mismatch samples | 47.46 % (47.46 to 61.81) |  |  | at least 25 % | vco bench, transistors |
+| Trip window over the largest band step | 1.45 | 1.47 | 1.37 | at least 1.25 (plan) | vco bench, transistors |
+| Least band overlap over five mismatch samples | 47.45 % (47.45 to 61.79) |  |  | at least 25 % | vco bench, transistors |
 | KVCO,diff and KVCO,CM at vcm - 0.1, vcm and vcm + 0.1 V (MHz/V) | 38.1 / 37.9 / 36.7, -4.2 / -2.1 / +3.3 | 41.3 / 44.5 / 42.5, +7.0 / +3.1 / +2.9 | 31.6 / 30.3 / 30.5, -3.5 / -0.9 / +3.3 |  | vco bench, runs kvco_cm and kvco_trimmed, transistors |
-| Window trips, lo and hi | -0.706, -0.116 V | -0.672, -0.111 V | -0.740, -0.121 V |  | model bench, window transient |
-| Closed-loop bandwidth over N = 30, 31 and the trip window | 2.49 to 3.15 MHz | 2.92 to 3.53 MHz | 2.26 to 2.84 MHz | 2 to 4 MHz | model bench, model |
-| Phase margin, worst over the same cases | 61.1° | 59.6° | 59.1° | at least 50° | model bench, model |
-| Integrated jitter, 10 kHz to 30 MHz (estimate) | 180 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
+| Window trips, lo and hi | -0.647, -0.121 V | -0.619, -0.111 V | -0.684, -0.127 V |  | model bench, window transient |
+| Common mode where the lines settle in lock, from vcm | +5.5 mV | +8.1 mV | +5.1 mV |  | model bench, runs cm_* (net common-mode current of pump and CMFB zero, lines held) |
+| Closed-loop bandwidth over N = 30, 31 and the trip window, at that common mode | 2.63 to 3.22 MHz | 3.08 to 3.72 MHz | 2.32 to 2.89 MHz | 2 to 4 MHz | model bench, model |
+| Phase margin, worst over the same cases | 61.0° | 59.1° | 59.3° | at least 50° | model bench, model |
+| Integrated jitter, 10 kHz to 30 MHz (estimate) | 179 fs | tt only | tt only | at most 1500 fs at tt | model bench, model |
 | Lock losses over the -40 to 125 °C ramp | 0 | 0 | 0 | 0 | model bench, model |
-| Relock from standby after 20 °C, inside -40 to 125 °C | 1617 ns | 1699 ns | 1670 ns | at most 2000 ns | model bench, model |
+| Relock from standby after 20 °C, inside -40 to 125 °C | 1622 ns | 1703 ns | 1666 ns | at most 2000 ns | model bench, model |
 | Pump code chosen | 0 | 0 | 0 |  | loop bench |
-| Static phase offset at that code | 3.3 ps | 5.8 ps | 0.6 ps |  | loop bench, pump run at -20, 0 and +20 ps |
-| Reference spur | | -78.2 dBc | | at most -42 dBc | pump bench, lock run, KVCO 44.1 MHz/V of the schematic tank |
-| Reference spur over five mismatch samples | | -74.0 dBc (-81.4 to -74.0) | | at most -42 dBc | pump bench, mismatch of every device |
-| Static offset at the lo trip, centre and hi trip, through refbuf | | -2.7, -3.6, -9.2 ps (samples -12.2 to +5.1, -11.1 to +4.9, -16.5 to -0.5) | | at most 7 ps (plan) | pump bench, charge runs with the lines held |
-| Charge over nominal at -20 / +20, -100 / +100, -500 / +500 ps | | 2.28 / 2.58, 1.90 / 1.76, 1.21 / 1.07 | | within 10 % of each other and 1.3 (plan) | pump bench, charge runs |
-| Common mode in lock, mean and range | | -100 mV (-120 to -53) | | within ±15 mV (plan) | pump bench, lock run |
-| Standby leakage into vp and vn, PFD in reset | | -6.8, -12.8 nA | |  | pump bench, dc run |
-| Largest phase error, last ten reference cycles | 3.243 ps | 2.153 ps | 4.605 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
+| Static phase offset at that code | 4.8 ps | 5.6 ps | 2.2 ps |  | loop bench, pump run at -20, 0 and +20 ps |
+| Reference spur | | -90.6 dBc | | at most -42 dBc | pump bench, lock run, KVCO 44.1 MHz/V of the schematic tank |
+| Reference spur over five mismatch samples | | -74.0 dBc (-96.3 to -74.0) | | at most -42 dBc | pump bench, mismatch of every device |
+| Static offset at the lo trip, centre and hi trip, through refbuf | | -1.7, -3.3, -9.1 ps (samples -11.5 to +5.9, -11.2 to +5.0, -17.1 to -0.8) | | at most 7 ps (plan) | pump bench, charge runs with the lines held |
+| Charge over nominal at -20 / +20, -100 / +100, -500 / +500 ps | | 2.30 / 2.58, 1.91 / 1.75, 1.22 / 1.06 | | within 10 % of each other and 1.3 (plan) | pump bench, charge runs |
+| Common mode over the lock run's last 48 ns, mean and range | | +18.8 mV (+15.3 to +22.6) | | within ±15 mV (plan) | pump bench, lock run of 66 ns from an operating point with C1 about 50 mV above its line, so a start and not the level of lock |
+| Standby leakage into vp and vn, PFD in reset | | -3.7, -10.4 nA | |  | pump bench, dc run |
+| Largest phase error, last ten reference cycles | 1.917 ps | 4.066 ps | 2.832 ps | at most 10 ps | loop bench, run settle: pll_loop on transistors, fitted oscillator and divider |
 | Fewest tank cycles in a reference period | 30 | 30 | 30 | 30 | loop bench, run count: whole transistor deck, logic in d_cosim |
 | Most tank cycles in a reference period | 30 | 30 | 30 | 30 | loop bench, run count |
-| Tank's mean frequency error over the ten periods | 435 ppm | 313 ppm | 149 ppm |  | loop bench, run count |
+| Tank's mean frequency error over the ten periods | 437 ppm | 301 ppm | 150 ppm |  | loop bench, run count |
 | Correction sign | 1 | 1 | 1 | 1 | loop bench, run count, from each cycle's pump charge |
-| Pump charge over its expected value, least and most | 0.91, 1.24 | 1.09, 1.36 | 0.65, 0.80 | within a factor of 3 | loop bench, run count |
-| Release error, first counted error | +181, +52 ps | +538, +62 ps | +38, +48 ps |  | loop bench, run count |
-| Power, locked, with the converter load | 21.38 mW | 17.65 mW | 25.16 mW | at most 36 mW at tt | loop bench, run count |
-| Model against transistors on the phase step | 2.3 % | 11.1 % | 9.5 % | at most 20 % | loop bench, settle run against the model |
-| Logic bench failures, listed misses, reset unknowns | 0, 2, 0 | | | 0, 0 failures and unknowns | logic bench (RTL with the loop as a model), Icarus reset test |
-| Whole CI wall time | 54 min (3222 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 519cb8f |
+| Pump charge over its expected value, least and most | 0.65, 1.18 | 0.98, 1.25 | 0.54, 0.76 | within a factor of 3 | loop bench, run count, from each cycle's pump charge |
+| Release error, first counted error | +181, +53 ps | +539, +61 ps | +38, +49 ps |  | loop bench, run count |
+| Power, locked, with the converter load | 21.42 mW | 17.69 mW | 25.21 mW | at most 36 mW at tt | loop bench, run count |
+| Model against transistors on the phase step | 1.9 % | 7.6 % | 7.5 % | at most 20 % | loop bench, settle run against the model |
+| Logic bench failures, listed misses, reset unknowns | 0, 3, 0 | | | 0, 0 failures and unknowns | logic bench (RTL with the loop as a model), Icarus reset test |
+| Whole CI wall time | 52 min (3102 s) on 8 cores, every bench run at once | | | aim 30 to 35 min, limit 120 min | .ci/run on a clean clone of 52e9a0d |
 
-ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores and the vco runs at niceness 10 (the logic bench's CPU is Verilator, its own bench and Icarus). The bench runs took 284 CPU-minutes (loop 106.6, vco 88.9, model 45.0, pump 43.8) and the two faults 34 more, about 318 in all, over the plan's 280 and the 240 aimed at. The same oscillator runs took about 1.4 times their CPU of earlier CI runs, so part of the rise is this machine's load at the time.
+ngspice CPU and wall time of each bench run in that CI run, with every run started at once on the 8 cores and the vco runs at niceness 10 (the logic bench's CPU is Verilator, its own bench and Icarus). The bench runs took 239 CPU-minutes (loop 80.7, vco 69.4, model 47.2, pump 41.7) and the two faults 44 more, about 283 in all, over the plan's 280 and the 240 aimed at. The model bench's common-mode search takes about 2.5 CPU-minutes of each model run.
 
 | Bench run | CPU and wall |
 |---|---|
-| logic/tt | verilator 11.0 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.5 s, wall 18 s |
-| loop/ff_cold | ngspice 2326.0 s, wall 1541 s |
-| loop/ss_hot | ngspice 2136.7 s, wall 1424 s |
-| loop/tt | ngspice 1930.4 s, wall 1501 s |
-| model/ff_cold | ngspice 921.0 s, wall 1230 s |
-| model/ss_hot | ngspice 832.7 s, wall 1137 s |
-| model/tt | ngspice 944.0 s, wall 1256 s |
-| pump/ss_hot | ngspice 442.9 s, wall 685 s |
-| pump/ss_hot_sample_1 | ngspice 445.3 s, wall 690 s |
-| pump/ss_hot_sample_2 | ngspice 435.3 s, wall 670 s |
-| pump/ss_hot_sample_3 | ngspice 422.7 s, wall 631 s |
-| pump/ss_hot_sample_4 | ngspice 444.4 s, wall 685 s |
-| pump/ss_hot_sample_5 | ngspice 438.2 s, wall 665 s |
-| vco/ff_cold | ngspice 639.0 s, wall 2379 s |
-| vco/ff_cold_temp_-40 | ngspice 288.6 s, wall 1970 s |
-| vco/ff_cold_temp_125 | ngspice 287.7 s, wall 1972 s |
-| vco/ss_hot | ngspice 588.1 s, wall 2322 s |
-| vco/ss_hot_temp_-40 | ngspice 264.9 s, wall 1921 s |
-| vco/ss_hot_temp_125 | ngspice 273.6 s, wall 1933 s |
-| vco/tt | ngspice 574.4 s, wall 2302 s |
-| vco/tt_sample_1 | ngspice 392.4 s, wall 2113 s |
-| vco/tt_sample_2 | ngspice 383.5 s, wall 2110 s |
-| vco/tt_sample_3 | ngspice 380.9 s, wall 2109 s |
-| vco/tt_sample_4 | ngspice 360.6 s, wall 2084 s |
-| vco/tt_sample_5 | ngspice 390.3 s, wall 2113 s |
-| vco/tt_temp_-40 | ngspice 255.8 s, wall 1904 s |
-| vco/tt_temp_125 | ngspice 256.5 s, wall 1919 s |
-| fault filter_c2_slip, model/ff_cold | ngspice 701.8 s, wall 727 s |
-| fault filter_c2_slip, model/ss_hot | ngspice 621.6 s, wall 647 s |
-| fault filter_c2_slip, model/tt | ngspice 729.2 s, wall 756 s |
-| fault tracker_wrong_way, logic/tt | verilator 9.5 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.5 s, wall 10 s |
+| logic/tt | verilator 11.3 s, logic_bench 0.6 s, iverilog 0.0 s, vvp 0.5 s, wall 18 s |
+| loop/ff_cold | ngspice 1691.7 s, wall 1181 s |
+| loop/ss_hot | ngspice 1546.9 s, wall 1091 s |
+| loop/tt | ngspice 1606.2 s, wall 1343 s |
+| model/ff_cold | ngspice 966.1 s, wall 1301 s |
+| model/ss_hot | ngspice 875.6 s, wall 1193 s |
+| model/tt | ngspice 988.4 s, wall 1324 s |
+| pump/ss_hot | ngspice 417.2 s, wall 636 s |
+| pump/ss_hot_sample_1 | ngspice 416.0 s, wall 669 s |
+| pump/ss_hot_sample_2 | ngspice 412.8 s, wall 641 s |
+| pump/ss_hot_sample_3 | ngspice 406.9 s, wall 628 s |
+| pump/ss_hot_sample_4 | ngspice 429.6 s, wall 663 s |
+| pump/ss_hot_sample_5 | ngspice 420.2 s, wall 646 s |
+| vco/ff_cold | ngspice 543.1 s, wall 2050 s |
+| vco/ff_cold_temp_-40 | ngspice 214.2 s, wall 1676 s |
+| vco/ff_cold_temp_125 | ngspice 215.4 s, wall 1679 s |
+| vco/ss_hot | ngspice 481.2 s, wall 1980 s |
+| vco/ss_hot_temp_-40 | ngspice 203.1 s, wall 1648 s |
+| vco/ss_hot_temp_125 | ngspice 204.9 s, wall 1663 s |
+| vco/tt | ngspice 465.6 s, wall 1963 s |
+| vco/tt_sample_1 | ngspice 303.3 s, wall 1797 s |
+| vco/tt_sample_2 | ngspice 285.4 s, wall 1780 s |
+| vco/tt_sample_3 | ngspice 289.7 s, wall 1779 s |
+| vco/tt_sample_4 | ngspice 276.8 s, wall 1765 s |
+| vco/tt_sample_5 | ngspice 292.1 s, wall 1783 s |
+| vco/tt_temp_-40 | ngspice 193.9 s, wall 1625 s |
+| vco/tt_temp_125 | ngspice 193.9 s, wall 1639 s |
+| fault filter_c2_slip, model/ff_cold | ngspice 913.8 s, wall 950 s |
+| fault filter_c2_slip, model/ss_hot | ngspice 811.0 s, wall 847 s |
+| fault filter_c2_slip, model/tt | ngspice 923.1 s, wall 961 s |
+| fault tracker_wrong_way, logic/tt | verilator 11.0 s, logic_bench 0.8 s, iverilog 0.0 s, vvp 0.5 s, wall 12 s |
 
-Both faults were caught in that run: tracker_wrong_way by logic_bench (24 failures), and filter_c2_slip by phase_margin (35.5 to 40.5° at the three corners, model on the block runs of the patched copy).
+Both faults were caught in that run: tracker_wrong_way by logic_bench (24 failures), and filter_c2_slip by phase_margin (35.2 to 40.9° at the three corners, model on the block runs of the patched copy).
 
 Every run takes its band table and trim from cheap analyses at its corner. The band table is an .ac resonance of pll_osc, with its loads, at every fourth bank code (every code from 28 to 100 in the model bench), calibrated by a transient reading of two codes that also measures the oscillator's settling. The trim comes from an .ac sweep of tank_array's segments against Vd, averaged over the switch nodes' swing at the tank amplitude of one 6 ns run, and the KVCO transient of each run judges it. Band edges at both Vd ends are the calibrated .ac table checked against transient readings of the codes next to the target and of two or three calibration codes. A temperature-end run, including one at the corner's own temperature, measures the trimmed KVCO alone.
 
