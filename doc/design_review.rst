@@ -371,8 +371,8 @@ The revised plan was worked through a third-order NumPy model of the loop with t
      - Open. A reset of 80 to 150 ps is kept. The gated-output PFDs tried for T6 gave flat-topped, rail-to-rail pulses, and the best held the offsets within 6.8 ps, but none was linear within 10 % (see T6).
      - The pump bench's charge gain at ±20 to ±500 ps and its static offset at both trips, at every corner.
 
-Later finding
--------------
+Later findings
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -388,3 +388,8 @@ Later finding
      - binding
      - Gains read where the common-mode current is zero; CMFB into C1.
      - Rows loop_bandwidth and phase_margin.
+   * - F2
+     - At ss, 1.14 V, -40 °C, with the trim fitted there, the bandwidth at N = 31 is over 4 MHz.
+     - binding
+     - Open.
+     - Model bench at that crossing, outside CI; signoff/pending, crossings.

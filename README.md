@@ -1,6 +1,6 @@
 # pepper-tank
 
-pepper-tank is a 7.3728 GHz integer-N clock synthesiser IP in IHP SG13G2 (1.2 V ±5 %, -40 to 125 °C) that clocks the high-speed DAC of an RF waveform generator. It multiplies a 245.76 MHz reference by 30 (7.3728 GHz) or 31 (7.61856 GHz) with a charge-pump loop of 2 to 4 MHz bandwidth.
+pepper-tank is a 7.3728 GHz integer-N clock synthesiser IP in IHP SG13G2 (1.2 V ±5 %, -40 to 125 °C) that clocks the high-speed DAC of an RF waveform generator. It multiplies a 245.76 MHz reference by 30 (7.3728 GHz) or 31 (7.61856 GHz) with a charge-pump loop of 2 to 4 MHz bandwidth at the three sign-off corners (tt, ss_hot and ff_cold). At the crossing of slow devices, 1.14 V and -40 °C, with the trim fitted there, the model bench puts the bandwidth over 4 MHz at N = 31, so the bandwidth row fails at that crossing (signoff/pending, crossings).
 
 Its LC oscillator is tuned coarsely by a 7-bit cap_cmim bank and finely by a linearised differential varactor. The varactor has four switched-capacitor segments, each a bank LSB unit in series with an NMOS switch whose gate or source sits on a DAC voltage, so the segments turn on at staggered thresholds and flatten KVCO,diff. The segments work as n/p pairs (n1 with p1, n2 with p2) placed at common turn-on points, so a common-mode move of the control lines turns an n segment on as it turns its p segment off and KVCO,CM cancels.
 
@@ -37,11 +37,13 @@ circuits/pll.spice is the top level. The coil (1.2 nH, Q = 10 pi model) and the 
 
 Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on a clean clone of 52e9a0d), with the bench run that made each. Nothing has been extracted or drawn yet. The rows that are not met stand in signoff/pending and in the sign-off report that CI prints. Jitter is an estimate from simulated sensitivities and device noise.
 
+The host writes the pump code and the four DAC trim codes of the table through the logic's register port (the trim registers reset to 32), and the loop rows, from the model bench and from the loop bench, are computed with those codes.
+
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
 | Low end of the band set holding 7.3728 GHz | 7.163 GHz | 7.151 GHz | 7.172 GHz | at most 7.32 GHz | vco bench, transistors |
 | High end of that band set | 7.857 GHz | 7.853 GHz | 7.855 GHz | at least 7.68 GHz | vco bench, transistors |
-| Least band overlap | 59.99 % | 59.46 % | 58.25 % | at least 25 % | vco bench, transistors |
+| Least band overlap over Vd -0.8 to 0 V | 59.99 % | 59.46 % | 58.25 % | at least 25 % | vco bench, transistors |
 | Largest band step, 7.2 to 7.8 GHz | 13.75 MHz | 15.54 MHz | 11.85 MHz | at most 20 MHz | vco bench, transistors |
 | Band edges: largest gap between a transient reading and the calibrated .ac table | 0.31 MHz | 0.36 MHz | 0.22 MHz | stops above 1 MHz | vco bench, transistors |
 | KVCO,diff mean over the central 60 % | 37.8 MHz/V | 43.5 MHz/V | 30.5 MHz/V |  | vco bench, transistors |
@@ -49,7 +51,7 @@ Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on 
 | KVCO,CM against KVCO,diff | 5.61 % | 7.17 % | 2.96 % | at most 20 % (stretch) | vco bench, transistors |
 | Peak KVCO,diff against one common turn-on | 0.67 | 0.68 | 0.65 | at most 0.5 (stretch) | vco bench, transistors |
 | Trip window over the largest band step | 1.45 | 1.47 | 1.37 | at least 1.25 (plan) | vco bench, transistors |
-| Least band overlap over five mismatch samples | 47.45 % (47.45 to 61.79) |  |  | at least 25 % | vco bench, transistors |
+| Least band overlap over Vd -0.8 to 0 V, five mismatch samples | 47.45 % (47.45 to 61.79) |  |  | at least 25 % | vco bench, transistors |
 | KVCO,diff and KVCO,CM at vcm - 0.1, vcm and vcm + 0.1 V (MHz/V) | 38.1 / 37.9 / 36.7, -4.2 / -2.1 / +3.3 | 41.3 / 44.5 / 42.5, +7.0 / +3.1 / +2.9 | 31.6 / 30.3 / 30.5, -3.5 / -0.9 / +3.3 |  | vco bench, runs kvco_cm and kvco_trimmed, transistors |
 | Window trips, lo and hi | -0.647, -0.121 V | -0.619, -0.111 V | -0.684, -0.127 V |  | model bench, window transient |
 | Common mode where the lines settle in lock, from vcm | +5.5 mV | +8.1 mV | +5.1 mV |  | model bench, runs cm_* (net common-mode current of pump and CMFB zero, lines held) |
@@ -59,6 +61,7 @@ Schematic figures from the CI run of `signoff run signoff/pll.toml` (.ci/run on 
 | Lock losses over the -40 to 125 °C ramp | 0 | 0 | 0 | 0 | model bench, model |
 | Relock from standby after 20 °C, inside -40 to 125 °C | 1622 ns | 1703 ns | 1666 ns | at most 2000 ns | model bench, model |
 | Pump code chosen | 0 | 0 | 0 |  | loop bench |
+| DAC trim written (dp1, dp2, dn1, dn2) | 15, 2, 44, 62 | 15, 1, 45, 63 | 18, 4, 41, 59 |  | vco::fit_trim in the vco, model, loop and pump benches, one .ac sweep of the segments at the corner |
 | Static phase offset at that code | 4.8 ps | 5.6 ps | 2.2 ps |  | loop bench, pump run at -20, 0 and +20 ps |
 | Reference spur | | -90.6 dBc | | at most -42 dBc | pump bench, lock run, KVCO 44.1 MHz/V of the schematic tank |
 | Reference spur over five mismatch samples | | -74.0 dBc (-96.3 to -74.0) | | at most -42 dBc | pump bench, mismatch of every device |
