@@ -529,7 +529,7 @@ CMFB from PMOS sources alone, tried and not kept
    The runs were cmfb3_cm_CORNER of bench/pump_cm.sp (35 CPU-minutes at ss_hot and 35 at ff_cold), cmfb3_pp_CORNER of bench/pfd_pump.sp (5 CPU-minutes each) and DC runs of the idle pump with the lines forced at vcm ± Vd/2 and at 100 mV below and above. The figures before are from the runs cm0_CORNER, pp1_ss_hot and pp0_ff_cold of "Common mode not held" and "Servos at a rail after a live operating point", and from the same DC runs of the committed pump. pp0_ff_cold ran before the PFD was held in reset through the operating point, a change that moved the offsets at ss_hot by under 0.01 ps.
 
 CMFB into the C1 nodes
-   The common mode fell in lock because the CMFB corrected at most 2.5 µA a line against a switching loss of 1.6 to 8 µA. The CMFB now drives PMOS sources into the C1 node of each line, which the filter brings out as c1p and c1n. Seen from that node the line is an integrator up to the pole of R with C2 at about 7.6 MHz, so a proportional loop with a large gain stays stable and a current step does not lift the line through R, which is what made the PMOS-source CMFB above overshoot. An NMOS pair with two 17.5 µA tails and 1 kΩ between them compares the mean of the dummy nodes, taken through two 200 kΩ rppd, with vcm. The vcm side's drain current, less the cms side's current through a PMOS mirror and plus 2.5 µA from nbg, flows in a 20/2 µm PMOS diode that is copied one to one onto the two sources. When the common mode is high, the cms side's mirror pulls the gate up at once, and en pulls it to vdd in standby. The DC current through R holds each C1 node about 40 to 70 mV above its line, in common mode only. The old pair, the sinks xcip and xcin and the fixed sources xcfp and xcfn were removed.
+   The common mode fell in lock because the CMFB corrected at most 2.5 µA a line against a switching loss of 1.6 to 8 µA. The CMFB now drives PMOS sources into the C1 node of each line, which the filter brings out as c1p and c1n. Seen from that node the line is an integrator up to the pole of R with C2 in series with C1, at about 7.6 MHz, so a proportional loop with a large gain stays stable and a current step does not lift the line through R, which is what made the PMOS-source CMFB above overshoot. An NMOS pair with two 17.5 µA tails and 1 kΩ between them compares the mean of the dummy nodes, taken through two 200 kΩ rppd, with vcm. The vcm side's drain current, less the cms side's current through a PMOS mirror and plus 2.5 µA from nbg, flows in a 20/2 µm PMOS diode that is copied one to one onto the two sources. When the common mode is high, the cms side's mirror pulls the gate up at once, and en pulls it to vdd in standby. The DC current through R holds each C1 node about 40 to 70 mV above its line, in common mode only. The old pair, the sinks xcip and xcin and the fixed sources xcfp and xcfn were removed.
 
    vn lies 0.12 to 0.7 V above vp over the window, so the vp source sits under a cascode whose gate follows c1n down by an NMOS Vgs. Both sources then see about the same drain voltage, and the idle lines differ by at most 0.095 µA at every corner and crossing. While the preset holds the lines, the sources run into vss through switches, because a current into C1 would flow on through R into the preset and C1 would still be charging when the preset opens (31 % off in a cycle at tt in a copy of bench/pump_lead.sp, run v3_lead_tt). The line switches also open in standby. The sense resistors were halved, since with 400 kΩ cms still trailed the dummy nodes by 20 mV 130 ns after en (run v5_leaddiag2_tt).
 
